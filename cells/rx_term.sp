@@ -1,0 +1,43 @@
+* rx_term: on-die termination, input shelf and calibration isolation
+.subckt rx_term inp inn vip vin cal_short vdd vss
+
+* termination to the centre tap
+Rtermp inp vcm {50*rscale}   $ 50 ohm per side, matches the channel
+Rtermn inn vcm {50*rscale}   $ 50 ohm per side, matches the channel
+
+* centre tap at 0.614 of vdd
+Rtop vdd vcm {2.7k*rscale}     $ 2.7k over 4.3k: 0.43 V at tt for 0.07 mW
+Rbottom vcm vss {4.3k*rscale}  $ 2.7k over 4.3k: 0.43 V at tt for 0.07 mW
+Cvcm vcm vss {2p*cscale}       $ decouples the 1.7k tap above 50 MHz
+Cwvcm vcm vss {wire*wirescale}   $ wire estimate
+
+* input shelf
+* The tap passes 0.4 of the low-frequency swing so that the CTLE pair and its tails stay
+* out of triode on long outer-level runs. The shelf capacitor restores the gain above 2 GHz.
+Rshelfp inp tapp {2.4k*rscale}  $ 0.4 tap with Rtapp, 4k total barely loads the 50 ohm
+Cshelfp inp tapp {40f*cscale}   $ zero near 1.7 GHz, about 5x the CTLE gate load
+Rtapp tapp vcm {1.6k*rscale}    $ 0.4 tap with Rshelfp
+Rshelfn inn tapn {2.4k*rscale}  $ 0.4 tap with Rtapn, 4k total barely loads the 50 ohm
+Cshelfn inn tapn {40f*cscale}   $ zero near 1.7 GHz, about 5x the CTLE gate load
+Rtapn tapn vcm {1.6k*rscale}    $ 0.4 tap with Rshelfn
+Cwtapp tapp vss {wire*wirescale}   $ wire estimate
+Cwtapn tapn vss {wire*wirescale}   $ wire estimate
+
+* calibration control
+Ninvp calb cal_short vdd vdd pmos_lvt l=20n nfin=2   $ drives four small switch gates only
+Ninvn calb cal_short vss vss nmos_lvt l=20n nfin=2   $ drives four small switch gates only
+Cwcalb calb vss {wire*wirescale}   $ wire estimate
+
+* isolation, open while cal_short is high
+* The gates are driven through a transmission gate because at a 0.43 V common mode
+* neither device alone conducts over the whole swing.
+Nserpp tapp cal_short vip vdd pmos_lvt l=20n nfin=12   $ 12 fins keep the loss at 8 GHz under 1 dB at ss
+Nserpn tapp calb vip vss nmos_lvt l=20n nfin=8         $ carries the bottom, where the PMOS runs out of drive
+Nsernp tapn cal_short vin vdd pmos_lvt l=20n nfin=12   $ 12 fins keep the loss at 8 GHz under 1 dB at ss
+Nsernn tapn calb vin vss nmos_lvt l=20n nfin=8         $ carries the bottom, where the PMOS runs out of drive
+
+* gates to the common mode during calibration
+Nshortp vip calb vcm vdd pmos_lvt l=20n nfin=8   $ a few kohm to the decoupled tap is ample, the off switch couples almost nothing
+Nshortn vin calb vcm vdd pmos_lvt l=20n nfin=8   $ a few kohm to the decoupled tap is ample, the off switch couples almost nothing
+
+.ends rx_term

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding
+below was shown with a failing case worked by hand. The table keeps the finding, how bad
+it is, what the plan does about it and the run or test that covers it. A row whose cover
+is marked pending names the piece of work that will bring it, and the row also stands in
+``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DAC whose full scale comes from the fixed reference follows the ±15 % resistor
+       spread, so a 2.52 mV step at ff forces 3.41 mV at ss and leaves no room for DNL
+       under the 4 mV limit.
+     - blocks dac_step, dac_monotonic
+     - Full scale from a fraction of vdd across a replica of the load resistor, so
+       rscale cancels. Finer unary segment (5 bits) and degenerated unit cells.
+     - pending: the dac bench (nominal and draws 1 to 4). The lane's DAC sweep prints
+       the nominal transfer at each corner.
+   * - 2
+     - The outer thresholds are counted in the error slicer's DAC scale, so a 5 % gain
+       difference between DACs puts hi 13 mV low at ss.
+     - breaks the lane at ss
+     - Gain calibration in acquisition: each outer slicer measures its own level
+       (ACQ_HI, ACQ_LO). Matched devices split into four instances.
+     - pending: ACQ_HI and ACQ_LO in the logic, the trim bench and the lane at ss on
+       draw 1.
+   * - 3
+     - Input, threshold, latch and CTLE pairs give 27 to 31 mV of offset, so the level
+       plus four sigma exceeds the DAC's reach.
+     - degrades margin
+     - Every matched device from at least four instances, L window 150 to 200 mV, and
+       L_max + 4σ ≤ 127 × the smallest step.
+     - partly open: the first cut measures 22 mV σ for the CTLE and 21 mV σ for the
+       slicer at tt (20 draws each, block decks). See the note on offset below.
+   * - 4
+     - The level loop integrates while its code is clamped, so L climbs away and
+       tracking freezes with errors.
+     - breaks the lane
+     - L frozen in the clamping direction while any code of its phase is clamped,
+       accumulator clamped, saturation flag at the end of acquisition.
+     - ``make test-model``: the clamp holds L and sets sat. SAT_FAIL waits for the
+       sequencer.
+   * - 5
+     - A calibration end check at r ± 1 lies inside the slicer's noise band, so a
+       healthy slicer fails most of the time.
+     - blocks logic_bench
+     - Check at r ± 3 codes by the fraction of ones, and model near-threshold decisions
+       as Φ(d/σn).
+     - Φ(d/σn) is in the model (``make test-model``). The check itself is pending with
+       offset calibration.
+   * - 6
+     - CAL_FAIL is unreachable because the search always ends before the time-out.
+     - blocks logic_bench's failure case
+     - CAL_FAIL at the end of CAL when any cal_fail bit is set.
+     - pending: offset calibration and the bring-up sequencer.
+   * - 7
+     - A short across the termination leaves ±23 mV of the live transmitter at the
+       slicers during calibration.
+     - breaks calibration
+     - Series switches between termination and CTLE open in calibration, with the CTLE
+       side shorted to its common mode.
+     - ``bench/ctle.sp`` prints the feedthrough with cal_short high (below −115 dB at
+       every corner on nominal devices). A live-transmitter calibration run is pending.
+   * - 8
+     - The model has no CTLE offset, so its codes miss it on the lane.
+     - breaks the lane on a typical draw
+     - Offsets measured the way calibration sees them, through the whole front end on
+       the lane's netlist and draw.
+     - pending: mismatch draws and model_agreement.
+   * - 9
+     - ±160 to 200 mV a pin at the CTLE gates during long outer runs puts the pair in
+       triode at ss.
+     - breaks the lane at ss
+     - DAC output common mode set by design. An attenuating shelf in the termination
+       passes 0.4 of the low-frequency swing, so the gates see about ±80 mV a pin.
+     - ``bench/ctle.sp`` rlm at five corners (0.963 worst, ss_hot), and the lane prints
+       rlm from its own samples.
+   * - 10
+     - Binary cells switch before unary ones, so a code change glitches 15 codes low
+       for tens of ps.
+     - breaks the lane in tracking
+     - A pole of 0.3 to 1 ns on vthp and vthn.
+     - ``bench/tdac_step.sp``. The model's DAC pole is pending.
+   * - 11
+     - With the threshold pair in parallel, the offset moves with the threshold.
+     - degrades margin at ss
+     - V_i(code) measured at several codes, threshold pair degenerated so each branch
+       keeps at least 0.8 of its gain at ±125 mV.
+     - ``bench/slicer_threshold.sp`` (0.83 worst, ss_hot). The lane measures the
+       referral at seven points at its own corner.
+   * - 12
+     - CI has no CPU ledger, and a transistor-level trim would take hours.
+     - degrades the 30-minute aim
+     - CPU ledger, characterisation by DC sweeps and bisection, faults on short
+       benches, cpu_s printed by every command bench.
+     - ``doc/cpu_ledger.rst`` and cpu_s of the lane bench.

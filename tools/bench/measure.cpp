@@ -1,0 +1,166 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace collevel {
+
+double sample_at(const std::vector<double>& t, const std::vector<double>& y, double at) {
+    if (t.size() != y.size() || t.size() < 2) throw std::runtime_error("bad waveform");
+    if (at < t.front() || at > t.back()) throw std::runtime_error("sample outside the waveform");
+    auto upper = std::upper_bound(t.begin(), t.end(), at);
+    if (upper == t.end()) return y.back();
+    size_t i = upper - t.begin();
+    if (i == 0) return y.front();
+    double span = t[i] - t[i - 1];
+    if (span <= 0) return y[i];
+    double w = (at - t[i - 1]) / span;
+    return y[i - 1] + w * (y[i] - y[i - 1]);
+}
+
+std::vector<double> rising_crossings(const std::vector<double>& t, const std::vector<double>& y,
+                                     double level) {
+    std::vector<double> times;
+    for (size_t i = 1; i < t.size(); ++i) {
+        if (y[i - 1] < level && y[i] >= level) {
+            double w = (level - y[i - 1]) / (y[i] - y[i - 1]);
+            times.push_back(t[i - 1] + w * (t[i] - t[i - 1]));
+        }
+    }
+    return times;
+}
+
+double peak_to_peak(const std::vector<double>& t, const std::vector<double>& y, double from,
+                    double to) {
+    double low = std::numeric_limits<double>::infinity();
+    double high = -low;
+    for (size_t i = 0; i < t.size(); ++i) {
+        if (t[i] < from || t[i] > to) continue;
+        low = std::min(low, y[i]);
+        high = std::max(high, y[i]);
+    }
+    if (high < low) throw std::runtime_error("no samples in the window");
+    return high - low;
+}
+
+double mean_over(const std::vector<double>& t, const std::vector<double>& y, double from, double to) {
+    // trapezoid integral, since ngspice's steps are uneven
+    double area = 0, span = 0;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double a = std::max(t[i - 1], from), b = std::min(t[i], to);
+        if (b <= a) continue;
+        double ya = sample_at(t, y, a), yb = sample_at(t, y, b);
+        area += 0.5 * (ya + yb) * (b - a);
+        span += b - a;
+    }
+    if (span <= 0) throw std::runtime_error("empty averaging window");
+    return area / span;
+}
+
+int level_index(int symbol) {
+    switch (symbol) {
+        case -3: return 0;
+        case -1: return 1;
+        case 1: return 2;
+        case 3: return 3;
+    }
+    throw std::runtime_error("not a PAM4 level: " + std::to_string(symbol));
+}
+
+void LevelSamples::add(int symbol, double value) { at_level[level_index(symbol)].push_back(value); }
+
+static void require_all_levels(const LevelSamples& samples) {
+    for (const auto& level : samples.at_level)
+        if (level.empty()) throw std::runtime_error("a PAM4 level has no samples");
+}
+
+std::array<double, 3> eye_heights(const LevelSamples& samples) {
+    require_all_levels(samples);
+    std::array<double, 3> heights{};
+    for (int eye = 0; eye < 3; ++eye) {
+        const auto& lower = samples.at_level[eye];
+        const auto& upper = samples.at_level[eye + 1];
+        heights[eye] = *std::min_element(upper.begin(), upper.end()) -
+                       *std::max_element(lower.begin(), lower.end());
+    }
+    return heights;
+}
+
+double worst_of(const std::array<double, 3>& values) {
+    return *std::min_element(values.begin(), values.end());
+}
+
+double threshold_margin(const LevelSamples& samples, const std::array<double, 3>& thresholds) {
+    require_all_levels(samples);
+    double margin = std::numeric_limits<double>::infinity();
+    for (int eye = 0; eye < 3; ++eye) {
+        const auto& lower = samples.at_level[eye];
+        const auto& upper = samples.at_level[eye + 1];
+        double above = *std::min_element(upper.begin(), upper.end()) - thresholds[eye];
+        double below = thresholds[eye] - *std::max_element(lower.begin(), lower.end());
+        margin = std::min({margin, above, below});
+    }
+    return margin;
+}
+
+double level_mismatch_ratio(const LevelSamples& samples) {
+    require_all_levels(samples);
+    std::array<double, 4> mean{};
+    for (int i = 0; i < 4; ++i) {
+        const auto& level = samples.at_level[i];
+        double sum = 0;
+        for (double v : level) sum += v;
+        mean[i] = sum / level.size();
+    }
+    double full = mean[3] - mean[0];
+    if (full <= 0) throw std::runtime_error("outer levels are inverted");
+    double smallest = std::min({mean[1] - mean[0], mean[2] - mean[1], mean[3] - mean[2]});
+    return 3 * smallest / full;
+}
+
+int open_span(const std::vector<double>& worst_height_by_offset, int centre) {
+    int n = worst_height_by_offset.size();
+    if (centre < 0 || centre >= n) throw std::runtime_error("centre outside the phase scan");
+    if (worst_height_by_offset[centre] <= 0) return 0;
+    int left = centre, right = centre;
+    while (left - 1 >= 0 && worst_height_by_offset[left - 1] > 0) --left;
+    while (right + 1 < n && worst_height_by_offset[right + 1] > 0) ++right;
+    return right - left + 1;
+}
+
+std::vector<int> word_symbols(const std::array<bool, 24>& bits) {
+    static const int gray[2][2] = {{-3, -1}, {3, 1}};  // [msb][lsb]
+    std::vector<int> symbols;
+    for (int k = 0; k < 8; ++k) symbols.push_back(gray[bits[3 * k + 1]][bits[3 * k]]);
+    return symbols;
+}
+
+double energy_per_bit(const std::vector<double>& t, const std::vector<double>& supply_current,
+                      double vdd, double from, double to) {
+    double power = -mean_over(t, supply_current, from, to) * vdd;
+    if (power <= 0) throw std::runtime_error("the supply delivers no power");
+    return power / 32e9;
+}
+
+Comparison compare_to_pattern(const std::vector<int>& received, const std::vector<int>& pattern) {
+    if (pattern.empty()) throw std::runtime_error("empty pattern");
+    if (received.empty()) throw std::runtime_error("no symbols received");
+    int period = pattern.size();
+    Comparison best;
+    best.errors = std::numeric_limits<long>::max();
+    for (int offset = 0; offset < period; ++offset) {
+        long errors = 0;
+        for (size_t j = 0; j < received.size(); ++j)
+            if (received[j] != pattern[(j + offset) % period]) ++errors;
+        if (errors < best.errors) {
+            best.errors = errors;
+            best.offset = offset;
+        }
+    }
+    best.symbols = received.size();
+    return best;
+}
+
+}  // namespace collevel

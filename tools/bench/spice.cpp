@@ -1,0 +1,115 @@
+#include "spice.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <sys/wait.h>
+
+namespace collevel {
+
+const std::vector<double>& Table::column(const std::string& name) const {
+    for (size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name) return columns[i];
+    throw std::runtime_error("no vector " + name + " in simulation output");
+}
+
+bool Table::has(const std::string& name) const {
+    for (const auto& n : names)
+        if (n == name) return true;
+    return false;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << text;
+    if (!out) throw std::runtime_error("write failed: " + path);
+}
+
+static double parse_number(const std::string& field, const std::string& where) {
+    char* end = nullptr;
+    double value = std::strtod(field.c_str(), &end);
+    if (end == field.c_str() || *end != '\0')
+        throw std::runtime_error("not a number '" + field + "' in " + where);
+    return value;
+}
+
+Table read_wrdata(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("missing simulation output " + path);
+    Table table;
+    std::string line;
+    if (!std::getline(in, line)) throw std::runtime_error("empty simulation output " + path);
+    std::istringstream header(line);
+    std::string name;
+    while (header >> name) table.names.push_back(name);
+    if (table.names.size() < 2) throw std::runtime_error("no vector names in " + path);
+    table.columns.resize(table.names.size());
+
+    size_t row = 0;
+    while (std::getline(in, line)) {
+        ++row;
+        std::istringstream fields(line);
+        std::vector<std::string> items;
+        std::string item;
+        while (fields >> item) items.push_back(item);
+        if (items.empty()) continue;
+        if (items.size() != table.names.size())
+            throw std::runtime_error("row " + std::to_string(row) + " of " + path + " has " +
+                                     std::to_string(items.size()) + " fields, expected " +
+                                     std::to_string(table.names.size()));
+        for (size_t i = 0; i < items.size(); ++i)
+            table.columns[i].push_back(parse_number(items[i], path));
+    }
+    if (table.rows() < 2) throw std::runtime_error("no data rows in " + path);
+    return table;
+}
+
+std::map<std::string, double> read_figures(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("missing log " + path);
+    std::map<std::string, double> figures;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string name, equals, value;
+        if (!(fields >> name >> equals >> value) || equals != "=") continue;
+        char* end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (end != value.c_str() && *end == '\0') figures[name] = number;
+    }
+    return figures;
+}
+
+void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log) {
+    const char* root = std::getenv("PDK_ROOT");
+    std::string pdk = root ? root : "/opt/pdk";
+    write_text(dir + "/.spiceinit",
+               "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
+
+    std::string command = "cd '" + dir + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    int status = std::system(command.c_str());
+    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("ngspice failed on " + dir + "/" + deck + ", see " + log);
+
+    // an aborted transient can still exit 0
+    std::string text = read_text(dir + "/" + log);
+    for (const char* bad : {"simulation(s) aborted", "Timestep too small", "singular matrix",
+                            "Error on line", "ERROR", "failed!"}) {
+        if (text.find(bad) != std::string::npos)
+            throw std::runtime_error(std::string("ngspice reported '") + bad + "' in " + dir + "/" + log);
+    }
+    if (text.find("analysis_done") == std::string::npos)
+        throw std::runtime_error("ngspice never finished its analysis in " + dir + "/" + log);
+}
+
+}  // namespace collevel

@@ -1,0 +1,32 @@
+// ngspice runs and their outputs
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace collevel {
+
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    bool has(const std::string& name) const;
+    size_t rows() const { return columns.empty() ? 0 : columns[0].size(); }
+};
+
+// Reads a file written by `wrdata` with wr_singlescale and wr_vecnames set.
+// Throws on a missing file, a short row or a field that is not a number.
+Table read_wrdata(const std::string& path);
+
+// Reads `name = number` lines from a log; later lines win.
+std::map<std::string, double> read_figures(const std::string& path);
+
+// Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models.
+// Throws when ngspice fails, aborts or never reaches the end of its analysis.
+void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log);
+
+std::string read_text(const std::string& path);
+void write_text(const std::string& path, const std::string& text);
+
+}  // namespace collevel

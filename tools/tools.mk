@@ -1,0 +1,45 @@
+# Channel generator, PRBS pattern and bench transmitter
+
+BUILD ?= build
+TOOLS_CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+CHANNEL_RUN = $(BUILD)/test_channel_run
+
+$(BUILD)/tools:
+	mkdir -p $@
+
+$(BUILD)/tools/chgen: tools/chgen.cpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -o $@ $<
+
+$(BUILD)/tools/txpwl.o: tools/txpwl.cpp tools/txpwl.hpp tools/prbs.hpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -c -o $@ $<
+
+$(BUILD)/tools/test_prbs: tests/test_prbs.cpp $(BUILD)/tools/txpwl.o tools/prbs.hpp tools/txpwl.hpp
+	$(CXX) $(TOOLS_CXXFLAGS) -Itools -o $@ $< $(BUILD)/tools/txpwl.o
+
+$(BUILD)/tools/test_channel: tests/test_channel.cpp $(BUILD)/tools/txpwl.o tools/txpwl.hpp
+	$(CXX) $(TOOLS_CXXFLAGS) -Itools -o $@ $< $(BUILD)/tools/txpwl.o
+
+channel: $(BUILD)/tools/chgen
+	$(BUILD)/tools/chgen bench/channel.sp
+
+# The committed channel must match its generator before it is simulated
+test-channel: $(BUILD)/tools/chgen $(BUILD)/tools/test_channel
+	$(BUILD)/tools/chgen $(BUILD)/tools/channel.sp > /dev/null
+	cmp $(BUILD)/tools/channel.sp bench/channel.sp || \
+		(echo "bench/channel.sp is stale, run make channel" && false)
+	$(BUILD)/tools/test_channel tests/test_channel.sp $(CHANNEL_RUN)
+
+test-prbs: $(BUILD)/tools/test_prbs
+	$(BUILD)/tools/test_prbs
+
+plot-channel: test-channel
+	mkdir -p doc/plots
+	gnuplot -e "set terminal pngcairo size 640,400 font ',10'; \
+		set output 'doc/plots/channel_loss.png'; \
+		set xlabel 'Frequency (GHz)'; set ylabel 'SDD21 (dB)'; \
+		set xrange [0:32]; set yrange [-20:0]; set grid; set key off; \
+		plot '$(CHANNEL_RUN)/sdd21.dat' using 1:2 with lines lw 2 lc rgb '#1f4e9c', \
+		'$(CHANNEL_RUN)/sdd21_8ghz.dat' using 1:2 with points pt 7 ps 1.2 lc rgb '#c0392b', \
+		'' using 1:2:(sprintf('  %.2f dB at 8 GHz', \$$2)) with labels left offset 0.5,0.8"
+
+.PHONY: channel test-channel test-prbs plot-channel
