@@ -51,3 +51,27 @@ test: test-units
 
 clean:
 	rm -rf $(BUILD)
+
+# plots from a recorded lane run at the typical corner (make lane first)
+LANE_RUN ?= build/signoff/collevel.sim.lane/spec/lane/tt
+
+plot-eye:
+	@test -s $(LANE_RUN)/lane/eye.txt || (echo "no lane run in $(LANE_RUN), run make lane" && false)
+	gnuplot -e "set terminal pngcairo size 640,400 font ',10'; \
+		set output 'doc/plots/eye_tt.png'; \
+		set xlabel 'Time from the sampling instant (ps)'; set ylabel 'vop - von (mV)'; \
+		set xrange [-62:62]; set grid; set key off; \
+		plot '$(LANE_RUN)/lane/eye.txt' using 1:2 with dots lc rgb '#1f4e9c'"
+
+plot-trace:
+	@test -s $(LANE_RUN)/model/trace.csv || (echo "no lane run in $(LANE_RUN), run make lane" && false)
+	gnuplot -e "set terminal pngcairo size 640,400 font ',10'; \
+		set output 'doc/plots/training_tt.png'; set datafile separator ','; \
+		set xlabel 'Word (1 GHz)'; set ylabel 'DAC code'; set grid; set key bottom right; \
+		set xrange [0:1500]; \
+		plot '$(LANE_RUN)/model/trace.csv' every ::1 using 1:(\$$4) with lines lw 2 title 'lo', \
+		'' every ::1 using 1:(\$$5) with lines lw 2 title 'mid', \
+		'' every ::1 using 1:(\$$6) with lines lw 2 title 'hi', \
+		'' every ::1 using 1:(\$$7) with lines lw 2 title 'err'"
+
+.PHONY: plot-eye plot-trace

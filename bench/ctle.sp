@@ -1,18 +1,18 @@
-* ctle bench: rx_term, bias and ctle with eight slicer loads per output
+* ctle bench: rx_term, bias and ctle loaded by eight slicers
 .include cells/rx_term.sp
 .include cells/bias.sp
 .include cells/ctle.sp
+.include cells/slicer.sp
 
 * default corner
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+
 .param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
 
 * supplies, one source per cell to split the power
 Vterm vddterm 0 {vdd}
 Vbias vddbias 0 {vdd}
 Vctle vddctle 0 {vdd}
-Vslicer vslicer 0 0.25
 
 * reference current, ideal source with 100k in parallel
 Iref 0 iref 50u
@@ -47,89 +47,18 @@ Cwvbndac vbn_dac 0 {wire*wirescale}   $ wire estimate
 Cwvop vop 0 {wire*wirescale}   $ wire estimate
 Cwvon von 0 {wire*wirescale}   $ wire estimate
 
-* slicer inputs on vop, eight slicers of four instances
-Nlp1 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp2 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp3 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp4 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp5 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp6 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp7 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp8 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp9 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp10 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp11 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp12 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp13 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp14 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp15 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp16 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp17 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp18 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp19 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp20 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp21 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp22 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp23 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp24 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp25 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp26 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp27 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp28 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp29 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp30 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp31 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nlp32 vslicer vop vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Cwslicerp1 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp2 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp3 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp4 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp5 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp6 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp7 vop 0 {wire*wirescale}   $ wire estimate
-Cwslicerp8 vop 0 {wire*wirescale}   $ wire estimate
+* eight slicers on the outputs, held in reset, as the load
+Vclkoff clkoff 0 0
+Vth vth 0 {vdd-0.2}
+Xslicer0 vop von vth vth clkoff outp0 outn0 vddctle 0 slicer
+Xslicer1 vop von vth vth clkoff outp1 outn1 vddctle 0 slicer
+Xslicer2 vop von vth vth clkoff outp2 outn2 vddctle 0 slicer
+Xslicer3 vop von vth vth clkoff outp3 outn3 vddctle 0 slicer
+Xslicer4 vop von vth vth clkoff outp4 outn4 vddctle 0 slicer
+Xslicer5 vop von vth vth clkoff outp5 outn5 vddctle 0 slicer
+Xslicer6 vop von vth vth clkoff outp6 outn6 vddctle 0 slicer
+Xslicer7 vop von vth vth clkoff outp7 outn7 vddctle 0 slicer
 
-* slicer inputs on von
-Nln1 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln2 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln3 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln4 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln5 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln6 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln7 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln8 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln9 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln10 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln11 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln12 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln13 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln14 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln15 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln16 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln17 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln18 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln19 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln20 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln21 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln22 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln23 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln24 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln25 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln26 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln27 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln28 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln29 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln30 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln31 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Nln32 vslicer von vslicer 0 nmos_lvt l=20n nfin=4   $ slicer input instance
-Cwslicern1 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern2 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern3 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern4 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern5 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern6 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern7 von 0 {wire*wirescale}   $ wire estimate
-Cwslicern8 von 0 {wire*wirescale}   $ wire estimate
 
 .control
 * operating point

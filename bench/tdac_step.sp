@@ -35,9 +35,10 @@ Rb0 d0 b0 1k
 Xdac b7 b6 b5 b4 b3 b2 b1 b0 vbn vthp vthn vdd vss tdac
 
 * slicer threshold pair, 4 x 4 fins a side
-* Drains and sources sit on separate 0.25 V sources. Tied together on one node,
-* the idle devices leave a singular matrix and an op can pin vthp off its value.
-Vdrain sd 0 0.25
+* Sources sit at 0.25 V and drains 50 mV above. With no drain-source voltage the
+* idle devices leave a singular matrix, and an op can then pin vthp or vthn off
+* its value.
+Vdrain sd 0 0.3
 Vsource ss 0 0.25
 Nloadp1 sd vthp ss vss nmos_lvt l=20n nfin=4
 Nloadp2 sd vthp ss vss nmos_lvt l=20n nfin=4

@@ -106,3 +106,57 @@ First review of the plan
      - CPU ledger, characterisation by DC sweeps and bisection, faults on short
        benches, cpu_s printed by every command bench.
      - ``doc/cpu_ledger.rst`` and cpu_s of the lane bench.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, without simulation, gave four more
+cases. Each was checked against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In parallel offset calibration the three data slicers of a phase sit near zero and
+       decide independently, but the logic only sees msb = t_mid and lsb = t_lo xor t_hi.
+       With mid at 1 and lo and hi at 0 the logic rebuilds lo = hi = 1, so the search
+       moves their codes the wrong way. Two full passes take 1,280 words, over the
+       1,024-word watchdog.
+     - blocks offset calibration
+     - Calibrate lo and hi in separate passes with the other parked at code 255, read
+       lsb directly, and shorten the trial to 48 words (960 words in all). Mid and err
+       run in either pass.
+     - pending: offset calibration is not built yet (``offset_calibration`` in the
+       pending list carries the rule).
+   * - 2
+     - The logic samples dout on clk2g, but neither dout's valid window nor clk1g's skew
+       to clk2g is measured, so the flow can be constrained with aligned edges while
+       the 2:1 stage mixes half-words on the chip.
+     - can corrupt the 32-bit word
+     - Measure both at the demux pins in the lane at every corner with the logic's load,
+       and use them as the flow's clock and input constraints.
+     - partly covered: ``bench/demux14.sp`` shows dout stable from 84 ps before to
+       106 ps after clk2g's rising edge and clk1g within 0.1 ps of clk2g at tt and ss
+       (schematic, no mismatch). The lane measurement and the flow constraints are
+       pending (``demux_logic_timing``).
+   * - 3
+     - With a nominal step of 3.4 mV and 0.25 LSB σ of DNL, the worst of 124 major
+       carries over four draws reaches about 5.6 mV, over the 4 mV limit.
+     - blocks dac_step
+     - Plan a nominal step of 2.6 to 2.9 mV and at most 0.1 LSB σ of DNL.
+     - The first cut has a 2.75 mV nominal step at tt. Its mismatch behaviour is open
+       until the dac bench runs draws 1 to 4 (``dac_mismatch_step``).
+   * - 4
+     - The DAC's full scale is a fraction of vdd, so every threshold moves with the
+       supply, 4 mV at the hi threshold for a 20 mV ripple peak at ss. The model's
+       constant offset sensitivity misses it.
+     - the model can pass the ripple row wrongly
+     - Characterise V_i(code, VDD) at the operating codes and both ripple extremes.
+     - pending: the model's ripple run is not built yet
+       (``model_ripple_dac_scaling``).
