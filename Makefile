@@ -61,7 +61,7 @@ plot-eye:
 		set output 'doc/plots/eye_tt.png'; \
 		set xlabel 'Time from the sampling instant (ps)'; set ylabel 'vop - von (mV)'; \
 		set xrange [-62:62]; set grid; set key off; \
-		plot '$(LANE_RUN)/lane/eye.txt' using 1:2 with dots lc rgb '#1f4e9c'"
+		plot '$(LANE_RUN)/lane/eye.txt' using 1:2 with lines lw 0.5 lc rgb '#1f4e9c'"
 
 plot-trace:
 	@test -s $(LANE_RUN)/model/trace.csv || (echo "no lane run in $(LANE_RUN), run make lane" && false)

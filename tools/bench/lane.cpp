@@ -481,10 +481,12 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
 
     // eye traces for the plot, one UI either side of each sampling instant
     std::string eye = "# offset_ps difference_mv, slicer input around each sampling instant\n";
-    for (double at : instants)
-        for (int s = -62; s <= 62; s += 2)
+    for (double at : instants) {
+        for (int s = -62; s <= 62; ++s)
             if (at + s * 1e-12 < t.back())
                 eye += std::to_string(s) + " " + number(1e3 * sample_at(t, difference, at + s * 1e-12)) + "\n";
+        eye += "\n";
+    }
     write_text(dir + "/eye.txt", eye);
     figures.sampling_phase = model.tau;
 
