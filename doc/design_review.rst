@@ -150,8 +150,11 @@ cases. Each was checked against the design as it stands.
        carries over four draws reaches about 5.6 mV, over the 4 mV limit.
      - blocks dac_step
      - Plan a nominal step of 2.6 to 2.9 mV and at most 0.1 LSB σ of DNL.
-     - The first cut has a 2.75 mV nominal step at tt. Its mismatch behaviour is open
-       until the dac bench runs draws 1 to 4 (``dac_mismatch_step``).
+     - Still open. The first cut has a 2.61 to 2.89 mV nominal step over the five
+       corners, but two mismatch draws of the DAC alone at tt gave largest steps of 4.64
+       and 4.76 mV (0.34 to 0.40 LSB σ at the unary carries), because each unit has two
+       source instances, not four. Listed as ``dac_mismatch_step`` until the dac bench
+       runs draws 1 to 4 on a redesigned unit.
    * - 4
      - The DAC's full scale is a fraction of vdd, so every threshold moves with the
        supply, 4 mV at the hi threshold for a 20 mV ripple peak at ss. The model's

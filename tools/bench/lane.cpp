@@ -77,37 +77,57 @@ std::string code_sources(const std::array<int, slicers>& codes, double vdd) {
     return text;
 }
 
-// DAC transfer: one DC sweep over all codes, bits made from the sweep by the bench
+// DAC transfer: one operating point a code, each from scratch, because a DC sweep
+// that carries the last code's solution fails to converge at the cold corners
 DacTransfer characterise_dac(const Corner& corner) {
     std::string dir = make_folder(corner.dir, "dac");
     std::string deck = "* collevel-rx threshold DAC transfer at " + corner.name + "\n";
     deck += deck_preamble(corner, 1.0, false);
     deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
     deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
-    deck += "Vcode codein 0 0\n";
     for (int b = 0; b < 8; ++b) {
-        std::string weight = number(std::pow(2.0, b));
-        deck += "Bbit" + std::to_string(b) + " bitsrc" + std::to_string(b) +
-                " 0 V = vdd * (floor((v(codein) + 0.5)/" + weight + ") - 2*floor((v(codein) + 0.5)/" +
-                number(std::pow(2.0, b + 1)) + "))\n";
-        deck += "Rbit" + std::to_string(b) + " bitsrc" + std::to_string(b) + " b" + std::to_string(b) +
-                " 100\n";
+        std::string bit = std::to_string(b);
+        deck += "Vbit" + bit + " bitsrc" + bit + " 0 0\nRbit" + bit + " bitsrc" + bit + " b" + bit + " 100\n";
     }
     deck += "Xdac b7 b6 b5 b4 b3 b2 b1 b0 vbn_dac vthp vthn vdd 0 tdac\n";
-    // slicer threshold pair as the load
-    deck += "Xload vcm vcm vthp vthn 0 lp ln vdd 0 slicer\nVcm vcm 0 {vdd*5/7}\n";
-    deck += ".dc Vcode 0 255 1\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            "wrdata dac.txt v(vthp) v(vthn)\necho analysis_done\n.endc\n.end\n";
+    deck += ".control\n"
+            "op\nlet supply = v(vdd)\nset opname = $curplot\nsetplot const\n"
+            "let supply = {$opname}.supply\ndestroy $opname\n"
+            "let code = 0\n"
+            "while code < 256\n"
+            "  reset\n  let rest = code\n  let weight = 128\n"
+            "  foreach bit 7 6 5 4 3 2 1 0\n"
+            "    let level = 0\n"
+            "    if rest ge weight\n      let level = supply\n      let rest = rest - weight\n    end\n"
+            "    alter vbit$bit dc = $&level\n    let weight = weight / 2\n"
+            "  end\n"
+            "  op\n  set opname = $curplot\n  setplot const\n"
+            "  let difference = {$opname}.v(vthp) - {$opname}.v(vthn)\n"
+            "  let common = ({$opname}.v(vthp) + {$opname}.v(vthn)) / 2\n"
+            "  echo dac $&code $&difference $&common\n"
+            "  destroy $opname\n  let code = code + 1\n"
+            "end\necho analysis_done\n.endc\n.end\n";
     write_text(dir + "/dac.sp", deck);
     run_ngspice(dir, "dac.sp", "dac.log");
 
-    Table table = read_wrdata(dir + "/dac.txt");
-    const auto& p = table.column("v(vthp)");
-    const auto& n = table.column("v(vthn)");
-    if (p.size() != 256) throw std::runtime_error("DAC sweep did not give 256 codes");
     DacTransfer dac;
-    for (int code = 0; code < 256; ++code) dac.difference.push_back(p[code] - n[code]);
-    dac.common_mode = 0.5 * (p[128] + n[128]);
+    dac.difference.assign(256, std::nan(""));
+    std::istringstream log(read_text(dir + "/dac.log"));
+    std::string line;
+    int seen = 0;
+    while (std::getline(log, line)) {
+        std::istringstream fields(line);
+        std::string word;
+        int code;
+        double difference, common;
+        if (!(fields >> word) || word != "dac") continue;
+        if (!(fields >> code >> difference >> common) || code < 0 || code > 255)
+            throw std::runtime_error("garbled DAC line: " + line);
+        dac.difference[code] = difference;
+        if (code == 128) dac.common_mode = common;
+        ++seen;
+    }
+    if (seen != 256) throw std::runtime_error("DAC transfer gave " + std::to_string(seen) + " of 256 codes");
     return dac;
 }
 
@@ -395,10 +415,21 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     deck += slice;
     op += slice;
 
-    // a 100 Gohm shunt on every node lets the undriven demux outputs solve
-    op += ".options rshunt=1e11\n.control\nop\nprint all > op.txt\necho analysis_done\n.endc\n.end\n";
-    write_text(dir + "/op.sp", op);
-    run_ngspice(dir, "op.sp", "op.log");
+    // A shunt on every node lets the undriven demux outputs solve. The largest shunt
+    // that converges is taken; it only sets the transient's starting point.
+    bool solved = false;
+    for (const char* shunt : {"1e11", "1e9", "1e8"}) {
+        write_text(dir + "/op.sp", op + ".options rshunt=" + shunt +
+                                       "\n.control\nop\nprint all > op.txt\necho analysis_done\n.endc\n.end\n");
+        try {
+            run_ngspice(dir, "op.sp", "op.log");
+            solved = true;
+            break;
+        } catch (const std::exception&) {
+            std::rename((dir + "/op.log").c_str(), (dir + "/op_rshunt_" + shunt + ".log").c_str());
+        }
+    }
+    if (!solved) throw std::runtime_error("no operating point for the lane, see " + dir + "/op_rshunt_*.log");
     std::string initial = "* start of the transient, from op.sp\n";
     {
         std::istringstream lines(read_text(dir + "/op.txt"));

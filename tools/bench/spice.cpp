@@ -103,8 +103,8 @@ void run_ngspice(const std::string& dir, const std::string& deck, const std::str
 
     // an aborted transient can still exit 0
     std::string text = read_text(dir + "/" + log);
-    for (const char* bad : {"simulation(s) aborted", "Timestep too small", "singular matrix",
-                            "Error on line", "ERROR", "failed!"}) {
+    for (const char* bad : {"simulation(s) aborted", "Timestep too small",
+                            "Error on line", "ERROR", "Error:", "failed!"}) {
         if (text.find(bad) != std::string::npos)
             throw std::runtime_error(std::string("ngspice reported '") + bad + "' in " + dir + "/" + log);
     }

@@ -28,7 +28,35 @@ whole slice on transistors with those codes, through the channel and the package
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run` of `signoff/collevel.toml` on a clean clone
+(19 December, nominal devices, no mismatch draw). Every lane figure is from the schematic
+(transistors with the estimated 0.15 fF wire loads), with the PRBS7 pattern sent through
+the channel and the package supply. The lane compares 128 symbols a corner, which proves
+the data path and the codes but no low error rate.
+
+| Figure | tt | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|
+| symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
+| worst eye at the slicer input (mV) | 51.9 | 34.3 | 67.1 | at least 30 at ss |
+| eye width (UI) | 0.48 | 0.34 | 0.62 | at least 0.30 at ss |
+| smallest threshold margin (mV) | 22.5 | 9.3 | 28.0 | printed |
+| on-die supply noise (mVpp) | 0.83 | 0.62 | 1.23 | at most 40 at ss |
+| energy (pJ/bit) | 0.042 | 0.037 | 0.051 | at most 0.6 at tt |
+| level ratio at the slicer input | 0.956 | 0.907 | 0.965 | |
+| model's middle eye against the transistors (%) | 1.1 | 24.8 | 0.6 | at most 20 |
+| loop codes lo / mid / hi / err | 68 / 127 / 186 / 215 | 65 / 128 / 191 / 222 | 87 / 128 / 169 / 190 | |
+
+The CTLE peaks 9.6 dB (ss_hot) and 10.1 dB (ss_cold) at 8 GHz over its DC gain with
+eight slicers as its load (`bench/ctle.sp`, schematic), against at least 6 dB. The
+lane at ss_cold and ff_cold did not run in that sign-off: the DAC's DC sweep failed to
+converge at ss_cold and the slice's operating point at ff_cold. Both steps were changed
+afterwards (one operating point a DAC code, and a falling shunt on the operating point).
+
+The codes come from the link model, which trains both phases' level loops on the pulse
+response and DAC transfer measured at the same corner. With nominal devices there is no
+offset calibration yet, so every zero code is the DAC code whose threshold is nearest
+0 V. Every row that is not met or not built is listed, with its reason, in
+`signoff/pending`.
 
 ## Running
 
