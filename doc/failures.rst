@@ -48,3 +48,24 @@ The DAC sweep makes the eight bits from one swept voltage. Its first version add
 0.01 inside the floor for bit 7, so code 127 read as 255 and the transfer showed a
 full-scale jump at mid code. The bits are now taken from the code plus one half, which
 never lies near an integer boundary.
+
+Lane sampled 25 ps early
+------------------------
+
+The first whole lane at tt gave 34 symbol errors in 128 with every eye closed at the
+sampling instant. The bench placed the clock edges for a first symbol at 100 ps, but
+the transmitter starts symbols on the 62.5 ps grid, so the first one left at 125 ps and
+every sample fell 25 ps ahead of the model's eye centre. The eye 25 ps later was 52 to
+66 mV, as the model predicted. The transmitter now starts at exactly two symbol periods
+and the clock delay is taken from that time, and the same lane ran with no error.
+
+DAC sweep and lane operating point at the cold corners
+------------------------------------------------------
+
+In the first clean-clone sign-off the DAC's DC sweep stopped at code 56 at ss_cold
+(Newton carried from one code to the next across a jump of every bit), and the
+operating point of the slice's analog part failed at ff_cold with a 100 GΩ shunt. The
+DAC transfer is now one operating point a code, each from scratch, and the lane tries
+shunts of 100 GΩ, 1 GΩ and 100 MΩ in turn for its starting point. A singular-matrix
+warning inside gmin stepping is no longer taken as a failed run, because ngspice
+recovers from it; an error, an aborted analysis or a missing end marker still is.
