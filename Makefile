@@ -57,7 +57,7 @@ LANE_RUN ?= build/signoff/collevel.sim.lane/spec/lane/tt
 
 plot-eye:
 	@test -s $(LANE_RUN)/lane/eye.txt || (echo "no lane run in $(LANE_RUN), run make lane" && false)
-	gnuplot -e "set terminal pngcairo size 640,400 font ',10'; \
+	gnuplot -e "set terminal png size 640,400; \
 		set output 'doc/plots/eye_tt.png'; \
 		set xlabel 'Time from the sampling instant (ps)'; set ylabel 'vop - von (mV)'; \
 		set xrange [-62:62]; set grid; set key off; \

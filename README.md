@@ -52,6 +52,14 @@ lane at ss_cold and ff_cold did not run in that sign-off: the DAC's DC sweep fai
 converge at ss_cold and the slice's operating point at ff_cold. Both steps were changed
 afterwards (one operating point a DAC code, and a falling shunt on the operating point).
 
+Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
+(schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
+sampling instant of the tt lane and `training_tt.png` the model's codes during training
+at tt, both from the sign-off run above (`make plot-eye plot-trace` on its run folder).
+The eye shows that the model's sampling instant sits about 15 ps ahead of the centre of
+the transistors' eye at tt, which costs eye height that a later clock-phase step can win
+back.
+
 The codes come from the link model, which trains both phases' level loops on the pulse
 response and DAC transfer measured at the same corner. With nominal devices there is no
 offset calibration yet, so every zero code is the DAC code whose threshold is nearest
