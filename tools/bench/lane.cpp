@@ -415,10 +415,11 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     deck += slice;
     op += slice;
 
-    // A shunt on every node lets the undriven demux outputs solve. The largest shunt
-    // that converges is taken; it only sets the transient's starting point.
+    // A shunt on every node lets the undriven demux outputs solve. It only sets the
+    // transient's starting point. 1 Gohm goes first because 100 Gohm failed at both cold
+    // corners, each time after ten minutes of ngspice's transient operating point.
     bool solved = false;
-    for (const char* shunt : {"1e11", "1e9", "1e8"}) {
+    for (const char* shunt : {"1e9", "1e11", "1e8"}) {
         write_text(dir + "/op.sp", op + ".options rshunt=" + shunt +
                                        "\n.control\nop\nprint all > op.txt\necho analysis_done\n.endc\n.end\n");
         try {
