@@ -34,23 +34,22 @@ The figures below come from one `signoff run` of `signoff/collevel.toml` on a cl
 the channel and the package supply. The lane compares 128 symbols a corner, which proves
 the data path and the codes but no low error rate.
 
-| Figure | tt | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|
-| symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 51.9 | 34.3 | 67.1 | at least 30 at ss |
-| eye width (UI) | 0.48 | 0.34 | 0.62 | at least 0.30 at ss |
-| smallest threshold margin (mV) | 22.5 | 9.3 | 28.0 | printed |
-| on-die supply noise (mVpp) | 0.83 | 0.62 | 1.23 | at most 40 at ss |
-| energy (pJ/bit) | 0.042 | 0.037 | 0.051 | at most 0.6 at tt |
-| level ratio at the slicer input | 0.956 | 0.907 | 0.965 | |
-| model's middle eye against the transistors (%) | 1.1 | 24.8 | 0.6 | at most 20 |
-| loop codes lo / mid / hi / err | 68 / 127 / 186 / 215 | 65 / 128 / 191 / 222 | 87 / 128 / 169 / 190 | |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
+| worst eye at the slicer input (mV) | 51.9 | 34.3 | 30.1 | 73.0 | 67.1 | at least 30 at ss |
+| eye width (UI) | 0.48 | 0.34 | **0.27** | 0.61 | 0.62 | at least 0.30 at ss |
+| smallest threshold margin (mV) | 22.5 | 9.3 | 6.3 | 30.8 | 28.0 | printed |
+| on-die supply noise (mVpp) | 0.83 | 0.62 | 0.67 | 1.15 | 1.23 | at most 40 at ss |
+| energy (pJ/bit) | 0.042 | 0.037 | 0.036 | 0.048 | 0.051 | at most 0.6 at tt |
+| level ratio at the slicer input | 0.956 | 0.907 | 0.917 | 0.961 | 0.965 | |
+| model's middle eye against the transistors (%) | 1.1 | **24.8** | 12.0 | 0.9 | 0.6 | at most 20 |
+| loop codes lo / mid / hi / err | 68 / 127 / 186 / 215 | 65 / 128 / 191 / 222 | 54 / 128 / 202 / 238 | 79 / 128 / 177 / 200 | 87 / 128 / 169 / 190 | |
 
-The CTLE peaks 9.6 dB (ss_hot) and 10.1 dB (ss_cold) at 8 GHz over its DC gain with
-eight slicers as its load (`bench/ctle.sp`, schematic), against at least 6 dB. The
-lane at ss_cold and ff_cold did not run in that sign-off: the DAC's DC sweep failed to
-converge at ss_cold and the slice's operating point at ff_cold. Both steps were changed
-afterwards (one operating point a DAC code, and a falling shunt on the operating point).
+Two binding rows are missed and stand in `signoff/pending`: the eye width at ss_cold
+(0.272 UI) and the model's agreement at ss_hot (24.8 %). The CTLE peaks 9.6 dB (ss_hot)
+and 10.1 dB (ss_cold) at 8 GHz over its DC gain with eight slicers as its load
+(`bench/ctle.sp`, schematic), against at least 6 dB.
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
