@@ -68,4 +68,8 @@ Whole CI run
 In the first clean-clone sign-off of 19 December the lane printed cpu_s of 1,541 (tt),
 1,042 (ss_hot) and 1,534 (ff_hot), and the whole CI run took 28 minutes of wall time on
 8 cores. The DAC transfer has since moved from one DC sweep to one operating point a
-code, which adds about 3 CPU-min to each lane run (3.7 min at ss_cold).
+code, which adds about 3 CPU-min to each lane run (3.7 min at ss_cold). In the second
+sign-off the lane printed 1,666 (tt), 2,530 (ss_cold) and 2,630 (ff_cold); at both cold
+corners about ten of those minutes went into a 100 GΩ operating point that failed before
+the 1 GΩ one converged, and that run took 46 minutes of wall time. The 1 GΩ shunt now
+goes first.
