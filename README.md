@@ -46,7 +46,10 @@ the data path and the codes but no low error rate.
 | model's middle eye against the transistors (%) | 1.1 | **24.8** | 12.0 | 0.9 | 0.6 | at most 20 |
 | loop codes lo / mid / hi / err | 68 / 127 / 186 / 215 | 65 / 128 / 191 / 222 | 54 / 128 / 202 / 238 | 79 / 128 / 177 / 200 | 87 / 128 / 169 / 190 | |
 
-Two binding rows are missed and stand in `signoff/pending`: the eye width at ss_cold
+A later clean-clone run, after the lane's starting point moved to a 1 GΩ shunt, gave the
+same symbols and errors and eyes within 0.1 mV (ss_hot 34.4 mV, ss_cold 30.1 mV), and
+ended in `SIGNOFF OPEN` with every failed row on the pending list. Two binding rows are
+missed and stand in `signoff/pending`: the eye width at ss_cold
 (0.272 UI) and the model's agreement at ss_hot (24.8 %). The CTLE peaks 9.6 dB (ss_hot)
 and 10.1 dB (ss_cold) at 8 GHz over its DC gain with eight slicers as its load
 (`bench/ctle.sp`, schematic), against at least 6 dB.
