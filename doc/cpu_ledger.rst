@@ -73,5 +73,5 @@ sign-off the lane printed 1,666 (tt), 2,530 (ss_cold) and 2,630 (ff_cold); at bo
 corners about ten of those minutes went into a 100 GΩ operating point that failed before
 the 1 GΩ one converged, and that run took 46 minutes of wall time. The 1 GΩ shunt now
 goes first, and the third clean-clone run, with every operating point converging at
-1 GΩ, took 30 minutes of wall time (lane cpu_s 1,121 at ss_hot to about 2,000 at
+1 GΩ, took 30 minutes of wall time (lane cpu_s 1,121 at ss_hot to 1,753 at
 ff_cold).
