@@ -6,16 +6,16 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure clean
+.PHONY: all lane test test-units test-measure test-mismatch clean
 
-all: $(BUILD)/tools/collevel_bench model
+all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
 include tools/tools.mk
 include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
-	tools/bench/corner.cpp tools/txpwl.cpp
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
 $(BUILD)/obj/%.o: %.cpp
@@ -34,6 +34,20 @@ $(BUILD)/tests/test_measure: $(BUILD)/obj/tests/test_measure.o $(BUILD)/obj/tool
 test-measure: $(BUILD)/tests/test_measure
 	$(BUILD)/tests/test_measure tests/cases
 
+$(BUILD)/tools/collevel_flatten: $(BUILD)/obj/tools/bench/flatten_main.o $(BUILD)/obj/tools/bench/mismatch.o \
+		$(BUILD)/obj/tools/bench/spice.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+$(BUILD)/tests/test_mismatch: $(BUILD)/obj/tests/test_mismatch.o $(BUILD)/obj/tools/bench/mismatch.o \
+		$(BUILD)/obj/tools/bench/spice.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-mismatch: $(BUILD)/tests/test_mismatch
+	@mkdir -p $(BUILD)/test_mismatch_run
+	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
+
 -include $(wildcard $(BUILD)/obj/*/*.d $(BUILD)/obj/*/*/*.d)
 
 # the lane at the typical corner
@@ -42,7 +56,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-prbs test-channel test-model
+	@tools/run_tests.sh $(MAKE) test-measure test-mismatch test-prbs test-channel test-model
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,3 @@
+.subckt odd a b
+L1 a b 1n
+.ends odd

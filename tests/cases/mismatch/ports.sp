@@ -1,0 +1,2 @@
+* wrong port count
+X1 a b c block

@@ -1,0 +1,2 @@
+* unknown cell
+X1 a b nocell

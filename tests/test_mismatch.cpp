@@ -1,0 +1,150 @@
+// Tests of the netlist flattener and its mismatch draws
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "bench/mismatch.hpp"
+#include "bench/spice.hpp"
+
+using namespace collevel;
+
+static int failures = 0;
+
+static void check(bool condition, const std::string& what) {
+    std::cout << (condition ? "pass  " : "FAIL  ") << what << "\n";
+    if (!condition) ++failures;
+}
+
+static bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+static std::string line_of(const std::string& text, const std::string& start) {
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(start, 0) == 0) return line;
+    return "";
+}
+
+static double delvtrand_of(const std::string& line) {
+    size_t at = line.find("delvtrand=");
+    if (at == std::string::npos) return NAN;
+    return std::stod(line.substr(at + 10));
+}
+
+template <typename Action>
+static bool throws(Action action) {
+    try {
+        action();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::cerr << "usage: test_mismatch CASES_DIR RUN_DIR\n";
+        return 2;
+    }
+    const std::string cases = std::filesystem::absolute(argv[1]).string() + "/mismatch/";
+    const std::string run = argv[2];
+
+    SubcircuitLibrary library;
+    library.add_file(cases + "cells.sp");
+    const std::string deck = read_text(cases + "deck.sp");
+
+    // nodes, names and nesting
+    Draw nominal;
+    std::string flat = flatten_deck(library, deck, nominal);
+    check(line_of(flat, "N.xtop.xp.n1 ") == "N.xtop.xp.n1 xtop.mid a xtop.xp.tail 0 nmos_lvt l=20n nfin=2",
+          "transistor nodes through two levels");
+    check(line_of(flat, "R.xtop.xp.r1 ") == "R.xtop.xp.r1 xtop.xp.tail 0 {1k*rscale}", "resistor keeps its scaled value");
+    check(line_of(flat, "C.xtop.xl.c1 ") == "C.xtop.xl.c1 xtop.mid out {1f*cscale}", "nested definition expands");
+    check(line_of(flat, "R.xtop.rload ") == "R.xtop.rload vdd out 2k", "continuation line joined");
+    check(contains(flat, "Vdd vdd 0 0.7"), "other lines pass through");
+    check(!contains(flat, "delvtrand"), "seed 0 draws nothing");
+
+    // draws
+    Draw first;
+    first.seed = 1;
+    std::string drawn = flatten_deck(library, deck, first);
+    double n1 = delvtrand_of(line_of(drawn, "N.xtop.xp.n1 "));
+    double n2 = delvtrand_of(line_of(drawn, "N.xtop.xp.n2 "));
+    check(std::fabs(n1 / (0.012 * draw_normal(1, "xtop.xp.n1")) - 1) < 1e-5, "delvtrand is sigma times the path's deviate");
+    check(n1 != n2, "two devices draw apart");
+    check(drawn == flatten_deck(library, deck, first), "a draw repeats");
+    Draw second = first;
+    second.seed = 2;
+    check(delvtrand_of(line_of(flatten_deck(library, deck, second), "N.xtop.xp.n1 ")) != n1, "seeds draw apart");
+    Draw wide = first;
+    wide.sigma_v = 0.024;
+    check(std::fabs(delvtrand_of(line_of(flatten_deck(library, deck, wide), "N.xtop.xp.n1 ")) - 2 * n1) < 1e-6 * std::fabs(n1),
+          "delvtrand scales with sigma");
+
+    // a block alone draws as it does in place
+    Draw aliased = first;
+    aliased.alias["xalone"] = "xtop.xp";
+    std::string alone = flatten_deck(library, deck, aliased);
+    check(std::fabs(delvtrand_of(line_of(alone, "N.xalone.n1 ")) - n1) < 1e-8, "alias gives the same device the same draw");
+    check(std::fabs(delvtrand_of(line_of(drawn, "N.xalone.n1 ")) - n1) > 1e-6, "without the alias it draws apart");
+
+    // the deviate's statistics: 20,000 paths
+    double sum = 0, squares = 0;
+    const int count = 20000;
+    for (int i = 0; i < count; ++i) {
+        double z = draw_normal(7, "x.n" + std::to_string(i));
+        sum += z;
+        squares += z * z;
+    }
+    double mean = sum / count, sigma = std::sqrt(squares / count - mean * mean);
+    std::printf("      deviate mean %.4f, sigma %.4f over %d paths\n", mean, sigma, count);
+    check(std::fabs(mean) < 0.03, "deviate mean near 0");
+    check(std::fabs(sigma - 1) < 0.03, "deviate sigma near 1");
+
+    // bad inputs fail
+    check(throws([&] { SubcircuitLibrary l; l.add_file(cases + "unterminated.sp"); }), "unterminated .subckt fails");
+    check(throws([&] { SubcircuitLibrary l; l.add_file(cases + "missing.sp"); }), "missing file fails");
+    check(throws([&] {
+              SubcircuitLibrary l;
+              l.add_file(cases + "inductor.sp");
+              flatten_deck(l, "X1 a b odd\n", first);
+          }),
+          "unknown element fails");
+    check(throws([&] { flatten_deck(library, read_text(cases + "ports.sp"), first); }), "wrong port count fails");
+    check(throws([&] { flatten_deck(library, read_text(cases + "unknown.sp"), first); }), "unknown subcircuit fails");
+
+    // ngspice takes the flat netlist and the draw moves the device
+    const char* root = std::getenv("PDK_ROOT");
+    std::string pdk = root ? root : "/opt/pdk";
+    std::string header = "* flattener check\n.include " + pdk + "/asap7/models/ngspice/7nm_TT.pm\n"
+                         ".param rscale=1 cscale=1\nVa a 0 0.45\nVb b 0 0.45\nVdd vdd 0 0.7\n";
+    std::string control = ".control\nop\nprint v(xtop.xp.tail)\n.endc\n.end\n";
+    std::vector<double> tails;
+    for (const std::string& body : {std::string("XTOP a b out vdd 0 block\n"), flatten_deck(library, "XTOP a b out vdd 0 block\n", nominal),
+                                    flatten_deck(library, "XTOP a b out vdd 0 block\n", first)}) {
+        std::string text = header;
+        if (!contains(body, "flattened")) text += ".include " + cases + "cells.sp\n";
+        write_text(run + "/flat.sp", text + body + control);
+        write_text(run + "/.spiceinit", "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
+        std::string command = "cd '" + run + "' && ngspice -b flat.sp > flat.log 2>&1";
+        double value = NAN;
+        if (std::system(command.c_str()) == 0) {
+            std::istringstream log(read_text(run + "/flat.log"));
+            std::string line;
+            while (std::getline(log, line))
+                if (line.find("v(xtop.xp.tail) =") != std::string::npos) value = std::stod(line.substr(line.find('=') + 1));
+        }
+        tails.push_back(value);
+    }
+    std::printf("      tail node: %.6f hierarchical, %.6f flat, %.6f flat with draw 1\n", tails[0], tails[1], tails[2]);
+    check(std::isfinite(tails[0]) && std::fabs(tails[0] - tails[1]) < 1e-6, "flat netlist solves as the hierarchy does");
+    check(std::isfinite(tails[2]) && std::fabs(tails[2] - tails[1]) > 1e-5, "the draw moves the operating point");
+
+    std::cout << (failures ? "FAILED, " : "passed, ") << failures << " failed checks\n";
+    return failures ? 1 : 0;
+}
