@@ -1,0 +1,198 @@
+// Receiver logic of the slice. The 2:1 stage brings the demux words to 1 GHz, where offset
+// calibration, one level loop a phase and the PRBS checker run under the bring-up sequencer.
+// The eight DAC codes leave through one register, taken from calibration in CAL, from the
+// forced codes when they are enabled, and from the level loops otherwise.
+module rx_logic (
+  input  logic        clk2g,
+  input  logic        clk1g,
+  input  logic        rst_n,
+  input  logic [23:0] din,
+  input  logic [5:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [31:0] reg_rdata,
+  output logic [31:0] data,
+  output logic [15:0] err,
+  output logic [63:0] code,
+  output logic        cal_short
+);
+
+  // Controls
+  logic        start;
+  logic        loop_enable;
+  logic        force_codes;
+  logic [63:0] forced_codes;
+  logic [3:0]  mu_acq_log2;
+  logic [3:0]  mu_trk_log2;
+  logic [15:0] l_init;
+  logic [15:0] settle_words;
+  logic [15:0] acq_err_words;
+  logic [15:0] acq_hi_words;
+  logic [15:0] acq_lo_words;
+  logic [15:0] cal_timeout;
+  logic [15:0] check_timeout;
+
+  // 2:1 stage
+  rx_deserializer deserializer (
+    .clk2g (clk2g),
+    .clk1g (clk1g),
+    .rst_n (rst_n),
+    .din   (din),
+    .data  (data),
+    .err   (err)
+  );
+
+  // Sequencer
+  logic [3:0] state;
+  logic       cal_run;
+  logic [2:0] loop_mode;
+  logic       check_enable;
+  logic       cal_done;
+  logic [7:0] cal_fail;
+  logic [1:0] clamped;
+  logic       locked;
+
+  bringup sequencer (
+    .clk1g         (clk1g),
+    .rst_n         (rst_n),
+    .start         (start),
+    .cal_timeout   (cal_timeout),
+    .settle_words  (settle_words),
+    .acq_err_words (acq_err_words),
+    .acq_hi_words  (acq_hi_words),
+    .acq_lo_words  (acq_lo_words),
+    .check_timeout (check_timeout),
+    .cal_done      (cal_done),
+    .cal_failed    (cal_fail != 8'h00),
+    .clamped       (clamped != 2'b00),
+    .locked        (locked),
+    .state         (state),
+    .cal_run       (cal_run),
+    .cal_short     (cal_short),
+    .loop_mode     (loop_mode),
+    .check_enable  (check_enable)
+  );
+
+  // Offset calibration
+  logic [63:0] cal_codes;
+  logic [63:0] zero_codes;
+
+  offset_cal calibration (
+    .clk1g      (clk1g),
+    .rst_n      (rst_n),
+    .run        (cal_run),
+    .data       (data),
+    .err        (err),
+    .codes      (cal_codes),
+    .zero_codes (zero_codes),
+    .cal_fail   (cal_fail),
+    .done       (cal_done)
+  );
+
+  // Level loops, symbol 2j + phase in bit j
+  logic [63:0] loop_codes;
+  logic [31:0] level;
+  logic [31:0] level_hi;
+  logic [31:0] level_lo;
+
+  for (genvar phase = 0; phase < 2; phase++) begin : loops
+    logic [7:0] msb;
+    logic [7:0] lsb;
+    logic [7:0] error;
+
+    for (genvar j = 0; j < 8; j++) begin : bits
+      assign msb[j]   = data[4*j + 2*phase + 1];
+      assign lsb[j]   = data[4*j + 2*phase];
+      assign error[j] = err[2*j + phase];
+    end
+
+    level_loop loop (
+      .clk1g       (clk1g),
+      .rst_n       (rst_n),
+      .mode        (loop_mode),
+      .enable      (loop_enable),
+      .msb         (msb),
+      .lsb         (lsb),
+      .err         (error),
+      .l_init      (l_init),
+      .mu_acq_log2 (mu_acq_log2),
+      .mu_trk_log2 (mu_trk_log2),
+      .zero_lo     (zero_codes[32*phase +: 8]),
+      .zero_mid    (zero_codes[32*phase + 8 +: 8]),
+      .zero_hi     (zero_codes[32*phase + 16 +: 8]),
+      .zero_err    (zero_codes[32*phase + 24 +: 8]),
+      .code_lo     (loop_codes[32*phase +: 8]),
+      .code_mid    (loop_codes[32*phase + 8 +: 8]),
+      .code_hi     (loop_codes[32*phase + 16 +: 8]),
+      .code_err    (loop_codes[32*phase + 24 +: 8]),
+      .level       (level[16*phase +: 16]),
+      .level_hi    (level_hi[16*phase +: 16]),
+      .level_lo    (level_lo[16*phase +: 16]),
+      .clamped     (clamped[phase])
+    );
+  end
+
+  // PRBS checker
+  logic [31:0] bit_errors;
+  logic [31:0] symbol_errors;
+  logic [31:0] checked_words;
+
+  prbs_checker prbs (
+    .clk1g         (clk1g),
+    .rst_n         (rst_n),
+    .enable        (check_enable),
+    .data          (data),
+    .locked        (locked),
+    .bit_errors    (bit_errors),
+    .symbol_errors (symbol_errors),
+    .checked_words (checked_words)
+  );
+
+  // Code register
+  always_ff @(posedge clk1g or negedge rst_n) begin
+    if (!rst_n)
+      code <= {8{8'd128}};
+    else if (force_codes)
+      code <= forced_codes;
+    else if (cal_run)
+      code <= cal_codes;
+    else
+      code <= loop_codes;
+  end
+
+  rx_registers registers (
+    .clk1g         (clk1g),
+    .rst_n         (rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .start         (start),
+    .loop_enable   (loop_enable),
+    .force_codes   (force_codes),
+    .forced_codes  (forced_codes),
+    .mu_acq_log2   (mu_acq_log2),
+    .mu_trk_log2   (mu_trk_log2),
+    .l_init        (l_init),
+    .settle_words  (settle_words),
+    .acq_err_words (acq_err_words),
+    .acq_hi_words  (acq_hi_words),
+    .acq_lo_words  (acq_lo_words),
+    .cal_timeout   (cal_timeout),
+    .check_timeout (check_timeout),
+    .state         (state),
+    .cal_short     (cal_short),
+    .locked        (locked),
+    .cal_fail      (cal_fail),
+    .clamped       (clamped),
+    .zero_codes    (zero_codes),
+    .codes         (code),
+    .level         (level),
+    .level_hi      (level_hi),
+    .level_lo      (level_lo),
+    .bit_errors    (bit_errors),
+    .symbol_errors (symbol_errors),
+    .checked_words (checked_words)
+  );
+
+endmodule
