@@ -5,6 +5,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <limits>
 #include <map>
@@ -197,7 +198,33 @@ Params read_params(const std::string& path)
     params.mu_trk_log2 = static_cast<int>(integer_of("mu_trk_log2", 0, 8));
     params.sigma_noise_v = number_of("sigma_noise_v", 1e-9, 1);
     params.offset_v = number_of("offset_v", -1, 1);
+
+    auto optional_number = [&](const std::string& name, double low, double high, double fallback) {
+        return values.count(name) ? number_of(name, low, high) : fallback;
+    };
+    params.feedthrough = optional_number("feedthrough", 0, 1, 0.02);
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        const std::string suffix = "_" + std::to_string(slicer);
+        params.slicer_offset_v[slicer] = optional_number("offset_v" + suffix, -1, 1, params.offset_v);
+        params.dac_gain[slicer] = optional_number("dac_gain" + suffix, 0.1, 10, 1);
+    }
+    params.dac_per_slicer = values.count("dac_per_slicer") && integer_of("dac_per_slicer", 0, 1) == 1;
     return params;
+}
+
+DacTables read_dacs(const std::string& shared_path, const Params& params)
+{
+    DacTables tables;
+    const DacTable shared = read_dac(shared_path);
+    const std::filesystem::path folder = std::filesystem::path(shared_path).parent_path();
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        tables[slicer] = params.dac_per_slicer
+                             ? read_dac((folder / ("dac" + std::to_string(slicer) + ".csv")).string())
+                             : shared;
+        for (double& volts : tables[slicer].volts)
+            volts *= params.dac_gain[slicer];
+    }
+    return tables;
 }
 
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,

@@ -38,11 +38,22 @@ struct Params {
     int mu_trk_log2 = 0;
     double sigma_noise_v = 0;
     double offset_v = 0;
+
+    // Optional, with defaults that keep one shared DAC table and one offset
+    double feedthrough = 0.02;
+    std::array<double, kSlicers> slicer_offset_v{};
+    std::array<double, kSlicers> dac_gain{};
+    bool dac_per_slicer = false;
 };
 
 Pulse read_pulse(const std::string& path);
 DacTable read_dac(const std::string& path);
 Params read_params(const std::string& path);
+
+// dac.csv for every slicer, or dac0.csv to dac7.csv beside it with dac_per_slicer = 1. Each
+// table is then scaled by the slicer's dac_gain.
+using DacTables = std::array<DacTable, kSlicers>;
+DacTables read_dacs(const std::string& shared_path, const Params& params);
 
 // y(k) = sum_n a(k - n) h(nT + tau), with the symbols repeating
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,

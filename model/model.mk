@@ -1,52 +1,79 @@
-# Link model around the Verilated level loop
+# Link model around the Verilated rx_logic, and the logic bench
 
 BUILD ?= build
 VERILATOR ?= verilator
 
 MODEL_BUILD := $(BUILD)/model
 MODEL_VERILATED := $(MODEL_BUILD)/verilated
+MODEL_LOOP_VERILATED := $(MODEL_BUILD)/verilated_loop
 MODEL_VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 
 # Plain -O2 everywhere, because gcc 12 miscompiles under -march=native on some hosts.
 MODEL_OPT := -O2
+MODEL_VERILATOR_FLAGS := --cc --build -Wall \
+	-MAKEFLAGS "OPT_FAST=$(MODEL_OPT) OPT_SLOW=$(MODEL_OPT) OPT_GLOBAL=$(MODEL_OPT)"
 MODEL_CXXFLAGS := -std=c++17 $(MODEL_OPT) -Wall -Wextra -MMD -MP \
-	-Imodel -Itools -I$(MODEL_VERILATED) \
+	-Imodel -Itools -I$(MODEL_VERILATED) -I$(MODEL_LOOP_VERILATED) \
 	-isystem $(MODEL_VERILATOR_ROOT)/include -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
 
 MODEL_LIBRARY_OBJECTS := $(MODEL_BUILD)/link.o $(MODEL_BUILD)/simulate.o
-MODEL_VERILATED_LIBRARIES := $(MODEL_VERILATED)/Vlevel_loop__ALL.a $(MODEL_VERILATED)/libverilated.a
+MODEL_VERILATED_LIBRARIES := $(MODEL_VERILATED)/Vrx_logic__ALL.a $(MODEL_VERILATED)/libverilated.a
+MODEL_LOOP_LIBRARIES := $(MODEL_LOOP_VERILATED)/Vlevel_loop__ALL.a $(MODEL_LOOP_VERILATED)/libverilated.a
 MODEL_STAMP := $(MODEL_VERILATED)/.built
+MODEL_LOOP_STAMP := $(MODEL_LOOP_VERILATED)/.built
 
-.PHONY: model test-model
+.PHONY: model test-model test-logic
 
 model: $(MODEL_BUILD)/collevel_model
 
 test-model: $(MODEL_BUILD)/test_model $(MODEL_BUILD)/collevel_model
 	$(MODEL_BUILD)/test_model $(MODEL_BUILD)/collevel_model $(MODEL_BUILD)/test
 
-# Verilated level loop
-$(MODEL_STAMP): rtl/level_loop.sv model/model.mk
+# The logic bench fails unless every case passes and the reset test finds no unknown output.
+test-logic: $(MODEL_BUILD)/logic_bench
+	$(MODEL_BUILD)/logic_bench --rtl rtl --scratch $(MODEL_BUILD)/logic_bench_run
+
+# Verilated rx_logic, and the level loop alone for its unit tests
+$(MODEL_STAMP): $(RTL_SOURCES) model/model.mk
 	@mkdir -p $(MODEL_VERILATED)
-	$(VERILATOR) --cc --build -Wall -Mdir $(MODEL_VERILATED) --prefix Vlevel_loop \
-		-MAKEFLAGS "OPT_FAST=$(MODEL_OPT) OPT_SLOW=$(MODEL_OPT) OPT_GLOBAL=$(MODEL_OPT)" \
+	$(VERILATOR) $(MODEL_VERILATOR_FLAGS) -Mdir $(MODEL_VERILATED) --prefix Vrx_logic \
+		--top-module rx_logic $(RTL_SOURCES)
+	@touch $@
+
+$(MODEL_LOOP_STAMP): rtl/level_loop.sv model/model.mk
+	@mkdir -p $(MODEL_LOOP_VERILATED)
+	$(VERILATOR) $(MODEL_VERILATOR_FLAGS) -Mdir $(MODEL_LOOP_VERILATED) --prefix Vlevel_loop \
 		rtl/level_loop.sv
 	@touch $@
 
+# The stamps are link prerequisites too, because make does not look at a library's time
+# again after Verilator has rebuilt it.
 $(MODEL_VERILATED_LIBRARIES): $(MODEL_STAMP)
+$(MODEL_LOOP_LIBRARIES): $(MODEL_LOOP_STAMP)
+MODEL_LINK = $(CXX) $(MODEL_OPT) $(filter-out %.built,$^) -pthread -o $@
 
 # Model objects
 $(MODEL_BUILD)/%.o: model/%.cpp | $(MODEL_STAMP)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-$(MODEL_BUILD)/tests/%.o: tests/%.cpp | $(MODEL_STAMP)
+$(MODEL_BUILD)/tests/%.o: tests/%.cpp | $(MODEL_STAMP) $(MODEL_LOOP_STAMP)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-$(MODEL_BUILD)/collevel_model: $(MODEL_BUILD)/main.o $(MODEL_LIBRARY_OBJECTS) $(MODEL_VERILATED_LIBRARIES)
-	$(CXX) $(MODEL_OPT) $^ -pthread -o $@
+$(MODEL_BUILD)/collevel_model: $(MODEL_BUILD)/main.o $(MODEL_LIBRARY_OBJECTS) \
+		$(MODEL_VERILATED_LIBRARIES) $(MODEL_STAMP)
+	$(MODEL_LINK)
 
-$(MODEL_BUILD)/test_model: $(MODEL_BUILD)/tests/test_model.o $(MODEL_LIBRARY_OBJECTS) $(MODEL_VERILATED_LIBRARIES)
-	$(CXX) $(MODEL_OPT) $^ -pthread -o $@
+$(MODEL_BUILD)/logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_LIBRARY_OBJECTS) \
+		$(MODEL_VERILATED_LIBRARIES) $(MODEL_STAMP)
+	$(MODEL_LINK)
+
+# Both models share the Verilator runtime of the first.
+$(MODEL_BUILD)/test_model: $(MODEL_BUILD)/tests/test_model.o $(MODEL_LIBRARY_OBJECTS) \
+		$(MODEL_VERILATED)/Vrx_logic__ALL.a $(MODEL_LOOP_VERILATED)/Vlevel_loop__ALL.a \
+		$(MODEL_VERILATED)/libverilated.a $(MODEL_STAMP) $(MODEL_LOOP_STAMP)
+	$(MODEL_LINK)
 
 -include $(wildcard $(MODEL_BUILD)/*.d $(MODEL_BUILD)/tests/*.d)

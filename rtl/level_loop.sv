@@ -100,20 +100,10 @@ module level_loop (
   logic [3:0] vote_down;
   logic       vote_none;
   logic       vote_valid;
-
-  always_ff @(posedge clk1g or negedge rst_n) begin
-    if (!rst_n) begin
-      vote_up    <= '0;
-      vote_down  <= '0;
-      vote_none  <= 1'b0;
-      vote_valid <= 1'b0;
-    end else begin
-      vote_up    <= ones(up_bits);
-      vote_down  <= ones(down_bits);
-      vote_none  <= (event_bits == 8'h00);
-      vote_valid <= enable && holdoff == 3'd0 && mode != LOAD && mode <= TRACK;
-    end
-  end
+  assign vote_up    = ones(up_bits);
+  assign vote_down  = ones(down_bits);
+  assign vote_none  = (event_bits == 8'h00);
+  assign vote_valid = enable && mode == last_mode && holdoff == 3'd0 && mode != LOAD && mode <= TRACK;
 
   // Step size
   logic       acquiring;
@@ -234,8 +224,9 @@ module level_loop (
     end
   end
 
-  // Codes. The level that the loop is moving goes straight to its own code, which keeps the
-  // loop delay short; the 2/3 terms lag by two words.
+  // Codes, registered by the caller. The level that the loop is moving goes straight to its
+  // own code, which keeps the loop delay at three words from decision to code. The 2/3 terms
+  // lag by two more.
   logic [8:0] level_round;
   logic [8:0] level_hi_round;
   logic [8:0] level_lo_round;
@@ -278,20 +269,18 @@ module level_loop (
     return (sum < 0) || (sum > 11'sd255);
   endfunction
 
+  always_comb begin
+    code_mid = zero_mid;
+    code_err = clamp_code(err_sum);
+    code_hi  = clamp_code(hi_code_sum);
+    code_lo  = clamp_code(lo_code_sum);
+  end
+
   always_ff @(posedge clk1g or negedge rst_n) begin
-    if (!rst_n) begin
-      code_lo  <= '0;
-      code_mid <= '0;
-      code_hi  <= '0;
-      code_err <= '0;
-      clamped  <= 1'b0;
-    end else begin
-      code_mid <= zero_mid;
-      code_err <= clamp_code(err_sum);
-      code_hi  <= clamp_code(hi_code_sum);
-      code_lo  <= clamp_code(lo_code_sum);
-      clamped  <= out_of_range(err_sum) | out_of_range(hi_code_sum) | out_of_range(lo_code_sum);
-    end
+    if (!rst_n)
+      clamped <= 1'b0;
+    else
+      clamped <= out_of_range(err_sum) | out_of_range(hi_code_sum) | out_of_range(lo_code_sum);
   end
 
 endmodule

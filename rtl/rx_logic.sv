@@ -42,8 +42,8 @@ module rx_logic (
     .err   (err)
   );
 
-  // Sequencer
-  logic [3:0] state;
+  // Sequencer. The link model reads state and the levels directly each word.
+  logic [3:0] state /*verilator public_flat_rd*/;
   logic       cal_run;
   logic [2:0] loop_mode;
   logic       check_enable;
@@ -91,9 +91,9 @@ module rx_logic (
 
   // Level loops, symbol 2j + phase in bit j
   logic [63:0] loop_codes;
-  logic [31:0] level;
-  logic [31:0] level_hi;
-  logic [31:0] level_lo;
+  logic [31:0] level    /*verilator public_flat_rd*/;
+  logic [31:0] level_hi /*verilator public_flat_rd*/;
+  logic [31:0] level_lo /*verilator public_flat_rd*/;
 
   for (genvar phase = 0; phase < 2; phase++) begin : loops
     logic [7:0] msb;

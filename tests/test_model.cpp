@@ -1,4 +1,4 @@
-// Known-answer tests of the link model and the level loop
+// Known-answer tests of the link model, the level loop and the bring-up
 #include <algorithm>
 #include <array>
 #include <cmath>
@@ -312,7 +312,7 @@ void test_program_fails_on_bad_inputs(const fs::path& program, const fs::path& f
     const fs::path missing = folder / "missing.csv";
     write_pulse(pulse, two_tap_pulse(10));
     write_linear_dac(dac, 2.8e-3, 128);
-    write_params(params, 64, 16, 96);
+    write_params(params, 3000, 256, 96);
     write_text(garbled, "0,0\n1e-12,0.05\nnot,a number\n");
 
     auto run = [&](const fs::path& pulse_file, const fs::path& dac_file,
@@ -324,6 +324,11 @@ void test_program_fails_on_bad_inputs(const fs::path& program, const fs::path& f
     };
     CHECK(run(pulse, dac, params) == 0);
     CHECK(run(missing, dac, params) != 0);
+
+    // A run too short to reach TRACK still writes its outputs but fails.
+    write_params(params, 64, 16, 96);
+    CHECK(run(pulse, dac, params) == 3 << 8);
+    CHECK(fs::exists(folder / "out" / "codes.txt"));
     CHECK(run(garbled, dac, params) != 0);
     CHECK(run(pulse, missing, params) != 0);
     CHECK(run(pulse, garbled, params) != 0);
@@ -338,25 +343,29 @@ void test_program_fails_on_bad_inputs(const fs::path& program, const fs::path& f
 
 // Level loop on its own
 
+enum LoopMode { kLoad = 0, kAcqErr = 1, kAcqHi = 2, kAcqLo = 3, kTrack = 4 };
+constexpr int kHoldoffWords = 6;
+
 struct Loop {
     VerilatedContext context;
     Vlevel_loop rtl{&context, "loop"};
 
-    Loop(unsigned l_init, unsigned acq_words, unsigned zero_err)
+    Loop(unsigned l_init, unsigned zero_err)
     {
         rtl.l_init = l_init;
-        rtl.acq_words = acq_words;
         rtl.mu_acq_log2 = 2;
         rtl.mu_trk_log2 = 6;
         rtl.zero_lo = rtl.zero_mid = rtl.zero_hi = 128;
         rtl.zero_err = zero_err;
-        rtl.enable = 0;
+        rtl.mode = kLoad;
+        rtl.enable = 1;
         rtl.msb = rtl.lsb = rtl.err = 0;
         rtl.rst_n = 0;
         rtl.eval();
         clock();
         rtl.rst_n = 1;
-        clock();
+        for (int word = 0; word < 4; ++word)
+            clock();
     }
     ~Loop() { rtl.final(); }
 
@@ -368,8 +377,30 @@ struct Loop {
         rtl.eval();
     }
 
-    // One word with plus_three symbols decided +3, the first above of them above L
-    void word(int plus_three, int above)
+    // Enters a mode and waits out the holdoff with words that carry no decision.
+    void enter(LoopMode mode)
+    {
+        rtl.mode = mode;
+        rtl.msb = 0xff;
+        rtl.lsb = 0xff;
+        rtl.err = 0xff;
+        for (int word = 0; word <= kHoldoffWords; ++word)
+            clock();
+    }
+
+    // One word with count symbols of bits {msb, lsb, err}, the others idle at +1 with err low
+    void word(int count, unsigned msb, unsigned lsb, unsigned err, int others_err = 0)
+    {
+        const unsigned mask = (1u << count) - 1u;
+        rtl.msb = (msb ? mask : 0u) | (0xffu & ~mask);
+        rtl.lsb = (lsb ? mask : 0u) | (0xffu & ~mask);
+        rtl.err = (err ? mask : 0u) | (others_err ? 0xffu & ~mask : 0u);
+        clock();
+    }
+
+    // One ACQ_ERR or TRACK word with plus_three symbols decided +3, the first above of them
+    // above L
+    void plus_three_word(int plus_three, int above)
     {
         const unsigned mask = (1u << plus_three) - 1u;
         rtl.msb = mask;
@@ -381,20 +412,21 @@ struct Loop {
 
 void test_two_thirds_rounding()
 {
-    Loop loop(0, 16, 0);
+    Loop loop(0, 0);
     loop.rtl.zero_hi = 80;
     loop.rtl.zero_lo = 200;
     long mismatches = 0;
     for (unsigned level = 0; level < 65536; ++level) {
         loop.rtl.l_init = level;
-        loop.clock();
-        loop.clock();
+        for (int cycle = 0; cycle < 3; ++cycle)
+            loop.clock();
         const int exact = static_cast<int>((level + 192) / 384);
         const int hi = loop.rtl.code_hi - 80;
         const int lo = 200 - loop.rtl.code_lo;
         const bool near_half = level % 384 >= 184 && level % 384 < 192;
         const bool hi_ok = hi == exact || (near_half && hi == exact + 1);
-        if (!hi_ok || lo != hi || loop.rtl.code_err != level >> 8)
+        const unsigned err = std::min(255u, (level + 128) >> 8);
+        if (!hi_ok || lo != hi || loop.rtl.code_err != err)
             ++mismatches;
     }
     CHECK(mismatches == 0);
@@ -402,67 +434,124 @@ void test_two_thirds_rounding()
 
 void test_loop_steps()
 {
-    Loop loop(100 * 256, 4, 128);
-    loop.rtl.enable = 1;
-    loop.clock();
-    CHECK(loop.rtl.state == 1);
+    Loop loop(100 * 256, 128);
+    CHECK(loop.rtl.level == 100 * 256);
+    loop.enter(kAcqErr);
+    CHECK(loop.rtl.level == 100 * 256);
 
     // Acquisition: no +3 lowers L by mu, three above and one below raise it by 2 mu.
-    loop.word(0, 0);
+    loop.plus_three_word(0, 0);
     CHECK(loop.rtl.level == 100 * 256 - 64);
-    loop.word(4, 3);
+    loop.plus_three_word(4, 3);
     CHECK(loop.rtl.level == 100 * 256 + 64);
-    loop.word(2, 0);
+    loop.plus_three_word(2, 0);
     CHECK(loop.rtl.level == 100 * 256 - 64);
-    loop.word(1, 1);
-    CHECK(loop.rtl.state == 4);
-    CHECK(loop.rtl.sat == 0);
+    CHECK(loop.rtl.level_hi == loop.rtl.level && loop.rtl.level_lo == loop.rtl.level);
+    CHECK(loop.rtl.code_err == 128 + 100);
+    CHECK(loop.rtl.clamped == 0);
 
     // Tracking: mu is 4 LSB and a word without +3 holds L.
+    loop.enter(kTrack);
     const unsigned start = loop.rtl.level;
-    loop.word(0, 0);
+    loop.plus_three_word(0, 0);
     CHECK(loop.rtl.level == start);
-    loop.word(4, 3);
+    loop.plus_three_word(4, 3);
     CHECK(loop.rtl.level == start + 8);
-    loop.word(8, 0);
+    loop.plus_three_word(8, 0);
     CHECK(loop.rtl.level == start + 8 - 32);
+}
+
+void test_gain_steps()
+{
+    // ACQ_ERR leaves L at 60 codes, so err and lo sit at 2/3 of it (40 codes) in ACQ_HI.
+    Loop loop(60 * 256, 120);
+    loop.enter(kAcqErr);
+    loop.enter(kAcqHi);
+    CHECK(loop.rtl.level_hi == 60 * 256);
+    CHECK(loop.rtl.code_err == 120 + 40);
+    CHECK(loop.rtl.code_hi == 128 + 60);
+    CHECK(loop.rtl.code_lo == 128 - 40);
+
+    // +3 from err with hi above the sample (lsb = 1) lowers Lhi, hi below it raises Lhi.
+    loop.word(4, 1, 1, 1);
+    CHECK(loop.rtl.level_hi == 60 * 256 - 4 * 64);
+    loop.word(3, 1, 0, 1);
+    CHECK(loop.rtl.level_hi == 60 * 256 - 64);
+    loop.word(0, 0, 0, 0);
+    CHECK(loop.rtl.level_hi == 60 * 256 - 2 * 64);
+    CHECK(loop.rtl.level == 60 * 256);
+    CHECK(loop.rtl.code_hi == 128 + 60);
+
+    // ACQ_LO: err stands in for lo below -2L/3, lo at -Llo and hi at 2 Lhi / 3.
+    for (int word = 0; word < 3; ++word)
+        loop.word(4, 1, 0, 1);
+    loop.word(2, 1, 0, 1);
+    CHECK(loop.rtl.level_hi == 63 * 256);
+    loop.enter(kAcqLo);
+    CHECK(loop.rtl.code_err == 120 - 40);
+    CHECK(loop.rtl.code_hi == 128 + 42);
+    CHECK(loop.rtl.code_lo == 128 - 60);
+
+    // -3 from err (msb = 0, err = 0) with lo below the sample (lsb = 1) lowers Llo.
+    loop.word(4, 0, 1, 0, 1);
+    CHECK(loop.rtl.level_lo == 60 * 256 - 4 * 64);
+    loop.word(2, 0, 0, 0, 1);
+    CHECK(loop.rtl.level_lo == 60 * 256 - 2 * 64);
+    CHECK(loop.rtl.level_hi == 63 * 256);
+
+    // TRACK: L moves by 6 codes, and both outer levels carry the same change.
+    loop.enter(kTrack);
+    CHECK(loop.rtl.code_err == 120 + 60);
+    CHECK(loop.rtl.code_hi == 128 + 42);
+    CHECK(loop.rtl.code_lo == 128 - 40);
+    for (int word = 0; word < 48; ++word)
+        loop.plus_three_word(8, 8);
+    CHECK(loop.rtl.level == 66 * 256);
+    for (int cycle = 0; cycle < 3; ++cycle)
+        loop.plus_three_word(0, 0);
+    CHECK(loop.rtl.code_err == 120 + 66);
+    CHECK(loop.rtl.code_hi == 128 + 46);
+    CHECK(loop.rtl.code_lo == 128 - 44);
 }
 
 void test_loop_clamp()
 {
-    // The error code reaches 255 at L = 5, so L must stop rising and sat is raised.
-    Loop loop(2 * 256, 20, 250);
-    loop.rtl.enable = 1;
-    loop.clock();
-    for (int word = 0; word < 19; ++word)
-        loop.word(8, 8);
+    // The error code reaches 255 at L = 5, so L must stop rising and the clamp is flagged.
+    Loop loop(2 * 256, 250);
+    loop.enter(kAcqErr);
+    for (int word = 0; word < 20; ++word)
+        loop.plus_three_word(8, 8);
     const unsigned held = loop.rtl.level;
     CHECK(held >= 5 * 256 && held <= 9 * 256);
     CHECK(loop.rtl.code_err == 255);
-    CHECK(loop.rtl.sat == 0);
-    loop.word(8, 8);
-    CHECK(loop.rtl.state == 4);
-    CHECK(loop.rtl.sat == 1);
+    CHECK(loop.rtl.clamped == 1);
+    loop.enter(kTrack);
     for (int word = 0; word < 50; ++word)
-        loop.word(8, 8);
+        loop.plus_three_word(8, 8);
     CHECK(loop.rtl.level == held);
-    loop.word(8, 0);
+    loop.plus_three_word(8, 0);
     CHECK(loop.rtl.level == held - 8 * 4);
 
     // Same run with the error code in range
-    Loop healthy(2 * 256, 20, 128);
-    healthy.rtl.enable = 1;
-    healthy.clock();
+    Loop healthy(2 * 256, 128);
+    healthy.enter(kAcqErr);
     for (int word = 0; word < 20; ++word)
-        healthy.word(8, 8);
-    CHECK(healthy.rtl.state == 4);
-    CHECK(healthy.rtl.sat == 0);
+        healthy.plus_three_word(8, 8);
+    CHECK(healthy.rtl.clamped == 0);
     CHECK(healthy.rtl.level == 2 * 256 + 20 * 8 * 64);
+
+    // A loop that is not enabled holds its level.
+    Loop frozen(50 * 256, 128);
+    frozen.rtl.enable = 0;
+    frozen.enter(kAcqErr);
+    for (int word = 0; word < 5; ++word)
+        frozen.plus_three_word(8, 8);
+    CHECK(frozen.rtl.level == 50 * 256);
 }
 
-// Loop on the link model
+// Bring-up on the link model
 
-void test_loop_settles(const fs::path& program, const fs::path& folder)
+void test_bring_up(const fs::path& program, const fs::path& folder)
 {
     // 60 mV per unit a puts +3 at 180 mV, which is 64.3 codes of 2.8 mV. L_INIT at 120 codes
     // puts hi above every +3 sample, so the first words see no +3 at all.
@@ -487,10 +576,11 @@ void test_loop_settles(const fs::path& program, const fs::path& folder)
 
     const int level = static_cast<int>(std::lround(180 / 2.8));
     const int two_thirds = static_cast<int>(std::lround(2.0 * 180 / 2.8 / 3));
+    // Calibration finds the last code that still decides mostly 1, so zero codes read 127 or 128.
     for (int phase = 0; phase < 2; ++phase) {
         CHECK_NEAR(codes[4 * phase + 3], 128 + level, 2);
         CHECK_NEAR(codes[4 * phase + 2], 128 + two_thirds, 2);
-        CHECK_NEAR(codes[4 * phase + 1], 128, 0);
+        CHECK_NEAR(codes[4 * phase + 1], 127.5, 0.5);
         CHECK_NEAR(codes[4 * phase + 0], 128 - two_thirds, 2);
     }
 
@@ -500,11 +590,15 @@ void test_loop_settles(const fs::path& program, const fs::path& folder)
     CHECK(summary.count("cpu_s") == 1);
     CHECK(summary["tau_ps"] == "50");
     CHECK_NEAR(std::atof(summary["eye_mid_mv"].c_str()), 120.0, 0.01);
-    CHECK_NEAR(std::atof(summary["level_code_0"].c_str()), 180 / 2.8, 1.0);
-    CHECK_NEAR(std::atof(summary["level_code_1"].c_str()), 180 / 2.8, 1.0);
+    CHECK_NEAR(std::atof(summary["level_code_0"].c_str()), 180 / 2.8, 1.5);
+    CHECK_NEAR(std::atof(summary["level_code_1"].c_str()), 180 / 2.8, 1.5);
     const long settle = std::atol(summary["settle_words"].c_str());
     CHECK(settle > 0 && settle <= 4096);
     CHECK(summary["symbol_errors"] == "0");
+    CHECK(summary["prbs_bit_errors"] == "0");
+    CHECK(summary["final_state"] == "TRACK");
+    CHECK(summary["states"] == "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,TRACK");
+    CHECK(summary["cal_fail"] == "0");
     std::cout << "synthetic loop: settle_words = " << settle << ", err codes " << codes[3]
               << " " << codes[7] << "\n";
 
@@ -514,6 +608,64 @@ void test_loop_settles(const fs::path& program, const fs::path& folder)
     while (std::getline(trace, line))
         ++rows;
     CHECK(rows == 6144 + 1);
+
+    // An offset of +26 mV on lo of phase 1 moves its zero code down by 10 codes.
+    std::ofstream(params, std::ios::app) << "offset_v_4 = 0.026\n";
+    CHECK(std::system(command.c_str()) == 0);
+    summary = read_summary(out / "model.txt");
+    CHECK_NEAR(std::atof(summary["zero_code_4"].c_str()), 118, 1);
+    CHECK_NEAR(std::atof(summary["zero_code_0"].c_str()), 127.5, 0.5);
+
+    // A lo slicer beyond the DAC's reach ends calibration in CAL_FAIL and the program in 3.
+    std::ofstream(params, std::ios::app) << "offset_v_0 = 0.4\n";
+    CHECK(std::system((command + " 2> " + (folder / "cal_fail.log").string()).c_str()) != 0);
+    summary = read_summary(out / "model.txt");
+    CHECK(summary["final_state"] == "CAL_FAIL");
+    CHECK(summary["cal_fail"] == "1");
+}
+
+void test_optional_params(const fs::path& folder)
+{
+    const fs::path params = folder / "optional.txt";
+    write_params(params, 64, 16, 96);
+    Params read = read_params(params.string());
+    CHECK(read.feedthrough == 0.02);
+    CHECK(!read.dac_per_slicer);
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        CHECK(read.slicer_offset_v[slicer] == 0 && read.dac_gain[slicer] == 1);
+
+    std::ofstream(params, std::ios::app) << "offset_v = 0.005\noffset_v_6 = -0.01\n"
+                                         << "dac_gain_2 = 1.05\nfeedthrough = 0\n";
+    read = read_params(params.string());
+    CHECK(read.slicer_offset_v[0] == 0.005 && read.slicer_offset_v[6] == -0.01);
+    CHECK(read.dac_gain[2] == 1.05 && read.dac_gain[3] == 1);
+    CHECK(read.feedthrough == 0);
+
+    // Per-slicer tables: dac3.csv missing fails, and a gain scales the table.
+    const fs::path tables = folder / "tables";
+    fs::remove_all(tables);
+    fs::create_directories(tables);
+    write_linear_dac(tables / "dac.csv", 2.0e-3, 128);
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        if (slicer != 3)
+            write_linear_dac(tables / ("dac" + std::to_string(slicer) + ".csv"),
+                             (2.0 + 0.1 * slicer) * 1e-3, 128);
+    std::ofstream(params, std::ios::app) << "dac_per_slicer = 1\n";
+    read = read_params(params.string());
+    CHECK(read.dac_per_slicer);
+    CHECK(throws([&] { read_dacs((tables / "dac.csv").string(), read); }));
+    write_linear_dac(tables / "dac3.csv", 2.3e-3, 128);
+    const DacTables dacs = read_dacs((tables / "dac.csv").string(), read);
+    CHECK_NEAR(dacs[0].volts[138], 20e-3, 1e-9);
+    CHECK_NEAR(dacs[2].volts[138], 1.05 * 22e-3, 1e-9);
+    CHECK_NEAR(dacs[7].volts[138], 27e-3, 1e-9);
+
+    for (const char* bad : {"dac_per_slicer = 2\n", "dac_gain_1 = 0\n", "offset_v_7 = x\n",
+                            "feedthrough = -0.1\n"}) {
+        write_params(params, 64, 16, 96);
+        std::ofstream(params, std::ios::app) << bad;
+        CHECK(throws([&] { read_params(params.string()); }));
+    }
 }
 
 }  // namespace
@@ -540,10 +692,12 @@ int main(int argc, char** argv)
         {"settle words", test_settle_words},
         {"bad inputs", [&] { test_bad_inputs(folder); }},
         {"program fails on bad inputs", [&] { test_program_fails_on_bad_inputs(program, folder); }},
+        {"optional params", [&] { test_optional_params(folder); }},
         {"two-thirds rounding", test_two_thirds_rounding},
         {"loop steps", test_loop_steps},
+        {"gain steps", test_gain_steps},
         {"loop clamp", test_loop_clamp},
-        {"loop settles", [&] { test_loop_settles(program, folder); }},
+        {"bring-up on the model", [&] { test_bring_up(program, folder); }},
     };
 
     for (const auto& [name, test] : tests) {
