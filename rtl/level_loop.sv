@@ -269,12 +269,10 @@ module level_loop (
     return (sum < 0) || (sum > 11'sd255);
   endfunction
 
-  always_comb begin
-    code_mid = zero_mid;
-    code_err = clamp_code(err_sum);
-    code_hi  = clamp_code(hi_code_sum);
-    code_lo  = clamp_code(lo_code_sum);
-  end
+  assign code_mid = zero_mid;
+  assign code_err = clamp_code(err_sum);
+  assign code_hi  = clamp_code(hi_code_sum);
+  assign code_lo  = clamp_code(lo_code_sum);
 
   always_ff @(posedge clk1g or negedge rst_n) begin
     if (!rst_n)

@@ -107,14 +107,27 @@ module rx_registers (
     end
   end
 
-  // Reads
+  // Reads. The halves are split out first because Icarus cannot take part-selects inside the
+  // read process without a warning.
+  logic [31:0] forced_low;
+  logic [31:0] forced_high;
+  logic [31:0] zero_low;
+  logic [31:0] zero_high;
+  logic [31:0] codes_low;
+  logic [31:0] codes_high;
   logic [31:0] read_value;
+  assign forced_low  = forced_codes[31:0];
+  assign forced_high = forced_codes[63:32];
+  assign zero_low    = zero_codes[31:0];
+  assign zero_high   = zero_codes[63:32];
+  assign codes_low   = codes[31:0];
+  assign codes_high  = codes[63:32];
 
   always_comb begin
     case (reg_addr)
       CONTROL:        read_value = {29'd0, force_codes, loop_enable, start};
-      FORCED_CODES_0: read_value = forced_codes[31:0];
-      FORCED_CODES_1: read_value = forced_codes[63:32];
+      FORCED_CODES_0: read_value = forced_low;
+      FORCED_CODES_1: read_value = forced_high;
       MU:             read_value = {24'd0, mu_trk_log2, mu_acq_log2};
       L_INIT:         read_value = {16'd0, l_init};
       SETTLE_WORDS:   read_value = {16'd0, settle_words};
@@ -126,10 +139,10 @@ module rx_registers (
       STATUS:         read_value = {26'd0, locked, cal_short, state};
       CAL_FAIL:       read_value = {24'd0, cal_fail};
       SATURATION:     read_value = {30'd0, clamped};
-      ZERO_CODES_0:   read_value = zero_codes[31:0];
-      ZERO_CODES_1:   read_value = zero_codes[63:32];
-      CODES_0:        read_value = codes[31:0];
-      CODES_1:        read_value = codes[63:32];
+      ZERO_CODES_0:   read_value = zero_low;
+      ZERO_CODES_1:   read_value = zero_high;
+      CODES_0:        read_value = codes_low;
+      CODES_1:        read_value = codes_high;
       LEVEL:          read_value = level;
       LEVEL_HI:       read_value = level_hi;
       LEVEL_LO:       read_value = level_lo;
