@@ -42,7 +42,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-prbs test-channel test-model
+	@tools/run_tests.sh $(MAKE) test-measure test-prbs test-channel test-model test-logic
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

@@ -25,14 +25,26 @@ MODEL_LOOP_STAMP := $(MODEL_LOOP_VERILATED)/.built
 
 .PHONY: model test-model test-logic
 
-model: $(MODEL_BUILD)/collevel_model
+model: $(MODEL_BUILD)/collevel_model $(MODEL_BUILD)/logic_bench
 
 test-model: $(MODEL_BUILD)/test_model $(MODEL_BUILD)/collevel_model
 	$(MODEL_BUILD)/test_model $(MODEL_BUILD)/collevel_model $(MODEL_BUILD)/test
 
-# The logic bench fails unless every case passes and the reset test finds no unknown output.
+# Lint, a synthesis with no latch, then the logic bench, which must pass every case and find
+# no unknown output after reset.
+YOSYS ?= yosys
+
 test-logic: $(MODEL_BUILD)/logic_bench
-	$(MODEL_BUILD)/logic_bench --rtl rtl --scratch $(MODEL_BUILD)/logic_bench_run
+	$(VERILATOR) --lint-only -Wall --top-module rx_logic $(RTL_SOURCES)
+	@mkdir -p $(MODEL_BUILD)/logic_bench_run
+	$(YOSYS) -q -l $(MODEL_BUILD)/logic_bench_run/yosys.log \
+		-p 'read_slang $(RTL_SOURCES) --top rx_logic; synth -top rx_logic; select -assert-none t:$$dlatch t:$$_DLATCH*' \
+		> /dev/null
+	$(MODEL_BUILD)/logic_bench --rtl rtl --scratch $(MODEL_BUILD)/logic_bench_run \
+		> $(MODEL_BUILD)/logic_bench_run/figures.txt
+	@cat $(MODEL_BUILD)/logic_bench_run/figures.txt
+	@grep -qx 'failures = 0' $(MODEL_BUILD)/logic_bench_run/figures.txt
+	@grep -qx 'reset_unknowns = 0' $(MODEL_BUILD)/logic_bench_run/figures.txt
 
 # Verilated rx_logic, and the level loop alone for its unit tests
 $(MODEL_STAMP): $(RTL_SOURCES) model/model.mk

@@ -129,7 +129,8 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
     logic.word(0, 0);
     top.rst_n = 1;
     for (const RegisterWrite& write : writes)
-        logic.write(write);
+        if (write.word < 0)
+            logic.write(write);
 
     // Status registers are read over the last words of the run, one a word, while the link
     // keeps running, because idle words would upset the loops and the PRBS counts.
@@ -144,6 +145,13 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
         const long read_index = word - first_read;
         if (read_index >= 0)
             top.reg_addr = static_cast<unsigned>(reads[static_cast<std::size_t>(read_index)]);
+        top.reg_we = 0;
+        for (const RegisterWrite& write : writes)
+            if (write.word == word) {
+                top.reg_addr = static_cast<unsigned>(write.address);
+                top.reg_wdata = write.value;
+                top.reg_we = 1;
+            }
 
         TraceRow row;
         row.word = word;
@@ -189,6 +197,7 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
         }
 
         logic.word(din[0], din[1]);
+        top.reg_we = 0;
         if (read_index >= 0)
             read_values[top.reg_addr] = top.reg_rdata;
         result.trace.push_back(row);

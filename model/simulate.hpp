@@ -25,9 +25,11 @@ constexpr int control = 0x00, forced_codes_0 = 0x01, forced_codes_1 = 0x02, mu =
               bit_errors = 0x1a, symbol_errors = 0x1b, checked_words = 0x1c;
 }
 
+// A write before the run (word < 0) or during the given word of it
 struct RegisterWrite {
     int address = 0;
     std::uint32_t value = 0;
+    long word = -1;
 };
 
 // Writes that carry the loop settings of params.txt

@@ -1,0 +1,442 @@
+// logic_bench: rx_logic brought up on a synthetic link, and its reset test under Icarus
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "link.hpp"
+#include "prbs.hpp"
+#include "simulate.hpp"
+
+using namespace collevel::model;
+namespace fs = std::filesystem;
+
+namespace {
+
+// Synthetic link close to the lane at tt. The pulse is 60 mV sin^2 over 140 ps, so its
+// cursors one symbol either side of the peak are 1.7 mV. The DAC is 2.6 mV a code with
+// code 128 at 0 V, which reaches +-333 mV.
+constexpr double kPulsePeakV = 0.060;
+constexpr double kPulseSpanPs = 140;
+constexpr double kDacStepV = 2.6e-3;
+constexpr int kDacZero = 128;
+constexpr long kWords = 6000;
+
+enum Role { kLo = 0, kMid = 1, kHi = 2, kErr = 3 };
+
+Pulse synthetic_pulse(double peak_v)
+{
+    Pulse pulse;
+    pulse.start_ps = 0;
+    for (int t = 0; t <= 300; ++t) {
+        const double phase = M_PI * t / kPulseSpanPs;
+        pulse.volts.push_back(t <= kPulseSpanPs ? peak_v * std::sin(phase) * std::sin(phase) : 0.0);
+    }
+    return pulse;
+}
+
+DacTables synthetic_dacs(const std::array<double, kSlicers>& gains)
+{
+    DacTables tables;
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        for (int code = 0; code < kCodes; ++code)
+            tables[slicer].volts[code] = gains[slicer] * kDacStepV * (code - kDacZero);
+    return tables;
+}
+
+Params nominal_params(std::uint64_t seed)
+{
+    Params params;
+    params.corner = "synthetic";
+    params.seed = seed;
+    params.words = kWords;
+    params.sigma_noise_v = 1e-3;
+    params.feedthrough = 0.02;
+    params.slicer_offset_v.fill(0.0);
+    params.dac_gain.fill(1.0);
+    return params;
+}
+
+// Mean sample of the +3 symbols at the model's sampling instant
+double outer_level_v(const Pulse& pulse)
+{
+    const std::vector<int> symbols = prbs::pam4_symbols(prbs::pam4_period);
+    const SamplingInstant instant = best_sampling_instant(pulse, symbols);
+    const std::vector<double> samples = sample_pattern(pulse, symbols, instant.tau_ps);
+    double sum = 0;
+    int count = 0;
+    for (std::size_t k = 0; k < samples.size(); ++k)
+        if (symbols[k] == 3) {
+            sum += samples[k];
+            ++count;
+        }
+    return sum / count;
+}
+
+std::string join_states(const RunResult& result)
+{
+    std::string text;
+    for (const StateEntry& entry : result.states)
+        text += (text.empty() ? "" : ",") + state_name(entry.state);
+    return text;
+}
+
+const std::string kFullBringUp = "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,TRACK";
+
+// Failed checks of one case, each reported on stderr
+class Case {
+public:
+    explicit Case(std::string name) : name_(std::move(name)) {}
+
+    void check(bool condition, const std::string& what)
+    {
+        if (!condition) {
+            ++failures_;
+            std::cerr << name_ << ": failed: " << what << "\n";
+        }
+    }
+
+    void near(double value, double expected, double tolerance, const std::string& what)
+    {
+        std::ostringstream text;
+        text << what << " = " << value << ", expected " << expected << " +- " << tolerance;
+        check(std::fabs(value - expected) <= tolerance, text.str());
+    }
+
+    // A healthy bring-up: every state in order, then no PRBS or symbol error in TRACK
+    void tracks_cleanly(const RunResult& result)
+    {
+        check(join_states(result) == kFullBringUp, "states " + join_states(result));
+        check(result.cal_fail == 0, "cal_fail " + std::to_string(result.cal_fail));
+        check(result.prbs_checked_words > 2000,
+              "checked words " + std::to_string(result.prbs_checked_words));
+        check(result.prbs_bit_errors == 0, "bit errors " + std::to_string(result.prbs_bit_errors));
+        check(result.prbs_symbol_errors == 0,
+              "PRBS symbol errors " + std::to_string(result.prbs_symbol_errors));
+        check(result.symbol_errors == 0, "model symbol errors " + std::to_string(result.symbol_errors));
+    }
+
+    int failures() const { return failures_; }
+    const std::string& name() const { return name_; }
+
+private:
+    std::string name_;
+    int failures_ = 0;
+};
+
+// Cases
+
+int nominal()
+{
+    Case test("nominal");
+    const Pulse pulse = synthetic_pulse(kPulsePeakV);
+    const RunResult result = simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}),
+                                      nominal_params(1), {});
+    test.tracks_cleanly(result);
+
+    // The last code deciding mostly 1 is 127 for a slicer whose 0 V sits at code 128.
+    const double level_codes = outer_level_v(pulse) / kDacStepV;
+    for (int phase = 0; phase < 2; ++phase) {
+        const std::string tag = " of phase " + std::to_string(phase);
+        for (int role = kLo; role <= kErr; ++role)
+            test.near(result.zero_codes[4 * phase + role], 127.5, 0.5, "zero code");
+        test.near(result.final_codes[4 * phase + kErr], kDacZero + level_codes, 2, "err code" + tag);
+        test.near(result.final_codes[4 * phase + kHi], kDacZero + 2 * level_codes / 3, 2,
+                  "hi code" + tag);
+        test.near(result.final_codes[4 * phase + kLo], kDacZero - 2 * level_codes / 3, 2,
+                  "lo code" + tag);
+    }
+    test.check(result.settle_words > 0 && result.settle_words < 4096,
+               "settle words " + std::to_string(result.settle_words));
+    return test.failures();
+}
+
+int offsets_of_known_sign()
+{
+    // A positive offset raises the slicer's threshold, so its zero code falls by offset / step.
+    Case test("offsets");
+    const std::array<double, kSlicers> offsets{0.020, -0.015, 0.030, -0.025,
+                                               -0.020, 0.015, -0.030, 0.025};
+    Params params = nominal_params(2);
+    params.slicer_offset_v = offsets;
+    const RunResult result =
+        simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, {});
+    test.tracks_cleanly(result);
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        const double expected = kDacZero - 0.5 - offsets[slicer] / kDacStepV;
+        test.near(result.zero_codes[slicer], expected, 1.5, "zero code " + std::to_string(slicer));
+        test.check((result.zero_codes[slicer] < kDacZero - 1) == (offsets[slicer] > 0),
+                   "zero code " + std::to_string(slicer) + " moved the wrong way");
+    }
+    return test.failures();
+}
+
+int offset_beyond_range()
+{
+    // mid of phase 1 at +0.40 V and err of phase 0 at -0.40 V lie beyond the +-333 mV reach.
+    // Neither is parked, so the other slicers calibrate normally.
+    Case test("offset beyond range");
+    Params params = nominal_params(3);
+    params.slicer_offset_v[4 + kMid] = 0.40;
+    params.slicer_offset_v[kErr] = -0.40;
+    const RunResult result =
+        simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, {});
+    test.check(join_states(result) == "RESET,CAL,CAL_FAIL", "states " + join_states(result));
+    test.check(result.cal_fail == ((1 << (4 + kMid)) | (1 << kErr)),
+               "cal_fail " + std::to_string(result.cal_fail));
+    test.check(result.zero_codes[4 + kMid] <= 1, "zero code 5 " + std::to_string(result.zero_codes[5]));
+    test.check(result.zero_codes[kErr] >= 254, "zero code 3 " + std::to_string(result.zero_codes[3]));
+    test.check(result.cal_end_word > 900 && result.cal_end_word < 1024,
+               "calibration ended at word " + std::to_string(result.cal_end_word));
+    return test.failures();
+}
+
+int level_beyond_reach()
+{
+    // A 125 mV pulse puts +3 near 375 mV, beyond the error DAC's 333 mV, so Zerr + L clamps
+    // at 255 and bring-up stops at the end of ACQ_ERR.
+    Case test("level beyond reach");
+    const Pulse pulse = synthetic_pulse(0.125);
+    const RunResult result =
+        simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), nominal_params(4), {});
+    test.check(join_states(result) == "RESET,CAL,SETTLE,ACQ_ERR,SAT_FAIL",
+               "states " + join_states(result));
+    test.check(result.final_codes[kErr] == 255 && result.final_codes[4 + kErr] == 255,
+               "err codes " + std::to_string(result.final_codes[kErr]) + " " +
+                   std::to_string(result.final_codes[4 + kErr]));
+
+    // L stops within a few codes of the clamp instead of running up to its own limit.
+    for (int phase = 0; phase < 2; ++phase)
+        test.check(result.final_level_code[phase] < 255 - 127 + 8,
+                   "level " + std::to_string(result.final_level_code[phase]));
+    return test.failures();
+}
+
+int unequal_gains()
+{
+    // Gains of 0.90 and 1.10 within a phase would put hi 9 % off if it took 2L/3 in the error
+    // DAC's codes. Each outer slicer must land at 2/3 of the level in its own volts.
+    Case test("unequal gains");
+    const std::array<double, kSlicers> gains{0.90, 1.00, 1.10, 1.00, 1.10, 0.95, 0.90, 1.05};
+    const Pulse pulse = synthetic_pulse(kPulsePeakV);
+    const DacTables dacs = synthetic_dacs(gains);
+    const RunResult result = simulate(pulse, dacs, nominal_params(5), {});
+    test.tracks_cleanly(result);
+
+    const double level_v = outer_level_v(pulse);
+    for (int phase = 0; phase < 2; ++phase) {
+        const std::string tag = " of phase " + std::to_string(phase);
+        const int hi = 4 * phase + kHi;
+        const int lo = 4 * phase + kLo;
+        const int error = 4 * phase + kErr;
+        test.near(dacs[hi].volts[result.final_codes[hi]], 2 * level_v / 3, 1.5 * gains[hi] * kDacStepV,
+                  "hi threshold" + tag);
+        test.near(dacs[lo].volts[result.final_codes[lo]], -2 * level_v / 3, 1.5 * gains[lo] * kDacStepV,
+                  "lo threshold" + tag);
+        test.near(dacs[error].volts[result.final_codes[error]], level_v, 1.5 * gains[error] * kDacStepV,
+                  "err threshold" + tag);
+    }
+    return test.failures();
+}
+
+int calibration_with_live_transmitter()
+{
+    // The default feedthrough of 0.02 puts the PRBS at up to +-4 mV on every slicer during
+    // calibration. The zero codes must match a run with perfect isolation to within a code.
+    Case test("live transmitter");
+    const std::array<double, kSlicers> offsets{-0.010, 0.012, 0.0, 0.021, 0.004, -0.018, 0.009, -0.003};
+    const Pulse pulse = synthetic_pulse(kPulsePeakV);
+    const DacTables dacs = synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1});
+
+    Params isolated = nominal_params(6);
+    isolated.slicer_offset_v = offsets;
+    isolated.feedthrough = 0;
+    Params live = isolated;
+    live.feedthrough = 0.02;
+
+    const RunResult reference = simulate(pulse, dacs, isolated, {});
+    const RunResult result = simulate(pulse, dacs, live, {});
+    test.tracks_cleanly(result);
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        test.near(result.zero_codes[slicer], reference.zero_codes[slicer], 1,
+                  "zero code " + std::to_string(slicer));
+    return test.failures();
+}
+
+int forced_codes_and_restart()
+{
+    // Held in RESET with forced codes, then started with a shorter ACQ_ERR and a lower L_INIT
+    Case test("forced codes and restart");
+    Params params = nominal_params(7);
+    params.words = 6100;
+    const Codes forced{0x11, 0x22, 0x33, 0x44, 0x55, 0x66, 0x77, 0x88};
+    const std::vector<RegisterWrite> writes{{reg::forced_codes_0, 0x44332211u},
+                                            {reg::forced_codes_1, 0x88776655u},
+                                            {reg::control, 6},
+                                            {reg::l_init, 100 << 8},
+                                            {reg::acq_err_words, 400},
+                                            {reg::control, 3, 100}};
+    const RunResult result =
+        simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, writes);
+    test.tracks_cleanly(result);
+    test.check(result.trace[50].codes == forced, "forced codes did not reach the DACs");
+    test.check(result.trace[50].state == static_cast<int>(State::reset), "left RESET without start");
+    test.check(result.states.size() > 3 && result.states[1].word > 100 && result.states[1].word < 104,
+               "bring-up did not start on the write");
+
+    long acq_err = -1, acq_hi = -1;
+    for (const StateEntry& entry : result.states) {
+        if (entry.state == static_cast<int>(State::acq_err))
+            acq_err = entry.word;
+        if (entry.state == static_cast<int>(State::acq_hi))
+            acq_hi = entry.word;
+    }
+    test.check(acq_hi - acq_err == 400, "ACQ_ERR lasted " + std::to_string(acq_hi - acq_err) + " words");
+    return test.failures();
+}
+
+// Reset test
+
+struct ResetTest {
+    bool ran = false;
+    long unknowns = 0;
+    long checks = 0;
+    std::string message;
+};
+
+ResetTest reset_test(const fs::path& rtl, const fs::path& scratch)
+{
+    ResetTest test;
+    std::vector<std::string> sources;
+    for (const auto& entry : fs::directory_iterator(rtl))
+        if (entry.path().extension() == ".sv")
+            sources.push_back(entry.path().string());
+    std::sort(sources.begin(), sources.end());
+    const fs::path bench = rtl / "tb" / "rx_logic_reset_tb.sv";
+    const fs::path command_file = rtl / "tb" / "iverilog.cf";
+    if (sources.empty() || !fs::exists(bench) || !fs::exists(command_file)) {
+        test.message = "no RTL or reset testbench under " + rtl.string();
+        return test;
+    }
+
+    const fs::path program = scratch / "reset.vvp";
+    const fs::path log = scratch / "reset.log";
+    fs::remove(program);
+    std::string compile = "iverilog -g2012 -c '" + command_file.string() + "' -o '" + program.string() + "'";
+    for (const std::string& source : sources)
+        compile += " '" + source + "'";
+    compile += " '" + bench.string() + "' > '" + (scratch / "iverilog.log").string() + "' 2>&1";
+    if (std::system(compile.c_str()) != 0 || !fs::exists(program)) {
+        test.message = "iverilog failed, see " + (scratch / "iverilog.log").string();
+        return test;
+    }
+    const std::string run = "vvp -n '" + program.string() + "' > '" + log.string() + "' 2>&1";
+    if (std::system(run.c_str()) != 0) {
+        test.message = "vvp failed, see " + log.string();
+        return test;
+    }
+
+    std::ifstream file(log);
+    std::string line;
+    bool have_unknowns = false, have_checks = false;
+    while (std::getline(file, line)) {
+        std::istringstream fields(line);
+        std::string name, equals;
+        long value = 0;
+        if (!(fields >> name >> equals >> value) || equals != "=")
+            continue;
+        if (name == "reset_unknowns") {
+            test.unknowns = value;
+            have_unknowns = true;
+        } else if (name == "reset_checks") {
+            test.checks = value;
+            have_checks = true;
+        }
+    }
+    if (!have_unknowns || !have_checks || test.checks <= 0) {
+        test.message = "the reset test printed no result, see " + log.string();
+        return test;
+    }
+    test.ran = true;
+    return test;
+}
+
+double cpu_seconds()
+{
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return total;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    fs::path rtl = "rtl";
+    fs::path scratch = std::getenv("SIGNOFF_DIR") ? std::getenv("SIGNOFF_DIR") : "build/model/logic_bench_run";
+    for (int i = 1; i < argc; ++i) {
+        const std::string option = argv[i];
+        if ((option == "--rtl" || option == "--scratch") && i + 1 < argc)
+            (option == "--rtl" ? rtl : scratch) = argv[++i];
+        else {
+            std::cerr << "usage: logic_bench [--rtl DIR] [--scratch DIR]\n";
+            return 2;
+        }
+    }
+
+    const std::vector<std::pair<const char*, std::function<int()>>> cases{
+        {"nominal", nominal},
+        {"offsets", offsets_of_known_sign},
+        {"offset beyond range", offset_beyond_range},
+        {"level beyond reach", level_beyond_reach},
+        {"unequal gains", unequal_gains},
+        {"live transmitter", calibration_with_live_transmitter},
+        {"forced codes and restart", forced_codes_and_restart},
+    };
+
+    int failures = 0;
+    int run = 0;
+    for (const auto& [name, test] : cases) {
+        int failed = 0;
+        try {
+            failed = test();
+        } catch (const std::exception& error) {
+            std::cerr << name << ": " << error.what() << "\n";
+            failed = 1;
+        }
+        std::cerr << (failed ? "FAIL  " : "pass  ") << name << "\n";
+        failures += failed;
+        ++run;
+    }
+
+    // The reset figure is left out when the test could not run, so that it can never read as 0.
+    std::error_code error;
+    fs::create_directories(scratch, error);
+    const ResetTest reset = reset_test(rtl, scratch);
+    if (!reset.ran) {
+        std::cerr << "reset test: " << reset.message << "\n";
+        ++failures;
+    }
+
+    std::cout << "failures = " << failures << "\n";
+    std::cout << "cases = " << run << "\n";
+    if (reset.ran)
+        std::cout << "reset_unknowns = " << reset.unknowns << "\n";
+    std::cout << "cpu_s = " << cpu_seconds() << "\n";
+    return reset.ran ? 0 : 1;
+}
