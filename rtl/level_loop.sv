@@ -96,14 +96,26 @@ module level_loop (
     endcase
   end
 
+  // Votes are registered, which costs a word of loop delay but keeps the popcount out of
+  // the level adder's cycle.
   logic [3:0] vote_up;
   logic [3:0] vote_down;
   logic       vote_none;
   logic       vote_valid;
-  assign vote_up    = ones(up_bits);
-  assign vote_down  = ones(down_bits);
-  assign vote_none  = (event_bits == 8'h00);
-  assign vote_valid = enable && mode == last_mode && holdoff == 3'd0 && mode != LOAD && mode <= TRACK;
+
+  always_ff @(posedge clk1g or negedge rst_n) begin
+    if (!rst_n) begin
+      vote_up    <= '0;
+      vote_down  <= '0;
+      vote_none  <= 1'b0;
+      vote_valid <= 1'b0;
+    end else begin
+      vote_up    <= ones(up_bits);
+      vote_down  <= ones(down_bits);
+      vote_none  <= (event_bits == 8'h00);
+      vote_valid <= enable && mode == last_mode && holdoff == 3'd0 && mode != LOAD && mode <= TRACK;
+    end
+  end
 
   // Step size
   logic       acquiring;

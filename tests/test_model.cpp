@@ -395,7 +395,18 @@ struct Loop {
         rtl.msb = (msb ? mask : 0u) | (0xffu & ~mask);
         rtl.lsb = (lsb ? mask : 0u) | (0xffu & ~mask);
         rtl.err = (err ? mask : 0u) | (others_err ? 0xffu & ~mask : 0u);
+        apply();
+    }
+
+    // Votes are registered, so a word takes effect on the clock after it. The second clock
+    // runs disabled, which keeps its own vote from reaching the level later.
+    void apply()
+    {
+        const auto enable = rtl.enable;
         clock();
+        rtl.enable = 0;
+        clock();
+        rtl.enable = enable;
     }
 
     // One ACQ_ERR or TRACK word with plus_three symbols decided +3, the first above of them
@@ -406,7 +417,7 @@ struct Loop {
         rtl.msb = mask;
         rtl.lsb = 0xffu & ~mask;
         rtl.err = (1u << above) - 1u;
-        clock();
+        apply();
     }
 };
 
