@@ -126,6 +126,24 @@ public:
         check(result.symbol_errors == 0, "model symbol errors " + std::to_string(result.symbol_errors));
     }
 
+    // One line of what the run reached, for the log
+    void describe(const RunResult& result) const
+    {
+        std::cerr << name_ << ": " << join_states(result) << ", calibration ended at word "
+                  << result.cal_end_word << ", TRACK from word " << result.track_word
+                  << ", settle_words " << result.settle_words << ", codes";
+        for (int code : result.final_codes)
+            std::cerr << " " << code;
+        std::cerr << ", zero codes";
+        for (int code : result.zero_codes)
+            std::cerr << " " << code;
+        std::cerr << ", L " << result.final_level_code[0] << " " << result.final_level_code[1]
+                  << ", Lhi " << result.level_hi_code[0] << " " << result.level_hi_code[1]
+                  << ", Llo " << result.level_lo_code[0] << " " << result.level_lo_code[1]
+                  << ", PRBS words " << result.prbs_checked_words << " with "
+                  << result.prbs_bit_errors << " bit errors\n";
+    }
+
     int failures() const { return failures_; }
     const std::string& name() const { return name_; }
 
@@ -142,6 +160,7 @@ int nominal()
     const Pulse pulse = synthetic_pulse(kPulsePeakV);
     const RunResult result = simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}),
                                       nominal_params(1), {});
+    test.describe(result);
     test.tracks_cleanly(result);
 
     // The last code deciding mostly 1 is 127 for a slicer whose 0 V sits at code 128.
@@ -171,6 +190,7 @@ int offsets_of_known_sign()
     params.slicer_offset_v = offsets;
     const RunResult result =
         simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, {});
+    test.describe(result);
     test.tracks_cleanly(result);
     for (int slicer = 0; slicer < kSlicers; ++slicer) {
         const double expected = kDacZero - 0.5 - offsets[slicer] / kDacStepV;
@@ -191,6 +211,7 @@ int offset_beyond_range()
     params.slicer_offset_v[kErr] = -0.40;
     const RunResult result =
         simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, {});
+    test.describe(result);
     test.check(join_states(result) == "RESET,CAL,CAL_FAIL", "states " + join_states(result));
     test.check(result.cal_fail == ((1 << (4 + kMid)) | (1 << kErr)),
                "cal_fail " + std::to_string(result.cal_fail));
@@ -209,6 +230,7 @@ int level_beyond_reach()
     const Pulse pulse = synthetic_pulse(0.125);
     const RunResult result =
         simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), nominal_params(4), {});
+    test.describe(result);
     test.check(join_states(result) == "RESET,CAL,SETTLE,ACQ_ERR,SAT_FAIL",
                "states " + join_states(result));
     test.check(result.final_codes[kErr] == 255 && result.final_codes[4 + kErr] == 255,
@@ -231,6 +253,7 @@ int unequal_gains()
     const Pulse pulse = synthetic_pulse(kPulsePeakV);
     const DacTables dacs = synthetic_dacs(gains);
     const RunResult result = simulate(pulse, dacs, nominal_params(5), {});
+    test.describe(result);
     test.tracks_cleanly(result);
 
     const double level_v = outer_level_v(pulse);
@@ -266,6 +289,7 @@ int calibration_with_live_transmitter()
 
     const RunResult reference = simulate(pulse, dacs, isolated, {});
     const RunResult result = simulate(pulse, dacs, live, {});
+    test.describe(result);
     test.tracks_cleanly(result);
     for (int slicer = 0; slicer < kSlicers; ++slicer)
         test.near(result.zero_codes[slicer], reference.zero_codes[slicer], 1,
@@ -288,6 +312,7 @@ int forced_codes_and_restart()
                                             {reg::control, 3, 100}};
     const RunResult result =
         simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), params, writes);
+    test.describe(result);
     test.tracks_cleanly(result);
     test.check(result.trace[50].codes == forced, "forced codes did not reach the DACs");
     test.check(result.trace[50].state == static_cast<int>(State::reset), "left RESET without start");

@@ -1,0 +1,213 @@
+# rx_logic
+
+`rx_logic` is the digital half of the slice. It takes the demux's 2 GHz words, brings them
+to 1 GHz, finds each slicer's zero code with the inputs shorted, trains the thresholds of
+both clock phases on the live signal and checks the received PRBS7. Everything runs on
+clk1g except the 2:1 stage, which runs on clk2g. Both clocks come from the demux, with
+clk1g = clk2g / 2 and rising edges aligned. After reset the logic brings the lane up on its
+own, with no register write.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk2g, clk1g | in | 1 | clocks from the demux |
+| rst_n | in | 1 | asynchronous reset, active low |
+| din | in | 24 | demux word, symbol k in din[3k+2:3k] = {err, msb, lsb}, symbol 0 earliest |
+| reg_addr, reg_wdata, reg_we | in | 6, 32, 1 | register access on clk1g |
+| reg_rdata | out | 32 | register read, one word after reg_addr |
+| data | out | 32 | symbol k of the 1 GHz word in data[2k+1:2k] = {msb, lsb} |
+| err | out | 16 | error decision of symbol k in err[k] |
+| code | out | 64 | DAC code of slicer i in code[8i+7:8i], i = 4 × phase + (0 lo, 1 mid, 2 hi, 3 err) |
+| cal_short | out | 1 | shorts the slicer inputs during calibration |
+
+Symbol k of a word belongs to phase k mod 2. The modules are:
+
+| File | Module | Contents |
+|---|---|---|
+| rx_logic.sv | rx_logic | top level and the code register |
+| rx_deserializer.sv | rx_deserializer | 2:1 stage |
+| offset_cal.sv | offset_cal | offset calibration |
+| level_loop.sv | level_loop | level loop of one phase, instantiated twice |
+| bringup.sv | bringup | bring-up sequencer |
+| prbs_checker.sv | prbs_checker | PRBS7 checker and error counters |
+| rx_registers.sv | rx_registers | control and status registers |
+
+## 2:1 stage
+
+The din word captured on the clk2g edge that coincides with a clk1g rising edge carries
+symbols 0 to 7, and the word on the next clk2g edge carries symbols 8 to 15. Both sit in
+clk2g flops until the following clk1g edge, so the capture into the clk1g domain has a full
+clk2g period from the later word and the hold check is between aligned edges. The demux must
+launch its words with that framing, which is how the link model drives the logic.
+
+## Offset calibration
+
+Calibration runs while cal_short is asserted. With every slicer near zero, msb = t_mid and
+lsb = t_lo xor t_hi cannot carry three independent decisions, so we calibrate in two
+passes. In the first pass hi is parked at code 255, where it always decides 0, and lsb is
+lo's own decision. Lo, mid and err are searched together. In the second pass lo is parked at
+255, lsb is hi's decision and mid and err sit at their results.
+
+Each pass is a successive approximation over 8 bits followed by two checks, ten trials of
+48 words. The first 16 words of a trial let the new codes pass through the DAC, slicer,
+demux and 2:1 stage, and the last 32 words (256 decisions a slicer) are counted. A higher
+code raises the threshold, so a search trial keeps its bit when more than 128 decisions are
+ones. The result r is the last code at which the slicer still decides mostly 1. It is then
+checked at r − 3, where at least 192 decisions (75 %) must be ones, and at r + 3, where at
+most 64 (25 %) may be. A slicer whose result is 0, 1, 254 or 255, or which fails a check,
+sets its bit in cal_fail. Calibration takes 960 words.
+
+For example, a slicer whose input-referred offset is +26 mV on a DAC of 2.6 mV a code with
+0 V at code 128 needs −26 mV from its DAC, so it calibrates to r = 117 or 118.
+
+The PRBS still reaches the slicers through the isolation while cal_short is asserted. The
+checks hold as long as that feedthrough stays within about 3 codes (7 mV at 2.6 mV a code)
+at the outer level. On the synthetic link of the logic bench, calibration passes with a
+feedthrough of 0.04 and fails the r − 3 check at 0.05 (link model, `collevel_model` with an
+outer level of 180 mV, seeds 1 to 3).
+
+## Level loops
+
+Each phase has its own level loop. Its levels are 16-bit accumulators in 8.8 DAC codes,
+counted from the zero codes, and clamped at 0 and 65,535. Every event adds µ when the
+error-sign slicer is above the sample's level and subtracts µ otherwise. µ is 2⁻² code in
+acquisition and 2⁻⁶ in tracking (the MU register). L starts from L_INIT, above the expected
+level, because from above only true +3 symbols are decided +3. In acquisition a word with no
+event lowers the level by µ, so a loop that starts above every sample keeps walking down.
+
+Acquisition has three steps, so that each outer slicer measures its own level in its own
+DAC codes. A gain difference between the DACs or threshold pairs of a phase then does not
+move its outer thresholds. The logic rebuilds the thermometer as t_mid = msb,
+t_hi = msb and not lsb, t_lo = msb or lsb.
+
+| Step | err code | hi code | lo code | Level moved | Event | Sign from |
+|---|---|---|---|---|---|---|
+| ACQ_ERR | Zerr + L | Zhi + round(2L/3) | Zlo − round(2L/3) | L | +3 (msb and not lsb) | err |
+| ACQ_HI | Zerr + round(2L/3) | Zhi + Lhi | Zlo − round(2L/3) | Lhi | msb and err | hi (not lsb) |
+| ACQ_LO | Zerr − round(2L/3) | Zhi + round(2Lhi/3) | Zlo − Llo | Llo | not msb and not err | lo (lsb), inverted |
+| TRACK | Zerr + L | Zhi + round(2(Lhi + ΔL)/3) | Zlo − round(2(Llo + ΔL)/3) | L | +3 | err |
+
+Lhi and Llo start from L at the end of ACQ_ERR, and ΔL is L less its value at the end of
+ACQ_ERR. Mid stays at Zmid. In ACQ_HI the err slicer stands in for hi, so a sample above
+2L/3 counts as +3, and hi at Zhi + Lhi gives the sign. ACQ_LO is the mirror image on the −3
+symbols, where Llo grows when lo decides 0.
+
+Codes saturate at 0 and 255. While any code of a phase is clamped, its moving level may fall
+but not rise, and a code still clamped at the end of any acquisition step ends bring-up in
+SAT_FAIL. The clamp flag is registered, so a level can take one more step past the edge.
+
+The product 2L/3 is taken as L × 2731 / 4096, rounded to nearest. The constant is 0.021
+code high at full scale, so a value less than 0.021 code below a half rounds up (600 of the
+65,536 levels). All other levels give exactly round(2L/3). The moving level reaches its own
+code through round(L), which is always exact.
+
+The loop is pipelined for 1 GHz. The votes of a word (two popcounts) are registered, the
+level is updated in the next cycle, and the codes are computed from the level registers and
+registered at the top level. A decision therefore reaches its own code four words later. The
+2/3 terms take two more cycles, one for the sum Lhi + ΔL and one for the product. After every
+change of step the loop ignores six words of votes, because those words were decided with
+the previous step's codes.
+
+## Bring-up
+
+The sequencer starts when start is set, which it is after reset. Clearing start returns it
+to RESET from any state, and setting it again runs the whole bring-up from calibration.
+
+| State | Code | Codes in use | Leaves |
+|---|---|---|---|
+| RESET | 0 | loops at L_INIT | at once, to CAL, while start is set |
+| CAL | 1 | calibration | to SETTLE when calibration ends, to CAL_FAIL on any cal_fail or after CAL_TIMEOUT words |
+| SETTLE | 2 | loops at L_INIT | to ACQ_ERR after SETTLE_WORDS |
+| ACQ_ERR | 3 | ACQ_ERR | to ACQ_HI after ACQ_ERR_WORDS, or SAT_FAIL |
+| ACQ_HI | 4 | ACQ_HI | to ACQ_LO after ACQ_HI_WORDS, or SAT_FAIL |
+| ACQ_LO | 5 | ACQ_LO | to CHECK after ACQ_LO_WORDS, or SAT_FAIL |
+| CHECK | 6 | TRACK | to TRACK when the PRBS checker locks, to CHECK_FAIL after CHECK_TIMEOUT words |
+| TRACK | 7 | TRACK | stays |
+| CAL_FAIL | 8 | loops at L_INIT | stays |
+| SAT_FAIL | 9 | frozen | stays |
+| CHECK_FAIL | 10 | frozen | stays |
+
+The loops already track in CHECK. A limit of zero words acts as one word.
+
+## PRBS checker
+
+The checker takes the 32 bits of a word as msb, lsb of symbol 0, then symbol 1 and so on,
+which is the bit order of the bench transmitter. It predicts every bit from the previous
+seven with b[n] = b[n−6] xor b[n−7] (x⁷ + x⁶ + 1). Until it locks it reseeds from the last
+seven received bits of each word, and it locks after four words in a row with no mismatch.
+From then on it runs free. It counts bit errors, symbol errors (a symbol with either bit
+wrong) and checked words, each in 32 bits that saturate, and clears them when it locks.
+
+## Registers
+
+Addresses are word addresses on reg_addr. Writes take effect on the clk1g edge with reg_we
+asserted. Unlisted addresses read 0.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES |
+| 0x01 | FORCED_CODES_0 | [31:0] | 0x80808080 | forced codes of slicers 0 to 3, slicer i in bits [8i+7:8i] |
+| 0x02 | FORCED_CODES_1 | [31:0] | 0x80808080 | forced codes of slicers 4 to 7 |
+| 0x03 | MU | [3:0] acquisition, [7:4] tracking | 0x62 | µ = 2⁻ⁿ code, n up to 8 (larger n acts as 8) |
+| 0x04 | L_INIT | [15:0] | 0x6E00 | starting level, 8.8 code (110 codes) |
+| 0x05 | SETTLE_WORDS | [15:0] | 16 | length of SETTLE |
+| 0x06 | ACQ_ERR_WORDS | [15:0] | 512 | length of ACQ_ERR |
+| 0x07 | ACQ_HI_WORDS | [15:0] | 512 | length of ACQ_HI |
+| 0x08 | ACQ_LO_WORDS | [15:0] | 512 | length of ACQ_LO |
+| 0x09 | CAL_TIMEOUT | [15:0] | 1024 | calibration watchdog in words |
+| 0x0A | CHECK_TIMEOUT | [15:0] | 256 | words allowed for PRBS lock |
+| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked | 0x0 | sequencer state and PRBS lock |
+| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
+| 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
+| 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
+| 0x14 | ZERO_CODES_1 | [31:0] | 0x80808080 | zero codes of slicers 4 to 7 |
+| 0x15 | CODES_0 | [31:0] | 0x80808080 | codes on the DACs, slicers 0 to 3 |
+| 0x16 | CODES_1 | [31:0] | 0x80808080 | codes on the DACs, slicers 4 to 7 |
+| 0x17 | LEVEL | [15:0] phase 0, [31:16] phase 1 | 0 | L, 8.8 code |
+| 0x18 | LEVEL_HI | [15:0] phase 0, [31:16] phase 1 | 0 | Lhi, 8.8 code |
+| 0x19 | LEVEL_LO | [15:0] phase 0, [31:16] phase 1 | 0 | Llo, 8.8 code |
+| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since lock |
+| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since lock |
+| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since lock |
+
+Status registers show live values, so their reset column is the value during reset. The
+levels load L_INIT one word after reset.
+
+## Verification
+
+`make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
+Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
+synthesis gives about 10,000 generic cells, and its longest path is 52 generic gates, from
+the registered votes through the level adder to a level register.
+
+The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
+on the link model with a synthetic link: a pulse of 60 mV sin² over 140 ps (cursors of
+1.7 mV either side), DACs of 2.6 mV a code with 0 V at code 128, 1 mV of slicer noise and a
+feedthrough of 0.02 during calibration. It reads no corner. Each case runs 6,000 words and
+counts its failed checks.
+
+| Case | Expected |
+|---|---|
+| nominal, no register write | every state in order, TRACK with no PRBS error, zero codes 127 or 128, err, hi and lo codes within 2 of 128 + L, 128 ± 2L/3 |
+| offsets of ±15 to ±30 mV, both signs, on every slicer | zero codes within 1.5 codes of 127.5 − offset / 2.6 mV and on the right side, clean TRACK |
+| +0.40 V on mid of phase 1, −0.40 V on err of phase 0 | CAL_FAIL with exactly those two cal_fail bits |
+| outer level near 375 mV, beyond the 333 mV reach of the err DAC | SAT_FAIL at the end of ACQ_ERR, err codes at 255 and L held near the clamp |
+| DAC gains from 0.90 to 1.10 within each phase | hi, lo and err thresholds within 1.5 of their own codes of +2/3, −2/3 and 1 times the outer level, clean TRACK |
+| calibration with the transmitter live | zero codes within one code of a run with perfect isolation, clean TRACK |
+| forced codes, held in RESET, then started with other settings | forced codes on the DACs, bring-up starts on the write, ACQ_ERR lasts the written 400 words |
+
+The bench also compiles the RTL with Icarus and runs `tb/rx_logic_reset_tb.sv`, which
+holds reset for eight words with every input unknown, then drives the inputs and runs
+3,000 words through bring-up while it reads every register, then resets again with the
+inputs driven. It checks every output in the middle of each word. The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| failures | failed checks over all cases, plus one if the reset test could not run |
+| cases | cases run |
+| reset_unknowns | samples of an output with an x or z bit after reset, left out if the reset test could not run |
+| cpu_s | CPU seconds of the bench and its Icarus run |
+
+On the synthetic link the nominal bring-up leaves calibration at word 963, reaches TRACK at
+word 2,523 and then checks 3,476 words with no PRBS error. Its settle_words, counted from the
+end of calibration, is 1,555, set by the three 512-word acquisition steps. A whole bench run
+takes 2 to 3 CPU seconds.
