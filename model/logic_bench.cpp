@@ -343,6 +343,11 @@ ResetTest reset_test(const fs::path& rtl, const fs::path& scratch)
 {
     ResetTest test;
     std::vector<std::string> sources;
+    std::error_code error;
+    if (!fs::is_directory(rtl, error)) {
+        test.message = rtl.string() + " is not a folder";
+        return test;
+    }
     for (const auto& entry : fs::directory_iterator(rtl))
         if (entry.path().extension() == ".sv")
             sources.push_back(entry.path().string());

@@ -23,7 +23,7 @@ MODEL_LOOP_LIBRARIES := $(MODEL_LOOP_VERILATED)/Vlevel_loop__ALL.a $(MODEL_LOOP_
 MODEL_STAMP := $(MODEL_VERILATED)/.built
 MODEL_LOOP_STAMP := $(MODEL_LOOP_VERILATED)/.built
 
-.PHONY: model test-model test-logic
+.PHONY: model test-model test-logic test-logic-faults
 
 model: $(MODEL_BUILD)/collevel_model $(MODEL_BUILD)/logic_bench
 
@@ -45,6 +45,26 @@ test-logic: $(MODEL_BUILD)/logic_bench
 	@cat $(MODEL_BUILD)/logic_bench_run/figures.txt
 	@grep -qx 'failures = 0' $(MODEL_BUILD)/logic_bench_run/figures.txt
 	@grep -qx 'reset_unknowns = 0' $(MODEL_BUILD)/logic_bench_run/figures.txt
+	@$(MAKE) --no-print-directory test-logic-faults
+
+# The bench must fail without its RTL or without Icarus, and must see an output that reset
+# leaves unknown (reg_rdata holding its own value).
+LOGIC_FAULTS := $(MODEL_BUILD)/logic_faults
+
+test-logic-faults: $(MODEL_BUILD)/logic_bench
+	@rm -rf $(LOGIC_FAULTS) && mkdir -p $(LOGIC_FAULTS)/empty $(LOGIC_FAULTS)/broken/tb
+	@! $(MODEL_BUILD)/logic_bench --rtl $(LOGIC_FAULTS)/empty --scratch $(LOGIC_FAULTS) \
+		> $(LOGIC_FAULTS)/empty.txt 2> /dev/null
+	@! grep -q reset_unknowns $(LOGIC_FAULTS)/empty.txt
+	@! env PATH=/nonexistent $(MODEL_BUILD)/logic_bench --rtl rtl --scratch $(LOGIC_FAULTS) \
+		> $(LOGIC_FAULTS)/no_icarus.txt 2> /dev/null
+	@! grep -q reset_unknowns $(LOGIC_FAULTS)/no_icarus.txt
+	@cp rtl/*.sv $(LOGIC_FAULTS)/broken && cp rtl/tb/* $(LOGIC_FAULTS)/broken/tb
+	@sed -i 's/reg_rdata <= .0;/reg_rdata <= reg_rdata;/' $(LOGIC_FAULTS)/broken/rx_registers.sv
+	@$(MODEL_BUILD)/logic_bench --rtl $(LOGIC_FAULTS)/broken --scratch $(LOGIC_FAULTS) \
+		> $(LOGIC_FAULTS)/broken.txt 2> /dev/null
+	@grep -q '^reset_unknowns = [1-9]' $(LOGIC_FAULTS)/broken.txt
+	@echo "logic bench faults: no RTL, no Icarus and an unreset output all caught"
 
 # Verilated rx_logic, and the level loop alone for its unit tests
 $(MODEL_STAMP): $(RTL_SOURCES) model/model.mk
