@@ -219,6 +219,16 @@ int offset_beyond_range()
     test.check(result.zero_codes[kErr] >= 254, "zero code 3 " + std::to_string(result.zero_codes[3]));
     test.check(result.cal_end_word > 900 && result.cal_end_word < 1024,
                "calibration ended at word " + std::to_string(result.cal_end_word));
+
+    // hi of phase 0 at -0.40 V cannot be parked, so lo of phase 0 may fail along with it.
+    Params parked = nominal_params(3);
+    parked.slicer_offset_v[kHi] = -0.40;
+    const RunResult hi_result =
+        simulate(synthetic_pulse(kPulsePeakV), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), parked, {});
+    test.describe(hi_result);
+    test.check(join_states(hi_result) == "RESET,CAL,CAL_FAIL", "states " + join_states(hi_result));
+    test.check((hi_result.cal_fail & (1 << kHi)) && !(hi_result.cal_fail & ~((1 << kHi) | (1 << kLo))),
+               "cal_fail " + std::to_string(hi_result.cal_fail));
     return test.failures();
 }
 

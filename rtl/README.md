@@ -190,6 +190,7 @@ counts its failed checks.
 | nominal, no register write | every state in order, TRACK with no PRBS error, zero codes 127 or 128, err, hi and lo codes within 2 of 128 + L, 128 ± 2L/3 |
 | offsets of ±15 to ±30 mV, both signs, on every slicer | zero codes within 1.5 codes of 127.5 − offset / 2.6 mV and on the right side, clean TRACK |
 | +0.40 V on mid of phase 1, −0.40 V on err of phase 0 | CAL_FAIL with exactly those two cal_fail bits |
+| −0.40 V on hi of phase 0 | CAL_FAIL with hi's bit set. Lo's bit may be set too, because hi then decides 1 at code 255 and spoils lo's pass. |
 | outer level near 375 mV, beyond the 333 mV reach of the err DAC | SAT_FAIL at the end of ACQ_ERR, err codes at 255 and L held near the clamp |
 | DAC gains from 0.90 to 1.10 within each phase | hi, lo and err thresholds within 1.5 of their own codes of +2/3, −2/3 and 1 times the outer level, clean TRACK |
 | calibration with the transmitter live | zero codes within one code of a run with perfect isolation, clean TRACK |
