@@ -85,12 +85,14 @@ $(MODEL_VERILATED_LIBRARIES): $(MODEL_STAMP)
 $(MODEL_LOOP_LIBRARIES): $(MODEL_LOOP_STAMP)
 MODEL_LINK = $(CXX) $(MODEL_OPT) $(filter-out %.built,$^) -pthread -o $@
 
-# Model objects
-$(MODEL_BUILD)/%.o: model/%.cpp | $(MODEL_STAMP)
+# Model objects. They depend on the stamps, not only on the headers named in their .d files,
+# because make reads those header times before Verilator has rewritten them, and an object
+# built against an older root class reads the wrong signals.
+$(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_STAMP)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-$(MODEL_BUILD)/tests/%.o: tests/%.cpp | $(MODEL_STAMP) $(MODEL_LOOP_STAMP)
+$(MODEL_BUILD)/tests/%.o: tests/%.cpp $(MODEL_STAMP) $(MODEL_LOOP_STAMP)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 

@@ -118,7 +118,7 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
     result.sampling = best_sampling_instant(pulse, symbols);
     const std::vector<double> samples = sample_pattern(pulse, symbols, result.sampling.tau_ps);
 
-    // Reset, then the register writes
+    // Reset, two words for the reset synchronizers, then the register writes
     Logic logic;
     Vrx_logic& top = logic.top();
     top.rst_n = 0;
@@ -128,6 +128,8 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
     logic.word(0, 0);
     logic.word(0, 0);
     top.rst_n = 1;
+    logic.word(0, 0);
+    logic.word(0, 0);
     for (const RegisterWrite& write : writes)
         if (write.word < 0)
             logic.write(write);

@@ -5,7 +5,8 @@
 module rx_deserializer (
   input  logic        clk2g,
   input  logic        clk1g,
-  input  logic        rst_n,
+  input  logic        rst_2g_n,
+  input  logic        rst_1g_n,
   input  logic [23:0] din,
   output logic [31:0] data,
   output logic [15:0] err
@@ -14,8 +15,8 @@ module rx_deserializer (
   logic [23:0] word_late;
   logic [23:0] word_early;
 
-  always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk2g or negedge rst_2g_n) begin
+    if (!rst_2g_n) begin
       word_late  <= '0;
       word_early <= '0;
     end else begin
@@ -38,8 +39,8 @@ module rx_deserializer (
     end
   end
 
-  always_ff @(posedge clk1g or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk1g or negedge rst_1g_n) begin
+    if (!rst_1g_n) begin
       data <= '0;
       err  <= '0;
     end else begin

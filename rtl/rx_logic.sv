@@ -17,6 +17,22 @@ module rx_logic (
   output logic        cal_short
 );
 
+  // Resets, released in step with each clock
+  logic reset_2g_n;
+  logic reset_1g_n;
+
+  reset_sync reset_2g (
+    .clk        (clk2g),
+    .rst_n      (rst_n),
+    .rst_n_sync (reset_2g_n)
+  );
+
+  reset_sync reset_1g (
+    .clk        (clk1g),
+    .rst_n      (rst_n),
+    .rst_n_sync (reset_1g_n)
+  );
+
   // Controls
   logic        start;
   logic        loop_enable;
@@ -34,12 +50,13 @@ module rx_logic (
 
   // 2:1 stage
   rx_deserializer deserializer (
-    .clk2g (clk2g),
-    .clk1g (clk1g),
-    .rst_n (rst_n),
-    .din   (din),
-    .data  (data),
-    .err   (err)
+    .clk2g    (clk2g),
+    .clk1g    (clk1g),
+    .rst_2g_n (reset_2g_n),
+    .rst_1g_n (reset_1g_n),
+    .din      (din),
+    .data     (data),
+    .err      (err)
   );
 
   // Sequencer. The link model reads state and the levels directly each word.
@@ -54,7 +71,7 @@ module rx_logic (
 
   bringup sequencer (
     .clk1g         (clk1g),
-    .rst_n         (rst_n),
+    .rst_n         (reset_1g_n),
     .start         (start),
     .cal_timeout   (cal_timeout),
     .settle_words  (settle_words),
@@ -79,7 +96,7 @@ module rx_logic (
 
   offset_cal calibration (
     .clk1g      (clk1g),
-    .rst_n      (rst_n),
+    .rst_n      (reset_1g_n),
     .run        (cal_run),
     .data       (data),
     .err        (err),
@@ -108,7 +125,7 @@ module rx_logic (
 
     level_loop loop (
       .clk1g       (clk1g),
-      .rst_n       (rst_n),
+      .rst_n       (reset_1g_n),
       .mode        (loop_mode),
       .enable      (loop_enable),
       .msb         (msb),
@@ -139,7 +156,7 @@ module rx_logic (
 
   prbs_checker prbs (
     .clk1g         (clk1g),
-    .rst_n         (rst_n),
+    .rst_n         (reset_1g_n),
     .enable        (check_enable),
     .data          (data),
     .locked        (locked),
@@ -149,8 +166,8 @@ module rx_logic (
   );
 
   // Code register
-  always_ff @(posedge clk1g or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk1g or negedge reset_1g_n) begin
+    if (!reset_1g_n)
       code <= {8{8'd128}};
     else if (force_codes)
       code <= forced_codes;
@@ -162,7 +179,7 @@ module rx_logic (
 
   rx_registers registers (
     .clk1g         (clk1g),
-    .rst_n         (rst_n),
+    .rst_n         (reset_1g_n),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_we        (reg_we),

@@ -30,6 +30,11 @@ Symbol k of a word belongs to phase k mod 2. The modules are:
 | bringup.sv | bringup | bring-up sequencer |
 | prbs_checker.sv | prbs_checker | PRBS7 checker and error counters |
 | rx_registers.sv | rx_registers | control and status registers |
+| reset_sync.sv | reset_sync | reset synchronizer, one for each clock |
+
+rst_n asserts every flop at once and is released through a two-flop synchronizer in each
+clock domain, so the logic leaves reset on the second edge of each clock after rst_n rises.
+Register writes in those two words are lost.
 
 ## 2:1 stage
 
