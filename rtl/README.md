@@ -181,7 +181,7 @@ levels load L_INIT one word after reset.
 
 `make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
 Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
-synthesis gives about 10,000 generic cells, and its longest path is 52 generic gates, from
+synthesis gives about 10,000 generic cells, and its longest path is 51 generic gates, from
 the registered votes through the level adder to a level register.
 
 The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
@@ -216,4 +216,4 @@ inputs driven. It checks every output in the middle of each word. The bench prin
 On the synthetic link the nominal bring-up leaves calibration at word 963, reaches TRACK at
 word 2,523 and then checks 3,476 words with no PRBS error. Its settle_words, counted from the
 end of calibration, is 1,555, set by the three 512-word acquisition steps. A whole bench run
-takes 2 to 3 CPU seconds.
+takes 1.5 to 3 CPU seconds, most of it in Icarus.
