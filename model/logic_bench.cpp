@@ -340,6 +340,41 @@ int forced_codes_and_restart()
     return test.failures();
 }
 
+int prbs_error_counts()
+{
+    // From word 4,000 the codes are forced to those of a clean run, except mid of phase 0 at
+    // 255 and hi at 0, so that mid always decides 0 and hi always 1. Every phase 0 symbol is
+    // then wrong: -3, -1 and +3 by one bit and +1 (read as -3) by two. The checker must count
+    // 1.25 bit errors a symbol error and agree with the model's own count of wrong symbols.
+    Case test("PRBS error counts");
+    const Pulse pulse = synthetic_pulse(kPulsePeakV);
+    const DacTables dacs = synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1});
+    const RunResult clean = simulate(pulse, dacs, nominal_params(8), {});
+
+    Codes forced = clean.final_codes;
+    forced[kMid] = 255;
+    forced[kHi] = 0;
+    std::uint32_t low = 0, high = 0;
+    for (int slicer = 0; slicer < 4; ++slicer) {
+        low |= static_cast<std::uint32_t>(forced[slicer]) << (8 * slicer);
+        high |= static_cast<std::uint32_t>(forced[slicer + 4]) << (8 * slicer);
+    }
+    const std::vector<RegisterWrite> writes{{reg::forced_codes_0, low, 4000},
+                                            {reg::forced_codes_1, high, 4001},
+                                            {reg::control, 7, 4002}};
+    const RunResult result = simulate(pulse, dacs, nominal_params(8), writes);
+    test.describe(result);
+    test.check(join_states(result) == kFullBringUp, "states " + join_states(result));
+
+    // 8 wrong symbols a word over the last 2,000 words
+    test.near(static_cast<double>(result.prbs_symbol_errors), 16000, 800, "PRBS symbol errors");
+    test.near(static_cast<double>(result.prbs_symbol_errors), static_cast<double>(result.symbol_errors),
+              0.01 * result.symbol_errors, "PRBS symbol errors against the model's count");
+    test.near(static_cast<double>(result.prbs_bit_errors) / std::max(1L, result.prbs_symbol_errors), 1.25,
+              0.03, "bit errors a symbol error");
+    return test.failures();
+}
+
 // Reset test
 
 struct ResetTest {
@@ -447,6 +482,7 @@ int main(int argc, char** argv)
         {"unequal gains", unequal_gains},
         {"live transmitter", calibration_with_live_transmitter},
         {"forced codes and restart", forced_codes_and_restart},
+        {"PRBS error counts", prbs_error_counts},
     };
 
     int failures = 0;

@@ -200,6 +200,7 @@ counts its failed checks.
 | DAC gains from 0.90 to 1.10 within each phase | hi, lo and err thresholds within 1.5 of their own codes of +2/3, −2/3 and 1 times the outer level, clean TRACK |
 | calibration with the transmitter live | zero codes within one code of a run with perfect isolation, clean TRACK |
 | forced codes, held in RESET, then started with other settings | forced codes on the DACs, bring-up starts on the write, ACQ_ERR lasts the written 400 words |
+| from word 4,000, mid of phase 0 forced to 255 and hi to 0 | every phase 0 symbol wrong: PRBS symbol errors within 1 % of the model's count, 1.25 ± 0.03 bit errors a symbol error |
 
 The bench also compiles the RTL with Icarus and runs `tb/rx_logic_reset_tb.sv`, which
 holds reset for eight words with every input unknown, then drives the inputs and runs
