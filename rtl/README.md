@@ -187,8 +187,8 @@ the registered votes through the level adder to a level register.
 The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
 on the link model with a synthetic link: a pulse of 60 mV sin² over 140 ps (cursors of
 1.7 mV either side), DACs of 2.6 mV a code with 0 V at code 128, 1 mV of slicer noise and a
-feedthrough of 0.02 during calibration. It reads no corner. Each case runs 6,000 words and
-counts its failed checks.
+feedthrough of 0.02 during calibration. It reads no corner. Its runs last 6,000 words
+(6,100 in the forced-codes case), and each case counts its failed checks.
 
 | Case | Expected |
 |---|---|
