@@ -234,12 +234,15 @@ int offset_beyond_range()
 
 int level_beyond_reach()
 {
-    // A 125 mV pulse puts +3 near 375 mV, beyond the error DAC's 333 mV, so Zerr + L clamps
-    // at 255 and bring-up stops at the end of ACQ_ERR.
     Case test("level beyond reach");
-    const Pulse pulse = synthetic_pulse(0.125);
-    const RunResult result =
-        simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), nominal_params(4), {});
+    const Pulse pulse = synthetic_pulse(kPulsePeakV);
+
+    // err slicers at -0.17 V calibrate to code 193, so the 180 mV level needs Zerr + L near
+    // 262. The code clamps at 255 and bring-up stops at the end of ACQ_ERR.
+    Params offset = nominal_params(4);
+    offset.slicer_offset_v[kErr] = -0.17;
+    offset.slicer_offset_v[4 + kErr] = -0.17;
+    const RunResult result = simulate(pulse, synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), offset, {});
     test.describe(result);
     test.check(join_states(result) == "RESET,CAL,SETTLE,ACQ_ERR,SAT_FAIL",
                "states " + join_states(result));
@@ -247,10 +250,34 @@ int level_beyond_reach()
                "err codes " + std::to_string(result.final_codes[kErr]) + " " +
                    std::to_string(result.final_codes[4 + kErr]));
 
-    // L stops within a few codes of the clamp instead of running up to its own limit.
+    // The err code is clamped from L_INIT on, so L may only have fallen.
     for (int phase = 0; phase < 2; ++phase)
-        test.check(result.final_level_code[phase] < 255 - 127 + 8,
+        test.check(result.final_level_code[phase] <= 110,
                    "level " + std::to_string(result.final_level_code[phase]));
+
+    // A 125 mV pulse puts +3 near 375 mV, beyond the 333 mV reach. This run takes the
+    // isolation as ideal, because 0.02 of 375 mV would reach the calibration's check points.
+    Params isolated = nominal_params(4);
+    isolated.feedthrough = 0;
+    const RunResult large =
+        simulate(synthetic_pulse(0.125), synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1}), isolated, {});
+    test.describe(large);
+    test.check(join_states(large) == "RESET,CAL,SETTLE,ACQ_ERR,SAT_FAIL", "states " + join_states(large));
+    test.check(large.final_codes[kErr] == 255 && large.final_codes[4 + kErr] == 255,
+               "err codes of the large level");
+
+    // L rises from L_INIT to the clamp and stops within a few codes of it.
+    for (int phase = 0; phase < 2; ++phase)
+        test.check(large.final_level_code[phase] < 255 - large.zero_codes[4 * phase + kErr] + 8,
+                   "level " + std::to_string(large.final_level_code[phase]));
+
+    // err DACs at half gain reach 166 mV. ACQ_ERR settles below the clamp, where hi at 2L/3 of
+    // its own full-gain DAC has risen above the +3 level and the words without +3 hold L
+    // down. L then climbs to the clamp in TRACK, which must end in SAT_FAIL.
+    const RunResult weak =
+        simulate(pulse, synthetic_dacs({1, 1, 1, 0.5, 1, 1, 1, 0.5}), nominal_params(4), {});
+    test.describe(weak);
+    test.check(join_states(weak) == kFullBringUp + ",SAT_FAIL", "states " + join_states(weak));
     return test.failures();
 }
 

@@ -2,6 +2,7 @@
 // the thresholds settle, then takes the level loops through ACQ_ERR, ACQ_HI and ACQ_LO and
 // waits in CHECK for the PRBS checker to lock before it rests in TRACK. A failed step ends
 // in CAL_FAIL, SAT_FAIL or CHECK_FAIL, and clearing start returns to RESET from anywhere.
+// A code that stays clamped for 256 words in CHECK or TRACK also ends in SAT_FAIL.
 module bringup (
   input  logic        clk1g,
   input  logic        rst_n,
@@ -46,7 +47,12 @@ module bringup (
   localparam logic [2:0] LOOP_TRACK   = 3'd4;
   localparam logic [2:0] LOOP_FREEZE  = 3'd5;
 
+  // A loop can settle below the clamp in acquisition and reach it only while tracking, for
+  // example when its err DAC is far weaker than its hi DAC, so tracking watches it too.
+  localparam logic [8:0] SAT_TRACK_WORDS = 9'd256;
+
   logic [15:0] words;
+  logic [8:0]  clamped_words;
   logic        last_word;
   logic [15:0] limit;
   logic [3:0]  next_state;
@@ -81,11 +87,14 @@ module bringup (
       ACQ_HI:  if (last_word) next_state = clamped ? SAT_FAIL : ACQ_LO;
       ACQ_LO:  if (last_word) next_state = clamped ? SAT_FAIL : CHECK;
       CHECK: begin
-        if (locked)
+        if (clamped_words == SAT_TRACK_WORDS)
+          next_state = SAT_FAIL;
+        else if (locked)
           next_state = TRACK;
         else if (last_word)
           next_state = CHECK_FAIL;
       end
+      TRACK:   if (clamped_words == SAT_TRACK_WORDS) next_state = SAT_FAIL;
       default: ;
     endcase
     if (!start)
@@ -105,19 +114,25 @@ module bringup (
 
   always_ff @(posedge clk1g or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= RESET;
-      words        <= '0;
-      cal_run      <= 1'b0;
-      cal_short    <= 1'b0;
-      loop_mode    <= LOOP_LOAD;
-      check_enable <= 1'b0;
+      state         <= RESET;
+      words         <= '0;
+      clamped_words <= '0;
+      cal_run       <= 1'b0;
+      cal_short     <= 1'b0;
+      loop_mode     <= LOOP_LOAD;
+      check_enable  <= 1'b0;
     end else begin
-      state        <= next_state;
-      words        <= (next_state != state) ? 16'd0 : (words == 16'hffff) ? words : words + 16'd1;
-      cal_run      <= (next_state == CAL);
-      cal_short    <= (next_state == CAL);
-      loop_mode    <= mode_of(next_state);
-      check_enable <= (next_state == CHECK) || (next_state == TRACK);
+      state         <= next_state;
+      words         <= (next_state != state) ? 16'd0 : (words == 16'hffff) ? words : words + 16'd1;
+      cal_run       <= (next_state == CAL);
+      cal_short     <= (next_state == CAL);
+      loop_mode     <= mode_of(next_state);
+      check_enable  <= (next_state == CHECK) || (next_state == TRACK);
+
+      if (!clamped || (next_state != CHECK && next_state != TRACK))
+        clamped_words <= '0;
+      else if (clamped_words != SAT_TRACK_WORDS)
+        clamped_words <= clamped_words + 9'd1;
     end
   end
 

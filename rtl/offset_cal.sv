@@ -79,6 +79,12 @@ module offset_cal (
 
   logic [7:0] result [8];
   logic [8:0] count [8];
+  logic [8:0] total [8];
+
+  // The last word of a trial is judged together with the count of the words before it.
+  always_comb begin
+    for (int i = 0; i < 8; i++) total[i] = count[i] + {5'b00000, ones(decisions[i])};
+  end
 
   // Sequence
   always_ff @(posedge clk1g or negedge rst_n) begin
@@ -134,18 +140,18 @@ module offset_cal (
         if (trial_end) begin
           count[i] <= '0;
           if (searched(pass, i)) begin
-            if (trial < CHECK_LOW && count[i] > HALF)
+            if (trial < CHECK_LOW && total[i] > HALF)
               result[i] <= result[i] | (8'h80 >> trial);
-            if (trial == CHECK_LOW && count[i] < MOSTLY_ONES)
+            if (trial == CHECK_LOW && total[i] < MOSTLY_ONES)
               cal_fail[i] <= 1'b1;
             if (trial == CHECK_HIGH) begin
-              if (count[i] > MOSTLY_ZERO || result[i] < 8'd2 || result[i] > 8'd253)
+              if (total[i] > MOSTLY_ZERO || result[i] < 8'd2 || result[i] > 8'd253)
                 cal_fail[i] <= 1'b1;
               zero_codes[8*i +: 8] <= result[i];
             end
           end
         end else if (counting && searched(pass, i)) begin
-          count[i] <= count[i] + {5'b00000, ones(decisions[i])};
+          count[i] <= total[i];
         end
       end
     end

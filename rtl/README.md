@@ -66,9 +66,9 @@ For example, a slicer whose input-referred offset is +26 mV on a DAC of 2.6 mV a
 
 The PRBS still reaches the slicers through the isolation while cal_short is asserted. The
 checks hold as long as that feedthrough stays within about 3 codes (7 mV at 2.6 mV a code)
-at the outer level. On the synthetic link of the logic bench, calibration passes with a
-feedthrough of 0.04 and fails the r − 3 check at 0.05 (link model, `collevel_model` with an
-outer level of 180 mV, seeds 1 to 3).
+at the outer level. With an outer level of 180 mV, calibration passed with a feedthrough of
+0.04 and failed the r − 3 check at 0.05 (link model, `collevel_model` on a triangular pulse
+of 60 mV, seeds 1 to 3, before the count of the last trial word was fixed).
 
 ## Level loops
 
@@ -125,13 +125,19 @@ to RESET from any state, and setting it again runs the whole bring-up from calib
 | ACQ_ERR | 3 | ACQ_ERR | to ACQ_HI after ACQ_ERR_WORDS, or SAT_FAIL |
 | ACQ_HI | 4 | ACQ_HI | to ACQ_LO after ACQ_HI_WORDS, or SAT_FAIL |
 | ACQ_LO | 5 | ACQ_LO | to CHECK after ACQ_LO_WORDS, or SAT_FAIL |
-| CHECK | 6 | TRACK | to TRACK when the PRBS checker locks, to CHECK_FAIL after CHECK_TIMEOUT words |
-| TRACK | 7 | TRACK | stays |
+| CHECK | 6 | TRACK | to TRACK when the PRBS checker locks, to CHECK_FAIL after CHECK_TIMEOUT words, or SAT_FAIL |
+| TRACK | 7 | TRACK | stays, or SAT_FAIL |
 | CAL_FAIL | 8 | loops at L_INIT | stays |
 | SAT_FAIL | 9 | frozen | stays |
 | CHECK_FAIL | 10 | frozen | stays |
 
 The loops already track in CHECK. A limit of zero words acts as one word.
+
+In CHECK and TRACK a code that stays clamped for 256 words in a row also ends in SAT_FAIL.
+A loop can settle below the clamp in ACQ_ERR and reach it only while tracking. For example,
+with err DACs at half the gain of the hi DACs, hi at 2L/3 rises above the +3 level before
+the err code reaches 255, and the words without a +3 decision then hold L below the clamp.
+In TRACK, L climbs on to the clamp and ΔL drags hi and lo with it.
 
 ## PRBS checker
 
@@ -196,7 +202,9 @@ feedthrough of 0.02 during calibration. It reads no corner. Its runs last 6,000 
 | offsets of ±15 to ±30 mV, both signs, on every slicer | zero codes within 1.5 codes of 127.5 − offset / 2.6 mV and on the right side, clean TRACK |
 | +0.40 V on mid of phase 1, −0.40 V on err of phase 0 | CAL_FAIL with exactly those two cal_fail bits |
 | −0.40 V on hi of phase 0 | CAL_FAIL with hi's bit set. Lo's bit may be set too, because hi then decides 1 at code 255 and spoils lo's pass. |
-| outer level near 375 mV, beyond the 333 mV reach of the err DAC | SAT_FAIL at the end of ACQ_ERR, err codes at 255 and L held near the clamp |
+| err slicers at −0.17 V, so the 180 mV level needs an err code near 262 | SAT_FAIL at the end of ACQ_ERR, err codes at 255, L never above L_INIT |
+| outer level near 375 mV, beyond the 333 mV reach, with ideal isolation | SAT_FAIL at the end of ACQ_ERR, err codes at 255, L within 8 codes of the clamp |
+| err DACs at half gain (166 mV reach) | SAT_FAIL from TRACK |
 | DAC gains from 0.90 to 1.10 within each phase | hi, lo and err thresholds within 1.5 of their own codes of +2/3, −2/3 and 1 times the outer level, clean TRACK |
 | calibration with the transmitter live | zero codes within one code of a run with perfect isolation, clean TRACK |
 | forced codes, held in RESET, then started with other settings | forced codes on the DACs, bring-up starts on the write, ACQ_ERR lasts the written 400 words |
