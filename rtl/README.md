@@ -65,10 +65,10 @@ For example, a slicer whose input-referred offset is +26 mV on a DAC of 2.6 mV a
 0 V at code 128 needs −26 mV from its DAC, so it calibrates to r = 117 or 118.
 
 The PRBS still reaches the slicers through the isolation while cal_short is asserted. The
-checks hold as long as that feedthrough stays within about 3 codes (7 mV at 2.6 mV a code)
-at the outer level. With an outer level of 180 mV, calibration passed with a feedthrough of
-0.04 and failed the r − 3 check at 0.05 (link model, `collevel_model` on a triangular pulse
-of 60 mV, seeds 1 to 3, before the count of the last trial word was fixed).
+checks hold as long as that feedthrough keeps the outer level below the r ± 3 check points
+(7.8 mV at 2.6 mV a code). With an outer level of 180 mV, calibration passed with a
+feedthrough of 0.035 and failed the r − 3 check at 0.04 (link model, `collevel_model` on a
+triangular pulse of 60 mV peak and a DAC of 2.6 mV a code, seeds 1 to 3).
 
 ## Level loops
 
