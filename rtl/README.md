@@ -187,7 +187,7 @@ levels load L_INIT one word after reset.
 
 `make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
 Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
-synthesis gives about 10,000 generic cells, and its longest path is 51 generic gates, from
+synthesis gives about 10,000 generic cells, and its longest path is 52 generic gates, from
 the registered votes through the level adder to a level register.
 
 The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
