@@ -187,8 +187,9 @@ levels load L_INIT one word after reset.
 
 `make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
 Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
-synthesis gives about 10,000 generic cells, and its longest path is 52 generic gates, from
-the registered votes through the level adder to a level register.
+synthesis gives about 10,000 generic cells. Its longest path, 52 generic gates, runs from
+the registered PRBS mismatches through the 32-bit popcount into the bit error counter, and
+the level update from the registered votes is about as long.
 
 The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
 on the link model with a synthetic link: a pulse of 60 mV sin² over 140 ps (cursors of
