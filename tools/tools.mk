@@ -43,3 +43,18 @@ plot-channel: test-channel
 		'' using 1:2:(sprintf('  %.2f dB at 8 GHz', \$$2)) with labels left offset 0.5,0.8"
 
 .PHONY: channel test-channel test-prbs plot-channel
+
+# block decks at the crossed corners, outside CI: make -j3 crossed
+CROSSED_DECKS ?= ctle pulse tdac_dc slicer_threshold slicer_timing ckbuf demux14 supply_noise
+
+$(BUILD)/tools/collevel_crossed: tools/crossed.cpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -o $@ $<
+
+crossed-%: $(BUILD)/tools/collevel_crossed
+	$(BUILD)/tools/collevel_crossed $(BUILD)/crossed/$* bench/$*.sp
+
+crossed: $(addprefix crossed-,$(CROSSED_DECKS))
+	cat $(addsuffix /summary.txt,$(addprefix $(BUILD)/crossed/,$(CROSSED_DECKS))) > $(BUILD)/crossed/summary.txt
+	@echo "figures of every crossing in $(BUILD)/crossed/summary.txt"
+
+.PHONY: crossed

@@ -1,0 +1,142 @@
+// collevel_crossed: block decks at the crossings of the specification's ranges
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/stat.h>
+#include <unistd.h>
+#include <vector>
+
+namespace {
+
+struct Crossing {
+    std::string name;
+    std::string process;
+    double vdd;
+    double temp;
+    double passives;  // rscale and cscale
+    std::string why;
+};
+
+// Crossings of process, supply, temperature and passive spread that the five locked
+// corners leave out. Each pairs a process with the supply, temperature or passive
+// spread that the locked corners give to the other process.
+const std::vector<Crossing> crossings = {
+    {"ss_cold_fast_rc", "ss", 0.665, 0, 0.85, "slow and cold, passives against the transistors"},
+    {"ss_hot_fast_rc", "ss", 0.665, 125, 0.85, "slow and hot, passives against the transistors"},
+    {"ss_cold_high_supply", "ss", 0.735, 0, 1.15, "slow and cold at high supply"},
+    {"ff_hot_low_supply", "ff", 0.665, 125, 0.85, "fast and hot at low supply"},
+    {"ff_hot_low_supply_slow_rc", "ff", 0.665, 125, 1.15, "fast and hot at low supply, passives against"},
+    {"ff_cold_slow_rc", "ff", 0.735, 0, 1.15, "fast and cold, passives against the transistors"},
+};
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::stringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+std::string upper(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// The deck as signoff would run it at this corner: its own model and temperature lines
+// dropped, the corner's header first and the corner's parameters last, so they win.
+std::string corner_deck(const std::string& deck, const std::string& root, const Crossing& corner,
+                        const std::string& pdk) {
+    std::ostringstream out;
+    std::istringstream lines(deck);
+    std::string line;
+    bool title = true;
+    char params[160];
+    std::snprintf(params, sizeof params, ".param vdd=%g\n.param rscale=%g\n.param cscale=%g\n.param wire=1.5e-16\n",
+                  corner.vdd, corner.passives, corner.passives);
+    while (std::getline(lines, line)) {
+        if (title) {
+            out << line << " (" << corner.name << ")\n";
+            out << ".include " << pdk << "/asap7/models/ngspice/7nm_" << upper(corner.process) << ".pm\n";
+            out << ".temp " << corner.temp << "\n" << params;
+            title = false;
+            continue;
+        }
+        std::string lower = line;
+        for (char& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (lower.rfind(".temp", 0) == 0) continue;
+        if (lower.rfind(".include", 0) == 0 && lower.find("/models/ngspice/") != std::string::npos) continue;
+        if (lower.rfind(".end", 0) == 0 && lower.rfind(".endc", 0) != 0 && lower.rfind(".ends", 0) != 0) {
+            out << params << line << "\n";
+            continue;
+        }
+        if (lower.rfind(".include", 0) == 0) {
+            std::string path = line.substr(8);
+            size_t first = path.find_first_not_of(" \t\"");
+            size_t last = path.find_last_not_of(" \t\"");
+            path = path.substr(first, last - first + 1);
+            if (path[0] != '/') path = root + "/" + path;
+            out << ".include \"" << path << "\"\n";
+            continue;
+        }
+        out << line << "\n";
+    }
+    return out.str();
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::cerr << "usage: collevel_crossed OUT_DIR DECK...\n";
+        return 2;
+    }
+    const char* pdk_env = std::getenv("PDK_ROOT");
+    std::string pdk = pdk_env ? pdk_env : "/opt/pdk";
+    char buffer[4096];
+    if (!getcwd(buffer, sizeof buffer)) return 1;
+    std::string root = buffer;
+    std::string out_dir = argv[1];
+    mkdir(out_dir.c_str(), 0755);
+
+    int failed = 0;
+    std::ofstream summary(out_dir + "/summary.txt");
+    for (int i = 2; i < argc; ++i) {
+        std::string deck_path = argv[i];
+        std::string deck = read_text(deck_path);
+        std::string stem = deck_path.substr(deck_path.rfind('/') + 1);
+        stem = stem.substr(0, stem.rfind('.'));
+        for (const Crossing& corner : crossings) {
+            std::string dir = out_dir + "/" + stem + "_" + corner.name;
+            mkdir(dir.c_str(), 0755);
+            std::ofstream(dir + "/run.sp") << corner_deck(deck, root, corner, pdk);
+            std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nosdi " << pdk
+                                               << "/asap7/models/osdi/bsimcmg.osdi\n";
+            std::string command = "cd '" + dir + "' && ngspice -b run.sp > run.log 2>&1";
+            int status = std::system(command.c_str());
+            std::string log = read_text(dir + "/run.log");
+            bool bad = status != 0 || log.find("Error") != std::string::npos ||
+                       log.find("aborted") != std::string::npos ||
+                       log.find("Timestep too small") != std::string::npos;
+
+            summary << stem << " " << corner.name << (bad ? " FAILED" : "") << " :";
+            std::istringstream lines(log);
+            std::string line;
+            while (std::getline(lines, line)) {
+                std::istringstream fields(line);
+                std::string name, equals, value;
+                if (fields >> name >> equals >> value && equals == "=" && name.find('(') == std::string::npos)
+                    summary << " " << name << "=" << value;
+            }
+            summary << "\n";
+            summary.flush();
+            if (bad) ++failed;
+            std::cout << stem << " at " << corner.name << (bad ? ": FAILED, see " + dir + "/run.log" : ": done") << "\n";
+        }
+    }
+    std::cout << failed << " runs failed; figures in " << out_dir << "/summary.txt\n";
+    return failed ? 1 : 0;
+}
