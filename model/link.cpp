@@ -209,6 +209,32 @@ Params read_params(const std::string& path)
         params.dac_gain[slicer] = optional_number("dac_gain" + suffix, 0.1, 10, 1);
     }
     params.dac_per_slicer = values.count("dac_per_slicer") && integer_of("dac_per_slicer", 0, 1) == 1;
+
+    for (int phase = 0; phase < 2; ++phase)
+        params.tau_offset_ps[phase] =
+            optional_number("tau_offset_ps_" + std::to_string(phase), -31, 31, 0);
+    params.k_tau_ps_per_v = optional_number("k_tau_ps_per_v", -1e4, 1e4, 0);
+    params.dac_pole_ps = optional_number("dac_pole_ps", 0, 1e4, 0);
+    params.kick_v = optional_number("kick_v", -0.1, 0.1, 0);
+
+    // Supply, with VDD from the corner's name unless given
+    const std::map<std::string, double> corner_vdd{
+        {"tt", 0.7}, {"ss_hot", 0.665}, {"ss_cold", 0.665}, {"ff_cold", 0.735}, {"ff_hot", 0.735}};
+    const auto corner = corner_vdd.find(params.corner);
+    params.vdd_v = optional_number("vdd_v", 0.3, 1.5, corner == corner_vdd.end() ? 0 : corner->second);
+    params.k_g_per_v = optional_number("k_g_per_v", -100, 100, 0);
+    params.k_os_v_per_v = optional_number("k_os_v_per_v", -10, 10, 0);
+    params.droop_v_per_ma = optional_number("droop_v_per_ma", 0, 1, 0);
+    params.load_ma = optional_number("load_ma", 0, 1000, 0);
+    params.ripple_mv = optional_number("ripple_mv", 0, 100, 0);
+    params.ripple_hz = optional_number("ripple_hz", 1e3, 1e9, 1e6);
+    if (values.count("ripple_words"))
+        params.ripple_words = static_cast<long>(integer_of("ripple_words", 3000, 1e7));
+    params.margin_jitter_ui = optional_number("margin_jitter_ui", 0, 0.5, 0.02);
+
+    // The supply scaling of the DAC needs VDD whenever the supply moves.
+    if (params.vdd_v == 0 && (params.ripple_mv > 0 || params.droop_v() > 0))
+        throw file_error(path, 0, "vdd_v is needed for corner " + params.corner);
     return params;
 }
 
@@ -225,6 +251,107 @@ DacTables read_dacs(const std::string& shared_path, const Params& params)
             volts *= params.dac_gain[slicer];
     }
     return tables;
+}
+
+double CtleCurve::operator()(double x) const
+{
+    if (identity())
+        return x;
+    const auto upper = std::upper_bound(x_v.begin(), x_v.end(), x);
+    std::size_t right = static_cast<std::size_t>(upper - x_v.begin());
+    right = std::clamp<std::size_t>(right, 1, x_v.size() - 1);
+    const std::size_t left = right - 1;
+    return y_v[left] + (x - x_v[left]) * (y_v[right] - y_v[left]) / (x_v[right] - x_v[left]);
+}
+
+CtleCurve read_ctle_curve(const std::string& path)
+{
+    const auto rows = read_two_columns(path);
+    if (rows.size() < 2)
+        throw file_error(path, 0, "needs at least two points");
+
+    CtleCurve curve;
+    for (const auto& [line, values] : rows) {
+        if (!curve.x_v.empty() && values[0] <= curve.x_v.back())
+            throw file_error(path, line, "x_V must rise from line to line");
+        if (!curve.y_v.empty() && values[1] < curve.y_v.back())
+            throw file_error(path, line, "y_V must not fall");
+        curve.x_v.push_back(values[0]);
+        curve.y_v.push_back(values[1]);
+    }
+    if (curve.y_v.back() <= curve.y_v.front())
+        throw file_error(path, 0, "y_V must rise over the table");
+    return curve;
+}
+
+CtleCurve find_ctle_curve(const std::string& folder)
+{
+    const std::filesystem::path path = std::filesystem::path(folder) / "ctle_curve.csv";
+    if (!std::filesystem::exists(path))
+        return {};
+    return read_ctle_curve(path.string());
+}
+
+SupplyDacs read_supply_dacs(const std::string& shared_path, const Params& params)
+{
+    SupplyDacs dacs;
+    dacs.nominal = read_dacs(shared_path, params);
+    dacs.minus = dacs.nominal;
+    dacs.plus = dacs.nominal;
+
+    const std::filesystem::path folder = std::filesystem::path(shared_path).parent_path();
+    auto table_path = [&](int slicer, const std::string& suffix) {
+        const std::string stem = params.dac_per_slicer ? "dac" + std::to_string(slicer) : "dac";
+        return folder / (stem + suffix + ".csv");
+    };
+    int found = 0, expected = 0;
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        for (const char* suffix : {"_minus20mv", "_plus20mv"}) {
+            ++expected;
+            found += std::filesystem::exists(table_path(slicer, suffix)) ? 1 : 0;
+        }
+    if (found == 0)
+        return dacs;
+    if (found != expected)
+        throw file_error(table_path(0, "_minus20mv").string(), 0,
+                         "tables at VDD -+ 20 mV must be given for every slicer or for none");
+
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        dacs.minus[slicer] = read_dac(table_path(slicer, "_minus20mv").string());
+        dacs.plus[slicer] = read_dac(table_path(slicer, "_plus20mv").string());
+        for (double& volts : dacs.minus[slicer].volts)
+            volts *= params.dac_gain[slicer];
+        for (double& volts : dacs.plus[slicer].volts)
+            volts *= params.dac_gain[slicer];
+    }
+    dacs.measured = true;
+    return dacs;
+}
+
+double supply_threshold(double nominal_v, double minus_v, double plus_v, bool measured,
+                        double vdd_v, double delta_v)
+{
+    if (delta_v == 0)
+        return nominal_v;
+    if (!measured)
+        return nominal_v * (1.0 + delta_v / vdd_v);
+    const double slope = delta_v > 0 ? plus_v - nominal_v : nominal_v - minus_v;
+    return nominal_v + slope * delta_v / kSupplyStepV;
+}
+
+double dac_pole_value(double start_v, double target_v, double elapsed_ps, double pole_ps)
+{
+    if (pole_ps <= 0)
+        return target_v;
+    return target_v + (start_v - target_v) * std::exp(-elapsed_ps / pole_ps);
+}
+
+double kick_from(const std::array<bool, 4>& decisions, double kick_v)
+{
+    int sum = 0;
+    for (bool decision : decisions)
+        sum += decision ? 1 : -1;
+    return kick_v * sum / 4.0;
 }
 
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,
@@ -294,6 +421,97 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
         }
     }
     return best;
+}
+
+std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& symbols,
+                                   double tau_ps, const CtleCurve& curve, double gain)
+{
+    std::vector<double> samples = sample_pattern(pulse, symbols, tau_ps);
+    if (curve.identity() && gain == 1)
+        return samples;
+    for (double& sample : samples)
+        sample = curve(sample) * gain;
+    return samples;
+}
+
+SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols,
+                                      const SamplingSetup& setup)
+{
+    const int peak = static_cast<int>(std::lround(pulse.peak_ps()));
+    const int half_span = static_cast<int>(kSymbolPs / 2);
+
+    SamplingInstant best;
+    double best_opening = -std::numeric_limits<double>::infinity();
+    for (int tau = peak - half_span; tau <= peak + half_span; ++tau) {
+        Eyes eyes;
+        for (int phase = 0; phase < 2; ++phase) {
+            const double instant = tau + setup.tau_offset_ps[phase] + setup.tau_shift_ps;
+            const Eyes phase_eyes = eye_openings(
+                slicer_samples(pulse, symbols, instant, setup.curve, setup.gain), symbols);
+            eyes = phase == 0 ? phase_eyes
+                              : Eyes{std::min(eyes.lo, phase_eyes.lo), std::min(eyes.mid, phase_eyes.mid),
+                                     std::min(eyes.hi, phase_eyes.hi)};
+        }
+        const double opening = smallest_eye(eyes);
+        if (opening > best_opening) {
+            best_opening = opening;
+            best.tau_ps = tau;
+            best.eyes = eyes;
+        }
+    }
+    return best;
+}
+
+double margin_estimate(const std::vector<double>& samples, const std::vector<double>& slopes_v_per_ps,
+                       const std::vector<int>& symbols, double sigma_noise_v, double jitter_ps)
+{
+    if (samples.size() != symbols.size() || slopes_v_per_ps.size() != symbols.size())
+        throw std::invalid_argument("samples, slopes and symbols differ in length");
+
+    constexpr double kNone = std::numeric_limits<double>::infinity();
+    std::array<double, 4> lowest{kNone, kNone, kNone, kNone};
+    std::array<double, 4> highest{-kNone, -kNone, -kNone, -kNone};
+    for (std::size_t k = 0; k < samples.size(); ++k) {
+        const int level = symbols[k];
+        if (level != -3 && level != -1 && level != 1 && level != 3)
+            throw std::invalid_argument("symbol is not a PAM4 level");
+        const double jitter_v = jitter_ps * slopes_v_per_ps[k];
+        const double spread = kQ1e12 * std::sqrt(sigma_noise_v * sigma_noise_v + jitter_v * jitter_v);
+        const auto index = static_cast<std::size_t>((level + 3) / 2);
+        lowest[index] = std::min(lowest[index], samples[k] - spread);
+        highest[index] = std::max(highest[index], samples[k] + spread);
+    }
+    for (std::size_t index = 0; index < 4; ++index)
+        if (!std::isfinite(lowest[index]))
+            throw std::invalid_argument("pattern lacks a PAM4 level");
+    return std::min({lowest[1] - highest[0], lowest[2] - highest[1], lowest[3] - highest[2]});
+}
+
+PhaseSamples::PhaseSamples(const Pulse& pulse, const std::vector<int>& symbols, double tau_ps,
+                           double spread_ps)
+    : centre_(sample_pattern(pulse, symbols, tau_ps)), tau_ps_(tau_ps)
+{
+    if (spread_ps <= 0)
+        return;
+
+    // The pulse is linear between whole picoseconds and nT falls on half picoseconds, so for a
+    // pulse that starts on a whole picosecond this grid interpolates the pattern exactly.
+    first_ps_ = std::floor(2 * (tau_ps - spread_ps)) / 2;
+    const long points = static_cast<long>(std::ceil(4 * spread_ps)) + 3;
+    for (long point = 0; point < points; ++point)
+        grid_.push_back(sample_pattern(pulse, symbols, first_ps_ + 0.5 * static_cast<double>(point)));
+}
+
+double PhaseSamples::at(std::size_t position, double shift_ps) const
+{
+    if (shift_ps == 0 || grid_.empty())
+        return centre_[position];
+    const double offset = 2 * (tau_ps_ + shift_ps - first_ps_);
+    const auto last = static_cast<double>(grid_.size() - 2);
+    const auto index = static_cast<std::size_t>(std::clamp(std::floor(offset), 0.0, last));
+    const double fraction = offset - static_cast<double>(index);
+    const double left = grid_[index][position];
+    return left + fraction * (grid_[index + 1][position] - left);
 }
 
 bool Slicer::decide(double sample_v, double threshold_v)

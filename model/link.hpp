@@ -44,6 +44,26 @@ struct Params {
     std::array<double, kSlicers> slicer_offset_v{};
     std::array<double, kSlicers> dac_gain{};
     bool dac_per_slicer = false;
+
+    // Sampling instants, DAC pole and kickback
+    std::array<double, 2> tau_offset_ps{};
+    double k_tau_ps_per_v = 0;
+    double dac_pole_ps = 0;
+    double kick_v = 0;
+
+    // Supply: delta V = ripple - droop
+    double vdd_v = 0;
+    double k_g_per_v = 0;
+    double k_os_v_per_v = 0;
+    double droop_v_per_ma = 0;
+    double load_ma = 0;
+    double ripple_mv = 0;
+    double ripple_hz = 1e6;
+    long ripple_words = 4000;
+
+    double margin_jitter_ui = 0.02;
+
+    double droop_v() const { return droop_v_per_ma * load_ma; }
 };
 
 Pulse read_pulse(const std::string& path);
@@ -54,6 +74,45 @@ Params read_params(const std::string& path);
 // table is then scaled by the slicer's dac_gain.
 using DacTables = std::array<DacTable, kSlicers>;
 DacTables read_dacs(const std::string& shared_path, const Params& params);
+
+// Large-signal CTLE curve, slicer input against its linear prediction. An empty table is the
+// identity, and beyond its ends the curve follows its end segments.
+struct CtleCurve {
+    std::vector<double> x_v;
+    std::vector<double> y_v;
+
+    bool identity() const { return x_v.empty(); }
+    double operator()(double x) const;
+};
+
+CtleCurve read_ctle_curve(const std::string& path);
+
+// ctle_curve.csv in the given folder, or the identity when there is none
+CtleCurve find_ctle_curve(const std::string& folder);
+
+// Threshold tables at VDD and, when measured, at VDD - 20 mV and VDD + 20 mV
+struct SupplyDacs {
+    DacTables nominal;
+    DacTables minus;
+    DacTables plus;
+    bool measured = false;
+};
+
+constexpr double kSupplyStepV = 0.02;
+
+// dac_minus20mv.csv and dac_plus20mv.csv beside dac.csv (dac{i}_minus20mv.csv and
+// dac{i}_plus20mv.csv with dac_per_slicer), all or none of them
+SupplyDacs read_supply_dacs(const std::string& shared_path, const Params& params);
+
+// V_i at VDD + delta V from its values at VDD and VDD -+ 20 mV, or scaled with the supply
+double supply_threshold(double nominal_v, double minus_v, double plus_v, bool measured,
+                        double vdd_v, double delta_v);
+
+// DAC output after its pole, elapsed_ps after it started from start_v toward target_v
+double dac_pole_value(double start_v, double target_v, double elapsed_ps, double pole_ps);
+
+// Kickback on the next sample from the four slicers of one phase, each deciding 1 or 0
+double kick_from(const std::array<bool, 4>& decisions, double kick_v);
 
 // y(k) = sum_n a(k - n) h(nT + tau), with the symbols repeating
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,
@@ -76,6 +135,43 @@ struct SamplingInstant {
 
 // Whole picoseconds within half a symbol of the pulse peak
 SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols);
+
+// Slicer input f(x) * gain at tau
+std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& symbols,
+                                   double tau_ps, const CtleCurve& curve, double gain);
+
+// Static view of the link for the choice of tau: curve, phase offsets and a fixed supply
+struct SamplingSetup {
+    CtleCurve curve;
+    std::array<double, 2> tau_offset_ps{};
+    double gain = 1;
+    double tau_shift_ps = 0;
+};
+
+// The same scan with each eye the worse of the two phases
+SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols,
+                                      const SamplingSetup& setup);
+
+// Worst opening less 7.03 sigma on each side, sigma^2 = sigma_noise^2 + (jitter * dy/dt)^2
+// taken for each sample
+constexpr double kQ1e12 = 7.03;
+double margin_estimate(const std::vector<double>& samples, const std::vector<double>& slopes_v_per_ps,
+                       const std::vector<int>& symbols, double sigma_noise_v, double jitter_ps);
+
+// Pattern samples of one phase around its instant, for a supply that moves the instant
+class PhaseSamples {
+public:
+    PhaseSamples(const Pulse& pulse, const std::vector<int>& symbols, double tau_ps,
+                 double spread_ps);
+    double at(std::size_t position, double shift_ps) const;
+    const std::vector<double>& centre() const { return centre_; }
+
+private:
+    std::vector<double> centre_;
+    double tau_ps_ = 0;
+    double first_ps_ = 0;
+    std::vector<std::vector<double>> grid_;
+};
 
 // Slicer with a noisy band of three sigma around its threshold
 class Slicer {

@@ -46,8 +46,14 @@ void write_trace(const std::filesystem::path& path, const std::vector<TraceRow>&
     }
 }
 
-void write_summary(const std::filesystem::path& path, const Params& params,
-                   const RunResult& result, double cpu_s)
+struct RippleRun {
+    bool requested = false;
+    RunResult result;
+    long errors = -1;
+};
+
+void write_summary(const std::filesystem::path& path, const Params& params, const Link& link,
+                   const RunResult& result, const RippleRun& ripple, double cpu_s)
 {
     std::ofstream file = open_output(path);
     file << std::setprecision(2);
@@ -80,8 +86,39 @@ void write_summary(const std::filesystem::path& path, const Params& params,
     file << "prbs_bit_errors = " << result.prbs_bit_errors << "\n";
     file << "prbs_symbol_errors = " << result.prbs_symbol_errors << "\n";
     file << "prbs_checked_words = " << result.prbs_checked_words << "\n";
+
+    // Link terms in effect
+    file << "ctle_curve = " << (link.curve.identity() ? "identity" : "table") << "\n";
+    file << "dac_supply = " << (link.dacs.measured ? "tables" : "scaled") << "\n";
+    file << std::setprecision(2);
+    file << "tau_ps_0 = " << result.tau_ps[0] << "\n";
+    file << "tau_ps_1 = " << result.tau_ps[1] << "\n";
+    file << "vdd_v = " << std::setprecision(3) << params.vdd_v << "\n";
+    file << "droop_mv = " << std::setprecision(2) << params.droop_v() * 1e3 << "\n";
+    file << "dac_pole_ps = " << params.dac_pole_ps << "\n";
+    file << "kick_mv = " << params.kick_v * 1e3 << "\n";
+
+    // Margin estimate, ISI with Gaussian noise and jitter at 1e-12
+    file << "margin_mv = " << result.margin_v * 1e3 << "\n";
+    file << "margin_noise_mv = " << params.sigma_noise_v * 1e3 << "\n";
+    file << "margin_jitter_ui = " << params.margin_jitter_ui << "\n";
+    file << "margin_basis = estimate at 1e-12 from ISI, " << params.sigma_noise_v * 1e3
+         << " mV rms noise and " << params.margin_jitter_ui << " UI rms jitter\n";
+
+    if (ripple.requested) {
+        file << "ripple_mv = " << params.ripple_mv << "\n";
+        file << "ripple_hz = " << std::scientific << params.ripple_hz << std::fixed << "\n";
+        file << "ripple_words = " << params.ripple_words << "\n";
+        file << "ripple_final_state = " << state_name(ripple.result.final_state) << "\n";
+        file << "ripple_errors = " << ripple.errors << "\n";
+    }
+
+    const long symbols = result.symbols + ripple.result.symbols;
+    file << "symbols = " << symbols << "\n";
     file << std::setprecision(3);
     file << "cpu_s = " << cpu_s << "\n";
+    file << std::setprecision(0);
+    file << "symbols_per_s = " << (cpu_s > 0 ? static_cast<double>(symbols) / cpu_s : 0.0) << "\n";
 }
 
 }  // namespace
@@ -94,22 +131,43 @@ int main(int argc, char** argv)
     }
 
     try {
-        const Pulse pulse = read_pulse(argv[1]);
         const Params params = read_params(argv[3]);
-        const DacTables dacs = read_dacs(argv[2], params);
+        Link link;
+        link.pulse = read_pulse(argv[1]);
+        link.dacs = read_supply_dacs(argv[2], params);
+        link.curve = find_ctle_curve(std::filesystem::path(argv[2]).parent_path().string());
         const std::filesystem::path out_dir = argv[4];
         std::filesystem::create_directories(out_dir);
 
-        const RunResult result = simulate(pulse, dacs, params, settings_writes(params));
+        RunOptions options;
+        options.words = params.words;
+        const RunResult result = simulate(link, params, settings_writes(params), options);
+
+        // The ripple run repeats the bring-up with the ripple on from the first word and runs
+        // on for ripple_words after TRACK.
+        RippleRun ripple;
+        ripple.requested = params.ripple_mv > 0;
+        if (ripple.requested) {
+            options.words = params.words + params.ripple_words;
+            options.ripple = true;
+            ripple.result = simulate(link, params, settings_writes(params), options);
+            ripple.errors = ripple.result.errors_after_track(params.ripple_words);
+        }
         const double cpu_s = static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
 
         write_codes(out_dir / "codes.txt", result.final_codes);
         write_trace(out_dir / "trace.csv", result.trace);
-        write_summary(out_dir / "model.txt", params, result, cpu_s);
+        write_summary(out_dir / "model.txt", params, link, result, ripple, cpu_s);
 
         if (result.final_state != static_cast<int>(State::track)) {
             std::cerr << "collevel_model: bring-up ended in " << state_name(result.final_state)
                       << "\n";
+            return 3;
+        }
+        if (ripple.requested && ripple.errors < 0) {
+            std::cerr << "collevel_model: with ripple, bring-up ended in "
+                      << state_name(ripple.result.final_state) << " without " << params.ripple_words
+                      << " words of TRACK\n";
             return 3;
         }
     } catch (const std::exception& error) {

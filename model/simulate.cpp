@@ -2,6 +2,7 @@
 #include "simulate.hpp"
 
 #include <cmath>
+#include <limits>
 #include <map>
 #include <memory>
 
@@ -110,13 +111,66 @@ std::vector<RegisterWrite> settings_writes(const Params& params)
     };
 }
 
+long RunResult::errors_after_track(long count) const
+{
+    if (track_word < 0 || track_word + count > static_cast<long>(errors_by_word.size()))
+        return -1;
+    long errors = 0;
+    for (long word = track_word; word < track_word + count; ++word)
+        errors += errors_by_word[static_cast<std::size_t>(word)];
+    return errors;
+}
+
 RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& params,
                    const std::vector<RegisterWrite>& writes)
 {
+    Link link;
+    link.pulse = pulse;
+    link.dacs.nominal = dacs;
+    link.dacs.minus = dacs;
+    link.dacs.plus = dacs;
+    RunOptions options;
+    options.words = params.words;
+    return simulate(link, params, writes, options);
+}
+
+RunResult simulate(const Link& link, const Params& params, const std::vector<RegisterWrite>& writes,
+                   const RunOptions& options)
+{
     RunResult result;
+    const Pulse& pulse = link.pulse;
     const std::vector<int> symbols = prbs::pam4_symbols(prbs::pam4_period);
-    result.sampling = best_sampling_instant(pulse, symbols);
-    const std::vector<double> samples = sample_pattern(pulse, symbols, result.sampling.tau_ps);
+
+    // Sampling instants at the static supply, VDD less the droop
+    const double droop_v = params.droop_v();
+    SamplingSetup setup;
+    setup.curve = link.curve;
+    setup.tau_offset_ps = params.tau_offset_ps;
+    setup.gain = droop_v == 0 ? 1.0 : 1.0 - params.k_g_per_v * droop_v;
+    setup.tau_shift_ps = -params.k_tau_ps_per_v * droop_v;
+    result.sampling = best_sampling_instant(pulse, symbols, setup);
+
+    const double ripple_v = options.ripple ? params.ripple_mv * 1e-3 : 0.0;
+    const double spread_ps = std::fabs(params.k_tau_ps_per_v) * (ripple_v + droop_v);
+    std::vector<PhaseSamples> phase_samples;
+    result.margin_v = std::numeric_limits<double>::infinity();
+    for (int phase = 0; phase < kPhases; ++phase) {
+        const double tau = result.sampling.tau_ps + params.tau_offset_ps[phase];
+        result.tau_ps[phase] = tau + setup.tau_shift_ps;
+        phase_samples.emplace_back(pulse, symbols, tau, spread_ps);
+
+        // Margin from the slope over one picosecond around the instant
+        const double instant = result.tau_ps[phase];
+        const auto samples = slicer_samples(pulse, symbols, instant, link.curve, setup.gain);
+        const auto early = slicer_samples(pulse, symbols, instant - 0.5, link.curve, setup.gain);
+        const auto late = slicer_samples(pulse, symbols, instant + 0.5, link.curve, setup.gain);
+        std::vector<double> slopes(samples.size());
+        for (std::size_t k = 0; k < samples.size(); ++k)
+            slopes[k] = late[k] - early[k];
+        result.margin_v = std::min(result.margin_v,
+                                   margin_estimate(samples, slopes, symbols, params.sigma_noise_v,
+                                                   params.margin_jitter_ui * kSymbolPs));
+    }
 
     // Reset, two words for the reset synchronizers, then the register writes
     Logic logic;
@@ -140,10 +194,22 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
                                  reg::level,        reg::level_hi,     reg::level_lo,
                                  reg::bit_errors,   reg::symbol_errors, reg::checked_words};
     std::map<int, std::uint32_t> read_values;
-    const long first_read = params.words - static_cast<long>(reads.size());
+    const long first_read = options.words - static_cast<long>(reads.size());
+
+    // DAC outputs at the start of each word, at VDD and VDD -+ 20 mV, for the pole
+    const bool pole = params.dac_pole_ps > 0;
+    std::array<double, kWordSymbols> pole_decay{};
+    for (int position = 0; position < kWordSymbols; ++position)
+        pole_decay[position] = dac_pole_value(1, 0, (position + 0.5) * kSymbolPs, params.dac_pole_ps);
+    const double word_decay = dac_pole_value(1, 0, kWordSymbols * kSymbolPs, params.dac_pole_ps);
+    std::array<std::array<double, 3>, kSlicers> dac_start{};
+    bool dac_started = false;
 
     Slicer slicer(params.sigma_noise_v, params.seed);
-    for (long word = 0; word < params.words; ++word) {
+    double kick = 0;
+    const double ripple_rad_per_symbol = 2 * M_PI * params.ripple_hz * kSymbolPs * 1e-12;
+    result.errors_by_word.assign(static_cast<std::size_t>(options.words), 0);
+    for (long word = 0; word < options.words; ++word) {
         const long read_index = word - first_read;
         if (read_index >= 0)
             top.reg_addr = static_cast<unsigned>(reads[static_cast<std::size_t>(read_index)]);
@@ -173,19 +239,50 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
         // While cal_short is asserted only the isolation's feedthrough reaches the slicers.
         const double input_scale = top.cal_short ? params.feedthrough : 1.0;
 
+        std::array<std::array<double, 3>, kSlicers> dac_target{};
+        for (int index = 0; index < kSlicers; ++index) {
+            const int code = row.codes[index];
+            dac_target[index] = {link.dacs.nominal[index].volts[code], link.dacs.minus[index].volts[code],
+                                 link.dacs.plus[index].volts[code]};
+        }
+        if (!dac_started) {
+            dac_start = dac_target;
+            dac_started = true;
+        }
+
         std::array<unsigned, 2> din{};
         for (int position = 0; position < kWordSymbols; ++position) {
             const int phase = position % kPhases;
             const long symbol = word * kWordSymbols + position;
-            const double y = input_scale * samples[symbol % prbs::pam4_period];
+            const auto pattern_index = static_cast<std::size_t>(symbol % prbs::pam4_period);
+            const double delta_v =
+                ripple_v == 0 ? -droop_v
+                              : ripple_v * std::sin(ripple_rad_per_symbol * static_cast<double>(symbol)) - droop_v;
+
+            // Slicer input: CTLE curve, supply gain and the other phase's kickback
+            const double x = phase_samples[phase].at(pattern_index, params.k_tau_ps_per_v * delta_v);
+            double y = input_scale * x;
+            if (!link.curve.identity())
+                y = link.curve(y);
+            if (delta_v != 0)
+                y *= 1 + params.k_g_per_v * delta_v;
+            y += kick;
 
             std::array<bool, 4> decision{};
             for (int role = kLo; role <= kErr; ++role) {
                 const int index = slicer_index(phase, role);
-                const double threshold =
-                    dacs[index].volts[row.codes[index]] + params.slicer_offset_v[index];
+                std::array<double, 3> dac = dac_target[index];
+                if (pole)
+                    for (int table = 0; table < 3; ++table)
+                        dac[table] = dac[table] + (dac_start[index][table] - dac[table]) * pole_decay[position];
+                double threshold = supply_threshold(dac[0], dac[1], dac[2], link.dacs.measured,
+                                                    params.vdd_v, delta_v) +
+                                   params.slicer_offset_v[index];
+                if (delta_v != 0)
+                    threshold += params.k_os_v_per_v * delta_v;
                 decision[role] = slicer.decide(y, threshold);
             }
+            kick = params.kick_v == 0 ? 0.0 : kick_from(decision, params.kick_v);
             const int decided_msb = decision[kMid];
             const int decided_lsb = decision[kLo] != decision[kHi];
             const unsigned bits = static_cast<unsigned>(decided_lsb) |
@@ -194,9 +291,19 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
             din[position / kDinSymbols] |= bits << (3 * (position % kDinSymbols));
 
             const int sent = symbols[symbol % prbs::pam4_period];
-            if (result.track_word >= 0 && prbs::symbol_from_bits(decided_msb, decided_lsb) != sent)
+            if (result.track_word >= 0 && prbs::symbol_from_bits(decided_msb, decided_lsb) != sent) {
                 ++result.symbol_errors;
+                ++result.errors_by_word[static_cast<std::size_t>(word)];
+            }
         }
+        result.symbols += kWordSymbols;
+
+        // DAC outputs at the end of the word
+        for (int index = 0; index < kSlicers; ++index)
+            for (int table = 0; table < 3; ++table)
+                dac_start[index][table] = pole ? dac_target[index][table] +
+                                                     (dac_start[index][table] - dac_target[index][table]) * word_decay
+                                               : dac_target[index][table];
 
         logic.word(din[0], din[1]);
         top.reg_we = 0;
@@ -231,7 +338,7 @@ RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& para
             codes_by_word.push_back(result.trace[word].codes);
         result.settle_words = settle_words(codes_by_word, result.final_codes);
     } else {
-        result.settle_words = params.words;
+        result.settle_words = options.words;
     }
     return result;
 }

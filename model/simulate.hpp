@@ -49,6 +49,8 @@ struct StateEntry {
 
 struct RunResult {
     SamplingInstant sampling;
+    std::array<double, 2> tau_ps{};
+    double margin_v = 0;
     std::vector<TraceRow> trace;
     std::vector<StateEntry> states;
     Codes final_codes{};
@@ -65,8 +67,28 @@ struct RunResult {
     long prbs_bit_errors = 0;
     long prbs_symbol_errors = 0;
     long prbs_checked_words = 0;
+    long symbols = 0;
+    std::vector<int> errors_by_word;
+
+    // Wrong symbols over count words from the first TRACK word, -1 when TRACK came too late
+    long errors_after_track(long count) const;
 };
 
+struct Link {
+    Pulse pulse;
+    CtleCurve curve;
+    SupplyDacs dacs;
+};
+
+struct RunOptions {
+    long words = 0;
+    bool ripple = false;
+};
+
+RunResult simulate(const Link& link, const Params& params, const std::vector<RegisterWrite>& writes,
+                   const RunOptions& options);
+
+// Bring-up with one shared table set, no curve and no ripple
 RunResult simulate(const Pulse& pulse, const DacTables& dacs, const Params& params,
                    const std::vector<RegisterWrite>& writes);
 
