@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -679,6 +680,344 @@ void test_optional_params(const fs::path& folder)
     }
 }
 
+// Link terms
+
+// Flat 60 mV per unit a with no ISI, so the levels sit at -180, -60, 60 and 180 mV at 50 ps
+Pulse flat_pulse() { return make_pulse(0, 300, {{0, 0}, {50, 60}, {100, 0}}); }
+
+void write_compressing_curve(const fs::path& path)
+{
+    // Unity inside 60 mV, then half the slope, which takes 180 mV to 90 mV.
+    write_text(path, "# x_V,y_V\n-0.30,-0.12\n-0.06,-0.06\n0.06,0.06\n0.30,0.12\n");
+}
+
+void test_ctle_curve(const fs::path& scratch)
+{
+    // A folder of its own, because the model picks up any ctle_curve.csv beside dac.csv
+    const fs::path folder = scratch / "curve";
+    fs::create_directories(folder);
+    const fs::path path = folder / "ctle_curve.csv";
+    write_compressing_curve(path);
+    const CtleCurve curve = read_ctle_curve(path.string());
+    CHECK_NEAR(curve(0.18), 0.09, 1e-12);
+    CHECK_NEAR(curve(-0.18), -0.09, 1e-12);
+    CHECK_NEAR(curve(0.03), 0.03, 1e-12);
+    CHECK_NEAR(curve(0.42), 0.15, 1e-12);
+    CHECK_NEAR(curve(-0.42), -0.15, 1e-12);
+    CHECK(CtleCurve{}(0.123) == 0.123);
+
+    const std::vector<int> symbols = pattern();
+    const Eyes eyes = eye_openings(slicer_samples(flat_pulse(), symbols, 50, curve, 1), symbols);
+    CHECK_NEAR(eyes.hi * 1e3, 30.0, 1e-9);
+    CHECK_NEAR(eyes.mid * 1e3, 120.0, 1e-9);
+    CHECK_NEAR(eyes.lo * 1e3, 30.0, 1e-9);
+
+    // A gain of 0.9 scales every eye.
+    const Eyes scaled = eye_openings(slicer_samples(flat_pulse(), symbols, 50, CtleCurve{}, 0.9), symbols);
+    CHECK_NEAR(scaled.mid * 1e3, 108.0, 1e-9);
+
+    const fs::path empty = folder / "no_curve";
+    fs::create_directories(empty);
+    fs::remove(empty / "ctle_curve.csv");
+    CHECK(find_ctle_curve(empty.string()).identity());
+    CHECK(!find_ctle_curve(folder.string()).identity());
+
+    const fs::path bad = folder / "bad_curve.csv";
+    for (const char* text : {"0.1,0.1\n", "-0.1,-0.1\n0.1,0.1\n0.05,0.2\n", "-0.1,0.1\n0.1,-0.1\n",
+                             "-0.1,-0.1\n0.1,0.1\n0.2,0.05\n", "-0.1,-0.1\n0.1,zero\n", "-0.1,0\n0.1,0\n",
+                             ""}) {
+        write_text(bad, text);
+        CHECK(throws([&] { read_ctle_curve(bad.string()); }));
+    }
+}
+
+void test_supply_threshold()
+{
+    // Scaled with VDD: 20 mV on 0.7 V moves 100 mV by 2.857 mV, away from zero on both sides.
+    CHECK_NEAR(supply_threshold(0.1, 0, 0, false, 0.7, 0.02), 0.1 * 0.72 / 0.7, 1e-12);
+    CHECK_NEAR(supply_threshold(-0.1, 0, 0, false, 0.7, 0.02), -0.1 * 0.72 / 0.7, 1e-12);
+    CHECK_NEAR(supply_threshold(0.1, 0, 0, false, 0.7, -0.02), 0.1 * 0.68 / 0.7, 1e-12);
+    CHECK(supply_threshold(0.0, 0, 0, false, 0.7, 0.02) == 0.0);
+    CHECK(supply_threshold(0.1234, 0.5, 0.6, true, 0.7, 0.0) == 0.1234);
+
+    // Measured tables, unequal on the two sides so that swapping them shows.
+    CHECK_NEAR(supply_threshold(0.100, 0.097, 0.104, true, 0.7, 0.01), 0.102, 1e-12);
+    CHECK_NEAR(supply_threshold(0.100, 0.097, 0.104, true, 0.7, -0.01), 0.0985, 1e-12);
+    CHECK_NEAR(supply_threshold(0.100, 0.097, 0.104, true, 0.7, 0.02), 0.104, 1e-12);
+    CHECK_NEAR(supply_threshold(0.100, 0.097, 0.104, true, 0.7, -0.02), 0.097, 1e-12);
+}
+
+void test_supply_tables(const fs::path& folder)
+{
+    Params params;
+    params.dac_gain.fill(1);
+    const fs::path tables = folder / "supply_tables";
+    fs::remove_all(tables);
+    fs::create_directories(tables);
+    write_linear_dac(tables / "dac.csv", 2.8e-3, 128);
+    CHECK(!read_supply_dacs((tables / "dac.csv").string(), params).measured);
+
+    // One of the pair alone fails, and so does a garbled one.
+    write_linear_dac(tables / "dac_minus20mv.csv", 2.72e-3, 128);
+    CHECK(throws([&] { read_supply_dacs((tables / "dac.csv").string(), params); }));
+    write_text(tables / "dac_plus20mv.csv", "0,x\n");
+    CHECK(throws([&] { read_supply_dacs((tables / "dac.csv").string(), params); }));
+
+    write_linear_dac(tables / "dac_plus20mv.csv", 2.9e-3, 128);
+    params.dac_gain[1] = 2;
+    const SupplyDacs dacs = read_supply_dacs((tables / "dac.csv").string(), params);
+    CHECK(dacs.measured);
+    CHECK_NEAR(dacs.minus[0].volts[138], 27.2e-3, 1e-12);
+    CHECK_NEAR(dacs.plus[0].volts[138], 29.0e-3, 1e-12);
+    CHECK_NEAR(dacs.plus[1].volts[138], 58.0e-3, 1e-12);
+    CHECK_NEAR(dacs.nominal[7].volts[118], -28.0e-3, 1e-12);
+}
+
+void test_dac_pole()
+{
+    CHECK_NEAR(dac_pole_value(0, 1, 40, 40), 1 - std::exp(-1.0), 1e-12);
+    CHECK_NEAR(dac_pole_value(0.2, 0.1, 80, 40), 0.1 + 0.1 * std::exp(-2.0), 1e-12);
+    CHECK_NEAR(dac_pole_value(0.2, 0.1, 0, 40), 0.2, 1e-12);
+    CHECK(dac_pole_value(0.2, 0.1, 10, 0) == 0.1);
+}
+
+void test_kick()
+{
+    CHECK_NEAR(kick_from({true, true, true, true}, 2e-3), 2e-3, 1e-15);
+    CHECK_NEAR(kick_from({false, false, false, false}, 2e-3), -2e-3, 1e-15);
+    CHECK_NEAR(kick_from({true, false, true, true}, 2e-3), 1e-3, 1e-15);
+    CHECK_NEAR(kick_from({true, false, false, false}, -2e-3), 1e-3, 1e-15);
+}
+
+void test_phase_samples()
+{
+    const std::vector<int> symbols = pattern();
+    const Pulse pulse = two_tap_pulse(10);
+    const PhaseSamples samples(pulse, symbols, 50, 4);
+    const std::vector<double> centre = sample_pattern(pulse, symbols, 50);
+    double worst = 0;
+    for (double shift : {-3.7, -0.5, 1.25, 3.0}) {
+        const std::vector<double> direct = sample_pattern(pulse, symbols, 50 + shift);
+        for (std::size_t k = 0; k < symbols.size(); ++k)
+            worst = std::max(worst, std::fabs(samples.at(k, shift) - direct[k]));
+    }
+    CHECK_NEAR(worst, 0.0, 1e-12);
+    for (std::size_t k = 0; k < symbols.size(); ++k)
+        CHECK(samples.at(k, 0) == centre[k]);
+}
+
+void test_phase_offsets()
+{
+    // Both phases at the same instant give the old scan, and an offset phase can only close
+    // the eyes it shares.
+    const std::vector<int> symbols = pattern();
+    const Pulse pulse = make_pulse(0, 250, {{0, 0}, {50, 100}, {100, 0}, {104, 0}, {124, 20}, {144, 0}});
+    const SamplingInstant old = best_sampling_instant(pulse, symbols);
+    const SamplingInstant same = best_sampling_instant(pulse, symbols, SamplingSetup{});
+    CHECK(same.tau_ps == old.tau_ps && same.eyes.mid == old.eyes.mid);
+
+    // Phase 1 sampling 10 ps later: the best common instant moves earlier than 42 ps, and the
+    // eye is that of phase 1 there.
+    SamplingSetup setup;
+    setup.tau_offset_ps = {0, 10};
+    const SamplingInstant skewed = best_sampling_instant(pulse, symbols, setup);
+    CHECK(skewed.tau_ps < old.tau_ps);
+    const Eyes late = eye_openings(sample_pattern(pulse, symbols, skewed.tau_ps + 10), symbols);
+    const Eyes early = eye_openings(sample_pattern(pulse, symbols, skewed.tau_ps), symbols);
+    CHECK_NEAR(skewed.eyes.mid, std::min(late.mid, early.mid), 1e-15);
+    CHECK(smallest_eye(skewed.eyes) < smallest_eye(old.eyes));
+
+    setup.tau_offset_ps = {10, 0};
+    CHECK(best_sampling_instant(pulse, symbols, setup).tau_ps == skewed.tau_ps);
+}
+
+void test_margin_estimate()
+{
+    const std::vector<int> symbols{-3, -1, 1, 3, -3, -1, 1, 3};
+    const std::vector<double> samples{-0.30, -0.10, 0.10, 0.28, -0.29, -0.11, 0.12, 0.30};
+    const std::vector<double> flat(symbols.size(), 0.0);
+    const double spread = 2 * kQ1e12 * 1e-3;
+    CHECK_NEAR(margin_estimate(samples, flat, symbols, 1e-3, 1.25), 0.16 - spread, 1e-12);
+
+    // A slope of 1 mV/ps on the upper edge of the hi eye adds 1.25 mV of jitter there only.
+    std::vector<double> slopes = flat;
+    slopes[3] = 1e-3;
+    const double sigma_sloped = 1e-3 * std::sqrt(1 + 1.25 * 1.25);
+    CHECK_NEAR(margin_estimate(samples, slopes, symbols, 1e-3, 1.25),
+               0.16 - kQ1e12 * (1e-3 + sigma_sloped), 1e-12);
+
+    // The worst eye is found wherever it is: the lo eye made the smallest instead.
+    std::vector<double> lower = samples;
+    lower[1] = -0.17;
+    CHECK_NEAR(margin_estimate(lower, flat, symbols, 1e-3, 1.25), 0.12 - spread, 1e-12);
+    CHECK(throws([&] { margin_estimate(samples, {0.0}, symbols, 1e-3, 1.25); }));
+}
+
+void test_link_params(const fs::path& folder)
+{
+    const fs::path params = folder / "link.txt";
+    write_params(params, 64, 16, 96);
+    Params read = read_params(params.string());
+    CHECK(read.vdd_v == 0.7 && read.ripple_mv == 0 && read.ripple_hz == 1e6 && read.ripple_words == 4000);
+    CHECK(read.dac_pole_ps == 0 && read.kick_v == 0 && read.k_g_per_v == 0 && read.k_os_v_per_v == 0);
+    CHECK(read.k_tau_ps_per_v == 0 && read.tau_offset_ps[0] == 0 && read.tau_offset_ps[1] == 0);
+    CHECK(read.droop_v() == 0 && read.margin_jitter_ui == 0.02);
+
+    std::ofstream(params, std::ios::app) << "tau_offset_ps_1 = -3.5\ndroop_v_per_ma = 0.001\n"
+                                         << "load_ma = 12\nripple_mv = 20\nkick_v = -0.001\n";
+    read = read_params(params.string());
+    CHECK(read.tau_offset_ps[1] == -3.5 && read.kick_v == -0.001);
+    CHECK_NEAR(read.droop_v(), 0.012, 1e-15);
+
+    write_text(params, "corner = ss_hot\nseed = 7\nwords = 64\nacq_words = 16\nl_init_code = 96\n"
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n");
+    CHECK(read_params(params.string()).vdd_v == 0.665);
+
+    for (const char* bad : {"ripple_words = 100\n", "tau_offset_ps_0 = 40\n", "kick_v = x\n",
+                            "dac_pole_ps = -1\n", "vdd_v = 7\n", "ripple_mv = 20\ncorner = nokit\n"}) {
+        write_params(params, 64, 16, 96);
+        std::ofstream(params, std::ios::app) << bad;
+        CHECK(throws([&] { read_params(params.string()); }));
+    }
+    write_params(params, 64, 16, 96);
+    std::ofstream(params, std::ios::app) << "ripple_mv = 20\ncorner = nokit\nvdd_v = 0.7\n";
+    CHECK(!throws([&] { read_params(params.string()); }));
+}
+
+std::uint64_t fnv1a(const fs::path& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    std::uint64_t hash = 0xcbf29ce484222325ull;
+    char byte = 0;
+    while (file.get(byte)) {
+        hash ^= static_cast<unsigned char>(byte);
+        hash *= 0x100000001b3ull;
+    }
+    return hash;
+}
+
+std::string read_whole(const fs::path& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// The case was written before the curve, instants, supply, pole and kickback existed, and
+// the model must still give exactly its codes, summary and trace.
+void test_defaults_unchanged(const fs::path& program, const fs::path& cases, const fs::path& folder)
+{
+    const fs::path inputs = cases / "default";
+    const fs::path out = folder / "default_out";
+    CHECK(fs::exists(inputs / "expected_model.txt"));
+    const std::string command = program.string() + " " + (inputs / "pulse.csv").string() + " " +
+                                (inputs / "dac.csv").string() + " " + (inputs / "params.txt").string() +
+                                " " + out.string();
+    CHECK(std::system(command.c_str()) == 0);
+
+    const auto expected = read_summary(inputs / "expected_model.txt");
+    const auto actual = read_summary(out / "model.txt");
+    CHECK(expected.size() > 20);
+    for (const auto& [name, value] : expected)
+        if (actual.count(name) == 0 || actual.at(name) != value) {
+            std::cerr << "default run: " << name << " = "
+                      << (actual.count(name) ? actual.at(name) : "missing") << ", expected " << value << "\n";
+            ++failures;
+        }
+    CHECK(read_whole(out / "codes.txt") == read_whole(inputs / "expected_codes.txt"));
+
+    std::ifstream hash_file(inputs / "expected_trace_fnv1a.txt");
+    std::string expected_hash;
+    hash_file >> expected_hash;
+    char actual_hash[17];
+    std::snprintf(actual_hash, sizeof actual_hash, "%016llx",
+                  static_cast<unsigned long long>(fnv1a(out / "trace.csv")));
+    CHECK(expected_hash == actual_hash);
+}
+
+void test_link_run(const fs::path& program, const fs::path& folder)
+{
+    const fs::path run = folder / "link_run";
+    fs::remove_all(run);
+    fs::create_directories(run);
+    // 60 mV per unit a, rising over 50 ps and falling over 25 ps, with no ISI
+    write_pulse(run / "pulse.csv", make_pulse(0, 300, {{0, 0}, {50, 60}, {75, 0}}));
+    auto height = [](double tau_ps) { return tau_ps <= 50 ? tau_ps / 50 : (75 - tau_ps) / 25; };
+    write_linear_dac(run / "dac.csv", 2.8e-3, 128);
+    const fs::path params = run / "params.txt";
+    const std::string command = program.string() + " " + (run / "pulse.csv").string() + " " +
+                                (run / "dac.csv").string() + " " + params.string() + " " +
+                                (run / "out").string() + " 2> " + (run / "log.txt").string();
+    auto model = [&](const std::string& extra) {
+        write_params(params, 4000, 512, 110);
+        std::ofstream(params, std::ios::app) << extra;
+        const int status = std::system(command.c_str());
+        auto summary = read_summary(run / "out" / "model.txt");
+        summary["status"] = std::to_string(status);
+        return summary;
+    };
+    auto value = [](std::map<std::string, std::string>& summary, const std::string& name) {
+        CHECK(summary.count(name) == 1);
+        return std::atof(summary[name].c_str());
+    };
+
+    // Defaults: no ripple fields, and at the 50 ps peak the slope over 49.5 to 50.5 ps is
+    // -0.6 mV/ps for each unit of a. The hi eye is the worst, with 1 mV of noise and 1.25 ps
+    // of jitter on slopes of 1.8 and 0.6 mV/ps.
+    auto summary = model("");
+    CHECK(summary["status"] == "0");
+    CHECK(summary["tau_ps"] == "50");
+    CHECK(summary.count("ripple_errors") == 0);
+    CHECK(summary["ctle_curve"] == "identity" && summary["dac_supply"] == "scaled");
+    const double outer_sigma = std::sqrt(1 + std::pow(1.25 * 1.8, 2));
+    const double inner_sigma = std::sqrt(1 + std::pow(1.25 * 0.6, 2));
+    CHECK_NEAR(value(summary, "margin_mv"), 120 - kQ1e12 * (outer_sigma + inner_sigma), 0.01);
+    CHECK(value(summary, "symbols_per_s") > 1e5);
+
+    // Droop through k_g and k_tau: 10 mV at k_g = 10 /V scales the eye by 0.9, and
+    // k_tau = 100 ps/V moves each instant 1 ps earlier, which the clock placement undoes.
+    summary = model("droop_v_per_ma = 0.001\nload_ma = 10\nk_g_per_v = 10\nk_tau_ps_per_v = 100\n");
+    CHECK(summary["status"] == "0");
+    CHECK_NEAR(value(summary, "eye_mid_mv"), 0.9 * 120, 0.01);
+    CHECK(summary["tau_ps"] == "51");
+    CHECK_NEAR(value(summary, "tau_ps_0"), 50, 1e-9);
+
+    // Phase offsets move each phase's own instant.
+    summary = model("tau_offset_ps_0 = 2\ntau_offset_ps_1 = -4\n");
+    CHECK_NEAR(value(summary, "tau_ps_0") - value(summary, "tau_ps_1"), 6, 1e-9);
+
+    // With the compressing curve a sample of height s gives the levels 60 s and 45 + 45 s mV,
+    // so the scan trades the mid eye for the hi eye and L follows the compressed level.
+    write_compressing_curve(run / "ctle_curve.csv");
+    summary = model("");
+    CHECK(summary["status"] == "0" && summary["ctle_curve"] == "table");
+    const double s = height(value(summary, "tau_ps"));
+    CHECK(s < 0.5);
+    CHECK_NEAR(value(summary, "eye_hi_mv"), 45 - 15 * s, 0.01);
+    CHECK_NEAR(value(summary, "eye_mid_mv"), 120 * s, 0.01);
+    CHECK_NEAR(value(summary, "level_code_0"), (45 + 45 * s) / 2.8, 1.5);
+    write_text(run / "ctle_curve.csv", "-0.1,-0.1\n0.1,x\n");
+    CHECK(model("")["status"] == std::to_string(1 << 8));
+    fs::remove(run / "ctle_curve.csv");
+
+    // A slow DAC pole and a kick of either sign still bring the link up, and the ripple run
+    // stays error-free through 4,000 words of TRACK.
+    for (const char* extra : {"dac_pole_ps = 200\n", "kick_v = 0.003\n", "kick_v = -0.003\n"}) {
+        summary = model(extra);
+        CHECK(summary["status"] == "0" && summary["final_state"] == "TRACK");
+    }
+    summary = model("ripple_mv = 20\n");
+    CHECK(summary["status"] == "0");
+    CHECK(summary["ripple_errors"] == "0" && summary["ripple_words"] == "4000");
+    CHECK(summary["ripple_final_state"] == "TRACK");
+    CHECK_NEAR(value(summary, "symbols"), (2 * 4000 + 4000) * 16, 0);
+
+    // A kick as large as the inner eye closes it, so the ripple run counts errors.
+    summary = model("ripple_mv = 20\nkick_v = 0.07\n");
+    CHECK(value(summary, "ripple_errors") != 0 || summary["status"] != "0");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -709,6 +1048,17 @@ int main(int argc, char** argv)
         {"gain steps", test_gain_steps},
         {"loop clamp", test_loop_clamp},
         {"bring-up on the model", [&] { test_bring_up(program, folder); }},
+        {"ctle curve", [&] { test_ctle_curve(folder); }},
+        {"supply threshold", test_supply_threshold},
+        {"supply tables", [&] { test_supply_tables(folder); }},
+        {"dac pole", test_dac_pole},
+        {"kickback", test_kick},
+        {"phase samples", test_phase_samples},
+        {"phase offsets", test_phase_offsets},
+        {"margin estimate", test_margin_estimate},
+        {"link params", [&] { test_link_params(folder); }},
+        {"defaults unchanged", [&] { test_defaults_unchanged(program, "tests/cases/model", folder); }},
+        {"link terms on the model", [&] { test_link_run(program, folder); }},
     };
 
     for (const auto& [name, test] : tests) {
