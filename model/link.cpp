@@ -354,6 +354,23 @@ double kick_from(const std::array<bool, 4>& decisions, double kick_v)
     return kick_v * sum / 4.0;
 }
 
+double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v, double kick_v)
+{
+    double y = curve.identity() ? x : curve(x);
+    if (delta_v != 0)
+        y *= 1 + k_g_per_v * delta_v;
+    return y + kick_v;
+}
+
+double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v, double delta_v,
+                        double offset_v, double k_os_v_per_v)
+{
+    double threshold = supply_threshold(dac_v[0], dac_v[1], dac_v[2], measured, vdd_v, delta_v) + offset_v;
+    if (delta_v != 0)
+        threshold += k_os_v_per_v * delta_v;
+    return threshold;
+}
+
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,
                                    double tau_ps)
 {

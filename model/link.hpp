@@ -114,6 +114,13 @@ double dac_pole_value(double start_v, double target_v, double elapsed_ps, double
 // Kickback on the next sample from the four slicers of one phase, each deciding 1 or 0
 double kick_from(const std::array<bool, 4>& decisions, double kick_v);
 
+// y = f(x) (1 + k_g delta V) + kick
+double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v, double kick_v);
+
+// V_i(c, VDD + delta V) + V_os,i + k_os delta V, from the DAC outputs at VDD and VDD -+ 20 mV
+double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v, double delta_v,
+                        double offset_v, double k_os_v_per_v);
+
 // y(k) = sum_n a(k - n) h(nT + tau), with the symbols repeating
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,
                                    double tau_ps);

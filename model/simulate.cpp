@@ -261,12 +261,7 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
 
             // Slicer input: CTLE curve, supply gain and the other phase's kickback
             const double x = phase_samples[phase].at(pattern_index, params.k_tau_ps_per_v * delta_v);
-            double y = input_scale * x;
-            if (!link.curve.identity())
-                y = link.curve(y);
-            if (delta_v != 0)
-                y *= 1 + params.k_g_per_v * delta_v;
-            y += kick;
+            const double y = slicer_input(input_scale * x, link.curve, params.k_g_per_v, delta_v, kick);
 
             std::array<bool, 4> decision{};
             for (int role = kLo; role <= kErr; ++role) {
@@ -275,11 +270,9 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                 if (pole)
                     for (int table = 0; table < 3; ++table)
                         dac[table] = dac[table] + (dac_start[index][table] - dac[table]) * pole_decay[position];
-                double threshold = supply_threshold(dac[0], dac[1], dac[2], link.dacs.measured,
-                                                    params.vdd_v, delta_v) +
-                                   params.slicer_offset_v[index];
-                if (delta_v != 0)
-                    threshold += params.k_os_v_per_v * delta_v;
+                const double threshold =
+                    slicer_threshold(dac, link.dacs.measured, params.vdd_v, delta_v,
+                                     params.slicer_offset_v[index], params.k_os_v_per_v);
                 decision[role] = slicer.decide(y, threshold);
             }
             kick = params.kick_v == 0 ? 0.0 : kick_from(decision, params.kick_v);

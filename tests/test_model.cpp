@@ -787,6 +787,23 @@ void test_kick()
     CHECK_NEAR(kick_from({false, false, false, false}, 2e-3), -2e-3, 1e-15);
     CHECK_NEAR(kick_from({true, false, true, true}, 2e-3), 1e-3, 1e-15);
     CHECK_NEAR(kick_from({true, false, false, false}, -2e-3), 1e-3, 1e-15);
+
+    // The kick adds to the next sample after the curve and the supply gain: 180 mV
+    // compressed to 90 mV, 10 mV of droop at k_g = 10 /V, then +2 mV of kick.
+    const fs::path curve_file = fs::temp_directory_path() / "collevel_kick_curve.csv";
+    write_compressing_curve(curve_file);
+    const CtleCurve curve = read_ctle_curve(curve_file.string());
+    fs::remove(curve_file);
+    CHECK_NEAR(slicer_input(0.18, curve, 10, -0.01, kick_from({true, true, true, true}, 2e-3)), 0.083, 1e-12);
+    CHECK_NEAR(slicer_input(-0.18, curve, 10, 0.01, kick_from({false, false, false, false}, 2e-3)),
+               -0.101, 1e-12);
+    CHECK(slicer_input(0.1234, CtleCurve{}, 10, 0, 0) == 0.1234);
+
+    // Threshold: 100 mV at VDD scaled by 0.72 / 0.7, plus the offset and k_os delta V
+    CHECK_NEAR(slicer_threshold({0.1, 0, 0}, false, 0.7, 0.02, 0.003, 0.5), 0.1 * 0.72 / 0.7 + 0.003 + 0.01,
+               1e-12);
+    CHECK_NEAR(slicer_threshold({0.1, 0.097, 0.104}, true, 0.7, -0.01, -0.003, 0.5), 0.0985 - 0.003 - 0.005,
+               1e-12);
 }
 
 void test_phase_samples()
