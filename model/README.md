@@ -4,29 +4,93 @@ The link model runs the whole bring-up of `rx_logic` (see rtl/README.md) on a bi
 PAM4 link at 16 GBd. One Verilated copy of the logic is called once per 1 GHz word of 16
 symbols, with clk2g twice and clk1g once a word, and din carries the model's decisions in the
 framing that the 2:1 stage expects. The transmitter sends the PRBS7 Gray PAM4 pattern of the
-bench (127 symbols), and the sample of symbol k at the slicer input is
+bench (127 symbols). Symbol k is sampled by phase p = k mod 2, and slicer i of that phase
+decides
 
-    y(k) = Σn a(k − n) · h(nT + τ),   T = 62.5 ps
+    x_p(k) = Σn a(k − n) · h(nT + τ_p + k_τ·ΔV(k)),   T = 62.5 ps
+    y_p(k) = f(x_p(k)) · (1 + k_g·ΔV(k)) + kick(k)
+    d_i(k) = [ y_p(k) − V_i(c_i(k), VDD + ΔV(k)) − V_os,i − k_os·ΔV(k) > 0 ]
 
-where h is the pulse response from `pulse.csv`, linearly interpolated between its 1 ps
-samples. Because the channel is linear and the pattern repeats, we compute the 127 samples
-once and reuse them. Slicer i decides
+Every term comes from the block benches at the run's corner. When a file or parameter is
+absent its term drops out (f is the identity, the offsets, k_τ, k_g, k_os, the pole, the kick
+and ΔV are zero), and the model then gives exactly the results of its first version, which
+had only h, V_i and V_os,i.
 
-    d_i(k) = [ y(k) − V_i(c_i) − V_os,i > 0 ]
+## Slicer input
 
-where c_i is its code from the logic in that word, V_i its DAC table and V_os,i its offset.
-While cal_short is asserted, y(k) is scaled by the isolation's feedthrough, because the
-transmitter stays live during calibration. The decisions of each symbol are encoded as
-msb = t_mid, lsb = t_lo xor t_hi and err, as the slicers' Gray encoders do.
+h is the pulse response from `pulse.csv`, linearly interpolated between its 1 ps samples.
+Because the channel is linear and the pattern repeats, we compute the 127 samples of each
+phase once. When the supply moves the instant (k_τ and ΔV both nonzero) we also compute them
+on a half-picosecond grid of instants around τ_p and interpolate. The pulse is linear
+between whole picoseconds, so for a pulse that starts on a whole picosecond this is exact.
+
+f is the CTLE's large-signal curve from `ctle_curve.csv`, the slicer input against its
+linear prediction, interpolated linearly and continued along its end segments. For
+example, the table `-0.3,-0.12` `-0.06,-0.06` `0.06,0.06` `0.3,0.12` leaves ±60 mV alone and
+takes 180 mV to 90 mV. While cal_short is asserted, x is scaled by the isolation's
+feedthrough before f, because the transmitter stays live during calibration and the
+isolation sits ahead of the CTLE.
+
+The slicers kick the shared CTLE output when they resolve, and the disturbance is still there
+at the other phase's instant, which is the next symbol. We take
+
+    kick(k) = kick_v · ¼ Σj (2·d_j(k − 1) − 1),   j over the four slicers of the other phase
+
+so kick_v is the step on the next sample when all four slicers of a phase decide 1, and all
+four deciding 0 give −kick_v. The sign is kept as measured. For example, a +1 decided by lo
+and mid (lo 1, mid 1, hi 0, err 0) gives no kick, and a −3 with kick_v = 2 mV lowers the next
+sample by 2 mV.
+
+## Sampling instant
+
+τ is chosen before the run. We scan it in 1 ps steps from 31 ps before to 31 ps after the
+peak of h and keep the instant with the largest smallest eye. Phase p samples at
+
+    τ_p = τ + tau_offset_ps_p + k_τ·ΔV
+
+and each eye is the worse of the two phases' eyes, each the lowest sample of the upper level
+less the highest sample of the lower level over the pattern (ISI only, no noise). The scan
+sees f and the static supply (ΔV = −droop), so the clock is placed at the eye centre as the
+lane bench places it from the measured clock buffer and aperture delays. The first instant
+wins a tie. tau_ps in model.txt is τ, and tau_ps_0 and tau_ps_1 are the phases' instants at
+the static supply.
+
+## Thresholds
+
+V_i(c, VDD) is slicer i's table at code c. With the tables at VDD ± 20 mV it follows the
+supply piecewise linearly through the three tables, on the plus side for ΔV > 0 and on the
+minus side for ΔV < 0, and keeps that slope beyond 20 mV. Without them the DAC's full scale
+follows the supply, so
+
+    V_i(c, VDD + ΔV) = V_i(c, VDD) · (1 + ΔV / VDD)
+
+and a ripple moves each threshold by ΔV/VDD of its distance from 0 V (20 mV at 0.7 V moves
+a 180 mV threshold by 5.1 mV and leaves the mid slicer in place). model.txt names the case
+as dac_supply = tables or scaled. VDD is 0.7 V at tt, 0.665 V at ss_hot and ss_cold and
+0.735 V at ff_cold and ff_hot, unless vdd_v is given. Another corner name needs vdd_v when
+the supply moves.
+
+The codes change at the start of each word, and the DAC output follows through its pole.
+Symbol j of the word (0 to 15) is sampled t = (j + ½)·T after the change, when the threshold
+is
+
+    V(t) = V(c_new) + (V_start − V(c_new)) · exp(−t / dac_pole_ps)
+
+where V_start is the DAC output at the start of the word. The three tables are filtered
+alike. With dac_pole_ps = 0 the threshold moves at once.
+
+## Supply
+
+    ΔV(k) = ripple_mv · sin(2π · ripple_hz · kT) − droop_v_per_ma · load_ma
+
+The droop is static and applies to every run. The ripple only applies in the ripple run
+below, with its phase at zero on the first word.
+
+## Noise
 
 A sample more than 3σn from a threshold is decided without noise. Inside that band it is
 decided 1 with probability Φ(d/σn), where d is the sample less the threshold. The draws
 come from one `std::mt19937_64` seeded with `seed`, so a run repeats exactly.
-
-The sampling instant τ is chosen before the run. We scan τ in 1 ps steps from 31 ps before
-to 31 ps after the peak of h, and keep the instant with the largest smallest eye. Each eye
-is the lowest sample of the upper level less the highest sample of the lower level over
-the 127-symbol pattern (ISI only, no noise). The first instant wins a tie.
 
 ## Bring-up
 
@@ -38,6 +102,28 @@ and tracks. The codes on the DACs after the last word go to codes.txt.
 For example, a 60 mV pulse peak puts +3 at 180 mV. With a DAC of 2.8 mV a code and 0 V at
 code 128, calibration gives zero codes of 127 or 128 and the lane ends with err near 192,
 hi near 171 and lo near 85.
+
+## Ripple run
+
+With ripple_mv > 0 one call makes two runs with the same seed. The first has no ripple and
+gives codes.txt, trace.csv and every field of model.txt as without the parameter. The second
+repeats the bring-up with the ripple on from the first word and runs ripple_words words
+longer than `words`, so it covers exactly ripple_words words of TRACK whenever the first run
+reached TRACK. ripple_errors counts the wrong symbols over those words. At 1 MHz the default
+of 4,000 words covers four ripple periods.
+
+## Margin estimate
+
+margin_mv is an estimate at a symbol error ratio of 1e-12 from the ISI at the sampling
+instant, the noise σn and a Gaussian jitter of margin_jitter_ui. Each sample of the pattern
+gets its own
+
+    σ_k² = σn² + (margin_jitter_ui · T · dy/dt_k)²
+
+with dy/dt taken over 1 ps around the instant, and each eye is the lowest of y − 7.03σ_k
+over its upper level less the highest of y + 7.03σ_k over its lower level. margin_mv is the
+worst eye over both phases. When the edge samples have equal slopes this is the worst
+opening less 2 × 7.03σ. Kickback, the pole and the ripple are not in it.
 
 ## Running
 
@@ -52,15 +138,30 @@ the logic's lint, synthesis and bench. The model is called as
 | pulse.csv | `t_s,v_V`, slicer input response to one symbol of a = +1, uniform 1 ps steps, t = 0 at the start of the symbol at the transmitter. It must have a positive peak. |
 | dac.csv | `code,v_V` for every code from 0 to 255 exactly once, the threshold at the slicer input. The last code must be above the first. |
 | params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sigma_noise_v, offset_v, and the optional names below. Other names are ignored. |
+| ctle_curve.csv | optional, beside dac.csv. `x_V,y_V`, at least two points, x rising from line to line, y never falling and rising over the table. |
+| dac_minus20mv.csv, dac_plus20mv.csv | optional, beside dac.csv, in the format of dac.csv, the thresholds at VDD − 20 mV and VDD + 20 mV. With dac_per_slicer they are dac0_minus20mv.csv … dac7_plus20mv.csv. Either every table of the set is there or none. |
 
-Lines starting with `#` and blank lines are skipped in every input.
+Lines starting with `#` and blank lines are skipped in every input. The optional files are
+found by their names, so a stale file left in the input folder will be used. model.txt
+reports which of them were read (ctle_curve, dac_supply).
 
 | Optional parameter | Default | Meaning |
 |---|---|---|
 | offset_v_0 … offset_v_7 | offset_v | input-referred offset of slicer i, V |
 | feedthrough | 0.02 | fraction of the live signal that reaches the slicers while cal_short is asserted |
 | dac_per_slicer | 0 | with 1, slicer i takes its table from dac0.csv … dac7.csv in the folder of dac.csv, which must still exist and be valid |
-| dac_gain_0 … dac_gain_7 | 1 | factor on slicer i's table, 0.1 to 10 |
+| dac_gain_0 … dac_gain_7 | 1 | factor on slicer i's tables, 0.1 to 10 |
+| tau_offset_ps_0, tau_offset_ps_1 | 0 | offset of phase p's instant from τ, ps, −31 to 31 |
+| k_tau_ps_per_v | 0 | k_τ, move of both instants per volt of ΔV, ps/V |
+| dac_pole_ps | 0 | time constant of the DAC output, ps |
+| kick_v | 0 | kickback step on the next sample when all four slicers of a phase decide 1, V, −0.1 to 0.1 |
+| vdd_v | from the corner | VDD, V |
+| k_g_per_v | 0 | k_g, relative gain change per volt of ΔV |
+| k_os_v_per_v | 0 | k_os, offset change of every slicer per volt of ΔV |
+| droop_v_per_ma, load_ma | 0 | static droop per mA of load, V/mA, and the load current, mA |
+| ripple_mv, ripple_hz | 0, 1e6 | peak and frequency of the supply ripple. A nonzero ripple_mv adds the ripple run. |
+| ripple_words | 4000 | words of TRACK in the ripple run, at least 3,000 |
+| margin_jitter_ui | 0.02 | rms jitter of the margin estimate, UI |
 
 Slicer i = 4 × phase + (0 lo, 1 mid, 2 hi, 3 err) everywhere. The shared dac.csv alone
 reproduces the older runs with one table for all eight slicers.
@@ -81,14 +182,24 @@ reproduces the older runs with one table for all eight slicers.
 | settle_words | words from the end of calibration to the first word from which every code stays within one code of the final codes |
 | symbol_errors | wrong symbols counted by the model from the first TRACK word |
 | prbs_bit_errors, prbs_symbol_errors, prbs_checked_words | the logic's PRBS counters, read over the last words of the run |
-| cpu_s | CPU seconds |
+| ctle_curve, dac_supply | `identity` or `table`, and `scaled` or `tables` |
+| tau_ps_0, tau_ps_1 | each phase's instant at the static supply, ps |
+| vdd_v, droop_mv, dac_pole_ps, kick_mv | the supply and the terms in effect |
+| margin_mv, margin_noise_mv, margin_jitter_ui, margin_basis | the margin estimate, the noise and jitter it assumes and a line that says so |
+| ripple_mv, ripple_hz, ripple_words, ripple_final_state, ripple_errors | the ripple run, only when ripple_mv > 0 |
+| symbols, cpu_s, symbols_per_s | symbols simulated over both runs, CPU seconds of the whole call and the model's speed |
 
 The program exits with 1 on a missing or malformed input, 2 on a wrong argument count and 3
-when bring-up has not reached TRACK by the last word. In the last case every output is still
-written, so the reason can be read from model.txt.
+when bring-up has not reached TRACK by the last word, in either run. In the last case every
+output is still written, so the reason can be read from model.txt.
 
 With `acq_words = 512` the codes reach their final values as TRACK starts, about 1,550 words
 after calibration, because err stands in for hi and lo during the gain steps.
+
+settle_words counts codes, not the DAC output, so a pole longer than a word would not show
+in it. The model's speed is printed with every run. With ripple_mv = 20 added to the
+synthetic case in tests/cases/model/default (4,000 words, then 8,000 words with the ripple)
+the model simulated 192,000 symbols in 0.06 CPU s, about 3 million symbols per second.
 
 ## Logic bench
 
@@ -101,4 +212,6 @@ the run reached to stderr. It exits with 1 when the reset test could not run.
 
 ## Limits of this version
 
-CTLE compression, the DAC pole, kickback, clock delays and supply droop are not modelled.
+The curve f is memoryless, so compression that changes the CTLE's dynamics is only seen
+through the pulse response measured at the real swing. Jitter enters the margin estimate
+only, not the bit-by-bit run. The kick reaches the next sample and no further.
