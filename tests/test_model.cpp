@@ -1030,6 +1030,17 @@ void test_link_run(const fs::path& program, const fs::path& folder)
     CHECK(summary["ripple_final_state"] == "TRACK");
     CHECK_NEAR(value(summary, "symbols"), (2 * 4000 + 4000) * 16, 0);
 
+    // The ripple also moves the instants and the gain, and the measured tables take over from
+    // the scaling.
+    write_linear_dac(run / "dac_minus20mv.csv", 2.72e-3, 128);
+    write_linear_dac(run / "dac_plus20mv.csv", 2.88e-3, 128);
+    summary = model("ripple_mv = 20\nk_tau_ps_per_v = 100\nk_g_per_v = 1\nk_os_v_per_v = 0.1\n");
+    CHECK(summary["status"] == "0" && summary["dac_supply"] == "tables");
+    CHECK(summary["ripple_errors"] == "0");
+    fs::remove(run / "dac_minus20mv.csv");
+    CHECK(model("")["status"] == std::to_string(1 << 8));
+    fs::remove(run / "dac_plus20mv.csv");
+
     // A kick as large as the inner eye closes it, so the ripple run counts errors.
     summary = model("ripple_mv = 20\nkick_v = 0.07\n");
     CHECK(value(summary, "ripple_errors") != 0 || summary["status"] != "0");
