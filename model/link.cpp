@@ -221,7 +221,8 @@ Params read_params(const std::string& path)
     const std::map<std::string, double> corner_vdd{
         {"tt", 0.7}, {"ss_hot", 0.665}, {"ss_cold", 0.665}, {"ff_cold", 0.735}, {"ff_hot", 0.735}};
     const auto corner = corner_vdd.find(params.corner);
-    params.vdd_v = optional_number("vdd_v", 0.3, 1.5, corner == corner_vdd.end() ? 0 : corner->second);
+    const double corner_vdd_v = corner == corner_vdd.end() ? 0 : corner->second;
+    params.vdd_v = optional_number("vdd_v", 0.3, 1.5, corner_vdd_v);
     params.k_g_per_v = optional_number("k_g_per_v", -100, 100, 0);
     params.k_os_v_per_v = optional_number("k_os_v_per_v", -10, 10, 0);
     params.droop_v_per_ma = optional_number("droop_v_per_ma", 0, 1, 0);
@@ -354,7 +355,8 @@ double kick_from(const std::array<bool, 4>& decisions, double kick_v)
     return kick_v * sum / 4.0;
 }
 
-double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v, double kick_v)
+double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v,
+                    double kick_v)
 {
     double y = curve.identity() ? x : curve(x);
     if (delta_v != 0)
@@ -362,10 +364,11 @@ double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double d
     return y + kick_v;
 }
 
-double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v, double delta_v,
-                        double offset_v, double k_os_v_per_v)
+double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v,
+                        double delta_v, double offset_v, double k_os_v_per_v)
 {
-    double threshold = supply_threshold(dac_v[0], dac_v[1], dac_v[2], measured, vdd_v, delta_v) + offset_v;
+    double threshold =
+        supply_threshold(dac_v[0], dac_v[1], dac_v[2], measured, vdd_v, delta_v) + offset_v;
     if (delta_v != 0)
         threshold += k_os_v_per_v * delta_v;
     return threshold;
@@ -423,21 +426,7 @@ double smallest_eye(const Eyes& eyes)
 
 SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols)
 {
-    const int peak = static_cast<int>(std::lround(pulse.peak_ps()));
-    const int half_span = static_cast<int>(kSymbolPs / 2);
-
-    SamplingInstant best;
-    double best_opening = -std::numeric_limits<double>::infinity();
-    for (int tau = peak - half_span; tau <= peak + half_span; ++tau) {
-        const Eyes eyes = eye_openings(sample_pattern(pulse, symbols, tau), symbols);
-        const double opening = smallest_eye(eyes);
-        if (opening > best_opening) {
-            best_opening = opening;
-            best.tau_ps = tau;
-            best.eyes = eyes;
-        }
-    }
-    return best;
+    return best_sampling_instant(pulse, symbols, SamplingSetup{});
 }
 
 std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& symbols,
@@ -460,15 +449,15 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
     SamplingInstant best;
     double best_opening = -std::numeric_limits<double>::infinity();
     for (int tau = peak - half_span; tau <= peak + half_span; ++tau) {
-        Eyes eyes;
+        std::array<Eyes, 2> phase_eyes;
         for (int phase = 0; phase < 2; ++phase) {
             const double instant = tau + setup.tau_offset_ps[phase] + setup.tau_shift_ps;
-            const Eyes phase_eyes = eye_openings(
+            phase_eyes[phase] = eye_openings(
                 slicer_samples(pulse, symbols, instant, setup.curve, setup.gain), symbols);
-            eyes = phase == 0 ? phase_eyes
-                              : Eyes{std::min(eyes.lo, phase_eyes.lo), std::min(eyes.mid, phase_eyes.mid),
-                                     std::min(eyes.hi, phase_eyes.hi)};
         }
+        const Eyes eyes{std::min(phase_eyes[0].lo, phase_eyes[1].lo),
+                        std::min(phase_eyes[0].mid, phase_eyes[1].mid),
+                        std::min(phase_eyes[0].hi, phase_eyes[1].hi)};
         const double opening = smallest_eye(eyes);
         if (opening > best_opening) {
             best_opening = opening;
@@ -479,8 +468,9 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
     return best;
 }
 
-double margin_estimate(const std::vector<double>& samples, const std::vector<double>& slopes_v_per_ps,
-                       const std::vector<int>& symbols, double sigma_noise_v, double jitter_ps)
+double margin_estimate(const std::vector<double>& samples,
+                       const std::vector<double>& slopes_v_per_ps, const std::vector<int>& symbols,
+                       double sigma_noise_v, double jitter_ps)
 {
     if (samples.size() != symbols.size() || slopes_v_per_ps.size() != symbols.size())
         throw std::invalid_argument("samples, slopes and symbols differ in length");
@@ -493,7 +483,8 @@ double margin_estimate(const std::vector<double>& samples, const std::vector<dou
         if (level != -3 && level != -1 && level != 1 && level != 3)
             throw std::invalid_argument("symbol is not a PAM4 level");
         const double jitter_v = jitter_ps * slopes_v_per_ps[k];
-        const double spread = kQ1e12 * std::sqrt(sigma_noise_v * sigma_noise_v + jitter_v * jitter_v);
+        const double sigma = std::sqrt(sigma_noise_v * sigma_noise_v + jitter_v * jitter_v);
+        const double spread = kQ1e12 * sigma;
         const auto index = static_cast<std::size_t>((level + 3) / 2);
         lowest[index] = std::min(lowest[index], samples[k] - spread);
         highest[index] = std::max(highest[index], samples[k] + spread);
@@ -515,8 +506,10 @@ PhaseSamples::PhaseSamples(const Pulse& pulse, const std::vector<int>& symbols, 
     // pulse that starts on a whole picosecond this grid interpolates the pattern exactly.
     first_ps_ = std::floor(2 * (tau_ps - spread_ps)) / 2;
     const long points = static_cast<long>(std::ceil(4 * spread_ps)) + 3;
-    for (long point = 0; point < points; ++point)
-        grid_.push_back(sample_pattern(pulse, symbols, first_ps_ + 0.5 * static_cast<double>(point)));
+    for (long point = 0; point < points; ++point) {
+        const double instant = first_ps_ + 0.5 * static_cast<double>(point);
+        grid_.push_back(sample_pattern(pulse, symbols, instant));
+    }
 }
 
 double PhaseSamples::at(std::size_t position, double shift_ps) const

@@ -115,11 +115,12 @@ double dac_pole_value(double start_v, double target_v, double elapsed_ps, double
 double kick_from(const std::array<bool, 4>& decisions, double kick_v);
 
 // y = f(x) (1 + k_g delta V) + kick
-double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v, double kick_v);
+double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v,
+                    double kick_v);
 
 // V_i(c, VDD + delta V) + V_os,i + k_os delta V, from the DAC outputs at VDD and VDD -+ 20 mV
-double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v, double delta_v,
-                        double offset_v, double k_os_v_per_v);
+double slicer_threshold(const std::array<double, 3>& dac_v, bool measured, double vdd_v,
+                        double delta_v, double offset_v, double k_os_v_per_v);
 
 // y(k) = sum_n a(k - n) h(nT + tau), with the symbols repeating
 std::vector<double> sample_pattern(const Pulse& pulse, const std::vector<int>& symbols,
@@ -162,8 +163,9 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
 // Worst opening less 7.03 sigma on each side, sigma^2 = sigma_noise^2 + (jitter * dy/dt)^2
 // taken for each sample
 constexpr double kQ1e12 = 7.03;
-double margin_estimate(const std::vector<double>& samples, const std::vector<double>& slopes_v_per_ps,
-                       const std::vector<int>& symbols, double sigma_noise_v, double jitter_ps);
+double margin_estimate(const std::vector<double>& samples,
+                       const std::vector<double>& slopes_v_per_ps, const std::vector<int>& symbols,
+                       double sigma_noise_v, double jitter_ps);
 
 // Pattern samples of one phase around its instant, for a supply that moves the instant
 class PhaseSamples {

@@ -200,7 +200,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     const bool pole = params.dac_pole_ps > 0;
     std::array<double, kWordSymbols> pole_decay{};
     for (int position = 0; position < kWordSymbols; ++position)
-        pole_decay[position] = dac_pole_value(1, 0, (position + 0.5) * kSymbolPs, params.dac_pole_ps);
+        pole_decay[position] =
+            dac_pole_value(1, 0, (position + 0.5) * kSymbolPs, params.dac_pole_ps);
     const double word_decay = dac_pole_value(1, 0, kWordSymbols * kSymbolPs, params.dac_pole_ps);
     std::array<std::array<double, 3>, kSlicers> dac_start{};
     bool dac_started = false;
@@ -242,7 +243,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         std::array<std::array<double, 3>, kSlicers> dac_target{};
         for (int index = 0; index < kSlicers; ++index) {
             const int code = row.codes[index];
-            dac_target[index] = {link.dacs.nominal[index].volts[code], link.dacs.minus[index].volts[code],
+            dac_target[index] = {link.dacs.nominal[index].volts[code],
+                                 link.dacs.minus[index].volts[code],
                                  link.dacs.plus[index].volts[code]};
         }
         if (!dac_started) {
@@ -255,13 +257,14 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
             const int phase = position % kPhases;
             const long symbol = word * kWordSymbols + position;
             const auto pattern_index = static_cast<std::size_t>(symbol % prbs::pam4_period);
-            const double delta_v =
-                ripple_v == 0 ? -droop_v
-                              : ripple_v * std::sin(ripple_rad_per_symbol * static_cast<double>(symbol)) - droop_v;
+            double delta_v = -droop_v;
+            if (ripple_v != 0)
+                delta_v += ripple_v * std::sin(ripple_rad_per_symbol * static_cast<double>(symbol));
 
             // Slicer input: CTLE curve, supply gain and the other phase's kickback
-            const double x = phase_samples[phase].at(pattern_index, params.k_tau_ps_per_v * delta_v);
-            const double y = slicer_input(input_scale * x, link.curve, params.k_g_per_v, delta_v, kick);
+            const double shift_ps = params.k_tau_ps_per_v * delta_v;
+            const double x = input_scale * phase_samples[phase].at(pattern_index, shift_ps);
+            const double y = slicer_input(x, link.curve, params.k_g_per_v, delta_v, kick);
 
             std::array<bool, 4> decision{};
             for (int role = kLo; role <= kErr; ++role) {
@@ -269,7 +272,7 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                 std::array<double, 3> dac = dac_target[index];
                 if (pole)
                     for (int table = 0; table < 3; ++table)
-                        dac[table] = dac[table] + (dac_start[index][table] - dac[table]) * pole_decay[position];
+                        dac[table] += (dac_start[index][table] - dac[table]) * pole_decay[position];
                 const double threshold =
                     slicer_threshold(dac, link.dacs.measured, params.vdd_v, delta_v,
                                      params.slicer_offset_v[index], params.k_os_v_per_v);
@@ -284,7 +287,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
             din[position / kDinSymbols] |= bits << (3 * (position % kDinSymbols));
 
             const int sent = symbols[symbol % prbs::pam4_period];
-            if (result.track_word >= 0 && prbs::symbol_from_bits(decided_msb, decided_lsb) != sent) {
+            const int decided = prbs::symbol_from_bits(decided_msb, decided_lsb);
+            if (result.track_word >= 0 && decided != sent) {
                 ++result.symbol_errors;
                 ++result.errors_by_word[static_cast<std::size_t>(word)];
             }
@@ -293,10 +297,11 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
 
         // DAC outputs at the end of the word
         for (int index = 0; index < kSlicers; ++index)
-            for (int table = 0; table < 3; ++table)
-                dac_start[index][table] = pole ? dac_target[index][table] +
-                                                     (dac_start[index][table] - dac_target[index][table]) * word_decay
-                                               : dac_target[index][table];
+            for (int table = 0; table < 3; ++table) {
+                const double target = dac_target[index][table];
+                double& start = dac_start[index][table];
+                start = pole ? target + (start - target) * word_decay : target;
+            }
 
         logic.word(din[0], din[1]);
         top.reg_we = 0;
