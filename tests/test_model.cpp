@@ -713,7 +713,8 @@ void test_ctle_curve(const fs::path& scratch)
     CHECK_NEAR(eyes.lo * 1e3, 30.0, 1e-9);
 
     // A gain of 0.9 scales every eye.
-    const Eyes scaled = eye_openings(slicer_samples(flat_pulse(), symbols, 50, CtleCurve{}, 0.9), symbols);
+    const std::vector<double> scaled_samples = slicer_samples(flat_pulse(), symbols, 50, CtleCurve{}, 0.9);
+    const Eyes scaled = eye_openings(scaled_samples, symbols);
     CHECK_NEAR(scaled.mid * 1e3, 108.0, 1e-9);
 
     const fs::path empty = folder / "no_curve";
@@ -723,9 +724,10 @@ void test_ctle_curve(const fs::path& scratch)
     CHECK(!find_ctle_curve(folder.string()).identity());
 
     const fs::path bad = folder / "bad_curve.csv";
+    // One point, x falling, y falling in two places, y flat, text, nothing
     for (const char* text : {"0.1,0.1\n", "-0.1,-0.1\n0.1,0.1\n0.05,0.2\n", "-0.1,0.1\n0.1,-0.1\n",
-                             "-0.1,-0.1\n0.1,0.1\n0.2,0.05\n", "-0.1,-0.1\n0.1,zero\n", "-0.1,0\n0.1,0\n",
-                             ""}) {
+                             "-0.1,-0.1\n0.1,0.1\n0.2,0.05\n", "-0.1,0\n0.1,0\n",
+                             "-0.1,-0.1\n0.1,zero\n", ""}) {
         write_text(bad, text);
         CHECK(throws([&] { read_ctle_curve(bad.string()); }));
     }
@@ -781,7 +783,7 @@ void test_dac_pole()
     CHECK(dac_pole_value(0.2, 0.1, 10, 0) == 0.1);
 }
 
-void test_kick()
+void test_kick(const fs::path& folder)
 {
     CHECK_NEAR(kick_from({true, true, true, true}, 2e-3), 2e-3, 1e-15);
     CHECK_NEAR(kick_from({false, false, false, false}, 2e-3), -2e-3, 1e-15);
@@ -790,20 +792,20 @@ void test_kick()
 
     // The kick adds to the next sample after the curve and the supply gain: 180 mV
     // compressed to 90 mV, 10 mV of droop at k_g = 10 /V, then +2 mV of kick.
-    const fs::path curve_file = fs::temp_directory_path() / "collevel_kick_curve.csv";
+    const fs::path curve_file = folder / "kick_curve.csv";
     write_compressing_curve(curve_file);
     const CtleCurve curve = read_ctle_curve(curve_file.string());
-    fs::remove(curve_file);
-    CHECK_NEAR(slicer_input(0.18, curve, 10, -0.01, kick_from({true, true, true, true}, 2e-3)), 0.083, 1e-12);
-    CHECK_NEAR(slicer_input(-0.18, curve, 10, 0.01, kick_from({false, false, false, false}, 2e-3)),
-               -0.101, 1e-12);
+    const double up = kick_from({true, true, true, true}, 2e-3);
+    const double down = kick_from({false, false, false, false}, 2e-3);
+    CHECK_NEAR(slicer_input(0.18, curve, 10, -0.01, up), 0.083, 1e-12);
+    CHECK_NEAR(slicer_input(-0.18, curve, 10, 0.01, down), -0.101, 1e-12);
     CHECK(slicer_input(0.1234, CtleCurve{}, 10, 0, 0) == 0.1234);
 
     // Threshold: 100 mV at VDD scaled by 0.72 / 0.7, plus the offset and k_os delta V
-    CHECK_NEAR(slicer_threshold({0.1, 0, 0}, false, 0.7, 0.02, 0.003, 0.5), 0.1 * 0.72 / 0.7 + 0.003 + 0.01,
-               1e-12);
-    CHECK_NEAR(slicer_threshold({0.1, 0.097, 0.104}, true, 0.7, -0.01, -0.003, 0.5), 0.0985 - 0.003 - 0.005,
-               1e-12);
+    CHECK_NEAR(slicer_threshold({0.1, 0, 0}, false, 0.7, 0.02, 0.003, 0.5),
+               0.1 * 0.72 / 0.7 + 0.003 + 0.01, 1e-12);
+    CHECK_NEAR(slicer_threshold({0.1, 0.097, 0.104}, true, 0.7, -0.01, -0.003, 0.5),
+               0.0985 - 0.003 - 0.005, 1e-12);
 }
 
 void test_phase_samples()
@@ -1080,7 +1082,7 @@ int main(int argc, char** argv)
         {"supply threshold", test_supply_threshold},
         {"supply tables", [&] { test_supply_tables(folder); }},
         {"dac pole", test_dac_pole},
-        {"kickback", test_kick},
+        {"kickback", [&] { test_kick(folder); }},
         {"phase samples", test_phase_samples},
         {"phase offsets", test_phase_offsets},
         {"margin estimate", test_margin_estimate},
