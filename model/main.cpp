@@ -144,7 +144,7 @@ int main(int argc, char** argv)
         const RunResult result = simulate(link, params, settings_writes(params), options);
 
         // The ripple run repeats the bring-up with the ripple on from the first word and runs
-        // on for ripple_words after TRACK.
+        // ripple_words words longer, so it covers that many words of TRACK.
         RippleRun ripple;
         ripple.requested = params.ripple_mv > 0;
         if (ripple.requested) {
