@@ -538,6 +538,37 @@ bool Slicer::decide(double sample_v, double threshold_v)
     return uniform < probability;
 }
 
+long settle_words(const std::vector<Codes>& codes_by_word,
+                  const std::vector<Outputs>& outputs_by_word, const Codes& final_codes,
+                  const DacTables& tables)
+{
+    if (outputs_by_word.size() != codes_by_word.size())
+        throw std::invalid_argument("codes and DAC outputs differ in length");
+
+    // Steps to the final code's neighbours, the outer one standing in at either end
+    Outputs final_v{}, step_down_v{}, step_up_v{};
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        const auto& volts = tables[slicer].volts;
+        const int code = final_codes[slicer];
+        final_v[slicer] = volts[code];
+        const int below = code > 0 ? code - 1 : code + 1;
+        const int above = code < kCodes - 1 ? code + 1 : code - 1;
+        step_down_v[slicer] = std::fabs(volts[below] - volts[code]);
+        step_up_v[slicer] = std::fabs(volts[above] - volts[code]);
+    }
+
+    const long codes_settled = settle_words(codes_by_word, final_codes);
+    for (long word = static_cast<long>(outputs_by_word.size()) - 1; word >= codes_settled; --word) {
+        const Outputs& outputs = outputs_by_word[static_cast<std::size_t>(word)];
+        for (int slicer = 0; slicer < kSlicers; ++slicer) {
+            const double error = outputs[slicer] - final_v[slicer];
+            if (error > step_up_v[slicer] || -error > step_down_v[slicer])
+                return word + 1;
+        }
+    }
+    return codes_settled;
+}
+
 long settle_words(const std::vector<Codes>& codes_by_word, const Codes& final_codes)
 {
     long settled = static_cast<long>(codes_by_word.size());

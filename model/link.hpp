@@ -198,4 +198,11 @@ using Codes = std::array<int, kSlicers>;
 // First word from which every code stays within one step of the final codes
 long settle_words(const std::vector<Codes>& codes_by_word, const Codes& final_codes);
 
+// The same, with every DAC output at the start of a word also within one step of the final
+// code's threshold, the step to the neighbour on the side of the output
+using Outputs = std::array<double, kSlicers>;
+long settle_words(const std::vector<Codes>& codes_by_word,
+                  const std::vector<Outputs>& outputs_by_word, const Codes& final_codes,
+                  const DacTables& tables);
+
 }  // namespace collevel::model

@@ -205,6 +205,7 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     const double word_decay = dac_pole_value(1, 0, kWordSymbols * kSymbolPs, params.dac_pole_ps);
     std::array<std::array<double, 3>, kSlicers> dac_start{};
     bool dac_started = false;
+    std::vector<Outputs> outputs_by_word;
 
     Slicer slicer(params.sigma_noise_v, params.seed);
     double kick = 0;
@@ -250,6 +251,12 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         if (!dac_started) {
             dac_start = dac_target;
             dac_started = true;
+        }
+        if (pole) {
+            Outputs outputs{};
+            for (int index = 0; index < kSlicers; ++index)
+                outputs[index] = dac_start[index][0];
+            outputs_by_word.push_back(outputs);
         }
 
         std::array<unsigned, 2> din{};
@@ -334,7 +341,15 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         for (std::size_t word = static_cast<std::size_t>(result.cal_end_word);
              word < result.trace.size(); ++word)
             codes_by_word.push_back(result.trace[word].codes);
-        result.settle_words = settle_words(codes_by_word, result.final_codes);
+        if (pole) {
+            // A slow pole keeps the threshold behind its code for a few words.
+            const std::vector<Outputs> outputs(outputs_by_word.begin() + result.cal_end_word,
+                                               outputs_by_word.end());
+            result.settle_words =
+                settle_words(codes_by_word, outputs, result.final_codes, link.dacs.nominal);
+        } else {
+            result.settle_words = settle_words(codes_by_word, result.final_codes);
+        }
     } else {
         result.settle_words = options.words;
     }

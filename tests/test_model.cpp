@@ -257,6 +257,28 @@ void test_settle_words()
     CHECK(settle_words(trace({90, 99, 98, 101, 100}), final_codes) == 3);
     CHECK(settle_words(trace({100, 101, 99, 100}), final_codes) == 0);
     CHECK(settle_words(trace({100, 100, 100, 97}), final_codes) == 4);
+
+    // DAC outputs behind a pole: steps of 2 mV below code 100 and 3 mV above it, so 2.5 mV
+    // above the final threshold is settled and 2.5 mV below it is not.
+    DacTables tables;
+    for (DacTable& table : tables)
+        for (int code = 0; code < kCodes; ++code)
+            table.volts[code] = code <= 100 ? (code - 100) * 2e-3 : (code - 100) * 3e-3;
+    auto outputs = [&](const std::vector<double>& first_slicer_v) {
+        std::vector<Outputs> rows;
+        for (double volts : first_slicer_v) {
+            Outputs row{};
+            row[0] = volts;
+            rows.push_back(row);
+        }
+        return rows;
+    };
+    const auto steady = trace({100, 100, 100, 100});
+    CHECK(settle_words(steady, outputs({9e-3, 2.5e-3, 1e-3, 0}), final_codes, tables) == 1);
+    CHECK(settle_words(steady, outputs({9e-3, -2.5e-3, 1e-3, 0}), final_codes, tables) == 2);
+    CHECK(settle_words(trace({90, 100, 100, 100}), outputs({0, 0, 0, 0}), final_codes, tables) == 1);
+    CHECK(settle_words(steady, outputs({0, 0, 0, 0}), final_codes, tables) == 0);
+    CHECK(throws([&] { settle_words(steady, outputs({0, 0}), final_codes, tables); }));
 }
 
 // Input files
@@ -1022,10 +1044,16 @@ void test_link_run(const fs::path& program, const fs::path& folder)
 
     // A slow DAC pole and a kick of either sign still bring the link up, and the ripple run
     // stays error-free through 4,000 words of TRACK.
-    for (const char* extra : {"dac_pole_ps = 200\n", "kick_v = 0.003\n", "kick_v = -0.003\n"}) {
+    summary = model("");
+    const double instant_settle = value(summary, "settle_words");
+    for (const char* extra : {"dac_pole_ps = 1000\n", "kick_v = 0.003\n", "kick_v = -0.003\n"}) {
         summary = model(extra);
         CHECK(summary["status"] == "0" && summary["final_state"] == "TRACK");
+        CHECK(value(summary, "settle_words") > 0 && value(summary, "settle_words") <= 4096);
     }
+    summary = model("dac_pole_ps = 1000\n");
+    std::cout << "settle_words " << instant_settle << " with an instant DAC, "
+              << value(summary, "settle_words") << " behind a 1 ns pole\n";
     summary = model("ripple_mv = 20\n");
     CHECK(summary["status"] == "0");
     CHECK(summary["ripple_errors"] == "0" && summary["ripple_words"] == "4000");

@@ -179,7 +179,7 @@ reproduces the older runs with one table for all eight slicers.
 | zero_code_0 … zero_code_7, cal_fail | calibration results, cal_fail as a number with bit i for slicer i |
 | states, state_words | the states in the order entered and the word of each entry, comma separated |
 | final_state, cal_end_word | state after the last word and the first word after calibration |
-| settle_words | words from the end of calibration to the first word from which every code stays within one code of the final codes |
+| settle_words | words from the end of calibration to the first word from which every code stays within one code of its final value and, with a DAC pole, every DAC output at the start of a word stays within one step of the final code's threshold (the step to the neighbour on its side) |
 | symbol_errors | wrong symbols counted by the model from the first TRACK word |
 | prbs_bit_errors, prbs_symbol_errors, prbs_checked_words | the logic's PRBS counters, read over the last words of the run |
 | ctle_curve, dac_supply | `identity` or `table`, and `scaled` or `tables` |
@@ -196,8 +196,9 @@ output is still written, so the reason can be read from model.txt.
 With `acq_words = 512` the codes reach their final values as TRACK starts, about 1,550 words
 after calibration, because err stands in for hi and lo during the gain steps.
 
-settle_words counts codes, not the DAC output, so a pole longer than a word would not show
-in it. The model's speed is printed with every run. With ripple_mv = 20 added to the
+Behind a DAC pole the threshold lags its code, so settle_words then also waits for the DAC
+outputs. On the synthetic bring-up of the model's tests (a 60 mV pulse with no ISI, 4,000
+words) a 1 ns pole moves settle_words from 1,555 to 1,574 words. The model's speed is printed with every run. With ripple_mv = 20 added to the
 synthetic case in tests/cases/model/default (4,000 words, then 8,000 words with the ripple)
 the model simulated 192,000 symbols in 0.06 CPU s, about 3 million symbols per second.
 
