@@ -125,6 +125,25 @@ over its upper level less the highest of y + 7.03σ_k over its lower level. marg
 worst eye over both phases. When the edge samples have equal slopes this is the worst
 opening less 2 × 7.03σ. Kickback, the pole and the ripple are not in it.
 
+## Results on the first lane's inputs
+
+These figures come from the model, run on the pulse responses and DAC tables that the lane
+bench characterised at each corner for the first lane (seed 1, 6,000 words, with
+ripple_mv = 20 added). No CTLE curve, supply tables or supply sensitivities were measured
+yet, so the ripple only moves the thresholds with the scaled DAC.
+
+| Corner | eye_mid_mv | settle_words | ripple_errors | margin_mv | worst dy/dt, mV/ps |
+|---|---|---|---|---|---|
+| tt | 65.97 | 1,553 | 0 | −66.6 | 9.9 |
+| ss_hot | 42.02 | 1,555 | 0 | −63.0 | 7.5 |
+| ss_cold | 42.91 | 1,553 | 0 | −106.9 | 10.1 |
+| ff_hot | 68.87 | 1,555 | 0 | −12.9 | 6.4 |
+
+The margin is far below the stretch target because the sampled pattern is steep at the
+instant. The over-equalised pulse puts slopes of up to 10 mV/ps on the samples, and 0.02 UI
+(1.25 ps) of jitter turns that into 12 mV rms. Every run reproduced the first lane's codes,
+model.txt and trace exactly.
+
 ## Running
 
 `make model` builds `$(BUILD)/model/collevel_model` and `$(BUILD)/model/logic_bench`
