@@ -970,7 +970,8 @@ void test_defaults_unchanged(const fs::path& program, const fs::path& cases, con
 
     std::ifstream hash_file(inputs / "expected_trace_fnv1a.txt");
     std::string expected_hash;
-    hash_file >> expected_hash;
+    while (std::getline(hash_file, expected_hash) && expected_hash.rfind('#', 0) == 0)
+        ;
     char actual_hash[17];
     std::snprintf(actual_hash, sizeof actual_hash, "%016llx",
                   static_cast<unsigned long long>(fnv1a(out / "trace.csv")));
