@@ -156,3 +156,12 @@ because hi at 2L/3 on its full-gain DAC had already risen above the +3 level, so
 decisions became rare and the words without one held L down. In TRACK, L then climbed to
 the clamp and ΔL moved hi and lo with it. The sequencer now also ends in SAT_FAIL when a
 code stays clamped for 256 words in CHECK or TRACK, and the bench keeps this run.
+
+Stale CTLE curve in a shared model folder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model picks up ``ctle_curve.csv`` by its name beside ``dac.csv``. A test that wrote a
+compressing curve into the shared scratch folder changed the next run's bring-up test in
+the same folder, which then found an outer level of 28 codes instead of 64. The curve test
+now writes into a folder of its own, and ``model.txt`` names the curve and supply tables
+it read (``ctle_curve``, ``dac_supply``), so a stale file shows in every run.
