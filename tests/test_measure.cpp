@@ -79,6 +79,26 @@ int main(int argc, char** argv) {
           near(threshold_margin(low_worst, {-0.20, 0.0, 0.15}), 0.04, 1e-12));
     check("threshold margin below the eye", near(threshold_margin(low_worst, {-0.26, 0.0, 0.20}), 0.02, 1e-12));
 
+    // each phase against its own thresholds: phase 1's mid threshold sits 30 mV
+    // above phase 0's, and either order must give the 10 mV of the tighter phase
+    auto phase = make_samples({{-0.30}, {-0.10}, {0.10}, {0.30}});
+    std::array<LevelSamples, 2> phases{phase, phase};
+    std::array<double, 3> centred{-0.20, 0.0, 0.20}, raised{-0.20, 0.09, 0.20};
+    check("phase margin, phase 1 tighter",
+          near(phase_threshold_margin(phases, {centred, raised}), 0.01, 1e-12));
+    check("phase margin, phase 0 tighter",
+          near(phase_threshold_margin(phases, {raised, centred}), 0.01, 1e-12));
+    check("phase margin of equal phases", near(phase_threshold_margin(phases, {centred, centred}), 0.10, 1e-12));
+    auto shifted = make_samples({{-0.26}, {-0.06}, {0.14}, {0.34}});
+    std::array<double, 3> lifted{-0.16, 0.04, 0.24};
+    check("phase margin follows each phase's own eye",
+          near(phase_threshold_margin({phase, shifted}, {centred, lifted}), 0.10, 1e-12) &&
+              near(phase_threshold_margin({shifted, phase}, {lifted, centred}), 0.10, 1e-12));
+    check("phase margin read against the other phase's thresholds is smaller",
+          near(phase_threshold_margin({phase, shifted}, {lifted, centred}), 0.06, 1e-12));
+    check("phase margin with a phase missing a level fails",
+          throws([&] { phase_threshold_margin({phase, make_samples({{-0.3}, {}, {0.1}, {0.3}})}, {centred, centred}); }));
+
     auto even = make_samples({{-0.3}, {-0.1}, {0.1}, {0.3}});
     auto squeezed = make_samples({{-0.27}, {-0.1}, {0.1}, {0.27}});
     check("level ratio of even levels", near(level_mismatch_ratio(even), 1.0, 1e-12));
@@ -86,6 +106,61 @@ int main(int argc, char** argv) {
 
     check("open span", open_span({-1, 0.1, 0.2, 0.3, 0.1, -0.2, 0.5}, 3) == 4);
     check("open span of a closed centre", open_span({0.1, -0.1, 0.1}, 1) == 0);
+
+    // eye centre: open from 1 + 2/3 to 6.75, so its middle is 1.2083 steps after index 3
+    std::vector<double> scan{-1, -0.5, 0.25, 1, 1, 1, 0.75, -0.25, -1};
+    check("eye centre, interpolated edges", near(eye_centre(scan, 3), 1.20833, 1e-4));
+    std::vector<double> mirrored(scan.rbegin(), scan.rend());
+    check("eye centre of the mirrored scan", near(eye_centre(mirrored, 5), -1.20833, 1e-4));
+    check("eye centre picks the widest run",
+          near(eye_centre({0.2, -1, 1, 1, 1, 1, -1}, 0), 3.5, 0.6));
+    check("eye centre of a closed scan fails", throws([] { eye_centre({-1, -2, -1}, 1); }));
+
+    // cursors: h = 0.1, 1.0, -0.2 at 0, 62.5 and 125 ps on a 0.5 ps grid
+    std::vector<double> pulse(301, 0.0);
+    for (size_t i = 0; i < pulse.size(); ++i) {
+        double time = i * 0.5e-12;
+        pulse[i] = time < 62.5e-12 ? 0.1 + 0.9 * time / 62.5e-12 : 1.0 - 1.2 * (time - 62.5e-12) / 62.5e-12;
+    }
+    auto ratios = cursor_ratios(pulse, 0.5e-12, 62.5e-12, 62.5e-12);
+    check("pre and post cursor ratios", near(ratios.pre, 0.1, 1e-9) && near(ratios.post, -0.2, 1e-9));
+    check("cursor outside the pulse fails", throws([&] { cursor_ratios(pulse, 0.5e-12, 120e-12, 62.5e-12); }));
+    std::vector<double> inverted(pulse);
+    for (double& v : inverted) v = -v;
+    check("a negative main cursor fails", throws([&] { cursor_ratios(inverted, 0.5e-12, 62.5e-12, 62.5e-12); }));
+
+    // valid window: pin a moves 30 ps after each edge and pin b 60 ps before the next,
+    // with edges every 200 ps, so setup is 60 ps and hold 30 ps
+    std::vector<double> time, pin_a, pin_b, clock_edges{200e-12, 400e-12, 600e-12};
+    for (int i = 0; i <= 800; ++i) {
+        double at = i * 1e-12;
+        time.push_back(at);
+        int a_moves = at < 30e-12 ? 0 : int((at - 30e-12) / 200e-12) + 1;
+        int b_moves = at < 140e-12 ? 0 : int((at - 140e-12) / 200e-12) + 1;
+        pin_a.push_back(a_moves % 2 ? 0.7 : 0.0);
+        pin_b.push_back(b_moves % 2 ? 0.7 : 0.0);
+    }
+    auto window = valid_window(time, {pin_a, pin_b}, clock_edges, 0.35, 200e-12);
+    check("din setup and hold", near(window.setup, 60e-12, 1e-12) && near(window.hold, 30e-12, 1e-12));
+    auto swapped = valid_window(time, {pin_b, pin_a}, clock_edges, 0.35, 200e-12);
+    check("din window in the other pin order", near(swapped.setup, 60e-12, 1e-12) && near(swapped.hold, 30e-12, 1e-12));
+    auto late = valid_window(time, {pin_a}, {210e-12, 410e-12}, 0.35, 200e-12);
+    check("din window follows the edge", near(late.setup, 180e-12, 1e-12) && near(late.hold, 20e-12, 1e-12));
+    std::vector<double> still(time.size(), 0.0);
+    check("din window with no moving pin fails", throws([&] { valid_window(time, {still}, clock_edges, 0.35, 200e-12); }));
+
+    // clock skew: the largest in size, with its sign
+    check("skew, late edge largest", near(worst_skew({101e-12, 299e-12, 503e-12}, {100e-12, 300e-12, 500e-12}), 3e-12, 1e-15));
+    check("skew, early edge largest", near(worst_skew({103e-12, 299e-12, 496e-12}, {100e-12, 300e-12, 500e-12}), -4e-12, 1e-15));
+    check("skew without edges fails", throws([] { worst_skew({}, {1e-9}); }));
+
+    // bisection on a decision that changes at 12.3, in both directions
+    check("boundary of a rising decision", near(bisect_boundary([](double x) { return x > 12.3; }, 0, 40, 20), 12.3, 1e-4));
+    check("boundary of a falling decision", near(bisect_boundary([](double x) { return x < 12.3; }, -40, 40, 20), 12.3, 1e-4));
+    check("a decision that never changes fails", throws([] { bisect_boundary([](double) { return true; }, 0, 40, 10); }));
+
+    check("first compared symbol", first_compared_symbol(5, 127, 300) == 259 && first_compared_symbol(5, 127, 259) == 259);
+    check("first compared symbol before the pattern fails", throws([] { first_compared_symbol(100, 127, 50); }));
 
     // words and the pattern
     std::array<bool, 24> bits{};

@@ -22,6 +22,7 @@ namespace {
 
 constexpr double symbol_period = 62.5e-12;
 constexpr double clock_period = 125e-12;
+constexpr double clock_ramp = 15e-12;  // bench clock edges in lane_bench.sp
 constexpr int slicers = 8;
 
 std::string tx_sources(const std::vector<int>& slots) {
@@ -184,38 +185,23 @@ SlicerReferral characterise_slicer(const Corner& corner, double input_cm, double
     return referral;
 }
 
-// Bench parts shared by the pulse and lane decks
+// Pieces that the plain decks in bench/ include from their run folder
 struct BenchTiming {
-    double tx_start = 0;      // first symbol at the transmitter
-    double clock_delay = 0;   // bench clock phase 0's first rising edge starts here
-    double rst_release = 0;   // rst falls here
+    double tx_start = 0;     // first symbol at the transmitter
+    double clock_delay = 0;  // bench clock phase 0's first rising edge starts here
+    double rst_release = 0;  // rst falls here
+    double stop = 0;
 };
 
-std::string bench_parts(const Corner& corner, const BenchTiming& timing) {
-    std::string text;
-    text += "* supply through the package\n";
-    text += "Vsup vsup 0 {vdd}\nLpkg vsup vpkg 0.4n\nRpkg vpkg vdd_die 0.1\n";
-    text += "* transmitter, AC caps and channel\n";
-    text += ".include \"tx.sp\"\n";
-    text += "Rtxp txp txop 50\nRtxn txn txon 50\n";
-    text += "Ctxpadp txop 0 150f\nCtxpadn txon 0 150f\n";
-    text += "Cacp txop chp 100n\nCacn txon chn 100n\n";
-    text += ".include \"" + corner.root + "/bench/channel.sp\"\n";
-    text += "Xchannel chp chn padp padn channel\n";
-    text += "Cpadp padp 0 {150f*cscale}\nCpadn padn 0 {150f*cscale}\n";
-    text += "* clocks, 400 mVpp through 50 ohm, 15 ps edges\n";
-    text += "Vckp ckpsrc 0 PULSE(-0.2 0.2 " + number(timing.clock_delay) + " 15p 15p 47.5p 125p)\n";
-    text += "Vckn cknsrc 0 PULSE(-0.2 0.2 " + number(timing.clock_delay + symbol_period) +
-            " 15p 15p 47.5p 125p)\n";
-    text += "Rckp ckpsrc ckpad 50\nRckn cknsrc cknpad 50\n";
-    text += "Cckp ckpad 0 {150f*cscale}\nCckn cknpad 0 {150f*cscale}\n";
-    text += "* reference current\n";
-    text += "Iref 0 irefpad 50u\nRref irefpad 0 100k\n";
-    text += "* controls from the logic\n";
-    text += "Vrst rstsrc 0 PWL(0 {vdd} " + number(timing.rst_release) + " {vdd} " +
-            number(timing.rst_release + 15e-12) + " 0)\nRrst rstsrc rst 100\n";
-    text += "Vcal calsrc 0 0\nRcal calsrc cal_short 100\n";
-    return text;
+void write_corner_piece(const Corner& corner, double wirescale, const std::string& dir) {
+    write_text(dir + "/corner.sp", "* models, leaf cells and wire scale at " + corner.name + "\n" +
+                                       deck_preamble(corner, wirescale, false));
+}
+
+void write_timing_piece(const BenchTiming& timing, const std::string& dir) {
+    write_text(dir + "/timing.sp", "* bench clock phase, reset release and stop time\n.param clock_delay=" +
+                                       number(timing.clock_delay) + " rst_release=" + number(timing.rst_release) +
+                                       " stop=" + number(timing.stop) + "\n");
 }
 
 // Pulse response of channel, termination and loaded CTLE, and the clock buffer's delay
@@ -239,9 +225,13 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     BenchTiming timing;
     timing.clock_delay = 20e-12;
     timing.rst_release = 0.2e-9;
+    timing.stop = stop;
+    write_corner_piece(corner, 1.0, dir);
+    write_timing_piece(timing, dir);
+
     std::string deck = "* collevel-rx pulse response at " + corner.name + "\n";
-    deck += deck_preamble(corner, 1.0, false);
-    deck += bench_parts(corner, timing);
+    deck += ".include \"corner.sp\"\n.include \"timing.sp\"\n";
+    deck += ".include \"" + corner.root + "/bench/lane_bench.sp\"\n";
     deck += "* front end with its real loads\n";
     deck += "Xterm padp padn vip vin cal_short vdd_die 0 rx_term\n";
     deck += "Xbias irefpad vbn_ctle vbn_dac vdd_die 0 bias\n";
@@ -255,7 +245,7 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
         deck += "Xsl" + s + " vop von vth vth " + clock + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
         deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch\n";
     }
-    deck += ".tran 1p " + number(stop) + " 0 2p\n";
+    deck += ".tran 1p {stop} 0 2p\n";
     deck += ".control\nrun\nlinearize v(vop) v(von) v(ck0) v(ckpsrc)\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata pulse.txt v(vop) v(von) v(ck0) v(ckpsrc)\necho analysis_done\n.endc\n.end\n";
     write_text(dir + "/pulse.sp", deck);
@@ -289,12 +279,35 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     return pulse;
 }
 
+// Slicer aperture: from the slicer's clock edge at vdd/2 to the input instant it
+// decides, by bisection on the time of a sharp input step
+double characterise_aperture(const Corner& corner, double input_cm, double threshold_cm) {
+    std::string dir = make_folder(corner.dir, "aperture");
+    write_corner_piece(corner, 1.0, dir);
+    const std::string deck = corner.root + "/bench/slicer_aperture.sp";
+    int run = 0;
+    auto simulate = [&](double step_time) {
+        write_text(dir + "/step.sp", ".param input_cm=" + number(input_cm) + " threshold_cm=" +
+                                         number(threshold_cm) + " step_time=" + number(step_time) + "\n");
+        std::string log = "step" + std::to_string(run++) + ".log";
+        run_ngspice(dir, deck, log);
+        auto figures = read_figures(dir + "/" + log);
+        for (const char* name : {"clock_edge", "decision", "input_cross"})
+            if (!figures.count(name)) throw std::runtime_error(std::string("no ") + name + " in " + dir + "/" + log);
+        return figures;
+    };
+
+    double edge = simulate(300e-12)["clock_edge"];
+    auto decides_high = [&](double step_time) { return simulate(step_time)["decision"] > corner.vdd / 2; };
+    double boundary = bisect_boundary(decides_high, edge - 40e-12, edge + 40e-12, 10);
+    auto last = simulate(boundary);
+    return last["input_cross"] - last["clock_edge"];
+}
 // The first link model: trains the level loops on the measured blocks
 struct ModelResult {
     std::array<int, slicers> codes{};
     double tau = 0;          // sampling instant after a symbol's start at the transmitter
     double eye_mid = 0;      // middle eye at tau, from the model
-    std::array<double, 3> thresholds{};  // lo, mid, hi of phase 0 at the slicer input
 };
 
 ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code) {
@@ -333,7 +346,6 @@ ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const st
         if (!figures.count(name)) throw std::runtime_error(std::string("the model did not print ") + name);
     result.tau = figures["tau_ps"] * 1e-12;
     result.eye_mid = figures["eye_mid_mv"] * 1e-3;
-    for (int j = 0; j < 3; ++j) result.thresholds[j] = threshold_of_code[result.codes[j]];
     return result;
 }
 
@@ -341,35 +353,26 @@ struct LaneFigures {
     long symbols = 0, symbol_errors = 0;
     double eye = 0, eye_ui = 0, threshold_margin = 0, supply_pp = 0, energy = 0, rlm = 0;
     std::array<double, 3> eyes{};
-    double sampling_phase = 0;
+    double sampling_phase = 0, eye_centre_offset = 0, clock_delay = 0, clock_skew = 0;
+    ValidWindow din;
 };
 
-constexpr int skipped_words = 2;
+constexpr int skipped_words = 1;
 constexpr int compared_words = 16;
 constexpr double word_period = 8 * symbol_period;
+constexpr double settle_time = 0.5e-9;
 
-LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse& pulse,
-                     const ModelResult& model, const std::string& folder) {
-    std::string dir = make_folder(corner.dir, folder);
-    BenchTiming timing;
-    timing.tx_start = 2 * symbol_period;
-    timing.rst_release = 1.0e-9;
-    double stop = timing.rst_release + (skipped_words + compared_words + 1) * word_period;
+std::vector<std::string> lane_vectors() {
+    std::vector<std::string> names;
+    for (int b = 0; b < 24; ++b) names.push_back("v(dout" + std::to_string(b) + ")");
+    for (const char* name : {"v(clk2g)", "v(clk1g)", "v(xrx.vop)", "v(xrx.von)", "v(xrx.ck0)", "v(xrx.ck1)",
+                             "v(ckpsrc)", "v(vdd_die)", "i(vsup)"})
+        names.push_back(name);
+    return names;
+}
 
-    // phase 0's slicers sample at tx_start + tau + k T
-    double edge = timing.tx_start + model.tau - 7.5e-12 - pulse.clock_delay;
-    timing.clock_delay = edge - std::floor(edge / clock_period) * clock_period;
-
-    int count = std::lround(stop / symbol_period) + 4;
-    std::vector<int> pattern = prbs::pam4_symbols(prbs::pam4_period);
-    std::vector<int> levels(count, 0);
-    int first = std::lround(timing.tx_start / symbol_period);
-    for (int k = first; k < count; ++k) levels[k] = pattern[(k - first) % pattern.size()];
-    write_text(dir + "/tx.sp", tx_sources(levels));
-
-    // The operating point does not converge with the clocks parked at mid-rail in the
-    // slicers, latches and demux. We solve it for the analog part alone and start the
-    // transient from it. The clocked logic sets itself within a cycle, and rst holds the demux.
+// Operating point of the analog part, written as the lane's initial state
+void write_initial_state(const Corner& corner, const std::string& dir) {
     std::string top = read_text(corner.root + "/cells/rx_top.sp");
     size_t demux = top.find("\nXdmx");
     size_t demux_end = top.find("demux14\n", demux);
@@ -377,53 +380,26 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
         throw std::runtime_error("no demux instance in rx_top");
     top.erase(demux + 1, demux_end + 8 - demux - 1);
     std::string analog;
-    {
-        std::istringstream lines(top);
-        std::string line;
-        int dropped = 0;
-        while (std::getline(lines, line)) {
-            if (line.rfind("Xsl", 0) == 0 || line.rfind("Xsr", 0) == 0 || line.rfind("Xt2b", 0) == 0) {
-                ++dropped;
-                continue;
-            }
-            analog += line + "\n";
+    std::istringstream lines(top);
+    std::string line;
+    int dropped = 0;
+    while (std::getline(lines, line)) {
+        if (line.rfind("Xsl", 0) == 0 || line.rfind("Xsr", 0) == 0 || line.rfind("Xt2b", 0) == 0) {
+            ++dropped;
+            continue;
         }
-        if (dropped != 2 * slicers + 2) throw std::runtime_error("unexpected rx_top for the operating point");
+        analog += line + "\n";
     }
+    if (dropped != 2 * slicers + 2) throw std::runtime_error("unexpected rx_top for the operating point");
     write_text(dir + "/rx_top_op.sp", analog);
 
-    std::string op = "* collevel-rx lane operating point at " + corner.name + "\n";
-    op += deck_preamble(corner, wirescale, true, dir + "/rx_top_op.sp");
-    op += bench_parts(corner, timing);
-    op += code_sources(model.codes, corner.vdd);
-
-    std::string deck = "* collevel-rx lane at " + corner.name + "\n";
-    deck += deck_preamble(corner, wirescale, true);
-    deck += bench_parts(corner, timing);
-    deck += code_sources(model.codes, corner.vdd);
-    std::string codes, douts, saved;
-    for (int b = 63; b >= 0; --b) codes += " code" + std::to_string(b);
-    for (int b = 23; b >= 0; --b) douts += " dout" + std::to_string(b);
-    std::string slice = "Xrx padp padn ckpad cknpad irefpad rst cal_short\n+" + codes + "\n+" + douts +
-                        "\n+ clk2g clk1g vdd_die 0 rx_top\n";
-    slice += "* the logic's inputs\n";
-    for (int b = 0; b < 24; ++b) {
-        slice += "Cdout" + std::to_string(b) + " dout" + std::to_string(b) + " 0 0.5f\n";
-        saved += " v(dout" + std::to_string(b) + ")";
-    }
-    slice += "Cclk2g clk2g 0 2f\nCclk1g clk1g 0 2f\n";
-    deck += slice;
-    op += slice;
-
-    // A shunt on every node lets the undriven demux outputs solve. It only sets the
-    // transient's starting point. 1 Gohm goes first because 100 Gohm failed at both cold
-    // corners, each time after ten minutes of ngspice's transient operating point.
+    // 1 Gohm goes first because 100 Gohm failed at both cold corners, each time after
+    // ten minutes of ngspice's transient operating point.
     bool solved = false;
     for (const char* shunt : {"1e9", "1e11", "1e8"}) {
-        write_text(dir + "/op.sp", op + ".options rshunt=" + shunt +
-                                       "\n.control\nop\nprint all > op.txt\necho analysis_done\n.endc\n.end\n");
+        write_text(dir + "/shunt.sp", std::string(".options rshunt=") + shunt + "\n");
         try {
-            run_ngspice(dir, "op.sp", "op.log");
+            run_ngspice(dir, corner.root + "/bench/lane_op.sp", "op.log");
             solved = true;
             break;
         } catch (const std::exception&) {
@@ -431,32 +407,56 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
         }
     }
     if (!solved) throw std::runtime_error("no operating point for the lane, see " + dir + "/op_rshunt_*.log");
-    std::string initial = "* start of the transient, from op.sp\n";
-    {
-        std::istringstream lines(read_text(dir + "/op.txt"));
-        std::string line;
-        int count = 0;
-        while (std::getline(lines, line)) {
-            std::istringstream fields(line);
-            std::string name, equals;
-            double value;
-            if (!(fields >> name >> equals >> value) || equals != "=") continue;
-            if (name.find('#') != std::string::npos) continue;
-            initial += ".ic v(" + name + ")=" + number(value) + "\n";
-            ++count;
-        }
-        if (count < 100) throw std::runtime_error("the operating point gave only " + std::to_string(count) + " nodes");
+
+    // KLU cannot place an .ic on a node with no diagonal entry, such as the supply
+    // between its source and the package inductor, and then skips the transient.
+    std::string initial = "* start of the transient, from lane_op.sp\n";
+    std::istringstream values(read_text(dir + "/op.txt"));
+    int count = 0;
+    while (std::getline(values, line)) {
+        std::istringstream fields(line);
+        std::string name, equals;
+        double value;
+        if (!(fields >> name >> equals >> value) || equals != "=") continue;
+        if (name.find('#') != std::string::npos || name == "vsup") continue;
+        initial += ".ic v(" + name + ")=" + number(value) + "\n";
+        ++count;
     }
+    if (count < 100) throw std::runtime_error("the operating point gave only " + std::to_string(count) + " nodes");
     write_text(dir + "/ic.sp", initial);
-    deck += ".include \"ic.sp\"\n";
-    saved += " v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(vdd_die) i(vsup)";
-    deck += ".tran 1p " + number(stop) + " 0 2p uic\n";
-    deck += ".control\nrun\nlinearize" + saved + "\nset wr_singlescale\nset wr_vecnames\nwrdata lane.txt" + saved +
-            "\necho analysis_done\n.endc\n.end\n";
-    write_text(dir + "/lane.sp", deck);
-    run_ngspice(dir, "lane.sp", "lane.log");
+}
+
+LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse& pulse, double aperture,
+                     const ModelResult& model, const std::array<std::array<double, 3>, 2>& thresholds,
+                     const std::string& folder) {
+    std::string dir = make_folder(corner.dir, folder);
+    BenchTiming timing;
+    timing.tx_start = 2 * symbol_period;
+    timing.rst_release = settle_time;
+    timing.stop = timing.rst_release + (skipped_words + compared_words + 1) * word_period;
+
+    // Phase 0's slicers decide the input at tx_start + tau + k T. The clock delay is
+    // counted from the bench source's zero crossing, which lies halfway up the 15 ps
+    // ramp of its PULSE, so the PULSE starts half a ramp earlier.
+    double edge = timing.tx_start + model.tau - aperture - pulse.clock_delay - 0.5 * clock_ramp;
+    timing.clock_delay = edge - std::floor(edge / clock_period) * clock_period;
+
+    int count = std::lround(timing.stop / symbol_period) + 4;
+    std::vector<int> pattern = prbs::pam4_symbols(prbs::pam4_period);
+    std::vector<int> levels(count, 0);
+    int first = std::lround(timing.tx_start / symbol_period);
+    for (int k = first; k < count; ++k) levels[k] = pattern[(k - first) % pattern.size()];
+
+    write_corner_piece(corner, wirescale, dir);
+    write_timing_piece(timing, dir);
+    write_text(dir + "/tx.sp", tx_sources(levels));
+    write_text(dir + "/codes.sp", code_sources(model.codes, corner.vdd));
+    write_initial_state(corner, dir);
+    run_ngspice(dir, corner.root + "/bench/lane.sp", "lane.log");
 
     Table table = read_wrdata(dir + "/lane.txt");
+    for (const auto& name : lane_vectors())
+        if (!table.has(name)) throw std::runtime_error("lane.txt lacks " + name);
     const auto& t = table.column("time");
     LaneFigures figures;
 
@@ -470,62 +470,101 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     compared.erase(compared.begin(), compared.begin() + skipped_words);
     compared.resize(compared_words);
 
+    std::vector<std::vector<double>> pins;
+    for (int b = 0; b < 24; ++b) pins.push_back(table.column("v(dout" + std::to_string(b) + ")"));
     std::vector<int> received;
     for (double e : compared) {
         std::array<bool, 24> bits{};
-        for (int b = 0; b < 24; ++b)
-            bits[b] = sample_at(t, table.column("v(dout" + std::to_string(b) + ")"), e) > corner.vdd / 2;
+        for (int b = 0; b < 24; ++b) bits[b] = sample_at(t, pins[b], e) > corner.vdd / 2;
         for (int symbol : word_symbols(bits)) received.push_back(symbol);
     }
     Comparison comparison = compare_to_pattern(received, pattern);
     figures.symbols = comparison.symbols;
     figures.symbol_errors = comparison.errors;
 
-    // eyes at the slicer input, every symbol sampled after rst
+    // demux to logic: din's window around clk2g and clk1g's skew
+    figures.din = valid_window(t, pins, compared, corner.vdd / 2, word_period);
+    auto slow_edges = rising_crossings(t, table.column("v(clk1g)"), corner.vdd / 2);
+    std::vector<double> compared_slow;
+    for (double e : slow_edges)
+        if (e > compared.front() - word_period && e < compared.back() + word_period) compared_slow.push_back(e);
+    figures.clock_skew = worst_skew(compared_slow, word_edges);
+
+    // clock buffer delay in the slice
+    auto bench_edges = rising_crossings(t, table.column("v(ckpsrc)"), 0.0);
+    auto ck0_edges = rising_crossings(t, table.column("v(xrx.ck0)"), corner.vdd / 2);
+    auto after = std::upper_bound(ck0_edges.begin(), ck0_edges.end(), bench_edges.at(bench_edges.size() / 2));
+    if (after == ck0_edges.end()) throw std::runtime_error("no ck0 edge after the bench edge in the lane");
+    figures.clock_delay = *after - bench_edges[bench_edges.size() / 2];
+
+    // sampling instants of the compared symbols, each with its phase
+    struct Instant {
+        double at;
+        int phase;
+        long index;
+    };
+    std::vector<Instant> instants;
+    for (int phase = 0; phase < 2; ++phase)
+        for (double e : rising_crossings(t, table.column(phase ? "v(xrx.ck1)" : "v(xrx.ck0)"), corner.vdd / 2)) {
+            double at = e + aperture;
+            long index = std::lround((at - timing.tx_start - model.tau) / symbol_period);
+            instants.push_back({at, phase, index});
+        }
+    long latest = std::floor((compared.front() - timing.tx_start - model.tau) / symbol_period) - 7;
+    long from = first_compared_symbol(comparison.offset, pattern.size(), latest);
+    std::vector<Instant> kept;
+    for (const auto& instant : instants)
+        if (instant.index >= from && instant.index < from + (long)received.size()) kept.push_back(instant);
+    if (kept.size() != received.size())
+        throw std::runtime_error("found " + std::to_string(kept.size()) + " sampling instants for " +
+                                 std::to_string(received.size()) + " compared symbols");
+    if (kept.front().at - 62.5e-12 < t.front() || kept.back().at + 62.5e-12 > t.back())
+        throw std::runtime_error("the compared symbols' eye scan runs outside the lane's waveforms");
+
+    // eyes at the slicer input
     std::vector<double> difference(t.size());
     const auto& p = table.column("v(xrx.vop)");
     const auto& n = table.column("v(xrx.von)");
     for (size_t i = 0; i < t.size(); ++i) difference[i] = p[i] - n[i];
-    std::vector<double> instants;
-    for (const char* clock : {"v(xrx.ck0)", "v(xrx.ck1)"})
-        for (double e : rising_crossings(t, table.column(clock), corner.vdd / 2))
-            if (e > timing.rst_release && e < stop - 40e-12) instants.push_back(e);
-    std::sort(instants.begin(), instants.end());
-
     auto samples_at = [&](double shift) {
-        LevelSamples samples;
-        for (double at : instants) {
-            int index = std::lround((at - timing.tx_start - model.tau) / symbol_period);
-            if (index < 0) continue;
-            samples.add(pattern[index % pattern.size()], sample_at(t, difference, at + shift));
-        }
-        return samples;
+        std::array<LevelSamples, 2> by_phase;
+        for (const auto& instant : kept)
+            by_phase[instant.phase].add(pattern[instant.index % pattern.size()],
+                                        sample_at(t, difference, instant.at + shift));
+        return by_phase;
     };
-    LevelSamples centre = samples_at(0);
-    figures.eyes = eye_heights(centre);
+    auto both = [](const std::array<LevelSamples, 2>& by_phase) {
+        LevelSamples all = by_phase[0];
+        for (int level = 0; level < 4; ++level)
+            for (double v : by_phase[1].at_level[level]) all.at_level[level].push_back(v);
+        return all;
+    };
+    auto centre = samples_at(0);
+    LevelSamples all = both(centre);
+    figures.eyes = eye_heights(all);
     figures.eye = worst_of(figures.eyes);
-    figures.threshold_margin = threshold_margin(centre, model.thresholds);
-    figures.rlm = level_mismatch_ratio(centre);
+    figures.threshold_margin = phase_threshold_margin(centre, thresholds);
+    figures.rlm = level_mismatch_ratio(all);
     std::vector<double> worst_by_shift;
-    const int half = 31;
-    for (int s = -half; s <= half; ++s) worst_by_shift.push_back(worst_of(eye_heights(samples_at(s * 1e-12))));
+    const int half = 47;
+    for (int s = -half; s <= half; ++s) worst_by_shift.push_back(worst_of(eye_heights(both(samples_at(s * 1e-12)))));
     figures.eye_ui = open_span(worst_by_shift, half) * 1e-12 / symbol_period;
+    figures.eye_centre_offset = eye_centre(worst_by_shift, half) * 1e-12;
 
     // eye traces for the plot, one UI either side of each sampling instant
     std::string eye = "# offset_ps difference_mv, slicer input around each sampling instant\n";
-    for (double at : instants) {
+    for (const auto& instant : kept) {
         for (int s = -62; s <= 62; ++s)
-            if (at + s * 1e-12 < t.back())
-                eye += std::to_string(s) + " " + number(1e3 * sample_at(t, difference, at + s * 1e-12)) + "\n";
+            eye += std::to_string(s) + " " + number(1e3 * sample_at(t, difference, instant.at + s * 1e-12)) + "\n";
         eye += "\n";
     }
     write_text(dir + "/eye.txt", eye);
     figures.sampling_phase = model.tau;
 
     // supply over the compared words
-    double from = compared.front() - word_period, to = compared.back();
-    figures.supply_pp = peak_to_peak(t, table.column("v(vdd_die)"), from, to);
-    figures.energy = energy_per_bit(t, table.column("i(vsup)"), corner.vdd, from, to);
+    double start = compared.front() - word_period, end = compared.back();
+    figures.supply_pp = peak_to_peak(t, table.column("v(vdd_die)"), start, end);
+    figures.energy = energy_per_bit(t, table.column("i(vsup)"), corner.vdd, start, end);
     return figures;
 }
 
@@ -536,10 +575,17 @@ int lane(double wirescale, const std::string& folder) {
     DacTransfer dac = characterise_dac(corner);
     PulseResponse pulse = characterise_pulse(corner, dac.common_mode);
     SlicerReferral referral = characterise_slicer(corner, pulse.output_cm, dac.common_mode);
+    double aperture = characterise_aperture(corner, pulse.output_cm, dac.common_mode);
     std::vector<double> threshold_of_code;
     for (double d : dac.difference) threshold_of_code.push_back(referral.at(d));
     ModelResult model = run_model(corner, pulse, threshold_of_code);
-    LaneFigures figures = run_lane(corner, wirescale, pulse, model, folder);
+    CursorRatios cursors = cursor_ratios(pulse.volts, 1e-12, model.tau, symbol_period);
+
+    // lo, mid and hi are slicers 0 to 2 on phase 0 and 4 to 6 on phase 1
+    std::array<std::array<double, 3>, 2> thresholds{};
+    for (int phase = 0; phase < 2; ++phase)
+        for (int j = 0; j < 3; ++j) thresholds[phase][j] = threshold_of_code[model.codes[4 * phase + j]];
+    LaneFigures figures = run_lane(corner, wirescale, pulse, aperture, model, thresholds, folder);
 
     print_figure("symbols", figures.symbols);
     print_figure("symbol_errors", figures.symbol_errors);
@@ -553,6 +599,15 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("energy_pj", figures.energy * 1e12);
     print_figure("rlm", figures.rlm);
     print_figure("sampling_phase_ps", figures.sampling_phase * 1e12);
+    print_figure("eye_centre_offset_ps", figures.eye_centre_offset * 1e12);
+    print_figure("aperture_ps", aperture * 1e12);
+    print_figure("clock_delay_ps", pulse.clock_delay * 1e12);
+    print_figure("lane_clock_delay_ps", figures.clock_delay * 1e12);
+    print_figure("h_pre_ratio", cursors.pre);
+    print_figure("h_post_ratio", cursors.post);
+    print_figure("din_setup_ps", figures.din.setup * 1e12);
+    print_figure("din_hold_ps", figures.din.hold * 1e12);
+    print_figure("clk_skew_ps", figures.clock_skew * 1e12);
     print_figure("model_eye_mid_mv", model.eye_mid * 1e3);
     print_figure("eye_mismatch_pct", 100 * std::fabs(model.eye_mid - figures.eyes[1]) / std::fabs(figures.eyes[1]));
     for (int i = 0; i < slicers; ++i) print_figure("code" + std::to_string(i), model.codes[i]);

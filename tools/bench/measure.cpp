@@ -32,6 +32,20 @@ std::vector<double> rising_crossings(const std::vector<double>& t, const std::ve
     return times;
 }
 
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& y,
+                              double level) {
+    if (t.size() != y.size()) throw std::runtime_error("bad waveform");
+    std::vector<double> times;
+    for (size_t i = 1; i < t.size(); ++i) {
+        bool up = y[i - 1] < level && y[i] >= level;
+        bool down = y[i - 1] >= level && y[i] < level;
+        if (!up && !down) continue;
+        double w = (level - y[i - 1]) / (y[i] - y[i - 1]);
+        times.push_back(t[i - 1] + w * (t[i] - t[i - 1]));
+    }
+    return times;
+}
+
 double peak_to_peak(const std::vector<double>& t, const std::vector<double>& y, double from,
                     double to) {
     double low = std::numeric_limits<double>::infinity();
@@ -105,6 +119,12 @@ double threshold_margin(const LevelSamples& samples, const std::array<double, 3>
     return margin;
 }
 
+double phase_threshold_margin(const std::array<LevelSamples, 2>& samples,
+                              const std::array<std::array<double, 3>, 2>& thresholds) {
+    return std::min(threshold_margin(samples[0], thresholds[0]),
+                    threshold_margin(samples[1], thresholds[1]));
+}
+
 double level_mismatch_ratio(const LevelSamples& samples) {
     require_all_levels(samples);
     std::array<double, 4> mean{};
@@ -128,6 +148,103 @@ int open_span(const std::vector<double>& worst_height_by_offset, int centre) {
     while (left - 1 >= 0 && worst_height_by_offset[left - 1] > 0) --left;
     while (right + 1 < n && worst_height_by_offset[right + 1] > 0) ++right;
     return right - left + 1;
+}
+
+double eye_centre(const std::vector<double>& worst_height_by_offset, int centre) {
+    const auto& h = worst_height_by_offset;
+    int n = h.size();
+    if (centre < 0 || centre >= n) throw std::runtime_error("centre outside the phase scan");
+    double best_width = -1, best_middle = 0;
+    for (int i = 0; i < n;) {
+        if (h[i] <= 0) {
+            ++i;
+            continue;
+        }
+        int first = i;
+        while (i < n && h[i] > 0) ++i;
+        int last = i - 1;
+
+        // edges at zero height, or at the scan's ends
+        double left = first, right = last;
+        if (first > 0) left = first - h[first] / (h[first] - h[first - 1]);
+        if (last < n - 1) right = last + h[last] / (h[last] - h[last + 1]);
+        if (right - left > best_width) {
+            best_width = right - left;
+            best_middle = 0.5 * (left + right);
+        }
+    }
+    if (best_width < 0) throw std::runtime_error("the eye is closed at every phase of the scan");
+    return best_middle - centre;
+}
+
+CursorRatios cursor_ratios(const std::vector<double>& pulse, double step, double tau, double period) {
+    if (pulse.size() < 2 || step <= 0) throw std::runtime_error("bad pulse response");
+    auto at = [&](double time) {
+        double position = time / step;
+        if (position < 0 || position > pulse.size() - 1)
+            throw std::runtime_error("cursor outside the pulse response");
+        size_t i = std::min<size_t>(position, pulse.size() - 2);
+        double w = position - i;
+        return pulse[i] + w * (pulse[i + 1] - pulse[i]);
+    };
+    double main = at(tau);
+    if (main <= 0) throw std::runtime_error("the pulse response is not positive at the sampling instant");
+    return {at(tau - period) / main, at(tau + period) / main};
+}
+
+ValidWindow valid_window(const std::vector<double>& t, const std::vector<std::vector<double>>& pins,
+                         const std::vector<double>& edges, double level, double period) {
+    if (pins.empty() || edges.empty()) throw std::runtime_error("no pins or no edges for the valid window");
+    double setup = std::numeric_limits<double>::infinity();
+    double hold = setup;
+    for (const auto& pin : pins) {
+        auto moves = crossings(t, pin, level);
+        for (double edge : edges) {
+            auto after = std::upper_bound(moves.begin(), moves.end(), edge);
+            if (after != moves.end() && *after < edge + period) hold = std::min(hold, *after - edge);
+            if (after != moves.begin() && *(after - 1) > edge - period)
+                setup = std::min(setup, edge - *(after - 1));
+        }
+    }
+    if (std::isinf(setup) || std::isinf(hold)) throw std::runtime_error("no pin moved around the edges");
+    return {setup, hold};
+}
+
+double worst_skew(const std::vector<double>& edges, const std::vector<double>& reference) {
+    if (edges.empty() || reference.empty()) throw std::runtime_error("no edges for the skew");
+    double worst = 0;
+    bool seen = false;
+    for (double edge : edges) {
+        auto after = std::lower_bound(reference.begin(), reference.end(), edge);
+        double skew = std::numeric_limits<double>::infinity();
+        if (after != reference.end()) skew = edge - *after;
+        if (after != reference.begin() && std::fabs(edge - *(after - 1)) < std::fabs(skew))
+            skew = edge - *(after - 1);
+        if (!seen || std::fabs(skew) > std::fabs(worst)) worst = skew;
+        seen = true;
+    }
+    return worst;
+}
+
+double bisect_boundary(const std::function<bool(double)>& decides, double low, double high,
+                       int halvings) {
+    bool at_low = decides(low);
+    if (decides(high) == at_low) throw std::runtime_error("the decision is the same at both ends of the search");
+    for (int i = 0; i < halvings; ++i) {
+        double middle = 0.5 * (low + high);
+        if (decides(middle) == at_low)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+long first_compared_symbol(long offset, long period, long latest) {
+    if (period <= 0 || offset < 0 || offset >= period) throw std::runtime_error("bad pattern offset");
+    long index = latest - ((latest - offset) % period + period) % period;
+    if (index < 0) throw std::runtime_error("the first compared symbol precedes the pattern");
+    return index;
 }
 
 std::vector<int> word_symbols(const std::array<bool, 24>& bits) {

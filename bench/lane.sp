@@ -1,0 +1,32 @@
+* collevel-rx lane: the slice through package and channel, PRBS7 PAM4 at 16 GBd
+*
+* The lane bench writes the run's pieces into its lane folder and runs this deck there.
+* To rerun it by hand, go to that folder (build/signoff/collevel.sim.lane/spec/lane/tt/lane
+* for a run at tt) and type: ngspice -b ../../../../../../../bench/lane.sp
+* The folder holds corner.sp (models, leaf cells and wire scale), timing.sp (clock phase,
+* reset and stop time), tx.sp, codes.sp, ic.sp and a .spiceinit that loads the OSDI models.
+
+.include "corner.sp"
+.include "timing.sp"
+.include "../cells/demux14.sp"
+.include "../cells/rx_top.sp"
+.include "lane_bench.sp"
+.include "codes.sp"
+.include "lane_slice.sp"
+
+* Start from the operating point of the analog part. The clocked logic sets itself
+* within a cycle, and rst holds the demux.
+.include "ic.sp"
+
+.options klu
+.tran 1p {stop} 0 2p uic
+
+.control
+run
+linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(vdd_die) i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(vdd_die) i(vsup)
+echo analysis_done
+.endc
+.end
