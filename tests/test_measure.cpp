@@ -112,6 +112,13 @@ int main(int argc, char** argv) {
     check("eye centre, interpolated edges", near(eye_centre(scan, 3), 1.20833, 1e-4));
     std::vector<double> mirrored(scan.rbegin(), scan.rend());
     check("eye centre of the mirrored scan", near(eye_centre(mirrored, 5), -1.20833, 1e-4));
+    // peak of a parabola at 4.3 sampled at integers, scan centre at 2
+    std::vector<double> bump;
+    for (int i = 0; i < 9; ++i) bump.push_back(1.0 - 0.1 * (i - 4.3) * (i - 4.3));
+    check("eye peak of a parabola", near(eye_peak(bump, 2), 2.3, 1e-9));
+    std::vector<double> bump_mirrored(bump.rbegin(), bump.rend());
+    check("eye peak of the mirrored parabola", near(eye_peak(bump_mirrored, 6), -2.3, 1e-9));
+    check("eye peak of an empty scan fails", throws([] { eye_peak({}, 0); }));
     check("eye centre picks the widest run",
           near(eye_centre({0.2, -1, 1, 1, 1, 1, -1}, 0), 3.5, 0.6));
     check("eye centre of a closed scan fails", throws([] { eye_centre({-1, -2, -1}, 1); }));

@@ -353,7 +353,7 @@ struct LaneFigures {
     long symbols = 0, symbol_errors = 0;
     double eye = 0, eye_ui = 0, threshold_margin = 0, supply_pp = 0, energy = 0, rlm = 0;
     std::array<double, 3> eyes{};
-    double sampling_phase = 0, eye_centre_offset = 0, clock_delay = 0, clock_skew = 0;
+    double sampling_phase = 0, eye_centre_offset = 0, eye_peak_offset = 0, clock_delay = 0, clock_skew = 0;
     ValidWindow din;
 };
 
@@ -550,6 +550,7 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     for (int s = -half; s <= half; ++s) worst_by_shift.push_back(worst_of(eye_heights(both(samples_at(s * 1e-12)))));
     figures.eye_ui = open_span(worst_by_shift, half) * 1e-12 / symbol_period;
     figures.eye_centre_offset = eye_centre(worst_by_shift, half) * 1e-12;
+    figures.eye_peak_offset = eye_peak(worst_by_shift, half) * 1e-12;
 
     // eye traces for the plot, one UI either side of each sampling instant
     std::string eye = "# offset_ps difference_mv, slicer input around each sampling instant\n";
@@ -600,6 +601,7 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("rlm", figures.rlm);
     print_figure("sampling_phase_ps", figures.sampling_phase * 1e12);
     print_figure("eye_centre_offset_ps", figures.eye_centre_offset * 1e12);
+    print_figure("eye_peak_offset_ps", figures.eye_peak_offset * 1e12);
     print_figure("aperture_ps", aperture * 1e12);
     print_figure("clock_delay_ps", pulse.clock_delay * 1e12);
     print_figure("lane_clock_delay_ps", figures.clock_delay * 1e12);

@@ -177,6 +177,19 @@ double eye_centre(const std::vector<double>& worst_height_by_offset, int centre)
     return best_middle - centre;
 }
 
+double eye_peak(const std::vector<double>& worst_height_by_offset, int centre) {
+    const auto& h = worst_height_by_offset;
+    int n = h.size();
+    if (n == 0 || centre < 0 || centre >= n) throw std::runtime_error("centre outside the phase scan");
+    int best = std::max_element(h.begin(), h.end()) - h.begin();
+    double refined = best;
+    if (best > 0 && best < n - 1) {
+        double curvature = h[best - 1] - 2 * h[best] + h[best + 1];
+        if (curvature < 0) refined += 0.5 * (h[best - 1] - h[best + 1]) / curvature;
+    }
+    return refined - centre;
+}
+
 CursorRatios cursor_ratios(const std::vector<double>& pulse, double step, double tau, double period) {
     if (pulse.size() < 2 || step <= 0) throw std::runtime_error("bad pulse response");
     auto at = [&](double time) {

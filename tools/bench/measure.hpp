@@ -54,6 +54,10 @@ int open_span(const std::vector<double>& worst_height_by_offset, int centre);
 // resolution. Fails when no offset is open.
 double eye_centre(const std::vector<double>& worst_height_by_offset, int centre);
 
+// Offset of the largest height of a phase scan from the centre offset, in steps,
+// refined by a parabola through the largest sample and its neighbours.
+double eye_peak(const std::vector<double>& worst_height_by_offset, int centre);
+
 // h(tau - T) / h(tau) and h(tau + T) / h(tau) from a pulse response sampled every
 // step from t = 0.
 struct CursorRatios {
