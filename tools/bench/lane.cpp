@@ -357,10 +357,13 @@ struct LaneFigures {
     ValidWindow din;
 };
 
-constexpr int skipped_words = 1;
+// Keep rst until 1 ns and skip two words. The pulse response's tail beyond 12 UI still
+// sums to about 6 mV at tt, and a compared window that began 1 ns earlier moved the
+// middle eye by 4.9 mV.
+constexpr int skipped_words = 2;
 constexpr int compared_words = 16;
 constexpr double word_period = 8 * symbol_period;
-constexpr double settle_time = 0.5e-9;
+constexpr double settle_time = 1.0e-9;
 
 std::vector<std::string> lane_vectors() {
     std::vector<std::string> names;
