@@ -38,17 +38,22 @@ Xsr2 sn2 sp2 q2 qb2 vdd 0 srlatch
 Xsl3 vip vin vth vth ck sp3 sn3 vdd 0 slicer
 Xsr3 sn3 sp3 q3 qb3 vdd 0 srlatch
 
-* the fourth rising edge at the slicers, about 505 ps, is the one measured
-.tran 0.5p 640p 0 0.5p
+* the third rising edge at the slicers, about 385 ps, is the one measured
+.tran 0.5p 515p 0 0.5p
 
 .control
 run
 let half = v(vdd)[0] / 2
-meas tran clock_edge when v(ck)=$&half rise=4
+meas tran clock_edge when v(ck)=$&half rise=3
 let read_at = clock_edge + 100p
 meas tran decision find v(q0) at=$&read_at
+* the input's own crossing, searched from just before the source's step so that
+* kickback from earlier edges cannot be taken for it
+let source = v(ipsrc) - v(insrc)
+meas tran step_cross when source=0 fall=1
+let search_from = step_cross - 5p
 let input = v(vip) - v(vin)
-meas tran input_cross when input=0 fall=1
+meas tran input_cross when input=0 fall=1 td=$&search_from
 echo analysis_done
 .endc
 .end

@@ -297,9 +297,9 @@ double characterise_aperture(const Corner& corner, double input_cm, double thres
         return figures;
     };
 
-    double edge = simulate(300e-12)["clock_edge"];
+    double edge = simulate(200e-12)["clock_edge"];
     auto decides_high = [&](double step_time) { return simulate(step_time)["decision"] > corner.vdd / 2; };
-    double boundary = bisect_boundary(decides_high, edge - 40e-12, edge + 40e-12, 10);
+    double boundary = bisect_boundary(decides_high, edge - 20e-12, edge + 20e-12, 8);
     auto last = simulate(boundary);
     return last["input_cross"] - last["clock_edge"];
 }
