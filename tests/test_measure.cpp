@@ -52,6 +52,10 @@ int main(int argc, char** argv) {
     check("rising edges only", rising.size() == 3 && near(rising[0], 250e-12, 0.5e-12) &&
                                    near(rising[1], 500e-12, 0.5e-12));
     check("sample outside the waveform fails", throws([&] { sample_at(t, ramp, 2e-9); }));
+    auto both_ways = crossings(t, sine, 0.5);
+    check("crossings both ways", both_ways.size() == 8 && near(both_ways[0], 20.83e-12, 0.5e-12) &&
+                                     near(both_ways[1], 104.17e-12, 0.5e-12));
+    check("crossings of unequal vectors fail", throws([&] { crossings(t, std::vector<double>(10, 0.0), 0.5); }));
 
     // supply figures
     std::vector<double> square, current(t.size(), -10e-3);
