@@ -15,7 +15,8 @@
 .include "lane_slice.sp"
 
 * Start from the operating point of the analog part. The clocked logic sets itself
-* within a cycle, and rst holds the demux.
+* within a cycle, and rst holds the demux. ic.sp leaves out vsup, because KLU cannot
+* place an .ic between a voltage source and an inductor and then skips the transient.
 .include "ic.sp"
 
 .options klu
