@@ -74,8 +74,8 @@ shunts of 100 GΩ, 1 GΩ and 100 MΩ in turn for its starting point. A singular-
 warning inside gmin stepping is no longer taken as a failed run, because ngspice
 recovers from it; an error, an aborted analysis or a missing end marker still is.
 
-Logic and model
----------------
+Logic, model and lane bench
+---------------------------
 
 Model binary not relinked after the logic changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -165,3 +165,43 @@ compressing curve into the shared scratch folder changed the next run's bring-up
 the same folder, which then found an outer level of 28 codes instead of 64. The curve test
 now writes into a folder of its own, and ``model.txt`` names the curve and supply tables
 it read (``ctle_curve``, ``dac_supply``), so a stale file shows in every run.
+
+The lane samples at the model's largest eye, not at the eye centre
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock placed from the measured clock buffer delay (28.4 ps) and slicer
+aperture (1.3 ps), the tt lane (schematic, 128 symbols) finds the phase of its largest
+worst eye 0.15 ps from the sampling instant, but the middle of the open span 11.9 ps
+after it. The cause is the model's choice of tau: it takes the phase of the largest
+worst-eye height, and on this front end that phase lies 12 ps ahead of the middle of
+the model's own open span (107 to 139 ps against tau = 111 ps, from the same run's
+pulse). The fix belongs in the model, which must place tau at the eye centre, or the
+target must name the largest eye as the sampling phase.
+
+The old half-ramp constant was not an aperture
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane placed its clock 7.5 ps earlier than the clock delay alone asked for. That is
+half the 15 ps ramp of the bench clock PULSE, whose zero crossing is the reference of
+the measured clock delay, so it stays as a named constant. The slicer aperture, measured
+by bisection on a 100 mV input step, is 1.3 ps at tt and 0.9 to 1.7 ps at the other
+corners.
+
+A shorter settling moved the eyes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Releasing rst at 0.5 ns and skipping one word instead of two kept every bit right but
+moved the middle eye from 64.1 to 69.0 mV and the supply noise from 0.83 to 1.43 mVpp at
+tt. The waveforms of the two runs agree within 0.17 mV at the slicer input after 1 ns, so
+the change came from the compared window. The symbol that sets the middle eye was read
+at 0.99 ns, 12 symbols after the pattern began, in the short run, and 127 symbols later
+on the other clock phase in the long one. The pulse response's tail beyond 12 UI still
+sums to about 6 mV, so the early symbols lack part of their ISI. The settling was kept
+at 1 ns with two skipped words, and KLU alone was kept.
+
+The aperture deck took kickback for the input step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 20 mV step, the first zero crossing of the slicer input came from kickback at an
+earlier clock edge, and the deck reported an aperture of -475 ps. The deck now finds the
+source's own step first and searches for the input's crossing from 5 ps before it.
