@@ -15,10 +15,10 @@ Cwvcm vcm vss {wire*wirescale}   $ wire estimate
 * The tap passes 0.4 of the low-frequency swing so that the CTLE pair and its tails stay
 * out of triode on long outer-level runs. The shelf capacitor restores the gain above 2 GHz.
 Rshelfp inp tapp {2.4k*rscale}  $ 0.4 tap with Rtapp, 4k total barely loads the 50 ohm
-Cshelfp inp tapp {40f*cscale}   $ zero near 1.7 GHz, about 5x the CTLE gate load
+Cshelfp inp tapp {25f*cscale}   $ zero near 2.7 GHz, sets most of the boost with Cdegen
 Rtapp tapp vcm {1.6k*rscale}    $ 0.4 tap with Rshelfp
 Rshelfn inn tapn {2.4k*rscale}  $ 0.4 tap with Rtapn, 4k total barely loads the 50 ohm
-Cshelfn inn tapn {40f*cscale}   $ zero near 1.7 GHz, about 5x the CTLE gate load
+Cshelfn inn tapn {25f*cscale}   $ as Cshelfp
 Rtapn tapn vcm {1.6k*rscale}    $ 0.4 tap with Rshelfn
 Cwtapp tapp vss {wire*wirescale}   $ wire estimate
 Cwtapn tapn vss {wire*wirescale}   $ wire estimate

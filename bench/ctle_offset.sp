@@ -1,0 +1,78 @@
+* ctle output offset over 20 fixed-seed mismatch draws
+.include cells/ctle.sp
+
+* default corner
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+
+.param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
+
+Vctle vddctle 0 {vdd}
+
+* inputs at the rx_term centre tap
+Vcm vcm 0 {vdd*4.3/7}
+Vdiff vcm vipcm 0
+Rip vipcm vip 1k
+Rin vcm vin 1k
+Vbn vbn 0 0
+
+Xctle vip vin vop von vbn vddctle 0 ctle
+
+.control
+set num_threads=1
+
+* known answer
+* Shifting every vip instance by +12 mV must look like -12 mV at the input, so the
+* offset it gives must match the gain measured with a real 12 mV input step.
+op
+set opname = $curplot
+setplot const
+let zero = {$opname}.v(vop) - {$opname}.v(von)
+destroy $opname
+alter vdiff dc = 12m
+op
+set opname = $curplot
+setplot const
+let stepped = {$opname}.v(vop) - {$opname}.v(von)
+destroy $opname
+alter vdiff dc = 0
+foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8
+  alter n.xctle.$device delvtrand = 12m
+end
+op
+set opname = $curplot
+setplot const
+let shifted = {$opname}.v(vop) - {$opname}.v(von)
+destroy $opname
+let check_ratio = (zero - shifted)/(stepped - zero)
+print check_ratio
+if abs(check_ratio - 1) > 0.1
+  echo "known-answer check failed"
+  quit 1
+end
+
+* Every transistor instance gets its own threshold shift of 12 mV sigma, drawn from a
+* fixed seed so that a rerun repeats the same 20 draws.
+setseed 1
+let draws = 20
+let offset = vector(draws)
+let draw = 0
+while draw < draws
+  foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8 ninn1 ninn2 ninn3 ninn4 ninn5 ninn6 ninn7 ninn8
+    let shift = 12m*sgauss(0)
+    alter n.xctle.$device delvtrand = $&shift
+  end
+  op
+  set opname = $curplot
+  setplot const
+  let offset[draw] = {$opname}.v(vop) - {$opname}.v(von)
+  destroy $opname
+  let draw = draw + 1
+end
+
+let ctle_offset_mean_mv = 1000*mean(offset)
+let ctle_offset_sigma_mv = 1000*sqrt(mean(offset*offset))
+print offset
+print ctle_offset_mean_mv ctle_offset_sigma_mv
+echo analysis_done
+.endc
+.end
