@@ -9,7 +9,7 @@
 Vctle vddctle 0 {vdd}
 
 * inputs at the rx_term centre tap
-Vcm vcm 0 {vdd*4.3/7}
+Vcm vcm 0 {vdd/2}
 Vdiff vcm vipcm 0
 Rip vipcm vip 1k
 Rin vcm vin 1k

@@ -2,13 +2,13 @@
 .subckt ctle vip vin vop von vbn vdd vss
 
 * loads
-Rloadp vdd von {310*rscale}   $ L near 185 mV at tt with the 25 fF shelf
-Rloadn vdd vop {310*rscale}   $ matches Rloadp
+Rloadp vdd von {322*rscale}   $ output near 0.5 V, the threshold DAC's common mode
+Rloadn vdd vop {322*rscale}   $ matches Rloadp
 
 * input pair
-* The input common mode is 0.43 V from rx_term. Each side is split into eight instances
+* The input common mode is 0.35 V from rx_term. Each side is split into eight instances
 * because mismatch is drawn per instance, and the pair is the only offset source left.
-Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=20   $ 8 x 20 fins: 3 uA per fin keeps gm/Id near 16, eight instances for offset
+Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=20   $ 8 x 20 fins: 3.6 uA per fin keeps gm/Id near 16, eight instances for offset
 Ninp2 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
 Ninp3 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
 Ninp4 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
@@ -26,8 +26,8 @@ Ninn7 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
 Ninn8 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
 
 * degeneration
-Rdegen sourcep sourcen {270*rscale}   $ loop gain near 1, keeps RLM above 0.95 at ss
-Cdegen sourcep sourcen {120f*cscale}  $ zero near 4.9 GHz, 7 dB of peaking at ss_hot
+Rdegen sourcep sourcen {350*rscale}   $ sets L to 150 to 200 mV with Rload, RLM 0.98 at ss
+Cdegen sourcep sourcen {110f*cscale}  $ zero near 4.1 GHz
 Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 
@@ -35,7 +35,7 @@ Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 * The tails are resistors, not mirrors of vbn. A mirrored tail holds the current while
 * Rload moves with rscale, which spread L by 1.66 over the corners, and its mismatch
 * was most of the old 22 mV offset. vbn stays a port so that rx_top is unchanged.
-Rtailp sourcep vss {380*rscale}   $ 0.49 mA at tt from the 0.19 V source node
-Rtailn sourcen vss {380*rscale}   $ matches Rtailp
+Rtailp sourcep vss {170*rscale}   $ about 0.55 mA a side at tt
+Rtailn sourcen vss {170*rscale}   $ matches Rtailp
 
 .ends ctle

@@ -5,21 +5,24 @@
 Rtermp inp vcm {50*rscale}   $ 50 ohm per side, matches the channel
 Rtermn inn vcm {50*rscale}   $ 50 ohm per side, matches the channel
 
-* centre tap at 0.614 of vdd
-Rtop vdd vcm {2.7k*rscale}     $ 2.7k over 4.3k: 0.43 V at tt for 0.07 mW
-Rbottom vcm vss {4.3k*rscale}  $ 2.7k over 4.3k: 0.43 V at tt for 0.07 mW
-Cvcm vcm vss {2p*cscale}       $ decouples the 1.7k tap above 50 MHz
+* centre tap at half of vdd
+* The CTLE tails are resistors, so this tap also sets the CTLE current. A tap that follows
+* vdd gives the ff corners more current and the ss corners less, which narrows the spread
+* of L that the rscale of the CTLE loads and the termination would cause.
+Rtop vdd vcm {3.5k*rscale}     $ 0.35 V at tt for 0.07 mW
+Rbottom vcm vss {3.5k*rscale}  $ equal to Rtop
+Cvcm vcm vss {2p*cscale}       $ decouples the 1.75k tap above 50 MHz
 Cwvcm vcm vss {wire*wirescale}   $ wire estimate
 
 * input shelf
-* The tap passes 0.4 of the low-frequency swing so that the CTLE pair and its tails stay
-* out of triode on long outer-level runs. The shelf capacitor restores the gain above 2 GHz.
-Rshelfp inp tapp {2.4k*rscale}  $ 0.4 tap with Rtapp, 4k total barely loads the 50 ohm
-Cshelfp inp tapp {25f*cscale}   $ zero near 2.7 GHz, sets most of the boost with Cdegen
-Rtapp tapp vcm {1.6k*rscale}    $ 0.4 tap with Rshelfp
-Rshelfn inn tapn {2.4k*rscale}  $ 0.4 tap with Rtapn, 4k total barely loads the 50 ohm
-Cshelfn inn tapn {25f*cscale}   $ as Cshelfp
-Rtapn tapn vcm {1.6k*rscale}    $ 0.4 tap with Rshelfn
+* The tap passes a third of the low-frequency swing so that the CTLE pair stays linear on
+* long outer-level runs. The shelf capacitor restores the gain above 2 GHz.
+Rshelfp inp tapp {2.4k*rscale}  $ third tap with Rtapp, 3.6k barely loads the 50 ohm
+Cshelfp inp tapp {28f*cscale}   $ zero near 2.4 GHz, about 8 dB of peaking at ss with Cdegen
+Rtapp tapp vcm {1.2k*rscale}    $ third tap with Rshelfp
+Rshelfn inn tapn {2.4k*rscale}  $ as Rshelfp
+Cshelfn inn tapn {28f*cscale}   $ as Cshelfp
+Rtapn tapn vcm {1.2k*rscale}    $ as Rtapp
 Cwtapp tapp vss {wire*wirescale}   $ wire estimate
 Cwtapn tapn vss {wire*wirescale}   $ wire estimate
 
@@ -29,7 +32,7 @@ Ninvn calb cal_short vss vss nmos_lvt l=20n nfin=2   $ drives four small switch 
 Cwcalb calb vss {wire*wirescale}   $ wire estimate
 
 * isolation, open while cal_short is high
-* The gates are driven through a transmission gate because at a 0.43 V common mode
+* The gates are driven through a transmission gate because at a 0.35 V common mode
 * neither device alone conducts over the whole swing.
 Nserpp tapp cal_short vip vdd pmos_lvt l=20n nfin=12   $ 12 fins keep the loss at 8 GHz under 1 dB at ss
 Nserpn tapp calb vip vss nmos_lvt l=20n nfin=8         $ carries the bottom, where the PMOS runs out of drive
