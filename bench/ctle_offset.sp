@@ -35,7 +35,7 @@ setplot const
 let stepped = {$opname}.v(vop) - {$opname}.v(von)
 destroy $opname
 alter vdiff dc = 0
-foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8
+foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8 ninp9 ninp10 ninp11 ninp12 ninp13 ninp14 ninp15 ninp16
   alter n.xctle.$device delvtrand = 12m
 end
 op
@@ -57,7 +57,7 @@ let draws = 20
 let offset = vector(draws)
 let draw = 0
 while draw < draws
-  foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8 ninn1 ninn2 ninn3 ninn4 ninn5 ninn6 ninn7 ninn8
+  foreach device ninp1 ninp2 ninp3 ninp4 ninp5 ninp6 ninp7 ninp8 ninp9 ninp10 ninp11 ninp12 ninp13 ninp14 ninp15 ninp16 ninn1 ninn2 ninn3 ninn4 ninn5 ninn6 ninn7 ninn8 ninn9 ninn10 ninn11 ninn12 ninn13 ninn14 ninn15 ninn16
     let shift = 12m*sgauss(0)
     alter n.xctle.$device delvtrand = $&shift
   end

@@ -21,8 +21,8 @@ Vhist hist 0 0
 Vpre pre 0 pulse(1 0 118p 5p 5p 1n 2n)
 Bip ipsrc 0 v = v(cmn) + v(test)/2 + v(hist)*v(pre)*25m
 Bin insrc 0 v = v(cmn) - v(test)/2 - v(hist)*v(pre)*25m
-Rip ipsrc vip {400*rscale}          $ 400 ohm: CTLE output
-Rin insrc vin {400*rscale}          $ 400 ohm: CTLE output
+Rip ipsrc vip {322*rscale}          $ 322 ohm: CTLE output
+Rin insrc vin {322*rscale}          $ 322 ohm: CTLE output
 Cwip vip 0 {wire*wirescale}         $ wire estimate
 Cwin vin 0 {wire*wirescale}         $ wire estimate
 * eight other slicer inputs on each side
@@ -162,7 +162,8 @@ let rnminus = gnminus/gp0
 echo "branch_gain_zero $&gp0"
 echo "branch_ratio at +125: vthp $&rpplus vthn $&rnplus  at -125: vthp $&rpminus vthn $&rnminus"
 
-* input-referred shift for 12 mV on one instance, and the sigma of 4 + 4 instances a group
+* input-referred shift for 12 mV on one instance, and the sigma over the instances of each group
+* (four a side for the pairs, eight for the nmos cross pair)
 let base = result[6]
 let shift = (result[24] - base)*1000
 let sigma2 = 4*shift*shift
@@ -177,10 +178,10 @@ let shift = (result[27] - base)*1000
 let sigma2 = sigma2 + 4*shift*shift
 echo "shift_mv vthn $&shift"
 let shift = (result[28] - base)*1000
-let sigma2 = sigma2 + 4*shift*shift
+let sigma2 = sigma2 + 8*shift*shift
 echo "shift_mv noutn $&shift"
 let shift = (result[29] - base)*1000
-let sigma2 = sigma2 + 4*shift*shift
+let sigma2 = sigma2 + 8*shift*shift
 echo "shift_mv noutp $&shift"
 let shift = (result[30] - base)*1000
 let sigma2 = sigma2 + 4*shift*shift

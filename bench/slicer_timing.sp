@@ -19,8 +19,8 @@ Cwclk clk 0 {wire*wirescale}        $ wire estimate
 * input +step for two cycles, then -step for two, changing in the middle of reset
 Vipsrc ipsrc 0 pulse({cm+step/2} {cm-step/2} 270p 10p 10p 240p 500p)
 Vinsrc insrc 0 pulse({cm-step/2} {cm+step/2} 270p 10p 10p 240p 500p)
-Rip ipsrc vip {400*rscale}          $ 400 ohm: CTLE output
-Rin insrc vin {400*rscale}          $ 400 ohm: CTLE output
+Rip ipsrc vip {322*rscale}          $ 322 ohm: CTLE output
+Rin insrc vin {322*rscale}          $ 322 ohm: CTLE output
 Cwip vip 0 {wire*wirescale}         $ wire estimate
 Cwin vin 0 {wire*wirescale}         $ wire estimate
 

@@ -95,8 +95,8 @@ Xsr7 sn7 sp7 t7 tb7 vdd_die 0 srlatch
 * the rest of the first lane's 1.34 mW at tt (about 0.4 mW, static DAC current included)
 * drawn as current spikes: 0.3 mW as 20 ps triangles on every phase-0 clock edge and
 * 0.1 mW as 40 ps triangles at the 1 GHz word rate, where the divider chain switches.
-Idemux8 vdd_die 0 pulse(0 5.6m 47.5p 10p 10p 0 125p)
-Idemux1 vdd_die 0 pulse(0 7.1m 47.5p 20p 20p 0 1n)
+Idemux8 vdd_die 0 pulse(0 5.6m 47.5p 10p 10p 0.1p 125p)
+Idemux1 vdd_die 0 pulse(0 7.1m 47.5p 20p 20p 0.1p 1n)
 
 .tran 1p 3.5n 0 2p
 

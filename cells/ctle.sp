@@ -6,24 +6,40 @@ Rloadp vdd von {322*rscale}   $ output near 0.5 V, the threshold DAC's common mo
 Rloadn vdd vop {322*rscale}   $ matches Rloadp
 
 * input pair
-* The input common mode is 0.35 V from rx_term. Each side is split into eight instances
+* The input common mode is 0.35 V from rx_term. Each side is split into sixteen instances
 * because mismatch is drawn per instance, and the pair is the only offset source left.
-Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=20   $ 8 x 20 fins: 3.6 uA per fin keeps gm/Id near 16, eight instances for offset
-Ninp2 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp3 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp4 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp5 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp6 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp7 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninp8 von vip sourcep vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn1 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ matches Ninp1
-Ninn2 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn3 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn4 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn5 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn6 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn7 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
-Ninn8 vop vin sourcen vss nmos_slvt l=20n nfin=20   $ as Ninp1
+Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=10   $ 16 x 10 fins: 3.6 uA per fin keeps gm/Id near 16
+Ninp2 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp3 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp4 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp5 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp6 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp7 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp8 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp9 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp10 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp11 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp12 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp13 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp14 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp15 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp16 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn1 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ matches Ninp1
+Ninn2 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn3 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn4 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn5 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn6 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn7 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn8 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn9 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn10 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn11 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn12 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn13 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn14 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn15 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn16 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 
 * degeneration
 Rdegen sourcep sourcen {350*rscale}   $ sets L to 150 to 200 mV with Rload, RLM 0.98 at ss

@@ -33,14 +33,24 @@ Rstp stp tail {2.2k*rscale}                        $ 2.2k: matches Rsip so the t
 Rstn stn tail {2.2k*rscale}                        $ 2.2k: as above
 
 * nmos cross pair
-Nnoutn1 outn outp xn vss nmos_slvt l=20n nfin=2    $ 2 fins: regeneration fast enough for 40 ps at ss
-Nnoutn2 outn outp xn vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
-Nnoutn3 outn outp xn vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
-Nnoutn4 outn outp xn vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
-Nnoutp1 outp outn xp vss nmos_slvt l=20n nfin=2    $ 2 fins: matches the outn side
-Nnoutp2 outp outn xp vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
-Nnoutp3 outp outn xp vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
-Nnoutp4 outp outn xp vss nmos_slvt l=20n nfin=2    $ 2 fins: as above
+* Eight 1-fin instances a side rather than four of 2 fins, because this pair sets half
+* of the offset variance and mismatch is drawn per instance.
+Nnoutn1 outn outp xn vss nmos_slvt l=20n nfin=1    $ 1 fin each, 8 fins a side: regeneration fast enough for 40 ps at ss
+Nnoutn2 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn3 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn4 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn5 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn6 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn7 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutn8 outn outp xn vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp1 outp outn xp vss nmos_slvt l=20n nfin=1    $ matches the outn side
+Nnoutp2 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp3 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp4 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp5 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp6 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp7 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
+Nnoutp8 outp outn xp vss nmos_slvt l=20n nfin=1    $ as above
 
 * pmos cross pair
 Npoutn1 outn outp vdd vdd pmos_slvt l=20n nfin=2   $ 2 fins: holds the losing output up against the srlatch input
