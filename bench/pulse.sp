@@ -20,7 +20,7 @@ Rpkg vpkg vdd_die 0.1
 
 * transmitter, 800 mV open-circuit outer swing, a +3 at 500 ps and a -3 at 2000 ps
 * The two pulses are 12 clock periods apart, so kickback and common mode cancel in the
-* difference, exactly as in the lane's own pulse measurement.
+* difference, as in the lane's own pulse measurement.
 Vtxp txp 0 pwl(0 0 500p 0 515p 0.4 562.5p 0.4 577.5p 0 2000p 0 2015p -0.4 2062.5p -0.4 2077.5p 0)
 Vtxn txn 0 pwl(0 0 500p 0 515p -0.4 562.5p -0.4 577.5p 0 2000p 0 2015p 0.4 2062.5p 0.4 2077.5p 0)
 Rtxp txp txop 50

@@ -2,7 +2,7 @@
 .subckt ctle vip vin vop von vbn vdd vss
 
 * loads
-Rloadp vdd von {322*rscale}   $ output near 0.5 V, the threshold DAC's common mode
+Rloadp vdd von {322*rscale}   $ output at 0.51 V, near the DAC common mode, so the threshold gain stays near 1
 Rloadn vdd vop {322*rscale}   $ matches Rloadp
 
 * input pair
@@ -48,10 +48,11 @@ Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 
 * tails
-* The tails are resistors, not mirrors of vbn. A mirrored tail holds the current while
-* Rload moves with rscale, which spread L by 1.66 over the corners, and its mismatch
-* was most of the old 22 mV offset. vbn stays a port so that rx_top is unchanged.
-Rtailp sourcep vss {170*rscale}   $ about 0.55 mA a side at tt
+* The tails are resistors rather than mirrors of vbn. Their current follows the centre tap
+* and 1/rscale, which keeps L within 150 to 200 mV over the corners where a fixed tail
+* current spread it by 1.66, and resistors add no mismatch. vbn is left unconnected so
+* that the port list and rx_top stay as they are.
+Rtailp sourcep vss {170*rscale}   $ 0.58 mA a side at tt from the 0.1 V source node
 Rtailn sourcen vss {170*rscale}   $ matches Rtailp
 
 .ends ctle
