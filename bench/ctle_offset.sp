@@ -22,7 +22,9 @@ set num_threads=1
 
 * known answer
 * Shifting every vip instance by +12 mV must look like -12 mV at the input, so the
-* offset it gives must match the gain measured with a real 12 mV input step.
+* offset it gives must match the gain measured with a real 12 mV input step. The window
+* is narrow because an instance name that alter misses only prints an error, and one
+* missed instance of sixteen moves the ratio by 6 %.
 op
 set opname = $curplot
 setplot const
@@ -45,7 +47,7 @@ let shifted = {$opname}.v(vop) - {$opname}.v(von)
 destroy $opname
 let check_ratio = (zero - shifted)/(stepped - zero)
 print check_ratio
-if abs(check_ratio - 1) > 0.1
+if check_ratio < 0.98 or check_ratio > 1.05
   echo "known-answer check failed"
   quit 1
 end

@@ -44,22 +44,29 @@ let vcm = {$opname}.v(vip)
 let thcm = {$opname}.v(vthp)
 destroy $opname
 
-* input difference at which the decision flips, by bisection over +-150 mV
-
-* known answer first, then the draws
-* With nominal devices the trip point must follow vthp - vthn with a gain near one,
-* and a 20 mV threshold must move it up, not down.
+* known answers first, then the draws
+* With nominal devices the trip point must follow vthp - vthn with a gain near one, so
+* a 20 mV threshold must move it up by 20 mV. Shifting every vip instance by +12 mV must
+* move it by 12 mV, which also shows that alter reached the instances. The move is down,
+* the same sign as the single-instance case of the slicer threshold bench. Each draw then
+* gives every slicer transistor instance its own 12 mV sigma shift from a fixed seed.
 let draws = 20
-let offset = vector(draws + 1)
-let draw = -1
+let offset = vector(draws + 2)
+let draw = -2
 setseed 1
 while draw < draws
-  if draw = -1
+  let vp = thcm
+  let vn = thcm
+  if draw = -2
     let vp = thcm + 0.01
     let vn = thcm - 0.01
-  else
-    let vp = thcm
-    let vn = thcm
+  end
+  if draw = -1
+    foreach device nvip1 nvip2 nvip3 nvip4
+      alter n.xslicer.$device delvtrand = 12m
+    end
+  end
+  if draw > -1
     foreach device ntail nvip1 nvip2 nvip3 nvip4 nvin1 nvin2 nvin3 nvin4 nvthp1 nvthp2 nvthp3 nvthp4 nvthn1 nvthn2 nvthn3 nvthn4 nnoutn1 nnoutn2 nnoutn3 nnoutn4 nnoutn5 nnoutn6 nnoutn7 nnoutn8 nnoutp1 nnoutp2 nnoutp3 nnoutp4 nnoutp5 nnoutp6 nnoutp7 nnoutp8 npoutn1 npoutn2 npoutn3 npoutn4 npoutp1 npoutp2 npoutp3 npoutp4 nrstoutn nrstoutp nrstxn nrstxp 
       let shift = 12m*sgauss(0)
       alter n.xslicer.$device delvtrand = $&shift
@@ -67,6 +74,8 @@ while draw < draws
   end
   alter vthp dc = $&vp
   alter vthn dc = $&vn
+
+  * input difference at which the decision flips, by bisection over +-150 mV
   let lo = -0.15
   let hi = 0.15
   let step = 0
@@ -89,13 +98,14 @@ while draw < draws
     end
     let step = step + 1
   end
-  let offset[draw + 1] = (lo + hi)/2
+  let offset[draw + 2] = (lo + hi)/2
   let draw = draw + 1
 end
 
 let check_gain = offset[0]/0.02
-print check_gain
-if abs(check_gain - 1) > 0.25
+let check_shift = -offset[1]/0.012
+print check_gain check_shift
+if abs(check_gain - 1) > 0.25 or abs(check_shift - 1) > 0.25
   echo "known-answer check failed"
   quit 1
 end
@@ -103,7 +113,7 @@ end
 let drawn = vector(draws)
 let index = 0
 while index < draws
-  let drawn[index] = offset[index + 1]
+  let drawn[index] = offset[index + 2]
   let index = index + 1
 end
 let slicer_offset_mean_mv = 1000*mean(drawn)
