@@ -77,11 +77,17 @@ have settled. Results are from the schematic with nominal devices.
    * - ``bench/supply_noise.sp``
      - ss_hot
      - 14.7
+   * - lane bench, whole slice with the PRBS
+     - ss_cold
+     - 1.8
 
 Note that the deck leaves out the real demux and divider waveforms, the decoders, any code
 change of the threshold DACs and the resistance of the on-die supply grid, and its
 transmitter sends two isolated pulses rather than the PRBS. The lane measures the supply
-of the whole slice with the PRBS running and is the figure that the specification holds.
+of the whole slice with the PRBS running, and that is the figure the specification holds.
+Its 1.8 mVpp at ss_cold (schematic, nominal devices, 128 symbols) shows that the
+allowance, which aligns every spike with the slicers' own, is pessimistic by a wide
+margin.
 
 Area
 ----
