@@ -1,242 +1,276 @@
-* tdac: 8-bit segmented current-steering threshold DAC
-.subckt tdac b7 b6 b5 b4 b3 b2 b1 b0 vbn vthp vthn vdd vss
+* tdac: 8-bit segmented current-steering threshold DAC, 6 unary and 2 binary bits
+.subckt tdac b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdd vss
 
-* Unary unit, steered to busa when sel is high and to busb when sel is low.
-* Each source instance has its own degeneration, so a 12 mV threshold offset
-* moves its current by about 6 %.
-.subckt unit sel busa busb vcs vdd vss
-Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=4 $ 4 fins: 69 nA per fin keeps Vgs near 0.19 V
-Nsource2 drain vcs source2 vss nmos_lvt l=20n nfin=4 $ second instance, so the unit averages two offsets
-Rsource1 source1 vss {590k*rscale} $ 0.16 V at 275 nA, leaving 0.1 V of drain headroom at the 0.3 V output floor at 125 C
-Rsource2 source2 vss {590k*rscale} $ same as Rsource1
-Nsteer busa sel drain vss nmos_lvt l=20n nfin=2 $ 2 fins: a few mV drop at 0.55 uA with 0.4 V of gate drive
-Npsteer busb sel drain vdd pmos_lvt l=20n nfin=2 $ 2 fins: 10 mV drop at a 0.3 V output, 7 nA leakage at ff_hot
+* Every source instance carries one LSB of current (69 nA at tt) and has its own
+* degeneration, so a 12 mV threshold shift moves it by 4 to 6 %. A unary unit is
+* four instances, and the binary bits are one and two instances.
+
+* unary unit, steered to busa when sel is high and to busb when selb is high
+.subckt unit sel selb busa busb vcs vss
+Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=1 $ 1 fin at 69 nA keeps Vgs low for 0.21 V across the resistor
+Nsource2 drain vcs source2 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
+Nsource3 drain vcs source3 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
+Nsource4 drain vcs source4 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
+Rsource1 source1 vss {3meg*rscale} $ 0.21 V at 69 nA, leaving 80 mV of drain headroom at the 0.31 V output floor of ss
+Rsource2 source2 vss {3meg*rscale} $ same as Rsource1
+Rsource3 source3 vss {3meg*rscale} $ same as Rsource1
+Rsource4 source4 vss {3meg*rscale} $ same as Rsource1
+Nsteera busa sel drain vss nmos_lvt l=20n nfin=1 $ NMOS on both sides, because an off PMOS leaks into the unit at ff_hot
+Nsteerb busb selb drain vss nmos_lvt l=20n nfin=1 $ same as Nsteera
 Cwire1 drain vss {wire*wirescale}
 Cwire2 source1 vss {wire*wirescale}
 Cwire3 source2 vss {wire*wirescale}
+Cwire4 source3 vss {wire*wirescale}
+Cwire5 source4 vss {wire*wirescale}
 .ends unit
 
-* column 7 unit, tied to its row bus
+* column 7 unit, tied to the bus of the row above
 .subckt source drain vcs vss
-Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Nsource2 drain vcs source2 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Rsource1 source1 vss {590k*rscale} $ same as a unit source
-Rsource2 source2 vss {590k*rscale} $ same as a unit source
+Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Nsource2 drain vcs source2 vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Nsource3 drain vcs source3 vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Nsource4 drain vcs source4 vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Rsource1 source1 vss {3meg*rscale} $ same as a unit source
+Rsource2 source2 vss {3meg*rscale} $ same as a unit source
+Rsource3 source3 vss {3meg*rscale} $ same as a unit source
+Rsource4 source4 vss {3meg*rscale} $ same as a unit source
 Cwire1 source1 vss {wire*wirescale}
 Cwire2 source2 vss {wire*wirescale}
+Cwire3 source3 vss {wire*wirescale}
+Cwire4 source4 vss {wire*wirescale}
 .ends source
 
+* thermometer of three bits, t(k) high when the value is at least k
+* t4 is the top bit itself and is not made here.
+.subckt therm a2 a1 a0 t1 t2 t3 t5 t6 t7 t1b t2b t3b t4b t5b t6b t7b vdd vss
+Np1a x1a a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, the code changes at most once a nanosecond
+Np1b x1b a1 x1a vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np1c t1b a0 x1b vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn1a t1b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn1b t1b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn1c t1b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np2a x2a a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np2b t2b a1 x2a vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn2a t2b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn2b t2b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np3a x3a a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np3b x3a a0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np3c t3b a2 x3a vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn3a t3b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn3b t3b a1 x3b vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn3c x3b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np4 t4b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn4 t4b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np5a t5b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np5b x5a a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np5c t5b a0 x5a vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn5a t5b a2 x5b vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn5b x5b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn5c x5b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np6a t6b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np6b t6b a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn6a t6b a2 x6a vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn6b x6a a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Np7a t7b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np7b t7b a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Np7c t7b a0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nn7a t7b a2 x7a vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn7b x7a a1 x7b vss nmos_lvt l=20n nfin=1 $ minimum size
+Nn7c x7b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+* true outputs
+Npi1 t1 t1b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni1 t1 t1b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npi2 t2 t2b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni2 t2 t2b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npi3 t3 t3b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni3 t3 t3b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npi5 t5 t5b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni5 t5 t5b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npi6 t6 t6b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni6 t6 t6b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npi7 t7 t7b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nni7 t7 t7b vss vss nmos_lvt l=20n nfin=1 $ minimum size
+
+Cwire1 x1a vss {wire*wirescale}
+Cwire2 x1b vss {wire*wirescale}
+Cwire3 x2a vss {wire*wirescale}
+Cwire4 x3a vss {wire*wirescale}
+Cwire5 x3b vss {wire*wirescale}
+Cwire6 x5a vss {wire*wirescale}
+Cwire7 x5b vss {wire*wirescale}
+Cwire8 x6a vss {wire*wirescale}
+Cwire9 x7a vss {wire*wirescale}
+Cwire10 x7b vss {wire*wirescale}
+Cwire11 t1 vss {wire*wirescale}
+Cwire12 t2 vss {wire*wirescale}
+Cwire13 t3 vss {wire*wirescale}
+Cwire14 t5 vss {wire*wirescale}
+Cwire15 t6 vss {wire*wirescale}
+Cwire16 t7 vss {wire*wirescale}
+Cwire17 t1b vss {wire*wirescale}
+Cwire18 t2b vss {wire*wirescale}
+Cwire19 t3b vss {wire*wirescale}
+Cwire20 t4b vss {wire*wirescale}
+Cwire21 t5b vss {wire*wirescale}
+Cwire22 t6b vss {wire*wirescale}
+Cwire23 t7b vss {wire*wirescale}
+.ends therm
+
 * load pair and output pole
-Rcommon vdd top {1.41k*rscale} $ drops 25 mV more at 17.5 uA to put the common mode at 0.50 V
-Rloadp top vthp {20k*rscale} $ 20k at 68.75 nA per LSB gives a 2.75 mV differential step
+* Current that is on flows into vthn, so a higher code raises vthp - vthn.
+Rcommon vdd top {1.36k*rscale} $ drops 24 mV more at 17.6 uA to put the common mode at 0.50 V
+Rloadp top vthp {20k*rscale} $ 20k at 69 nA per LSB gives a 2.76 mV differential step at tt
 Rloadn top vthn {20k*rscale} $ same as Rloadp
 Cpolep vthp vss {32f*cscale} $ 20k x 32 fF with the slicer gates is about 0.65 ns, 0.45 to 0.85 ns over corners
 Cpolen vthn vss {32f*cscale} $ same as Cpolep
+Cvcs vcs vss {100f*cscale} $ local decoupling against drain kicks when many units switch
 
-* row thermometer
-Nprow0a row0x b7 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, the code changes at most once a nanosecond
-Nprow0b row0b b6 row0x vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nrow0a row0b b7 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nrow0b row0b b6 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nprow0 row0 row0b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nrow0 row0 row0b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nprow1 row1b b7 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nrow1 row1b b7 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nprow2a row2b b7 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nprow2b row2b b6 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nrow2a row2b b7 row2x vss nmos_lvt l=20n nfin=1 $ minimum size
-Nrow2b row2x b6 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nprow2 row2 row2b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nrow2 row2 row2b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-* column thermometer, active low except column 3 (b5)
-Npcol0a col0x b5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol0b col0y b4 col0x vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol0c col0b b3 col0y vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol0a col0b b5 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol0b col0b b4 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol0c col0b b3 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Npcol1a col1x b5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol1b col1b b4 col1x vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol1a col1b b5 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol1b col1b b4 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Npcol2a col2x b4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol2b col2x b3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol2c col2b b5 col2x vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol2a col2b b5 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol2b col2b b4 col2y vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol2c col2y b3 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Npcol4a col4b b5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol4b col4x b4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol4c col4b b3 col4x vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol4a col4b b5 col4y vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol4b col4y b4 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol4c col4y b3 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Npcol5a col5b b5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol5b col5b b4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol5a col5b b5 col5y vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol5b col5y b4 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Npcol6a col6b b5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol6b col6b b4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Npcol6c col6b b3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Ncol6a col6b b5 col6y vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol6b col6y b4 col6z vss nmos_lvt l=20n nfin=1 $ minimum size
-Ncol6c col6z b3 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+* row and column thermometers
+Xrows b7 b6 b5 row1 row2 row3 row5 row6 row7 row1b row2b row3b row4b row5b row6b row7b vdd vss therm
+Xcolumns b4 b3 b2 col0 col1 col2 col4 col5 col6 col0b col1b col2b col3b col4b col5b col6b vdd vss therm
 
 * row buses
-* Bus r carries the low side of row r and the high side of row r+1, so one
-* switch pair per bus sends it to vthn once row r is full.
-Nbus0n vthn row0 bus0 vss nmos_lvt l=20n nfin=4 $ 4 fins: 4.4 uA of eight units with a few mV drop
-Nbus0p vthp row0b bus0 vss nmos_lvt l=20n nfin=4 $ same as Nbus0n
-Nbus1n vthn b7 bus1 vss nmos_lvt l=20n nfin=4 $ same as Nbus0n
-Nbus1p vthp row1b bus1 vss nmos_lvt l=20n nfin=4 $ same as Nbus0n
-Nbus2n vthn row2 bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0n
-Nbus2p vthp row2b bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0n
-Nbusn vthn vdd busn vss nmos_lvt l=20n nfin=4 $ always on, clamps like a row switch so every path gives the same unit drain voltage
-Nbusp vthp vdd busp vss nmos_lvt l=20n nfin=4 $ same as Nbusn
+* Row r steers its units between bus r (columns below the count) and bus r+1.
+* Bus k goes to vthn once at least k rows are full, so bus 0 is always on and
+* bus 8 always off. Their fixed switches give every path the same drop.
+Nbus0 vthn vdd bus0 vss nmos_lvt l=20n nfin=4 $ 4 fins: 2.2 uA of eight units with a few mV drop
+Nbus1n vthn row1 bus1 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus1p vthp row1b bus1 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus2n vthn row2 bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus2p vthp row2b bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus3n vthn row3 bus3 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus3p vthp row3b bus3 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus4n vthn b7 bus4 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus4p vthp row4b bus4 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus5n vthn row5 bus5 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus5p vthp row5b bus5 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus6n vthn row6 bus6 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus6p vthp row6b bus6 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus7n vthn row7 bus7 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus7p vthp row7b bus7 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus8 vthp vdd bus8 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 
-* unary array, 4 rows by 8 columns
+* unary array, 8 rows by 8 columns less the last unit
 * row 0
-Xunit00 col0b bus0 busn vcs vdd vss unit
-Xunit01 col1b bus0 busn vcs vdd vss unit
-Xunit02 col2b bus0 busn vcs vdd vss unit
-Xunit03 b5 busn bus0 vcs vdd vss unit
-Xunit04 col4b bus0 busn vcs vdd vss unit
-Xunit05 col5b bus0 busn vcs vdd vss unit
-Xunit06 col6b bus0 busn vcs vdd vss unit
-Xunit07 bus0 vcs vss source
+Xunit00 col0 col0b bus0 bus1 vcs vss unit
+Xunit01 col1 col1b bus0 bus1 vcs vss unit
+Xunit02 col2 col2b bus0 bus1 vcs vss unit
+Xunit03 b4 col3b bus0 bus1 vcs vss unit
+Xunit04 col4 col4b bus0 bus1 vcs vss unit
+Xunit05 col5 col5b bus0 bus1 vcs vss unit
+Xunit06 col6 col6b bus0 bus1 vcs vss unit
+Xunit07 bus1 vcs vss source
 
 * row 1
-Xunit10 col0b bus1 bus0 vcs vdd vss unit
-Xunit11 col1b bus1 bus0 vcs vdd vss unit
-Xunit12 col2b bus1 bus0 vcs vdd vss unit
-Xunit13 b5 bus0 bus1 vcs vdd vss unit
-Xunit14 col4b bus1 bus0 vcs vdd vss unit
-Xunit15 col5b bus1 bus0 vcs vdd vss unit
-Xunit16 col6b bus1 bus0 vcs vdd vss unit
-Xunit17 bus1 vcs vss source
+Xunit10 col0 col0b bus1 bus2 vcs vss unit
+Xunit11 col1 col1b bus1 bus2 vcs vss unit
+Xunit12 col2 col2b bus1 bus2 vcs vss unit
+Xunit13 b4 col3b bus1 bus2 vcs vss unit
+Xunit14 col4 col4b bus1 bus2 vcs vss unit
+Xunit15 col5 col5b bus1 bus2 vcs vss unit
+Xunit16 col6 col6b bus1 bus2 vcs vss unit
+Xunit17 bus2 vcs vss source
 
 * row 2
-Xunit20 col0b bus2 bus1 vcs vdd vss unit
-Xunit21 col1b bus2 bus1 vcs vdd vss unit
-Xunit22 col2b bus2 bus1 vcs vdd vss unit
-Xunit23 b5 bus1 bus2 vcs vdd vss unit
-Xunit24 col4b bus2 bus1 vcs vdd vss unit
-Xunit25 col5b bus2 bus1 vcs vdd vss unit
-Xunit26 col6b bus2 bus1 vcs vdd vss unit
-Xunit27 bus2 vcs vss source
+Xunit20 col0 col0b bus2 bus3 vcs vss unit
+Xunit21 col1 col1b bus2 bus3 vcs vss unit
+Xunit22 col2 col2b bus2 bus3 vcs vss unit
+Xunit23 b4 col3b bus2 bus3 vcs vss unit
+Xunit24 col4 col4b bus2 bus3 vcs vss unit
+Xunit25 col5 col5b bus2 bus3 vcs vss unit
+Xunit26 col6 col6b bus2 bus3 vcs vss unit
+Xunit27 bus3 vcs vss source
 
 * row 3
-Xunit30 col0b busp bus2 vcs vdd vss unit
-Xunit31 col1b busp bus2 vcs vdd vss unit
-Xunit32 col2b busp bus2 vcs vdd vss unit
-Xunit33 b5 bus2 busp vcs vdd vss unit
-Xunit34 col4b busp bus2 vcs vdd vss unit
-Xunit35 col5b busp bus2 vcs vdd vss unit
-Xunit36 col6b busp bus2 vcs vdd vss unit
+Xunit30 col0 col0b bus3 bus4 vcs vss unit
+Xunit31 col1 col1b bus3 bus4 vcs vss unit
+Xunit32 col2 col2b bus3 bus4 vcs vss unit
+Xunit33 b4 col3b bus3 bus4 vcs vss unit
+Xunit34 col4 col4b bus3 bus4 vcs vss unit
+Xunit35 col5 col5b bus3 bus4 vcs vss unit
+Xunit36 col6 col6b bus3 bus4 vcs vss unit
+Xunit37 bus4 vcs vss source
 
-* binary cells at the unit current density
-Nbit2a bit2 vcs sbit2a vss nmos_lvt l=20n nfin=2 $ half a unit: half the fins at twice the degeneration
-Nbit2b bit2 vcs sbit2b vss nmos_lvt l=20n nfin=2 $ second instance, as in the units
-Rbit2a sbit2a vss {1.18meg*rscale} $ twice a unit resistor, same 0.16 V drop
-Rbit2b sbit2b vss {1.18meg*rscale} $ same as Rbit2a
-Nbit2n busn b2 bit2 vss nmos_lvt l=20n nfin=1 $ 1 fin at 275 nA, the unit switch current density
-Npbit2p busp b2 bit2 vdd pmos_lvt l=20n nfin=1 $ same density as the unit switch
-Nbit1 bit1 vcs sbit1 vss nmos_lvt l=20n nfin=2 $ a quarter unit at the unit density
-Rbit1 sbit1 vss {1.18meg*rscale} $ same 0.16 V drop
-Nbit1n busn b1 bit1 vss nmos_lvt l=20n nfin=1 $ minimum size at 137 nA
-Npbit1p busp b1 bit1 vdd pmos_lvt l=20n nfin=1 $ minimum size at 137 nA
-Nbit0 bit0 vcs sbit0 vss nmos_lvt l=20n nfin=1 $ an eighth of a unit at the unit density
-Rbit0 sbit0 vss {2.36meg*rscale} $ same 0.16 V drop
-Nbit0n busn b0 bit0 vss nmos_lvt l=20n nfin=1 $ minimum size at 69 nA
-Npbit0p busp b0 bit0 vdd pmos_lvt l=20n nfin=1 $ minimum size at 69 nA
+* row 4
+Xunit40 col0 col0b bus4 bus5 vcs vss unit
+Xunit41 col1 col1b bus4 bus5 vcs vss unit
+Xunit42 col2 col2b bus4 bus5 vcs vss unit
+Xunit43 b4 col3b bus4 bus5 vcs vss unit
+Xunit44 col4 col4b bus4 bus5 vcs vss unit
+Xunit45 col5 col5b bus4 bus5 vcs vss unit
+Xunit46 col6 col6b bus4 bus5 vcs vss unit
+Xunit47 bus5 vcs vss source
 
-* replica of the load
-* The loop holds 2/7 of vdd across Rreplica. The replica carries two units, so
-* the step is vdd x Rload / (28 Rreplica) and rscale drops out.
-Rtop vdd tap {200k*rscale} $ 2/7 of vdd, 1 uA of divider current
-Rbottom tap vss {500k*rscale} $ tap at 0.50 V, the output common mode
-Rreplica vdd replica {177.8k*rscale} $ 0.2 V at 1.1 uA, trimmed to center the step in 2.6 to 2.9 mV over corners
-Nreplica1 replica vcs sreplica1 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Nreplica2 replica vcs sreplica2 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Nreplica3 replica vcs sreplica3 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Nreplica4 replica vcs sreplica4 vss nmos_lvt l=20n nfin=4 $ same as a unit source
-Rreplica1 sreplica1 vss {590k*rscale} $ same as a unit source
-Rreplica2 sreplica2 vss {590k*rscale} $ same as a unit source
-Rreplica3 sreplica3 vss {590k*rscale} $ same as a unit source
-Rreplica4 sreplica4 vss {590k*rscale} $ same as a unit source
+* row 5
+Xunit50 col0 col0b bus5 bus6 vcs vss unit
+Xunit51 col1 col1b bus5 bus6 vcs vss unit
+Xunit52 col2 col2b bus5 bus6 vcs vss unit
+Xunit53 b4 col3b bus5 bus6 vcs vss unit
+Xunit54 col4 col4b bus5 bus6 vcs vss unit
+Xunit55 col5 col5b bus5 bus6 vcs vss unit
+Xunit56 col6 col6b bus5 bus6 vcs vss unit
+Xunit57 bus6 vcs vss source
 
-* loop amplifier
-* Npdrive runs at twice the mirror density and Nsink matches Ntail, so the
-* first stage sits balanced and the loop has no systematic offset.
-Ntail tail vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin of the vbn bank: 3.1 uA
-Nref1 mirror tap tail vss nmos_lvt l=20n nfin=1 $ four 1-fin instances a side: the pair offset scales the full scale directly
-Nref2 mirror tap tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nref3 mirror tap tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nref4 mirror tap tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nsense1 stage1 replica tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nsense2 stage1 replica tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nsense3 stage1 replica tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Nsense4 stage1 replica tail vss nmos_lvt l=20n nfin=1 $ same as Nref1
-Npmirror mirror mirror vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin at 1.6 uA
-Npload stage1 mirror vdd vdd pmos_lvt l=20n nfin=1 $ same as Npmirror
-Npdrive vcs stage1 vdd vdd pmos_lvt l=20n nfin=2 $ twice Npload for 3.1 uA at the balanced gate voltage
-Nsink vcs vbn vss vss nmos_lvt l=20n nfin=1 $ 1 fin of the vbn bank: 3.1 uA
-Rzero stage1 zero {20k*rscale} $ above 1/gm of Npdrive, moves the zero into the left half plane
-Cmiller zero vcs {200f*cscale} $ first-stage pole well below the vcs pole
-Cvcs vcs vss {100f*cscale} $ holds vcs against drain kicks when many units switch
+* row 6
+Xunit60 col0 col0b bus6 bus7 vcs vss unit
+Xunit61 col1 col1b bus6 bus7 vcs vss unit
+Xunit62 col2 col2b bus6 bus7 vcs vss unit
+Xunit63 b4 col3b bus6 bus7 vcs vss unit
+Xunit64 col4 col4b bus6 bus7 vcs vss unit
+Xunit65 col5 col5b bus6 bus7 vcs vss unit
+Xunit66 col6 col6b bus6 bus7 vcs vss unit
+Xunit67 bus7 vcs vss source
+
+* row 7
+Xunit70 col0 col0b bus7 bus8 vcs vss unit
+Xunit71 col1 col1b bus7 bus8 vcs vss unit
+Xunit72 col2 col2b bus7 bus8 vcs vss unit
+Xunit73 b4 col3b bus7 bus8 vcs vss unit
+Xunit74 col4 col4b bus7 bus8 vcs vss unit
+Xunit75 col5 col5b bus7 bus8 vcs vss unit
+Xunit76 col6 col6b bus7 bus8 vcs vss unit
+
+* binary bits from instances equal to the unit's
+* Equal instances keep the same headroom as the units, so the bits and the unit
+* they hand over to lose the same current near the top of the range.
+Nbit1a bit1 vcs sbit1a vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Nbit1b bit1 vcs sbit1b vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Rbit1a sbit1a vss {3meg*rscale} $ same as a unit source
+Rbit1b sbit1b vss {3meg*rscale} $ same as a unit source
+Nbit0 bit0 vcs sbit0 vss nmos_lvt l=20n nfin=1 $ same as a unit source
+Rbit0 sbit0 vss {3meg*rscale} $ same as a unit source
+Nbit1n bus0 b1 bit1 vss nmos_lvt l=20n nfin=1 $ minimum size at 138 nA
+Nbit1p bus8 b1b bit1 vss nmos_lvt l=20n nfin=1 $ minimum size
+Nbit0n bus0 b0 bit0 vss nmos_lvt l=20n nfin=1 $ minimum size at 69 nA
+Nbit0p bus8 b0b bit0 vss nmos_lvt l=20n nfin=1 $ minimum size
+Npbit1 b1b b1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nnbit1 b1b b1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
+Npbit0 b0b b0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
+Nnbit0 b0b b0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
 
 * wire load
 Cwire1 top vss {wire*wirescale}
-Cwire2 row0x vss {wire*wirescale}
-Cwire3 row0b vss {wire*wirescale}
-Cwire4 row0 vss {wire*wirescale}
-Cwire5 row1b vss {wire*wirescale}
-Cwire6 row2b vss {wire*wirescale}
-Cwire7 row2x vss {wire*wirescale}
-Cwire8 row2 vss {wire*wirescale}
-Cwire9 col0x vss {wire*wirescale}
-Cwire10 col0y vss {wire*wirescale}
-Cwire11 col0b vss {wire*wirescale}
-Cwire12 col1x vss {wire*wirescale}
-Cwire13 col1b vss {wire*wirescale}
-Cwire14 col2x vss {wire*wirescale}
-Cwire15 col2y vss {wire*wirescale}
-Cwire16 col2b vss {wire*wirescale}
-Cwire17 col4x vss {wire*wirescale}
-Cwire18 col4y vss {wire*wirescale}
-Cwire19 col4b vss {wire*wirescale}
-Cwire20 col5y vss {wire*wirescale}
-Cwire21 col5b vss {wire*wirescale}
-Cwire22 col6y vss {wire*wirescale}
-Cwire23 col6z vss {wire*wirescale}
-Cwire24 col6b vss {wire*wirescale}
-Cwire25 bus0 vss {wire*wirescale}
-Cwire26 bus1 vss {wire*wirescale}
-Cwire27 bus2 vss {wire*wirescale}
-Cwire28 bit2 vss {wire*wirescale}
-Cwire29 sbit2a vss {wire*wirescale}
-Cwire30 sbit2b vss {wire*wirescale}
-Cwire31 bit1 vss {wire*wirescale}
-Cwire32 sbit1 vss {wire*wirescale}
-Cwire33 bit0 vss {wire*wirescale}
-Cwire34 sbit0 vss {wire*wirescale}
-Cwire35 tap vss {wire*wirescale}
-Cwire36 replica vss {wire*wirescale}
-Cwire37 sreplica1 vss {wire*wirescale}
-Cwire38 sreplica2 vss {wire*wirescale}
-Cwire39 sreplica3 vss {wire*wirescale}
-Cwire40 sreplica4 vss {wire*wirescale}
-Cwire41 tail vss {wire*wirescale}
-Cwire42 mirror vss {wire*wirescale}
-Cwire43 stage1 vss {wire*wirescale}
-Cwire44 vcs vss {wire*wirescale}
-Cwire45 zero vss {wire*wirescale}
-Cwire46 busn vss {wire*wirescale}
-Cwire47 busp vss {wire*wirescale}
+Cwire2 bus0 vss {wire*wirescale}
+Cwire3 bus1 vss {wire*wirescale}
+Cwire4 bus2 vss {wire*wirescale}
+Cwire5 bus3 vss {wire*wirescale}
+Cwire6 bus4 vss {wire*wirescale}
+Cwire7 bus5 vss {wire*wirescale}
+Cwire8 bus6 vss {wire*wirescale}
+Cwire9 bus7 vss {wire*wirescale}
+Cwire10 bus8 vss {wire*wirescale}
+Cwire11 bit1 vss {wire*wirescale}
+Cwire12 bit0 vss {wire*wirescale}
+Cwire13 b1b vss {wire*wirescale}
+Cwire14 b0b vss {wire*wirescale}
+Cwire15 sbit1a vss {wire*wirescale}
+Cwire16 sbit1b vss {wire*wirescale}
+Cwire17 sbit0 vss {wire*wirescale}
 .ends tdac
