@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-mismatch clean
+.PHONY: all lane test test-units test-measure test-dac test-mismatch clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -15,7 +15,7 @@ include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
-	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/txpwl.cpp
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
 $(BUILD)/obj/%.o: %.cpp
@@ -44,6 +44,15 @@ $(BUILD)/tests/test_mismatch: $(BUILD)/obj/tests/test_mismatch.o $(BUILD)/obj/to
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
+$(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/dac.o \
+		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o \
+		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-dac: $(BUILD)/tests/test_dac
+	$(BUILD)/tests/test_dac tests/cases
+
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
 	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
@@ -56,7 +65,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-mismatch test-prbs test-channel test-model test-logic
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-mismatch test-prbs test-channel test-model test-logic
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

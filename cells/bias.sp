@@ -1,4 +1,4 @@
-* bias: reference mirror for the CTLE tails and the threshold DACs
+* bias: reference mirror for the CTLE tails and the threshold DAC reference
 .subckt bias iref vbn_ctle vbn_dac vdd vss
 
 * reference diode
@@ -15,10 +15,10 @@ Npdiode pdiode pdiode vdd vdd pmos_lvt l=20n nfin=4   $ 6 uA per fin, same Vds a
 Npmirror vbn_dac pdiode vdd vdd pmos_lvt l=20n nfin=4   $ 1:1 copy into the DAC bank
 Cwpdiode pdiode vss {wire*wirescale}   $ wire estimate
 
-* DAC bank, the unit cells mirror from it
-Ndac1 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the DAC units copy
-Ndac2 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the DAC units copy
-Ndac3 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the DAC units copy
-Ndac4 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the DAC units copy
+* DAC bank, the shared reference's tail and sink mirror from it
+Ndac1 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the reference copies
+Ndac2 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the reference copies
+Ndac3 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the reference copies
+Ndac4 vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=2   $ fixed bank geometry the reference copies
 
 .ends bias

@@ -8,36 +8,37 @@
 Xterm inp inn vip vin cal_short vdd vss rx_term
 Xbias iref vbn_ctle vbn_dac vdd vss bias
 Xctle vip vin vop von vbn_ctle vdd vss ctle
+Xref vbn_dac vcs_dac vdd vss tdac_ref
 
 * clocks, one buffer a phase
 Xck0 ckp ck0 ck0b vdd vss ckbuf
 Xck1 ckn ck1 ck1b vdd vss ckbuf
 
 * phase 0 slicers, thresholds and latches
-Xdac0 code7 code6 code5 code4 code3 code2 code1 code0 vbn_dac vthp0 vthn0 vdd vss tdac
+Xdac0 code7 code6 code5 code4 code3 code2 code1 code0 vcs_dac vthp0 vthn0 vdd vss tdac
 Xsl0 vop von vthp0 vthn0 ck0 sp0 sn0 vdd vss slicer
 Xsr0 sn0 sp0 t0 tb0 vdd vss srlatch
-Xdac1 code15 code14 code13 code12 code11 code10 code9 code8 vbn_dac vthp1 vthn1 vdd vss tdac
+Xdac1 code15 code14 code13 code12 code11 code10 code9 code8 vcs_dac vthp1 vthn1 vdd vss tdac
 Xsl1 vop von vthp1 vthn1 ck0 sp1 sn1 vdd vss slicer
 Xsr1 sn1 sp1 t1 tb1 vdd vss srlatch
-Xdac2 code23 code22 code21 code20 code19 code18 code17 code16 vbn_dac vthp2 vthn2 vdd vss tdac
+Xdac2 code23 code22 code21 code20 code19 code18 code17 code16 vcs_dac vthp2 vthn2 vdd vss tdac
 Xsl2 vop von vthp2 vthn2 ck0 sp2 sn2 vdd vss slicer
 Xsr2 sn2 sp2 t2 tb2 vdd vss srlatch
-Xdac3 code31 code30 code29 code28 code27 code26 code25 code24 vbn_dac vthp3 vthn3 vdd vss tdac
+Xdac3 code31 code30 code29 code28 code27 code26 code25 code24 vcs_dac vthp3 vthn3 vdd vss tdac
 Xsl3 vop von vthp3 vthn3 ck0 sp3 sn3 vdd vss slicer
 Xsr3 sn3 sp3 t3 tb3 vdd vss srlatch
 
 * phase 1 slicers, thresholds and latches
-Xdac4 code39 code38 code37 code36 code35 code34 code33 code32 vbn_dac vthp4 vthn4 vdd vss tdac
+Xdac4 code39 code38 code37 code36 code35 code34 code33 code32 vcs_dac vthp4 vthn4 vdd vss tdac
 Xsl4 vop von vthp4 vthn4 ck1 sp4 sn4 vdd vss slicer
 Xsr4 sn4 sp4 t4 tb4 vdd vss srlatch
-Xdac5 code47 code46 code45 code44 code43 code42 code41 code40 vbn_dac vthp5 vthn5 vdd vss tdac
+Xdac5 code47 code46 code45 code44 code43 code42 code41 code40 vcs_dac vthp5 vthn5 vdd vss tdac
 Xsl5 vop von vthp5 vthn5 ck1 sp5 sn5 vdd vss slicer
 Xsr5 sn5 sp5 t5 tb5 vdd vss srlatch
-Xdac6 code55 code54 code53 code52 code51 code50 code49 code48 vbn_dac vthp6 vthn6 vdd vss tdac
+Xdac6 code55 code54 code53 code52 code51 code50 code49 code48 vcs_dac vthp6 vthn6 vdd vss tdac
 Xsl6 vop von vthp6 vthn6 ck1 sp6 sn6 vdd vss slicer
 Xsr6 sn6 sp6 t6 tb6 vdd vss srlatch
-Xdac7 code63 code62 code61 code60 code59 code58 code57 code56 vbn_dac vthp7 vthn7 vdd vss tdac
+Xdac7 code63 code62 code61 code60 code59 code58 code57 code56 vcs_dac vthp7 vthn7 vdd vss tdac
 Xsl7 vop von vthp7 vthn7 ck1 sp7 sn7 vdd vss slicer
 Xsr7 sn7 sp7 t7 tb7 vdd vss srlatch
 
@@ -60,6 +61,7 @@ Cw2 vop vss {wire*wirescale}
 Cw3 von vss {wire*wirescale}
 Cw4 vbn_ctle vss {wire*wirescale}
 Cw5 vbn_dac vss {wire*wirescale}
+Cw62 vcs_dac vss {wire*wirescale}
 Cw6 ck0 vss {wire*wirescale}
 Cw7 ck0b vss {wire*wirescale}
 Cw8 ck1 vss {wire*wirescale}

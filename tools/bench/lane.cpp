@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "corner.hpp"
+#include "dac.hpp"
 #include "measure.hpp"
 #include "spice.hpp"
 #include "prbs.hpp"
@@ -77,57 +78,15 @@ std::string code_sources(const std::array<int, slicers>& codes, double vdd) {
     return text;
 }
 
-// DAC transfer: one operating point a code, each from scratch, because a DC sweep
-// that carries the last code's solution fails to converge at the cold corners
+// DAC transfer of slicer 0 on nominal devices, from the dac bench's counter transient.
+// An operating point a code costs about 4 s with the shared reference in the deck.
 DacTransfer characterise_dac(const Corner& corner) {
-    std::string dir = make_folder(corner.dir, "dac");
-    std::string deck = "* collevel-rx threshold DAC transfer at " + corner.name + "\n";
-    deck += deck_preamble(corner, 1.0, false);
-    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
-    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
-    for (int b = 0; b < 8; ++b) {
-        std::string bit = std::to_string(b);
-        deck += "Vbit" + bit + " bitsrc" + bit + " 0 0\nRbit" + bit + " bitsrc" + bit + " b" + bit + " 100\n";
-    }
-    deck += "Xdac b7 b6 b5 b4 b3 b2 b1 b0 vbn_dac vthp vthn vdd 0 tdac\n";
-    deck += ".control\n"
-            "op\nlet supply = v(vdd)\nset opname = $curplot\nsetplot const\n"
-            "let supply = {$opname}.supply\ndestroy $opname\n"
-            "let code = 0\n"
-            "while code < 256\n"
-            "  reset\n  let rest = code\n  let weight = 128\n"
-            "  foreach bit 7 6 5 4 3 2 1 0\n"
-            "    let level = 0\n"
-            "    if rest ge weight\n      let level = supply\n      let rest = rest - weight\n    end\n"
-            "    alter vbit$bit dc = $&level\n    let weight = weight / 2\n"
-            "  end\n"
-            "  op\n  set opname = $curplot\n  setplot const\n"
-            "  let difference = {$opname}.v(vthp) - {$opname}.v(vthn)\n"
-            "  let common = ({$opname}.v(vthp) + {$opname}.v(vthn)) / 2\n"
-            "  echo dac $&code $&difference $&common\n"
-            "  destroy $opname\n  let code = code + 1\n"
-            "end\necho analysis_done\n.endc\n.end\n";
-    write_text(dir + "/dac.sp", deck);
-    run_ngspice(dir, "dac.sp", "dac.log");
-
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    DacRun run = run_dac_counter(corner, library, 0, "dac");
     DacTransfer dac;
-    dac.difference.assign(256, std::nan(""));
-    std::istringstream log(read_text(dir + "/dac.log"));
-    std::string line;
-    int seen = 0;
-    while (std::getline(log, line)) {
-        std::istringstream fields(line);
-        std::string word;
-        int code;
-        double difference, common;
-        if (!(fields >> word) || word != "dac") continue;
-        if (!(fields >> code >> difference >> common) || code < 0 || code > 255)
-            throw std::runtime_error("garbled DAC line: " + line);
-        dac.difference[code] = difference;
-        if (code == 128) dac.common_mode = common;
-        ++seen;
-    }
-    if (seen != 256) throw std::runtime_error("DAC transfer gave " + std::to_string(seen) + " of 256 codes");
+    dac.difference = run.transfer;
+    dac.common_mode = run.common_mode;
     return dac;
 }
 
@@ -568,6 +527,7 @@ int main(int argc, char** argv) {
     try {
         if (args.size() == 1 && args[0] == "lane") return collevel::lane(1.0, "lane");
         if (args.size() == 1 && args[0] == "lane_x2") return collevel::lane(2.0, "lane_x2");
+        if (args.size() == 1 && args[0] == "dac") return collevel::dac_bench();
         std::cerr << "usage: collevel_bench lane|lane_x2\n";
         return 2;
     } catch (const std::exception& error) {

@@ -1,0 +1,192 @@
+// collevel_bench dac: the threshold DAC over every code, nominal and draws 1 to 4
+#include "dac.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+#include "measure.hpp"
+#include "mismatch.hpp"
+
+namespace collevel {
+
+DacFigures dac_figures(const std::vector<double>& transfer) {
+    if (transfer.size() != dac_codes)
+        throw std::runtime_error("DAC transfer has " + std::to_string(transfer.size()) + " of 256 codes");
+    for (double v : transfer)
+        if (!std::isfinite(v)) throw std::runtime_error("DAC transfer holds a value that is not a number");
+
+    DacFigures figures;
+    figures.step = -INFINITY;
+    for (int code = 1; code < dac_codes; ++code) {
+        double step = transfer[code] - transfer[code - 1];
+        if (step < 0) ++figures.reversals;
+        figures.step = std::max(figures.step, step);
+    }
+    for (int code = 1; code < dac_codes; ++code)
+        if (std::fabs(transfer[code]) < std::fabs(transfer[figures.zero_code])) figures.zero_code = code;
+    figures.range_pos = transfer[dac_codes - 1] - transfer[figures.zero_code];
+    figures.range_neg = transfer[figures.zero_code] - transfer[0];
+    figures.lsb = (transfer[dac_codes - 1] - transfer[0]) / (dac_codes - 1);
+    return figures;
+}
+
+DacFigures worst_of(const std::vector<DacFigures>& figures) {
+    if (figures.empty()) throw std::runtime_error("no DAC transfers to compare");
+    DacFigures worst = figures.front();
+    for (const auto& f : figures) {
+        worst.reversals = std::max(worst.reversals, f.reversals);
+        worst.step = std::max(worst.step, f.step);
+        worst.range_pos = std::min(worst.range_pos, f.range_pos);
+        worst.range_neg = std::min(worst.range_neg, f.range_neg);
+        worst.lsb = std::max(worst.lsb, f.lsb);
+    }
+    return worst;
+}
+
+static std::string number_text(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string counter_sources(const CounterTiming& timing, double vdd) {
+    std::string text;
+    for (int bit = 7; bit >= 0; --bit) {
+        std::string b = std::to_string(bit);
+        text += "Vbit" + b + " bitsrc" + b + " 0 PWL(0 0";
+        for (int code = 1; code < dac_codes; ++code) {
+            int before = ((code - 1) >> bit) & 1, after = (code >> bit) & 1;
+            if (before == after) continue;
+            double at = timing.start + code * timing.hold;
+            text += "\n+ " + number_text(at) + " " + number_text(before * vdd) + " " + number_text(at + timing.edge) + " " +
+                    number_text(after * vdd);
+        }
+        text += ")\nRbit" + b + " bitsrc" + b + " b" + b + " 100\n";
+    }
+    return text;
+}
+
+std::vector<double> counter_transfer(const Table& table, const std::string& positive,
+                                     const std::string& negative, const CounterTiming& timing) {
+    const auto& t = table.column("time");
+    const auto& p = table.column(positive);
+    const auto& n = table.column(negative);
+    if (t.empty() || t.back() < timing.read_at(dac_codes - 1))
+        throw std::runtime_error("the counter transient ended before code 255 was read");
+    std::vector<double> transfer;
+    for (int code = 0; code < dac_codes; ++code) {
+        double at = timing.read_at(code);
+        transfer.push_back(sample_at(t, p, at) - sample_at(t, n, at));
+    }
+    return transfer;
+}
+
+}  // namespace collevel
+
+namespace collevel {
+namespace {
+
+// Five time constants of the output pole at the slowest corner (about 0.9 ns at ss)
+constexpr double hold_time = 4.5e-9;
+constexpr int draws = 4;
+
+std::string bench_deck(const Corner& corner, const CounterTiming& timing, const std::string& title) {
+    double stop = timing.read_at(dac_codes - 1) + 20e-12;
+    std::string deck = "* collevel-rx threshold DAC, " + title + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n";
+    deck += ".param wirescale=1\n";
+    // A 1 Gohm shunt lets the first operating point solve at ss_cold, where the thermal
+    // nodes of the idle source instances leave the matrix singular. It moves no code by
+    // more than 0.01 LSB, because the replica carries the same shunts.
+    deck += ".options method=gear reltol=1e-4 klu rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nVdddac vdddac 0 {vdd}\nVddref vddref 0 {vdd}\n";
+    deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+    deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
+    deck += counter_sources(timing, corner.vdd);
+    deck += "Xdac0 b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdddac 0 tdac\n";
+    deck += "* the slicer in reset as the load\n";
+    deck += "Vinput input 0 {0.5*vdd/0.7}\n";
+    deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
+    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
+        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    deck += ".tran " + number_text(timing.hold / 8) + " " + number_text(stop) + " 0 1n\n";
+    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+            "wrdata dac.txt v(vthp) v(vthn) i(vdddac) i(vddref)\necho analysis_done\n.endc\n.end\n";
+    return deck;
+}
+
+void print_figure(const std::string& name, double value) { std::cout << name << " = " << number_text(value) << "\n"; }
+
+}  // namespace
+
+DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& folder) {
+    CounterTiming timing;
+    timing.hold = hold_time;
+    std::string dir = make_folder(corner.dir, folder);
+    Draw draw;
+    draw.seed = seed;
+    // the bench's blocks draw as those of slicer 0 in the slice
+    draw.alias = {{"xbias", "xrx.xbias"}, {"xref", "xrx.xref"}, {"xdac0", "xrx.xdac0"}, {"xsl0", "xrx.xsl0"}};
+    std::string deck = bench_deck(corner, timing, seed == 0 ? "nominal devices" : "mismatch draw " + std::to_string(seed));
+    write_text(dir + "/dac.sp", flatten_deck(library, deck, draw));
+    run_ngspice(dir, "dac.sp", "dac.log");
+
+    Table table = read_wrdata(dir + "/dac.txt");
+    DacRun result;
+    result.transfer = counter_transfer(table, "v(vthp)", "v(vthn)", timing);
+    const auto& t = table.column("time");
+    double at = timing.read_at(128);
+    result.common_mode = 0.5 * (sample_at(t, table.column("v(vthp)"), at) + sample_at(t, table.column("v(vthn)"), at));
+    double dac_current = 0, reference_current = 0;
+    for (int code = 0; code < dac_codes; ++code) {
+        dac_current -= sample_at(t, table.column("i(vdddac)"), timing.read_at(code));
+        reference_current -= sample_at(t, table.column("i(vddref)"), timing.read_at(code));
+    }
+    result.dac_power = corner.vdd * dac_current / dac_codes;
+    result.reference_power = corner.vdd * reference_current / dac_codes;
+    return result;
+}
+
+int dac_bench() {
+    Corner corner = corner_from_environment();
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    for (const char* cell : {"bias", "tdac_ref", "tdac", "slicer"})
+        if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
+
+    std::vector<DacFigures> figures;
+    DacRun nominal;
+    for (int seed = 0; seed <= draws; ++seed) {
+        DacRun result = run_dac_counter(corner, library, seed, seed == 0 ? "dac_nominal" : "dac_draw" + std::to_string(seed));
+        DacFigures f = dac_figures(result.transfer);
+        std::string suffix = seed == 0 ? "_nominal" : "_draw" + std::to_string(seed);
+        print_figure("step_mv" + suffix, f.step * 1e3);
+        print_figure("range_pos_mv" + suffix, f.range_pos * 1e3);
+        print_figure("range_neg_mv" + suffix, f.range_neg * 1e3);
+        print_figure("reversals" + suffix, f.reversals);
+        print_figure("zero_code" + suffix, f.zero_code);
+        figures.push_back(f);
+        if (seed == 0) nominal = result;
+    }
+
+    DacFigures worst = worst_of(figures);
+    print_figure("reversals", worst.reversals);
+    print_figure("step_mv", worst.step * 1e3);
+    print_figure("range_pos_mv", worst.range_pos * 1e3);
+    print_figure("range_neg_mv", worst.range_neg * 1e3);
+    print_figure("lsb_mv", worst.lsb * 1e3);
+    print_figure("common_mode_v", nominal.common_mode);
+    print_figure("power_uw", (nominal.dac_power + nominal.reference_power / 8) * 1e6);
+    print_figure("reference_power_uw", nominal.reference_power * 1e6);
+    print_figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+}  // namespace collevel
