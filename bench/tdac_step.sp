@@ -3,16 +3,20 @@
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
 .include cells/tdac.sp
+.include cells/tdac_ref.sp
+.include cells/bias.sp
+.include cells/slicer.sp
+
+* A 1 Gohm shunt lets the operating point solve at ss_cold (see the dac bench).
+.options method=gear reltol=1e-4 klu rshunt=1e9
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* vbn from the bias bank: 4 x 2 fins carrying 25 uA
-Ibias 0 vbn 25u
-Nbank1 vbn vbn vss vss nmos_lvt l=20n nfin=2
-Nbank2 vbn vbn vss vss nmos_lvt l=20n nfin=2
-Nbank3 vbn vbn vss vss nmos_lvt l=20n nfin=2
-Nbank4 vbn vbn vss vss nmos_lvt l=20n nfin=2
+Iref 0 iref 50u
+Rref iref 0 100k
+Xbias iref vbn_ctle vbn_dac vdd vss bias
+Xref vbn_dac vcs vdd vss tdac_ref
 
 * code 127, 128 at 1 ns, 0 at 5 ns, 255 at 9 ns, 15 ps edges through 1k
 Vbit7 d7 0 pwl(0n 0 1n 0 1.015n {vdd} 5n {vdd} 5.015n 0 9n 0 9.015n {vdd})
@@ -32,26 +36,16 @@ Rb2 d2 b2 1k
 Rb1 d1 b1 1k
 Rb0 d0 b0 1k
 
-Xdac b7 b6 b5 b4 b3 b2 b1 b0 vbn vthp vthn vdd vss tdac
+Xdac b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdd vss tdac
 
-* slicer threshold pair, 4 x 4 fins a side
-* Sources sit at 0.25 V and drains 50 mV above. With no drain-source voltage the
-* idle devices leave a singular matrix, and an op can then pin vthp or vthn off
-* its value.
-Vdrain sd 0 0.3
-Vsource ss 0 0.25
-Nloadp1 sd vthp ss vss nmos_lvt l=20n nfin=4
-Nloadp2 sd vthp ss vss nmos_lvt l=20n nfin=4
-Nloadp3 sd vthp ss vss nmos_lvt l=20n nfin=4
-Nloadp4 sd vthp ss vss nmos_lvt l=20n nfin=4
-Nloadn1 sd vthn ss vss nmos_lvt l=20n nfin=4
-Nloadn2 sd vthn ss vss nmos_lvt l=20n nfin=4
-Nloadn3 sd vthn ss vss nmos_lvt l=20n nfin=4
-Nloadn4 sd vthn ss vss nmos_lvt l=20n nfin=4
+* the slicer in reset as the load
+Vinput input 0 {0.5*vdd/0.7}
+Xslicer input input vthp vthn vss outp outn vdd vss slicer
 
 Cwp vthp vss {wire*wirescale}
 Cwn vthn vss {wire*wirescale}
-Cwb vbn vss {wire*wirescale}
+Cwb vbn_dac vss {wire*wirescale}
+Cwc vcs vss {wire*wirescale}
 Cw7 b7 vss {wire*wirescale}
 Cw6 b6 vss {wire*wirescale}
 Cw5 b5 vss {wire*wirescale}

@@ -1,0 +1,179 @@
+Threshold DAC
+=============
+
+Each slicer's threshold pair is driven by its own 8-bit current-steering DAC
+(``cells/tdac.sp``). The DAC steers 255 equal source instances of one LSB each between
+two 20 kΩ loads, so that vthp − vthn runs from about −350 mV at code 0 to +350 mV at code
+255. The slicer's threshold gain is 1.00, so this difference is the threshold at the
+slicer input. A higher code moves current into vthn and raises the threshold. One
+reference (``cells/tdac_ref.sp``) sets the instance current for all eight DACs.
+
+Segmentation
+------------
+
+The six upper bits drive a unary array of 63 units of four LSB. Each unit is four source
+instances with a pair of NMOS steering switches. The two lower bits are plain binary
+cells of two instances and one instance. Every instance in the DAC is the same device at
+the same current, 69 nA at tt, with its own 3 MΩ degeneration resistor (0.21 V).
+
+The units sit in eight rows of eight, less the last one. Row r steers its units between
+bus r and bus r+1 according to the column count, and bus k goes to vthn once at least k
+rows are full. A unit therefore only needs its column line, and each row needs one switch
+pair for its bus. The row and column thermometers are decoded in the cell from the binary
+code, because ``rx_top`` keeps an 8-bit binary code for each DAC.
+
+As an example, code 37 (unary count 9, binary 1) fills row 0, turns on the first unit of
+row 1 through bus 1, and puts one binary instance on bus 0. Going to code 40 (unary count
+10, binary 0) is a major carry: the second unit of row 1 turns on and the three binary
+instances turn off.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Use
+   * - tdac
+     - b7 … b0
+     - binary code from the logic, b7 the most significant bit
+   * - tdac
+     - vcs
+     - gate line of every source instance, from tdac_ref
+   * - tdac
+     - vthp, vthn
+     - outputs to the slicer's threshold pair, 32 fF each to ground
+   * - tdac_ref
+     - vbn
+     - tail bias of the loop amplifier, from bias (vbn_dac)
+   * - tdac_ref
+     - vcs
+     - gate line shared by the eight DACs
+
+Step mismatch
+-------------
+
+A degenerated source instance moves its current by r for a 12 mV threshold shift. We
+measured r = 4.8 % (ss_hot), 5.0 % (tt) and 5.1 % (ff_cold) at the design point of 69 nA
+and 0.21 V across the resistor (schematic, one instance against one shifted by 12 mV in
+an instance deck at each of the three corners). The first cut ran its instances at 0.16 V, where r is
+about 6 %. We could not go further, because an instance that is on sits below vthn, which
+falls to 0.31 V at the top code at ss, and the instance needs about 80 mV across it.
+
+A unit of weight w LSB built from k instances gives a major-carry step with
+σ ≈ r·w·√(2/k) LSB when the binary cells are counted like one more unit. Here the binary
+cells hold three instances, so the carry from 4n+3 to 4n+4 has σ = r·√(4 + 3) = 2.65 r.
+
+.. list-table:: Major-carry step against segmentation (r = 5 %)
+   :header-rows: 1
+
+   * - Unary weight w (LSB)
+     - Instances k a unit
+     - Source instances
+     - Carry σ (LSB)
+   * - 8 (first cut, r = 6 %)
+     - 2
+     - 63
+     - 0.48 by the formula, 0.34 to 0.40 measured
+   * - 4 (this design)
+     - 4
+     - 255
+     - 0.13
+   * - 4
+     - 8
+     - 507
+     - 0.11
+   * - 2
+     - 2
+     - 255
+     - 0.09, with 127 steering pairs and a 7-bit decode
+
+The step must stay at or below 4 mV at ff, where the nominal LSB is about 2.91 mV. That
+leaves 1.09 mV, or 0.37 LSB, for mismatch. With σ = 0.13 LSB this is 2.8σ, which is about
+the expected largest of 63 carries on each of four draws. The w = 4, k = 4 array is
+therefore a close fit rather than a safe one. The two rows of the table that would give
+margin need about 250 more transistors a DAC.
+
+Full scale
+----------
+
+The reference holds 3/7 of VDD across ``Rreplica`` with a loop around 64 replica
+instances, which are the same device and resistor as the DAC's. Each instance then
+carries VDD × 3/7 / (64 · Rreplica), and the DAC step is 2 · Rload · VDD × 3/7 /
+(64 · Rreplica). Resistor spread cancels in Rload / Rreplica, so only VDD moves the
+step (2.62 mV at ss against 2.91 mV at ff).
+
+The full-scale error σ_FS comes from three places:
+
+* the loop amplifier's input offset, with 48 instances a side (2.5 mV) and eight
+  degenerated load instances a side (1.9 mV referred to the input), about 3.1 mV against
+  0.30 V, so 1.0 %
+* the 64 replica instances, r / √64 = 0.6 %
+* the DAC's own 255 instances, r / √255 = 0.3 %
+
+Together σ_FS ≈ 1.2 %. The reach must hold on a draw that errs low, so the nominal reach
+at ss must be at least 320 × (1 + 2.5 σ_FS) = 330 mV on either side of the zero code.
+Rreplica (66.95 kΩ) is set for a nominal LSB of 2.62 mV at ss_hot, which gives 332 mV.
+
+Common mode and pole
+--------------------
+
+The loads hang from a common resistor (1.36 kΩ) to VDD. The common mode is
+VDD − Itotal · (Rcommon + Rload/2), and Itotal is a fixed fraction of VDD over a
+resistance, so the common mode is a fixed fraction of VDD (0.50 V at tt). It does not
+move with the code, because the total current is the same at every code. A full-scale
+error of 1.2 % moves it by about 2 mV.
+
+The 32 fF on each output with the 20 kΩ load and the slicer's gates gives a pole of about
+0.65 ns at tt, which hides the decoder's glitches when a code changes.
+
+Cost in the lane
+----------------
+
+.. list-table:: Transistors
+   :header-rows: 1
+
+   * - Part
+     - One DAC
+     - Reference
+   * - Source instances
+     - 255
+     - 64
+   * - Steering switches (56 units, 2 binary cells)
+     - 116
+     -
+   * - Row bus switches
+     - 16
+     -
+   * - Row and column thermometers
+     - 92
+     -
+   * - Binary inverters
+     - 4
+     -
+   * - Loop amplifier
+     -
+     - 130
+   * - Total
+     - 483
+     - 194
+
+Each transistor in the slice costs about 0.63 CPU-s in one lane run, CI runs the lane
+ten times, and there are eight DACs, so one transistor of the DAC costs about 50 CPU-s of
+CI. The first cut had 199 transistors a DAC including its own replica loop. The eight
+DACs and the reference now hold 4,058 transistors against 1,592, which adds about
+1,550 CPU-s (26 CPU-min) to each lane run and about 260 CPU-min to CI. The lane grows from
+2,540 to 5,006 transistors.
+
+The dac bench
+-------------
+
+``collevel_bench dac`` runs at each corner. It places the bias, the reference, one DAC and
+a slicer in reset as its load, and counts through the 256 codes with a transient that
+holds each code for 4.5 ns (five time constants of the slowest pole). The transfer is
+read at the end of every hold. It does this on nominal devices and on mismatch draws 1
+to 4, where every transistor gets its own delvtrand (σ = 12 mV) keyed by the path it has
+as slicer 0's DAC in the slice. It prints the worst of the five: reversals, step_mv,
+range_pos_mv, range_neg_mv and lsb_mv, with each draw's own figures beside them.
+
+The zero code is the code whose threshold is nearest 0 V, and the reach is measured from
+it up to code 255 and down to code 0.
