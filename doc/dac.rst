@@ -162,7 +162,7 @@ ten times, and there are eight DACs, so one transistor of the DAC costs about 50
 CI. The first cut had 199 transistors a DAC including its own replica loop. The eight
 DACs and the reference now hold 4,058 transistors against 1,592, which adds about
 1,550 CPU-s (26 CPU-min) to each lane run and about 260 CPU-min to CI. The lane grows from
-2,540 to 5,006 transistors.
+2,570 to 5,036 transistors (counted on the flattened ``rx_top``).
 
 The dac bench
 -------------
