@@ -8,7 +8,7 @@
 .include cells/slicer.sp
 
 * A 1 Gohm shunt lets the operating point solve at ss_cold (see the dac bench).
-.options method=gear reltol=1e-4 klu rshunt=1e9
+.options method=trap reltol=1e-4 klu rshunt=1e9
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -104,7 +104,7 @@ std::string bench_deck(const Corner& corner, const CounterTiming& timing, const 
     // A 1 Gohm shunt lets the first operating point solve at ss_cold, where the thermal
     // nodes of the idle source instances leave the matrix singular. It moves no code by
     // more than 0.01 LSB, because the replica carries the same shunts.
-    deck += ".options method=gear reltol=1e-4 klu rshunt=1e9\n";
+    deck += ".options method=trap reltol=1e-4 klu rshunt=1e9\n";
     deck += "Vdd vdd 0 {vdd}\nVdddac vdddac 0 {vdd}\nVddref vddref 0 {vdd}\n";
     deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
     deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
@@ -135,8 +135,21 @@ DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, i
     // the bench's blocks draw as those of slicer 0 in the slice
     draw.alias = {{"xbias", "xrx.xbias"}, {"xref", "xrx.xref"}, {"xdac0", "xrx.xdac0"}, {"xsl0", "xrx.xsl0"}};
     std::string deck = bench_deck(corner, timing, seed == 0 ? "nominal devices" : "mismatch draw " + std::to_string(seed));
-    write_text(dir + "/dac.sp", flatten_deck(library, deck, draw));
-    run_ngspice(dir, "dac.sp", "dac.log");
+    std::string flat = flatten_deck(library, deck, draw);
+    write_text(dir + "/dac.sp", flat);
+    try {
+        run_ngspice(dir, "dac.sp", "dac.log");
+    } catch (const std::exception&) {
+        // Now and then a device goes to NaN in the middle of the count (draw 2 at ff_cold
+        // stopped at code 245 with gear steps), so a failed count runs once more with the
+        // other integration method.
+        std::rename((dir + "/dac.log").c_str(), (dir + "/dac_trap.log").c_str());
+        size_t method = flat.find("method=trap");
+        if (method == std::string::npos) throw;
+        flat.replace(method, 11, "method=gear");
+        write_text(dir + "/dac_gear.sp", flat);
+        run_ngspice(dir, "dac_gear.sp", "dac.log");
+    }
 
     Table table = read_wrdata(dir + "/dac.txt");
     DacRun result;
