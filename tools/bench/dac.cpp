@@ -102,8 +102,8 @@ std::string bench_deck(const Corner& corner, const CounterTiming& timing, const 
     deck += ".include \"" + corner.header + "\"\n";
     deck += ".param wirescale=1\n";
     // A 1 Gohm shunt lets the first operating point solve at ss_cold, where the thermal
-    // nodes of the idle source instances leave the matrix singular. It moves no code by
-    // more than 0.01 LSB, because the replica carries the same shunts.
+    // nodes of the source instances leave the matrix singular. It takes under 1 nA from
+    // any node, against 69 nA in one source instance.
     deck += ".options method=trap reltol=1e-4 klu rshunt=1e9\n";
     deck += "Vdd vdd 0 {vdd}\nVdddac vdddac 0 {vdd}\nVddref vddref 0 {vdd}\n";
     deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
