@@ -23,9 +23,9 @@ pair for its bus. The row and column thermometers are decoded in the cell from t
 code, because ``rx_top`` keeps an 8-bit binary code for each DAC.
 
 As an example, code 37 (unary count 9, binary 1) fills row 0, turns on the first unit of
-row 1 through bus 1, and puts one binary instance on bus 0. Going to code 40 (unary count
-10, binary 0) is a major carry: the second unit of row 1 turns on and the three binary
-instances turn off.
+row 1 through bus 1, and puts one binary instance on bus 0. Going from code 39 (unary
+count 9, binary 3) to code 40 (unary count 10, binary 0) is a major carry: the second unit
+of row 1 turns on and the three binary instances turn off.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -54,9 +54,9 @@ Step mismatch
 
 A degenerated source instance moves its current by r for a 12 mV threshold shift. We
 measured r = 4.8 % (ss_hot), 5.0 % (tt) and 5.1 % (ff_cold) at the design point of 69 nA
-and 0.21 V across the resistor (schematic, one instance against one shifted by 12 mV in
-an instance deck at each of the three corners). The first cut ran its instances at 0.16 V, where r is
-about 6 %. We could not go further, because an instance that is on sits below vthn, which
+and 0.21 V across the resistor (schematic, one instance against one shifted by 12 mV,
+in a single-device deck at each of the three corners). The first cut ran its instances
+at 0.16 V, where r is about 6 %. We could not go further, because an instance that is on sits below vthn, which
 falls to 0.31 V at the top code at ss, and the instance needs about 80 mV across it.
 
 A unit of weight w LSB built from k instances gives a major-carry step with
@@ -112,7 +112,8 @@ The full-scale error σ_FS comes from three places:
 
 Together σ_FS ≈ 1.2 %. The reach must hold on a draw that errs low, so the nominal reach
 at ss must be at least 320 × (1 + 2.5 σ_FS) = 330 mV on either side of the zero code.
-Rreplica (66.95 kΩ) is set for a nominal LSB of 2.62 mV at ss_hot, which gives 332 mV.
+Rreplica (66.95 kΩ) is set for a nominal LSB of 2.63 mV at ss_hot, which gives 334 mV
+on the shorter side.
 
 Common mode and pole
 --------------------
@@ -177,3 +178,44 @@ range_pos_mv, range_neg_mv and lsb_mv, with each draw's own figures beside them.
 
 The zero code is the code whose threshold is nearest 0 V, and the reach is measured from
 it up to code 255 and down to code 0.
+
+Results
+-------
+
+The figures below come from one run of ``collevel_bench dac`` at each corner (schematic,
+20 December). Every figure is the worst of nominal devices and draws 1
+to 4, except the common mode and power, which are nominal. Power is one DAC plus an
+eighth of the reference.
+
+.. list-table:: Worst of five at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Reversals
+     - Reach above (mV)
+     - Reach below (mV)
+     - LSB (mV)
+     - Common mode (V)
+     - Power (µW)
+     - CPU (s)
+@@CORNERS@@
+
+.. list-table:: Largest step on each draw (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Nominal
+     - Draw 1
+     - Draw 2
+     - Draw 3
+     - Draw 4
+@@DRAWS@@
+
+The largest steps sit at the carries into a new row (31 to 32, 63 to 64) and at unit
+carries where one unit came out strong, as the carry arithmetic predicts. No draw has a
+reversal, and the smallest step anywhere is about 1.6 mV. The smallest reach is at ss,
+where draw 3 loses about 3 % of the nominal full scale.
+
+Operating points at codes 31 and 32 on draw 1 at ff_cold give a step of 3.716 mV, against
+3.722 mV from the count, so a 4.5 ns hold reads the transfer within 0.01 mV.
