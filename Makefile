@@ -14,7 +14,7 @@ include tools/tools.mk
 include model/model.mk
 
 # lane bench
-BENCH_SOURCES := tools/bench/lane.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
+BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
 	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
