@@ -80,12 +80,16 @@ have settled. Results are from the schematic with nominal devices.
    * - lane bench, whole slice with the PRBS
      - ss_cold
      - 1.8
+   * - lane bench, whole slice with the PRBS
+     - ss_hot
+     - 1.6
 
 Note that the deck leaves out the real demux and divider waveforms, the decoders, any code
 change of the threshold DACs and the resistance of the on-die supply grid, and its
 transmitter sends two isolated pulses rather than the PRBS. The lane measures the supply
 of the whole slice with the PRBS running, and that is the figure the specification holds.
-Its 1.8 mVpp at ss_cold (schematic, nominal devices, 128 symbols) shows that the
+Its 1.8 mVpp at ss_cold and 1.6 mVpp at ss_hot (schematic, nominal devices, 128 symbols)
+show that the
 allowance, which aligns every spike with the slicers' own, is pessimistic by a wide
 margin.
 
