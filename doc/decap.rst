@@ -89,9 +89,8 @@ change of the threshold DACs and the resistance of the on-die supply grid, and i
 transmitter sends two isolated pulses rather than the PRBS. The lane measures the supply
 of the whole slice with the PRBS running, and that is the figure the specification holds.
 Its 1.8 mVpp at ss_cold and 1.6 mVpp at ss_hot (schematic, nominal devices, 128 symbols)
-show that the
-allowance, which aligns every spike with the slicers' own, is pessimistic by a wide
-margin.
+show that the allowance, which aligns every spike with the slicers' own, is pessimistic
+by a wide margin.
 
 Area
 ----
