@@ -74,8 +74,8 @@ shunts of 100 GΩ, 1 GΩ and 100 MΩ in turn for its starting point. A singular-
 warning inside gmin stepping is no longer taken as a failed run, because ngspice
 recovers from it; an error, an aborted analysis or a missing end marker still is.
 
-Logic, model and lane bench
----------------------------
+Front end, logic, model and lane bench
+--------------------------------------
 
 Model binary not relinked after the logic changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -205,3 +205,48 @@ The aperture deck took kickback for the input step
 With a 20 mV step, the first zero crossing of the slicer input came from kickback at an
 earlier clock edge, and the deck reported an aperture of -475 ps. The deck now finds the
 source's own step first and searches for the input's crossing from 5 ps before it.
+
+Mirrored CTLE tails spread the outer level over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With tails mirrored from vbn_ctle, the CTLE current stayed fixed while its load resistors
+moved with rscale, and the termination moved the input swing the same way. Retuning the
+shelf and zero alone gave L from 115 to 191 mV over the corners (AC estimate), a ratio of
+1.66 against the 1.33 that the 150 to 200 mV window allows. The tails are now resistors,
+and the centre tap of rx_term sits at half of vdd, so the CTLE current falls at ss and
+rises at ff. The pulse deck now gives L from 154 to 195 mV.
+
+CTLE output common mode moved the slicer's threshold gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A retune with 265 Ω loads put the CTLE output at 0.55 V, 50 mV above the threshold DAC's
+common mode. The slicer's signal pair then had more gain than its threshold pair, and
+the threshold gain G fell to 0.84 (``bench/slicer_offset.sp`` known-answer case), which
+would have cut the DAC's reach at the slicer input by the same factor. The loads are now
+322 Ω with more degeneration and a one-third input tap, which brings the output back to
+0.51 V at tt and G to 0.95.
+
+Balanced operating point stalled the pulse transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse deck's operating point leaves every slicer and latch balanced while the clock
+buffers rest at mid-rail. At tt, after the CTLE retune, the transient then started with
+35 fs steps and had reached only 7 ps after 140 CPU s. Setting vthp 1 mV above vthn makes
+the operating point pick a side, and the run takes 40 to 55 CPU s at every corner. The
+±3 pulse pair cancels the offset it adds.
+
+Pulse source with a zero width held its peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The demux allowance in the supply noise deck was first written as ngspice ``pulse``
+sources with a pulse width of 0. ngspice takes a zero width as the default, which is the
+whole run, so the spike became a 5.6 mA step, the slice drew 10.5 mW and the supply
+showed 9.7 mVpp of package ringing. The sources now have a 0.1 ps flat top.
+
+Instance parameter by name in a control loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the mismatch loops, ``alter @n.xctle.$device[delvtrand] = value`` was not expanded and
+left every draw at zero. The form ``alter n.xctle.$device delvtrand = value`` works, and
+each offset deck now starts with a known-answer case that fails the run if the shift did
+not reach the devices.
