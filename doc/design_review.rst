@@ -34,37 +34,40 @@ First review of the plan
      - breaks the lane at ss
      - Gain calibration in acquisition: each outer slicer measures its own level
        (ACQ_HI, ACQ_LO). Matched devices split into four instances.
-     - pending: ACQ_HI and ACQ_LO in the logic, the trim bench and the lane at ss on
-       draw 1.
+     - The logic bench's case with unequal DAC gains in a phase (``build/model/logic_bench``).
+       Pending: the lane at ss on draw 1.
    * - 3
      - Input, threshold, latch and CTLE pairs give 27 to 31 mV of offset, so the level
        plus four sigma exceeds the DAC's reach.
      - degrades margin
      - Every matched device from at least four instances, L window 150 to 200 mV, and
        L_max + 4σ ≤ 127 × the smallest step.
-     - partly open: the first cut measures 22 mV σ for the CTLE and 21 mV σ for the
-       slicer at tt (20 draws each, block decks). See the note on offset below.
+     - ``bench/ctle_offset.sp`` and ``bench/slicer_offset.sp`` at tt, 20 draws each:
+       6.8 mV σ (CTLE, resistive tails, 16 instances a side) and 15.8 mV σ (slicer),
+       17.2 mV combined, so L + 4σ is 264 mV at tt against 304 mV. The trim bench
+       prints the headroom on draws 1 to 4.
    * - 4
      - The level loop integrates while its code is clamped, so L climbs away and
        tracking freezes with errors.
      - breaks the lane
      - L frozen in the clamping direction while any code of its phase is clamped,
        accumulator clamped, saturation flag at the end of acquisition.
-     - ``make test-model``: the clamp holds L and sets sat. SAT_FAIL waits for the
-       sequencer.
+     - ``make test-model`` (the clamp holds L), and the logic bench's level beyond the
+       error DAC's reach, which must end in SAT_FAIL.
    * - 5
      - A calibration end check at r ± 1 lies inside the slicer's noise band, so a
        healthy slicer fails most of the time.
      - blocks logic_bench
      - Check at r ± 3 codes by the fraction of ones, and model near-threshold decisions
        as Φ(d/σn).
-     - Φ(d/σn) is in the model (``make test-model``). The check itself is pending with
-       offset calibration.
+     - Φ(d/σn) is in the model (``make test-model``), and the logic bench's nominal case
+       and offsets of known sign calibrate every slicer without a cal_fail.
    * - 6
      - CAL_FAIL is unreachable because the search always ends before the time-out.
      - blocks logic_bench's failure case
      - CAL_FAIL at the end of CAL when any cal_fail bit is set.
-     - pending: offset calibration and the bring-up sequencer.
+     - The logic bench's slicer offsets beyond the DAC's range, which must end in
+       CAL_FAIL.
    * - 7
      - A short across the termination leaves ±23 mV of the live transmitter at the
        slicers during calibration.
@@ -72,7 +75,8 @@ First review of the plan
      - Series switches between termination and CTLE open in calibration, with the CTLE
        side shorted to its common mode.
      - ``bench/ctle.sp`` prints the feedthrough with cal_short high (below −115 dB at
-       every corner on nominal devices). A live-transmitter calibration run is pending.
+       every corner on nominal devices). The logic bench calibrates with the
+       transmitter live through a feedthrough of 0.02, and the model passes up to 0.035.
    * - 8
      - The model has no CTLE offset, so its codes miss it on the lane.
      - breaks the lane on a typical draw
@@ -85,14 +89,16 @@ First review of the plan
      - breaks the lane at ss
      - DAC output common mode set by design. An attenuating shelf in the termination
        passes 0.4 of the low-frequency swing, so the gates see about ±80 mV a pin.
-     - ``bench/ctle.sp`` rlm at five corners (0.963 worst, ss_hot), and the lane prints
-       rlm from its own samples.
+     - ``bench/ctle.sp`` rlm at five corners (0.980 worst, ss_cold, with the retuned
+       front end), and the lane prints rlm from its own samples. The model takes the
+       CTLE's large-signal curve from the model bench.
    * - 10
      - Binary cells switch before unary ones, so a code change glitches 15 codes low
        for tens of ps.
      - breaks the lane in tracking
      - A pole of 0.3 to 1 ns on vthp and vthn.
-     - ``bench/tdac_step.sp``. The model's DAC pole is pending.
+     - ``bench/tdac_step.sp``, and the model's DAC pole (``dac_pole_ps``, measured by the
+       model bench).
    * - 11
      - With the threshold pair in parallel, the offset moves with the threshold.
      - degrades margin at ss
