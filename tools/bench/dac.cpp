@@ -129,6 +129,8 @@ void print_figure(const std::string& name, double value) { std::cout << name << 
 DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& folder) {
     CounterTiming timing;
     timing.hold = hold_time;
+    for (const char* cell : {"bias", "tdac_ref", "tdac", "slicer"})
+        if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
     std::string dir = make_folder(corner.dir, folder);
     Draw draw;
     draw.seed = seed;
@@ -171,8 +173,6 @@ int dac_bench() {
     Corner corner = corner_from_environment();
     SubcircuitLibrary library;
     library.add_file(corner.netlist);
-    for (const char* cell : {"bias", "tdac_ref", "tdac", "slicer"})
-        if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
 
     std::vector<DacFigures> figures;
     DacRun nominal;
