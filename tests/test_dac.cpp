@@ -139,6 +139,13 @@ int main(int argc, char** argv) {
     check("a transient that ends early fails", throws([&] { counter_transfer(cut, "v(p)", "v(n)", timing); }));
     check("a missing vector fails", throws([&] { counter_transfer(table, "v(vthp)", "v(n)", timing); }));
 
+    // a netlist without the reference cell fails before any simulation
+    SubcircuitLibrary library;
+    library.add_text(".subckt bias iref vbn_ctle vbn_dac vdd vss\n.ends bias\n", "test");
+    Corner corner;
+    corner.name = "tt";
+    check("a netlist without tdac_ref fails", throws([&] { run_dac_counter(corner, library, 0, "dac"); }));
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }
