@@ -124,8 +124,11 @@ resistance, so the common mode is a fixed fraction of VDD (0.50 V at tt). It doe
 move with the code, because the total current is the same at every code. A full-scale
 error of 1.2 % moves it by about 2 mV.
 
-The 32 fF on each output with the 20 kΩ load and the slicer's gates gives a pole of about
-0.65 ns at tt, which hides the decoder's glitches when a code changes.
+The 32 fF on each output with the 20 kΩ load and the slicer's gates sets the output pole.
+On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices) its time
+constant is 0.63 ns at tt, 0.81 ns at ss_hot and 0.46 ns at ff_cold. The pole hides most
+of the decoder's glitch when a code changes: going from 127 to 128 the output still moves
+3.6 mV at tt (3.3 mV at ss_hot, 3.8 mV at ff_cold) before it settles, about 1.3 LSB.
 
 Cost in the lane
 ----------------
@@ -199,7 +202,51 @@ eighth of the reference.
      - Common mode (V)
      - Power (µW)
      - CPU (s)
-@@CORNERS@@
+   * - tt
+     - 3.60
+     - 0
+     - 344.8
+     - 347.8
+     - 2.780
+     - 0.495
+     - 14.1
+     - 635
+   * - ss_hot
+     - 3.46
+     - 0
+     - 325.9
+     - 328.8
+     - 2.630
+     - 0.469
+     - 11.4
+     - 702
+   * - ss_cold
+     - 3.48
+     - 0
+     - 327.6
+     - 330.5
+     - 2.642
+     - 0.471
+     - 11.2
+     - 718
+   * - ff_cold
+     - 3.76
+     - 0
+     - 362.4
+     - 365.6
+     - 2.920
+     - 0.520
+     - 18.3
+     - 788
+   * - ff_hot
+     - 3.70
+     - 0
+     - 361.3
+     - 364.5
+     - 2.912
+     - 0.518
+     - 18.5
+     - 636
 
 .. list-table:: Largest step on each draw (mV)
    :header-rows: 1
@@ -210,12 +257,44 @@ eighth of the reference.
      - Draw 2
      - Draw 3
      - Draw 4
-@@DRAWS@@
+   * - tt
+     - 3.02
+     - 3.60
+     - 3.21
+     - 3.55
+     - 3.60
+   * - ss_hot
+     - 2.94
+     - 3.46
+     - 3.07
+     - 3.37
+     - 3.39
+   * - ss_cold
+     - 2.84
+     - 3.48
+     - 3.04
+     - 3.43
+     - 3.47
+   * - ff_cold
+     - 3.14
+     - 3.72
+     - 3.34
+     - 3.71
+     - 3.76
+   * - ff_hot
+     - 3.11
+     - 3.68
+     - 3.32
+     - 3.61
+     - 3.70
 
 The largest steps sit at the carries into a new row (31 to 32, 63 to 64) and at unit
-carries where one unit came out strong, as the carry arithmetic predicts. No draw has a
+carries where one unit came out strong, as the carry arithmetic predicts. The worst step
+is 3.76 mV on draw 4 at ff_cold, so the margin under 4 mV is about 0.08 LSB. No draw has a
 reversal, and the smallest step anywhere is about 1.6 mV. The smallest reach is at ss,
-where draw 3 loses about 3 % of the nominal full scale.
+where draw 3 loses about 3 % of the nominal full scale and still reaches 325.9 mV. The
+four draws move the full scale by −0.5 % to −2.4 % at ss_hot, a little wider than the
+1.2 % σ estimated above, so the reach margin of about 6 mV is thin as well.
 
 Operating points at codes 31 and 32 on draw 1 at ff_cold give a step of 3.716 mV, against
 3.722 mV from the count, so a 4.5 ns hold reads the transfer within 0.01 mV.
