@@ -1,36 +1,58 @@
-* ctle: source-degenerated NMOS stage with resistive loads
+* ctle: source-degenerated NMOS stage with resistive loads and resistive tails
 .subckt ctle vip vin vop von vbn vdd vss
 
 * loads
-Rloadp vdd von {390*rscale}   $ 0.49 mA drops 0.19 V for a 0.51 V output
-Rloadn vdd vop {390*rscale}   $ 0.49 mA drops 0.19 V for a 0.51 V output
+Rloadp vdd von {322*rscale}   $ output at 0.51 V, near the DAC common mode, so the threshold gain stays near 1
+Rloadn vdd vop {322*rscale}   $ matches Rloadp
 
 * input pair
-* The input common mode is 0.43 V from rx_term. Raising it costs the pair its Vds at
-* the outer levels, and lowering it starves the tails.
-Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninp2 von vip sourcep vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninp3 von vip sourcep vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninp4 von vip sourcep vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninn1 vop vin sourcen vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninn2 vop vin sourcen vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninn3 vop vin sourcen vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
-Ninn4 vop vin sourcen vss nmos_slvt l=20n nfin=40   $ 3 uA per fin for gm/Id near 16
+* The input common mode is 0.35 V from rx_term. Each side is split into sixteen instances
+* because mismatch is drawn per instance, and the pair is the only offset source left.
+Ninp1 von vip sourcep vss nmos_slvt l=20n nfin=10   $ 16 x 10 fins: 3.6 uA per fin keeps gm/Id near 16
+Ninp2 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp3 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp4 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp5 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp6 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp7 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp8 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp9 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp10 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp11 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp12 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp13 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp14 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp15 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninp16 von vip sourcep vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn1 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ matches Ninp1
+Ninn2 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn3 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn4 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn5 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn6 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn7 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn8 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn9 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn10 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn11 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn12 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn13 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn14 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn15 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
+Ninn16 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 
 * degeneration
-Rdegen sourcep sourcen {270*rscale}   $ loop gain near 1 for linearity, DC gain about 1.4
-Cdegen sourcep sourcen {200f*cscale}  $ zero near 2.9 GHz
+Rdegen sourcep sourcen {350*rscale}   $ sets L to 150 to 200 mV with Rload, RLM 0.98 at ss
+Cdegen sourcep sourcen {110f*cscale}  $ zero near 4.1 GHz
 Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 
-* split tails
-Ntailp1 sourcep vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailp2 sourcep vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailp3 sourcep vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailp4 sourcep vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailn1 sourcen vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailn2 sourcen vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailn3 sourcen vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
-Ntailn4 sourcen vbn vss vss nmos_lvt l=20n nfin=36   $ 11x the reference fins, 3.4 uA per fin keeps Vdsat low
+* tails
+* The tails are resistors rather than mirrors of vbn. Their current follows the centre tap
+* and 1/rscale, which keeps L within 150 to 200 mV over the corners where a fixed tail
+* current spread it by 1.66, and resistors add no mismatch. vbn is left unconnected so
+* that the port list and rx_top stay as they are.
+Rtailp sourcep vss {170*rscale}   $ 0.58 mA a side at tt from the 0.1 V source node
+Rtailn sourcen vss {170*rscale}   $ matches Rtailp
 
 .ends ctle
