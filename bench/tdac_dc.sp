@@ -9,6 +9,8 @@
 .include cells/slicer.sp
 
 * A 1 Gohm shunt lets the operating point solve at ss_cold (see the dac bench).
+* This count still stops on a NaN near code 31 at tt, with trapezoidal and with gear
+* steps, while the dac bench's count with PWL bits runs through. Judge by the dac bench.
 .options method=trap reltol=1e-4 klu rshunt=1e9
 
 Vdd vdd 0 {vdd}
