@@ -74,8 +74,8 @@ shunts of 100 GΩ, 1 GΩ and 100 MΩ in turn for its starting point. A singular-
 warning inside gmin stepping is no longer taken as a failed run, because ngspice
 recovers from it; an error, an aborted analysis or a missing end marker still is.
 
-Front end, logic, model and lane bench
---------------------------------------
+Front end, DAC, logic, model and lane bench
+-------------------------------------------
 
 Model binary not relinked after the logic changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -250,3 +250,64 @@ In the mismatch loops, ``alter @n.xctle.$device[delvtrand] = value`` was not exp
 left every draw at zero. The form ``alter n.xctle.$device delvtrand = value`` works, and
 each offset deck now starts with a known-answer case that fails the run if the shift did
 not reach the devices.
+
+Operating point of the DAC with its shared reference at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first counter transient of the new DAC and its reference failed its operating point
+at ss_cold (and once at ff_cold from a code other than 0), with every node NaN and a
+singular matrix at the thermal node of an idle source instance. KLU or a .nodeset from the
+reference alone did not help every time. A 1 GΩ shunt on every node (``rshunt=1e9``)
+solves it at every corner. The shunt takes under 1 nA from any node, against 69 nA in one
+source instance.
+
+Slow bit edges in the counter transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A counter with 300 ps bit edges stopped with a time step too small in the middle of the
+first edge. With 20 ps edges through 100 Ω the same deck runs through. The benches keep
+20 ps edges.
+
+Binary cells at half and quarter density
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first binary cells used instances at half and quarter of the unit current, with
+larger degeneration resistors. Near the top codes, where vthn is low, those instances had
+less drain headroom than the unit instances and lost more current, which left a nominal
+step of 3.24 mV at 247 to 248 at ff_cold (0.38 LSB of DNL with no mismatch). The binary
+cells now use two and one instances equal to the unit's. With that change and 0.21 V
+across every degeneration resistor, the largest nominal step at ff_cold is 3.09 mV.
+
+One operating point a code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the shared reference in the deck, an operating point from scratch took about 4 s
+(722 Newton iterations of gmin stepping), so 256 codes on five draws would take well over
+an hour a corner. A DC sweep of a code source failed at the first step. The dac bench and
+the lane's characterisation therefore count through the codes in one transient instead.
+
+NaN in the middle of a count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dac bench at ff_cold stopped on draw 2 at code 245 with a time step too small and
+NaN on every node, after the nominal count and draw 1 had run through with gear steps.
+The same deck with trapezoidal steps ran to the end and gave the same transfer pattern
+as the other corners. The bench now counts with trapezoidal steps and reruns a count that
+fails once with gear steps.
+
+Gear steps read the row carries low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On draw 1 at ff_cold the counter gave a step of 3.61 mV at 31 to 32 with gear steps and
+3.72 mV with trapezoidal steps. Operating points at codes 31 and 32 on the same draw give
+3.716 mV, so the gear count read the row carry about 0.1 mV low after a 4.5 ns hold. The
+trapezoidal count agrees within 0.01 mV, and every corner is counted with it.
+
+NaN in the block deck's count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/tdac_dc.sp`` counts with PULSE bit sources. It stopped near code 31 at tt on the
+same NaN with trapezoidal and with gear steps, after singular-matrix warnings at the
+thermal nodes of steering switches during the operating point. The dac bench's count,
+with PWL bits and a rerun on failure, runs through at every corner. The block deck is not
+fixed yet and says so.
