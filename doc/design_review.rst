@@ -169,3 +169,91 @@ cases. Each was checked against the design as it stands.
      - Characterise V_i(code, VDD) at the operating codes and both ripple extremes.
      - pending: the model's ripple run is not built yet
        (``model_ripple_dac_scaling``).
+
+Review of the first lane
+------------------------
+
+The first lane's netlists, lane bench and waveforms were read, and a reviewer who had no
+part in the plan read the specification, the revised plan and the measured results. The
+findings below were taken into the plan before the logic, the full model and the corners
+were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The calibration end check was reversed, so a zero-offset slicer at ss fails its
+       r − 3 check and the nominal bring-up ends in CAL_FAIL.
+     - blocks logic_bench and the lane's codes
+     - At least 75 % ones at r − 3 and at most 25 % at r + 3.
+     - The logic bench's nominal case and its offsets of known sign. The fault
+       ``reversed_cal_check`` plants the reversed check and the logic bench must fail.
+   * - 14
+     - Each DAC's own replica loop gives its full scale about 5 % σ, so a draw that errs
+       low misses ±320 mV at ss.
+     - breaks dac_range at ss, or dac_step at ff
+     - One full-scale reference for the eight DACs (``tdac_ref``) with 48 instances a
+       side in its amplifier and 64 replica instances, σ_FS about 1.2 %.
+     - The dac bench on nominal devices and draws 1 to 4 at every corner
+       (``doc/dac.rst``): shortest reach 325.9 mV at ss_hot.
+   * - 15
+     - A DAC tripled to meet the step puts the lane near 60 CPU-min and CI near 720.
+     - blocks CI
+     - Ledger re-costed, the DAC priced in its note, one shared reference, KLU in the
+       lane.
+     - ``doc/cpu_ledger.rst``. The lane is now about 5,000 transistors, and the CI total
+       stands above the 240 CPU-min aim with its reason written there.
+   * - 16
+     - L_max 220 mV plus four times 30 mV of offset exceeds 0.95 of the DAC's reach.
+     - breaks the lane on an adverse draw
+     - L between 150 and 200 mV, combined offset σ at most 25 mV.
+     - The front end gives L of 154 to 195 mV over the five corners (``bench/pulse.sp``),
+       the offset decks 17.2 mV combined at tt. The trim bench prints each corner's
+       headroom over draws 1 to 4.
+   * - 17
+     - An eye target of 45 mV leaves half the stated threshold margin.
+     - degrades margin
+     - Eye target 55 mV and 0.40 UI at ss on nominal devices.
+     - The lane's eye_mv and eye_ui at both ss corners (see the README's results).
+   * - 18
+     - The front end over-equalised (h1 near −0.2 h0), which closed the eye at ss_cold
+       to 30.1 mV and 0.27 UI.
+     - breaks eye_width at ss_cold
+     - Termination shelf and CTLE retuned, resistive CTLE tails.
+     - ``bench/pulse.sp``: \|h(±T)\| at most 0.014 h(0) at tt and 0.002 h(0) at both ss
+       corners, peaking 8.1 dB at ss (``bench/ctle.sp``). The lane prints
+       h_pre_ratio and h_post_ratio from its own pulse.
+   * - 19
+     - The lane sampled 12 to 15 ps ahead of the transistors' eye centre.
+     - degrades margin
+     - The clock is placed from the measured clock-buffer delay and slicer aperture.
+     - The lane prints aperture_ps, clock_delay_ps and eye_centre_offset_ps.
+   * - 20
+     - threshold_margin_mv read both phases against phase 0's thresholds.
+     - wrong figure
+     - Each phase against its own thresholds.
+     - ``make test-measure``: unequal thresholds between the phases in both orders.
+   * - 21
+     - CI compared the limits with a folder outside the clone.
+     - blocks CI
+     - The comparison was dropped. ``signoff run`` compares the lock itself.
+     - CI in a bare clone.
+   * - 22
+     - The 1 nF decap was larger than the rest of the slice.
+     - area
+     - 100 pF with 1.3 Ω of damping, Q 1.2 to 1.8, about 10,000 µm² at 10 fF/µm²
+       (``doc/decap.rst``).
+     - ``bench/supply_noise.sp`` (14.8 mVpp at ss with a demux allowance) and the lane's
+       supply_mvpp at ss.
+   * - 23
+     - The lane deck was a C++ string that a designer could not open.
+     - style
+     - ``bench/lane.sp`` includes the slice and the pieces the tool writes into the run
+       folder.
+     - The deck in ``bench/`` and its rerun line.
