@@ -138,8 +138,8 @@ cases. Each was checked against the design as it stands.
      - Calibrate lo and hi in separate passes with the other parked at code 255, read
        lsb directly, and shorten the trial to 48 words (960 words in all). Mid and err
        run in either pass.
-     - pending: offset calibration is not built yet (``offset_calibration`` in the
-       pending list carries the rule).
+     - ``rtl/offset_cal.sv`` runs the two passes, and the logic bench's nominal case
+       calibrates all eight slicers in 960 words.
    * - 2
      - The logic samples dout on clk2g, but neither dout's valid window nor clk1g's skew
        to clk2g is measured, so the flow can be constrained with aligned edges while
@@ -156,11 +156,9 @@ cases. Each was checked against the design as it stands.
        carries over four draws reaches about 5.6 mV, over the 4 mV limit.
      - blocks dac_step
      - Plan a nominal step of 2.6 to 2.9 mV and at most 0.1 LSB σ of DNL.
-     - Still open. The first cut has a 2.61 to 2.89 mV nominal step over the five
-       corners, but two mismatch draws of the DAC alone at tt gave largest steps of 4.64
-       and 4.76 mV (0.34 to 0.40 LSB σ at the unary carries), because each unit has two
-       source instances, not four. Listed as ``dac_mismatch_step`` until the dac bench
-       runs draws 1 to 4 on a redesigned unit.
+     - The dac bench on nominal devices and draws 1 to 4 at every corner. The redesigned
+       DAC has units of four one-LSB instances, and its worst step is 3.76 mV at ff_cold
+       (``doc/dac.rst``).
    * - 4
      - The DAC's full scale is a fraction of vdd, so every threshold moves with the
        supply, 4 mV at the hi threshold for a 20 mV ripple peak at ss. The model's
