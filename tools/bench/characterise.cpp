@@ -267,5 +267,404 @@ ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const st
     return result;
 }
 
+LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std::vector<double>& output) {
+    if (input.size() != output.size() || input.size() < 5)
+        throw std::runtime_error("the large-signal sweep has too few or unmatched points");
+    for (size_t i = 0; i < input.size(); ++i) {
+        if (!std::isfinite(input[i]) || !std::isfinite(output[i]))
+            throw std::runtime_error("the large-signal sweep holds a value that is not a number");
+        if (i > 0 && input[i] <= input[i - 1]) throw std::runtime_error("the large-signal sweep does not rise");
+    }
+    size_t zero = 0;
+    for (size_t i = 1; i < input.size(); ++i)
+        if (std::fabs(input[i]) < std::fabs(input[zero])) zero = i;
+    double step = input[1] - input[0];
+    if (zero == 0 || zero + 1 == input.size() || std::fabs(input[zero]) > 1e-3 * step)
+        throw std::runtime_error("the large-signal sweep has no inner point at 0 V");
+
+    LargeSignalCurve curve;
+    curve.gain = (output[zero + 1] - output[zero - 1]) / (input[zero + 1] - input[zero - 1]);
+    if (!(curve.gain > 0)) throw std::runtime_error("the front end's small-signal gain is not positive");
+    for (size_t i = 0; i < input.size(); ++i) {
+        curve.x.push_back(curve.gain * input[i]);
+        curve.y.push_back(output[i] - output[zero]);
+        if (i > 0 && curve.y[i] < curve.y[i - 1])
+            throw std::runtime_error("the large-signal curve falls at " + number(input[i]) + " V");
+    }
+    return curve;
+}
+
+double step_time_constant(const std::vector<double>& t, const std::vector<double>& y, double step_time) {
+    if (t.size() != y.size() || t.size() < 3 || step_time <= t.front() || step_time >= t.back())
+        throw std::runtime_error("the step waveform does not span its step");
+    double start = sample_at(t, y, step_time);
+    double final = y.back();
+    double swing = final - start;
+    if (!std::isfinite(swing) || std::fabs(swing) < 1e-6) throw std::runtime_error("the step waveform does not move");
+    auto crossing = [&](double fraction) {
+        double level = start + fraction * swing;
+        for (size_t i = 1; i < t.size(); ++i) {
+            if (t[i] <= step_time) continue;
+            double a = (y[i - 1] - level) * (swing > 0 ? 1 : -1);
+            double b = (y[i] - level) * (swing > 0 ? 1 : -1);
+            if (a < 0 && b >= 0) return t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a);
+        }
+        throw std::runtime_error("the step never reaches " + number(100 * fraction) + " % of its swing");
+    };
+    return crossing(1 - std::exp(-2.0)) - crossing(1 - std::exp(-1.0));
+}
+
+double kick_amplitude(const std::vector<double>& ones, const std::vector<double>& zeros) {
+    if (ones.empty() || ones.size() != zeros.size())
+        throw std::runtime_error("the kickback runs give " + std::to_string(ones.size()) + " and " +
+                                 std::to_string(zeros.size()) + " samples");
+    double sum = 0;
+    for (size_t i = 0; i < ones.size(); ++i) sum += 0.5 * (ones[i] - zeros[i]);
+    double kick = sum / ones.size();
+    if (!std::isfinite(kick)) throw std::runtime_error("the kickback is not a number");
+    return kick;
+}
+
+double supply_slope(double minus, double plus, double step) {
+    if (!(step > 0) || !std::isfinite(minus) || !std::isfinite(plus))
+        throw std::runtime_error("a supply term has a value that is not a number");
+    return (plus - minus) / (2 * step);
+}
+
+std::vector<double> shifted_table(const std::vector<double>& nominal, const std::vector<int>& codes,
+                                  const std::vector<double>& shift) {
+    if (nominal.size() != 256) throw std::runtime_error("the nominal DAC table is not 256 codes");
+    if (codes.size() < 2 || codes.size() != shift.size() || codes.front() != 0 || codes.back() != 255)
+        throw std::runtime_error("the supply shift must be given at codes from 0 to 255");
+    for (size_t j = 1; j < codes.size(); ++j)
+        if (codes[j] <= codes[j - 1]) throw std::runtime_error("the supply shift's codes do not rise");
+    std::vector<double> table(256);
+    size_t j = 1;
+    for (int code = 0; code < 256; ++code) {
+        while (code > codes[j]) ++j;
+        double fraction = double(code - codes[j - 1]) / (codes[j] - codes[j - 1]);
+        table[code] = nominal[code] + shift[j - 1] + fraction * (shift[j] - shift[j - 1]);
+    }
+    return table;
+}
+
+namespace {
+
+std::array<double, 3> three_supplies(const Corner& corner) {
+    return {corner.vdd - supply_step, corner.vdd, corner.vdd + supply_step};
+}
+
+std::string eight_loads(const std::string& supply) {
+    std::string text = "* eight slicers in reset as the CTLE's load\nVth vth 0 {0.5*vdd}\n";
+    for (int i = 0; i < slicers; ++i)
+        text += "Xsl" + std::to_string(i) + " vop von vth vth 0 sp" + std::to_string(i) + " sn" +
+                std::to_string(i) + " " + supply + " 0 slicer\n";
+    return text;
+}
+
+std::vector<std::string> log_lines(const std::string& path, const std::string& tag) {
+    std::vector<std::string> lines;
+    std::istringstream log(read_text(path));
+    std::string line;
+    while (std::getline(log, line))
+        if (line.rfind(tag + " ", 0) == 0) lines.push_back(line.substr(tag.size() + 1));
+    return lines;
+}
+
+std::vector<double> numbers_of(const std::string& line, size_t count) {
+    std::istringstream fields(line);
+    std::vector<double> values;
+    std::string field;
+    while (fields >> field) {
+        char* end = nullptr;
+        double value = std::strtod(field.c_str(), &end);
+        if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error("unparsed field '" + field + "' in '" + line + "'");
+        values.push_back(value);
+    }
+    if (values.size() != count) throw std::runtime_error("expected " + std::to_string(count) + " numbers in '" + line + "'");
+    return values;
+}
+
+// DAC, reference and bias with a slicer in reset; bit b high through 100 ohm to VDD
+std::string dac_circuit(const Corner& corner, const std::string& title) {
+    std::string deck = "* collevel-rx threshold DAC, " + title + ", at " + corner.name + "\n";
+    deck += deck_preamble(corner, 1.0, false);
+    deck += ".options method=trap reltol=1e-4 rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nVdac vdd vdddac 0\nVref vdd vddref 0\n";
+    deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+    deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
+    deck += "Xdac0 b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdddac 0 tdac\n";
+    deck += "Vinput input 0 {0.5*vdd/0.7}\n";
+    deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
+    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
+        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    return deck;
+}
+
+}  // namespace
+
+FrontEndSupply characterise_front_end(const Corner& corner) {
+    std::string dir = make_folder(corner.dir, "front_end");
+    std::string deck = "* collevel-rx front end large-signal sweep at " + corner.name + "\n";
+    deck += deck_preamble(corner, 1.0, false);
+    deck += ".options rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
+    deck += "Vcal calsrc 0 0\nRcal calsrc cal_short 100\n";
+    deck += "* transmitter difference through its own 50 ohm a side\n";
+    deck += "Vd txp txn 0\nRtxp txp padp 50\nRtxn txn padn 50\n";
+    deck += "Xterm padp padn vip vin cal_short vdd 0 rx_term\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+    deck += "Xctle vip vin vop von vbn_ctle vdd 0 ctle\n";
+    deck += eight_loads("vdd");
+    deck += ".control\n";
+    deck += "dc vd -1.6 1.6 0.05\nlet out = v(vop) - v(von)\nset wr_singlescale\nset wr_vecnames\n"
+            "wrdata curve.txt out\n";
+    for (double supply : three_supplies(corner))
+        deck += "alter vdd dc = " + number(supply) + "\n"
+                "dc vd -0.05 0.05 0.05\n"
+                "let out = v(vop) - v(von)\n"
+                "let gain = (out[2] - out[0]) / 0.1\n"
+                "let cm = (v(vop)[1] + v(von)[1]) / 2\n"
+                "let current = -i(vdd)[1]\n"
+                "echo supply $&gain $&cm $&current\n";
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/front_end.sp", deck);
+    run_ngspice(dir, "front_end.sp", "front_end.log");
+
+    Table table = read_wrdata(dir + "/curve.txt");
+    if (table.columns.size() != 2) throw std::runtime_error("curve.txt does not hold the sweep and its output");
+    FrontEndSupply result;
+    result.curve = large_signal_curve(table.columns[0], table.columns[1]);
+    auto lines = log_lines(dir + "/front_end.log", "supply");
+    if (lines.size() != 3) throw std::runtime_error("the front end gave " + std::to_string(lines.size()) + " of 3 supplies");
+    for (int s = 0; s < 3; ++s) {
+        auto values = numbers_of(lines[s], 3);
+        result.gain[s] = values[0];
+        result.output_cm[s] = values[1];
+        if (s == 1) result.current = values[2];
+    }
+    return result;
+}
+
+DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& codes) {
+    std::string dir = make_folder(corner.dir, "dac_supply");
+    std::string deck = dac_circuit(corner, "operating points at three supplies");
+    for (int b = 0; b < 8; ++b) {
+        std::string bit = std::to_string(b);
+        deck += "Rhi" + bit + " vdd b" + bit + " 1e12\nRlo" + bit + " b" + bit + " 0 100\n";
+    }
+    auto supplies = three_supplies(corner);
+    deck += ".control\n";
+    for (int code : codes) {
+        for (int b = 0; b < 8; ++b) {
+            bool high = (code >> b) & 1;
+            deck += "alter rhi" + std::to_string(b) + " = " + (high ? "100" : "1e12") + "\n";
+            deck += "alter rlo" + std::to_string(b) + " = " + (high ? "1e12" : "100") + "\n";
+        }
+        deck += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
+                "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\n"
+                "let idac = -i(vdac)\nlet iref = -i(vref)\n"
+                "echo dacop " + std::to_string(code) + " $&d[0] $&d[1] $&d[2] $&cm[0] $&cm[1] $&cm[2] $&idac[1] $&iref[1]\n";
+    }
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/dac_supply.sp", deck);
+    run_ngspice(dir, "dac_supply.sp", "dac_supply.log");
+
+    auto lines = log_lines(dir + "/dac_supply.log", "dacop");
+    if (lines.size() != codes.size())
+        throw std::runtime_error("the DAC supply run gave " + std::to_string(lines.size()) + " of " +
+                                 std::to_string(codes.size()) + " codes");
+    DacSupply result;
+    result.codes = codes;
+    double dac_current = 0;
+    for (size_t j = 0; j < codes.size(); ++j) {
+        auto values = numbers_of(lines[j], 9);
+        if (std::lround(values[0]) != codes[j]) throw std::runtime_error("the DAC supply run is out of order");
+        result.difference.push_back({values[1], values[2], values[3]});
+        if (codes[j] == 128) result.common_mode = {values[4], values[5], values[6]};
+        dac_current += values[7] / codes.size();
+        result.reference_current = values[8];
+    }
+    result.dac_current = dac_current;
+    return result;
+}
+
+double characterise_dac_pole(const Corner& corner) {
+    std::string dir = make_folder(corner.dir, "dac_pole");
+    const double step_time = 0.5e-9;
+    std::string deck = dac_circuit(corner, "step of code 64 to 192");
+    deck += "Vb7 d7 0 PWL(0 0 " + number(step_time) + " 0 " + number(step_time + 15e-12) + " {vdd})\nRb7 d7 b7 100\n";
+    deck += "Rb6 vdd b6 100\n";
+    for (int b = 0; b < 6; ++b) deck += "Rb" + std::to_string(b) + " b" + std::to_string(b) + " 0 100\n";
+    deck += ".tran 5p 6n 0 10p\n";
+    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pole.txt v(vthp) v(vthn)\n"
+            "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/pole.sp", deck);
+    run_ngspice(dir, "pole.sp", "pole.log");
+
+    Table table = read_wrdata(dir + "/pole.txt");
+    const auto& t = table.column("time");
+    const auto& p = table.column("v(vthp)");
+    const auto& n = table.column("v(vthn)");
+    std::vector<double> difference(t.size());
+    for (size_t i = 0; i < t.size(); ++i) difference[i] = p[i] - n[i];
+    return step_time_constant(t, difference, step_time);
+}
+
+ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
+    std::string dir = make_folder(corner.dir, "kick");
+    BenchTiming timing;
+    timing.clock_delay = 20e-12;
+    timing.rst_release = 0.2e-9;
+    timing.stop = 0.6e-9;
+    write_corner_piece(corner, 1.0, dir);
+    write_timing_piece(timing, dir);
+    write_text(dir + "/tx.sp", tx_sources(std::vector<int>(std::lround(timing.stop / symbol_period) + 2, 0)));
+
+    // Phase 0's thresholds sit 300 mV either side, so its four slicers decide all 1 in one
+    // run and all 0 in the other, while phase 1 samples the same quiet input.
+    const double apart = 0.15;
+    std::string deck = "* collevel-rx slicer kickback and clock delay at " + corner.name + "\n";
+    deck += ".include \"corner.sp\"\n.include \"timing.sp\"\n";
+    deck += ".include \"" + corner.root + "/bench/lane_bench.sp\"\n";
+    deck += "Xterm padp padn vip vin cal_short vdd_die 0 rx_term\n";
+    deck += "Xbias irefpad vbn_ctle vbn_dac vdd_die 0 bias\n";
+    deck += "Xctle vip vin vop von vbn_ctle vdd_die 0 ctle\n";
+    deck += "Xck0 ckpad ck0 ck0b vdd_die 0 ckbuf\nXck1 cknpad ck1 ck1b vdd_die 0 ckbuf\n";
+    deck += "Xdecap vdd_die 0 decap\n";
+    deck += "Vthp0 vthp0 0 " + number(threshold_cm - apart) + "\nVthn0 vthn0 0 " + number(threshold_cm + apart) + "\n";
+    deck += "Vth1 vth1 0 " + number(threshold_cm) + "\n";
+    for (int i = 0; i < slicers; ++i) {
+        std::string s = std::to_string(i);
+        std::string inputs = i < 4 ? " vthp0 vthn0 ck0" : " vth1 vth1 ck1";
+        deck += "Xsl" + s + " vop von" + inputs + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
+        deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch\n";
+    }
+    std::string vectors = "v(vop) v(von) v(ck0) v(ck1) v(ckpsrc) v(vdd_die) i(vsup)";
+    for (int i = 0; i < 4; ++i) vectors += " v(sp" + std::to_string(i) + ") v(sn" + std::to_string(i) + ")";
+    std::string tran = "tran 1p " + number(timing.stop) + " 0 2p\n";
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n";
+    deck += tran + "wrdata kick_a.txt " + vectors + "\n";
+    deck += "alter vthp0 dc = " + number(threshold_cm + apart) + "\nalter vthn0 dc = " + number(threshold_cm - apart) + "\n";
+    deck += tran + "wrdata kick_b.txt " + vectors + "\n";
+    deck += "alter vsup dc = " + number(corner.vdd - supply_step) + "\n" + tran + "wrdata supply_minus.txt " + vectors + "\n";
+    deck += "alter vsup dc = " + number(corner.vdd + supply_step) + "\n" + tran + "wrdata supply_plus.txt " + vectors + "\n";
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/kick.sp", deck);
+    run_ngspice(dir, "kick.sp", "kick.log");
+
+    const double settled = 0.25e-9;
+    auto edges_after = [&](const Table& table, const char* clock, double half) {
+        std::vector<double> kept;
+        for (double e : rising_crossings(table.column("time"), table.column(clock), half))
+            if (e > settled) kept.push_back(e);
+        return kept;
+    };
+    auto clock_delay = [&](const Table& table, double half) {
+        const auto& t = table.column("time");
+        auto bench = rising_crossings(t, table.column("v(ckpsrc)"), 0.0);
+        auto slicer = edges_after(table, "v(ck0)", half);
+        for (double e : bench)
+            if (e > settled) {
+                auto after = std::upper_bound(slicer.begin(), slicer.end(), e);
+                if (after != slicer.end()) return *after - e;
+            }
+        throw std::runtime_error("no settled clock edge in the kickback deck");
+    };
+
+    // decision of each run's phase 0 in the middle of its evaluation, and y at phase 1's edges
+    struct Run {
+        int decision = 0;
+        std::vector<double> samples;
+    };
+    auto read_run = [&](const std::string& name) {
+        Table table = read_wrdata(dir + "/" + name);
+        const auto& t = table.column("time");
+        Run run;
+        int ones = 0, votes = 0;
+        for (double e : edges_after(table, "v(ck0)", corner.vdd / 2))
+            for (int i = 0; i < 4; ++i) {
+                std::string s = std::to_string(i);
+                double at = e + 30e-12;
+                if (at > t.back()) continue;
+                ones += sample_at(t, table.column("v(sp" + s + ")"), at) > sample_at(t, table.column("v(sn" + s + ")"), at);
+                ++votes;
+            }
+        if (votes == 0) throw std::runtime_error("phase 0 never evaluated in " + name);
+        if (ones != 0 && ones != votes)
+            throw std::runtime_error("phase 0's slicers disagree in " + name + " (" + std::to_string(ones) + " of " +
+                                     std::to_string(votes) + " decisions 1)");
+        run.decision = ones ? 1 : 0;
+        for (double e : edges_after(table, "v(ck1)", corner.vdd / 2))
+            run.samples.push_back(sample_at(t, table.column("v(vop)"), e) - sample_at(t, table.column("v(von)"), e));
+        return run;
+    };
+    Run a = read_run("kick_a.txt"), b = read_run("kick_b.txt");
+    if (a.decision == b.decision) throw std::runtime_error("phase 0 decided alike in both kickback runs");
+    const Run& ones = a.decision ? a : b;
+    const Run& zeros = a.decision ? b : a;
+    size_t count = std::min(ones.samples.size(), zeros.samples.size());
+    if (count < 2) throw std::runtime_error("fewer than two settled phase 1 edges in the kickback runs");
+    ClockedFront result;
+    result.kick = kick_amplitude(std::vector<double>(ones.samples.begin(), ones.samples.begin() + count),
+                                 std::vector<double>(zeros.samples.begin(), zeros.samples.begin() + count));
+
+    Table nominal = read_wrdata(dir + "/kick_a.txt");
+    const auto& t = nominal.column("time");
+    double from = t.back() - 2 * clock_period;
+    result.current = -mean_over(t, nominal.column("i(vsup)"), from, t.back());
+    result.clock_delay[0] = clock_delay(read_wrdata(dir + "/supply_minus.txt"), (corner.vdd - supply_step) / 2);
+    result.clock_delay[1] = clock_delay(nominal, corner.vdd / 2);
+    result.clock_delay[2] = clock_delay(read_wrdata(dir + "/supply_plus.txt"), (corner.vdd + supply_step) / 2);
+    return result;
+}
+
+std::array<double, 2> characterise_slicer_supply(const Corner& corner, const std::array<double, 2>& input_cm,
+                                                  const std::array<double, 2>& threshold_cm) {
+    std::string dir = make_folder(corner.dir, "slicer_supply");
+    std::string deck = "* collevel-rx slicer offset at VDD - 20 mV and VDD + 20 mV at " + corner.name + "\n";
+    deck += deck_preamble(corner, 1.0, false);
+    deck += "Vdd vdd 0 {vdd}\n";
+    deck += "Vip vipsrc 0 0\nRip vipsrc vip 400\nVin vinsrc 0 0\nRin vinsrc vin 400\n";
+    deck += "Vthp vthp 0 0\nVthn vthn 0 0\n";
+    deck += "Vclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\nRclk clksrc clk 50\n";
+    deck += "Xslicer vip vin vthp vthn clk outp outn vdd 0 slicer\n";
+    deck += "Xlatch outn outp q qb vdd 0 srlatch\n";
+    deck += ".control\n";
+    const double supplies[2] = {corner.vdd - supply_step, corner.vdd + supply_step};
+    for (int s = 0; s < 2; ++s) {
+        // The clock source's high level follows the supply.
+        deck += "alter vdd dc = " + number(supplies[s]) + "\n";
+        deck += "alter @vclk[pulse] = [ 0 " + number(supplies[s]) + " 25p 15p 15p 47.5p 125p ]\n";
+        deck += "alter vthp dc = " + number(threshold_cm[s]) + "\nalter vthn dc = " + number(threshold_cm[s]) + "\n";
+        deck += "let lo = -0.1\nlet hi = 0.1\nlet k = 0\n"
+                "while k < 12\n"
+                "  let mid = (lo + hi) / 2\n"
+                "  let vp = " + number(input_cm[s]) + " + mid / 2\n"
+                "  let vn = " + number(input_cm[s]) + " - mid / 2\n"
+                "  alter vip dc = vp\n  alter vin dc = vn\n"
+                "  tran 1p 205p 0 2p\n"
+                "  meas tran high find v(outp) at=200p\n"
+                "  meas tran low find v(outn) at=200p\n"
+                "  if high > low\n    let hi = mid\n  else\n    let lo = mid\n  end\n"
+                "  let k = k + 1\n"
+                "end\n"
+                "echo offset $&mid\n";
+    }
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/slicer_supply.sp", deck);
+    run_ngspice(dir, "slicer_supply.sp", "slicer_supply.log");
+
+    auto lines = log_lines(dir + "/slicer_supply.log", "offset");
+    if (lines.size() != 2) throw std::runtime_error("the slicer supply run gave " + std::to_string(lines.size()) + " of 2 offsets");
+    std::array<double, 2> offsets{};
+    for (int s = 0; s < 2; ++s) {
+        offsets[s] = numbers_of(lines[s], 1)[0];
+        if (std::fabs(offsets[s]) > 0.099) throw std::runtime_error("the slicer offset hit the search limit");
+    }
+    return offsets;
+}
 
 }  // namespace collevel

@@ -70,4 +70,69 @@ struct ModelResult {
 
 ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code);
 
+// Model terms beyond the pulse and the DAC table
+
+constexpr double supply_step = 0.02;       // VDD - 20 mV and VDD + 20 mV
+constexpr double package_resistance = 0.1;  // Rpkg in lane_bench.sp
+
+// f: slicer input against its linear prediction, from a DC sweep of the source's
+// differential. The prediction is the sweep times the small-signal gain at 0 V, and the
+// output at 0 V is taken off, so the curve passes through the origin.
+struct LargeSignalCurve {
+    std::vector<double> x, y;
+    double gain = 0;
+};
+LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std::vector<double>& output);
+
+// Time constant of a settling step from (t(86.5 %) - t(63.2 %)), so a fixed delay drops out.
+// The final value is the last sample, and the start is the value at step_time.
+double step_time_constant(const std::vector<double>& t, const std::vector<double>& y, double step_time);
+
+// Mean of (ones - zeros) / 2 over matching samples
+double kick_amplitude(const std::vector<double>& ones, const std::vector<double>& zeros);
+
+// (plus - minus) / (2 step)
+double supply_slope(double minus, double plus, double step);
+
+// The nominal table plus a supply shift measured at a few codes (0 first, 255 last,
+// rising) and interpolated linearly between them
+std::vector<double> shifted_table(const std::vector<double>& nominal, const std::vector<int>& codes,
+                                  const std::vector<double>& shift);
+
+// Front end at three supplies: the curve at VDD, the small-signal gain and output common
+// mode at VDD - 20 mV, VDD and VDD + 20 mV (index 0, 1, 2), and its supply current at VDD
+struct FrontEndSupply {
+    LargeSignalCurve curve;
+    std::array<double, 3> gain{}, output_cm{};
+    double current = 0;
+};
+FrontEndSupply characterise_front_end(const Corner& corner);
+
+// DAC difference (vthp - vthn) at a few codes and three supplies, from one DC sweep of the
+// supply a code, with the DAC and reference currents at VDD
+struct DacSupply {
+    std::vector<int> codes;
+    std::vector<std::array<double, 3>> difference;
+    std::array<double, 3> common_mode{};  // at code 128
+    double dac_current = 0, reference_current = 0;
+};
+DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& codes);
+
+// DAC output time constant for a step of code 64 to 192 with its slicer load
+double characterise_dac_pole(const Corner& corner);
+
+// Clocked slice front: kick of phase 0's four slicers on phase 1's instant, the clock
+// buffer delay at the three supplies and the supply current at VDD
+struct ClockedFront {
+    double kick = 0;
+    std::array<double, 3> clock_delay{};
+    double current = 0;
+};
+ClockedFront characterise_kick(const Corner& corner, double threshold_cm);
+
+// Input-referred slicer offset at a zero DAC difference at VDD - 20 mV and VDD + 20 mV,
+// each with the common modes given for that supply
+std::array<double, 2> characterise_slicer_supply(const Corner& corner, const std::array<double, 2>& input_cm,
+                                                  const std::array<double, 2>& threshold_cm);
+
 }  // namespace collevel

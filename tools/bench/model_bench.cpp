@@ -1,0 +1,133 @@
+// collevel_bench model: the link model on its own corner's block terms
+#include "model_bench.hpp"
+
+#include <array>
+#include <cmath>
+#include <cstdlib>
+#include <iostream>
+#include <stdexcept>
+#include <vector>
+
+#include "characterise.hpp"
+#include "corner.hpp"
+#include "spice.hpp"
+
+namespace collevel {
+
+const char* const model_figures[8] = {"settle_words", "ripple_errors", "margin_mv", "margin_noise_mv",
+                                      "margin_jitter_ui", "eye_mid_mv", "symbols_per_s", "cpu_s"};
+
+std::map<std::string, double> read_model_figures(const std::string& path) {
+    auto figures = read_figures(path);
+    for (const char* name : model_figures)
+        if (!figures.count(name) || !std::isfinite(figures[name]))
+            throw std::runtime_error(std::string("the model did not print ") + name + " in " + path);
+    return figures;
+}
+
+namespace {
+
+void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
+
+std::string table_text(const std::string& origin, const std::vector<double>& threshold_of_code) {
+    std::string text = "# code,v_V: threshold at the slicer input, " + origin + "\n";
+    for (int code = 0; code < 256; ++code) text += std::to_string(code) + "," + number(threshold_of_code[code]) + "\n";
+    return text;
+}
+
+}  // namespace
+
+int model_bench() {
+    Corner corner = corner_from_environment();
+
+    // the lane's own steps
+    DacTransfer dac = characterise_dac(corner);
+    PulseResponse pulse = characterise_pulse(corner, dac.common_mode);
+    SlicerReferral referral = characterise_slicer(corner, pulse.output_cm, dac.common_mode);
+
+    // supply and large-signal terms
+    FrontEndSupply front = characterise_front_end(corner);
+    std::vector<int> codes;
+    for (int code = 0; code < 256; code += 32) codes.push_back(code);
+    codes.push_back(255);
+    DacSupply supply = characterise_dac_supply(corner, codes);
+    double pole = characterise_dac_pole(corner);
+    ClockedFront clocked = characterise_kick(corner, dac.common_mode);
+    auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
+                                              {supply.common_mode[0], supply.common_mode[2]});
+
+    double peak = 0;
+    for (double v : pulse.volts) peak = std::max(peak, v);
+    if (front.curve.x.front() > -3 * peak || front.curve.x.back() < 3 * peak)
+        throw std::runtime_error("the large-signal curve does not reach the outer levels");
+
+    double k_g = supply_slope(front.gain[0], front.gain[2], supply_step) / front.gain[1];
+    double k_os = supply_slope(offsets[0], offsets[1], supply_step);
+    double k_tau = supply_slope(clocked.clock_delay[0], clocked.clock_delay[2], supply_step);
+    double load = clocked.current + slicers * supply.dac_current + supply.reference_current;
+
+    // model inputs
+    std::string dir = make_folder(corner.dir, "model");
+    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
+    for (size_t i = 0; i < pulse.volts.size(); ++i) text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
+    write_text(dir + "/pulse.csv", text);
+
+    std::vector<double> nominal;
+    for (double d : dac.difference) nominal.push_back(referral.at(d));
+    write_text(dir + "/dac.csv", table_text("from the DAC and slicer decks at " + corner.name, nominal));
+    for (int side : {0, 2}) {
+        std::vector<double> shift;
+        for (const auto& difference : supply.difference) shift.push_back(difference[side] - difference[1]);
+        std::vector<double> table;
+        for (double d : shifted_table(dac.difference, codes, shift)) table.push_back(referral.at(d));
+        std::string name = side == 0 ? "minus20mv" : "plus20mv";
+        write_text(dir + "/dac_" + name + ".csv",
+                   table_text("at VDD " + std::string(side == 0 ? "- " : "+ ") + "20 mV, the DAC counter shifted by "
+                              "operating points every 32 codes at " + corner.name, table));
+    }
+
+    text = "# x_V,y_V: slicer input against its linear prediction, from the front end sweep at " + corner.name + "\n";
+    for (size_t i = 0; i < front.curve.x.size(); ++i)
+        text += number(front.curve.x[i]) + "," + number(front.curve.y[i]) + "\n";
+    write_text(dir + "/ctle_curve.csv", text);
+
+    text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
+           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+    text += "vdd_v = " + number(corner.vdd) + "\n";
+    text += "dac_pole_ps = " + number(pole * 1e12) + "\n";
+    text += "kick_v = " + number(clocked.kick) + "\n";
+    text += "k_g_per_v = " + number(k_g) + "\n";
+    text += "k_os_v_per_v = " + number(k_os) + "\n";
+    text += "k_tau_ps_per_v = " + number(k_tau * 1e12) + "\n";
+    text += "droop_v_per_ma = " + number(package_resistance * 1e-3) + "\n";
+    text += "load_ma = " + number(load * 1e3) + "\n";
+    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    write_text(dir + "/params.txt", text);
+
+    std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
+                          "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";
+    int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error("the model failed, see " + dir + "/model.log");
+    auto figures = read_model_figures(dir + "/model.txt");
+
+    print_figure("settle_words", figures["settle_words"]);
+    print_figure("ripple_errors", figures["ripple_errors"]);
+    print_figure("margin_mv", figures["margin_mv"]);
+    print_figure("margin_noise_mv", figures["margin_noise_mv"]);
+    print_figure("margin_jitter_ui", figures["margin_jitter_ui"]);
+    print_figure("eye_mid_mv", figures["eye_mid_mv"]);
+    print_figure("symbols_per_s", figures["symbols_per_s"]);
+    print_figure("model_cpu_s", figures["cpu_s"]);
+    print_figure("front_end_gain", front.gain[1]);
+    print_figure("ctle_curve_points", front.curve.x.size());
+    print_figure("dac_pole_ps", pole * 1e12);
+    print_figure("kick_mv", clocked.kick * 1e3);
+    print_figure("k_g_per_v", k_g);
+    print_figure("k_os_v_per_v", k_os);
+    print_figure("k_tau_ps_per_v", k_tau * 1e12);
+    print_figure("load_ma", load * 1e3);
+    print_figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+}  // namespace collevel
