@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-dac test-mismatch clean
+.PHONY: all lane test test-units test-measure test-dac test-mismatch test-model-bench clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -53,6 +53,16 @@ $(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/
 test-dac: $(BUILD)/tests/test_dac
 	$(BUILD)/tests/test_dac tests/cases
 
+$(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o $(BUILD)/obj/tools/bench/model_bench.o \
+		$(BUILD)/obj/tools/bench/characterise.o $(BUILD)/obj/tools/bench/dac.o $(BUILD)/obj/tools/bench/measure.o \
+		$(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o \
+		$(BUILD)/obj/tools/txpwl.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-model-bench: $(BUILD)/tests/test_model_bench
+	$(BUILD)/tests/test_model_bench tests/cases
+
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
 	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
@@ -65,7 +75,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-mismatch test-prbs test-channel test-model test-logic
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-mismatch test-model-bench test-prbs test-channel test-model test-logic
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

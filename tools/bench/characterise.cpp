@@ -311,7 +311,13 @@ double step_time_constant(const std::vector<double>& t, const std::vector<double
         }
         throw std::runtime_error("the step never reaches " + number(100 * fraction) + " % of its swing");
     };
-    return crossing(1 - std::exp(-2.0)) - crossing(1 - std::exp(-1.0));
+    double late = crossing(1 - std::exp(-2.0));
+    double tau = late - crossing(1 - std::exp(-1.0));
+
+    // The last sample stands for the final value, so the record must run on for three
+    // more time constants to keep that error under 1 %.
+    if (t.back() - late < 3 * tau) throw std::runtime_error("the step waveform ends before it settles");
+    return tau;
 }
 
 double kick_amplitude(const std::vector<double>& ones, const std::vector<double>& zeros) {

@@ -85,6 +85,7 @@ struct LargeSignalCurve {
 LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std::vector<double>& output);
 
 // Time constant of a settling step from (t(86.5 %) - t(63.2 %)), so a fixed delay drops out.
+// Throws unless the record runs on for three time constants after the 86.5 % point.
 // The final value is the last sample, and the start is the value at step_time.
 double step_time_constant(const std::vector<double>& t, const std::vector<double>& y, double step_time);
 

@@ -1,0 +1,131 @@
+// Known-answer tests of the model bench's measurements
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <limits>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench/characterise.hpp"
+#include "bench/model_bench.hpp"
+
+using namespace collevel;
+
+static int passed = 0, failed = 0;
+
+static void check(const std::string& name, bool ok) {
+    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
+    (ok ? passed : failed)++;
+}
+
+static bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
+
+static bool throws(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+// Front end with a gain of 0.4 and a 2 mV output offset that limits at 150 mV
+static void sweep(double gain, std::vector<double>& input, std::vector<double>& output) {
+    input.clear();
+    output.clear();
+    for (int i = -32; i <= 32; ++i) {
+        double v = 0.05 * i;
+        input.push_back(v);
+        output.push_back(0.002 + 0.15 * std::tanh(gain * v / 0.15));
+    }
+}
+
+// Settling step from 10 mV to 110 mV (or back) 40 ps after step_time, tau 650 ps
+static void step(double sign, std::vector<double>& t, std::vector<double>& y) {
+    t.clear();
+    y.clear();
+    for (int i = 0; i <= 6000; ++i) {
+        double at = i * 1e-12;
+        double from = 0.06 - sign * 0.05, to = 0.06 + sign * 0.05;
+        double late = at - 0.54e-9;
+        y.push_back(late <= 0 ? from : to + (from - to) * std::exp(-late / 650e-12));
+        t.push_back(at);
+    }
+}
+
+int main(int argc, char** argv) {
+    std::string cases = argc > 1 ? argv[1] : "tests/cases";
+    std::vector<double> input, output, t, y;
+
+    // large-signal curve
+    sweep(0.4, input, output);
+    auto curve = large_signal_curve(input, output);
+    check("curve gain is the slope at 0 V", near(curve.gain, 0.4, 0.4 * 0.01));
+    check("curve passes through the origin", near(curve.y[32], 0, 1e-12) && near(curve.x[32], 0, 1e-12));
+    check("curve x is the linear prediction", near(curve.x.back(), 0.4 * 1.6, 0.01 * 0.64));
+    check("curve y is compressed at the top", near(curve.y.back(), 0.15 * std::tanh(0.64 / 0.15), 1e-9));
+    check("curve y keeps its sign at the bottom", curve.y.front() < -0.14);
+    sweep(-0.4, input, output);
+    check("an inverting front end fails", throws([&] { large_signal_curve(input, output); }));
+    sweep(0.4, input, output);
+    std::swap(input[3], input[4]);
+    check("a sweep that does not rise fails", throws([&] { large_signal_curve(input, output); }));
+    sweep(0.4, input, output);
+    output[10] = std::numeric_limits<double>::quiet_NaN();
+    check("a NaN in the sweep fails", throws([&] { large_signal_curve(input, output); }));
+    sweep(0.4, input, output);
+    for (double& v : input) v += 0.02;
+    check("a sweep without 0 V fails", throws([&] { large_signal_curve(input, output); }));
+    sweep(0.4, input, output);
+    output[50] = output[49] - 0.01;
+    check("a curve that falls fails", throws([&] { large_signal_curve(input, output); }));
+    check("an empty sweep fails", throws([&] { large_signal_curve({}, {}); }));
+
+    // DAC step time constant
+    step(1, t, y);
+    check("rising step gives 650 ps", near(step_time_constant(t, y, 0.5e-9), 650e-12, 3e-12));
+    step(-1, t, y);
+    check("falling step gives 650 ps", near(step_time_constant(t, y, 0.5e-9), 650e-12, 3e-12));
+    std::vector<double> flat(t.size(), 0.06);
+    check("a flat output fails", throws([&] { step_time_constant(t, flat, 0.5e-9); }));
+    check("a step outside the waveform fails", throws([&] { step_time_constant(t, y, 7e-9); }));
+    step(1, t, y);
+    t.resize(700);
+    y.resize(700);
+    check("a step cut short fails", throws([&] { step_time_constant(t, y, 0.5e-9); }));
+
+    // kickback
+    check("kick of +2 mV", near(kick_amplitude({0.102, 0.103}, {0.098, 0.099}), 0.002, 1e-9));
+    check("kick of -2 mV in the other order", near(kick_amplitude({0.098, 0.099}, {0.102, 0.103}), -0.002, 1e-9));
+    check("unmatched kick samples fail", throws([&] { kick_amplitude({0.1, 0.1}, {0.1}); }));
+    check("no kick samples fail", throws([&] { kick_amplitude({}, {}); }));
+
+    // supply terms
+    check("slope of +1 per volt", near(supply_slope(0.98, 1.02, 0.02), 1.0, 1e-12));
+    check("slope of -1 per volt in the other order", near(supply_slope(1.02, 0.98, 0.02), -1.0, 1e-12));
+    check("a NaN supply point fails", throws([&] { supply_slope(std::nan(""), 1, 0.02); }));
+    check("a zero supply step fails", throws([&] { supply_slope(1, 1, 0); }));
+
+    // supply tables
+    std::vector<double> nominal;
+    for (int code = 0; code < 256; ++code) nominal.push_back((code - 127.6) * 2.7e-3);
+    std::vector<int> codes = {0, 128, 255};
+    auto table = shifted_table(nominal, codes, {-0.01, 0, 0.01});
+    check("shift at the ends", near(table[0] - nominal[0], -0.01, 1e-12) && near(table[255] - nominal[255], 0.01, 1e-12));
+    check("shift interpolated at code 64", near(table[64] - nominal[64], -0.005, 1e-12));
+    check("shift interpolated at code 192", near(table[192] - nominal[192], 0.01 * 64 / 127, 1e-12));
+    check("shift without code 255 fails", throws([&] { shifted_table(nominal, {0, 128}, {0, 0}); }));
+    check("shift with codes out of order fails", throws([&] { shifted_table(nominal, {0, 200, 128, 255}, {0, 0, 0, 0}); }));
+    check("shift on a short table fails", throws([&] { shifted_table({0, 1}, codes, {0, 0, 0}); }));
+
+    // model figures
+    auto figures = read_model_figures(cases + "/model_bench/model_good.txt");
+    check("model figures read", near(figures["settle_words"], 1553, 0) && near(figures["margin_mv"], -66.6, 1e-9));
+    check("a missing model figure fails", throws([&] { read_model_figures(cases + "/model_bench/model_missing.txt"); }));
+    check("a garbled model figure fails", throws([&] { read_model_figures(cases + "/model_bench/model_garbled.txt"); }));
+    check("a missing model.txt fails", throws([&] { read_model_figures(cases + "/model_bench/none.txt"); }));
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
