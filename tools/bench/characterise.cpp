@@ -472,7 +472,9 @@ DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& 
         deck += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
                 "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\n"
                 "let idac = -i(vdac)\nlet iref = -i(vref)\n"
-                "echo dacop " + std::to_string(code) + " $&d[0] $&d[1] $&d[2] $&cm[0] $&cm[1] $&cm[2] $&idac[1] $&iref[1]\n";
+                "let d0 = d[0]\nlet d1 = d[1]\nlet d2 = d[2]\nlet cm0 = cm[0]\nlet cm1 = cm[1]\nlet cm2 = cm[2]\n"
+                "let idac1 = idac[1]\nlet iref1 = iref[1]\n"
+                "echo dacop " + std::to_string(code) + " $&d0 $&d1 $&d2 $&cm0 $&cm1 $&cm2 $&idac1 $&iref1\n";
     }
     deck += "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/dac_supply.sp", deck);
@@ -504,7 +506,7 @@ double characterise_dac_pole(const Corner& corner) {
     deck += "Vb7 d7 0 PWL(0 0 " + number(step_time) + " 0 " + number(step_time + 15e-12) + " {vdd})\nRb7 d7 b7 100\n";
     deck += "Rb6 vdd b6 100\n";
     for (int b = 0; b < 6; ++b) deck += "Rb" + std::to_string(b) + " b" + std::to_string(b) + " 0 100\n";
-    deck += ".tran 5p 6n 0 10p\n";
+    deck += ".tran 5p 6.5n 0 10p\n";
     deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pole.txt v(vthp) v(vthn)\n"
             "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/pole.sp", deck);
@@ -524,17 +526,19 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     BenchTiming timing;
     timing.clock_delay = 20e-12;
     timing.rst_release = 0.2e-9;
-    timing.stop = 0.6e-9;
+    timing.stop = 0.5e-9;
     write_corner_piece(corner, 1.0, dir);
     write_timing_piece(timing, dir);
     write_text(dir + "/tx.sp", tx_sources(std::vector<int>(std::lround(timing.stop / symbol_period) + 2, 0)));
 
-    // Phase 0's thresholds sit 300 mV either side, so its four slicers decide all 1 in one
+    // Phase 0's thresholds sit 200 mV either side, so its four slicers decide all 1 in one
     // run and all 0 in the other, while phase 1 samples the same quiet input.
-    const double apart = 0.15;
+    const double apart = 0.1;
     std::string deck = "* collevel-rx slicer kickback and clock delay at " + corner.name + "\n";
     deck += ".include \"corner.sp\"\n.include \"timing.sp\"\n";
     deck += ".include \"" + corner.root + "/bench/lane_bench.sp\"\n";
+    // The first operating point failed at tt without the shunt (timestep too small).
+    deck += ".options rshunt=1e9\n";
     deck += "Xterm padp padn vip vin cal_short vdd_die 0 rx_term\n";
     deck += "Xbias irefpad vbn_ctle vbn_dac vdd_die 0 bias\n";
     deck += "Xctle vip vin vop von vbn_ctle vdd_die 0 ctle\n";
@@ -550,13 +554,15 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     }
     std::string vectors = "v(vop) v(von) v(ck0) v(ck1) v(ckpsrc) v(vdd_die) i(vsup)";
     for (int i = 0; i < 4; ++i) vectors += " v(sp" + std::to_string(i) + ") v(sn" + std::to_string(i) + ")";
+    // The supply runs only need the clock's second edge, so they stop early.
     std::string tran = "tran 1p " + number(timing.stop) + " 0 2p\n";
+    std::string short_tran = "tran 1p 0.3n 0 2p\n";
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n";
     deck += tran + "wrdata kick_a.txt " + vectors + "\n";
     deck += "alter vthp0 dc = " + number(threshold_cm + apart) + "\nalter vthn0 dc = " + number(threshold_cm - apart) + "\n";
     deck += tran + "wrdata kick_b.txt " + vectors + "\n";
-    deck += "alter vsup dc = " + number(corner.vdd - supply_step) + "\n" + tran + "wrdata supply_minus.txt " + vectors + "\n";
-    deck += "alter vsup dc = " + number(corner.vdd + supply_step) + "\n" + tran + "wrdata supply_plus.txt " + vectors + "\n";
+    deck += "alter vsup dc = " + number(corner.vdd - supply_step) + "\n" + short_tran + "wrdata supply_minus.txt " + vectors + "\n";
+    deck += "alter vsup dc = " + number(corner.vdd + supply_step) + "\n" + short_tran + "wrdata supply_plus.txt " + vectors + "\n";
     deck += "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/kick.sp", deck);
     run_ngspice(dir, "kick.sp", "kick.log");
@@ -571,9 +577,9 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     auto clock_delay = [&](const Table& table, double half) {
         const auto& t = table.column("time");
         auto bench = rising_crossings(t, table.column("v(ckpsrc)"), 0.0);
-        auto slicer = edges_after(table, "v(ck0)", half);
+        auto slicer = rising_crossings(t, table.column("v(ck0)"), half);
         for (double e : bench)
-            if (e > settled) {
+            if (e > 0.1e-9) {
                 auto after = std::upper_bound(slicer.begin(), slicer.end(), e);
                 if (after != slicer.end()) return *after - e;
             }
