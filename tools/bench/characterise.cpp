@@ -451,6 +451,7 @@ FrontEndSupply characterise_front_end(const Corner& corner) {
         result.output_cm[s] = values[1];
         if (s == 1) result.current = values[2];
     }
+    if (!(result.current > 0)) throw std::runtime_error("the front end draws no current from the supply");
     return result;
 }
 
@@ -471,7 +472,7 @@ DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& 
         }
         deck += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
                 "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\n"
-                "let idac = -i(vdac)\nlet iref = -i(vref)\n"
+                "let idac = i(vdac)\nlet iref = i(vref)\n"
                 "let d0 = d[0]\nlet d1 = d[1]\nlet d2 = d[2]\nlet cm0 = cm[0]\nlet cm1 = cm[1]\nlet cm2 = cm[2]\n"
                 "let idac1 = idac[1]\nlet iref1 = iref[1]\n"
                 "echo dacop " + std::to_string(code) + " $&d0 $&d1 $&d2 $&cm0 $&cm1 $&cm2 $&idac1 $&iref1\n";
@@ -496,6 +497,8 @@ DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& 
         result.reference_current = values[8];
     }
     result.dac_current = dac_current;
+    if (!(result.dac_current > 0) || !(result.reference_current > 0))
+        throw std::runtime_error("the DAC or its reference draws no current from the supply");
     return result;
 }
 
@@ -627,6 +630,7 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     const auto& t = nominal.column("time");
     double from = t.back() - 2 * clock_period;
     result.current = -mean_over(t, nominal.column("i(vsup)"), from, t.back());
+    if (!(result.current > 0)) throw std::runtime_error("the clocked slice draws no current from the supply");
     result.clock_delay[0] = clock_delay(read_wrdata(dir + "/supply_minus.txt"), (corner.vdd - supply_step) / 2);
     result.clock_delay[1] = clock_delay(nominal, corner.vdd / 2);
     result.clock_delay[2] = clock_delay(read_wrdata(dir + "/supply_plus.txt"), (corner.vdd + supply_step) / 2);
