@@ -144,7 +144,7 @@ schematic terms.
      - 357
 
 The lane's own steps take most of the CPU time. The DAC counter alone takes about 130 s at
-tt, and the pulse deck 60 s, while the new terms add about 100 s. At ss_cold the counter
+tt, and the pulse deck 64 s, while the new terms add about 100 s. At ss_cold the counter
 failed once with trap and ran again with gear, which added about 60 s.
 
 The margin estimate at ss_cold is 4.03 mV, below the 10 mV of its stretch row. The

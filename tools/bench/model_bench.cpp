@@ -1,6 +1,7 @@
 // collevel_bench model: the link model on its own corner's block terms
 #include "model_bench.hpp"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdlib>
