@@ -311,3 +311,37 @@ same NaN with trapezoidal and with gear steps, after singular-matrix warnings at
 thermal nodes of steering switches during the operating point. The dac bench's count,
 with PWL bits and a rerun on failure, runs through at every corner. The block deck is not
 fixed yet and says so.
+
+Kickback deck without a shunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first kickback deck of the model bench held phase 0's thresholds 300 mV apart with
+vthp below vthn, and its first transient stopped in the operating point at tt with
+"timestep too small". The same deck solved with the thresholds the other way round and at
+VDD ± 20 mV. The deck now carries ``.options rshunt=1e9`` like the DAC decks and holds the
+thresholds 200 mV apart, and the operating point solves.
+
+Vector elements in ngspice echo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC supply deck printed its three sweep points with ``echo $&d[0]``, and ngspice
+answered "no such variable" for every element. The run then failed on the ngspice error
+rather than on a wrong number. Each element is now copied into a scalar with ``let``
+before it is echoed.
+
+Step time constant from a short record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC pole measurement takes the last sample as the final value. Its test showed that a
+record cut off 200 ps after the step still gave a time constant, far too short, with no
+error. The measurement now throws unless the record runs three time constants past the
+86.5 % point.
+
+Supply current of a source placed from the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC supply deck measures the DAC and reference currents through 0 V sources placed from
+vdd to each block's supply. ngspice gives a positive current into a source's positive node,
+so the first version's ``-i(vdac)`` came out negative and the first tt run put 1.49 mA of
+load on the package instead of about 1.82 mA. The sign is fixed, and every supply current
+that the model bench measures must now be positive or the bench fails.
