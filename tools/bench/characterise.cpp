@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <sstream>
 #include <stdexcept>
+#include <sys/wait.h>
 
 #include "dac.hpp"
 #include "measure.hpp"
@@ -267,5 +268,40 @@ ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const st
     return result;
 }
 
+
+ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
+                              const std::vector<std::vector<double>>& threshold_of_code,
+                              const std::array<double, slicers>& offsets, const std::string& dir) {
+    if (threshold_of_code.size() != slicers) throw std::runtime_error("the model needs eight threshold tables");
+    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
+    for (size_t i = 0; i < pulse.volts.size(); ++i)
+        text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
+    write_text(dir + "/pulse.csv", text);
+
+    // dac.csv must still be there and valid beside the per-slicer tables
+    for (int i = -1; i < slicers; ++i) {
+        const auto& table = threshold_of_code[std::max(i, 0)];
+        if (table.size() != 256) throw std::runtime_error("a threshold table is not 256 codes");
+        text = "# code,v_V: threshold at the slicer input on this draw at " + corner.name + "\n";
+        for (int code = 0; code < 256; ++code) text += std::to_string(code) + "," + number(table[code]) + "\n";
+        write_text(dir + (i < 0 ? std::string("/dac.csv") : "/dac" + std::to_string(i) + ".csv"), text);
+    }
+
+    text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
+           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+    for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offsets[i]) + "\n";
+    write_text(dir + "/params.txt", text);
+
+    std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
+                          "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";
+    int status = std::system(command.c_str());
+    int code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    if (code != 0 && code != 3) throw std::runtime_error("the model failed, see " + dir + "/model.log");
+
+    ModelRun run;
+    run.model_text = read_text(dir + "/model.txt");
+    run.codes_text = read_text(dir + "/codes.txt");
+    return run;
+}
 
 }  // namespace collevel

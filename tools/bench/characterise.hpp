@@ -70,4 +70,15 @@ struct ModelResult {
 
 ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code);
 
+// The model with a table and an offset for each slicer, run in dir. A bring-up that
+// stops short of TRACK still returns its outputs, so the caller can name the state.
+struct ModelRun {
+    std::string model_text;
+    std::string codes_text;
+};
+
+ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
+                              const std::vector<std::vector<double>>& threshold_of_code,
+                              const std::array<double, slicers>& offsets, const std::string& dir);
+
 }  // namespace collevel

@@ -19,6 +19,7 @@
 #include "txpwl.hpp"
 
 #include "characterise.hpp"
+#include "trim.hpp"
 
 namespace collevel {
 namespace {
@@ -303,7 +304,8 @@ int main(int argc, char** argv) {
         if (args.size() == 1 && args[0] == "lane") return collevel::lane(1.0, "lane");
         if (args.size() == 1 && args[0] == "lane_x2") return collevel::lane(2.0, "lane_x2");
         if (args.size() == 1 && args[0] == "dac") return collevel::dac_bench();
-        std::cerr << "usage: collevel_bench lane|lane_x2\n";
+        if (args.size() == 1 && args[0] == "trim") return collevel::trim_bench();
+        std::cerr << "usage: collevel_bench lane|lane_x2|dac|trim\n";
         return 2;
     } catch (const std::exception& error) {
         std::cerr << "collevel_bench: " << error.what() << "\n";

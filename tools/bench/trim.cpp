@@ -1,0 +1,531 @@
+// collevel_bench trim: offset calibration on mismatch draws 1 to 4
+#include "trim.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+#include "dac.hpp"
+#include "measure.hpp"
+#include "mismatch.hpp"
+#include "spice.hpp"
+
+namespace collevel {
+
+std::string bisection_control(const std::vector<TripSet>& sets, double input_cm, int steps) {
+    std::string text;
+    for (const auto& set : sets) {
+        size_t count = set.vthp.size();
+        if (set.vthn.size() != count || set.low.size() != count || set.high.size() != count)
+            throw std::runtime_error("trip set " + set.name + " has unequal slicer lists");
+        text += "* set " + set.name + "\n";
+        for (size_t i = 0; i < count; ++i) {
+            std::string s = std::to_string(i);
+            text += "alter vthp" + s + " dc = " + number(set.vthp[i]) + "\n";
+            text += "alter vthn" + s + " dc = " + number(set.vthn[i]) + "\n";
+            text += "let lo" + s + " = " + number(set.low[i]) + "\nlet hi" + s + " = " + number(set.high[i]) + "\n";
+        }
+        text += "let step = 0\nwhile step < " + std::to_string(steps) + "\n";
+        for (size_t i = 0; i < count; ++i) {
+            std::string s = std::to_string(i);
+            text += "  let mid" + s + " = (lo" + s + " + hi" + s + ") / 2\n";
+            text += "  let vp = " + number(input_cm) + " + mid" + s + " / 2\n";
+            text += "  let vn = " + number(input_cm) + " - mid" + s + " / 2\n";
+            text += "  alter vip" + s + " dc = $&vp\n  alter vin" + s + " dc = $&vn\n";
+        }
+        text += "  tran 1p 86p 0 2p\n  set tranname = $curplot\n";
+        for (size_t i = 0; i < count; ++i) {
+            std::string s = std::to_string(i);
+            text += "  let d" + s + " = v(outp" + s + ")[length(v(outp" + s + ")) - 1] - v(outn" + s + ")[length(v(outn" +
+                    s + ")) - 1]\n";
+        }
+        text += "  setplot const\n";
+        for (size_t i = 0; i < count; ++i) {
+            std::string s = std::to_string(i);
+            text += "  let d" + s + " = {$tranname}.d" + s + "\n";
+            text += "  if d" + s + " > 0\n    let hi" + s + " = mid" + s + "\n  else\n    let lo" + s + " = mid" + s +
+                    "\n  end\n";
+        }
+        text += "  destroy $tranname\n  let step = step + 1\nend\n";
+        for (size_t i = 0; i < count; ++i) {
+            std::string s = std::to_string(i);
+            text += "let trip = (lo" + s + " + hi" + s + ") / 2\necho trip " + set.name + " " + s + " $&trip\n";
+        }
+    }
+    return text;
+}
+
+std::map<std::string, std::vector<double>> read_trips(const std::string& log, const std::vector<TripSet>& sets,
+                                                      int steps) {
+    std::map<std::string, std::vector<double>> trips;
+    std::map<std::string, std::vector<bool>> seen;
+    for (const auto& set : sets) {
+        trips[set.name].assign(set.vthp.size(), 0);
+        seen[set.name].assign(set.vthp.size(), false);
+    }
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string word, name;
+        int slicer;
+        double value;
+        if (!(fields >> word) || word != "trip") continue;
+        if (!(fields >> name >> slicer >> value) || !trips.count(name) || slicer < 0 ||
+            slicer >= (int)trips[name].size() || !std::isfinite(value))
+            throw std::runtime_error("unreadable trip line: " + line);
+        trips[name][slicer] = value;
+        seen[name][slicer] = true;
+    }
+    for (const auto& set : sets)
+        for (size_t i = 0; i < set.vthp.size(); ++i) {
+            if (!seen[set.name][i])
+                throw std::runtime_error("no trip for slicer " + std::to_string(i) + " in set " + set.name);
+            double last = (set.high[i] - set.low[i]) / std::pow(2.0, steps);
+            double trip = trips[set.name][i];
+            if (trip < set.low[i] + 1.5 * last || trip > set.high[i] - 1.5 * last)
+                throw std::runtime_error("slicer " + std::to_string(i) + " in set " + set.name +
+                                         " tripped at the end of its window");
+        }
+    return trips;
+}
+
+FrontEnd read_front_end(const std::string& log) {
+    FrontEnd front;
+    bool cal = false, run = false;
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string word, mode;
+        double offset, cm;
+        if (!(fields >> word) || word != "frontend") continue;
+        if (!(fields >> mode >> offset >> cm) || !std::isfinite(offset) || !std::isfinite(cm))
+            throw std::runtime_error("unreadable front-end line: " + line);
+        if (mode == "cal") {
+            front.offset_cal = offset;
+            cal = true;
+        } else if (mode == "run") {
+            front.offset_run = offset;
+            front.output_cm = cm;
+            run = true;
+        } else {
+            throw std::runtime_error("unknown front-end mode: " + line);
+        }
+    }
+    if (!cal || !run) throw std::runtime_error("the front-end log lacks an operating point");
+    return front;
+}
+
+LogicCodes read_logic_codes(const std::string& model_text, const std::string& codes_text) {
+    std::map<std::string, std::string> fields;
+    std::istringstream lines(model_text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        size_t equals = line.find(" = ");
+        if (equals != std::string::npos) fields[line.substr(0, equals)] = line.substr(equals + 3);
+    }
+    if (!fields.count("final_state")) throw std::runtime_error("model.txt has no final_state");
+    if (fields["final_state"] != "TRACK") {
+        std::string cal_fail = fields.count("cal_fail") ? fields["cal_fail"] : "unknown";
+        throw std::runtime_error("bring-up ended in " + fields["final_state"] + " (cal_fail " + cal_fail + ")");
+    }
+
+    auto integer = [&](const std::string& name) {
+        if (!fields.count(name)) throw std::runtime_error("model.txt has no " + name);
+        size_t used = 0;
+        int value = std::stoi(fields[name], &used);
+        if (used != fields[name].size()) throw std::runtime_error("model.txt has a bad " + name);
+        return value;
+    };
+    LogicCodes codes;
+    for (int i = 0; i < slicers; ++i) {
+        codes.zero[i] = integer("zero_code_" + std::to_string(i));
+        if (codes.zero[i] < 0 || codes.zero[i] > 255) throw std::runtime_error("zero code out of range in model.txt");
+    }
+    if (!fields.count("tau_ps")) throw std::runtime_error("model.txt has no tau_ps");
+    codes.tau = std::stod(fields["tau_ps"]) * 1e-12;
+
+    std::istringstream list(codes_text);
+    std::array<bool, slicers> seen{};
+    int slicer, code, count = 0;
+    while (list >> slicer >> code) {
+        if (slicer < 0 || slicer >= slicers || code < 0 || code > 255 || seen[slicer])
+            throw std::runtime_error("bad line in the model's codes.txt");
+        codes.final[slicer] = code;
+        seen[slicer] = true;
+        ++count;
+    }
+    if (!list.eof() || count != slicers) throw std::runtime_error("the model's codes.txt is not eight codes");
+    return codes;
+}
+
+int nearest_zero_code(const std::vector<double>& threshold_of_code) {
+    if (threshold_of_code.size() != 256) throw std::runtime_error("threshold table is not 256 codes");
+    int best = 0;
+    for (int code = 1; code < 256; ++code)
+        if (std::fabs(threshold_of_code[code]) < std::fabs(threshold_of_code[best])) best = code;
+    return best;
+}
+
+double operating_target(int slicer, double level) {
+    switch (slicer % 4) {
+        case 0: return -2 * level / 3;
+        case 1: return 0;
+        case 2: return 2 * level / 3;
+        default: return level;
+    }
+}
+
+static double largest_magnitude(const std::vector<double>& values) {
+    double worst = 0;
+    for (double v : values) {
+        if (!std::isfinite(v)) throw std::runtime_error("a trim figure is not a number");
+        if (std::fabs(v) > std::fabs(worst)) worst = v;
+    }
+    return worst;
+}
+
+TrimFigures trim_figures(const std::vector<DrawErrors>& draws, double level) {
+    if (draws.empty()) throw std::runtime_error("no draws to judge");
+    if (!std::isfinite(level) || level <= 0) throw std::runtime_error("the outer level is not positive");
+    TrimFigures figures;
+    std::vector<double> pretrim, residual, operating, reach;
+    for (const auto& draw : draws) {
+        size_t count = draw.pretrim.size();
+        if (count == 0 || draw.residual.size() != count || draw.operating.size() != count || draw.reach.size() != count)
+            throw std::runtime_error("a draw has unequal or empty slicer lists");
+        figures.draw_pretrim.push_back(largest_magnitude(draw.pretrim));
+        figures.draw_residual.push_back(largest_magnitude(draw.residual));
+        figures.draw_operating.push_back(largest_magnitude(draw.operating));
+        pretrim.insert(pretrim.end(), draw.pretrim.begin(), draw.pretrim.end());
+        residual.insert(residual.end(), draw.residual.begin(), draw.residual.end());
+        operating.insert(operating.end(), draw.operating.begin(), draw.operating.end());
+        reach.insert(reach.end(), draw.reach.begin(), draw.reach.end());
+    }
+    figures.pretrim = largest_magnitude(pretrim);
+    figures.residual = largest_magnitude(residual);
+    figures.operating = largest_magnitude(operating);
+
+    double sum = 0;
+    for (double v : pretrim) sum += v * v;
+    figures.offset_sigma = std::sqrt(sum / pretrim.size());
+    figures.reach = *std::min_element(reach.begin(), reach.end());
+    if (!std::isfinite(figures.reach)) throw std::runtime_error("a reach is not a number");
+    figures.headroom = 0.95 * figures.reach - (level + 4 * figures.offset_sigma);
+    return figures;
+}
+
+namespace {
+
+constexpr int draws = 4;
+constexpr int referral_steps = 10;
+constexpr int trip_steps = 8;
+const std::vector<double> referral_points = {-0.3, -0.15, 0, 0.15, 0.3};
+
+// Five time constants of the DAC's output pole at the slowest corner, as in the dac bench
+constexpr double hold_time = 4.5e-9;
+
+std::string draw_name(int seed) { return seed == 0 ? "nominal" : "draw" + std::to_string(seed); }
+
+Draw slice_draw(int seed, int count) {
+    Draw draw;
+    draw.seed = seed;
+    for (const char* block : {"xterm", "xbias", "xctle", "xref"}) draw.alias[block] = std::string("xrx.") + block;
+    for (int i = 0; i < count; ++i)
+        for (const char* block : {"xdac", "xsl", "xsr"})
+            draw.alias[block + std::to_string(i)] = std::string("xrx.") + block + std::to_string(i);
+    return draw;
+}
+
+void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
+
+// Front end at rest, with cal_short asserted and then released
+FrontEnd measure_front_end(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& dir) {
+    std::string deck = "* collevel-rx front-end offset, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n.options rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\nVcal cal_short 0 {vdd}\n";
+    deck += "* both pads on one node, as behind the AC caps at DC\n";
+    deck += "Xterm pad pad vip vin cal_short vdd 0 rx_term\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+    deck += "Xctle vip vin vop von vbn_ctle vdd 0 ctle\n";
+    for (const char* net : {"vip", "vin", "vop", "von", "vbn_ctle"})
+        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    deck += ".control\n";
+    for (const char* mode : {"cal", "run"}) {
+        if (std::string(mode) == "run") deck += "alter vcal dc = 0\n";
+        deck += "op\nset opname = $curplot\nsetplot const\n"
+                "let offset = {$opname}.v(vop) - {$opname}.v(von)\n"
+                "let cm = ({$opname}.v(vop) + {$opname}.v(von)) / 2\n"
+                "destroy $opname\n"
+                "echo frontend " + std::string(mode) + " $&offset $&cm\n";
+    }
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/frontend.sp", flatten_deck(library, deck, slice_draw(seed, 0)));
+    run_ngspice(dir, "frontend.sp", "frontend.log");
+    return read_front_end(read_text(dir + "/frontend.log"));
+}
+
+// Pins of each DAC at every code, from one counter transient of the whole bank
+struct DacBank {
+    std::vector<std::vector<double>> vthp, vthn;
+};
+
+DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
+                         const std::string& dir) {
+    CounterTiming timing;
+    timing.hold = hold_time;
+    double stop = timing.read_at(dac_codes - 1) + 20e-12;
+    std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    deck += ".options method=trap reltol=1e-4 klu rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
+    deck += counter_sources(timing, corner.vdd);
+    deck += "* slicers in reset as the loads\nVinput input 0 {0.5*vdd/0.7}\n";
+    std::string names;
+    for (int i = 0; i < count; ++i) {
+        std::string s = std::to_string(i);
+        deck += "Xdac" + s + " b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+        deck += "Xsl" + s + " input input vthp" + s + " vthn" + s + " 0 outp" + s + " outn" + s + " vdd 0 slicer\n";
+        deck += "Cwp" + s + " vthp" + s + " 0 {wire*wirescale}\nCwn" + s + " vthn" + s + " 0 {wire*wirescale}\n";
+        names += " v(vthp" + s + ") v(vthn" + s + ")";
+    }
+    for (const char* net : {"vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
+        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    deck += ".tran " + number(timing.hold / 8) + " " + number(stop) + " 0 1n\n";
+    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt" + names +
+            "\necho analysis_done\n.endc\n.end\n";
+    write_text(dir + "/bank.sp", flatten_deck(library, deck, slice_draw(seed, count)));
+    run_ngspice(dir, "bank.sp", "bank.log");
+
+    Table table = read_wrdata(dir + "/bank.txt");
+    const auto& t = table.column("time");
+    if (t.empty() || t.back() < timing.read_at(dac_codes - 1))
+        throw std::runtime_error("the DAC bank's count ended before code 255");
+    DacBank bank;
+    for (int i = 0; i < count; ++i) {
+        const auto& p = table.column("v(vthp" + std::to_string(i) + ")");
+        const auto& n = table.column("v(vthn" + std::to_string(i) + ")");
+        std::vector<double> up, down;
+        for (int code = 0; code < dac_codes; ++code) {
+            up.push_back(sample_at(t, p, timing.read_at(code)));
+            down.push_back(sample_at(t, n, timing.read_at(code)));
+        }
+        bank.vthp.push_back(up);
+        bank.vthn.push_back(down);
+    }
+    return bank;
+}
+
+// Slicer trip points at the given threshold pins, every slicer at once
+std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
+                                                         int seed, const std::vector<TripSet>& sets, int steps,
+                                                         double input_cm, const std::string& dir,
+                                                         const std::string& name) {
+    int count = sets.front().vthp.size();
+    std::string deck = "* collevel-rx slicer trip points, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    deck += "Vdd vdd 0 {vdd}\nVclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\n";
+    for (int i = 0; i < count; ++i) {
+        std::string s = std::to_string(i);
+        deck += "Vip" + s + " vipsrc" + s + " 0 " + number(input_cm) + "\nRip" + s + " vipsrc" + s + " vip" + s +
+                " 400\n";
+        deck += "Vin" + s + " vinsrc" + s + " 0 " + number(input_cm) + "\nRin" + s + " vinsrc" + s + " vin" + s +
+                " 400\n";
+        deck += "Vthp" + s + " vthp" + s + " 0 0.5\nVthn" + s + " vthn" + s + " 0 0.5\n";
+        deck += "Rclk" + s + " clksrc clk" + s + " 50\n";
+        deck += "Xsl" + s + " vip" + s + " vin" + s + " vthp" + s + " vthn" + s + " clk" + s + " outp" + s + " outn" + s +
+                " vdd 0 slicer\n";
+        deck += "Xsr" + s + " outn" + s + " outp" + s + " q" + s + " qb" + s + " vdd 0 srlatch\n";
+    }
+    deck += ".control\n" + bisection_control(sets, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/" + name + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
+    run_ngspice(dir, name + ".sp", name + ".log");
+    return read_trips(read_text(dir + "/" + name + ".log"), sets, steps);
+}
+
+// Everything measured on one draw before the model runs
+struct DrawMeasure {
+    FrontEnd front;
+    DacBank bank;
+    std::vector<SlicerReferral> referral;
+    std::vector<std::vector<double>> table;  // threshold at the slicer input against code
+};
+
+DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count) {
+    std::string dir = make_folder(corner.dir, "trim_" + draw_name(seed));
+    DrawMeasure measure;
+    measure.front = measure_front_end(corner, library, seed, dir);
+    measure.bank = measure_dac_bank(corner, library, seed, count, dir);
+
+    // referral about each slicer's own DAC common mode at code 128
+    std::vector<TripSet> sets;
+    for (size_t k = 0; k < referral_points.size(); ++k) {
+        TripSet set;
+        set.name = "referral" + std::to_string(k);
+        double difference = referral_points[k];
+        for (int i = 0; i < count; ++i) {
+            double cm = 0.5 * (measure.bank.vthp[i][128] + measure.bank.vthn[i][128]);
+            set.vthp.push_back(cm + difference / 2);
+            set.vthn.push_back(cm - difference / 2);
+            set.low.push_back(0.7 * difference - 0.12);
+            set.high.push_back(1.3 * difference + 0.12);
+        }
+        sets.push_back(set);
+    }
+    auto trips = measure_trips(corner, library, seed, sets, referral_steps, measure.front.output_cm, dir, "referral");
+    for (int i = 0; i < count; ++i) {
+        SlicerReferral referral;
+        referral.dac_difference = referral_points;
+        for (size_t k = 0; k < referral_points.size(); ++k)
+            referral.input_threshold.push_back(trips["referral" + std::to_string(k)][i]);
+        std::vector<double> table;
+        for (int code = 0; code < dac_codes; ++code)
+            table.push_back(referral.at(measure.bank.vthp[i][code] - measure.bank.vthn[i][code]));
+        measure.referral.push_back(referral);
+        measure.table.push_back(table);
+    }
+    return measure;
+}
+
+// A search window about the threshold that the referral predicts
+TripSet window_set(const std::string& name, const DrawMeasure& measure, const std::array<int, slicers>& codes) {
+    TripSet set;
+    set.name = name;
+    for (int i = 0; i < slicers; ++i) {
+        double predicted = measure.table[i][codes[i]];
+        set.vthp.push_back(measure.bank.vthp[i][codes[i]]);
+        set.vthn.push_back(measure.bank.vthn[i][codes[i]]);
+        set.low.push_back(predicted - 0.03);
+        set.high.push_back(predicted + 0.03);
+    }
+    return set;
+}
+
+struct DrawResult {
+    DrawErrors errors;
+    LogicCodes codes;
+    FrontEnd front;
+    double model_cpu = 0;
+};
+
+DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, const PulseResponse& pulse,
+                     double level, int nominal_zero) {
+    DrawMeasure measure = measure_draw(corner, library, seed, slicers);
+    std::string dir = corner.dir + "/trim_" + draw_name(seed);
+
+    // the logic calibrates on the model with these tables and offsets
+    std::array<double, slicers> offsets{};
+    offsets.fill(-measure.front.offset_cal);
+    std::vector<std::vector<double>> tables(measure.table.begin(), measure.table.end());
+    ModelRun run = run_model_per_slicer(corner, pulse, tables, offsets, make_folder(dir, "model"));
+    DrawResult result;
+    result.codes = read_logic_codes(run.model_text, run.codes_text);
+    result.front = measure.front;
+
+    // trip points at the zero codes, the nominal zero code and the operating codes
+    std::array<int, slicers> pretrim_codes;
+    pretrim_codes.fill(nominal_zero);
+    std::vector<TripSet> sets = {window_set("residual", measure, result.codes.zero),
+                                 window_set("pretrim", measure, pretrim_codes),
+                                 window_set("operating", measure, result.codes.final)};
+    auto trips = measure_trips(corner, library, seed, sets, trip_steps, measure.front.output_cm, dir, "trips");
+
+    // signal referred: the slicer trips where vop - von reaches its trip point
+    auto& errors = result.errors;
+    for (int i = 0; i < slicers; ++i) {
+        double offset = measure.front.offset_run;
+        errors.residual.push_back(trips["residual"][i] - offset);
+        errors.pretrim.push_back(trips["pretrim"][i] - offset);
+        errors.operating.push_back(trips["operating"][i] - offset - operating_target(i, level));
+        const auto& table = measure.table[i];
+        errors.reach.push_back(std::min(table[255] - table[nominal_zero], table[nominal_zero] - table[0]));
+    }
+    return result;
+}
+
+}  // namespace
+
+int trim_bench() {
+    Corner corner = corner_from_environment();
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    for (const char* cell : {"rx_term", "bias", "ctle", "tdac_ref", "tdac", "slicer", "srlatch", "ckbuf", "decap"})
+        if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
+
+    // nominal devices: the zero code the DAC and slicer give without mismatch
+    DrawMeasure nominal = measure_draw(corner, library, 0, 1);
+    int nominal_zero = nearest_zero_code(nominal.table[0]);
+    double threshold_cm = 0.5 * (nominal.bank.vthp[0][128] + nominal.bank.vthn[0][128]);
+    PulseResponse pulse = characterise_pulse(corner, threshold_cm);
+
+    // outer level at the model's instant, found by a run on nominal tables
+    std::vector<std::vector<double>> nominal_tables(slicers, nominal.table[0]);
+    std::array<double, slicers> nominal_offsets{};
+    ModelRun nominal_run =
+        run_model_per_slicer(corner, pulse, nominal_tables, nominal_offsets, make_folder(corner.dir, "trim_model"));
+    LogicCodes nominal_codes = read_logic_codes(nominal_run.model_text, nominal_run.codes_text);
+    long at = std::lround(nominal_codes.tau * 1e12);
+    if (at < 0 || at >= (long)pulse.volts.size()) throw std::runtime_error("the model's instant is outside the pulse");
+    double level = 3 * pulse.volts[at];
+
+    // two draws at a time, so that at most two ngspice runs share the machine
+    std::vector<DrawResult> results(draws);
+    std::vector<std::string> failures(draws);
+    for (int first = 0; first < draws; first += 2) {
+        std::vector<std::thread> workers;
+        for (int d = first; d < std::min(first + 2, draws); ++d)
+            workers.emplace_back([&, d] {
+                try {
+                    results[d] = trim_draw(corner, library, d + 1, pulse, level, nominal_zero);
+                } catch (const std::exception& error) {
+                    failures[d] = error.what();
+                }
+            });
+        for (auto& worker : workers) worker.join();
+    }
+    bool failed = false;
+    for (int d = 0; d < draws; ++d)
+        if (!failures[d].empty()) {
+            std::cout << "draw" << d + 1 << "_failure: " << failures[d] << "\n";
+            failed = true;
+        }
+    if (failed) throw std::runtime_error("a draw failed, see above");
+
+    std::vector<DrawErrors> errors;
+    for (const auto& result : results) errors.push_back(result.errors);
+    TrimFigures figures = trim_figures(errors, level);
+
+    for (int d = 0; d < draws; ++d) {
+        std::string suffix = "_draw" + std::to_string(d + 1);
+        print_figure("residual_mv" + suffix, figures.draw_residual[d] * 1e3);
+        print_figure("pretrim_mv" + suffix, figures.draw_pretrim[d] * 1e3);
+        print_figure("operating_mv" + suffix, figures.draw_operating[d] * 1e3);
+        print_figure("ctle_offset_cal_mv" + suffix, results[d].front.offset_cal * 1e3);
+        print_figure("ctle_offset_run_mv" + suffix, results[d].front.offset_run * 1e3);
+        for (int i = 0; i < slicers; ++i) {
+            std::string slicer = "_" + std::to_string(i) + suffix;
+            print_figure("zero_code" + slicer, results[d].codes.zero[i]);
+            print_figure("residual_mv" + slicer, results[d].errors.residual[i] * 1e3);
+            print_figure("pretrim_mv" + slicer, results[d].errors.pretrim[i] * 1e3);
+            print_figure("operating_mv" + slicer, results[d].errors.operating[i] * 1e3);
+        }
+    }
+    print_figure("nominal_zero_code", nominal_zero);
+    print_figure("level_mv", level * 1e3);
+    print_figure("offset_sigma_mv", figures.offset_sigma * 1e3);
+    print_figure("reach_mv", figures.reach * 1e3);
+    print_figure("headroom_mv", figures.headroom * 1e3);
+    print_figure("pretrim_mv", std::fabs(figures.pretrim) * 1e3);
+    print_figure("operating_mv", std::fabs(figures.operating) * 1e3);
+    print_figure("residual_mv", std::fabs(figures.residual) * 1e3);
+    print_figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+}  // namespace collevel

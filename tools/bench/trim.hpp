@@ -1,0 +1,73 @@
+// Offset calibration on mismatch draws 1 to 4
+#pragma once
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise.hpp"
+
+namespace collevel {
+
+// One set of slicer threshold bisections, run on every slicer of the deck at once.
+// Each slicer's threshold pair is held at its pins' voltages and the input difference
+// is searched from low to high.
+struct TripSet {
+    std::string name;
+    std::vector<double> vthp, vthn;
+    std::vector<double> low, high;
+};
+
+// ngspice control lines that bisect every set in turn, each with its own step count.
+// The deck holds sources Vip<i>, Vin<i>, Vthp<i>, Vthn<i> and slicer outputs outp<i>, outn<i>.
+std::string bisection_control(const std::vector<TripSet>& sets, double input_cm, int steps);
+
+// Trip points from `trip <set> <slicer> <volts>` lines. Throws when a set misses a
+// slicer or a trip lies within one final step of its search window's ends.
+std::map<std::string, std::vector<double>> read_trips(const std::string& log, const std::vector<TripSet>& sets,
+                                                      int steps);
+
+// Front end's output offset (vop - von) with its inputs at rest, with cal_short
+// asserted and released, and the output common mode in operation.
+struct FrontEnd {
+    double offset_cal = 0;
+    double offset_run = 0;
+    double output_cm = 0;
+};
+FrontEnd read_front_end(const std::string& log);
+
+// The zero codes and final codes of the logic, from the model's model.txt and codes.txt.
+// Throws with the state's name when bring-up ended anywhere but TRACK.
+struct LogicCodes {
+    std::array<int, slicers> zero{};
+    std::array<int, slicers> final{};
+    double tau = 0;
+};
+LogicCodes read_logic_codes(const std::string& model_text, const std::string& codes_text);
+
+// Index of the code whose threshold is nearest 0 V
+int nearest_zero_code(const std::vector<double>& threshold_of_code);
+
+// Signal-referred target of slicer i at its operating code: lo -2L/3, mid 0, hi +2L/3, err +L
+double operating_target(int slicer, double level);
+
+// Per-slicer errors of one draw, signal referred, volts
+struct DrawErrors {
+    std::vector<double> pretrim, residual, operating;
+    std::vector<double> reach;  // smaller span of the slicer's own table about the nominal zero code
+};
+
+struct TrimFigures {
+    double pretrim = 0, residual = 0, operating = 0;  // largest magnitude over every slicer
+    std::vector<double> draw_pretrim, draw_residual, draw_operating;
+    double offset_sigma = 0;  // rms of every pretrim error
+    double reach = 0;         // smallest reach of every slicer
+    double headroom = 0;      // 0.95 reach - (level + 4 sigma)
+};
+
+// Throws on no draws, unequal slicer counts or a value that is not a number.
+TrimFigures trim_figures(const std::vector<DrawErrors>& draws, double level);
+
+int trim_bench();
+
+}  // namespace collevel
