@@ -37,7 +37,9 @@ std::string bisection_control(const std::vector<TripSet>& sets, double input_cm,
             text += "  let vn = " + number(input_cm) + " - mid" + s + " / 2\n";
             text += "  alter vip" + s + " dc = $&vp\n  alter vin" + s + " dc = $&vn\n";
         }
-        text += "  tran 1p 86p 0 2p\n  set tranname = $curplot\n";
+        // Read the second evaluation. The first one, straight from the operating point, put a
+        // nominal slicer 15 mV off.
+        text += "  tran 1p 211p 0 2p\n  set tranname = $curplot\n";
         for (size_t i = 0; i < count; ++i) {
             std::string s = std::to_string(i);
             text += "  let d" + s + " = v(outp" + s + ")[length(v(outp" + s + ")) - 1] - v(outn" + s + ")[length(v(outn" +
@@ -75,7 +77,7 @@ std::map<std::string, std::vector<double>> read_trips(const std::string& log, co
         int slicer;
         double value;
         if (!(fields >> word) || word != "trip") continue;
-        if (!(fields >> name >> slicer >> value) || !trips.count(name) || slicer < 0 ||
+        if (!(fields >> name >> slicer >> value) || !(fields >> std::ws).eof() || !trips.count(name) || slicer < 0 ||
             slicer >= (int)trips[name].size() || !std::isfinite(value))
             throw std::runtime_error("unreadable trip line: " + line);
         trips[name][slicer] = value;
@@ -104,7 +106,8 @@ FrontEnd read_front_end(const std::string& log) {
         std::string word, mode;
         double offset, cm;
         if (!(fields >> word) || word != "frontend") continue;
-        if (!(fields >> mode >> offset >> cm) || !std::isfinite(offset) || !std::isfinite(cm))
+        if (!(fields >> mode >> offset >> cm) || !(fields >> std::ws).eof() || !std::isfinite(offset) ||
+            !std::isfinite(cm))
             throw std::runtime_error("unreadable front-end line: " + line);
         if (mode == "cal") {
             front.offset_cal = offset;

@@ -1,0 +1,145 @@
+// Known-answer tests of the trim bench's measurements
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench/spice.hpp"
+#include "bench/trim.hpp"
+
+using namespace collevel;
+
+static int passed = 0, failed = 0;
+
+static void check(const std::string& name, bool ok) {
+    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
+    (ok ? passed : failed)++;
+}
+
+static bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
+
+static bool throws(const std::function<void()>& action, const std::string& containing = "") {
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return std::string(error.what()).find(containing) != std::string::npos;
+    }
+    return false;
+}
+
+static TripSet two_slicers(const std::string& name, double low, double high) {
+    TripSet set;
+    set.name = name;
+    set.vthp = {0.55, 0.45};
+    set.vthn = {0.45, 0.55};
+    set.low = {low, low};
+    set.high = {high, high};
+    return set;
+}
+
+static DrawErrors draw(std::vector<double> pretrim, std::vector<double> residual, std::vector<double> operating,
+                       std::vector<double> reach) {
+    DrawErrors errors;
+    errors.pretrim = pretrim;
+    errors.residual = residual;
+    errors.operating = operating;
+    errors.reach = reach;
+    return errors;
+}
+
+int main(int argc, char** argv) {
+    std::string cases = (argc > 1 ? argv[1] : std::string("tests/cases")) + "/trim/";
+
+    // control lines: each slicer's own pins and a bounded loop
+    auto control = bisection_control({two_slicers("zero", -0.05, 0.05)}, 0.51, 8);
+    check("control: slicer 1's threshold pin", control.find("alter vthp1 dc = 0.45") != std::string::npos);
+    check("control: slicer 0's input", control.find("alter vip0 dc = $&vp") != std::string::npos);
+    check("control: step count", control.find("while step < 8") != std::string::npos);
+    check("control: trip line", control.find("echo trip zero 1 $&trip") != std::string::npos);
+    auto uneven = two_slicers("zero", -0.05, 0.05);
+    uneven.low.pop_back();
+    check("control: unequal lists fail", throws([&] { bisection_control({uneven}, 0.51, 8); }));
+
+    // trip points, sign kept and slicers in order
+    std::vector<TripSet> sets = {two_slicers("zero", -0.05, 0.05)};
+    auto trips = read_trips(read_text(cases + "trips.log"), sets, 8);
+    check("trips: slicer 0", near(trips["zero"][0], 0.0125, 1e-12));
+    check("trips: slicer 1 negative", near(trips["zero"][1], -0.0031, 1e-12));
+    check("trips: missing slicer fails", throws([&] { read_trips(read_text(cases + "trips_missing.log"), sets, 8); }));
+    check("trips: garbled value fails", throws([&] { read_trips(read_text(cases + "trips_garbled.log"), sets, 8); }));
+    auto edge = sets;
+    edge.push_back(two_slicers("edge", -0.1, 0.1));
+    check("trips: trip at the window's end fails",
+          throws([&] { read_trips(read_text(cases + "trips_edge.log"), edge, 8); }, "end of its window"));
+
+    // front-end offsets, cal_short asserted and released
+    FrontEnd front = read_front_end(read_text(cases + "frontend.log"));
+    check("front end: offset with cal_short", near(front.offset_cal, 4.2e-3, 1e-12));
+    check("front end: offset in operation", near(front.offset_run, -1.7e-3, 1e-12));
+    check("front end: common mode in operation", near(front.output_cm, 0.513, 1e-12));
+    check("front end: missing run fails", throws([&] { read_front_end(read_text(cases + "frontend_missing.log")); }));
+    check("front end: garbled run fails", throws([&] { read_front_end(read_text(cases + "frontend_garbled.log")); }));
+
+    // the logic's codes
+    LogicCodes codes = read_logic_codes(read_text(cases + "model_track.txt"), read_text(cases + "codes.txt"));
+    check("codes: zero code of lo, phase 0", codes.zero[0] == 117);
+    check("codes: zero code of err, phase 1", codes.zero[7] == 122);
+    check("codes: final code of err, phase 0", codes.final[3] == 254);
+    check("codes: final code of lo, phase 1", codes.final[4] == 49);
+    check("codes: instant", near(codes.tau, 81e-12, 1e-18));
+    check("codes: CAL_FAIL is named", throws([&] {
+              read_logic_codes(read_text(cases + "model_cal_fail.txt"), read_text(cases + "codes.txt"));
+          }, "CAL_FAIL"));
+    check("codes: missing zero code fails", throws([&] {
+              read_logic_codes(read_text(cases + "model_no_zero.txt"), read_text(cases + "codes.txt"));
+          }));
+    check("codes: seven codes fail", throws([&] {
+              read_logic_codes(read_text(cases + "model_track.txt"), read_text(cases + "codes_short.txt"));
+          }));
+    check("codes: garbled code fails", throws([&] {
+              read_logic_codes(read_text(cases + "model_track.txt"), read_text(cases + "codes_garbled.txt"));
+          }));
+
+    // nominal zero code, 2.7 mV a code with 0 V between codes 127 and 128, nearer 128
+    std::vector<double> table;
+    for (int code = 0; code < 256; ++code) table.push_back((code - 127.6) * 2.7e-3);
+    check("zero code: nearest 0 V", nearest_zero_code(table) == 128);
+    for (double& v : table) v = -v;
+    check("zero code: falling table", nearest_zero_code(table) == 128);
+    table.pop_back();
+    check("zero code: short table fails", throws([&] { nearest_zero_code(table); }));
+
+    // targets at L = 180 mV
+    check("target: lo", near(operating_target(0, 0.18), -0.12, 1e-12));
+    check("target: mid", near(operating_target(5, 0.18), 0, 1e-12));
+    check("target: hi", near(operating_target(2, 0.18), 0.12, 1e-12));
+    check("target: err of phase 1", near(operating_target(7, 0.18), 0.18, 1e-12));
+
+    // worst over draws, in both orders, sign kept
+    DrawErrors small = draw({0.010, -0.020}, {0.001, -0.002}, {0.003, 0.001}, {0.34, 0.33});
+    DrawErrors large = draw({-0.040, 0.020}, {0.004, -0.009}, {-0.006, 0.002}, {0.31, 0.35});
+    for (int order = 0; order < 2; ++order) {
+        std::vector<DrawErrors> draws = order ? std::vector<DrawErrors>{large, small} : std::vector<DrawErrors>{small, large};
+        std::string tag = order ? " (large first)" : " (small first)";
+        TrimFigures f = trim_figures(draws, 0.18);
+        check("figures: residual" + tag, near(f.residual, -0.009, 1e-12));
+        check("figures: pretrim" + tag, near(f.pretrim, -0.040, 1e-12));
+        check("figures: operating" + tag, near(f.operating, -0.006, 1e-12));
+        check("figures: reach" + tag, near(f.reach, 0.31, 1e-12));
+        // sigma = sqrt((1 + 4 + 16 + 4) / 4) mV = 25 mV
+        check("figures: offset sigma" + tag, near(f.offset_sigma, 0.025, 1e-12));
+        // 0.95 x 310 - (180 + 4 x 25) = 14.5 mV
+        check("figures: headroom" + tag, near(f.headroom, 0.0145, 1e-12));
+        check("figures: each draw's worst" + tag,
+              near(f.draw_residual[order ? 0 : 1], -0.009, 1e-12) && near(f.draw_residual[order ? 1 : 0], -0.002, 1e-12));
+    }
+    check("figures: no draw fails", throws([] { trim_figures({}, 0.18); }));
+    check("figures: NaN fails", throws([&] { trim_figures({draw({NAN, 0}, {0, 0}, {0, 0}, {0.3, 0.3})}, 0.18); }));
+    check("figures: short list fails", throws([&] { trim_figures({draw({0}, {0, 0}, {0, 0}, {0.3, 0.3})}, 0.18); }));
+    check("figures: no level fails", throws([&] { trim_figures({small}, 0); }));
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
