@@ -102,6 +102,12 @@ int main(int argc, char** argv) {
               read_logic_codes(read_text(cases + "model_track.txt"), read_text(cases + "codes_garbled.txt"));
           }));
 
+    // referral windows hold gains of 0.7 to 1.3 on both sides
+    auto below = referral_window(-0.3), above = referral_window(0.3);
+    check("window: below 0 V", near(below[0], -0.51, 1e-12) && near(below[1], -0.09, 1e-12));
+    check("window: above 0 V", near(above[0], 0.09, 1e-12) && near(above[1], 0.51, 1e-12));
+    check("window: zero", near(referral_window(0)[0], -0.12, 1e-12) && near(referral_window(0)[1], 0.12, 1e-12));
+
     // nominal zero code, 2.7 mV a code with 0 V between codes 127 and 128, nearer 128
     std::vector<double> table;
     for (int code = 0; code < 256; ++code) table.push_back((code - 127.6) * 2.7e-3);

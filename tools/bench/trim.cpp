@@ -167,6 +167,11 @@ LogicCodes read_logic_codes(const std::string& model_text, const std::string& co
     return codes;
 }
 
+std::array<double, 2> referral_window(double difference) {
+    double low = std::min(0.7 * difference, 1.3 * difference), high = std::max(0.7 * difference, 1.3 * difference);
+    return {low - 0.12, high + 0.12};
+}
+
 int nearest_zero_code(const std::vector<double>& threshold_of_code) {
     if (threshold_of_code.size() != 256) throw std::runtime_error("threshold table is not 256 codes");
     int best = 0;
@@ -376,8 +381,8 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
             double cm = 0.5 * (measure.bank.vthp[i][128] + measure.bank.vthn[i][128]);
             set.vthp.push_back(cm + difference / 2);
             set.vthn.push_back(cm - difference / 2);
-            set.low.push_back(0.7 * difference - 0.12);
-            set.high.push_back(1.3 * difference + 0.12);
+            set.low.push_back(referral_window(difference)[0]);
+            set.high.push_back(referral_window(difference)[1]);
         }
         sets.push_back(set);
     }

@@ -45,6 +45,9 @@ struct LogicCodes {
 };
 LogicCodes read_logic_codes(const std::string& model_text, const std::string& codes_text);
 
+// Search window of a referral point: gains of 0.7 to 1.3 and offsets up to 120 mV
+std::array<double, 2> referral_window(double difference);
+
 // Index of the code whose threshold is nearest 0 V
 int nearest_zero_code(const std::vector<double>& threshold_of_code);
 
