@@ -1,0 +1,165 @@
+Offset trim
+===========
+
+Every slicer is trimmed by its own DAC. With cal_short asserted the isolation opens, the
+CTLE's inputs are shorted to the common mode, and rx_logic's two-pass search finds the
+code at which each slicer decides ones and zeros equally often. The trim bench
+(``collevel_bench trim``) checks that search on mismatch draws 1 to 4. Each draw gives
+every transistor instance its own threshold shift (12 mV σ), keyed by the device's path in
+``rx_top``, so draw 1 here is draw 1 of the lane.
+
+What the bench does
+-------------------
+
+For each draw the bench measures on transistors what calibration sees, lets the logic
+calibrate and train on the link model, and then measures each slicer's threshold at the
+codes the logic chose.
+
+1. Front end. One deck holds rx_term, bias and the CTLE with the draw's devices and both
+   pads on one node, as they are behind the AC caps at DC. Two operating points give the
+   CTLE's output offset (vop − von) with cal_short asserted and released, and the output
+   common mode.
+2. DAC bank. The reference and all eight DACs, each loaded by its slicer in reset, are
+   counted through the 256 codes in one transient, holding each code for 4.5 ns as the
+   dac bench does. Every DAC's vthp and vthn are read at the end of each hold. These are
+   direct readings at every code, so no unit-current fit is involved.
+3. Referral. Every slicer with its latch is placed in one deck with its own input and
+   threshold sources, and the eight trip points are bisected together at threshold
+   differences of −300, −150, 0, +150 and +300 mV about the slicer's own DAC common
+   mode (10 steps each). The threshold table of slicer i is its referral taken at its own
+   DAC's vthp − vthn, so it holds the slicer's own offset.
+4. Model. ``collevel_model`` runs with ``dac_per_slicer = 1``, the eight tables and
+   ``offset_v_i`` set to minus the CTLE's output offset with cal_short asserted, because
+   a positive output offset lowers the threshold that the signal sees. The transmitter
+   stays live during calibration. The zero codes come from model.txt and the final codes
+   from codes.txt. Any state but TRACK at the end fails the bench and names the state
+   (for example CAL_FAIL with its cal_fail bits).
+5. Trip points. The same slicer deck bisects each slicer at the exact vthp and vthn of
+   its DAC at three codes (8 steps in a ±30 mV window about the referral's prediction):
+   the zero code the logic found, the nominal zero code and the final operating code. A
+   trip within one step of either end of its window fails the bench.
+
+The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
+from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a
+model run whose sampling instant τ sets the outer level, L = 3 h(τ), from the pulse
+response of the nominal front end.
+
+Every threshold is referred to the signal at the slicer input. The slicer decides one
+when vop − von exceeds its trip point, and in operation vop − von is the signal plus
+the CTLE's output offset with cal_short released, so the threshold that the signal sees
+is the trip point less that offset.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - residual_mv
+     - largest threshold error at the zero code the logic found, over the 32 slicers (limit 12 mV)
+   * - pretrim_mv
+     - the same at the nominal zero code, which is the error calibration must remove
+   * - operating_mv
+     - largest error at the final codes against the targets −2L/3 (lo), 0 (mid), +2L/3 (hi) and +L (err)
+   * - offset_sigma_mv
+     - rms of the 32 pretrim errors
+   * - reach_mv
+     - smallest span of any slicer's own table from the nominal zero code to code 0 or code 255
+   * - headroom_mv
+     - 0.95 reach_mv − (L + 4 offset_sigma_mv), positive when the error slicer fits
+   * - cpu_s
+     - CPU seconds of the bench and its ngspice and model runs
+
+Each draw's worst is printed with the suffix ``_draw1`` to ``_draw4``, and each slicer's
+errors and zero code with ``_i_drawN``. The per-draw worst keeps its sign.
+
+Cost
+----
+
+Two draws run at once, so at most two ngspice runs share the machine. The DAC bank's
+counter transient dominates. It holds 8 DACs, the reference and 8 slicers in reset (about
+1,230 devices) for 1.15 µs of simulated time. The slicer deck runs 50 bisection
+transients of 211 ps for the referral and 24 for the trip points, each with eight slicers
+and latches. The times below are wall times of the first tt trial, on a machine shared
+with other simulations, with one thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - DAC bank, nominal devices, one DAC
+     - 2.0 min
+   * - DAC bank, one draw, eight DACs
+     - 13.5 min
+   * - Referral, one draw, eight slicers
+     - 2.8 min
+   * - Front end, one draw
+     - under 1 s
+
+The bench therefore costs about 65 CPU-min a corner, against a budget of 4 to 8. The
+bank must move to the cheaper method that the CPU ledger allows: the unit currents of
+one operating point of the eight DACs, checked against direct operating points at a few
+codes and every major carry. A DC sweep over the codes was no cheaper (about 2.5 s a
+code for the bank).
+
+Results
+-------
+
+The first tt trial (``signoff sim signoff/collevel.toml trim --corner tt``, schematic)
+was stopped after draws 1 and 2 had measured their front ends, DAC banks and referrals,
+because the referral windows of negative threshold differences were inverted and both
+draws failed. With the windows fixed, the bench's own code was run once more on the DAC
+banks and pulse response recorded in that trial, for draws 1 and 2 only. Every other
+step (front ends, referrals, model, trip points) ran again. Draws 3 and 4 and a complete
+signoff run are still to come, so the worst figures below cover 16 slicers, not 32.
+
+.. list-table:: Trim at tt, draws 1 and 2 (schematic, logic on the model)
+   :header-rows: 1
+
+   * - Figure
+     - Draw 1
+     - Draw 2
+   * - residual_mv (worst slicer)
+     - −2.30 (slicer 2)
+     - −2.00 (slicer 1)
+   * - pretrim_mv (worst slicer)
+     - 30.67 (slicer 5)
+     - −34.34 (slicer 1)
+   * - operating_mv (worst slicer)
+     - −2.97 (slicer 2)
+     - −2.86 (slicer 4)
+   * - CTLE output offset, cal_short asserted and released
+     - −1.19 and −1.19
+     - −1.03 and −1.03
+   * - Zero codes of slicers 0 to 7
+     - 120, 116, 125, 127, 121, 115, 122, 130
+     - 122, 139, 116, 126, 123, 118, 123, 132
+
+.. list-table:: Headroom at tt over the 16 slicers
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Nominal zero code
+     - 127
+   * - Outer level L = 3 h(τ), τ = 112 ps
+     - 180.0 mV
+   * - Offset sigma (rms of the pretrim errors)
+     - 18.7 mV
+   * - Smallest reach about the nominal zero code
+     - 323.6 mV
+   * - headroom_mv = 0.95 × 323.6 − (180.0 + 4 × 18.7)
+     - +52.7 mV
+
+The slicer offsets dominate. The CTLE's output offset is near 1 mV on both draws, and
+releasing cal_short moves it by less than 0.01 mV, so the isolation adds almost nothing
+to the residual. Every residual is negative, between −0.3 and −2.3 mV. The search keeps
+the code whose threshold first falls below the slicer's offset, so we expect a bias of
+up to one step (2.7 mV) on that side.
+
+The resumed run took 395 CPU s for the nominal referral, both draws' referrals, the
+models and the trip points. With the two DAC banks and the pulse, the full bench at tt
+would cost about 65 CPU-min, which is the cost problem described above.
