@@ -156,9 +156,8 @@ signoff run are still to come, so the worst figures below cover 16 slicers, not 
 
 The slicer offsets dominate. The CTLE's output offset is near 1 mV on both draws, and
 releasing cal_short moves it by less than 0.01 mV, so the isolation adds almost nothing
-to the residual. Every residual is negative, between −0.3 and −2.3 mV. The search keeps
-the code whose threshold first falls below the slicer's offset, so we expect a bias of
-up to one step (2.7 mV) on that side.
+to the residual. Every residual is negative, between −0.3 and −2.3 mV, so each lies within one DAC step
+(2.7 mV at tt) of zero.
 
 The resumed run took 395 CPU s for the nominal referral, both draws' referrals, the
 models and the trip points. With the two DAC banks and the pulse, the full bench at tt
