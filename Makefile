@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-dac test-mismatch test-model-bench clean
+.PHONY: all lane test test-units test-measure test-dac test-trim test-mismatch test-model-bench clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -15,7 +15,8 @@ include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
-	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/txpwl.cpp
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/trim.cpp \
+	tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
 $(BUILD)/obj/%.o: %.cpp
@@ -62,6 +63,12 @@ $(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o $(BUILD)/
 
 test-model-bench: $(BUILD)/tests/test_model_bench
 	$(BUILD)/tests/test_model_bench tests/cases
+$(BUILD)/tests/test_trim: $(BUILD)/obj/tests/test_trim.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-trim: $(BUILD)/tests/test_trim
+	$(BUILD)/tests/test_trim tests/cases
 
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
@@ -75,7 +82,8 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-mismatch test-model-bench test-prbs test-channel test-model test-logic
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-mismatch test-model-bench test-prbs test-channel \
+		test-model test-logic
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

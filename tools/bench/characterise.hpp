@@ -136,4 +136,15 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm);
 std::array<double, 2> characterise_slicer_supply(const Corner& corner, const std::array<double, 2>& input_cm,
                                                   const std::array<double, 2>& threshold_cm);
 
+// The model with a table and an offset for each slicer, run in dir. A bring-up that
+// stops short of TRACK still returns its outputs, so the caller can name the state.
+struct ModelRun {
+    std::string model_text;
+    std::string codes_text;
+};
+
+ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
+                              const std::vector<std::vector<double>>& threshold_of_code,
+                              const std::array<double, slicers>& offsets, const std::string& dir);
+
 }  // namespace collevel

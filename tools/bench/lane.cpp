@@ -20,6 +20,7 @@
 
 #include "characterise.hpp"
 #include "model_bench.hpp"
+#include "trim.hpp"
 
 namespace collevel {
 namespace {
@@ -305,7 +306,8 @@ int main(int argc, char** argv) {
         if (args.size() == 1 && args[0] == "lane_x2") return collevel::lane(2.0, "lane_x2");
         if (args.size() == 1 && args[0] == "dac") return collevel::dac_bench();
         if (args.size() == 1 && args[0] == "model") return collevel::model_bench();
-        std::cerr << "usage: collevel_bench lane|lane_x2|dac|model\n";
+        if (args.size() == 1 && args[0] == "trim") return collevel::trim_bench();
+        std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim\n";
         return 2;
     } catch (const std::exception& error) {
         std::cerr << "collevel_bench: " << error.what() << "\n";
