@@ -108,8 +108,8 @@ plot-trace:
 	@test -s $(LANE_RUN)/model/trace.csv || (echo "no lane run in $(LANE_RUN), run make lane" && false)
 	gnuplot -e "set terminal pngcairo size 640,400 font ',10'; \
 		set output 'doc/plots/training_tt.png'; set datafile separator ','; \
-		set xlabel 'Word (1 GHz)'; set ylabel 'DAC code'; set grid; set key bottom right; \
-		set xrange [0:1500]; \
+		set xlabel 'Word (1 GHz)'; set ylabel 'DAC code'; set grid; set yrange [0:300]; set key top center horizontal; \
+		set xrange [0:3000]; \
 		plot '$(LANE_RUN)/model/trace.csv' every ::1 using 1:(\$$4) with lines lw 2 title 'lo', \
 		'' every ::1 using 1:(\$$5) with lines lw 2 title 'mid', \
 		'' every ::1 using 1:(\$$6) with lines lw 2 title 'hi', \

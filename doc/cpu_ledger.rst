@@ -1,13 +1,16 @@
 CPU ledger
 ==========
 
-Every command bench prints its own ``cpu_s``. The figures below are wall times of one
-run on one core of the 8-core design machine, which equal CPU times here because each
-ngspice run is single-threaded. ``signoff run`` starts the five corners of a bench at
-once, so the lane's wall time in CI is about one lane run.
+Every command bench prints its own ``cpu_s``. The figures below are CPU times of single
+runs (one ngspice thread each), made on the 8-core design machine while other runs shared
+it. ``signoff run`` starts the corners of every bench at once, so the lane's wall time in
+CI is about one lane run.
 
-Lane at tt, ``collevel_bench lane`` (schematic, run of 19 December with nominal devices)
-------------------------------------------------------------------------------------------
+Lane at tt
+----------
+
+``collevel_bench lane`` at tt on 20 December (schematic, nominal devices, about 5,040
+transistors in the slice after the DAC redesign, KLU, 10.5 ns of transient):
 
 .. list-table::
    :header-rows: 1
@@ -16,31 +19,42 @@ Lane at tt, ``collevel_bench lane`` (schematic, run of 19 December with nominal 
      - Simulation
      - CPU s
    * - DAC transfer
-     - one DC sweep over 256 codes, one DAC and bias (now one operating point a code,
-       about 220)
-     - 42
+     - the dac bench's counter over 256 codes, one DAC with the shared reference
+     - 290
    * - Pulse response
      - 3.5 ns transient, front end, clock buffers and eight slicers
-     - 51
+     - 60
    * - Slicer referral
      - 7 × 16 bisection transients of 205 ps, one slicer
-     - 25
+     - 31
+   * - Slicer aperture
+     - 12 short transients, one clock buffer and four slicers
+     - 165
    * - Link model
-     - 6,000 words, two Verilated level loops
-     - 0.1
+     - rx_logic's whole bring-up, 6,000 words
+     - 1
    * - Operating point
      - analog part of the slice
-     - 45
+     - 50
    * - Lane
-     - 10.5 ns transient, whole slice (about 2,540 transistors), 2 ps maximum step
-     - 1,544
+     - 10.5 ns transient, whole slice
+     - 1,672
    * - Total
      - printed as cpu_s
-     - 1,702
+     - 2,089
 
-The lane transient costs about 2.5 CPU-min for each simulated nanosecond, close to 30 ms
-a transistor for each nanosecond. Most of the transistors sit in the eight DACs (199
-each) and the demux (497).
+The lane transient costs about 32 ms a transistor for each simulated nanosecond with KLU,
+against about 60 ms in the first lane with Sparse 1.3 and a lighter machine load. KLU
+alone saved 8 % on the same deck (81.8 against 88.9 CPU-s a simulated nanosecond, runs A
+and B of the lane bench's comparison). A shorter settling (rst at 0.5 ns, one skipped
+word) kept every bit but moved the middle eye by 4.9 mV, because the compared symbols
+then lack part of the pulse's long tail, so the lane keeps its 1 ns settling and two
+skipped words.
+
+The DAC redesign doubled the slice, from 2,570 to 5,036 transistors (``doc/dac.rst``),
+because meeting the 4 mV step on four draws needs units of four instances. The other
+five corners of the lane printed cpu_s of 1,974 (ss_hot), 2,161 (ss_cold), 2,093 (ff_cold) and 1,983
+(ff_hot) in the same series of runs.
 
 Whole CI run
 ------------
@@ -54,24 +68,50 @@ Whole CI run
      - CPU-min
    * - lane
      - 5 corners
-     - about 28
-     - about 140
+     - 33 to 35
+     - about 170
+   * - dac (nominal and draws 1 to 4)
+     - 5 corners
+     - 10.5 to 13
+     - about 58
+   * - model
+     - 5 corners
+     - 5.5 to 6
+     - about 29
+   * - trim (draws 1 to 4), not in CI yet
+     - 0
+     - about 65
+     - 0
    * - ctle (deck)
      - 5 corners
-     - about 0.5
-     - about 3
-   * - unit tests (measurements, pattern, channel, model)
+     - 0.3
+     - 2
+   * - logic
      - 1
-     - about 1
+     - 0.1
+     - 0.1
+   * - faults (ctle deck at five corners, logic bench once)
+     - 2
+     - 0.3 to 2
+     - 3
+   * - unit tests (measurements, flattener, DAC, model bench, trim, pattern, channel,
+       model, logic)
      - 1
+     - about 2
+     - 2
+   * - Total
+     -
+     -
+     - about 265
 
-In the first clean-clone sign-off of 19 December the lane printed cpu_s of 1,541 (tt),
-1,042 (ss_hot) and 1,534 (ff_hot), and the whole CI run took 28 minutes of wall time on
-8 cores. The DAC transfer has since moved from one DC sweep to one operating point a
-code, which adds about 3 CPU-min to each lane run (3.7 min at ss_cold). In the second
-sign-off the lane printed 1,666 (tt), 2,530 (ss_cold) and 2,630 (ff_cold); at both cold
-corners about ten of those minutes went into a 100 GΩ operating point that failed before
-the 1 GΩ one converged, and that run took 46 minutes of wall time. The 1 GΩ shunt now
-goes first, and the third clean-clone run, with every operating point converging at
-1 GΩ, took 30 minutes of wall time (lane cpu_s 1,121 at ss_hot to 1,753 at
-ff_cold).
+The total stands above the 240 CPU-min that CI aims at, and below the 480 it must never
+pass. The reason is the DAC: the specification's 4 mV step on every draw at ff needs a
+major-carry σ near 0.12 LSB, which took 255 source instances a DAC, and the eight DACs
+are static in the lane but are still evaluated at every time point. The dac bench itself
+costs about five times its planned 2 CPU-min, because a counter transient spends about
+17 time points on each code and an operating point a code took about 4 s with the shared
+reference (``doc/dac.rst``). The trim bench counts each draw's eight DACs the same way and
+would add about 325 CPU-min, so it stays out of CI until a draw's transfers come from the
+unit currents of one operating point. On a 2-core machine the lane alone would take about 85
+minutes of wall time. The levers left are the DAC's thermometer decode in rx_logic (92
+static transistors a DAC, about 7 CPU-min of each lane run) and a cheaper dac bench.

@@ -74,8 +74,8 @@ shunts of 100 GΩ, 1 GΩ and 100 MΩ in turn for its starting point. A singular-
 warning inside gmin stepping is no longer taken as a failed run, because ngspice
 recovers from it; an error, an aborted analysis or a missing end marker still is.
 
-Front end, DAC, logic, model and lane bench
--------------------------------------------
+Front end, DAC, logic, model and benches
+----------------------------------------
 
 Model binary not relinked after the logic changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -345,3 +345,32 @@ vdd to each block's supply. ngspice gives a positive current into a source's pos
 so the first version's ``-i(vdac)`` came out negative and the first tt run put 1.49 mA of
 load on the package instead of about 1.82 mA. The sign is fixed, and every supply current
 that the model bench measures must now be positive or the bench fails.
+
+A slicer read at its first evaluation showed a false offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench first read each bisection step at the slicer's first evaluation (86 ps),
+to halve the transient. On nominal devices at tt this put the trip point at +15 mV with a
+zero threshold difference and made the referral lopsided (-184 and +119 mV at -150 and
++150 mV). Fed to the model, the lopsided table ended bring-up in CHECK_FAIL with Llo
+clamped at 0. Read at the second evaluation (211 ps), the same deck gives +0.6 mV and
+-145/+146 mV, so the bench now pays for the second evaluation.
+
+A DC sweep over the codes was too slow for the DAC bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A `.dc` sweep of one code source, with behavioural sources splitting it into the eight
+bits, was tried on the front end and eight DACs. Every code changes several bits at once,
+so each point needed a fresh Newton solve, and the sweep ran at about 2.5 s a code (11
+minutes a draw). The bench counts the bank through the codes with the dac bench's counter
+transient instead.
+
+Referral windows below 0 V were inverted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench searched each referral point between 0.7 and 1.3 times the threshold
+difference, widened by 120 mV. For a negative difference the two ends swap, so at -300 mV
+the window was -330 to -270 mV, and slicers whose trip lay above -270 mV ended at the
+window's edge. The edge check caught it and both draws of the first tt trial failed
+after 16 minutes. The window now takes the smaller and larger of the two products, with
+a test on both sides of 0 V.

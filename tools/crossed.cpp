@@ -1,4 +1,5 @@
 // collevel_crossed: block decks at the crossings of the specification's ranges
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -9,6 +10,10 @@
 #include <sys/stat.h>
 #include <unistd.h>
 #include <vector>
+
+#include "bench/spice.hpp"
+#include "link.hpp"
+#include "prbs.hpp"
 
 namespace {
 
@@ -33,12 +38,38 @@ const std::vector<Crossing> crossings = {
     {"ff_cold_slow_rc", "ff", 0.735, 0, 1.15, "fast and cold, passives against the transistors"},
 };
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
+using collevel::read_text;
+
+// Cursors, outer level and PRBS7 eye from the front-end pulse deck's waveform: a +3 at
+// 0.5 ns and a -3 at 2.0 ns, so the unit pulse is their difference over six.
+std::string pulse_figures(const std::string& dir) {
+    collevel::Table table = collevel::read_wrdata(dir + "/pulse.txt");
+    const auto& t = table.column("time");
+    const auto& vd = table.column("vd");
+    auto at = [&](double time) {
+        size_t i = std::upper_bound(t.begin(), t.end(), time) - t.begin();
+        if (i == 0 || i >= t.size()) throw std::runtime_error("pulse waveform too short in " + dir);
+        double w = (time - t[i - 1]) / (t[i] - t[i - 1]);
+        return vd[i - 1] + w * (vd[i] - vd[i - 1]);
+    };
+    collevel::model::Pulse pulse;
+    for (int ps = 0; ps <= 1400; ++ps) pulse.volts.push_back((at(0.5e-9 + ps * 1e-12) - at(2.0e-9 + ps * 1e-12)) / 6);
+
+    const std::vector<int> symbols = prbs::pam4_symbols(prbs::pam4_period);
+    collevel::model::SamplingInstant best = collevel::model::best_sampling_instant(pulse, symbols);
+    double h0 = pulse.at(best.tau_ps);
+    int open = 0;
+    for (int tau = best.tau_ps - 62; tau <= best.tau_ps + 62; ++tau)
+        if (collevel::model::smallest_eye(collevel::model::eye_openings(
+                collevel::model::sample_pattern(pulse, symbols, tau), symbols)) > 0)
+            ++open;
+    char text[256];
+    std::snprintf(text, sizeof text,
+                  " h_pre_ratio=%.4f h_post_ratio=%.4f outer_level_mv=%.1f pulse_eye_mv=%.1f pulse_eye_ui=%.2f",
+                  pulse.at(best.tau_ps - collevel::model::kSymbolPs) / h0,
+                  pulse.at(best.tau_ps + collevel::model::kSymbolPs) / h0, 3e3 * h0,
+                  1e3 * collevel::model::smallest_eye(best.eyes), open / collevel::model::kSymbolPs);
+    return text;
 }
 
 std::string upper(std::string text) {
@@ -130,6 +161,14 @@ int main(int argc, char** argv) {
                 std::string name, equals, value;
                 if (fields >> name >> equals >> value && equals == "=" && name.find('(') == std::string::npos)
                     summary << " " << name << "=" << value;
+            }
+            if (!bad && stem == "pulse") {
+                try {
+                    summary << pulse_figures(dir);
+                } catch (const std::exception& error) {
+                    summary << " FAILED: " << error.what();
+                    bad = true;
+                }
             }
             summary << "\n";
             summary.flush();

@@ -45,12 +45,13 @@ plot-channel: test-channel
 .PHONY: channel test-channel test-prbs plot-channel
 
 # block decks at the crossed corners, outside CI: make -j3 crossed
-CROSSED_DECKS ?= ctle pulse tdac_dc slicer_threshold slicer_timing ckbuf demux14 supply_noise
+CROSSED_DECKS ?= ctle pulse tdac_step slicer_threshold slicer_timing ckbuf demux14 supply_noise
 
-$(BUILD)/tools/collevel_crossed: tools/crossed.cpp | $(BUILD)/tools
-	$(CXX) $(TOOLS_CXXFLAGS) -o $@ $<
+$(BUILD)/tools/collevel_crossed: tools/crossed.cpp model/link.cpp tools/bench/spice.cpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -Itools -Imodel -o $@ $^
 
 crossed-%: $(BUILD)/tools/collevel_crossed
+	@mkdir -p $(BUILD)/crossed
 	$(BUILD)/tools/collevel_crossed $(BUILD)/crossed/$* bench/$*.sp
 
 crossed: $(addprefix crossed-,$(CROSSED_DECKS))

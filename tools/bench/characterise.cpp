@@ -530,7 +530,8 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     BenchTiming timing;
     timing.clock_delay = 20e-12;
     timing.rst_release = 0.2e-9;
-    timing.stop = 0.5e-9;
+    // 0.6 ns leaves two phase 1 edges after settling even with the 37 ps clock buffer at ss_hot
+    timing.stop = 0.6e-9;
     write_corner_piece(corner, 1.0, dir);
     write_timing_piece(timing, dir);
     write_text(dir + "/tx.sp", tx_sources(std::vector<int>(std::lround(timing.stop / symbol_period) + 2, 0)));

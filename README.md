@@ -15,58 +15,141 @@ from an acquisition value to a tracking value. The outer data thresholds follow 
        +---------+    +------+  vop/von  +-- 4 StrongARM slicers (lo mid hi err) -- SR latch --+-- t2b --+ phase 0
  inp ->| rx_term |--->| ctle |---------->+      ^ 8-bit tdac each                              |         |
  inn ->| 50 ohm  |    +------+           +-- 4 StrongARM slicers (lo mid hi err) -- SR latch --+-- t2b --+ phase 1
-       +---------+       ^ bias <- iref         ^ ckbuf x2 <- ckp, ckn (8 GHz)                            |
+       +---------+       ^ bias <- iref         ^ ckbuf x2 <- ckp, ckn (8 GHz), tdac_ref for all DACs      |
         cal_short                                                                     demux14 (TSPC 1:4) v
                                                             dout[23:0] at 2 GHz, clk2g, clk1g -> rx_logic
 ```
 
-The analog slice is hand-written SPICE in `cells/`, one subcircuit a file. The level loop
-is SystemVerilog in `rtl/`, and the link model that trains it is C++ in `model/`, built
-around the Verilated loop. The lane bench in `tools/bench/` characterises the blocks at
-the corner it is given, runs the model to find the loop's codes, and then simulates the
-whole slice on transistors with those codes, through the channel and the package supply.
+The analog slice is hand-written SPICE in `cells/`, one subcircuit a file. The logic
+(offset calibration, level loops, bring-up, PRBS checker, registers and the 2:1 stage) is
+SystemVerilog in `rtl/`, and the bit-by-bit link model around the Verilated logic is C++
+in `model/`. The lane bench in `tools/bench/` characterises the blocks at the corner it is
+given, runs the logic's whole bring-up on the model to find the codes, and then
+simulates the whole slice on transistors with those codes, through the channel and the
+package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-The figures below come from one `signoff run` of `signoff/collevel.toml` on a clean clone
-(19 December, nominal devices, no mismatch draw). Every lane figure is from the schematic
-(transistors with the estimated 0.15 fF wire loads), with the PRBS7 pattern sent through
-the channel and the package supply. The lane compares 128 symbols a corner, which proves
-the data path and the codes but no low error rate.
+The lane figures below come from one `signoff sim signoff/collevel.toml lane` run at each
+corner on the design as committed on 20 December (nominal devices, no mismatch draw; the
+runs were made from clean copies of the tree, one corner each). Every lane figure is from
+the schematic (transistors with the estimated 0.15 fF wire loads), with the PRBS7 pattern
+sent through the channel and the package supply, on the codes that the Verilated rx_logic
+found on the link model at the same corner. The lane compares 128 symbols a corner, which
+proves the data path and the codes but no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 51.9 | 34.3 | 30.1 | 73.0 | 67.1 | at least 30 at ss |
-| eye width (UI) | 0.48 | 0.34 | **0.27** | 0.61 | 0.62 | at least 0.30 at ss |
-| smallest threshold margin (mV) | 22.5 | 9.3 | 6.3 | 30.8 | 28.0 | printed |
-| on-die supply noise (mVpp) | 0.83 | 0.62 | 0.67 | 1.15 | 1.23 | at most 40 at ss |
-| energy (pJ/bit) | 0.042 | 0.037 | 0.036 | 0.048 | 0.051 | at most 0.6 at tt |
-| level ratio at the slicer input | 0.956 | 0.907 | 0.917 | 0.961 | 0.965 | |
-| model's middle eye against the transistors (%) | 1.1 | **24.8** | 12.0 | 0.9 | 0.6 | at most 20 |
-| loop codes lo / mid / hi / err | 68 / 127 / 186 / 215 | 65 / 128 / 191 / 222 | 54 / 128 / 202 / 238 | 79 / 128 / 177 / 200 | 87 / 128 / 169 / 190 | |
+| worst eye at the slicer input (mV) | 88.5 | 72.2 | 75.7 | 82.6 | 78.6 | at least 30 at ss |
+| eye width (UI) | 0.70 | 0.61 | 0.61 | 0.74 | 0.72 | at least 0.30 at ss |
+| smallest threshold margin, each phase against its own thresholds (mV) | 40.7 | 32.9 | 35.6 | 37.6 | 32.4 | printed |
+| on-die supply noise (mVpp) | 1.9 | 1.6 | 1.8 | 2.6 | 2.5 | at most 40 at ss |
+| energy (pJ/bit) | 0.044 | 0.036 | 0.032 | 0.059 | 0.066 | at most 0.6 at tt |
+| h(−T)/h(0), h(+T)/h(0) at the sampling instant | −0.001, −0.013 | −0.001, −0.015 | −0.001, +0.002 | +0.008, −0.038 | −0.004, −0.008 | at most 0.08 in size (design target) |
+| level ratio at the slicer input | 0.986 | 0.973 | 0.966 | 0.975 | 0.976 | |
+| model's middle eye against the transistors (%) | 2.5 | 0.1 | 0.9 | 0.8 | 3.3 | at most 20 |
+| transistors' eye centre after the sampling instant (ps) | 11.3 | 10.4 | 11.6 | −6.4 | −1.0 | at most 3 in size (design target, missed) |
+| din valid before / after clk2g at the demux pins (ps) | 102 / 98 | 97 / 107 | 98 / 104 | 106 / 93 | 104 / 95 | |
+| loop codes lo / mid / hi / err, phase 0 | 84 / 127 / 171 / 194 | 79 / 127 / 175 / 201 | 71 / 127 / 183 / 213 | 91 / 127 / 164 / 183 | 96 / 127 / 160 / 174 | |
 
-A later clean-clone run, after the lane's starting point moved to a 1 GΩ shunt, gave the
-same symbols and errors and eyes within 0.1 mV (ss_hot 34.4 mV, ss_cold 30.1 mV), and
-ended in `SIGNOFF OPEN` with every failed row on the pending list. Two binding rows are
-missed and stand in `signoff/pending`: the eye width at ss_cold
-(0.272 UI) and the model's agreement at ss_hot (24.8 %). The CTLE peaks 9.6 dB (ss_hot)
-and 10.1 dB (ss_cold) at 8 GHz over its DC gain with eight slicers as its load
-(`bench/ctle.sp`, schematic), against at least 6 dB.
+The front end was retuned after the first lane, which had over-equalised (h(+T) near
+−0.2 h(0)) and left 30.1 mV and 0.27 UI at ss_cold. The termination's shelf now taps a
+third of the low-frequency swing, and the CTLE has resistive tails, so the outer level L
+stays between 154 and 195 mV at the five corners (`bench/pulse.sp`, schematic). The CTLE
+peaks 8.1 dB (ss_hot) and 8.2 dB (ss_cold) at 8 GHz over its DC gain with eight slicers
+as its load (`bench/ctle.sp`, schematic), against at least 6 dB, and its level ratio is
+0.98 at both ss corners. The input-referred offset is 6.8 mV σ for the CTLE and 15.8 mV σ
+for the slicer (`bench/ctle_offset.sp` and `bench/slicer_offset.sp`, 20 draws each at tt),
+17.2 mV combined against the 25 mV budget. The decap is 100 pF with 1.3 Ω of damping
+(`doc/decap.rst`).
+
+The transistors' eye centre, the middle of the phases over which every eye is open, sits
+10 to 11 ps after the sampling instant at tt and ss. The clock is placed from the measured
+clock-buffer delay (28.4 ps at tt) and slicer aperture (1.3 ps), and the transistors'
+largest eye sits within 0.7 ps of the sampling instant at tt and ss. The model places its
+instant at its largest worst eye, and at tt its own open span runs from 102 to about
+146 ps against an instant of 112 ps. Moving the model's instant to the middle of its open
+span is the next step, and the figure is listed in `signoff/pending` until then.
+
+The threshold DAC was redesigned with 63 unary units of four one-LSB instances, two
+binary cells, and one full-scale reference shared by the eight DACs (`doc/dac.rst`). The
+dac bench counts every code on nominal devices and mismatch draws 1 to 4 at each corner
+(schematic, 20 December). Its worst step is 3.60 mV (tt), 3.46 (ss_hot), 3.48 (ss_cold),
+3.76 (ff_cold) and 3.70 (ff_hot), against at most 4 mV, with no reversal. Its shortest
+reach is 325.9 mV above and 328.8 mV below the zero code at ss_hot, against at least
+320 mV.
+
+The model bench (`doc/model_bench.rst`) characterises the CTLE's large-signal curve, the
+DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner, and runs
+the Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
+20 mV, 1 MHz supply ripple and 4,000 words of tracking. At tt the thresholds settle within
+one DAC step 1,581 words after calibration ends (limit 4,096), the ripple run counts no
+symbol error, and the margin estimate at 1e-12 is 33.2 mV with 1 mV rms noise and
+0.02 UI rms jitter (model estimate). At ss_cold the figures are 1,587 words, no error and
+4.0 mV, so the stretch margin of 10 mV is missed at ss_cold. At ss_hot, ff_cold and ff_hot the
+settling is 1,563, 1,570 and 1,598 words with no ripple error, and the margin estimate is
+11.1, −209 and 60.1 mV. The large negative estimate at ff_cold comes from the jitter term,
+which takes each sample's own slope at 0.02 UI rms.
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
-sampling instant of the tt lane and `training_tt.png` the model's codes during training
-at tt, both from the sign-off run above (`make plot-eye plot-trace` on its run folder).
-The eye shows that the model's sampling instant sits about 15 ps ahead of the centre of
-the transistors' eye at tt, which costs eye height that a later clock-phase step can win
-back.
+sampling instant of the tt lane run above and `training_tt.png` the codes during the
+model's bring-up at tt in the same run (`make plot-eye plot-trace` on its run folder). The
+training plot shows both calibration passes (hi parked at 255 while lo searches, then lo
+parked while hi searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer
+standing in for hi and lo, and tracking from word 2,515.
 
-The codes come from the link model, which trains both phases' level loops on the pulse
-response and DAC transfer measured at the same corner. With nominal devices there is no
-offset calibration yet, so every zero code is the DAC code whose threshold is nearest
-0 V. Every row that is not met or not built is listed, with its reason, in
-`signoff/pending`.
+The trim bench (`collevel_bench trim`, `doc/trim.rst`) runs offset calibration on
+mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and measures
+each slicer's threshold at the zero code that rx_logic found. On draws 1 and 2 at tt
+(schematic, logic on the model, one run outside sign-off) the worst residual after trim
+is 2.3 mV against at most 12 mV, and the worst error before trim is 34.3 mV. It is not in
+sign-off yet, because it costs about 65 CPU-min a corner.
+
+Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
+
+## Logic
+
+rx_logic (`rtl/`, one module a file, described in `rtl/README.md`) runs on clk1g, with a
+2:1 stage on clk2g that turns the demux's 24-bit word into data[31:0] and err[15:0] at
+1 GHz. After reset it calibrates every slicer's zero code with cal_short asserted (two
+successive-approximation passes of 480 words), acquires each phase's outer level and
+each outer slicer's own level, then tracks and checks the PRBS7 pattern. Its
+self-checking bench (`build/model/logic_bench`) closes the loops around the link model
+and runs eight cases, among them a slicer offset beyond the DAC's range that must end in
+CAL_FAIL and a level beyond the error DAC's reach that must end in SAT_FAIL, and the
+Icarus reset test.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES |
+| 0x01 | FORCED_CODES_0 | [31:0] | 0x80808080 | forced codes of slicers 0 to 3, slicer i in bits [8i+7:8i] |
+| 0x02 | FORCED_CODES_1 | [31:0] | 0x80808080 | forced codes of slicers 4 to 7 |
+| 0x03 | MU | [3:0] acquisition, [7:4] tracking | 0x62 | µ = 2⁻ⁿ code, n up to 8 |
+| 0x04 | L_INIT | [15:0] | 0x6E00 | starting level, 8.8 code (110 codes) |
+| 0x05 | SETTLE_WORDS | [15:0] | 16 | length of SETTLE |
+| 0x06 | ACQ_ERR_WORDS | [15:0] | 512 | length of ACQ_ERR |
+| 0x07 | ACQ_HI_WORDS | [15:0] | 512 | length of ACQ_HI |
+| 0x08 | ACQ_LO_WORDS | [15:0] | 512 | length of ACQ_LO |
+| 0x09 | CAL_TIMEOUT | [15:0] | 1024 | calibration watchdog in words |
+| 0x0A | CHECK_TIMEOUT | [15:0] | 256 | words allowed for PRBS lock |
+| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked | 0x0 | 0 RESET, 1 CAL, 2 SETTLE, 3 ACQ_ERR, 4 ACQ_HI, 5 ACQ_LO, 6 CHECK, 7 TRACK, 8 CAL_FAIL, 9 SAT_FAIL, 10 CHECK_FAIL |
+| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
+| 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
+| 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
+| 0x14 | ZERO_CODES_1 | [31:0] | 0x80808080 | zero codes of slicers 4 to 7 |
+| 0x15 | CODES_0 | [31:0] | 0x80808080 | codes on the DACs, slicers 0 to 3 |
+| 0x16 | CODES_1 | [31:0] | 0x80808080 | codes on the DACs, slicers 4 to 7 |
+| 0x17 | LEVEL | [15:0] phase 0, [31:16] phase 1 | 0 | L, 8.8 code |
+| 0x18 | LEVEL_HI | [15:0] phase 0, [31:16] phase 1 | 0 | Lhi, 8.8 code |
+| 0x19 | LEVEL_LO | [15:0] phase 0, [31:16] phase 1 | 0 | Llo, 8.8 code |
+| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since lock |
+| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since lock |
+| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since lock |
+
+Reads are registered, so reg_rdata shows the register addressed one word earlier. The
+defaults bring the lane up with no register write.
 
 ## Running
 
@@ -80,22 +163,36 @@ listed in `signoff/pending`, and a run with open rows ends in `SIGNOFF OPEN`.
 | `make test` | builds everything, runs the unit tests and then `signoff run` on `signoff/collevel.toml`, and prints the pending list |
 
 Both start from a fresh clone. `.ci/run` installs the Debian packages that the build uses
-(`gnuplot-nox`, `libfftw3-dev`) and then calls `make test`. ngspice, Verilator, Icarus and
-the ASAP7 kit under `$PDK_ROOT` come with the design machines.
+(`gnuplot-nox`, `libfftw3-dev`) and then calls `make test`. ngspice, Verilator, Icarus,
+Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 
-Other targets: `make channel` regenerates `bench/channel.sp` from `tools/chgen.cpp`,
+`signoff run` runs these benches, each at the five corners unless noted.
+
+| Bench | Command or deck | Prints |
+|---|---|---|
+| lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, din window, clock skew, codes, cpu_s |
+| ctle | `bench/ctle.sp` | peaking_db, dc_gain_db, f_peak_ghz, rlm |
+| dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
+| model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s |
+| logic | `build/model/logic_bench`, once | failures, cases, reset_unknowns |
+
+A lane run folder holds the pieces that `bench/lane.sp` includes (corner, timing, pattern,
+codes and initial state), and its first lines say how to rerun the deck by hand. Other
+targets: `make channel` regenerates `bench/channel.sp` from `tools/chgen.cpp`,
 `make plot-channel` draws the channel's loss, `make model` and `make test-model` build and
-test the link model.
+test the link model, `make test-logic` lints, synthesises and runs the logic bench, and
+`make crossed` runs the block decks at the crossings of process, supply, temperature and
+passive spread that the five corners leave out (`doc/crossed_corners.rst`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | the slice's subcircuits, `rx_top` at the top |
-| `bench/` | the generated channel and block testbenches |
-| `rtl/` | the level loop |
-| `model/` | the link model around the Verilated loop |
-| `tools/` | the lane bench, the channel generator, the pattern and transmitter |
-| `tests/` | unit tests, their cases and fixtures |
+| `bench/` | the generated channel, the lane deck and its pieces, and the block testbenches |
+| `rtl/` | rx_logic, one module a file, and its Icarus reset testbench |
+| `model/` | the link model around the Verilated rx_logic, and the logic bench |
+| `tools/` | the command benches, the netlist flattener for mismatch draws, the channel generator, the pattern and transmitter |
+| `tests/` | unit tests, their cases, and the planted faults |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table, failure notes, CPU ledger, plots |
+| `doc/` | design review table, DAC note, decap note, model bench note, crossed corners, failure notes, CPU ledger, plots |
