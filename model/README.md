@@ -142,7 +142,8 @@ yet, so the ripple only moves the thresholds with the scaled DAC.
 The margin is far below the stretch target because the sampled pattern is steep at the
 instant. The over-equalised pulse puts slopes of up to 10 mV/ps on the samples, and 0.02 UI
 (1.25 ps) of jitter turns that into 12 mV rms. Every run reproduced the first lane's codes,
-model.txt and trace exactly.
+model.txt and trace exactly. With the retuned front end and every term measured, the model
+bench's figures are in `doc/model_bench.rst` and the README.
 
 ## Running
 
