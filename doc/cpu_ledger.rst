@@ -59,6 +59,12 @@ five corners of the lane printed cpu_s of 1,974 (ss_hot), 2,161 (ss_cold), 2,093
 Whole CI run
 ------------
 
+In the clean-clone CI run of 20 December the command benches printed 265.6 CPU-min in
+all (lane 2,106 to 2,290 s a corner, dac 703 to 849 s, model 347 to 512 s), and
+``signoff run`` took 40 minutes of wall time on 8 cores, with the lanes as the long pole.
+The dac bench failed at ss_cold in that run (draw 4's operating point, see
+``doc/failures.rst``) and printed no CPU figure there.
+
 .. list-table::
    :header-rows: 1
 

@@ -128,25 +128,55 @@ PRBS7 eye by superposition at the best instant, computed by ``collevel_crossed``
      - **116.0**
      - 64.2 / 0.69
      - 1.4
+   * - ss_cold_high_supply
+     - −0.001
+     - −0.009
+     - **214.1**
+     - 89.1 / 0.66
+     - 1.9
+   * - ff_hot_low_supply
+     - 0.000
+     - −0.006
+     - **146.1**
+     - 77.3 / 0.70
+     - 2.2
+   * - ff_hot_low_supply_slow_rc
+     - −0.001
+     - −0.006
+     - **212.0**
+     - 90.9 / 0.61
+     - 2.4
+   * - ff_cold_slow_rc
+     - 0.000
+     - −0.013
+     - **247.0**
+     - 104.2 / 0.62
+     - 3.0
 
-With fast passives at ss the outer level falls below the 150 mV floor of the signal plan,
-because the CTLE's gain is set by its resistor ratios but its tail current falls with the
-devices. The eye stays open by 64 mV and 0.69 UI, and the DAC's reach is not at risk at
-a lower level, so no locked row is missed here, but the level window is.
+The equalisation and the eye hold at every crossing, but the outer level leaves the
+150 to 200 mV window at all six. The CTLE's gain is a resistor ratio, while its tail
+current follows the devices and the supply, so the level moves with the passive spread
+against the process. At ff_cold_slow_rc, L = 247 mV plus four times the 17.2 mV offset σ
+is 316 mV, above 0.95 of the DAC's ±320 mV reach, so an adverse draw there could clamp
+the error slicer and end bring-up in SAT_FAIL.
 
 Threshold DAC (``bench/tdac_step.sp``, nominal devices): the ends of the transfer sit at
-−335.5 and +335.3 mV at ss_cold_fast_rc, −333.7 and +333.6 mV at ss_hot_fast_rc, −334.0
-and +333.8 mV at ff_hot_low_supply and −327.8 and +323.7 mV at ff_hot_low_supply_slow_rc.
-The last leaves 3.7 mV above the 320 mV reach on nominal devices, less than the 2.5 σ_FS
-(about 10 mV) that a low-erring draw takes, because the supply sets the full scale and
-the hot fast devices leak at the top code. The 0.3 to 1 ns pole holds at every crossing
-run (1.02 to 1.03 ns to settle a small step).
+−335.5 and +335.3 mV at ss_cold_fast_rc, −333.7 and +333.6 mV at ss_hot_fast_rc, −364.6
+and +360.0 mV at ss_cold_high_supply, −334.0 and +333.8 mV at ff_hot_low_supply, −327.8
+and +323.7 mV at ff_hot_low_supply_slow_rc and −363.3 and +358.7 mV at ff_cold_slow_rc.
+At ff_hot_low_supply_slow_rc that leaves 3.7 mV above the 320 mV reach on nominal
+devices, less than the 2.5 σ_FS (about 10 mV) that a low-erring draw takes, because the
+supply sets the full scale and the hot fast devices leak at the top code. The output
+settles a small step in 1.02 to 1.03 ns at every crossing.
 
-Slicer (``bench/slicer_threshold.sp``): the threshold gain is 1.005 at ss_cold_fast_rc and
-ss_hot_fast_rc, and the weakest branch keeps 0.825 of its gain at ±125 mV at
-ss_cold_fast_rc but 0.793 at ss_hot_fast_rc, just under the 0.8 of the plan.
+Slicer (``bench/slicer_threshold.sp``): the threshold gain is 0.994 to 1.005, and the
+weakest branch keeps 0.825 (ss_cold_fast_rc), 0.793 (ss_hot_fast_rc), 0.886
+(ss_cold_high_supply), 0.867 (ff_hot_low_supply) and 0.909 (ff_hot_low_supply_slow_rc) of
+its gain at ±125 mV, so ss_hot_fast_rc is just under the 0.8 of the plan.
+``bench/slicer_timing.sp`` resolves its test inputs in 12 to 19 ps at every crossing,
+against 40 ps. The clock buffer (``bench/ckbuf.sp``) gives edges of 4.3 to 13.2 ps and a
+duty cycle of 49.2 to 50.5 % at every crossing, against 15 ps.
 
-The remaining decks and crossings (``slicer_timing``, ``ckbuf``, ``demux14`` and
-``supply_noise`` at all six, ``pulse`` and ``slicer_threshold`` at the other four, and
-``tdac_step`` at ss_cold_high_supply) had not finished when these figures were written,
-and are listed in ``signoff/pending`` until they have run.
+The demux deck ran at five crossings with no error (79 to 100 µW), and the remaining runs
+(``demux14`` at ff_cold_slow_rc, ``slicer_threshold`` at ff_cold_slow_rc, and
+``supply_noise`` at all six) had not finished when these figures were written.

@@ -374,3 +374,15 @@ the window was -330 to -270 mV, and slicers whose trip lay above -270 mV ended a
 window's edge. The edge check caught it and both draws of the first tt trial failed
 after 16 minutes. The window now takes the smaller and larger of the two products, with
 a test on both sides of 0 V.
+
+DAC operating point on draw 4 at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first clean-clone CI run with every block merged, the dac bench stopped at
+ss_cold: on draw 4 the transient's first operating point failed with a time step too
+small at ``xbias.pdiode``, under KLU with trapezoidal and then with gear steps, after the
+gmin and source stepping had both failed on a singular matrix at a thermal node. The
+DAC's own runs had passed there before the front end's slicer, whose new instances draw
+other offsets, was merged. The same deck solved on the Sparse solver, and with KLU and a
+100 MΩ shunt. The count now runs a third time with trapezoidal steps on the Sparse solver
+when both KLU runs fail.

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "corner.hpp"
@@ -139,18 +140,28 @@ DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, i
     std::string deck = bench_deck(corner, timing, seed == 0 ? "nominal devices" : "mismatch draw " + std::to_string(seed));
     std::string flat = flatten_deck(library, deck, draw);
     write_text(dir + "/dac.sp", flat);
-    try {
-        run_ngspice(dir, "dac.sp", "dac.log");
-    } catch (const std::exception&) {
-        // Now and then a device goes to NaN in the middle of the count (draw 2 at ff_cold
-        // stopped at code 245 with gear steps), so a failed count runs once more with the
-        // other integration method.
-        std::rename((dir + "/dac.log").c_str(), (dir + "/dac_trap.log").c_str());
-        size_t method = flat.find("method=trap");
-        if (method == std::string::npos) throw;
-        flat.replace(method, 11, "method=gear");
-        write_text(dir + "/dac_gear.sp", flat);
-        run_ngspice(dir, "dac_gear.sp", "dac.log");
+    // Now and then a device goes to NaN in the middle of the count (draw 2 at ff_cold
+    // stopped at code 245 with gear steps), and on draw 4 at ss_cold the first operating
+    // point failed under KLU with either method. A failed count runs again with gear
+    // steps, then with trapezoidal steps on the Sparse solver, and the last failure stands.
+    const std::string options = ".options method=trap reltol=1e-4 klu rshunt=1e9";
+    size_t options_at = flat.find(options);
+    if (options_at == std::string::npos) throw std::runtime_error("the DAC deck lost its options line");
+    const std::vector<std::pair<std::string, std::string>> attempts = {
+        {"dac", options},
+        {"dac_gear", ".options method=gear reltol=1e-4 klu rshunt=1e9"},
+        {"dac_sparse", ".options method=trap reltol=1e-4 rshunt=1e9"}};
+    for (size_t i = 0; i < attempts.size(); ++i) {
+        std::string text = flat;
+        text.replace(options_at, options.size(), attempts[i].second);
+        write_text(dir + "/" + attempts[i].first + ".sp", text);
+        try {
+            run_ngspice(dir, attempts[i].first + ".sp", "dac.log");
+            break;
+        } catch (const std::exception&) {
+            if (i + 1 == attempts.size()) throw;
+            std::rename((dir + "/dac.log").c_str(), (dir + "/" + attempts[i].first + "_failed.log").c_str());
+        }
     }
 
     Table table = read_wrdata(dir + "/dac.txt");
