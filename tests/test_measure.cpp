@@ -8,26 +8,9 @@
 
 #include "bench/measure.hpp"
 #include "bench/spice.hpp"
+#include "check.hpp"
 
 using namespace collevel;
-
-static int passed = 0, failed = 0;
-
-static void check(const std::string& name, bool ok) {
-    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
-    (ok ? passed : failed)++;
-}
-
-static bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-static bool throws(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
 
 static LevelSamples make_samples(std::vector<std::vector<double>> levels) {
     LevelSamples samples;

@@ -9,26 +9,9 @@
 
 #include "bench/characterise.hpp"
 #include "bench/model_bench.hpp"
+#include "check.hpp"
 
 using namespace collevel;
-
-static int passed = 0, failed = 0;
-
-static void check(const std::string& name, bool ok) {
-    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
-    (ok ? passed : failed)++;
-}
-
-static bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-static bool throws(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
 
 // Front end with a gain of 0.4 and a 2 mV output offset that limits at 150 mV
 static void sweep(double gain, std::vector<double>& input, std::vector<double>& output) {

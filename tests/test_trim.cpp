@@ -8,26 +8,9 @@
 
 #include "bench/spice.hpp"
 #include "bench/trim.hpp"
+#include "check.hpp"
 
 using namespace collevel;
-
-static int passed = 0, failed = 0;
-
-static void check(const std::string& name, bool ok) {
-    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
-    (ok ? passed : failed)++;
-}
-
-static bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
-
-static bool throws(const std::function<void()>& action, const std::string& containing = "") {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return std::string(error.what()).find(containing) != std::string::npos;
-    }
-    return false;
-}
 
 static TripSet two_slicers(const std::string& name, double low, double high) {
     TripSet set;
