@@ -1,9 +1,10 @@
 #include "mismatch.hpp"
 
+#include "spice.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -70,14 +71,6 @@ std::string include_path(const std::string& line, const std::string& source) {
     std::string path = rest.substr(first, last - first + 1);
     if (path[0] != '/') path = folder_of(source) + "/" + path;
     return path;
-}
-
-std::string read_file(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::stringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
 }
 
 const Subcircuit* find(const std::map<std::string, std::shared_ptr<Subcircuit>>& top, const Subcircuit* scope,
@@ -185,7 +178,7 @@ double draw_normal(std::uint64_t seed, const std::string& path) {
 SubcircuitLibrary::SubcircuitLibrary() = default;
 SubcircuitLibrary::~SubcircuitLibrary() = default;
 
-void SubcircuitLibrary::add_file(const std::string& path) { add_text(read_file(path), path); }
+void SubcircuitLibrary::add_file(const std::string& path) { add_text(read_text(path), path); }
 
 void SubcircuitLibrary::add_text(const std::string& text, const std::string& source) {
     std::vector<std::shared_ptr<Subcircuit>> open;
