@@ -15,7 +15,7 @@ include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
-	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/trim.cpp \
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
 	tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 

@@ -1,0 +1,115 @@
+// Measurements of the slice's blocks on one mismatch draw
+#include "draw.hpp"
+
+#include <stdexcept>
+
+#include "dac.hpp"
+#include "measure.hpp"
+
+namespace collevel {
+
+namespace {
+constexpr int referral_steps = 10;
+const std::vector<double> referral_points = {-0.3, -0.15, 0, 0.15, 0.3};
+}  // namespace
+
+std::string draw_name(int seed) { return seed == 0 ? "nominal" : "draw" + std::to_string(seed); }
+
+Draw slice_draw(int seed, int count) {
+    Draw draw;
+    draw.seed = seed;
+    for (const char* block : {"xterm", "xbias", "xctle", "xref"}) draw.alias[block] = std::string("xrx.") + block;
+    for (int i = 0; i < count; ++i)
+        for (const char* block : {"xdac", "xsl", "xsr"})
+            draw.alias[block + std::to_string(i)] = std::string("xrx.") + block + std::to_string(i);
+    return draw;
+}
+
+FrontEnd measure_front_end(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& dir) {
+    std::string deck = "* collevel-rx front-end offset, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n.options rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\nVcal cal_short 0 {vdd}\n";
+    deck += "* both pads on one node, as behind the AC caps at DC\n";
+    deck += "Xterm pad pad vip vin cal_short vdd 0 rx_term\n";
+    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+    deck += "Xctle vip vin vop von vbn_ctle vdd 0 ctle\n";
+    for (const char* net : {"vip", "vin", "vop", "von", "vbn_ctle"})
+        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    deck += ".control\n";
+    for (const char* mode : {"cal", "run"}) {
+        if (std::string(mode) == "run") deck += "alter vcal dc = 0\n";
+        deck += "op\nset opname = $curplot\nsetplot const\n"
+                "let offset = {$opname}.v(vop) - {$opname}.v(von)\n"
+                "let cm = ({$opname}.v(vop) + {$opname}.v(von)) / 2\n"
+                "destroy $opname\n"
+                "echo frontend " + std::string(mode) + " $&offset $&cm\n";
+    }
+    deck += "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/frontend.sp", flatten_deck(library, deck, slice_draw(seed, 0)));
+    run_ngspice(dir, "frontend.sp", "frontend.log");
+    return read_front_end(read_text(dir + "/frontend.log"));
+}
+
+std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
+                                                         int seed, const std::vector<TripSet>& sets, int steps,
+                                                         double input_cm, const std::string& dir,
+                                                         const std::string& name) {
+    int count = sets.front().vthp.size();
+    std::string deck = "* collevel-rx slicer trip points, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    deck += "Vdd vdd 0 {vdd}\nVclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\n";
+    for (int i = 0; i < count; ++i) {
+        std::string s = std::to_string(i);
+        deck += "Vip" + s + " vipsrc" + s + " 0 " + number(input_cm) + "\nRip" + s + " vipsrc" + s + " vip" + s +
+                " 400\n";
+        deck += "Vin" + s + " vinsrc" + s + " 0 " + number(input_cm) + "\nRin" + s + " vinsrc" + s + " vin" + s +
+                " 400\n";
+        deck += "Vthp" + s + " vthp" + s + " 0 0.5\nVthn" + s + " vthn" + s + " 0 0.5\n";
+        deck += "Rclk" + s + " clksrc clk" + s + " 50\n";
+        deck += "Xsl" + s + " vip" + s + " vin" + s + " vthp" + s + " vthn" + s + " clk" + s + " outp" + s + " outn" + s +
+                " vdd 0 slicer\n";
+        deck += "Xsr" + s + " outn" + s + " outp" + s + " q" + s + " qb" + s + " vdd 0 srlatch\n";
+    }
+    deck += ".control\n" + bisection_control(sets, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
+    write_text(dir + "/" + name + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
+    run_ngspice(dir, name + ".sp", name + ".log");
+    return read_trips(read_text(dir + "/" + name + ".log"), sets, steps);
+}
+
+DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count) {
+    std::string dir = make_folder(corner.dir, "trim_" + draw_name(seed));
+    DrawMeasure measure;
+    measure.front = measure_front_end(corner, library, seed, dir);
+    measure.bank = measure_dac_bank(corner, library, seed, count, dir);
+
+    // referral about each slicer's own DAC common mode at code 128
+    std::vector<TripSet> sets;
+    for (size_t k = 0; k < referral_points.size(); ++k) {
+        TripSet set;
+        set.name = "referral" + std::to_string(k);
+        double difference = referral_points[k];
+        for (int i = 0; i < count; ++i) {
+            double cm = 0.5 * (measure.bank.vthp[i][128] + measure.bank.vthn[i][128]);
+            set.vthp.push_back(cm + difference / 2);
+            set.vthn.push_back(cm - difference / 2);
+            set.low.push_back(referral_window(difference)[0]);
+            set.high.push_back(referral_window(difference)[1]);
+        }
+        sets.push_back(set);
+    }
+    auto trips = measure_trips(corner, library, seed, sets, referral_steps, measure.front.output_cm, dir, "referral");
+    for (int i = 0; i < count; ++i) {
+        SlicerReferral referral;
+        referral.dac_difference = referral_points;
+        for (size_t k = 0; k < referral_points.size(); ++k)
+            referral.input_threshold.push_back(trips["referral" + std::to_string(k)][i]);
+        std::vector<double> table;
+        for (int code = 0; code < dac_codes; ++code)
+            table.push_back(referral.at(measure.bank.vthp[i][code] - measure.bank.vthn[i][code]));
+        measure.referral.push_back(referral);
+        measure.table.push_back(table);
+    }
+    return measure;
+}
+
+}  // namespace collevel

@@ -1,0 +1,43 @@
+// Measurements of the slice's blocks on one mismatch draw, shared by the trim and lane benches
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise.hpp"
+#include "dac_bank.hpp"
+#include "mismatch.hpp"
+#include "spice.hpp"
+#include "trim.hpp"
+
+namespace collevel {
+
+// "nominal" for seed 0, else "draw<seed>"
+std::string draw_name(int seed);
+
+// The draw of seed `seed` on the blocks of rx_top, for a deck that names them as rx_top
+// does (xterm, xbias, xctle, xref, and xdac<i>, xsl<i>, xsr<i> for i below count)
+Draw slice_draw(int seed, int count);
+
+// Front end at rest, with cal_short asserted and then released
+FrontEnd measure_front_end(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& dir);
+
+// Slicer trip points at the given threshold pins, every slicer at once
+std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
+                                                         int seed, const std::vector<TripSet>& sets, int steps,
+                                                         double input_cm, const std::string& dir,
+                                                         const std::string& name);
+
+// Everything measured on one draw before the model runs
+struct DrawMeasure {
+    FrontEnd front;
+    DacBank bank;
+    std::vector<SlicerReferral> referral;
+    std::vector<std::vector<double>> table;  // threshold at the slicer input against code
+};
+
+// Front end, DAC bank and slicer referrals of `count` slicers on draw `seed`, in
+// <corner dir>/trim_<draw name>
+DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count);
+
+}  // namespace collevel
