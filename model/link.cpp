@@ -424,11 +424,6 @@ double smallest_eye(const Eyes& eyes)
     return std::min({eyes.lo, eyes.mid, eyes.hi});
 }
 
-SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols)
-{
-    return best_sampling_instant(pulse, symbols, SamplingSetup{});
-}
-
 std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& symbols,
                                    double tau_ps, const CtleCurve& curve, double gain)
 {
@@ -440,32 +435,75 @@ std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& s
     return samples;
 }
 
+double open_span_middle(const std::vector<double>& heights)
+{
+    const auto& h = heights;
+    const std::size_t count = h.size();
+    double widest = -1, middle = 0;
+    for (std::size_t i = 0; i < count;) {
+        if (!(h[i] > 0)) {
+            ++i;
+            continue;
+        }
+        const std::size_t first = i;
+        while (i < count && h[i] > 0)
+            ++i;
+        const std::size_t last = i - 1;
+
+        double left = static_cast<double>(first), right = static_cast<double>(last);
+        if (first > 0)
+            left -= h[first] / (h[first] - h[first - 1]);
+        if (last + 1 < count)
+            right += h[last] / (h[last] - h[last + 1]);
+        if (right - left > widest) {
+            widest = right - left;
+            middle = 0.5 * (left + right);
+        }
+    }
+    if (widest < 0)
+        throw std::runtime_error("the eye is closed at every instant of the scan");
+    return middle;
+}
+
 SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols,
                                       const SamplingSetup& setup)
 {
     const int peak = static_cast<int>(std::lround(pulse.peak_ps()));
     const int half_span = static_cast<int>(kSymbolPs / 2);
+    const int first = peak - half_span;
 
-    SamplingInstant best;
-    double best_opening = -std::numeric_limits<double>::infinity();
-    for (int tau = peak - half_span; tau <= peak + half_span; ++tau) {
+    // Worst eyes over both phases
+    std::vector<Eyes> scan;
+    std::vector<double> heights;
+    for (int tau = first; tau <= peak + half_span; ++tau) {
         std::array<Eyes, 2> phase_eyes;
         for (int phase = 0; phase < 2; ++phase) {
             const double instant = tau + setup.tau_offset_ps[phase] + setup.tau_shift_ps;
             phase_eyes[phase] = eye_openings(
                 slicer_samples(pulse, symbols, instant, setup.curve, setup.gain), symbols);
         }
-        const Eyes eyes{std::min(phase_eyes[0].lo, phase_eyes[1].lo),
+        scan.push_back({std::min(phase_eyes[0].lo, phase_eyes[1].lo),
                         std::min(phase_eyes[0].mid, phase_eyes[1].mid),
-                        std::min(phase_eyes[0].hi, phase_eyes[1].hi)};
-        const double opening = smallest_eye(eyes);
-        if (opening > best_opening) {
-            best_opening = opening;
-            best.tau_ps = tau;
-            best.eyes = eyes;
-        }
+                        std::min(phase_eyes[0].hi, phase_eyes[1].hi)});
+        heights.push_back(smallest_eye(scan.back()));
     }
+
+    // Take the middle of the open span, as the lane measures it on the transistors. The PAM4
+    // eye is lopsided, and its largest opening can sit 10 ps ahead of that middle.
+    const auto middle = static_cast<std::size_t>(std::lround(open_span_middle(heights)));
+    const auto largest = static_cast<std::size_t>(
+        std::max_element(heights.begin(), heights.end()) - heights.begin());
+
+    SamplingInstant best;
+    best.tau_ps = first + static_cast<int>(middle);
+    best.eyes = scan[middle];
+    best.largest_eye_ps = first + static_cast<int>(largest);
     return best;
+}
+
+SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols)
+{
+    return best_sampling_instant(pulse, symbols, SamplingSetup{});
 }
 
 double margin_estimate(const std::vector<double>& samples,

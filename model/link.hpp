@@ -136,14 +136,6 @@ struct Eyes {
 Eyes eye_openings(const std::vector<double>& samples, const std::vector<int>& symbols);
 double smallest_eye(const Eyes& eyes);
 
-struct SamplingInstant {
-    int tau_ps = 0;
-    Eyes eyes;
-};
-
-// Whole picoseconds within half a symbol of the pulse peak
-SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols);
-
 // Slicer input f(x) * gain at tau
 std::vector<double> slicer_samples(const Pulse& pulse, const std::vector<int>& symbols,
                                    double tau_ps, const CtleCurve& curve, double gain);
@@ -156,9 +148,25 @@ struct SamplingSetup {
     double tau_shift_ps = 0;
 };
 
-// The same scan with each eye the worse of the two phases
+// Middle of the widest run of positive heights, in steps from the first height. Each edge is
+// interpolated to zero height, or sits on the end of the scan, and the first of two equal runs
+// wins. Throws when no height is positive.
+double open_span_middle(const std::vector<double>& heights);
+
+struct SamplingInstant {
+    int tau_ps = 0;
+    Eyes eyes;
+    int largest_eye_ps = 0;
+};
+
+// Whole picoseconds within half a symbol of the pulse peak, each eye the worse of the two
+// phases. tau is the whole picosecond nearest the middle of the widest open span of the
+// smallest eye, and largest_eye_ps the first instant of its largest value.
 SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols,
                                       const SamplingSetup& setup);
+
+// The same scan with both phases at tau, no curve and no supply
+SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols);
 
 // Worst opening less 7.03 sigma on each side, sigma^2 = sigma_noise^2 + (jitter * dy/dt)^2
 // taken for each sample

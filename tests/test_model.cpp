@@ -200,25 +200,62 @@ void test_smallest_eye()
 
 // Sampling instant
 
+void test_open_span_middle()
+{
+    // Edges at 1 - 1/2 and 3 + 1/4, so the middle is 1.875 steps from the first height.
+    CHECK_NEAR(open_span_middle({-1, 1, 3, 1, -3}), 1.875, 1e-12);
+    CHECK_NEAR(open_span_middle({-3, 1, 3, 1, -1}), 2.125, 1e-12);
+
+    // A run that reaches an end of the scan stops there.
+    CHECK_NEAR(open_span_middle({2, 2, 2, -2}), 1.25, 1e-12);
+    CHECK_NEAR(open_span_middle({-2, 2, 2, 2}), 1.75, 1e-12);
+
+    // The wider run wins in either order, not the higher one.
+    CHECK_NEAR(open_span_middle({-1, 5, -1, 0, 1, 1, 1, -1}), 4.75, 1e-12);
+    CHECK_NEAR(open_span_middle({-1, 1, 1, 1, 0, -1, 5, -1}), 2.25, 1e-12);
+
+    // The first of two equal runs wins, and a zero height is closed.
+    CHECK_NEAR(open_span_middle({-1, 1, -1, -1, 1, -1}), 1.0, 1e-12);
+    CHECK_NEAR(open_span_middle({1, 0, 1, 1, 1, 0}), 3.0, 1e-12);
+
+    CHECK(throws([] { open_span_middle({-1, 0, -2}); }));
+    CHECK(throws([] { open_span_middle({}); }));
+}
+
 void test_best_instant_with_post_cursor()
 {
-    // The post cursor lobe starts at 104 ps, so moving 8 ps ahead of the 50 ps peak trades
-    // 16 mV of main cursor for a post cursor of only 0.5 mV: 2 x 84 - 6 x 0.5 = 165 mV.
+    // The eye is 2 h(tau) - 6 (h(tau - T) + h(tau + T)). The post cursor lobe starts at
+    // 104 ps and closes the eye soon after the 50 ps peak, so it is open from 28.125 ps
+    // (-2 and 14 mV at 28 and 29 ps) to 66.1 ps (1 and -9 mV at 66 and 67 ps). tau is 47 ps
+    // with 2 x 94 - 6 x 5.5 = 155 mV. The largest eye, 2 x 84 - 6 x 0.5 = 165 mV, is 5 ps
+    // earlier.
     const Pulse pulse =
         make_pulse(0, 250, {{0, 0}, {50, 100}, {100, 0}, {104, 0}, {124, 20}, {144, 0}});
     const SamplingInstant best = best_sampling_instant(pulse, pattern());
-    CHECK(best.tau_ps == 42);
-    CHECK_NEAR(smallest_eye(best.eyes) * 1e3, 165.0, 1e-6);
+    CHECK(best.tau_ps == 47);
+    CHECK(best.largest_eye_ps == 42);
+    CHECK_NEAR(smallest_eye(best.eyes) * 1e3, 155.0, 1e-6);
 }
 
 void test_best_instant_with_pre_cursor()
 {
-    // The same pulse reversed in time, so the best instant moves 8 ps after the peak.
+    // The same pulse reversed in time, so the largest eye is now 5 ps after tau.
     const Pulse pulse =
         make_pulse(0, 250, {{0, 0}, {56, 0}, {76, 20}, {96, 0}, {100, 0}, {150, 100}, {200, 0}});
     const SamplingInstant best = best_sampling_instant(pulse, pattern());
-    CHECK(best.tau_ps == 158);
-    CHECK_NEAR(smallest_eye(best.eyes) * 1e3, 165.0, 1e-6);
+    CHECK(best.tau_ps == 153);
+    CHECK(best.largest_eye_ps == 158);
+    CHECK_NEAR(smallest_eye(best.eyes) * 1e3, 155.0, 1e-6);
+}
+
+void test_closed_eye_has_no_instant()
+{
+    // A flat tail as large as the peak gives a post cursor of 100 mV at every instant.
+    const Pulse pulse = make_pulse(0, 300, {{0, 0}, {20, 100}, {200, 100}, {220, 0}});
+    CHECK(throws([&] { best_sampling_instant(pulse, pattern()); }));
+    SamplingSetup setup;
+    setup.tau_offset_ps = {0, 10};
+    CHECK(throws([&] { best_sampling_instant(pulse, pattern(), setup); }));
 }
 
 // Slicer noise and settling
@@ -356,6 +393,11 @@ void test_program_fails_on_bad_inputs(const fs::path& program, const fs::path& f
     CHECK(run(pulse, missing, params) != 0);
     CHECK(run(pulse, garbled, params) != 0);
     CHECK(run(pulse, dac, missing) != 0);
+
+    // A pulse whose eye never opens has no sampling instant.
+    const fs::path closed = folder / "closed.csv";
+    write_pulse(closed, make_pulse(0, 300, {{0, 0}, {20, 100}, {200, 100}, {220, 0}}));
+    CHECK(run(closed, dac, params) == 1 << 8);
 
     write_text(params, "corner = tt\nseed = 7\nwords = 64\n");
     CHECK(run(pulse, dac, params) != 0);
@@ -857,12 +899,12 @@ void test_phase_offsets()
     const SamplingInstant same = best_sampling_instant(pulse, symbols, SamplingSetup{});
     CHECK(same.tau_ps == old.tau_ps && same.eyes.mid == old.eyes.mid);
 
-    // Phase 1 sampling 10 ps later: the best common instant moves earlier than 42 ps, and the
-    // eye is that of phase 1 there.
+    // Phase 1 sampling 10 ps later: only 28.1 to 56.1 ps stays open for both, so tau moves
+    // 5 ps earlier than the 47 ps of one phase, and the eye is that of phase 1 there.
     SamplingSetup setup;
     setup.tau_offset_ps = {0, 10};
     const SamplingInstant skewed = best_sampling_instant(pulse, symbols, setup);
-    CHECK(skewed.tau_ps < old.tau_ps);
+    CHECK(skewed.tau_ps == 42 && old.tau_ps == 47);
     const Eyes late = eye_openings(sample_pattern(pulse, symbols, skewed.tau_ps + 10), symbols);
     const Eyes early = eye_openings(sample_pattern(pulse, symbols, skewed.tau_ps), symbols);
     CHECK_NEAR(skewed.eyes.mid, std::min(late.mid, early.mid), 1e-15);
@@ -1004,38 +1046,41 @@ void test_link_run(const fs::path& program, const fs::path& folder)
         return std::atof(summary[name].c_str());
     };
 
-    // Defaults: no ripple fields, and at the 50 ps peak the slope over 49.5 to 50.5 ps is
-    // -0.6 mV/ps for each unit of a. The hi eye is the worst, with 1 mV of noise and 1.25 ps
-    // of jitter on slopes of 1.8 and 0.6 mV/ps.
+    // Defaults: no ripple fields. The eye is open from the start of the scan (19 ps) until
+    // the fall meets the next symbol at 67.5 ps, so tau is 43 ps, where the rise is 1.2 mV/ps
+    // for each unit of a and the eyes are 2 x 51.6 mV. The outer eyes are the worst, with
+    // 1 mV of noise and 1.25 ps of jitter on slopes of 3.6 and 1.2 mV/ps.
     auto summary = model("");
     CHECK(summary["status"] == "0");
-    CHECK(summary["tau_ps"] == "50");
+    CHECK(summary["tau_ps"] == "43");
     CHECK(summary.count("ripple_errors") == 0);
     CHECK(summary["ctle_curve"] == "identity" && summary["dac_supply"] == "scaled");
-    const double outer_sigma = std::sqrt(1 + std::pow(1.25 * 1.8, 2));
-    const double inner_sigma = std::sqrt(1 + std::pow(1.25 * 0.6, 2));
-    CHECK_NEAR(value(summary, "margin_mv"), 120 - kQ1e12 * (outer_sigma + inner_sigma), 0.01);
+    const double outer_sigma = std::sqrt(1 + std::pow(1.25 * 3.6, 2));
+    const double inner_sigma = std::sqrt(1 + std::pow(1.25 * 1.2, 2));
+    CHECK_NEAR(value(summary, "margin_mv"), 103.2 - kQ1e12 * (outer_sigma + inner_sigma), 0.01);
     CHECK(value(summary, "symbols_per_s") > 1e5);
 
     // Droop through k_g and k_tau: 10 mV at k_g = 10 /V scales the eye by 0.9, and
-    // k_tau = 100 ps/V moves each instant 1 ps earlier, which the clock placement undoes.
+    // k_tau = 100 ps/V moves each instant 1 ps earlier. The open span then ends at 68.5 ps
+    // of tau, so tau is 44 ps and the instants stay at 43 ps.
     summary = model("droop_v_per_ma = 0.001\nload_ma = 10\nk_g_per_v = 10\nk_tau_ps_per_v = 100\n");
     CHECK(summary["status"] == "0");
-    CHECK_NEAR(value(summary, "eye_mid_mv"), 0.9 * 120, 0.01);
-    CHECK(summary["tau_ps"] == "51");
-    CHECK_NEAR(value(summary, "tau_ps_0"), 50, 1e-9);
+    CHECK_NEAR(value(summary, "eye_mid_mv"), 0.9 * 103.2, 0.01);
+    CHECK(summary["tau_ps"] == "44");
+    CHECK_NEAR(value(summary, "tau_ps_0"), 43, 1e-9);
 
     // Phase offsets move each phase's own instant.
     summary = model("tau_offset_ps_0 = 2\ntau_offset_ps_1 = -4\n");
     CHECK_NEAR(value(summary, "tau_ps_0") - value(summary, "tau_ps_1"), 6, 1e-9);
 
     // With the compressing curve a sample of height s gives the levels 60 s and 45 + 45 s mV,
-    // so the scan trades the mid eye for the hi eye and L follows the compressed level.
+    // so the hi eye is the worst and L follows the compressed level. The curve keeps the order
+    // of the samples, so the eye opens and closes where it did and tau stays at 43 ps.
     write_compressing_curve(run / "ctle_curve.csv");
     summary = model("");
     CHECK(summary["status"] == "0" && summary["ctle_curve"] == "table");
+    CHECK(summary["tau_ps"] == "43");
     const double s = height(value(summary, "tau_ps"));
-    CHECK(s < 0.5);
     CHECK_NEAR(value(summary, "eye_hi_mv"), 45 - 15 * s, 0.01);
     CHECK_NEAR(value(summary, "eye_mid_mv"), 120 * s, 0.01);
     CHECK_NEAR(value(summary, "level_code_0"), (45 + 45 * s) / 2.8, 1.5);
@@ -1097,6 +1142,8 @@ int main(int argc, char** argv)
         {"smallest eye", test_smallest_eye},
         {"best instant, post cursor", test_best_instant_with_post_cursor},
         {"best instant, pre cursor", test_best_instant_with_pre_cursor},
+        {"open span middle", test_open_span_middle},
+        {"closed eye has no instant", test_closed_eye_has_no_instant},
         {"slicer probability", test_slicer_probability},
         {"settle words", test_settle_words},
         {"bad inputs", [&] { test_bad_inputs(folder); }},
