@@ -386,3 +386,15 @@ DAC's own runs had passed there before the front end's slicer, whose new instanc
 other offsets, was merged. The same deck solved on the Sparse solver, and with KLU and a
 100 MΩ shunt. The count now runs a third time with trapezoidal steps on the Sparse solver
 when both KLU runs fail.
+
+The largest eye was the wrong sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model took τ at the largest worst eye of its scan. The PAM4 eye of the retuned front
+end is lopsided, so that instant is not the middle of the eye. At tt the model's eye is
+open from 101.5 to 145.5 ps, but its largest opening is at 112 ps, only 10.5 ps after the
+early edge of that span and 33.5 ps before the late one. The lane then found the
+transistors' eye centre 11.3 ps after its sampling instant. The model now takes the middle
+of its widest open span, with each edge interpolated to zero height as the lane does, and
+keeps the largest-eye instant only as ``largest_eye_ps``. On the pulses of one model bench
+run at each corner τ moves by −6 to +12 ps (``doc/model_bench.rst``).

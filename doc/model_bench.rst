@@ -15,7 +15,7 @@ Terms
 -----
 
 Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
-and runs on nominal devices. The CPU times are those of the tt run in the results below.
+and runs on nominal devices. The CPU times are those of an earlier tt run.
 
 .. list-table::
    :header-rows: 1
@@ -94,59 +94,215 @@ move with the supply and are left out. The load leaves out the demux and the log
 Results
 -------
 
-The figures below come from one run of ``collevel_bench model`` at each corner, model on
-schematic terms.
+The terms below come from one run of ``signoff sim signoff/collevel.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`` on 20 December (schematic, nominal devices), made
+before the model took τ at the middle of its open span. The model figures are those of
+the same inputs with τ at the middle. At tt they come from a second bench run, ``signoff
+sim signoff/collevel.toml model --corner tt`` on 20 December, whose terms matched the first
+run's exactly. At the other corners ``build/model/collevel_model`` was run again on the
+first run's ``model`` folder.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
      - ss_cold
+     - ff_cold
+     - ff_hot
+   * - tau_ps
+     - 124
+     - 125
+     - 124
+     - 122
+     - 122
    * - settle_words
-     - 1,581
-     - 1,587
+     - 1,563
+     - 1,589
+     - 1,588
+     - 1,574
+     - 1,575
    * - ripple_errors
      - 0
      - 0
+     - 0
+     - 0
+     - 0
    * - margin_mv (1 mV rms, 0.02 UI rms)
-     - 33.16
-     - 4.03
+     - 3.54
+     - 37.94
+     - 34.14
+     - −149.77
+     - 29.66
    * - eye_mid_mv
-     - 91.26
-     - 84.64
-   * - symbols_per_s
-     - 1.90e6
-     - 1.79e6
+     - 67.33
+     - 60.42
+     - 63.88
+     - 48.58
+     - 83.92
    * - Small-signal gain (V/V)
      - 0.271
+     - 0.255
      - 0.275
+     - 0.265
+     - 0.241
    * - dac_pole_ps
      - 725
+     - 947
      - 902
+     - 546
+     - 574
    * - kick_v (mV)
      - +0.21
+     - +0.08
      - +0.06
+     - +0.40
+     - +0.40
    * - k_g_per_v
      - 0.82
+     - 0.92
      - 1.14
+     - 0.67
+     - 0.59
    * - k_os_v_per_v
      - +0.0049
+     - −0.0073
      - −0.0024
+     - +0.0049
+     - +0.0684
    * - k_tau_ps_per_v
      - −31.5
+     - −39.0
      - −47.8
+     - −25.5
+     - −22.6
    * - load_ma
-     - 1.82
-     - 1.35
-   * - cpu_s
-     - 327
-     - 357
+     - 1.77
+     - 1.46
+     - 1.36
+     - 2.11
+     - 1.97
+   * - cpu_s (first run)
+     - 316
+     - 339
+     - 362
+     - 291
+     - 240
 
 The lane's own steps take most of the CPU time. The DAC counter alone takes about 130 s at
-tt, and the pulse deck 64 s, while the new terms add about 100 s. At ss_cold the counter
-failed once with trap and ran again with gear, which added about 60 s.
+tt, and the pulse deck 64 s, while the new terms add about 100 s. The second tt run printed
+271 CPU-s.
 
-The margin estimate at ss_cold is 4.03 mV, below the 10 mV of its stretch row. The
-margin is set by the ISI and by the slope of the samples at the instant, and neither the
-ripple nor the kickback enters it. The ripple run itself made no errors at either corner.
+The margin estimate is set by the ISI and by the slope of the samples at the instant, and
+neither the ripple nor the kickback enters it. It is below the 10 mV of its stretch row at
+tt (3.54 mV) and at ff_cold (−149.77 mV). The ripple run itself made no errors at any
+corner.
+
+Sampling instant
+----------------
+
+The model used to take τ at the largest worst eye. It now takes the middle of the widest
+span over which the worst eye is open, which is how the lane bench finds the transistors'
+eye centre. The table compares the two on the pulses of the five-corner run above. The lane
+runs the model on ``pulse.csv`` and ``dac.csv`` alone, and with those inputs the old and new
+model give the same τ as the bench's own runs. At tt the old τ is the 112 ps of the last tt
+lane.
+
+The lane's offset is the transistors' eye centre after the sampling instant in the last lane
+run at each corner, with the old τ. The predicted offset is that figure less the move of τ,
+assuming that the slicer input does not change when the clock moves. The lane itself was not
+run with the new τ.
+
+.. list-table:: Sampling instant on each corner's pulse (model)
+   :header-rows: 1
+
+   * - Corner
+     - Largest eye, old τ (ps)
+     - Open span (ps)
+     - New τ (ps)
+     - Move (ps)
+     - Lane's offset (ps)
+     - Predicted offset (ps)
+   * - tt
+     - 112
+     - 101.5 to 145.5
+     - 124
+     - +12
+     - 11.3
+     - −0.7
+   * - ss_hot
+     - 116
+     - 107.0 to 142.7
+     - 125
+     - +9
+     - 10.4
+     - +1.4
+   * - ss_cold
+     - 115
+     - 107.5 to 140.2
+     - 124
+     - +9
+     - 11.6
+     - +2.6
+   * - ff_cold
+     - 128
+     - 99.1 to 145.1
+     - 122
+     - −6
+     - −6.4
+     - −0.4
+   * - ff_hot
+     - 123
+     - 99.7 to 145.0
+     - 122
+     - −1
+     - −1.0
+     - 0.0
+
+Every open span lies inside the model's scan, so no edge is cut by the scan's ends. The
+predicted offsets are within 3 ps at every corner, with ss_cold the closest at 2.6 ps.
+
+The middle of the span costs eye height. On the lane's inputs the ISI-only worst eye at τ
+falls from 91 to 66 mV at tt and from 89 to 49 mV at ff_cold, and the margin estimate moves
+with it.
+
+.. list-table:: Model bench figures, old τ against new τ (model)
+   :header-rows: 1
+
+   * - Corner
+     - settle_words
+     - ripple_errors
+     - margin_mv
+     - eye_mid_mv
+   * - tt
+     - 1,581 → 1,563
+     - 0 → 0
+     - 33.16 → 3.54
+     - 91.26 → 67.33
+   * - ss_hot
+     - 1,563 → 1,589
+     - 0 → 0
+     - 11.10 → 37.94
+     - 81.27 → 60.42
+   * - ss_cold
+     - 1,587 → 1,588
+     - 0 → 0
+     - 4.03 → 34.14
+     - 84.64 → 63.88
+   * - ff_cold
+     - 1,574 → 1,574
+     - 0 → 0
+     - −209.37 → −149.77
+     - 90.32 → 48.58
+   * - ff_hot
+     - 1,575 → 1,575
+     - 0 → 0
+     - 60.12 → 29.66
+     - 84.76 → 83.92
+
+The margin is the worst eye less 7.03 σ on each side, and σ grows with the slope of each
+sample at τ. Taken as the worst eye less the margin, that deduction falls from 76 to 26 mV
+at ss_cold and from 66 to 20 mV at ss_hot, because the old instant put the worst samples on
+steep slopes. At tt it stays near 60 mV (58 and 61 mV), so the smaller eye costs the
+margin, and at ff_hot it grows from 21 to 51 mV for a move of only 1 ps.

@@ -65,12 +65,15 @@ for the slicer (`bench/ctle_offset.sp` and `bench/slicer_offset.sp`, 20 draws ea
 (`doc/decap.rst`).
 
 The transistors' eye centre, the middle of the phases over which every eye is open, sits
-10 to 11 ps after the sampling instant at tt and ss. The clock is placed from the measured
-clock-buffer delay (28.4 ps at tt) and slicer aperture (1.3 ps), and the transistors'
-largest eye sits within 0.7 ps of the sampling instant at tt and ss. The model places its
-instant at its largest worst eye, and at tt its own open span runs from 102 to about
-146 ps against an instant of 112 ps. Moving the model's instant to the middle of its open
-span is the next step, and the figure is listed in `signoff/pending` until then.
+10 to 12 ps after the sampling instant at tt and ss in the runs above. The clock is placed
+from the measured clock-buffer delay (28.4 ps at tt) and slicer aperture (1.3 ps), and the
+transistors' largest eye sits within 0.7 ps of the sampling instant at tt and ss, because
+the model then placed its instant at its largest worst eye. The model now places it at the
+middle of its own open span, which at tt runs from 101.5 to 145.5 ps, so τ moves from 112
+to 124 ps. On the pulses of one model bench run at each corner the predicted eye centre
+offsets are −0.7 (tt), 1.4 (ss_hot), 2.6 (ss_cold), −0.4 (ff_cold) and 0.0 ps (ff_hot)
+(model, `doc/model_bench.rst`). The lane has not run with the new instant, so the figure
+stays in `signoff/pending` until it has.
 
 The threshold DAC was redesigned with 63 unary units of four one-LSB instances, two
 binary cells, and one full-scale reference shared by the eight DACs (`doc/dac.rst`). The

@@ -44,16 +44,24 @@ sample by 2 mV.
 ## Sampling instant
 
 τ is chosen before the run. We scan it in 1 ps steps from 31 ps before to 31 ps after the
-peak of h and keep the instant with the largest smallest eye. Phase p samples at
+peak of h and take the middle of the widest span over which the smallest eye stays open,
+rounded to a whole picosecond. Each edge of the span is interpolated to zero height between
+the last open and the first closed instant, or sits on the end of the scan, as the lane bench
+finds the transistors' eye centre. A scan in which the eye never opens is an error. Phase p
+samples at
 
     τ_p = τ + tau_offset_ps_p + k_τ·ΔV
 
 and each eye is the worse of the two phases' eyes, each the lowest sample of the upper level
 less the highest sample of the lower level over the pattern (ISI only, no noise). The scan
 sees f and the static supply (ΔV = −droop), so the clock is placed at the eye centre as the
-lane bench places it from the measured clock buffer and aperture delays. The first instant
-wins a tie. tau_ps in model.txt is τ, and tau_ps_0 and tau_ps_1 are the phases' instants at
-the static supply.
+lane bench places it from the measured clock buffer and aperture delays. The first of two
+equally wide spans wins. tau_ps in model.txt is τ, and tau_ps_0 and tau_ps_1 are the phases'
+instants at the static supply.
+
+We do not sample at the largest eye. The PAM4 eye of this front end is lopsided, and its
+largest opening sits about 9 to 12 ps ahead of the middle of its open span at tt and ss, so
+a clock at the largest eye leaves little room for the early edge.
 
 ## Thresholds
 
