@@ -1047,8 +1047,8 @@ void test_link_run(const fs::path& program, const fs::path& folder)
     };
 
     // Defaults: no ripple fields. The eye is open from the start of the scan (19 ps) until
-    // the fall meets the next symbol at 67.5 ps, so tau is 43 ps, where the rise is 1.2 mV/ps
-    // for each unit of a and the eyes are 2 x 51.6 mV. The outer eyes are the worst, with
+    // the fall meets the next symbol's rise at 67.5 ps, so tau is 43 ps, where the rise is
+    // 1.2 mV/ps for each unit of a and the eyes are 2 x 51.6 mV. The outer eyes are the worst, with
     // 1 mV of noise and 1.25 ps of jitter on slopes of 3.6 and 1.2 mV/ps.
     auto summary = model("");
     CHECK(summary["status"] == "0");
