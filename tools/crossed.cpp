@@ -121,8 +121,21 @@ std::string corner_deck(const std::string& deck, const std::string& root, const 
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 3) {
-        std::cerr << "usage: collevel_crossed OUT_DIR DECK...\n";
+    std::vector<std::string> chosen;
+    int first = 1;
+    while (first + 1 < argc && std::string(argv[first]) == "--crossing") {
+        std::string name = argv[first + 1];
+        bool known = std::any_of(crossings.begin(), crossings.end(),
+                                 [&](const Crossing& corner) { return corner.name == name; });
+        if (!known) {
+            std::cerr << "collevel_crossed: no crossing named " << name << "\n";
+            return 2;
+        }
+        chosen.push_back(name);
+        first += 2;
+    }
+    if (argc - first < 2) {
+        std::cerr << "usage: collevel_crossed [--crossing NAME]... OUT_DIR DECK...\n";
         return 2;
     }
     const char* pdk_env = std::getenv("PDK_ROOT");
@@ -130,17 +143,18 @@ int main(int argc, char** argv) {
     char buffer[4096];
     if (!getcwd(buffer, sizeof buffer)) return 1;
     std::string root = buffer;
-    std::string out_dir = argv[1];
+    std::string out_dir = argv[first];
     mkdir(out_dir.c_str(), 0755);
 
     int failed = 0;
     std::ofstream summary(out_dir + "/summary.txt");
-    for (int i = 2; i < argc; ++i) {
+    for (int i = first + 1; i < argc; ++i) {
         std::string deck_path = argv[i];
         std::string deck = read_text(deck_path);
         std::string stem = deck_path.substr(deck_path.rfind('/') + 1);
         stem = stem.substr(0, stem.rfind('.'));
         for (const Crossing& corner : crossings) {
+            if (!chosen.empty() && std::find(chosen.begin(), chosen.end(), corner.name) == chosen.end()) continue;
             std::string dir = out_dir + "/" + stem + "_" + corner.name;
             mkdir(dir.c_str(), 0755);
             std::ofstream(dir + "/run.sp") << corner_deck(deck, root, corner, pdk);

@@ -46,13 +46,15 @@ plot-channel: test-channel
 
 # block decks at the crossed corners, outside CI: make -j3 crossed
 CROSSED_DECKS ?= ctle pulse tdac_step slicer_threshold slicer_timing ckbuf demux14 supply_noise
+# one deck at chosen crossings: make crossed-demux14 CROSSINGS=ff_cold_slow_rc
+CROSSINGS ?=
 
 $(BUILD)/tools/collevel_crossed: tools/crossed.cpp model/link.cpp tools/bench/spice.cpp | $(BUILD)/tools
 	$(CXX) $(TOOLS_CXXFLAGS) -Itools -Imodel -o $@ $^
 
 crossed-%: $(BUILD)/tools/collevel_crossed
 	@mkdir -p $(BUILD)/crossed
-	$(BUILD)/tools/collevel_crossed $(BUILD)/crossed/$* bench/$*.sp
+	$(BUILD)/tools/collevel_crossed $(addprefix --crossing ,$(CROSSINGS)) $(BUILD)/crossed/$* bench/$*.sp
 
 crossed: $(addprefix crossed-,$(CROSSED_DECKS))
 	cat $(addsuffix /summary.txt,$(addprefix $(BUILD)/crossed/,$(CROSSED_DECKS))) > $(BUILD)/crossed/summary.txt
