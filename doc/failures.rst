@@ -386,3 +386,13 @@ DAC's own runs had passed there before the front end's slicer, whose new instanc
 other offsets, was merged. The same deck solved on the Sparse solver, and with KLU and a
 100 MΩ shunt. The count now runs a third time with trapezoidal steps on the Sparse solver
 when both KLU runs fail.
+
+DAC reach read from the step deck at a crossed corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossed corners first took the DAC's reach from ``bench/tdac_step.sp``, which gave
++323.7 mV at ff_hot_low_supply_slow_rc, only 3.7 mV above 320 mV. That deck reads code
+255 3.99 ns after a full-scale step, and with slow passives about 2 % of the step is
+still settling then. Operating points at codes 0, 127, 128 and 255 give ±335.8 mV and a
+reach of 334.4 mV. The crossed corners now quote the reach from operating points and keep
+the step deck for settling and glitch.
