@@ -398,3 +398,13 @@ transistors' eye centre 11.3 ps after its sampling instant. The model now takes 
 of its widest open span, with each edge interpolated to zero height as the lane does, and
 keeps the largest-eye instant only as ``largest_eye_ps``. On the pulses of one model bench
 run at each corner τ moves by −6 to +12 ps (``doc/model_bench.rst``).
+
+DAC reach read from the step deck at a crossed corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossed corners first took the DAC's reach from ``bench/tdac_step.sp``, which gave
++323.7 mV at ff_hot_low_supply_slow_rc, only 3.7 mV above 320 mV. That deck reads code
+255 3.99 ns after a full-scale step, and with slow passives about 2 % of the step is
+still settling then. Operating points at codes 0, 127, 128 and 255 give ±335.8 mV and a
+reach of 334.4 mV. The crossed corners now quote the reach from operating points and keep
+the step deck for settling and glitch.
