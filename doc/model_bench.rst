@@ -150,3 +150,147 @@ failed once with trap and ran again with gear, which added about 60 s.
 The margin estimate at ss_cold is 4.03 mV, below the 10 mV of its stretch row. The
 margin is set by the ISI and by the slope of the samples at the instant, and neither the
 ripple nor the kickback enters it. The ripple run itself made no errors at either corner.
+
+Faults
+------
+
+The ``degeneration_capacitor_decade`` fault shows that a slip in a cell reaches this bench's
+rows through the characterisation. Its patch writes the CTLE's degeneration capacitor as
+1.1 pF instead of 110 fF. The zero then falls from about 4.1 GHz to about 410 MHz, so the
+stage boosts almost the whole band. The DC curve and the supply terms stay as they were,
+but the pulse deck sees the slip. At ss_cold the peak rises from 72.9 to 91.2 mV a level,
+and the 15 cursors after it, which summed to −7.9 mV, sum to −34.6 mV with a second
+cursor of −14.9 mV. Bring-up still reaches TRACK, and the model then makes symbol errors,
+so ripple_errors fails by value and not by a crash. Note that the ripple is not what
+causes these errors, because the run without ripple makes 438 of them. The row catches
+the narrowed eyes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt clean
+     - tt fault
+     - ss_cold clean
+     - ss_cold fault
+     - ss_hot fault
+     - ff_cold fault
+     - ff_hot fault
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+     - 440
+     - 0
+     - 0
+     - 0
+   * - symbol errors without ripple
+     - 0
+     - 0
+     - 0
+     - 438
+     - 0
+     - 0
+     - 0
+   * - settle_words
+     - 1,581
+     - 1,581
+     - 1,587
+     - 1,558
+     - 1,558
+     - 1,557
+     - 1,556
+   * - Eyes lo, mid, hi (mV)
+     - 92.2, 91.3, 92.6
+     - 38.7, 45.3, 62.9
+     - 79.6, 84.6, 84.9
+     - 32.5, 33.5, 45.6
+     - 40.0, 42.2, 56.8
+     - 45.2, 50.8, 64.4
+     - 55.1, 53.8, 66.8
+   * - margin_mv
+     - 33.16
+     - −9.26
+     - 4.03
+     - −79.28
+     - 3.51
+     - −7.02
+     - 12.38
+   * - Pulse peak (mV a level)
+     - 65.9
+     - 87.1
+     - 72.9
+     - 91.2
+     - 84.7
+     - 78.6
+     - 69.3
+   * - Sum of 15 post-cursors (mV)
+     - 0.9
+     - −25.8
+     - −7.9
+     - −34.6
+     - −29.4
+     - −15.6
+     - −13.9
+   * - cpu_s
+     - 318
+     - 270
+     - 351
+     - 470
+     - 365
+     - 321
+     - 325
+
+Every column is one run of ``signoff sim signoff/collevel.toml model --corner CORNER`` on
+20 December, model on schematic terms. The clean columns ran on a copy of commit 75c8188
+and the fault columns on the same copy with the patch applied by ``git apply``. The
+symbol errors without ripple, the eyes and the cursors are read from the run's
+``model.txt`` and ``pulse.csv``. We did not run the clean bench at ss_hot, ff_cold or
+ff_hot. The sign-off run of 20 December gave 1,563 to 1,598 settle words and no ripple
+errors at every corner.
+
+The fault fails the row at ss_cold only. A sign-off run of the fault repeats the model
+bench at all five corners, which took 1,751 CPU seconds in the runs above.
+
+We tried other slips before this one, and the model's own sensitivity explains why most
+of them can't be caught here. We did not simulate a slow DAC output pole, because it can't
+reach settle_words. ``pole.sp`` records 6 ns after the step, and the bench stops with an
+error when the record ends less than three time constants after the 86.5 % point, so any
+pole above about 1.2 ns would stop the bench instead of giving a figure. Even the model's
+largest accepted pole (``dac_pole_ps`` 10,000) gives 1,603 settle words on the ss_cold
+terms. With the reference's Miller capacitor at 500 aF instead of 500 fF, every figure at
+ss_cold came out within 1 % of the clean run. The degeneration capacitor a decade low (11 fF) raised the ss_cold
+margin estimate from 4.03 to 49.73 mV, so it is no fault for this bench.
+
+A supply-sensitive slip would have to raise its term about tenfold before the ripple run
+makes an error. The table gives the smallest value tried that made one, with one term
+changed at a time in ``params.txt`` or the supply tables of the clean run and
+``collevel_model`` run again (model, 20 December).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Measured, tt and ss_cold
+     - tt
+     - ss_cold
+   * - k_g_per_v
+     - 0.82, 1.14
+     - 20 (none at 15)
+     - 15 (none at 10)
+   * - k_tau_ps_per_v
+     - −31.5, −47.8
+     - −500 (none at −300)
+     - −500 (none at −300)
+   * - DAC supply shift
+     - as measured
+     - 12 times (none at 8)
+     - 12 times (none at 8)
+   * - k_os_v_per_v
+     - 0.005, −0.002
+     - CAL_FAIL at 0.5 (none at 0.2)
+     - CAL_FAIL at 0.2 (none at 0.1)
+
+The ripple runs from the first word, so a slicer offset that moves with the supply fails
+calibration before it can make a symbol error. The model then exits with CAL_FAIL and the
+bench stops with an error, which is no catch.
