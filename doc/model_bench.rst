@@ -242,10 +242,10 @@ the narrowed eyes.
      - 325
 
 Every column is one run of ``signoff sim signoff/collevel.toml model --corner CORNER`` on
-20 December, model on schematic terms. The clean columns ran on a copy of commit 75c8188
-and the fault columns on the same copy with the patch applied by ``git apply``. The
-symbol errors without ripple, the eyes and the cursors are read from the run's
-``model.txt`` and ``pulse.csv``. We did not run the clean bench at ss_hot, ff_cold or
+20 December, model on schematic terms. The clean columns ran on a copy of commit 75c8188,
+and the fault columns on other copies of that commit with the patch applied by
+``git apply``. The symbol errors without ripple, the eyes and the cursors are read from
+the run's ``model.txt`` and ``pulse.csv``. We did not run the clean bench at ss_hot, ff_cold or
 ff_hot. The sign-off run of 20 December gave 1,563 to 1,598 settle words and no ripple
 errors at every corner.
 
