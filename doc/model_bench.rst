@@ -317,7 +317,7 @@ stage boosts almost the whole band. The DC curve and the supply terms stay as th
 but the pulse deck sees the slip. At ss_cold the peak rises from 72.9 to 91.2 mV a level,
 and the 15 cursors after it, which summed to −7.9 mV, sum to −34.6 mV with a second
 cursor of −14.9 mV. Bring-up still reaches TRACK, and the model then makes symbol errors,
-so ripple_errors fails by value and not by a crash. These runs were made on nominal devices with the model's earlier instant at its largest eye, before the bench moved to draw 1 and the middle of the open span; the fault's run in sign-off is the record on the current design. Note that the ripple is not what
+so ripple_errors fails by value and not by a crash. These runs were made on nominal devices, with the model's earlier instant at its largest eye. The bench has since moved to draw 1 and the middle of the open span, and the fault's run in sign-off is the record on the current design. Note that the ripple is not what
 causes these errors, because the run without ripple makes 438 of them. The row catches
 the narrowed eyes.
 
