@@ -1,4 +1,5 @@
 // Known-answer tests of the model bench's measurements
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -8,6 +9,7 @@
 #include <vector>
 
 #include "bench/characterise.hpp"
+#include "bench/mismatch.hpp"
 #include "bench/model_bench.hpp"
 #include "check.hpp"
 
@@ -108,6 +110,74 @@ int main(int argc, char** argv) {
     check("a missing model figure fails", throws([&] { read_model_figures(cases + "/model_bench/model_missing.txt"); }));
     check("a garbled model figure fails", throws([&] { read_model_figures(cases + "/model_bench/model_garbled.txt"); }));
     check("a missing model.txt fails", throws([&] { read_model_figures(cases + "/model_bench/none.txt"); }));
+
+    // threshold common mode of a bank
+    std::vector<std::vector<double>> vthp(2, std::vector<double>(256, 0.5)), vthn(2, std::vector<double>(256, 0.1));
+    vthp[1][128] = 0.7;
+    check("common mode is the mean over the bank at code 128",
+          near(threshold_common_mode(vthp, vthn), (0.3 + 0.4) / 2, 1e-12));
+    check("a bank with fewer vthn fails", throws([&] { threshold_common_mode(vthp, {vthn[0]}); }));
+    check("an empty bank fails", throws([&] { threshold_common_mode({}, {}); }));
+    auto short_bank = vthp;
+    short_bank[0].resize(128);
+    check("a DAC short of code 128 fails", throws([&] { threshold_common_mode(short_bank, vthn); }));
+    vthn[0][128] = std::nan("");
+    check("a NaN common mode fails", throws([&] { threshold_common_mode(vthp, vthn); }));
+
+    // per-phase thresholds, each slicer from its own table
+    std::vector<std::vector<double>> tables;
+    for (int i = 0; i < 8; ++i) {
+        std::vector<double> table;
+        for (int code = 0; code < 256; ++code) table.push_back(0.1 * i + 0.001 * code);
+        tables.push_back(table);
+    }
+    std::array<int, 8> picked = {10, 20, 30, 40, 50, 60, 70, 80};
+    auto thresholds = phase_thresholds(tables, picked, 0.004);
+    check("phase 0 lo is slicer 0 at its code less the offset", near(thresholds[0][0], 0.010 - 0.004, 1e-12));
+    check("phase 0 hi is slicer 2", near(thresholds[0][2], 0.2 + 0.030 - 0.004, 1e-12));
+    check("phase 1 lo is slicer 4, not the error slicer 3", near(thresholds[1][0], 0.4 + 0.050 - 0.004, 1e-12));
+    check("phase 1 hi is slicer 6", near(thresholds[1][2], 0.6 + 0.070 - 0.004, 1e-12));
+    thresholds = phase_thresholds(tables, picked, -0.004);
+    check("a negative offset raises the thresholds", near(thresholds[0][1], 0.1 + 0.020 + 0.004, 1e-12));
+    check("seven tables fail", throws([&] {
+              phase_thresholds(std::vector<std::vector<double>>(tables.begin(), tables.begin() + 7), picked, 0);
+          }));
+    auto short_tables = tables;
+    short_tables[5].resize(255);
+    check("a short table fails", throws([&] { phase_thresholds(short_tables, picked, 0); }));
+    auto wrong_codes = picked;
+    wrong_codes[6] = 256;
+    check("a code beyond 255 fails", throws([&] { phase_thresholds(tables, wrong_codes, 0); }));
+    check("a NaN offset fails", throws([&] { phase_thresholds(tables, picked, std::nan("")); }));
+
+    // the lane's slice draws as the trim bench's blocks do
+    SubcircuitLibrary library;
+    library.add_text(".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt l=20n nfin=2\n"
+                     "Np y a vdd vdd pmos_lvt l=20n nfin=2\n.ends\n"
+                     ".subckt rx_top a y vdd vss\nXterm a m vdd vss inv\nXsl7 m y vdd vss inv\n.ends\n",
+                     "cells");
+    std::string slice = slice_piece(library, "* slice\nXrx in out vdd 0 rx_top\nCload out 0 1f\n", 1, "slice");
+    auto delvtrand = [](const std::string& deck, const std::string& device) {
+        size_t line = deck.find("\n" + device + " ");
+        if (line == std::string::npos) throw std::runtime_error("no " + device);
+        size_t at = deck.find("delvtrand=", line);
+        if (at == std::string::npos || at > deck.find('\n', line + 1)) throw std::runtime_error("no draw on " + device);
+        return std::stod(deck.substr(at + 10));
+    };
+    Draw alone;
+    alone.seed = 1;
+    alone.alias["xsl7"] = "xrx.xsl7";
+    std::string block = flatten_deck(library, "* block\nXsl7 m y vdd 0 inv\n", alone);
+    check("slice device carries draw 1 by its path",
+          near(delvtrand(slice, "N.xrx.xsl7.nn"), 0.012 * draw_normal(1, "xrx.xsl7.nn"), 1e-8));
+    check("slice device draws as the block alone under its alias",
+          near(delvtrand(slice, "N.xrx.xsl7.np"), delvtrand(block, "N.xsl7.np"), 1e-12));
+    check("the slice keeps its other lines", slice.find("\nCload out 0 1f\n") != std::string::npos);
+    check("seed 0 writes no draw",
+          slice_piece(library, "Xrx in out vdd 0 rx_top\n", 0, "slice").find("delvtrand") == std::string::npos);
+    check("a slice without xrx fails",
+          throws([&] { slice_piece(library, "Xtop in out vdd 0 rx_top\n", 1, "slice"); }, "xrx"));
+    check("an unknown slice cell fails", throws([&] { slice_piece(library, "Xrx in out vdd 0 rx_bottom\n", 1, "s"); }));
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

@@ -720,4 +720,45 @@ ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
     return run;
 }
 
+double threshold_common_mode(const std::vector<std::vector<double>>& vthp,
+                             const std::vector<std::vector<double>>& vthn) {
+    if (vthp.empty() || vthp.size() != vthn.size()) throw std::runtime_error("a DAC bank has unequal or no pins");
+    double sum = 0;
+    for (size_t i = 0; i < vthp.size(); ++i) {
+        if (vthp[i].size() != 256 || vthn[i].size() != 256) throw std::runtime_error("a DAC is not 256 codes");
+        double cm = 0.5 * (vthp[i][128] + vthn[i][128]);
+        if (!std::isfinite(cm)) throw std::runtime_error("a DAC's common mode is not a number");
+        sum += cm;
+    }
+    return sum / vthp.size();
+}
+
+std::array<std::array<double, 3>, 2> phase_thresholds(const std::vector<std::vector<double>>& tables,
+                                                      const std::array<int, slicers>& codes, double offset) {
+    if (tables.size() != slicers) throw std::runtime_error("the lane needs eight threshold tables");
+    if (!std::isfinite(offset)) throw std::runtime_error("the front end's offset is not a number");
+    std::array<std::array<double, 3>, 2> thresholds{};
+    for (int phase = 0; phase < 2; ++phase)
+        for (int j = 0; j < 3; ++j) {
+            int slicer = 4 * phase + j;
+            const auto& table = tables[slicer];
+            if (table.size() != 256) throw std::runtime_error("a threshold table is not 256 codes");
+            if (codes[slicer] < 0 || codes[slicer] > 255) throw std::runtime_error("a code is out of range");
+            double value = table[codes[slicer]] - offset;
+            if (!std::isfinite(value)) throw std::runtime_error("a threshold is not a number");
+            thresholds[phase][j] = value;
+        }
+    return thresholds;
+}
+
+std::string slice_piece(const SubcircuitLibrary& library, const std::string& slice_deck, int seed,
+                        const std::string& title) {
+    Draw draw;
+    draw.seed = seed;
+    std::string flat = "* " + title + "\n" + flatten_deck(library, slice_deck, draw);
+    for (const char* block : {"\n* xrx flattened\n", "\nN.xrx.xterm."})
+        if (flat.find(block) == std::string::npos) throw std::runtime_error("the slice deck places no rx_top as xrx");
+    return flat;
+}
+
 }  // namespace collevel

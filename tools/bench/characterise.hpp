@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "corner.hpp"
+#include "mismatch.hpp"
 
 namespace collevel {
 
@@ -146,5 +147,21 @@ struct ModelRun {
 ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
                               const std::vector<std::vector<double>>& threshold_of_code,
                               const std::array<double, slicers>& offsets, const std::string& dir);
+
+// The lane on a mismatch draw
+
+// Mean of (vthp + vthn) / 2 at code 128 over a bank of DACs, indexed [dac][code]
+double threshold_common_mode(const std::vector<std::vector<double>>& vthp,
+                             const std::vector<std::vector<double>>& vthn);
+
+// Thresholds of lo, mid and hi on each phase (slicers 0 to 2 and 4 to 6) from each
+// slicer's own table at its code, less the front end's offset in operation
+std::array<std::array<double, 3>, 2> phase_thresholds(const std::vector<std::vector<double>>& tables,
+                                                      const std::array<int, slicers>& codes, double offset);
+
+// The slice deck with every instance flattened and draw `seed` written on its
+// transistors. Throws unless the deck places rx_top as xrx.
+std::string slice_piece(const SubcircuitLibrary& library, const std::string& slice_deck, int seed,
+                        const std::string& title);
 
 }  // namespace collevel

@@ -19,6 +19,8 @@
 #include "txpwl.hpp"
 
 #include "characterise.hpp"
+#include "draw.hpp"
+#include "mismatch.hpp"
 #include "model_bench.hpp"
 #include "trim.hpp"
 
@@ -29,6 +31,7 @@ struct LaneFigures {
     long symbols = 0, symbol_errors = 0;
     double eye = 0, eye_ui = 0, threshold_margin = 0, supply_pp = 0, energy = 0, rlm = 0;
     std::array<double, 3> eyes{};
+    std::array<double, 2> phase_margin{};
     double sampling_phase = 0, eye_centre_offset = 0, eye_peak_offset = 0, clock_delay = 0, clock_skew = 0;
     ValidWindow din;
 };
@@ -38,6 +41,7 @@ struct LaneFigures {
 // middle eye by 4.9 mV.
 constexpr int skipped_words = 2;
 constexpr int compared_words = 16;
+constexpr int lane_draw = 1;
 constexpr double word_period = 8 * symbol_period;
 constexpr double settle_time = 1.0e-9;
 
@@ -50,7 +54,7 @@ std::vector<std::string> lane_vectors() {
     return names;
 }
 
-// Operating point of the analog part, written as the lane's initial state
+// Operating point of the analog part on the lane's draw, written as the lane's initial state
 void write_initial_state(const Corner& corner, const std::string& dir) {
     std::string top = read_text(corner.root + "/cells/rx_top.sp");
     size_t demux = top.find("\nXdmx");
@@ -71,6 +75,12 @@ void write_initial_state(const Corner& corner, const std::string& dir) {
     }
     if (dropped != 2 * slicers + 2) throw std::runtime_error("unexpected rx_top for the operating point");
     write_text(dir + "/rx_top_op.sp", analog);
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    library.add_file(dir + "/rx_top_op.sp");
+    write_text(dir + "/slice_op.sp",
+               slice_piece(library, read_text(corner.root + "/bench/lane_slice.sp"), lane_draw,
+                           "analog part of the slice, " + draw_name(lane_draw) + ", from rx_top_op.sp and lane_slice.sp"));
 
     // 1 Gohm goes first because 100 Gohm failed at both cold corners, each time after
     // ten minutes of ngspice's transient operating point.
@@ -105,8 +115,9 @@ void write_initial_state(const Corner& corner, const std::string& dir) {
     write_text(dir + "/ic.sp", initial);
 }
 
-LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse& pulse, double aperture,
-                     const ModelResult& model, const std::array<std::array<double, 3>, 2>& thresholds,
+LaneFigures run_lane(const Corner& corner, const SubcircuitLibrary& library, double wirescale,
+                     const PulseResponse& pulse, double aperture, const ModelResult& model,
+                     const std::array<std::array<double, 3>, 2>& thresholds, double offset,
                      const std::string& folder) {
     std::string dir = make_folder(corner.dir, folder);
     BenchTiming timing;
@@ -130,6 +141,8 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     write_timing_piece(timing, dir);
     write_text(dir + "/tx.sp", tx_sources(levels));
     write_text(dir + "/codes.sp", code_sources(model.codes, corner.vdd));
+    write_text(dir + "/slice.sp", slice_piece(library, read_text(corner.root + "/bench/lane_slice.sp"), lane_draw,
+                                              "the slice, " + draw_name(lane_draw) + ", from lane_slice.sp"));
     write_initial_state(corner, dir);
     run_ngspice(dir, corner.root + "/bench/lane.sp", "lane.log");
 
@@ -201,10 +214,12 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
         throw std::runtime_error("the compared symbols' eye scan runs outside the lane's waveforms");
 
     // eyes at the slicer input
+    // Take the front end's run offset off vop - von, because the thresholds are referred
+    // to the signal in the same way. Heights and widths do not move.
     std::vector<double> difference(t.size());
     const auto& p = table.column("v(xrx.vop)");
     const auto& n = table.column("v(xrx.von)");
-    for (size_t i = 0; i < t.size(); ++i) difference[i] = p[i] - n[i];
+    for (size_t i = 0; i < t.size(); ++i) difference[i] = p[i] - n[i] - offset;
     auto samples_at = [&](double shift) {
         std::array<LevelSamples, 2> by_phase;
         for (const auto& instant : kept)
@@ -223,6 +238,8 @@ LaneFigures run_lane(const Corner& corner, double wirescale, const PulseResponse
     figures.eyes = eye_heights(all);
     figures.eye = worst_of(figures.eyes);
     figures.threshold_margin = phase_threshold_margin(centre, thresholds);
+    for (int phase = 0; phase < 2; ++phase)
+        figures.phase_margin[phase] = threshold_margin(centre[phase], thresholds[phase]);
     figures.rlm = level_mismatch_ratio(all);
     std::vector<double> worst_by_shift;
     const int half = 47;
@@ -252,20 +269,37 @@ void print_figure(const std::string& name, double value) { std::cout << name << 
 
 int lane(double wirescale, const std::string& folder) {
     Corner corner = corner_from_environment();
-    DacTransfer dac = characterise_dac(corner);
-    PulseResponse pulse = characterise_pulse(corner, dac.common_mode);
-    SlicerReferral referral = characterise_slicer(corner, pulse.output_cm, dac.common_mode);
-    double aperture = characterise_aperture(corner, pulse.output_cm, dac.common_mode);
-    std::vector<double> threshold_of_code;
-    for (double d : dac.difference) threshold_of_code.push_back(referral.at(d));
-    ModelResult model = run_model(corner, pulse, threshold_of_code);
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    library.add_file(corner.root + "/cells/demux14.sp");
+    library.add_file(corner.root + "/cells/rx_top.sp");
+
+    // blocks of the slice on the lane's draw
+    DrawMeasure draw = measure_draw(corner, library, lane_draw, slicers);
+    double threshold_cm = threshold_common_mode(draw.bank.vthp, draw.bank.vthn);
+
+    // The pulse and aperture decks stay on nominal devices. Only their threshold common
+    // mode comes from the draw.
+    PulseResponse pulse = characterise_pulse(corner, threshold_cm);
+    double aperture = characterise_aperture(corner, pulse.output_cm, threshold_cm);
+
+    // the logic's bring-up on the model with this draw's tables and offsets
+    std::array<double, slicers> offsets{};
+    offsets.fill(-draw.front.offset_cal);
+    std::string model_dir = make_folder(corner.dir, "model");
+    ModelRun run = run_model_per_slicer(corner, pulse, draw.table, offsets, model_dir);
+    LogicCodes codes = read_logic_codes(run.model_text, run.codes_text);
+    auto model_figures = read_figures(model_dir + "/model.txt");
+    if (!model_figures.count("eye_mid_mv")) throw std::runtime_error("the model did not print eye_mid_mv");
+    ModelResult model;
+    model.codes = codes.final;
+    model.tau = codes.tau;
+    model.eye_mid = model_figures["eye_mid_mv"] * 1e-3;
     CursorRatios cursors = cursor_ratios(pulse.volts, 1e-12, model.tau, symbol_period);
 
-    // lo, mid and hi are slicers 0 to 2 on phase 0 and 4 to 6 on phase 1
-    std::array<std::array<double, 3>, 2> thresholds{};
-    for (int phase = 0; phase < 2; ++phase)
-        for (int j = 0; j < 3; ++j) thresholds[phase][j] = threshold_of_code[model.codes[4 * phase + j]];
-    LaneFigures figures = run_lane(corner, wirescale, pulse, aperture, model, thresholds, folder);
+    auto thresholds = phase_thresholds(draw.table, model.codes, draw.front.offset_run);
+    LaneFigures figures = run_lane(corner, library, wirescale, pulse, aperture, model, thresholds,
+                                   draw.front.offset_run, folder);
 
     print_figure("symbols", figures.symbols);
     print_figure("symbol_errors", figures.symbol_errors);
@@ -291,7 +325,19 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("clk_skew_ps", figures.clock_skew * 1e12);
     print_figure("model_eye_mid_mv", model.eye_mid * 1e3);
     print_figure("eye_mismatch_pct", 100 * std::fabs(model.eye_mid - figures.eyes[1]) / std::fabs(figures.eyes[1]));
+    print_figure("threshold_margin_phase0_mv", figures.phase_margin[0] * 1e3);
+    print_figure("threshold_margin_phase1_mv", figures.phase_margin[1] * 1e3);
+    print_figure("draw", lane_draw);
+    print_figure("ctle_offset_cal_mv", draw.front.offset_cal * 1e3);
+    print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
+    print_figure("threshold_cm_mv", threshold_cm * 1e3);
+    for (int i = 0; i < slicers; ++i) print_figure("zero_code" + std::to_string(i), codes.zero[i]);
     for (int i = 0; i < slicers; ++i) print_figure("code" + std::to_string(i), model.codes[i]);
+    const char* const level_names[3] = {"lo", "mid", "hi"};
+    for (int phase = 0; phase < 2; ++phase)
+        for (int j = 0; j < 3; ++j)
+            print_figure("threshold_" + std::to_string(phase) + "_" + level_names[j] + "_mv",
+                         thresholds[phase][j] * 1e3);
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }
