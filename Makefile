@@ -54,10 +54,8 @@ $(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/
 test-dac: $(BUILD)/tests/test_dac
 	$(BUILD)/tests/test_dac tests/cases
 
-$(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o $(BUILD)/obj/tools/bench/model_bench.o \
-		$(BUILD)/obj/tools/bench/characterise.o $(BUILD)/obj/tools/bench/dac.o $(BUILD)/obj/tools/bench/measure.o \
-		$(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o \
-		$(BUILD)/obj/tools/txpwl.o
+$(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o \
+		$(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 

@@ -11,6 +11,8 @@
 
 #include "characterise.hpp"
 #include "corner.hpp"
+#include "draw.hpp"
+#include "mismatch.hpp"
 #include "spice.hpp"
 
 namespace collevel {
@@ -28,6 +30,8 @@ std::map<std::string, double> read_model_figures(const std::string& path) {
 
 namespace {
 
+constexpr int model_draw = 1;
+
 void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
 
 std::string table_text(const std::string& origin, const std::vector<double>& threshold_of_code) {
@@ -40,11 +44,13 @@ std::string table_text(const std::string& origin, const std::vector<double>& thr
 
 int model_bench() {
     Corner corner = corner_from_environment();
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
 
-    // the lane's own steps
-    DacTransfer dac = characterise_dac(corner);
-    PulseResponse pulse = characterise_pulse(corner, dac.common_mode);
-    SlicerReferral referral = characterise_slicer(corner, pulse.output_cm, dac.common_mode);
+    // the lane's own steps, with the DAC bank, slicers and front end on the lane's draw
+    DrawMeasure draw = measure_draw(corner, library, model_draw, slicers);
+    double threshold_cm = threshold_common_mode(draw.bank.vthp, draw.bank.vthn);
+    PulseResponse pulse = characterise_pulse(corner, threshold_cm);
 
     // supply and large-signal terms
     FrontEndSupply front = characterise_front_end(corner);
@@ -53,7 +59,7 @@ int model_bench() {
     codes.push_back(255);
     DacSupply supply = characterise_dac_supply(corner, codes);
     double pole = characterise_dac_pole(corner);
-    ClockedFront clocked = characterise_kick(corner, dac.common_mode);
+    ClockedFront clocked = characterise_kick(corner, threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
 
@@ -73,18 +79,25 @@ int model_bench() {
     for (size_t i = 0; i < pulse.volts.size(); ++i) text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);
 
-    std::vector<double> nominal;
-    for (double d : dac.difference) nominal.push_back(referral.at(d));
-    write_text(dir + "/dac.csv", table_text("from the DAC and slicer decks at " + corner.name, nominal));
-    for (int side : {0, 2}) {
-        std::vector<double> shift;
-        for (const auto& difference : supply.difference) shift.push_back(difference[side] - difference[1]);
-        std::vector<double> table;
-        for (double d : shifted_table(dac.difference, codes, shift)) table.push_back(referral.at(d));
-        std::string name = side == 0 ? "minus20mv" : "plus20mv";
-        write_text(dir + "/dac_" + name + ".csv",
-                   table_text("at VDD " + std::string(side == 0 ? "- " : "+ ") + "20 mV, the DAC counter shifted by "
-                              "operating points every 32 codes at " + corner.name, table));
+    // Slicer 0's table also goes in dac.csv, which the model reads beside the others.
+    std::string origin = "from the DAC bank and slicer decks on " + draw_name(model_draw) + " at " + corner.name;
+    write_text(dir + "/dac.csv", table_text(origin, draw.table[0]));
+    for (int i = 0; i < slicers; ++i) {
+        std::string stem = dir + "/dac" + std::to_string(i);
+        write_text(stem + ".csv", table_text(origin, draw.table[i]));
+        std::vector<double> difference;
+        for (int code = 0; code < 256; ++code) difference.push_back(draw.bank.vthp[i][code] - draw.bank.vthn[i][code]);
+        for (int side : {0, 2}) {
+            std::vector<double> shift;
+            for (const auto& point : supply.difference) shift.push_back(point[side] - point[1]);
+            std::vector<double> table;
+            for (double d : shifted_table(difference, codes, shift)) table.push_back(draw.referral[i].at(d));
+            std::string name = side == 0 ? "_minus20mv" : "_plus20mv";
+            write_text(stem + name + ".csv",
+                       table_text("at VDD " + std::string(side == 0 ? "- " : "+ ") + "20 mV, " + origin +
+                                      " shifted by the nominal DAC's operating points every 32 codes",
+                                  table));
+        }
     }
 
     text = "# x_V,y_V: slicer input against its linear prediction, from the front end sweep at " + corner.name + "\n";
@@ -93,7 +106,9 @@ int model_bench() {
     write_text(dir + "/ctle_curve.csv", text);
 
     text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
-           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+    for (int i = 0; i < slicers; ++i)
+        text += "offset_v_" + std::to_string(i) + " = " + number(-draw.front.offset_cal) + "\n";
     text += "vdd_v = " + number(corner.vdd) + "\n";
     text += "dac_pole_ps = " + number(pole * 1e12) + "\n";
     text += "kick_v = " + number(clocked.kick) + "\n";
@@ -119,6 +134,9 @@ int model_bench() {
     print_figure("eye_mid_mv", figures["eye_mid_mv"]);
     print_figure("symbols_per_s", figures["symbols_per_s"]);
     print_figure("model_cpu_s", figures["cpu_s"]);
+    print_figure("draw", model_draw);
+    print_figure("ctle_offset_cal_mv", draw.front.offset_cal * 1e3);
+    print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
     print_figure("front_end_gain", front.gain[1]);
     print_figure("ctle_curve_points", front.curve.x.size());
     print_figure("dac_pole_ps", pole * 1e12);
