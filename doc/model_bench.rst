@@ -14,8 +14,10 @@ what the model accepts, the model exits non-zero or a figure is missing from
 Terms
 -----
 
-Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
-and runs on nominal devices. The CPU times are those of the tt run in the results below.
+Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+The threshold tables come from the front end, DAC bank and slicers on mismatch draw 1, the
+lane's draw, and every other deck runs on nominal devices. The CPU times are those of the
+tt run on nominal devices in the results below.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +31,13 @@ and runs on nominal devices. The CPU times are those of the tt run in the result
      - The lane's pulse deck (+3 then −3 through the channel into the loaded CTLE with
        eight clocked slicers)
      - 64
-   * - V_i at VDD
-     - ``dac.csv``
-     - The lane's DAC counter on slicer 0's DAC, referred to the slicer input through the
-       lane's slicer bisection at seven DAC differences
-     - 162
+   * - V_i and V_os,i at VDD
+     - ``dac0.csv`` to ``dac7.csv`` (``dac.csv`` repeats slicer 0's), ``offset_v_i``
+     - The lane's draw measurement (see "Lane on a mismatch draw"): all eight DACs counted
+       through every code, each referred to the slicer input through its own slicer's
+       bisection at five DAC differences. ``offset_v_i`` is minus the front end's output
+       offset with cal_short asserted.
+     - 162 on nominal devices
    * - f
      - ``ctle_curve.csv``
      - ``front_end.sp``, a DC sweep of the transmitter's difference from −1.6 V to +1.6 V in
@@ -42,10 +46,11 @@ and runs on nominal devices. The CPU times are those of the tt run in the result
        vop − von less its value at 0 V.
      - 6
    * - V_i at VDD ± 20 mV
-     - ``dac_minus20mv.csv``, ``dac_plus20mv.csv``
+     - ``dac0_minus20mv.csv``, ``dac0_plus20mv.csv`` and so on to slicer 7
      - ``dac_supply.sp``, a DC sweep of the supply over VDD ± 20 mV at codes 0, 32, …, 224
-       and 255. The shift from VDD is interpolated linearly between these codes, added to
-       the full counter and referred through the slicer referral at VDD.
+       and 255 on one nominal DAC. The shift from VDD is interpolated linearly between
+       these codes, added to each DAC's own count on the draw and referred through its
+       slicer's referral at VDD.
      - 44
    * - dac_pole_ps
      - ``params.txt``

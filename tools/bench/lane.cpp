@@ -249,7 +249,7 @@ LaneFigures run_lane(const Corner& corner, const SubcircuitLibrary& library, dou
     figures.eye_peak_offset = eye_peak(worst_by_shift, half) * 1e-12;
 
     // eye traces for the plot, one UI either side of each sampling instant
-    std::string eye = "# offset_ps difference_mv, slicer input around each sampling instant\n";
+    std::string eye = "# offset_ps difference_mv, slicer input less the run offset around each sampling instant\n";
     for (const auto& instant : kept) {
         for (int s = -62; s <= 62; ++s)
             eye += std::to_string(s) + " " + number(1e3 * sample_at(t, difference, instant.at + s * 1e-12)) + "\n";
