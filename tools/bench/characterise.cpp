@@ -58,72 +58,6 @@ std::string code_sources(const std::array<int, slicers>& codes, double vdd) {
     return text;
 }
 
-// DAC transfer of slicer 0 on nominal devices, from the dac bench's counter transient.
-// An operating point a code costs about 4 s with the shared reference in the deck.
-DacTransfer characterise_dac(const Corner& corner) {
-    SubcircuitLibrary library;
-    library.add_file(corner.netlist);
-    DacRun run = run_dac_counter(corner, library, 0, "dac");
-    DacTransfer dac;
-    dac.difference = run.transfer;
-    dac.common_mode = run.common_mode;
-    return dac;
-}
-
-// Slicer referral: bisection on the input difference at seven DAC differences
-SlicerReferral characterise_slicer(const Corner& corner, double input_cm, double threshold_cm) {
-    std::string dir = make_folder(corner.dir, "slicer");
-    std::string deck = "* collevel-rx slicer threshold referral at " + corner.name + "\n";
-    deck += deck_preamble(corner, 1.0, false);
-    deck += "Vdd vdd 0 {vdd}\n";
-    deck += "Vip vipsrc 0 " + number(input_cm) + "\nRip vipsrc vip 400\n";
-    deck += "Vin vinsrc 0 " + number(input_cm) + "\nRin vinsrc vin 400\n";
-    deck += "Vthp vthp 0 " + number(threshold_cm) + "\nVthn vthn 0 " + number(threshold_cm) + "\n";
-    deck += "Vclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\nRclk clksrc clk 50\n";
-    deck += "Xslicer vip vin vthp vthn clk outp outn vdd 0 slicer\n";
-    deck += "Xlatch outn outp q qb vdd 0 srlatch\n";
-    deck += ".control\n"
-            "foreach dth -0.36 -0.24 -0.125 0 0.125 0.24 0.36\n"
-            "  alter vthp dc = " + number(threshold_cm) + " + $dth / 2\n"
-            "  alter vthn dc = " + number(threshold_cm) + " - $dth / 2\n"
-            "  let lo = -0.6\n  let hi = 0.6\n  let k = 0\n"
-            "  while k < 16\n"
-            "    let mid = (lo + hi) / 2\n"
-            "    let vp = " + number(input_cm) + " + mid / 2\n"
-            "    let vn = " + number(input_cm) + " - mid / 2\n"
-            "    alter vip dc = vp\n    alter vin dc = vn\n"
-            "    tran 1p 205p 0 2p\n"
-            "    meas tran high find v(outp) at=200p\n"
-            "    meas tran low find v(outn) at=200p\n"
-            "    if high > low\n      let hi = mid\n    else\n      let lo = mid\n    end\n"
-            "    let k = k + 1\n"
-            "  end\n"
-            "  echo referral $dth $&mid\n"
-            "end\necho analysis_done\n.endc\n.end\n";
-    write_text(dir + "/slicer.sp", deck);
-    run_ngspice(dir, "slicer.sp", "slicer.log");
-
-    SlicerReferral referral;
-    std::istringstream log(read_text(dir + "/slicer.log"));
-    std::string line;
-    while (std::getline(log, line)) {
-        std::istringstream fields(line);
-        std::string word;
-        double difference, threshold;
-        if (fields >> word && word == "referral" && fields >> difference >> threshold) {
-            referral.dac_difference.push_back(difference);
-            referral.input_threshold.push_back(threshold);
-        }
-    }
-    if (referral.dac_difference.size() != 7)
-        throw std::runtime_error("slicer referral gave " +
-                                 std::to_string(referral.dac_difference.size()) + " of 7 points");
-    for (double t : referral.input_threshold)
-        if (std::fabs(t) > 0.59) throw std::runtime_error("slicer referral hit the search limit");
-    return referral;
-}
-
-
 void write_corner_piece(const Corner& corner, double wirescale, const std::string& dir) {
     write_text(dir + "/corner.sp", "* models, leaf cells and wire scale at " + corner.name + "\n" +
                                        deck_preamble(corner, wirescale, false));
@@ -227,45 +161,6 @@ double characterise_aperture(const Corner& corner, double input_cm, double thres
     double boundary = bisect_boundary(decides_high, edge - 20e-12, edge + 20e-12, 8);
     auto last = simulate(boundary);
     return last["input_cross"] - last["clock_edge"];
-}
-
-ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code) {
-    std::string dir = make_folder(corner.dir, "model");
-    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
-    for (size_t i = 0; i < pulse.volts.size(); ++i)
-        text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
-    write_text(dir + "/pulse.csv", text);
-
-    text = "# code,v_V: threshold at the slicer input, from the DAC and slicer decks at " + corner.name + "\n";
-    for (int code = 0; code < 256; ++code)
-        text += std::to_string(code) + "," + number(threshold_of_code[code]) + "\n";
-    write_text(dir + "/dac.csv", text);
-
-    text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
-           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
-    write_text(dir + "/params.txt", text);
-
-    std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
-                          "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";
-    int status = std::system(command.c_str());
-    if (status != 0) throw std::runtime_error("the model failed, see " + dir + "/model.log");
-
-    ModelResult result;
-    std::istringstream codes(read_text(dir + "/codes.txt"));
-    int seen = 0, slicer, code;
-    while (codes >> slicer >> code) {
-        if (slicer < 0 || slicer >= slicers || code < 0 || code > 255)
-            throw std::runtime_error("bad line in the model's codes.txt");
-        result.codes[slicer] = code;
-        ++seen;
-    }
-    if (seen != slicers) throw std::runtime_error("the model gave " + std::to_string(seen) + " of 8 codes");
-    auto figures = read_figures(dir + "/model.txt");
-    for (const char* name : {"tau_ps", "eye_mid_mv"})
-        if (!figures.count(name)) throw std::runtime_error(std::string("the model did not print ") + name);
-    result.tau = figures["tau_ps"] * 1e-12;
-    result.eye_mid = figures["eye_mid_mv"] * 1e-3;
-    return result;
 }
 
 LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std::vector<double>& output) {

@@ -17,12 +17,6 @@ constexpr int slicers = 8;
 std::string number(double value);
 std::string tx_sources(const std::vector<int>& slots);
 
-// DAC transfer at the DAC's pins
-struct DacTransfer {
-    std::vector<double> difference;  // vthp - vthn for codes 0..255
-    double common_mode = 0;          // at code 128
-};
-
 // Slicer threshold at its input against vthp - vthn
 struct SlicerReferral {
     std::vector<double> dac_difference;
@@ -32,12 +26,6 @@ struct SlicerReferral {
 
 // Codes from the logic reach the DAC pins through 100 ohm, like a driver's output.
 std::string code_sources(const std::array<int, slicers>& codes, double vdd);
-
-// DAC transfer of slicer 0 on nominal devices
-DacTransfer characterise_dac(const Corner& corner);
-
-// Slicer referral: bisection on the input difference at seven DAC differences
-SlicerReferral characterise_slicer(const Corner& corner, double input_cm, double threshold_cm);
 
 // Pieces that the plain decks in bench/ include from their run folder
 struct BenchTiming {
@@ -68,8 +56,6 @@ struct ModelResult {
     double tau = 0;          // sampling instant after a symbol's start at the transmitter
     double eye_mid = 0;      // middle eye at tau, from the model
 };
-
-ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code);
 
 // Model terms beyond the pulse and the DAC table
 
