@@ -9,9 +9,9 @@
 #include <stdexcept>
 #include <sys/wait.h>
 
-#include "dac.hpp"
 #include "measure.hpp"
 #include "mismatch.hpp"
+#include "spice.hpp"
 #include "txpwl.hpp"
 
 namespace collevel {
