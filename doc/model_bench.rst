@@ -199,6 +199,46 @@ The lane's own steps take most of the CPU time. The DAC counter alone takes abou
 tt, and the pulse deck 64 s, while the new terms add about 100 s. The second tt run printed
 271 CPU-s.
 
+On draw 1
+~~~~~~~~~
+
+The bench then moved its tables and offsets to mismatch draw 1. One run of ``signoff sim
+signoff/collevel.toml model --corner tt`` on 20 December (schematic, model estimate with
+1 mV rms noise and 0.02 UI rms jitter) gave the figures below. The other corners have not
+run on the draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, draw 1
+     - tt, nominal (above)
+   * - tau_ps
+     - 124
+     - 124
+   * - settle_words
+     - 1,581
+     - 1,563
+   * - ripple_errors
+     - 0
+     - 0
+   * - margin_mv
+     - 4.55
+     - 3.54
+   * - eye_mid_mv
+     - 67.59
+     - 67.33
+   * - CTLE output offset, cal_short asserted and released (mV)
+     - −1.19 and −1.19
+     -
+   * - cpu_s
+     - 1,167
+     - 271
+
+The supply terms are those of nominal devices and matched the nominal run's. The draw's
+DAC bank, which counts all eight DACs through 256 codes, accounts for most of the rise in
+CPU time.
+
 The margin estimate is set by the ISI and by the slope of the samples at the instant, and
 neither the ripple nor the kickback enters it. It is below the 10 mV of its stretch row at
 tt (3.54 mV) and at ff_cold (−149.77 mV). The ripple run itself made no errors at any
