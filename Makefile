@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-dac test-trim test-mismatch test-model-bench clean
+.PHONY: all lane test test-units test-measure test-dac test-trim test-dac-bank test-mismatch test-model-bench clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -70,6 +70,13 @@ $(BUILD)/tests/test_trim: $(BUILD)/obj/tests/test_trim.o $(filter-out $(BUILD)/o
 test-trim: $(BUILD)/tests/test_trim
 	$(BUILD)/tests/test_trim tests/cases
 
+$(BUILD)/tests/test_dac_bank: $(BUILD)/obj/tests/test_dac_bank.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-dac-bank: $(BUILD)/tests/test_dac_bank
+	$(BUILD)/tests/test_dac_bank tests/cases
+
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
 	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
@@ -82,7 +89,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-mismatch test-model-bench test-prbs test-channel \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-dac-bank test-mismatch test-model-bench test-prbs test-channel \
 		test-model test-logic
 
 test: test-units

@@ -386,3 +386,22 @@ DAC's own runs had passed there before the front end's slicer, whose new instanc
 other offsets, was merged. The same deck solved on the Sparse solver, and with KLU and a
 100 MΩ shunt. The count now runs a third time with trapezoidal steps on the Sparse solver
 when both KLU runs fail.
+
+DAC bank operating points were too slow to replace the counter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Direct operating points of the eight DACs took 200 to 1,800 Newton iterations each
+(7 to 60 s), because every one fell back to gmin stepping, and a DC sweep over the codes
+failed its continuation at every code change, even with the bits moved in 20 steps. The
+bank now reads its currents and checks from one transient of held codes, with vcs from a
+source solved on the reference alone, since a large code jump kicked the real vcs by
+1 mV for tens of nanoseconds.
+
+DAC bank transfer taken against the output voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first unit-current model scaled each element by a shape of the output voltage. On
+draw 1 at tt one DAC missed its check by 0.33 mV around code 160, because one of its bus
+switches, acting as a cascode, capped its bus lower than the others. The model now takes
+each element's current against its bus voltage and each bus's drop against its output,
+and the worst check error on draw 1 is 0.18 mV.

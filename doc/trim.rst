@@ -19,10 +19,12 @@ codes the logic chose.
    pads on one node, as they are behind the AC caps at DC. Two operating points give the
    CTLE's output offset (vop − von) with cal_short asserted and released, and the output
    common mode.
-2. DAC bank. The reference and all eight DACs, each loaded by its slicer in reset, are
-   counted through the 256 codes in one transient, holding each code for 4.5 ns as the
-   dac bench does. Every DAC's vthp and vthn are read at the end of each hold. These are
-   direct readings at every code, so no unit-current fit is involved.
+2. DAC bank. The reference is solved alone for vcs, and the eight DACs then run on a
+   source at that voltage, each with its own code lines, in one transient of held codes.
+   Every source instance's current and every bus voltage are read at the base codes, at
+   eight spread codes for each DAC and at the check codes. Each DAC's vthp and vthn at
+   all 256 codes are built from these currents (see below) and compared with the settled
+   pins at the check codes.
 3. Referral. Every slicer with its latch is placed in one deck with its own input and
    threshold sources, and the eight trip points are bisected together at threshold
    differences of −300, −150, 0, +150 and +300 mV about the slicer's own DAC common
@@ -38,6 +40,59 @@ codes the logic chose.
    its DAC at three codes (8 steps in a ±30 mV window about the referral's prediction):
    the zero code the logic found, the nominal zero code and the final operating code. A
    trip within one step of either end of its window fails the bench.
+
+DAC bank from unit currents
+---------------------------
+
+A DAC steers 63 units of four LSB and two binary cells between its loads. We number the
+units 8r + c by row and column, with column 7 of each row being the fixed source on bus
+r + 1. Unit e is on at a code exactly when e is below the unary count (code / 4), and the
+binary cells follow b1 and b0. A unit takes bus r through its a switch when the column
+count exceeds c, and bus r + 1 through its b switch otherwise. Bus k is switched to vthn
+at codes of 32k and above. So at any code we know which switch carries each element and
+which output it feeds.
+
+A unit's current is not fixed. The bus switches act as cascodes, so a bus stops near
+0.45 V when its output is higher, and between 0.32 and 0.45 V a unit loses about 1.5 %
+of its current. The knee moves with each bus switch's own threshold, which showed up as
+one DAC of draw 1 erring by 0.33 mV when the current was taken as a function of the
+output voltage. We therefore model each element's current as a function of its bus
+voltage:
+
+* Base readings at code 0 (every unit through its b switch) and code 252 (through its
+  a switch) give each element's current on both paths, both near 0.32 V.
+* Eight spread readings (codes 8, 40, 72 and so on, turned round the DACs) give a
+  shape, the current against bus voltage relative to the base, averaged over the
+  DAC's elements in 10 mV bins.
+* The same readings with the base ones give each bus's drop below the output it is
+  switched to, as a function of that output's voltage.
+
+The loads (Rload on each side and the common resistor) come from the base readings
+themselves, so leakage into them is taken in. At each code the bench solves
+top = VDD − Rcommon (Ip + In), vthp = top − Rload,p Ip and vthn = top − Rload,n In for
+the currents the elements give at their bus voltages, in six passes.
+
+The check codes are never used in the fit. They are code 255, both sides of every row
+carry (31 and 32 up to 223 and 224), and one unit carry on each DAC (11 and 12 on DAC 0,
+43 and 44 on DAC 1, and so on). A difference in vthp − vthn above 0.3 mV, or 0.9 mV on
+one pin, fails the bench. The pin bound is wider because the slicer sees the pins'
+common mode only through its common-mode rejection. The errors of every check go to
+``bank_check.txt`` in the draw's folder.
+
+Some details matter for the numbers:
+
+* The DACs take vcs from a source. A large code jump kicks vcs through the sources'
+  gates by about 1 mV, and the reference loop then takes tens of nanoseconds to recover.
+  The gates draw no current at DC, so the operating point is the same.
+* A hold lasts 1 ns × ln(jump × 2.8 mV / 10 µV), so a one-code step settles in 6 ns and
+  a jump over the whole range in 11.5 ns.
+* The transient runs at reltol 1e-4, because at the default 1e-3 the element currents
+  and the pins disagree by up to 0.05 %, a few tenths of a millivolt. At reltol 1e-4
+  the operating point only converges with abstol raised to 10 pA.
+* The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
+  time step too small in the middle of the first large jump.
+* The shunt is 1 TΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain, which
+  made the loads read 0.1 % to 1 % apart from code to code.
 
 The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
 from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a

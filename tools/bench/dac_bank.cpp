@@ -1,67 +1,438 @@
 // DAC bank of the slice on one mismatch draw
 #include "dac_bank.hpp"
 
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <cmath>
+#include <fstream>
 #include <stdexcept>
 
 #include "characterise.hpp"
 #include "dac.hpp"
 #include "draw.hpp"
 #include "measure.hpp"
-#include "mismatch.hpp"
 
 namespace collevel {
 
+bool feeds_vthn(int element, int code) {
+    if (element < 0 || element >= dac_elements || code < 0 || code >= dac_codes)
+        throw std::runtime_error("no DAC element " + std::to_string(element) + " at code " + std::to_string(code));
+    if (element == 63) return code & 2;
+    if (element == 64) return code & 1;
+
+    // Units fill row by row, and a row's fixed source joins with the first unit of the next
+    // row, so unit 8r + c is on when the unary count is above 8r + c.
+    return element < (code >> 2);
+}
+
+int steering_path(int element, int code) {
+    feeds_vthn(element, code);
+    int column = element % 8;
+    if (element >= 63 || column == 7) return 0;
+    int columns = (code >> 2) & 7;
+    return columns > column ? 0 : 1;
+}
+
+std::vector<std::string> element_devices(int dac, int element) {
+    if (element < 0 || element >= dac_elements) throw std::runtime_error("no DAC element " + std::to_string(element));
+    std::string prefix = "@n.xdac" + std::to_string(dac) + ".";
+    if (element == 63) return {prefix + "nbit1a[ids]", prefix + "nbit1b[ids]"};
+    if (element == 64) return {prefix + "nbit0[ids]"};
+    std::string unit = prefix + "xunit" + std::to_string(element / 8) + std::to_string(element % 8) + ".nsource";
+    return {unit + "1[ids]", unit + "2[ids]", unit + "3[ids]", unit + "4[ids]"};
+}
+
+int element_bus(int element, int code) {
+    bool on = feeds_vthn(element, code);
+    if (element >= 63) return on ? 0 : 8;
+    int row = element / 8;
+    if (element % 8 == 7) return row + 1;
+    return row + steering_path(element, code);
+}
+
+bool bus_on_vthn(int bus, int code) {
+    if (bus < 0 || bus >= dac_buses || code < 0 || code >= dac_codes)
+        throw std::runtime_error("no DAC bus " + std::to_string(bus) + " at code " + std::to_string(code));
+    return bus < 8 && bus <= (code >> 5);
+}
+
+double Curve::at(double v) const {
+    if (x.empty() || x.size() != y.size()) throw std::runtime_error("a curve of the DAC model has no samples");
+    if (v <= x.front()) return y.front();
+    if (v >= x.back()) return y.back();
+    size_t high = std::upper_bound(x.begin(), x.end(), v) - x.begin();
+    size_t low = high - 1;
+    double f = (v - x[low]) / (x[high] - x[low]);
+    return y[low] + f * (y[high] - y[low]);
+}
+
+Curve curve_from(std::vector<std::pair<double, double>> samples) {
+    std::sort(samples.begin(), samples.end());
+    Curve curve;
+    for (const auto& [x, y] : samples) {
+        if (!std::isfinite(x) || !std::isfinite(y)) throw std::runtime_error("a DAC model sample is not a number");
+        if (!curve.x.empty() && x - curve.x.back() < 1e-6) continue;
+        curve.x.push_back(x);
+        curve.y.push_back(y);
+    }
+    return curve;
+}
+
+double element_current(const UnitCurrents& units, int element, int path, double bus_volts) {
+    return units.current[element][path] / units.shape.at(units.bus_volts[element][path]) * units.shape.at(bus_volts);
+}
+
+void build_transfer(const UnitCurrents& units, std::vector<double>& vthp, std::vector<double>& vthn) {
+    vthp.assign(dac_codes, 0);
+    vthn.assign(dac_codes, 0);
+    for (int code = 0; code < dac_codes; ++code) {
+        double p = units.vdd, n = units.vdd;
+
+        // A unit moves by about 1 % over the whole range, so a few passes settle it.
+        for (int pass = 0; pass < 6; ++pass) {
+            double into_p = 0, into_n = 0;
+            for (int e = 0; e < dac_elements; ++e) {
+                int bus = element_bus(e, code);
+                bool side_n = feeds_vthn(e, code);
+                double output = side_n ? n : p;
+                const Curve& drop = units.drop[bus][side_n];
+                double volts = output - (drop.x.empty() ? 0.0 : drop.at(output));
+                (side_n ? into_n : into_p) += element_current(units, e, steering_path(e, code), volts);
+            }
+            double top = units.vdd - units.rcommon * (into_p + into_n);
+            p = top - units.rload_p * into_p;
+            n = top - units.rload_n * into_n;
+        }
+        vthp[code] = p;
+        vthn[code] = n;
+    }
+}
+
+BankReading read_bank(const Table& table, double at, const std::vector<int>& codes) {
+    const auto& t = table.column("time");
+    if (t.empty() || at < t.front() - 1e-15 || at > t.back() + 1e-15)
+        throw std::runtime_error("the bank's record does not reach " + number(at) + " s");
+    auto value = [&](const std::string& name) {
+        double v = sample_at(t, table.column(name), at);
+        if (!std::isfinite(v)) throw std::runtime_error(name + " is not a number in the bank's record");
+        return v;
+    };
+
+    BankReading reading;
+    reading.codes = codes;
+    reading.vdd = value("v(vdd)");
+    for (size_t i = 0; i < codes.size(); ++i) {
+        std::string s = std::to_string(i);
+        reading.vthp.push_back(value("v(vthp" + s + ")"));
+        reading.vthn.push_back(value("v(vthn" + s + ")"));
+        reading.top.push_back(value("v(xdac" + s + ".top)"));
+        std::array<double, dac_elements> current{};
+        for (int e = 0; e < dac_elements; ++e)
+            for (const auto& device : element_devices(i, e)) current[e] += value(device);
+        reading.current.push_back(current);
+        std::array<double, dac_buses> bus{};
+        for (int k = 0; k < dac_buses; ++k) bus[k] = value("v(xdac" + s + ".bus" + std::to_string(k) + ")");
+        reading.bus.push_back(bus);
+    }
+    return reading;
+}
+
+UnitCurrents unit_currents(const BankReading& low, const BankReading& high, int dac) {
+    if (dac < 0 || dac >= (int)low.codes.size() || dac >= (int)high.codes.size())
+        throw std::runtime_error("no DAC " + std::to_string(dac) + " in the base readings");
+    if (low.codes[dac] != 0 || high.codes[dac] != 252)
+        throw std::runtime_error("the base readings must be at codes 0 and 252");
+
+    UnitCurrents units;
+    units.vdd = low.vdd;
+    double all = 0, into_n = 0;
+    for (int e = 0; e < dac_elements; ++e) {
+        double current = low.current[dac][e];
+        if (!(current > 0)) throw std::runtime_error("element " + std::to_string(e) + " carries no current at code 0");
+        units.current[e] = {current, current};
+        double volts = low.bus[dac][element_bus(e, 0)];
+        units.bus_volts[e] = {volts, volts};
+        all += current;
+        if (e == 0) units.shape = Curve{{volts}, {1.0}};
+
+        // At code 252 every unit but the fixed sources turns through its a switch.
+        if (e < 63 && e % 8 != 7) {
+            if (!(high.current[dac][e] > 0))
+                throw std::runtime_error("element " + std::to_string(e) + " carries no current at code 252");
+            units.current[e][0] = high.current[dac][e];
+            units.bus_volts[e][0] = high.bus[dac][element_bus(e, 252)];
+        }
+        if (feeds_vthn(e, 252)) into_n += high.current[dac][e];
+    }
+    units.rcommon = (low.vdd - low.top[dac]) / all;
+    units.rload_p = (low.top[dac] - low.vthp[dac]) / all;
+    units.rload_n = (high.top[dac] - high.vthn[dac]) / into_n;
+    for (double r : {units.rcommon, units.rload_p, units.rload_n})
+        if (!std::isfinite(r) || r <= 0) throw std::runtime_error("the DAC's loads read as " + number(r) + " ohm");
+    return units;
+}
+
+void fit_bank_model(UnitCurrents& units, const std::vector<BankReading>& spread, const std::vector<BankReading>& readings,
+                    int dac) {
+    auto present = [&](const BankReading& reading) {
+        if (dac < 0 || dac >= (int)reading.codes.size())
+            throw std::runtime_error("no DAC " + std::to_string(dac) + " in a bank reading");
+    };
+
+    // drop of every bus on each output, from every reading
+    std::array<std::array<std::vector<std::pair<double, double>>, 2>, dac_buses> drops;
+    for (const auto& reading : readings) {
+        present(reading);
+        int code = reading.codes[dac];
+        for (int k = 0; k < dac_buses; ++k) {
+            bool side_n = bus_on_vthn(k, code);
+            double output = side_n ? reading.vthn[dac] : reading.vthp[dac];
+            drops[k][side_n].push_back({output, output - reading.bus[dac][k]});
+        }
+    }
+    for (int k = 0; k < dac_buses; ++k)
+        for (int side : {0, 1}) units.drop[k][side] = curve_from(drops[k][side]);
+
+    // Shape from every element at every spread reading, averaged in 10 mV bins of bus
+    // voltage. The base currents were read at slightly different bus voltages, so the
+    // fit is repeated with each taken back to the reference through the last shape.
+    double reference = units.shape.x.front();
+    for (int pass = 0; pass < 4; ++pass) {
+        std::vector<std::pair<double, double>> samples;
+        for (const auto& reading : spread) {
+            present(reading);
+            int code = reading.codes[dac];
+            for (int e = 0; e < dac_elements; ++e) {
+                int path = steering_path(e, code);
+                double base = units.current[e][path] / units.shape.at(units.bus_volts[e][path]);
+                samples.push_back({reading.bus[dac][element_bus(e, code)], reading.current[dac][e] / base});
+            }
+        }
+        std::sort(samples.begin(), samples.end());
+        std::vector<std::pair<double, double>> bins = {{reference, 1.0}};
+        for (size_t first = 0; first < samples.size();) {
+            double edge = 0.01 * std::floor(samples[first].first / 0.01) + 0.01;
+            size_t last = first;
+            double sum_v = 0, sum_r = 0;
+            while (last < samples.size() && samples[last].first < edge) {
+                sum_v += samples[last].first;
+                sum_r += samples[last].second;
+                ++last;
+            }
+            if (last - first >= 3) bins.push_back({sum_v / (last - first), sum_r / (last - first)});
+            first = last;
+        }
+        units.shape = curve_from(bins);
+    }
+}
+
+double read_reference(const std::string& log) {
+    const std::string key = "v(vcs) = ";
+    size_t at = log.find(key);
+    if (at == std::string::npos) throw std::runtime_error("the reference log has no vcs");
+    size_t end = log.find('\n', at);
+    std::string field = log.substr(at + key.size(), end == std::string::npos ? std::string::npos : end - at - key.size());
+    char* stop = nullptr;
+    double vcs = std::strtod(field.c_str(), &stop);
+    while (stop && (*stop == ' ' || *stop == '\t' || *stop == '\r')) ++stop;
+    if (stop == field.c_str() || *stop != '\0' || !std::isfinite(vcs) || vcs <= 0)
+        throw std::runtime_error("unreadable vcs in the reference log: " + field);
+    return vcs;
+}
+
+std::array<double, 2> check_error(const DacBank& bank, const BankReading& reading) {
+    std::array<double, 2> worst{0, 0};
+    for (size_t i = 0; i < reading.codes.size(); ++i) {
+        if (i >= bank.vthp.size()) throw std::runtime_error("the reading has more DACs than the bank");
+        int code = reading.codes[i];
+        double p = bank.vthp[i][code] - reading.vthp[i], n = bank.vthn[i][code] - reading.vthn[i];
+        worst[0] = std::max(worst[0], std::fabs(p - n));
+        worst[1] = std::max({worst[1], std::fabs(p), std::fabs(n)});
+    }
+    return worst;
+}
+
 namespace {
-// Five time constants of the DAC's output pole at the slowest corner, as in the dac bench
-constexpr double hold_time = 4.5e-9;
+
+// Output pole with margin over every corner, and the settling the check needs
+constexpr double pole_time = 1.0e-9;
+constexpr double settle_error = 0.01e-3;
+constexpr double step_volts = 2.8e-3;
+constexpr double grid = 0.5e-9;
+constexpr double edge = 20e-12;
+
+std::string exact(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+// Runs a deck under KLU and, when that fails, once more on the Sparse solver. The dac
+// bench met an operating point that only the Sparse solver found (draw 4 at ss_cold).
+void run_either_solver(const std::string& dir, const std::string& name, const std::string& deck) {
+    const std::string klu = " klu ";
+    size_t at = deck.find(klu);
+    if (at == std::string::npos) throw std::runtime_error("the " + name + " deck has no klu option");
+    try {
+        write_text(dir + "/" + name + ".sp", deck);
+        run_ngspice(dir, name + ".sp", name + ".log");
+    } catch (const std::exception&) {
+        std::rename((dir + "/" + name + ".log").c_str(), (dir + "/" + name + "_klu_failed.log").c_str());
+        std::string sparse = deck;
+        sparse.replace(at, klu.size(), " ");
+        write_text(dir + "/" + name + ".sp", sparse);
+        run_ngspice(dir, name + ".sp", name + ".log");
+    }
+}
+
 }  // namespace
 
-// Pins of each DAC at every code, from one counter transient of the whole bank
+std::vector<BankHold> bank_holds(int count) {
+    auto all = [&](int code) { return std::vector<int>(count, code); };
+    std::vector<BankHold> holds = {{BankRole::low, all(0)}, {BankRole::high, all(252)}, {BankRole::check, all(255)}};
+
+    // every carry into a new row, from the top down
+    for (int row = 7; row >= 1; --row) {
+        holds.push_back({BankRole::check, all(32 * row)});
+        holds.push_back({BankRole::check, all(32 * row - 1)});
+    }
+
+    // one unit carry on each DAC, a different one on each
+    std::vector<int> below, above;
+    for (int i = 0; i < count; ++i) {
+        int unit = 2 + 8 * (i % 8);
+        below.push_back(4 * unit + 3);
+        above.push_back(4 * unit + 4);
+    }
+    holds.push_back({BankRole::check, below});
+    holds.push_back({BankRole::check, above});
+
+    // Eight spread codes for each DAC, turned round the DACs. With vthp read below and vthn
+    // above the middle code, they sample the outputs about every 20 mV on both sides.
+    const int spread[] = {8, 40, 72, 104, 136, 168, 200, 232};
+    for (int turn = 0; turn < 8; ++turn) {
+        std::vector<int> codes;
+        for (int i = 0; i < count; ++i) codes.push_back(spread[(turn + i) % 8]);
+        holds.push_back({BankRole::spread, codes});
+    }
+
+    // Each hold lasts until its largest code jump settles, and ends on the output grid.
+    holds[0].read = 0;
+    for (size_t k = 1; k < holds.size(); ++k) {
+        int jump = 1;
+        for (size_t i = 0; i < holds[k].codes.size(); ++i)
+            jump = std::max(jump, std::abs(holds[k].codes[i] - holds[k - 1].codes[i]));
+        double settle = pole_time * std::log(jump * step_volts / settle_error);
+        holds[k].read = holds[k - 1].read + grid * std::ceil((settle + 2 * edge) / grid);
+    }
+    return holds;
+}
+
+DacBank bank_from_record(const Table& table, int count, const std::string& record_path) {
+    std::vector<BankHold> holds = bank_holds(count);
+    std::vector<BankReading> all, spread, fitted;
+    for (const auto& hold : holds) {
+        all.push_back(read_bank(table, hold.read, hold.codes));
+        if (hold.role == BankRole::spread) spread.push_back(all.back());
+        if (hold.role != BankRole::check) fitted.push_back(all.back());
+    }
+
+    DacBank bank;
+    std::vector<UnitCurrents> models;
+    for (int i = 0; i < count; ++i) {
+        UnitCurrents units = unit_currents(all[0], all[1], i);
+        fit_bank_model(units, spread, fitted, i);
+        std::vector<double> vthp, vthn;
+        build_transfer(units, vthp, vthn);
+        bank.vthp.push_back(vthp);
+        bank.vthn.push_back(vthn);
+        models.push_back(units);
+    }
+
+    // built pins against the settled readings
+    std::ofstream record(record_path);
+    record << "# code of DAC 0, then the largest error of vthp - vthn and of either pin over the DACs (mV)\n";
+    std::array<double, 2> worst{0, 0};
+    for (size_t k = 0; k < holds.size(); ++k) {
+        if (holds[k].role != BankRole::check) continue;
+        auto error = check_error(bank, all[k]);
+        record << holds[k].codes[0] << " " << number(error[0] * 1e3) << " " << number(error[1] * 1e3) << "\n";
+        worst[0] = std::max(worst[0], error[0]);
+        worst[1] = std::max(worst[1], error[1]);
+    }
+    for (int i = 0; i < count; ++i) {
+        record << "shape" << i;
+        for (size_t k = 0; k < models[i].shape.x.size(); ++k)
+            record << " " << number(models[i].shape.x[k]) << ":" << number(models[i].shape.y[k]);
+        record << "\n";
+    }
+    record.close();
+    if (!record) throw std::runtime_error("cannot write " + record_path);
+
+    // The pins' common mode reaches the threshold only through the slicer's common-mode
+    // rejection, so a pin alone may err by three times the bound on the difference.
+    if (worst[0] > bank_check_limit || worst[1] > 3 * bank_check_limit)
+        throw std::runtime_error("the DAC transfers built from unit currents miss the settled readings by " +
+                                 number(worst[0] * 1e3) + " mV (difference) and " + number(worst[1] * 1e3) +
+                                 " mV (pin), see " + record_path);
+    return bank;
+}
+
 DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
                          const std::string& dir) {
-    CounterTiming timing;
-    timing.hold = hold_time;
-    double stop = timing.read_at(dac_codes - 1) + 20e-12;
+    std::vector<BankHold> holds = bank_holds(count);
+
+    // The reference alone gives vcs. The DACs' gates draw no current at DC, so a DAC
+    // bank on a source at that voltage has the slice's operating point. A large code
+    // jump on the real vcs line would kick the reference loop, which then takes tens of
+    // nanoseconds to recover.
+    std::string reference = "* collevel-rx threshold DAC reference, " + draw_name(seed) + ", at " + corner.name + "\n";
+    reference += ".include \"" + corner.header + "\"\n.param wirescale=1\n.options method=trap klu rshunt=1e12\n";
+    reference += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
+    reference += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
+    reference += ".control\nop\nset numdgt=12\nprint v(vcs)\necho analysis_done\n.endc\n.end\n";
+    run_either_solver(dir, "reference", flatten_deck(library, reference, slice_draw(seed, count)));
+    double vcs = read_reference(read_text(dir + "/reference.log"));
+
     std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
-    deck += ".options method=trap reltol=1e-4 klu rshunt=1e9\n";
-    deck += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
-    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
-    deck += counter_sources(timing, corner.vdd);
-    deck += "* slicers in reset as the loads\nVinput input 0 {0.5*vdd/0.7}\n";
-    std::string names;
+    // The check needs reltol 1e-4. With the default abstol of 1 pA the bank's operating
+    // point then fails even with gmin and source stepping, so abstol is 10 pA, well under
+    // the 69 nA of a source instance.
+    deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e12\n";
+    deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
+
+    std::string saves = "v(vdd)";
     for (int i = 0; i < count; ++i) {
         std::string s = std::to_string(i);
-        deck += "Xdac" + s + " b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
-        deck += "Xsl" + s + " input input vthp" + s + " vthn" + s + " 0 outp" + s + " outn" + s + " vdd 0 slicer\n";
-        deck += "Cwp" + s + " vthp" + s + " 0 {wire*wirescale}\nCwn" + s + " vthn" + s + " 0 {wire*wirescale}\n";
-        names += " v(vthp" + s + ") v(vthn" + s + ")";
-    }
-    for (const char* net : {"vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
-        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
-    deck += ".tran " + number(timing.hold / 8) + " " + number(stop) + " 0 1n\n";
-    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt" + names +
-            "\necho analysis_done\n.endc\n.end\n";
-    write_text(dir + "/bank.sp", flatten_deck(library, deck, slice_draw(seed, count)));
-    run_ngspice(dir, "bank.sp", "bank.log");
-
-    Table table = read_wrdata(dir + "/bank.txt");
-    const auto& t = table.column("time");
-    if (t.empty() || t.back() < timing.read_at(dac_codes - 1))
-        throw std::runtime_error("the DAC bank's count ended before code 255");
-    DacBank bank;
-    for (int i = 0; i < count; ++i) {
-        const auto& p = table.column("v(vthp" + std::to_string(i) + ")");
-        const auto& n = table.column("v(vthn" + std::to_string(i) + ")");
-        std::vector<double> up, down;
-        for (int code = 0; code < dac_codes; ++code) {
-            up.push_back(sample_at(t, p, timing.read_at(code)));
-            down.push_back(sample_at(t, n, timing.read_at(code)));
+        for (int bit = 7; bit >= 0; --bit) {
+            std::string b = s + "b" + std::to_string(bit);
+            deck += "Vc" + b + " c" + b + " 0 PWL(0 " + number(((holds[0].codes[i] >> bit) & 1) * corner.vdd);
+            for (size_t k = 1; k < holds.size(); ++k) {
+                int before = (holds[k - 1].codes[i] >> bit) & 1, after = (holds[k].codes[i] >> bit) & 1;
+                if (before == after) continue;
+                double at = holds[k - 1].read + edge;
+                deck += "\n+ " + number(at) + " " + number(before * corner.vdd) + " " + number(at + edge) + " " +
+                        number(after * corner.vdd);
+            }
+            deck += ")\n";
         }
-        bank.vthp.push_back(up);
-        bank.vthn.push_back(down);
+        deck += "Xdac" + s;
+        for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
+        deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+        saves += " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
+        for (int bus = 0; bus <= 8; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
+        for (int e = 0; e < dac_elements; ++e)
+            for (const auto& device : element_devices(i, e)) saves += " " + device;
     }
-    return bank;
+    deck += ".save " + saves + "\n";
+    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
+    deck += ".control\nrun\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt " + saves +
+            "\necho analysis_done\n.endc\n.end\n";
+    run_either_solver(dir, "bank", flatten_deck(library, deck, slice_draw(seed, count)));
+
+    return bank_from_record(read_wrdata(dir + "/bank.txt"), count, dir + "/bank_check.txt");
 }
 
 }  // namespace collevel

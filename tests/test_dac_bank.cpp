@@ -1,0 +1,198 @@
+// Known-answer tests of the DAC bank built from unit currents
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "bench/dac.hpp"
+#include "bench/dac_bank.hpp"
+#include "bench/spice.hpp"
+#include "check.hpp"
+
+using namespace collevel;
+
+namespace {
+
+constexpr double lsb_current = 69e-9;
+constexpr double rload = 20e3, rcommon = 1.36e3, vdd = 0.7;
+
+double weight(int element) { return element < 63 ? 4 : element == 63 ? 2 : 1; }
+
+// An ideal DAC: every element carries its weight in LSB currents, no bus drops, flat shape
+UnitCurrents ideal_dac() {
+    UnitCurrents units;
+    for (int e = 0; e < dac_elements; ++e) {
+        units.current[e] = {weight(e) * lsb_current, weight(e) * lsb_current};
+        units.bus_volts[e] = {0.32, 0.32};
+    }
+    units.vdd = vdd;
+    units.rload_p = units.rload_n = rload;
+    units.rcommon = rcommon;
+    units.shape = Curve{{0.32}, {1.0}};
+    return units;
+}
+
+// Pins of an ideal DAC at a code, with `extra` amperes more into vthn
+std::array<double, 2> ideal_pins(int code, double extra = 0) {
+    double into_n = code * lsb_current + extra, into_p = (255 - code) * lsb_current;
+    double top = vdd - rcommon * (into_n + into_p);
+    return {top - rload * into_p, top - rload * into_n};
+}
+
+// The record an ideal one-DAC bank would write, with one row at each hold's reading
+Table ideal_record(double vthp_error_at_255 = 0) {
+    auto holds = bank_holds(1);
+    Table table;
+    table.names = {"time", "v(vdd)", "v(vthp0)", "v(vthn0)", "v(xdac0.top)"};
+    for (int k = 0; k < dac_buses; ++k) table.names.push_back("v(xdac0.bus" + std::to_string(k) + ")");
+    std::vector<std::pair<int, int>> devices;  // element, instance count
+    for (int e = 0; e < dac_elements; ++e)
+        for (const auto& name : element_devices(0, e)) {
+            table.names.push_back(name);
+            devices.push_back({e, (int)element_devices(0, e).size()});
+        }
+    table.columns.resize(table.names.size());
+    for (const auto& hold : holds) {
+        int code = hold.codes[0];
+        auto pins = ideal_pins(code);
+        double top = vdd - rcommon * 255 * lsb_current;
+        if (code == 255) pins[0] += vthp_error_at_255;
+        std::vector<double> row = {hold.read, vdd, pins[0], pins[1], top};
+        for (int k = 0; k < dac_buses; ++k) row.push_back(bus_on_vthn(k, code) ? pins[1] : pins[0]);
+        for (const auto& [e, count] : devices) row.push_back(weight(e) * lsb_current / count);
+        for (size_t c = 0; c < row.size(); ++c) table.columns[c].push_back(row[c]);
+    }
+    return table;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string cases = (argc > 1 ? argv[1] : std::string("tests/cases")) + "/trim/";
+
+    // every code turns on exactly its own weight of LSB currents
+    bool weights = true, sides = true;
+    for (int code = 0; code < dac_codes; ++code) {
+        double on = 0;
+        for (int e = 0; e < dac_elements; ++e) {
+            if (feeds_vthn(e, code)) on += weight(e);
+            sides = sides && feeds_vthn(e, code) == bus_on_vthn(element_bus(e, code), code);
+        }
+        weights = weights && on == code;
+    }
+    check("elements: code c puts c LSB currents on vthn", weights);
+    check("elements: every element's bus is on its own side", sides);
+    check("elements: first unit turns on at code 4", !feeds_vthn(0, 3) && feeds_vthn(0, 4));
+    check("elements: row 0's fixed source joins at the row carry", !feeds_vthn(7, 31) && feeds_vthn(7, 32));
+    check("elements: unit (1, 1) turns on at code 40", !feeds_vthn(9, 39) && feeds_vthn(9, 40));
+    check("elements: binary cells", feeds_vthn(63, 2) && !feeds_vthn(63, 1) && feeds_vthn(64, 1) && !feeds_vthn(64, 2));
+    check("elements: a switch once the column count passes", steering_path(2, 12) == 0 && steering_path(2, 8) == 1);
+    check("elements: unit (1, 1) on bus 1 at code 40, bus 2 at code 36",
+          element_bus(9, 40) == 1 && element_bus(9, 36) == 2);
+    check("elements: binary cell on bus 8 when off", element_bus(63, 0) == 8 && element_bus(63, 2) == 0);
+    check("elements: code 256 fails", throws([] { feeds_vthn(0, 256); }));
+    check("elements: element 65 fails", throws([] { element_devices(0, 65); }));
+
+    // An ideal DAC gives vthp - vthn = Rload I (2 code - 255), 2.76 mV a code.
+    std::vector<double> vthp, vthn;
+    build_transfer(ideal_dac(), vthp, vthn);
+    double largest = 0;
+    for (int code = 0; code < dac_codes; ++code) {
+        double expected = rload * lsb_current * (2 * code - 255);
+        largest = std::max(largest, std::fabs(vthp[code] - vthn[code] - expected));
+    }
+    check("transfer: ideal DAC within 1 nV at every code", largest < 1e-9);
+    check("transfer: code 0 at -351.9 mV", near(vthp[0] - vthn[0], -0.35190, 1e-6));
+    check("transfer: step 127 to 128 is 2.76 mV", near((vthp[128] - vthn[128]) - (vthp[127] - vthn[127]), 2.76e-3, 1e-9));
+    double top = vdd - rcommon * 255 * lsb_current;
+    check("transfer: common mode fixed", near(vthp[5] + vthn[5], vthp[250] + vthn[250], 1e-12) &&
+                                            near(vthp[5] + vthn[5], 2 * top - rload * 255 * lsb_current, 1e-12));
+
+    // a strong unit shows at its own code only
+    UnitCurrents strong = ideal_dac();
+    strong.current[9] = {6 * lsb_current, 6 * lsb_current};
+    build_transfer(strong, vthp, vthn);
+    auto step = [&](int code) { return (vthp[code] - vthn[code]) - (vthp[code - 1] - vthn[code - 1]); };
+    check("transfer: unit 9 at 1.5 LSB a instance steps 3 LSB at code 40", near(step(40), 3 * 2.76e-3, 1e-9));
+    check("transfer: and 1 LSB at code 39", near(step(39), 2.76e-3, 1e-9));
+    check("transfer: and 1 LSB at code 41", near(step(41), 2.76e-3, 1e-9));
+    // With 6 LSB through its a switch and 2 through its b switch, unit 9 leaves vthp with 2
+    // and reaches vthn with 6 at code 40, while the binary cells take 3 back: (2 + 6 - 6) / 2.
+    // At code 64 the column count falls to 0 and it turns to its b switch on vthn, and at
+    // code 72 it turns back, each time as the next unit arrives.
+    strong.current[9][1] = 2 * lsb_current;
+    build_transfer(strong, vthp, vthn);
+    check("transfer: unequal paths, 1 LSB at code 40", near(step(40), 2.76e-3, 1e-9));
+    check("transfer: b path on vthn at code 64, -1 LSB", near(step(64), -2.76e-3, 1e-9));
+    check("transfer: a path again at code 72, 3 LSB", near(step(72), 3 * 2.76e-3, 1e-9));
+    strong.current[9] = {2 * lsb_current, 6 * lsb_current};
+    build_transfer(strong, vthp, vthn);
+    check("transfer: paths swapped, 3 LSB at code 64 and -1 at 72",
+          near(step(64), 3 * 2.76e-3, 1e-9) && near(step(72), -2.76e-3, 1e-9));
+
+    // the shape scales a current from the voltage it was read at
+    UnitCurrents shaped = ideal_dac();
+    shaped.shape = Curve{{0.32, 0.52}, {1.0, 1.02}};
+    check("shape: halfway up", near(element_current(shaped, 5, 0, 0.42), 4 * lsb_current * 1.01, 1e-18));
+    check("shape: flat beyond the ends", near(element_current(shaped, 5, 0, 0.65), 4 * lsb_current * 1.02, 1e-18));
+    check("shape: empty curve fails", throws([] { Curve{}.at(0.4); }));
+    check("shape: NaN sample fails", throws([] { curve_from({{0.3, 1.0}, {NAN, 1.0}}); }));
+
+    // a bus drop lowers the bus, not the output
+    UnitCurrents dropped = ideal_dac();
+    dropped.shape = Curve{{0.30, 0.50}, {1.0, 1.02}};
+    for (int k = 0; k < dac_buses; ++k)
+        for (int side : {0, 1}) dropped.drop[k][side] = Curve{{0.3}, {0.02}};
+    std::vector<double> lower_p, lower_n;
+    build_transfer(dropped, lower_p, lower_n);
+    dropped.drop = {};
+    build_transfer(dropped, vthp, vthn);
+    check("drop: 20 mV lower bus carries less current", lower_n[255] > vthn[255] && lower_p[0] > vthp[0]);
+
+    // a whole record of an ideal bank gives the ideal transfer
+    DacBank bank = bank_from_record(ideal_record(), 1, "/dev/null");
+    largest = 0;
+    for (int code = 0; code < dac_codes; ++code) {
+        auto pins = ideal_pins(code);
+        largest = std::max({largest, std::fabs(bank.vthp[0][code] - pins[0]), std::fabs(bank.vthn[0][code] - pins[1])});
+    }
+    check("record: ideal bank within 1 uV at every code", largest < 1e-6);
+    check("record: 0.2 mV off at code 255 passes", !throws([] { bank_from_record(ideal_record(0.2e-3), 1, "/dev/null"); }));
+    check("record: 0.4 mV off at code 255 fails",
+          throws([] { bank_from_record(ideal_record(0.4e-3), 1, "/dev/null"); }, "miss the settled readings"));
+    Table short_table = ideal_record();
+    for (auto& column : short_table.columns) column.pop_back();
+    check("record: a record that stops early fails", throws([&] { bank_from_record(short_table, 1, "/dev/null"); }));
+    Table no_bus = ideal_record();
+    no_bus.names[5] = "v(xdac0.busx)";
+    check("record: a missing bus fails", throws([&] { bank_from_record(no_bus, 1, "/dev/null"); }, "bus0"));
+    Table no_current = ideal_record();
+    for (auto& column : no_current.columns) column[0] = 0;
+    no_current.columns[0][0] = 0;
+    check("record: an element with no current fails", throws([&] { bank_from_record(no_current, 1, "/dev/null"); }));
+    check("record: garbled simulation output fails", throws([&] { read_wrdata(cases + "bank_garbled.txt"); }));
+    check("record: missing simulation output fails", throws([&] { read_wrdata(cases + "no_such_bank.txt"); }));
+
+    // worst of two DACs, in both orders
+    DacBank pair;
+    pair.vthp = {std::vector<double>(256, 0.5), std::vector<double>(256, 0.5)};
+    pair.vthn = pair.vthp;
+    for (int order = 0; order < 2; ++order) {
+        BankReading reading;
+        reading.codes = {10, 10};
+        reading.vthp = order ? std::vector<double>{0.5002, 0.5001} : std::vector<double>{0.5001, 0.5002};
+        reading.vthn = {0.5, 0.5};
+        auto error = check_error(pair, reading);
+        std::string tag = order ? " (larger first)" : " (larger second)";
+        check("check: worst difference" + tag, near(error[0], 0.2e-3, 1e-12));
+        check("check: worst pin" + tag, near(error[1], 0.2e-3, 1e-12));
+    }
+
+    // vcs from the reference's log
+    check("reference: vcs read", near(read_reference(read_text(cases + "reference.log")), 0.387198442472, 1e-12));
+    check("reference: missing vcs fails", throws([&] { read_reference("no analysis\n"); }));
+    check("reference: garbled vcs fails", throws([&] { read_reference("v(vcs) = 0.38x7\n"); }));
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
