@@ -56,6 +56,15 @@ because meeting the 4 mV step on four draws needs units of four instances. The o
 five corners of the lane printed cpu_s of 1,974 (ss_hot), 2,161 (ss_cold), 2,093 (ff_cold) and 1,983
 (ff_hot) in the same series of runs.
 
+Lane on draw 1
+--------------
+
+With draw 1 the lane measures the draw's front end, all eight DACs and eight slicer
+referrals instead of one nominal DAC and slicer. Its tt run of 20 December printed
+1,936 CPU-s with the DAC bank built from unit currents (about 5 CPU-min for the bank and
+referrals, 24 min for the transient), and 2,872 CPU-s with the bank counted over 256
+codes. The figures are in "Lane on a mismatch draw".
+
 Whole CI run
 ------------
 

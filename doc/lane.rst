@@ -62,3 +62,107 @@ The lane prints these figures beside those it printed on nominal devices:
      - smallest threshold margin of each phase, whose worst is threshold_margin_mv
 
 The model bench uses the same draw for its slicer tables and offsets (see "Model bench").
+
+Results at tt
+-------------
+
+The figures below come from two runs of ``signoff sim signoff/collevel.toml lane --corner
+tt`` on 20 December, schematic with draw 1 on every transistor of the slice, after the
+model moved τ to the middle of its open span. The first run measured the DAC bank with the
+counter over 256 codes and the second with the bank built from unit currents, which
+matched its own settled check readings within 0.18 mV. Three codes moved by one step
+between the runs. The lane compares 128
+symbols, which proves the data path and the codes but no low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit-current bank
+     - Counter bank
+     - Limit
+   * - symbols / symbol_errors
+     - 128 / 0
+     - 128 / 0
+     - at least 127 / 0
+   * - eye_mv (worst of lo, mid, hi)
+     - 77.14 (77.14, 78.05, 78.67)
+     - 77.14 (77.14, 78.05, 78.67)
+     - at least 30 at ss
+   * - eye_ui
+     - 0.672
+     - 0.672
+     - at least 0.30 at ss
+   * - threshold_margin_mv (phase 0, phase 1)
+     - 32.59 (32.59, 37.66)
+     - 32.44 (32.44, 37.35)
+     - printed
+   * - model_eye_mid_mv
+     - 67.37
+     - 67.63
+     -
+   * - eye_mismatch_pct
+     - 13.68
+     - 13.35
+     - at most 20
+   * - eye_centre_offset_ps
+     - −1.38
+     - −1.38
+     - at most 3 in size (design target)
+   * - eye_peak_offset_ps
+     - −12.48
+     - −12.48
+     -
+   * - supply_mvpp, energy_pj
+     - 2.09, 0.0434
+     - 2.09, 0.0434
+     - at most 40 at ss, at most 0.6 at tt
+   * - ctle_offset_cal_mv, ctle_offset_run_mv
+     - −1.19, −1.19
+     - −1.19, −1.19
+     -
+   * - zero codes, slicers 0 to 7
+     - 120, 115, 125, 127, 121, 115, 122, 130
+     - 120, 115, 126, 127, 121, 115, 122, 130
+     -
+   * - final codes, slicers 0 to 7
+     - 75, 115, 173, 200, 75, 115, 170, 200
+     - 74, 115, 174, 200, 75, 115, 170, 200
+     -
+   * - signal-referred thresholds lo, mid, hi, phase 0 (mV)
+     - −122.7, −3.0, +125.2
+     - −124.5, −3.1, +128.3
+     -
+   * - signal-referred thresholds lo, mid, hi, phase 1 (mV)
+     - −123.0, −0.9, +126.5
+     - −123.1, −1.3, +126.8
+     -
+   * - cpu_s
+     - 1,936
+     - 2,872
+     -
+
+Calibration removes the draw's slicer offsets, which reach 30.7 mV before trim on this
+draw (see "Offset trim"). The middle thresholds end at −3.0 and −0.9 mV, and the outer
+thresholds of the two phases lie within 1.4 mV of each other. The smallest threshold
+margin is 32.6 mV, against 40.7 mV in the last nominal lane, whose instant sat 12 ps
+earlier where the worst eye was 88.5 mV.
+
+The transistors' eye centre now sits 1.4 ps before the sampling instant, against the
+−0.7 ps that the model predicted from its move of τ (see "Model bench"). The price is eye
+height. On the lane's nominal inputs the model's ISI-only worst eye falls from about
+91 mV at 112 ps to 66 mV at 124 ps, and on this draw its middle eye is 67.4 mV at
+τ = 124 ps. The transistors' middle eye, read from the run's eye traces, is
+88.6 mV 12 ps before the instant and 78.0 mV at it, so it falls about half as much. The
+model therefore agrees with the transistors within 13.7 % rather than the 2.5 % of the
+last nominal lane, which sampled at the peak. Why the transistors' eye stays flatter after
+its peak has not been looked into.
+
+Cost
+----
+
+The second run printed 1,936 CPU-s. The wall times of its steps, one ngspice run at a
+time on the shared machine, were about 2.4 min for the front end, reference and DAC bank,
+2.4 min for the referral, 0.7 min for the pulse, 1.5 min for the aperture, 1.2 min for the
+operating point and 24.0 min for the 10.5 ns transient of 5,116 transistors. The first
+run's counter over 256 codes cost about 16 CPU-min more.
