@@ -14,8 +14,10 @@ what the model accepts, the model exits non-zero or a figure is missing from
 Terms
 -----
 
-Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
-and runs on nominal devices. The CPU times are those of an earlier tt run.
+Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+The threshold tables come from the front end, DAC bank and slicers on mismatch draw 1, the
+lane's draw, and every other deck runs on nominal devices. The CPU times are those of an
+earlier tt run on nominal devices.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +31,13 @@ and runs on nominal devices. The CPU times are those of an earlier tt run.
      - The lane's pulse deck (+3 then −3 through the channel into the loaded CTLE with
        eight clocked slicers)
      - 64
-   * - V_i at VDD
-     - ``dac.csv``
-     - The lane's DAC counter on slicer 0's DAC, referred to the slicer input through the
-       lane's slicer bisection at seven DAC differences
-     - 162
+   * - V_i and V_os,i at VDD
+     - ``dac0.csv`` to ``dac7.csv`` (``dac.csv`` repeats slicer 0's), ``offset_v_i``
+     - The lane's draw measurement (see "Lane on a mismatch draw"): all eight DACs counted
+       through every code, each referred to the slicer input through its own slicer's
+       bisection at five DAC differences. ``offset_v_i`` is minus the front end's output
+       offset with cal_short asserted.
+     - 162 on nominal devices
    * - f
      - ``ctle_curve.csv``
      - ``front_end.sp``, a DC sweep of the transmitter's difference from −1.6 V to +1.6 V in
@@ -42,10 +46,11 @@ and runs on nominal devices. The CPU times are those of an earlier tt run.
        vop − von less its value at 0 V.
      - 6
    * - V_i at VDD ± 20 mV
-     - ``dac_minus20mv.csv``, ``dac_plus20mv.csv``
+     - ``dac0_minus20mv.csv``, ``dac0_plus20mv.csv`` and so on to slicer 7
      - ``dac_supply.sp``, a DC sweep of the supply over VDD ± 20 mV at codes 0, 32, …, 224
-       and 255. The shift from VDD is interpolated linearly between these codes, added to
-       the full counter and referred through the slicer referral at VDD.
+       and 255 on one nominal DAC. The shift from VDD is interpolated linearly between
+       these codes, added to each DAC's own count on the draw and referred through its
+       slicer's referral at VDD.
      - 44
    * - dac_pole_ps
      - ``params.txt``
@@ -193,6 +198,46 @@ first run's ``model`` folder.
 The lane's own steps take most of the CPU time. The DAC counter alone takes about 130 s at
 tt, and the pulse deck 64 s, while the new terms add about 100 s. The second tt run printed
 271 CPU-s.
+
+On draw 1
+~~~~~~~~~
+
+The bench then moved its tables and offsets to mismatch draw 1. One run of ``signoff sim
+signoff/collevel.toml model --corner tt`` on 20 December (schematic, model estimate with
+1 mV rms noise and 0.02 UI rms jitter) gave the figures below. The other corners have not
+run on the draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, draw 1
+     - tt, nominal (above)
+   * - tau_ps
+     - 124
+     - 124
+   * - settle_words
+     - 1,581
+     - 1,563
+   * - ripple_errors
+     - 0
+     - 0
+   * - margin_mv
+     - 4.55
+     - 3.54
+   * - eye_mid_mv
+     - 67.59
+     - 67.33
+   * - CTLE output offset, cal_short asserted and released (mV)
+     - −1.19 and −1.19
+     -
+   * - cpu_s
+     - 1,167
+     - 271
+
+The supply terms are those of nominal devices and matched the nominal run's. The draw's
+DAC bank, which counts all eight DACs through 256 codes, accounts for most of the rise in
+CPU time.
 
 The margin estimate is set by the ISI and by the slope of the samples at the instant, and
 neither the ripple nor the kickback enters it. It is below the 10 mV of its stretch row at

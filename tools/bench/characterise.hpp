@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "corner.hpp"
+#include "mismatch.hpp"
 
 namespace collevel {
 
@@ -16,12 +17,6 @@ constexpr int slicers = 8;
 std::string number(double value);
 std::string tx_sources(const std::vector<int>& slots);
 
-// DAC transfer at the DAC's pins
-struct DacTransfer {
-    std::vector<double> difference;  // vthp - vthn for codes 0..255
-    double common_mode = 0;          // at code 128
-};
-
 // Slicer threshold at its input against vthp - vthn
 struct SlicerReferral {
     std::vector<double> dac_difference;
@@ -31,12 +26,6 @@ struct SlicerReferral {
 
 // Codes from the logic reach the DAC pins through 100 ohm, like a driver's output.
 std::string code_sources(const std::array<int, slicers>& codes, double vdd);
-
-// DAC transfer of slicer 0 on nominal devices
-DacTransfer characterise_dac(const Corner& corner);
-
-// Slicer referral: bisection on the input difference at seven DAC differences
-SlicerReferral characterise_slicer(const Corner& corner, double input_cm, double threshold_cm);
 
 // Pieces that the plain decks in bench/ include from their run folder
 struct BenchTiming {
@@ -67,8 +56,6 @@ struct ModelResult {
     double tau = 0;          // sampling instant after a symbol's start at the transmitter
     double eye_mid = 0;      // middle eye at tau, from the model
 };
-
-ModelResult run_model(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& threshold_of_code);
 
 // Model terms beyond the pulse and the DAC table
 
@@ -146,5 +133,21 @@ struct ModelRun {
 ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
                               const std::vector<std::vector<double>>& threshold_of_code,
                               const std::array<double, slicers>& offsets, const std::string& dir);
+
+// The lane on a mismatch draw
+
+// Mean of (vthp + vthn) / 2 at code 128 over a bank of DACs, indexed [dac][code]
+double threshold_common_mode(const std::vector<std::vector<double>>& vthp,
+                             const std::vector<std::vector<double>>& vthn);
+
+// Thresholds of lo, mid and hi on each phase (slicers 0 to 2 and 4 to 6) from each
+// slicer's own table at its code, less the front end's offset in operation
+std::array<std::array<double, 3>, 2> phase_thresholds(const std::vector<std::vector<double>>& tables,
+                                                      const std::array<int, slicers>& codes, double offset);
+
+// The slice deck with every instance flattened and draw `seed` written on its
+// transistors. Throws unless the deck places rx_top as xrx.
+std::string slice_piece(const SubcircuitLibrary& library, const std::string& slice_deck, int seed,
+                        const std::string& title);
 
 }  // namespace collevel

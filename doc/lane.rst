@@ -1,0 +1,168 @@
+Lane on a mismatch draw
+=======================
+
+The lane bench (``collevel_bench lane``) sends the PRBS7 PAM4 pattern at 16 GBd through the
+channel and the package supply into the whole slice on transistors, ``rx_top`` with its
+``demux14``, and compares the received symbols with those sent. Every transistor instance
+of the slice carries mismatch draw 1 (12 mV σ of threshold shift), and the codes come from
+the Verilated rx_logic, which calibrated and trained on the link model with that draw's
+own thresholds. The lane therefore checks that the logic's codes trim the offsets of the
+devices the lane actually simulates.
+
+Draw 1 is the trim bench's draw 1. Each device's shift is keyed by its path under ``xrx``
+(for example ``xrx.xdac3.<device>``), and the trim bench places its blocks alone under
+the same paths, so both benches see the same devices (see "Offset trim").
+
+How the lane is built
+---------------------
+
+1. Blocks on the draw. The front end's output offset with cal_short asserted and
+   released, the eight DACs at every code and each slicer's referral are measured on
+   draw 1 as in the trim bench, in the run's ``trim_draw1`` folder. Slicer i's
+   table gives its threshold at the slicer input against code, offset included.
+2. Pulse and aperture. These decks stay on nominal devices. Their threshold common mode
+   is the mean of the eight DACs' (vthp + vthn) / 2 at code 128 on the draw.
+3. Model. ``collevel_model`` runs with the eight tables and ``offset_v_i`` set to minus
+   the front end's offset with cal_short asserted. It gives the zero codes, the final
+   codes and the sampling instant τ. A bring-up that ends anywhere but TRACK fails the
+   bench.
+4. Slice. The bench flattens ``bench/lane_slice.sp`` (the ``xrx`` instance and the
+   logic's input load) down to transistors with the draw written on each, into
+   ``slice.sp`` in the lane folder, which ``bench/lane.sp`` includes. The operating point
+   deck ``bench/lane_op.sp`` gets ``slice_op.sp``, the analog part flattened on the same
+   draw, so the initial state belongs to the same devices.
+5. Transient and comparison, as on nominal devices.
+
+Each phase is judged against the thresholds of its own slicers at their final codes, read
+from their tables and referred to the signal by taking off the front end's offset in
+operation. The eye samples at the slicer input have the same offset taken off, so the
+threshold margin sees exactly what each slicer decides. The eye heights and width do not
+depend on it.
+
+The lane prints these figures beside those it printed on nominal devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - draw
+     - the mismatch draw of the slice (1)
+   * - ctle_offset_cal_mv, ctle_offset_run_mv
+     - the front end's output offset with cal_short asserted and released
+   * - threshold_cm_mv
+     - threshold common mode used by the pulse and aperture decks
+   * - zero_code0 to zero_code7
+     - each slicer's zero code from offset calibration
+   * - code0 to code7
+     - each slicer's final code
+   * - threshold_P_lo_mv, threshold_P_mid_mv, threshold_P_hi_mv
+     - signal-referred thresholds of phase P (0 or 1) at the final codes
+   * - threshold_margin_phase0_mv, threshold_margin_phase1_mv
+     - smallest threshold margin of each phase, whose worst is threshold_margin_mv
+
+The model bench uses the same draw for its slicer tables and offsets (see "Model bench").
+
+Results at tt
+-------------
+
+The figures below come from two runs of ``signoff sim signoff/collevel.toml lane --corner
+tt`` on 20 December, schematic with draw 1 on every transistor of the slice, after the
+model moved τ to the middle of its open span. The first run measured the DAC bank with the
+counter over 256 codes and the second with the bank built from unit currents, which
+matched its own settled check readings within 0.18 mV. Three codes moved by one step
+between the runs. The lane compares 128
+symbols, which proves the data path and the codes but no low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit-current bank
+     - Counter bank
+     - Limit
+   * - symbols / symbol_errors
+     - 128 / 0
+     - 128 / 0
+     - at least 127 / 0
+   * - eye_mv (worst of lo, mid, hi)
+     - 77.14 (77.14, 78.05, 78.67)
+     - 77.14 (77.14, 78.05, 78.67)
+     - at least 30 at ss
+   * - eye_ui
+     - 0.672
+     - 0.672
+     - at least 0.30 at ss
+   * - threshold_margin_mv (phase 0, phase 1)
+     - 32.59 (32.59, 37.66)
+     - 32.44 (32.44, 37.35)
+     - printed
+   * - model_eye_mid_mv
+     - 67.37
+     - 67.63
+     -
+   * - eye_mismatch_pct
+     - 13.68
+     - 13.35
+     - at most 20
+   * - eye_centre_offset_ps
+     - −1.38
+     - −1.38
+     - at most 3 in size (design target)
+   * - eye_peak_offset_ps
+     - −12.48
+     - −12.48
+     -
+   * - supply_mvpp, energy_pj
+     - 2.09, 0.0434
+     - 2.09, 0.0434
+     - at most 40 at ss, at most 0.6 at tt
+   * - ctle_offset_cal_mv, ctle_offset_run_mv
+     - −1.19, −1.19
+     - −1.19, −1.19
+     -
+   * - zero codes, slicers 0 to 7
+     - 120, 115, 125, 127, 121, 115, 122, 130
+     - 120, 115, 126, 127, 121, 115, 122, 130
+     -
+   * - final codes, slicers 0 to 7
+     - 75, 115, 173, 200, 75, 115, 170, 200
+     - 74, 115, 174, 200, 75, 115, 170, 200
+     -
+   * - signal-referred thresholds lo, mid, hi, phase 0 (mV)
+     - −122.7, −3.0, +125.2
+     - −124.5, −3.1, +128.3
+     -
+   * - signal-referred thresholds lo, mid, hi, phase 1 (mV)
+     - −123.0, −0.9, +126.5
+     - −123.1, −1.3, +126.8
+     -
+   * - cpu_s
+     - 1,936
+     - 2,872
+     -
+
+Calibration removes the draw's slicer offsets, which reach 30.7 mV before trim on this
+draw (see "Offset trim"). The middle thresholds end at −3.0 and −0.9 mV, and the outer
+thresholds of the two phases lie within 1.4 mV of each other. The smallest threshold
+margin is 32.6 mV, against 40.7 mV in the last nominal lane, whose instant sat 12 ps
+earlier where the worst eye was 88.5 mV.
+
+The transistors' eye centre now sits 1.4 ps before the sampling instant, against the
+−0.7 ps that the model predicted from its move of τ (see "Model bench"). The price is eye
+height. On the lane's nominal inputs the model's ISI-only worst eye falls from about
+91 mV at 112 ps to 66 mV at 124 ps, and on this draw its middle eye is 67.4 mV at
+τ = 124 ps. The transistors' middle eye, read from the run's eye traces, is
+88.6 mV 12 ps before the instant and 78.0 mV at it, so it falls about half as much. The
+model therefore agrees with the transistors within 13.7 % rather than the 2.5 % of the
+last nominal lane, which sampled at the peak. Why the transistors' eye stays flatter after
+its peak has not been looked into.
+
+Cost
+----
+
+The second run printed 1,936 CPU-s. The wall times of its steps, one ngspice run at a
+time on the shared machine, were about 2.4 min for the front end, reference and DAC bank,
+2.4 min for the referral, 0.7 min for the pulse, 1.5 min for the aperture, 1.2 min for the
+operating point and 24.0 min for the 10.5 ns transient of 5,116 transistors. The first
+run's counter over 256 codes cost about 16 CPU-min more.
