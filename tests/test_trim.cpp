@@ -41,6 +41,11 @@ int main(int argc, char** argv) {
     check("control: slicer 0's input", control.find("alter vip0 dc = $&vp") != std::string::npos);
     check("control: step count", control.find("while step < 8") != std::string::npos);
     check("control: trip line", control.find("echo trip zero 1 $&trip") != std::string::npos);
+    auto own_steps = two_slicers("fine", -0.05, 0.05);
+    own_steps.steps = 6;
+    auto mixed = bisection_control({two_slicers("zero", -0.05, 0.05), own_steps}, 0.51, 8);
+    check("control: a set's own step count", mixed.find("while step < 6") != std::string::npos &&
+                                                 mixed.find("while step < 8") != std::string::npos);
     auto uneven = two_slicers("zero", -0.05, 0.05);
     uneven.low.pop_back();
     check("control: unequal lists fail", throws([&] { bisection_control({uneven}, 0.51, 8); }));
@@ -56,6 +61,13 @@ int main(int argc, char** argv) {
     edge.push_back(two_slicers("edge", -0.1, 0.1));
     check("trips: trip at the window's end fails",
           throws([&] { read_trips(read_text(cases + "trips_edge.log"), edge, 8); }, "end of its window"));
+    // 85 mV in a window of +-100 mV is clear of the end at 8 steps, not at 2
+    check("trips: 85 mV clear of the end at 8 steps",
+          !throws([&] { read_trips(read_text(cases + "trips_near_edge.log"), edge, 8); }));
+    auto coarse = edge;
+    coarse.back().steps = 2;
+    check("trips: the end is judged by the set's own steps",
+          throws([&] { read_trips(read_text(cases + "trips_near_edge.log"), coarse, 8); }, "end of its window"));
 
     // front-end offsets, cal_short asserted and released
     FrontEnd front = read_front_end(read_text(cases + "frontend.log"));

@@ -427,7 +427,7 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
             for (const auto& device : element_devices(i, e)) saves += " " + device;
     }
     deck += ".save " + saves + "\n";
-    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
+    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 2n\n";
     deck += ".control\nrun\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt " + saves +
             "\necho analysis_done\n.endc\n.end\n";
     run_either_solver(dir, "bank", flatten_deck(library, deck, slice_draw(seed, count)));

@@ -9,8 +9,13 @@
 namespace collevel {
 
 namespace {
-constexpr int referral_steps = 10;
+
+// The middle point sets the zero code and the error before trim, so it gets the finest
+// search (0.47 mV). The outer points only shape the table towards the outer levels, and
+// 8 steps resolve them to 1.3 and 1.6 mV.
 const std::vector<double> referral_points = {-0.3, -0.15, 0, 0.15, 0.3};
+const std::vector<int> referral_steps = {8, 8, 10, 8, 8};
+
 }  // namespace
 
 std::string draw_name(int seed) { return seed == 0 ? "nominal" : "draw" + std::to_string(seed); }
@@ -87,6 +92,7 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
     for (size_t k = 0; k < referral_points.size(); ++k) {
         TripSet set;
         set.name = "referral" + std::to_string(k);
+        set.steps = referral_steps[k];
         double difference = referral_points[k];
         for (int i = 0; i < count; ++i) {
             double cm = 0.5 * (measure.bank.vthp[i][128] + measure.bank.vthn[i][128]);
@@ -97,7 +103,7 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
         }
         sets.push_back(set);
     }
-    auto trips = measure_trips(corner, library, seed, sets, referral_steps, measure.front.output_cm, dir, "referral");
+    auto trips = measure_trips(corner, library, seed, sets, 10, measure.front.output_cm, dir, "referral");
     for (int i = 0; i < count; ++i) {
         SlicerReferral referral;
         referral.dac_difference = referral_points;

@@ -30,7 +30,7 @@ std::string bisection_control(const std::vector<TripSet>& sets, double input_cm,
             text += "alter vthn" + s + " dc = " + number(set.vthn[i]) + "\n";
             text += "let lo" + s + " = " + number(set.low[i]) + "\nlet hi" + s + " = " + number(set.high[i]) + "\n";
         }
-        text += "let step = 0\nwhile step < " + std::to_string(steps) + "\n";
+        text += "let step = 0\nwhile step < " + std::to_string(set.steps > 0 ? set.steps : steps) + "\n";
         for (size_t i = 0; i < count; ++i) {
             std::string s = std::to_string(i);
             text += "  let mid" + s + " = (lo" + s + " + hi" + s + ") / 2\n";
@@ -88,7 +88,7 @@ std::map<std::string, std::vector<double>> read_trips(const std::string& log, co
         for (size_t i = 0; i < set.vthp.size(); ++i) {
             if (!seen[set.name][i])
                 throw std::runtime_error("no trip for slicer " + std::to_string(i) + " in set " + set.name);
-            double last = (set.high[i] - set.low[i]) / std::pow(2.0, steps);
+            double last = (set.high[i] - set.low[i]) / std::pow(2.0, set.steps > 0 ? set.steps : steps);
             double trip = trips[set.name][i];
             if (trip < set.low[i] + 1.5 * last || trip > set.high[i] - 1.5 * last)
                 throw std::runtime_error("slicer " + std::to_string(i) + " in set " + set.name +
@@ -232,7 +232,10 @@ TrimFigures trim_figures(const std::vector<DrawErrors>& draws, double level) {
 namespace {
 
 constexpr int draws = 4;
-constexpr int trip_steps = 8;
+// Trip searches span 30 mV about the referral's prediction, which the referral puts within
+// about 2 mV, and 7 steps resolve 0.23 mV.
+constexpr int trip_steps = 7;
+constexpr double trip_window = 0.015;
 
 void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
 
@@ -244,8 +247,8 @@ TripSet window_set(const std::string& name, const DrawMeasure& measure, const st
         double predicted = measure.table[i][codes[i]];
         set.vthp.push_back(measure.bank.vthp[i][codes[i]]);
         set.vthn.push_back(measure.bank.vthn[i][codes[i]]);
-        set.low.push_back(predicted - 0.03);
-        set.high.push_back(predicted + 0.03);
+        set.low.push_back(predicted - trip_window);
+        set.high.push_back(predicted + trip_window);
     }
     return set;
 }

@@ -16,6 +16,7 @@ struct TripSet {
     std::string name;
     std::vector<double> vthp, vthn;
     std::vector<double> low, high;
+    int steps = 0;  // 0 takes the step count of the call
 };
 
 // ngspice control lines that bisect every set in turn, each with its own step count.
