@@ -405,3 +405,12 @@ draw 1 at tt one DAC missed its check by 0.33 mV around code 160, because one of
 switches, acting as a cascode, capped its bus lower than the others. The model now takes
 each element's current against its bus voltage and each bus's drop against its output,
 and the worst check error on draw 1 is 0.18 mV.
+
+DAC bank transient with a 2 ns step limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To save time points, the bank's transient was given a 2 ns step limit. In the first tt
+run of the trim bench, draw 1 then stopped at 144 ns with a time step too small on the
+unit-carry edge, under KLU and again on the Sparse solver, while draws 2 to 4 passed.
+With the 1 ns limit the same draw had passed. The limit is back at 1 ns, and a failed
+bank now runs again with gear steps before it tries the Sparse solver.

@@ -28,16 +28,18 @@ codes the logic chose.
 3. Referral. Every slicer with its latch is placed in one deck with its own input and
    threshold sources, and the eight trip points are bisected together at threshold
    differences of −300, −150, 0, +150 and +300 mV about the slicer's own DAC common
-   mode (10 steps each). The threshold table of slicer i is its referral taken at its own
-   DAC's vthp − vthn, so it holds the slicer's own offset.
+   mode. The middle point gets 10 steps (0.47 mV) and the outer ones 8 steps (1.3 and
+   1.6 mV), because only the middle one decides the zero code. The threshold table of
+   slicer i is its referral taken at its own DAC's vthp − vthn, so it holds the slicer's
+   own offset.
 4. Model. ``collevel_model`` runs with ``dac_per_slicer = 1``, the eight tables and
    ``offset_v_i`` set to minus the CTLE's output offset with cal_short asserted, because
    a positive output offset lowers the threshold that the signal sees. The transmitter
    stays live during calibration. The zero codes come from model.txt and the final codes
    from codes.txt. Any state but TRACK at the end fails the bench and names the state
    (for example CAL_FAIL with its cal_fail bits).
-5. Trip points. The same slicer deck bisects each slicer at the exact vthp and vthn of
-   its DAC at three codes (8 steps in a ±30 mV window about the referral's prediction):
+5. Trip points. The same slicer deck bisects each slicer at its DAC's vthp and vthn at
+   three codes (7 steps in a ±15 mV window about the referral's prediction, 0.23 mV):
    the zero code the logic found, the nominal zero code and the final operating code. A
    trip within one step of either end of its window fails the bench.
 
@@ -46,7 +48,7 @@ DAC bank from unit currents
 
 A DAC steers 63 units of four LSB and two binary cells between its loads. We number the
 units 8r + c by row and column, with column 7 of each row being the fixed source on bus
-r + 1. Unit e is on at a code exactly when e is below the unary count (code / 4), and the
+r + 1. Unit e is on at a code when e is below the unary count (code / 4), and the
 binary cells follow b1 and b0. A unit takes bus r through its a switch when the column
 count exceeds c, and bus r + 1 through its b switch otherwise. Bus k is switched to vthn
 at codes of 32k and above. So at any code we know which switch carries each element and

@@ -268,21 +268,30 @@ std::string exact(double value) {
     return text;
 }
 
-// Runs a deck under KLU and, when that fails, once more on the Sparse solver. The dac
-// bench met an operating point that only the Sparse solver found (draw 4 at ss_cold).
-void run_either_solver(const std::string& dir, const std::string& name, const std::string& deck) {
+// Runs a deck with trapezoidal steps under KLU, then with gear steps, then on the Sparse
+// solver, and the last failure stands. The bank's transient has stopped once with a time
+// step too small on a code edge, and the dac bench met an operating point that only the
+// Sparse solver found (draw 4 at ss_cold).
+void run_with_fallbacks(const std::string& dir, const std::string& name, const std::string& deck) {
+    const std::string options = "method=trap ";
     const std::string klu = " klu ";
-    size_t at = deck.find(klu);
-    if (at == std::string::npos) throw std::runtime_error("the " + name + " deck has no klu option");
-    try {
-        write_text(dir + "/" + name + ".sp", deck);
-        run_ngspice(dir, name + ".sp", name + ".log");
-    } catch (const std::exception&) {
-        std::rename((dir + "/" + name + ".log").c_str(), (dir + "/" + name + "_klu_failed.log").c_str());
-        std::string sparse = deck;
-        sparse.replace(at, klu.size(), " ");
-        write_text(dir + "/" + name + ".sp", sparse);
-        run_ngspice(dir, name + ".sp", name + ".log");
+    size_t method_at = deck.find(options), klu_at = deck.find(klu);
+    if (method_at == std::string::npos || klu_at == std::string::npos)
+        throw std::runtime_error("the " + name + " deck lost its options");
+    std::string gear = deck, sparse = deck;
+    gear.replace(method_at, options.size(), "method=gear ");
+    sparse.replace(klu_at, klu.size(), " ");
+    const std::vector<std::pair<std::string, std::string>> attempts = {{"", deck}, {"_gear", gear}, {"_sparse", sparse}};
+    for (size_t i = 0; i < attempts.size(); ++i) {
+        write_text(dir + "/" + name + ".sp", attempts[i].second);
+        try {
+            run_ngspice(dir, name + ".sp", name + ".log");
+            return;
+        } catch (const std::exception&) {
+            if (i + 1 == attempts.size()) throw;
+            std::string failed = dir + "/" + name + (attempts[i].first.empty() ? "_trap" : attempts[i].first) + "_failed.log";
+            std::rename((dir + "/" + name + ".log").c_str(), failed.c_str());
+        }
     }
 }
 
@@ -392,7 +401,7 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
     reference += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
     reference += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
     reference += ".control\nop\nset numdgt=12\nprint v(vcs)\necho analysis_done\n.endc\n.end\n";
-    run_either_solver(dir, "reference", flatten_deck(library, reference, slice_draw(seed, count)));
+    run_with_fallbacks(dir, "reference", flatten_deck(library, reference, slice_draw(seed, count)));
     double vcs = read_reference(read_text(dir + "/reference.log"));
 
     std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
@@ -427,10 +436,10 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
             for (const auto& device : element_devices(i, e)) saves += " " + device;
     }
     deck += ".save " + saves + "\n";
-    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 2n\n";
+    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
     deck += ".control\nrun\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt " + saves +
             "\necho analysis_done\n.endc\n.end\n";
-    run_either_solver(dir, "bank", flatten_deck(library, deck, slice_draw(seed, count)));
+    run_with_fallbacks(dir, "bank", flatten_deck(library, deck, slice_draw(seed, count)));
 
     return bank_from_record(read_wrdata(dir + "/bank.txt"), count, dir + "/bank_check.txt");
 }
