@@ -84,10 +84,10 @@ The dac bench failed at ss_cold in that run (draw 4's operating point, see
      - 5 corners
      - 5.5 to 6
      - about 29
-   * - trim (draws 1 to 4), not in CI yet
-     - 0
-     - about 65
-     - 0
+   * - trim (draws 1 to 4), in sign-off but not yet in this CI run
+     - 5 corners
+     - 16.8 at tt
+     - about 85 once in CI
    * - ctle (deck)
      - 5 corners
      - 0.3
@@ -116,8 +116,13 @@ major-carry σ near 0.12 LSB, which took 255 source instances a DAC, and the eig
 are static in the lane but are still evaluated at every time point. The dac bench itself
 costs about five times its planned 2 CPU-min, because a counter transient spends about
 17 time points on each code and an operating point a code took about 4 s with the shared
-reference (``doc/dac.rst``). The trim bench counts each draw's eight DACs the same way and
-would add about 325 CPU-min, so it stays out of CI until a draw's transfers come from the
-unit currents of one operating point. On a 2-core machine the lane alone would take about 85
-minutes of wall time. The levers left are the DAC's thermometer decode in rx_logic (92
+reference (``doc/dac.rst``). The trim bench now builds each draw's transfers from unit
+currents read in one transient of 27 held codes, checked against settled readings at
+every row carry (Offset trim, DAC bank from unit currents). It printed cpu_s = 1,009 at
+tt on 20 December (``signoff sim signoff/collevel.toml trim --corner tt``), against
+about 65 CPU-min when it counted every code, and at five corners it adds about 85 CPU-min
+to CI. That is above its planned 4 CPU-min a corner, because the bank still takes about
+110 s a draw and the slicer deck's 2 ps step makes each of the 63 bisection transients of
+a draw cost 2 to 3 s. On a 2-core machine the lane alone would take about 85 minutes of
+wall time. The levers left are the DAC's thermometer decode in rx_logic (92
 static transistors a DAC, about 7 CPU-min of each lane run) and a cheaper dac bench.

@@ -135,12 +135,13 @@ errors and zero code with ``_i_drawN``. The per-draw worst keeps its sign.
 Cost
 ----
 
-Two draws run at once, so at most two ngspice runs share the machine. The DAC bank's
-counter transient dominates. It holds 8 DACs, the reference and 8 slicers in reset (about
-1,230 devices) for 1.15 µs of simulated time. The slicer deck runs 50 bisection
-transients of 211 ps for the referral and 24 for the trip points, each with eight slicers
-and latches. The times below are wall times of the first tt trial, on a machine shared
-with other simulations, with one thread a run.
+Two draws run at once, so at most two ngspice runs share the machine. The DAC bank holds
+the eight DACs (3,864 devices) through 27 held codes in about 230 ns of simulated time,
+after the reference's operating point. The slicer deck runs 42 bisection transients of
+211 ps for the referral and 21 for the trip points, each with eight slicers and latches.
+The times below are wall times of one tt run (``signoff sim signoff/collevel.toml trim
+--corner tt``, schematic, 20 December) with one thread a run, on a machine shared with
+other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -148,74 +149,92 @@ with other simulations, with one thread a run.
    * - Step
      - Time
    * - DAC bank, nominal devices, one DAC
-     - 2.0 min
+     - 13 s
+   * - Referral, nominal devices, one slicer
+     - 11 s
+   * - Pulse response
+     - 40 s
    * - DAC bank, one draw, eight DACs
-     - 13.5 min
+     - 105 to 117 s
    * - Referral, one draw, eight slicers
-     - 2.8 min
-   * - Front end, one draw
-     - under 1 s
+     - 78 to 86 s
+   * - Trip points, one draw, eight slicers
+     - 41 to 44 s
+   * - Front end and model, one draw
+     - under 2 s
 
-The bench therefore costs about 65 CPU-min a corner, against a budget of 4 to 8. The
-bank must move to the cheaper method that the CPU ledger allows: the unit currents of
-one operating point of the eight DACs, checked against direct operating points at a few
-codes and every major carry. A DC sweep over the codes was no cheaper (about 2.5 s a
-code for the bank).
+The bench printed cpu_s = 1,009 (16.8 CPU-min) at tt. Before the bank was built from unit
+currents it counted every draw's eight DACs through the 256 codes (13.5 min a draw), and
+the bench cost about 65 CPU-min. The slicer deck keeps its 2 ps step limit. A 4 ps limit
+moved the trip points of draw 1 by up to 15 mV.
 
 Results
 -------
 
-The first tt trial (``signoff sim signoff/collevel.toml trim --corner tt``, schematic)
-was stopped after draws 1 and 2 had measured their front ends, DAC banks and referrals,
-because the referral windows of negative threshold differences were inverted and both
-draws failed. With the windows fixed, the bench's own code was run once more on the DAC
-banks and pulse response recorded in that trial, for draws 1 and 2 only. Every other
-step (front ends, referrals, model, trip points) ran again. Draws 3 and 4 and a complete
-signoff run are still to come, so the worst figures below cover 16 slicers, not 32.
+The figures below come from ``signoff sim signoff/collevel.toml trim --corner tt`` on 20
+December (schematic, logic on the model, draws 1 to 4). The row trim_residual was met
+with 2.93 mV against at most 12 mV.
 
-.. list-table:: Trim at tt, draws 1 and 2 (schematic, logic on the model)
+.. list-table:: Trim at tt (schematic, logic on the model)
    :header-rows: 1
 
    * - Figure
      - Draw 1
      - Draw 2
+     - Draw 3
+     - Draw 4
    * - residual_mv (worst slicer)
-     - −2.30 (slicer 2)
-     - −2.00 (slicer 1)
+     - −2.39
+     - −2.38
+     - −2.93
+     - −1.25
    * - pretrim_mv (worst slicer)
-     - 30.67 (slicer 5)
-     - −34.34 (slicer 1)
+     - 31.09
+     - −34.50
+     - −34.17
+     - 30.90
    * - operating_mv (worst slicer)
-     - −2.97 (slicer 2)
-     - −2.86 (slicer 4)
+     - 3.35
+     - −2.38
+     - −6.22
+     - 3.02
    * - CTLE output offset, cal_short asserted and released
      - −1.19 and −1.19
      - −1.03 and −1.03
+     - 3.70 and 3.70
+     - −14.91 and −14.91
    * - Zero codes of slicers 0 to 7
-     - 120, 116, 125, 127, 121, 115, 122, 130
+     - 120, 115, 125, 127, 121, 115, 122, 130
      - 122, 139, 116, 126, 123, 118, 123, 132
+     - 131, 123, 125, 132, 127, 134, 140, 129
+     - 122, 124, 125, 121, 118, 126, 123, 115
+   * - Largest bank check error, vthp − vthn and one pin (mV)
+     - 0.179 and 0.156
+     - 0.173 and 0.131
+     - 0.136 and 0.129
+     - 0.198 and 0.151
 
-.. list-table:: Headroom at tt over the 16 slicers
+.. list-table:: Headroom at tt over the 32 slicers
    :header-rows: 1
 
    * - Quantity
      - Value
    * - Nominal zero code
      - 127
-   * - Outer level L = 3 h(τ), τ = 112 ps
+   * - Outer level L = 3 h(τ)
      - 180.0 mV
    * - Offset sigma (rms of the pretrim errors)
-     - 18.7 mV
+     - 17.4 mV
    * - Smallest reach about the nominal zero code
-     - 323.6 mV
-   * - headroom_mv = 0.95 × 323.6 − (180.0 + 4 × 18.7)
-     - +52.7 mV
+     - 322.0 mV
+   * - headroom_mv = 0.95 × 322.0 − (180.0 + 4 × 17.4)
+     - +56.2 mV
 
-The slicer offsets dominate. The CTLE's output offset is near 1 mV on both draws, and
-releasing cal_short moves it by less than 0.01 mV, so the isolation adds almost nothing
-to the residual. Every residual is negative, between −0.3 and −2.3 mV, so each lies within one DAC step
-(2.7 mV at tt) of zero.
+The slicer offsets dominate the error before trim. The CTLE's output offset is 15 mV on
+draw 4 and under 4 mV on the others, and releasing cal_short moves it by less than
+0.01 mV, so the isolation adds almost nothing to the residual. Every residual is
+negative, between −0.1 and −2.9 mV, so each lies within about one DAC step (2.7 mV at tt)
+below zero. The zero codes of draws 1 and 2 match the first trial, which counted the DACs
+through every code, except slicer 1 of draw 1 (115 against 116).
 
-The resumed run took 395 CPU s for the nominal referral, both draws' referrals, the
-models and the trip points. With the two DAC banks and the pulse, the full bench at tt
-would cost about 65 CPU-min, which is the cost problem described above.
+The other four corners have not run yet.
