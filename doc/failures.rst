@@ -414,3 +414,13 @@ run of the trim bench, draw 1 then stopped at 144 ns with a time step too small 
 unit-carry edge, under KLU and again on the Sparse solver, while draws 2 to 4 passed.
 With the 1 ns limit the same draw had passed. The limit is back at 1 ns, and a failed
 bank now runs again with gear steps before it tries the Sparse solver.
+
+DAC bank operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a 1 TΩ shunt the bank's operating point passed at tt and ss_hot, but at ss_cold it
+failed on draws 1 and 2 under KLU with gmin stepping, source stepping and the transient
+operating point, with both trapezoidal and gear steps, and the Sparse attempt was still
+in its operating point after 8 minutes when the run was stopped. A 100 GΩ shunt failed
+too (3 minutes), and 10 GΩ solved in 291 iterations. Both decks of the bank now use
+10 GΩ at every corner, and the tt and ss_hot runs were made again.

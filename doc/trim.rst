@@ -93,8 +93,9 @@ Some details matter for the numbers:
   the operating point only converges with abstol raised to 10 pA.
 * The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
   time step too small in the middle of the first large jump.
-* The shunt is 1 TΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain, which
-  made the loads read 0.1 % to 1 % apart from code to code.
+* The shunt is 10 GΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain,
+  which made the loads read 0.1 % to 1 % apart from code to code. With 1 TΩ and
+  100 GΩ the operating point failed at ss_cold.
 
 The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
 from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a

@@ -397,7 +397,7 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
     // jump on the real vcs line would kick the reference loop, which then takes tens of
     // nanoseconds to recover.
     std::string reference = "* collevel-rx threshold DAC reference, " + draw_name(seed) + ", at " + corner.name + "\n";
-    reference += ".include \"" + corner.header + "\"\n.param wirescale=1\n.options method=trap klu rshunt=1e12\n";
+    reference += ".include \"" + corner.header + "\"\n.param wirescale=1\n.options method=trap klu rshunt=1e10\n";
     reference += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
     reference += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
     reference += ".control\nop\nset numdgt=12\nprint v(vcs)\necho analysis_done\n.endc\n.end\n";
@@ -408,8 +408,9 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
     // The check needs reltol 1e-4. With the default abstol of 1 pA the bank's operating
     // point then fails even with gmin and source stepping, so abstol is 10 pA, well under
-    // the 69 nA of a source instance.
-    deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e12\n";
+    // the 69 nA of a source instance. At ss_cold it also needs the 10 Gohm shunt, which
+    // takes 45 pA from a unit's drain, in proportion to its current like the loads.
+    deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
     deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
 
     std::string saves = "v(vdd)";
