@@ -423,4 +423,7 @@ failed on draws 1 and 2 under KLU with gmin stepping, source stepping and the tr
 operating point, with both trapezoidal and gear steps, and the Sparse attempt was still
 in its operating point after 8 minutes when the run was stopped. A 100 GΩ shunt failed
 too (3 minutes), and 10 GΩ solved in 291 iterations. Both decks of the bank now use
-10 GΩ at every corner, and the tt and ss_hot runs were made again.
+10 GΩ at every corner, and the tt and ss_hot runs were made again. In the next ss_cold
+run draw 1 failed its operating point once more, with the reference's new vcs, while
+draw 2 passed. When the whole bank finds no operating point, each DAC now runs alone with
+the same holds, at the same cost in device evaluations, and the records are joined.

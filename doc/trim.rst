@@ -40,8 +40,9 @@ codes the logic chose.
    (for example CAL_FAIL with its cal_fail bits).
 5. Trip points. The same slicer deck bisects each slicer at its DAC's vthp and vthn at
    three codes (7 steps in a ±15 mV window about the referral's prediction, 0.23 mV):
-   the zero code the logic found, the nominal zero code and the final operating code. A
-   trip within one step of either end of its window fails the bench.
+   the zero code the logic found, the nominal zero code and the final operating code.
+   The pins are those built in step 2, so they lie within the bank's check bound of the
+   transistors' own. A trip within one step of either end of its window fails the bench.
 
 DAC bank from unit currents
 ---------------------------
@@ -93,6 +94,9 @@ Some details matter for the numbers:
   the operating point only converges with abstol raised to 10 pA.
 * The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
   time step too small in the middle of the first large jump.
+* When the eight DACs together find no operating point (draw 1 at ss_cold), each DAC
+  runs alone with the same holds and the records are joined on their common time grid.
+  A transient that stops on a code edge runs again with gear steps.
 * The shunt is 10 GΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain,
   which made the loads read 0.1 % to 1 % apart from code to code. With 1 TΩ and
   100 GΩ the operating point failed at ss_cold.

@@ -268,31 +268,73 @@ std::string exact(double value) {
     return text;
 }
 
-// Runs a deck with trapezoidal steps under KLU, then with gear steps, then on the Sparse
-// solver, and the last failure stands. The bank's transient has stopped once with a time
-// step too small on a code edge, and the dac bench met an operating point that only the
-// Sparse solver found (draw 4 at ss_cold).
-void run_with_fallbacks(const std::string& dir, const std::string& name, const std::string& deck) {
-    const std::string options = "method=trap ";
-    const std::string klu = " klu ";
-    size_t method_at = deck.find(options), klu_at = deck.find(klu);
-    if (method_at == std::string::npos || klu_at == std::string::npos)
-        throw std::runtime_error("the " + name + " deck lost its options");
-    std::string gear = deck, sparse = deck;
-    gear.replace(method_at, options.size(), "method=gear ");
-    sparse.replace(klu_at, klu.size(), " ");
-    const std::vector<std::pair<std::string, std::string>> attempts = {{"", deck}, {"_gear", gear}, {"_sparse", sparse}};
-    for (size_t i = 0; i < attempts.size(); ++i) {
-        write_text(dir + "/" + name + ".sp", attempts[i].second);
+// Runs a deck with trapezoidal steps and, when that fails in the transient, once more with
+// gear steps. The bank's transient has stopped with a time step too small on a code edge
+// under one method and not the other. Returns false, keeping the logs, when the deck
+// fails, or when its operating point fails, which gear steps do not change.
+bool run_deck(const std::string& dir, const std::string& name, const std::string& deck) {
+    const std::string trap = "method=trap ";
+    size_t at = deck.find(trap);
+    if (at == std::string::npos) throw std::runtime_error("the " + name + " deck lost its options");
+    std::string gear = deck;
+    gear.replace(at, trap.size(), "method=gear ");
+    for (const auto& [suffix, text] : {std::make_pair(std::string("_trap"), deck), std::make_pair(std::string("_gear"), gear)}) {
+        write_text(dir + "/" + name + ".sp", text);
         try {
             run_ngspice(dir, name + ".sp", name + ".log");
-            return;
+            return true;
         } catch (const std::exception&) {
-            if (i + 1 == attempts.size()) throw;
-            std::string failed = dir + "/" + name + (attempts[i].first.empty() ? "_trap" : attempts[i].first) + "_failed.log";
+            std::string failed = dir + "/" + name + suffix + "_failed.log";
             std::rename((dir + "/" + name + ".log").c_str(), failed.c_str());
+            std::string log = read_text(failed);
+            if (log.find("initial timepoint") != std::string::npos || log.find("Transient op failed") != std::string::npos)
+                return false;
         }
     }
+    return false;
+}
+
+// A deck of the bank's DACs listed, each with its own code lines, on vcs from a source
+std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, const std::vector<int>& dacs,
+                      double vcs, std::string& saves) {
+    std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+
+    // The check needs reltol 1e-4. With the default abstol of 1 pA the bank's operating
+    // point then fails even with gmin and source stepping, so abstol is 10 pA, well under
+    // the 69 nA of a source instance. At ss_cold it also needs the 10 Gohm shunt, which
+    // takes 45 pA from a unit's drain, in proportion to its current like the loads.
+    deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
+    deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
+
+    saves = "v(vdd)";
+    for (int i : dacs) {
+        std::string s = std::to_string(i);
+        for (int bit = 7; bit >= 0; --bit) {
+            std::string b = s + "b" + std::to_string(bit);
+            deck += "Vc" + b + " c" + b + " 0 PWL(0 " + number(((holds[0].codes[i] >> bit) & 1) * corner.vdd);
+            for (size_t k = 1; k < holds.size(); ++k) {
+                int before = (holds[k - 1].codes[i] >> bit) & 1, after = (holds[k].codes[i] >> bit) & 1;
+                if (before == after) continue;
+                double at = holds[k - 1].read + edge;
+                deck += "\n+ " + number(at) + " " + number(before * corner.vdd) + " " + number(at + edge) + " " +
+                        number(after * corner.vdd);
+            }
+            deck += ")\n";
+        }
+        deck += "Xdac" + s;
+        for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
+        deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+        saves += " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
+        for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
+        for (int e = 0; e < dac_elements; ++e)
+            for (const auto& device : element_devices(i, e)) saves += " " + device;
+    }
+    deck += ".save " + saves + "\n";
+    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
+    deck += ".control\nrun\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt " + saves +
+            "\necho analysis_done\n.endc\n.end\n";
+    return deck;
 }
 
 }  // namespace
@@ -401,48 +443,38 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
     reference += "Vdd vdd 0 {vdd}\nIref 0 iref 50u\nRref iref 0 100k\n";
     reference += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\nXref vbn_dac vcs vdd 0 tdac_ref\n";
     reference += ".control\nop\nset numdgt=12\nprint v(vcs)\necho analysis_done\n.endc\n.end\n";
-    run_with_fallbacks(dir, "reference", flatten_deck(library, reference, slice_draw(seed, count)));
+    if (!run_deck(dir, "reference", flatten_deck(library, reference, slice_draw(seed, count))))
+        throw std::runtime_error("no operating point for the DAC reference, see " + dir + "/reference_trap_failed.log");
     double vcs = read_reference(read_text(dir + "/reference.log"));
 
-    std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
-    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
-    // The check needs reltol 1e-4. With the default abstol of 1 pA the bank's operating
-    // point then fails even with gmin and source stepping, so abstol is 10 pA, well under
-    // the 69 nA of a source instance. At ss_cold it also needs the 10 Gohm shunt, which
-    // takes 45 pA from a unit's drain, in proportion to its current like the loads.
-    deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
-    deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
+    std::vector<int> all;
+    for (int i = 0; i < count; ++i) all.push_back(i);
+    std::string saves;
+    if (run_deck(dir, "bank", flatten_deck(library, bank_deck(corner, seed, holds, all, vcs, saves), slice_draw(seed, count))))
+        return bank_from_record(read_wrdata(dir + "/bank.txt"), count, dir + "/bank_check.txt");
 
-    std::string saves = "v(vdd)";
+    // When the whole bank finds no operating point (at ss_cold), each DAC runs alone with the
+    // same holds, which costs the same device evaluations, and the records join on their
+    // common time grid.
+    Table joined;
     for (int i = 0; i < count; ++i) {
-        std::string s = std::to_string(i);
-        for (int bit = 7; bit >= 0; --bit) {
-            std::string b = s + "b" + std::to_string(bit);
-            deck += "Vc" + b + " c" + b + " 0 PWL(0 " + number(((holds[0].codes[i] >> bit) & 1) * corner.vdd);
-            for (size_t k = 1; k < holds.size(); ++k) {
-                int before = (holds[k - 1].codes[i] >> bit) & 1, after = (holds[k].codes[i] >> bit) & 1;
-                if (before == after) continue;
-                double at = holds[k - 1].read + edge;
-                deck += "\n+ " + number(at) + " " + number(before * corner.vdd) + " " + number(at + edge) + " " +
-                        number(after * corner.vdd);
-            }
-            deck += ")\n";
+        std::string folder = make_folder(dir, "bank_dac" + std::to_string(i));
+        if (!run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs, saves), slice_draw(seed, count))))
+            throw std::runtime_error("DAC " + std::to_string(i) + " of the bank failed alone too, see " + folder);
+        Table table = read_wrdata(folder + "/bank.txt");
+        if (i == 0) {
+            joined = table;
+            continue;
         }
-        deck += "Xdac" + s;
-        for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
-        deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
-        saves += " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
-        for (int bus = 0; bus <= 8; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
-        for (int e = 0; e < dac_elements; ++e)
-            for (const auto& device : element_devices(i, e)) saves += " " + device;
+        if (table.column("time") != joined.column("time"))
+            throw std::runtime_error("DAC " + std::to_string(i) + " of the bank ran on another time grid");
+        for (size_t c = 0; c < table.names.size(); ++c) {
+            if (table.names[c] == "time" || table.names[c] == "v(vdd)") continue;
+            joined.names.push_back(table.names[c]);
+            joined.columns.push_back(table.columns[c]);
+        }
     }
-    deck += ".save " + saves + "\n";
-    deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
-    deck += ".control\nrun\nlinearize\nset wr_singlescale\nset wr_vecnames\nwrdata bank.txt " + saves +
-            "\necho analysis_done\n.endc\n.end\n";
-    run_with_fallbacks(dir, "bank", flatten_deck(library, deck, slice_draw(seed, count)));
-
-    return bank_from_record(read_wrdata(dir + "/bank.txt"), count, dir + "/bank_check.txt");
+    return bank_from_record(joined, count, dir + "/bank_check.txt");
 }
 
 }  // namespace collevel
