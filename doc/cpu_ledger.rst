@@ -86,8 +86,8 @@ The dac bench failed at ss_cold in that run (draw 4's operating point, see
      - about 29
    * - trim (draws 1 to 4), in sign-off but not yet in this CI run
      - 5 corners
-     - 16.8 at tt
-     - about 85 once in CI
+     - 17 to 27 at tt
+     - about 100 to 140 once in CI
    * - ctle (deck)
      - 5 corners
      - 0.3
@@ -118,11 +118,12 @@ costs about five times its planned 2 CPU-min, because a counter transient spends
 17 time points on each code and an operating point a code took about 4 s with the shared
 reference (``doc/dac.rst``). The trim bench now builds each draw's transfers from unit
 currents read in one transient of 27 held codes, checked against settled readings at
-every row carry (Offset trim, DAC bank from unit currents). It printed cpu_s = 1,009 at
-tt on 20 December (``signoff sim signoff/collevel.toml trim --corner tt``), against
-about 65 CPU-min when it counted every code, and at five corners it adds about 85 CPU-min
-to CI. That is above its planned 4 CPU-min a corner, because the bank still takes about
-110 s a draw and the slicer deck's 2 ps step makes each of the 63 bisection transients of
-a draw cost 2 to 3 s. On a 2-core machine the lane alone would take about 85 minutes of
+every row carry (Offset trim, DAC bank from unit currents). At tt on 20 December
+(``signoff sim signoff/collevel.toml trim --corner tt``) it printed cpu_s = 1,009 with a
+1 TΩ shunt on a quiet machine and 1,639 with the 10 GΩ shunt on a loaded one, where one
+bank ran twice, against about 65 CPU-min when it counted every code. At five corners it
+adds about 100 to 140 CPU-min to CI. That is far above its planned 4 CPU-min a corner,
+because the bank still takes 110 to 160 s a draw and the slicer deck's 2 ps step makes
+each of the 63 bisection transients of a draw cost 2 to 3 s. On a 2-core machine the lane alone would take about 85 minutes of
 wall time. The levers left are the DAC's thermometer decode in rx_logic (92
 static transistors a DAC, about 7 CPU-min of each lane run) and a cheaper dac bench.

@@ -425,5 +425,6 @@ in its operating point after 8 minutes when the run was stopped. A 100 GΩ shunt
 too (3 minutes), and 10 GΩ solved in 291 iterations. Both decks of the bank now use
 10 GΩ at every corner, and the tt and ss_hot runs were made again. In the next ss_cold
 run draw 1 failed its operating point once more, with the reference's new vcs, while
-draw 2 passed. When the whole bank finds no operating point, each DAC now runs alone with
-the same holds, at the same cost in device evaluations, and the records are joined.
+draw 2 passed. Each DAC alone with the same holds found its operating point, and the
+eight together took 115 s against 150 s for the whole bank, so every DAC now runs alone
+and the records are joined.

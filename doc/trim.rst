@@ -19,8 +19,8 @@ codes the logic chose.
    pads on one node, as they are behind the AC caps at DC. Two operating points give the
    CTLE's output offset (vop − von) with cal_short asserted and released, and the output
    common mode.
-2. DAC bank. The reference is solved alone for vcs, and the eight DACs then run on a
-   source at that voltage, each with its own code lines, in one transient of held codes.
+2. DAC bank. The reference is solved alone for vcs, and each of the eight DACs then runs
+   alone on a source at that voltage, through the same transient of held codes.
    Every source instance's current and every bus voltage are read at the base codes, at
    eight spread codes for each DAC and at the check codes. Each DAC's vthp and vthn at
    all 256 codes are built from these currents (see below) and compared with the settled
@@ -94,9 +94,10 @@ Some details matter for the numbers:
   the operating point only converges with abstol raised to 10 pA.
 * The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
   time step too small in the middle of the first large jump.
-* When the eight DACs together find no operating point (draw 1 at ss_cold), each DAC
-  runs alone with the same holds and the records are joined on their common time grid.
-  A transient that stops on a code edge runs again with gear steps.
+* Each DAC runs alone, and the records are joined on their common time grid. The eight
+  DACs in one deck found no operating point on draw 1 at ss_cold, and alone they took
+  115 s where together they took 150 s, because each transient then restarts only at its
+  own DAC's edges. A transient that stops on a code edge runs again with gear steps.
 * The shunt is 10 GΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain,
   which made the loads read 0.1 % to 1 % apart from code to code. With 1 TΩ and
   100 GΩ the operating point failed at ss_cold.
@@ -144,9 +145,8 @@ Two draws run at once, so at most two ngspice runs share the machine. The DAC ba
 the eight DACs (3,864 devices) through 27 held codes in about 230 ns of simulated time,
 after the reference's operating point. The slicer deck runs 42 bisection transients of
 211 ps for the referral and 21 for the trip points, each with eight slicers and latches.
-The times below are wall times of one tt run (``signoff sim signoff/collevel.toml trim
---corner tt``, schematic, 20 December) with one thread a run, on a machine shared with
-other simulations.
+The times below are wall times of the tt run of 20 December named under Results, with
+one thread a run, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -154,31 +154,33 @@ other simulations.
    * - Step
      - Time
    * - DAC bank, nominal devices, one DAC
-     - 13 s
+     - 17 s
    * - Referral, nominal devices, one slicer
      - 11 s
    * - Pulse response
-     - 40 s
+     - 61 s
    * - DAC bank, one draw, eight DACs
-     - 105 to 117 s
+     - 147 to 160 s, and 303 s on draw 1, whose trapezoidal run stopped at 144 ns and ran again with gear steps
    * - Referral, one draw, eight slicers
-     - 78 to 86 s
+     - 124 to 134 s
    * - Trip points, one draw, eight slicers
-     - 41 to 44 s
+     - 63 to 72 s
    * - Front end and model, one draw
      - under 2 s
 
-The bench printed cpu_s = 1,009 (16.8 CPU-min) at tt. Before the bank was built from unit
-currents it counted every draw's eight DACs through the 256 codes (13.5 min a draw), and
-the bench cost about 65 CPU-min. The slicer deck keeps its 2 ps step limit. A 4 ps limit
-moved the trip points of draw 1 by up to 15 mV.
+That run printed cpu_s = 1,639 (27.3 CPU-min). An earlier tt run of the same method with
+a 1 TΩ shunt, on a less loaded machine, printed 1,009 (16.8 CPU-min), with 105 to 117 s
+for a bank, 78 to 86 s for a referral and 41 to 44 s for the trip points. Before the bank
+was built from unit currents it counted every draw's eight DACs through the 256 codes
+(13.5 min a draw), and the bench cost about 65 CPU-min. The slicer deck keeps its 2 ps
+step limit. A 4 ps limit moved the trip points of draw 1 by up to 15 mV.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/collevel.toml trim --corner tt`` on 20
-December (schematic, logic on the model, draws 1 to 4). The row trim_residual was met
-with 2.93 mV against at most 12 mV.
+The tt figures below come from ``signoff sim signoff/collevel.toml trim --corner tt`` on
+20 December at 10:00 (schematic, logic on the model, draws 1 to 4). The row
+trim_residual was met with 3.70 mV against at most 12 mV.
 
 .. list-table:: Trim at tt (schematic, logic on the model)
    :header-rows: 1
@@ -189,20 +191,20 @@ with 2.93 mV against at most 12 mV.
      - Draw 3
      - Draw 4
    * - residual_mv (worst slicer)
-     - −2.39
-     - −2.38
-     - −2.93
-     - −1.25
+     - −2.73
+     - −2.84
+     - −3.70
+     - −1.49
    * - pretrim_mv (worst slicer)
      - 31.09
      - −34.50
      - −34.17
      - 30.90
    * - operating_mv (worst slicer)
-     - 3.35
-     - −2.38
-     - −6.22
-     - 3.02
+     - 3.32
+     - −2.85
+     - −2.93
+     - −2.69
    * - CTLE output offset, cal_short asserted and released
      - −1.19 and −1.19
      - −1.03 and −1.03
@@ -211,13 +213,13 @@ with 2.93 mV against at most 12 mV.
    * - Zero codes of slicers 0 to 7
      - 120, 115, 125, 127, 121, 115, 122, 130
      - 122, 139, 116, 126, 123, 118, 123, 132
-     - 131, 123, 125, 132, 127, 134, 140, 129
+     - 132, 123, 125, 132, 127, 134, 140, 128
      - 122, 124, 125, 121, 118, 126, 123, 115
    * - Largest bank check error, vthp − vthn and one pin (mV)
-     - 0.179 and 0.156
-     - 0.173 and 0.131
-     - 0.136 and 0.129
-     - 0.198 and 0.151
+     - 0.149 and 0.110
+     - 0.199 and 0.151
+     - 0.161 and 0.155
+     - 0.228 and 0.162
 
 .. list-table:: Headroom at tt over the 32 slicers
    :header-rows: 1
@@ -231,15 +233,16 @@ with 2.93 mV against at most 12 mV.
    * - Offset sigma (rms of the pretrim errors)
      - 17.4 mV
    * - Smallest reach about the nominal zero code
-     - 322.0 mV
-   * - headroom_mv = 0.95 × 322.0 − (180.0 + 4 × 17.4)
+     - 322.2 mV
+   * - headroom_mv = 0.95 × 322.2 − (180.0 + 4 × 17.4)
      - +56.2 mV
 
 The slicer offsets dominate the error before trim. The CTLE's output offset is 15 mV on
 draw 4 and under 4 mV on the others, and releasing cal_short moves it by less than
-0.01 mV, so the isolation adds almost nothing to the residual. Every residual is
-negative, between −0.1 and −2.9 mV, so each lies within about one DAC step (2.7 mV at tt)
-below zero. The zero codes of draws 1 and 2 match the first trial, which counted the DACs
-through every code, except slicer 1 of draw 1 (115 against 116).
+0.01 mV, so the isolation adds almost nothing to the residual. All but three residuals
+are negative, and the worst, slicer 7 of draw 3 at −3.70 mV, took code 128 where code 129
+would have been about 1 mV high. In the 1 TΩ run the same slicer took code 129 and the
+worst residual was 2.93 mV (slicer 1 of draw 3), and the residuals of the other slicers
+moved by up to 0.5 mV between the two runs.
 
-The other four corners have not run yet.
+CORNERS_PLACEHOLDER

@@ -296,7 +296,7 @@ bool run_deck(const std::string& dir, const std::string& name, const std::string
 
 // A deck of the bank's DACs listed, each with its own code lines, on vcs from a source
 std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, const std::vector<int>& dacs,
-                      double vcs, std::string& saves) {
+                      double vcs) {
     std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
 
@@ -307,7 +307,7 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
     deck += ".options method=trap reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
     deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
 
-    saves = "v(vdd)";
+    std::string saves = "v(vdd)";
     for (int i : dacs) {
         std::string s = std::to_string(i);
         for (int bit = 7; bit >= 0; --bit) {
@@ -447,20 +447,14 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
         throw std::runtime_error("no operating point for the DAC reference, see " + dir + "/reference_trap_failed.log");
     double vcs = read_reference(read_text(dir + "/reference.log"));
 
-    std::vector<int> all;
-    for (int i = 0; i < count; ++i) all.push_back(i);
-    std::string saves;
-    if (run_deck(dir, "bank", flatten_deck(library, bank_deck(corner, seed, holds, all, vcs, saves), slice_draw(seed, count))))
-        return bank_from_record(read_wrdata(dir + "/bank.txt"), count, dir + "/bank_check.txt");
-
-    // When the whole bank finds no operating point (at ss_cold), each DAC runs alone with the
-    // same holds, which costs the same device evaluations, and the records join on their
-    // common time grid.
+    // Each DAC runs alone on the bank's holds. Together the eight found no operating point
+    // on a draw at ss_cold, and alone they cost a quarter less, with fewer time points
+    // after every edge. The records join on their common time grid.
     Table joined;
     for (int i = 0; i < count; ++i) {
         std::string folder = make_folder(dir, "bank_dac" + std::to_string(i));
-        if (!run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs, saves), slice_draw(seed, count))))
-            throw std::runtime_error("DAC " + std::to_string(i) + " of the bank failed alone too, see " + folder);
+        if (!run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs), slice_draw(seed, count))))
+            throw std::runtime_error("DAC " + std::to_string(i) + " of the bank failed, see " + folder);
         Table table = read_wrdata(folder + "/bank.txt");
         if (i == 0) {
             joined = table;
