@@ -19,8 +19,8 @@ codes the logic chose.
    pads on one node, as they are behind the AC caps at DC. Two operating points give the
    CTLE's output offset (vop − von) with cal_short asserted and released, and the output
    common mode.
-2. DAC bank. The reference is solved alone for vcs, and the eight DACs then run on a
-   source at that voltage, each with its own code lines, in one transient of held codes.
+2. DAC bank. The reference is solved alone for vcs, and each of the eight DACs then runs
+   alone on a source at that voltage, through the same transient of held codes.
    Every source instance's current and every bus voltage are read at the base codes, at
    eight spread codes for each DAC and at the check codes. Each DAC's vthp and vthn at
    all 256 codes are built from these currents (see below) and compared with the settled
@@ -28,25 +28,28 @@ codes the logic chose.
 3. Referral. Every slicer with its latch is placed in one deck with its own input and
    threshold sources, and the eight trip points are bisected together at threshold
    differences of −300, −150, 0, +150 and +300 mV about the slicer's own DAC common
-   mode (10 steps each). The threshold table of slicer i is its referral taken at its own
-   DAC's vthp − vthn, so it holds the slicer's own offset.
+   mode. The middle point gets 10 steps (0.47 mV) and the outer ones 8 steps (1.3 and
+   1.6 mV), because only the middle one decides the zero code. The threshold table of
+   slicer i is its referral taken at its own DAC's vthp − vthn, so it holds the slicer's
+   own offset.
 4. Model. ``collevel_model`` runs with ``dac_per_slicer = 1``, the eight tables and
    ``offset_v_i`` set to minus the CTLE's output offset with cal_short asserted, because
    a positive output offset lowers the threshold that the signal sees. The transmitter
    stays live during calibration. The zero codes come from model.txt and the final codes
    from codes.txt. Any state but TRACK at the end fails the bench and names the state
    (for example CAL_FAIL with its cal_fail bits).
-5. Trip points. The same slicer deck bisects each slicer at the exact vthp and vthn of
-   its DAC at three codes (8 steps in a ±30 mV window about the referral's prediction):
-   the zero code the logic found, the nominal zero code and the final operating code. A
-   trip within one step of either end of its window fails the bench.
+5. Trip points. The same slicer deck bisects each slicer at its DAC's vthp and vthn at
+   three codes (7 steps in a ±15 mV window about the referral's prediction, 0.23 mV):
+   the zero code the logic found, the nominal zero code and the final operating code.
+   The pins are those built in step 2, so they lie within the bank's check bound of the
+   transistors' own. A trip within one step of either end of its window fails the bench.
 
 DAC bank from unit currents
 ---------------------------
 
 A DAC steers 63 units of four LSB and two binary cells between its loads. We number the
 units 8r + c by row and column, with column 7 of each row being the fixed source on bus
-r + 1. Unit e is on at a code exactly when e is below the unary count (code / 4), and the
+r + 1. Unit e is on at a code when e is below the unary count (code / 4), and the
 binary cells follow b1 and b0. A unit takes bus r through its a switch when the column
 count exceeds c, and bus r + 1 through its b switch otherwise. Bus k is switched to vthn
 at codes of 32k and above. So at any code we know which switch carries each element and
@@ -91,8 +94,13 @@ Some details matter for the numbers:
   the operating point only converges with abstol raised to 10 pA.
 * The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
   time step too small in the middle of the first large jump.
-* The shunt is 1 TΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain, which
-  made the loads read 0.1 % to 1 % apart from code to code.
+* Each DAC runs alone, and the records are joined on their common time grid. The eight
+  DACs in one deck found no operating point on draw 1 at ss_cold, and alone they took
+  115 s where together they took 150 s, because each transient then restarts only at its
+  own DAC's edges. A transient that stops on a code edge runs again with gear steps.
+* The shunt is 10 GΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain,
+  which made the loads read 0.1 % to 1 % apart from code to code. With 1 TΩ and
+  100 GΩ the operating point failed at ss_cold.
 
 The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
 from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a
@@ -133,12 +141,12 @@ errors and zero code with ``_i_drawN``. The per-draw worst keeps its sign.
 Cost
 ----
 
-Two draws run at once, so at most two ngspice runs share the machine. The DAC bank's
-counter transient dominates. It holds 8 DACs, the reference and 8 slicers in reset (about
-1,230 devices) for 1.15 µs of simulated time. The slicer deck runs 50 bisection
-transients of 211 ps for the referral and 24 for the trip points, each with eight slicers
-and latches. The times below are wall times of the first tt trial, on a machine shared
-with other simulations, with one thread a run.
+Two draws run at once, so at most two ngspice runs share the machine. The DAC bank holds
+the eight DACs (3,864 devices) through 27 held codes in about 230 ns of simulated time,
+after the reference's operating point. The slicer deck runs 42 bisection transients of
+211 ps for the referral and 21 for the trip points, each with eight slicers and latches.
+The times below are wall times of the tt run of 20 December named under Results, with
+one thread a run, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -146,74 +154,95 @@ with other simulations, with one thread a run.
    * - Step
      - Time
    * - DAC bank, nominal devices, one DAC
-     - 2.0 min
+     - 17 s
+   * - Referral, nominal devices, one slicer
+     - 11 s
+   * - Pulse response
+     - 61 s
    * - DAC bank, one draw, eight DACs
-     - 13.5 min
+     - 147 to 160 s, and 303 s on draw 1, whose trapezoidal run stopped at 144 ns and ran again with gear steps
    * - Referral, one draw, eight slicers
-     - 2.8 min
-   * - Front end, one draw
-     - under 1 s
+     - 124 to 134 s
+   * - Trip points, one draw, eight slicers
+     - 63 to 72 s
+   * - Front end and model, one draw
+     - under 2 s
 
-The bench therefore costs about 65 CPU-min a corner, against a budget of 4 to 8. The
-bank must move to the cheaper method that the CPU ledger allows: the unit currents of
-one operating point of the eight DACs, checked against direct operating points at a few
-codes and every major carry. A DC sweep over the codes was no cheaper (about 2.5 s a
-code for the bank).
+That run printed cpu_s = 1,639 (27.3 CPU-min). An earlier tt run of the same method with
+a 1 TΩ shunt, on a less loaded machine, printed 1,009 (16.8 CPU-min), with 105 to 117 s
+for a bank, 78 to 86 s for a referral and 41 to 44 s for the trip points. Before the bank
+was built from unit currents it counted every draw's eight DACs through the 256 codes
+(13.5 min a draw), and the bench cost about 65 CPU-min. The slicer deck keeps its 2 ps
+step limit. A 4 ps limit moved the trip points of draw 1 by up to 15 mV.
 
 Results
 -------
 
-The first tt trial (``signoff sim signoff/collevel.toml trim --corner tt``, schematic)
-was stopped after draws 1 and 2 had measured their front ends, DAC banks and referrals,
-because the referral windows of negative threshold differences were inverted and both
-draws failed. With the windows fixed, the bench's own code was run once more on the DAC
-banks and pulse response recorded in that trial, for draws 1 and 2 only. Every other
-step (front ends, referrals, model, trip points) ran again. Draws 3 and 4 and a complete
-signoff run are still to come, so the worst figures below cover 16 slicers, not 32.
+The tt figures below come from ``signoff sim signoff/collevel.toml trim --corner tt`` on
+20 December at 10:00 (schematic, logic on the model, draws 1 to 4). The row
+trim_residual was met with 3.70 mV against at most 12 mV.
 
-.. list-table:: Trim at tt, draws 1 and 2 (schematic, logic on the model)
+.. list-table:: Trim at tt (schematic, logic on the model)
    :header-rows: 1
 
    * - Figure
      - Draw 1
      - Draw 2
+     - Draw 3
+     - Draw 4
    * - residual_mv (worst slicer)
-     - −2.30 (slicer 2)
-     - −2.00 (slicer 1)
+     - −2.73
+     - −2.84
+     - −3.70
+     - −1.49
    * - pretrim_mv (worst slicer)
-     - 30.67 (slicer 5)
-     - −34.34 (slicer 1)
+     - 31.09
+     - −34.50
+     - −34.17
+     - 30.90
    * - operating_mv (worst slicer)
-     - −2.97 (slicer 2)
-     - −2.86 (slicer 4)
+     - 3.32
+     - −2.85
+     - −2.93
+     - −2.69
    * - CTLE output offset, cal_short asserted and released
      - −1.19 and −1.19
      - −1.03 and −1.03
+     - 3.70 and 3.70
+     - −14.91 and −14.91
    * - Zero codes of slicers 0 to 7
-     - 120, 116, 125, 127, 121, 115, 122, 130
+     - 120, 115, 125, 127, 121, 115, 122, 130
      - 122, 139, 116, 126, 123, 118, 123, 132
+     - 132, 123, 125, 132, 127, 134, 140, 128
+     - 122, 124, 125, 121, 118, 126, 123, 115
+   * - Largest bank check error, vthp − vthn and one pin (mV)
+     - 0.149 and 0.110
+     - 0.199 and 0.151
+     - 0.161 and 0.155
+     - 0.228 and 0.162
 
-.. list-table:: Headroom at tt over the 16 slicers
+.. list-table:: Headroom at tt over the 32 slicers
    :header-rows: 1
 
    * - Quantity
      - Value
    * - Nominal zero code
      - 127
-   * - Outer level L = 3 h(τ), τ = 112 ps
+   * - Outer level L = 3 h(τ)
      - 180.0 mV
    * - Offset sigma (rms of the pretrim errors)
-     - 18.7 mV
+     - 17.4 mV
    * - Smallest reach about the nominal zero code
-     - 323.6 mV
-   * - headroom_mv = 0.95 × 323.6 − (180.0 + 4 × 18.7)
-     - +52.7 mV
+     - 322.2 mV
+   * - headroom_mv = 0.95 × 322.2 − (180.0 + 4 × 17.4)
+     - +56.2 mV
 
-The slicer offsets dominate. The CTLE's output offset is near 1 mV on both draws, and
-releasing cal_short moves it by less than 0.01 mV, so the isolation adds almost nothing
-to the residual. Every residual is negative, between −0.3 and −2.3 mV, so each lies within one DAC step
-(2.7 mV at tt) of zero.
+The slicer offsets dominate the error before trim. The CTLE's output offset is 15 mV on
+draw 4 and under 4 mV on the others, and releasing cal_short moves it by less than
+0.01 mV, so the isolation adds almost nothing to the residual. All but three residuals
+are negative, and the worst, slicer 7 of draw 3 at −3.70 mV, took code 128 where code 129
+would have been about 1 mV high. In the 1 TΩ run the same slicer took code 129 and the
+worst residual was 2.93 mV (slicer 1 of draw 3), and the residuals of the other slicers
+moved by up to 0.5 mV between the two runs.
 
-The resumed run took 395 CPU s for the nominal referral, both draws' referrals, the
-models and the trip points. With the two DAC banks and the pulse, the full bench at tt
-would cost about 65 CPU-min, which is the cost problem described above.
+CORNERS_PLACEHOLDER
