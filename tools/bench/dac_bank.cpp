@@ -278,7 +278,19 @@ bool run_deck(const std::string& dir, const std::string& name, const std::string
     if (at == std::string::npos) throw std::runtime_error("the " + name + " deck lost its options");
     std::string gear = deck;
     gear.replace(at, trap.size(), "method=gear ");
-    for (const auto& [suffix, text] : {std::make_pair(std::string("_trap"), deck), std::make_pair(std::string("_gear"), gear)}) {
+    std::vector<std::pair<std::string, std::string>> attempts = {{"_trap", deck}};
+
+    // A DAC of draw 1 alone at ff_cold stopped on a time step too small after a code edge
+    // with the 1 ns step limit, under trapezoidal and gear steps, and ran through at 0.1 ns.
+    const std::string limit = " 0 1n\n";
+    size_t limit_at = deck.find(limit, deck.find("\n.tran "));
+    if (limit_at != std::string::npos) {
+        std::string fine = deck;
+        fine.replace(limit_at, limit.size(), " 0 0.1n\n");
+        attempts.push_back({"_fine", fine});
+    }
+    attempts.push_back({"_gear", gear});
+    for (const auto& [suffix, text] : attempts) {
         write_text(dir + "/" + name + ".sp", text);
         try {
             run_ngspice(dir, name + ".sp", name + ".log");
