@@ -289,6 +289,16 @@ bool run_deck(const std::string& dir, const std::string& name, const std::string
         fine.replace(limit_at, limit.size(), " 0 0.1n\n");
         attempts.push_back({"_fine", fine});
     }
+
+    // Another DAC of that draw stopped at the same instant with either step limit, and the
+    // default tolerances carried it through. The bank's check then judges the result.
+    const std::string tolerances = "reltol=1e-4 abstol=1e-11 vntol=1e-5 ";
+    size_t tolerances_at = deck.find(tolerances);
+    if (tolerances_at != std::string::npos) {
+        std::string loose = deck;
+        loose.replace(tolerances_at, tolerances.size(), "");
+        attempts.push_back({"_loose", loose});
+    }
     attempts.push_back({"_gear", gear});
     for (const auto& [suffix, text] : attempts) {
         write_text(dir + "/" + name + ".sp", text);
