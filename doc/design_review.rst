@@ -26,16 +26,18 @@ First review of the plan
      - blocks dac_step, dac_monotonic
      - Full scale from a fraction of vdd across a replica of the load resistor, so
        rscale cancels. Finer unary segment (5 bits) and degenerated unit cells.
-     - pending: the dac bench (nominal and draws 1 to 4). The lane's DAC sweep prints
-       the nominal transfer at each corner.
+     - The dac bench on nominal devices and draws 1 to 4 at every corner
+       (``doc/dac.rst``). The shared reference of finding 14 replaced the replica of
+       each DAC.
    * - 2
      - The outer thresholds are counted in the error slicer's DAC scale, so a 5 % gain
        difference between DACs puts hi 13 mV low at ss.
      - breaks the lane at ss
      - Gain calibration in acquisition: each outer slicer measures its own level
        (ACQ_HI, ACQ_LO). Matched devices split into four instances.
-     - The logic bench's case with unequal DAC gains in a phase (``build/model/logic_bench``).
-       Pending: the lane at ss on draw 1.
+     - The logic bench's case with unequal DAC gains in a phase (``build/model/logic_bench``),
+       and the lane on draw 1 at every corner, whose model takes each DAC's own transfer
+       from the draw's unit currents (``doc/lane.rst``).
    * - 3
      - Input, threshold, latch and CTLE pairs give 27 to 31 mV of offset, so the level
        plus four sigma exceeds the DAC's reach.
@@ -82,7 +84,10 @@ First review of the plan
      - breaks the lane on a typical draw
      - Offsets measured the way calibration sees them, through the whole front end on
        the lane's netlist and draw.
-     - pending: mismatch draws and model_agreement.
+     - The lane and model bench on draw 1: the front end's output offset with cal_short
+       asserted and each slicer's referral are measured on the draw's devices, and the
+       lane's model_agreement compares the model with the transistors (``doc/lane.rst``).
+       The trim bench measures the residual on draws 1 to 4 (``doc/trim.rst``).
    * - 9
      - ±160 to 200 mV a pin at the CTLE gates during long outer runs puts the pair in
        triode at ss.
@@ -111,7 +116,9 @@ First review of the plan
      - degrades the 30-minute aim
      - CPU ledger, characterisation by DC sweeps and bisection, faults on short
        benches, cpu_s printed by every command bench.
-     - ``doc/cpu_ledger.rst`` and cpu_s of the lane bench.
+     - ``doc/cpu_ledger.rst`` and cpu_s of every command bench. The trim bench builds
+       each DAC's transfer from the unit currents of a few readings rather than a count
+       through every code (``doc/trim.rst``).
 
 Second review of the plan
 -------------------------
@@ -165,8 +172,8 @@ cases. Each was checked against the design as it stands.
        constant offset sensitivity misses it.
      - the model can pass the ripple row wrongly
      - Characterise V_i(code, VDD) at the operating codes and both ripple extremes.
-     - pending: the model's ripple run is not built yet
-       (``model_ripple_dac_scaling``).
+     - The model bench measures V_i(code, VDD) at VDD and VDD ± 20 mV and runs a second
+       bring-up with a 20 mV, 1 MHz ripple (ripple_errors, ``doc/model_bench.rst``).
 
 Review of the first lane
 ------------------------
@@ -212,8 +219,8 @@ were built.
      - breaks the lane on an adverse draw
      - L between 150 and 200 mV, combined offset σ at most 25 mV.
      - The front end gives L of 154 to 195 mV over the five corners (``bench/pulse.sp``),
-       the offset decks 17.2 mV combined at tt. The trim bench prints each corner's
-       headroom over draws 1 to 4.
+       the offset decks 17.2 mV combined at tt. The trim bench, now in sign-off, prints
+       each corner's headroom over draws 1 to 4 (``doc/trim.rst``).
    * - 17
      - An eye target of 45 mV leaves half the stated threshold margin.
      - degrades margin
@@ -230,8 +237,11 @@ were built.
    * - 19
      - The lane sampled 12 to 15 ps ahead of the transistors' eye centre.
      - degrades margin
-     - The clock is placed from the measured clock-buffer delay and slicer aperture.
-     - The lane prints aperture_ps, clock_delay_ps and eye_centre_offset_ps.
+     - The clock is placed from the measured clock-buffer delay and slicer aperture, and
+       the model takes its instant at the middle of its open span, not at its largest eye.
+     - The lane prints aperture_ps, clock_delay_ps and eye_centre_offset_ps, and
+       ``make test-model`` has lopsided eyes skewed both ways. Open in
+       ``signoff/pending`` (``eye_centre_offset``) until every corner has run.
    * - 20
      - threshold_margin_mv read both phases against phase 0's thresholds.
      - wrong figure

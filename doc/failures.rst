@@ -450,3 +450,17 @@ run draw 1 failed its operating point once more, with the reference's new vcs, w
 draw 2 passed. Each DAC alone with the same holds found its operating point, and the
 eight together took 115 s against 150 s for the whole bank, so every DAC now runs alone
 and the records are joined.
+
+DAC bank transient at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every DAC alone, the model bench at ff_cold still stopped on draw 1. DAC 4 ran into
+a time step too small on its ``top`` node at 74.5 ns, after a code edge, with
+trapezoidal steps at either the 1 ns or a 0.1 ns step limit, and DAC 7 stopped at the
+1 ns limit but ran through at 0.1 ns. The whole bank of eight had stopped the same way
+at 43 to 74 ns on the Sparse solver with 1 GΩ and 10 GΩ shunts, with 100 Ω in every code
+line and with 200 ps code edges, and gear steps stopped earlier than trapezoidal ones.
+A DAC that fails now runs again at the 0.1 ns limit and then with the default tolerances
+(reltol 1e-3, abstol 1 pA, vntol 1 µV) before gear steps, and the bank's check against
+its settled readings judges whichever run completes. In that model bench run (ff_cold
+and ss_cold, 20 December) DAC 4 passed with the default tolerances and DAC 7 at 0.1 ns.
