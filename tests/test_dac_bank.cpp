@@ -188,6 +188,43 @@ int main(int argc, char** argv) {
         check("check: worst pin" + tag, near(error[1], 0.2e-3, 1e-12));
     }
 
+    // records at the holds' read times
+    std::vector<BankHold> read_holds = {{BankRole::low, {0}, 1e-9}, {BankRole::high, {252}, 3e-9},
+                                        {BankRole::check, {255}, 4e-9}};
+    Table transient;
+    transient.names = {"time", "v(vthp0)"};
+    transient.columns = {{0, 2e-9, 4e-9}, {0.5, 0.3, 0.1}};
+    Table sampled = record_at_holds(transient, read_holds);
+    check("holds: transient sampled at each read time",
+          sampled.rows() == 3 && near(sampled.column("v(vthp0)")[0], 0.4, 1e-12) &&
+              near(sampled.column("v(vthp0)")[1], 0.2, 1e-12) && near(sampled.column("v(vthp0)")[2], 0.1, 1e-12));
+    Table early = transient;
+    early.columns = {{0, 1e-9, 2e-9}, {0.5, 0.3, 0.1}};
+    check("holds: a record that ends before a hold fails", throws([&] { record_at_holds(early, read_holds); }));
+
+    auto point = [](double vthp, double vthn) {
+        Table t;
+        t.names = {"vdd", "v(vthp0)", "v(vthn0)"};
+        t.columns = {{0.7}, {vthp}, {vthn}};
+        return t;
+    };
+    std::vector<Table> points = {point(0.50, 0.40), point(0.30, 0.60), point(0.29, 0.61)};
+    Table joined = holds_from_points(points, read_holds);
+    check("holds: points in hold order, scale dropped",
+          joined.names.size() == 3 && joined.names[0] == "time" && near(joined.column("time")[1], 3e-9, 1e-18) &&
+              near(joined.column("v(vthp0)")[1], 0.30, 1e-12) && near(joined.column("v(vthn0)")[2], 0.61, 1e-12));
+    check("holds: a missing point fails", throws([&] { holds_from_points({point(0.5, 0.4), point(0.3, 0.6)}, read_holds); }));
+    Table other = point(0.29, 0.61);
+    other.names[2] = "v(vthn1)";
+    check("holds: a point with other vectors fails",
+          throws([&] { holds_from_points({point(0.5, 0.4), point(0.3, 0.6), other}, read_holds); }));
+    Table two_rows = point(0.29, 0.61);
+    for (auto& column : two_rows.columns) column.push_back(column[0]);
+    check("holds: a point of two rows fails",
+          throws([&] { holds_from_points({point(0.5, 0.4), point(0.3, 0.6), two_rows}, read_holds); }));
+    check("holds: a garbled point fails",
+          throws([&] { holds_from_points({point(0.5, 0.4), point(0.3, 0.6), point(std::nan(""), 0.6)}, read_holds); }));
+
     // vcs from the reference's log
     check("reference: vcs read", near(read_reference(read_text(cases + "reference.log")), 0.387198442472, 1e-12));
     check("reference: missing vcs fails", throws([&] { read_reference("no analysis\n"); }));

@@ -359,7 +359,89 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
     return deck;
 }
 
+// One DAC's settled readings without a transient: an operating point at each hold, with
+// the codes altered in between. Draw 1 at ff_cold has a DAC whose transient stops on a
+// code edge whatever the step limit, tolerances or integration method.
+std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, int dac, double vcs) {
+    std::string s = std::to_string(dac);
+    std::string deck = "* collevel-rx threshold DAC " + s + " at its holds, " + draw_name(seed) + ", at " +
+                       corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    deck += ".options reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
+    deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
+    auto level = [&](size_t k, int bit) { return ((holds[k].codes[dac] >> bit) & 1) * corner.vdd; };
+    for (int bit = 7; bit >= 0; --bit)
+        deck += "Vc" + s + "b" + std::to_string(bit) + " c" + s + "b" + std::to_string(bit) + " 0 " + number(level(0, bit)) + "\n";
+    deck += "Xdac" + s;
+    for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
+    deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+
+    std::string saves = "v(vdd) v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
+    for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
+    for (int e = 0; e < dac_elements; ++e)
+        for (const auto& device : element_devices(dac, e)) saves += " " + device;
+    deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    for (size_t k = 0; k < holds.size(); ++k) {
+        for (int bit = 7; bit >= 0; --bit)
+            if (k > 0 && level(k, bit) != level(k - 1, bit))
+                deck += "alter vc" + s + "b" + std::to_string(bit) + " dc = " + number(level(k, bit)) + "\n";
+        deck += "op\nwrdata hold" + std::to_string(k) + ".txt " + saves + "\n";
+    }
+    deck += "echo analysis_done\n.endc\n.end\n";
+    return deck;
+}
+
 }  // namespace
+
+Table record_at_holds(const Table& record, const std::vector<BankHold>& holds) {
+    const auto& t = record.column("time");
+    Table table;
+    table.names = {"time"};
+    table.columns.push_back({});
+    for (const auto& hold : holds) {
+        if (t.empty() || hold.read < t.front() - 1e-15 || hold.read > t.back() + 1e-15)
+            throw std::runtime_error("the bank's record does not reach " + number(hold.read) + " s");
+        table.columns[0].push_back(hold.read);
+    }
+    for (size_t c = 0; c < record.names.size(); ++c) {
+        if (record.names[c] == "time") continue;
+        table.names.push_back(record.names[c]);
+        std::vector<double> values;
+        for (const auto& hold : holds) values.push_back(sample_at(t, record.columns[c], hold.read));
+        table.columns.push_back(values);
+    }
+    return table;
+}
+
+Table holds_from_points(const std::vector<Table>& points, const std::vector<BankHold>& holds) {
+    if (points.size() != holds.size())
+        throw std::runtime_error("found " + std::to_string(points.size()) + " operating points for " +
+                                 std::to_string(holds.size()) + " holds");
+    Table table;
+    table.names = {"time"};
+    table.columns.push_back({});
+    for (size_t k = 0; k < points.size(); ++k) {
+        const Table& point = points[k];
+        if (point.rows() != 1 || point.names.size() < 2)
+            throw std::runtime_error("operating point " + std::to_string(k) + " of the bank has no single row");
+        if (k == 0)
+            for (size_t c = 1; c < point.names.size(); ++c) {
+                table.names.push_back(point.names[c]);
+                table.columns.push_back({});
+            }
+        if (point.names.size() != table.names.size())
+            throw std::runtime_error("operating point " + std::to_string(k) + " of the bank has other vectors");
+        table.columns[0].push_back(holds[k].read);
+        for (size_t c = 1; c < point.names.size(); ++c) {
+            if (point.names[c] != table.names[c])
+                throw std::runtime_error("operating point " + std::to_string(k) + " of the bank has other vectors");
+            double value = point.columns[c][0];
+            if (!std::isfinite(value)) throw std::runtime_error(point.names[c] + " is not a number at a hold");
+            table.columns[c].push_back(value);
+        }
+    }
+    return table;
+}
 
 std::vector<BankHold> bank_holds(int count) {
     auto all = [&](int code) { return std::vector<int>(count, code); };
@@ -471,13 +553,20 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
 
     // Each DAC runs alone on the bank's holds. Together the eight found no operating point
     // on a draw at ss_cold, and alone they cost a quarter less, with fewer time points
-    // after every edge. The records join on their common time grid.
+    // after every edge. The records join at the holds' read times.
     Table joined;
     for (int i = 0; i < count; ++i) {
         std::string folder = make_folder(dir, "bank_dac" + std::to_string(i));
-        if (!run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs), slice_draw(seed, count))))
-            throw std::runtime_error("DAC " + std::to_string(i) + " of the bank failed, see " + folder);
-        Table table = read_wrdata(folder + "/bank.txt");
+        Table table;
+        if (run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs), slice_draw(seed, count)))) {
+            table = record_at_holds(read_wrdata(folder + "/bank.txt"), holds);
+        } else {
+            write_text(folder + "/holds.sp", flatten_deck(library, hold_deck(corner, seed, holds, i, vcs), slice_draw(seed, count)));
+            run_ngspice(folder, "holds.sp", "holds.log");
+            std::vector<Table> points;
+            for (size_t k = 0; k < holds.size(); ++k) points.push_back(read_wrdata(folder + "/hold" + std::to_string(k) + ".txt"));
+            table = holds_from_points(points, holds);
+        }
         if (i == 0) {
             joined = table;
             continue;

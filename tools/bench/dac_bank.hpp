@@ -114,4 +114,14 @@ std::vector<BankHold> bank_holds(int count);
 // errors go to record_path. Throws when the check fails.
 DacBank bank_from_record(const Table& table, int count, const std::string& record_path);
 
+// A transient record of the bank sampled at the holds' read times, one row a hold.
+// Throws when the record does not reach a hold.
+Table record_at_holds(const Table& record, const std::vector<BankHold>& holds);
+
+// Operating points of the bank, one table of one row a hold, as a record at the holds'
+// read times. The first column of each (the operating point's scale) is dropped. Throws
+// on a missing point, a point of more than one row, other vectors or a value that is not
+// a number.
+Table holds_from_points(const std::vector<Table>& points, const std::vector<BankHold>& holds);
+
 }  // namespace collevel
