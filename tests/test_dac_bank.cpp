@@ -225,6 +225,11 @@ int main(int argc, char** argv) {
     check("holds: a garbled point fails",
           throws([&] { holds_from_points({point(0.5, 0.4), point(0.3, 0.6), point(std::nan(""), 0.6)}, read_holds); }));
 
+    // an operating point's record has one row
+    check("holds: one operating point reads with a minimum of one row",
+          near(read_wrdata(cases + "hold_point.txt", 1).column("v(vthp0)")[0], 0.339542541, 1e-12));
+    check("holds: one row is no transient record", throws([&] { read_wrdata(cases + "hold_point.txt"); }));
+
     // vcs from the reference's log
     check("reference: vcs read", near(read_reference(read_text(cases + "reference.log")), 0.387198442472, 1e-12));
     check("reference: missing vcs fails", throws([&] { read_reference("no analysis\n"); }));

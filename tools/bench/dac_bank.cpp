@@ -564,7 +564,7 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
             write_text(folder + "/holds.sp", flatten_deck(library, hold_deck(corner, seed, holds, i, vcs), slice_draw(seed, count)));
             run_ngspice(folder, "holds.sp", "holds.log");
             std::vector<Table> points;
-            for (size_t k = 0; k < holds.size(); ++k) points.push_back(read_wrdata(folder + "/hold" + std::to_string(k) + ".txt"));
+            for (size_t k = 0; k < holds.size(); ++k) points.push_back(read_wrdata(folder + "/hold" + std::to_string(k) + ".txt", 1));
             table = holds_from_points(points, holds);
         }
         if (i == 0) {

@@ -43,7 +43,7 @@ static double parse_number(const std::string& field, const std::string& where) {
     return value;
 }
 
-Table read_wrdata(const std::string& path) {
+Table read_wrdata(const std::string& path, size_t minimum_rows) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("missing simulation output " + path);
     Table table;
@@ -70,7 +70,7 @@ Table read_wrdata(const std::string& path) {
         for (size_t i = 0; i < items.size(); ++i)
             table.columns[i].push_back(parse_number(items[i], path));
     }
-    if (table.rows() < 2) throw std::runtime_error("no data rows in " + path);
+    if (table.rows() < minimum_rows) throw std::runtime_error("no data rows in " + path);
     return table;
 }
 

@@ -16,8 +16,9 @@ struct Table {
 };
 
 // Reads a file written by `wrdata` with wr_singlescale and wr_vecnames set.
-// Throws on a missing file, a short row or a field that is not a number.
-Table read_wrdata(const std::string& path);
+// Throws on a missing file, a short row, a field that is not a number or fewer rows than
+// minimum_rows (one for an operating point).
+Table read_wrdata(const std::string& path, size_t minimum_rows = 2);
 
 // Reads `name = number` lines from a log; later lines win.
 std::map<std::string, double> read_figures(const std::string& path);
