@@ -461,6 +461,9 @@ trapezoidal steps at either the 1 ns or a 0.1 ns step limit, and DAC 7 stopped a
 at 43 to 74 ns on the Sparse solver with 1 GΩ and 10 GΩ shunts, with 100 Ω in every code
 line and with 200 ps code edges, and gear steps stopped earlier than trapezoidal ones.
 A DAC that fails now runs again at the 0.1 ns limit and then with the default tolerances
-(reltol 1e-3, abstol 1 pA, vntol 1 µV) before gear steps, and the bank's check against
-its settled readings judges whichever run completes. In that model bench run (ff_cold
-and ss_cold, 20 December) DAC 4 passed with the default tolerances and DAC 7 at 0.1 ns.
+(reltol 1e-3, abstol 1 pA, vntol 1 µV) before gear steps. In the next model bench run at
+ff_cold DAC 4 passed with the default tolerances, but DAC 7 stopped at 59 ns in all four
+runs. A DAC whose four runs all fail is now read from an operating point at each hold,
+with its codes altered between them, so it meets no code edge. DAC 7's 27 operating
+points all solved, after gmin or source stepping on the first. The bank's check against
+the settled readings judges the transfer in every case.
