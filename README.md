@@ -105,10 +105,13 @@ standing in for hi and lo, and tracking from word 2,515.
 
 The trim bench (`collevel_bench trim`, `doc/trim.rst`) runs offset calibration on
 mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and measures
-each slicer's threshold at the zero code that rx_logic found. On draws 1 and 2 at tt
-(schematic, logic on the model, one run outside sign-off) the worst residual after trim
-is 2.3 mV against at most 12 mV, and the worst error before trim is 34.3 mV. It is not in
-sign-off yet, because it costs about 65 CPU-min a corner.
+each slicer's threshold at the zero code that rx_logic found. It is in sign-off at every
+corner. Each DAC's transfer is built from the unit currents and bus voltages of a few
+settled readings and checked against direct readings at every row carry, rather than
+counted through all 256 codes. In single runs of 20 December (`signoff sim ... trim`,
+schematic, logic on the model) the worst residual after trim over the 32 slicers is
+3.70 mV at tt, 2.55 mV at ss_hot and 2.81 mV at ss_cold against at most 12 mV, and the
+worst error before trim 34.5, 33.4 and 28.5 mV. The ff corners ran first in the CI run.
 
 Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
 
@@ -177,10 +180,12 @@ Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 | ctle | `bench/ctle.sp` | peaking_db, dc_gain_db, f_peak_ghz, rlm |
 | dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
 | model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s |
+| trim | `collevel_bench trim` | residual_mv, pretrim_mv, operating_mv, offset_sigma_mv, reach_mv, headroom_mv over mismatch draws 1 to 4 |
 | logic | `build/model/logic_bench`, once | failures, cases, reset_unknowns |
 
 A lane run folder holds the pieces that `bench/lane.sp` includes (corner, timing, pattern,
-codes and initial state), and its first lines say how to rerun the deck by hand. Other
+codes, the slice flattened with mismatch draw 1 and the initial state), and its first
+lines say how to rerun the deck by hand. Other
 targets: `make channel` regenerates `bench/channel.sp` from `tools/chgen.cpp`,
 `make plot-channel` draws the channel's loss, `make model` and `make test-model` build and
 test the link model, `make test-logic` lints, synthesises and runs the logic bench, and
