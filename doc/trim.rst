@@ -245,4 +245,56 @@ would have been about 1 mV high. In the 1 TΩ run the same slicer took code 129 
 worst residual was 2.93 mV (slicer 1 of draw 3), and the residuals of the other slicers
 moved by up to 0.5 mV between the two runs.
 
-CORNERS_PLACEHOLDER
+Every corner
+~~~~~~~~~~~~
+
+The clean-clone CI run of 20 December (``bash .ci/run``, started 11:17, schematic, logic
+on the model, draws 1 to 4) ran the bench at every corner on the design as committed,
+with the model's instant at the middle of its open span, which raises L. The tt, ss_hot
+and ss_cold runs gave the figures below. The ff corners were still running when this
+note was written.
+
+.. list-table:: Trim over draws 1 to 4 in the CI run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - residual_mv (limit 12)
+     - 3.70
+     - 2.60
+     - 2.81
+   * - pretrim_mv
+     - 34.50
+     - 33.40
+     - 28.50
+   * - operating_mv
+     - 4.99
+     - 4.09
+     - 8.24
+   * - offset_sigma_mv
+     - 17.5
+     - 16.2
+     - 15.8
+   * - reach_mv
+     - 322.2
+     - 301.0
+     - 283.6
+   * - level_mv (L = 3 h(τ))
+     - 188.3
+     - 197.2
+     - 209.7
+   * - headroom_mv
+     - +47.6
+     - +24.1
+     - −3.4
+   * - cpu_s
+     - 1,449
+     - 1,682
+     - 1,608
+
+At ss_cold the error slicer at L plus four sigma no longer fits 0.95 of the smallest
+reach. L there is 209.7 mV at the new instant, above the 200 mV of the level window, and
+the reach is shortest at ss. Bring-up still reached TRACK on all four draws, so the miss
+is against the four-sigma budget, and it stands in ``signoff/pending``.
