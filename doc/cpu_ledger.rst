@@ -136,3 +136,59 @@ because the bank still takes 110 to 160 s a draw and the slicer deck's 2 ps step
 each of the 63 bisection transients of a draw cost 2 to 3 s. On a 2-core machine the lane alone would take about 85 minutes of
 wall time. The levers left are the DAC's thermometer decode in rx_logic (92
 static transistors a DAC, about 7 CPU-min of each lane run) and a cheaper dac bench.
+
+CI with the lane on draw 1 and the trim bench
+---------------------------------------------
+
+The clean-clone CI run started at 11:17 on 20 December holds the lane and model bench on
+draw 1, the trim bench at every corner and the third fault (the model bench again at
+every corner with the CTLE's degeneration capacitor a decade off). Its trim runs printed
+1,449 (tt), 1,682 (ss_hot) and 1,608 CPU-s (ss_cold). The other figures below come from
+single runs of the same day on the same code or one step older, so the total is an
+estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-min each
+     - CPU-min
+   * - lane on draw 1
+     - 5 corners
+     - about 32 (1,936 CPU-s at tt)
+     - about 160
+   * - dac (nominal and draws 1 to 4), unchanged
+     - 5 corners
+     - 10.5 to 13
+     - about 58
+   * - model on draw 1
+     - 5 corners
+     - 6.5 to 10 (391 to 614 CPU-s)
+     - about 40
+   * - trim (draws 1 to 4)
+     - 5 corners
+     - 24 to 28
+     - about 130
+   * - faults: the model bench at five corners, the ctle deck, the logic bench
+     - 3
+     - 0.1 to 10
+     - about 43
+   * - ctle, logic and unit tests
+     -
+     -
+     - about 4
+   * - Total
+     -
+     -
+     - about 435
+
+This is below the 480 CPU-min that CI must never pass, but far above the 240 it aims at,
+and on a 2-core machine it would take about 3.6 hours, beyond CI's 120-minute hard limit.
+The trim bench is the new cost. Its DAC bank now runs each DAC alone and falls back to
+finer steps and then to an operating point at each hold on the corners where a transient
+stops on a code edge (ff_cold), and its slicer deck keeps the 2 ps step. The levers in
+order of size are the slicer deck's bisections (63 transients a draw), the dac bench's
+counter transient (which the unit-current bank could replace, checked at every major
+carry), the DAC's thermometer decode moved into rx_logic, and the model fault on fewer
+corners if the sign-off tool allows it.
