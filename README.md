@@ -84,16 +84,19 @@ reach is 325.9 mV above and 328.8 mV below the zero code at ss_hot, against at l
 320 mV.
 
 The model bench (`doc/model_bench.rst`) characterises the CTLE's large-signal curve, the
-DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner, and runs
-the Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
-20 mV, 1 MHz supply ripple and 4,000 words of tracking. At tt the thresholds settle within
-one DAC step 1,581 words after calibration ends (limit 4,096), the ripple run counts no
-symbol error, and the margin estimate at 1e-12 is 33.2 mV with 1 mV rms noise and
-0.02 UI rms jitter (model estimate). At ss_cold the figures are 1,587 words, no error and
-4.0 mV, so the stretch margin of 10 mV is missed at ss_cold. At ss_hot, ff_cold and ff_hot the
-settling is 1,563, 1,570 and 1,598 words with no ripple error, and the margin estimate is
-11.1, −209 and 60.1 mV. The large negative estimate at ff_cold comes from the jitter term,
-which takes each sample's own slope at 0.02 UI rms.
+DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner, takes
+each slicer's table and the front end's offset from mismatch draw 1, and runs the
+Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
+20 mV, 1 MHz supply ripple and 4,000 words of tracking. In single runs of 20 December on
+draw 1 (`signoff sim signoff/collevel.toml model`, model on schematic terms) the
+thresholds settle within one DAC step 1,581 (tt), 1,558 (ss_hot), 1,588 (ss_cold), 1,570
+(ff_cold) and 1,575 words (ff_hot) after calibration ends, against at most 4,096, and the
+ripple run counts no symbol error at any corner. The margin estimate at 1e-12 (1 mV rms
+noise and 0.02 UI rms jitter, model estimate) is 3.5, 38.1, 34.1, −149.5 and 33.0 mV, so
+the stretch margin of 10 mV is missed at tt and ff_cold. The sampling instant at the
+middle of the open span costs the tt eye some height against the largest-eye instant,
+and the large negative estimate at ff_cold comes from the jitter term, which takes each
+sample's own slope.
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
