@@ -37,7 +37,7 @@ on every transistor instance of the slice, the PRBS7 pattern sent through the ch
 the package supply, and the codes that the Verilated rx_logic found on the link model with
 draw 1's own DAC tables, slicer referrals and front-end offset at the same corner. The
 lane compares 128 symbols a corner, which proves the data path and the codes but no low
-error rate. A cell that reads "not run" had not finished when this page was written.
+error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
