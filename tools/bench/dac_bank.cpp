@@ -268,10 +268,11 @@ std::string exact(double value) {
     return text;
 }
 
-// Runs a deck with trapezoidal steps and, when that fails in the transient, once more with
-// gear steps. The bank's transient has stopped with a time step too small on a code edge
-// under one method and not the other. Returns false, keeping the logs, when the deck
-// fails, or when its operating point fails, which gear steps do not change.
+// Runs a deck with trapezoidal steps and, when its transient fails, again at a 0.1 ns step
+// limit, with the default tolerances and with gear steps, in that order. The bank's
+// transient has stopped with a time step too small on a code edge under one of these and
+// not another. Returns false, keeping the logs, when every run fails, or at once when the
+// operating point fails, which none of them changes.
 bool run_deck(const std::string& dir, const std::string& name, const std::string& deck) {
     const std::string trap = "method=trap ";
     size_t at = deck.find(trap);
@@ -316,6 +317,23 @@ bool run_deck(const std::string& dir, const std::string& name, const std::string
     return false;
 }
 
+// The DAC's instance on code lines c<dac>b7..b0, and the vectors the bank reads from it
+std::string dac_instance(int dac) {
+    std::string s = std::to_string(dac);
+    std::string line = "Xdac" + s;
+    for (int bit = 7; bit >= 0; --bit) line += " c" + s + "b" + std::to_string(bit);
+    return line + " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+}
+
+std::string dac_saves(int dac) {
+    std::string s = std::to_string(dac);
+    std::string saves = " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
+    for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
+    for (int e = 0; e < dac_elements; ++e)
+        for (const auto& device : element_devices(dac, e)) saves += " " + device;
+    return saves;
+}
+
 // A deck of the bank's DACs listed, each with its own code lines, on vcs from a source
 std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, const std::vector<int>& dacs,
                       double vcs) {
@@ -344,13 +362,8 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
             }
             deck += ")\n";
         }
-        deck += "Xdac" + s;
-        for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
-        deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
-        saves += " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
-        for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
-        for (int e = 0; e < dac_elements; ++e)
-            for (const auto& device : element_devices(i, e)) saves += " " + device;
+        deck += dac_instance(i);
+        saves += dac_saves(i);
     }
     deck += ".save " + saves + "\n";
     deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
@@ -372,14 +385,9 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
     auto level = [&](size_t k, int bit) { return ((holds[k].codes[dac] >> bit) & 1) * corner.vdd; };
     for (int bit = 7; bit >= 0; --bit)
         deck += "Vc" + s + "b" + std::to_string(bit) + " c" + s + "b" + std::to_string(bit) + " 0 " + number(level(0, bit)) + "\n";
-    deck += "Xdac" + s;
-    for (int bit = 7; bit >= 0; --bit) deck += " c" + s + "b" + std::to_string(bit);
-    deck += " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+    deck += dac_instance(dac);
 
-    std::string saves = "v(vdd) v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
-    for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
-    for (int e = 0; e < dac_elements; ++e)
-        for (const auto& device : element_devices(dac, e)) saves += " " + device;
+    std::string saves = "v(vdd)" + dac_saves(dac);
     deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (size_t k = 0; k < holds.size(); ++k) {
         for (int bit = 7; bit >= 0; --bit)

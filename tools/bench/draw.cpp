@@ -103,7 +103,7 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
         }
         sets.push_back(set);
     }
-    auto trips = measure_trips(corner, library, seed, sets, 10, measure.front.output_cm, dir, "referral");
+    auto trips = measure_trips(corner, library, seed, sets, referral_steps[2], measure.front.output_cm, dir, "referral");
     for (int i = 0; i < count; ++i) {
         SlicerReferral referral;
         referral.dac_difference = referral_points;
