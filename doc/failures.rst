@@ -467,3 +467,25 @@ runs. A DAC whose four runs all fail is now read from an operating point at each
 with its codes altered between them, so it meets no code edge. DAC 7's 27 operating
 points all solved, after gmin or source stepping on the first. The bank's check against
 the settled readings judges the transfer in every case.
+
+Kickback left in the pulse response
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse deck sent a +3 and, 1.5 ns later, a −3 symbol through the front end with its
+eight clocked slicers as the load, and took half their difference as the pulse. All
+slicers had a zero threshold, so each decided by the pulse's sign, and the kickback of a
+slicer that decides one way differs from the kickback of one that decides the other. The
+difference kept it as glitches of 1 to 4 mV at every clock edge, 62.5 ps apart, at every
+corner (the ff_cold pulse of the model bench run of 20 December: +4 mV on the main cursor
+at 120 ps and +1.5 to +2 mV at 186, 249, 312 and 375 ps). Where the model's τ scan put
+every cursor on such a glitch, its eye fell from about 88 to 12 mV within 4 ps, so the
+middle of the open span at ff_cold landed on a 49 mV notch while the transistors kept
+85 mV (model agreement 46.4 %), and the h(+T) that the lane prints from the same pulse was
+read on a glitch at ss. The pulse deck now gives its slicers thresholds of ±0.3 V, beyond
+every outer level, half of them each sign, so every slicer decides alike in both windows
+and its kickback cancels; the model adds kickback on its own (``kick_mv``). The deck
+writes the eight latch outputs and stops if any of them moves between the two windows.
+On the same ff_cold deck the largest step from a 9 ps average fell from 1.8 to 0.8 mV
+(the rest is the peak's own curvature), and the model's worst eye over 112 to 132 ps is a
+plateau of 84 to 88 mV with no notch (schematic: the ff_cold pulse deck of that run, once
+with each threshold setting; the lane's figures are in the README).

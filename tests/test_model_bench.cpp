@@ -67,6 +67,31 @@ int main(int argc, char** argv) {
     check("a curve that falls fails", throws([&] { large_signal_curve(input, output); }));
     check("an empty sweep fails", throws([&] { large_signal_curve({}, {}); }));
 
+    // pulse deck: a latch that holds its decision against one that follows the pulse
+    {
+        std::vector<double> time, held, flips;
+        for (int i = 0; i <= 4000; ++i) {
+            double at = i * 1e-12;
+            time.push_back(at);
+            held.push_back(0.7);
+            flips.push_back(at >= 2.1e-9 && at < 2.2e-9 ? 0 : 0.7);  // low 100 ps into the second window
+        }
+        check("latches that hold give no change",
+              near(decision_change(time, {held, held}, 0.5e-9, 2.0e-9, 1.4e-9), 0, 1e-12));
+        check("a latch that follows the pulse gives its swing",
+              near(decision_change(time, {held, flips}, 0.5e-9, 2.0e-9, 1.4e-9), 0.7, 1e-9));
+        check("the same in the other order",
+              near(decision_change(time, {flips, held}, 0.5e-9, 2.0e-9, 1.4e-9), 0.7, 1e-9));
+        check("a flip in the first window counts alike",
+              near(decision_change(time, {flips}, 2.0e-9, 0.5e-9, 1.4e-9), 0.7, 1e-9));
+        check("no outputs fail", throws([&] { decision_change(time, {}, 0.5e-9, 2.0e-9, 1.4e-9); }));
+        check("windows past the waveform fail",
+              throws([&] { decision_change(time, {held}, 0.5e-9, 3.0e-9, 1.4e-9); }));
+        std::vector<double> short_output(held.begin(), held.begin() + 100);
+        check("an output shorter than time fails",
+              throws([&] { decision_change(time, {short_output}, 0.5e-9, 2.0e-9, 1.4e-9); }));
+    }
+
     // DAC step time constant
     step(1, t, y);
     check("rising step gives 650 ps", near(step_time_constant(t, y, 0.5e-9), 650e-12, 3e-12));

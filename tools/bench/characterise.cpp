@@ -70,6 +70,20 @@ void write_timing_piece(const BenchTiming& timing, const std::string& dir) {
 }
 
 
+double decision_change(const std::vector<double>& t, const std::vector<std::vector<double>>& outputs,
+                       double first, double second, double span) {
+    if (outputs.empty()) throw std::runtime_error("no slicer outputs to compare");
+    if (t.empty() || t.front() > first || t.back() < second + span)
+        throw std::runtime_error("the slicer outputs do not cover both pulse windows");
+    double largest = 0;
+    for (const auto& v : outputs) {
+        if (v.size() != t.size()) throw std::runtime_error("a slicer output and time differ in length");
+        for (double at = 0; at <= span; at += 1e-12)
+            largest = std::max(largest, std::fabs(sample_at(t, v, first + at) - sample_at(t, v, second + at)));
+    }
+    return largest;
+}
+
 PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     std::string dir = make_folder(corner.dir, "pulse");
     const double first = 0.5e-9, second = 2.0e-9, stop = 3.5e-9;
@@ -97,16 +111,24 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     deck += "Xctle vip vin vop von vbn_ctle vdd_die 0 ctle\n";
     deck += "Xck0 ckpad ck0 ck0b vdd_die 0 ckbuf\nXck1 cknpad ck1 ck1b vdd_die 0 ckbuf\n";
     deck += "Xdecap vdd_die 0 decap\n";
-    deck += "Vth vth 0 " + number(threshold_cm) + "\n";
+    // Thresholds of 0.3 V, beyond the largest outer level (about 0.2 V at the slicer input),
+    // so every slicer decides alike after the +3 and the -3 symbol and its kickback cancels in
+    // the difference; the model adds kickback on its own. Half the slicers take each sign, so
+    // the kickback stays balanced between vop and von.
+    deck += "Vthh vthh 0 " + number(threshold_cm + 0.5 * pulse_threshold) + "\n";
+    deck += "Vthl vthl 0 " + number(threshold_cm - 0.5 * pulse_threshold) + "\n";
     for (int i = 0; i < slicers; ++i) {
         std::string s = std::to_string(i);
         std::string clock = i < 4 ? "ck0" : "ck1";
-        deck += "Xsl" + s + " vop von vth vth " + clock + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
+        std::string thresholds = i % 4 < 2 ? " vthh vthl " : " vthl vthh ";
+        deck += "Xsl" + s + " vop von" + thresholds + clock + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
         deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch\n";
     }
     deck += ".tran 1p {stop} 0 2p\n";
-    deck += ".control\nrun\nlinearize v(vop) v(von) v(ck0) v(ckpsrc)\nset wr_singlescale\nset wr_vecnames\n"
-            "wrdata pulse.txt v(vop) v(von) v(ck0) v(ckpsrc)\necho analysis_done\n.endc\n.end\n";
+    std::string vectors = "v(vop) v(von) v(ck0) v(ckpsrc)";
+    for (int i = 0; i < slicers; ++i) vectors += " v(t" + std::to_string(i) + ")";
+    deck += ".control\nrun\nlinearize " + vectors + "\nset wr_singlescale\nset wr_vecnames\nwrdata pulse.txt " +
+            vectors + "\necho analysis_done\n.endc\n.end\n";
     write_text(dir + "/pulse.sp", deck);
     run_ngspice(dir, "pulse.sp", "pulse.log");
 
@@ -117,8 +139,16 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     std::vector<double> difference(t.size());
     for (size_t i = 0; i < t.size(); ++i) difference[i] = p[i] - n[i];
 
-    PulseResponse pulse;
     const double span = 1.4e-9;
+    std::vector<std::vector<double>> decisions;
+    for (int i = 0; i < slicers; ++i) decisions.push_back(table.column("v(t" + std::to_string(i) + ")"));
+    double change = decision_change(t, decisions, first, second, span);
+    if (change > 0.5 * corner.vdd)
+        throw std::runtime_error("a slicer in the pulse deck decided by the pulse (its output moved " +
+                                 number(change) + " V between the +3 and the -3 window), so its kickback "
+                                 "would not cancel");
+
+    PulseResponse pulse;
     for (double at = 0; at <= span; at += 1e-12) {
         double up = sample_at(t, difference, first + at);
         double down = sample_at(t, difference, second + at);

@@ -47,6 +47,15 @@ struct PulseResponse {
 
 PulseResponse characterise_pulse(const Corner& corner, double threshold_cm);
 
+// Threshold (vthp - vthn) of the pulse deck's slicers, beyond every outer level
+constexpr double pulse_threshold = 0.3;
+
+// Largest change of any slicer output between the window after `first` and the one after
+// `second`, each `span` long. The pulse deck needs none: a decision that follows the pulse
+// leaves its kickback in the difference.
+double decision_change(const std::vector<double>& t, const std::vector<std::vector<double>>& outputs,
+                       double first, double second, double span);
+
 // Slicer aperture: from the slicer's clock edge at vdd/2 to the input instant it decides
 double characterise_aperture(const Corner& corner, double input_cm, double threshold_cm);
 

@@ -372,34 +372,90 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
     return deck;
 }
 
-// One DAC's settled readings without a transient: an operating point at each hold, with
-// the codes altered in between. Draw 1 at ff_cold has a DAC whose transient stops on a
+// One DAC's settled readings without a transient: an operating point at each listed hold,
+// with the codes altered in between. Draw 1 at ff_cold has a DAC whose transient stops on a
 // code edge whatever the step limit, tolerances or integration method.
-std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, int dac, double vcs) {
+const std::string hold_options = "reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10";
+
+std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, int dac, double vcs,
+                      const std::vector<size_t>& listed, const std::string& options) {
     std::string s = std::to_string(dac);
     std::string deck = "* collevel-rx threshold DAC " + s + " at its holds, " + draw_name(seed) + ", at " +
                        corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
-    deck += ".options reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10\n";
+    deck += ".options " + options + "\n";
     deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
-    auto level = [&](size_t k, int bit) { return ((holds[k].codes[dac] >> bit) & 1) * corner.vdd; };
+    auto level = [&](size_t k, int bit) { return ((holds.at(k).codes[dac] >> bit) & 1) * corner.vdd; };
     for (int bit = 7; bit >= 0; --bit)
-        deck += "Vc" + s + "b" + std::to_string(bit) + " c" + s + "b" + std::to_string(bit) + " 0 " + number(level(0, bit)) + "\n";
+        deck += "Vc" + s + "b" + std::to_string(bit) + " c" + s + "b" + std::to_string(bit) + " 0 " +
+                number(level(listed.at(0), bit)) + "\n";
     deck += dac_instance(dac);
 
     std::string saves = "v(vdd)" + dac_saves(dac);
     deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
-    for (size_t k = 0; k < holds.size(); ++k) {
+    for (size_t n = 0; n < listed.size(); ++n) {
         for (int bit = 7; bit >= 0; --bit)
-            if (k > 0 && level(k, bit) != level(k - 1, bit))
-                deck += "alter vc" + s + "b" + std::to_string(bit) + " dc = " + number(level(k, bit)) + "\n";
-        deck += "op\nwrdata hold" + std::to_string(k) + ".txt " + saves + "\n";
+            if (n > 0 && level(listed[n], bit) != level(listed[n - 1], bit))
+                deck += "alter vc" + s + "b" + std::to_string(bit) + " dc = " + number(level(listed[n], bit)) + "\n";
+        deck += "op\nwrdata hold" + std::to_string(listed[n]) + ".txt " + saves + "\n";
     }
     deck += "echo analysis_done\n.endc\n.end\n";
     return deck;
 }
 
 }  // namespace
+
+// Reads a DAC at every hold from operating points. A hold whose operating point fails in
+// the run over all holds (draw 4 at ff_cold: DAC 3's third hold, a time step too small on
+// its top node after gmin and source stepping) runs again alone on the Sparse solver, which
+// solved that hold. A 1 Gohm shunt solved it too but moved vthn by 4.4 mV, so the shunt
+// stays at 10 Gohm. The bank's check against the settled readings judges every reading.
+static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
+                    const std::vector<BankHold>& holds, int dac, double vcs, const std::string& folder) {
+    auto hold_file = [&](size_t k) { return folder + "/hold" + std::to_string(k) + ".txt"; };
+    std::vector<size_t> missing;
+    for (size_t k = 0; k < holds.size(); ++k) {
+        std::remove(hold_file(k).c_str());
+        missing.push_back(k);
+    }
+    const std::vector<std::pair<std::string, std::string>> attempts = {
+        {"holds", hold_options},
+        {"sparse", "reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e10"}};
+    std::string failures;
+    for (size_t a = 0; a < attempts.size() && !missing.empty(); ++a) {
+        const auto& [name, options] = attempts[a];
+        // The first run takes every hold in one deck; each later one takes a missed hold alone.
+        std::vector<std::vector<size_t>> runs;
+        if (a == 0)
+            runs.push_back(missing);
+        else
+            for (size_t k : missing) runs.push_back({k});
+        for (const auto& listed : runs) {
+            std::string deck = a == 0 ? name : "hold" + std::to_string(listed[0]) + "_" + name;
+            write_text(folder + "/" + deck + ".sp",
+                       flatten_deck(library, hold_deck(corner, seed, holds, dac, vcs, listed, options), slice_draw(seed, count)));
+            try {
+                run_ngspice(folder, deck + ".sp", deck + ".log");
+            } catch (const std::exception& error) {
+                // an operating point that failed writes no hold file, and is tried again below
+                failures += std::string(" ") + error.what() + ";";
+                for (size_t k : listed) std::remove(hold_file(k).c_str());
+            }
+        }
+        std::vector<size_t> still;
+        for (size_t k : missing)
+            if (!std::ifstream(hold_file(k))) still.push_back(k);
+        missing = still;
+    }
+    if (!missing.empty()) {
+        std::string list;
+        for (size_t k : missing) list += " " + std::to_string(k);
+        throw std::runtime_error("DAC " + std::to_string(dac) + " found no operating point at holds" + list + ":" + failures);
+    }
+    std::vector<Table> points;
+    for (size_t k = 0; k < holds.size(); ++k) points.push_back(read_wrdata(hold_file(k), 1));
+    return holds_from_points(points, holds);
+}
 
 Table record_at_holds(const Table& record, const std::vector<BankHold>& holds) {
     const auto& t = record.column("time");
@@ -569,11 +625,7 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
         if (run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs), slice_draw(seed, count)))) {
             table = record_at_holds(read_wrdata(folder + "/bank.txt"), holds);
         } else {
-            write_text(folder + "/holds.sp", flatten_deck(library, hold_deck(corner, seed, holds, i, vcs), slice_draw(seed, count)));
-            run_ngspice(folder, "holds.sp", "holds.log");
-            std::vector<Table> points;
-            for (size_t k = 0; k < holds.size(); ++k) points.push_back(read_wrdata(folder + "/hold" + std::to_string(k) + ".txt", 1));
-            table = holds_from_points(points, holds);
+            table = read_at_holds(corner, library, seed, count, holds, i, vcs, folder);
         }
         if (i == 0) {
             joined = table;
