@@ -114,9 +114,13 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     // Thresholds of 0.3 V, beyond the largest outer level (about 0.2 V at the slicer input),
     // so every slicer decides alike after the +3 and the -3 symbol and its kickback cancels in
     // the difference; the model adds kickback on its own. Half the slicers take each sign, so
-    // the kickback stays balanced between vop and von.
-    deck += "Vthh vthh 0 " + number(threshold_cm + 0.5 * pulse_threshold) + "\n";
-    deck += "Vthl vthl 0 " + number(threshold_cm - 0.5 * pulse_threshold) + "\n";
+    // the kickback stays balanced between vop and von. The thresholds part only after the
+    // operating point: with them apart from the start it failed at tt and ss_cold.
+    auto parting = [&](double sign) {
+        return "PWL(0 " + number(threshold_cm) + " 0.05n " + number(threshold_cm) + " 0.15n " +
+               number(threshold_cm + sign * 0.5 * pulse_threshold) + ")";
+    };
+    deck += "Vthh vthh 0 " + parting(1) + "\nVthl vthl 0 " + parting(-1) + "\n";
     for (int i = 0; i < slicers; ++i) {
         std::string s = std::to_string(i);
         std::string clock = i < 4 ? "ck0" : "ck1";
