@@ -19,8 +19,9 @@ Lpkg vsup vpkg 0.4n
 Rpkg vpkg vdd_die 0.1
 
 * transmitter, 800 mV open-circuit outer swing, a +3 at 500 ps and a -3 at 2000 ps
-* The two pulses are 12 clock periods apart, so kickback and common mode cancel in the
-* difference, as in the lane's own pulse measurement.
+* The two pulses are 12 clock periods apart, so common mode and clock feedthrough cancel in
+* the difference, as in the lane's own pulse measurement; the slicers' thresholds below
+* keep their kickback alike in both.
 Vtxp txp 0 pwl(0 0 500p 0 515p 0.4 562.5p 0.4 577.5p 0 2000p 0 2015p -0.4 2062.5p -0.4 2077.5p 0)
 Vtxn txn 0 pwl(0 0 500p 0 515p -0.4 562.5p -0.4 577.5p 0 2000p 0 2015p 0.4 2062.5p 0.4 2077.5p 0)
 Rtxp txp txop 50
@@ -68,19 +69,21 @@ Cwck1 ck1 0 {wire*wirescale}
 Cwck1b ck1b 0 {wire*wirescale}
 
 * slicers at the DAC's midscale common mode
-* The threshold pair is 1 mV apart so that the operating point does not leave every
-* slicer and latch balanced, which made the tt transient start with 35 fs steps.
-* The +3 and -3 pulses cancel the offset it adds.
-Vthp vthp 0 0.5005
-Vthn vthn 0 0.4995
-Xsl0 vop von vthp vthn ck0 sp0 sn0 vdd_die 0 slicer
-Xsl1 vop von vthp vthn ck0 sp1 sn1 vdd_die 0 slicer
-Xsl2 vop von vthp vthn ck0 sp2 sn2 vdd_die 0 slicer
-Xsl3 vop von vthp vthn ck0 sp3 sn3 vdd_die 0 slicer
-Xsl4 vop von vthp vthn ck1 sp4 sn4 vdd_die 0 slicer
-Xsl5 vop von vthp vthn ck1 sp5 sn5 vdd_die 0 slicer
-Xsl6 vop von vthp vthn ck1 sp6 sn6 vdd_die 0 slicer
-Xsl7 vop von vthp vthn ck1 sp7 sn7 vdd_die 0 slicer
+* The threshold pairs start 1 mV apart so that the operating point does not leave every
+* slicer and latch balanced, which made the tt transient start with 35 fs steps. Between
+* 0.05 and 0.15 ns they part to +-0.3 V, beyond every outer level, half of the slicers
+* each sign: no decision then follows the pulse, so the kickback of the +3 and the -3
+* pulse is the same and cancels in their difference.
+Vthh vthh 0 PWL(0 0.5005 0.05n 0.5005 0.15n 0.65)
+Vthl vthl 0 PWL(0 0.4995 0.05n 0.4995 0.15n 0.35)
+Xsl0 vop von vthh vthl ck0 sp0 sn0 vdd_die 0 slicer
+Xsl1 vop von vthh vthl ck0 sp1 sn1 vdd_die 0 slicer
+Xsl2 vop von vthl vthh ck0 sp2 sn2 vdd_die 0 slicer
+Xsl3 vop von vthl vthh ck0 sp3 sn3 vdd_die 0 slicer
+Xsl4 vop von vthh vthl ck1 sp4 sn4 vdd_die 0 slicer
+Xsl5 vop von vthh vthl ck1 sp5 sn5 vdd_die 0 slicer
+Xsl6 vop von vthl vthh ck1 sp6 sn6 vdd_die 0 slicer
+Xsl7 vop von vthl vthh ck1 sp7 sn7 vdd_die 0 slicer
 Xsr0 sn0 sp0 t0 tb0 vdd_die 0 srlatch
 Xsr1 sn1 sp1 t1 tb1 vdd_die 0 srlatch
 Xsr2 sn2 sp2 t2 tb2 vdd_die 0 srlatch

@@ -192,3 +192,14 @@ order of size are the slicer deck's bisections (63 transients a draw), the dac b
 counter transient (which the unit-current bank could replace, checked at every major
 carry), the DAC's thermometer decode moved into rx_logic, and the model fault on fewer
 corners if the sign-off tool allows it.
+
+Single runs with the pulse free of kickback
+-------------------------------------------
+
+The single runs of 20 December afternoon that the README quotes (schematic, one ngspice
+thread each, on a machine running seven or eight of them at once) printed: lane 1,918 to
+2,219 CPU-s a corner (about 168 CPU-min for five), trim 1,239 to 1,428 CPU-s at tt,
+ss_hot, ss_cold and ff_hot (ff_cold not kept, with one DAC read from operating points),
+model 365 to 599 CPU-s. The total for CI therefore stays near the 435 CPU-min estimate
+above; the clean-clone CI run on this code had not been read back when this was written.
+Nothing was done to the levers listed above.

@@ -480,12 +480,29 @@ corner (the ff_cold pulse of the model bench run of 20 December: +4 mV on the ma
 at 120 ps and +1.5 to +2 mV at 186, 249, 312 and 375 ps). Where the model's τ scan put
 every cursor on such a glitch, its eye fell from about 88 to 12 mV within 4 ps, so the
 middle of the open span at ff_cold landed on a 49 mV notch while the transistors kept
-85 mV (model agreement 46.4 %), and the h(+T) that the lane prints from the same pulse was
-read on a glitch at ss. The pulse deck now gives its slicers thresholds of ±0.3 V, beyond
+85 mV (model agreement 46.4 %). The h(+T) near −0.1 h(0) at ss is not such a glitch:
+the clean ss_hot pulse gives −0.106 at the same instant. The pulse deck now gives its slicers thresholds of ±0.3 V, beyond
 every outer level, half of them each sign, so every slicer decides alike in both windows
 and its kickback cancels; the model adds kickback on its own (``kick_mv``). The deck
 writes the eight latch outputs and stops if any of them moves between the two windows.
 On the same ff_cold deck the largest step from a 9 ps average fell from 1.8 to 0.8 mV
 (the rest is the peak's own curvature), and the model's worst eye over 112 to 132 ps is a
 plateau of 84 to 88 mV with no notch (schematic: the ff_cold pulse deck of that run, once
-with each threshold setting; the lane's figures are in the README).
+with each threshold setting; the lane's figures are in the README). With the thresholds
+apart from the start, the deck's operating point then failed at tt and ss_cold (a time
+step too small at ``vpkg`` after gmin and source stepping), so the thresholds now part
+between 0.05 and 0.15 ns, after the operating point and before the first symbol at
+0.5 ns. At ff_cold the two versions give pulses within 0.01 mV of each other.
+
+A DAC hold with no operating point at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of 20 December the trim bench failed at ff_cold. On draw 4,
+DAC 3's transient stopped on a code edge in all four of its runs, and in the run of an
+operating point at each hold the third hold found none (time step too small on the DAC's
+``top`` node after gmin stepping, source stepping and the transient operating point,
+under KLU). That hold alone solved on the Sparse solver, and with a 1 GΩ shunt on
+either solver, but the 1 GΩ shunt moved vthn by 4.4 mV against the 10 GΩ of every other
+reading. A hold whose operating point fails now runs again alone on the Sparse solver
+with the same 10 GΩ shunt; a hold that fails there too stops the bench with the holds'
+numbers.

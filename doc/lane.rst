@@ -21,7 +21,11 @@ How the lane is built
    draw 1 as in the trim bench, in the run's ``trim_draw1`` folder. Slicer i's
    table gives its threshold at the slicer input against code, offset included.
 2. Pulse and aperture. These decks stay on nominal devices. Their threshold common mode
-   is the mean of the eight DACs' (vthp + vthn) / 2 at code 128 on the draw.
+   is the mean of the eight DACs' (vthp + vthn) / 2 at code 128 on the draw. In the pulse
+   deck the slicers' thresholds part to ±0.3 V after the operating point, half of them
+   each sign, so no decision follows the pulse and the kickback cancels in the
+   difference of the +3 and −3 responses; the deck stops if a latch output moves
+   between the two windows.
 3. Model. ``collevel_model`` runs with the eight tables and ``offset_v_i`` set to minus
    the front end's offset with cal_short asserted. It gives the zero codes, the final
    codes and the sampling instant τ. A bring-up that ends anywhere but TRACK fails the

@@ -352,6 +352,73 @@ at ss_cold and from 66 to 20 mV at ss_hot, because the old instant put the worst
 steep slopes. At tt it stays near 60 mV (58 and 61 mV), so the smaller eye costs the
 margin, and at ff_hot it grows from 21 to 51 mV for a move of only 1 ps.
 
+Pulse without kickback
+----------------------
+
+The model's notch at ff_cold came from the pulse deck, not from the model: the deck's
+slicers decided by the pulse's sign, so their kickback stayed in the pulse as glitches at
+every clock edge (``doc/failures.rst``, "Kickback left in the pulse response"). With the
+deck's thresholds beyond every outer level the bench gave the figures below (model on
+schematic terms, draw 1, single runs of ``signoff sim signoff/collevel.toml model`` on
+20 December: ff_cold on commit 8c14a8c, the other corners on 34a4663, which differ only
+in when the pulse deck's thresholds part; at ff_cold the two pulses agree within
+0.01 mV). The margin estimate uses 1 mV rms noise and 0.02 UI rms jitter on each sample's
+own slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - tau_ps
+     - 124
+     - 126
+     - 126
+     - 122
+     - 122
+   * - settle_words
+     - 1,581
+     - 1,589
+     - 1,587
+     - 1,635
+     - 1,575
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate)
+     - 47.89
+     - 36.32
+     - 28.64
+     - 67.26
+     - 57.87
+   * - eye_mid_mv
+     - 73.10
+     - 58.75
+     - 59.18
+     - 91.83
+     - 82.31
+   * - cpu_s
+     - 365
+     - 471
+     - 443
+     - 599
+     - 410
+
+The stretch margin of 10 mV is now met at every corner; with the glitched pulse it had
+been 3.5 mV at tt and −149.8 mV at ff_cold. On the same ff_cold inputs the worst eye over
+112 to 132 ps is a plateau of 84 to 88 mV where it had a 12 mV notch at 124 ps.
+
+The ``degeneration_capacitor_decade`` fault below is still caught on the clean pulse: its
+patched copy of commit 34a4663 gave 330 ripple errors at ss_cold (single run of 20
+December).
+
 Faults
 ------
 

@@ -298,3 +298,81 @@ At ss_cold the error slicer at L plus four sigma no longer fits 0.95 of the smal
 reach. L there is 209.7 mV at the new instant, above the 200 mV of the level window, and
 the reach is shortest at ss. Bring-up still reached TRACK on all four draws, so the miss
 is against the four-sigma budget, and it stands in ``signoff/pending``.
+
+Pulse without kickback
+----------------------
+
+The pulse that the model takes L and τ from had kept the slicers' kickback as glitches at
+every clock edge (``doc/failures.rst``). With the pulse deck's thresholds beyond every
+outer level, single runs of 20 December (``signoff sim signoff/collevel.toml trim``,
+schematic, logic on the model, draws 1 to 4) gave the figures below: ff_cold on commit
+8c14a8c, the other corners on 34a4663 (the two differ only in when the pulse deck's
+thresholds part). The ff_cold run is also the first on record to pass there: draw 4's
+DAC 3 needed the hold that found no operating point under KLU to run again on the Sparse
+solver (``doc/failures.rst``, "A DAC hold with no operating point at ff_cold"). Its
+cpu_s was not kept.
+
+.. list-table:: Trim over draws 1 to 4, pulse free of kickback
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - residual_mv (limit 12)
+     - 3.70
+     - 2.60
+     - 2.81
+     - 3.04
+     - 5.22
+   * - pretrim_mv
+     - 34.50
+     - 33.40
+     - 28.50
+     - 35.62
+     - 40.73
+   * - operating_mv
+     - 3.27
+     - 3.74
+     - 6.77
+     - —
+     - 3.98
+   * - offset_sigma_mv
+     - 17.5
+     - 16.2
+     - 15.8
+     - 18.2
+     - 20.2
+   * - reach_mv
+     - 322.2
+     - 301.0
+     - 283.6
+     - 351.5
+     - 373.8
+   * - level_mv (L = 3 h(τ))
+     - 183.4
+     - 197.5
+     - 206.8
+     - 165.7
+     - 148.8
+   * - headroom_mv
+     - +52.6
+     - +23.7
+     - −0.6
+     - +95.6
+     - +125.7
+   * - cpu_s
+     - 1,239
+     - 1,426
+     - 1,428
+     - not kept
+     - 1,266
+
+The residuals are those of the CI run to within 0.01 mV at tt, ss_hot, ss_cold and ff_hot.
+L fell by 4.9 mV at tt and 2.9 mV at ss_cold and rose by 0.3 mV at ss_hot, and the
+headroom at ss_cold rose from −3.4 to −0.6 mV: the error slicer at L plus four sigma still
+misses 0.95 of the smallest reach there by 0.6 mV. L also leaves the 150 to 200 mV window
+at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both stand in ``signoff/pending``. The
+ff_cold run's operating_mv was not kept.

@@ -30,36 +30,49 @@ package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-The lane figures below come from the clean-clone CI run of 20 December (`bash .ci/run`,
-started 11:17, the design as committed then), one lane run a corner. Every lane figure is
-from the schematic (transistors with the estimated 0.15 fF wire loads) with mismatch draw 1
-on every transistor instance of the slice, the PRBS7 pattern sent through the channel and
-the package supply, and the codes that the Verilated rx_logic found on the link model with
-draw 1's own DAC tables, slicer referrals and front-end offset at the same corner. The
-lane compares 128 symbols a corner, which proves the data path and the codes but no low
-error rate.
+The lane figures below come from single lane runs of 20 December (`signoff sim
+signoff/collevel.toml lane`, one run a corner): tt and ss_cold on commit 34a4663, ss_hot,
+ff_cold and ff_hot on 8c14a8c. The two commits differ only in when the pulse deck's
+slicer thresholds part, which moved the ff_cold pulse by at most 0.01 mV. Every lane
+figure is from the schematic (transistors with the estimated 0.15 fF wire loads) with
+mismatch draw 1 on every transistor instance of the slice, the PRBS7 pattern sent through
+the channel and the package supply, and the codes that the Verilated rx_logic found on the
+link model with draw 1's own DAC tables, slicer referrals and front-end offset at the same
+corner. The lane compares 128 symbols a corner, which proves the data path and the codes
+but no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 77.1 | 59.8 | 63.0 | 84.7 | 78.2 | at least 30 at ss |
+| worst eye at the slicer input (mV) | 77.1 | 59.0 | 60.6 | 84.7 | 78.6 | at least 30 at ss |
 | eye width (UI) | 0.67 | 0.58 | 0.59 | 0.72 | 0.72 | at least 0.30 at ss |
-| smallest threshold margin, each phase against its own thresholds (mV) | 32.9 | 26.4 | 24.3 | 36.1 | 32.4 | printed |
+| smallest threshold margin, each phase against its own thresholds (mV) | 33.0 | 25.9 | 23.0 | 38.9 | 35.5 | printed |
 | on-die supply noise (mVpp) | 2.1 | 1.7 | 1.9 | 2.6 | 2.5 | at most 40 at ss |
 | energy (pJ/bit) | 0.043 | 0.036 | 0.031 | 0.058 | 0.065 | at most 0.6 at tt |
-| h(−T)/h(0), h(+T)/h(0) at the sampling instant | -0.005, -0.078 | -0.001, -0.101 | -0.001, -0.098 | -0.005, +0.014 | -0.006, -0.006 | at most 0.08 in size (design target) |
-| level ratio at the slicer input | 0.978 | 0.980 | 0.972 | 0.976 | 0.976 |  |
-| model's middle eye against the transistors (%) | 12.6 | 5.7 | 7.8 | 46.4 | 0.8 | at most 20 |
-| transistors' eye centre after the sampling instant (ps) | -1.4 | 0.6 | 2.1 | -1.1 | -0.8 | at most 3 in size (design target) |
-| din valid before / after clk2g at the demux pins (ps) | 103 / 95 | 97 / 103 | 99 / 100 | 106 / 90 | 105 / 93 |  |
-| zero codes of slicers 0 to 7 | 120 115 125 127 121 115 122 130 | 121 117 125 127 120 115 122 131 | 120 115 124 128 118 116 123 131 | 122 117 124 126 123 116 123 131 | 122 117 126 125 124 115 122 130 |  |
-| loop codes lo / mid / hi / err, phase 0 | 75 / 115 / 173 / 200 | 70 / 117 / 177 / 208 | 61 / 115 / 185 / 222 | 83 / 117 / 163 / 185 | 90 / 117 / 158 / 174 |  |
-| lane cpu_s | 2276 | 2305 | 2335 | 2386 | 2184 |  |
+| h(−T)/h(0), h(+T)/h(0) at the sampling instant | -0.001, -0.087 | -0.001, -0.106 | -0.001, -0.110 | -0.001, -0.019 | -0.001, -0.015 | at most 0.08 in size (design target) |
+| level ratio at the slicer input | 0.978 | 0.981 | 0.973 | 0.976 | 0.976 |  |
+| model's middle eye against the transistors (%) | 6.3 | 7.4 | 12.3 | 0.8 | 0.03 | at most 20 |
+| transistors' eye centre after the sampling instant (ps) | -1.4 | -0.3 | 0.1 | -1.1 | -1.8 | at most 3 in size (design target) |
+| din valid before / after clk2g at the demux pins (ps) | 103 / 94 | 97 / 103 | 99 / 100 | 106 / 90 | 105 / 93 |  |
+| zero codes of slicers 0 to 7 | 120 115 125 127 121 115 122 130 | 121 117 125 127 120 115 122 131 | 120 115 124 128 118 116 122 131 | 122 117 124 126 123 116 123 131 | 122 117 126 125 124 115 122 130 |  |
+| loop codes lo / mid / hi / err, phase 0 | 75 / 115 / 172 / 198 | 70 / 117 / 177 / 208 | 61 / 115 / 184 / 221 | 83 / 117 / 163 / 184 | 92 / 117 / 156 / 173 |  |
+| lane cpu_s | 1980 | 2035 | 1960 | 2219 | 1918 |  |
+
+The pulse that the lane hands to the model is now free of the slicers' kickback. Its
+deck's slicers used to decide by the pulse's sign, which left glitches at every clock
+edge; at ff_cold the model's instant landed in the notch they made, and the model's eye
+was 46.4 % below the transistors' in the CI run of 20 December. The deck's slicers now
+have thresholds beyond every outer level (`doc/failures.rst`). The h(+T) figures at tt
+and ss are the front end's own over-equalisation at the eye centre, not glitches: they
+miss the 0.08 target and stand in `signoff/pending`.
 
 The front end was retuned after the first lane, which had over-equalised (h(+T) near
 −0.2 h(0)) and left 30.1 mV and 0.27 UI at ss_cold. The termination's shelf now taps a
 third of the low-frequency swing, and the CTLE has resistive tails, so the outer level L
-stays between 154 and 195 mV at the five corners (`bench/pulse.sp`, schematic). The CTLE
+stayed between 154 and 195 mV at the five corners at the instant of that time
+(`bench/pulse.sp`, schematic). At the eye centre, where the lane now samples, the trim
+bench puts L at 148.8 (ff_hot) to 206.8 mV (ss_cold), outside the window at those two
+corners (`signoff/pending`). The CTLE
 peaks 8.1 dB (ss_hot) and 8.2 dB (ss_cold) at 8 GHz over its DC gain with eight slicers
 as its load (`bench/ctle.sp`, schematic), against at least 6 dB, and its level ratio is
 0.98 at both ss corners. The input-referred offset is 6.8 mV σ for the CTLE and 15.8 mV σ
@@ -68,13 +81,13 @@ for the slicer (`bench/ctle_offset.sp` and `bench/slicer_offset.sp`, 20 draws ea
 (`doc/decap.rst`).
 
 The transistors' eye centre, the middle of the phases over which every eye is open, now
-sits within 2.1 ps of the sampling instant at every corner in the CI run (−1.4 ps at tt,
-0.6 at ss_hot, 2.1 at ss_cold, −1.1 at ff_cold and −0.8 at ff_hot), against at most 3 ps.
+sits within 1.9 ps of the sampling instant at every corner in the runs above (−1.4 ps at
+tt, −0.3 at ss_hot, 0.1 at ss_cold, −1.1 at ff_cold and −1.8 at ff_hot), against at most 3 ps.
 The clock is placed from the measured clock-buffer delay and slicer aperture, and the
 model takes its instant at the middle of its own open span rather than at its largest
 worst eye, which had left the centre 10 to 12 ps after the instant at tt and ss
 (`doc/model_bench.rst`). The middle of the span gives up some height, so the worst eye at
-ss is now 59.8 mV (ss_hot) and 63.0 mV (ss_cold).
+ss is now 59.0 mV (ss_hot) and 60.6 mV (ss_cold).
 
 The threshold DAC was redesigned with 63 unary units of four one-LSB instances, two
 binary cells, and one full-scale reference shared by the eight DACs (`doc/dac.rst`). The
@@ -89,15 +102,14 @@ DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner
 each slicer's table and the front end's offset from mismatch draw 1, and runs the
 Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
 20 mV, 1 MHz supply ripple and 4,000 words of tracking. In single runs of 20 December on
-draw 1 (`signoff sim signoff/collevel.toml model`, model on schematic terms) the
-thresholds settle within one DAC step 1,581 (tt), 1,558 (ss_hot), 1,588 (ss_cold), 1,570
-(ff_cold) and 1,575 words (ff_hot) after calibration ends, against at most 4,096, and the
-ripple run counts no symbol error at any corner. The margin estimate at 1e-12 (1 mV rms
-noise and 0.02 UI rms jitter, model estimate) is 3.5, 38.1, 34.1, −149.5 and 33.0 mV, so
-the stretch margin of 10 mV is missed at tt and ff_cold. The sampling instant at the
-middle of the open span costs the tt eye some height against the largest-eye instant,
-and the large negative estimate at ff_cold comes from the jitter term, which takes each
-sample's own slope.
+draw 1 (`signoff sim signoff/collevel.toml model`, model on schematic terms, ff_cold on
+commit 8c14a8c and the other corners on 34a4663) the thresholds settle within one DAC step
+1,581 (tt), 1,589 (ss_hot), 1,587 (ss_cold), 1,635 (ff_cold) and 1,575 words (ff_hot)
+after calibration ends, against at most 4,096, and the ripple run counts no symbol error
+at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
+estimate) is 47.9, 36.3, 28.6, 67.3 and 57.9 mV, so the stretch margin of 10 mV is met at
+every corner; with the kickback glitches still in the pulse it had been 3.5 mV at tt and
+−149.5 mV at ff_cold (`doc/model_bench.rst`).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
@@ -105,7 +117,7 @@ sampling instant of the tt lane run above and `training_tt.png` the codes during
 model's bring-up at tt in the same run (`make plot-eye plot-trace` on its run folder). The
 training plot shows both calibration passes (hi parked at 255 while lo searches, then lo
 parked while hi searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer
-standing in for hi and lo, and tracking from word 2,515.
+standing in for hi and lo, the check from word 2,515 and tracking from word 2,523.
 
 The trim bench (`collevel_bench trim`, `doc/trim.rst`) runs offset calibration on
 mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and measures
@@ -113,9 +125,12 @@ each slicer's threshold at the zero code that rx_logic found. It is in sign-off 
 corner. Each DAC's transfer is built from the unit currents and bus voltages of a few
 settled readings and checked against direct readings at every row carry, rather than
 counted through all 256 codes. In single runs of 20 December (`signoff sim ... trim`,
-schematic, logic on the model) the worst residual after trim over the 32 slicers is
-3.70 mV at tt, 2.55 mV at ss_hot and 2.81 mV at ss_cold against at most 12 mV, and the
-worst error before trim 34.5, 33.4 and 28.5 mV. The ff corners ran first in the CI run.
+schematic, logic on the model, ff_cold on commit 8c14a8c and the other corners on
+34a4663) the worst residual after trim over the 32 slicers is 3.70 mV at tt, 2.60 mV at
+ss_hot, 2.81 mV at ss_cold, 3.04 mV at ff_cold and 5.22 mV at ff_hot against at most
+12 mV, and the worst error before trim 34.5, 33.4, 28.5, 35.6 and 40.7 mV. The error
+slicer at L plus four sigma fits 0.95 of the DAC's reach with +52.6, +23.7, −0.6, +95.6
+and +125.7 mV to spare, so it misses by 0.6 mV at ss_cold (`doc/trim.rst`).
 
 Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
 
