@@ -193,13 +193,51 @@ counter transient (which the unit-current bank could replace, checked at every m
 carry), the DAC's thermometer decode moved into rx_logic, and the model fault on fewer
 corners if the sign-off tool allows it.
 
-Single runs with the pulse free of kickback
--------------------------------------------
+CI with the pulse free of kickback
+---------------------------------
 
-The single runs of 20 December afternoon that the README quotes (schematic, one ngspice
-thread each, on a machine running seven or eight of them at once) printed: lane 1,918 to
-2,219 CPU-s a corner (about 168 CPU-min for five), trim 1,239 to 1,428 CPU-s at tt,
-ss_hot, ss_cold and ff_hot (ff_cold not kept, with one DAC read from operating points),
-model 365 to 599 CPU-s. The total for CI therefore stays near the 435 CPU-min estimate
-above; the clean-clone CI run on this code had not been read back when this was written.
-Nothing was done to the levers listed above.
+The clean-clone CI run started at 15:27 on 20 December (``bash .ci/run`` on commit
+fc187a2, nothing beside the clone, an empty HOME) ended with exit code 0 and SIGNOFF OPEN
+after 79 minutes of wall time on 8 cores. Its command benches printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-s each
+     - CPU-min
+   * - lane on draw 1
+     - 5 corners
+     - 1,905 to 2,118
+     - 165.3
+   * - trim (draws 1 to 4)
+     - 5 corners
+     - 1,242 to 1,874 (ff_cold, where one DAC was read from operating points)
+     - 121.1
+   * - dac (nominal and draws 1 to 4)
+     - 5 corners
+     - 613 to 908
+     - 58.3
+   * - model on draw 1
+     - 5 corners
+     - 388 to 492
+     - 36.1
+   * - faults: the model bench at five corners with the degeneration fault, the ctle deck,
+       the logic bench
+     - 3
+     - 382 to 556 for each model run
+     - about 38
+   * - ctle, logic and unit tests
+     -
+     -
+     - about 4
+   * - Total
+     -
+     -
+     - about 423
+
+This is under the 480 CPU-min that CI must never pass and far over the 240 it aims at. On
+a 2-core machine it would take about 3.5 hours, beyond CI's 120-minute hard limit; that
+stays written down here until the levers above are pulled. Nothing was done to them in
+this round.

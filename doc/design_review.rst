@@ -235,17 +235,18 @@ were built.
        corners at the instant of that time, peaking 8.1 dB at ss (``bench/ctle.sp``). The
        lane prints h_pre_ratio and h_post_ratio from its own pulse, now without the
        slicers' kickback. At the eye centre, where the lane now samples, h(+T)/h(0) is
-       −0.087 at tt, −0.106 at ss_hot and −0.110 at ss_cold (single lane runs of 20
-       December, schematic, draw 1), which misses the 0.08 target and stands in
-       ``signoff/pending`` as post_cursor_ratio.
+       −0.087 at tt, −0.106 at ss_hot and −0.110 at ss_cold (clean-clone CI run of 20
+       December started 15:27, schematic, draw 1), which misses the 0.08 target and stands in
+       ``signoff/pending`` as post_cursor_ratio; a first attempt at less boost is in
+       ``doc/front_end.rst``, not yet applied.
    * - 19
      - The lane sampled 12 to 15 ps ahead of the transistors' eye centre.
      - degrades margin
      - The clock is placed from the measured clock-buffer delay and slicer aperture, and
        the model takes its instant at the middle of its open span, not at its largest eye.
      - The lane prints aperture_ps, clock_delay_ps and eye_centre_offset_ps, and
-       ``make test-model`` has lopsided eyes skewed both ways. In the single lane runs
-       of 20 December with the pulse free of kickback the centre lies −1.8 to +0.1 ps
+       ``make test-model`` has lopsided eyes skewed both ways. In the clean-clone CI run
+       of 20 December started 15:27, with the pulse free of kickback, the centre lies −1.8 to +0.1 ps
        from the instant at the five corners (schematic, draw 1).
    * - 20
      - threshold_margin_mv read both phases against phase 0's thresholds.

@@ -359,10 +359,9 @@ The model's notch at ff_cold came from the pulse deck, not from the model: the d
 slicers decided by the pulse's sign, so their kickback stayed in the pulse as glitches at
 every clock edge (``doc/failures.rst``, "Kickback left in the pulse response"). With the
 deck's thresholds beyond every outer level the bench gave the figures below (model on
-schematic terms, draw 1, single runs of ``signoff sim signoff/collevel.toml model`` on
-20 December: ff_cold on commit 8c14a8c, the other corners on 34a4663, which differ only
-in when the pulse deck's thresholds part; at ff_cold the two pulses agree within
-0.01 mV). The margin estimate uses 1 mV rms noise and 0.02 UI rms jitter on each sample's
+schematic terms, draw 1, the clean-clone CI run of 20 December started 15:27 on commit
+fc187a2; single runs on the code one and two steps older gave the same figures at tt,
+ss_hot, ss_cold and ff_hot). The margin estimate uses 1 mV rms noise and 0.02 UI rms jitter on each sample's
 own slope.
 
 .. list-table::
@@ -384,7 +383,7 @@ own slope.
      - 1,581
      - 1,589
      - 1,587
-     - 1,635
+     - 1,557
      - 1,575
    * - ripple_errors
      - 0
@@ -396,28 +395,28 @@ own slope.
      - 47.89
      - 36.32
      - 28.64
-     - 67.26
+     - 67.24
      - 57.87
    * - eye_mid_mv
      - 73.10
      - 58.75
      - 59.18
-     - 91.83
+     - 91.82
      - 82.31
    * - cpu_s
-     - 365
-     - 471
-     - 443
-     - 599
-     - 410
+     - 392
+     - 462
+     - 432
+     - 492
+     - 388
 
 The stretch margin of 10 mV is now met at every corner; with the glitched pulse it had
 been 3.5 mV at tt and −149.8 mV at ff_cold. On the same ff_cold inputs the worst eye over
 112 to 132 ps is a plateau of 84 to 88 mV where it had a 12 mV notch at 124 ps.
 
-The ``degeneration_capacitor_decade`` fault below is still caught on the clean pulse: its
-patched copy of commit 34a4663 gave 330 ripple errors at ss_cold (single run of 20
-December).
+The ``degeneration_capacitor_decade`` fault below is still caught on the clean pulse. In
+the same CI run its patched copy gave 62 (tt), 40 (ss_hot) and 330 (ss_cold) ripple
+errors and none at the ff corners, with bring-up reaching TRACK at every corner.
 
 Faults
 ------

@@ -304,13 +304,12 @@ Pulse without kickback
 
 The pulse that the model takes L and τ from had kept the slicers' kickback as glitches at
 every clock edge (``doc/failures.rst``). With the pulse deck's thresholds beyond every
-outer level, single runs of 20 December (``signoff sim signoff/collevel.toml trim``,
-schematic, logic on the model, draws 1 to 4) gave the figures below: ff_cold on commit
-8c14a8c, the other corners on 34a4663 (the two differ only in when the pulse deck's
-thresholds part). The ff_cold run is also the first on record to pass there: draw 4's
-DAC 3 needed the hold that found no operating point under KLU to run again on the Sparse
-solver (``doc/failures.rst``, "A DAC hold with no operating point at ff_cold"). Its
-cpu_s was not kept.
+outer level, the clean-clone CI run of 20 December started 15:27 (commit fc187a2,
+schematic, logic on the model, draws 1 to 4) gave the figures below; single runs on the
+code one step older gave the same figures at tt, ss_hot, ss_cold and ff_hot. At ff_cold
+it is the first CI run on record to pass: draw 4's DAC 3 found no operating point at one
+hold under KLU, and the holds ran again on the Sparse solver (``doc/failures.rst``, "A
+DAC hold with no operating point at ff_cold").
 
 .. list-table:: Trim over draws 1 to 4, pulse free of kickback
    :header-rows: 1
@@ -325,7 +324,7 @@ cpu_s was not kept.
      - 3.70
      - 2.60
      - 2.81
-     - 3.04
+     - 3.13
      - 5.22
    * - pretrim_mv
      - 34.50
@@ -337,7 +336,7 @@ cpu_s was not kept.
      - 3.27
      - 3.74
      - 6.77
-     - —
+     - 3.74
      - 3.98
    * - offset_sigma_mv
      - 17.5
@@ -364,15 +363,14 @@ cpu_s was not kept.
      - +95.6
      - +125.7
    * - cpu_s
-     - 1,239
-     - 1,426
-     - 1,428
-     - not kept
-     - 1,266
+     - 1,242
+     - 1,493
+     - 1,402
+     - 1,874
+     - 1,256
 
-The residuals are those of the CI run to within 0.01 mV at tt, ss_hot, ss_cold and ff_hot.
+The residuals are those of the morning's CI run to within 0.01 mV at tt, ss_hot, ss_cold and ff_hot.
 L fell by 4.9 mV at tt and 2.9 mV at ss_cold and rose by 0.3 mV at ss_hot, and the
 headroom at ss_cold rose from −3.4 to −0.6 mV: the error slicer at L plus four sigma still
 misses 0.95 of the smallest reach there by 0.6 mV. L also leaves the 150 to 200 mV window
-at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both stand in ``signoff/pending``. The
-ff_cold run's operating_mv was not kept.
+at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both stand in ``signoff/pending``.

@@ -30,10 +30,8 @@ package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-The lane figures below come from single lane runs of 20 December (`signoff sim
-signoff/collevel.toml lane`, one run a corner): tt and ss_cold on commit 34a4663, ss_hot,
-ff_cold and ff_hot on 8c14a8c. The two commits differ only in when the pulse deck's
-slicer thresholds part, which moved the ff_cold pulse by at most 0.01 mV. Every lane
+The lane figures below come from the clean-clone CI run of 20 December started 15:27
+(`bash .ci/run` on commit fc187a2), one lane run a corner. Every lane
 figure is from the schematic (transistors with the estimated 0.15 fF wire loads) with
 mismatch draw 1 on every transistor instance of the slice, the PRBS7 pattern sent through
 the channel and the package supply, and the codes that the Verilated rx_logic found on the
@@ -46,7 +44,7 @@ but no low error rate.
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
 | worst eye at the slicer input (mV) | 77.1 | 59.0 | 60.6 | 84.7 | 78.6 | at least 30 at ss |
 | eye width (UI) | 0.67 | 0.58 | 0.59 | 0.72 | 0.72 | at least 0.30 at ss |
-| smallest threshold margin, each phase against its own thresholds (mV) | 33.0 | 25.9 | 23.0 | 38.9 | 35.5 | printed |
+| smallest threshold margin, each phase against its own thresholds (mV) | 33.0 | 25.9 | 23.0 | 36.1 | 35.5 | printed |
 | on-die supply noise (mVpp) | 2.1 | 1.7 | 1.9 | 2.6 | 2.5 | at most 40 at ss |
 | energy (pJ/bit) | 0.043 | 0.036 | 0.031 | 0.058 | 0.065 | at most 0.6 at tt |
 | h(−T)/h(0), h(+T)/h(0) at the sampling instant | -0.001, -0.087 | -0.001, -0.106 | -0.001, -0.110 | -0.001, -0.019 | -0.001, -0.015 | at most 0.08 in size (design target) |
@@ -55,8 +53,8 @@ but no low error rate.
 | transistors' eye centre after the sampling instant (ps) | -1.4 | -0.3 | 0.1 | -1.1 | -1.8 | at most 3 in size (design target) |
 | din valid before / after clk2g at the demux pins (ps) | 103 / 94 | 97 / 103 | 99 / 100 | 106 / 90 | 105 / 93 |  |
 | zero codes of slicers 0 to 7 | 120 115 125 127 121 115 122 130 | 121 117 125 127 120 115 122 131 | 120 115 124 128 118 116 122 131 | 122 117 124 126 123 116 123 131 | 122 117 126 125 124 115 122 130 |  |
-| loop codes lo / mid / hi / err, phase 0 | 75 / 115 / 172 / 198 | 70 / 117 / 177 / 208 | 61 / 115 / 184 / 221 | 83 / 117 / 163 / 184 | 92 / 117 / 156 / 173 |  |
-| lane cpu_s | 1980 | 2035 | 1960 | 2219 | 1918 |  |
+| loop codes lo / mid / hi / err, phase 0 | 75 / 115 / 172 / 198 | 70 / 117 / 177 / 208 | 61 / 115 / 184 / 221 | 84 / 117 / 162 / 184 | 92 / 117 / 156 / 173 |  |
+| lane cpu_s | 1982 | 1925 | 1989 | 2118 | 1905 |  |
 
 The pulse that the lane hands to the model is now free of the slicers' kickback. Its
 deck's slicers used to decide by the pulse's sign, which left glitches at every clock
@@ -64,7 +62,8 @@ edge; at ff_cold the model's instant landed in the notch they made, and the mode
 was 46.4 % below the transistors' in the CI run of 20 December. The deck's slicers now
 have thresholds beyond every outer level (`doc/failures.rst`). The h(+T) figures at tt
 and ss are the front end's own over-equalisation at the eye centre, not glitches: they
-miss the 0.08 target and stand in `signoff/pending`.
+miss the 0.08 target and stand in `signoff/pending`. A first attempt at less boost, on
+pulse decks and the CTLE deck only and not yet applied, is in `doc/front_end.rst`.
 
 The front end was retuned after the first lane, which had over-equalised (h(+T) near
 −0.2 h(0)) and left 30.1 mV and 0.27 UI at ss_cold. The termination's shelf now taps a
@@ -101,20 +100,21 @@ The model bench (`doc/model_bench.rst`) characterises the CTLE's large-signal cu
 DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner, takes
 each slicer's table and the front end's offset from mismatch draw 1, and runs the
 Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
-20 mV, 1 MHz supply ripple and 4,000 words of tracking. In single runs of 20 December on
-draw 1 (`signoff sim signoff/collevel.toml model`, model on schematic terms, ff_cold on
-commit 8c14a8c and the other corners on 34a4663) the thresholds settle within one DAC step
-1,581 (tt), 1,589 (ss_hot), 1,587 (ss_cold), 1,635 (ff_cold) and 1,575 words (ff_hot)
+20 mV, 1 MHz supply ripple and 4,000 words of tracking. In the same CI run (draw 1, model
+on schematic terms) the thresholds settle within one DAC step
+1,581 (tt), 1,589 (ss_hot), 1,587 (ss_cold), 1,557 (ff_cold) and 1,575 words (ff_hot)
 after calibration ends, against at most 4,096, and the ripple run counts no symbol error
 at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
-estimate) is 47.9, 36.3, 28.6, 67.3 and 57.9 mV, so the stretch margin of 10 mV is met at
+estimate) is 47.9, 36.3, 28.6, 67.2 and 57.9 mV, so the stretch margin of 10 mV is met at
 every corner; with the kickback glitches still in the pulse it had been 3.5 mV at tt and
 −149.5 mV at ff_cold (`doc/model_bench.rst`).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
-sampling instant of the tt lane run above and `training_tt.png` the codes during the
-model's bring-up at tt in the same run (`make plot-eye plot-trace` on its run folder). The
+sampling instant of a tt lane run of 20 December on commit 34a4663 (`signoff sim
+signoff/collevel.toml lane --corner tt`, whose printed figures equal the CI run's) and
+`training_tt.png` the codes during the model's bring-up at tt in the same run (`make
+plot-eye plot-trace` on its run folder). The
 training plot shows both calibration passes (hi parked at 255 while lo searches, then lo
 parked while hi searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer
 standing in for hi and lo, the check from word 2,515 and tracking from word 2,523.
@@ -124,10 +124,9 @@ mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and
 each slicer's threshold at the zero code that rx_logic found. It is in sign-off at every
 corner. Each DAC's transfer is built from the unit currents and bus voltages of a few
 settled readings and checked against direct readings at every row carry, rather than
-counted through all 256 codes. In single runs of 20 December (`signoff sim ... trim`,
-schematic, logic on the model, ff_cold on commit 8c14a8c and the other corners on
-34a4663) the worst residual after trim over the 32 slicers is 3.70 mV at tt, 2.60 mV at
-ss_hot, 2.81 mV at ss_cold, 3.04 mV at ff_cold and 5.22 mV at ff_hot against at most
+counted through all 256 codes. In the same CI run (schematic, logic on the model) the
+worst residual after trim over the 32 slicers is 3.70 mV at tt, 2.60 mV at
+ss_hot, 2.81 mV at ss_cold, 3.13 mV at ff_cold and 5.22 mV at ff_hot against at most
 12 mV, and the worst error before trim 34.5, 33.4, 28.5, 35.6 and 40.7 mV. The error
 slicer at L plus four sigma fits 0.95 of the DAC's reach with +52.6, +23.7, −0.6, +95.6
 and +125.7 mV to spare, so it misses by 0.6 mV at ss_cold (`doc/trim.rst`).
