@@ -43,7 +43,7 @@ Ninn16 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 
 * degeneration
 Rdegen sourcep sourcen {350*rscale}   $ sets L to 150 to 200 mV with Rload, RLM 0.98 at ss
-Cdegen sourcep sourcen {110f*cscale}  $ zero near 4.1 GHz
+Cdegen sourcep sourcen {90f*cscale}   $ zero near 5 GHz; at 110 fF the slow RC corners over-equalised at the eye centre
 Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 
