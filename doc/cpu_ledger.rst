@@ -241,3 +241,16 @@ This is under the 480 CPU-min that CI must never pass and far over the 240 it ai
 a 2-core machine it would take about 3.5 hours, beyond CI's 120-minute hard limit; that
 stays written down here until the levers above are pulled. Nothing was done to them in
 this round.
+
+CI with the front end of less boost
+-----------------------------------
+
+The clean-clone CI run started at 16:47 on 20 December (commit cb240dc, the same command)
+ended with exit code 0 and SIGNOFF OPEN after 89 minutes of wall time. Its benches
+printed lane 2,140 to 2,298 CPU-s a corner (183.9 CPU-min), trim 1,340 to 2,140 (132.4),
+dac 695 to 1,083 (67.6), model 458 to 644 (43.7) and the model fault 469 to 666 a corner (45.1), about
+477 CPU-min in all with the small benches. The dac bench, whose cells did not change,
+printed 16 % more than in the 15:27 run, and the lane and trim 9 to 11 % more, so most
+of the rise is the machine's load: a few single-thread checks ran beside this run. The
+total is close to the 480 CPU-min that CI must never pass, so the levers listed above come
+first in the next round of work.

@@ -370,6 +370,12 @@ larger than with fast ones. Every crossing stays below the 20 mVpp target.
 Causes and mends
 ----------------
 
+The figures in this note were made on the front end with Cshelf 28 fF and Cdegen 110 fF.
+The front end has since moved to 22 fF and 90 fF (``doc/front_end.rst``). Of the crossings
+only the CTLE deck at ss_cold_fast_rc and ss_hot_fast_rc has run again on the new cells
+(``collevel_crossed --crossing``, schematic, 20 December): it peaks 3.88 and 3.93 dB there,
+against 5.18 and 5.20 dB before. The other decks have not run again.
+
 The mends below are for a later step. None of them is in the cells, because each one
 moves the lanes of the locked corners.
 

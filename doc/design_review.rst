@@ -234,11 +234,12 @@ were built.
      - ``bench/pulse.sp``: \|h(±T)\| at most 0.014 h(0) at tt and 0.002 h(0) at both ss
        corners at the instant of that time, peaking 8.1 dB at ss (``bench/ctle.sp``). The
        lane prints h_pre_ratio and h_post_ratio from its own pulse, now without the
-       slicers' kickback. At the eye centre, where the lane now samples, h(+T)/h(0) is
-       −0.087 at tt, −0.106 at ss_hot and −0.110 at ss_cold (clean-clone CI run of 20
-       December started 15:27, schematic, draw 1), which misses the 0.08 target and stands in
-       ``signoff/pending`` as post_cursor_ratio; a first attempt at less boost is in
-       ``doc/front_end.rst``, not yet applied.
+       slicers' kickback. At the eye centre, where the lane now samples, the cells of
+       that retune gave h(+T)/h(0) of −0.087 at tt and −0.110 at ss_cold (CI run of 20
+       December started 15:27). Both boost zeros then moved up (Cshelf 22 fF, Cdegen
+       90 fF, ``doc/front_end.rst``): in the CI run started 16:47 h(+T)/h(0) is −0.021
+       (tt), −0.065 (ss_hot), −0.067 (ss_cold), +0.052 (ff_cold) and +0.054 (ff_hot),
+       with 6.93 and 6.96 dB of peaking at ss (schematic, draw 1).
    * - 19
      - The lane sampled 12 to 15 ps ahead of the transistors' eye centre.
      - degrades margin
@@ -246,8 +247,8 @@ were built.
        the model takes its instant at the middle of its open span, not at its largest eye.
      - The lane prints aperture_ps, clock_delay_ps and eye_centre_offset_ps, and
        ``make test-model`` has lopsided eyes skewed both ways. In the clean-clone CI run
-       of 20 December started 15:27, with the pulse free of kickback, the centre lies −1.8 to +0.1 ps
-       from the instant at the five corners (schematic, draw 1).
+       of 20 December started 16:47 the centre lies −1.7 to −0.9 ps from the instant at
+       the five corners (schematic, draw 1).
    * - 20
      - threshold_margin_mv read both phases against phase 0's thresholds.
      - wrong figure

@@ -506,3 +506,18 @@ either solver, but the 1 GΩ shunt moved vthn by 4.4 mV against the 10 GΩ of ev
 reading. A hold whose operating point fails now runs again alone on the Sparse solver
 with the same 10 GΩ shunt; a hold that fails there too stops the bench with the holds'
 numbers.
+
+Over-equalised at the eye centre
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the lane sampled at the eye centre and its pulse was free of kickback, the front end
+of Cshelf 28 fF and Cdegen 110 fF showed h(+T)/h(0) of −0.087 at tt, −0.106 at ss_hot and
+−0.110 at ss_cold against at most 0.08 in size, L of 206.8 mV at ss_cold against at most
+200, and 0.6 mV too little headroom for the error slicer at ss_cold (clean-clone CI run of
+20 December started 15:27). Both boost zeros are RC products, which run 32 % slow at ss,
+so ss boosted more than its channel needs. On pulse decks the two capacitors were swept
+(``doc/front_end.rst``), and the front end now has Cshelf 22 fF and Cdegen 90 fF. The
+CTLE deck gives 6.93 dB (ss_hot) and 6.96 dB (ss_cold) of peaking against at least 6. The
+cost falls on the corners with fast passives: L at ff_hot falls further below the
+window, and the crossings ss_cold_fast_rc and ss_hot_fast_rc now peak only 3.88 and
+3.93 dB (5.18 and 5.20 dB before).

@@ -1,17 +1,17 @@
 Front-end boost at the eye centre
 =================================
 
-Since the lane samples at the middle of the open span, three targets of the front end
-miss at the eye centre (``signoff/pending``): h(+T)/h(0) is −0.087 at tt, −0.106 at
+Once the lane sampled at the middle of the open span, three targets of the front end missed
+at the eye centre (clean-clone CI run of 20 December started 15:27): h(+T)/h(0) was −0.087 at tt, −0.106 at
 ss_hot and −0.110 at ss_cold against at most 0.08 in size (post_cursor_ratio); the outer
-level L is 206.8 mV at ss_cold and 148.8 mV at ff_hot against 150 to 200 mV
-(level_window); and at ss_cold the error slicer at L plus four sigma misses 0.95 of the
+level L was 206.8 mV at ss_cold and 148.8 mV at ff_hot against 150 to 200 mV
+(level_window); and at ss_cold the error slicer at L plus four sigma missed 0.95 of the
 DAC's reach by 0.6 mV (offset_headroom). All three come from the boost: the input shelf
 and the CTLE's degeneration are RC zeros, and with every R and C 15 % up at ss and 15 %
 down at ff, ss boosts more than it needs and ff less.
 
-Attempt 1: less boost from both zeros (not applied)
----------------------------------------------------
+Attempt 1: less boost from both zeros
+-------------------------------------
 
 The pulse deck of each corner's single lane run of 20 December on commits 34a4663 and
 8c14a8c (schematic, nominal devices, the
@@ -72,7 +72,78 @@ to 135.9 mV, further below the window. L spreads by 1.36 over the corners with t
 cells and by 1.39 as built, against 1.33 for the window, so no common gain puts every
 corner inside it; that needs a boost that moves less with the RC corner.
 
-Not applied in this round, because the change needs the lane, trim and model benches
-again at every corner, the ``shelf_capacitor_decimal`` fault rewritten for the new
-shelf capacitor, and the crossed corners again (their ss corners with fast passives
-already peak only 5.2 dB).
+Applied: the lane and benches with less boost
+---------------------------------------------
+
+The cells now have Cshelf 22 fF and Cdegen 90 fF, and the ``shelf_capacitor_decimal`` and
+``degeneration_capacitor_decade`` faults were rewritten for the new values. In the
+clean-clone CI run of 20 December started 16:47 (commit cb240dc, schematic, draw 1) the
+lane gave the figures below, against the run of 15:27 on the old cells.
+
+.. list-table:: Lane on draw 1, old cells (15:27) and new cells (16:47)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - symbol errors of 128
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - worst eye (mV)
+     - 77.1 / 88.9
+     - 59.0 / 79.0
+     - 60.6 / 82.8
+     - 84.7 / 61.0
+     - 78.6 / 55.2
+   * - eye width (UI)
+     - 0.67 / 0.69
+     - 0.58 / 0.64
+     - 0.59 / 0.62
+     - 0.72 / 0.66
+     - 0.72 / 0.66
+   * - smallest threshold margin (mV)
+     - 33.0 / 42.0
+     - 25.9 / 36.9
+     - 23.0 / 34.1
+     - 36.1 / 21.9
+     - 35.5 / 24.1
+   * - h(+T)/h(0)
+     - −0.087 / −0.021
+     - −0.106 / −0.065
+     - −0.110 / −0.067
+     - −0.019 / +0.052
+     - −0.015 / +0.054
+   * - L from the trim bench (mV)
+     - 183.4 / 164.6
+     - 197.5 / 177.3
+     - 206.8 / 185.2
+     - 165.7 / 152.0
+     - 148.8 / 135.9
+   * - headroom of the error slicer (mV)
+     - +52.6 / +71.3
+     - +23.7 / +43.9
+     - −0.6 / +21.0
+     - +95.6 / +109.3
+     - +125.7 / +138.6
+   * - model agreement (%)
+     - 6.3 / 3.9
+     - 7.4 / 2.7
+     - 12.3 / 6.6
+     - 0.8 / 7.4
+     - 0.03 / 6.7
+
+The change trades the slow corners against the fast ones. h(+T) is now within 0.08 h(0)
+at every corner, the headroom is positive at every corner, and the ss eyes grew by about
+20 mV. The ff corners are now under-equalised (h(+T) near +0.05), and their eyes fell by
+about 24 mV. The worst eye over the five corners fell from 59.0 mV (ss_hot) to 55.2 mV
+(ff_hot), and the smallest threshold margin from 23.0 mV (ss_cold) to 21.9 mV (ff_cold).
+L at ff_hot is further below the window, and the CTLE peaks 6.93 and
+6.96 dB at ss, 0.9 dB over its limit where it had 2.1 dB. The crossed corners with fast
+passives lost more peaking (``doc/crossed_corners.rst``). A boost that moves less with the
+RC corner would give back both ends; it is not designed yet.

@@ -418,6 +418,66 @@ The ``degeneration_capacitor_decade`` fault below is still caught on the clean p
 the same CI run its patched copy gave 62 (tt), 40 (ss_hot) and 330 (ss_cold) ripple
 errors and none at the ff corners, with bring-up reaching TRACK at every corner.
 
+Front end with less boost
+-------------------------
+
+With the shelf capacitor at 22 fF and the degeneration capacitor at 90 fF
+(``doc/front_end.rst``) the clean-clone CI run of 20 December started 16:47 (commit
+cb240dc, model on schematic terms, draw 1) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - tau_ps
+     - 124
+     - 127
+     - 127
+     - 123
+     - 124
+   * - settle_words
+     - 1,563
+     - 1,558
+     - 1,587
+     - 1,595
+     - 1,575
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate)
+     - 63.30
+     - 55.60
+     - 56.56
+     - 43.27
+     - 41.30
+   * - eye_mid_mv
+     - 91.24
+     - 77.68
+     - 79.93
+     - 70.92
+     - 63.00
+   * - cpu_s
+     - 458
+     - 533
+     - 506
+     - 644
+     - 479
+
+The ``degeneration_capacitor_decade`` fault now writes 900 fF for the 90 fF capacitor. In
+the same CI run its patched copy made 1 ripple error at ss_cold and none at tt, ss_hot,
+ff_cold or ff_hot, with bring-up reaching TRACK at every corner. The row still fails and
+the fault is caught, but by one symbol: with less boost the front end leaves the slow
+corners more eye for the slip to take away, and the model estimate at ss_cold was
+−18.6 mV in a single run of the patched copy on the same cells.
+
 Faults
 ------
 

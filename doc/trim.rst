@@ -374,3 +374,72 @@ L fell by 4.9 mV at tt and 2.9 mV at ss_cold and rose by 0.3 mV at ss_hot, and t
 headroom at ss_cold rose from −3.4 to −0.6 mV: the error slicer at L plus four sigma still
 misses 0.95 of the smallest reach there by 0.6 mV. L also leaves the 150 to 200 mV window
 at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both stand in ``signoff/pending``.
+
+Front end with less boost
+-------------------------
+
+With the shelf capacitor at 22 fF and the degeneration capacitor at 90 fF
+(``doc/front_end.rst``), the clean-clone CI run of 20 December started 16:47 (commit
+cb240dc, schematic, logic on the model, draws 1 to 4) gave:
+
+.. list-table:: Trim over draws 1 to 4, front end with less boost
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - residual_mv (limit 12)
+     - 3.70
+     - 2.60
+     - 2.81
+     - 2.68
+     - 5.22
+   * - pretrim_mv
+     - 34.50
+     - 33.40
+     - 28.50
+     - 35.62
+     - 40.73
+   * - operating_mv
+     - 2.93
+     - 4.45
+     - 5.88
+     - 4.59
+     - 6.04
+   * - offset_sigma_mv
+     - 17.5
+     - 16.2
+     - 15.8
+     - 18.2
+     - 20.2
+   * - reach_mv
+     - 322.2
+     - 301.0
+     - 283.6
+     - 351.5
+     - 373.8
+   * - level_mv (L = 3 h(τ))
+     - 164.6
+     - 177.3
+     - 185.2
+     - 152.0
+     - 135.9
+   * - headroom_mv
+     - +71.3
+     - +43.9
+     - +21.0
+     - +109.3
+     - +138.6
+   * - cpu_s
+     - 1,340
+     - 1,577
+     - 1,503
+     - 2,140
+     - 1,383
+
+The error slicer at L plus four sigma now fits 0.95 of the smallest reach at every
+corner, with 21.0 mV to spare at ss_cold. L is inside the 150 to 200 mV window at four
+corners and 135.9 mV at ff_hot, which stays in ``signoff/pending``.
