@@ -42,15 +42,15 @@ Ninn15 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 Ninn16 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 
 * degeneration
-Rdegen sourcep sourcen {350*rscale}   $ sets L to 150 to 200 mV with Rload, RLM 0.98 at ss
+Rdegen sourcep sourcen {350*rscale}   $ sets L with Rload, 136 to 185 mV at the eye centre over the corners, RLM 0.98 at ss
 Cdegen sourcep sourcen {90f*cscale}   $ zero near 5 GHz; at 110 fF the slow RC corners over-equalised at the eye centre
 Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 
 * tails
 * The tails are resistors rather than mirrors of vbn. Their current follows the centre tap
-* and 1/rscale, which keeps L within 150 to 200 mV over the corners where a fixed tail
-* current spread it by 1.66, and resistors add no mismatch. vbn is left unconnected so
+* and 1/rscale, which narrows the spread of L over the corners to about 1.4 where a fixed
+* tail current spread it by 1.66, and resistors add no mismatch. vbn is left unconnected so
 * that the port list and rx_top stay as they are.
 Rtailp sourcep vss {170*rscale}   $ 0.58 mA a side at tt from the 0.1 V source node
 Rtailn sourcen vss {170*rscale}   $ matches Rtailp

@@ -16,7 +16,7 @@ Cwvcm vcm vss {wire*wirescale}   $ wire estimate
 
 * input shelf
 * The tap passes a third of the low-frequency swing so that the CTLE pair stays linear on
-* long outer-level runs. The shelf capacitor restores the gain above 2 GHz.
+* long outer-level runs. The shelf capacitor restores the gain above about 3 GHz.
 Rshelfp inp tapp {2.4k*rscale}  $ third tap with Rtapp, 3.6k barely loads the 50 ohm
 Cshelfp inp tapp {22f*cscale}   $ zero near 3 GHz, about 7 dB of peaking at ss with Cdegen, h(+T) within 0.08 h(0) at ss
 Rtapp tapp vcm {1.2k*rscale}    $ third tap with Rshelfp
