@@ -2,8 +2,8 @@
 .subckt ctle vip vin vop von vbn vdd vss
 
 * loads
-Rloadp vdd von {322*rscale}   $ output at 0.51 V, near the DAC common mode, so the threshold gain stays near 1
-Rloadn vdd vop {322*rscale}   $ matches Rloadp
+Rloadp vdd von {342*rscale}   $ output at 0.50 V, near the DAC common mode, so the threshold gain stays near 1
+Rloadn vdd vop {342*rscale}   $ matches Rloadp
 
 * input pair
 * The input common mode is 0.35 V from rx_term. Each side is split into sixteen instances
@@ -42,8 +42,13 @@ Ninn15 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 Ninn16 vop vin sourcen vss nmos_slvt l=20n nfin=10   $ as Ninp1
 
 * degeneration
-Rdegen sourcep sourcen {350*rscale}   $ sets L with Rload, 136 to 185 mV at the eye centre over the corners, RLM 0.98 at ss
-Cdegen sourcep sourcen {90f*cscale}   $ zero near 5 GHz; at 110 fF the slow RC corners over-equalised at the eye centre
+* The degeneration capacitor is a PMOS in inversion to the supply on each side, not a metal
+* capacitor. Its gate capacitance moves with the process as the input pair's does (15 % down
+* at ss, 25 % up at ff), against the resistors' 15 % up and down, so the zero moves by
+* only -2 to +6 % over the corners where a metal capacitor's moved by -28 to +32 %.
+Rdegen sourcep sourcen {350*rscale}   $ sets L with Rload, 156 to 188 mV at the eye centre over the corners, RLM 0.98 at ss
+Ncdegp vdd sourcep vdd vdd pmos_lvt l=20n nfin=3400   $ 220 fF a side at tt, 110 fF across, zero near 4 GHz; an array, one instance
+Ncdegn vdd sourcen vdd vdd pmos_lvt l=20n nfin=3400   $ matches Ncdegp
 Cwsourcep sourcep vss {wire*wirescale}   $ wire estimate
 Cwsourcen sourcen vss {wire*wirescale}   $ wire estimate
 

@@ -16,12 +16,18 @@ Cwvcm vcm vss {wire*wirescale}   $ wire estimate
 
 * input shelf
 * The tap passes a third of the low-frequency swing so that the CTLE pair stays linear on
-* long outer-level runs. The shelf capacitor restores the gain above about 3 GHz.
+* long outer-level runs. The shelf capacitor restores the gain above about 3 GHz. Half of it
+* is a metal capacitor and half the gate-to-contact capacitance of an off rvt device, whose
+* value hardly moves over the corners (6 % down at ss, 6 % up at ff). A metal capacitor
+* alone gave ss 1.36 times the outer level of ff_hot, because the tap's load is the CTLE's
+* gate capacitance, which falls at ss as the metal rises.
 Rshelfp inp tapp {2.4k*rscale}  $ third tap with Rtapp, 3.6k barely loads the 50 ohm
-Cshelfp inp tapp {22f*cscale}   $ zero near 3 GHz, about 7 dB of peaking at ss with Cdegen, h(+T) within 0.08 h(0) at ss
+Cshelfp inp tapp {11f*cscale}   $ with Nshelfp 22 fF, zero near 3 GHz, 6.3 dB of peaking at ss with the degeneration
+Nshelfp tapp inp tapp vss nmos_rvt l=20n nfin=490   $ 11 fF at tt, off at the 0.35 V common mode over the whole swing
 Rtapp tapp vcm {1.2k*rscale}    $ third tap with Rshelfp
 Rshelfn inn tapn {2.4k*rscale}  $ as Rshelfp
-Cshelfn inn tapn {22f*cscale}   $ as Cshelfp
+Cshelfn inn tapn {11f*cscale}   $ as Cshelfp
+Nshelfn tapn inn tapn vss nmos_rvt l=20n nfin=490   $ as Nshelfp
 Rtapn tapn vcm {1.2k*rscale}    $ as Rtapp
 Cwtapp tapp vss {wire*wirescale}   $ wire estimate
 Cwtapn tapn vss {wire*wirescale}   $ wire estimate
