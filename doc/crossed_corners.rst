@@ -234,6 +234,62 @@ The equalisation and the eye hold at every crossing, but the outer level leaves 
 20 draws each at tt), L + 4σ is 316 mV at ff_cold_slow_rc, 283 mV at
 ss_cold_high_supply and 281 mV at ff_hot_low_supply_slow_rc.
 
+Front end of attempt 3
+----------------------
+
+The tables above are from the cells with metal capacitors. The third front end
+(``doc/front_end.rst``) builds the degeneration capacitor and half of the shelf capacitor
+from devices, whose capacitance follows the process and not cscale, so a crossing of
+devices against passives now pulls the two zeros apart where the locked corners keep them
+together. ``make crossed-ctle crossed-pulse`` on those cells (20 December, schematic,
+nominal devices) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Peaking at 8 GHz (dB)
+     - h(+T)/h(0)
+     - Outer level L (mV)
+     - Eye (mV / UI)
+   * - ss_cold_fast_rc
+     - **4.33**
+     - +0.039
+     - **120.8**
+     - 58.2 / 0.67
+   * - ss_hot_fast_rc
+     - **4.33**
+     - +0.042
+     - **113.2**
+     - 53.8 / 0.67
+   * - ss_cold_high_supply
+     - 6.77
+     - −0.054
+     - **202.8**
+     - 97.2 / 0.69
+   * - ff_hot_low_supply
+     - 5.46
+     - −0.014
+     - **147.3**
+     - 77.1 / 0.70
+   * - ff_hot_low_supply_slow_rc
+     - 7.46
+     - **−0.086**
+     - **212.0**
+     - 83.4 / 0.66
+   * - ff_cold_slow_rc
+     - 8.02
+     - **−0.112**
+     - **262.7**
+     - 90.9 / 0.69
+
+The level ratio stays at 0.975 to 0.990 and |h(−T)/h(0)| at most 0.0013. Slow devices
+with fast passives peak 4.33 dB, against 3.88 dB with the cells before, and still miss
+6 dB. Fast devices with slow passives now over-equalise past 0.08 h(0), and L at
+ff_cold_slow_rc grows from 247.0 to 262.7 mV, so L + 4σ (σ 17.2 mV) is 331 mV there.
+That exceeds 0.95 of the locked corners' reach (304 mV) but fits 0.95 of the 371 mV that
+the DAC reaches at that crossing's own supply (353 mV). The eye holds at every crossing.
+
 Threshold DAC
 -------------
 
@@ -370,11 +426,12 @@ larger than with fast ones. Every crossing stays below the 20 mVpp target.
 Causes and mends
 ----------------
 
-The figures in this note were made on the front end with Cshelf 28 fF and Cdegen 110 fF.
-The front end has since moved to 22 fF and 90 fF (``doc/front_end.rst``). Of the crossings
-only the CTLE deck at ss_cold_fast_rc and ss_hot_fast_rc has run again on the new cells
-(``collevel_crossed --crossing``, schematic, 20 December): it peaks 3.88 and 3.93 dB there,
-against 5.18 and 5.20 dB before. The other decks have not run again.
+Most figures in this note were made on the front end with metal capacitors, Cshelf 28 fF
+and Cdegen 110 fF. The front end then moved to 22 fF and 90 fF, where the CTLE deck alone
+ran again at ss_cold_fast_rc and ss_hot_fast_rc (3.88 and 3.93 dB), and then to the device
+capacitors of attempt 3, where the ctle and pulse decks ran again at all six crossings
+(section "Front end of attempt 3"). The other decks do not depend on the front end's
+capacitors and have not run again. The sweeps below are on the metal-capacitor cells.
 
 The mends below are for a later step. None of them is in the cells, because each one
 moves the lanes of the locked corners.

@@ -146,4 +146,68 @@ about 24 mV. The worst eye over the five corners fell from 59.0 mV (ss_hot) to 5
 L at ff_hot is further below the window, and the CTLE peaks 6.93 and
 6.96 dB at ss, 0.9 dB over its limit where it had 2.1 dB. The crossed corners with fast
 passives lost more peaking (``doc/crossed_corners.rst``). A boost that moves less with the
-RC corner would give back both ends; it is not designed yet.
+RC corner would give back both ends; attempt 3 below is that design.
+
+Attempt 3: capacitors that follow the gate capacitance
+------------------------------------------------------
+
+In the PDK's models a FinFET's gate capacitance moves with the process: a PMOS in inversion
+gives 0.0655 fF a fin at tt, 0.0555 at ss and 0.081 at ff (about −15 % and +25 %), and the
+gate-to-contact capacitance of an off rvt device gives 0.0226, 0.0211 and 0.0240 fF a fin
+(about ±6 %). Metal capacitors follow cscale (±15 %), the same way as the resistors, so every
+RC zero made of them moves by −28 to +32 %, and the shelf's high-frequency gain, a divider of
+the shelf capacitor against the CTLE's gate capacitance, rises at ss as well. Both push ss to
+more boost and ff to less, which is why L spread by 1.36 over the corners.
+
+The third attempt builds the degeneration capacitor from two PMOS devices in inversion to the
+supply (3,400 fins a side, 110 fF across at tt), so its zero moves by only −2 to +6 % over
+the corners, and makes half of the shelf capacitor from an off rvt device (490 fins, 11 fF)
+beside an 11 fF metal capacitor. The loads went from 322 to 342 Ω to put L in the middle of
+the window. The four devices cost nothing measurable in lane time. The pulse decks below are
+those of attempt 1 (schematic, nominal devices, the link model's instant), run on cells
+changed as listed, 20 December.
+
+.. list-table:: Pulse at the eye centre, attempt 3 (schematic pulse deck, link model's instant)
+   :header-rows: 1
+
+   * - Cells
+     - Corner
+     - Eye (mV)
+     - h(+T)/h(0)
+     - L (mV)
+   * - PMOS degeneration 2,750 fins, metal shelf 22 fF
+     - tt / ss_hot / ss_cold / ff_cold / ff_hot
+     - 89.1 / 87.1 / 90.3 / 82.3 / 71.1
+     - −0.021 / −0.032 / −0.034 / +0.013 / +0.023
+     - 165.2 / 171.8 / 179.9 / 157.6 / 140.3
+   * - as above, shelf of 975 fins alone
+     - tt / ss_hot / ss_cold / ff_cold / ff_hot
+     - 89.2 / 90.3 / 94.8 / 83.5 / 77.2
+     - −0.021 / −0.002 / −0.003 / −0.036 / −0.025
+     - 165.2 / 158.7 / 167.2 / 169.2 / 149.8
+   * - PMOS 3,400 fins, shelf 11 fF metal and 490 fins
+     - tt / ss_cold / ff_cold / ff_hot
+     - 83.1 / 89.3 / 79.2 / 74.0
+     - −0.047 / −0.042 / −0.043 / −0.028
+     - 169.8 / 178.3 / 168.8 / 148.8
+   * - as above with 342 Ω loads (applied)
+     - tt / ss_hot / ss_cold / ff_cold / ff_hot
+     - 88.9 / 92.6 / 96.0 / 84.7 / 78.8
+     - −0.042 / −0.034 / −0.037 / −0.040 / −0.024
+     - 178.6 / 178.6 / 187.9 / 178.0 / 156.3
+
+The PMOS alone brought the spread of L to 1.28, and the shelf of fringe capacitance alone to
+1.13, but that shelf lost peaking at ss (5.6 dB in the ctle bench). The applied mix spreads
+L by 1.20 and keeps it inside 150 to 200 mV at every corner on these decks, with h(+T)
+within 0.05 h(0) and an ISI-only eye of at least 78.8 mV. The ctle bench
+(``signoff sim signoff/collevel.toml ctle --corner ss_hot,ss_cold``, 20 December) gives
+6.30 dB of peaking at ss_hot and 6.36 dB at ss_cold, against at least 6; 0.6 dB less than
+with the metal capacitors, because ss no longer gets the extra boost of its slow RC. The
+capacitance per fin of each device is from an AC run of 100 fins at 5 GHz at each corner's
+process, supply and temperature, and rests on the PDK's predictive models only.
+
+The ``shelf_capacitor_decimal`` fault now writes 1.1 fF for the n-side metal half of the
+shelf. On a patched copy the ctle bench gives 4.97 dB of peaking at ss_hot and 5.01 dB at
+ss_cold (single run, 20 December), so ctle_peaking still catches it. The degeneration
+capacitor's decade slip no longer moves a gating row of the model, and its fault was
+replaced by ``shelf_device_decade`` (the Faults section of the model bench's document).

@@ -481,6 +481,42 @@ corners more eye for the slip to take away, and the model estimate at ss_cold wa
 Faults
 ------
 
+With the third front end (``doc/front_end.rst``, attempt 3) the degeneration capacitor's
+decade slip no longer reaches a gating row of this bench, and the circuit fault aimed at
+ripple_errors is now ``shelf_device_decade``. On a patched copy of the new cells, single
+runs of this bench on 20 December (draw 1) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Corners
+     - ripple_errors
+     - settle_words
+     - margin_mv (model estimate)
+   * - degeneration PMOS at 34,000 fins for 3,400
+     - tt / ss_cold
+     - 0 / 0
+     - 1,571 / 1,571
+     - 31.1 / −11.6
+   * - degeneration resistor at 35 Ω for 350 Ω
+     - tt / ss_cold
+     - 0 / 0
+     - 1,581 / 1,586
+     - 58.8 / 59.1
+   * - shelf devices at 4,900 fins for 490 (the fault)
+     - ff_hot / ss_cold
+     - 208 / no figure
+     - 1,563 / no figure
+     - 0.6 / no figure
+
+The level loops follow a change of the CTLE's gain or of its zero, which is what they are
+for, so those slips cost margin but no symbol. The shelf slip moves the shelf's lift far
+below 8 GHz. At ff_hot bring-up still reaches TRACK and the model makes 171 symbol errors
+without ripple and 208 with it; at ss_cold calibration ends in CAL_FAIL and the bench
+exits with an error, so that corner gives no figure. The description below is of the
+earlier degeneration fault on the cells of that time.
+
 The ``degeneration_capacitor_decade`` fault shows that a slip in a cell reaches this bench's
 rows through the characterisation. Its patch writes the CTLE's degeneration capacitor as
 1.1 pF instead of 110 fF. The zero then falls from about 4.1 GHz to about 410 MHz, so the
