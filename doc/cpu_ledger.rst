@@ -254,3 +254,18 @@ printed 16 % more than in the 15:27 run, and the lane and trim 9 to 11 % more, s
 of the rise is the machine's load: a few single-thread checks ran beside this run. The
 total is close to the 480 CPU-min that CI must never pass, so the levers listed above come
 first in the next round of work.
+
+A DC sweep in place of the dac bench's counter
+----------------------------------------------
+
+A DC sweep over the code would have read the same static transfer without 4.5 ns of
+transient a code. It fails to start a code from the last one's solution, so every code
+pays for gmin stepping (Threshold DAC, Counter rather than a DC sweep). At tt on nominal
+devices the counter took 124.5 CPU-s (15,181 iterations), a sweep with abrupt bits about
+3.3 CPU-s for each code change, and the finest ramped sweep that converged at every point
+about 210 iterations a code. Over 256 codes the ramped sweep would cost about three times
+the counter and the abrupt one about seven times, so the dac bench is unchanged. The DAC bank's 27 holds cost 50.4 CPU-s as operating points
+against 12.9 CPU-s as one transient (one DAC of draw 1 at ff_cold), so the bank keeps its
+transient as well. Both figures come from decks run by hand with ngspice on 20 December
+(schematic).
+

@@ -182,6 +182,74 @@ range_pos_mv, range_neg_mv and lsb_mv, with each draw's own figures beside them.
 The zero code is the code whose threshold is nearest 0 V, and the reach is measured from
 it up to code 255 and down to code 0.
 
+Counter rather than a DC sweep
+------------------------------
+
+The rows that this bench feeds are static, so a DC sweep over the code looks like the
+cheaper way to read the transfer. We tried one on 20 December on the bench's own
+flattened deck (schematic, tt, nominal devices, KLU and the 1 GΩ shunt): the counter's bit
+sources were replaced by a swept source ``Vcode`` and eight B-sources that make bit k of
+the code through the same 100 Ω, under ``.dc Vcode 0 255 1``. The decks were run by hand
+with ngspice, outside the bench. The sweep does not pay, and the bench keeps the counter.
+
+Newton from the last code's solution fails at every code change, even where only b0
+moves, and ngspice then falls back to gmin stepping from scratch. On KLU the sweep stopped
+at code 5, where gmin stepping, source stepping and the transient operating point all
+failed (trouble with node ``iref``). On the Sparse solver every code went through gmin
+stepping, 38 codes in 163 s of wall time before we stopped it. On draw 4 at ss_cold gmin
+and source stepping failed at the first operating point on KLU, as they do for the
+counter.
+
+The fallback at each code change stayed with a 10 MΩ or 1 MΩ shunt on every node,
+without the slicer, with reltol = 1e-3 and abstol = 100 pA, and with 500 iterations
+allowed a point (``itl2``). A chain of four inverters of the same devices steps through an
+abrupt input change without it, so the trouble lies in the DAC. We suspect the 69 nA
+source instances and their steering switches in weak inversion, whose nodes have to move
+by a few hundred millivolts along an exponential, and the compiled BSIM-CMG model may
+give Newton no voltage limiting there. Neither was tested further.
+
+Ramping each bit from one code's level to the next's over the sweep step helps only at
+fine steps. At 0.25 and 0.1 code a step the fallback still came at most code changes. At
+0.02 code every point converged from the last one, at about four iterations a point.
+
+.. list-table:: DAC transfer by counter and by sweep, tt, nominal devices
+   :header-rows: 1
+
+   * - Method
+     - Codes
+     - CPU (s)
+     - Iterations a code
+   * - Counter, 4.5 ns a code (the bench)
+     - 0 to 255
+     - 124.5
+     - 59
+   * - Sweep, abrupt bits, codes 0 to 3 at 0.1 code a step
+     - 0 to 3
+     - 13.2, of which 3.2 for the first operating point
+     - about 600 at each code change
+   * - Sweep, ramped bits, 0.02 code a step
+     - 0 to 3
+     - 8.2 (ngspice's analysis time), with the first operating point
+     - about 210
+   * - Sweep, ramped bits, 0.05 code a step
+     - 0 to 30 (stopped)
+     - 69
+     - gmin stepping at 9 of the first 30 codes
+
+The counter's run took 15,181 iterations over 4,468 time points. Every iteration costs
+6 to 8 ms on this deck (1,986 equations, about 90 % of it in the device models), so a
+sweep would have to settle each code in well under 60 iterations to win. No sweep came
+through all 256 codes at a cost near the counter's, so the two were not compared code by
+code.
+
+The DAC bank that the lane, model and trim benches build on each draw reads every DAC at
+27 holds from a transient and falls back to an operating point at each hold. Its codes
+jump further between holds than the sweep's did between codes, so a sweep is not
+expected to help there either. Its two decks for draw 1 at ff_cold, run
+again by hand on 20 December, took 12.9 CPU-s for the transient over the holds (DAC 6,
+2,929 iterations) and 50.4 CPU-s for the 27 operating points (DAC 7, gmin stepping at
+26 of them). The bank therefore keeps its transient first.
+
 Results
 -------
 

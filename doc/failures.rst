@@ -286,6 +286,18 @@ With the shared reference in the deck, an operating point from scratch took abou
 an hour a corner. A DC sweep of a code source failed at the first step. The dac bench and
 the lane's characterisation therefore count through the codes in one transient instead.
 
+Warm-started DC sweep of the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second try at a DC sweep, with the bits made by B-sources from the swept code and the
+counter's shunt, ran from each code's solution to the next. Newton failed at every code
+change, even of b0 alone, so each code paid for gmin stepping from scratch. At tt on
+nominal devices the sweep stopped at code 5 on KLU, and on the Sparse solver it took
+about 4 s of wall time a code. Shunts down to 1 MΩ, looser tolerances, 500 iterations a
+point and a deck without the slicer changed nothing. Bits ramped between codes converged
+only at 0.02 code a step, at about 210 iterations a code against the counter's 59. The
+dac bench keeps the counter (Threshold DAC, Counter rather than a DC sweep).
+
 NaN in the middle of a count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
