@@ -1,5 +1,7 @@
 #include "spice.hpp"
 
+#include "ngspice_cache.hpp"
+
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -96,20 +98,22 @@ void run_ngspice(const std::string& dir, const std::string& deck, const std::str
     write_text(dir + "/.spiceinit",
                "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
 
-    std::string command = "cd '" + dir + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
-    int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw std::runtime_error("ngspice failed on " + dir + "/" + deck + ", see " + log);
+    cached_ngspice_run(dir, deck, log, [&] {
+        std::string command = "cd '" + dir + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+        int status = std::system(command.c_str());
+        if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            throw std::runtime_error("ngspice failed on " + dir + "/" + deck + ", see " + log);
 
-    // an aborted transient can still exit 0
-    std::string text = read_text(dir + "/" + log);
-    for (const char* bad : {"simulation(s) aborted", "Timestep too small",
-                            "Error on line", "ERROR", "Error:", "failed!"}) {
-        if (text.find(bad) != std::string::npos)
-            throw std::runtime_error(std::string("ngspice reported '") + bad + "' in " + dir + "/" + log);
-    }
-    if (text.find("analysis_done") == std::string::npos)
-        throw std::runtime_error("ngspice never finished its analysis in " + dir + "/" + log);
+        // an aborted transient can still exit 0
+        std::string text = read_text(dir + "/" + log);
+        for (const char* bad : {"simulation(s) aborted", "Timestep too small",
+                                "Error on line", "ERROR", "Error:", "failed!"}) {
+            if (text.find(bad) != std::string::npos)
+                throw std::runtime_error(std::string("ngspice reported '") + bad + "' in " + dir + "/" + log);
+        }
+        if (text.find("analysis_done") == std::string::npos)
+            throw std::runtime_error("ngspice never finished its analysis in " + dir + "/" + log);
+    });
 }
 
 }  // namespace collevel

@@ -23,7 +23,8 @@ Table read_wrdata(const std::string& path, size_t minimum_rows = 2);
 // Reads `name = number` lines from a log; later lines win.
 std::map<std::string, double> read_figures(const std::string& path);
 
-// Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models.
+// Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models, or takes its
+// outputs from the ngspice cache when one is set (ngspice_cache.hpp).
 // Throws when ngspice fails, aborts or never reaches the end of its analysis.
 void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log);
 
