@@ -21,6 +21,7 @@
 #include "characterise.hpp"
 #include "draw.hpp"
 #include "mismatch.hpp"
+#include "ngspice_cache.hpp"
 #include "model_bench.hpp"
 #include "trim.hpp"
 
@@ -348,13 +349,21 @@ int lane(double wirescale, const std::string& folder) {
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
-        if (args.size() == 1 && args[0] == "lane") return collevel::lane(1.0, "lane");
-        if (args.size() == 1 && args[0] == "lane_x2") return collevel::lane(2.0, "lane_x2");
-        if (args.size() == 1 && args[0] == "dac") return collevel::dac_bench();
-        if (args.size() == 1 && args[0] == "model") return collevel::model_bench();
-        if (args.size() == 1 && args[0] == "trim") return collevel::trim_bench();
-        std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim\n";
-        return 2;
+        int status;
+        std::string bench = args.size() == 1 ? args[0] : "";
+        if (bench == "lane") status = collevel::lane(1.0, "lane");
+        else if (bench == "lane_x2") status = collevel::lane(2.0, "lane_x2");
+        else if (bench == "dac") status = collevel::dac_bench();
+        else if (bench == "model") status = collevel::model_bench();
+        else if (bench == "trim") status = collevel::trim_bench();
+        else {
+            std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim\n";
+            return 2;
+        }
+        auto counts = collevel::ngspice_cache_counts();
+        std::cerr << "ngspice runs: " << counts.simulated << " simulated and stored, " << counts.restored
+                  << " from the cache, " << counts.uncached << " uncached\n";
+        return status;
     } catch (const std::exception& error) {
         std::cerr << "collevel_bench: " << error.what() << "\n";
         return 1;
