@@ -80,6 +80,14 @@ int main(int argc, char** argv) {
     write_text(first + "/part.sp", "R2 mid 0 3k\n");
     check("the old content finds the old key", ngspice_cache_key(first, "divider.sp") == old_key);
 
+    write_text(first + "/part.sp", "* the lower resistor\n\nR2 mid 0 3k\n");
+    check("a comment in an included file leaves the key", ngspice_cache_key(first, "divider.sp") == old_key);
+    std::string titled = read_text(first + "/divider.sp");
+    write_text(first + "/divider.sp", "* another title" + titled.substr(titled.find('\n')));
+    check("the deck's title is in the key", ngspice_cache_key(first, "divider.sp") != old_key);
+    write_text(first + "/divider.sp", titled);
+    write_text(first + "/part.sp", "R2 mid 0 3k\n");
+
     // working folder ahead of the deck's own folder, as ngspice looks
     std::string decks = root + "/decks";
     fs::create_directories(decks);

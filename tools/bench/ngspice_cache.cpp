@@ -186,11 +186,10 @@ public:
                 text_ += line + "\n";
                 continue;
             }
+            // Comments and blank lines leave the key, so that the netlists of two benches that
+            // differ only in their comment line give one key.
             size_t start = line.find_first_not_of(" \t\r");
-            if (start == std::string::npos || line[start] == '*') {
-                text_ += line + "\n";
-                continue;
-            }
+            if (start == std::string::npos || line[start] == '*') continue;
             const std::string low = lowered(line.substr(start));
             auto words = words_of(low);
             const std::string& first = words[0];
