@@ -148,6 +148,11 @@ int main(int argc, char** argv) {
     check("an ngspice error throws and is not stored",
           throws([&] { run_ngspice(failing, "divider.sp", "divider.log"); }, "ngspice failed") &&
               entries(cache) == stored);
+    write_text(failing + "/divider.sp", "* broken\n.include part.sp\nV1 top 0 1\nR1 top mid\n.control\nop\n"
+                                        "echo analysis_done\n.endc\n.end\n");
+    check("a resistor line without a value throws and is not stored",
+          throws([&] { run_ngspice(failing, "divider.sp", "divider.log"); }, "instance line, ignored") &&
+              entries(cache) == stored);
 
     // garbled entries
     std::string entry = cache + "/" + old_key;

@@ -104,10 +104,11 @@ void run_ngspice(const std::string& dir, const std::string& deck, const std::str
         if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
             throw std::runtime_error("ngspice failed on " + dir + "/" + deck + ", see " + log);
 
-        // an aborted transient can still exit 0
+        // An aborted transient can still exit 0, and a device line that ngspice cannot read
+        // is dropped with a warning.
         std::string text = read_text(dir + "/" + log);
-        for (const char* bad : {"simulation(s) aborted", "Timestep too small",
-                                "Error on line", "ERROR", "Error:", "failed!"}) {
+        for (const char* bad : {"simulation(s) aborted", "Timestep too small", "Error on line", "ERROR",
+                                "Error:", "failed!", "instance line, ignored"}) {
             if (text.find(bad) != std::string::npos)
                 throw std::runtime_error(std::string("ngspice reported '") + bad + "' in " + dir + "/" + log);
         }
