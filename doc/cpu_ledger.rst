@@ -254,3 +254,118 @@ printed 16 % more than in the 15:27 run, and the lane and trim 9 to 11 % more, s
 of the rise is the machine's load: a few single-thread checks ran beside this run. The
 total is close to the 480 CPU-min that CI must never pass, so the levers listed above come
 first in the next round of work.
+
+Shared ngspice runs
+-------------------
+
+``signoff run`` starts the lane, model and trim benches of a corner at once, and all three
+simulate mismatch draw 1's front-end offset, DAC reference, eight DAC banks and slicer
+referral with the same decks. Every ngspice run of the command benches goes through
+``run_ngspice``, which keeps each run that passed its checks in ``build/ngspice_cache/``
+under the project's root. A later run with the same inputs, in any bench and any folder,
+copies the stored outputs into its own folder and simulates nothing. ``make clean``, or
+removing ``build/``, empties the cache, so a clean clone (the CI case) starts with a cold
+cache and the saving comes from the benches of one corner sharing their runs.
+
+The key is a SHA-256 of every input of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - How it enters the key
+   * - The deck
+     - its text, with every ``.include`` and ``.lib FILE SECTION`` replaced by the
+       included file's own expanded text, so a deck written in the lane's folder and the
+       same deck in the trim's folder give one key. A relative name is looked up as
+       ngspice does, in the run folder first and then in the including file's folder.
+       Comment and blank lines stay out, except the deck's title, which ngspice prints
+       in the log.
+   * - ``.spiceinit``
+     - its text, and the content of each OSDI file that it loads
+   * - ngspice
+     - the binary's content, ``ngspice --version``, its ``spinit`` with the code models
+       and OSDI files that spinit names, and every environment variable whose name begins
+       with ``SPICE`` or ``NGSPICE``
+
+A deck that reads a file which the key cannot follow runs as before, uncached, with a
+line on the bench's stderr. These forms are refused:
+
+- the control commands ``source``, ``load``, ``codemodel``, ``osdi``, ``pre_osdi``,
+  ``shell``, ``cd``, ``snload``, ``snsave``, ``edit``, ``gnuplot``, ``hardcopy``,
+  ``wrs2p``, ``setcs`` and ``inputdir``
+- any line that holds ``file`` (``file=``, ``input_file``, ``state_file``, ``filesource``,
+  ``rawfile``), ``d_cosim`` or ``sourcepath``
+- an include that cannot be found, begins with ``~`` or holds ``$``, and a one-word
+  ``.lib`` outside a library file
+- ``wrdata``, ``write``, ``wrnodev`` or a ``>`` redirection to a path with a slash, and a
+  log name with a slash
+- a ``.spiceinit`` line other than ``set`` and ``osdi``
+
+A stored run holds the log and every file in the run folder's top level that the run
+created or changed, each with its size and SHA-256 in a manifest. A hit checks every file
+against the manifest before it copies any, and a missing file, a changed file or a
+manifest it cannot read stops the bench with an error naming the entry. A bench never
+takes such an entry as a hit and never simulates over it. To repair the cache, remove
+the entry's folder (or ``build/ngspice_cache/``). A run that fails is not stored. Each key
+has its own lock file (``flock``), held while the run simulates and while a hit is read,
+so when two benches ask for the same key the second waits for the first and then copies
+its outputs.
+
+The stored wrdata tables hold numbers only, and the logs hold no path of the run folder
+(checked with ``grep`` over every entry of the cached run below). The benches read both
+through their own folder's path, so a run copied into another folder reads the same.
+
+Each bench prints on stderr how many of its runs it simulated, how many came from the
+cache and how many ran uncached.
+Saving at tt
+~~~~~~~~~~~~
+
+We ran the three benches at once, as ``signoff run`` does, with ``signoff sim
+signoff/collevel.toml lane model trim --corner tt -j 3`` on 20 December (schematic, each
+in a fresh export of the tree built with ``make -j2 all``). The run without the cache was
+on commit ebeb63c (20:07 to 20:42 UTC), and the run with a cold cache on commit 1e9dfbb
+(20:45 to 21:17 UTC). Other runs shared the machine in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - cpu_s without the cache
+     - cpu_s with a cold cache
+     - ngspice runs simulated
+     - ngspice runs from the cache
+   * - lane
+     - 2,050.5
+     - 1,866.2
+     - 19
+     - 7
+   * - model
+     - 387.1
+     - 201.8
+     - 13
+     - 4
+   * - trim
+     - 1,272.7
+     - 868.5
+     - 42
+     - 11
+   * - Total
+     - 3,710.3
+     - 2,936.5
+     - 74
+     - 22
+
+The shared runs are draw 1's: front-end offset, DAC reference, the eight DAC
+banks and the slicer referral, eleven runs that each bench needs and only one simulates.
+Which bench simulates a run and which waits for it depends on which one asks first, so
+the saving moves between the benches from run to run, and only the total means much. The
+three benches printed the same figures with and without the cache, apart from the
+model's ``model_cpu_s`` and ``symbols_per_s``, which are its own speed. Each pulse deck
+stays apart: the lane's and the model's are alike but include netlists of different
+cells (the lane's adds t2b, tspc_dff and div2), and the trim's pulse takes the nominal
+DACs' threshold. The cache held 73 entries and 72 MB after the run.
+
+The three benches used 774 CPU-s (12.9 CPU-min, 21 %) less at tt, and the whole run
+took 32.5 instead of 35.4 minutes of wall time. If the other four corners save alike,
+CI falls by about 65 CPU-min, from the 477 of the 16:47 run to about 410.

@@ -521,3 +521,22 @@ CTLE deck gives 6.93 dB (ss_hot) and 6.96 dB (ss_cold) of peaking against at lea
 cost falls on the corners with fast passives: L at ff_hot falls further below the
 window, and the crossings ss_cold_fast_rc and ss_hot_fast_rc now peak only 3.88 and
 3.93 dB (5.18 and 5.20 dB before).
+
+Shared runs missed on a comment line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first key of the ngspice cache kept every line of the included files. The netlist
+that signoff writes for each bench begins with a comment naming the bench (``* The cells
+of bench model``), so the model and trim benches' decks gave different keys although
+they simulate the same cells. Comment and blank lines now stay out of the key, except the
+deck's title line, which ngspice prints in the log.
+
+A device line dropped with a warning
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A resistor line without a value (``R1 top mid``) makes ngspice print "is not a valid
+resistor instance line, ignored!" and carry on without the resistor, and
+``run_ngspice`` took such a run as good. It found none of its markers of a failure in the
+log. The cache's unit test met this with a deck meant to fail. ``run_ngspice`` now fails
+a run whose log holds "instance line, ignored". None of the logs of the lane, model and
+trim benches' tt runs of 20 December (with and without the cache) holds that warning.
