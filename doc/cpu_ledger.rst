@@ -194,7 +194,7 @@ carry), the DAC's thermometer decode moved into rx_logic, and the model fault on
 corners if the sign-off tool allows it.
 
 CI with the pulse free of kickback
----------------------------------
+----------------------------------
 
 The clean-clone CI run started at 15:27 on 20 December (``bash .ci/run`` on commit
 fc187a2, nothing beside the clone, an empty HOME) ended with exit code 0 and SIGNOFF OPEN
