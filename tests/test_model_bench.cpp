@@ -136,6 +136,17 @@ int main(int argc, char** argv) {
     check("a garbled model figure fails", throws([&] { read_model_figures(cases + "/model_bench/model_garbled.txt"); }));
     check("a missing model.txt fails", throws([&] { read_model_figures(cases + "/model_bench/none.txt"); }));
 
+    // bring-up states
+    auto track = read_bring_up(cases + "/model_bench/bring_up_track.txt");
+    auto cal_fail = read_bring_up(cases + "/model_bench/bring_up_cal_fail.txt");
+    check("bring-up states read", track.final_state == "TRACK" && cal_fail.final_state == "CAL_FAIL" &&
+                                      cal_fail.ripple_final_state == "TRACK");
+    check("settle words of a bring-up in TRACK", near(settle_figure(track, 1553, 6000), 1553, 0));
+    check("a bring-up short of TRACK settles never", near(settle_figure(cal_fail, 12, 6000), 6000, 0));
+    check("a missing ripple state fails", throws([&] { read_bring_up(cases + "/model_bench/bring_up_missing.txt"); }));
+    check("a garbled state fails", throws([&] { read_bring_up(cases + "/model_bench/bring_up_garbled.txt"); }));
+    check("a missing file fails", throws([&] { read_bring_up(cases + "/model_bench/none.txt"); }));
+
     // threshold common mode of a bank
     std::vector<std::vector<double>> vthp(2, std::vector<double>(256, 0.5)), vthn(2, std::vector<double>(256, 0.1));
     vthp[1][128] = 0.7;

@@ -5,6 +5,9 @@
 #include <array>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <sys/wait.h>
 #include <iostream>
 #include <stdexcept>
 #include <vector>
@@ -28,9 +31,34 @@ std::map<std::string, double> read_model_figures(const std::string& path) {
     return figures;
 }
 
+BringUp read_bring_up(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    BringUp bring_up;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string name, equals, value, extra;
+        if (!(fields >> name >> equals >> value) || equals != "=") continue;
+        if (name != "final_state" && name != "ripple_final_state") continue;
+        if (fields >> extra || value.find_first_not_of("ABCDEFGHIJKLMNOPQRSTUVWXYZ_") != std::string::npos)
+            throw std::runtime_error("unreadable " + name + " in " + path);
+        (name == "final_state" ? bring_up.final_state : bring_up.ripple_final_state) = value;
+    }
+    if (bring_up.final_state.empty()) throw std::runtime_error("the model did not print final_state in " + path);
+    if (bring_up.ripple_final_state.empty())
+        throw std::runtime_error("the model did not print ripple_final_state in " + path);
+    return bring_up;
+}
+
+double settle_figure(const BringUp& bring_up, double settle_words, double run_words) {
+    return bring_up.final_state == "TRACK" ? settle_words : run_words;
+}
+
 namespace {
 
 constexpr int model_draw = 1;
+constexpr int model_words = 6000;
 
 void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
 
@@ -105,7 +133,8 @@ int model_bench() {
         text += number(front.curve.x[i]) + "," + number(front.curve.y[i]) + "\n";
     write_text(dir + "/ctle_curve.csv", text);
 
-    text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
+    text = "corner = " + corner.name + "\nseed = 1\nwords = " + std::to_string(model_words) +
+           "\nacq_words = 512\nl_init_code = 110\n"
            "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i)
         text += "offset_v_" + std::to_string(i) + " = " + number(-draw.front.offset_cal) + "\n";
@@ -122,11 +151,22 @@ int model_bench() {
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
                           "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";
+    // Exit code 3 is a bring-up that stopped short of TRACK (CAL_FAIL, SAT_FAIL or
+    // CHECK_FAIL). That is a result of the design and fails settle by its value; the ripple
+    // run must still reach TRACK, or ripple_errors has nothing to count.
     int status = std::system(command.c_str());
-    if (status != 0) throw std::runtime_error("the model failed, see " + dir + "/model.log");
+    int code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    if (code != 0 && code != 3) throw std::runtime_error("the model failed, see " + dir + "/model.log");
     auto figures = read_model_figures(dir + "/model.txt");
+    BringUp bring_up = read_bring_up(dir + "/model.txt");
+    if (bring_up.ripple_final_state != "TRACK" || figures["ripple_errors"] < 0)
+        throw std::runtime_error("the ripple run ended in " + bring_up.ripple_final_state + ", see " + dir +
+                                 "/model.log");
+    if (code == 0 && bring_up.final_state != "TRACK")
+        throw std::runtime_error("the model exited 0 after a bring-up that ended in " + bring_up.final_state);
 
-    print_figure("settle_words", figures["settle_words"]);
+    print_figure("settle_words", settle_figure(bring_up, figures["settle_words"], model_words));
+    print_figure("bring_up_track", bring_up.final_state == "TRACK" ? 1 : 0);
     print_figure("ripple_errors", figures["ripple_errors"]);
     print_figure("margin_mv", figures["margin_mv"]);
     print_figure("margin_noise_mv", figures["margin_noise_mv"]);
