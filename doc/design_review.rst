@@ -239,7 +239,10 @@ were built.
        December started 15:27). Both boost zeros then moved up (Cshelf 22 fF, Cdegen
        90 fF, ``doc/front_end.rst``): in the CI run started 16:47 h(+T)/h(0) is −0.021
        (tt), −0.065 (ss_hot), −0.067 (ss_cold), +0.052 (ff_cold) and +0.054 (ff_hot),
-       with 6.93 and 6.96 dB of peaking at ss (schematic, draw 1).
+       with 6.93 and 6.96 dB of peaking at ss (schematic, draw 1). With the degeneration
+       capacitor and half the shelf capacitor built from devices (attempt 3), the CI run
+       started 21:21 gives −0.042, −0.034, −0.037, −0.040 and −0.024, with 6.30 and
+       6.36 dB of peaking at ss and L between 156.3 and 187.9 mV at the five corners.
    * - 19
      - The lane sampled 12 to 15 ps ahead of the transistors' eye centre.
      - degrades margin

@@ -552,3 +552,20 @@ resistor instance line, ignored!" and carry on without the resistor, and
 log. The cache's unit test met this with a deck meant to fail. ``run_ngspice`` now fails
 a run whose log holds "instance line, ignored". None of the logs of the lane, model and
 trim benches' tt runs of 20 December (with and without the cache) holds that warning.
+
+A fault caught by a crash
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the device capacitors of the third front end the degeneration capacitor's decade
+slip no longer makes the link model err, so the model's circuit fault moved to a decade
+slip in the shelf's devices (``shelf_device_decade``). In the clean-clone CI run of 20
+December started 21:21 its patched copy made 8 ripple errors at tt, 380 at ff_cold and
+none at ss_hot, but at ss_cold the first bring-up ended in CAL_FAIL (the live transmitter
+reaches the slicers through the larger shelf capacitance) and the model bench stopped
+with an error there. signoff counts a row that a run could not measure as an error, not
+as a failure, so the fault was not caught and the faults check failed. The cause was in
+the bench, which took a bring-up that stopped short of TRACK for a failed run. That is a
+result of the design: the model still writes every figure and exits with 3. The bench now
+prints the figures, with settle_words at the run's 6,000 words (a bring-up that never
+settled) and bring_up_track = 0, and it still stops when the ripple run does not reach
+TRACK, because ripple_errors then has nothing to count.

@@ -211,3 +211,74 @@ shelf. On a patched copy the ctle bench gives 4.97 dB of peaking at ss_hot and 5
 ss_cold (single run, 20 December), so ctle_peaking still catches it. The degeneration
 capacitor's decade slip no longer moves a gating row of the model, and its fault was
 replaced by ``shelf_device_decade`` (the Faults section of the model bench's document).
+
+Attempt 3 in the lane
+~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of 20 December started 21:21 (commit 5248c09, schematic, draw 1)
+confirms the pulse decks:
+
+.. list-table:: Lane and trim bench with device capacitors (CI run started 21:21)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - symbol errors of 128
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - worst eye (mV)
+     - 89.0
+     - 90.9
+     - 95.4
+     - 82.1
+     - 77.4
+   * - eye width (UI)
+     - 0.69
+     - 0.64
+     - 0.64
+     - 0.72
+     - 0.72
+   * - smallest threshold margin (mV)
+     - 43.2
+     - 42.3
+     - 41.9
+     - 34.2
+     - 31.6
+   * - h(+T)/h(0)
+     - −0.042
+     - −0.034
+     - −0.037
+     - −0.040
+     - −0.024
+   * - L from the trim bench (mV)
+     - 178.6
+     - 178.6
+     - 187.9
+     - 178.0
+     - 156.3
+   * - headroom of the error slicer (mV)
+     - +64.9
+     - +51.2
+     - +22.1
+     - +89.1
+     - +128.4
+   * - model agreement (%)
+     - 3.3
+     - 0.7
+     - 3.8
+     - 0.5
+     - 0.5
+
+L is inside the 150 to 200 mV window at every corner, h(+T) within 0.05 h(0), and the
+worst eye over the five corners rose from 55.2 to 77.4 mV and the smallest threshold
+margin from 21.9 to 31.6 mV against the run started 16:47. The ctle bench in the same run
+peaks 6.30 dB at ss_hot and 6.36 dB at ss_cold. The price is at the crossings of devices
+against passives, where the device capacitors and the resistors now move apart
+(``doc/crossed_corners.rst``, "Front end of attempt 3").

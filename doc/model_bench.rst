@@ -480,6 +480,64 @@ the fault is caught, but by one symbol: with less boost the front end leaves the
 corners more eye for the slip to take away, and the model estimate at ss_cold was
 −18.6 mV in a single run of the patched copy on the same cells.
 
+Front end with device capacitors
+--------------------------------
+
+With the device capacitors of attempt 3 (``doc/front_end.rst``) the clean-clone CI run of
+20 December started 21:21 (commit 5248c09, model on schematic terms, draw 1) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - tau_ps
+     - 124
+     - 127
+     - 127
+     - 122
+     - 122
+   * - settle_words
+     - 1,581
+     - 1,584
+     - 1,569
+     - 1,574
+     - 1,597
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate)
+     - 62.95
+     - 67.80
+     - 69.39
+     - 66.94
+     - 54.42
+   * - eye_mid_mv
+     - 92.14
+     - 92.44
+     - 95.81
+     - 91.90
+     - 85.25
+   * - cpu_s
+     - 161
+     - 172
+     - 159
+     - 205
+     - 129
+
+The estimate at 1e-12 (1 mV rms noise, 0.02 UI rms jitter) is now at least 54.4 mV at
+every corner, against 41.3 mV at worst with metal capacitors. The bench took 11 of its 17
+runs from the ngspice cache at every corner (draw 1's front end, DAC reference, bank and
+referral, simulated by the lane or trim bench of the same corner), so its cpu_s fell from
+458 to 644 s a corner to 129 to 205 s.
+
 Faults
 ------
 
@@ -515,9 +573,37 @@ runs of this bench on 20 December (draw 1) gave:
 The level loops follow a change of the CTLE's gain or of its zero, which is what they are
 for, so those slips cost margin but no symbol. The shelf slip moves the shelf's lift far
 below 8 GHz. At ff_hot bring-up still reaches TRACK and the model makes 171 symbol errors
-without ripple and 208 with it; at ss_cold calibration ends in CAL_FAIL and the bench
-exits with an error, so that corner gives no figure. The description below is of the
-earlier degeneration fault on the cells of that time.
+without ripple and 208 with it; at ss_cold calibration ends in CAL_FAIL, and the bench
+then stopped with an error, so that corner gave no figure and signoff did not count the
+fault as caught (``doc/failures.rst``, "A fault caught by a crash"). The bench now
+reports such a bring-up with settle_words at the run's 6,000 words and
+bring_up_track = 0. The fault's own run (``signoff run signoff/collevel.toml --only =spec
+--items=ripple_errors`` on a patched copy, 20 December, model on schematic terms, draw 1)
+then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ripple_errors
+     - 8
+     - 0
+     - 0
+     - 380
+     - 208
+   * - settle_words
+     - 1,557
+     - 1,558
+     - 6,000 (CAL_FAIL)
+     - 1,557
+     - 1,563
+
+The description below is of the earlier degeneration fault on the cells of that time.
 
 The ``degeneration_capacitor_decade`` fault shows that a slip in a cell reaches this bench's
 rows through the characterisation. Its patch writes the CTLE's degeneration capacitor as

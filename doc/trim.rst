@@ -443,3 +443,78 @@ cb240dc, schematic, logic on the model, draws 1 to 4) gave:
 The error slicer at L plus four sigma now fits 0.95 of the smallest reach at every
 corner, with 21.0 mV to spare at ss_cold. L is inside the 150 to 200 mV window at four
 corners and 135.9 mV at ff_hot, which stays in ``signoff/pending``.
+
+Front end with device capacitors
+--------------------------------
+
+With the degeneration capacitor and half of the shelf capacitor built from devices and
+342 Ω loads (``doc/front_end.rst``, attempt 3), the clean-clone CI run of 20 December
+started 21:21 (commit 5248c09, schematic, logic on the model, draws 1 to 4) gave:
+
+.. list-table:: Trim over draws 1 to 4, front end with device capacitors
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - residual_mv (limit 12)
+     - 2.86
+     - 2.79
+     - 2.30
+     - 4.18
+     - 5.37
+   * - pretrim_mv
+     - 35.35
+     - 34.12
+     - 29.14
+     - 36.46
+     - 41.31
+   * - operating_mv
+     - 4.79
+     - 3.46
+     - 5.47
+     - 5.09
+     - 5.37
+   * - offset_sigma_mv
+     - 17.7
+     - 16.5
+     - 16.1
+     - 18.7
+     - 20.6
+   * - reach_mv
+     - 331.0
+     - 311.2
+     - 288.8
+     - 360.0
+     - 386.5
+   * - level_mv (L = 3 h(τ))
+     - 178.6
+     - 178.6
+     - 187.9
+     - 178.0
+     - 156.3
+   * - headroom_mv
+     - +64.9
+     - +51.2
+     - +22.1
+     - +89.1
+     - +128.4
+   * - cpu_s
+     - 1,233
+     - 1,419
+     - 1,352
+     - 1,860
+     - 1,172
+
+L is now inside the 150 to 200 mV window at every corner, and the error slicer at L plus
+four sigma fits 0.95 of the smallest reach with 22.1 mV to spare at ss_cold. The reach
+rose by 4 to 13 mV, because the CTLE's output common mode, which the slicers' threshold
+gain follows, fell by about 10 mV with the larger loads. At every corner the trim bench
+took 11 of its runs from the ngspice cache (draw 1's front end, DAC reference, DAC bank and
+referral, which the lane and model benches of the same corner also need), and its cpu_s
+was 8 to 15 % lower than in the run started 16:47. At ff_cold it simulated 68 runs
+against 42 elsewhere, because some DAC banks there fall back to other step methods and then
+to operating points at the holds, some of which run again alone on the Sparse solver.

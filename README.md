@@ -30,8 +30,8 @@ package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-The lane figures below come from the clean-clone CI run of 20 December started 16:47
-(`bash .ci/run` on commit cb240dc, the front end with less boost), one lane run a corner. Every lane
+The lane figures below come from the clean-clone CI run of 20 December started 21:21
+(`bash .ci/run` on commit 5248c09, the front end with device capacitors), one lane run a corner. Every lane
 figure is from the schematic (transistors with the estimated 0.15 fF wire loads) with
 mismatch draw 1 on every transistor instance of the slice, the PRBS7 pattern sent through
 the channel and the package supply, and the codes that the Verilated rx_logic found on the
@@ -42,50 +42,48 @@ but no low error rate.
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 88.9 | 79.0 | 82.8 | 61.0 | 55.2 | at least 30 at ss |
-| eye width (UI) | 0.69 | 0.64 | 0.62 | 0.66 | 0.66 | at least 0.30 at ss |
-| smallest threshold margin, each phase against its own thresholds (mV) | 42.0 | 36.9 | 34.1 | 21.9 | 24.1 | printed |
+| worst eye at the slicer input (mV) | 89.0 | 90.9 | 95.4 | 82.1 | 77.4 | at least 30 at ss |
+| eye width (UI) | 0.69 | 0.64 | 0.64 | 0.72 | 0.72 | at least 0.30 at ss |
+| smallest threshold margin, each phase against its own thresholds (mV) | 43.2 | 42.3 | 41.9 | 34.2 | 31.6 | printed |
 | on-die supply noise (mVpp) | 2.1 | 1.7 | 1.8 | 2.6 | 2.5 | at most 40 at ss |
 | energy (pJ/bit) | 0.043 | 0.036 | 0.031 | 0.058 | 0.065 | at most 0.6 at tt |
-| h(−T)/h(0), h(+T)/h(0) at the sampling instant | -0.001, -0.021 | -0.000, -0.065 | -0.000, -0.067 | -0.002, +0.052 | -0.001, +0.054 | at most 0.08 in size (design target) |
-| level ratio at the slicer input | 0.975 | 0.981 | 0.976 | 0.975 | 0.975 |  |
-| model's middle eye against the transistors (%) | 3.9 | 2.7 | 6.6 | 7.4 | 6.7 | at most 20 |
-| transistors' eye centre after the sampling instant (ps) | -0.9 | -1.6 | -1.1 | -0.9 | -1.7 | at most 3 in size (design target) |
-| din valid before / after clk2g at the demux pins (ps) | 103 / 95 | 97 / 103 | 99 / 100 | 106 / 90 | 105 / 92 |  |
-| zero codes of slicers 0 to 7 | 120 115 125 127 121 115 122 130 | 121 117 125 127 120 115 122 131 | 120 116 124 128 118 116 123 131 | 122 117 124 126 123 116 123 131 | 122 117 126 126 124 115 122 130 |  |
-| loop codes lo / mid / hi / err, phase 0 | 80 / 115 / 168 / 190 | 74 / 117 / 173 / 200 | 67 / 116 / 178 / 212 | 87 / 117 / 160 / 179 | 94 / 117 / 154 / 168 |  |
-| lane cpu_s | 2201 | 2140 | 2234 | 2298 | 2163 |  |
+| h(−T)/h(0), h(+T)/h(0) at the sampling instant | -0.001, -0.042 | -0.001, -0.034 | -0.001, -0.037 | -0.001, -0.040 | -0.001, -0.024 | at most 0.08 in size (design target) |
+| level ratio at the slicer input | 0.974 | 0.980 | 0.978 | 0.972 | 0.972 |  |
+| model's middle eye against the transistors (%) | 3.3 | 0.7 | 3.8 | 0.5 | 0.5 | at most 20 |
+| transistors' eye centre after the sampling instant (ps) | -1.1 | -1.2 | -0.7 | -1.1 | -0.8 | at most 3 in size (design target) |
+| din valid before / after clk2g at the demux pins (ps) | 103 / 94 | 97 / 103 | 99 / 100 | 106 / 90 | 105 / 93 |  |
+| zero codes of slicers 0 to 7 | 120 116 125 127 121 115 123 130 | 121 117 125 127 121 115 123 131 | 120 116 124 128 118 116 123 131 | 122 117 124 126 123 116 123 130 | 122 118 126 126 125 115 123 130 |  |
+| loop codes lo / mid / hi / err, phase 0 | 78 / 116 / 169 / 193 | 76 / 117 / 171 / 198 | 68 / 116 / 178 / 211 | 82 / 117 / 164 / 187 | 91 / 118 / 158 / 174 |  |
+| lane cpu_s | 2308 | 2216 | 2295 | 2429 | 2219 |  |
 
-The pulse that the lane hands to the model is now free of the slicers' kickback. Its
-deck's slicers used to decide by the pulse's sign, which left glitches at every clock
-edge; at ff_cold the model's instant landed in the notch they made, and the model's eye
-was 46.4 % below the transistors' in the CI run of 20 December. The deck's slicers now
-have thresholds beyond every outer level (`doc/failures.rst`). The clean pulse then showed
-the front end over-equalising at the eye centre at tt and ss (h(+T)/h(0) down to −0.110 at
-ss_cold in the CI run started 15:27), so both boost zeros moved up: the shelf capacitor
-is 22 fF and the degeneration capacitor 90 fF (`doc/front_end.rst`). Against that run the
-worst eye at ss rose from 59.0 and 60.6 mV to 79.0 and 82.8 mV, and at ff fell from 84.7
-and 78.6 mV to 61.0 and 55.2 mV; the worst eye over the five corners fell from 59.0 to
-55.2 mV and the smallest threshold margin from 23.0 to 21.9 mV, now at the ff corners.
+The front end builds its boost from capacitors whose value follows the devices rather
+than the passives' spread: the CTLE's degeneration capacitor is a PMOS in inversion to the
+supply on each side, and half of the input shelf's capacitor is the fringe capacitance of
+an off rvt device (`doc/front_end.rst`, attempt 3). With metal capacitors alone both boost
+zeros moved 28 to 32 % with the passives, so the slow corners over-equalised and the
+fast ones under-equalised, and the outer level spread by 1.36 over the corners. Against
+the CI run of 20 December started 16:47 (metal capacitors, less boost) the worst eye over
+the five corners rose from 55.2 to 77.4 mV, the smallest threshold margin from 21.9 to
+31.6 mV, and h(+T)/h(0) now lies between −0.024 and −0.042 at every corner. Before that
+the pulse that the lane hands to the model was freed of the slicers' kickback
+(`doc/failures.rst`); the clean pulse showed the over-equalisation at the slow corners.
 
 The front end was retuned after the first lane, which had over-equalised (h(+T) near
-−0.2 h(0)) and left 30.1 mV and 0.27 UI at ss_cold. The termination's shelf now taps a
-third of the low-frequency swing, and the CTLE has resistive tails, so the outer level L
-stayed between 154 and 195 mV at the five corners at the instant of that time
-(`bench/pulse.sp`, schematic, the cells before the boost change). At the eye centre, where
-the lane now samples, the trim bench puts L at 135.9 (ff_hot) to 185.2 mV (ss_cold) with
-the present cells, outside the window at ff_hot (`signoff/pending`). With the
-shelf at 22 fF and the degeneration at 90 fF the CTLE peaks 6.93 dB (ss_hot) and 6.96 dB
+−0.2 h(0)) and left 30.1 mV and 0.27 UI at ss_cold. The termination's shelf taps a third
+of the low-frequency swing, and the CTLE has resistive tails. At the eye centre, where the
+lane samples, the trim bench puts the outer level L at 178.6 (tt), 178.6 (ss_hot), 187.9
+(ss_cold), 178.0 (ff_cold) and 156.3 mV (ff_hot), inside the 150 to 200 mV window at every
+corner (schematic, draw 1, the CI run above). The CTLE peaks 6.30 dB (ss_hot) and 6.36 dB
 (ss_cold) at 8 GHz over its DC gain with eight slicers as its load (`bench/ctle.sp`,
 schematic, the CI run above), against at least 6 dB, and its level ratio is
 0.98 at both ss corners. The input-referred offset is 6.8 mV σ for the CTLE and 15.8 mV σ
-for the slicer (`bench/ctle_offset.sp` and `bench/slicer_offset.sp`, 20 draws each at tt),
-17.2 mV combined against the 25 mV budget. The decap is 100 pF with 1.3 Ω of damping
-(`doc/decap.rst`).
+for the slicer (`bench/ctle_offset.sp` and `bench/slicer_offset.sp`, 20 draws each at tt,
+on the cells with metal capacitors), 17.2 mV combined against the 25 mV budget. The decap
+is 100 pF with 1.3 Ω of damping (`doc/decap.rst`).
 
 The transistors' eye centre, the middle of the phases over which every eye is open, now
-sits within 1.7 ps of the sampling instant at every corner in the run above (−0.9 ps at
-tt, −1.6 at ss_hot, −1.1 at ss_cold, −0.9 at ff_cold and −1.7 at ff_hot), against at most 3 ps.
+sits within 1.2 ps of the sampling instant at every corner in the run above (−1.1 ps at
+tt, −1.2 at ss_hot, −0.7 at ss_cold, −1.1 at ff_cold and −0.8 at ff_hot), against at most 3 ps.
 The clock is placed from the measured clock-buffer delay and slicer aperture, and the
 model takes its instant at the middle of its own open span rather than at its largest
 worst eye, which had left the centre 10 to 12 ps after the instant at tt and ss
@@ -105,10 +103,10 @@ each slicer's table and the front end's offset from mismatch draw 1, and runs th
 Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
 20 mV, 1 MHz supply ripple and 4,000 words of tracking. In the same CI run (draw 1, model
 on schematic terms) the thresholds settle within one DAC step
-1,563 (tt), 1,558 (ss_hot), 1,587 (ss_cold), 1,595 (ff_cold) and 1,575 words (ff_hot)
+1,581 (tt), 1,584 (ss_hot), 1,569 (ss_cold), 1,574 (ff_cold) and 1,597 words (ff_hot)
 after calibration ends, against at most 4,096, and the ripple run counts no symbol error
 at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
-estimate) is 63.3, 55.6, 56.6, 43.3 and 41.3 mV, so the stretch margin of 10 mV is met at
+estimate) is 63.0, 67.8, 69.4, 66.9 and 54.4 mV, so the stretch margin of 10 mV is met at
 every corner; with the kickback glitches still in the pulse and the cells before the boost
 change it had been 3.5 mV at tt and −149.5 mV at ff_cold (`doc/model_bench.rst`).
 
@@ -119,6 +117,7 @@ model's bring-up at tt in the same run (`make plot-eye plot-trace` on its run fo
 training plot shows both calibration passes (hi parked at 255 while lo searches, then lo
 parked while hi searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer
 standing in for hi and lo, the check from word 2,515 and tracking from word 2,523.
+Both plots were made again from the CI run started 21:21.
 
 The trim bench (`collevel_bench trim`, `doc/trim.rst`) runs offset calibration on
 mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and measures
@@ -126,11 +125,11 @@ each slicer's threshold at the zero code that rx_logic found. It is in sign-off 
 corner. Each DAC's transfer is built from the unit currents and bus voltages of a few
 settled readings and checked against direct readings at every row carry, rather than
 counted through all 256 codes. In the same CI run (schematic, logic on the model) the
-worst residual after trim over the 32 slicers is 3.70 mV at tt, 2.60 mV at
-ss_hot, 2.81 mV at ss_cold, 2.68 mV at ff_cold and 5.22 mV at ff_hot against at most
-12 mV, and the worst error before trim 34.5, 33.4, 28.5, 35.6 and 40.7 mV. The error
-slicer at L plus four sigma fits 0.95 of the DAC's reach with +71.3, +43.9, +21.0,
-+109.3 and +138.6 mV to spare (`doc/trim.rst`).
+worst residual after trim over the 32 slicers is 2.86 mV at tt, 2.79 mV at
+ss_hot, 2.30 mV at ss_cold, 4.18 mV at ff_cold and 5.37 mV at ff_hot against at most
+12 mV, and the worst error before trim 35.3, 34.1, 29.1, 36.5 and 41.3 mV. The error
+slicer at L plus four sigma fits 0.95 of the DAC's reach with +64.9, +51.2, +22.1,
++89.1 and +128.4 mV to spare (`doc/trim.rst`).
 
 Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
 
