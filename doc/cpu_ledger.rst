@@ -383,3 +383,66 @@ DACs' threshold. The cache held 73 entries and 72 MB after the run.
 The three benches used 774 CPU-s (12.9 CPU-min, 21 %) less at tt, and the whole run
 took 32.5 instead of 35.4 minutes of wall time. If the other four corners save alike,
 CI falls by about 65 CPU-min, from the 477 of the 16:47 run to about 410.
+
+CI with device capacitors and the cache
+---------------------------------------
+
+Two clean-clone CI runs of 20 December ran on the front end with device capacitors and
+with the ngspice cache: the one started 21:21 (commit 5248c09) and the one started 22:46
+(commit 090baf2, which changes the model bench's handling of a bring-up short of TRACK
+and nothing that a passing run prints). Their command benches printed the same figures.
+Their CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 21:21, CPU-s a corner
+     - 21:21, CPU-min
+     - 22:46, CPU-s a corner
+     - 22:46, CPU-min
+   * - lane on draw 1
+     - 2,216 to 2,429
+     - 191.1
+     - 2,062 to 2,479
+     - 191.9
+   * - trim (draws 1 to 4)
+     - 1,172 to 1,860
+     - 117.3
+     - 1,074 to 1,763
+     - 118.7
+   * - dac (nominal and draws 1 to 4)
+     - 562 to 941
+     - 60.0
+     - 675 to 1,130
+     - 69.9
+   * - model on draw 1
+     - 129 to 205
+     - 13.8
+     - 172 to 305
+     - 17.4
+   * - model fault (shelf_device_decade)
+     - 299 to 384
+     - about 28
+     - 508 to 769
+     - 50.7
+   * - Total with ctle, logic and unit tests
+     -
+     - about 415
+     -
+     - about 453
+
+In both runs the model and trim benches took 11 runs each from the cache at every corner,
+and the lane simulated them. The model bench fell from 458 to 644 CPU-s a corner in the
+16:47 run to under 310, and the trim bench by 8 to 15 %. The lane rose a little, because
+it now simulates the shared runs that the others wait for, and the dac bench, whose cells
+and deck did not change, moved by up to 20 % between the two runs with the machine's load.
+The fault run's copy of the project starts with an empty cache, so its model bench
+simulates everything. The run started 22:46 took 87 minutes of wall time and ended with exit
+code 0, SIGNOFF OPEN and the faults check at 3 of 3. Its total is under the 480 CPU-min
+that CI must never pass and far over the 240 it aims at; on a 2-core machine it would take
+about 3.8 hours, beyond the 120-minute hard limit. The lane is the long pole: 3,864 of the slice's 5,120 transistors
+are the eight DACs, whose codes stand still during the PRBS run. The levers left, in
+order of size, are the DAC's thermometer decode in rx_logic, fewer bisection transients
+in the trim bench, and a pulse deck whose netlist holds only its own cells, so that the
+lane and the model share it.

@@ -31,7 +31,8 @@ package supply, in the plain deck `bench/lane.sp`.
 ## Results
 
 The lane figures below come from the clean-clone CI run of 20 December started 21:21
-(`bash .ci/run` on commit 5248c09, the front end with device capacitors), one lane run a corner. Every lane
+(`bash .ci/run` on commit 5248c09, the front end with device capacitors), one lane run a corner; the
+run started 22:46 on commit 090baf2 printed the same figures. Every lane
 figure is from the schematic (transistors with the estimated 0.15 fF wire loads) with
 mismatch draw 1 on every transistor instance of the slice, the PRBS7 pattern sent through
 the channel and the package supply, and the codes that the Verilated rx_logic found on the
