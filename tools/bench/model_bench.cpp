@@ -5,8 +5,6 @@
 #include <array>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
-#include <sstream>
 #include <sys/wait.h>
 #include <iostream>
 #include <stdexcept>
@@ -32,22 +30,15 @@ std::map<std::string, double> read_model_figures(const std::string& path) {
 }
 
 BringUp read_bring_up(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
+    auto fields = read_text_fields(read_text(path));
     BringUp bring_up;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream fields(line);
-        std::string name, equals, value, extra;
-        if (!(fields >> name >> equals >> value) || equals != "=") continue;
-        if (name != "final_state" && name != "ripple_final_state") continue;
-        if (fields >> extra || value.find_first_not_of("ABCDEFGHIJKLMNOPQRSTUVWXYZ_") != std::string::npos)
-            throw std::runtime_error("unreadable " + name + " in " + path);
-        (name == "final_state" ? bring_up.final_state : bring_up.ripple_final_state) = value;
+    for (const char* name : {"final_state", "ripple_final_state"}) {
+        if (!fields.count(name)) throw std::runtime_error(std::string("the model did not print ") + name + " in " + path);
+        const std::string& value = fields[name];
+        if (value.empty() || value.find_first_not_of("ABCDEFGHIJKLMNOPQRSTUVWXYZ_") != std::string::npos)
+            throw std::runtime_error(std::string("unreadable ") + name + " in " + path);
+        (std::string(name) == "final_state" ? bring_up.final_state : bring_up.ripple_final_state) = value;
     }
-    if (bring_up.final_state.empty()) throw std::runtime_error("the model did not print final_state in " + path);
-    if (bring_up.ripple_final_state.empty())
-        throw std::runtime_error("the model did not print ripple_final_state in " + path);
     return bring_up;
 }
 

@@ -92,6 +92,17 @@ std::map<std::string, double> read_figures(const std::string& path) {
     return figures;
 }
 
+std::map<std::string, std::string> read_text_fields(const std::string& text) {
+    std::map<std::string, std::string> fields;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        size_t equals = line.find(" = ");
+        if (equals != std::string::npos) fields[line.substr(0, equals)] = line.substr(equals + 3);
+    }
+    return fields;
+}
+
 void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log) {
     const char* root = std::getenv("PDK_ROOT");
     std::string pdk = root ? root : "/opt/pdk";

@@ -23,6 +23,9 @@ Table read_wrdata(const std::string& path, size_t minimum_rows = 2);
 // Reads `name = number` lines from a log; later lines win.
 std::map<std::string, double> read_figures(const std::string& path);
 
+// Every "name = value" line of a text, value as written
+std::map<std::string, std::string> read_text_fields(const std::string& text);
+
 // Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models, or takes its
 // outputs from the ngspice cache when one is set (ngspice_cache.hpp).
 // Throws when ngspice fails, aborts or never reaches the end of its analysis.

@@ -126,13 +126,7 @@ FrontEnd read_front_end(const std::string& log) {
 }
 
 LogicCodes read_logic_codes(const std::string& model_text, const std::string& codes_text) {
-    std::map<std::string, std::string> fields;
-    std::istringstream lines(model_text);
-    std::string line;
-    while (std::getline(lines, line)) {
-        size_t equals = line.find(" = ");
-        if (equals != std::string::npos) fields[line.substr(0, equals)] = line.substr(equals + 3);
-    }
+    auto fields = read_text_fields(model_text);
     if (!fields.count("final_state")) throw std::runtime_error("model.txt has no final_state");
     if (fields["final_state"] != "TRACK") {
         std::string cal_fail = fields.count("cal_fail") ? fields["cal_fail"] : "unknown";
