@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
 .PHONY: all lane test test-units test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench \
-	test-ngspice-cache clean
+	test-spice clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -15,7 +15,7 @@ include tools/tools.mk
 include model/model.mk
 
 # lane bench
-BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/kick.cpp tools/bench/measure.cpp tools/bench/spice.cpp tools/bench/ngspice_cache.cpp \
+BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/kick.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
 	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
 	tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
@@ -29,7 +29,7 @@ $(BUILD)/tools/collevel_bench: $(BENCH_OBJECTS)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/tests/test_measure: $(BUILD)/obj/tests/test_measure.o $(BUILD)/obj/tools/bench/measure.o \
-		$(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o
+		$(BUILD)/obj/tools/bench/spice.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -37,17 +37,17 @@ test-measure: $(BUILD)/tests/test_measure
 	$(BUILD)/tests/test_measure tests/cases
 
 $(BUILD)/tools/collevel_flatten: $(BUILD)/obj/tools/bench/flatten_main.o $(BUILD)/obj/tools/bench/mismatch.o \
-		$(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o
+		$(BUILD)/obj/tools/bench/spice.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/tests/test_mismatch: $(BUILD)/obj/tests/test_mismatch.o $(BUILD)/obj/tools/bench/mismatch.o \
-		$(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o
+		$(BUILD)/obj/tools/bench/spice.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 $(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/dac.o \
-		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o \
+		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o \
 		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -83,15 +83,14 @@ $(BUILD)/tests/test_dac_bank: $(BUILD)/obj/tests/test_dac_bank.o $(filter-out $(
 test-dac-bank: $(BUILD)/tests/test_dac_bank
 	$(BUILD)/tests/test_dac_bank tests/cases
 
-$(BUILD)/tests/test_ngspice_cache: $(BUILD)/obj/tests/test_ngspice_cache.o $(BUILD)/obj/tools/bench/spice.o \
-		$(BUILD)/obj/tools/bench/ngspice_cache.o
+$(BUILD)/tests/test_spice: $(BUILD)/obj/tests/test_spice.o $(BUILD)/obj/tools/bench/spice.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-test-ngspice-cache: $(BUILD)/tests/test_ngspice_cache
-	@rm -rf $(BUILD)/test_ngspice_cache_run
-	@mkdir -p $(BUILD)/test_ngspice_cache_run
-	$(BUILD)/tests/test_ngspice_cache $(BUILD)/test_ngspice_cache_run
+test-spice: $(BUILD)/tests/test_spice
+	@rm -rf $(BUILD)/test_spice_run
+	@mkdir -p $(BUILD)/test_spice_run
+	$(BUILD)/tests/test_spice $(BUILD)/test_spice_run
 
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
@@ -105,7 +104,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-prbs \
 		test-channel test-model test-logic
 
 test: test-units

@@ -272,6 +272,10 @@ transient as well. Both figures come from decks run by hand with ngspice on 20 D
 Shared ngspice runs
 -------------------
 
+The cache described here has been removed, because benches share no results. Every bench
+now simulates each of its runs in its own run folder, and ``run_ngspice`` always runs
+ngspice. The description is kept because the CI runs below were made with the cache.
+
 ``signoff run`` starts the lane, model and trim benches of a corner at once, and all three
 simulate mismatch draw 1's front-end offset, DAC reference, eight DAC banks and slicer
 referral with the same decks. Every ngspice run of the command benches goes through

@@ -49,7 +49,7 @@ CROSSED_DECKS ?= ctle pulse tdac_step slicer_threshold slicer_timing ckbuf demux
 # one deck at chosen crossings: make crossed-demux14 CROSSINGS=ff_cold_slow_rc
 CROSSINGS ?=
 
-$(BUILD)/tools/collevel_crossed: tools/crossed.cpp model/link.cpp tools/bench/spice.cpp tools/bench/ngspice_cache.cpp | $(BUILD)/tools
+$(BUILD)/tools/collevel_crossed: tools/crossed.cpp model/link.cpp tools/bench/spice.cpp | $(BUILD)/tools
 	$(CXX) $(TOOLS_CXXFLAGS) -Itools -Imodel -o $@ $^
 
 crossed-%: $(BUILD)/tools/collevel_crossed

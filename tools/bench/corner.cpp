@@ -1,7 +1,5 @@
 #include "corner.hpp"
 
-#include "ngspice_cache.hpp"
-
 #include <cerrno>
 #include <cstdlib>
 #include <stdexcept>
@@ -38,9 +36,6 @@ Corner corner_from_environment() {
     char buffer[4096];
     if (!getcwd(buffer, sizeof buffer)) throw std::runtime_error("cannot read the working folder");
     corner.root = buffer;
-
-    // runs that the lane, model and trim benches share are simulated once a build
-    set_ngspice_cache(corner.root + "/build/ngspice_cache");
     return corner;
 }
 

@@ -226,7 +226,7 @@ std::string run_kick_deck(const Corner& corner, const SubcircuitLibrary& library
     std::remove(output.c_str());
     write_text(folder + "/kick.sp",
                flatten_deck(library, kick_deck(corner, kick, vcs, input_cm, pins, search), slice_draw(0, 1)));
-    run_ngspice_uncached(folder, "kick.sp", "kick.log");
+    run_ngspice(folder, "kick.sp", "kick.log");
     return output;
 }
 

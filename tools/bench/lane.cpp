@@ -21,7 +21,6 @@
 #include "characterise.hpp"
 #include "draw.hpp"
 #include "mismatch.hpp"
-#include "ngspice_cache.hpp"
 #include "model_bench.hpp"
 #include "trim.hpp"
 
@@ -371,9 +370,6 @@ int main(int argc, char** argv) {
             std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim|kick\n";
             return 2;
         }
-        auto counts = collevel::ngspice_cache_counts();
-        std::cerr << "ngspice runs: " << counts.simulated << " simulated and stored, " << counts.restored
-                  << " from the cache, " << counts.uncached << " uncached\n";
         return status;
     } catch (const std::exception& error) {
         std::cerr << "collevel_bench: " << error.what() << "\n";

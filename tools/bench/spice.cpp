@@ -1,7 +1,5 @@
 #include "spice.hpp"
 
-#include "ngspice_cache.hpp"
-
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -128,11 +126,6 @@ static void simulate(const std::string& dir, const std::string& deck, const std:
 }
 
 void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log) {
-    write_spiceinit(dir);
-    cached_ngspice_run(dir, deck, log, [&] { simulate(dir, deck, log); });
-}
-
-void run_ngspice_uncached(const std::string& dir, const std::string& deck, const std::string& log) {
     write_spiceinit(dir);
     simulate(dir, deck, log);
 }

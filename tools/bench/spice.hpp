@@ -26,13 +26,9 @@ std::map<std::string, double> read_figures(const std::string& path);
 // Every "name = value" line of a text, value as written
 std::map<std::string, std::string> read_text_fields(const std::string& text);
 
-// Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models, or takes its
-// outputs from the ngspice cache when one is set (ngspice_cache.hpp).
+// Runs `ngspice -b deck` in dir with one thread and the kit's OSDI models.
 // Throws when ngspice fails, aborts or never reaches the end of its analysis.
 void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log);
-
-// The same, always simulated
-void run_ngspice_uncached(const std::string& dir, const std::string& deck, const std::string& log);
 
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
