@@ -26,10 +26,15 @@ How the lane is built
    each sign, so no decision follows the pulse and the kickback cancels in the
    difference of the +3 and −3 responses; the deck stops if a latch output moves
    between the two windows.
-3. Model. ``collevel_model`` runs with the eight tables and ``offset_v_i`` set to minus
-   the front end's offset with cal_short asserted. It gives the zero codes, the final
-   codes and the sampling instant τ. A bring-up that ends anywhere but TRACK fails the
-   bench.
+3. Model. The lane runs the model bench's model with every term (see "Model bench"),
+   measured with the same decks in the lane's own run: the eight tables, ``offset_v_i``
+   set to minus the front end's offset with cal_short asserted, the CTLE's large-signal
+   curve, the tables at VDD ± 20 mV, the DAC pole, kickback, the supply terms and droop.
+   The draw of step 1 and the pulse deck of step 2 are among those decks, so each runs
+   once. The model's inputs and outputs are in the ``model`` folder. Its bring-up without ripple gives the zero codes,
+   the final codes, the boost setting and the sampling instant τ, and its middle eye is
+   the one that eye_mismatch_pct compares with the transistors. A bring-up that ends
+   anywhere but TRACK fails the bench.
 4. Slice. The bench flattens ``bench/lane_slice.sp`` (the ``xrx`` instance and the
    logic's input load) down to transistors with the draw written on each, into
    ``slice.sp`` in the lane folder, which ``bench/lane.sp`` includes. The operating point
@@ -70,7 +75,8 @@ The lane prints these figures beside those it printed on nominal devices:
    * - clock_delay_difference_ps
      - clock_delay_ck1_ps less clock_delay_ck0_ps
 
-The model bench uses the same draw for its slicer tables and offsets (see "Model bench").
+The model bench runs the same characterisation and model on the same draw in its own
+run, and neither bench reads the other's runs.
 
 Results at tt
 -------------

@@ -2,12 +2,12 @@ Model bench
 ===========
 
 ``collevel_bench model`` runs the link model with ``rx_logic`` on terms that it measures
-itself at the run's corner. It shares no results with the lane bench, though an ngspice
-run that both make alike is simulated once (CPU ledger, Shared ngspice runs). It
-characterises the blocks with short simulations, writes the model's input files into its
-``model`` folder, and runs ``build/model/collevel_model`` with a 20 mV, 1 MHz supply
-ripple over 4,000 words of tracking. It then prints the model's figures beside the terms
-it used.
+itself at the run's corner. It characterises the blocks with short simulations, writes
+the model's input files into its ``model`` folder, and runs ``build/model/collevel_model``
+with a 20 mV, 1 MHz supply ripple over 4,000 words of tracking. It then prints the
+model's figures beside the terms it used. The lane bench runs the same characterisation
+and model (``run_full_model`` in ``tools/bench/model_bench.cpp``) in its own run and takes
+its codes from it. Neither bench reads the other's runs.
 
 The bench fails when a simulation fails, a measured term is not a number or lies outside
 what the model accepts, the model exits non-zero or a figure is missing from

@@ -162,6 +162,14 @@ int main(int argc, char** argv) {
     check("level ratio of even levels", near(level_mismatch_ratio(even), 1.0, 1e-12));
     check("level ratio of compressed outer levels", near(level_mismatch_ratio(squeezed), 0.51 / 0.54, 1e-9));
 
+    check("model 10 % above the transistors' eye", near(eye_mismatch_pct(0.088, 0.080), 10.0, 1e-9));
+    check("model 10 % below", near(eye_mismatch_pct(0.072, 0.080), 10.0, 1e-9));
+    check("the transistors' eye is the reference", near(eye_mismatch_pct(0.080, 0.072), 100.0 / 9, 1e-9));
+    check("a closed transistor eye is taken by its size", near(eye_mismatch_pct(-0.011, -0.010), 10.0, 1e-9));
+    check("a transistor eye of 0 V fails", throws([] { eye_mismatch_pct(0.08, 0.0); }));
+    check("a model eye that is not a number fails", throws([] { eye_mismatch_pct(std::nan(""), 0.08); }));
+    check("a transistor eye that is not a number fails", throws([] { eye_mismatch_pct(0.08, std::nan("")); }));
+
     check("open span", open_span({-1, 0.1, 0.2, 0.3, 0.1, -0.2, 0.5}, 3) == 4);
     check("open span of a closed centre", open_span({0.1, -0.1, 0.1}, 1) == 0);
 

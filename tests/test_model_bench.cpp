@@ -148,6 +148,49 @@ int main(int argc, char** argv) {
     check("a garbled state fails", throws([&] { read_bring_up(cases + "/model_bench/bring_up_garbled.txt"); }));
     check("a missing file fails", throws([&] { read_bring_up(cases + "/model_bench/none.txt"); }));
 
+    // the full model's parameters
+    FullModel full;
+    full.draw.front.offset_cal = 0.0042;
+    full.pole = 650e-12;
+    full.clocked.kick = -0.0021;
+    full.k_g = 0.5;
+    full.k_os = 0.003;
+    full.k_tau = -31.5e-12;
+    full.droop = 1e-4;
+    full.load = 1.77e-3;
+    auto parameters = read_text_fields(full_model_parameters("tt", 0.7, full));
+    auto value = [&](const std::string& name) {
+        if (!parameters.count(name)) throw std::runtime_error("no " + name);
+        return std::stod(parameters[name]);
+    };
+    check("every slicer's offset is minus the front end's with cal_short",
+          near(value("offset_v_0"), -0.0042, 1e-12) && near(value("offset_v_7"), -0.0042, 1e-12) &&
+              near(value("offset_v"), 0, 0));
+    check("the pole in ps", near(value("dac_pole_ps"), 650, 1e-9));
+    check("the kick keeps its sign, in V", near(value("kick_v"), -0.0021, 1e-12));
+    check("k_tau in ps per V", near(value("k_tau_ps_per_v"), -31.5, 1e-9));
+    check("supply gain and offset terms", near(value("k_g_per_v"), 0.5, 1e-12) && near(value("k_os_v_per_v"), 0.003, 1e-12));
+    check("droop in V per mA and load in mA", near(value("droop_v_per_ma"), 1e-4, 1e-15) && near(value("load_ma"), 1.77, 1e-9));
+    check("the corner's supply and per-slicer tables",
+          near(value("vdd_v"), 0.7, 1e-12) && near(value("dac_per_slicer"), 1, 0) && parameters["corner"] == "tt");
+    check("the ripple run and its tracking words", near(value("ripple_mv"), 20, 0) && near(value("ripple_words"), 4000, 0));
+    full.pole = std::nan("");
+    check("a pole that is not a number fails", throws([&] { full_model_parameters("tt", 0.7, full); }, "dac_pole_ps"));
+    full.pole = 650e-12;
+    full.draw.front.offset_cal = std::nan("");
+    check("an offset that is not a number fails", throws([&] { full_model_parameters("tt", 0.7, full); }));
+
+    // the model must have read the full terms
+    check("a model with the curve and the supply tables passes",
+          !throws([&] { check_full_terms(read_text(cases + "/model_bench/full_terms.txt")); }));
+    check("a stripped model fails", throws([&] { check_full_terms(read_text(cases + "/model_bench/stripped_terms.txt")); }));
+    check("a model without the supply tables fails",
+          throws([&] { check_full_terms(read_text(cases + "/model_bench/curve_only_terms.txt")); }, "VDD"));
+    check("a model without the curve fails",
+          throws([&] { check_full_terms(read_text(cases + "/model_bench/tables_only_terms.txt")); }, "curve"));
+    check("a model.txt that names no terms fails",
+          throws([&] { check_full_terms(read_text(cases + "/model_bench/model_good.txt")); }));
+
     // threshold common mode of a bank
     std::vector<std::vector<double>> vthp(2, std::vector<double>(256, 0.5)), vthn(2, std::vector<double>(256, 0.1));
     vthp[1][128] = 0.7;

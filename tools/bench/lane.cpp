@@ -278,23 +278,19 @@ int lane(double wirescale, const std::string& folder) {
     library.add_file(corner.root + "/cells/demux14.sp");
     library.add_file(corner.root + "/cells/rx_top.sp");
 
-    // blocks of the slice on the lane's draw
-    DrawMeasure draw = measure_draw(corner, library, lane_draw, slicers);
-    double threshold_cm = threshold_common_mode(draw.bank.vthp, draw.bank.vthn);
+    // The model bench's model with every term, characterised here on the lane's draw. Its
+    // draw measurement and pulse serve the lane too.
+    FullModel full = run_full_model(corner, library, lane_draw, make_folder(corner.dir, "model"));
+    const DrawMeasure& draw = full.draw;
+    const PulseResponse& pulse = full.pulse;
+    double threshold_cm = full.threshold_cm;
 
-    // The pulse and aperture decks stay on nominal devices. Only their threshold common
-    // mode comes from the draw.
-    PulseResponse pulse = characterise_pulse(corner, threshold_cm);
+    // The aperture deck stays on nominal devices. Only its threshold common mode comes
+    // from the draw.
     double aperture = characterise_aperture(corner, pulse.output_cm, threshold_cm);
 
-    // the logic's bring-up on the model with this draw's tables and offsets
-    std::array<double, slicers> offsets{};
-    offsets.fill(-draw.front.offset_cal);
-    std::string model_dir = make_folder(corner.dir, "model");
-    ModelRun run = run_model_per_slicer(corner, pulse, draw.table, offsets, model_dir);
-    LogicCodes codes = read_logic_codes(run.model_text, run.codes_text);
-    auto model_figures = read_figures(model_dir + "/model.txt");
-    if (!model_figures.count("eye_mid_mv")) throw std::runtime_error("the model did not print eye_mid_mv");
+    // the logic's codes from that model's bring-up
+    LogicCodes codes = read_logic_codes(read_text(full.folder + "/model.txt"), read_text(full.folder + "/codes.txt"));
     ModelResult model;
     model.codes = codes.final;
     model.tau = codes.tau;
@@ -302,7 +298,7 @@ int lane(double wirescale, const std::string& folder) {
     if (model.boost != product_boost)
         throw std::runtime_error("the logic's boost setting " + std::to_string(model.boost) +
                                  " is not the one the pulse was measured at");
-    model.eye_mid = model_figures["eye_mid_mv"] * 1e-3;
+    model.eye_mid = full.figures["eye_mid_mv"] * 1e-3;
     CursorRatios cursors = cursor_ratios(pulse.volts, 1e-12, model.tau, symbol_period);
 
     auto thresholds = phase_thresholds(draw.table, model.codes, draw.front.offset_run);
@@ -334,7 +330,7 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("din_hold_ps", figures.din.hold * 1e12);
     print_figure("clk_skew_ps", figures.clock_skew * 1e12);
     print_figure("model_eye_mid_mv", model.eye_mid * 1e3);
-    print_figure("eye_mismatch_pct", 100 * std::fabs(model.eye_mid - figures.eyes[1]) / std::fabs(figures.eyes[1]));
+    print_figure("eye_mismatch_pct", eye_mismatch_pct(model.eye_mid, figures.eyes[1]));
     print_figure("threshold_margin_phase0_mv", figures.phase_margin[0] * 1e3);
     print_figure("threshold_margin_phase1_mv", figures.phase_margin[1] * 1e3);
     print_figure("draw", lane_draw);

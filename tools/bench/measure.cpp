@@ -176,6 +176,13 @@ double level_mismatch_ratio(const LevelSamples& samples) {
     return 3 * smallest / full;
 }
 
+double eye_mismatch_pct(double model_eye, double lane_eye) {
+    if (!std::isfinite(model_eye) || !std::isfinite(lane_eye))
+        throw std::runtime_error("an eye to compare is not a number");
+    if (lane_eye == 0) throw std::runtime_error("the transistors' eye is 0 V, so the model cannot be compared with it");
+    return 100 * std::fabs(model_eye - lane_eye) / std::fabs(lane_eye);
+}
+
 int open_span(const std::vector<double>& worst_height_by_offset, int centre) {
     int n = worst_height_by_offset.size();
     if (centre < 0 || centre >= n) throw std::runtime_error("centre outside the phase scan");

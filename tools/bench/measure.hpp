@@ -63,6 +63,10 @@ double phase_threshold_margin(const std::array<LevelSamples, 2>& samples,
 // Ratio of level mismatch: 3 min(spacing) / (mean(+3) - mean(-3)).
 double level_mismatch_ratio(const LevelSamples& samples);
 
+// |model - transistors| / |transistors| of one eye height, in percent. Fails on a
+// transistor eye of 0 V or a height that is not a number.
+double eye_mismatch_pct(double model_eye, double lane_eye);
+
 // Span of phase offsets, in steps, over which every height stays positive,
 // counted outwards from the centre offset.
 int open_span(const std::vector<double>& worst_height_by_offset, int centre);

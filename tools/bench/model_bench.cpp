@@ -8,6 +8,7 @@
 #include <sys/wait.h>
 #include <iostream>
 #include <stdexcept>
+#include <utility>
 #include <vector>
 
 #include "characterise.hpp"
@@ -61,24 +62,60 @@ std::string table_text(const std::string& origin, const std::vector<double>& thr
 
 }  // namespace
 
-int model_bench() {
-    Corner corner = corner_from_environment();
-    SubcircuitLibrary library;
-    library.add_file(corner.netlist);
+std::string full_model_parameters(const std::string& corner, double vdd, const FullModel& model) {
+    const std::pair<const char*, double> terms[] = {
+        {"vdd_v", vdd},
+        {"dac_pole_ps", model.pole * 1e12},
+        {"kick_v", model.clocked.kick},
+        {"k_g_per_v", model.k_g},
+        {"k_os_v_per_v", model.k_os},
+        {"k_tau_ps_per_v", model.k_tau * 1e12},
+        {"droop_v_per_ma", model.droop},
+        {"load_ma", model.load * 1e3},
+    };
+    double offset = -model.draw.front.offset_cal;
+    if (!std::isfinite(offset)) throw std::runtime_error("the front end's offset is not a number");
+    std::string text = "corner = " + corner + "\nseed = 1\nwords = " + std::to_string(model_words) +
+                       "\nacq_words = 512\nl_init_code = 110\n"
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+    for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offset) + "\n";
+    for (const auto& term : terms) {
+        if (!std::isfinite(term.second))
+            throw std::runtime_error(std::string("the model term ") + term.first + " is not a number");
+        text += std::string(term.first) + " = " + number(term.second) + "\n";
+    }
+    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    return text;
+}
 
-    // the lane's own steps, with the DAC bank, slicers and front end on the lane's draw
-    DrawMeasure draw = measure_draw(corner, library, model_draw, slicers);
-    double threshold_cm = threshold_common_mode(draw.bank.vthp, draw.bank.vthn);
-    PulseResponse pulse = characterise_pulse(corner, threshold_cm);
+void check_full_terms(const std::string& model_text) {
+    auto fields = read_text_fields(model_text);
+    if (!fields.count("ctle_curve") || fields["ctle_curve"] != "table")
+        throw std::runtime_error("the model ran without the CTLE's large-signal curve");
+    if (!fields.count("dac_supply") || fields["dac_supply"] != "tables")
+        throw std::runtime_error("the model ran without the DAC tables at VDD +- 20 mV");
+}
+
+FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& folder) {
+    FullModel model;
+    model.folder = folder;
+
+    // DAC bank, slicers and front end on the draw, and the pulse at their common mode
+    model.draw = measure_draw(corner, library, seed, slicers);
+    const DrawMeasure& draw = model.draw;
+    model.threshold_cm = threshold_common_mode(draw.bank.vthp, draw.bank.vthn);
+    model.pulse = characterise_pulse(corner, model.threshold_cm);
+    const PulseResponse& pulse = model.pulse;
 
     // supply and large-signal terms
-    FrontEndSupply front = characterise_front_end(corner);
+    model.front = characterise_front_end(corner);
+    const FrontEndSupply& front = model.front;
     std::vector<int> codes;
     for (int code = 0; code < 256; code += 32) codes.push_back(code);
     codes.push_back(255);
     DacSupply supply = characterise_dac_supply(corner, codes);
-    double pole = characterise_dac_pole(corner);
-    ClockedFront clocked = characterise_kick(corner, threshold_cm);
+    model.pole = characterise_dac_pole(corner);
+    model.clocked = characterise_kick(corner, model.threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
 
@@ -87,19 +124,20 @@ int model_bench() {
     if (front.curve.x.front() > -3 * peak || front.curve.x.back() < 3 * peak)
         throw std::runtime_error("the large-signal curve does not reach the outer levels");
 
-    double k_g = supply_slope(front.gain[0], front.gain[2], supply_step) / front.gain[1];
-    double k_os = supply_slope(offsets[0], offsets[1], supply_step);
-    double k_tau = supply_slope(clocked.clock_delay[0], clocked.clock_delay[2], supply_step);
-    double load = clocked.current + slicers * supply.dac_current + supply.reference_current;
+    model.k_g = supply_slope(front.gain[0], front.gain[2], supply_step) / front.gain[1];
+    model.k_os = supply_slope(offsets[0], offsets[1], supply_step);
+    model.k_tau = supply_slope(model.clocked.clock_delay[0], model.clocked.clock_delay[2], supply_step);
+    model.droop = package_resistance(read_text(corner.root + "/bench/lane_bench.sp")) * 1e-3;
+    model.load = model.clocked.current + slicers * supply.dac_current + supply.reference_current;
 
     // model inputs
-    std::string dir = make_folder(corner.dir, "model");
+    const std::string& dir = folder;
     std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
     for (size_t i = 0; i < pulse.volts.size(); ++i) text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);
 
     // Slicer 0's table also goes in dac.csv, which the model reads beside the others.
-    std::string origin = "from the DAC bank and slicer decks on " + draw_name(model_draw) + " at " + corner.name;
+    std::string origin = "from the DAC bank and slicer decks on " + draw_name(seed) + " at " + corner.name;
     write_text(dir + "/dac.csv", table_text(origin, draw.table[0]));
     for (int i = 0; i < slicers; ++i) {
         std::string stem = dir + "/dac" + std::to_string(i);
@@ -123,39 +161,37 @@ int model_bench() {
     for (size_t i = 0; i < front.curve.x.size(); ++i)
         text += number(front.curve.x[i]) + "," + number(front.curve.y[i]) + "\n";
     write_text(dir + "/ctle_curve.csv", text);
-
-    text = "corner = " + corner.name + "\nseed = 1\nwords = " + std::to_string(model_words) +
-           "\nacq_words = 512\nl_init_code = 110\n"
-           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
-    for (int i = 0; i < slicers; ++i)
-        text += "offset_v_" + std::to_string(i) + " = " + number(-draw.front.offset_cal) + "\n";
-    text += "vdd_v = " + number(corner.vdd) + "\n";
-    text += "dac_pole_ps = " + number(pole * 1e12) + "\n";
-    text += "kick_v = " + number(clocked.kick) + "\n";
-    text += "k_g_per_v = " + number(k_g) + "\n";
-    text += "k_os_v_per_v = " + number(k_os) + "\n";
-    text += "k_tau_ps_per_v = " + number(k_tau * 1e12) + "\n";
-    double droop = package_resistance(read_text(corner.root + "/bench/lane_bench.sp")) * 1e-3;
-    text += "droop_v_per_ma = " + number(droop) + "\n";
-    text += "load_ma = " + number(load * 1e3) + "\n";
-    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
-    write_text(dir + "/params.txt", text);
+    write_text(dir + "/params.txt", full_model_parameters(corner.name, corner.vdd, model));
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
                           "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";
     // Exit code 3 is a bring-up that stopped short of TRACK (CAL_FAIL, SAT_FAIL or
-    // CHECK_FAIL). That is a result of the design and fails settle by its value; the ripple
-    // run must still reach TRACK, or ripple_errors has nothing to count.
+    // CHECK_FAIL) in either run. That is a result of the design, so the caller judges it.
     int status = std::system(command.c_str());
-    int code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    if (code != 0 && code != 3) throw std::runtime_error("the model failed, see " + dir + "/model.log");
-    auto figures = read_model_figures(dir + "/model.txt");
-    BringUp bring_up = read_bring_up(dir + "/model.txt");
+    model.exit_code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    if (model.exit_code != 0 && model.exit_code != 3)
+        throw std::runtime_error("the model failed, see " + dir + "/model.log");
+    model.figures = read_model_figures(dir + "/model.txt");
+    model.bring_up = read_bring_up(dir + "/model.txt");
+    check_full_terms(read_text(dir + "/model.txt"));
+    if (model.exit_code == 0 && model.bring_up.final_state != "TRACK")
+        throw std::runtime_error("the model exited 0 after a bring-up that ended in " + model.bring_up.final_state);
+    return model;
+}
+
+int model_bench() {
+    Corner corner = corner_from_environment();
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    FullModel model = run_full_model(corner, library, model_draw, make_folder(corner.dir, "model"));
+
+    // The ripple run must reach TRACK, or ripple_errors has nothing to count. A main
+    // bring-up short of TRACK fails settle by its value.
+    auto& figures = model.figures;
+    const BringUp& bring_up = model.bring_up;
     if (bring_up.ripple_final_state != "TRACK" || figures["ripple_errors"] < 0)
-        throw std::runtime_error("the ripple run ended in " + bring_up.ripple_final_state + ", see " + dir +
+        throw std::runtime_error("the ripple run ended in " + bring_up.ripple_final_state + ", see " + model.folder +
                                  "/model.log");
-    if (code == 0 && bring_up.final_state != "TRACK")
-        throw std::runtime_error("the model exited 0 after a bring-up that ended in " + bring_up.final_state);
 
     print_figure("settle_words", settle_figure(bring_up, figures["settle_words"], model_words));
     print_figure("bring_up_track", bring_up.final_state == "TRACK" ? 1 : 0);
@@ -167,16 +203,16 @@ int model_bench() {
     print_figure("symbols_per_s", figures["symbols_per_s"]);
     print_figure("model_cpu_s", figures["cpu_s"]);
     print_figure("draw", model_draw);
-    print_figure("ctle_offset_cal_mv", draw.front.offset_cal * 1e3);
-    print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
-    print_figure("front_end_gain", front.gain[1]);
-    print_figure("ctle_curve_points", front.curve.x.size());
-    print_figure("dac_pole_ps", pole * 1e12);
-    print_figure("kick_mv", clocked.kick * 1e3);
-    print_figure("k_g_per_v", k_g);
-    print_figure("k_os_v_per_v", k_os);
-    print_figure("k_tau_ps_per_v", k_tau * 1e12);
-    print_figure("load_ma", load * 1e3);
+    print_figure("ctle_offset_cal_mv", model.draw.front.offset_cal * 1e3);
+    print_figure("ctle_offset_run_mv", model.draw.front.offset_run * 1e3);
+    print_figure("front_end_gain", model.front.gain[1]);
+    print_figure("ctle_curve_points", model.front.curve.x.size());
+    print_figure("dac_pole_ps", model.pole * 1e12);
+    print_figure("kick_mv", model.clocked.kick * 1e3);
+    print_figure("k_g_per_v", model.k_g);
+    print_figure("k_os_v_per_v", model.k_os);
+    print_figure("k_tau_ps_per_v", model.k_tau * 1e12);
+    print_figure("load_ma", model.load * 1e3);
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }
