@@ -460,3 +460,31 @@ schematic) the stage printed kick_cpu_s of 164 to 200 CPU-s a corner, so the tri
 of the table above grows by about 15 CPU-min over the five corners. It runs three
 searches on one DAC and slicer (540 transistors, 11.5 ns of transient in all), and
 every one of its runs is simulated, never taken from the cache.
+
+Without the cache, with the full model in the lane
+--------------------------------------------------
+
+With the cache removed and the lane characterising the full model in its own run, single
+runs of ``signoff sim signoff/collevel.toml model --corner tt`` and ``signoff sim
+signoff/collevel.toml lane --corner tt`` on 21 December (commit ff0168c, one after the
+other, schematic, with a CI run sharing the machine) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - cpu_s at tt
+     - At tt in the CI run of 20 December started 21:21 (with the cache)
+   * - model on draw 1
+     - 401.3
+     - 161
+   * - lane on draw 1
+     - 2,477.8
+     - 2,308
+
+The model bench now simulates the eleven draw-1 runs that it took from the cache before,
+and is close to the 387.1 CPU-s that it printed without the cache on 20 December. The lane
+adds the front end's sweep and the DAC supply, pole, kickback and slicer supply decks of
+the full model, about 100 CPU-s at tt in the model bench's own figures. If the other
+corners move alike, CI grows by about 20 CPU-min for the model bench and about 10 for the
+lane, and the trim bench gives back the 8 to 15 % that the cache saved it.

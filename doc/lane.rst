@@ -290,6 +290,63 @@ vdd_die alone from the release of rst gives 2.33 mVpp, so the longer window adds
 0.3 mV and the return about 0.1 mV. The supply's extremes now fall within 0.4 ns of the
 release of rst.
 
+On the full model
+-----------------
+
+One run of ``signoff sim signoff/collevel.toml lane --corner tt`` on 21 December (commit
+ff0168c, schematic with draw 1 on every transistor of the slice) trained the lane on the
+full model, and one run of ``signoff sim signoff/collevel.toml model --corner tt`` just
+before it, in its own folder, wrote the same ``params.txt``, pulse, curve and DAC tables
+and the same codes. To see what the terms change, ``build/model/collevel_model`` was run
+again on the lane's pulse, tables and offsets alone, as the lane's model had them before,
+and once more with the curve added (model, same inputs, no deck rerun).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Full model (lane run)
+     - Pulse, tables and offsets only
+     - With the curve added
+   * - codes lo / mid / hi / err, phase 0
+     - 71 / 108 / 168 / 188
+     - 68 / 108 / 169 / 193
+     - 70 / 108 / 167 / 189
+   * - codes lo / mid / hi / err, phase 1
+     - 73 / 109 / 160 / 190
+     - 70 / 109 / 163 / 194
+     - 72 / 109 / 161 / 190
+   * - L, phase 0 (codes)
+     - 66.5
+     - 70.5
+     - 66.5
+   * - tau_ps
+     - 124
+     - 124
+     - 124
+   * - model_eye_mid_mv
+     - 88.10
+     - 88.24
+     - 88.09
+   * - settle_words
+     - 1,557
+     - 1,553
+     - 1,577
+
+The zero codes are the same in all three. The curve alone moves L by four codes, and the
+other terms move the codes by at most one more step. Against the transistors' middle eye
+of 94.53 mV, the lane printed eye_mismatch_pct = 6.81 (limit 20), and the model's middle
+eye without the terms would have been 6.66 % off. The curve compresses the outer levels
+of a pulse that was measured at full swing, so L on the full model is likely low by that
+compression (about 4 codes here). That remains open in the pending list.
+
+The other figures of the run were 128 symbols with no error, eyes of 82.43, 94.53 and
+84.67 mV (lo, mid, hi), 0.704 UI, a threshold margin of 36.54 mV (phase 1 37.17 mV),
+2.42 mVpp of supply noise, 0.0456 pJ/bit and an eye centre 0.63 ps before the instant.
+The lane printed cpu_s = 2,477.8, against 2,308 at tt in the CI run of 20 December
+started 21:21, when the lane simulated the runs it shared with the model and trim benches
+and had no curve, supply, pole or kickback decks.
+
 Cost
 ----
 
