@@ -281,8 +281,9 @@ Review of the trained lane
 
 The trained lane's cells, benches, logic and model were read in three independent passes,
 and the revised plan was read once more by hand calculation. The front-end and threshold
-findings are below. The others of that review (the model the lane trains on, the run
-cache, the logic's failure paths and the CPU ledger) are open and stand in
+findings are below. The lane now trains on the full model and the run cache is gone
+(*Lane on a mismatch draw*, *CPU ledger*). The others of that review (the full model's
+own terms, the logic's failure paths and the CPU ledger) are open and stand in
 ``signoff/pending``.
 
 .. list-table::
