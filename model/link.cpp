@@ -199,10 +199,18 @@ Params read_params(const std::string& path)
     params.sigma_noise_v = number_of("sigma_noise_v", 1e-9, 1);
     params.offset_v = number_of("offset_v", -1, 1);
 
+    // Terms of the block benches that have no neutral value
+    params.feedthrough = number_of("feedthrough", 0, 1);
+    for (int phase = 0; phase < 2; ++phase)
+        params.tau_offset_ps[phase] = number_of("tau_offset_ps_" + std::to_string(phase), -31, 31);
+    params.kick_shift_cal_v = number_of("kick_shift_cal_v", -0.1, 0.1);
+    const char* const roles[4] = {"lo", "mid", "hi", "err"};
+    for (int role = 0; role < 4; ++role)
+        params.kick_shift_v[role] = number_of(std::string("kick_shift_") + roles[role] + "_v", -0.1, 0.1);
+
     auto optional_number = [&](const std::string& name, double low, double high, double fallback) {
         return values.count(name) ? number_of(name, low, high) : fallback;
     };
-    params.feedthrough = optional_number("feedthrough", 0, 1, 0.02);
     for (int slicer = 0; slicer < kSlicers; ++slicer) {
         const std::string suffix = "_" + std::to_string(slicer);
         params.slicer_offset_v[slicer] = optional_number("offset_v" + suffix, -1, 1, params.offset_v);
@@ -210,9 +218,6 @@ Params read_params(const std::string& path)
     }
     params.dac_per_slicer = values.count("dac_per_slicer") && integer_of("dac_per_slicer", 0, 1) == 1;
 
-    for (int phase = 0; phase < 2; ++phase)
-        params.tau_offset_ps[phase] =
-            optional_number("tau_offset_ps_" + std::to_string(phase), -31, 31, 0);
     params.k_tau_ps_per_v = optional_number("k_tau_ps_per_v", -1e4, 1e4, 0);
     params.dac_pole_ps = optional_number("dac_pole_ps", 0, 1e4, 0);
     params.kick_v = optional_number("kick_v", -0.1, 0.1, 0);
@@ -353,6 +358,13 @@ double kick_from(const std::array<bool, 4>& decisions, double kick_v)
     for (bool decision : decisions)
         sum += decision ? 1 : -1;
     return kick_v * sum / 4.0;
+}
+
+double kick_shift(const Params& params, int slicer, bool calibrating)
+{
+    if (slicer < 0 || slicer >= kSlicers)
+        throw std::invalid_argument("no slicer " + std::to_string(slicer));
+    return calibrating ? params.kick_shift_cal_v : params.kick_shift_v[slicer % 4];
 }
 
 double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v,

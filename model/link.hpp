@@ -39,8 +39,15 @@ struct Params {
     double sigma_noise_v = 0;
     double offset_v = 0;
 
+    // Fraction of the live signal that reaches the slicers while cal_short is asserted
+    double feedthrough = 0;
+
+    // Kickback shift of each threshold on its own DAC output: calibration's while cal_short is
+    // asserted, then each role's (lo, mid, hi, err)
+    double kick_shift_cal_v = 0;
+    std::array<double, 4> kick_shift_v{};
+
     // Optional, with defaults that keep one shared DAC table and one offset
-    double feedthrough = 0.02;
     std::array<double, kSlicers> slicer_offset_v{};
     std::array<double, kSlicers> dac_gain{};
     bool dac_per_slicer = false;
@@ -113,6 +120,9 @@ double dac_pole_value(double start_v, double target_v, double elapsed_ps, double
 
 // Kickback on the next sample from the four slicers of one phase, each deciding 1 or 0
 double kick_from(const std::array<bool, 4>& decisions, double kick_v);
+
+// Shift of slicer i's threshold by its own kickback, calibration's or its role's
+double kick_shift(const Params& params, int slicer, bool calibrating);
 
 // y = f(x) (1 + k_g delta V) + kick
 double slicer_input(double x, const CtleCurve& curve, double k_g_per_v, double delta_v,

@@ -98,6 +98,15 @@ void write_summary(const std::filesystem::path& path, const Params& params, cons
     file << "droop_mv = " << std::setprecision(2) << params.droop_v() * 1e3 << "\n";
     file << "dac_pole_ps = " << params.dac_pole_ps << "\n";
     file << "kick_mv = " << params.kick_v * 1e3 << "\n";
+    file << "feedthrough = " << std::scientific << params.feedthrough << std::fixed << "\n";
+    file << "cal_input_mv = " << std::scientific << std::setprecision(3) << result.cal_input_v * 1e3
+         << std::fixed << std::setprecision(2) << "\n";
+    file << "tau_offset_ps_0 = " << params.tau_offset_ps[0] << "\n";
+    file << "tau_offset_ps_1 = " << params.tau_offset_ps[1] << "\n";
+    file << "kick_shift_cal_mv = " << params.kick_shift_cal_v * 1e3 << "\n";
+    const char* const roles[4] = {"lo", "mid", "hi", "err"};
+    for (int role = 0; role < 4; ++role)
+        file << "kick_shift_" << roles[role] << "_mv = " << params.kick_shift_v[role] * 1e3 << "\n";
 
     // Margin estimate, ISI with Gaussian noise and jitter at 1e-12
     file << "margin_mv = " << result.margin_v * 1e3 << "\n";

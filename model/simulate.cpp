@@ -1,6 +1,7 @@
 // Word-by-word run of the link around the Verilated rx_logic
 #include "simulate.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <map>
@@ -241,7 +242,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
             result.track_word = word;
 
         // While cal_short is asserted only the isolation's feedthrough reaches the slicers.
-        const double input_scale = top.cal_short ? params.feedthrough : 1.0;
+        const bool calibrating = top.cal_short;
+        const double input_scale = calibrating ? params.feedthrough : 1.0;
 
         std::array<std::array<double, 3>, kSlicers> dac_target{};
         for (int index = 0; index < kSlicers; ++index) {
@@ -274,6 +276,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
             const double shift_ps = params.k_tau_ps_per_v * delta_v;
             const double x = input_scale * phase_samples[phase].at(pattern_index, shift_ps);
             const double y = slicer_input(x, link.curve, params.k_g_per_v, delta_v, kick);
+            if (calibrating)
+                result.cal_input_v = std::max(result.cal_input_v, std::fabs(y));
 
             std::array<bool, 4> decision{};
             for (int role = kLo; role <= kErr; ++role) {
@@ -284,7 +288,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                         dac[table] += (dac_start[index][table] - dac[table]) * pole_decay[position];
                 const double threshold =
                     slicer_threshold(dac, link.dacs.measured, params.vdd_v, delta_v,
-                                     params.slicer_offset_v[index], params.k_os_v_per_v);
+                                     params.slicer_offset_v[index], params.k_os_v_per_v) +
+                    kick_shift(params, index, calibrating);
                 decision[role] = slicer.decide(y, threshold);
             }
             kick = params.kick_v == 0 ? 0.0 : kick_from(decision, params.kick_v);

@@ -70,6 +70,7 @@ struct RunResult {
     long prbs_symbol_errors = 0;
     long prbs_checked_words = 0;
     long symbols = 0;
+    double cal_input_v = 0;  // largest slicer input while cal_short is asserted
     std::vector<int> errors_by_word;
 
     // Wrong symbols over count words from the first TRACK word, -1 when TRACK came too late

@@ -95,13 +95,30 @@ void write_linear_dac(const fs::path& path, double step_v, int zero_code)
         file << code << "," << (code - zero_code) * step_v << "\n";
 }
 
+// Terms that the block benches measure, at the values the model had before they were
+const std::vector<std::pair<std::string, std::string>> kMeasuredTerms{
+    {"feedthrough", "0.02"},     {"tau_offset_ps_0", "0"},  {"tau_offset_ps_1", "0"},
+    {"kick_shift_cal_v", "0"},   {"kick_shift_lo_v", "0"},  {"kick_shift_mid_v", "0"},
+    {"kick_shift_hi_v", "0"},    {"kick_shift_err_v", "0"},
+};
+
+std::string measured_terms(const std::string& left_out = "")
+{
+    std::string text;
+    for (const auto& [name, value] : kMeasuredTerms)
+        if (name != left_out)
+            text += name + " = " + value + "\n";
+    return text;
+}
+
 void write_params(const fs::path& path, long words, long acq_words, double l_init_code)
 {
     std::ofstream file(path);
     file << "corner = tt\nseed = 7\n"
          << "words = " << words << "\nacq_words = " << acq_words << "\n"
          << "l_init_code = " << l_init_code << "\n"
-         << "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+         << "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n"
+         << measured_terms();
 }
 
 void write_text(const fs::path& path, const std::string& text)
@@ -709,7 +726,6 @@ void test_optional_params(const fs::path& folder)
     const fs::path params = folder / "optional.txt";
     write_params(params, 64, 16, 96);
     Params read = read_params(params.string());
-    CHECK(read.feedthrough == 0.02);
     CHECK(!read.dac_per_slicer);
     for (int slicer = 0; slicer < kSlicers; ++slicer)
         CHECK(read.slicer_offset_v[slicer] == 0 && read.dac_gain[slicer] == 1);
@@ -957,7 +973,8 @@ void test_link_params(const fs::path& folder)
     CHECK_NEAR(read.droop_v(), 0.012, 1e-15);
 
     write_text(params, "corner = ss_hot\nseed = 7\nwords = 64\nacq_words = 16\nl_init_code = 96\n"
-                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n");
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n" +
+                           measured_terms());
     CHECK(read_params(params.string()).vdd_v == 0.665);
 
     for (const char* bad : {"ripple_words = 100\n", "tau_offset_ps_0 = 40\n", "kick_v = x\n",
@@ -1126,6 +1143,111 @@ void test_link_run(const fs::path& program, const fs::path& folder)
     CHECK(value(summary, "ripple_errors") != 0 || summary["status"] != "0");
 }
 
+// Feedthrough, phase offsets and kickback shifts, which the block benches measure
+void test_measured_terms(const fs::path& program, const fs::path& folder)
+{
+    // Calibration's shift on every slicer while cal_short is asserted, then each role's
+    Params params;
+    params.kick_shift_cal_v = 0.5e-3;
+    params.kick_shift_v = {-2e-3, 0.1e-3, 2e-3, 3e-3};
+    for (int phase = 0; phase < 2; ++phase) {
+        CHECK(kick_shift(params, 4 * phase + 0, false) == -2e-3);
+        CHECK(kick_shift(params, 4 * phase + 1, false) == 0.1e-3);
+        CHECK(kick_shift(params, 4 * phase + 2, false) == 2e-3);
+        CHECK(kick_shift(params, 4 * phase + 3, false) == 3e-3);
+        for (int role = 0; role < 4; ++role)
+            CHECK(kick_shift(params, 4 * phase + role, true) == 0.5e-3);
+    }
+    CHECK(throws([&] { kick_shift(params, 8, false); }));
+    CHECK(throws([&] { kick_shift(params, -1, true); }));
+
+    // Every term must be given, as a number in its range
+    const fs::path file = folder / "terms.txt";
+    const std::string base = "corner = tt\nseed = 7\nwords = 64\nacq_words = 16\nl_init_code = 96\n"
+                             "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+    write_text(file, base + measured_terms());
+    CHECK(!throws([&] { read_params(file.string()); }));
+    for (const auto& [name, value] : kMeasuredTerms) {
+        write_text(file, base + measured_terms(name));
+        CHECK(throws([&] { read_params(file.string()); }));
+    }
+    for (const char* bad : {"feedthrough = 2\n", "feedthrough = two percent\n", "tau_offset_ps_1 = -32\n",
+                            "tau_offset_ps_0 = 1 ps\n", "kick_shift_hi_v = 0.2\n", "kick_shift_err_v = 3e-3V\n",
+                            "kick_shift_cal_v =\n", "kick_shift_lo_v = nan\n"}) {
+        write_text(file, base + measured_terms() + bad);
+        CHECK(throws([&] { read_params(file.string()); }));
+    }
+
+    // Runs on a flat 60 mV pulse with a 2.8 mV DAC, so +3 sits at 180 mV
+    const fs::path run = folder / "terms_run";
+    fs::remove_all(run);
+    fs::create_directories(run);
+    write_pulse(run / "pulse.csv", flat_pulse());
+    write_linear_dac(run / "dac.csv", 2.8e-3, 128);
+    const fs::path params_file = run / "params.txt";
+    const std::string command = program.string() + " " + (run / "pulse.csv").string() + " " +
+                                (run / "dac.csv").string() + " " + params_file.string() + " " +
+                                (run / "out").string() + " 2> " + (run / "log.txt").string();
+    auto model = [&](const std::string& extra) {
+        write_params(params_file, 4000, 512, 110);
+        std::ofstream(params_file, std::ios::app) << extra;
+        fs::remove(run / "out" / "model.txt");
+        const int status = std::system(command.c_str());
+        auto summary = read_summary(run / "out" / "model.txt");
+        summary["status"] = std::to_string(status);
+        return summary;
+    };
+    auto value = [](std::map<std::string, std::string>& summary, const std::string& name) {
+        CHECK(summary.count(name) == 1);
+        return std::atof(summary[name].c_str());
+    };
+    auto mean_zero_code = [&](std::map<std::string, std::string>& summary) {
+        double sum = 0;
+        for (int slicer = 0; slicer < kSlicers; ++slicer)
+            sum += value(summary, "zero_code_" + std::to_string(slicer));
+        return sum / kSlicers;
+    };
+
+    // The transmitter reaches the slicers during calibration through the feedthrough alone.
+    auto summary = model("feedthrough = 0.01\n");
+    CHECK(summary["status"] == "0");
+    CHECK_NEAR(value(summary, "cal_input_mv"), 1.8, 1e-3);
+    summary = model("feedthrough = 0.02\n");
+    CHECK_NEAR(value(summary, "cal_input_mv"), 3.6, 1e-3);
+    summary = model("feedthrough = 0\n");
+    CHECK(value(summary, "cal_input_mv") == 0);
+    const double zero_code = mean_zero_code(summary);
+    const double level_code = value(summary, "level_code_0");
+
+    // Calibration's shift of +11.2 mV raises every threshold by four codes, so calibration
+    // ends four codes lower, and a shift of the other sign four codes higher.
+    summary = model("feedthrough = 0\nkick_shift_cal_v = 0.0112\n");
+    CHECK(summary["status"] == "0");
+    CHECK_NEAR(mean_zero_code(summary), zero_code - 4, 0.5);
+    summary = model("feedthrough = 0\nkick_shift_cal_v = -0.0112\n");
+    CHECK_NEAR(mean_zero_code(summary), zero_code + 4, 0.5);
+
+    // The mid shift is not calibration's: it leaves the zero codes alone.
+    summary = model("feedthrough = 0\nkick_shift_mid_v = 0.0112\n");
+    CHECK_NEAR(mean_zero_code(summary), zero_code, 0.25);
+
+    // err's shift of +5.6 mV is taken up by the level loop, two codes lower on each phase.
+    summary = model("feedthrough = 0\nkick_shift_err_v = 0.0056\n");
+    CHECK(summary["status"] == "0");
+    CHECK_NEAR(value(summary, "level_code_0"), level_code - 2, 0.6);
+    CHECK_NEAR(value(summary, "level_code_1"), value(summary, "level_code_0"), 0.6);
+    summary = model("feedthrough = 0\nkick_shift_err_v = -0.0056\n");
+    CHECK_NEAR(value(summary, "level_code_0"), level_code + 2, 0.6);
+
+    // Each phase samples at tau plus its own offset.
+    summary = model("tau_offset_ps_0 = 3\ntau_offset_ps_1 = -2\n");
+    CHECK_NEAR(value(summary, "tau_ps_0") - value(summary, "tau_ps"), 3, 1e-9);
+    CHECK_NEAR(value(summary, "tau_ps_1") - value(summary, "tau_ps"), -2, 1e-9);
+    summary = model("tau_offset_ps_0 = -2\ntau_offset_ps_1 = 3\n");
+    CHECK_NEAR(value(summary, "tau_ps_0") - value(summary, "tau_ps"), -2, 1e-9);
+    CHECK_NEAR(value(summary, "tau_ps_1") - value(summary, "tau_ps"), 3, 1e-9);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -1169,6 +1291,7 @@ int main(int argc, char** argv)
         {"link params", [&] { test_link_params(folder); }},
         {"defaults unchanged", [&] { test_defaults_unchanged(program, "tests/cases/model", folder); }},
         {"link terms on the model", [&] { test_link_run(program, folder); }},
+        {"measured terms on the model", [&] { test_measured_terms(program, folder); }},
     };
 
     for (const auto& [name, test] : tests) {
