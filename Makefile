@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
 .PHONY: all lane test test-units test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench \
-	test-ngspice-cache clean
+	test-model-terms test-ngspice-cache clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -16,7 +16,7 @@ include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/kick.cpp tools/bench/measure.cpp tools/bench/spice.cpp tools/bench/ngspice_cache.cpp \
-	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/model_terms.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
 	tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
@@ -62,6 +62,16 @@ $(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o \
 
 test-model-bench: $(BUILD)/tests/test_model_bench
 	$(BUILD)/tests/test_model_bench tests/cases
+# The model's parameter reader checks the lines that the benches write for it.
+$(BUILD)/tests/test_model_terms: $(BUILD)/obj/tests/test_model_terms.o $(BUILD)/obj/model/link.o \
+		$(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-model-terms: $(BUILD)/tests/test_model_terms
+	@mkdir -p $(BUILD)/test_model_terms_run
+	$(BUILD)/tests/test_model_terms tests/cases $(BUILD)/test_model_terms_run
+
 $(BUILD)/tests/test_trim: $(BUILD)/obj/tests/test_trim.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -105,7 +115,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-model-terms test-ngspice-cache test-prbs \
 		test-channel test-model test-logic
 
 test: test-units

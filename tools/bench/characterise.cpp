@@ -723,7 +723,8 @@ std::array<double, 2> characterise_slicer_supply(const Corner& corner, const std
 
 ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
                               const std::vector<std::vector<double>>& threshold_of_code,
-                              const std::array<double, slicers>& offsets, const std::string& dir) {
+                              const std::array<double, slicers>& offsets, const std::string& terms,
+                              const std::string& dir) {
     if (threshold_of_code.size() != slicers) throw std::runtime_error("the model needs eight threshold tables");
     std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
     for (size_t i = 0; i < pulse.volts.size(); ++i)
@@ -742,7 +743,7 @@ ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
     text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
            "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offsets[i]) + "\n";
-    write_text(dir + "/params.txt", text);
+    write_text(dir + "/params.txt", text + terms);
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
                           "/dac.csv' '" + dir + "/params.txt' '" + dir + "' > '" + dir + "/model.log' 2>&1";

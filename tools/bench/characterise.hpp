@@ -87,6 +87,9 @@ constexpr double supply_step = 0.02;  // VDD - 20 mV and VDD + 20 mV
 // the text of lane_bench.sp. The on-die supply droops across both.
 double package_resistance(const std::string& bench_deck);
 
+// The demux's load on ck0 as rx_top's dummy copies it onto ck1, on vdd_die and vss_die
+std::string demux_clock_load(const std::string& clock);
+
 // A deck that includes lane_bench.sp with each block's ground pin moved from 0 to vss_die,
 // the package return. Every block line names its pins as "vdd_die 0".
 std::string on_package_return(const std::string& deck);
@@ -159,9 +162,11 @@ struct ModelRun {
     std::string codes_text;
 };
 
+// `terms` holds the params.txt lines of the measured terms (model_terms.hpp).
 ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
                               const std::vector<std::vector<double>>& threshold_of_code,
-                              const std::array<double, slicers>& offsets, const std::string& dir);
+                              const std::array<double, slicers>& offsets, const std::string& terms,
+                              const std::string& dir);
 
 // The lane on a mismatch draw
 

@@ -5,6 +5,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <stdexcept>
 #include <thread>
 
@@ -336,6 +337,34 @@ void add_kick_shifts(DrawErrors& errors, const KickShifts& shifts) {
         errors.residual[i] += shifts.cal;
         errors.operating[i] += role_shift(shifts, i);
     }
+}
+
+KickStage measure_kick_stage(const Corner& corner, const SubcircuitLibrary& library, const std::vector<double>& table,
+                             int zero_code, double level, double vcs, double input_cm, const std::string& dir) {
+    KickStage stage;
+    double before = cpu_seconds();
+    stage.runs = measure_kick(corner, library, kick_cases(table, zero_code, level), vcs, input_cm, dir);
+    stage.cpu = cpu_seconds() - before;
+    stage.shifts = kick_shifts(stage.runs);
+    return stage;
+}
+
+void print_kick(const KickStage& stage) {
+    auto print = [](const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; };
+    for (const auto& run : stage.runs) {
+        std::string name = run.kick.name;
+        print("kick_code_" + name, run.kick.code);
+        print("kick_density_" + name, run.dac.density);
+        print("kick_threshold_" + name + "_mv", run.dac.threshold * 1e3);
+        print("kick_ideal_" + name + "_mv", run.ideal.threshold * 1e3);
+        print("kick_uncertainty_" + name + "_mv", run.uncertainty() * 1e3);
+    }
+    print("kick_shift_cal_mv", stage.shifts.cal * 1e3);
+    print("kick_shift_lo_mv", stage.shifts.lo * 1e3);
+    print("kick_shift_mid_mv", stage.shifts.cal * 1e3);
+    print("kick_shift_hi_mv", stage.shifts.hi * 1e3);
+    print("kick_shift_err_mv", stage.shifts.err * 1e3);
+    print("kick_cpu_s", stage.cpu);
 }
 
 }  // namespace collevel

@@ -101,4 +101,16 @@ double role_shift(const KickShifts& shifts, int slicer);
 // The residual gains calibration's shift and each operating error its role's shift
 void add_kick_shifts(DrawErrors& errors, const KickShifts& shifts);
 
+// Kickback through the DAC output at calibration and at each role's operating code, on
+// nominal devices, from the nominal table, its zero code and the outer level
+struct KickStage {
+    std::vector<KickRun> runs;
+    KickShifts shifts;
+    double cpu = 0;
+};
+KickStage measure_kick_stage(const Corner& corner, const SubcircuitLibrary& library, const std::vector<double>& table,
+                             int zero_code, double level, double vcs, double input_cm, const std::string& dir);
+
+void print_kick(const KickStage& stage);
+
 }  // namespace collevel

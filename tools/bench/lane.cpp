@@ -23,6 +23,7 @@
 #include "mismatch.hpp"
 #include "ngspice_cache.hpp"
 #include "model_bench.hpp"
+#include "model_terms.hpp"
 #include "trim.hpp"
 
 namespace collevel {
@@ -288,11 +289,13 @@ int lane(double wirescale, const std::string& folder) {
     PulseResponse pulse = characterise_pulse(corner, threshold_cm);
     double aperture = characterise_aperture(corner, pulse.output_cm, threshold_cm);
 
-    // the logic's bring-up on the model with this draw's tables and offsets
+    // the logic's bring-up on the model with this draw's tables, offsets and terms
+    ModelTerms terms = measure_model_terms(corner, library, lane_draw, threshold_cm, pulse,
+                                           make_folder(corner.dir, "terms"));
     std::array<double, slicers> offsets{};
     offsets.fill(-draw.front.offset_cal);
     std::string model_dir = make_folder(corner.dir, "model");
-    ModelRun run = run_model_per_slicer(corner, pulse, draw.table, offsets, model_dir);
+    ModelRun run = run_model_per_slicer(corner, pulse, draw.table, offsets, model_terms_text(terms), model_dir);
     LogicCodes codes = read_logic_codes(run.model_text, run.codes_text);
     auto model_figures = read_figures(model_dir + "/model.txt");
     if (!model_figures.count("eye_mid_mv")) throw std::runtime_error("the model did not print eye_mid_mv");
@@ -342,6 +345,7 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("ctle_offset_cal_mv", draw.front.offset_cal * 1e3);
     print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
     print_figure("threshold_cm_mv", threshold_cm * 1e3);
+    print_model_terms(terms);
     for (int i = 0; i < slicers; ++i) print_figure("zero_code" + std::to_string(i), codes.zero[i]);
     for (int i = 0; i < slicers; ++i) print_figure("code" + std::to_string(i), model.codes[i]);
     const char* const level_names[3] = {"lo", "mid", "hi"};
@@ -367,8 +371,9 @@ int main(int argc, char** argv) {
         else if (bench == "model") status = collevel::model_bench();
         else if (bench == "trim") status = collevel::trim_bench();
         else if (bench == "kick") status = collevel::kick_bench();
+        else if (bench == "terms") status = collevel::model_terms_bench();
         else {
-            std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim|kick\n";
+            std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim|kick|terms\n";
             return 2;
         }
         auto counts = collevel::ngspice_cache_counts();

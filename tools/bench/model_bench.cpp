@@ -14,6 +14,7 @@
 #include "corner.hpp"
 #include "draw.hpp"
 #include "mismatch.hpp"
+#include "model_terms.hpp"
 #include "spice.hpp"
 
 namespace collevel {
@@ -81,6 +82,8 @@ int model_bench() {
     ClockedFront clocked = characterise_kick(corner, threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
+    ModelTerms terms = measure_model_terms(corner, library, model_draw, threshold_cm, pulse,
+                                           make_folder(corner.dir, "terms"));
 
     double peak = 0;
     for (double v : pulse.volts) peak = std::max(peak, v);
@@ -139,6 +142,7 @@ int model_bench() {
     text += "droop_v_per_ma = " + number(droop) + "\n";
     text += "load_ma = " + number(load * 1e3) + "\n";
     text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    text += model_terms_text(terms);
     write_text(dir + "/params.txt", text);
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +
@@ -177,6 +181,7 @@ int model_bench() {
     print_figure("k_os_v_per_v", k_os);
     print_figure("k_tau_ps_per_v", k_tau * 1e12);
     print_figure("load_ma", load * 1e3);
+    print_model_terms(terms);
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }

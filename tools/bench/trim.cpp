@@ -14,6 +14,7 @@
 #include "kick.hpp"
 #include "measure.hpp"
 #include "mismatch.hpp"
+#include "model_terms.hpp"
 #include "spice.hpp"
 
 namespace collevel {
@@ -258,7 +259,7 @@ struct DrawResult {
 };
 
 DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, const PulseResponse& pulse,
-                     double level, int nominal_zero, const KickShifts& kick) {
+                     double level, int nominal_zero, const ModelTerms& terms) {
     DrawMeasure measure = measure_draw(corner, library, seed, slicers);
     std::string dir = corner.dir + "/trim_" + draw_name(seed);
 
@@ -266,7 +267,8 @@ DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int
     std::array<double, slicers> offsets{};
     offsets.fill(-measure.front.offset_cal);
     std::vector<std::vector<double>> tables(measure.table.begin(), measure.table.end());
-    ModelRun run = run_model_per_slicer(corner, pulse, tables, offsets, make_folder(dir, "model"));
+    ModelRun run =
+        run_model_per_slicer(corner, pulse, tables, offsets, model_terms_text(terms), make_folder(dir, "model"));
     DrawResult result;
     result.codes = read_logic_codes(run.model_text, run.codes_text);
     result.front = measure.front;
@@ -292,7 +294,7 @@ DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int
 
     // The trip decks hold the threshold pins on ideal sources, so the shift that the DAC's
     // own output takes on under kickback is added here.
-    add_kick_shifts(errors, kick);
+    add_kick_shifts(errors, terms.kick.shifts);
     return result;
 }
 
@@ -301,11 +303,13 @@ struct NominalSlice {
     DrawMeasure measure;
     int zero_code = 0;
     PulseResponse pulse;
+    StaticTerms statics;
     double level = 0;
 };
 
 void check_cells(const SubcircuitLibrary& library) {
-    for (const char* cell : {"rx_term", "bias", "ctle", "tdac_ref", "tdac", "slicer", "srlatch", "ckbuf", "decap"})
+    for (const char* cell : {"rx_term", "bias", "ctle", "tdac_ref", "tdac", "slicer", "srlatch", "ckbuf", "t2b",
+                             "tspc_dff", "div2", "decap"})
         if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
 }
 
@@ -318,51 +322,16 @@ NominalSlice nominal_slice(const Corner& corner, const SubcircuitLibrary& librar
     slice.pulse = characterise_pulse(corner, threshold_cm);
 
     // outer level at the model's instant, found by a run on nominal tables
-    std::vector<std::vector<double>> nominal_tables(slicers, slice.measure.table[0]);
-    std::array<double, slicers> nominal_offsets{};
-    ModelRun nominal_run = run_model_per_slicer(corner, slice.pulse, nominal_tables, nominal_offsets,
-                                                make_folder(corner.dir, "trim_model"));
-    LogicCodes nominal_codes = read_logic_codes(nominal_run.model_text, nominal_run.codes_text);
-    long at = std::lround(nominal_codes.tau * 1e12);
-    if (at < 0 || at >= (long)slice.pulse.volts.size())
-        throw std::runtime_error("the model's instant is outside the pulse");
-    slice.level = 3 * slice.pulse.volts[at];
+    slice.statics = measure_static_terms(corner, library, 0, threshold_cm, make_folder(corner.dir, "trim_terms"));
+    slice.level = outer_level(corner, slice.pulse, slice.measure.table[0], slice.statics,
+                              make_folder(corner.dir, "trim_model"));
     return slice;
 }
 
-// Kickback through the DAC output at calibration and at each role's operating code
-struct KickStage {
-    std::vector<KickRun> runs;
-    KickShifts shifts;
-    double cpu = 0;
-};
-
 KickStage kick_stage(const Corner& corner, const SubcircuitLibrary& library, const NominalSlice& slice) {
-    KickStage stage;
-    double before = cpu_seconds();
-    auto cases = kick_cases(slice.measure.table[0], slice.zero_code, slice.level);
-    stage.runs = measure_kick(corner, library, cases, slice.measure.bank.vcs, slice.measure.front.output_cm,
+    return measure_kick_stage(corner, library, slice.measure.table[0], slice.zero_code, slice.level,
+                              slice.measure.bank.vcs, slice.measure.front.output_cm,
                               make_folder(corner.dir, "trim_kick"));
-    stage.cpu = cpu_seconds() - before;
-    stage.shifts = kick_shifts(stage.runs);
-    return stage;
-}
-
-void print_kick(const KickStage& stage) {
-    for (const auto& run : stage.runs) {
-        std::string name = run.kick.name;
-        print_figure("kick_code_" + name, run.kick.code);
-        print_figure("kick_density_" + name, run.dac.density);
-        print_figure("kick_threshold_" + name + "_mv", run.dac.threshold * 1e3);
-        print_figure("kick_ideal_" + name + "_mv", run.ideal.threshold * 1e3);
-        print_figure("kick_uncertainty_" + name + "_mv", run.uncertainty() * 1e3);
-    }
-    print_figure("kick_shift_cal_mv", stage.shifts.cal * 1e3);
-    print_figure("kick_shift_lo_mv", stage.shifts.lo * 1e3);
-    print_figure("kick_shift_mid_mv", stage.shifts.cal * 1e3);
-    print_figure("kick_shift_hi_mv", stage.shifts.hi * 1e3);
-    print_figure("kick_shift_err_mv", stage.shifts.err * 1e3);
-    print_figure("kick_cpu_s", stage.cpu);
 }
 
 }  // namespace
@@ -376,6 +345,7 @@ int kick_bench() {
     NominalSlice slice = nominal_slice(corner, library);
     KickStage kick = kick_stage(corner, library, slice);
     print_kick(kick);
+    print_static_terms(slice.statics, "_nominal");
     print_figure("nominal_zero_code", slice.zero_code);
     print_figure("level_mv", slice.level * 1e3);
     print_figure("cpu_s", cpu_seconds());
@@ -394,6 +364,13 @@ int trim_bench() {
     double level = slice.level;
     KickStage kick = kick_stage(corner, library, slice);
 
+    // Every draw's model run takes the nominal slice's terms, as its trip points take the
+    // nominal kickback shifts.
+    ModelTerms terms;
+    terms.statics = slice.statics;
+    terms.kick = kick;
+    terms.level = level;
+
     // two draws at a time, so that at most two ngspice runs share the machine
     std::vector<DrawResult> results(draws);
     std::vector<std::string> failures(draws);
@@ -402,7 +379,7 @@ int trim_bench() {
         for (int d = first; d < std::min(first + 2, draws); ++d)
             workers.emplace_back([&, d] {
                 try {
-                    results[d] = trim_draw(corner, library, d + 1, pulse, level, nominal_zero, kick.shifts);
+                    results[d] = trim_draw(corner, library, d + 1, pulse, level, nominal_zero, terms);
                 } catch (const std::exception& error) {
                     failures[d] = error.what();
                 }
@@ -437,6 +414,7 @@ int trim_bench() {
         }
     }
     print_kick(kick);
+    print_static_terms(slice.statics, "_nominal");
     print_figure("nominal_zero_code", nominal_zero);
     print_figure("level_mv", level * 1e3);
     print_figure("offset_sigma_mv", figures.offset_sigma * 1e3);
