@@ -378,6 +378,7 @@ double outer_level(const Corner& corner, const PulseResponse& pulse, const std::
 ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& library, int seed,
                                double threshold_cm, const PulseResponse& pulse, const std::string& dir) {
     ModelTerms terms;
+    double before = cpu_seconds();
     terms.statics = measure_static_terms(corner, library, seed, threshold_cm, dir);
 
     // the trim bench's kickback stage on a nominal DAC and slicer of this bench's own
@@ -386,6 +387,7 @@ ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& li
     terms.level = outer_level(corner, pulse, nominal.table[0], terms.statics, make_folder(dir, "level"));
     terms.kick = measure_kick_stage(corner, library, nominal.table[0], zero_code, terms.level, nominal.bank.vcs,
                                     nominal.front.output_cm, make_folder(dir, "kick"));
+    terms.cpu = cpu_seconds() - before;
     return terms;
 }
 
@@ -426,6 +428,7 @@ void print_model_terms(const ModelTerms& terms) {
     print_static_terms(terms.statics);
     print("kick_level_mv", terms.level * 1e3);
     print_kick(terms.kick);
+    print("model_terms_cpu_s", terms.cpu);
 }
 
 int model_terms_bench() {

@@ -72,6 +72,7 @@ struct ModelTerms {
     StaticTerms statics;
     KickStage kick;
     double level = 0;  // outer level that placed the kickback cases
+    double cpu = 0;    // every run above, the nominal slice's included
 };
 
 // The static terms on draw `seed` and the kickback stage on a nominal slice of its own, whose
