@@ -456,3 +456,40 @@ schematic) the stage printed kick_cpu_s of 164 to 200 CPU-s a corner, so the tri
 of the table above grows by about 15 CPU-min over the five corners. It runs three
 searches on one DAC and slicer (540 transistors, 11.5 ns of transient in all), and
 every one of its runs is simulated, never taken from the cache.
+
+Model terms from block decks
+----------------------------
+
+The model bench, the lane and the trim bench now measure the isolation's feedthrough,
+each phase's clock offset and the kickback shifts before their model runs (*Model bench*,
+Terms from block decks). In ``signoff sim signoff/collevel.toml model --corner tt`` of
+21 December (schematic, every run simulated) they cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Simulation
+     - CPU s
+   * - Feedthrough and clock
+     - two AC sweeps of 1,601 points on 489 transistors, and a 0.8 ns transient of 1,374
+       transistors
+     - 64
+   * - Nominal DAC, slicer referral and the model run for L
+     - one DAC and one slicer, as in the trim bench
+     - 22
+   * - Kickback stage
+     - three searches on one DAC and slicer, 11.5 ns in all
+     - 144
+   * - Total
+     - printed as model_terms_cpu_s
+     - 230
+
+The bench printed cpu_s = 586, so the terms are 39 % of it. The clock deck ran at 64 ms a
+transistor-nanosecond on a machine loaded to about 14 runs on 8 cores. Over a CI run the
+model bench and the lane pay about 230 s a corner each, the model fault's five runs as much
+again, and the trim bench about 60 s a corner for the two decks on nominal devices, since
+it already ran the kickback stage. That is about 63 CPU-min more, which takes the 453
+CPU-min of the run started 22:46 past the 480 that CI must never pass. The kickback stage
+is the largest part, and the lane and model bench could share one measurement only through
+a merge of the two benches.

@@ -26,10 +26,12 @@ How the lane is built
    each sign, so no decision follows the pulse and the kickback cancels in the
    difference of the +3 and −3 responses; the deck stops if a latch output moves
    between the two windows.
-3. Model. ``collevel_model`` runs with the eight tables and ``offset_v_i`` set to minus
-   the front end's offset with cal_short asserted. It gives the zero codes, the final
-   codes and the sampling instant τ. A bring-up that ends anywhere but TRACK fails the
-   bench.
+3. Model. ``collevel_model`` runs with the eight tables, ``offset_v_i`` set to minus
+   the front end's offset with cal_short asserted, and the isolation's feedthrough, each
+   phase's clock offset and the kickback shifts, which the bench measures in its
+   ``terms`` folder with the model bench's decks (*Model bench*, Terms from block decks).
+   It gives the zero codes, the final codes and the sampling instant τ. A bring-up that
+   ends anywhere but TRACK fails the bench.
 4. Slice. The bench flattens ``bench/lane_slice.sp`` (the ``xrx`` instance and the
    logic's input load) down to transistors with the draw written on each, into
    ``slice.sp`` in the lane folder, which ``bench/lane.sp`` includes. The operating point

@@ -17,9 +17,10 @@ Terms
 -----
 
 Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
-The threshold tables come from the front end, DAC bank and slicers on mismatch draw 1, the
-lane's draw, and every other deck runs on nominal devices. The CPU times are those of an
-earlier tt run on nominal devices.
+The threshold tables, the feedthrough and the clock offsets come from decks on mismatch
+draw 1, the lane's draw, and every other deck runs on nominal devices. The CPU times of the
+first rows are those of an earlier tt run on nominal devices, and those of the last three
+come from the run under "Terms from block decks".
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +89,25 @@ earlier tt run on nominal devices.
        ``kick.sp`` over its last two clock periods plus eight DACs and the reference from
        ``dac_supply.sp``.
      - none
+   * - feedthrough
+     - ``params.txt``
+     - ``terms/feedthrough/feedthrough.sp``, two AC runs of a 1 V transmitter through
+       ``lane_bench.sp``'s channel and pads into the front end with eight slicers as in the
+       ctle deck, with cal_short released and asserted. Each response is turned into the
+       pulse of one unit symbol, and the feedthrough is the ratio of the two pattern peaks
+       at the slicer input (see below).
+     - 9
+   * - tau_offset_ps_0, tau_offset_ps_1
+     - ``params.txt``
+     - ``terms/clock/clock.sp``, each phase's buffer with rx_top's load and a reference
+       buffer loaded as the pulse deck loads ck0, in a 0.8 ns transient (see below)
+     - 55
+   * - kick_shift_cal_v, kick_shift_lo_v, kick_shift_mid_v, kick_shift_hi_v, kick_shift_err_v
+     - ``params.txt``
+     - The trim bench's kickback stage (*Offset trim*, Threshold source) in
+       ``terms/kick``, on a nominal DAC and slicer of the bench's own (``trim_nominal``),
+       with L from a model run on that nominal table in ``terms/level``
+     - 166 with the nominal DAC and slicer
 
 The model's other settings are those of the lane (seed 1, 6,000 words, ``acq_words`` 512,
 L_INIT 110, 1 mV rms noise), and the margin estimate assumes 1 mV rms noise and 0.02 UI
@@ -538,6 +558,189 @@ every corner, against 41.3 mV at worst with metal capacitors. The bench took 11 
 runs from the ngspice cache at every corner (draw 1's front end, DAC reference, bank and
 referral, simulated by the lane or trim bench of the same corner), so its cpu_s fell from
 458 to 644 s a corner to 129 to 205 s.
+
+Terms from block decks
+----------------------
+
+Three terms used to be fixed by hand: the isolation's feedthrough (0.02), each phase's clock
+offset (0 ps) and the threshold's kickback shift (none). The model now refuses a
+params.txt without them, and the bench measures them at its corner with three decks, which
+the lane and trim benches run as well in their own folders.
+
+The feedthrough deck holds the transmitter, channel, pads and package of ``lane_bench.sp``
+with rx_term, bias and CTLE on draw 1, and eight slicers on the CTLE's outputs as the ctle
+deck places them. Two AC sweeps in 50 MHz steps to 80 GHz, with cal_short released and then
+asserted, give the slicer input per volt at the transmitter, and each is turned into the
+pulse of one unit symbol (62.5 ps, 15 ps edges), with a 1 MHz point standing in at 0 Hz.
+The model scales the released pattern by the feedthrough, so we take the ratio of the two
+pattern peaks, each the sum of |h| over the cursors from 8 symbols before to 40 after the
+pulse's largest sample at its worst instant. A single frequency would not do, because the
+two paths differ in shape: at tt the gain ratio is −104.0 dB from 50 MHz to 4 GHz,
+−106.6 dB at 8 GHz and −117.5 dB at 32 GHz. AC rather than a transient is used, because
+the asserted response lies far below what a transient resolves.
+
+The lane places its clock from the pulse deck's delay of ck0, a buffer with four slicers
+and the demux's dummy load on nominal devices. In rx_top ck0 drives four slicers and the
+demux, and ck1 four slicers and the dummy. The clock deck therefore holds, in one 0.8 ns
+transient on the package with the front end and a PRBS from the transmitter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Load
+     - Devices
+   * - ck0, on ckpad
+     - four slicers with latches, t2b and demux14, all on draw 1
+     - 0.15 fF wire on every net and the logic's input load on the demux outputs
+   * - ck1, on cknpad
+     - four slicers with latches, t2b and rx_top's dummy, all on draw 1
+     - as ck0
+   * - reference, on a copy of the bench's phase 0 source
+     - four slicers with latches and the dummy, as the pulse deck places them
+     - nominal, thresholds parted to ±0.15 V as in the pulse deck
+
+The data slicers decide the PRBS at a zero threshold difference, so the latches, decoders
+and demux switch as in the lane, and rst falls at 0.2 ns. The buffers' input bias is still
+settling in so short a run (its coupling RC is 200 ps, and the reference's delay rises from
+27.4 to 28.3 ps between its third and seventh edge), so each phase is set against the
+reference edge for edge, both counted from their own source's first edge, over the third to
+sixth edges. tau_offset_ps_p is the mean of those differences. The reference stands for
+the pulse deck: over those edges it read 27.36, 27.98, 28.19 and 28.27 ps in the run below,
+and the same run's pulse deck 27.32, 27.93, 28.16 and 28.25 ps (28.30 ps once settled).
+
+The kickback shifts are those of the trim bench's stage, run on a nominal DAC and slicer of
+the bench's own at the codes nearest 0, +2L/3 and +L. L comes from a model run on the
+nominal table, which writes the shifts as zero: the model places τ before the bring-up, so
+the thresholds cannot move it. Mid takes calibration's shift and lo minus hi's, as in the
+trim bench.
+
+``signoff sim signoff/collevel.toml model --corner tt`` on 21 December (commit e8eccfa,
+started 12:23 UTC, schematic, model on draw 1, an empty run cache) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+   * - feedthrough
+     - 6.67e-6 (−103.5 dB)
+   * - clock delay of ck0, ck1 and the reference (ps)
+     - 29.25, 28.01, 27.95
+   * - tau_offset_ps_0, tau_offset_ps_1
+     - +1.30, +0.06
+   * - kick_shift_cal_mv (and mid)
+     - −0.08
+   * - kick_shift_hi_mv, kick_shift_lo_mv
+     - +2.16, −2.16
+   * - kick_shift_err_mv
+     - +3.04
+   * - codes of the kickback cases (cal, hi, err) at L = 164.5 mV
+     - 127, 171, 194
+
+Phase 0's clock comes 1.24 ps after phase 1's, against 1.19 ps in the tt lane on draw 1
+(*Lane on a mismatch draw*), and phase 1 sits within 0.1 ps of the pulse deck's instant.
+
+The model's figures below are those of that run, and of ``build/model/collevel_model`` run
+again on the run's own ``model`` folder with the terms set back to their old values, so
+that only the terms differ. The CI run of 20 December started 21:21 is in the last column;
+it was made on an older front end, which accounts for its larger eye and margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, model on schematic terms)
+     - measured terms
+     - terms at 0.02, 0 and none, same inputs
+     - CI run of 20 December 21:21
+   * - tau_ps
+     - 123
+     - 124
+     - 124
+   * - settle_words
+     - 1,581
+     - 1,557
+     - 1,581
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate at 1e-12, 1 mV rms, 0.02 UI rms)
+     - 51.21
+     - 48.51
+     - 62.95
+   * - eye_mid_mv
+     - 86.63
+     - 88.10
+     - 92.14
+   * - cal_input_mv
+     - 0.149
+     - 3.75
+     -
+   * - level_code_0
+     - 65.28
+     - 66.47
+     -
+   * - cpu_s
+     - 586, every run simulated
+     -
+     - 161, 11 of 17 runs from the cache
+
+Phase 0's later clock moves τ 1 ps earlier, which takes 1.5 mV from the middle eye and
+gives 2.7 mV to the margin estimate. During calibration the slicers now see 0.149 mV at
+most, which is the CTLE output's own kickback (kick_v): the transmitter's share is 6.7e-6 of
+the outer level, about 1 µV, against 3.75 mV with the old feedthrough. The err slicer's
++3.04 mV shift lowers L by 1.2 codes. settle_words moves by 24 words with the noise draws,
+which follow the decisions during calibration.
+
+The terms cost 230 CPU-s of the run's 586 (``model_terms_cpu_s``): 64 s for the
+feedthrough and clock decks (``terms_cpu_s``, 489 and 1,374 transistors), 144 s for the
+kickback stage (``kick_cpu_s``), and the rest for the nominal DAC, slicer referral and the
+model run for L, so the bench's own steps took 356 s. The lane pays the same 230 s or so,
+and the trim bench about 60 s for the two decks on nominal devices (56.6 s in a tt run of
+``collevel_bench kick`` on the same code), since it already ran the kickback stage.
+
+Slicer resolution band
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model still takes the slicer's sensitivity as the margin's assumed 1 mV rms.
+``bench/slicer_resolution.sp`` measures what a noiseless simulation can say about it: the
+band of inputs that the slicer does not resolve before the demux samples. It holds one
+slicer, its latch, a decoder carrying the decision on msb and lsb, and two demux
+flip-flops on the slicer's own clock, 95 transistors with the CTLE's 322 Ω in front. A
+prior of ±10 mV sets the latch at the first edge, and the test input is decided at the
+second edge. For each prior the test is bisected twice over ±3 mV in 14 steps: with the
+second edge held high until 0.6 ns, for the input at which the slicer decides the other
+way given time (trip), and at 8 GHz, for the input at which the flip-flops capture the
+other way at the third edge (capture). The band is the distance between the two.
+
+Run with ngspice on the deck's own tt corner (21 December, schematic, nominal devices, 56
+transients, 113 CPU-s on a loaded machine), it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - After a 1
+     - After a 0
+   * - trip (µV)
+     - +540.0
+     - −410.3
+   * - capture (µV)
+     - +540.0
+     - −410.3
+   * - band (µV)
+     - 0, below the 0.37 µV step
+     - 0, below the 0.37 µV step
+
+Every input more than 0.37 µV from the trip is resolved in time, so the resolution band is
+far below the 1 mV rms that the margin assumes, and the sensitivity term will have to come
+from noise rather than from the slicer's speed. Two deterministic effects are larger. The
+trip moves with the previous decision by ±475 µV about +65 µV, so the slicer leans towards
+the other decision. And the trip found near balance depends on the simulator's time step:
+with a 2 ps step in the held run and 1 ps at 8 GHz, the two bisections parted by 57 to
+60 µV, all of it numerical, so the deck keeps one step and the same breakpoints in both.
+Neither effect is in the model.
 
 Faults
 ------

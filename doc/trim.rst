@@ -109,7 +109,12 @@ Some details matter for the numbers:
 The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
 from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a
 model run whose sampling instant τ sets the outer level, L = 3 h(τ), from the pulse
-response of the nominal front end.
+response of the nominal front end. That run and every draw's model run take the
+isolation's feedthrough and each phase's clock offset from the model bench's decks run on
+nominal devices in ``trim_terms`` (*Model bench*, Terms from block decks), and the draws'
+runs take the kickback shifts of the stage below, as their trip points do. The run for L
+writes the shifts as zero, because the model places τ before the bring-up and the
+thresholds cannot move it.
 
 Every threshold is referred to the signal at the slicer input. The slicer decides one
 when vop − von exceeds its trip point, and in operation vop − von is the signal plus

@@ -203,9 +203,9 @@ std::array<double, 2> clock_offsets_ps(const ClockDelays& delays) {
 namespace {
 
 // The isolation's feedthrough from two AC runs, cal_short released and asserted. We take the
-// ratio of pattern peaks rather than of gains at one frequency, because the open switches pass
-// the signal through their capacitance: the feedthrough rises with frequency, and what
-// calibration sees is the pattern through channel and CTLE at the sampling instants. The
+// ratio of pattern peaks rather than of gains at one frequency, because the two paths differ
+// in shape (at tt the ratio is flat near -104 dB to 4 GHz and 13 dB lower at 32 GHz), and
+// calibration sees the whole pattern through channel and CTLE at the sampling instants. The
 // model scales the released pattern by this ratio, so its largest input during calibration
 // equals the transistors'. AC is used because the asserted response lies over 100 dB down,
 // below what a transient resolves.

@@ -99,7 +99,8 @@ reach is 325.9 mV above and 328.8 mV below the zero code at ss_hot, against at l
 320 mV.
 
 The model bench (*Model bench*) characterises the CTLE's large-signal curve, the
-DAC at VDD ± 20 mV, the DAC's pole, kickback and the supply terms at its corner, takes
+DAC at VDD ± 20 mV, the DAC's pole, kickback, the supply terms, the isolation's
+feedthrough, each phase's clock offset and each threshold's kickback shift at its corner, takes
 each slicer's table and the front end's offset from mismatch draw 1, and runs the
 Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
 20 mV, 1 MHz supply ripple and 4,000 words of tracking. In the same CI run (draw 1, model
@@ -109,7 +110,14 @@ after calibration ends, against at most 4,096, and the ripple run counts no symb
 at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
 estimate) is 63.0, 67.8, 69.4, 66.9 and 54.4 mV, so the stretch margin of 10 mV is met at
 every corner; with the kickback glitches still in the pulse and the cells before the boost
-change it had been 3.5 mV at tt and −149.5 mV at ff_cold (*Model bench*).
+change it had been 3.5 mV at tt and −149.5 mV at ff_cold (*Model bench*). Those figures
+took the feedthrough (0.02), the phases' clock offsets (0 ps) and the kickback shifts (none)
+as fixed values. Measured at tt (`signoff sim signoff/collevel.toml model --corner tt`,
+21 December, model on schematic terms, draw 1) the feedthrough is 6.7e-6, phase 0's clock
+comes 1.30 ps and phase 1's 0.06 ps after the pulse deck's, and the shifts are −0.08 mV
+(calibration and mid), ±2.16 mV (hi and lo) and +3.04 mV (err). That run gave 1,581
+words, no ripple error and a margin estimate of 51.2 mV, against 1,557 words, no error and
+48.5 mV with the fixed values on the same inputs (*Model bench*, Terms from block decks).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
@@ -199,7 +207,7 @@ Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 | lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, each phase's clock delay, din window, clock skew, codes, cpu_s |
 | ctle | `bench/ctle.sp` | peaking_db of the stage alone (gates to the loaded slicer inputs) and front_end_peaking_db (pad to slicer inputs) at the product setting and at every boost setting, dc_gain_db, f_peak_ghz, rlm on long holds, the power of the termination, bias and CTLE |
 | dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
-| model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s |
+| model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s, and the measured terms (feedthrough, tau_offset_ps_0 and _1, kick_shift_cal_mv and so on, model_terms_cpu_s) |
 | trim | `collevel_bench trim` | residual_mv, pretrim_mv, operating_mv, offset_sigma_mv, reach_mv, headroom_mv over mismatch draws 1 to 4, with the kickback shifts of the DAC outputs (kick_shift_cal_mv, kick_shift_hi_mv and so on) taken in |
 | logic | `build/model/logic_bench`, once | failures, cases, reset_unknowns |
 

@@ -9,12 +9,14 @@ decides
 
     x_p(k) = Σn a(k − n) · h(nT + τ_p + k_τ·ΔV(k)),   T = 62.5 ps
     y_p(k) = f(x_p(k)) · (1 + k_g·ΔV(k)) + kick(k)
-    d_i(k) = [ y_p(k) − V_i(c_i(k), VDD + ΔV(k)) − V_os,i − k_os·ΔV(k) > 0 ]
+    d_i(k) = [ y_p(k) − V_i(c_i(k), VDD + ΔV(k)) − V_os,i − k_os·ΔV(k) − s_i(k) > 0 ]
 
-Every term comes from the block benches at the run's corner. When a file or parameter is
-absent its term drops out (f is the identity, the offsets, k_τ, k_g, k_os, the pole, the kick
-and ΔV are zero), and the model then gives exactly the results of its first version, which
-had only h, V_i and V_os,i.
+Every term comes from the block benches at the run's corner. The isolation's feedthrough,
+each phase's clock offset and the five kickback shifts s have no value that stands for an
+unmeasured term, so params.txt must give every one of them. The other terms drop out when
+their file or parameter is absent (f is the identity, the offsets, k_τ, k_g, k_os, the pole,
+the kick and ΔV are zero). With a feedthrough of 0.02 and zero offsets and shifts the model
+then gives exactly the results of its first version, which had only h, V_i and V_os,i.
 
 ## Slicer input
 
@@ -29,7 +31,10 @@ linear prediction, interpolated linearly and continued along its end segments. F
 example, the table `-0.3,-0.12` `-0.06,-0.06` `0.06,0.06` `0.3,0.12` leaves ±60 mV alone and
 takes 180 mV to 90 mV. While cal_short is asserted, x is scaled by the isolation's
 feedthrough before f, because the transmitter stays live during calibration and the
-isolation sits ahead of the CTLE.
+isolation sits ahead of the CTLE. The feedthrough is the ratio of the largest values that
+the pattern reaches at the slicer input with cal_short asserted and released (*Model bench*),
+so the largest input during calibration, printed as cal_input_mv, is the transistors'. For
+example, a feedthrough of 0.01 puts a 180 mV outer level at 1.8 mV.
 
 The slicers kick the shared CTLE output when they resolve, and the disturbance is still there
 at the other phase's instant, which is the next symbol. We take
@@ -40,6 +45,24 @@ so kick_v is the step on the next sample when all four slicers of a phase decide
 four deciding 0 give −kick_v. The sign is kept as measured. For example, a +1 decided by lo
 and mid (lo 1, mid 1, hi 0, err 0) gives no kick, and a −3 with kick_v = 2 mV lowers the next
 sample by 2 mV.
+
+## Threshold shift by kickback
+
+Each slicer's threshold gates hang on its own DAC's outputs, which the slicer kicks at every
+clock edge. The DAC's 20 kΩ lets the gates follow, so the threshold that the signal sees
+sits a little away from where ideal sources would hold it. The trim bench's kickback stage
+measures that shift at calibration's code and decision density and at the operating codes
+of hi and err (*Offset trim*, Threshold source), and the model adds it to the threshold:
+
+    s_i(k) = kick_shift_cal_v                 while cal_short is asserted
+    s_i(k) = kick_shift_<role>_v              otherwise, role lo, mid, hi or err of slicer i
+
+A positive shift raises the threshold, so a slicer with s = +2 mV decides 1 only above
+V_i + V_os,i + 2 mV. During calibration it moves every zero code down by s over the DAC step
+(+11.2 mV with 2.8 mV steps gives four codes), and in operation the err slicer's shift is
+taken up by the level loop, so L ends s over the step lower. The bench writes mid's shift
+equal to calibration's, because mid shares calibration's code and density, and lo's as
+minus hi's.
 
 ## Sampling instant
 
@@ -58,6 +81,13 @@ sees f and the static supply (ΔV = −droop), so the clock is placed at the eye
 lane bench places it from the measured clock buffer and aperture delays. The first of two
 equally wide spans wins. tau_ps in model.txt is τ, and tau_ps_0 and tau_ps_1 are the phases'
 instants at the static supply.
+
+The lane places phase 0's bench clock from the pulse deck's clock delay, which is that of a
+buffer loaded as ck0 is in the pulse deck, on nominal devices. τ is the instant that this
+delay gives, and tau_offset_ps_p is how much later phase p's own clock arrives with its own
+load (ck0 drives the demux, ck1 the dummy that copies it) on the run's draw. For example,
+tau_offset_ps_0 = +1.3 has phase 0 sample 1.3 ps after τ. The offsets move each phase's
+samples and so the choice of τ, and the lane then places its clock at that τ.
 
 We do not sample at the largest eye. The PAM4 eye of this front end is lopsided, and its
 largest opening sits about 9 to 12 ps ahead of the middle of its open span at tt and ss, so
@@ -165,7 +195,7 @@ the logic's lint, synthesis and bench. The model is called as
 |---|---|
 | pulse.csv | `t_s,v_V`, slicer input response to one symbol of a = +1, uniform 1 ps steps, t = 0 at the start of the symbol at the transmitter. It must have a positive peak. |
 | dac.csv | `code,v_V` for every code from 0 to 255 exactly once, the threshold at the slicer input. The last code must be above the first. |
-| params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sigma_noise_v, offset_v, and the optional names below. Other names are ignored. |
+| params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sigma_noise_v, offset_v, the measured terms and the optional names below. Other names are ignored. |
 | ctle_curve.csv | optional, beside dac.csv. `x_V,y_V`, at least two points, x rising from line to line, y never falling and rising over the table. |
 | dac_minus20mv.csv, dac_plus20mv.csv | optional, beside dac.csv, in the format of dac.csv, the thresholds at VDD − 20 mV and VDD + 20 mV. With dac_per_slicer they are dac0_minus20mv.csv … dac7_plus20mv.csv. Either every table of the set is there or none. |
 
@@ -173,13 +203,18 @@ Lines starting with `#` and blank lines are skipped in every input. The optional
 found by their names, so a stale file left in the input folder will be used. model.txt
 reports which of them were read (ctle_curve, dac_supply).
 
+| Measured term | Range | Meaning |
+|---|---|---|
+| feedthrough | 0 to 1 | fraction of the live signal that reaches the slicers while cal_short is asserted |
+| tau_offset_ps_0, tau_offset_ps_1 | −31 to 31 | offset of phase p's instant from τ, ps |
+| kick_shift_cal_v | −0.1 to 0.1 | shift of every threshold while cal_short is asserted, V |
+| kick_shift_lo_v, kick_shift_mid_v, kick_shift_hi_v, kick_shift_err_v | −0.1 to 0.1 | shift of each role's threshold afterwards, V |
+
 | Optional parameter | Default | Meaning |
 |---|---|---|
 | offset_v_0 … offset_v_7 | offset_v | input-referred offset of slicer i, V |
-| feedthrough | 0.02 | fraction of the live signal that reaches the slicers while cal_short is asserted |
 | dac_per_slicer | 0 | with 1, slicer i takes its table from dac0.csv … dac7.csv in the folder of dac.csv, which must still exist and be valid |
 | dac_gain_0 … dac_gain_7 | 1 | factor on slicer i's tables, 0.1 to 10 |
-| tau_offset_ps_0, tau_offset_ps_1 | 0 | offset of phase p's instant from τ, ps, −31 to 31 |
 | k_tau_ps_per_v | 0 | k_τ, move of both instants per volt of ΔV, ps/V |
 | dac_pole_ps | 0 | time constant of the DAC output, ps |
 | kick_v | 0 | kickback step on the next sample when all four slicers of a phase decide 1, V, −0.1 to 0.1 |
@@ -213,7 +248,8 @@ reproduces the older runs with one table for all eight slicers.
 | prbs_bit_errors, prbs_symbol_errors, prbs_checked_words | the logic's PRBS counters, read over the last words of the run |
 | ctle_curve, dac_supply | `identity` or `table`, and `scaled` or `tables` |
 | tau_ps_0, tau_ps_1 | each phase's instant at the static supply, ps |
-| vdd_v, droop_mv, dac_pole_ps, kick_mv | the supply and the terms in effect |
+| vdd_v, droop_mv, dac_pole_ps, kick_mv, feedthrough, tau_offset_ps_0, tau_offset_ps_1, kick_shift_cal_mv … kick_shift_err_mv | the supply and the terms in effect |
+| cal_input_mv | the largest slicer input while cal_short is asserted |
 | margin_mv, margin_noise_mv, margin_jitter_ui, margin_basis | the margin estimate, the noise and jitter it assumes and a line that says so |
 | ripple_mv, ripple_hz, ripple_words, ripple_final_state, ripple_errors | the ripple run, only when ripple_mv > 0 |
 | symbols, cpu_s, symbols_per_s | symbols simulated over both runs, CPU seconds of the whole call and the model's speed |
