@@ -640,6 +640,13 @@ started 12:23 UTC, schematic, model on draw 1, an empty run cache) printed:
 
 Phase 0's clock comes 1.24 ps after phase 1's, against 1.19 ps in the tt lane on draw 1
 (*Lane on a mismatch draw*), and phase 1 sits within 0.1 ps of the pulse deck's instant.
+On nominal devices (the trim bench's decks, run by ``collevel_bench kick`` at tt on the same
+code) the offsets are +0.08 and +0.04 ps, so the dummy copies the demux's load to 0.04 ps
+and draw 1's buffers make the rest. The feedthrough on nominal devices is 2.4e-6
+(−112.5 dB). The ctle deck, which takes the gates against the pads, printed feed_4g_db =
+−115.4 at tt in ``signoff sim signoff/collevel.toml ctle --corner tt`` of 21 December, and
+the released path from pad to gate is −3.1 dB, which leaves −112.3 dB for the same ratio.
+Draw 1's mismatch raises it to −103.5 dB.
 
 The model's figures below are those of that run, and of ``build/model/collevel_model`` run
 again on the run's own ``model`` folder with the terms set back to their old values, so
