@@ -565,7 +565,8 @@ Terms from block decks
 Three terms used to be fixed by hand: the isolation's feedthrough (0.02), each phase's clock
 offset (0 ps) and the threshold's kickback shift (none). The model now refuses a
 params.txt without them, and the bench measures them at its corner with three decks, which
-the lane and trim benches run as well in their own folders.
+the lane and trim benches run as well in their own folders. ``collevel_bench terms`` runs
+the three alone, on draw 1 with the nominal DAC's threshold common mode.
 
 The feedthrough deck holds the transmitter, channel, pads and package of ``lane_bench.sp``
 with rx_term, bias and CTLE on draw 1, and eight slicers on the CTLE's outputs as the ctle
