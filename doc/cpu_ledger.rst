@@ -488,3 +488,40 @@ adds the front end's sweep and the DAC supply, pole, kickback and slicer supply 
 the full model, about 100 CPU-s at tt in the model bench's own figures. If the other
 corners move alike, CI grows by about 20 CPU-min for the model bench and about 10 for the
 lane, and the trim bench gives back the 8 to 15 % that the cache saved it.
+
+Model terms from block decks
+----------------------------
+
+The model bench, the lane and the trim bench now measure the isolation's feedthrough,
+each phase's clock offset and the kickback shifts before their model runs (*Model bench*,
+Terms from block decks). In ``signoff sim signoff/collevel.toml model --corner tt`` of
+21 December (schematic, every run simulated) they cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Simulation
+     - CPU s
+   * - Feedthrough and clock
+     - two AC sweeps of 1,601 points on 489 transistors, and a 0.8 ns transient of 1,374
+       transistors
+     - 64
+   * - Nominal DAC, slicer referral and the model run for L
+     - one DAC and one slicer, as in the trim bench
+     - 22
+   * - Kickback stage
+     - three searches on one DAC and slicer, 11.5 ns in all
+     - 144
+   * - Total
+     - printed as model_terms_cpu_s
+     - 230
+
+The bench printed cpu_s = 586, so the terms are 39 % of it. The clock deck ran at 64 ms a
+transistor-nanosecond on a machine loaded to about 14 runs on 8 cores. Over a CI run the
+model bench and the lane pay about 230 s a corner each, the model fault's five runs as much
+again, and the trim bench about 60 s a corner for the two decks on nominal devices, since
+it already ran the kickback stage. That is about 63 CPU-min more, which takes the 453
+CPU-min of the run started 22:46 past the 480 that CI must never pass. The kickback stage
+is the largest part. The lane measures the terms once, inside the full model that it now
+runs, so it no longer pays them beside a model run of its own.

@@ -29,9 +29,11 @@ How the lane is built
 3. Model. The lane runs the model bench's model with every term (see "Model bench"),
    measured with the same decks in the lane's own run: the eight tables, ``offset_v_i``
    set to minus the front end's offset with cal_short asserted, the CTLE's large-signal
-   curve, the tables at VDD ± 20 mV, the DAC pole, kickback, the supply terms and droop.
-   The draw of step 1 and the pulse deck of step 2 are among those decks, so each runs
-   once. The model's inputs and outputs are in the ``model`` folder. Its bring-up without ripple gives the zero codes,
+   curve, the tables at VDD ± 20 mV, the DAC pole, kickback, the supply terms and droop,
+   the isolation's feedthrough, each phase's clock offset and the kickback shifts of the
+   thresholds (*Model bench*, Terms from block decks). The draw of step 1 and the pulse
+   deck of step 2 are among those decks, so each runs once. The model's inputs and
+   outputs are in the ``model`` folder. Its bring-up without ripple gives the zero codes,
    the final codes, the boost setting and the sampling instant τ, and its middle eye is
    the one that eye_mismatch_pct compares with the transistors. A bring-up that ends
    anywhere but TRACK fails the bench.

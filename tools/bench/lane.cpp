@@ -22,6 +22,7 @@
 #include "draw.hpp"
 #include "mismatch.hpp"
 #include "model_bench.hpp"
+#include "model_terms.hpp"
 #include "trim.hpp"
 
 namespace collevel {
@@ -337,6 +338,7 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("ctle_offset_cal_mv", draw.front.offset_cal * 1e3);
     print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
     print_figure("threshold_cm_mv", threshold_cm * 1e3);
+    print_model_terms(full.terms);
     for (int i = 0; i < slicers; ++i) print_figure("zero_code" + std::to_string(i), codes.zero[i]);
     for (int i = 0; i < slicers; ++i) print_figure("code" + std::to_string(i), model.codes[i]);
     const char* const level_names[3] = {"lo", "mid", "hi"};
@@ -362,8 +364,9 @@ int main(int argc, char** argv) {
         else if (bench == "model") status = collevel::model_bench();
         else if (bench == "trim") status = collevel::trim_bench();
         else if (bench == "kick") status = collevel::kick_bench();
+        else if (bench == "terms") status = collevel::model_terms_bench();
         else {
-            std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim|kick\n";
+            std::cerr << "usage: collevel_bench lane|lane_x2|dac|model|trim|kick|terms\n";
             return 2;
         }
         return status;

@@ -15,6 +15,7 @@
 #include "corner.hpp"
 #include "draw.hpp"
 #include "mismatch.hpp"
+#include "model_terms.hpp"
 #include "spice.hpp"
 
 namespace collevel {
@@ -85,6 +86,7 @@ std::string full_model_parameters(const std::string& corner, double vdd, const F
         text += std::string(term.first) + " = " + number(term.second) + "\n";
     }
     text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    text += model_terms_text(model.terms);
     return text;
 }
 
@@ -118,6 +120,7 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
     model.clocked = characterise_kick(corner, model.threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
+    model.terms = measure_model_terms(corner, library, seed, model.threshold_cm, pulse, make_folder(corner.dir, "terms"));
 
     double peak = 0;
     for (double v : pulse.volts) peak = std::max(peak, v);
@@ -213,6 +216,7 @@ int model_bench() {
     print_figure("k_os_v_per_v", model.k_os);
     print_figure("k_tau_ps_per_v", model.k_tau * 1e12);
     print_figure("load_ma", model.load * 1e3);
+    print_model_terms(model.terms);
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }

@@ -5,6 +5,7 @@
 
 #include "characterise.hpp"
 #include "draw.hpp"
+#include "model_terms.hpp"
 
 namespace collevel {
 
@@ -37,6 +38,7 @@ struct FullModel {
     FrontEndSupply front;
     double pole = 0;
     ClockedFront clocked;
+    ModelTerms terms;
     double k_g = 0, k_os = 0, k_tau = 0, droop = 0, load = 0;
     int exit_code = 0;  // 3 when either bring-up stopped short of TRACK
     BringUp bring_up;
