@@ -239,7 +239,7 @@ std::array<double, 3> measure_feedthrough(const Corner& corner, const Subcircuit
     deck += low + response_vectors("asserted_low.txt") + sweep + response_vectors("asserted.txt");
     deck += "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/feedthrough.sp", flatten_deck(library, on_package_return(deck), slice_draw(seed, slicers)));
-    run_ngspice_uncached(dir, "feedthrough.sp", "feedthrough.log");
+    run_ngspice(dir, "feedthrough.sp", "feedthrough.log");
 
     // From half a nanosecond before the symbol to 3.5 ns after, past the channel and the tail
     const double from = -0.5e-9;
@@ -323,7 +323,7 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     deck += "wrdata clock.txt v(ckpsrc) v(cknsrc) v(ckrsrc) v(ck0) v(ck1) v(ckr) v(vss_die)\n";
     deck += "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/clock.sp", flatten_deck(cells, on_package_return(deck), clock_draw(seed)));
-    run_ngspice_uncached(dir, "clock.sp", "clock.log");
+    run_ngspice(dir, "clock.sp", "clock.log");
 
     // Each phase is set against the reference edge for edge, both counted from their own
     // source's first edge. The buffers' input bias still settles (its RC is 200 ps), and
