@@ -188,6 +188,11 @@ Params read_params(const std::string& path)
         return value;
     };
 
+    // The old name stood for both the slicer's band and the margin's noise, so a deck that
+    // still writes it is stopped rather than read for either.
+    if (values.count("sigma_noise_v"))
+        throw file_error(path, 0, "sigma_noise_v is retired, give sensitivity_v (and margin_noise_v)");
+
     Params params;
     params.corner = text_of("corner");
     params.seed = static_cast<std::uint64_t>(integer_of("seed", 0, 9.0e15));
@@ -196,7 +201,7 @@ Params read_params(const std::string& path)
     params.l_init_code = number_of("l_init_code", 0, 255.99609375);
     params.mu_acq_log2 = static_cast<int>(integer_of("mu_acq_log2", 0, 8));
     params.mu_trk_log2 = static_cast<int>(integer_of("mu_trk_log2", 0, 8));
-    params.sigma_noise_v = number_of("sigma_noise_v", 1e-9, 1);
+    params.sensitivity_v = number_of("sensitivity_v", 1e-9, 1);
     params.offset_v = number_of("offset_v", -1, 1);
 
     auto optional_number = [&](const std::string& name, double low, double high, double fallback) {
@@ -231,6 +236,7 @@ Params read_params(const std::string& path)
     params.ripple_hz = optional_number("ripple_hz", 1e3, 1e9, 1e6);
     if (values.count("ripple_words"))
         params.ripple_words = static_cast<long>(integer_of("ripple_words", 3000, 1e7));
+    params.margin_noise_v = optional_number("margin_noise_v", 0, 0.1, 1e-3);
     params.margin_jitter_ui = optional_number("margin_jitter_ui", 0, 0.5, 0.02);
 
     // The supply scaling of the DAC needs VDD whenever the supply moves.
@@ -506,13 +512,23 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
     return best_sampling_instant(pulse, symbols, SamplingSetup{});
 }
 
-double margin_estimate(const std::vector<double>& samples,
-                       const std::vector<double>& slopes_v_per_ps, const std::vector<int>& symbols,
-                       double sigma_noise_v, double jitter_ps)
+double ThresholdMargins::worst() const
+{
+    return *std::min_element(margin_v.begin(), margin_v.end());
+}
+
+ThresholdMargins threshold_margins(const std::vector<double>& samples,
+                                   const std::vector<double>& slopes_v_per_ps,
+                                   const std::vector<int>& symbols,
+                                   const std::array<double, 3>& thresholds_v, double noise_v,
+                                   double jitter_ps)
 {
     if (samples.size() != symbols.size() || slopes_v_per_ps.size() != symbols.size())
         throw std::invalid_argument("samples, slopes and symbols differ in length");
+    if (!std::isfinite(noise_v) || noise_v < 0 || !std::isfinite(jitter_ps) || jitter_ps < 0)
+        throw std::invalid_argument("margin noise or jitter is not a non-negative number");
 
+    // Edges of each level at 1e-12
     constexpr double kNone = std::numeric_limits<double>::infinity();
     std::array<double, 4> lowest{kNone, kNone, kNone, kNone};
     std::array<double, 4> highest{-kNone, -kNone, -kNone, -kNone};
@@ -520,9 +536,10 @@ double margin_estimate(const std::vector<double>& samples,
         const int level = symbols[k];
         if (level != -3 && level != -1 && level != 1 && level != 3)
             throw std::invalid_argument("symbol is not a PAM4 level");
+        if (!std::isfinite(samples[k]) || !std::isfinite(slopes_v_per_ps[k]))
+            throw std::invalid_argument("a sample or slope is not a number");
         const double jitter_v = jitter_ps * slopes_v_per_ps[k];
-        const double sigma = std::sqrt(sigma_noise_v * sigma_noise_v + jitter_v * jitter_v);
-        const double spread = kQ1e12 * sigma;
+        const double spread = kQ1e12 * std::sqrt(noise_v * noise_v + jitter_v * jitter_v);
         const auto index = static_cast<std::size_t>((level + 3) / 2);
         lowest[index] = std::min(lowest[index], samples[k] - spread);
         highest[index] = std::max(highest[index], samples[k] + spread);
@@ -530,7 +547,24 @@ double margin_estimate(const std::vector<double>& samples,
     for (std::size_t index = 0; index < 4; ++index)
         if (!std::isfinite(lowest[index]))
             throw std::invalid_argument("pattern lacks a PAM4 level");
-    return std::min({lowest[1] - highest[0], lowest[2] - highest[1], lowest[3] - highest[2]});
+
+    // Threshold j sits between levels j and j + 1
+    ThresholdMargins margins;
+    for (std::size_t j = 0; j < 3; ++j) {
+        const double threshold = thresholds_v[j];
+        if (!std::isfinite(threshold))
+            throw std::invalid_argument("a threshold is not a number");
+        margins.threshold_v[j] = threshold;
+        margins.to_upper_v[j] = lowest[j + 1] - threshold;
+        margins.to_lower_v[j] = threshold - highest[j];
+        margins.margin_v[j] = std::min(margins.to_upper_v[j], margins.to_lower_v[j]);
+    }
+    return margins;
+}
+
+double worst_margin(const std::array<ThresholdMargins, 2>& phases)
+{
+    return std::min(phases[0].worst(), phases[1].worst());
 }
 
 PhaseSamples::PhaseSamples(const Pulse& pulse, const std::vector<int>& symbols, double tau_ps,

@@ -36,7 +36,7 @@ struct Params {
     double l_init_code = 0;
     int mu_acq_log2 = 0;
     int mu_trk_log2 = 0;
-    double sigma_noise_v = 0;
+    double sensitivity_v = 0;
     double offset_v = 0;
 
     // Optional, with defaults that keep one shared DAC table and one offset
@@ -61,6 +61,8 @@ struct Params {
     double ripple_hz = 1e6;
     long ripple_words = 4000;
 
+    // Noise and jitter that the margin estimate assumes, apart from the slicer's band
+    double margin_noise_v = 1e-3;
     double margin_jitter_ui = 0.02;
 
     double droop_v() const { return droop_v_per_ma * load_ma; }
@@ -168,12 +170,28 @@ SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>
 // The same scan with both phases at tau, no curve and no supply
 SamplingInstant best_sampling_instant(const Pulse& pulse, const std::vector<int>& symbols);
 
-// Worst opening less 7.03 sigma on each side, sigma^2 = sigma_noise^2 + (jitter * dy/dt)^2
-// taken for each sample
+// Distance of each data threshold (lo, mid, hi) to the nearer edge of its eye at 1e-12. The
+// upper edge is the lowest y - 7.03 sigma of the level above, the lower edge the highest
+// y + 7.03 sigma of the level below, with sigma^2 = noise^2 + (jitter * dy/dt)^2 for each
+// sample.
 constexpr double kQ1e12 = 7.03;
-double margin_estimate(const std::vector<double>& samples,
-                       const std::vector<double>& slopes_v_per_ps, const std::vector<int>& symbols,
-                       double sigma_noise_v, double jitter_ps);
+struct ThresholdMargins {
+    std::array<double, 3> threshold_v{};
+    std::array<double, 3> to_upper_v{};
+    std::array<double, 3> to_lower_v{};
+    std::array<double, 3> margin_v{};
+
+    double worst() const;
+};
+
+ThresholdMargins threshold_margins(const std::vector<double>& samples,
+                                   const std::vector<double>& slopes_v_per_ps,
+                                   const std::vector<int>& symbols,
+                                   const std::array<double, 3>& thresholds_v, double noise_v,
+                                   double jitter_ps);
+
+// Smallest margin over both phases
+double worst_margin(const std::array<ThresholdMargins, 2>& phases);
 
 // Pattern samples of one phase around its instant, for a supply that moves the instant
 class PhaseSamples {

@@ -64,7 +64,7 @@ Params nominal_params(std::uint64_t seed)
     params.corner = "synthetic";
     params.seed = seed;
     params.words = kWords;
-    params.sigma_noise_v = 1e-3;
+    params.sensitivity_v = 1e-3;
     params.feedthrough = 0.02;
     params.slicer_offset_v.fill(0.0);
     params.dac_gain.fill(1.0);

@@ -98,13 +98,25 @@ void write_summary(const std::filesystem::path& path, const Params& params, cons
     file << "droop_mv = " << std::setprecision(2) << params.droop_v() * 1e3 << "\n";
     file << "dac_pole_ps = " << params.dac_pole_ps << "\n";
     file << "kick_mv = " << params.kick_v * 1e3 << "\n";
+    file << "sensitivity_mv = " << params.sensitivity_v * 1e3 << "\n";
 
-    // Margin estimate, ISI with Gaussian noise and jitter at 1e-12
+    // Margin estimate of the trained thresholds, ISI with Gaussian noise and jitter at 1e-12
+    static const char* const roles[3] = {"lo", "mid", "hi"};
     file << "margin_mv = " << result.margin_v * 1e3 << "\n";
-    file << "margin_noise_mv = " << params.sigma_noise_v * 1e3 << "\n";
+    for (int phase = 0; phase < 2; ++phase) {
+        const ThresholdMargins& margins = result.margins[phase];
+        file << "margin_mv_" << phase << " = " << margins.worst() * 1e3 << "\n";
+        for (int role = 0; role < 3; ++role) {
+            const std::string suffix = std::string(roles[role]) + "_mv_" + std::to_string(phase);
+            file << "threshold_" << suffix << " = " << margins.threshold_v[role] * 1e3 << "\n";
+            file << "margin_" << suffix << " = " << margins.margin_v[role] * 1e3 << "\n";
+        }
+    }
+    file << "margin_noise_mv = " << params.margin_noise_v * 1e3 << "\n";
     file << "margin_jitter_ui = " << params.margin_jitter_ui << "\n";
-    file << "margin_basis = estimate at 1e-12 from ISI, " << params.sigma_noise_v * 1e3
-         << " mV rms noise and " << params.margin_jitter_ui << " UI rms jitter\n";
+    file << "margin_basis = estimate at 1e-12 from ISI at the trained thresholds, "
+         << params.margin_noise_v * 1e3 << " mV rms noise and " << params.margin_jitter_ui
+         << " UI rms jitter\n";
 
     if (ripple.requested) {
         file << "ripple_mv = " << params.ripple_mv << "\n";

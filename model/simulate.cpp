@@ -2,7 +2,6 @@
 #include "simulate.hpp"
 
 #include <cmath>
-#include <limits>
 #include <map>
 #include <memory>
 
@@ -154,23 +153,10 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     const double ripple_v = options.ripple ? params.ripple_mv * 1e-3 : 0.0;
     const double spread_ps = std::fabs(params.k_tau_ps_per_v) * (ripple_v + droop_v);
     std::vector<PhaseSamples> phase_samples;
-    result.margin_v = std::numeric_limits<double>::infinity();
     for (int phase = 0; phase < kPhases; ++phase) {
         const double tau = result.sampling.tau_ps + params.tau_offset_ps[phase];
         result.tau_ps[phase] = tau + setup.tau_shift_ps;
         phase_samples.emplace_back(pulse, symbols, tau, spread_ps);
-
-        // Margin from the slope over one picosecond around the instant
-        const double instant = result.tau_ps[phase];
-        const auto samples = slicer_samples(pulse, symbols, instant, link.curve, setup.gain);
-        const auto early = slicer_samples(pulse, symbols, instant - 0.5, link.curve, setup.gain);
-        const auto late = slicer_samples(pulse, symbols, instant + 0.5, link.curve, setup.gain);
-        std::vector<double> slopes(samples.size());
-        for (std::size_t k = 0; k < samples.size(); ++k)
-            slopes[k] = late[k] - early[k];
-        result.margin_v = std::min(result.margin_v,
-                                   margin_estimate(samples, slopes, symbols, params.sigma_noise_v,
-                                                   params.margin_jitter_ui * kSymbolPs));
     }
 
     // Reset, two words for the reset synchronizers, then the register writes
@@ -208,7 +194,7 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     bool dac_started = false;
     std::vector<Outputs> outputs_by_word;
 
-    Slicer slicer(params.sigma_noise_v, params.seed);
+    Slicer slicer(params.sensitivity_v, params.seed);
     double kick = 0;
     const double ripple_rad_per_symbol = 2 * M_PI * params.ripple_hz * kSymbolPs * 1e-12;
     result.errors_by_word.assign(static_cast<std::size_t>(options.words), 0);
@@ -337,6 +323,33 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     result.prbs_bit_errors = read_values[reg::bit_errors];
     result.prbs_symbol_errors = read_values[reg::symbol_errors];
     result.prbs_checked_words = read_values[reg::checked_words];
+
+    // Margin of the trained thresholds at the static supply, with the slope over one
+    // picosecond around each instant
+    for (int phase = 0; phase < kPhases; ++phase) {
+        const double instant = result.tau_ps[phase];
+        const auto samples = slicer_samples(pulse, symbols, instant, link.curve, setup.gain);
+        const auto early = slicer_samples(pulse, symbols, instant - 0.5, link.curve, setup.gain);
+        const auto late = slicer_samples(pulse, symbols, instant + 0.5, link.curve, setup.gain);
+        std::vector<double> slopes(samples.size());
+        for (std::size_t k = 0; k < samples.size(); ++k)
+            slopes[k] = late[k] - early[k];
+
+        std::array<double, 3> thresholds{};
+        for (int role = kLo; role <= kHi; ++role) {
+            const int index = slicer_index(phase, role);
+            const int code = result.final_codes[index];
+            const std::array<double, 3> dac{link.dacs.nominal[index].volts[code],
+                                            link.dacs.minus[index].volts[code],
+                                            link.dacs.plus[index].volts[code]};
+            thresholds[role] = slicer_threshold(dac, link.dacs.measured, params.vdd_v, -droop_v,
+                                                params.slicer_offset_v[index], params.k_os_v_per_v);
+        }
+        result.margins[phase] = threshold_margins(samples, slopes, symbols, thresholds,
+                                                  params.margin_noise_v,
+                                                  params.margin_jitter_ui * kSymbolPs);
+    }
+    result.margin_v = worst_margin(result.margins);
 
     // Settling counts from the end of calibration
     if (result.cal_end_word >= 0) {

@@ -51,6 +51,7 @@ struct StateEntry {
 struct RunResult {
     SamplingInstant sampling;
     std::array<double, 2> tau_ps{};
+    std::array<ThresholdMargins, 2> margins{};
     double margin_v = 0;
     std::vector<TraceRow> trace;
     std::vector<StateEntry> states;

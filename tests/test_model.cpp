@@ -101,7 +101,7 @@ void write_params(const fs::path& path, long words, long acq_words, double l_ini
     file << "corner = tt\nseed = 7\n"
          << "words = " << words << "\nacq_words = " << acq_words << "\n"
          << "l_init_code = " << l_init_code << "\n"
-         << "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+         << "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\n";
 }
 
 void write_text(const fs::path& path, const std::string& text)
@@ -918,26 +918,86 @@ void test_phase_offsets()
     CHECK(best_sampling_instant(pulse, symbols, setup).tau_ps == skewed.tau_ps);
 }
 
-void test_margin_estimate()
+void test_threshold_margins()
 {
+    // Edges with 1 mV of noise and no slope: -3 up to -0.29 + q, -1 from -0.11 - q to
+    // -0.10 + q, +1 from 0.10 - q to 0.12 + q, +3 from 0.28 - q, with q = 7.03 mV.
     const std::vector<int> symbols{-3, -1, 1, 3, -3, -1, 1, 3};
     const std::vector<double> samples{-0.30, -0.10, 0.10, 0.28, -0.29, -0.11, 0.12, 0.30};
     const std::vector<double> flat(symbols.size(), 0.0);
-    const double spread = 2 * kQ1e12 * 1e-3;
-    CHECK_NEAR(margin_estimate(samples, flat, symbols, 1e-3, 1.25), 0.16 - spread, 1e-12);
+    const double q = kQ1e12 * 1e-3;
 
-    // A slope of 1 mV/ps on the upper edge of the hi eye adds 1.25 mV of jitter there only.
+    // Each threshold off its eye's centre, lo low and mid and hi high, so the smaller side
+    // is below lo and above mid and hi.
+    const ThresholdMargins margins =
+        threshold_margins(samples, flat, symbols, {-0.22, 0.02, 0.215}, 1e-3, 1.25);
+    CHECK_NEAR(margins.to_lower_v[0], 0.07 - q, 1e-12);
+    CHECK_NEAR(margins.to_upper_v[0], 0.11 - q, 1e-12);
+    CHECK_NEAR(margins.margin_v[0], 0.07 - q, 1e-12);
+    CHECK_NEAR(margins.to_lower_v[1], 0.12 - q, 1e-12);
+    CHECK_NEAR(margins.to_upper_v[1], 0.08 - q, 1e-12);
+    CHECK_NEAR(margins.margin_v[1], 0.08 - q, 1e-12);
+    CHECK_NEAR(margins.to_lower_v[2], 0.095 - q, 1e-12);
+    CHECK_NEAR(margins.to_upper_v[2], 0.065 - q, 1e-12);
+    CHECK_NEAR(margins.margin_v[2], 0.065 - q, 1e-12);
+    CHECK_NEAR(margins.worst(), 0.065 - q, 1e-12);
+    CHECK(margins.threshold_v[1] == 0.02);
+
+    // A threshold beyond its eye's edge gives a negative margin.
+    const ThresholdMargins outside =
+        threshold_margins(samples, flat, symbols, {-0.22, 0.02, 0.30}, 1e-3, 1.25);
+    CHECK_NEAR(outside.margin_v[2], -0.02 - q, 1e-12);
+
+    // A slope of 1 mV/ps on the lowest +3 sample adds 1.25 mV of jitter there only.
     std::vector<double> slopes = flat;
     slopes[3] = 1e-3;
-    const double sigma_sloped = 1e-3 * std::sqrt(1 + 1.25 * 1.25);
-    CHECK_NEAR(margin_estimate(samples, slopes, symbols, 1e-3, 1.25),
-               0.16 - kQ1e12 * (1e-3 + sigma_sloped), 1e-12);
+    const ThresholdMargins sloped =
+        threshold_margins(samples, slopes, symbols, {-0.22, 0.02, 0.215}, 1e-3, 1.25);
+    CHECK_NEAR(sloped.to_upper_v[2], 0.065 - kQ1e12 * 1e-3 * std::sqrt(1 + 1.25 * 1.25), 1e-12);
+    CHECK_NEAR(sloped.to_lower_v[2], 0.095 - q, 1e-12);
+    CHECK_NEAR(sloped.margin_v[0], 0.07 - q, 1e-12);
 
-    // The worst eye is found wherever it is: the lo eye made the smallest instead.
-    std::vector<double> lower = samples;
-    lower[1] = -0.17;
-    CHECK_NEAR(margin_estimate(lower, flat, symbols, 1e-3, 1.25), 0.12 - spread, 1e-12);
-    CHECK(throws([&] { margin_estimate(samples, {0.0}, symbols, 1e-3, 1.25); }));
+    // On clean levels of +-0.1 and +-0.3 each margin is 0.1 - q less the threshold's distance
+    // from its centre, and the worst is found in every order and on either side.
+    const std::vector<int> clean_symbols{-3, -1, 1, 3};
+    const std::vector<double> clean{-0.3, -0.1, 0.1, 0.3};
+    const std::vector<double> clean_flat(4, 0.0);
+    std::array<double, 3> shifts{-0.03, 0.01, 0.02};
+    std::sort(shifts.begin(), shifts.end());
+    do {
+        for (double sign : {1.0, -1.0}) {
+            const std::array<double, 3> thresholds{-0.2 + sign * shifts[0], sign * shifts[1],
+                                                   0.2 + sign * shifts[2]};
+            const ThresholdMargins picked =
+                threshold_margins(clean, clean_flat, clean_symbols, thresholds, 1e-3, 1.25);
+            CHECK_NEAR(picked.worst(), 0.07 - q, 1e-12);
+            for (int j = 0; j < 3; ++j)
+                CHECK_NEAR(picked.margin_v[j], 0.1 - q - std::fabs(shifts[j]), 1e-12);
+        }
+    } while (std::next_permutation(shifts.begin(), shifts.end()));
+
+    // The worse phase in either order
+    ThresholdMargins wide, narrow;
+    wide.margin_v = {0.05, 0.04, 0.06};
+    narrow.margin_v = {0.05, 0.03, 0.06};
+    CHECK_NEAR(worst_margin({wide, narrow}), 0.03, 0.0);
+    CHECK_NEAR(worst_margin({narrow, wide}), 0.03, 0.0);
+
+    // A missing level, unequal lengths, a symbol that is no level and values that are not
+    // numbers all fail.
+    const std::array<double, 3> thresholds{-0.2, 0.0, 0.2};
+    CHECK(throws([&] {
+        threshold_margins({-0.3, -0.1, 0.1, 0.1}, clean_flat, {-3, -1, 1, 1}, thresholds, 1e-3, 1.25);
+    }));
+    CHECK(throws([&] { threshold_margins(samples, {0.0}, symbols, thresholds, 1e-3, 1.25); }));
+    CHECK(throws([&] { threshold_margins(clean, clean_flat, {-3, -1, 2, 3}, thresholds, 1e-3, 1.25); }));
+    std::vector<double> garbled = clean;
+    garbled[1] = std::nan("");
+    CHECK(throws([&] { threshold_margins(garbled, clean_flat, clean_symbols, thresholds, 1e-3, 1.25); }));
+    CHECK(throws([&] {
+        threshold_margins(clean, clean_flat, clean_symbols, {-0.2, std::nan(""), 0.2}, 1e-3, 1.25);
+    }));
+    CHECK(throws([&] { threshold_margins(clean, clean_flat, clean_symbols, thresholds, -1e-3, 1.25); }));
 }
 
 void test_link_params(const fs::path& folder)
@@ -949,19 +1009,33 @@ void test_link_params(const fs::path& folder)
     CHECK(read.dac_pole_ps == 0 && read.kick_v == 0 && read.k_g_per_v == 0 && read.k_os_v_per_v == 0);
     CHECK(read.k_tau_ps_per_v == 0 && read.tau_offset_ps[0] == 0 && read.tau_offset_ps[1] == 0);
     CHECK(read.droop_v() == 0 && read.margin_jitter_ui == 0.02);
+    CHECK(read.sensitivity_v == 1e-3 && read.margin_noise_v == 1e-3);
 
     std::ofstream(params, std::ios::app) << "tau_offset_ps_1 = -3.5\ndroop_v_per_ma = 0.001\n"
-                                         << "load_ma = 12\nripple_mv = 20\nkick_v = -0.001\n";
+                                         << "load_ma = 12\nripple_mv = 20\nkick_v = -0.001\n"
+                                         << "margin_noise_v = 2e-3\n";
     read = read_params(params.string());
     CHECK(read.tau_offset_ps[1] == -3.5 && read.kick_v == -0.001);
     CHECK_NEAR(read.droop_v(), 0.012, 1e-15);
+    CHECK(read.margin_noise_v == 2e-3 && read.sensitivity_v == 1e-3);
+
+    // The slicer's band is required, and the name that once stood for it and for the
+    // margin's noise is refused.
+    write_text(params, "corner = tt\nseed = 7\nwords = 64\nacq_words = 16\nl_init_code = 96\n"
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\noffset_v = 0\n");
+    CHECK(throws([&] { read_params(params.string()); }));
+    std::ofstream(params, std::ios::app) << "sigma_noise_v = 1e-3\n";
+    CHECK(throws([&] { read_params(params.string()); }));
+    std::ofstream(params, std::ios::app) << "sensitivity_v = 1e-3\n";
+    CHECK(throws([&] { read_params(params.string()); }));
 
     write_text(params, "corner = ss_hot\nseed = 7\nwords = 64\nacq_words = 16\nl_init_code = 96\n"
-                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n");
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\n");
     CHECK(read_params(params.string()).vdd_v == 0.665);
 
     for (const char* bad : {"ripple_words = 100\n", "tau_offset_ps_0 = 40\n", "kick_v = x\n",
-                            "dac_pole_ps = -1\n", "vdd_v = 7\n", "ripple_mv = 20\ncorner = nokit\n"}) {
+                            "dac_pole_ps = -1\n", "vdd_v = 7\n", "ripple_mv = 20\ncorner = nokit\n",
+                            "margin_noise_v = -1e-3\n", "margin_noise_v = 1 mV\n"}) {
         write_params(params, 64, 16, 96);
         std::ofstream(params, std::ios::app) << bad;
         CHECK(throws([&] { read_params(params.string()); }));
@@ -1052,17 +1126,48 @@ void test_link_run(const fs::path& program, const fs::path& folder)
 
     // Defaults: no ripple fields. The eye is open from the start of the scan (19 ps) until
     // the fall meets the next symbol's rise at 67.5 ps, so tau is 43 ps, where the rise is
-    // 1.2 mV/ps for each unit of a and the eyes are 2 x 51.6 mV. The outer eyes are the worst, with
-    // 1 mV of noise and 1.25 ps of jitter on slopes of 3.6 and 1.2 mV/ps.
+    // 1.2 mV/ps for each unit of a and the levels sit at +-51.6 and +-154.8 mV.
     auto summary = model("");
     CHECK(summary["status"] == "0");
     CHECK(summary["tau_ps"] == "43");
     CHECK(summary.count("ripple_errors") == 0);
     CHECK(summary["ctle_curve"] == "identity" && summary["dac_supply"] == "scaled");
-    const double outer_sigma = std::sqrt(1 + std::pow(1.25 * 3.6, 2));
-    const double inner_sigma = std::sqrt(1 + std::pow(1.25 * 1.2, 2));
-    CHECK_NEAR(value(summary, "margin_mv"), 103.2 - kQ1e12 * (outer_sigma + inner_sigma), 0.01);
     CHECK(value(summary, "symbols_per_s") > 1e5);
+
+    // Each trained threshold is its final code on the 2.8 mV table, and its margin the nearer
+    // eye edge with 1 mV of noise and 1.25 ps of jitter on slopes of 3.6 and 1.2 mV/ps.
+    auto final_codes = [&] {
+        std::map<int, int> codes;
+        std::ifstream codes_file(run / "out" / "codes.txt");
+        for (int slicer = 0, code = 0; codes_file >> slicer >> code;)
+            codes[slicer] = code;
+        CHECK(codes.size() == 8);
+        return codes;
+    };
+    std::map<int, int> codes = final_codes();
+    const double outer_spread = kQ1e12 * std::sqrt(1 + std::pow(1.25 * 3.6, 2));
+    const double inner_spread = kQ1e12 * std::sqrt(1 + std::pow(1.25 * 1.2, 2));
+    const std::array<double, 4> lowest{-154.8 - outer_spread, -51.6 - inner_spread,
+                                       51.6 - inner_spread, 154.8 - outer_spread};
+    const std::array<double, 4> highest{-154.8 + outer_spread, -51.6 + inner_spread,
+                                        51.6 + inner_spread, 154.8 + outer_spread};
+    const char* const roles[3] = {"lo", "mid", "hi"};
+    double worst = 1e9;
+    for (int phase = 0; phase < 2; ++phase) {
+        double phase_worst = 1e9;
+        for (int role = 0; role < 3; ++role) {
+            const std::string suffix = std::string(roles[role]) + "_mv_" + std::to_string(phase);
+            const double threshold = value(summary, "threshold_" + suffix);
+            CHECK_NEAR(threshold, (codes[4 * phase + role] - 128) * 2.8, 0.006);
+            const double expected = std::min(lowest[role + 1] - threshold, threshold - highest[role]);
+            CHECK_NEAR(value(summary, "margin_" + suffix), expected, 0.02);
+            phase_worst = std::min(phase_worst, value(summary, "margin_" + suffix));
+        }
+        CHECK_NEAR(value(summary, "margin_mv_" + std::to_string(phase)), phase_worst, 0.006);
+        worst = std::min(worst, phase_worst);
+    }
+    CHECK_NEAR(value(summary, "margin_mv"), worst, 0.006);
+    CHECK(summary["margin_noise_mv"] == "1.00" && summary["sensitivity_mv"] == "1.00");
 
     // Droop through k_g and k_tau: 10 mV at k_g = 10 /V scales the eye by 0.9, and
     // k_tau = 100 ps/V moves each instant 1 ps earlier. The open span then ends at 68.5 ps
@@ -1072,6 +1177,15 @@ void test_link_run(const fs::path& program, const fs::path& folder)
     CHECK_NEAR(value(summary, "eye_mid_mv"), 0.9 * 103.2, 0.01);
     CHECK(summary["tau_ps"] == "44");
     CHECK_NEAR(value(summary, "tau_ps_0"), 43, 1e-9);
+
+    // The margin's thresholds carry each slicer's offset and the static droop: 10 mV less on
+    // 0.7 V scales the DAC, k_os = 0.5 /V adds -5 mV, and hi of phase 1 has +3 mV of its own.
+    summary = model("droop_v_per_ma = 0.001\nload_ma = 10\nk_os_v_per_v = 0.5\noffset_v_6 = 0.003\n");
+    CHECK(summary["status"] == "0");
+    codes = final_codes();
+    CHECK_NEAR(value(summary, "threshold_hi_mv_1"), (codes[6] - 128) * 2.8 * 0.69 / 0.7 + 3 - 5, 0.006);
+    CHECK_NEAR(value(summary, "threshold_hi_mv_0"), (codes[2] - 128) * 2.8 * 0.69 / 0.7 - 5, 0.006);
+    CHECK_NEAR(value(summary, "threshold_lo_mv_1"), (codes[4] - 128) * 2.8 * 0.69 / 0.7 - 5, 0.006);
 
     // Phase offsets move each phase's own instant.
     summary = model("tau_offset_ps_0 = 2\ntau_offset_ps_1 = -4\n");
@@ -1165,7 +1279,7 @@ int main(int argc, char** argv)
         {"kickback", [&] { test_kick(folder); }},
         {"phase samples", test_phase_samples},
         {"phase offsets", test_phase_offsets},
-        {"margin estimate", test_margin_estimate},
+        {"threshold margins", test_threshold_margins},
         {"link params", [&] { test_link_params(folder); }},
         {"defaults unchanged", [&] { test_defaults_unchanged(program, "tests/cases/model", folder); }},
         {"link terms on the model", [&] { test_link_run(program, folder); }},

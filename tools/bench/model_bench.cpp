@@ -124,9 +124,11 @@ int model_bench() {
         text += number(front.curve.x[i]) + "," + number(front.curve.y[i]) + "\n";
     write_text(dir + "/ctle_curve.csv", text);
 
+    // The slicer's sensitivity band is an assumed 1 mV, not a measurement, until a deck of its
+    // own gives it. The margin's 1 mV rms noise is the stretch row's assumption.
     text = "corner = " + corner.name + "\nseed = 1\nwords = " + std::to_string(model_words) +
            "\nacq_words = 512\nl_init_code = 110\n"
-           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+           "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i)
         text += "offset_v_" + std::to_string(i) + " = " + number(-draw.front.offset_cal) + "\n";
     text += "vdd_v = " + number(corner.vdd) + "\n";
@@ -138,7 +140,7 @@ int model_bench() {
     double droop = package_resistance(read_text(corner.root + "/bench/lane_bench.sp")) * 1e-3;
     text += "droop_v_per_ma = " + number(droop) + "\n";
     text += "load_ma = " + number(load * 1e3) + "\n";
-    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_noise_v = 1e-3\nmargin_jitter_ui = 0.02\n";
     write_text(dir + "/params.txt", text);
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +

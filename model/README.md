@@ -94,10 +94,13 @@ alike. With dac_pole_ps = 0 the threshold moves at once.
 The droop is static and applies to every run. The ripple only applies in the ripple run
 below, with its phase at zero on the first word.
 
-## Noise
+## Slicer sensitivity
 
-A sample more than 3σn from a threshold is decided without noise. Inside that band it is
-decided 1 with probability Φ(d/σn), where d is the sample less the threshold. The draws
+A sample more than 3σs from a threshold is decided without noise, with σs = sensitivity_v.
+Inside that band it is decided 1 with probability Φ(d/σs), where d is the sample less the
+threshold. The model bench gives an assumed 1 mV until a deck measures the slicer's
+resolution band. This is the bit-by-bit run's own noise and has nothing to do with the
+noise that the margin estimate assumes. The draws
 come from one `std::mt19937_64` seeded with `seed`, so a run repeats exactly.
 
 ## Bring-up
@@ -122,16 +125,29 @@ of 4,000 words covers four ripple periods.
 
 ## Margin estimate
 
-margin_mv is an estimate at a symbol error ratio of 1e-12 from the ISI at the sampling
-instant, the noise σn and a Gaussian jitter of margin_jitter_ui. Each sample of the pattern
-gets its own
+margin_mv is the vertical margin of the trained thresholds at an estimated symbol error
+ratio of 1e-12, with a Gaussian noise of margin_noise_v and a Gaussian jitter of
+margin_jitter_ui (1 mV and 0.02 UI rms, the stretch row's assumptions). Each sample of the
+pattern gets its own
 
-    σ_k² = σn² + (margin_jitter_ui · T · dy/dt_k)²
+    σ_k² = margin_noise_v² + (margin_jitter_ui · T · dy/dt_k)²
 
-with dy/dt taken over 1 ps around the instant, and each eye is the lowest of y − 7.03σ_k
-over its upper level less the highest of y + 7.03σ_k over its lower level. margin_mv is the
-worst eye over both phases. When the edge samples have equal slopes this is the worst
-opening less 2 × 7.03σ. Kickback, the pole and the ripple are not in it.
+with dy/dt taken over 1 ps around the phase's instant at the static supply. The upper edge
+of an eye is the lowest y − 7.03σ_k of the level above it, and the lower edge the highest
+y + 7.03σ_k of the level below. Each data threshold (lo, mid and hi of each phase) is taken
+at the code that rx_logic ends with, through its own slicer's table, offset and the static
+supply terms (V_i(c_i, VDD − droop) + V_os,i − k_os·droop), and its margin is its distance to
+the nearer edge of its eye. margin_mv is the smallest of the six. A threshold outside its
+eye gives a negative margin.
+
+For example, with levels at ±51.6 and ±154.8 mV, no ISI, σ = 4.61 mV on the outer levels
+and 1.80 mV on the inner ones, the hi eye runs from 64.3 to 122.4 mV. A hi threshold at
+103.2 mV, midway between the levels, then has 38.9 mV to the level below but only 19.2 mV to
+the level above, and 19.2 mV is its margin. The eye's opening less 2 × 7.03σ would be 58.1 mV.
+
+model.txt gives each phase's worst (margin_mv_0, margin_mv_1) and each threshold with its
+margin (threshold_hi_mv_0, margin_hi_mv_0 and so on). Kickback, the DAC pole and the ripple
+are not in the estimate.
 
 ## Results on the first lane's inputs
 
@@ -140,17 +156,18 @@ bench characterised at each corner for the first lane (seed 1, 6,000 words, with
 ripple_mv = 20 added). No CTLE curve, supply tables or supply sensitivities were measured
 yet, so the ripple only moves the thresholds with the scaled DAC.
 
-| Corner | eye_mid_mv | settle_words | ripple_errors | margin_mv | worst dy/dt, mV/ps |
+| Corner | eye_mid_mv | settle_words | ripple_errors | margin_mv (worst opening) | worst dy/dt, mV/ps |
 |---|---|---|---|---|---|
 | tt | 65.97 | 1,553 | 0 | −66.6 | 9.9 |
 | ss_hot | 42.02 | 1,555 | 0 | −63.0 | 7.5 |
 | ss_cold | 42.91 | 1,553 | 0 | −106.9 | 10.1 |
 | ff_hot | 68.87 | 1,555 | 0 | −12.9 | 6.4 |
 
-The margin is far below the stretch target because the sampled pattern is steep at the
-instant. The over-equalised pulse puts slopes of up to 10 mV/ps on the samples, and 0.02 UI
-(1.25 ps) of jitter turns that into 12 mV rms. Every run reproduced the first lane's codes,
-model.txt and trace exactly. With the retuned front end and every term measured, the model
+The margin here is the earlier estimate, the worst opening less 7.03σ on each side, which
+did not look at where the thresholds sat. It is far below the stretch target because the
+sampled pattern is steep at the instant. The over-equalised pulse puts slopes of up to
+10 mV/ps on the samples, and 0.02 UI (1.25 ps) of jitter turns that into 12 mV rms. Every
+run reproduced the first lane's codes, model.txt and trace exactly. With the retuned front end and every term measured, the model
 bench's figures are in *Model bench* and the README.
 
 ## Running
@@ -165,7 +182,7 @@ the logic's lint, synthesis and bench. The model is called as
 |---|---|
 | pulse.csv | `t_s,v_V`, slicer input response to one symbol of a = +1, uniform 1 ps steps, t = 0 at the start of the symbol at the transmitter. It must have a positive peak. |
 | dac.csv | `code,v_V` for every code from 0 to 255 exactly once, the threshold at the slicer input. The last code must be above the first. |
-| params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sigma_noise_v, offset_v, and the optional names below. Other names are ignored. |
+| params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sensitivity_v, offset_v, and the optional names below. Other names are ignored, except sigma_noise_v, which is refused, because it used to set both the slicer's band and the margin's noise. |
 | ctle_curve.csv | optional, beside dac.csv. `x_V,y_V`, at least two points, x rising from line to line, y never falling and rising over the table. |
 | dac_minus20mv.csv, dac_plus20mv.csv | optional, beside dac.csv, in the format of dac.csv, the thresholds at VDD − 20 mV and VDD + 20 mV. With dac_per_slicer they are dac0_minus20mv.csv … dac7_plus20mv.csv. Either every table of the set is there or none. |
 
@@ -189,6 +206,7 @@ reports which of them were read (ctle_curve, dac_supply).
 | droop_v_per_ma, load_ma | 0 | static droop per mA of load, V/mA, and the load current, mA |
 | ripple_mv, ripple_hz | 0, 1e6 | peak and frequency of the supply ripple. A nonzero ripple_mv adds the ripple run. |
 | ripple_words | 4000 | words of TRACK in the ripple run, at least 3,000 |
+| margin_noise_v | 1e-3 | rms noise of the margin estimate, V |
 | margin_jitter_ui | 0.02 | rms jitter of the margin estimate, UI |
 
 Slicer i = 4 × phase + (0 lo, 1 mid, 2 hi, 3 err) everywhere. The shared dac.csv alone
@@ -213,8 +231,10 @@ reproduces the older runs with one table for all eight slicers.
 | prbs_bit_errors, prbs_symbol_errors, prbs_checked_words | the logic's PRBS counters, read over the last words of the run |
 | ctle_curve, dac_supply | `identity` or `table`, and `scaled` or `tables` |
 | tau_ps_0, tau_ps_1 | each phase's instant at the static supply, ps |
-| vdd_v, droop_mv, dac_pole_ps, kick_mv | the supply and the terms in effect |
-| margin_mv, margin_noise_mv, margin_jitter_ui, margin_basis | the margin estimate, the noise and jitter it assumes and a line that says so |
+| vdd_v, droop_mv, dac_pole_ps, kick_mv, sensitivity_mv | the supply and the terms in effect |
+| margin_mv, margin_mv_0, margin_mv_1 | the margin estimate, worst over both phases and of each phase, mV |
+| threshold_R_mv_p, margin_R_mv_p | threshold R (lo, mid or hi) of phase p at its final code, and its margin, mV |
+| margin_noise_mv, margin_jitter_ui, margin_basis | the noise and jitter that the estimate assumes and a line that says so |
 | ripple_mv, ripple_hz, ripple_words, ripple_final_state, ripple_errors | the ripple run, only when ripple_mv > 0 |
 | symbols, cpu_s, symbols_per_s | symbols simulated over both runs, CPU seconds of the whole call and the model's speed |
 
