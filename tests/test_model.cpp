@@ -801,6 +801,58 @@ void test_ctle_curve(const fs::path& scratch)
     }
 }
 
+// A curve that leaves +-60 mV alone and takes 180 mV to 171 mV, 5 % at the outer level
+void write_outer_compression(const fs::path& path)
+{
+    write_text(path, "# x_V,y_V\n-0.30,-0.282\n-0.06,-0.06\n0.06,0.06\n0.30,0.282\n");
+}
+
+void test_outer_level_compressed_once(const fs::path& program, const fs::path& scratch)
+{
+    // The pulse is the small-swing response of one cursor of 60 mV, so the linear levels are
+    // +-60 and +-180 mV and only the curve compresses. Once gives +3 at 171 mV and an eye of
+    // 111 mV above +1. Twice would give 162.7 mV, and a pulse taken at the outer level
+    // without the curve 171 mV with +1 at 57 mV, so eyes of 114 mV.
+    const fs::path folder = scratch / "compressed_once";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    write_outer_compression(folder / "ctle_curve.csv");
+    const CtleCurve curve = read_ctle_curve((folder / "ctle_curve.csv").string());
+    CHECK_NEAR(curve(0.18), 0.171, 1e-12);
+    CHECK_NEAR(curve(-0.06), -0.06, 1e-12);
+
+    const std::vector<int> symbols = pattern();
+    const std::vector<double> samples = slicer_samples(flat_pulse(), symbols, 50, curve, 1);
+    double worst = 0;
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const double expected = std::abs(symbols[k]) == 3 ? 0.171 : 0.06;
+        worst = std::max(worst, std::fabs(samples[k] - (symbols[k] > 0 ? expected : -expected)));
+    }
+    CHECK_NEAR(worst, 0.0, 1e-12);
+
+    write_pulse(folder / "pulse.csv", flat_pulse());
+    write_linear_dac(folder / "dac.csv", 2.8e-3, 128);
+    write_params(folder / "params.txt", 4000, 512, 110);
+    const std::string command = program.string() + " " + (folder / "pulse.csv").string() + " " +
+                                (folder / "dac.csv").string() + " " +
+                                (folder / "params.txt").string() + " " + (folder / "out").string();
+    CHECK(std::system(command.c_str()) == 0);
+    auto summary = read_summary(folder / "out" / "model.txt");
+    CHECK(summary["ctle_curve"] == "table" && summary["tau_ps"] == "50");
+    CHECK_NEAR(std::atof(summary["eye_hi_mv"].c_str()), 111.0, 0.006);
+    CHECK_NEAR(std::atof(summary["eye_lo_mv"].c_str()), 111.0, 0.006);
+    CHECK_NEAR(std::atof(summary["eye_mid_mv"].c_str()), 120.0, 0.006);
+
+    // The error slicers settle on the compressed +3 level, within a step and a half.
+    std::map<int, int> codes;
+    std::ifstream codes_file(folder / "out" / "codes.txt");
+    for (int slicer = 0, code = 0; codes_file >> slicer >> code;)
+        codes[slicer] = code;
+    CHECK(codes.size() == 8);
+    CHECK_NEAR((codes[3] - 128) * 2.8, 171.0, 4.2);
+    CHECK_NEAR((codes[7] - 128) * 2.8, 171.0, 4.2);
+}
+
 void test_supply_threshold()
 {
     // Scaled with VDD: 20 mV on 0.7 V moves 100 mV by 2.857 mV, away from zero on both sides.
@@ -1273,6 +1325,7 @@ int main(int argc, char** argv)
         {"loop clamp", test_loop_clamp},
         {"bring-up on the model", [&] { test_bring_up(program, folder); }},
         {"ctle curve", [&] { test_ctle_curve(folder); }},
+        {"outer level compressed once", [&] { test_outer_level_compressed_once(program, folder); }},
         {"supply threshold", test_supply_threshold},
         {"supply tables", [&] { test_supply_tables(folder); }},
         {"dac pole", test_dac_pole},

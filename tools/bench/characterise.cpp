@@ -194,11 +194,15 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     std::string dir = make_folder(corner.dir, "pulse");
     const double first = 0.5e-9, second = 2.0e-9, stop = 3.5e-9;
 
-    // +3 then -3, twelve clock periods apart, so kickback and common mode cancel
+    // +1 then -1, twelve clock periods apart, so kickback and common mode cancel. The front
+    // end is still linear at this swing, and the model compresses the outer level through the
+    // front end's curve. A pulse taken at +3 would carry that compression into the inner
+    // levels as well and have the outer level compressed twice.
+    const int level = 1;
     int count = std::lround(stop / symbol_period);
     std::vector<int> levels(count, 0);
-    levels[std::lround(first / symbol_period)] = 3;
-    levels[std::lround(second / symbol_period)] = -3;
+    levels[std::lround(first / symbol_period)] = level;
+    levels[std::lround(second / symbol_period)] = -level;
     write_text(dir + "/tx.sp", tx_sources(levels));
 
     BenchTiming timing;
@@ -220,8 +224,8 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     deck += demux_clock_load("ck0") + demux_clock_load("ck1");
     deck += bias_nodeset;
     deck += "Xdecap vdd_die 0 decap\n";
-    // Thresholds of 0.3 V, beyond the largest outer level (about 0.2 V at the slicer input),
-    // so every slicer decides alike after the +3 and the -3 symbol and its kickback cancels in
+    // Thresholds of 0.3 V, beyond the pulse's peak (about 70 mV at the slicer input), so
+    // every slicer decides alike after the +1 and the -1 symbol and its kickback cancels in
     // the difference; the model adds kickback on its own. Half the slicers take each sign, so
     // the kickback stays balanced between vop and von. The thresholds part only after the
     // operating point: with them apart from the start it failed at tt and ss_cold.
@@ -264,7 +268,7 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
     for (double at = 0; at <= span; at += 1e-12) {
         double up = sample_at(t, difference, first + at);
         double down = sample_at(t, difference, second + at);
-        pulse.volts.push_back((up - down) / 6.0);
+        pulse.volts.push_back((up - down) / (2.0 * level));
     }
     pulse.output_cm = 0.5 * (sample_at(t, p, first - 0.05e-9) + sample_at(t, n, first - 0.05e-9));
 
@@ -725,7 +729,8 @@ ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
                               const std::vector<std::vector<double>>& threshold_of_code,
                               const std::array<double, slicers>& offsets, const std::string& dir) {
     if (threshold_of_code.size() != slicers) throw std::runtime_error("the model needs eight threshold tables");
-    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
+    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck's +1 and -1 symbols at " +
+                       corner.name + "\n";
     for (size_t i = 0; i < pulse.volts.size(); ++i)
         text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);

@@ -94,7 +94,8 @@ int model_bench() {
 
     // model inputs
     std::string dir = make_folder(corner.dir, "model");
-    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
+    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck's +1 and -1 symbols at " +
+                       corner.name + "\n";
     for (size_t i = 0; i < pulse.volts.size(); ++i) text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);
 

@@ -31,6 +31,18 @@ takes 180 mV to 90 mV. While cal_short is asserted, x is scaled by the isolation
 feedthrough before f, because the transmitter stays live during calibration and the
 isolation sits ahead of the CTLE.
 
+The outer level must be compressed exactly once, so h has to be the front end's
+small-signal response. The model bench takes it from isolated +1 and −1 symbols (about
+60 mV at the slicer input, where the CTLE is still linear) and f then compresses each sample
+by its own size. We chose this over a pulse at full swing without f because it puts both
+the inner and the outer levels where the transistors put them. A pulse from isolated ±3
+symbols carries the compression of the outer level in every cursor, so it lowers the inner
+levels by the same 2 to 3 % (RLM 0.97 to 0.98), and the level ratio that the hi and lo loops
+are there to follow is lost. Used together with f, it puts the outer levels a further 4 to
+5 mV low. For example, with a 60 mV cursor and a curve that takes 180 mV to 171 mV, the
+model puts +3 at 171 mV, while a pulse taken at +3 and divided by 3 (57 mV) would put it at
+162.7 mV through the same curve.
+
 The slicers kick the shared CTLE output when they resolve, and the disturbance is still there
 at the other phase's instant, which is the next symbol. We take
 
@@ -180,7 +192,7 @@ the logic's lint, synthesis and bench. The model is called as
 
 | Input | Lines |
 |---|---|
-| pulse.csv | `t_s,v_V`, slicer input response to one symbol of a = +1, uniform 1 ps steps, t = 0 at the start of the symbol at the transmitter. It must have a positive peak. |
+| pulse.csv | `t_s,v_V`, slicer input response to one symbol of a = +1 at small swing (see *Slicer input*), uniform 1 ps steps, t = 0 at the start of the symbol at the transmitter. It must have a positive peak. |
 | dac.csv | `code,v_V` for every code from 0 to 255 exactly once, the threshold at the slicer input. The last code must be above the first. |
 | params.txt | `name = value` with corner, seed, words, acq_words, l_init_code, mu_acq_log2, mu_trk_log2, sensitivity_v, offset_v, and the optional names below. Other names are ignored, except sigma_noise_v, which is refused, because it used to set both the slicer's band and the margin's noise. |
 | ctle_curve.csv | optional, beside dac.csv. `x_V,y_V`, at least two points, x rising from line to line, y never falling and rising over the table. |
@@ -262,6 +274,7 @@ the run reached to stderr. It exits with 1 when the reset test could not run.
 
 ## Limits of this version
 
-The curve f is memoryless, so compression that changes the CTLE's dynamics is only seen
-through the pulse response measured at the real swing. Jitter enters the margin estimate
-only, not the bit-by-bit run. The kick reaches the next sample and no further.
+The curve f is memoryless and the pulse is taken at small swing, so compression that
+changes the CTLE's dynamics at the outer level (a slower edge, for example) is not in the
+model. Jitter enters the margin estimate only, not the bit-by-bit run. The kick reaches the
+next sample and no further.
