@@ -30,8 +30,9 @@ earlier tt run on nominal devices.
      - CPU (s)
    * - h
      - ``pulse.csv``
-     - The lane's pulse deck (+3 then −3 through the channel into the loaded CTLE with
-       eight clocked slicers)
+     - The lane's pulse deck (+1 then −1 through the channel into the loaded CTLE with
+       eight clocked slicers), so h is the small-signal response and f alone compresses
+       the outer level
      - 64
    * - V_i and V_os,i at VDD
      - ``dac0.csv`` to ``dac7.csv`` (``dac.csv`` repeats slicer 0's), ``offset_v_i``
@@ -90,8 +91,9 @@ earlier tt run on nominal devices.
      - none
 
 The model's other settings are those of the lane (seed 1, 6,000 words, ``acq_words`` 512,
-L_INIT 110, 1 mV rms noise), and the margin estimate assumes 1 mV rms noise and 0.02 UI
-rms jitter.
+L_INIT 110, and a slicer sensitivity ``sensitivity_v`` of 1 mV, which is assumed and not
+measured). The margin estimate assumes 1 mV rms noise (``margin_noise_v``) and 0.02 UI rms
+jitter, and measures from each trained threshold to the nearer edge of its eye.
 
 The bisection for k_os resolves 0.05 mV, so at nominal devices, where the slicer is
 symmetric, k_os is at that resolution (±0.005 V/V). The supply tables use the slicer
@@ -538,6 +540,139 @@ every corner, against 41.3 mV at worst with metal capacitors. The bench took 11 
 runs from the ngspice cache at every corner (draw 1's front end, DAC reference, bank and
 referral, simulated by the lane or trim bench of the same corner), so its cpu_s fell from
 458 to 644 s a corner to 129 to 205 s.
+
+Small-signal pulse and the margin at the thresholds
+---------------------------------------------------
+
+The pulse deck now sends an isolated +1 and −1 instead of +3 and −3, and ``pulse.csv`` is
+their difference divided by 2 instead of 6. The pulse taken at ±3 already held the front
+end's compression of the outer level, and the model then compressed the outer level a
+second time through f. With the small-signal pulse, f alone compresses it, and both the
+inner and the outer levels come out where the front end puts them (*Link model* (the
+model's README), "Slicer input"). margin_mv now measures from each threshold, at the code
+that rx_logic ends with, to the nearer edge of its eye at 1e-12, where it used to take the
+worst opening less 7.03 σ on each side.
+
+On the terms of the tt run below, a copy of the pulse deck with its transmitter at ±3
+(ngspice, nominal devices) gave h(τ) = 55.89 mV a level at τ = 124 ps against 59.63 mV from
+±1. The isolated outer symbol is therefore 6.3 % compressed at the instant already, and its
+peak comes 5 ps later (132 against 127 ps). The level means at τ over the pattern from the
+model are set against the transistors' in the table. The last row is from one run of
+``signoff sim signoff/collevel.toml lane --corner tt`` on 21 December (schematic, draw 1,
+128 symbols read at the slicer input at each sampling instant, 2,138 CPU-s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse and curve
+     - −3 (mV)
+     - −1 (mV)
+     - +1 (mV)
+     - +3 (mV)
+     - Level ratio
+   * - ±1 pulse with f (now)
+     - −165.26
+     - −60.90
+     - 57.95
+     - 166.52
+     - 0.944
+   * - ±3 pulse with f (before)
+     - −157.43
+     - −57.14
+     - 54.31
+     - 158.74
+     - 0.952
+   * - ±3 pulse without f
+     - −167.26
+     - −57.32
+     - 54.46
+     - 169.09
+     - 0.981
+   * - Transistors (lane)
+     - −161.67
+     - −59.96
+     - 57.44
+     - 167.39
+     - 0.927
+
+Before, the outer levels sat 7.8 mV and the inner levels 3.6 to 3.8 mV closer to zero than
+where the small-signal pulse and f put them, and the transistors put +3 at 167.4 mV, not
+158.7 mV. A pulse at ±3 without f gets the outer levels near the transistors' but keeps the
+inner levels about 3 mV in, because every cursor carries the outer level's compression.
+The small-signal pulse with f is within 0.9 mV of the transistors at −1, +1 and +3 and
+3.6 mV out at −3. The same lane run gave eyes of 82.47, 95.05 and 84.63 mV (lo, mid, hi)
+on the transistors, against 83.81, 93.43 and 84.45 mV from the model bench's model above.
+The lane's own model, which has no f yet, gave a middle eye of 93.61 mV and an
+eye_mismatch_pct of 1.51 %. On the ±3 pulse the same model gives 88.24 mV
+(``collevel_model`` on a copy of the lane's ``model`` folder), which would be 7.2 % off.
+
+The bench figures at tt come from ``signoff sim signoff/collevel.toml model --corner tt``
+on 21 December (model on schematic terms, draw 1, 454 CPU-s). The first two columns run
+``collevel_model`` on a copy of that run's ``model`` folder with ``pulse.csv`` from the ±3
+deck, with the model of the previous commit and with the new one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ±3 pulse, worst opening
+     - ±3 pulse, at the thresholds
+     - ±1 pulse, at the thresholds (the run)
+   * - settle_words
+     - 1,557
+     - 1,557
+     - 1,576
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate)
+     - 48.51
+     - 20.74
+     - 23.00
+   * - eye_mid_mv
+     - 88.10
+     - 88.10
+     - 93.43
+   * - err codes, phase 0 and 1
+     - 188, 190
+     - 188, 190
+     - 192, 193
+
+The figures before in the README (the CI run of 20 December started 21:21, on the cells
+before the CTLE took its own boost) were 1,581 settle words, no ripple error, 62.95 mV of
+margin as the worst opening and an eye_mid_mv of 92.14.
+
+The run's thresholds and their margins (model estimate, 1 mV rms noise, 0.02 UI rms jitter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold
+     - Phase 0 (mV)
+     - Margin (mV)
+     - Phase 1 (mV)
+     - Margin (mV)
+   * - lo
+     - −109.78
+     - 25.16
+     - −111.68
+     - 24.67
+   * - mid
+     - −1.61
+     - 34.95
+     - −0.36
+     - 36.20
+   * - hi
+     - 109.42
+     - 23.00
+     - 115.10
+     - 23.21
+
+The hi eye runs from 86.4 to 138.3 mV at 1e-12, so its centre is at 112.4 mV. Phase 0's
+hi threshold sits 2.9 mV below it and phase 1's 2.7 mV above it, and each loses that much
+of the 25.9 mV half height. The margin to one edge is about half of the old figure, which
+counted the opening between both edges, and the stretch row's 10 mV is still met at tt.
 
 Faults
 ------

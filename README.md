@@ -109,7 +109,12 @@ after calibration ends, against at most 4,096, and the ripple run counts no symb
 at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
 estimate) is 63.0, 67.8, 69.4, 66.9 and 54.4 mV, so the stretch margin of 10 mV is met at
 every corner; with the kickback glitches still in the pulse and the cells before the boost
-change it had been 3.5 mV at tt and −149.5 mV at ff_cold (*Model bench*).
+change it had been 3.5 mV at tt and −149.5 mV at ff_cold (*Model bench*). Those figures are
+the eye's worst opening at 1e-12. margin_mv now measures from each trained threshold to the
+nearer edge of its eye, on a pulse taken at small swing so that the outer level is
+compressed once, and one run at tt (`signoff sim signoff/collevel.toml model --corner tt`,
+21 December, model on schematic terms, draw 1) gave 23.0 mV with 1,576 settle words and no
+ripple error (*Model bench*).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every

@@ -32,16 +32,17 @@ feedthrough before f, because the transmitter stays live during calibration and 
 isolation sits ahead of the CTLE.
 
 The outer level must be compressed exactly once, so h has to be the front end's
-small-signal response. The model bench takes it from isolated +1 and −1 symbols (about
-60 mV at the slicer input, where the CTLE is still linear) and f then compresses each sample
-by its own size. We chose this over a pulse at full swing without f because it puts both
-the inner and the outer levels where the transistors put them. A pulse from isolated ±3
-symbols carries the compression of the outer level in every cursor, so it lowers the inner
-levels by the same 2 to 3 % (RLM 0.97 to 0.98), and the level ratio that the hi and lo loops
-are there to follow is lost. Used together with f, it puts the outer levels a further 4 to
-5 mV low. For example, with a 60 mV cursor and a curve that takes 180 mV to 171 mV, the
-model puts +3 at 171 mV, while a pulse taken at +3 and divided by 3 (57 mV) would put it at
-162.7 mV through the same curve.
+small-signal response. The model bench takes it from isolated +1 and −1 symbols, about
+60 mV at the slicer input, where the tt curve compresses by 0.3 %, and f then compresses
+each sample by its own size. We chose this over a pulse at full swing without f because it
+puts both the inner and the outer levels where the transistors put them. A pulse from
+isolated ±3 symbols carries the outer level's compression (6.3 % at the instant at tt) in
+every cursor, so it pulls the inner levels in by about 3.5 mV, and with f on top the outer
+levels came out 7.8 mV low. On the tt lane the small-signal pulse with f came
+within 0.9 mV of the transistors' level means at −1, +1 and +3 (*Model bench*, "Small-signal
+pulse and the margin at the thresholds"). For example, with a 60 mV cursor and a curve that
+takes 180 mV to 171 mV, the model puts +3 at 171 mV, while a pulse taken at +3 and divided
+by 3 (57 mV) would put it at 162.7 mV through the same curve.
 
 The slicers kick the shared CTLE output when they resolve, and the disturbance is still there
 at the other phase's instant, which is the next symbol. We take
