@@ -63,6 +63,8 @@ std::string table_text(const std::string& origin, const std::vector<double>& thr
 
 }  // namespace
 
+// The slicer's sensitivity band is an assumed 1 mV, not a measurement, until a deck of its
+// own gives it. The margin's 1 mV rms noise is the stretch row's assumption.
 std::string full_model_parameters(const std::string& corner, double vdd, const FullModel& model) {
     const std::pair<const char*, double> terms[] = {
         {"vdd_v", vdd},
@@ -78,14 +80,14 @@ std::string full_model_parameters(const std::string& corner, double vdd, const F
     if (!std::isfinite(offset)) throw std::runtime_error("the front end's offset is not a number");
     std::string text = "corner = " + corner + "\nseed = 1\nwords = " + std::to_string(model_words) +
                        "\nacq_words = 512\nl_init_code = 110\n"
-                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offset) + "\n";
     for (const auto& term : terms) {
         if (!std::isfinite(term.second))
             throw std::runtime_error(std::string("the model term ") + term.first + " is not a number");
         text += std::string(term.first) + " = " + number(term.second) + "\n";
     }
-    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_jitter_ui = 0.02\n";
+    text += "ripple_mv = 20\nripple_hz = 1e6\nripple_words = 4000\nmargin_noise_v = 1e-3\nmargin_jitter_ui = 0.02\n";
     text += model_terms_text(model.terms);
     return text;
 }
@@ -135,7 +137,8 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
 
     // model inputs
     const std::string& dir = folder;
-    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck at " + corner.name + "\n";
+    std::string text = "# t_s,v_V: slicer input per unit level, from the pulse deck's +1 and -1 symbols at " +
+                       corner.name + "\n";
     for (size_t i = 0; i < pulse.volts.size(); ++i) text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);
 

@@ -118,6 +118,11 @@ comes 1.30 ps and phase 1's 0.06 ps after the pulse deck's, and the shifts are â
 (calibration and mid), Â±2.16 mV (hi and lo) and +3.04 mV (err). That run gave 1,581
 words, no ripple error and a margin estimate of 51.2 mV, against 1,557 words, no error and
 48.5 mV with the fixed values on the same inputs (*Model bench*, Terms from block decks).
+Those margins are the eye's worst opening at 1e-12. margin_mv now measures from each
+trained threshold to the nearer edge of its eye, on a pulse taken at small swing so that
+the outer level is compressed once, and one run at tt without the measured terms
+(`signoff sim signoff/collevel.toml model --corner tt`, 21 December, model on schematic
+terms, draw 1) gave 23.0 mV with 1,576 settle words and no ripple error (*Model bench*).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
