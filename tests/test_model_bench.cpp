@@ -52,6 +52,22 @@ int main(int argc, char** argv) {
     check("curve x is the linear prediction", near(curve.x.back(), 0.4 * 1.6, 0.01 * 0.64));
     check("curve y is compressed at the top", near(curve.y.back(), 0.15 * std::tanh(0.64 / 0.15), 1e-9));
     check("curve y keeps its sign at the bottom", curve.y.front() < -0.14);
+
+    // the curve between its points, for the outer level of the stripped model runs
+    LargeSignalCurve bent;
+    bent.x = {-0.2, 0.0, 0.1, 0.2};
+    bent.y = {-0.18, 0.0, 0.1, 0.17};
+    check("curve value on a point", near(curve_value(bent, 0.1), 0.1, 1e-12));
+    check("curve value between points", near(curve_value(bent, 0.18), 0.156, 1e-12));
+    check("curve value below zero", near(curve_value(bent, -0.1), -0.09, 1e-12));
+    check("curve value beyond the curve fails", throws([&] { curve_value(bent, 0.21); }));
+    check("curve value of an empty curve fails", throws([&] { curve_value(LargeSignalCurve{}, 0.0); }));
+    check("curve value of NaN fails", throws([&] { curve_value(bent, std::nan("")); }));
+    std::string text = curve_text("tt", bent);
+    check("curve text as the model reads it", text.find("\n0.2,0.17\n") != std::string::npos &&
+                                                  text.rfind("# x_V,y_V", 0) == 0);
+    check("curve text of an empty curve fails", throws([&] { curve_text("tt", LargeSignalCurve{}); }));
+
     sweep(-0.4, input, output);
     check("an inverting front end fails", throws([&] { large_signal_curve(input, output); }));
     sweep(0.4, input, output);

@@ -161,7 +161,7 @@ int main(int argc, char** argv) {
     for (const char* name : required_terms) once = once && count_of("\n" + text, std::string(name) + " = ") == 1;
     check("every term is written once", once);
     std::string base = "corner = tt\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
-                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsigma_noise_v = 1e-3\noffset_v = 0\n";
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\n";
     write_text(params_file, base + text);
     auto params = model::read_params(params_file);
     check("the model reads the feedthrough", near(params.feedthrough, 6.7e-6, 1e-12));

@@ -336,6 +336,24 @@ LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std:
     return curve;
 }
 
+double curve_value(const LargeSignalCurve& curve, double x) {
+    const auto& xs = curve.x;
+    if (xs.size() < 2 || xs.size() != curve.y.size()) throw std::runtime_error("the large-signal curve is empty");
+    if (!std::isfinite(x) || x < xs.front() || x > xs.back())
+        throw std::runtime_error("the large-signal curve does not reach " + number(x) + " V");
+    size_t i = std::upper_bound(xs.begin(), xs.end(), x) - xs.begin();
+    i = std::min(std::max<size_t>(i, 1), xs.size() - 1);
+    double fraction = (x - xs[i - 1]) / (xs[i] - xs[i - 1]);
+    return curve.y[i - 1] + fraction * (curve.y[i] - curve.y[i - 1]);
+}
+
+std::string curve_text(const std::string& corner, const LargeSignalCurve& curve) {
+    if (curve.x.empty() || curve.x.size() != curve.y.size()) throw std::runtime_error("the large-signal curve is empty");
+    std::string text = "# x_V,y_V: slicer input against its linear prediction, from the front end sweep at " + corner + "\n";
+    for (size_t i = 0; i < curve.x.size(); ++i) text += number(curve.x[i]) + "," + number(curve.y[i]) + "\n";
+    return text;
+}
+
 double step_time_constant(const std::vector<double>& t, const std::vector<double>& y, double step_time) {
     if (t.size() != y.size() || t.size() < 3 || step_time <= t.front() || step_time >= t.back())
         throw std::runtime_error("the step waveform does not span its step");
@@ -725,7 +743,7 @@ std::array<double, 2> characterise_slicer_supply(const Corner& corner, const std
     return offsets;
 }
 
-ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
+ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse, const LargeSignalCurve& curve,
                               const std::vector<std::vector<double>>& threshold_of_code,
                               const std::array<double, slicers>& offsets, const std::string& terms,
                               const std::string& dir) {
@@ -735,6 +753,9 @@ ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
     for (size_t i = 0; i < pulse.volts.size(); ++i)
         text += number(i * 1e-12) + "," + number(pulse.volts[i]) + "\n";
     write_text(dir + "/pulse.csv", text);
+
+    // The pulse is taken at small swing, so the outer level is compressed by the curve alone.
+    write_text(dir + "/ctle_curve.csv", curve_text(corner.name, curve));
 
     // dac.csv must still be there and valid beside the per-slicer tables
     for (int i = -1; i < slicers; ++i) {

@@ -103,6 +103,12 @@ struct LargeSignalCurve {
 };
 LargeSignalCurve large_signal_curve(const std::vector<double>& input, const std::vector<double>& output);
 
+// The curve at x, linear between its points. Throws outside the curve or on an empty one.
+double curve_value(const LargeSignalCurve& curve, double x);
+
+// ctle_curve.csv as the model reads it
+std::string curve_text(const std::string& corner, const LargeSignalCurve& curve);
+
 // Time constant of a settling step from (t(86.5 %) - t(63.2 %)), so a fixed delay drops out.
 // Throws unless the record runs on for three time constants after the 86.5 % point.
 // The final value is the last sample, and the start is the value at step_time.
@@ -163,7 +169,7 @@ struct ModelRun {
 };
 
 // `terms` holds the params.txt lines of the measured terms (model_terms.hpp).
-ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse,
+ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse, const LargeSignalCurve& curve,
                               const std::vector<std::vector<double>>& threshold_of_code,
                               const std::array<double, slicers>& offsets, const std::string& terms,
                               const std::string& dir);

@@ -122,7 +122,8 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
     model.clocked = characterise_kick(corner, model.threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
-    model.terms = measure_model_terms(corner, library, seed, model.threshold_cm, pulse, make_folder(corner.dir, "terms"));
+    model.terms = measure_model_terms(corner, library, seed, model.threshold_cm, pulse, front.curve,
+                                      make_folder(corner.dir, "terms"));
 
     double peak = 0;
     for (double v : pulse.volts) peak = std::max(peak, v);
@@ -163,10 +164,7 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
         }
     }
 
-    text = "# x_V,y_V: slicer input against its linear prediction, from the front end sweep at " + corner.name + "\n";
-    for (size_t i = 0; i < front.curve.x.size(); ++i)
-        text += number(front.curve.x[i]) + "," + number(front.curve.y[i]) + "\n";
-    write_text(dir + "/ctle_curve.csv", text);
+    write_text(dir + "/ctle_curve.csv", curve_text(corner.name, front.curve));
     write_text(dir + "/params.txt", full_model_parameters(corner.name, corner.vdd, model));
 
     std::string command = "'" + corner.root + "/build/model/collevel_model' '" + dir + "/pulse.csv' '" + dir +

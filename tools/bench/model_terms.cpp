@@ -360,23 +360,24 @@ StaticTerms measure_static_terms(const Corner& corner, const SubcircuitLibrary& 
     return statics;
 }
 
-double outer_level(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& table,
-                   const StaticTerms& statics, const std::string& dir) {
+double outer_level(const Corner& corner, const PulseResponse& pulse, const LargeSignalCurve& curve,
+                   const std::vector<double>& table, const StaticTerms& statics, const std::string& dir) {
     std::string terms = static_terms_text(statics);
     terms += "# kickback shifts not measured yet: this run gives tau, which they do not move\n";
     for (const char* role : {"cal", "lo", "mid", "hi", "err"}) terms += std::string("kick_shift_") + role + "_v = 0\n";
 
     std::vector<std::vector<double>> tables(slicers, table);
     std::array<double, slicers> offsets{};
-    ModelRun run = run_model_per_slicer(corner, pulse, tables, offsets, terms, dir);
+    ModelRun run = run_model_per_slicer(corner, pulse, curve, tables, offsets, terms, dir);
     LogicCodes codes = read_logic_codes(run.model_text, run.codes_text);
     long at = std::lround(codes.tau * 1e12);
     if (at < 0 || at >= (long)pulse.volts.size()) throw std::runtime_error("the model's instant is outside the pulse");
-    return 3 * pulse.volts[at];
+    return curve_value(curve, 3 * pulse.volts[at]);
 }
 
 ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& library, int seed,
-                               double threshold_cm, const PulseResponse& pulse, const std::string& dir) {
+                               double threshold_cm, const PulseResponse& pulse, const LargeSignalCurve& curve,
+                               const std::string& dir) {
     ModelTerms terms;
     double before = cpu_seconds();
     terms.statics = measure_static_terms(corner, library, seed, threshold_cm, dir);
@@ -384,7 +385,7 @@ ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& li
     // the trim bench's kickback stage on a nominal DAC and slicer of this bench's own
     DrawMeasure nominal = measure_draw(corner, library, 0, 1);
     int zero_code = nearest_zero_code(nominal.table[0]);
-    terms.level = outer_level(corner, pulse, nominal.table[0], terms.statics, make_folder(dir, "level"));
+    terms.level = outer_level(corner, pulse, curve, nominal.table[0], terms.statics, make_folder(dir, "level"));
     terms.kick = measure_kick_stage(corner, library, nominal.table[0], zero_code, terms.level, nominal.bank.vcs,
                                     nominal.front.output_cm, make_folder(dir, "kick"));
     terms.cpu = cpu_seconds() - before;
@@ -440,7 +441,9 @@ int model_terms_bench() {
     DrawMeasure nominal = measure_draw(corner, library, 0, 1);
     double threshold_cm = threshold_common_mode(nominal.bank.vthp, nominal.bank.vthn);
     PulseResponse pulse = characterise_pulse(corner, threshold_cm);
-    ModelTerms terms = measure_model_terms(corner, library, 1, threshold_cm, pulse, make_folder(corner.dir, "terms"));
+    FrontEndSupply front = characterise_front_end(corner);
+    ModelTerms terms =
+        measure_model_terms(corner, library, 1, threshold_cm, pulse, front.curve, make_folder(corner.dir, "terms"));
     print_model_terms(terms);
     print("cpu_s", cpu_seconds());
     return 0;

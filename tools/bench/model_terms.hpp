@@ -78,13 +78,15 @@ struct ModelTerms {
 // The static terms on draw `seed` and the kickback stage on a nominal slice of its own, whose
 // outer level comes from a model run on its nominal tables
 ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& library, int seed,
-                               double threshold_cm, const PulseResponse& pulse, const std::string& dir);
+                               double threshold_cm, const PulseResponse& pulse, const LargeSignalCurve& curve,
+                               const std::string& dir);
 
-// Outer level 3 h(tau) at the model's instant, from a run on one nominal table for every
-// slicer. The kickback shifts are not known yet and are written as zero, which leaves tau
-// alone: the model places it before the bring-up, from the pulse and the clock offsets.
-double outer_level(const Corner& corner, const PulseResponse& pulse, const std::vector<double>& table,
-                   const StaticTerms& statics, const std::string& dir);
+// Outer level f(3 h(tau)) at the model's instant, from a run on one nominal table for every
+// slicer, through the front end's large-signal curve f. The kickback shifts are not known
+// yet and are written as zero, which leaves tau alone: the model places it before the
+// bring-up, from the pulse and the clock offsets.
+double outer_level(const Corner& corner, const PulseResponse& pulse, const LargeSignalCurve& curve,
+                   const std::vector<double>& table, const StaticTerms& statics, const std::string& dir);
 
 // params.txt lines of the terms, each under the deck it comes from
 std::string model_terms_text(const ModelTerms& terms);

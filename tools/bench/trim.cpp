@@ -259,7 +259,7 @@ struct DrawResult {
 };
 
 DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, const PulseResponse& pulse,
-                     double level, int nominal_zero, const ModelTerms& terms) {
+                     const LargeSignalCurve& curve, double level, int nominal_zero, const ModelTerms& terms) {
     DrawMeasure measure = measure_draw(corner, library, seed, slicers);
     std::string dir = corner.dir + "/trim_" + draw_name(seed);
 
@@ -268,7 +268,7 @@ DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int
     offsets.fill(-measure.front.offset_cal);
     std::vector<std::vector<double>> tables(measure.table.begin(), measure.table.end());
     ModelRun run =
-        run_model_per_slicer(corner, pulse, tables, offsets, model_terms_text(terms), make_folder(dir, "model"));
+        run_model_per_slicer(corner, pulse, curve, tables, offsets, model_terms_text(terms), make_folder(dir, "model"));
     DrawResult result;
     result.codes = read_logic_codes(run.model_text, run.codes_text);
     result.front = measure.front;
@@ -303,6 +303,7 @@ struct NominalSlice {
     DrawMeasure measure;
     int zero_code = 0;
     PulseResponse pulse;
+    LargeSignalCurve curve;
     StaticTerms statics;
     double level = 0;
 };
@@ -320,10 +321,11 @@ NominalSlice nominal_slice(const Corner& corner, const SubcircuitLibrary& librar
     slice.zero_code = nearest_zero_code(slice.measure.table[0]);
     double threshold_cm = 0.5 * (slice.measure.bank.vthp[0][128] + slice.measure.bank.vthn[0][128]);
     slice.pulse = characterise_pulse(corner, threshold_cm);
+    slice.curve = characterise_front_end(corner).curve;
 
     // outer level at the model's instant, found by a run on nominal tables
     slice.statics = measure_static_terms(corner, library, 0, threshold_cm, make_folder(corner.dir, "trim_terms"));
-    slice.level = outer_level(corner, slice.pulse, slice.measure.table[0], slice.statics,
+    slice.level = outer_level(corner, slice.pulse, slice.curve, slice.measure.table[0], slice.statics,
                               make_folder(corner.dir, "trim_model"));
     return slice;
 }
@@ -379,7 +381,7 @@ int trim_bench() {
         for (int d = first; d < std::min(first + 2, draws); ++d)
             workers.emplace_back([&, d] {
                 try {
-                    results[d] = trim_draw(corner, library, d + 1, pulse, level, nominal_zero, terms);
+                    results[d] = trim_draw(corner, library, d + 1, pulse, slice.curve, level, nominal_zero, terms);
                 } catch (const std::exception& error) {
                     failures[d] = error.what();
                 }
