@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench \
+.PHONY: all lane test test-units test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench \
 	test-ngspice-cache clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
@@ -54,6 +54,28 @@ $(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/
 
 test-dac: $(BUILD)/tests/test_dac
 	$(BUILD)/tests/test_dac tests/cases
+
+$(BUILD)/tests/test_dac_lines: $(BUILD)/obj/tests/test_dac_lines.o $(BUILD)/obj/tools/bench/dac.o \
+		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o \
+		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+# The benches' DAC lines against rx_logic's on Icarus. The test must also fail on a decoder
+# whose rows start one code late and on a machine without Icarus.
+DAC_LINES_RUN := $(BUILD)/test_dac_lines_run
+
+test-dac-lines: $(BUILD)/tests/test_dac_lines
+	@rm -rf $(DAC_LINES_RUN) && mkdir -p $(DAC_LINES_RUN)/broken/tb
+	$(BUILD)/tests/test_dac_lines tests/cases rtl $(DAC_LINES_RUN)/rtl
+	@cp rtl/*.sv $(DAC_LINES_RUN)/broken && cp rtl/tb/* $(DAC_LINES_RUN)/broken/tb
+	@sed -i "s/code\[7:5\] >= 3'(k)/code[7:5] > 3'(k)/" $(DAC_LINES_RUN)/broken/dac_decode.sv
+	@grep -q "code\[7:5\] > 3'(k)" $(DAC_LINES_RUN)/broken/dac_decode.sv
+	@! $(BUILD)/tests/test_dac_lines tests/cases $(DAC_LINES_RUN)/broken $(DAC_LINES_RUN)/broken_run \
+		> $(DAC_LINES_RUN)/broken.txt
+	@! env PATH=/nonexistent $(BUILD)/tests/test_dac_lines tests/cases rtl $(DAC_LINES_RUN)/no_icarus \
+		> $(DAC_LINES_RUN)/no_icarus.txt 2>&1
+	@echo "DAC lines faults: the late rows and the missing Icarus both caught"
 
 $(BUILD)/tests/test_model_bench: $(BUILD)/obj/tests/test_model_bench.o \
 		$(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
@@ -105,7 +127,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-prbs \
 		test-channel test-model test-logic
 
 test: test-units

@@ -19,24 +19,48 @@ Xbias iref vbn_ctle vbn_dac vdd vss bias
 Xref vbn_dac vcs vdd vss tdac_ref
 
 * code 127, 128 at 1 ns, 0 at 5 ns, 255 at 9 ns, 15 ps edges through 1k
-Vbit7 d7 0 pwl(0n 0 1n 0 1.015n {vdd} 5n {vdd} 5.015n 0 9n 0 9.015n {vdd})
-Vbit6 d6 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit5 d5 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit4 d4 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit3 d3 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit2 d2 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit1 d1 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Vbit0 d0 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
-Rb7 d7 b7 1k
-Rb6 d6 b6 1k
-Rb5 d5 b5 1k
-Rb4 d4 b4 1k
-Rb3 d3 b3 1k
-Rb2 d2 b2 1k
-Rb1 d1 b1 1k
-Rb0 d0 b0 1k
+* Each source is named by its level at the four codes and drives its lines.
+V1110 w1110 0 pwl(0n {vdd} 9n {vdd} 9.015n 0)
+V1101 w1101 0 pwl(0n {vdd} 5n {vdd} 5.015n 0 9n 0 9.015n {vdd})
+V1010 w1010 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 5n 0 5.015n {vdd} 9n {vdd} 9.015n 0)
+V1001 w1001 0 pwl(0n {vdd} 1n {vdd} 1.015n 0 9n 0 9.015n {vdd})
+V0110 w0110 0 pwl(0n 0 1n 0 1.015n {vdd} 9n {vdd} 9.015n 0)
+V0101 w0101 0 pwl(0n 0 1n 0 1.015n {vdd} 5n {vdd} 5.015n 0 9n 0 9.015n {vdd})
+V0010 w0010 0 pwl(0n 0 5n 0 5.015n {vdd} 9n {vdd} 9.015n 0)
+V0001 w0001 0 pwl(0n 0 9n 0 9.015n {vdd})
+Rrow7 w0001 row7 1k
+Rrow6 w0001 row6 1k
+Rrow5 w0001 row5 1k
+Rrow4 w0101 row4 1k
+Rrow3 w1101 row3 1k
+Rrow2 w1101 row2 1k
+Rrow1 w1101 row1 1k
+Rrow7b w1110 row7b 1k
+Rrow6b w1110 row6b 1k
+Rrow5b w1110 row5b 1k
+Rrow4b w1010 row4b 1k
+Rrow3b w0010 row3b 1k
+Rrow2b w0010 row2b 1k
+Rrow1b w0010 row1b 1k
+Rcol6 w1001 col6 1k
+Rcol5 w1001 col5 1k
+Rcol4 w1001 col4 1k
+Rcol3 w1001 col3 1k
+Rcol2 w1001 col2 1k
+Rcol1 w1001 col1 1k
+Rcol0 w1001 col0 1k
+Rcol6b w0110 col6b 1k
+Rcol5b w0110 col5b 1k
+Rcol4b w0110 col4b 1k
+Rcol3b w0110 col3b 1k
+Rcol2b w0110 col2b 1k
+Rcol1b w0110 col1b 1k
+Rcol0b w0110 col0b 1k
+Rb1 w1001 b1 1k
+Rb0 w1001 b0 1k
 
-Xdac b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdd vss tdac
+Xdac row7 row6 row5 row4 row3 row2 row1 row7b row6b row5b row4b row3b row2b row1b col6 col5 col4 col3 col2 col1 col0 col6b col5b col4b col3b col2b col1b col0b b1 b0
++ vcs vthp vthn vdd vss tdac
 
 * the slicer in reset as the load
 Vinput input 0 {0.5*vdd/0.7}
@@ -46,14 +70,36 @@ Cwp vthp vss {wire*wirescale}
 Cwn vthn vss {wire*wirescale}
 Cwb vbn_dac vss {wire*wirescale}
 Cwc vcs vss {wire*wirescale}
-Cw7 b7 vss {wire*wirescale}
-Cw6 b6 vss {wire*wirescale}
-Cw5 b5 vss {wire*wirescale}
-Cw4 b4 vss {wire*wirescale}
-Cw3 b3 vss {wire*wirescale}
-Cw2 b2 vss {wire*wirescale}
-Cw1 b1 vss {wire*wirescale}
-Cw0 b0 vss {wire*wirescale}
+Cwrow7 row7 vss {wire*wirescale}
+Cwrow6 row6 vss {wire*wirescale}
+Cwrow5 row5 vss {wire*wirescale}
+Cwrow4 row4 vss {wire*wirescale}
+Cwrow3 row3 vss {wire*wirescale}
+Cwrow2 row2 vss {wire*wirescale}
+Cwrow1 row1 vss {wire*wirescale}
+Cwrow7b row7b vss {wire*wirescale}
+Cwrow6b row6b vss {wire*wirescale}
+Cwrow5b row5b vss {wire*wirescale}
+Cwrow4b row4b vss {wire*wirescale}
+Cwrow3b row3b vss {wire*wirescale}
+Cwrow2b row2b vss {wire*wirescale}
+Cwrow1b row1b vss {wire*wirescale}
+Cwcol6 col6 vss {wire*wirescale}
+Cwcol5 col5 vss {wire*wirescale}
+Cwcol4 col4 vss {wire*wirescale}
+Cwcol3 col3 vss {wire*wirescale}
+Cwcol2 col2 vss {wire*wirescale}
+Cwcol1 col1 vss {wire*wirescale}
+Cwcol0 col0 vss {wire*wirescale}
+Cwcol6b col6b vss {wire*wirescale}
+Cwcol5b col5b vss {wire*wirescale}
+Cwcol4b col4b vss {wire*wirescale}
+Cwcol3b col3b vss {wire*wirescale}
+Cwcol2b col2b vss {wire*wirescale}
+Cwcol1b col1b vss {wire*wirescale}
+Cwcol0b col0b vss {wire*wirescale}
+Cwb1 b1 vss {wire*wirescale}
+Cwb0 b0 vss {wire*wirescale}
 
 .control
 tran 1p 13n 0 2p

@@ -1,5 +1,12 @@
 * tdac: 8-bit segmented current-steering threshold DAC, 6 unary and 2 binary bits
-.subckt tdac b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdd vss
+* lines: row7 to row1, row7b to row1b, col6 to col0, col6b to col0b, b1, b0
+.subckt tdac row7 row6 row5 row4 row3 row2 row1 row7b row6b row5b row4b row3b row2b row1b
++ col6 col5 col4 col3 col2 col1 col0 col6b col5b col4b col3b col2b col1b col0b b1 b0
++ vcs vthp vthn vdd vss
+
+* rx_logic drives every line from a flop of its own. Row k is high when code[7:5] is
+* at least k and column k when code[4:2] is above k. A name ending in b is the
+* complement, and b1 and b0 are the code's two low bits.
 
 * Every source instance carries one LSB of current (69 nA at tt) and has its own
 * degeneration, so a 12 mV threshold shift moves it by 4 to 6 %. A unary unit is
@@ -40,89 +47,6 @@ Cwire3 source3 vss {wire*wirescale}
 Cwire4 source4 vss {wire*wirescale}
 .ends source
 
-* thermometer of three bits, t(k) high when the value is at least k
-* t4 is the top bit itself and is not made here.
-.subckt therm a2 a1 a0 t1 t2 t3 t5 t6 t7 t1b t2b t3b t4b t5b t6b t7b vdd vss
-Np1a x1a a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size, the code changes at most once a nanosecond
-Np1b x1b a1 x1a vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np1c t1b a0 x1b vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn1a t1b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn1b t1b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn1c t1b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np2a x2a a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np2b t2b a1 x2a vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn2a t2b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn2b t2b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np3a x3a a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np3b x3a a0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np3c t3b a2 x3a vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn3a t3b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn3b t3b a1 x3b vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn3c x3b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np4 t4b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn4 t4b a2 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np5a t5b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np5b x5a a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np5c t5b a0 x5a vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn5a t5b a2 x5b vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn5b x5b a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn5c x5b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np6a t6b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np6b t6b a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn6a t6b a2 x6a vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn6b x6a a1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Np7a t7b a2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np7b t7b a1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Np7c t7b a0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nn7a t7b a2 x7a vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn7b x7a a1 x7b vss nmos_lvt l=20n nfin=1 $ minimum size
-Nn7c x7b a0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-* true outputs
-Npi1 t1 t1b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni1 t1 t1b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Npi2 t2 t2b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni2 t2 t2b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Npi3 t3 t3b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni3 t3 t3b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Npi5 t5 t5b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni5 t5 t5b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Npi6 t6 t6b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni6 t6 t6b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-Npi7 t7 t7b vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
-Nni7 t7 t7b vss vss nmos_lvt l=20n nfin=1 $ minimum size
-
-Cwire1 x1a vss {wire*wirescale}
-Cwire2 x1b vss {wire*wirescale}
-Cwire3 x2a vss {wire*wirescale}
-Cwire4 x3a vss {wire*wirescale}
-Cwire5 x3b vss {wire*wirescale}
-Cwire6 x5a vss {wire*wirescale}
-Cwire7 x5b vss {wire*wirescale}
-Cwire8 x6a vss {wire*wirescale}
-Cwire9 x7a vss {wire*wirescale}
-Cwire10 x7b vss {wire*wirescale}
-Cwire11 t1 vss {wire*wirescale}
-Cwire12 t2 vss {wire*wirescale}
-Cwire13 t3 vss {wire*wirescale}
-Cwire14 t5 vss {wire*wirescale}
-Cwire15 t6 vss {wire*wirescale}
-Cwire16 t7 vss {wire*wirescale}
-Cwire17 t1b vss {wire*wirescale}
-Cwire18 t2b vss {wire*wirescale}
-Cwire19 t3b vss {wire*wirescale}
-Cwire20 t4b vss {wire*wirescale}
-Cwire21 t5b vss {wire*wirescale}
-Cwire22 t6b vss {wire*wirescale}
-Cwire23 t7b vss {wire*wirescale}
-.ends therm
-
 * load pair and output pole
 * Current that is on flows into vthn, so a higher code raises vthp - vthn.
 Rcommon vdd top {1.36k*rscale} $ drops 24 mV more at 17.6 uA to put the common mode at 0.50 V
@@ -131,10 +55,6 @@ Rloadn top vthn {20k*rscale} $ same as Rloadp
 Cpolep vthp vss {32f*cscale} $ 20k x 32 fF with the slicer gates is about 0.65 ns, 0.45 to 0.85 ns over corners
 Cpolen vthn vss {32f*cscale} $ same as Cpolep
 Cvcs vcs vss {100f*cscale} $ local decoupling against drain kicks when many units switch
-
-* row and column thermometers
-Xrows b7 b6 b5 row1 row2 row3 row5 row6 row7 row1b row2b row3b row4b row5b row6b row7b vdd vss therm
-Xcolumns b4 b3 b2 col0 col1 col2 col4 col5 col6 col0b col1b col2b col3b col4b col5b col6b vdd vss therm
 
 * row buses
 * Row r steers its units between bus r (columns below the count) and bus r+1.
@@ -147,7 +67,7 @@ Nbus2n vthn row2 bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus2p vthp row2b bus2 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus3n vthn row3 bus3 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus3p vthp row3b bus3 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
-Nbus4n vthn b7 bus4 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
+Nbus4n vthn row4 bus4 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus4p vthp row4b bus4 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus5n vthn row5 bus5 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Nbus5p vthp row5b bus5 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
@@ -162,7 +82,7 @@ Nbus8 vthp vdd bus8 vss nmos_lvt l=20n nfin=4 $ same as Nbus0
 Xunit00 col0 col0b bus0 bus1 vcs vss unit
 Xunit01 col1 col1b bus0 bus1 vcs vss unit
 Xunit02 col2 col2b bus0 bus1 vcs vss unit
-Xunit03 b4 col3b bus0 bus1 vcs vss unit
+Xunit03 col3 col3b bus0 bus1 vcs vss unit
 Xunit04 col4 col4b bus0 bus1 vcs vss unit
 Xunit05 col5 col5b bus0 bus1 vcs vss unit
 Xunit06 col6 col6b bus0 bus1 vcs vss unit
@@ -172,7 +92,7 @@ Xunit07 bus1 vcs vss source
 Xunit10 col0 col0b bus1 bus2 vcs vss unit
 Xunit11 col1 col1b bus1 bus2 vcs vss unit
 Xunit12 col2 col2b bus1 bus2 vcs vss unit
-Xunit13 b4 col3b bus1 bus2 vcs vss unit
+Xunit13 col3 col3b bus1 bus2 vcs vss unit
 Xunit14 col4 col4b bus1 bus2 vcs vss unit
 Xunit15 col5 col5b bus1 bus2 vcs vss unit
 Xunit16 col6 col6b bus1 bus2 vcs vss unit
@@ -182,7 +102,7 @@ Xunit17 bus2 vcs vss source
 Xunit20 col0 col0b bus2 bus3 vcs vss unit
 Xunit21 col1 col1b bus2 bus3 vcs vss unit
 Xunit22 col2 col2b bus2 bus3 vcs vss unit
-Xunit23 b4 col3b bus2 bus3 vcs vss unit
+Xunit23 col3 col3b bus2 bus3 vcs vss unit
 Xunit24 col4 col4b bus2 bus3 vcs vss unit
 Xunit25 col5 col5b bus2 bus3 vcs vss unit
 Xunit26 col6 col6b bus2 bus3 vcs vss unit
@@ -192,7 +112,7 @@ Xunit27 bus3 vcs vss source
 Xunit30 col0 col0b bus3 bus4 vcs vss unit
 Xunit31 col1 col1b bus3 bus4 vcs vss unit
 Xunit32 col2 col2b bus3 bus4 vcs vss unit
-Xunit33 b4 col3b bus3 bus4 vcs vss unit
+Xunit33 col3 col3b bus3 bus4 vcs vss unit
 Xunit34 col4 col4b bus3 bus4 vcs vss unit
 Xunit35 col5 col5b bus3 bus4 vcs vss unit
 Xunit36 col6 col6b bus3 bus4 vcs vss unit
@@ -202,7 +122,7 @@ Xunit37 bus4 vcs vss source
 Xunit40 col0 col0b bus4 bus5 vcs vss unit
 Xunit41 col1 col1b bus4 bus5 vcs vss unit
 Xunit42 col2 col2b bus4 bus5 vcs vss unit
-Xunit43 b4 col3b bus4 bus5 vcs vss unit
+Xunit43 col3 col3b bus4 bus5 vcs vss unit
 Xunit44 col4 col4b bus4 bus5 vcs vss unit
 Xunit45 col5 col5b bus4 bus5 vcs vss unit
 Xunit46 col6 col6b bus4 bus5 vcs vss unit
@@ -212,7 +132,7 @@ Xunit47 bus5 vcs vss source
 Xunit50 col0 col0b bus5 bus6 vcs vss unit
 Xunit51 col1 col1b bus5 bus6 vcs vss unit
 Xunit52 col2 col2b bus5 bus6 vcs vss unit
-Xunit53 b4 col3b bus5 bus6 vcs vss unit
+Xunit53 col3 col3b bus5 bus6 vcs vss unit
 Xunit54 col4 col4b bus5 bus6 vcs vss unit
 Xunit55 col5 col5b bus5 bus6 vcs vss unit
 Xunit56 col6 col6b bus5 bus6 vcs vss unit
@@ -222,7 +142,7 @@ Xunit57 bus6 vcs vss source
 Xunit60 col0 col0b bus6 bus7 vcs vss unit
 Xunit61 col1 col1b bus6 bus7 vcs vss unit
 Xunit62 col2 col2b bus6 bus7 vcs vss unit
-Xunit63 b4 col3b bus6 bus7 vcs vss unit
+Xunit63 col3 col3b bus6 bus7 vcs vss unit
 Xunit64 col4 col4b bus6 bus7 vcs vss unit
 Xunit65 col5 col5b bus6 bus7 vcs vss unit
 Xunit66 col6 col6b bus6 bus7 vcs vss unit
@@ -232,7 +152,7 @@ Xunit67 bus7 vcs vss source
 Xunit70 col0 col0b bus7 bus8 vcs vss unit
 Xunit71 col1 col1b bus7 bus8 vcs vss unit
 Xunit72 col2 col2b bus7 bus8 vcs vss unit
-Xunit73 b4 col3b bus7 bus8 vcs vss unit
+Xunit73 col3 col3b bus7 bus8 vcs vss unit
 Xunit74 col4 col4b bus7 bus8 vcs vss unit
 Xunit75 col5 col5b bus7 bus8 vcs vss unit
 Xunit76 col6 col6b bus7 bus8 vcs vss unit

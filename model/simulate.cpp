@@ -53,7 +53,7 @@ public:
     {
         Codes codes{};
         for (int slicer = 0; slicer < kSlicers; ++slicer)
-            codes[slicer] = static_cast<int>((top_->code >> (8 * slicer)) & 0xffu);
+            codes[slicer] = static_cast<int>((top_->rootp->rx_logic__DOT__code >> (8 * slicer)) & 0xffu);
         return codes;
     }
 

@@ -1,21 +1,22 @@
 // Receiver logic of the slice. The 2:1 stage brings the demux words to 1 GHz, where offset
 // calibration, one level loop a phase and the PRBS checker run under the bring-up sequencer.
-// The eight DAC codes leave through one register, taken from calibration in CAL, from the
-// forced codes when they are enabled, and from the level loops otherwise.
+// The eight DAC codes are taken from calibration in CAL, from the forced codes when they
+// are enabled, and from the level loops otherwise, and leave as the DACs' row and column
+// lines, registered on the same edge as the code register that the registers read back.
 module rx_logic (
-  input  logic        clk2g,
-  input  logic        clk1g,
-  input  logic        rst_n,
-  input  logic [23:0] din,
-  input  logic [5:0]  reg_addr,
-  input  logic [31:0] reg_wdata,
-  input  logic        reg_we,
-  output logic [31:0] reg_rdata,
-  output logic [31:0] data,
-  output logic [15:0] err,
-  output logic [63:0] code,
-  output logic        cal_short,
-  output logic [1:0]  boost
+  input  logic         clk2g,
+  input  logic         clk1g,
+  input  logic         rst_n,
+  input  logic [23:0]  din,
+  input  logic [5:0]   reg_addr,
+  input  logic [31:0]  reg_wdata,
+  input  logic         reg_we,
+  output logic [31:0]  reg_rdata,
+  output logic [31:0]  data,
+  output logic [15:0]  err,
+  output logic [239:0] dac_lines,
+  output logic         cal_short,
+  output logic [1:0]   boost
 );
 
   // Resets, released in step with each clock
@@ -166,16 +167,33 @@ module rx_logic (
     .checked_words (checked_words)
   );
 
-  // Code register
+  // Code register and DAC lines. The link model reads the codes directly each word.
+  logic [63:0] code_next;
+  logic [63:0] code /*verilator public_flat_rd*/;
+
+  always_comb begin
+    if (force_codes)
+      code_next = forced_codes;
+    else if (cal_run)
+      code_next = cal_codes;
+    else
+      code_next = loop_codes;
+  end
+
   always_ff @(posedge clk1g or negedge reset_1g_n) begin
     if (!reset_1g_n)
       code <= {8{8'd128}};
-    else if (force_codes)
-      code <= forced_codes;
-    else if (cal_run)
-      code <= cal_codes;
     else
-      code <= loop_codes;
+      code <= code_next;
+  end
+
+  for (genvar dac = 0; dac < 8; dac++) begin : decoders
+    dac_decode decoder (
+      .clk1g     (clk1g),
+      .rst_n     (reset_1g_n),
+      .code_next (code_next[8*dac +: 8]),
+      .lines     (dac_lines[30*dac +: 30])
+    );
   end
 
   rx_registers registers (

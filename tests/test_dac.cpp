@@ -79,20 +79,72 @@ int main(int argc, char** argv) {
     check("a missing log fails", throws([&] { read_wrdata(cases + "/no_such_dac.txt"); }));
     check("a garbled log fails", throws([&] { read_wrdata(cases + "/wrdata_garbled.txt"); }));
 
-    // counter sources: bit 0 toggles on every code, bit 7 once at code 128
+    // lines of single codes, in port order
+    const auto& names = dac_line_names();
+    check("line names run from row7 to b0", names.front() == "row7" && names[7] == "row7b" && names[14] == "col6" &&
+                                               names[21] == "col6b" && names[28] == "b1" && names.back() == "b0");
+    auto pattern = [](int code) {
+        std::string text;
+        for (bool high : dac_code_lines(code)) text += high ? '1' : '0';
+        return text;
+    };
+    check("code 0: every row and column low", pattern(0) == "000000011111110000000111111100");
+    check("code 255: every row and column high", pattern(255) == "111111100000001111111000000011");
+    check("code 128: rows 1 to 4, no column", pattern(128) == "000111111100000000000111111100");
+    check("code 37: row 1, column 0, bit 0", pattern(37) == "000000111111100000001111111001");
+    check("code 127: rows 1 to 3, every column, both bits", pattern(127) == "000011111110001111111000000011");
+    check("code 34: bit 1 alone beside row 1", pattern(34) == "000000111111100000000111111110");
+    bool complements = true;
+    for (int code = 0; code < 256; ++code) {
+        auto lines = dac_code_lines(code);
+        for (int k = 0; k < 7; ++k) complements = complements && lines[k] != lines[k + 7] && lines[14 + k] != lines[21 + k];
+    }
+    check("every b line is its line's complement", complements);
+    check("code 256 fails", throws([] { dac_code_lines(256); }));
+    check("code -1 fails", throws([] { dac_code_lines(-1); }));
+    check("pins carry the prefix", dac_line_pins("c3").rfind(" c3row7 c3row6 ", 0) == 0 &&
+                                       dac_line_pins("c3").find(" c3col0b c3b1 c3b0") != std::string::npos);
+
+    // static and stepped line sources
+    std::string fixed = dac_line_sources("dac2_", {{0, 128}}, 0, 0.7, 100);
+    check("a fixed code gives DC sources through the resistor",
+          fixed.find("Vdac2_row4 dac2_row4src 0 0.7\nRdac2_row4 dac2_row4src dac2_row4 100\n") != std::string::npos &&
+              fixed.find("Vdac2_row5 dac2_row5src 0 0\n") != std::string::npos && fixed.find("PWL") == std::string::npos);
+    std::string direct = dac_line_sources("c0", {{0, 64}, {1e-9, 192}}, 20e-12, 0.7, 0);
+    check("a direct source sits on the pin", direct.find("Vc0row3 c0row3 0 PWL(0 0\n+ 1e-09 0 1.02e-09 0.7)") !=
+                                                 std::string::npos &&
+                                                 direct.find("Rc0") == std::string::npos);
+    check("an unmoved line stays DC", direct.find("Vc0row2 c0row2 0 0.7\n") != std::string::npos &&
+                                          direct.find("Vc0row7 c0row7 0 0\n") != std::string::npos);
+    check("no code fails", throws([] { dac_line_sources("", {}, 0, 0.7, 100); }));
+
+    // counter sources: b0 toggles on every code, row 4 rises once at code 128, column 0 at
+    // every fourth code of a row
     CounterTiming timing;
     timing.start = 1e-9;
     timing.hold = 4e-9;
     std::string sources = counter_sources(timing, 0.7);
-    size_t bit7 = sources.find("Vbit7"), bit6 = sources.find("Vbit6");
-    std::string bit7_text = sources.substr(bit7, bit6 - bit7);
-    check("bit 7 rises once, at code 128", bit7_text.find("5.13e-07 0 5.1302e-07 0.7") != std::string::npos &&
-                                              bit7_text.find("\n+", bit7_text.find("\n+") + 1) == std::string::npos);
-    size_t bit0 = sources.find("Vbit0");
-    std::string bit0_text = sources.substr(bit0);
-    int toggles = 0;
-    for (size_t at = bit0_text.find("\n+"); at != std::string::npos; at = bit0_text.find("\n+", at + 1)) ++toggles;
-    check("bit 0 toggles 255 times", toggles == 255);
+    auto source_text = [&](const std::string& name) {
+        size_t from = sources.find("V" + name + " ");
+        size_t to = sources.find("\nR" + name + " ", from);
+        return from == std::string::npos || to == std::string::npos ? std::string() : sources.substr(from, to - from);
+    };
+    auto toggles = [](const std::string& text) {
+        int count = 0;
+        for (size_t at = text.find("\n+"); at != std::string::npos; at = text.find("\n+", at + 1)) ++count;
+        return count;
+    };
+    std::string row4 = source_text("row4");
+    check("row 4 rises once, at code 128",
+          row4.find("5.13e-07 0 5.1302e-07 0.7") != std::string::npos && toggles(row4) == 1);
+    check("row 4's complement falls once, at code 128",
+          source_text("row4b").find("5.13e-07 0.7 5.1302e-07 0") != std::string::npos && toggles(source_text("row4b")) == 1);
+    check("b0 toggles 255 times", toggles(source_text("b0")) == 255);
+    check("column 0 toggles 15 times", toggles(source_text("col0")) == 15);
+    check("column 6 toggles 15 times, first at code 28",
+          toggles(source_text("col6")) == 15 && source_text("col6").find("\n+ 1.13e-07 0 ") != std::string::npos);
+    check("every line goes through 100 ohm", sources.find("Rb0 b0src b0 100\n") != std::string::npos &&
+                                                sources.find("Rrow7b row7bsrc row7b 100\n") != std::string::npos);
 
     // counter transfer from a waveform that settles to each code's value
     Table table;

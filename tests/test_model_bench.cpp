@@ -4,17 +4,46 @@
 #include <cstdio>
 #include <functional>
 #include <limits>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "bench/characterise.hpp"
+#include "bench/dac.hpp"
 #include "bench/mismatch.hpp"
 #include "bench/model_bench.hpp"
 #include "bench/spice.hpp"
 #include "check.hpp"
 
 using namespace collevel;
+
+// Words of the first line that begins with a word, its continuations joined
+static std::vector<std::string> statement(const std::string& text, const std::string& first) {
+    std::istringstream lines(text);
+    std::string line, joined;
+    while (std::getline(lines, line)) {
+        if (!joined.empty()) {
+            if (line.rfind("+", 0) != 0) break;
+            joined += " " + line.substr(1);
+        } else if (line.rfind(first + " ", 0) == 0) {
+            joined = line;
+        }
+    }
+    std::istringstream fields(joined);
+    std::vector<std::string> words;
+    std::string word;
+    while (fields >> word) words.push_back(word);
+    return words;
+}
+
+static std::vector<std::string> dac_nets(const std::vector<std::string>& words) {
+    std::vector<std::string> nets;
+    for (const auto& word : words)
+        if (word.rfind("dac", 0) == 0 && word.find('_') != std::string::npos) nets.push_back(word);
+    return nets;
+}
 
 // Front end with a gain of 0.4 and a 2 mV output offset that limits at 150 mV
 static void sweep(double gain, std::vector<double>& input, std::vector<double>& output) {
@@ -215,6 +244,42 @@ int main(int argc, char** argv) {
     check("a slice without xrx fails",
           throws([&] { slice_piece(library, "Xtop in out vdd 0 rx_top\n", 1, "slice"); }, "xrx"));
     check("an unknown slice cell fails", throws([&] { slice_piece(library, "Xrx in out vdd 0 rx_bottom\n", 1, "s"); }));
+
+    // the logic's lines reach every DAC pin of the slice, slicer i's code on DAC i
+    const std::string root = cases + "/../..";
+    std::string top = read_text(root + "/cells/rx_top.sp");
+    auto ports = dac_nets(statement(top, ".subckt"));
+    auto pins = dac_nets(statement(read_text(root + "/bench/lane_slice.sp"), "Xrx"));
+    check("rx_top has 240 DAC line ports", ports.size() == 8 * dac_line_count);
+    check("the lane wires them in rx_top's order", pins == ports);
+    bool instances = true;
+    for (int i = 0; i < slicers; ++i) {
+        std::string s = std::to_string(i);
+        auto words = statement(top, "Xdac" + s);
+        std::string joined;
+        for (const auto& word : words) joined += " " + word;
+        instances = instances && joined == " Xdac" + s + dac_line_pins("dac" + s + "_") + " vcs_dac vthp" + s + " vthn" +
+                                                s + " vdd vss tdac";
+    }
+    check("DAC i takes the lines dac<i>_<line> in port order", instances);
+    std::string sources = code_sources({0, 37, 128, 255, 1, 2, 3, 4}, 0.7);
+    std::set<std::string> driven;
+    std::istringstream source_lines(sources);
+    std::string source_line;
+    while (std::getline(source_lines, source_line)) {
+        std::istringstream fields(source_line);
+        std::string name, from, to;
+        if (source_line.rfind("R", 0) == 0 && fields >> name >> from >> to) driven.insert(to);
+    }
+    check("code_sources drives every DAC line of the slice once",
+          driven == std::set<std::string>(pins.begin(), pins.end()) && driven.size() == pins.size());
+    check("slicer 1's lines carry code 37",
+          sources.find("Vdac1_row1 dac1_row1src 0 0.7\n") != std::string::npos &&
+              sources.find("Vdac1_row2 dac1_row2src 0 0\n") != std::string::npos &&
+              sources.find("Vdac1_col0 dac1_col0src 0 0.7\n") != std::string::npos &&
+              sources.find("Vdac1_b0 dac1_b0src 0 0.7\n") != std::string::npos);
+    check("slicer 3's lines carry code 255", sources.find("Vdac3_row7 dac3_row7src 0 0.7\n") != std::string::npos &&
+                                                 sources.find("Vdac3_col0b dac3_col0bsrc 0 0\n") != std::string::npos);
 
     // package: the droop sees the supply and the return in series
     check("package resistance adds both halves",

@@ -2,19 +2,19 @@
 // Compiled with rtl/tb/iverilog.cf, which sets picosecond time units for every module.
 module rx_logic_reset_tb;
 
-  logic        clk2g = 1'b0;
-  logic        clk1g = 1'b0;
-  logic        rst_n;
-  logic [23:0] din;
-  logic [5:0]  reg_addr;
-  logic [31:0] reg_wdata;
-  logic        reg_we;
-  logic [31:0] reg_rdata;
-  logic [31:0] data;
-  logic [15:0] err;
-  logic [63:0] code;
-  logic        cal_short;
-  logic [1:0]  boost;
+  logic         clk2g = 1'b0;
+  logic         clk1g = 1'b0;
+  logic         rst_n;
+  logic [23:0]  din;
+  logic [5:0]   reg_addr;
+  logic [31:0]  reg_wdata;
+  logic         reg_we;
+  logic [31:0]  reg_rdata;
+  logic [31:0]  data;
+  logic [15:0]  err;
+  logic [239:0] dac_lines;
+  logic         cal_short;
+  logic [1:0]   boost;
 
   rx_logic dut (
     .clk2g     (clk2g),
@@ -27,7 +27,7 @@ module rx_logic_reset_tb;
     .reg_rdata (reg_rdata),
     .data      (data),
     .err       (err),
-    .code      (code),
+    .dac_lines (dac_lines),
     .cal_short (cal_short),
     .boost     (boost)
   );
@@ -44,7 +44,7 @@ module rx_logic_reset_tb;
     if ($isunknown(reg_rdata)) unknowns = unknowns + 1;
     if ($isunknown(data))      unknowns = unknowns + 1;
     if ($isunknown(err))       unknowns = unknowns + 1;
-    if ($isunknown(code))      unknowns = unknowns + 1;
+    if ($isunknown(dac_lines)) unknowns = unknowns + 1;
     if ($isunknown(cal_short)) unknowns = unknowns + 1;
     if ($isunknown(boost))     unknowns = unknowns + 1;
   endtask

@@ -10,6 +10,7 @@
 #include <stdexcept>
 #include <sys/wait.h>
 
+#include "dac.hpp"
 #include "measure.hpp"
 #include "mismatch.hpp"
 #include "spice.hpp"
@@ -43,21 +44,14 @@ double SlicerReferral::at(double difference) const {
     return y[n - 1] + (difference - x[n - 1]) * (y[n - 1] - y[n - 2]) / (x[n - 1] - x[n - 2]);
 }
 
-// Codes from the logic reach the DAC pins through 100 ohm, like a driver's output.
+// Lines from the logic reach the DAC pins through 100 ohm, like a driver's output.
 std::string code_sources(const std::array<int, slicers>& codes, double vdd) {
-    std::string text = "* codes from the logic\n";
-    for (int i = 0; i < slicers; ++i) {
-        for (int b = 0; b < 8; ++b) {
-            int bit = 8 * i + b;
-            bool high = (codes[i] >> b) & 1;
-            text += "Vcode" + std::to_string(bit) + " codesrc" + std::to_string(bit) + " 0 " +
-                    (high ? number(vdd) : "0") + "\n";
-            text += "Rcode" + std::to_string(bit) + " codesrc" + std::to_string(bit) + " code" +
-                    std::to_string(bit) + " 100\n";
-        }
-    }
+    std::string text = "* DAC lines from the logic\n";
+    for (int i = 0; i < slicers; ++i) text += dac_line_sources(slice_line_prefix(i), {{0, codes[i]}}, 0, vdd, 100);
     return text;
 }
+
+std::string slice_line_prefix(int dac) { return "dac" + std::to_string(dac) + "_"; }
 
 std::string boost_sources(int boost, double vdd) {
     if (boost < 0 || boost > 3) throw std::runtime_error("boost setting " + std::to_string(boost) + " is not 0 to 3");
@@ -430,7 +424,7 @@ std::vector<double> numbers_of(const std::string& line, size_t count) {
     return values;
 }
 
-// DAC, reference and bias with a slicer in reset; bit b high through 100 ohm to VDD
+// DAC, reference and bias with a slicer in reset, its lines left to the caller
 std::string dac_circuit(const Corner& corner, const std::string& title) {
     std::string deck = "* collevel-rx threshold DAC, " + title + ", at " + corner.name + "\n";
     deck += deck_preamble(corner, 1.0, false);
@@ -439,11 +433,12 @@ std::string dac_circuit(const Corner& corner, const std::string& title) {
     deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
     deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
     deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
-    deck += "Xdac0 b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdddac 0 tdac\n";
+    deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdddac 0 tdac\n";
     deck += "Vinput input 0 {0.5*vdd/0.7}\n";
     deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
-    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
+    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac"})
         deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    for (const auto& net : dac_line_names()) deck += "Cw" + net + " " + net + " 0 {wire*wirescale}\n";
     return deck;
 }
 
@@ -494,17 +489,15 @@ FrontEndSupply characterise_front_end(const Corner& corner) {
 DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& codes) {
     std::string dir = make_folder(corner.dir, "dac_supply");
     std::string deck = dac_circuit(corner, "operating points at three supplies");
-    for (int b = 0; b < 8; ++b) {
-        std::string bit = std::to_string(b);
-        deck += "Rhi" + bit + " vdd b" + bit + " 1e12\nRlo" + bit + " b" + bit + " 0 100\n";
-    }
+    for (const auto& line : dac_line_names())
+        deck += "Rhi" + line + " vdd " + line + " 1e12\nRlo" + line + " " + line + " 0 100\n";
     auto supplies = three_supplies(corner);
     deck += ".control\n";
     for (int code : codes) {
-        for (int b = 0; b < 8; ++b) {
-            bool high = (code >> b) & 1;
-            deck += "alter rhi" + std::to_string(b) + " = " + (high ? "100" : "1e12") + "\n";
-            deck += "alter rlo" + std::to_string(b) + " = " + (high ? "1e12" : "100") + "\n";
+        auto high = dac_code_lines(code);
+        for (int line = 0; line < dac_line_count; ++line) {
+            deck += "alter rhi" + dac_line_names()[line] + " = " + (high[line] ? "100" : "1e12") + "\n";
+            deck += "alter rlo" + dac_line_names()[line] + " = " + (high[line] ? "1e12" : "100") + "\n";
         }
         deck += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
                 "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\n"
@@ -542,9 +535,7 @@ double characterise_dac_pole(const Corner& corner) {
     std::string dir = make_folder(corner.dir, "dac_pole");
     const double step_time = 0.5e-9;
     std::string deck = dac_circuit(corner, "step of code 64 to 192");
-    deck += "Vb7 d7 0 PWL(0 0 " + number(step_time) + " 0 " + number(step_time + 15e-12) + " {vdd})\nRb7 d7 b7 100\n";
-    deck += "Rb6 vdd b6 100\n";
-    for (int b = 0; b < 6; ++b) deck += "Rb" + std::to_string(b) + " b" + std::to_string(b) + " 0 100\n";
+    deck += dac_line_sources("", {{0, 64}, {step_time, 192}}, 15e-12, corner.vdd, 100);
     deck += ".tran 5p 6.5n 0 10p\n";
     deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pole.txt v(vthp) v(vthn)\n"
             "echo analysis_done\n.endc\n.end\n";

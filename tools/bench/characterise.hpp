@@ -24,8 +24,10 @@ struct SlicerReferral {
     double at(double difference) const;
 };
 
-// Codes from the logic reach the DAC pins through 100 ohm, like a driver's output.
+// DAC lines from the logic at the given codes, each through 100 ohm like a driver's output,
+// on the slice's nets dac<i>_<line>
 std::string code_sources(const std::array<int, slicers>& codes, double vdd);
+std::string slice_line_prefix(int dac);
 
 // The CTLE's boost setting that the logic resets to (BOOST_PRODUCT in rx_registers.sv). The
 // pulse, the front end's curve and the lane are measured at it.

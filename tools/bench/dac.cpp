@@ -56,21 +56,73 @@ static std::string number_text(double value) {
     return text;
 }
 
-std::string counter_sources(const CounterTiming& timing, double vdd) {
+const std::array<std::string, dac_line_count>& dac_line_names() {
+    static const std::array<std::string, dac_line_count> names = [] {
+        std::array<std::string, dac_line_count> list;
+        int at = 0;
+        for (const char* suffix : {"", "b"})
+            for (int k = 7; k >= 1; --k) list[at++] = "row" + std::to_string(k) + suffix;
+        for (const char* suffix : {"", "b"})
+            for (int k = 6; k >= 0; --k) list[at++] = "col" + std::to_string(k) + suffix;
+        list[at++] = "b1";
+        list[at++] = "b0";
+        return list;
+    }();
+    return names;
+}
+
+std::array<bool, dac_line_count> dac_code_lines(int code) {
+    if (code < 0 || code >= dac_codes) throw std::runtime_error("no DAC code " + std::to_string(code));
+    int rows = code >> 5, columns = (code >> 2) & 7;
+    std::array<bool, dac_line_count> lines{};
+    for (int k = 7; k >= 1; --k) {
+        lines[7 - k] = rows >= k;
+        lines[14 - k] = rows < k;
+    }
+    for (int k = 6; k >= 0; --k) {
+        lines[20 - k] = columns > k;
+        lines[27 - k] = columns <= k;
+    }
+    lines[28] = code & 2;
+    lines[29] = code & 1;
+    return lines;
+}
+
+std::string dac_line_pins(const std::string& prefix) {
+    std::string pins;
+    for (const auto& name : dac_line_names()) pins += " " + prefix + name;
+    return pins;
+}
+
+std::string dac_line_sources(const std::string& prefix, const std::vector<CodeChange>& changes, double edge,
+                             double vdd, double ohms) {
+    if (changes.empty()) throw std::runtime_error("no code for the DAC lines");
+    std::vector<std::array<bool, dac_line_count>> levels;
+    for (const auto& change : changes) levels.push_back(dac_code_lines(change.code));
+
     std::string text;
-    for (int bit = 7; bit >= 0; --bit) {
-        std::string b = std::to_string(bit);
-        text += "Vbit" + b + " bitsrc" + b + " 0 PWL(0 0";
-        for (int code = 1; code < dac_codes; ++code) {
-            int before = ((code - 1) >> bit) & 1, after = (code >> bit) & 1;
+    for (int line = 0; line < dac_line_count; ++line) {
+        std::string net = prefix + dac_line_names()[line];
+        std::string driven = ohms > 0 ? net + "src" : net;
+        std::string wave;
+        for (size_t k = 1; k < changes.size(); ++k) {
+            bool before = levels[k - 1][line], after = levels[k][line];
             if (before == after) continue;
-            double at = timing.start + code * timing.hold;
-            text += "\n+ " + number_text(at) + " " + number_text(before * vdd) + " " + number_text(at + timing.edge) + " " +
+            double at = changes[k].at;
+            wave += "\n+ " + number_text(at) + " " + number_text(before * vdd) + " " + number_text(at + edge) + " " +
                     number_text(after * vdd);
         }
-        text += ")\nRbit" + b + " bitsrc" + b + " b" + b + " 100\n";
+        std::string first = number_text(levels[0][line] * vdd);
+        text += "V" + net + " " + driven + " 0 " + (wave.empty() ? first : "PWL(0 " + first + wave + ")") + "\n";
+        if (ohms > 0) text += "R" + net + " " + driven + " " + net + " " + number_text(ohms) + "\n";
     }
     return text;
+}
+
+std::string counter_sources(const CounterTiming& timing, double vdd) {
+    std::vector<CodeChange> changes;
+    for (int code = 0; code < dac_codes; ++code) changes.push_back({timing.start + code * timing.hold, code});
+    return dac_line_sources("", changes, timing.edge, vdd, 100);
 }
 
 std::vector<double> counter_transfer(const Table& table, const std::string& positive,
@@ -111,12 +163,13 @@ std::string bench_deck(const Corner& corner, const CounterTiming& timing, const 
     deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
     deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
     deck += counter_sources(timing, corner.vdd);
-    deck += "Xdac0 b7 b6 b5 b4 b3 b2 b1 b0 vcs vthp vthn vdddac 0 tdac\n";
+    deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdddac 0 tdac\n";
     deck += "* the slicer in reset as the load\n";
     deck += "Vinput input 0 {0.5*vdd/0.7}\n";
     deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
-    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0"})
+    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac"})
         deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    for (const auto& net : dac_line_names()) deck += "Cw" + net + " " + net + " 0 {wire*wirescale}\n";
     deck += ".tran " + number_text(timing.hold / 8) + " " + number_text(stop) + " 0 1n\n";
     deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
             "wrdata dac.txt v(vthp) v(vthn) i(vdddac) i(vddref)\necho analysis_done\n.endc\n.end\n";

@@ -1,5 +1,6 @@
 // Threshold DAC bench and its measurements
 #pragma once
+#include <array>
 #include <string>
 #include <vector>
 
@@ -37,7 +38,30 @@ struct CounterTiming {
     double read_at(int code) const { return start + (code + 1) * hold - 10e-12; }
 };
 
-// PWL bit sources b7..b0 of a counter through 0 to 255, each through 100 ohm.
+// Lines of one DAC in the order of its ports: row7 to row1, row7b to row1b, col6 to col0,
+// col6b to col0b, b1, b0. rx_logic drives them from flops.
+constexpr int dac_line_count = 30;
+const std::array<std::string, dac_line_count>& dac_line_names();
+
+// Level of every line at a code (true for high). Row k is high when code[7:5] >= k and
+// column k when code[4:2] > k. Throws outside 0 to 255.
+std::array<bool, dac_line_count> dac_code_lines(int code);
+
+// The line pins of a DAC instance, each net named prefix + line and led by a space
+std::string dac_line_pins(const std::string& prefix);
+
+// A code that the line sources take from a time, over the edge that follows it
+struct CodeChange {
+    double at = 0;
+    int code = 0;
+};
+
+// One source a line, named V + prefix + line, through its own resistor when ohms > 0.
+// The first change holds from time 0, and a line that never moves gets a DC source.
+std::string dac_line_sources(const std::string& prefix, const std::vector<CodeChange>& changes, double edge,
+                             double vdd, double ohms);
+
+// Line sources of a counter through 0 to 255, each through 100 ohm
 std::string counter_sources(const CounterTiming& timing, double vdd);
 
 // Transfer read from a counter transient: positive less negative output, sampled at

@@ -318,12 +318,12 @@ bool run_deck(const std::string& dir, const std::string& name, const std::string
     return false;
 }
 
-// The DAC's instance on code lines c<dac>b7..b0, and the vectors the bank reads from it
+// The DAC's instance on lines c<dac><line>, and the vectors the bank reads from it
+std::string line_prefix(int dac) { return "c" + std::to_string(dac); }
+
 std::string dac_instance(int dac) {
     std::string s = std::to_string(dac);
-    std::string line = "Xdac" + s;
-    for (int bit = 7; bit >= 0; --bit) line += " c" + s + "b" + std::to_string(bit);
-    return line + " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
+    return "Xdac" + s + dac_line_pins(line_prefix(dac)) + " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
 }
 
 std::string dac_saves(int dac) {
@@ -350,19 +350,9 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
 
     std::string saves = "v(vdd)";
     for (int i : dacs) {
-        std::string s = std::to_string(i);
-        for (int bit = 7; bit >= 0; --bit) {
-            std::string b = s + "b" + std::to_string(bit);
-            deck += "Vc" + b + " c" + b + " 0 PWL(0 " + number(((holds[0].codes[i] >> bit) & 1) * corner.vdd);
-            for (size_t k = 1; k < holds.size(); ++k) {
-                int before = (holds[k - 1].codes[i] >> bit) & 1, after = (holds[k].codes[i] >> bit) & 1;
-                if (before == after) continue;
-                double at = holds[k - 1].read + edge;
-                deck += "\n+ " + number(at) + " " + number(before * corner.vdd) + " " + number(at + edge) + " " +
-                        number(after * corner.vdd);
-            }
-            deck += ")\n";
-        }
+        std::vector<CodeChange> changes = {{0, holds[0].codes[i]}};
+        for (size_t k = 1; k < holds.size(); ++k) changes.push_back({holds[k - 1].read + edge, holds[k].codes[i]});
+        deck += dac_line_sources(line_prefix(i), changes, edge, corner.vdd, 0);
         deck += dac_instance(i);
         saves += dac_saves(i);
     }
@@ -386,18 +376,17 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
     deck += ".options " + options + "\n";
     deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
-    auto level = [&](size_t k, int bit) { return ((holds.at(k).codes[dac] >> bit) & 1) * corner.vdd; };
-    for (int bit = 7; bit >= 0; --bit)
-        deck += "Vc" + s + "b" + std::to_string(bit) + " c" + s + "b" + std::to_string(bit) + " 0 " +
-                number(level(listed.at(0), bit)) + "\n";
+    auto levels = [&](size_t k) { return dac_code_lines(holds.at(k).codes[dac]); };
+    deck += dac_line_sources(line_prefix(dac), {{0, holds.at(listed.at(0)).codes[dac]}}, edge, corner.vdd, 0);
     deck += dac_instance(dac);
 
     std::string saves = "v(vdd)" + dac_saves(dac);
     deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (size_t n = 0; n < listed.size(); ++n) {
-        for (int bit = 7; bit >= 0; --bit)
-            if (n > 0 && level(listed[n], bit) != level(listed[n - 1], bit))
-                deck += "alter vc" + s + "b" + std::to_string(bit) + " dc = " + number(level(listed[n], bit)) + "\n";
+        for (int line = 0; n > 0 && line < dac_line_count; ++line)
+            if (levels(listed[n])[line] != levels(listed[n - 1])[line])
+                deck += "alter v" + line_prefix(dac) + dac_line_names()[line] + " dc = " +
+                        number(levels(listed[n])[line] * corner.vdd) + "\n";
         // A ramp reaches the hold from vcs = 0, where every source is off, in 20 steps, each
         // starting from the solution before it.
         deck += ramp ? "dc vcs 0 " + exact(vcs) + " " + exact(vcs / 20) + "\n" : "op\n";

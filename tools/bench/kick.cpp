@@ -9,6 +9,7 @@
 #include <thread>
 
 #include "characterise.hpp"
+#include "dac.hpp"
 #include "draw.hpp"
 #include "measure.hpp"
 
@@ -193,16 +194,9 @@ std::string kick_deck(const Corner& corner, const KickCase& kick, double vcs, do
         // The reference's loop and its 2 pF hold vcs against the kick, so a source at its
         // operating point stands in for the reference, at a quarter less CPU.
         deck += "Vcs vcs 0 " + exact(vcs) + "\n";
-        std::string bits;
-        for (int b = 7; b >= 0; --b) {
-            std::string s = std::to_string(b);
-            bool high = (kick.code >> b) & 1;
-            deck += "Vb" + s + " bsrc" + s + " 0 " + (high ? number(corner.vdd) : "0") + "\n";
-            deck += "Rb" + s + " bsrc" + s + " b" + s + " 100\n";
-            bits += " b" + s;
-            wired.push_back("b" + s);
-        }
-        deck += "Xdac0" + bits + " vcs vthp vthn vdd 0 tdac\n";
+        deck += dac_line_sources("", {{0, kick.code}}, 0, corner.vdd, 100);
+        deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdd 0 tdac\n";
+        for (const auto& line : dac_line_names()) wired.push_back(line);
         wired.push_back("vcs");
     }
     deck += kick_stimulus(kick, input_cm, corner.vdd, front_end_ohms);

@@ -16,7 +16,7 @@ own, with no register write.
 | reg_rdata | out | 32 | register read, one word after reg_addr |
 | data | out | 32 | symbol k of the 1 GHz word in data[2k+1:2k] = {msb, lsb} |
 | err | out | 16 | error decision of symbol k in err[k] |
-| code | out | 64 | DAC code of slicer i in code[8i+7:8i], i = 4 × phase + (0 lo, 1 mid, 2 hi, 3 err) |
+| dac_lines | out | 240 | row and column lines of slicer i's DAC in dac_lines[30i+29:30i], i = 4 × phase + (0 lo, 1 mid, 2 hi, 3 err) |
 | cal_short | out | 1 | shorts the slicer inputs during calibration |
 | boost | out | 2 | CTLE boost setting, from CTLE_BOOST |
 
@@ -25,6 +25,7 @@ Symbol k of a word belongs to phase k mod 2. The modules are:
 | File | Module | Contents |
 |---|---|---|
 | rx_logic.sv | rx_logic | top level and the code register |
+| dac_decode.sv | dac_decode | row and column lines of one DAC, instantiated eight times |
 | rx_deserializer.sv | rx_deserializer | 2:1 stage |
 | offset_cal.sv | offset_cal | offset calibration |
 | level_loop.sv | level_loop | level loop of one phase, instantiated twice |
@@ -149,6 +150,29 @@ seven received bits of each word, and it locks after four words in a row with no
 From then on it runs free. It counts bit errors, symbol errors (a symbol with either bit
 wrong) and checked words, each in 32 bits that saturate, and clears them when it locks.
 
+## DAC lines
+
+Each threshold DAC takes its row and column lines from the logic rather than its binary
+code, so the slice holds no decoder. dac_decode makes the lines from the code that the code
+register takes on the same clk1g edge and holds them in flops of their own. All lines of a
+DAC therefore change together, once a word, and the unit array sees no decoder hazard. The
+code register stays: the registers read it back as CODES_0 and CODES_1, and the link model
+reads it every word.
+
+Slicer i's DAC takes dac_lines[30i+29:30i], in the order of the tdac ports.
+
+| Bits | Lines | High when |
+|---|---|---|
+| [29:23] | row7 to row1 | row k: code[7:5] ≥ k |
+| [22:16] | row7b to row1b | row k low |
+| [15:9] | col6 to col0 | col k: code[4:2] > k |
+| [8:2] | col6b to col0b | col k low |
+| [1:0] | b1, b0 | code[1:0] |
+
+For example, code 37 (binary 001 001 01) raises row1, col0 and b0 and every
+complement but row1b and col0b. Reset puts code 128 on every DAC, which raises row1 to
+row4 and every column complement.
+
 ## Registers
 
 Addresses are word addresses on reg_addr. Writes take effect on the clk1g edge with reg_we
@@ -197,7 +221,8 @@ next reset.
 
 `make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
 Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
-synthesis gives about 10,000 generic cells. Its longest path, 52 generic gates, runs from
+synthesis gives about 10,500 generic cells. Of the 240 line flops it keeps 208, because
+row4, col3, b1 and b0 equal bits of the code register and share its flops. Its longest path, 52 generic gates, runs from
 the registered PRBS mismatches through the 32-bit popcount into the bit error counter, and
 the level update from the registered votes is about as long.
 
@@ -239,3 +264,9 @@ On the synthetic link the nominal bring-up leaves calibration at word 963, reach
 word 2,523 and then checks 3,476 words with no PRBS error. Its settle_words, counted from the
 end of calibration, is 1,555, set by the three 512-word acquisition steps. A whole bench run
 takes 1.5 to 3 CPU seconds, most of it in Icarus.
+
+`make test-dac-lines` compiles the RTL with Icarus and runs `tb/dac_lines_tb.sv`, which
+forces every code onto every DAC through FORCED_CODES (DAC i at (n + 37 i) mod 256 in
+round n) and prints the lines. The test compares each DAC's lines after reset and in every
+round with the decode that the SPICE benches use (`dac_code_lines` in
+`tools/bench/dac.cpp`), and it must also fail on a decoder whose rows start one code late.
