@@ -456,3 +456,60 @@ schematic) the stage printed kick_cpu_s of 164 to 200 CPU-s a corner, so the tri
 of the table above grows by about 15 CPU-min over the five corners. It runs three
 searches on one DAC and slicer (540 transistors, 11.5 ns of transient in all), and
 every one of its runs is simulated, never taken from the cache.
+
+Thermometer decode in rx_logic
+------------------------------
+
+The eight DACs now take their row and column lines from flops in rx_logic, and their two
+thermometer decoders a DAC are gone (Threshold DAC, Lines from the logic). The slice
+falls from 5,192 to 4,456 transistors (736 fewer, 14.2 %) and from 3,563 to 3,195
+capacitors, counted on ``bench/lane_slice.sp`` flattened with ``collevel_flatten``. The
+DACs hold 3,128 of the 4,456.
+
+To price the change apart from the machine's load, the first 2 ns of the tt lane deck
+were run with ngspice on 21 December (schematic, ``rusage all`` after the transient), once
+with the slice before the change and once after. Both had the codes of the lane run below,
+draw 1 and their own operating point, and ran one after the other on the shared machine
+(load average 15 to 18 on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Transistors
+     - CPU-s
+     - Iterations
+     - Accepted time points
+     - ms an iteration
+   * - Decoders in the DACs
+     - 5,192
+     - 388
+     - 5,411
+     - 1,309
+     - 71.7
+   * - Lines from the logic
+     - 4,456
+     - 298
+     - 5,058
+     - 1,310
+     - 58.8
+
+The transient costs 23 % less: 18 % less a Newton iteration, about the share of devices
+that went, and 6.5 % fewer iterations for the same time points. That is 37 against 33 ms
+a transistor for each simulated nanosecond. On the 10.5 ns lane transient it saves about
+7 CPU-min a lane run, so about 37 CPU-min of a CI run with the lane at five corners and
+twice that once lane_x2 runs.
+
+The whole lane at tt (``signoff sim signoff/collevel.toml lane --corner tt``, 21 December
+12:39 to 13:13, commit cb209cd, schematic, draw 1, a cold cache) printed cpu_s = 1,983.
+Its 10.5 ns transient took 25.1 minutes of wall time at one ngspice thread, beside a CI
+run and other lanes (load average 15 to 17 on 8 cores). Against the lane note's run of
+21 December (1,936 CPU-s, 24.0 minutes for the transient of 5,116 transistors) and the
+README's CI run (2,308 CPU-s at tt), the load hides the saving, so the trial above is the
+measure of the change. The lane's figures are in the README (Results).
+
+The DAC's own benches lose the same decoders. The dac bench at tt printed cpu_s = 532
+against 641 before, its deck down from 762 to 670 transistors, and ``collevel_bench kick``
+at tt printed kick_cpu_s = 140 on a deck of 448 transistors, against 200 in the runs of
+21 December (*Offset trim*, Threshold source at every corner). Both ran on the loaded
+machine.

@@ -19,11 +19,12 @@ the same current, 69 nA at tt, with its own 3 MΩ degeneration resistor (0.21 V)
 The units sit in eight rows of eight, less the last one. Row r steers its units between
 bus r and bus r+1 according to the column count, and bus k goes to vthn once at least k
 rows are full. A unit therefore only needs its column line, and each row needs one switch
-pair for its bus. The row and column thermometers are decoded in the cell from the binary
-code, because ``rx_top`` keeps an 8-bit binary code for each DAC.
+pair for its bus. The row and column lines come from rx_logic, so the cell holds no
+decoder (Lines from the logic).
 
 As an example, code 37 (unary count 9, binary 1) fills row 0, turns on the first unit of
-row 1 through bus 1, and puts one binary instance on bus 0. Going from code 39 (unary
+row 1 through bus 1, and puts one binary instance on bus 0. Its lines are row1, col0 and
+b0 high, with every complement but row1b and col0b. Going from code 39 (unary
 count 9, binary 3) to code 40 (unary count 10, binary 0) is a major carry: the second unit
 of row 1 turns on and the three binary instances turn off.
 
@@ -34,8 +35,16 @@ of row 1 turns on and the three binary instances turn off.
      - Port
      - Use
    * - tdac
-     - b7 … b0
-     - binary code from the logic, b7 the most significant bit
+     - row7 … row1, row7b … row1b
+     - row k is high when code[7:5] is at least k, and row kb is its complement. They
+       switch bus k between vthn and vthp.
+   * - tdac
+     - col6 … col0, col6b … col0b
+     - col k is high when code[4:2] is above k, and col kb is its complement. They steer
+       the units of column k.
+   * - tdac
+     - b1, b0
+     - the code's two low bits, for the binary cells
    * - tdac
      - vcs
      - gate line of every source instance, from tdac_ref
@@ -125,10 +134,11 @@ move with the code, because the total current is the same at every code. A full-
 error of 1.2 % moves it by about 2 mV.
 
 The 32 fF on each output with the 20 kΩ load and the slicer's gates sets the output pole.
-On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices) its time
-constant is 0.63 ns at tt, 0.81 ns at ss_hot and 0.46 ns at ff_cold. The pole hides most
-of the decoder's glitch when a code changes: going from 127 to 128 the output still moves
-3.6 mV at tt (3.3 mV at ss_hot, 3.8 mV at ff_cold) before it settles, about 1.3 LSB.
+On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices, with
+the decoders still in the cell) its time constant was 0.63 ns at tt, 0.81 ns at ss_hot and
+0.46 ns at ff_cold. The pole hides most of the glitch when a code changes: going from 127
+to 128 the output still moved 3.6 mV at tt (3.3 mV at ss_hot, 3.8 mV at ff_cold) before it
+settled, about 1.3 LSB. With the lines from the logic it moves 3.1 mV at tt.
 
 Cost in the lane
 ----------------
@@ -148,9 +158,6 @@ Cost in the lane
    * - Row bus switches
      - 16
      -
-   * - Row and column thermometers
-     - 92
-     -
    * - Binary inverters
      - 4
      -
@@ -158,15 +165,86 @@ Cost in the lane
      -
      - 130
    * - Total
-     - 483
+     - 391
      - 194
 
 Each transistor in the slice costs about 0.63 CPU-s in one lane run, CI runs the lane
 ten times, and there are eight DACs, so one transistor of the DAC costs about 50 CPU-s of
 CI. The first cut had 199 transistors a DAC including its own replica loop. The eight
-DACs and the reference now hold 4,058 transistors against 1,592, which adds about
-1,550 CPU-s (26 CPU-min) to each lane run and about 260 CPU-min to CI. The lane grows from
-2,570 to 5,036 transistors (counted on the flattened ``rx_top``).
+DACs and the reference then held 4,058 transistors against 1,592, which added about
+1,550 CPU-s (26 CPU-min) to each lane run and about 260 CPU-min to CI. The lane grew from
+2,570 to 5,036 transistors (counted on the flattened ``rx_top``). The DAC had 483
+transistors with its row and column decoders and has 391 since they moved into rx_logic,
+so the eight DACs and the reference now hold 3,322.
+
+Lines from the logic
+--------------------
+
+The DAC takes its 30 lines from rx_logic rather than an 8-bit binary code. The cell used
+to decode the code in two static thermometer decoders, one for the rows and one for the
+columns, 46 transistors each. The codes stand still during a lane run, but those 736
+transistors of the slice were evaluated at every time point like all the others. rx_logic
+now holds a flop for every line (``rtl/dac_decode.sv``), loaded on the same clk1g edge as
+the code register, so all lines of a DAC change together once a word (rx_logic, DAC lines).
+
+The unit array is unchanged. Each unit takes col k and col kb and each row's bus switches
+take row k and row kb, just as they took the decoders' outputs, so a code steers the same
+units as before. Row 4 and column 3 were the bits b7 and b4 themselves and are now lines
+like the others. The inverters that make b1b and b0b stay in the cell.
+
+Every bench deck makes the lines from one function, ``dac_code_lines`` in
+``tools/bench/dac.cpp``. ``make test-dac-lines`` runs rx_logic on Icarus with every code
+forced onto every DAC and fails on any line that differs from that function.
+
+The slice drops from 5,192 to 4,456 transistors (14.2 %) and loses the 368 wire
+capacitors of the decoders' nets, counted on ``bench/lane_slice.sp`` flattened with
+``collevel_flatten`` before and after. The dac bench at tt gave the same transfer
+(``signoff sim signoff/collevel.toml dac --corner tt``, schematic, 21 December, one run
+on each version):
+
+.. list-table:: dac bench at tt, worst of nominal devices and draws 1 to 4
+   :header-rows: 1
+
+   * - Figure
+     - Decoders in the cell
+     - Lines from the logic
+   * - step_mv
+     - 3.602
+     - 3.608
+   * - reversals
+     - 0
+     - 0
+   * - range_pos_mv
+     - 344.80
+     - 344.81
+   * - range_neg_mv
+     - 347.83
+     - 347.82
+   * - lsb_mv
+     - 2.7795
+     - 2.7795
+   * - common_mode_v
+     - 0.4948
+     - 0.4948
+   * - power_uw
+     - 14.15
+     - 14.16
+   * - cpu_s
+     - 641
+     - 532
+
+Code by code, the two transfers differ by at most 0.045 mV on any of the five devices
+(0.006 mV rms), at row carries such as code 224, which lies within the counter's
+tolerance (reltol 1e-4 of about 0.5 V). Every draw keeps its zero code. The bench's
+deck lost 92 of its transistors, and its cpu_s fell by 17 % on a machine shared with
+other runs. The power comes from the supply current read at the end of each hold, and
+the two runs' readings at one code differ by −0.35 to +1.4 µA against about 18 µA, so
+the power figure cannot resolve the decoders' leakage.
+
+On the step deck (``bench/tdac_step.sp`` at tt, run by hand on both versions on
+21 December) the time constant from code 0 to 255 went from 0.627 to 0.616 ns, because
+the lines no longer wait for the decoder, and the glitch from 127 to 128 from 3.60 to
+3.14 mV.
 
 The dac bench
 -------------

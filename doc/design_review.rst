@@ -101,7 +101,8 @@ First review of the plan
      - Binary cells switch before unary ones, so a code change glitches 15 codes low
        for tens of ps.
      - breaks the lane in tracking
-     - A pole of 0.3 to 1 ns on vthp and vthn.
+     - A pole of 0.3 to 1 ns on vthp and vthn. The DAC's lines now come from flops in
+       rx_logic and switch on one edge.
      - ``bench/tdac_step.sp``, and the model's DAC pole (``dac_pole_ps``, measured by the
        model bench).
    * - 11
@@ -211,8 +212,8 @@ were built.
      - A DAC tripled to meet the step puts the lane near 60 CPU-min and CI near 720.
      - blocks CI
      - Ledger re-costed, the DAC priced in its note, one shared reference, KLU in the
-       lane.
-     - *CPU ledger*. The lane is now about 5,000 transistors, and the CI total
+       lane, the DAC's thermometer decode in rx_logic.
+     - *CPU ledger*. The lane is now 4,456 transistors, and the CI total
        stands above the 240 CPU-min aim with its reason written there.
    * - 16
      - L_max 220 mV plus four times 30 mV of offset exceeds 0.95 of the DAC's reach.

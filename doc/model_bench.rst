@@ -56,8 +56,8 @@ earlier tt run on nominal devices.
      - 44
    * - dac_pole_ps
      - ``params.txt``
-     - ``pole.sp``, a step of code 64 to 192 (bit 7 alone) with the slicer in reset as
-       load. The time constant is t(86.5 %) − t(63.2 %), so the decoder's delay drops out.
+     - ``pole.sp``, a step of code 64 to 192 (rows 3 to 6 alone) with the slicer in reset
+       as load. The time constant is t(86.5 %) − t(63.2 %), so the lines' delay drops out.
      - 14
    * - kick_v
      - ``params.txt``

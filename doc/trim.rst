@@ -125,8 +125,8 @@ DAC's outputs, 20 kΩ loads with 32 fF and the gates' own capacitance (a pole of
 this does to the threshold that the signal sees, on nominal devices, in the kickback
 stage of ``collevel_bench trim``, which also runs alone as ``collevel_bench kick``.
 
-The deck (``trim_kick/<case>_dac/kick.sp`` in the run folder, 540 transistors) holds one
-DAC at a fixed code with its bits driven through 100 Ω, one slicer with its latch, the
+The deck (``trim_kick/<case>_dac/kick.sp`` in the run folder, 448 transistors) holds one
+DAC at a fixed code with its lines driven through 100 Ω, one slicer with its latch, the
 bench clock through 50 Ω with 15 ps edges, and the slicer's inputs behind 170 Ω a side
 (the CTLE's output resistance with loads near 150 Ω) at the CTLE's output common mode in
 operation. Every net has its wire load. The DAC runs on a source at vcs, the output of the

@@ -57,6 +57,34 @@ but no low error rate.
 | loop codes lo / mid / hi / err, phase 0 | 78 / 116 / 169 / 193 | 76 / 117 / 171 / 198 | 68 / 116 / 178 / 211 | 82 / 117 / 164 / 187 | 91 / 118 / 158 / 174 |  |
 | lane cpu_s | 2308 | 2216 | 2295 | 2429 | 2219 |  |
 
+The eight DACs have since lost their thermometer decoders: rx_logic drives each DAC's
+row and column lines from flops (*Threshold DAC*, Lines from the logic). That takes 736
+transistors from the slice (5,192 to 4,456) and 23 % from the lane's transient on the
+same deck (*CPU ledger*, Thermometer decode in rx_logic). The lane at tt on that change
+(`signoff sim signoff/collevel.toml lane --corner tt`, 21 December, commit cb209cd,
+schematic, draw 1) printed the figures below beside the tt column above. The front end's
+offset on draw 1 reads −12.6 mV in this run against −1.2 mV in the lane note's runs of 20
+December, after later changes to the front end and its benches, and the zero codes moved
+with it. The dac bench gave the same DAC transfer within 0.045 mV with and without the
+decoders, so the decode's move is not expected to move the codes.
+
+| Figure | tt, CI run above | tt, lines from the logic |
+|---|---|---|
+| symbols compared / symbol errors | 128 / 0 | 128 / 0 |
+| worst eye at the slicer input (mV) | 89.0 | 82.4 (lo 82.4, mid 95.0, hi 84.7) |
+| eye width (UI) | 0.69 | 0.70 |
+| smallest threshold margin (mV) | 43.2 | 37.8 (phase 0 40.5, phase 1 37.8) |
+| on-die supply noise (mVpp) | 2.1 | 2.4 (vdd_die − vss_die from the release of rst) |
+| energy (pJ/bit) | 0.043 | 0.046 |
+| h(−T)/h(0), h(+T)/h(0) | -0.001, -0.042 | -0.00004, -0.011 |
+| level ratio at the slicer input | 0.974 | 0.927 |
+| model's middle eye against the transistors (%) | 3.3 | 7.2 |
+| transistors' eye centre after the sampling instant (ps) | -1.1 | -0.6 |
+| din valid before / after clk2g at the demux pins (ps) | 103 / 94 | 103 / 94 |
+| zero codes of slicers 0 to 7 | 120 116 125 127 121 115 123 130 | 114 108 122 122 116 109 117 126 |
+| loop codes lo / mid / hi / err, phase 0 | 78 / 116 / 169 / 193 | 69 / 108 / 169 / 192 |
+| lane cpu_s | 2308 | 1983 |
+
 The front end builds its boost from capacitors whose value follows the devices rather
 than the passives' spread: the CTLE's degeneration capacitor is a PMOS in inversion to the
 supply on each side, and half of the input shelf's capacitor is the fringe capacitance of
@@ -138,7 +166,8 @@ Every row that is not met or not built is listed, with its reason, in `signoff/p
 
 rx_logic (`rtl/`, one module a file, described in *rx_logic* (the logic's README)) runs on clk1g, with a
 2:1 stage on clk2g that turns the demux's 24-bit word into data[31:0] and err[15:0] at
-1 GHz. After reset it calibrates every slicer's zero code with cal_short asserted (two
+1 GHz, and it drives the 30 row and column lines of each threshold DAC from flops. After
+reset it calibrates every slicer's zero code with cal_short asserted (two
 successive-approximation passes of 480 words), acquires each phase's outer level and
 each outer slicer's own level, then tracks and checks the PRBS7 pattern. Its
 self-checking bench (`build/model/logic_bench`) closes the loops around the link model
@@ -208,7 +237,8 @@ codes, the slice flattened with mismatch draw 1 and the initial state), and its 
 lines say how to rerun the deck by hand. Other
 targets: `make channel` regenerates `bench/channel.sp` from `tools/chgen.cpp`,
 `make plot-channel` draws the channel's loss, `make model` and `make test-model` build and
-test the link model, `make test-logic` lints, synthesises and runs the logic bench, and
+test the link model, `make test-logic` lints, synthesises and runs the logic bench,
+`make test-dac-lines` checks the benches' DAC lines against rx_logic's at every code, and
 `make crossed` runs the block decks at the crossings of process, supply, temperature and
 passive spread that the five corners leave out (*Crossed corners*).
 

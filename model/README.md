@@ -79,6 +79,8 @@ as dac_supply = tables or scaled. VDD is 0.7 V at tt, 0.665 V at ss_hot and ss_c
 the supply moves.
 
 The codes change at the start of each word, and the DAC output follows through its pole.
+The model reads them from rx_logic's code register, whose value the DAC lines carry on the
+same edge.
 Symbol j of the word (0 to 15) is sampled t = (j + ½)·T after the change, when the threshold
 is
 
