@@ -461,7 +461,6 @@ of the table above grows by about 15 CPU-min over the five corners. It runs thre
 searches on one DAC and slicer (540 transistors, 11.5 ns of transient in all), and
 every one of its runs is simulated, never taken from the cache.
 
-<<<<<<< HEAD
 Without the cache, with the full model in the lane
 --------------------------------------------------
 
@@ -469,7 +468,7 @@ With the cache removed and the lane characterising the full model in its own run
 runs of ``signoff sim signoff/collevel.toml model --corner tt`` and ``signoff sim
 signoff/collevel.toml lane --corner tt`` on 21 December (commit ff0168c, one after the
 other, schematic, with a CI run sharing the machine) printed:
-=======
+
 Thermometer decode in rx_logic
 ------------------------------
 
@@ -484,12 +483,10 @@ were run with ngspice on 21 December (schematic, ``rusage all`` after the transi
 with the slice before the change and once after. Both had the codes of the lane run below,
 draw 1 and their own operating point, and ran one after the other on the shared machine
 (load average 15 to 18 on 8 cores):
->>>>>>> wt-decode
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - Bench
      - cpu_s at tt
      - At tt in the CI run of 20 December started 21:21 (with the cache)
@@ -543,7 +540,7 @@ it already ran the kickback stage. That is about 63 CPU-min more, which takes th
 CPU-min of the run started 22:46 past the 480 that CI must never pass. The kickback stage
 is the largest part. The lane measures the terms once, inside the full model that it now
 runs, so it no longer pays them beside a model run of its own.
-=======
+
    * - Slice
      - Transistors
      - CPU-s
@@ -582,4 +579,3 @@ against 641 before, its deck down from 762 to 670 transistors, and ``collevel_be
 at tt printed kick_cpu_s = 140 on a deck of 448 transistors, against 200 in the runs of
 21 December (*Offset trim*, Threshold source at every corner). Both ran on the loaded
 machine.
->>>>>>> wt-decode
