@@ -469,21 +469,6 @@ runs of ``signoff sim signoff/collevel.toml model --corner tt`` and ``signoff si
 signoff/collevel.toml lane --corner tt`` on 21 December (commit ff0168c, one after the
 other, schematic, with a CI run sharing the machine) printed:
 
-Thermometer decode in rx_logic
-------------------------------
-
-The eight DACs now take their row and column lines from flops in rx_logic, and their two
-thermometer decoders a DAC are gone (Threshold DAC, Lines from the logic). The slice
-falls from 5,192 to 4,456 transistors (736 fewer, 14.2 %) and from 3,563 to 3,195
-capacitors, counted on ``bench/lane_slice.sp`` flattened with ``collevel_flatten``. The
-DACs hold 3,128 of the 4,456.
-
-To price the change apart from the machine's load, the first 2 ns of the tt lane deck
-were run with ngspice on 21 December (schematic, ``rusage all`` after the transient), once
-with the slice before the change and once after. Both had the codes of the lane run below,
-draw 1 and their own operating point, and ran one after the other on the shared machine
-(load average 15 to 18 on 8 cores):
-
 .. list-table::
    :header-rows: 1
 
@@ -540,6 +525,24 @@ it already ran the kickback stage. That is about 63 CPU-min more, which takes th
 CPU-min of the run started 22:46 past the 480 that CI must never pass. The kickback stage
 is the largest part. The lane measures the terms once, inside the full model that it now
 runs, so it no longer pays them beside a model run of its own.
+
+Thermometer decode in rx_logic
+------------------------------
+
+The eight DACs now take their row and column lines from flops in rx_logic, and their two
+thermometer decoders a DAC are gone (Threshold DAC, Lines from the logic). The slice
+falls from 5,192 to 4,456 transistors (736 fewer, 14.2 %) and from 3,563 to 3,195
+capacitors, counted on ``bench/lane_slice.sp`` flattened with ``collevel_flatten``. The
+DACs hold 3,128 of the 4,456.
+
+To price the change apart from the machine's load, the first 2 ns of the tt lane deck
+were run with ngspice on 21 December (schematic, ``rusage all`` after the transient), once
+with the slice before the change and once after. Both had the codes of the lane run below,
+draw 1 and their own operating point, and ran one after the other on the shared machine
+(load average 15 to 18 on 8 cores):
+
+.. list-table::
+   :header-rows: 1
 
    * - Slice
      - Transistors
