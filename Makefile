@@ -56,7 +56,7 @@ test-dac: $(BUILD)/tests/test_dac
 	$(BUILD)/tests/test_dac tests/cases
 
 $(BUILD)/tests/test_dac_lines: $(BUILD)/obj/tests/test_dac_lines.o $(BUILD)/obj/tools/bench/dac.o \
-		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o $(BUILD)/obj/tools/bench/ngspice_cache.o \
+		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o \
 		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -69,8 +69,7 @@ test-dac-lines: $(BUILD)/tests/test_dac_lines
 	@rm -rf $(DAC_LINES_RUN) && mkdir -p $(DAC_LINES_RUN)/broken/tb
 	$(BUILD)/tests/test_dac_lines tests/cases rtl $(DAC_LINES_RUN)/rtl
 	@cp rtl/*.sv $(DAC_LINES_RUN)/broken && cp rtl/tb/* $(DAC_LINES_RUN)/broken/tb
-	@sed -i "s/code\[7:5\] >= 3'(k)/code[7:5] > 3'(k)/" $(DAC_LINES_RUN)/broken/dac_decode.sv
-	@grep -q "code\[7:5\] > 3'(k)" $(DAC_LINES_RUN)/broken/dac_decode.sv
+	@patch -s -p2 -d $(DAC_LINES_RUN)/broken < tests/cases/dac_lines/rows_one_code_late.patch
 	@! $(BUILD)/tests/test_dac_lines tests/cases $(DAC_LINES_RUN)/broken $(DAC_LINES_RUN)/broken_run \
 		> $(DAC_LINES_RUN)/broken.txt
 	@! env PATH=/nonexistent $(BUILD)/tests/test_dac_lines tests/cases rtl $(DAC_LINES_RUN)/no_icarus \
