@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
 .PHONY: all lane test test-units test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench \
-	test-ngspice-cache clean
+	test-ngspice-cache test-lane-deck clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -93,6 +93,14 @@ test-ngspice-cache: $(BUILD)/tests/test_ngspice_cache
 	@mkdir -p $(BUILD)/test_ngspice_cache_run
 	$(BUILD)/tests/test_ngspice_cache $(BUILD)/test_ngspice_cache_run
 
+$(BUILD)/tests/test_lane_deck: $(BUILD)/obj/tests/test_lane_deck.o $(BUILD)/obj/tools/bench/spice.o \
+		$(BUILD)/obj/tools/bench/ngspice_cache.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-lane-deck: $(BUILD)/tests/test_lane_deck
+	$(BUILD)/tests/test_lane_deck tests/cases $(BUILD)/test_lane_deck_run
+
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
 	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
@@ -105,7 +113,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-trim test-kick test-dac-bank test-mismatch test-model-bench test-ngspice-cache test-lane-deck test-prbs \
 		test-channel test-model test-logic
 
 test: test-units

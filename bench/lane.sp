@@ -21,14 +21,24 @@
 .include "ic.sp"
 
 .options klu
-.tran 1p {stop} 0 2p uic
+.csparam tran_stop={stop}
+.tran 1p {stop} 0 3p uic
 
 .control
 run
-linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(cknsrc) v(vdd_die) v(vss_die) i(vsup)
-set wr_singlescale
-set wr_vecnames
-wrdata lane.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(cknsrc) v(vdd_die) v(vss_die) i(vsup)
-echo analysis_done
+
+* A transient that stops early can still exit 0, and linearize would pad its waveforms
+* with zeros up to the stop time, so nothing is written and no end marker is printed
+* unless the last time point reached the stop time.
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+else
+  linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(cknsrc) v(vdd_die) v(vss_die) i(vsup)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata lane.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(clk2g) v(clk1g) v(xrx.vop) v(xrx.von) v(xrx.ck0) v(xrx.ck1) v(ckpsrc) v(cknsrc) v(vdd_die) v(vss_die) i(vsup)
+  echo analysis_done
+end
 .endc
 .end
