@@ -20,6 +20,9 @@
 * place an .ic between a voltage source and an inductor and then skips the transient.
 .include "ic.sp"
 
+* A 3 ps maximum step kept every data bit, the three eyes within 0.8 mV and the threshold
+* margin within 0.9 mV of a 2 ps run at tt, with 22 % fewer time points (CPU ledger, Lane
+* transient at a 3 ps step). Error-slicer decisions within a few mV of their level do move.
 .options klu
 .csparam tran_stop={stop}
 .tran 1p {stop} 0 3p uic

@@ -456,3 +456,97 @@ schematic) the stage printed kick_cpu_s of 164 to 200 CPU-s a corner, so the tri
 of the table above grows by about 15 CPU-min over the five corners. It runs three
 searches on one DAC and slicer (540 transistors, 11.5 ns of transient in all), and
 every one of its runs is simulated, never taken from the cache.
+
+Lane transient at a 3 ps step
+-----------------------------
+
+The lane deck runs its transient with a 3 ps maximum step, where it had 2 ps. We compared
+the two at tt with ``signoff sim signoff/collevel.toml lane --corner tt`` on 21 December
+(schematic, mismatch draw 1), one run at a time, each in its own copy of the tree with
+its own empty build folder and cache. The 2 ps run used a copy of commit 9ba303c with only the
+``.tran`` line set back to 2 ps (11:58 to 12:41 UTC), and the 3 ps run commit 9ba303c
+itself (12:41 to 13:19 UTC). The codes, timing, initial state, transmitter and flattened
+slice that the two transients read were the same byte for byte, so the step is the only
+difference. The data bits are the 16 data bits of each of the 19 words after rst, read at
+clk2g, and the transient's CPU was read from the ngspice process every second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps run
+     - 3 ps run
+     - Difference
+   * - symbols compared / symbol errors
+     - 128 / 0
+     - 128 / 0
+     -
+   * - data bits read
+     - 304
+     - 304
+     - none differ
+   * - eye_lo_mv / eye_mid_mv / eye_hi_mv
+     - 82.44 / 95.04 / 84.67
+     - 82.17 / 94.59 / 83.92
+     - −0.27 / −0.45 / −0.75
+   * - eye_ui
+     - 0.704
+     - 0.704
+     - 0
+   * - threshold_margin_mv
+     - 37.76
+     - 36.91
+     - −0.85
+   * - supply_mvpp
+     - 2.425
+     - 2.432
+     - +0.008
+   * - energy_pj
+     - 0.04555
+     - 0.04561
+     - +0.14 %
+   * - slicer input at the 128 compared sampling instants
+     -
+     -
+     - at most 0.85 mV
+   * - time points of the transient (a ns)
+     - 6,865 (654)
+     - 5,323 (507)
+     - −22 %
+   * - CPU-s of the transient
+     - 1,599
+     - 1,463
+     - −8.6 %
+   * - cpu_s of the bench
+     - 2,195
+     - 2,106
+     - −89
+
+The machine was loaded in both runs (load average 11 to 17 on 8 cores), so the CPU figures
+are high and noisy. The first 4 ns of the same deck, run by hand in each run's folder with
+ngspice (schematic, 21 December, at a load near 17), took 755 CPU-s at 2 ps and 566 CPU-s
+at 3 ps, 25 % less for 22 % fewer time points. With the 20 % that the trial on a quiet
+machine showed, we expect the step to save 4 to 6 CPU-min a lane run, or 20 to 30 CPU-min
+over the five corners.
+
+The error slicers are where the step shows. Of their 152 bits in the same 19 words, 14
+differ, all on +3 symbols and all from 0 at 2 ps to 1 at 3 ps, so the +3 symbols carried
+err = 1 on 6 of 39 at 2 ps and on 20 of 39 at 3 ps. The hand runs above saved the DAC
+outputs and latch outputs. Phase 0's error slicer decided 0 at 2 ps and 1 at 3 ps on the
+three +3 symbols at 150.2, 152.6 and 156.2 mV, while its input moved by at most 0.4 mV and
+its DAC output by 0.05 mV. Its effective threshold therefore moved by more than 6 mV inside
+the slicer, whose aperture (1.0 ps) is far shorter than either step. The data slicers
+keep about 37 mV of margin, so their bits do not change, and threshold_margin_mv comes from
+the referral tables and the slicer input, so it cannot see such a shift. A lane figure that
+counts error-slicer decisions, or any decision within a few mV of its threshold, would need
+its own check at 2 ps or less.
+
+The lane deck now writes its waveforms and prints its end marker only when the
+transient's last time point reached the stop time. A transient that stops early exits with
+code 0, and ``linearize`` fills the rest of its waveforms with zeros up to the stop time.
+A small deck stopped at 3 ns of 10 printed the old unconditional marker and wrote zeros
+from 3 ns on. ``make test-lane-deck`` runs the deck's control block on a stand-in circuit
+to its stop time and cut short at 0.7 ns, and the cut run must fail.
+
+No step above 3 ps was tried. A 5 ps step once stopped the lane after 30 time points, and
+the error slicer already moves at 3 ps.
