@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
 .PHONY: all lane test test-units test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench \
-	test-spice test-model-terms clean
+	test-spice test-model-terms test-lane-deck clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
 
@@ -123,6 +123,13 @@ test-spice: $(BUILD)/tests/test_spice
 	@mkdir -p $(BUILD)/test_spice_run
 	$(BUILD)/tests/test_spice $(BUILD)/test_spice_run
 
+$(BUILD)/tests/test_lane_deck: $(BUILD)/obj/tests/test_lane_deck.o $(BUILD)/obj/tools/bench/spice.o
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-lane-deck: $(BUILD)/tests/test_lane_deck
+	$(BUILD)/tests/test_lane_deck tests/cases $(BUILD)/test_lane_deck_run
+
 test-mismatch: $(BUILD)/tests/test_mismatch
 	@mkdir -p $(BUILD)/test_mismatch_run
 	$(BUILD)/tests/test_mismatch tests/cases $(BUILD)/test_mismatch_run
@@ -135,7 +142,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-model-terms test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-model-terms test-lane-deck test-prbs \
 		test-channel test-model test-logic
 
 test: test-units
