@@ -321,8 +321,51 @@ own terms, the logic's failure paths and the CPU ledger) are open and stand in
        density: −0.08 to +0.08 mV at the zero code and +1.65 to +3.64 mV at hi's code over
        the corners. It enters the residual and each slicer's operating error.
      - The trim bench prints kick_shift_cal_mv, kick_shift_hi_mv and the rest
-       (``collevel_bench kick`` at five corners, 21 December, schematic). The model's
-       thresholds do not include the shift yet (``signoff/pending``).
+       (``collevel_bench kick`` at five corners, 21 December, schematic). The model
+       takes the five shifts as required terms (row 32).
+   * - 25
+     - The lane trained on, and was compared with, a model with only the pulse, the DAC
+       tables and the offsets, while settle, ripple and margin came from the full model.
+     - the agreement row judged another model
+     - The lane runs the model bench's characterisation and model in its own folder
+       (``run_full_model``) and takes its codes, τ and middle eye from that run.
+     - ``signoff sim signoff/collevel.toml lane --corner tt`` (21 December, schematic,
+       model on draw 1 with every term): model_agreement 2.9 %, every row met.
+   * - 26
+     - The pulse came from isolated ±3 symbols, so h(0) carried the outer level's
+       compression, and the model compressed it again through the CTLE's curve.
+     - L and the margin off by about 8 mV unseen
+     - The pulse comes from isolated ±1 symbols and the curve alone compresses the outer
+       level (the model's README, Slicer input).
+     - ``make test-model``: a single cursor and a known curve give the outer level
+       compressed once. The tt lane's level means against the model's (*Model bench*,
+       Small-signal pulse and the margin at the thresholds).
+   * - 27
+     - The lane, model and trim benches shared the draw-1 characterisation through a run
+       cache.
+     - breaks the rule that benches share no results
+     - The cache and its code are gone; every bench simulates its own runs in its own
+       folder.
+     - ``make test-spice``; the cpu_s of each bench in the *CPU ledger*.
+   * - 32
+     - The isolation's feedthrough (0.02), each phase's clock delay (0) and the
+       kickback shift of the thresholds (none) were fixed by hand, and the slicer's
+       sensitivity was the margin's assumed 1 mV.
+     - ripple and calibration figures rested on guesses
+     - The feedthrough from AC runs with cal_short asserted and released, each phase's
+       offset from a clock deck with rx_top's loads, the shifts from the kickback stage,
+       all required by the model. The sensitivity band is a parameter of its own.
+     - ``make test-model`` and ``make test-model-terms``; the model bench at tt
+       (*Model bench*, Terms from block decks). The sensitivity band from a deck at each
+       corner is open (``signoff/pending``).
+   * - 33, 34, 35
+     - CI took 70 to 87 minutes and 415 to 453 CPU-min with the cache, and the budget did
+       not close without it and with lane_x2.
+     - blocks lane_x2 and the flow
+     - The DAC's thermometer decode in rx_logic (736 fewer transistors in the slice), the
+       lane at a 3 ps step with a comparison at tt, and cheaper trim and dac benches.
+     - The *CPU ledger*; the budget of 330 CPU-min and 65 minutes is open
+       (``signoff/pending``).
    * - 36
      - With the centre tap at vdd/2 and resistive tails, a 6 dB stage had about 50 mV of
        headroom at ss_cold and gm·Rd under 1.2.
