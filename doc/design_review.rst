@@ -282,10 +282,9 @@ Review of the trained lane
 
 The trained lane's cells, benches, logic and model were read in three independent passes,
 and the revised plan was read once more by hand calculation. The front-end and threshold
-findings are below. The lane now trains on the full model and the run cache is gone
-(*Lane on a mismatch draw*, *CPU ledger*). The others of that review (the full model's
-own terms, the logic's failure paths and the CPU ledger) are open and stand in
-``signoff/pending``.
+findings are below, with those on the model, the run cache and CPU. The logic's failure
+paths (findings 29 to 31), the slicer's sensitivity band from a deck and the CPU budget
+are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
