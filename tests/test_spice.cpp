@@ -1,6 +1,7 @@
 // Tests of run_ngspice on resistor dividers
 #include <filesystem>
 #include <string>
+#include <sys/resource.h>
 
 #include "bench/spice.hpp"
 #include "check.hpp"
@@ -23,6 +24,12 @@ static std::string folder(const std::string& root, const std::string& name, cons
     write_text(path + "/part.sp", "R2 mid 0 " + lower + "\n");
     write_text(path + "/divider.sp", divider_deck("part.sp"));
     return path;
+}
+
+static double children_cpu() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
 }
 
 static double mid_volts(const std::string& dir) { return read_wrdata(dir + "/out.txt", 1).column("v(mid)")[0]; }
@@ -63,6 +70,22 @@ int main(int argc, char** argv) {
           throws([&] { run_ngspice(failing, "divider.sp", "divider.log"); }, "instance line, ignored"));
     check("a missing deck throws", throws([&] { run_ngspice(failing, "nothere.sp", "nothere.log"); }));
     check("a missing folder throws", throws([&] { run_ngspice(root + "/nothere", "divider.sp", "divider.log"); }));
+
+    // CPU of each run: a transient of 300,000 points, against the children's
+    // total around it, and every run so far listed, the failed ones too
+    std::string busy = folder(root, "busy", "3k");
+    write_text(busy + "/busy.sp", "* busy\nV1 top 0 SIN(0 1 1meg)\nR1 top mid 1k\nC1 mid 0 1n\n"
+                                  ".control\ntran 1n 0.3m 0 1n\necho analysis_done\n.endc\n.end\n");
+    auto before = simulation_costs();
+    double started = children_cpu();
+    run_ngspice(busy, "busy.sp", "busy.log");
+    double spent = children_cpu() - started;
+    auto after = simulation_costs();
+    check("one cost a run", after.size() == before.size() + 1 && after.back().dir == busy && after.back().deck == "busy.sp");
+    check("a run's CPU is the child's own", spent > 0.2 && near(after.back().cpu, spent, 0.05 * spent));
+    size_t failing_runs = 0;
+    for (const auto& cost : after) failing_runs += cost.dir == failing;
+    check("failed runs are costed", failing_runs == 4);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

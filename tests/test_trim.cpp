@@ -173,6 +173,34 @@ int main(int argc, char** argv) {
     check("figures: short list fails", throws([&] { trim_figures({draw({0}, {0, 0}, {0, 0}, {0.3, 0.3})}, 0.18); }));
     check("figures: no level fails", throws([&] { trim_figures({small}, 0); }));
 
+    // CPU by step: every folder of the bench, unequal seconds so a swapped step shows
+    std::string root = "/run/tt";
+    std::vector<SimulationCost> costs = {
+        {root + "/trim_nominal", "referral.sp", 1},      {root + "/trim_nominal/bank_dac0", "bank.sp", 2},
+        {root + "/pulse", "pulse.sp", 4},                {root + "/front_end", "front_end.sp", 8},
+        {root + "/trim_terms/clock", "clock.sp", 16},    {root + "/trim_kick/hi_dac", "kick.sp", 32},
+        {root + "/trim_draw1", "frontend.sp", 64},       {root + "/trim_draw1", "reference.sp", 128},
+        {root + "/trim_draw1/bank_dac3", "holds.sp", 256}, {root + "/trim_draw1", "referral.sp", 512},
+        {root + "/trim_draw1", "trips.sp", 1024},        {root + "/trim_draw2/bank_dac0", "bank.sp", 2048},
+        {root + "/trim_draw2", "trips.sp", 4096}};
+    auto steps = cpu_by_step(costs, root);
+    check("cpu: nominal slice", near(steps["nominal"], 3, 1e-12));
+    check("cpu: pulse and curve apart", near(steps["pulse"], 4, 1e-12) && near(steps["curve"], 8, 1e-12));
+    check("cpu: terms and kick", near(steps["terms"], 16, 1e-12) && near(steps["kick"], 32, 1e-12));
+    check("cpu: a draw's front end", near(steps["front_end"], 64, 1e-12) && near(steps["front_end_draw1"], 64, 1e-12));
+    check("cpu: bank over the draws", near(steps["bank"], 128 + 256 + 2048, 1e-12));
+    check("cpu: bank of each draw", near(steps["bank_draw1"], 384, 1e-12) && near(steps["bank_draw2"], 2048, 1e-12));
+    check("cpu: referral", near(steps["referral"], 512, 1e-12) && near(steps["referral_draw1"], 512, 1e-12));
+    check("cpu: trips of each draw", near(steps["trips_draw1"], 1024, 1e-12) && near(steps["trips_draw2"], 4096, 1e-12));
+    check("cpu: a step with no run reads zero", near(cpu_by_step({}, root)["trips"], 0, 0));
+    check("cpu: a run outside the corner fails",
+          throws([&] { cpu_by_step({{"/run/ttx/pulse", "pulse.sp", 1}}, root); }, "outside the corner"));
+    check("cpu: an unknown folder fails", throws([&] { cpu_by_step({{root + "/dac_pole", "pole.sp", 1}}, root); }, "every trim step"));
+    check("cpu: an unknown deck of a draw fails",
+          throws([&] { cpu_by_step({{root + "/trim_draw1", "lane.sp", 1}}, root); }, "every trim step"));
+    check("cpu: a draw without a number fails",
+          throws([&] { cpu_by_step({{root + "/trim_drawx", "trips.sp", 1}}, root); }, "every trim step"));
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

@@ -1,10 +1,14 @@
 #include "spice.hpp"
 
+#include <cerrno>
 #include <cstdlib>
 #include <fstream>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
+#include <sys/resource.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace collevel {
 
@@ -107,9 +111,44 @@ static void write_spiceinit(const std::string& dir) {
     write_text(dir + "/.spiceinit", "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
 }
 
+namespace {
+
+std::mutex costs_lock;
+std::vector<SimulationCost> costs;
+
+// A shell command in a child of its own, so that its CPU time can be read apart from the
+// other thread's runs. Returns the wait status, or -1 when the child could not start.
+int run_shell(const std::string& command, double& cpu) {
+    const char* text = command.c_str();
+    pid_t child = fork();
+    if (child < 0) return -1;
+    if (child == 0) {
+        execl("/bin/sh", "sh", "-c", text, static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    rusage usage{};
+    while (wait4(child, &status, 0, &usage) < 0)
+        if (errno != EINTR) return -1;
+    cpu = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+    return status;
+}
+
+}  // namespace
+
+std::vector<SimulationCost> simulation_costs() {
+    std::lock_guard<std::mutex> hold(costs_lock);
+    return costs;
+}
+
 static void simulate(const std::string& dir, const std::string& deck, const std::string& log) {
     std::string command = "cd '" + dir + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
-    int status = std::system(command.c_str());
+    double cpu = 0;
+    int status = run_shell(command, cpu);
+    {
+        std::lock_guard<std::mutex> hold(costs_lock);
+        costs.push_back({dir, deck, cpu});
+    }
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice failed on " + dir + "/" + deck + ", see " + log);
 

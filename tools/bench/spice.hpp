@@ -30,6 +30,15 @@ std::map<std::string, std::string> read_text_fields(const std::string& text);
 // Throws when ngspice fails, aborts or never reaches the end of its analysis.
 void run_ngspice(const std::string& dir, const std::string& deck, const std::string& log);
 
+// CPU seconds (user and system) of one ngspice run, failed runs included
+struct SimulationCost {
+    std::string dir, deck;
+    double cpu = 0;
+};
+
+// Every ngspice run of this process so far, in the order they ended
+std::vector<SimulationCost> simulation_costs();
+
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
 

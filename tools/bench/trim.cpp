@@ -227,6 +227,38 @@ TrimFigures trim_figures(const std::vector<DrawErrors>& draws, double level) {
     return figures;
 }
 
+std::map<std::string, double> cpu_by_step(const std::vector<SimulationCost>& costs, const std::string& corner_dir) {
+    static const std::map<std::string, std::string> once = {
+        {"trim_nominal", "nominal"}, {"pulse", "pulse"}, {"front_end", "curve"},
+        {"trim_terms", "terms"},     {"trim_kick", "kick"}};
+    std::map<std::string, double> steps;
+    for (const auto& [folder, step] : once) steps[step] = 0;
+    for (const char* step : {"front_end", "bank", "referral", "trips"}) steps[step] = 0;
+
+    for (const auto& cost : costs) {
+        std::string where = cost.dir + "/" + cost.deck;
+        if (cost.dir.compare(0, corner_dir.size() + 1, corner_dir + "/") != 0)
+            throw std::runtime_error("an ngspice run outside the corner's folder: " + where);
+        std::string path = cost.dir.substr(corner_dir.size() + 1);
+        std::string top = path.substr(0, path.find('/'));
+        std::string rest = top.size() < path.size() ? path.substr(top.size() + 1) : "";
+        std::string step;
+        if (once.count(top)) {
+            step = once.at(top);
+        } else if (top.compare(0, 9, "trim_draw") == 0 && top.size() > 9 &&
+                   top.find_first_not_of("0123456789", 9) == std::string::npos) {
+            if (rest.empty() && cost.deck == "frontend.sp") step = "front_end";
+            else if ((rest.empty() && cost.deck == "reference.sp") || rest.compare(0, 8, "bank_dac") == 0) step = "bank";
+            else if (rest.empty() && cost.deck == "referral.sp") step = "referral";
+            else if (rest.empty() && cost.deck == "trips.sp") step = "trips";
+            if (!step.empty()) steps[step + "_draw" + top.substr(9)] += cost.cpu;
+        }
+        if (step.empty()) throw std::runtime_error("an ngspice run outside every trim step: " + where);
+        steps[step] += cost.cpu;
+    }
+    return steps;
+}
+
 namespace {
 
 constexpr int draws = 4;
@@ -425,7 +457,20 @@ int trim_bench() {
     print_figure("pretrim_mv", std::fabs(figures.pretrim) * 1e3);
     print_figure("operating_mv", std::fabs(figures.operating) * 1e3);
     print_figure("residual_mv", std::fabs(figures.residual) * 1e3);
-    print_figure("cpu_s", cpu_seconds());
+
+    // CPU by step, and what is left for the bench itself and the model runs
+    double cpu = cpu_seconds(), simulated = 0;
+    for (const auto& [step, seconds] : cpu_by_step(simulation_costs(), corner.dir)) {
+        size_t draw = step.find("_draw");
+        if (draw == std::string::npos) {
+            print_figure("cpu_" + step + "_s", seconds);
+            simulated += seconds;
+        } else {
+            print_figure("cpu_" + step.substr(0, draw) + "_s" + step.substr(draw), seconds);
+        }
+    }
+    print_figure("cpu_bench_s", cpu - simulated);
+    print_figure("cpu_s", cpu);
     return 0;
 }
 

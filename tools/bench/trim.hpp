@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "characterise.hpp"
+#include "spice.hpp"
 
 namespace collevel {
 
@@ -72,6 +73,12 @@ struct TrimFigures {
 
 // Throws on no draws, unequal slicer counts or a value that is not a number.
 TrimFigures trim_figures(const std::vector<DrawErrors>& draws, double level);
+
+// CPU seconds of the bench's ngspice runs by step, from each run's folder under the
+// corner's folder: nominal, pulse, curve, terms and kick once, and front_end, bank,
+// referral and trips summed over the draws and for each draw (bank_draw1 and so on).
+// Throws on a run outside the corner's folder or outside every step.
+std::map<std::string, double> cpu_by_step(const std::vector<SimulationCost>& costs, const std::string& corner_dir);
 
 int trim_bench();
 
