@@ -77,7 +77,9 @@ $(BUILD)/tests/test_trim: $(BUILD)/obj/tests/test_trim.o $(filter-out $(BUILD)/o
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 test-trim: $(BUILD)/tests/test_trim
-	$(BUILD)/tests/test_trim tests/cases
+	@rm -rf $(BUILD)/test_trim_run
+	@mkdir -p $(BUILD)/test_trim_run
+	$(BUILD)/tests/test_trim tests/cases $(BUILD)/test_trim_run
 
 $(BUILD)/tests/test_kick: $(BUILD)/obj/tests/test_kick.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
 	@mkdir -p $(dir $@)

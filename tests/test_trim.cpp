@@ -1,6 +1,7 @@
 // Known-answer tests of the trim bench's measurements
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <functional>
 #include <stdexcept>
 #include <sstream>
@@ -23,6 +24,40 @@ static TripSet two_slicers(const std::string& name, double low, double high) {
     return set;
 }
 
+// The bisection that a search without a guess makes on an ideal slicer that trips at `trip`,
+// on the window as the deck prints it
+static double full_bisection(double low, double high, int steps, double trip) {
+    double lo = std::stod(number(low)), hi = std::stod(number(high));
+    for (int step = 0; step < steps; ++step) {
+        double mid = (lo + hi) / 2;
+        (mid > trip ? hi : lo) = mid;
+    }
+    return (lo + hi) / 2;
+}
+
+// An ideal slicer 3 on behavioural sources: it decides 1 when the input difference exceeds
+// 0.8 (vthp - vthn) + offset, and the search runs on it in ngspice
+static std::string ideal_slicer_log(const std::string& folder, const std::vector<TripSet>& sets, double offset) {
+    std::filesystem::create_directories(folder);
+    std::string deck = "* ideal slicer for the trip search\n";
+    deck += "Vip3 vip3 0 0.5\nVin3 vin3 0 0.5\nVthp3 vthp3 0 0.5\nVthn3 vthn3 0 0.5\n";
+    deck += "Bout outp3 0 V = (v(vip3) - v(vin3)) > (0.8 * (v(vthp3) - v(vthn3)) + " + number(offset) + ") ? 0.7 : 0\n";
+    deck += "Vout outn3 0 0.35\n.control\n" + slicer_search_control(sets, 3, 0.5, 7) + "echo analysis_done\n.endc\n.end\n";
+    write_text(folder + "/search.sp", deck);
+    run_ngspice(folder, "search.sp", "search.log");
+    return read_text(folder + "/search.log");
+}
+
+static TripSet one_set(const std::string& name, double vthp, double vthn, double low, double high) {
+    TripSet set;
+    set.name = name;
+    set.vthp.assign(4, vthp);
+    set.vthn.assign(4, vthn);
+    set.low.assign(4, low);
+    set.high.assign(4, high);
+    return set;
+}
+
 static DrawErrors draw(std::vector<double> pretrim, std::vector<double> residual, std::vector<double> operating,
                        std::vector<double> reach) {
     DrawErrors errors;
@@ -35,6 +70,7 @@ static DrawErrors draw(std::vector<double> pretrim, std::vector<double> residual
 
 int main(int argc, char** argv) {
     std::string cases = (argc > 1 ? argv[1] : std::string("tests/cases")) + "/trim/";
+    std::string runs = std::filesystem::absolute(argc > 2 ? argv[2] : "build/test_trim_run").string();
 
     // control lines: each slicer's own pins and a bounded loop
     auto control = bisection_control({two_slicers("zero", -0.05, 0.05)}, 0.51, 8);
@@ -69,6 +105,68 @@ int main(int argc, char** argv) {
     coarse.back().steps = 2;
     check("trips: the end is judged by the set's own steps",
           throws([&] { read_trips(read_text(cases + "trips_near_edge.log"), coarse, 8); }, "end of its window"));
+
+    // Guessed searches on an ideal slicer whose trips are 0.8 (vthp - vthn) + 4.321 mV: 4.321 mV
+    // at zero, 84.321 mV at vthp - vthn = 100 mV. Each must give the trip of the search
+    // without a guess, with fewer transients when the guess holds.
+    double offset = 4.321e-3;
+    TripSet plain = one_set("plain", 0.5, 0.5, -0.011, 0.019);
+    TripSet near_guess = plain, far_low = plain, far_high = plain;
+    near_guess.name = "near";
+    near_guess.guess.assign(4, 4.0e-3);
+    near_guess.spread = 1.5e-3;
+    far_low.name = "far_low";  // trip 3.3 mV above the band
+    far_low.guess.assign(4, -0.5e-3);
+    far_low.spread = 1.5e-3;
+    far_high.name = "far_high";  // trip 5.7 mV below the band
+    far_high.guess.assign(4, 10e-3);
+    far_high.spread = 1.5e-3;
+    TripSet outer = one_set("outer", 0.55, 0.45, 0.05, 0.12);
+    outer.steps = 8;
+    outer.guess.assign(4, 80e-3);  // 80 mV above the trip of plain: 84.321 - 4.321
+    outer.spread = 2e-3;
+    outer.guess_after = "plain";
+    std::vector<TripSet> searches = {plain, near_guess, far_low, far_high, outer};
+    std::string log = ideal_slicer_log(runs + "/search", searches, offset);
+    // Only slicer 3 ran, so its trip lines are read here rather than by read_trips. The echo
+    // keeps six digits, far below a step of 0.23 mV.
+    auto trip_of = [&](const std::string& set) {
+        std::string line = "trip " + set + " 3 ";
+        size_t at = log.find(line);
+        return at == std::string::npos ? NAN : std::stod(log.substr(at + line.size()));
+    };
+    double expected = full_bisection(-0.011, 0.019, 7, offset);
+    check("search: no guess gives the bisection's trip", near(trip_of("plain"), expected, 1e-8));
+    check("search: the bisection's trip lies within a final step", near(expected, offset, 0.03 / 128));
+    check("search: a right guess gives the same trip", near(trip_of("near"), expected, 1e-8));
+    check("search: a guess too low gives the same trip", near(trip_of("far_low"), expected, 1e-8));
+    check("search: a guess too high gives the same trip", near(trip_of("far_high"), expected, 1e-8));
+    check("search: a guess after an earlier set's trip",
+          near(trip_of("outer"), full_bisection(0.05, 0.12, 8, 0.8 * 0.1 + offset), 1e-8));
+    auto probes_of = [&](const std::string& set) {
+        std::string line = "probes " + set + " 3 ";
+        size_t at = log.find(line);
+        return at == std::string::npos ? -1 : std::stoi(log.substr(at + line.size()));
+    };
+    check("search: no guess simulates every step", probes_of("plain") == 7);
+    // band 2.5 to 5.5 mV: the first midpoint 4 mV is probed, 11.5, 7.75 and 5.875 are taken
+    // without a transient, and the last three steps are probed, so no bound needs a check
+    check("search: a right guess saves transients", probes_of("near") == 4);
+    check("search: a missed guess is named", log.find("guess_missed far_low 3") != std::string::npos &&
+                                                   log.find("guess_missed far_high 3") != std::string::npos &&
+                                                   log.find("guess_missed near 3") == std::string::npos);
+    check("search: a missed guess costs its check and a whole search", probes_of("far_low") > 7 && probes_of("far_high") > 7);
+    check("search: the outer set's guess holds", probes_of("outer") > 0 && probes_of("outer") < 8 &&
+                                                    log.find("guess_missed outer") == std::string::npos);
+    check("search: probes add up", probe_count(log) == probes_of("plain") + probes_of("near") + probes_of("far_low") +
+                                                           probes_of("far_high") + probes_of("outer"));
+    check("search: a garbled probes line fails", throws([] { probe_count("probes near 3 x\n"); }));
+    check("search: slicer beyond the sets fails", throws([&] { slicer_search_control({plain}, 4, 0.5, 7); }, "no slicer"));
+    auto unbanded = near_guess;
+    unbanded.spread = 0;
+    check("search: a guess without a band fails", throws([&] { slicer_search_control({unbanded}, 3, 0.5, 7); }));
+    check("search: a guess after a later set fails",
+          throws([&] { slicer_search_control({outer, plain}, 3, 0.5, 7); }, "not an earlier set"));
 
     // front-end offsets, cal_short asserted and released
     FrontEnd front = read_front_end(read_text(cases + "frontend.log"));
@@ -176,13 +274,13 @@ int main(int argc, char** argv) {
     // CPU by step: every folder of the bench, unequal seconds so a swapped step shows
     std::string root = "/run/tt";
     std::vector<SimulationCost> costs = {
-        {root + "/trim_nominal", "referral.sp", 1},      {root + "/trim_nominal/bank_dac0", "bank.sp", 2},
+        {root + "/trim_nominal", "referral0.sp", 1},      {root + "/trim_nominal/bank_dac0", "bank.sp", 2},
         {root + "/pulse", "pulse.sp", 4},                {root + "/front_end", "front_end.sp", 8},
         {root + "/trim_terms/clock", "clock.sp", 16},    {root + "/trim_kick/hi_dac", "kick.sp", 32},
         {root + "/trim_draw1", "frontend.sp", 64},       {root + "/trim_draw1", "reference.sp", 128},
-        {root + "/trim_draw1/bank_dac3", "holds.sp", 256}, {root + "/trim_draw1", "referral.sp", 512},
-        {root + "/trim_draw1", "trips.sp", 1024},        {root + "/trim_draw2/bank_dac0", "bank.sp", 2048},
-        {root + "/trim_draw2", "trips.sp", 4096}};
+        {root + "/trim_draw1/bank_dac3", "holds.sp", 256}, {root + "/trim_draw1", "referral5.sp", 512},
+        {root + "/trim_draw1", "trips0.sp", 1000},        {root + "/trim_draw2/bank_dac0", "bank.sp", 2048},
+        {root + "/trim_draw2", "trips7.sp", 4096}, {root + "/trim_draw1", "trips7.sp", 24}};
     auto steps = cpu_by_step(costs, root);
     check("cpu: nominal slice", near(steps["nominal"], 3, 1e-12));
     check("cpu: pulse and curve apart", near(steps["pulse"], 4, 1e-12) && near(steps["curve"], 8, 1e-12));
@@ -199,7 +297,11 @@ int main(int argc, char** argv) {
     check("cpu: an unknown deck of a draw fails",
           throws([&] { cpu_by_step({{root + "/trim_draw1", "lane.sp", 1}}, root); }, "every trim step"));
     check("cpu: a draw without a number fails",
-          throws([&] { cpu_by_step({{root + "/trim_drawx", "trips.sp", 1}}, root); }, "every trim step"));
+          throws([&] { cpu_by_step({{root + "/trim_drawx", "trips0.sp", 1}}, root); }, "every trim step"));
+    check("cpu: a slicer deck without a number fails",
+          throws([&] { cpu_by_step({{root + "/trim_draw1", "trips.sp", 1}}, root); }, "every trim step"));
+    check("cpu: a slicer deck with letters fails",
+          throws([&] { cpu_by_step({{root + "/trim_draw1", "tripsx1.sp", 1}}, root); }, "every trim step"));
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -16,6 +16,11 @@ namespace {
 const std::vector<double> referral_points = {-0.3, -0.15, 0, 0.15, 0.3};
 const std::vector<int> referral_steps = {8, 8, 10, 8, 8};
 
+// How far a draw's outer point may lie from its middle point plus the nominal slicer's
+// rise. On draws 1 to 4 at tt the outer points lay up to 23 mV from it, and a band of
+// 20 mV either side cost the fewest transients, including the searches run again.
+constexpr double referral_spread = 0.02;
+
 }  // namespace
 
 std::string draw_name(int seed) { return seed == 0 ? "nominal" : "draw" + std::to_string(seed); }
@@ -53,41 +58,75 @@ FrontEnd measure_front_end(const Corner& corner, const SubcircuitLibrary& librar
     return read_front_end(read_text(dir + "/frontend.log"));
 }
 
+namespace {
+
+// Slicer i with its latch, its own input and threshold sources, and the bench clock
+std::string slicer_lines(int i, double input_cm) {
+    std::string s = std::to_string(i);
+    std::string lines = "Vip" + s + " vipsrc" + s + " 0 " + number(input_cm) + "\nRip" + s + " vipsrc" + s + " vip" + s + " 400\n";
+    lines += "Vin" + s + " vinsrc" + s + " 0 " + number(input_cm) + "\nRin" + s + " vinsrc" + s + " vin" + s + " 400\n";
+    lines += "Vthp" + s + " vthp" + s + " 0 0.5\nVthn" + s + " vthn" + s + " 0 0.5\n";
+    lines += "Rclk" + s + " clksrc clk" + s + " 50\n";
+    lines += "Xsl" + s + " vip" + s + " vin" + s + " vthp" + s + " vthn" + s + " clk" + s + " outp" + s + " outn" + s +
+             " vdd 0 slicer\n";
+    lines += "Xsr" + s + " outn" + s + " outp" + s + " q" + s + " qb" + s + " vdd 0 srlatch\n";
+    return lines;
+}
+
+std::string trip_deck_head(const Corner& corner, int seed, const std::string& what) {
+    std::string deck = "* collevel-rx " + what + ", " + draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    return deck + "Vdd vdd 0 {vdd}\nVclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\n";
+}
+
+}  // namespace
+
 std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
                                                          int seed, const std::vector<TripSet>& sets, int steps,
                                                          double input_cm, const std::string& dir,
                                                          const std::string& name) {
     int count = sets.front().vthp.size();
-    std::string deck = "* collevel-rx slicer trip points, " + draw_name(seed) + ", at " + corner.name + "\n";
-    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
-    deck += "Vdd vdd 0 {vdd}\nVclk clksrc 0 PULSE(0 {vdd} 25p 15p 15p 47.5p 125p)\n";
-    for (int i = 0; i < count; ++i) {
-        std::string s = std::to_string(i);
-        deck += "Vip" + s + " vipsrc" + s + " 0 " + number(input_cm) + "\nRip" + s + " vipsrc" + s + " vip" + s +
-                " 400\n";
-        deck += "Vin" + s + " vinsrc" + s + " 0 " + number(input_cm) + "\nRin" + s + " vinsrc" + s + " vin" + s +
-                " 400\n";
-        deck += "Vthp" + s + " vthp" + s + " 0 0.5\nVthn" + s + " vthn" + s + " 0 0.5\n";
-        deck += "Rclk" + s + " clksrc clk" + s + " 50\n";
-        deck += "Xsl" + s + " vip" + s + " vin" + s + " vthp" + s + " vthn" + s + " clk" + s + " outp" + s + " outn" + s +
-                " vdd 0 slicer\n";
-        deck += "Xsr" + s + " outn" + s + " outp" + s + " q" + s + " qb" + s + " vdd 0 srlatch\n";
-    }
+    std::string deck = trip_deck_head(corner, seed, "slicer trip points");
+    for (int i = 0; i < count; ++i) deck += slicer_lines(i, input_cm);
     deck += ".control\n" + bisection_control(sets, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/" + name + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
     run_ngspice(dir, name + ".sp", name + ".log");
     return read_trips(read_text(dir + "/" + name + ".log"), sets, steps);
 }
 
-DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count) {
+std::map<std::string, std::vector<double>> measure_trips_alone(const Corner& corner, const SubcircuitLibrary& library,
+                                                               int seed, const std::vector<TripSet>& sets, int steps,
+                                                               double input_cm, const std::string& dir,
+                                                               const std::string& name) {
+    int count = sets.front().vthp.size();
+    std::string logs;
+    for (int i = 0; i < count; ++i) {
+        std::string s = std::to_string(i);
+        std::string deck = trip_deck_head(corner, seed, "slicer " + s + " trip points") + slicer_lines(i, input_cm);
+        deck += ".control\n" + slicer_search_control(sets, i, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
+        write_text(dir + "/" + name + s + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
+        run_ngspice(dir, name + s + ".sp", name + s + ".log");
+        logs += read_text(dir + "/" + name + s + ".log");
+    }
+    return read_trips(logs, sets, steps);
+}
+
+DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
+                         const SlicerReferral* expected) {
     std::string dir = make_folder(corner.dir, "trim_" + draw_name(seed));
     DrawMeasure measure;
     measure.front = measure_front_end(corner, library, seed, dir);
     measure.bank = measure_dac_bank(corner, library, seed, count, dir);
+    if (expected && expected->input_threshold.size() != referral_points.size())
+        throw std::runtime_error("the expected referral has " + std::to_string(expected->input_threshold.size()) +
+                                 " points");
 
-    // referral about each slicer's own DAC common mode at code 128
+    // Referral about each slicer's own DAC common mode at code 128. With an expectation the
+    // middle point comes first, since the outer points are sought about it.
     std::vector<TripSet> sets;
-    for (size_t k = 0; k < referral_points.size(); ++k) {
+    std::vector<size_t> order = {0, 1, 2, 3, 4};
+    if (expected) order = {2, 0, 1, 3, 4};
+    for (size_t k : order) {
         TripSet set;
         set.name = "referral" + std::to_string(k);
         set.steps = referral_steps[k];
@@ -99,9 +138,17 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
             set.low.push_back(referral_window(difference)[0]);
             set.high.push_back(referral_window(difference)[1]);
         }
+        if (expected && k != 2) {
+            set.guess.assign(count, expected->input_threshold[k] - expected->input_threshold[2]);
+            set.spread = referral_spread;
+            set.guess_after = "referral2";
+        }
         sets.push_back(set);
     }
-    auto trips = measure_trips(corner, library, seed, sets, referral_steps[2], measure.front.output_cm, dir, "referral");
+    auto trips = expected ? measure_trips_alone(corner, library, seed, sets, referral_steps[2], measure.front.output_cm,
+                                                dir, "referral")
+                          : measure_trips(corner, library, seed, sets, referral_steps[2], measure.front.output_cm, dir,
+                                          "referral");
     for (int i = 0; i < count; ++i) {
         SlicerReferral referral;
         referral.dac_difference = referral_points;

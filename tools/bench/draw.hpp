@@ -22,11 +22,19 @@ Draw slice_draw(int seed, int count);
 // Front end at rest, with cal_short asserted and then released
 FrontEnd measure_front_end(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& dir);
 
-// Slicer trip points at the given threshold pins, every slicer at once
+// Slicer trip points at the given threshold pins, every slicer at once in dir/<name>.sp
 std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
                                                          int seed, const std::vector<TripSet>& sets, int steps,
                                                          double input_cm, const std::string& dir,
                                                          const std::string& name);
+
+// The same with one deck a slicer (dir/<name><i>.sp), each searching with the sets' guesses.
+// A slicer alone costs less than a third of its share of the deck of eight, and runs only
+// the transients its own searches need.
+std::map<std::string, std::vector<double>> measure_trips_alone(const Corner& corner, const SubcircuitLibrary& library,
+                                                               int seed, const std::vector<TripSet>& sets, int steps,
+                                                               double input_cm, const std::string& dir,
+                                                               const std::string& name);
 
 // Everything measured on one draw before the model runs
 struct DrawMeasure {
@@ -37,7 +45,9 @@ struct DrawMeasure {
 };
 
 // Front end, DAC bank and slicer referrals of `count` slicers on draw `seed`, in
-// <corner dir>/trim_<draw name>
-DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count);
+// <corner dir>/trim_<draw name>. With an expected referral (the nominal slicer's), each
+// outer point is first sought near the slicer's own middle point plus the expected rise.
+DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
+                         const SlicerReferral* expected = nullptr);
 
 }  // namespace collevel

@@ -64,6 +64,101 @@ std::string bisection_control(const std::vector<TripSet>& sets, double input_cm,
     return text;
 }
 
+namespace {
+
+// One decision of slicer s at the input difference held in the vector `level`, left in d.
+// The second evaluation is read, as in bisection_control.
+std::string probe_lines(const std::string& s, const std::string& level, double input_cm) {
+    std::string text;
+    text += "let vp = " + number(input_cm) + " + " + level + " / 2\n";
+    text += "let vn = " + number(input_cm) + " - " + level + " / 2\n";
+    text += "alter vip" + s + " dc = $&vp\nalter vin" + s + " dc = $&vn\n";
+    text += "tran 1p 211p 0 2p\nset tranname = $curplot\n";
+    text += "let d = v(outp" + s + ")[length(v(outp" + s + ")) - 1] - v(outn" + s + ")[length(v(outn" + s + ")) - 1]\n";
+    text += "setplot const\nlet d = {$tranname}.d\ndestroy $tranname\nlet probes = probes + 1\n";
+    return text;
+}
+
+// Bisection of lo..hi over `steps` steps. Midpoints outside glo..ghi are decided towards
+// that band without a transient, and the flags loimp and hiimp mark a bound so taken.
+std::string search_loop(const std::string& s, int steps, double input_cm) {
+    std::string text = "let step = 0\nwhile step < " + std::to_string(steps) + "\n";
+    text += "let mid = (lo + hi) / 2\n";
+    text += "let side = 0\nif mid < glo\nlet side = -1\nend\nif mid > ghi\nlet side = 1\nend\n";
+    text += "if side < 0\nlet lo = mid\nlet loimp = 1\nend\n";
+    text += "if side > 0\nlet hi = mid\nlet hiimp = 1\nend\n";
+    text += "if side * side < 1\n" + probe_lines(s, "mid", input_cm);
+    text += "if d > 0\nlet hi = mid\nlet hiimp = 0\nelse\nlet lo = mid\nlet loimp = 0\nend\nend\n";
+    text += "let step = step + 1\nend\n";
+    return text;
+}
+
+}  // namespace
+
+std::string slicer_search_control(const std::vector<TripSet>& sets, int slicer, double input_cm, int steps) {
+    std::string s = std::to_string(slicer);
+    std::string text;
+    std::vector<std::string> done;
+    for (const auto& set : sets) {
+        size_t i = slicer;
+        if (slicer < 0 || i >= set.vthp.size() || i >= set.vthn.size() || i >= set.low.size() || i >= set.high.size())
+            throw std::runtime_error("trip set " + set.name + " has no slicer " + s);
+        if (!set.guess.empty() && (set.guess.size() != set.vthp.size() || !(set.spread > 0)))
+            throw std::runtime_error("trip set " + set.name + " has a guess without a band or of the wrong length");
+        if (!set.guess_after.empty() &&
+            (set.guess.empty() || std::find(done.begin(), done.end(), set.guess_after) == done.end()))
+            throw std::runtime_error("trip set " + set.name + " is guessed after " + set.guess_after +
+                                     ", which is not an earlier set");
+        int count = set.steps > 0 ? set.steps : steps;
+        std::string name = "trip_" + set.name;
+
+        text += "* set " + set.name + "\n";
+        text += "alter vthp" + s + " dc = " + number(set.vthp[i]) + "\nalter vthn" + s + " dc = " + number(set.vthn[i]) + "\n";
+        text += "let probes = 0\nlet loimp = 0\nlet hiimp = 0\n";
+        text += "let lo = " + number(set.low[i]) + "\nlet hi = " + number(set.high[i]) + "\n";
+        if (set.guess.empty()) {
+            text += "let glo = lo\nlet ghi = hi\n";
+        } else {
+            std::string base = set.guess_after.empty() ? "0" : "trip_" + set.guess_after;
+            text += "let glo = " + base + " + (" + number(set.guess[i] - set.spread) + ")\n";
+            text += "let ghi = " + base + " + (" + number(set.guess[i] + set.spread) + ")\n";
+        }
+        text += search_loop(s, count, input_cm);
+
+        // The bounds taken without a transient are probed. Below the trip the slicer
+        // decides 0, above it 1.
+        text += "let failed = 0\n";
+        text += "if loimp > 0\n" + probe_lines(s, "lo", input_cm) + "if d > 0\nlet failed = 1\nend\nend\n";
+        text += "if hiimp > 0\n" + probe_lines(s, "hi", input_cm) + "let above = 0\nif d > 0\nlet above = 1\nend\nif above < 1\nlet failed = 1\nend\nend\n";
+        text += "if failed > 0\necho guess_missed " + set.name + " " + s + "\n";
+        text += "let lo = " + number(set.low[i]) + "\nlet hi = " + number(set.high[i]) + "\nlet glo = lo\nlet ghi = hi\n";
+        text += search_loop(s, count, input_cm) + "end\n";
+
+        text += "let " + name + " = (lo + hi) / 2\n";
+        text += "echo trip " + set.name + " " + s + " $&" + name + "\n";
+        text += "echo probes " + set.name + " " + s + " $&probes\n";
+        done.push_back(set.name);
+    }
+    return text;
+}
+
+int probe_count(const std::string& log) {
+    int total = 0;
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string word, name;
+        int slicer;
+        double count;
+        if (!(fields >> word) || word != "probes") continue;
+        if (!(fields >> name >> slicer >> count) || !(fields >> std::ws).eof() || count < 0 || count != std::floor(count))
+            throw std::runtime_error("unreadable probes line: " + line);
+        total += (int)count;
+    }
+    return total;
+}
+
 std::map<std::string, std::vector<double>> read_trips(const std::string& log, const std::vector<TripSet>& sets,
                                                       int steps) {
     std::map<std::string, std::vector<double>> trips;
@@ -247,10 +342,17 @@ std::map<std::string, double> cpu_by_step(const std::vector<SimulationCost>& cos
             step = once.at(top);
         } else if (top.compare(0, 9, "trim_draw") == 0 && top.size() > 9 &&
                    top.find_first_not_of("0123456789", 9) == std::string::npos) {
+            // the slicer decks are referral<i>.sp and trips<i>.sp
+            auto slicer_deck = [&](const std::string& stem) {
+                size_t digits = cost.deck.size() - stem.size() - 3;
+                return rest.empty() && cost.deck.size() > stem.size() + 3 && cost.deck.compare(0, stem.size(), stem) == 0 &&
+                       cost.deck.compare(cost.deck.size() - 3, 3, ".sp") == 0 &&
+                       cost.deck.substr(stem.size(), digits).find_first_not_of("0123456789") == std::string::npos;
+            };
             if (rest.empty() && cost.deck == "frontend.sp") step = "front_end";
             else if ((rest.empty() && cost.deck == "reference.sp") || rest.compare(0, 8, "bank_dac") == 0) step = "bank";
-            else if (rest.empty() && cost.deck == "referral.sp") step = "referral";
-            else if (rest.empty() && cost.deck == "trips.sp") step = "trips";
+            else if (slicer_deck("referral")) step = "referral";
+            else if (slicer_deck("trips")) step = "trips";
             if (!step.empty()) steps[step + "_draw" + top.substr(9)] += cost.cpu;
         }
         if (step.empty()) throw std::runtime_error("an ngspice run outside every trim step: " + where);
@@ -262,23 +364,33 @@ std::map<std::string, double> cpu_by_step(const std::vector<SimulationCost>& cos
 namespace {
 
 constexpr int draws = 4;
-// Trip searches span 30 mV about the referral's prediction, which the referral puts within
-// about 2 mV, and 7 steps resolve 0.23 mV.
+// Trip searches span 30 mV about the referral's prediction, and 7 steps resolve 0.23 mV.
+// Each set spends transients only in a band about the prediction. On draws 1 to 4 at tt
+// the trips lay within 1.3 mV of it at the nominal zero code, where the table is read next
+// to its finely searched middle point, and within 3.9 and 4.3 mV at the zero and operating
+// codes, where the table bends between its points.
 constexpr int trip_steps = 7;
 constexpr double trip_window = 0.015;
+constexpr double residual_spread = 0.004;
+constexpr double pretrim_spread = 0.0015;
+constexpr double operating_spread = 0.005;
 
 void print_figure(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
 
-// A search window about the threshold that the referral predicts
-TripSet window_set(const std::string& name, const DrawMeasure& measure, const std::array<int, slicers>& codes) {
+// A search window about the threshold that the referral predicts. The search spends
+// transients only within `spread` of the prediction, and checks the bounds it took without.
+TripSet window_set(const std::string& name, const DrawMeasure& measure, const std::array<int, slicers>& codes,
+                   double spread) {
     TripSet set;
     set.name = name;
+    set.spread = spread;
     for (int i = 0; i < slicers; ++i) {
         double predicted = measure.table[i][codes[i]];
         set.vthp.push_back(measure.bank.vthp[i][codes[i]]);
         set.vthn.push_back(measure.bank.vthn[i][codes[i]]);
         set.low.push_back(predicted - trip_window);
         set.high.push_back(predicted + trip_window);
+        set.guess.push_back(predicted);
     }
     return set;
 }
@@ -291,8 +403,9 @@ struct DrawResult {
 };
 
 DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int seed, const PulseResponse& pulse,
-                     const LargeSignalCurve& curve, double level, int nominal_zero, const ModelTerms& terms) {
-    DrawMeasure measure = measure_draw(corner, library, seed, slicers);
+                     const LargeSignalCurve& curve, double level, int nominal_zero, const ModelTerms& terms,
+                     const SlicerReferral& nominal) {
+    DrawMeasure measure = measure_draw(corner, library, seed, slicers, &nominal);
     std::string dir = corner.dir + "/trim_" + draw_name(seed);
 
     // the logic calibrates on the model with these tables and offsets
@@ -308,10 +421,10 @@ DrawResult trim_draw(const Corner& corner, const SubcircuitLibrary& library, int
     // trip points at the zero codes, the nominal zero code and the operating codes
     std::array<int, slicers> pretrim_codes;
     pretrim_codes.fill(nominal_zero);
-    std::vector<TripSet> sets = {window_set("residual", measure, result.codes.zero),
-                                 window_set("pretrim", measure, pretrim_codes),
-                                 window_set("operating", measure, result.codes.final)};
-    auto trips = measure_trips(corner, library, seed, sets, trip_steps, measure.front.output_cm, dir, "trips");
+    std::vector<TripSet> sets = {window_set("residual", measure, result.codes.zero, residual_spread),
+                                 window_set("pretrim", measure, pretrim_codes, pretrim_spread),
+                                 window_set("operating", measure, result.codes.final, operating_spread)};
+    auto trips = measure_trips_alone(corner, library, seed, sets, trip_steps, measure.front.output_cm, dir, "trips");
 
     // signal referred: the slicer trips where vop - von reaches its trip point
     auto& errors = result.errors;
@@ -413,7 +526,8 @@ int trim_bench() {
         for (int d = first; d < std::min(first + 2, draws); ++d)
             workers.emplace_back([&, d] {
                 try {
-                    results[d] = trim_draw(corner, library, d + 1, pulse, slice.curve, level, nominal_zero, terms);
+                    results[d] = trim_draw(corner, library, d + 1, pulse, slice.curve, level, nominal_zero, terms,
+                                           slice.measure.referral[0]);
                 } catch (const std::exception& error) {
                     failures[d] = error.what();
                 }
@@ -458,9 +572,14 @@ int trim_bench() {
     print_figure("operating_mv", std::fabs(figures.operating) * 1e3);
     print_figure("residual_mv", std::fabs(figures.residual) * 1e3);
 
-    // CPU by step, and what is left for the bench itself and the model runs
+    // CPU by step, and what is left for the bench itself and the model runs. Every run's
+    // own figure goes to ngspice_cpu.txt.
     double cpu = cpu_seconds(), simulated = 0;
-    for (const auto& [step, seconds] : cpu_by_step(simulation_costs(), corner.dir)) {
+    auto costs = simulation_costs();
+    std::string listing;
+    for (const auto& cost : costs) listing += number(cost.cpu) + " " + cost.dir + "/" + cost.deck + "\n";
+    write_text(corner.dir + "/ngspice_cpu.txt", listing);
+    for (const auto& [step, seconds] : cpu_by_step(costs, corner.dir)) {
         size_t draw = step.find("_draw");
         if (draw == std::string::npos) {
             print_figure("cpu_" + step + "_s", seconds);

@@ -18,11 +18,28 @@ struct TripSet {
     std::vector<double> vthp, vthn;
     std::vector<double> low, high;
     int steps = 0;  // 0 takes the step count of the call
+
+    // Each slicer's expected trip, and how far the trip may lie from it. A step whose midpoint
+    // lies beyond that band is taken as decided towards the band without a transient. The
+    // expectation is added to the same slicer's trip in the set named by `guess_after`
+    // when one is named. No guess: every step is simulated.
+    std::vector<double> guess;
+    double spread = 0;
+    std::string guess_after;
 };
 
 // ngspice control lines that bisect every set in turn, each with its own step count.
 // The deck holds sources Vip<i>, Vin<i>, Vthp<i>, Vthn<i> and slicer outputs outp<i>, outn<i>.
 std::string bisection_control(const std::vector<TripSet>& sets, double input_cm, int steps);
+
+// The same search for slicer i alone, with its guesses. Every boundary of the last bracket
+// that was taken without a transient is probed at the end, and when a probe contradicts it
+// the set is bisected again with every step simulated. The trip is then the one that the
+// search without a guess would find. Each set echoes `probes <set> <i> <transients>`.
+std::string slicer_search_control(const std::vector<TripSet>& sets, int slicer, double input_cm, int steps);
+
+// Transients that the searches of a log ran, from its probes lines
+int probe_count(const std::string& log);
 
 // Trip points from `trip <set> <slicer> <volts>` lines. Throws when a set misses a
 // slicer or a trip lies within one final step of its search window's ends.
