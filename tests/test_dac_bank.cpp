@@ -240,6 +240,16 @@ int main(int argc, char** argv) {
     garbled.columns[1][2] = std::nan("");
     check("ramp: a garbled last point fails", throws([&] { end_of_ramp(garbled, 0.4); }));
 
+    // the short transient operating point goes first in the control section, once
+    std::string hold_text = "* hold\nV1 a 0 1\n.control\nop\nwrdata hold0.txt v(a)\n.endc\n.end\n";
+    std::string short_op = with_short_transient_op(hold_text);
+    check("optran: first line of the control section",
+          short_op.find(".control\noptran 1 1 1 10n 100n 0\nop\n") != std::string::npos);
+    check("optran: the rest of the deck kept", short_op.size() == hold_text.size() + 24);
+    check("optran: a deck without control fails", throws([] { with_short_transient_op("* hold\nV1 a 0 1\n.end\n"); }));
+    check("optran: a deck with two control sections fails",
+          throws([&] { with_short_transient_op(hold_text + ".control\nop\n.endc\n"); }));
+
     // an operating point's record has one row
     check("holds: one operating point reads with a minimum of one row",
           near(read_wrdata(cases + "hold_point.txt", 1).column("v(vthp0)")[0], 0.339542541, 1e-12));

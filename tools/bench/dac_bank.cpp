@@ -417,6 +417,14 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
 
 }  // namespace
 
+std::string with_short_transient_op(const std::string& deck) {
+    const std::string control = "\n.control\n";
+    size_t at = deck.find(control);
+    if (at == std::string::npos || deck.find(control, at + 1) != std::string::npos)
+        throw std::runtime_error("a hold deck needs exactly one control section");
+    return deck.substr(0, at + control.size()) + "optran 1 1 1 10n 100n 0\n" + deck.substr(at + control.size());
+}
+
 // Reads a DAC at every hold from operating points. A hold whose operating point fails in
 // the run over all holds (draw 4 at ff_cold: DAC 3's third hold, a time step too small on
 // its top node after gmin and source stepping) runs again alone on the Sparse solver, which
@@ -425,7 +433,10 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
 // of 21 December: DAC 3 at code 252, where gmin, source and transient stepping all failed
 // under either solver) is reached by a DC ramp of vcs from 0 on the Sparse solver, which
 // read code 0 of that DAC within 0.4 uV of its operating point. The bank's check against
-// the settled readings judges every reading.
+// the settled readings judges every reading. Every hold deck shortens ngspice's transient
+// operating point, which runs only once gmin and source stepping have failed: at its
+// default 10 us it never solved a hold and spent about 125 CPU-s failing, while 100 ns
+// solved that code 252 in under a second, 27 uV from the ramp.
 static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
                     const std::vector<BankHold>& holds, int dac, double vcs, const std::string& folder) {
     auto hold_file = [&](size_t k) { return folder + "/hold" + std::to_string(k) + ".txt"; };
@@ -450,8 +461,8 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
         const bool ramp = name == "ramp";
         for (const auto& listed : runs) {
             std::string deck = a == 0 ? name : "hold" + std::to_string(listed[0]) + "_" + name;
-            write_text(folder + "/" + deck + ".sp", flatten_deck(library, hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp),
-                                                                 slice_draw(seed, count)));
+            std::string text = with_short_transient_op(hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp));
+            write_text(folder + "/" + deck + ".sp", flatten_deck(library, text, slice_draw(seed, count)));
             try {
                 run_ngspice(folder, deck + ".sp", deck + ".log");
                 if (ramp) {
@@ -459,9 +470,12 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
                     ramped[listed[0]] = last;
                 }
             } catch (const std::exception& error) {
-                // an operating point that failed writes no hold file, and is tried again below
+                // An operating point that failed writes no hold file, and is tried again below.
+                // The run over every hold keeps the files of the holds that solved, since each
+                // is written straight after its own operating point.
                 failures += std::string(" ") + error.what() + ";";
-                for (size_t k : listed) std::remove(hold_file(k).c_str());
+                if (listed.size() == 1)
+                    for (size_t k : listed) std::remove(hold_file(k).c_str());
             }
         }
         std::vector<size_t> still;

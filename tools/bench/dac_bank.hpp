@@ -125,6 +125,10 @@ Table record_at_holds(const Table& record, const std::vector<BankHold>& holds);
 // a number.
 Table holds_from_points(const std::vector<Table>& points, const std::vector<BankHold>& holds);
 
+// A hold deck whose operating points give up their transient stage after 100 ns in 10 ns
+// steps, rather than ngspice's 10 us. Throws unless the deck has one control section.
+std::string with_short_transient_op(const std::string& deck);
+
 // The last point of a DC sweep of vcs from 0 to its working value, as an operating point
 // of one row. Throws when the sweep is empty, holds a value that is not a number or ends
 // more than 1 uV from vcs.
