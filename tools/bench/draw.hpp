@@ -29,8 +29,8 @@ std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, c
                                                          const std::string& name);
 
 // The same with one deck a slicer (dir/<name><i>.sp), each searching with the sets' guesses.
-// A slicer alone costs less than a third of its share of the deck of eight, and runs only
-// the transients its own searches need.
+// A slicer alone runs only the transients its own searches need, and each costs less than
+// its share of a transient of eight, whose time steps follow every slicer's regeneration.
 std::map<std::string, std::vector<double>> measure_trips_alone(const Corner& corner, const SubcircuitLibrary& library,
                                                                int seed, const std::vector<TripSet>& sets, int steps,
                                                                double input_cm, const std::string& dir,

@@ -344,10 +344,12 @@ std::map<std::string, double> cpu_by_step(const std::vector<SimulationCost>& cos
                    top.find_first_not_of("0123456789", 9) == std::string::npos) {
             // the slicer decks are referral<i>.sp and trips<i>.sp
             auto slicer_deck = [&](const std::string& stem) {
-                size_t digits = cost.deck.size() - stem.size() - 3;
-                return rest.empty() && cost.deck.size() > stem.size() + 3 && cost.deck.compare(0, stem.size(), stem) == 0 &&
-                       cost.deck.compare(cost.deck.size() - 3, 3, ".sp") == 0 &&
-                       cost.deck.substr(stem.size(), digits).find_first_not_of("0123456789") == std::string::npos;
+                const std::string& deck = cost.deck;
+                if (!rest.empty() || deck.size() <= stem.size() + 3 || deck.compare(0, stem.size(), stem) != 0 ||
+                    deck.compare(deck.size() - 3, 3, ".sp") != 0)
+                    return false;
+                return deck.substr(stem.size(), deck.size() - stem.size() - 3).find_first_not_of("0123456789") ==
+                       std::string::npos;
             };
             if (rest.empty() && cost.deck == "frontend.sp") step = "front_end";
             else if ((rest.empty() && cost.deck == "reference.sp") || rest.compare(0, 8, "bank_dac") == 0) step = "bank";
