@@ -687,3 +687,45 @@ Kickback deck at a 3 ps step limit
 The kickback deck stopped at its first clock edge with a time step too small at a 3 ps
 maximum step (at iref, with the reference in the deck) and at 4 ps and 10 ps (at b0, the
 DAC's bit input, on a vcs source). It keeps the 2 ps of the other slicer decks.
+
+CPU of the trim bench
+---------------------
+
+Trip points that follow the deck's time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer decks of the trim bench step at most 2 ps, and their trips are not converged at
+that step. We ran the 24 trip searches of draw 1 at tt again from the decks of the run of
+21 December before the decks were split, each slicer in a deck of its own, at 2, 1 and
+0.5 ps (schematic). Against 0.5 ps the 2 ps trips lay 3.31 mV rms and up to 5.86 mV off,
+and those of the old deck of eight 3.49 mV rms and up to 5.86 mV. At 1 ps they came
+within 0.63 mV rms and 1.41 mV. Between the two decks at 2 ps, 18 trips agreed exactly,
+one moved by 0.47 mV and five by 0.94 to 1.41 mV, close to the 1.2 mV by which a probe
+after a 1 trips above one after a 0 (A probe after a probe). Each probe is read on its second evaluation, and
+the first comes straight from the operating point, so near the trip it can fall either way
+with the time steps.
+
+So residual_mv, pretrim_mv and operating_mv carry a time-step error of a few millivolts,
+different on every slicer. This is not fixed. A 1 ps step in the decks of one slicer would
+bring it under 1.5 mV, for 55.4 CPU-s on those 24 searches against 42.3 at 2 ps (and 64.0
+in the old deck of eight), about 130 CPU-s more a corner. It would move every figure of
+the bench by up to several millivolts, so it belongs with a new set of reference runs.
+
+Operating points that failed slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the trim bench's ff_cold run of 21 December the DAC bank cost 1,659 CPU-s against
+504 at tt. Four DACs lost their transient on a code edge and were read from operating
+points. In the run over every hold, a hold that failed went through gmin stepping,
+source stepping and ngspice's transient operating point, and the last alone took about
+125 CPU-s before it gave up (DAC 3 of draw 4 at code 252, a time step too small). The
+failed run then discarded all 27 holds, each ran again alone on the Sparse solver, where
+code 252 failed as slowly once more, and only the ramp of vcs solved it.
+
+The transient operating point never solved a hold at its default 10 µs of 100 ns steps.
+With 100 ns of 10 ns steps it solved code 252 of that DAC in under a second, within 27 µV
+on every node of the ramp's answer, which is inside the bank's tolerance (reltol 1e-4 of
+0.7 V). Every hold deck now sets that shorter transient operating point, and the run over
+every hold keeps the holds that solved. In the next ff_cold run every hold of the four
+DACs solved in that first run, and the bank cost 1,020 CPU-s. The order of the fallbacks
+is unchanged.

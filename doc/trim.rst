@@ -25,28 +25,84 @@ codes the logic chose.
    eight spread codes for each DAC and at the check codes. Each DAC's vthp and vthn at
    all 256 codes are built from these currents (see below) and compared with the settled
    pins at the check codes.
-3. Referral. Every slicer with its latch is placed in one deck with its own input and
-   threshold sources, and the eight trip points are bisected together at threshold
-   differences of −300, −150, 0, +150 and +300 mV about the slicer's own DAC common
-   mode. The middle point gets 10 steps (0.47 mV) and the outer ones 8 steps (1.3 and
-   1.6 mV), because only the middle one decides the zero code. The threshold table of
-   slicer i is its referral taken at its own DAC's vthp − vthn, so it holds the slicer's
-   own offset.
+3. Referral. Each slicer with its latch is placed in a deck of its own
+   (``referral<i>.sp``) with its input and threshold sources, and its trip point is
+   bisected at threshold differences of −300, −150, 0, +150 and +300 mV about the
+   slicer's own DAC common mode. The middle point gets 10 steps (0.47 mV) and the outer
+   ones 8 steps (1.3 and 1.6 mV), because only the middle one decides the zero code. The
+   middle point runs first, and each outer point is then sought near it (see Searches
+   with an expected trip). The threshold table of slicer i is its referral taken at its
+   own DAC's vthp − vthn, so it holds the slicer's own offset.
 4. Model. ``collevel_model`` runs with ``dac_per_slicer = 1``, the eight tables and
    ``offset_v_i`` set to minus the CTLE's output offset with cal_short asserted, because
    a positive output offset lowers the threshold that the signal sees. The transmitter
    stays live during calibration. The zero codes come from model.txt and the final codes
    from codes.txt. Any state but TRACK at the end fails the bench and names the state
    (for example CAL_FAIL with its cal_fail bits).
-5. Trip points. The same slicer deck bisects each slicer at its DAC's vthp and vthn at
-   three codes (7 steps in a ±15 mV window about the referral's prediction, 0.23 mV):
-   the zero code the logic found, the nominal zero code and the final operating code.
+5. Trip points. A deck of the same kind for each slicer (``trips<i>.sp``) bisects it at
+   its DAC's vthp and vthn at three codes (7 steps in a ±15 mV window about the
+   referral's prediction, 0.23 mV): the zero code the logic found, the nominal zero code
+   and the final operating code.
    The pins are those built in step 2, so they lie within the bank's check bound of the
    transistors' own. A trip within one step of either end of its window fails the bench.
 6. Threshold source. The trip decks hold the pins on ideal sources, so every residual
    gains the kickback shift measured at calibration and every operating error the shift
    of its slicer's role (see Threshold source below). The shifts are measured once a
    corner on nominal devices, before the draws.
+
+Searches with an expected trip
+------------------------------
+
+Most steps of a bisection decide things we already know. A slicer's trip at the zero
+code lies within a few millivolts of what its table predicts, so the first probes of a
+30 mV window only confirm the side. Each search therefore carries an expected trip and a
+band about it. A step whose midpoint lies outside the band is taken as decided towards
+the band and costs no transient. The steps inside the band are simulated as before, on
+the same midpoints, so the search ends in the bracket that the full bisection would
+reach.
+
+The bounds that were taken without a transient are then checked. When the final bracket
+rests on such a bound, that bound is probed once, and a decision against the band sends
+the whole search round again with every step simulated. The log names such a search with
+a ``guess_missed`` line, and every search prints its transients in a ``probes`` line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Expected trip
+     - Band
+   * - Referral, middle point
+     - none
+     -
+   * - Referral, outer points
+     - the slicer's middle point plus the nominal slicer's rise to that point
+     - ±20 mV
+   * - Trip at the zero code
+     - the table at that code
+     - ±4 mV
+   * - Trip at the nominal zero code
+     - the table at that code
+     - ±1.5 mV
+   * - Trip at the operating code
+     - the table at that code
+     - ±5 mV
+
+The bands come from the tt run of 21 December before this change (draws 1 to 4). The
+outer points lay up to 23 mV from their expectation, the trips at the zero and operating
+codes up to 3.9 and 4.3 mV, and those at the nominal zero code up to 1.3 mV, where the
+table is read next to its finely searched middle point. Replayed on those trips, the
+bands cost on average 5.8 transients for an outer point rather than 8, and 5.8, 4.0 and
+5.9 for the three trips rather than 7, counting the searches that run again. The runs
+after the change spent 32 to 36 transients a slicer on the referral and 15 to 18 on the
+trip points.
+
+Each slicer has a deck of its own, because a slicer alone runs only the transients its
+own searches need, and because it is cheaper. The 24 trip searches of draw 1 at tt, run
+without bands, cost 42.3 CPU-s in eight decks of one slicer and 64.0 CPU-s in one deck
+of eight, whose time steps follow every slicer's regeneration. A slicer's trip depends on
+those time steps by a millivolt or two, so the figures of a slicer moved when it left
+the deck of eight (*CPU ledger*, Trim bench by step).
 
 DAC bank from unit currents
 ---------------------------
@@ -251,38 +307,48 @@ Cost
 ----
 
 Two draws run at once, so at most two ngspice runs share the machine. The DAC bank holds
-the eight DACs (3,864 devices) through 27 held codes in about 230 ns of simulated time,
-after the reference's operating point. The slicer deck runs 42 bisection transients of
-211 ps for the referral and 21 for the trip points, each with eight slicers and latches.
-The times below are wall times of the tt run of 20 December named under Results, with
-one thread a run, on a machine shared with other simulations.
+each of the eight DACs (483 devices) alone through 27 held codes in about 230 ns of
+simulated time, after the reference's operating point. Each slicer's own deck (57
+devices) runs its searches as transients of 211 ps, about 33 for the referral and 16 for
+the trip points on average. The bench prints its CPU by step, and writes every ngspice
+run's CPU to ``ngspice_cpu.txt``. In ``signoff sim signoff/collevel.toml trim`` of 21
+December (schematic, commit c76e288) it printed:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Time
-   * - DAC bank, nominal devices, one DAC
-     - 17 s
-   * - Referral, nominal devices, one slicer
-     - 11 s
-   * - Pulse response
-     - 61 s
-   * - DAC bank, one draw, eight DACs
-     - 147 to 160 s, and 303 s on draw 1, whose trapezoidal run stopped at 144 ns and ran again with gear steps
-   * - Referral, one draw, eight slicers
-     - 124 to 134 s
-   * - Trip points, one draw, eight slicers
-     - 63 to 72 s
-   * - Front end and model, one draw
-     - under 2 s
+     - CPU-s at tt
+     - CPU-s at ff_cold
+   * - DAC bank, four draws
+     - 564
+     - 1,020
+   * - Referral, four draws
+     - 299
+     - 245
+   * - Trip points, four draws
+     - 145
+     - 130
+   * - Kickback stage
+     - 165
+     - 159
+   * - Pulse response, feedthrough and clock decks, nominal slice, front end
+     - 128
+     - 165
+   * - Total (cpu_s)
+     - 1,307
+     - 1,723
 
-That run printed cpu_s = 1,639 (27.3 CPU-min). An earlier tt run of the same method with
-a 1 TΩ shunt, on a less loaded machine, printed 1,009 (16.8 CPU-min), with 105 to 117 s
-for a bank, 78 to 86 s for a referral and 41 to 44 s for the trip points. Before the bank
-was built from unit currents it counted every draw's eight DACs through the 256 codes
-(13.5 min a draw), and the bench cost about 65 CPU-min. The slicer deck keeps its 2 ps
-step limit. A 4 ps limit moved the trip points of draw 1 by up to 15 mV.
+A DAC costs about 15 CPU-s at tt, of which saving its 257 device currents at every time
+point takes about 4 and its operating point about 1. At ff_cold four DACs stop on a code
+edge in each of their four transients and are read from an operating point at each hold,
+which costs them 80 to 135 CPU-s each. The *CPU ledger* (Trim bench by step) keeps the runs
+before and after the slicer decks were split, with the attempts that were dropped. Before
+the bank was built from unit currents it counted every draw's eight DACs through the 256
+codes (13.5 min a draw), and the bench cost about 65 CPU-min. The slicer decks keep their
+2 ps step limit. A 4 ps limit moved the trip points of draw 1 by up to 15 mV, and even 2 ps
+leaves a few millivolts (*Design failures and their fixes*, "Trip points that follow the
+deck's time steps").
 
 The kickback stage runs its three cases two at a time before the draws, each as an
 operating point of the DAC, a search on ideal sources (57 transistors) and a search on the
