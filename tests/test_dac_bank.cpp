@@ -149,6 +149,31 @@ int main(int argc, char** argv) {
     build_transfer(dropped, vthp, vthn);
     check("drop: 20 mV lower bus carries less current", lower_n[255] > vthn[255] && lower_p[0] > vthp[0]);
 
+    // The holds read both sides of every row carry, and no edge between holds raises the
+    // five low bits of any DAC at once.
+    for (int count : {1, 8}) {
+        auto schedule = bank_holds(count);
+        std::string tag = " (" + std::to_string(count) + " DACs)";
+        bool carries = true, rising = false, later = true;
+        for (int row = 1; row <= 7; ++row)
+            for (int code : {32 * row - 1, 32 * row}) {
+                int found = 0;
+                for (const auto& hold : schedule)
+                    found += hold.role == BankRole::check && hold.codes == std::vector<int>(count, code);
+                carries = carries && found == 1;
+            }
+        for (size_t k = 1; k < schedule.size(); ++k) {
+            later = later && schedule[k].read > schedule[k - 1].read;
+            for (int i = 0; i < count; ++i)
+                rising = rising || ((~schedule[k - 1].codes[i] & schedule[k].codes[i] & 31) == 31);
+        }
+        check("holds: both sides of every row carry" + tag, carries);
+        check("holds: no edge raises the five low bits at once" + tag, !rising);
+        check("holds: the base readings first, then code 255" + tag,
+              schedule[0].codes[0] == 0 && schedule[1].codes[0] == 252 && schedule[2].codes[0] == 255);
+        check("holds: read times rise" + tag, later);
+    }
+
     // a whole record of an ideal bank gives the ideal transfer
     DacBank bank = bank_from_record(ideal_record(), 1, "/dev/null");
     largest = 0;

@@ -563,11 +563,12 @@ std::vector<BankHold> bank_holds(int count) {
     auto all = [&](int code) { return std::vector<int>(count, code); };
     std::vector<BankHold> holds = {{BankRole::low, all(0)}, {BankRole::high, all(252)}, {BankRole::check, all(255)}};
 
-    // every carry into a new row, from the top down
-    for (int row = 7; row >= 1; --row) {
-        holds.push_back({BankRole::check, all(32 * row)});
-        holds.push_back({BankRole::check, all(32 * row - 1)});
-    }
+    // Both sides of every carry into a new row: the last code of each row from the top down,
+    // then the first code of each row from the bottom up. At ff_cold the transient stopped
+    // on edges where the five low bits all rise at once (a row's first code to the code
+    // below it), and this order has none.
+    for (int row = 7; row >= 1; --row) holds.push_back({BankRole::check, all(32 * row - 1)});
+    for (int row = 1; row <= 7; ++row) holds.push_back({BankRole::check, all(32 * row)});
 
     // one unit carry on each DAC, a different one on each
     std::vector<int> below, above;
