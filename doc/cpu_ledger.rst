@@ -535,10 +535,7 @@ folder. Each run is timed from its own child process, so the figures hold with t
 running at once. The runs below are ``signoff sim signoff/collevel.toml trim --corner tt``
 and ``--corner ff_cold`` of 21 December (schematic, logic on the model, draws 1 to 4),
 one at a time on a machine loaded to about 15 runs on 8 cores. "Before" is commit cd65155,
-which only adds the step figures to int15, and "after" is commit c76e288. A tt run of
-f6004af, which lacks only the bank's fallback changes that tt never reaches, printed the
-same figures to every digit with cpu_s = 1,259.5, so the tt totals move by about 4 % with
-the machine's load alone.
+which only adds the step figures to int15, and "after" is commit 301db33.
 
 .. list-table::
    :header-rows: 1
@@ -552,75 +549,84 @@ the machine's load alone.
    * - DAC bank (``bank``)
      - per draw, the reference and eight DACs, each through 27 held codes
      - 504.3
-     - 564.4
+     - 510.7
      - 1,658.8
-     - 1,019.6
+     - 642.2
    * - Referral (``referral``)
      - per draw, five trip searches of each slicer
      - 472.4
-     - 298.6
+     - 285.3
      - 484.5
-     - 244.6
+     - 279.5
    * - Trip points (``trips``)
      - per draw, three trip searches of each slicer
      - 243.4
-     - 144.5
+     - 128.4
      - 241.8
-     - 129.9
+     - 141.8
    * - Kickback stage (``kick``)
      - three searches on one DAC and slicer, nominal devices
      - 186.8
-     - 165.3
+     - 191.2
      - 155.2
-     - 159.3
+     - 182.6
    * - Pulse response (``pulse``)
      - 3.5 ns of front end, clock buffers and eight slicers
      - 69.6
-     - 49.6
+     - 70.1
      - 62.0
-     - 63.0
+     - 77.6
    * - Feedthrough and clock (``terms``)
      - two AC sweeps and a 0.8 ns transient, nominal devices
      - 65.9
-     - 46.8
+     - 61.8
      - 54.5
-     - 51.8
+     - 72.7
    * - Nominal slice (``nominal``)
      - front end, one DAC and one slicer, nominal devices
      - 27.8
-     - 25.4
+     - 27.0
      - 46.2
-     - 45.9
+     - 30.9
    * - Front end (``curve``, ``front_end``) and the bench with its model runs
      -
      - 14.9
-     - 12.4
+     - 15.8
      - 11.0
-     - 9.4
+     - 13.1
    * - Total (``cpu_s``)
      -
      - 1,585.0
-     - 1,307.0
+     - 1,290.3
      - 2,713.9
-     - 1,723.5
+     - 1,440.4
 
-The kickback, pulse, terms and nominal steps did not change, so their spread of up to
-30 % between the runs is the machine's load. At tt the bench fell from 26.4 to 21.8
-CPU-min and at ff_cold from 45.2 to 28.7 CPU-min. Before the change the ff_cold bank cost
-three times the tt bank, because four DACs lost their transient on a code edge and read
-their holds from operating points, and each operating point that failed spent about 125
-CPU-s in ngspice's transient operating point before it gave up.
+At tt the bench fell from 26.4 to 21.5 CPU-min and at ff_cold from 45.2 to 24.0. The
+kickback, pulse and terms steps did not change, so their spread of up to 33 % between the
+runs is the machine's load. Runs on the commits between gave cpu_s = 1,259.5 (f6004af)
+and 1,307.0 (c76e288) at tt, whose worst-slicer figures lie within 0.1 mV of those below
+(the bank's new order moves its readings by microvolts, which moved a few trips by a
+step or more), and 1,723.5 (c76e288) at ff_cold with a bank of 1,019.6.
 
-Two changes made the difference. The slicer searches run in one deck a slicer, and each
-search simulates only the steps near the trip that its table predicts (Offset trim,
-Searches with an expected trip). Per draw the referral fell from 336 slicer transients to
-255 to 284, and the trip points from 168 to 123 to 140, counting the 15 searches over the
-two runs whose guess missed and which ran again in full. A transient of one slicer costs
-less than an eighth of one of eight. In the DAC bank, the run of an operating point at every
-hold keeps the holds that solved, and each operating point gives up its transient stage
-after 100 ns rather than 10 µs (*Design failures and their fixes*, "Operating points
-that failed slowly"). At ff_cold every hold then solved in the first run, and no
-hold ran alone or by a ramp.
+Three changes made the difference.
+
+* The slicer searches run in one deck a slicer, and each search simulates only the steps
+  near the trip that its table predicts (Offset trim, Searches with an expected trip). Per
+  draw the referral fell from 336 slicer transients to 255 to 284, and the trip points
+  from 168 to 123 to 140, counting the 15 searches over the two runs whose guess missed
+  and which ran again in full. A transient of one slicer costs less than an eighth of
+  one of eight.
+* In the DAC bank the run of an operating point at every hold keeps the holds that
+  solved, and each operating point gives up its transient stage after 100 ns rather
+  than 10 µs (*Design failures and their fixes*, "Operating points that failed slowly").
+  At ff_cold this took the bank from 1,659 to 1,020 CPU-s.
+* The bank reads the last code of each row from the top down and then the first code of
+  each row from the bottom up, so that no edge raises the five low bits at once
+  (*Design failures and their fixes*, "Bank transients that stopped where the low bits
+  rise"). At ff_cold one DAC of 32 needed another try of its transient (it passed with
+  gear steps), where nine had needed one and four of those were read from operating
+  points, and the nominal DAC's transient now passes with the bank's own tolerances. The
+  bank fell to 642 CPU-s there and costs what it did at tt.
 
 The figures that the bench prints moved as follows.
 
@@ -646,12 +652,12 @@ The figures that the bench prints moved as follows.
      - 8.86
      - 8.42
      - 14.52
-     - 13.12
+     - 13.17
    * - offset_sigma_mv
      - 19.07
-     - 19.02
+     - 19.00
      - 19.13
-     - 19.16
+     - 19.17
    * - reach_mv
      - 284.97
      - 284.04
@@ -659,31 +665,38 @@ The figures that the bench prints moved as follows.
      - 306.48
    * - headroom_mv
      - +31.29
-     - +30.62
+     - +30.71
      - +57.26
-     - +57.13
+     - +57.12
    * - level_mv, nominal zero code
      - 163.14, 127
      - 163.14, 127
      - 157.39, 128
-     - 157.39, 128
+     - 157.36, 128
    * - kick shifts cal, hi, err (lo is minus hi, mid is cal)
      - −0.08, +2.16, +3.04
      - unchanged
      - +0.08, +3.75, +5.63
-     - unchanged
+     - +0.08, +3.68, +5.63
 
-The nominal slice, the level and the kickback shifts are unchanged to every printed
-digit. The draws' figures moved more than 0.2 mV because the trip of a slicer depends on
-the time steps of the deck it sits in. Run alone, a slicer takes other time steps than in
-the deck of eight, and 15 of the 32 pretrim errors at tt stayed within 0.01 mV while the
-others moved by up to 1.65 mV (0.53 mV rms over the 32). The referral's points moved alike, so the
-logic found zero codes one code apart on 7 of the 32 slicers at tt (3 at ff_cold) and
-operating codes one or two codes apart on 11 (8 at ff_cold), which accounts for the larger
-moves of residual_mv, operating_mv and reach_mv. Both decks are several millivolts from
-the converged answer (*Design failures and their fixes*, "Trip points that follow the
-deck's time steps"), and the deck of one slicer is no farther: on draw 1 at tt its 24
-trips lay 3.31 mV rms from those at a 0.5 ps step, against 3.49 mV for the deck of eight.
+At tt the nominal slice, the level and the kickback shifts are unchanged (0.000001 mV on
+calibration's shift). At ff_cold the nominal DAC was read before from the transient with
+ngspice's default tolerances, the third of its four tries, and now from the first, so the
+level moved by 0.03 mV and hi's kickback shift by 0.07 mV, against the search's 0.04 to
+0.06 mV uncertainty.
+
+The draws' figures moved more than 0.2 mV because the trip of a slicer depends on the
+time steps of the deck it sits in. Run alone, a slicer takes other time steps than in the
+deck of eight, and 15 of the 32 pretrim errors at tt stayed within 0.01 mV while the
+others moved by up to 1.65 mV (0.49 mV rms over the 32); at ff_cold 18 stayed and the
+rest moved by up to 0.71 mV. The referral's points moved alike, so the logic found zero
+codes one code apart on 7 of the 32 slicers at tt (3 at ff_cold) and operating codes one
+or two codes apart on 11 (16 at ff_cold, where the DAC tables moved too), which accounts
+for the larger moves of residual_mv, operating_mv and reach_mv. Both decks are several
+millivolts from the converged answer (*Design failures and their fixes*, "Trip points that
+follow the deck's time steps"), and the deck of one slicer is no farther: on draw 1 at tt
+its 24 trips lay 3.31 mV rms from those at a 0.5 ps step, against 3.49 mV for the deck of
+eight.
 
 Attempts that were measured and not kept, each on one DAC of draw 1 at tt (14.8 CPU-s as
 the bench runs it) or on the trips of draw 1 at tt:
@@ -709,6 +722,9 @@ the bench runs it) or on the trips of draw 1 at tt:
    * - a stop at each read, printing the device currents there
      - 14.9 CPU-s
      - 749 time points against 638, no saving
+   * - the row carries read from the bottom up, both sides together
+     - draw 4's bank at ff_cold, 242 CPU-s against 313
+     - another DAC lost its transient on the edges 32 to 63 and 64 to 95
    * - trips in one deck a slicer at a 1 ps step
      - 55.4 CPU-s, against 42.3 at 2 ps and 64.0 in the deck of eight
      - the figures would move by several millivolts, see the failure note
@@ -720,11 +736,9 @@ that the unit-current transfers need, and the other 10 give the fit. Reading onl
 codes that trim uses would add holds rather than remove them, since the model needs all
 256 codes of every DAC before the logic has chosen any.
 
-The budget is not met. At five corners the bench now costs about 110 CPU-min, if the three
-corners not run here (21 to 28 CPU-min before) fall by the 5 CPU-min of tt, against the 60
-CPU-min it has. The
-largest step is now the DAC bank (9.4 CPU-min at tt, 17 at ff_cold, where the transients
-of four DACs still stop on an edge from a row's first code to the code below it), then the
-kickback stage (about 3 CPU-min) and the referral (4 to 5). The DAC's thermometer
-decode moving into rx_logic removes 92 of the 483 transistors of every DAC in the bank and
-the kickback stage.
+The budget is not met. At five corners the bench now costs about 105 CPU-min, if the
+three corners not run here (21 to 28 CPU-min before) fall by the 5 CPU-min of tt, against
+the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt, 10.7 at
+ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
+thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
+the bank and the kickback stage.

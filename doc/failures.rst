@@ -729,3 +729,23 @@ on every node of the ramp's answer, which is inside the bank's tolerance (reltol
 every hold keeps the holds that solved. In the next ff_cold run every hold of the four
 DACs solved in that first run, and the bank cost 1,020 CPU-s. The order of the fallbacks
 is unchanged.
+
+Bank transients that stopped where the low bits rise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In both ff_cold runs of 21 December four DACs lost their transient, and every stop but
+one came on an edge where the five low bits rise together: the edge from a row's first
+code to the code below it (128 to 127, 160 to 159 and so on), which the bank took after
+reading each carry from the top down. Read from the bottom up (31, 32, 63, 64 and so on)
+the stops moved to the edges from a row's first code to the next row's last (32 to 63,
+64 to 95), where the same five bits rise, and DAC 1 of draw 4 lost its transient instead
+of DAC 3. The bank now reads the last code of each row from 223 down to 31, whose steps
+change only the three high bits, and then the first code of each row from 32 up to 224.
+No edge then raises the five low bits at once. The banks of draws 1 to 4 alone, run by
+hand through the bench's bank code on the netlist and header of the second ff_cold run
+(schematic, 21 December), kept every transient on draws 2, 3 and 4, and DAC 7 of draw 1
+stopped on a one-bit edge (236 to 232) and ran through with gear steps. The four banks
+cost 589 CPU-s against 1,020 in the order before. The bench's next ff_cold run on the new
+order (commit 301db33) gave the same picture, with a bank of 642 CPU-s, and its nominal
+DAC, which had passed only on the try with ngspice's default tolerances, passed on the
+first.

@@ -137,7 +137,10 @@ the currents the elements give at their bus voltages, in six passes.
 
 The check codes are never used in the fit. They are code 255, both sides of every row
 carry (31 and 32 up to 223 and 224), and one unit carry on each DAC (11 and 12 on DAC 0,
-43 and 44 on DAC 1, and so on). A difference in vthp − vthn above 0.3 mV, or 0.9 mV on
+43 and 44 on DAC 1, and so on). The transient holds the last code of each row from 223
+down to 31 and then the first code of each row from 32 up to 224, so that no edge raises
+the five low bits at once (*Design failures and their fixes*, "Bank transients that
+stopped where the low bits rise"). A difference in vthp − vthn above 0.3 mV, or 0.9 mV on
 one pin, fails the bench. The pin bound is wider because the slicer sees the pins'
 common mode only through its common-mode rejection. The errors of every check go to
 ``bank_check.txt`` in the draw's folder.
@@ -312,7 +315,7 @@ simulated time, after the reference's operating point. Each slicer's own deck (5
 devices) runs its searches as transients of 211 ps, about 33 for the referral and 16 for
 the trip points on average. The bench prints its CPU by step, and writes every ngspice
 run's CPU to ``ngspice_cpu.txt``. In ``signoff sim signoff/collevel.toml trim`` of 21
-December (schematic, commit c76e288) it printed:
+December (schematic, commit 301db33) it printed:
 
 .. list-table::
    :header-rows: 1
@@ -321,28 +324,27 @@ December (schematic, commit c76e288) it printed:
      - CPU-s at tt
      - CPU-s at ff_cold
    * - DAC bank, four draws
-     - 564
-     - 1,020
+     - 511
+     - 642
    * - Referral, four draws
-     - 299
-     - 245
+     - 285
+     - 280
    * - Trip points, four draws
-     - 145
-     - 130
-   * - Kickback stage
-     - 165
-     - 159
-   * - Pulse response, feedthrough and clock decks, nominal slice, front end
      - 128
-     - 165
+     - 142
+   * - Kickback stage
+     - 191
+     - 183
+   * - Pulse response, feedthrough and clock decks, nominal slice, front end
+     - 168
+     - 188
    * - Total (cpu_s)
-     - 1,307
-     - 1,723
+     - 1,290
+     - 1,440
 
 A DAC costs about 15 CPU-s at tt, of which saving its 257 device currents at every time
-point takes about 4 and its operating point about 1. At ff_cold four DACs stop on a code
-edge in each of their four transients and are read from an operating point at each hold,
-which costs them 80 to 135 CPU-s each. The *CPU ledger* (Trim bench by step) keeps the runs
+point takes about 4 and its operating point about 1. At ff_cold one DAC of draw 1 stops
+on a code edge and passes on its fourth try with gear steps, which costs it about 90 CPU-s. The *CPU ledger* (Trim bench by step) keeps the runs
 before and after the slicer decks were split, with the attempts that were dropped. Before
 the bank was built from unit currents it counted every draw's eight DACs through the 256
 codes (13.5 min a draw), and the bench cost about 65 CPU-min. The slicer decks keep their
