@@ -701,9 +701,9 @@ that step. We ran the 24 trip searches of draw 1 at tt again from the decks of t
 and those of the old deck of eight 3.49 mV rms and up to 5.86 mV. At 1 ps they came
 within 0.63 mV rms and 1.41 mV. Between the two decks at 2 ps, 18 trips agreed exactly,
 one moved by 0.47 mV and five by 0.94 to 1.41 mV, close to the 1.2 mV by which a probe
-after a 1 trips above one after a 0 (A probe after a probe). Each probe is read on its second evaluation, and
-the first comes straight from the operating point, so near the trip it can fall either way
-with the time steps.
+after a 1 trips above one after a 0 (A probe after a probe). Each probe is read on its
+second evaluation, and the first comes straight from the operating point, so near the
+trip it can fall either way with the time steps.
 
 So residual_mv, pretrim_mv and operating_mv carry a time-step error of a few millivolts,
 different on every slicer. This is not fixed. A 1 ps step in the decks of one slicer would
