@@ -262,6 +262,7 @@ int dac_bench() {
     print_figure("common_mode_v", nominal.common_mode);
     print_figure("power_uw", (nominal.dac_power + nominal.reference_power / 8) * 1e6);
     print_figure("reference_power_uw", nominal.reference_power * 1e6);
+    write_simulation_costs(corner.dir + "/ngspice_cpu.txt");
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }

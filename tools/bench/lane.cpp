@@ -346,6 +346,7 @@ int lane(double wirescale, const std::string& folder) {
         for (int j = 0; j < 3; ++j)
             print_figure("threshold_" + std::to_string(phase) + "_" + level_names[j] + "_mv",
                          thresholds[phase][j] * 1e3);
+    write_simulation_costs(corner.dir + "/ngspice_cpu.txt");
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }

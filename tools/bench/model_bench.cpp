@@ -218,6 +218,7 @@ int model_bench() {
     print_figure("k_tau_ps_per_v", model.k_tau * 1e12);
     print_figure("load_ma", model.load * 1e3);
     print_model_terms(model.terms);
+    write_simulation_costs(corner.dir + "/ngspice_cpu.txt");
     print_figure("cpu_s", cpu_seconds());
     return 0;
 }

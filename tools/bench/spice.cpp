@@ -1,5 +1,6 @@
 #include "spice.hpp"
 
+#include <cstdio>
 #include <cerrno>
 #include <cstdlib>
 #include <fstream>
@@ -139,6 +140,16 @@ int run_shell(const std::string& command, double& cpu) {
 std::vector<SimulationCost> simulation_costs() {
     std::lock_guard<std::mutex> hold(costs_lock);
     return costs;
+}
+
+void write_simulation_costs(const std::string& path) {
+    std::string listing;
+    char line[64];
+    for (const auto& cost : simulation_costs()) {
+        std::snprintf(line, sizeof line, "%.2f ", cost.cpu);
+        listing += line + cost.dir + "/" + cost.deck + "\n";
+    }
+    write_text(path, listing);
 }
 
 static void simulate(const std::string& dir, const std::string& deck, const std::string& log) {

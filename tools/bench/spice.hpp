@@ -39,6 +39,9 @@ struct SimulationCost {
 // Every ngspice run of this process so far, in the order they ended
 std::vector<SimulationCost> simulation_costs();
 
+// Writes every ngspice run's CPU seconds and folder, one a line, to path
+void write_simulation_costs(const std::string& path);
+
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);
 
