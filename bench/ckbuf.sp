@@ -55,6 +55,7 @@ Cwd1 ckd1 vss {wire*wirescale}                 $ inverter output wire
 Cw1 ck1 vss {2f*wirescale}                     $ clock wire
 
 .tran 1p 3n 0 2p
+.csparam tran_stop=3n
 
 * Steady-state figures come from the cycle whose phase 0 source edge starts at 2.6 ns. Each
 * window opens 10 ps ahead of its source edge, and phase 1 rises half a period later.
@@ -84,5 +85,22 @@ Cw1 ck1 vss {2f*wirescale}                     $ clock wire
 .meas tran isup1 AVG i(Vsup1) FROM=1.6n TO=2.6n
 .meas tran power0 PARAM='isup0*vdd'
 .meas tran power1 PARAM='isup1*vdd'
+
+.control
+set num_threads=1
+run
+
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
+echo analysis_done
+
+* Batch ngspice runs the analysis a second time after a control block in a deck with
+* .meas cards, and the second pass fails the PARAM measurements, so stop here.
+quit 0
+.endc
 
 .end

@@ -183,6 +183,12 @@ alter vcal dc = 0
 * first edge, and the gate load does not matter at these frequencies.
 alter vclkhigh dc = 0
 tran 10p 12n 0 20p
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt 12n - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 let vd = v(vop) - v(von)
 meas tran level0 avg vd from=2800p to=3000p
 meas tran level1 avg vd from=5800p to=6000p

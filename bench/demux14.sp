@@ -131,14 +131,22 @@ Xload_clk1g clk1g vbench 0 sink
 .save v(vdd) v(ck0) v(rst) v(d0_0) v(d0_1) v(d0_2) v(d1_0) v(d1_1) v(d1_2) v(clk2g) v(clk1g) i(vdut)
 .save v(dout23) v(dout22) v(dout21) v(dout20) v(dout19) v(dout18) v(dout17) v(dout16) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .tran 1p {tstop} 0 1p
+.csparam tran_stop={tstop}
 
 .control
 run
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 let tstop_value = time[length(time)-1]
 let vfinal = v(vdd)[length(time)-1]
 meas tran supply_current avg i(vdut) from=2n to=$&tstop_value
 let power_mw = -supply_current*vfinal*1e3
 print power_mw
 wrdata demux14_wave.txt v(ck0) v(rst) v(clk2g) v(clk1g) v(d0_0) v(d0_1) v(d0_2) v(d1_0) v(d1_1) v(d1_2) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23)
+echo analysis_done
 .endc
 .end

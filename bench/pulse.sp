@@ -102,10 +102,17 @@ Xsr6 sn6 sp6 t6 tb6 vdd_die 0 srlatch
 Xsr7 sn7 sp7 t7 tb7 vdd_die 0 srlatch
 
 .tran 1p 3.5n 0 2p
+.csparam tran_stop=3.5n
 
 .control
 set num_threads=1
 run
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 
 * supply noise with the clocks running, after start-up
 meas tran vdd_max max v(vdd_die) from=1n to=3.5n

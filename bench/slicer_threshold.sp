@@ -120,6 +120,11 @@ while k < ncases
     let mid = (lo + hi)/2
     alter Vtest dc = $&mid
     tran 1p 236p 0 1p
+    let tran_end = time[length(time) - 1]
+    if tran_end lt 236p - 1e-15
+      echo transient ended at $&tran_end s before its stop time
+      quit 1
+    end
     let dec = v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1]
     set decision = $&dec
     destroy
@@ -191,5 +196,6 @@ let sigma2 = sigma2 + 4*shift*shift
 echo "shift_mv poutp $&shift"
 let sigma = sqrt(sigma2)
 echo "offset_sigma_mv $&sigma"
+echo analysis_done
 .endc
 .end

@@ -65,9 +65,16 @@ Nqxorn 0 q 0 0 nmos_lvt l=20n nfin=3            $ decoder xor input
 Cwqd qd 0 {wire*wirescale}          $ wire estimate
 
 .tran 1p 1.05n 0 1p
+.csparam tran_stop=1.05n
 
 .control
 run
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 let vsup = v(vdds)[0]
 let half = 0.5*vsup
 let kickp = v(vip) - v(ipsrc)
@@ -123,5 +130,6 @@ meas tran qclk integ i(Vclk) from=$&te1 to=$&te2
 let cclk = -qclk/vsup
 let pclk = -qclk*vsup*8g
 print pslicer platch cclk pclk
+echo analysis_done
 .endc
 .end

@@ -107,10 +107,17 @@ Idemux8 vdd_die 0 pulse(0 5.6m 47.5p 10p 10p 0.1p 125p)
 Idemux1 vdd_die 0 pulse(0 7.1m 47.5p 20p 20p 0.1p 1n)
 
 .tran 1p 3.5n 0 2p
+.csparam tran_stop=3.5n
 
 .control
 set num_threads=1
 run
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt tran_stop - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 
 * supply after start-up, with the clocks running
 meas tran vdd_max max v(vdd_die) from=1n to=3.5n

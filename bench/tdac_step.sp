@@ -103,6 +103,12 @@ Cwb0 b0 vss {wire*wirescale}
 
 .control
 tran 1p 13n 0 2p
+* end-of-run check: a transient that stops early can still exit 0
+let tran_end = time[length(time) - 1]
+if tran_end lt 13n - 1e-15
+  echo transient ended at $&tran_end s before its stop time
+  quit 1
+end
 let diff = v(vthp) - v(vthn)
 meas tran v127 find diff at=0.99n
 meas tran v128 find diff at=4.99n
@@ -124,5 +130,6 @@ echo "tau_small_ns $&tau_small_ns"
 echo "tau_large_ns $&tau_large_ns"
 echo "glitch_127_128_mv $&glitch_mv"
 echo "settle_127_128_half_lsb_ns $&settle_small_ns"
+echo analysis_done
 .endc
 .end

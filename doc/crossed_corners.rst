@@ -7,7 +7,10 @@ crossings between them: a process with the other end's supply, temperature or pa
 spread. ``make crossed`` runs each block's shortest deck once at six such crossings,
 outside CI, and writes every figure the deck prints to ``build/crossed/summary.txt``
 (``tools/crossed.cpp``). Each deck runs as sign-off would run it, with the crossing's
-model card, temperature and parameters in place of its own.
+model card, temperature and parameters in place of its own. A run counts as failed unless
+ngspice exits 0 without an error and prints the deck's ``analysis_done`` line, which every
+crossed deck prints only after each of its transients reached its stop time (``make
+test-crossed`` tries this on a stand-in deck and on two of the decks stopped early).
 
 One deck can also run at chosen crossings, for example
 ``make crossed-demux14 CROSSINGS=ff_cold_slow_rc``. Note that such a run rewrites that

@@ -9,10 +9,12 @@
 #include <stdexcept>
 #include <string>
 #include <sys/stat.h>
+#include <sys/wait.h>
 #include <unistd.h>
 #include <vector>
 
 #include "bench/spice.hpp"
+#include "crossed_run.hpp"
 #include "link.hpp"
 #include "prbs.hpp"
 
@@ -189,7 +191,6 @@ int main(int argc, char** argv) {
             deck = with_boost(deck, boost);
             name_stem += "_boost" + std::to_string(boost);
         }
-        bool ends_with_mark = deck.find("echo analysis_done") != std::string::npos;
         for (const Crossing& corner : crossings) {
             if (!chosen.empty() && std::find(chosen.begin(), chosen.end(), corner.name) == chosen.end()) continue;
             std::string dir = out_dir + "/" + name_stem + "_" + corner.name;
@@ -199,15 +200,12 @@ int main(int argc, char** argv) {
                                                << "/asap7/models/osdi/bsimcmg.osdi\n";
             std::string command = "cd '" + dir + "' && ngspice -b run.sp > run.log 2>&1";
             int status = std::system(command.c_str());
+            int exit_code = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
             std::string log = read_text(dir + "/run.log");
-            // A deck that marks the end of its analysis must reach the mark: an aborted
-            // transient can still exit with code 0.
-            bool bad = status != 0 || log.find("Error") != std::string::npos ||
-                       log.find("aborted") != std::string::npos ||
-                       log.find("Timestep too small") != std::string::npos ||
-                       (ends_with_mark && log.find("\nanalysis_done") == std::string::npos);
+            std::string failure = collevel::crossed_run_failure(exit_code, log);
+            bool bad = !failure.empty();
 
-            summary << name_stem << " " << corner.name << (bad ? " FAILED" : "") << " :";
+            summary << name_stem << " " << corner.name << (bad ? " FAILED (" + failure + ")" : "") << " :";
             std::istringstream lines(log);
             std::string line;
             while (std::getline(lines, line)) {
@@ -227,7 +225,8 @@ int main(int argc, char** argv) {
             summary << "\n";
             summary.flush();
             if (bad) ++failed;
-            std::cout << name_stem << " at " << corner.name << (bad ? ": FAILED, see " + dir + "/run.log" : ": done") << "\n";
+            std::cout << name_stem << " at " << corner.name
+                      << (bad ? ": FAILED, " + failure + ", see " + dir + "/run.log" : ": done") << "\n";
         }
     }
     std::cout << failed << " runs failed; figures in " << out_dir << "/summary.txt\n";

@@ -49,8 +49,15 @@ CROSSED_DECKS ?= ctle pulse tdac_step slicer_threshold slicer_timing ckbuf demux
 # one deck at chosen crossings: make crossed-demux14 CROSSINGS=ff_cold_slow_rc
 CROSSINGS ?=
 
-$(BUILD)/tools/collevel_crossed: tools/crossed.cpp model/link.cpp tools/bench/spice.cpp | $(BUILD)/tools
-	$(CXX) $(TOOLS_CXXFLAGS) -Itools -Imodel -o $@ $^
+$(BUILD)/tools/collevel_crossed: tools/crossed.cpp tools/crossed_run.hpp model/link.cpp tools/bench/spice.cpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -Itools -Imodel -o $@ $(filter %.cpp,$^)
+
+$(BUILD)/tools/test_crossed: tests/test_crossed.cpp tools/crossed_run.hpp tests/check.hpp tools/bench/spice.cpp | $(BUILD)/tools
+	$(CXX) $(TOOLS_CXXFLAGS) -Itools -o $@ $(filter %.cpp,$^)
+
+# the end check on written logs, a stand-in deck and two real decks at one crossing
+test-crossed: $(BUILD)/tools/test_crossed $(BUILD)/tools/collevel_crossed
+	$(BUILD)/tools/test_crossed tests/cases $(BUILD)/test_crossed_run $(BUILD)/tools/collevel_crossed
 
 crossed-%: $(BUILD)/tools/collevel_crossed
 	@mkdir -p $(BUILD)/crossed
@@ -70,4 +77,4 @@ crossed: $(addprefix crossed-,$(CROSSED_DECKS))
 	cat $(addsuffix /summary.txt,$(addprefix $(BUILD)/crossed/,$(CROSSED_DECKS))) > $(BUILD)/crossed/summary.txt
 	@echo "figures of every crossing in $(BUILD)/crossed/summary.txt"
 
-.PHONY: crossed crossed-boost
+.PHONY: crossed crossed-boost test-crossed
