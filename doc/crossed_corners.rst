@@ -101,8 +101,8 @@ Results
      - miss at ss_cold_fast_rc and ss_hot_fast_rc
    * - L plus four sigma of offset
      - at most 0.95 × 320 mV = 304 mV (design target)
-     - 316 mV at ff_cold_slow_rc, 283 mV at the next
-     - miss at ff_cold_slow_rc
+     - 268 mV at ff_cold_slow_rc, 258 mV at the next
+     - pass
    * - Pulse eye at the product setting
      - at least 55 mV and 0.40 UI with slow devices (design target)
      - 61.8 mV and 0.67 UI at worst
@@ -133,8 +133,11 @@ Results
      - pass
 
 The specification's supply noise limit of 40 mVpp holds the lane's own figure, which is
-not run at the crossings. The slicer's threshold gain (0.982 to 1.005) has no target of
-its own, but it scales the DAC's reach at the slicer input.
+not run at the crossings. L plus four sigma takes L at the product setting from ``make
+crossed-boost`` and σ = 17.7 mV, the CTLE's 7.9 mV and the slicer's 15.9 mV combined
+(``bench/ctle_offset.sp`` and ``bench/slicer_offset.sp`` with ngspice at tt, 20 draws
+each, 21 December, commit 533b176, schematic). The slicer's threshold gain (0.982 to
+1.005) has no target of its own, but it scales the DAC's reach at the slicer input.
 
 Front end with its own boost
 ----------------------------
@@ -462,9 +465,10 @@ instant:
      - 3.0
 
 The equalisation and the eye hold at every crossing, but the outer level leaves the
-150 to 200 mV window at all six. With the combined offset σ of 17.2 mV (CTLE and slicer,
-20 draws each at tt), L + 4σ is 316 mV at ff_cold_slow_rc, 283 mV at
-ss_cold_high_supply and 281 mV at ff_hot_low_supply_slow_rc.
+150 to 200 mV window at all six. With the combined offset σ of 17.2 mV that the offset
+decks gave on the cells of 20 December (CTLE and slicer, 20 draws each at tt), L + 4σ is
+316 mV at ff_cold_slow_rc, 283 mV at ss_cold_high_supply and 281 mV at
+ff_hot_low_supply_slow_rc.
 
 Front end of attempt 3
 ----------------------
@@ -518,7 +522,8 @@ nominal devices) gave:
 The level ratio stays at 0.975 to 0.990 and |h(−T)/h(0)| at most 0.0013. Slow devices
 with fast passives peak 4.33 dB, against 3.88 dB with the cells before, and still miss
 6 dB. Fast devices with slow passives now over-equalise past 0.08 h(0), and L at
-ff_cold_slow_rc grows from 247.0 to 262.7 mV, so L + 4σ (σ 17.2 mV) is 331 mV there.
+ff_cold_slow_rc grows from 247.0 to 262.7 mV, so L + 4σ (σ 17.2 mV, as above) is 331 mV
+there.
 That exceeds 0.95 of the locked corners' reach (304 mV) but fits 0.95 of the 371 mV that
 the DAC reaches at that crossing's own supply (353 mV). The eye holds at every crossing.
 
@@ -819,15 +824,17 @@ No fixed sizing brings 7.2 dB into 2.5 dB, so we propose two mends:
 L plus four sigma at ff_cold_slow_rc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With σ = 17.2 mV, L + 4σ is 316 mV. If the slicer's σ grows from tt to ff_cold_slow_rc
-as the slicer deck's sensitivities do (18.3 to 20.1 mV), the combined σ is 18.6 mV and
-L + 4σ is 322 mV. Both exceed 0.95 × 320 = 304 mV. But the DAC reaches 371.2 mV at
-this crossing, the slicer's threshold gain is 0.982, and a draw can lower the full
-scale by 2.5 σ_FS (3 %). Against that reach, 0.95 × 371.2 × 0.982 × 0.97 = 336 mV,
-so the error slicer still fits, with 14 to 20 mV to spare. The mend is the level target
-above, written against the corner's own reach. At ff_hot_low_supply_slow_rc, the
-low-supply case with a high L, the same rule with the lowest threshold gain of the
-other crossings (0.994) gives 0.95 × 334.4 × 0.994 × 0.97 = 306 mV against 281 mV.
+On the front end of attempt 4 L at the product setting is 196.8 mV here, so L + 4σ is 268
+mV, inside 304 mV (see Results). The miss below belongs to the cells with metal
+capacitors. There L + 4σ was 316 mV with σ = 17.2 mV. If the slicer's σ grows from tt to
+ff_cold_slow_rc as the slicer deck's sensitivities do (18.3 to 20.1 mV), the combined σ is
+18.6 mV and L + 4σ is 322 mV. Both exceed 0.95 × 320 = 304 mV. But the DAC reaches 371.2
+mV at this crossing, the slicer's threshold gain is 0.982, and a draw can lower the full
+scale by 2.5 σ_FS (3 %). Against that reach, 0.95 × 371.2 × 0.982 × 0.97 = 336 mV, so the
+error slicer still fits, with 14 to 20 mV to spare. The mend is the level target above,
+written against the corner's own reach. At ff_hot_low_supply_slow_rc, the low-supply case
+with a high L, the same rule with the lowest threshold gain of the other crossings (0.994)
+gives 0.95 × 334.4 × 0.994 × 0.97 = 306 mV against 281 mV.
 
 Slicer branch at ss_hot_fast_rc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -61,12 +61,13 @@ of row 1 turns on and the three binary instances turn off.
 Step mismatch
 -------------
 
-A degenerated source instance moves its current by r for a 12 mV threshold shift. We
-measured r = 4.8 % (ss_hot), 5.0 % (tt) and 5.1 % (ff_cold) at the design point of 69 nA
-and 0.21 V across the resistor (schematic, one instance against one shifted by 12 mV,
-in a single-device deck at each of the three corners). The first cut ran its instances
-at 0.16 V, where r is about 6 %. We could not go further, because an instance that is on sits below vthn, which
-falls to 0.31 V at the top code at ss, and the instance needs about 80 mV across it.
+A degenerated source instance moves its current by r for a 12 mV threshold shift.
+``bench/tdac_source_shift.sp`` puts two instances on the reference's gate line, one of
+them shifted by 12 mV, and gives r = 5.0 % at tt (70 nA and 0.21 V across the resistor),
+5.0 % at ss_hot and 4.8 % at ff_cold (ngspice at each corner on 21 December, cells of
+commit 533b176, schematic). The first cut ran its instances at 0.16 V, where r is about
+6 %. We could not go further, because an instance that is on sits below vthn, which falls
+to 0.31 V at the top code at ss, and the instance needs about 80 mV across it.
 
 A unit of weight w LSB built from k instances gives a major-carry step with
 σ ≈ r·w·√(2/k) LSB when the binary cells are counted like one more unit. Here the binary
@@ -134,11 +135,12 @@ move with the code, because the total current is the same at every code. A full-
 error of 1.2 % moves it by about 2 mV.
 
 The 32 fF on each output with the 20 kΩ load and the slicer's gates sets the output pole.
-On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices, with
-the decoders still in the cell) its time constant was 0.63 ns at tt, 0.81 ns at ss_hot and
-0.46 ns at ff_cold. The pole hides most of the glitch when a code changes: going from 127
-to 128 the output still moved 3.6 mV at tt (3.3 mV at ss_hot, 3.8 mV at ff_cold) before it
-settled, about 1.3 LSB. With the lines from the logic it moves 3.1 mV at tt.
+On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices, lines
+from the logic) its time constant is 0.616 ns at tt, 0.80 ns at ss_hot and 0.45 ns at
+ff_cold. The pole hides most of the glitch when a code changes: going from 127 to 128 the
+output still moves 3.1 mV at tt, 3.0 mV at ss_hot and 3.3 mV at ff_cold before it
+settles, about 1.1 LSB. The tt figures are from the run under Lines from the logic, and
+the other two corners ran with ngspice on 21 December on commit 533b176.
 
 Cost in the lane
 ----------------
@@ -442,5 +444,8 @@ where draw 3 loses about 3 % of the nominal full scale and still reaches 325.9 m
 four draws move the full scale by −0.5 % to −2.4 % at ss_hot, a little wider than the
 1.2 % σ estimated above, so the reach margin of about 6 mV is thin as well.
 
-Operating points at codes 31 and 32 on draw 1 at ff_cold give a step of 3.716 mV, against
-3.722 mV from the count, so a 4.5 ns hold reads the transfer within 0.01 mV.
+The count's largest step on draw 1 at ff_cold, 31 to 32, was 3.722 mV in the CI run of
+21 December started 12:57 (step_mv_draw1, commit a06c9b2, decoders still in the cell,
+schematic). Operating points at codes 31 and 32 on that run's own draw 1 deck give
+3.715 mV (ngspice on a copy of the deck, 21 December), so a 4.5 ns hold reads the
+transfer within 0.01 mV.

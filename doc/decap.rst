@@ -51,8 +51,10 @@ both 15 % low.
 
 For example at ff, sqrt(0.4 nH / 85 pF) = 2.17 Ω and 2.17 / (0.1 + 1.105) = 1.80. A smaller
 capacitor needs a larger damping resistor for the same Q, and above a few hundred MHz
-that resistor is what the current spikes see. We tried 60 pF with 1.7 Ω, which gave
-19.6 mVpp at ss_cold, too close to the 20 mVpp target.
+that resistor is what the current spikes see. With 60 pF and 1.7 Ω in the decap cell,
+``bench/supply_noise.sp`` (below) gives 19.6 mVpp at ss_cold, too close to the 20 mVpp
+target (ngspice on a copy of commit 533b176 with those two values, 21 December, schematic,
+nominal devices).
 
 Supply noise
 ------------
@@ -60,10 +62,13 @@ Supply noise
 The supply noise is measured with ``bench/supply_noise.sp``. It is the pulse deck
 (package, channel, rx_term, CTLE, both clock buffers and all eight clocked slicers with
 their latches) plus a current allowance for the blocks it leaves out. The allowance is
-the rest of the first lane's 1.34 mW at tt, about 0.4 mW, drawn as 20 ps current spikes
-on every phase-0 clock edge (0.3 mW) and as 40 ps spikes at the 1 GHz word rate (0.1 mW).
-The deck reports the peak-to-peak die supply from 1 ns to 3.5 ns, after the clock buffers
-have settled. Results are from the schematic with nominal devices.
+the rest of the first lane's 1.34 mW at tt (0.042 pJ/bit at 32 Gb/s in the clean-clone
+``signoff run`` of 19 December, schematic, nominal devices), about 0.4 mW, drawn as 20 ps
+current spikes on every phase-0 clock edge (0.3 mW) and as 40 ps spikes at the 1 GHz word
+rate (0.1 mW). The deck reports the peak-to-peak die supply from 1 ns to 3.5 ns, after the
+clock buffers have settled. The deck's rows below ran with ngspice on 21 December
+(commit 533b176, schematic, nominal devices), and the lane's rows are from the CI run of
+21 December started 12:57 (commit a06c9b2, schematic, mismatch draw 1, 128 symbols).
 
 .. list-table::
    :header-rows: 1
@@ -79,18 +84,17 @@ have settled. Results are from the schematic with nominal devices.
      - 14.7
    * - lane bench, whole slice with the PRBS
      - ss_cold
-     - 1.8
+     - 2.0
    * - lane bench, whole slice with the PRBS
      - ss_hot
-     - 1.6
+     - 1.9
 
-Note that the deck leaves out the real demux and divider waveforms, the decoders, any code
-change of the threshold DACs and the resistance of the on-die supply grid, and its
-transmitter sends two isolated pulses rather than the PRBS. The lane measures the supply
+Note that the deck leaves out the real demux and divider waveforms, any code change of the
+threshold DACs and the resistance of the on-die supply grid, and its transmitter sends two
+isolated pulses rather than the PRBS. The lane measures the supply
 of the whole slice with the PRBS running, and that is the figure the specification holds.
-Its 1.8 mVpp at ss_cold and 1.6 mVpp at ss_hot (schematic, nominal devices, 128 symbols)
-show that the allowance, which aligns every spike with the slicers' own, is pessimistic
-by a wide margin.
+Its 2.0 mVpp at ss_cold and 1.9 mVpp at ss_hot show that the allowance, which aligns every
+spike with the slicers' own, is pessimistic by a wide margin.
 
 Area
 ----

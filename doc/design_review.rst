@@ -44,10 +44,9 @@ First review of the plan
      - degrades margin
      - Every matched device from at least four instances, L window 150 to 200 mV, and
        L_max + 4σ ≤ 127 × the smallest step.
-     - ``bench/ctle_offset.sp`` and ``bench/slicer_offset.sp`` at tt, 20 draws each:
-       6.8 mV σ (CTLE, resistive tails, 16 instances a side) and 15.8 mV σ (slicer),
-       17.2 mV combined, so L + 4σ is 264 mV at tt against 304 mV. The trim bench
-       prints the headroom on draws 1 to 4.
+     - ``bench/ctle_offset.sp`` and ``bench/slicer_offset.sp`` at tt, 20 draws each
+       (ngspice, 21 December, commit 533b176, schematic): 7.9 mV σ (CTLE) and 15.9 mV σ
+       (slicer), 17.7 mV combined. The trim bench prints the headroom on draws 1 to 4.
    * - 4
      - The level loop integrates while its code is clamped, so L climbs away and
        tracking freezes with errors.
@@ -219,9 +218,10 @@ were built.
      - L_max 220 mV plus four times 30 mV of offset exceeds 0.95 of the DAC's reach.
      - breaks the lane on an adverse draw
      - L between 150 and 200 mV, combined offset σ at most 25 mV.
-     - The front end gives L of 154 to 195 mV over the five corners (``bench/pulse.sp``),
-       the offset decks 17.2 mV combined at tt. The trim bench, now in sign-off, prints
-       each corner's headroom over draws 1 to 4 (*Offset trim*).
+     - The trim bench puts L between 158.0 and 174.6 mV over the five corners
+       (level_mv, CI run of 21 December started 12:57, schematic), and the offset decks
+       give 17.7 mV combined at tt (First review of the plan, row 3). The trim bench, in
+       sign-off, prints each corner's headroom over draws 1 to 4 (*Offset trim*).
    * - 17
      - An eye target of 45 mV leaves half the stated threshold margin.
      - degrades margin
@@ -229,7 +229,8 @@ were built.
      - The lane's eye_mv and eye_ui at both ss corners (see the README's results).
    * - 18
      - The front end over-equalised (h1 near −0.2 h0), which closed the eye at ss_cold
-       to 30.1 mV and 0.27 UI.
+       to 30.1 mV and 0.27 UI in the first lane (clean-clone ``signoff run`` of
+       19 December, schematic, nominal devices).
      - breaks eye_width at ss_cold
      - Termination shelf and CTLE retuned, resistive CTLE tails.
      - ``bench/pulse.sp``: \|h(±T)\| at most 0.014 h(0) at tt and 0.002 h(0) at both ss

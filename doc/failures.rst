@@ -21,10 +21,11 @@ Threshold pair gain with only the threshold pair degenerated
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Degenerating only the slicer's threshold pair, to keep each branch's gain above 0.8 at
-±125 mV, left the threshold gain G at 0.55 while the branch ratio still missed 0.8. Both
-pairs are now copies of each other and both are degenerated with 2.2 kΩ, so G is 1.00
-within 0.5 % over ±360 mV and the weakest branch keeps 0.83 of its gain at ss_hot
-(``bench/slicer_threshold.sp``).
+±125 mV, left the two pairs with different transconductances, so the threshold gain G
+fell well below one while the branch ratio still missed 0.8. Both pairs are now copies of
+each other and both are degenerated with 2.2 kΩ. At ss_hot G is then within 0.6 % of one
+over ±360 mV and the weakest branch keeps 0.83 of its gain (``bench/slicer_threshold.sp``
+with ngspice on 21 December, commit 533b176, schematic).
 
 Divider operating point at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -57,11 +58,12 @@ Lane sampled 25 ps early
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole lane at tt gave 34 symbol errors in 128 with every eye closed at the
-sampling instant. The bench placed the clock edges for a first symbol at 100 ps, but
-the transmitter starts symbols on the 62.5 ps grid, so the first one left at 125 ps and
-every sample fell 25 ps ahead of the model's eye centre. The eye 25 ps later was 52 to
-66 mV, as the model predicted. The transmitter now starts at exactly two symbol periods
-and the clock delay is taken from that time, and the same lane ran with no error.
+sampling instant (the lane bench on 19 December, on the tree before the first commit,
+schematic, nominal devices). The bench placed the clock edges for a first symbol at
+100 ps, but the transmitter starts symbols on the 62.5 ps grid, so the first one left at
+125 ps and every sample fell 25 ps ahead of the model's eye centre. The eye 25 ps later
+was 52 to 66 mV, as the model predicted. The transmitter now starts at exactly two symbol
+periods and the clock delay is taken from that time, and the same lane ran with no error.
 
 DAC sweep and lane operating point at the cold corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,8 +542,9 @@ Once the lane sampled at the eye centre and its pulse was free of kickback, the 
 of Cshelf 28 fF and Cdegen 110 fF showed h(+T)/h(0) of −0.087 at tt, −0.106 at ss_hot and
 −0.110 at ss_cold against at most 0.08 in size, L of 206.8 mV at ss_cold against at most
 200, and 0.6 mV too little headroom for the error slicer at ss_cold (clean-clone CI run of
-20 December started 15:27). Both boost zeros are RC products, which run 32 % slow at ss,
-so ss boosted more than its channel needs. On pulse decks the two capacitors were swept
+20 December started 15:27). Both boost zeros are RC products, which run 32 % slow at ss
+(rscale × cscale = 1.15² at the locked ss corners), so ss boosted more than its channel
+needs. On pulse decks the two capacitors were swept
 (*Front-end boost at the eye centre*), and the front end now has Cshelf 22 fF and Cdegen 90 fF. The
 CTLE deck gives 6.93 dB (ss_hot) and 6.96 dB (ss_cold) of peaking against at least 6. The
 cost falls on the corners with fast passives: L at ff_hot falls further below the

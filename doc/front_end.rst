@@ -69,8 +69,9 @@ both changes, 20 December) gives 6.93 dB of peaking at ss_hot and 6.96 dB at ss_
 against at least 6 (5.86 dB at tt and 4.24 at ff_hot, where the row does not apply). The
 cost is at ff: the eye there falls to 61 to 69 mV, still above ss, and L at ff_hot falls
 to 135.9 mV, further below the window. L spreads by 1.36 over the corners with these
-cells and by 1.39 as built, against 1.33 for the window, so no common gain puts every
-corner inside it; that needs a boost that moves less with the RC corner.
+cells (185.2 mV at ss_cold over 135.9 mV at ff_hot in the table above) and by 1.39 as
+built (206.8 over 148.8 mV), against 200/150 = 1.33 for the window, so no common gain puts
+every corner inside it; that needs a boost that moves less with the RC corner.
 
 Applied: the lane and benches with less boost
 ---------------------------------------------
@@ -155,9 +156,10 @@ In the PDK's models a FinFET's gate capacitance moves with the process: a PMOS i
 gives 0.0655 fF a fin at tt, 0.0555 at ss and 0.081 at ff (about −15 % and +25 %), and the
 gate-to-contact capacitance of an off rvt device gives 0.0226, 0.0211 and 0.0240 fF a fin
 (about ±6 %). Metal capacitors follow cscale (±15 %), the same way as the resistors, so every
-RC zero made of them moves by −28 to +32 %, and the shelf's high-frequency gain, a divider of
-the shelf capacitor against the CTLE's gate capacitance, rises at ss as well. Both push ss to
-more boost and ff to less, which is why L spread by 1.36 over the corners.
+RC zero made of them moves by −28 to +32 % (0.85² and 1.15² at the locked corners), and the
+shelf's high-frequency gain, a divider of the shelf capacitor against the CTLE's gate
+capacitance, rises at ss as well. Both push ss to more boost and ff to less, which is why L
+spread by 1.36 over the corners in attempt 1.
 
 The third attempt builds the degeneration capacitor from two PMOS devices in inversion to the
 supply (3,400 fins a side, 110 fF across at tt), so its zero moves by only −2 to +6 % over

@@ -279,8 +279,9 @@ runs the model on ``pulse.csv`` and ``dac.csv`` alone, and with those inputs the
 model give the same τ as the bench's own runs. At tt the old τ is the 112 ps of the last tt
 lane.
 
-The lane's offset is the transistors' eye centre after the sampling instant in the last lane
-run at each corner, with the old τ. The predicted offset is that figure less the move of τ,
+The lane's offset is the transistors' eye centre after the sampling instant with the old τ,
+from one ``signoff sim signoff/collevel.toml lane`` run at each corner on 20 December
+(schematic, nominal devices). The predicted offset is that figure less the move of τ,
 assuming that the slicer input does not change when the clock moves. The lane itself was not
 run with the new τ.
 

@@ -484,7 +484,8 @@ note was written.
 At ss_cold the error slicer at L plus four sigma no longer fits 0.95 of the smallest
 reach. L there is 209.7 mV at the new instant, above the 200 mV of the level window, and
 the reach is shortest at ss. Bring-up still reached TRACK on all four draws, so the miss
-is against the four-sigma budget, and it stands in ``signoff/pending``.
+is against the four-sigma budget. It was listed as pending (offset_headroom) until the
+front end with less boost below met it.
 
 Pulse without kickback
 ----------------------
@@ -560,7 +561,8 @@ The residuals are those of the morning's CI run to within 0.01 mV at tt, ss_hot,
 L fell by 4.9 mV at tt and 2.9 mV at ss_cold and rose by 0.3 mV at ss_hot, and the
 headroom at ss_cold rose from −3.4 to −0.6 mV: the error slicer at L plus four sigma still
 misses 0.95 of the smallest reach there by 0.6 mV. L also leaves the 150 to 200 mV window
-at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both stand in ``signoff/pending``.
+at ss_cold (206.8 mV) and at ff_hot (148.8 mV). Both were listed as pending then
+(offset_headroom and level_window).
 
 Front end with less boost
 -------------------------
@@ -628,8 +630,9 @@ cb240dc, schematic, logic on the model, draws 1 to 4) gave:
      - 1,383
 
 The error slicer at L plus four sigma now fits 0.95 of the smallest reach at every
-corner, with 21.0 mV to spare at ss_cold. L is inside the 150 to 200 mV window at four
-corners and 135.9 mV at ff_hot, which stays in ``signoff/pending``.
+corner, with 21.0 mV to spare at ss_cold, and offset_headroom left the pending list. L is
+inside the 150 to 200 mV window at four corners and 135.9 mV at ff_hot, which kept
+level_window in the pending list until the front end with device capacitors below.
 
 Front end with device capacitors
 --------------------------------
@@ -696,15 +699,21 @@ started 21:21 (commit 5248c09, schematic, logic on the model, draws 1 to 4) gave
      - 1,860
      - 1,172
 
-L is now inside the 150 to 200 mV window at every corner, and the error slicer at L plus
-four sigma fits 0.95 of the smallest reach with 22.1 mV to spare at ss_cold. The reach
-rose by 4 to 13 mV, because the CTLE's output common mode, which the slicers' threshold
-gain follows, fell by about 10 mV with the larger loads. At every corner the trim bench
-took 11 of its runs from the ngspice cache (draw 1's front end, DAC reference, DAC bank and
-referral, which the lane and model benches of the same corner also need), and its cpu_s
-was 8 to 15 % lower than in the run started 16:47. At ff_cold it simulated 68 runs
-against 42 elsewhere, because some DAC banks there fall back to other step methods and then
-to operating points at the holds, some of which run again alone on the Sparse solver.
+L is inside the 150 to 200 mV window at every corner, so level_window left the pending
+list, and the error slicer at L plus four sigma fits 0.95 of the smallest reach with 22.1
+mV to spare at ss_cold. The reach rose by 4 to 13 mV, because the CTLE's output common
+mode, which the slicers' threshold gain follows, fell by about 10 mV with the larger
+loads. At every corner the trim bench took 11 of its runs from the ngspice cache (draw 1's
+front end, DAC reference, DAC bank and referral, which the lane and model benches of the
+same corner also need), and its cpu_s was 8 to 15 % lower than in the run started 16:47.
+At ff_cold it simulated 68 runs against 42 elsewhere, because some DAC banks there fall
+back to other step methods and then to operating points at the holds, some of which run
+again alone on the Sparse solver.
+
+On the front end that carries its own boost the error slicer misses again at ss_cold, by
+1.0 mV (headroom_mv −0.95 with a reach of 254.3 mV and σ of 17.0 mV; CI run of
+21 December started 12:57, commit a06c9b2, schematic, draws 1 to 4). That stands in the
+pending list as error_slicer_headroom.
 
 Threshold source at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

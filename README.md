@@ -73,15 +73,18 @@ level L that the trim bench finds on its model is 167.7 (tt), 174.6 (ss_hot), 17
 (ss_cold), 160.0 (ff_cold) and 158.0 mV (ff_hot), inside the 150 to 200 mV window. Against
 the front end of the CI run of 20 December started 21:21 (shelf in the termination) the
 worst eye over the corners fell from 77.4 to 75.9 mV, which is margin given back and
-stands in `signoff/pending`. The input-referred offset of the stage is 7.9 mV σ
-(`bench/ctle_offset.sp`, 20 draws at tt, 21 December), 17.7 mV with the slicer's 15.8 mV
-against the 25 mV budget. The decap is 100 pF with 1.3 Ω of damping (*On-die decoupling*).
+stands in `signoff/pending`. At the slicer input the stage adds an offset of 7.9 mV σ
+and the slicer 15.9 mV σ, 17.7 mV combined against the 25 mV budget (`bench/ctle_offset.sp`
+and `bench/slicer_offset.sp` run with ngspice at tt on 21 December, commit 533b176,
+schematic, 20 fixed-seed draws each). The decap is 100 pF with 1.3 Ω of damping
+(*On-die decoupling*).
 
 The eight DACs have since lost their thermometer decoders: rx_logic drives each DAC's
 row and column lines from flops (*Threshold DAC*, Lines from the logic). That takes 736
 transistors from the slice (5,192 to 4,456) and 23 % from the lane's transient on the
 same deck (*CPU ledger*, Thermometer decode in rx_logic). The dac bench gave the same DAC
-transfer within 0.045 mV with and without the decoders.
+transfer within 0.045 mV with and without the decoders (`signoff sim signoff/collevel.toml
+dac --corner tt` on each version, 21 December, schematic).
 
 
 The transistors' eye centre, the middle of the phases over which every eye is open, sits
@@ -89,8 +92,9 @@ within 1.9 ps of the sampling instant at every corner in the runs above (−0.6 
 −1.9 at ss_hot, −0.6 at ss_cold, −0.7 at ff_cold and −0.7 at ff_hot), against at most 3 ps.
 The clock is placed from the measured clock-buffer delay and slicer aperture, and the
 model takes its instant at the middle of its own open span rather than at its largest
-worst eye, which had left the centre 10 to 12 ps after the instant at tt and ss
-(*Model bench*).
+worst eye, which had left the centre 11.3 ps (tt), 10.4 ps (ss_hot) and 11.6 ps (ss_cold)
+after the instant (`signoff sim signoff/collevel.toml lane` at each corner on 20 December,
+schematic, nominal devices; *Model bench*, Sampling instant).
 
 The threshold DAC was redesigned with 63 unary units of four one-LSB instances, two
 binary cells, and one full-scale reference shared by the eight DACs (*Threshold DAC*). The
@@ -111,10 +115,13 @@ Verilated rx_logic's whole bring-up on the link model, then a second bring-up wi
 after calibration ends, against at most 4,096, and the ripple run counts no symbol error
 at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
 estimate, the worst opening less 7.03 σ on each side) is 48.5, 67.2, 56.5, 62.4 and
-61.3 mV, so the stretch margin of 10 mV is met at every corner; with the kickback glitches still in the pulse and the cells before the boost
-change it had been 3.5 mV at tt and −149.5 mV at ff_cold (*Model bench*). Those figures
-took the feedthrough (0.02), the phases' clock offsets (0 ps) and the kickback shifts (none)
-as fixed values. Measured at tt (`signoff sim signoff/collevel.toml model --corner tt`,
+61.3 mV, so the stretch margin of 10 mV is met at every corner. With the kickback
+glitches still in the pulse and the cells before the boost change it had been 3.54 mV at
+tt and −149.77 mV at ff_cold (`signoff sim signoff/collevel.toml model` at the five
+corners on 20 December and `collevel_model` run again on its folders, nominal devices,
+model on schematic terms; *Model bench*, Results). Those figures took the feedthrough
+(0.02), the phases' clock offsets (0 ps) and the kickback shifts (none) as fixed values.
+Measured at tt (`signoff sim signoff/collevel.toml model --corner tt`,
 21 December, model on schematic terms, draw 1) the feedthrough is 6.7e-6, phase 0's clock
 comes 1.30 ps and phase 1's 0.06 ps after the pulse deck's, and the shifts are −0.08 mV
 (calibration and mid), ±2.16 mV (hi and lo) and +3.04 mV (err). That run gave 1,581
