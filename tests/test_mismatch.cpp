@@ -118,6 +118,47 @@ int main(int argc, char** argv) {
     check(throws([&] { flatten_deck(library, read_text(cases + "ports.sp"), first); }), "wrong port count fails");
     check(throws([&] { flatten_deck(library, read_text(cases + "unknown.sp"), first); }), "unknown subcircuit fails");
 
+    // an instance multiplier reaches every element under it, nested ones too
+    SubcircuitLibrary fingers;
+    fingers.add_file(cases + "fingers.sp");
+    std::string tripled = flatten_deck(fingers, "* multiplier\nXF in out vdd 0 fingers m=3\n", nominal);
+    check(line_of(tripled, "N.xf.n1 ") == "N.xf.n1 out in 0 0 nmos_lvt l=20n nfin=2 m=3", "multiplier on a transistor");
+    check(line_of(tripled, "N.xf.np ") == "N.xf.np out in vdd vdd pmos_lvt l=20n nfin=2 m=6",
+          "multiplier times the cell's own m");
+    check(line_of(tripled, "R.xf.r1 ") == "R.xf.r1 out vdd {10k*rscale} m=3" &&
+              line_of(tripled, "C.xf.c1 ") == "C.xf.c1 out 0 {1f*cscale} m=3",
+          "multiplier on resistors and capacitors");
+    std::string doubled = flatten_deck(library, "XTOP a b out vdd 0 block m=2\n", nominal);
+    check(line_of(doubled, "N.xtop.xp.n1 ") == "N.xtop.xp.n1 xtop.mid a xtop.xp.tail 0 nmos_lvt l=20n nfin=2 m=2" &&
+              line_of(doubled, "C.xtop.xl.c1 ") == "C.xtop.xl.c1 xtop.mid out {1f*cscale} m=2",
+          "multiplier through two levels");
+    check(throws([&] { flatten_deck(fingers, "XF in out vdd 0 fingers m=2\n", first); }),
+          "multiplier on a draw fails");
+    for (const char* bad : {"m=0", "m=-2", "m=two", "w=2"})
+        check(throws([&] { flatten_deck(fingers, std::string("XF in out vdd 0 fingers ") + bad + "\n", nominal); }),
+              std::string("instance field ") + bad + " fails");
+
+    // parallel fingers merge into one device
+    std::string merged = merge_parallel_transistors(flatten_deck(fingers, "* merge\nXF in out vdd 0 fingers\n", nominal));
+    check(line_of(merged, "N.xf.n1 ") == "N.xf.n1 out in 0 0 nmos_lvt l=20n nfin=2 m=4", "four fingers become m=4");
+    check(line_of(merged, "N.xf.n2 ").empty() && line_of(merged, "N.xf.n4 ").empty(), "the merged fingers go");
+    check(line_of(merged, "N.xf.n5 ") == "N.xf.n5 out in 0 0 nmos_lvt l=20n nfin=4", "another size stays apart");
+    check(line_of(merged, "N.xf.np ") == "N.xf.np out in vdd vdd pmos_lvt l=20n nfin=2 m=2", "a lone device keeps its m");
+    check(contains(merged, "R.xf.r1 out vdd {10k*rscale}\n") && merged.find("N.xf.n1 ") < merged.find("N.xf.n5 "),
+          "other lines and the order stay");
+    check(contains(merge_parallel_transistors(tripled), "N.xf.n1 out in 0 0 nmos_lvt l=20n nfin=2 m=12"),
+          "multipliers add up");
+    std::string drawn_fingers = merge_parallel_transistors(flatten_deck(fingers, "* draw\nXF in out vdd 0 fingers\n", first));
+    check(!line_of(drawn_fingers, "N.xf.n4 ").empty() && !contains(drawn_fingers, "m=4"), "drawn devices stay apart");
+    std::string with_control = "Nmos title line\nN1 a b c d nch\n.control\nnoise v(a) vin dec 10 1 1e9\nN1 a b c d nch\n.endc\n"
+                          "N2 a b c d nch\n";
+    check(merge_parallel_transistors(with_control) ==
+              "Nmos title line\nN1 a b c d nch m=2\n.control\nnoise v(a) vin dec 10 1 1e9\nN1 a b c d nch\n.endc\n",
+          "the title and the control block stay");
+    check(throws([] { merge_parallel_transistors("* t\nN1 a b c d\n+ nch\n"); }), "a continued transistor fails");
+    check(throws([] { merge_parallel_transistors("* t\nN1 a b c d nch m=x\n"); }), "a garbled multiplier fails");
+    check(throws([] { merge_parallel_transistors("* t\nN1 a b c\n"); }), "a short transistor line fails");
+
     // ngspice takes the flat netlist and the draw moves the device
     const char* root = std::getenv("PDK_ROOT");
     std::string pdk = root ? root : "/opt/pdk";
@@ -144,6 +185,31 @@ int main(int argc, char** argv) {
     std::printf("      tail node: %.6f hierarchical, %.6f flat, %.6f flat with draw 1\n", tails[0], tails[1], tails[2]);
     check(std::isfinite(tails[0]) && std::fabs(tails[0] - tails[1]) < 1e-6, "flat netlist solves as the hierarchy does");
     check(std::isfinite(tails[2]) && std::fabs(tails[2] - tails[1]) > 1e-5, "the draw moves the operating point");
+
+    // The merged fingers draw the current of the hierarchy, and m=2 twice that.
+    auto current = [&](const std::string& body) {
+        std::string text = header + "Vin in 0 0.45\nVout out 0 0.35\n" + body +
+                           ".control\nop\nprint i(vout)\n.endc\n.end\n";
+        write_text(run + "/fingers.sp", text);
+        std::string command = "cd '" + run + "' && ngspice -b fingers.sp > fingers.log 2>&1";
+        double value = NAN;
+        if (std::system(command.c_str()) == 0) {
+            std::istringstream log(read_text(run + "/fingers.log"));
+            std::string line;
+            while (std::getline(log, line))
+                if (line.find("i(vout) =") != std::string::npos) value = std::stod(line.substr(line.find('=') + 1));
+        }
+        return value;
+    };
+    double hierarchy = current(".include " + cases + "fingers.sp\nXF in out vdd 0 fingers\n");
+    double single = current(merge_parallel_transistors(flatten_deck(fingers, "* f\nXF in out vdd 0 fingers\n", nominal)));
+    double twice = current(merge_parallel_transistors(flatten_deck(fingers, "* f\nXF in out vdd 0 fingers m=2\n", nominal)));
+    std::printf("      output current: %.6e hierarchical, %.6e merged, %.6e merged at m=2\n", hierarchy, single, twice);
+    check(std::isfinite(hierarchy) && std::fabs(hierarchy) > 1e-6 && std::fabs(single - hierarchy) < 1e-6 * std::fabs(hierarchy),
+          "merged fingers draw the hierarchy's current");
+    // Newton's tolerance on the devices' inner nodes leaves a few ppm.
+    check(std::isfinite(twice) && std::fabs(twice - 2 * hierarchy) < 1e-4 * std::fabs(hierarchy),
+          "an instance at m=2 draws twice the current");
 
     std::cout << (failures ? "FAILED, " : "passed, ") << failures << " failed checks\n";
     return failures ? 1 : 0;

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "bench/draw.hpp"
 #include "bench/spice.hpp"
 #include "bench/trim.hpp"
 #include "check.hpp"
@@ -71,21 +72,6 @@ static DrawErrors draw(std::vector<double> pretrim, std::vector<double> residual
 int main(int argc, char** argv) {
     std::string cases = (argc > 1 ? argv[1] : std::string("tests/cases")) + "/trim/";
     std::string runs = std::filesystem::absolute(argc > 2 ? argv[2] : "build/test_trim_run").string();
-
-    // control lines: each slicer's own pins and a bounded loop
-    auto control = bisection_control({two_slicers("zero", -0.05, 0.05)}, 0.51, 8);
-    check("control: slicer 1's threshold pin", control.find("alter vthp1 dc = 0.45") != std::string::npos);
-    check("control: slicer 0's input", control.find("alter vip0 dc = $&vp") != std::string::npos);
-    check("control: step count", control.find("while step < 8") != std::string::npos);
-    check("control: trip line", control.find("echo trip zero 1 $&trip") != std::string::npos);
-    auto own_steps = two_slicers("fine", -0.05, 0.05);
-    own_steps.steps = 6;
-    auto mixed = bisection_control({two_slicers("zero", -0.05, 0.05), own_steps}, 0.51, 8);
-    check("control: a set's own step count", mixed.find("while step < 6") != std::string::npos &&
-                                                 mixed.find("while step < 8") != std::string::npos);
-    auto uneven = two_slicers("zero", -0.05, 0.05);
-    uneven.low.pop_back();
-    check("control: unequal lists fail", throws([&] { bisection_control({uneven}, 0.51, 8); }));
 
     // trip points, sign kept and slicers in order
     std::vector<TripSet> sets = {two_slicers("zero", -0.05, 0.05)};
@@ -167,6 +153,67 @@ int main(int argc, char** argv) {
     check("search: a guess without a band fails", throws([&] { slicer_search_control({unbanded}, 3, 0.5, 7); }));
     check("search: a guess after a later set fails",
           throws([&] { slicer_search_control({outer, plain}, 3, 0.5, 7); }, "not an earlier set"));
+
+    // Slicer 0 searched in full seeds the others. Its trips: 10 mV in the middle set and
+    // 150 mV in the outer one, so the outer guess is a rise of +140 mV.
+    TripSet middle = one_set("middle", 0.5, 0.5, -0.12, 0.12);
+    middle.vthp = {0.51, 0.52, 0.53, 0.54};
+    TripSet rising = one_set("rising", 0.575, 0.425, -0.015, 0.315);
+    rising.spread = 0.02;
+    rising.guess_after = "middle";
+    TripSet given = one_set("given", 0.425, 0.575, -0.315, 0.015);
+    given.guess.assign(4, -0.13);
+    given.spread = 0.02;
+    given.guess_after = "middle";
+    TripSet absolute = one_set("absolute", 0.5, 0.5, -0.12, 0.12);
+    absolute.spread = 0.01;
+    std::vector<TripSet> unseeded = {middle, rising, given, absolute};
+    auto first = first_slicer_sets(unseeded);
+    check("seed: slicer 0's lists alone", first[0].vthp.size() == 1 && near(first[0].vthp[0], 0.51, 1e-12) &&
+                                              first[1].low.size() == 1 && near(first[1].high[0], 0.315, 1e-12));
+    check("seed: slicer 0 searches in full", first[1].spread == 0 && first[1].guess_after.empty() &&
+                                                 first[2].guess.empty() && first[2].spread == 0);
+    std::map<std::string, std::vector<double>> first_trips = {
+        {"middle", {0.010}}, {"rising", {0.150}}, {"given", {-0.118}}, {"absolute", {0.007}}};
+    auto seeded = seeded_sets(unseeded, first_trips);
+    check("seed: the outer guess is slicer 0's rise, for every slicer",
+          seeded[1].guess.size() == 4 && near(seeded[1].guess[0], 0.140, 1e-12) && near(seeded[1].guess[3], 0.140, 1e-12));
+    check("seed: a band with no base set takes slicer 0's trip", seeded[3].guess.size() == 4 &&
+                                                                    near(seeded[3].guess[2], 0.007, 1e-12));
+    check("seed: given guesses stay", near(seeded[2].guess[1], -0.13, 1e-12));
+    check("seed: a set with no band stays unguessed", seeded[0].guess.empty());
+    auto short_first = first_trips;
+    short_first.erase("middle");
+    check("seed: a missing base trip fails", throws([&] { seeded_sets(unseeded, short_first); }, "middle"));
+    auto garbled_first = first_trips;
+    garbled_first["rising"] = {NAN};
+    check("seed: a trip that is not a number fails", throws([&] { seeded_sets(unseeded, garbled_first); }, "rising"));
+    check("seed: a set with no slicer fails", throws([&] {
+              auto empty = unseeded;
+              empty[0].vthp.clear();
+              first_slicer_sets(empty);
+          }));
+
+    // On the ideal slicer, whose slicer 0 stands 1.5 mV below it: the seeded outer search
+    // must end where the full one does, with fewer transients.
+    TripSet seeded_plain = one_set("plain", 0.5, 0.5, -0.011, 0.019);
+    TripSet seeded_outer = one_set("outer", 0.55, 0.45, 0.05, 0.12);
+    seeded_outer.steps = 8;
+    seeded_outer.spread = 2e-3;
+    seeded_outer.guess_after = "plain";
+    auto chain = seeded_sets({seeded_plain, seeded_outer},
+                             {{"plain", {offset - 1.5e-3}}, {"outer", {0.8 * 0.1 + offset - 1.5e-3}}});
+    std::string chain_log = ideal_slicer_log(runs + "/seeded", chain, offset);
+    std::string chain_line = "trip outer 3 ";
+    size_t chain_at = chain_log.find(chain_line);
+    double chain_trip = chain_at == std::string::npos ? NAN : std::stod(chain_log.substr(chain_at + chain_line.size()));
+    check("seed: the seeded search gives the full search's trip",
+          near(chain_trip, full_bisection(0.05, 0.12, 8, 0.8 * 0.1 + offset), 1e-8));
+    std::string outer_probes = "probes outer 3 ";
+    size_t probes_at = chain_log.find(outer_probes);
+    int outer_count = probes_at == std::string::npos ? -1 : std::stoi(chain_log.substr(probes_at + outer_probes.size()));
+    check("seed: the seeded search saves transients",
+          outer_count > 0 && outer_count < 8 && chain_log.find("guess_missed") == std::string::npos);
 
     // front-end offsets, cal_short asserted and released
     FrontEnd front = read_front_end(read_text(cases + "frontend.log"));

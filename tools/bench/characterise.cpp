@@ -228,19 +228,26 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
                number(threshold_cm + sign * 0.5 * pulse_threshold) + ")";
     };
     deck += "Vthh vthh 0 " + parting(1) + "\nVthl vthl 0 " + parting(-1) + "\n";
-    for (int i = 0; i < slicers; ++i) {
+    // Slicers 2k and 2k + 1 share their clock, inputs and thresholds, so each pair is one
+    // instance of twice the size.
+    for (int i = 0; i < slicers; i += 2) {
         std::string s = std::to_string(i);
         std::string clock = i < 4 ? "ck0" : "ck1";
         std::string thresholds = i % 4 < 2 ? " vthh vthl " : " vthl vthh ";
-        deck += "Xsl" + s + " vop von" + thresholds + clock + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
-        deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch\n";
+        deck += "Xsl" + s + " vop von" + thresholds + clock + " sp" + s + " sn" + s + " vdd_die 0 slicer m=2\n";
+        deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch m=2\n";
     }
     deck += ".tran 1p {stop} 0 2p\n";
     std::string vectors = "v(vop) v(von) v(ck0) v(ckpsrc)";
-    for (int i = 0; i < slicers; ++i) vectors += " v(t" + std::to_string(i) + ")";
+    for (int i = 0; i < slicers; i += 2) vectors += " v(t" + std::to_string(i) + ")";
     deck += ".control\nrun\nlinearize " + vectors + "\nset wr_singlescale\nset wr_vecnames\nwrdata pulse.txt " +
             vectors + "\necho analysis_done\n.endc\n.end\n";
-    run_clocked_deck(dir, "pulse", on_package_return(deck));
+
+    // Flattened on nominal devices with the parallel fingers of every cell merged: the same
+    // circuit with 167 transistor instances rather than 609, at a fifth of the CPU.
+    SubcircuitLibrary library;
+    library.add_file(corner.netlist);
+    run_clocked_deck(dir, "pulse", merge_parallel_transistors(flatten_deck(library, on_package_return(deck), Draw{})));
 
     Table table = read_wrdata(dir + "/pulse.txt");
     const auto& t = table.column("time");
@@ -251,7 +258,7 @@ PulseResponse characterise_pulse(const Corner& corner, double threshold_cm) {
 
     const double span = 1.4e-9;
     std::vector<std::vector<double>> decisions;
-    for (int i = 0; i < slicers; ++i) decisions.push_back(table.column("v(t" + std::to_string(i) + ")"));
+    for (int i = 0; i < slicers; i += 2) decisions.push_back(table.column("v(t" + std::to_string(i) + ")"));
     double change = decision_change(t, decisions, first, second, span);
     if (change > 0.5 * corner.vdd)
         throw std::runtime_error("a slicer in the pulse deck decided by the pulse (its output moved " +

@@ -1,6 +1,8 @@
 // Measurements of the slice's blocks on one mismatch draw
 #include "draw.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <stdexcept>
 
 #include "dac.hpp"
@@ -16,9 +18,11 @@ namespace {
 const std::vector<double> referral_points = {-0.3, -0.15, 0, 0.15, 0.3};
 const std::vector<int> referral_steps = {8, 8, 10, 8, 8};
 
-// How far a draw's outer point may lie from its middle point plus the nominal slicer's
-// rise. On draws 1 to 4 at tt the outer points lay up to 23 mV from it, and a band of
-// 20 mV either side cost the fewest transients, including the searches run again.
+// How far a draw's outer point may lie from its middle point plus the expected rise. On
+// draws 1 to 4 at tt the outer points lay up to 23 mV from the nominal slicer's rise, and a
+// band of 20 mV either side cost the fewest transients, including the searches run again.
+// Replayed on the same draws at tt and ff_cold, the band about slicer 0's own rise costs
+// 34 transients a slicer, slicer 0's full 42 included, against 42 without a band.
 constexpr double referral_spread = 0.02;
 
 }  // namespace
@@ -81,17 +85,34 @@ std::string trip_deck_head(const Corner& corner, int seed, const std::string& wh
 
 }  // namespace
 
-std::map<std::string, std::vector<double>> measure_trips(const Corner& corner, const SubcircuitLibrary& library,
-                                                         int seed, const std::vector<TripSet>& sets, int steps,
-                                                         double input_cm, const std::string& dir,
-                                                         const std::string& name) {
-    int count = sets.front().vthp.size();
-    std::string deck = trip_deck_head(corner, seed, "slicer trip points");
-    for (int i = 0; i < count; ++i) deck += slicer_lines(i, input_cm);
-    deck += ".control\n" + bisection_control(sets, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
-    write_text(dir + "/" + name + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
-    run_ngspice(dir, name + ".sp", name + ".log");
-    return read_trips(read_text(dir + "/" + name + ".log"), sets, steps);
+std::vector<TripSet> first_slicer_sets(const std::vector<TripSet>& sets) {
+    std::vector<TripSet> first = sets;
+    for (auto& set : first) {
+        if (set.vthp.empty() || set.vthn.empty() || set.low.empty() || set.high.empty())
+            throw std::runtime_error("trip set " + set.name + " has no slicer");
+        for (auto* list : {&set.vthp, &set.vthn, &set.low, &set.high}) list->resize(1);
+        set.guess.clear();
+        set.spread = 0;
+        set.guess_after.clear();
+    }
+    return first;
+}
+
+std::vector<TripSet> seeded_sets(const std::vector<TripSet>& sets,
+                                 const std::map<std::string, std::vector<double>>& first) {
+    auto trip_of = [&](const std::string& name) {
+        auto found = first.find(name);
+        if (found == first.end() || found->second.empty() || !std::isfinite(found->second[0]))
+            throw std::runtime_error("slicer 0 has no trip in set " + name);
+        return found->second[0];
+    };
+    std::vector<TripSet> seeded = sets;
+    for (auto& set : seeded) {
+        if (!set.guess.empty() || !(set.spread > 0)) continue;
+        double rise = trip_of(set.name) - (set.guess_after.empty() ? 0 : trip_of(set.guess_after));
+        set.guess.assign(set.vthp.size(), rise);
+    }
+    return seeded;
 }
 
 std::map<std::string, std::vector<double>> measure_trips_alone(const Corner& corner, const SubcircuitLibrary& library,
@@ -99,15 +120,28 @@ std::map<std::string, std::vector<double>> measure_trips_alone(const Corner& cor
                                                                double input_cm, const std::string& dir,
                                                                const std::string& name) {
     int count = sets.front().vthp.size();
-    std::string logs;
-    for (int i = 0; i < count; ++i) {
+    auto search = [&](int i, const std::vector<TripSet>& own) {
         std::string s = std::to_string(i);
         std::string deck = trip_deck_head(corner, seed, "slicer " + s + " trip points") + slicer_lines(i, input_cm);
-        deck += ".control\n" + slicer_search_control(sets, i, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
+        deck += ".control\n" + slicer_search_control(own, i, input_cm, steps) + "echo analysis_done\n.endc\n.end\n";
         write_text(dir + "/" + name + s + ".sp", flatten_deck(library, deck, slice_draw(seed, count)));
         run_ngspice(dir, name + s + ".sp", name + s + ".log");
-        logs += read_text(dir + "/" + name + s + ".log");
+        return read_text(dir + "/" + name + s + ".log");
+    };
+
+    // slicer 0 in full first, when its trips are to give the others their guesses
+    std::vector<TripSet> searched = sets;
+    std::string logs;
+    int next = 0;
+    bool seeded = std::any_of(sets.begin(), sets.end(),
+                              [](const TripSet& set) { return set.guess.empty() && set.spread > 0; });
+    if (seeded) {
+        std::vector<TripSet> first = first_slicer_sets(sets);
+        logs = search(0, first);
+        searched = seeded_sets(sets, read_trips(logs, first, steps));
+        next = 1;
     }
+    for (int i = next; i < count; ++i) logs += search(i, searched);
     return read_trips(logs, sets, steps);
 }
 
@@ -121,12 +155,11 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
         throw std::runtime_error("the expected referral has " + std::to_string(expected->input_threshold.size()) +
                                  " points");
 
-    // Referral about each slicer's own DAC common mode at code 128. With an expectation the
-    // middle point comes first, since the outer points are sought about it.
+    // Referral about each slicer's own DAC common mode at code 128. The middle point comes
+    // first, since the outer points are sought about it, each near the middle point plus
+    // the expected referral's rise, or slicer 0's own when none is given.
     std::vector<TripSet> sets;
-    std::vector<size_t> order = {0, 1, 2, 3, 4};
-    if (expected) order = {2, 0, 1, 3, 4};
-    for (size_t k : order) {
+    for (size_t k : {2, 0, 1, 3, 4}) {
         TripSet set;
         set.name = "referral" + std::to_string(k);
         set.steps = referral_steps[k];
@@ -138,17 +171,15 @@ DrawMeasure measure_draw(const Corner& corner, const SubcircuitLibrary& library,
             set.low.push_back(referral_window(difference)[0]);
             set.high.push_back(referral_window(difference)[1]);
         }
-        if (expected && k != 2) {
-            set.guess.assign(count, expected->input_threshold[k] - expected->input_threshold[2]);
+        if (k != 2) {
+            if (expected) set.guess.assign(count, expected->input_threshold[k] - expected->input_threshold[2]);
             set.spread = referral_spread;
             set.guess_after = "referral2";
         }
         sets.push_back(set);
     }
-    auto trips = expected ? measure_trips_alone(corner, library, seed, sets, referral_steps[2], measure.front.output_cm,
-                                                dir, "referral")
-                          : measure_trips(corner, library, seed, sets, referral_steps[2], measure.front.output_cm, dir,
-                                          "referral");
+    auto trips = measure_trips_alone(corner, library, seed, sets, referral_steps[2], measure.front.output_cm, dir,
+                                     "referral");
     for (int i = 0; i < count; ++i) {
         SlicerReferral referral;
         referral.dac_difference = referral_points;

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -96,6 +97,30 @@ std::string number(double value) {
     return text;
 }
 
+// The value of an m=<count> field, or 0 when the field is something else
+double multiplier_of(const std::string& field) {
+    std::string text = lower(field);
+    if (text.rfind("m=", 0) != 0) return 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str() + 2, &end);
+    if (end == text.c_str() + 2 || *end != '\0' || !(value > 0) || !std::isfinite(value))
+        throw std::runtime_error("unreadable multiplier '" + field + "'");
+    return value;
+}
+
+// Element fields with the instance's multiplier folded into the element's own m
+std::string multiplied(const std::vector<std::string>& fields, size_t first, double multiplier) {
+    std::string text;
+    double own = 1;
+    for (size_t i = first; i < fields.size(); ++i) {
+        double m = multiplier_of(fields[i]);
+        if (m > 0) own = m;
+        else text += " " + fields[i];
+    }
+    if (own * multiplier != 1) text += " m=" + number(own * multiplier);
+    return text;
+}
+
 struct Expander {
     const std::map<std::string, std::shared_ptr<Subcircuit>>& top;
     const Draw& draw;
@@ -111,7 +136,7 @@ struct Expander {
     }
 
     void expand(const Subcircuit& cell, const std::vector<std::string>& actual, const std::string& prefix,
-                const std::string& draw_prefix) {
+                const std::string& draw_prefix, double multiplier) {
         std::map<std::string, std::string> ports;
         for (size_t i = 0; i < cell.ports.size(); ++i) ports[cell.ports[i]] = actual[i];
 
@@ -121,16 +146,15 @@ struct Expander {
             char kind = name[0];
             if (kind == 'x') {
                 instance(tokens, &cell, [&](const std::string& n) { return node(ports, prefix, n); },
-                         prefix + name + ".", draw_prefix + name + ".");
+                         prefix + name + ".", draw_prefix + name + ".", multiplier);
             } else if (kind == 'n') {
                 if (tokens.size() < 6) throw std::runtime_error("transistor with too few fields: " + line);
                 std::string text = "N." + prefix + name;
                 for (int i = 1; i <= 4; ++i) text += " " + node(ports, prefix, tokens[i]);
-                for (size_t i = 5; i < tokens.size(); ++i) {
+                for (size_t i = 5; i < tokens.size(); ++i)
                     if (lower(tokens[i]).rfind("delvtrand", 0) == 0)
                         throw std::runtime_error("a cell sets its own delvtrand: " + line);
-                    text += " " + tokens[i];
-                }
+                text += multiplied(tokens, 5, multiplier);
                 if (draw.seed != 0)
                     text += " delvtrand=" + number(draw.sigma_v * draw_normal(draw.seed, draw_prefix + name));
                 out += text + "\n";
@@ -138,8 +162,7 @@ struct Expander {
                 if (tokens.size() < 4) throw std::runtime_error("element with too few fields: " + line);
                 std::string text = std::string(1, static_cast<char>(std::toupper(kind))) + "." + prefix + name;
                 for (int i = 1; i <= 2; ++i) text += " " + node(ports, prefix, tokens[i]);
-                for (size_t i = 3; i < tokens.size(); ++i) text += " " + tokens[i];
-                out += text + "\n";
+                out += text + multiplied(tokens, 3, multiplier) + "\n";
             } else {
                 throw std::runtime_error("element the flattener does not know, in " + cell.name + ": " + line);
             }
@@ -147,8 +170,14 @@ struct Expander {
     }
 
     template <typename NodeOf>
-    void instance(const std::vector<std::string>& tokens, const Subcircuit* scope, NodeOf node_of,
-                  const std::string& prefix, const std::string& draw_prefix) {
+    void instance(std::vector<std::string> tokens, const Subcircuit* scope, NodeOf node_of,
+                  const std::string& prefix, const std::string& draw_prefix, double multiplier) {
+        if (tokens.size() > 2 && multiplier_of(tokens.back()) > 0) {
+            if (draw.seed != 0)
+                throw std::runtime_error(tokens[0] + " has a multiplier, which a mismatch draw cannot give");
+            multiplier *= multiplier_of(tokens.back());
+            tokens.pop_back();
+        }
         std::string name = lower(tokens.back());
         if (tokens.size() < 2 || name.find('=') != std::string::npos)
             throw std::runtime_error("subcircuit parameters are not supported: " + tokens[0]);
@@ -159,7 +188,7 @@ struct Expander {
         if (actual.size() != cell->ports.size())
             throw std::runtime_error(tokens[0] + " gives " + std::to_string(actual.size()) + " nodes to " +
                                      name + ", which has " + std::to_string(cell->ports.size()));
-        expand(*cell, actual, prefix, draw_prefix);
+        expand(*cell, actual, prefix, draw_prefix, multiplier);
     }
 };
 
@@ -246,9 +275,66 @@ std::string flatten_deck(const SubcircuitLibrary& library, const std::string& de
         auto alias = draw.alias.find(name);
         std::string draw_prefix = (alias == draw.alias.end() ? name : lower(alias->second)) + ".";
         expander.out += "* " + name + " flattened\n";
-        expander.instance(tokens, nullptr, [](const std::string& n) { return lower(n); }, name + ".", draw_prefix);
+        expander.instance(tokens, nullptr, [](const std::string& n) { return lower(n); }, name + ".", draw_prefix, 1);
     }
     return expander.out;
+}
+
+std::string merge_parallel_transistors(const std::string& deck) {
+    // top-level transistors by their nodes, model and parameters, with their multipliers
+    struct Line {
+        std::string text, key;
+    };
+    std::vector<Line> lines;
+    std::map<std::string, double> total;
+    std::istringstream input(deck);
+    std::string raw;
+    bool control = false, subcircuit = false, device = false;
+    if (std::getline(input, raw)) lines.push_back({raw, ""});  // the title
+    while (std::getline(input, raw)) {
+        std::vector<std::string> tokens = split(raw.substr(0, raw.find('$')));
+        std::string word = tokens.empty() ? "" : lower(tokens[0]);
+        if (device && !word.empty() && word[0] == '+')
+            throw std::runtime_error("a transistor line goes on over a continuation: " + lines.back().text);
+        if (word == ".control") control = true;
+        if (word == ".endc") control = false;
+        if (word == ".subckt") subcircuit = true;
+        if (word == ".ends") subcircuit = false;
+        device = !control && !subcircuit && !word.empty() && word[0] == 'n';
+        if (!device) {
+            lines.push_back({raw, ""});
+            continue;
+        }
+
+        if (tokens.size() < 6) throw std::runtime_error("transistor with too few fields: " + raw);
+        Line line{tokens[0], ""};
+        double multiplier = 1;
+        for (size_t i = 1; i < tokens.size(); ++i) {
+            double m = multiplier_of(tokens[i]);
+            if (m > 0) {
+                multiplier = m;
+                continue;
+            }
+            line.text += " " + tokens[i];
+            line.key += " " + lower(tokens[i]);
+        }
+        total[line.key] += multiplier;
+        lines.push_back(line);
+    }
+
+    // each device once, where it first stood
+    std::string text;
+    std::map<std::string, bool> written;
+    for (const Line& line : lines) {
+        if (line.key.empty()) {
+            text += line.text + "\n";
+        } else if (!written[line.key]) {
+            written[line.key] = true;
+            double m = total[line.key];
+            text += line.text + (m != 1 ? " m=" + number(m) : "") + "\n";
+        }
+    }
+    return text;
 }
 
 }  // namespace collevel

@@ -42,6 +42,14 @@ private:
 
 // The deck with every X line of a library subcircuit expanded down to its devices.
 // Other lines pass through. Transistor names become N.<path>, as ngspice names them.
+// An X line may end in m=<count> on nominal devices, and every element under it then
+// carries that multiplier. ngspice's own m on an X line leaves the OSDI transistors out.
 std::string flatten_deck(const SubcircuitLibrary& library, const std::string& deck, const Draw& draw);
+
+// Top-level transistors that agree in nodes, model and parameters are one device in
+// parallel: the first keeps its place with m set to their total, and the rest go. On
+// nominal devices this leaves the circuit as it was and costs a fraction of the time.
+// Devices of a draw each carry their own delvtrand, so they stay apart.
+std::string merge_parallel_transistors(const std::string& deck);
 
 }  // namespace collevel

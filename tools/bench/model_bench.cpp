@@ -209,6 +209,17 @@ int model_bench() {
     print_figure("draw", model_draw);
     print_figure("ctle_offset_cal_mv", model.draw.front.offset_cal * 1e3);
     print_figure("ctle_offset_run_mv", model.draw.front.offset_run * 1e3);
+    for (int i = 0; i < slicers; ++i) {
+        std::string slicer = "_" + std::to_string(i);
+        const SlicerReferral& referral = model.draw.referral[i];
+        const std::vector<double>& table = model.draw.table[i];
+        print_figure("referral_mid_mv" + slicer, referral.at(0) * 1e3);
+        const auto& x = referral.dac_difference;
+        const auto& y = referral.input_threshold;
+        print_figure("referral_gain" + slicer, (y.back() - y.front()) / (x.back() - x.front()));
+        print_figure("table_zero_code" + slicer, nearest_zero_code(table));
+        print_figure("table_span_mv" + slicer, (table[255] - table[0]) * 1e3);
+    }
     print_figure("front_end_gain", model.front.gain[1]);
     print_figure("ctle_curve_points", model.front.curve.x.size());
     print_figure("dac_pole_ps", model.pole * 1e12);

@@ -19,55 +19,11 @@
 
 namespace collevel {
 
-std::string bisection_control(const std::vector<TripSet>& sets, double input_cm, int steps) {
-    std::string text;
-    for (const auto& set : sets) {
-        size_t count = set.vthp.size();
-        if (set.vthn.size() != count || set.low.size() != count || set.high.size() != count)
-            throw std::runtime_error("trip set " + set.name + " has unequal slicer lists");
-        text += "* set " + set.name + "\n";
-        for (size_t i = 0; i < count; ++i) {
-            std::string s = std::to_string(i);
-            text += "alter vthp" + s + " dc = " + number(set.vthp[i]) + "\n";
-            text += "alter vthn" + s + " dc = " + number(set.vthn[i]) + "\n";
-            text += "let lo" + s + " = " + number(set.low[i]) + "\nlet hi" + s + " = " + number(set.high[i]) + "\n";
-        }
-        text += "let step = 0\nwhile step < " + std::to_string(set.steps > 0 ? set.steps : steps) + "\n";
-        for (size_t i = 0; i < count; ++i) {
-            std::string s = std::to_string(i);
-            text += "  let mid" + s + " = (lo" + s + " + hi" + s + ") / 2\n";
-            text += "  let vp = " + number(input_cm) + " + mid" + s + " / 2\n";
-            text += "  let vn = " + number(input_cm) + " - mid" + s + " / 2\n";
-            text += "  alter vip" + s + " dc = $&vp\n  alter vin" + s + " dc = $&vn\n";
-        }
-        // Read the second evaluation. The first one, straight from the operating point, put a
-        // nominal slicer 15 mV off.
-        text += "  tran 1p 211p 0 2p\n  set tranname = $curplot\n";
-        for (size_t i = 0; i < count; ++i) {
-            std::string s = std::to_string(i);
-            text += "  let d" + s + " = v(outp" + s + ")[length(v(outp" + s + ")) - 1] - v(outn" + s + ")[length(v(outn" +
-                    s + ")) - 1]\n";
-        }
-        text += "  setplot const\n";
-        for (size_t i = 0; i < count; ++i) {
-            std::string s = std::to_string(i);
-            text += "  let d" + s + " = {$tranname}.d" + s + "\n";
-            text += "  if d" + s + " > 0\n    let hi" + s + " = mid" + s + "\n  else\n    let lo" + s + " = mid" + s +
-                    "\n  end\n";
-        }
-        text += "  destroy $tranname\n  let step = step + 1\nend\n";
-        for (size_t i = 0; i < count; ++i) {
-            std::string s = std::to_string(i);
-            text += "let trip = (lo" + s + " + hi" + s + ") / 2\necho trip " + set.name + " " + s + " $&trip\n";
-        }
-    }
-    return text;
-}
-
 namespace {
 
 // One decision of slicer s at the input difference held in the vector `level`, left in d.
-// The second evaluation is read, as in bisection_control.
+// The second evaluation is read: the first one, straight from the operating point, put a
+// nominal slicer 15 mV off.
 std::string probe_lines(const std::string& s, const std::string& level, double input_cm) {
     std::string text;
     text += "let vp = " + number(input_cm) + " + " + level + " / 2\n";

@@ -10,9 +10,8 @@
 
 namespace collevel {
 
-// One set of slicer threshold bisections, run on every slicer of the deck at once.
-// Each slicer's threshold pair is held at its pins' voltages and the input difference
-// is searched from low to high.
+// One set of slicer threshold bisections. Each slicer's threshold pair is held at its
+// pins' voltages and the input difference is searched from low to high.
 struct TripSet {
     std::string name;
     std::vector<double> vthp, vthn;
@@ -22,20 +21,19 @@ struct TripSet {
     // Each slicer's expected trip, and how far the trip may lie from it. A step whose midpoint
     // lies beyond that band is taken as decided towards the band without a transient. The
     // expectation is added to the same slicer's trip in the set named by `guess_after`
-    // when one is named. No guess: every step is simulated.
+    // when one is named. No guess: every step is simulated (but see measure_trips_alone,
+    // which gives a band without guesses slicer 0's own trips).
     std::vector<double> guess;
     double spread = 0;
     std::string guess_after;
 };
 
-// ngspice control lines that bisect every set in turn, each with its own step count.
-// The deck holds sources Vip<i>, Vin<i>, Vthp<i>, Vthn<i> and slicer outputs outp<i>, outn<i>.
-std::string bisection_control(const std::vector<TripSet>& sets, double input_cm, int steps);
-
-// The same search for slicer i alone, with its guesses. Every boundary of the last bracket
-// that was taken without a transient is probed at the end, and when a probe contradicts it
-// the set is bisected again with every step simulated. The trip is then the one that the
-// search without a guess would find. Each set echoes `probes <set> <i> <transients>`.
+// ngspice control lines that bisect every set in turn for slicer i alone, each with its own
+// step count and guesses. The deck holds sources Vip<i>, Vin<i>, Vthp<i>, Vthn<i> and slicer
+// outputs outp<i>, outn<i>. Every boundary of the last bracket that was taken without a
+// transient is probed at the end, and when a probe contradicts it the set is bisected again
+// with every step simulated. The trip is then the one that the search without a guess would
+// find. Each set echoes `probes <set> <i> <transients>`.
 std::string slicer_search_control(const std::vector<TripSet>& sets, int slicer, double input_cm, int steps);
 
 // Transients that the searches of a log ran, from its probes lines
