@@ -950,3 +950,131 @@ the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt
 ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
 thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
 the bank and the kickback stage.
+
+Referral and pulse of the full model
+------------------------------------
+
+The model bench and the lane both run the full model (``run_full_model``), and the model
+fault repeats the model bench at five corners, so each CPU-second of its characterisation is
+paid 15 times in a CI run. Two of its runs took a third of the model bench at tt: draw 1's
+slicer referral in one deck of eight slicers and the pulse deck. The referral now searches
+one deck a slicer, seeded by slicer 0, and the pulse deck is flattened with like slicers
+paired and parallel fingers merged (*Model bench*, Referral and pulse at less cost).
+
+"Before" is ``signoff sim signoff/collevel.toml model --corner tt`` on int15b (commit
+533b176, 18:02 UTC), "after" the same command and ``--corner ss_cold`` on commit 1e6b564
+(18:47 and 18:59 UTC), all on 21 December (schematic, draw 1). The CPU figures are the
+runs' own, from ``ngspice_cpu.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run or figure
+     - tt before
+     - tt after
+     - ss_cold after
+   * - Slicer referral of draw 1 (CPU-s)
+     - 132.6, 42 transients of eight slicers
+     - 63.0, 271 transients of one slicer
+     - 65.9, 281 of one slicer
+   * - Pulse deck (CPU-s)
+     - 72.0, 609 transistor instances
+     - 17.2, 167
+     - 20.4, 167
+   * - Both (CPU-s)
+     - 204.6
+     - 80.3
+     - 86.3
+   * - Draw 1's DAC bank, unchanged (CPU-s)
+     - 79.1
+     - 67.1
+     - 62.8
+   * - Terms decks, unchanged (CPU-s)
+     - 316.9
+     - 275.8
+     - 273.3
+   * - settle_words
+     - 1,610
+     - 1,557
+     - 1,614
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+   * - margin_mv (model estimate)
+     - 22.06
+     - 22.08
+     - 22.88
+   * - eye_mid_mv (model)
+     - 91.59
+     - 91.58
+     - 98.22
+   * - cpu_s
+     - 636.8
+     - 456.7
+     - 453.1
+
+The terms decks are the clock, kickback stage, kickback, DAC supply, DAC pole and
+feedthrough decks. They and the bank did not change and ran 13 to 15 % faster after, so the
+machine was less loaded then. Run back to back by hand with ngspice, the pulse deck took
+74.6 CPU-s as it was and 13.6 CPU-s merged. The slicers' referral and table figures before
+and after are in the *Model bench* note. Run with ``collevel_model`` on the before run's
+``model`` folder, the new pulse alone gives 1,581 settle words and 22.08 mV, and the new
+tables alone 1,581 words and 23.94 mV. settle_words follows the noise draws, which follow
+the decisions during calibration, and slicer 1's zero code moved by one, so the 53 words
+are no loss. The terms in ``params.txt`` did not change.
+
+At tt the two runs fell by 124 CPU-s. If the other corners fall alike, a CI run saves about
+31 CPU-min in the model bench, the model fault and the lane, and the trim bench, whose
+pulse deck is the same, about 5 more.
+
+``signoff sim signoff/collevel.toml trim --corner tt`` on commit 1e6b564 (19:08 UTC,
+21 December, schematic, logic on the model) printed cpu_s = 758.8 against 1,290.3 in the
+run under "Trim bench by step". That run was on commit 301db33, before the DAC's lines moved
+to rx_logic, which took transistors from every DAC of the bank and the kickback stage, and
+the machine was less loaded now (the terms decks, which did not change, took 22 % less).
+Only the pulse step is this change's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 301db33
+     - 1e6b564
+   * - cpu_pulse_s
+     - 70.1
+     - 12.0
+   * - cpu_bank_s, cpu_referral_s, cpu_trips_s
+     - 510.7, 285.3, 128.4
+     - 207.2, 211.8, 99.6
+   * - cpu_kick_s, cpu_terms_s, cpu_nominal_s
+     - 191.2, 61.8, 27.0
+     - 154.2, 48.4, 14.4
+   * - residual_mv, pretrim_mv
+     - 3.98, 43.40
+     - 3.98, 43.40
+   * - operating_mv
+     - 8.42
+     - 6.62
+   * - offset_sigma_mv, reach_mv
+     - 19.00, 284.04
+     - 19.00, 283.57
+   * - headroom_mv
+     - +30.71
+     - +27.75
+   * - level_mv, nominal zero code
+     - 163.14, 127
+     - 165.63, 127
+   * - kick shifts cal, hi, err (mV)
+     - −0.08, +2.16, +3.04
+     - −0.08, +2.20, +2.92
+
+The nominal slicer's referral gave the same five trips as before. The level moved because
+the model's instant did: τ is the whole picosecond nearest the middle of the open span, and
+on the nominal tables it sat on the edge between 123 and 124 ps. The merged pulse, 15.5 µV
+lower at its peak, tips it to 124 ps, where h is 1.2 mV higher, and L = f(3 h(τ)) rises by
+2.5 mV. The same folder run with ``collevel_model`` on the old pulse gives τ = 123 ps. The
+higher level moves the operating targets, the kickback cases (hi at code 172 rather than
+171) and the headroom, which loses the 2.5 mV. The err shift and the draws' trips moved with
+the DAC's lines: the model bench on int15b already printed +2.92 mV for err, and 15 of the
+32 slicers' referrals differ from the earlier run's by a step or so.

@@ -19,8 +19,9 @@ Terms
 Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
 The threshold tables, the feedthrough and the clock offsets come from decks on mismatch
 draw 1, the lane's draw, and every other deck runs on nominal devices. The CPU times of the
-first rows are those of an earlier tt run on nominal devices, and those of the last three
-come from the run under "Terms from block decks".
+first rows are those of an earlier tt run on nominal devices, except h's, which comes from
+the run under "Referral and pulse at less cost", and those of the last three come from the
+run under "Terms from block decks".
 
 .. list-table::
    :header-rows: 1
@@ -33,14 +34,15 @@ come from the run under "Terms from block decks".
      - ``pulse.csv``
      - The lane's pulse deck (+1 then −1 through the channel into the loaded CTLE with
        eight clocked slicers), so h is the small-signal response and f alone compresses
-       the outer level
-     - 64
+       the outer level. The deck is flattened with like slicers paired and parallel
+       fingers merged.
+     - 17
    * - V_i and V_os,i at VDD
      - ``dac0.csv`` to ``dac7.csv`` (``dac.csv`` repeats slicer 0's), ``offset_v_i``
      - The lane's draw measurement (see "Lane on a mismatch draw"): all eight DACs counted
        through every code, each referred to the slicer input through its own slicer's
-       bisection at five DAC differences. ``offset_v_i`` is minus the front end's output
-       offset with cal_short asserted.
+       bisection at five DAC differences, in a deck of its own. ``offset_v_i`` is minus the
+       front end's output offset with cal_short asserted.
      - 162 on nominal devices
    * - f
      - ``ctle_curve.csv``
@@ -884,6 +886,111 @@ The hi eye runs from 86.4 to 138.3 mV at 1e-12, so its centre is at 112.4 mV. Ph
 hi threshold sits 2.9 mV below it and phase 1's 2.7 mV above it, and each loses that much
 of the 25.9 mV half height. The margin to one edge is about half of the old figure, which
 counted the opening between both edges, and the stretch row's 10 mV is still met at tt.
+
+Referral and pulse at less cost
+-------------------------------
+
+The draw's slicer referral and the pulse deck took a third of the bench's CPU, 132.6 and
+72.0 of the 637 CPU-s that ``signoff sim signoff/collevel.toml model --corner tt`` printed
+on 21 December (schematic, draw 1), and the lane pays for them again. Both now measure the
+same thing for less.
+
+The referral searches each slicer of the draw in a deck of its own, as the trim bench does
+(*Offset trim*, Searches with an expected trip). The trim bench seeks each outer point near
+the slicer's middle point plus the nominal slicer's rise, but this bench has no nominal
+slicer before its draw, so slicer 0 is searched in full at all five points first, and the
+other seven seek their outer points within ±20 mV of their own middle point plus slicer
+0's rise. A search whose last bracket rests on a bound taken without a transient probes that
+bound, and searches again in full when the probe disagrees, so each trip is the one that the
+full bisection finds. Draw 1 took 271 slicer transients at tt and 281 at ss_cold, where two
+guesses missed, where the deck of eight ran 42 transients of eight slicers. The nominal slicer's referral of the trim bench and of the
+terms runs through the same code with slicer 0 alone, and its five trips at tt came out
+exactly as before.
+
+The pulse deck is flattened on nominal devices before it runs. Slicers 2k and 2k + 1 share
+their clock, inputs and thresholds, so each pair is written as one instance with ``m=2``,
+and the flattener puts that multiplier on every element below it. Then every set of
+transistors that agree in nodes, model and parameters, such as the parallel fingers that
+the cells draw for mismatch, becomes one device with ``m`` set to their number. The deck
+keeps its circuit with 167 transistor instances instead of 609. Two things must be watched
+here:
+
+* ngspice's own ``m`` on an X line multiplies the resistors and capacitors under it but not
+  the OSDI transistors, so the multiplier must come from the flattener.
+* ``.options rshunt`` also puts its shunt on each device's inner nodes, so the merged deck
+  has fewer shunts. Without rshunt the merged and the hierarchical operating points agree
+  exactly, and with it the output common mode moved by 0.10 mV.
+
+The pulse of the two runs differs by at most 15.5 µV (0.025 % of its 60.7 mV peak), with
+h(0) at 58.387 against 58.402 mV and h(+T) at −0.893 against −0.896 mV at the model's τ of
+123 ps. The clock delay, which this bench does not print, stayed at 28.30 ps in copies of
+the deck run by hand with ngspice (21 December). On the merged deck a 3 ps step saved no
+CPU (13.0 against 13.1 CPU-s) and moved the pulse by up to 0.55 mV between the cursors, and
+KLU took 18.0 CPU-s, so the deck keeps its 2 ps step and Sparse 1.3.
+
+The slicers' figures that the bench now prints, for the run before and ``signoff sim
+signoff/collevel.toml model --corner tt`` after the change (21 December, schematic, draw 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer
+     - referral_mid_mv
+     - referral_gain
+     - table_zero_code
+     - table_span_mv
+   * - 0
+     - 18.16, unchanged
+     - 0.8934, 0.8961
+     - 120, unchanged
+     - 628.08, 629.84
+   * - 1
+     - 31.76, 30.59
+     - 0.8961, 0.8934
+     - 114, 115
+     - 637.44, 636.61
+   * - 2
+     - 1.29, unchanged
+     - 0.8879, unchanged
+     - 127, unchanged
+     - 631.18, unchanged
+   * - 3
+     - −0.82, unchanged
+     - 0.8742, unchanged
+     - 128, unchanged
+     - 613.98, unchanged
+   * - 4
+     - 12.77, unchanged
+     - 0.8852, unchanged
+     - 122, unchanged
+     - 625.62, unchanged
+   * - 5
+     - 32.23, unchanged
+     - 0.8852, unchanged
+     - 114, unchanged
+     - 624.02, unchanged
+   * - 6
+     - 12.07, 11.84
+     - 0.8797, 0.8770
+     - 122, unchanged
+     - 621.07, 618.84
+   * - 7
+     - −9.49, unchanged
+     - 0.8961, unchanged
+     - 132, unchanged
+     - 630.84, unchanged
+
+referral_mid_mv is the slicer's threshold at the slicer input at a zero DAC difference,
+referral_gain the slope between its outer points at ±0.3 V, table_zero_code the code whose
+threshold lies nearest 0 V and table_span_mv the threshold at code 255 less that at code 0.
+The "before" figures are read from the earlier run's logs and tables. Five slicers kept all
+five points. On slicers 0, 1 and 6 ten of the 40 points moved, each by one or two steps of
+its search (0.23 mV in the middle, 1.29 to 1.64 mV outside), 0.75 mV rms over the 40. That
+is the deck's time steps again: a slicer alone takes other steps than in the deck of eight
+(*Design failures and their fixes*, "Trip points that follow the deck's time steps"). The
+logic's zero code of slicer 1 moved from 108 to 109, and three final codes by one. The
+bench's own figures before and after are in the *CPU ledger* (Referral and pulse of the full
+model).
 
 Faults
 ------
