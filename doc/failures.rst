@@ -545,7 +545,7 @@ of Cshelf 28 fF and Cdegen 110 fF showed h(+T)/h(0) of −0.087 at tt, −0.106 
 20 December started 15:27). Both boost zeros are RC products, which run 32 % slow at ss
 (rscale × cscale = 1.15² at the locked ss corners), so ss boosted more than its channel
 needs. On pulse decks the two capacitors were swept
-(*Front-end boost at the eye centre*), and the front end now has Cshelf 22 fF and Cdegen 90 fF. The
+(*Front-end boost at the eye centre*), and the front end then had Cshelf 22 fF and Cdegen 90 fF. The
 CTLE deck gives 6.93 dB (ss_hot) and 6.96 dB (ss_cold) of peaking against at least 6. The
 cost falls on the corners with fast passives: L at ff_hot falls further below the
 window, and the crossings ss_cold_fast_rc and ss_hot_fast_rc now peak only 3.88 and

@@ -24,7 +24,7 @@ How the lane is built
    is the mean of the eight DACs' (vthp + vthn) / 2 at code 128 on the draw. In the pulse
    deck the slicers' thresholds part to ±0.3 V after the operating point, half of them
    each sign, so no decision follows the pulse and the kickback cancels in the
-   difference of the +3 and −3 responses; the deck stops if a latch output moves
+   difference of the +1 and −1 responses; the deck stops if a latch output moves
    between the two windows.
 3. Model. The lane runs the model bench's model with every term (see "Model bench"),
    measured with the same decks in the lane's own run: the eight tables, ``offset_v_i``
@@ -339,8 +339,9 @@ The zero codes are the same in all three. The curve alone moves L by four codes,
 other terms move the codes by at most one more step. Against the transistors' middle eye
 of 94.53 mV, the lane printed eye_mismatch_pct = 6.81 (limit 20), and the model's middle
 eye without the terms would have been 6.66 % off. The curve compresses the outer levels
-of a pulse that was measured at full swing, so L on the full model is likely low by that
-compression (about 4 codes here). That remains open in the pending list.
+of a pulse that was measured at full swing, so L on the full model was likely low by that
+compression (about 4 codes here). The pulse now comes from isolated +1 and −1 symbols, so
+the outer level is compressed once (*Model bench*).
 
 The other figures of the run were 128 symbols with no error, eyes of 82.43, 94.53 and
 84.67 mV (lo, mid, hi), 0.704 UI, a threshold margin of 36.54 mV (phase 1 37.17 mV),

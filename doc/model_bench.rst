@@ -39,11 +39,12 @@ run under "Terms from block decks".
      - 17
    * - V_i and V_os,i at VDD
      - ``dac0.csv`` to ``dac7.csv`` (``dac.csv`` repeats slicer 0's), ``offset_v_i``
-     - The lane's draw measurement (see "Lane on a mismatch draw"): all eight DACs counted
-       through every code, each referred to the slicer input through its own slicer's
+     - The lane's draw measurement (see "Lane on a mismatch draw"): all eight DACs built
+       from unit currents read in one transient a DAC (the DAC bank), each referred to the slicer input through its own slicer's
        bisection at five DAC differences, in a deck of its own. ``offset_v_i`` is minus the
        front end's output offset with cal_short asserted.
-     - 162 on nominal devices
+     - 79 for the bank and 63 for the referral on draw 1 (model bench runs at tt of
+       21 December, schematic)
    * - f
      - ``ctle_curve.csv``
      - ``front_end.sp``, a DC sweep of the transmitter's difference from −1.6 V to +1.6 V in
