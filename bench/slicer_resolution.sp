@@ -1,29 +1,32 @@
-* slicer resolution band: inputs the demux captures otherwise than the slicer decides given time
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include cells/slicer.sp
-.include cells/srlatch.sp
-.include cells/t2b.sp
-.include cells/tspc_dff.sp
-.temp 25
-.param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
+* collevel-rx slicer resolution band: inputs the demux captures otherwise than the slicer decides given time
+*
+* The model and lane benches run this deck in their sensitivity folder with corner.sp and
+* read band.txt. It fails unless every transient reached its stop time.
+
+.include "corner.sp"
 .param cm={vdd-0.2}
+
+* The shunts give the flip-flops' and the slicer's floating nodes a DC path. Without them
+* the operating point before each transient took up to 2,000 iterations, two thirds of the
+* run's CPU time, and landed on slightly different solutions from run to run.
+.options rshunt=1e9
 
 * supply
 Vdd vdd 0 {vdd}
 
 * 8 GHz clock through 50 ohm, rising at 50 ps, 175 ps and 300 ps
 * Edge 1 sets the latch with the prior input, edge 2 decides the test input, and edge 3
-* clocks the demux flip-flops, as ck0 clocks phase 0's first shift stage. The control
-* section also holds edge 2 high until 0.6 ns, so the slicer can resolve at leisure. Both
-* runs keep the same breakpoints and a 1 ps step, because near the trip a different time step
-* alone turned about 60 uV of decisions the other way.
+* clocks the demux flip-flops, as ck0 clocks phase 0's first shift stage. The held runs
+* keep edge 2 high to the stop time, so the slicer can resolve at leisure. Both kinds of
+* run keep the same breakpoints and a 1 ps step, because near the trip a different time
+* step alone turned about 60 uV of decisions the other way.
 Vclk clksrc 0 pwl(0 0 44p 0 56p {vdd} 106.5p {vdd} 118.5p 0 169p 0 181p {vdd} 231.5p {vdd}
 + 243.5p 0 294p 0 306p {vdd} 356.5p {vdd} 368.5p 0)
 Rclk clksrc clk 50                  $ 50 ohm: clock buffer output
 Cwclk clk 0 {wire*wirescale}        $ wire estimate
 
-* input: the prior difference until 130 ps, in reset, then the test difference
-* Each side is the common mode, half the prior step and half the test difference in series.
+* input: a prior of +10 mV (a 1) until 130 ps, in reset, then the test difference
+* Each side is the common mode, half the prior and half the test difference in series.
 Vcm cmsrc 0 {cm}
 Vpriorp pp cmsrc pwl(0 5m 130p 5m 140p 0)
 Vpriorn pn cmsrc pwl(0 -5m 130p -5m 140p 0)
@@ -63,98 +66,141 @@ setplot const
 let half = $vddval / 2
 let span = 3e-3
 let steps = 14
-let hi_decides = 1
+let stop = 345e-12
 
-* For each prior (+10 mV, a 1, then -10 mV, a 0) the test input is bisected twice over
-* +-3 mV: once with edge 2 held high, for the input at which the slicer decides the other
-* way given time (trip), and once at 8 GHz, for the input at which the demux flip-flops
-* capture the other way (capture). The band is the distance between the two, and the
-* memory is half the trip's move between the priors. ngspice's devices are silent, so the
-* band is deterministic: inputs that the slicer does not resolve before the demux samples.
-let trip = vector(2)
-let capture = vector(2)
-let prior = 0
-while prior < 2
-  if prior = 0
-    alter @vpriorp[pwl] = [ 0 5m 130p 5m 140p 0 ]
-    alter @vpriorn[pwl] = [ 0 -5m 130p -5m 140p 0 ]
+* The test input is bisected over +-3 mV with edge 2 held high, for the input at which the
+* slicer decides the other way given time (trip). The demux then captures at 8 GHz at both
+* ends of the trip's last bracket. When both captures match the held decisions there, the
+* band lies within one step. Otherwise a second bisection finds the input at which the
+* demux captures the other way (capture), and the band is its distance from the trip.
+* ngspice's devices are silent, so the band is deterministic: inputs that the slicer does
+* not resolve before the demux samples.
+let lo = -span
+let hi = span
+let trip = 0
+let capture = 0
+let bracket = vector(2)
+let captured = vector(2)
+let bisected = 0
+let stage = 0
+let k = 0
+let runs = 0
+let complete = 0
+alter @vclk[pwl] = [ 0 0 44p 0 56p $vddval 106.5p $vddval 118.5p 0 169p 0 181p $vddval 231.5p $vddval 243.5p $vddval 294p $vddval 306p $vddval 356.5p $vddval 368.5p $vddval ]
+
+while stage < 3
+  * input of this run
+  if stage = 1
+    let input = bracket[k]
   else
-    alter @vpriorp[pwl] = [ 0 -5m 130p -5m 140p 0 ]
-    alter @vpriorn[pwl] = [ 0 5m 130p 5m 140p 0 ]
+    let input = (lo + hi) / 2
   end
-  let mode = 0
-  while mode < 2
-    if mode = 0
-      alter @vclk[pwl] = [ 0 0 44p 0 56p $vddval 106.5p $vddval 118.5p 0 169p 0 181p $vddval 231.5p $vddval 243.5p $vddval 294p $vddval 306p $vddval 356.5p $vddval 368.5p $vddval 0.6n $vddval ]
-    else
-      alter @vclk[pwl] = [ 0 0 44p 0 56p $vddval 106.5p $vddval 118.5p 0 169p 0 181p $vddval 231.5p $vddval 243.5p 0 294p 0 306p $vddval 356.5p $vddval 368.5p 0 ]
-    end
-    let lo = -span
-    let hi = span
-    let k = 0
-    while k < steps
-      let mid = (lo + hi) / 2
-      alter vtestp dc = mid / 2
-      alter vtestn dc = -mid / 2
-      if mode = 0
-        tran 1p 0.6n 0 1p
-        meas tran decided find v(t) at=0.59n
-      else
-        tran 1p 345p 0 1p
-        meas tran decided find v(msbq) at=340p
-        meas tran decided_lsb find v(lsbq) at=340p
-      end
-      set tranname = $curplot
-      setplot const
-      let decided = {$tranname}.decided
-      let high = 0
-      if decided > half
-        let high = 1
-      end
-      if mode = 1
-        let decided_lsb = {$tranname}.decided_lsb
-        let other = 0
-        if decided_lsb > half
-          let other = 1
-        end
-        if high <> other
-          echo msb and lsb captured different values
-          quit 1
-        end
-      end
-      destroy $tranname
-      if high = hi_decides
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let k = k + 1
-    end
-    if abs((lo + hi) / 2) > span - 4 * (hi - lo)
-      echo the decision did not change within the window
+  alter vtestp dc = input / 2
+  alter vtestn dc = -input / 2
+
+  tran 1p $&stop 0 1p
+  let n = length(time)
+  let reached = time[n - 1]
+  let decided = v(t)[n - 1]
+  let split = abs(v(outp)[n - 1] - v(outn)[n - 1])
+  let decided_msb = v(msbq)[n - 1]
+  let decided_lsb = v(lsbq)[n - 1]
+  set tranname = $curplot
+  setplot const
+  let reached = {$tranname}.reached
+  let decided = {$tranname}.decided
+  let split = {$tranname}.split
+  let decided_msb = {$tranname}.decided_msb
+  let decided_lsb = {$tranname}.decided_lsb
+  destroy $tranname
+  let runs = runs + 1
+  if reached > stop - 0.5e-12
+    let complete = complete + 1
+  end
+
+  * decision of this run
+  let high = 0
+  if stage = 0
+    if split < 0.8 * $vddval
+      echo the slicer did not resolve in a held run
       quit 1
     end
-    if mode = 0
-      let trip[prior] = (lo + hi) / 2
-    else
-      let capture[prior] = (lo + hi) / 2
+    if decided > half
+      let high = 1
     end
-    let mode = mode + 1
+  else
+    if decided_msb > half
+      let high = 1
+    end
+    let other = 0
+    if decided_lsb > half
+      let other = 1
+    end
+    if high <> other
+      echo msb and lsb captured different values
+      quit 1
+    end
   end
-  let prior = prior + 1
+
+  * next run
+  if stage = 1
+    let captured[k] = high
+    let k = k + 1
+    if k = 2
+      if captured[0] = 0 & captured[1] = 1
+        let capture = trip
+        let stage = 3
+      else
+        let lo = -span
+        let hi = span
+        let bisected = 1
+        let k = 0
+        let stage = 2
+      end
+    end
+  else
+    if high = 1
+      let hi = (lo + hi) / 2
+    else
+      let lo = (lo + hi) / 2
+    end
+    let k = k + 1
+    if k = steps
+      if abs((lo + hi) / 2) > span - 4 * (hi - lo)
+        echo the decision did not change within the window
+        quit 1
+      end
+      if stage = 0
+        let trip = (lo + hi) / 2
+        let bracket[0] = lo
+        let bracket[1] = hi
+        let k = 0
+        let stage = 1
+        alter @vclk[pwl] = [ 0 0 44p 0 56p $vddval 106.5p $vddval 118.5p 0 169p 0 181p $vddval 231.5p $vddval 243.5p 0 294p 0 306p $vddval 356.5p $vddval 368.5p 0 ]
+      else
+        let capture = (lo + hi) / 2
+        let stage = 3
+      end
+    end
+  end
 end
 
-let trip_after_1_uv = trip[0] * 1e6
-let trip_after_0_uv = trip[1] * 1e6
-let capture_after_1_uv = capture[0] * 1e6
-let capture_after_0_uv = capture[1] * 1e6
-let band_after_1_uv = abs(capture[0] - trip[0]) * 1e6
-let band_after_0_uv = abs(capture[1] - trip[1]) * 1e6
-let resolution_band_uv = band_after_1_uv + band_after_0_uv
-let memory_uv = (trip[0] - trip[1]) / 2 * 1e6
+* end of run
+if complete <> runs
+  echo only $&complete of $&runs transients reached their stop time
+  quit 1
+end
+let trip_uv = trip * 1e6
+let capture_uv = capture * 1e6
+let band_uv = abs(capture - trip) * 1e6
 let step_uv = 2 * span / 2 ^ steps * 1e6
-print trip_after_1_uv trip_after_0_uv capture_after_1_uv capture_after_0_uv
-print band_after_1_uv band_after_0_uv resolution_band_uv memory_uv step_uv
+print trip_uv capture_uv band_uv step_uv bisected runs
+echo "trip_uv = $&trip_uv" > band.txt
+echo "capture_uv = $&capture_uv" >> band.txt
+echo "band_uv = $&band_uv" >> band.txt
+echo "step_uv = $&step_uv" >> band.txt
+echo "capture_bisected = $&bisected" >> band.txt
+echo "transients = $&runs" >> band.txt
 echo analysis_done
 .endc
 .end
