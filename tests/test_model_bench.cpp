@@ -203,6 +203,7 @@ int main(int argc, char** argv) {
     full.k_tau = -31.5e-12;
     full.droop = 1e-4;
     full.load = 1.77e-3;
+    full.sensitivity.choice = choose_sensitivity(0, 0.366e-6);
     auto parameters = read_text_fields(full_model_parameters("tt", 0.7, full));
     auto value = [&](const std::string& name) {
         if (!parameters.count(name)) throw std::runtime_error("no " + name);
@@ -219,6 +220,10 @@ int main(int argc, char** argv) {
     check("the corner's supply and per-slicer tables",
           near(value("vdd_v"), 0.7, 1e-12) && near(value("dac_per_slicer"), 1, 0) && parameters["corner"] == "tt");
     check("the ripple run and its tracking words", near(value("ripple_mv"), 20, 0) && near(value("ripple_words"), 4000, 0));
+    check("the sensitivity as measured, in V", near(value("sensitivity_v"), 0.366e-6, 1e-15));
+    full.sensitivity.choice = SensitivityChoice{};
+    check("a sensitivity that was not measured fails", throws([&] { full_model_parameters("tt", 0.7, full); }, "sensitivity"));
+    full.sensitivity.choice = choose_sensitivity(0, 0.366e-6);
     full.pole = std::nan("");
     check("a pole that is not a number fails", throws([&] { full_model_parameters("tt", 0.7, full); }, "dac_pole_ps"));
     full.pole = 650e-12;

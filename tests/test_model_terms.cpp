@@ -177,6 +177,50 @@ int main(int argc, char** argv) {
     check("the static terms alone are refused by the model",
           throws([&] { model::read_params(params_file); }, "missing kick_shift"));
 
+    // Resolution band as the deck writes it, in uV
+    auto bisected = read_resolution_band(cases + "/resolution_bisected.txt");
+    check("a bisected band is read in volts", near(bisected.band, 12.5e-6, 1e-12) && near(bisected.step, 0.366211e-6, 1e-13));
+    check("trip and capture keep their sign",
+          near(bisected.trip, -802.551e-6, 1e-12) && near(bisected.capture, -790.051e-6, 1e-12));
+    check("the capture's bisection and the run count are read", bisected.capture_bisected && bisected.transients == 30);
+    auto within = read_resolution_band(cases + "/resolution_within_step.txt");
+    check("a band within the step is read as zero", within.band == 0 && !within.capture_bisected &&
+                                                         near(within.trip, 539.978e-6, 1e-12));
+    check("a missing band file fails", throws([&] { read_resolution_band(cases + "/missing.txt"); }));
+    check("a garbled step fails",
+          throws([&] { read_resolution_band(cases + "/resolution_garbled.txt"); }, "step_uv is not a number"));
+    check("a missing step fails", throws([&] { read_resolution_band(cases + "/resolution_no_step.txt"); }, "no step_uv"));
+    check("a band that is not the trip's distance from the capture fails",
+          throws([&] { read_resolution_band(cases + "/resolution_band_mismatch.txt"); }, "distance"));
+    check("a figure given twice fails", throws([&] { read_resolution_band(cases + "/resolution_repeated.txt"); }, "twice"));
+
+    // The sensitivity is the band, or the step where the band is below it
+    auto wide = choose_sensitivity(12.5e-6, 0.366e-6);
+    check("a band above the step is the sensitivity", near(wide.volts, 12.5e-6, 1e-15) && !wide.bound);
+    auto narrow = choose_sensitivity(0.366e-6, 12.5e-6);
+    check("a band below the step gives the step as a bound", near(narrow.volts, 12.5e-6, 1e-15) && narrow.bound);
+    auto none = choose_sensitivity(0, 0.366e-6);
+    check("no band gives the step as a bound", near(none.volts, 0.366e-6, 1e-15) && none.bound);
+    check("a band from the file picks its own figure",
+          near(choose_sensitivity(bisected.band, bisected.step).volts, 12.5e-6, 1e-15) &&
+              near(choose_sensitivity(within.band, within.step).volts, 0.366211e-6, 1e-15));
+    check("a zero step fails", throws([&] { choose_sensitivity(1e-6, 0); }));
+    check("a negative band fails", throws([&] { choose_sensitivity(-1e-6, 0.366e-6); }));
+    check("a band that is not a number fails", throws([&] { choose_sensitivity(std::nan(""), 0.366e-6); }));
+
+    // The model reads the sensitivity that the bench writes
+    Sensitivity sensitivity;
+    sensitivity.choice = choose_sensitivity(within.band, within.step);
+    write_text(params_file, base.substr(0, base.find("sensitivity_v")) + sensitivity_text(sensitivity) +
+                                "offset_v = 0\n" + text);
+    check("the model reads the bound as its sensitivity",
+          near(model::read_params(params_file).sensitivity_v, 0.366211e-6, 1e-13));
+    check("the line names the bound", sensitivity_text(sensitivity).find("upper bound") != std::string::npos);
+    sensitivity.choice = choose_sensitivity(bisected.band, bisected.step);
+    check("a measured band is not named a bound", sensitivity_text(sensitivity).find("bound") == std::string::npos);
+    sensitivity.choice = SensitivityChoice{};
+    check("an unmeasured sensitivity fails", throws([&] { sensitivity_text(sensitivity); }, "positive"));
+
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

@@ -757,7 +757,9 @@ ModelRun run_model_per_slicer(const Corner& corner, const PulseResponse& pulse, 
         write_text(dir + (i < 0 ? std::string("/dac.csv") : "/dac" + std::to_string(i) + ".csv"), text);
     }
 
-    // sensitivity_v is an assumed value, not a measurement.
+    // These runs keep an assumed 1 mV sensitivity rather than run the resolution deck once
+    // more. The trim bench takes its codes from them, and the outer-level run only tau,
+    // which the model places before the bring-up.
     text = "corner = " + corner.name + "\nseed = 1\nwords = 6000\nacq_words = 512\nl_init_code = 110\n"
            "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offsets[i]) + "\n";

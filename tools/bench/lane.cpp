@@ -339,6 +339,7 @@ int lane(double wirescale, const std::string& folder) {
     print_figure("ctle_offset_run_mv", draw.front.offset_run * 1e3);
     print_figure("threshold_cm_mv", threshold_cm * 1e3);
     print_model_terms(full.terms);
+    print_sensitivity(full.sensitivity);
     for (int i = 0; i < slicers; ++i) print_figure("zero_code" + std::to_string(i), codes.zero[i]);
     for (int i = 0; i < slicers; ++i) print_figure("code" + std::to_string(i), model.codes[i]);
     const char* const level_names[3] = {"lo", "mid", "hi"};

@@ -63,8 +63,7 @@ std::string table_text(const std::string& origin, const std::vector<double>& thr
 
 }  // namespace
 
-// The slicer's sensitivity band is an assumed 1 mV, not a measurement, until a deck of its
-// own gives it. The margin's 1 mV rms noise is the stretch row's assumption.
+// The margin's 1 mV rms noise is the stretch row's assumption, not a measurement.
 std::string full_model_parameters(const std::string& corner, double vdd, const FullModel& model) {
     const std::pair<const char*, double> terms[] = {
         {"vdd_v", vdd},
@@ -80,7 +79,8 @@ std::string full_model_parameters(const std::string& corner, double vdd, const F
     if (!std::isfinite(offset)) throw std::runtime_error("the front end's offset is not a number");
     std::string text = "corner = " + corner + "\nseed = 1\nwords = " + std::to_string(model_words) +
                        "\nacq_words = 512\nl_init_code = 110\n"
-                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\nsensitivity_v = 1e-3\noffset_v = 0\ndac_per_slicer = 1\n";
+                       "mu_acq_log2 = 2\nmu_trk_log2 = 6\n" + sensitivity_text(model.sensitivity) +
+                       "offset_v = 0\ndac_per_slicer = 1\n";
     for (int i = 0; i < slicers; ++i) text += "offset_v_" + std::to_string(i) + " = " + number(offset) + "\n";
     for (const auto& term : terms) {
         if (!std::isfinite(term.second))
@@ -122,6 +122,7 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
     model.clocked = characterise_kick(corner, model.threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
+    model.sensitivity = measure_sensitivity(corner, library, make_folder(corner.dir, "sensitivity"));
     model.terms = measure_model_terms(corner, library, seed, model.threshold_cm, pulse, front.curve,
                                       make_folder(corner.dir, "terms"));
 
@@ -218,6 +219,7 @@ int model_bench() {
     print_figure("k_tau_ps_per_v", model.k_tau * 1e12);
     print_figure("load_ma", model.load * 1e3);
     print_model_terms(model.terms);
+    print_sensitivity(model.sensitivity);
     write_simulation_costs(corner.dir + "/ngspice_cpu.txt");
     print_figure("cpu_s", cpu_seconds());
     return 0;

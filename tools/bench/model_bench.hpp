@@ -38,6 +38,7 @@ struct FullModel {
     FrontEndSupply front;
     double pole = 0;
     ClockedFront clocked;
+    Sensitivity sensitivity;
     ModelTerms terms;
     double k_g = 0, k_os = 0, k_tau = 0, droop = 0, load = 0;
     int exit_code = 0;  // 3 when either bring-up stopped short of TRACK
@@ -45,7 +46,8 @@ struct FullModel {
     std::map<std::string, double> figures;
 };
 
-// params.txt of the full model. Throws on a term that is not a number.
+// params.txt of the full model. Throws on a term that is not a number or a sensitivity
+// that is not positive.
 std::string full_model_parameters(const std::string& corner, double vdd, const FullModel& model);
 
 // Throws unless model.txt says that the model read the CTLE curve and the supply tables.

@@ -1,9 +1,14 @@
-// Model terms that have no neutral value: feedthrough, phase offsets, kickback shifts
+// Model terms that have no neutral value: feedthrough, phase offsets, kickback shifts, sensitivity
 #include "model_terms.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <iostream>
+#include <iterator>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
 #include "draw.hpp"
@@ -392,6 +397,97 @@ ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& li
     return terms;
 }
 
+ResolutionBand read_resolution_band(const std::string& path) {
+    const char* const names[] = {"trip_uv", "capture_uv", "band_uv", "step_uv", "capture_bisected", "transients"};
+    std::map<std::string, double> values;
+    std::istringstream lines(read_text(path));
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream fields(line);
+        std::string name, equals, value, extra;
+        if (!(fields >> name >> equals >> value) || equals != "=" || (fields >> extra))
+            throw std::runtime_error("unparsed line '" + line + "' in " + path);
+        if (std::find(std::begin(names), std::end(names), name) == std::end(names))
+            throw std::runtime_error("unknown figure " + name + " in " + path);
+        if (values.count(name)) throw std::runtime_error(name + " is given twice in " + path);
+        char* end = nullptr;
+        double parsed = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(parsed))
+            throw std::runtime_error(name + " is not a number in " + path);
+        values[name] = parsed;
+    }
+    for (const char* name : names)
+        if (!values.count(name)) throw std::runtime_error(std::string("no ") + name + " in " + path);
+
+    ResolutionBand band;
+    band.trip = values["trip_uv"] * 1e-6;
+    band.capture = values["capture_uv"] * 1e-6;
+    band.band = values["band_uv"] * 1e-6;
+    band.step = values["step_uv"] * 1e-6;
+    double bisected = values["capture_bisected"], transients = values["transients"];
+    if (bisected != 0 && bisected != 1) throw std::runtime_error("capture_bisected is not 0 or 1 in " + path);
+    if (transients < 1 || transients != std::floor(transients))
+        throw std::runtime_error("transients is not a positive count in " + path);
+    band.capture_bisected = bisected == 1;
+    band.transients = static_cast<int>(transients);
+    if (!(band.step > 0) || band.band < 0) throw std::runtime_error("a negative band or step in " + path);
+
+    // The deck writes six significant digits.
+    double scale = std::max({std::fabs(band.trip), std::fabs(band.capture), band.band});
+    if (std::fabs(band.band - std::fabs(band.capture - band.trip)) > 2e-5 * scale + 1e-12)
+        throw std::runtime_error("the band is not the distance from trip to capture in " + path);
+    if (!band.capture_bisected && band.capture != band.trip)
+        throw std::runtime_error("a capture that was not bisected differs from the trip in " + path);
+    return band;
+}
+
+SensitivityChoice choose_sensitivity(double band, double step) {
+    if (!std::isfinite(band) || !std::isfinite(step) || !(step > 0) || band < 0)
+        throw std::runtime_error("the resolution band or its step is out of range");
+    SensitivityChoice choice;
+    choice.bound = band < step;
+    choice.volts = choice.bound ? step : band;
+    return choice;
+}
+
+Sensitivity measure_sensitivity(const Corner& corner, const SubcircuitLibrary& library, const std::string& dir) {
+    for (const char* cell : {"slicer", "srlatch", "t2b", "tspc_dff"})
+        if (!library.has(cell)) throw std::runtime_error(std::string("the resolution deck needs ") + cell + " in the netlist");
+    Sensitivity sensitivity;
+    double before = cpu_seconds();
+    write_corner_piece(corner, 1.0, dir);
+    std::remove((dir + "/band.txt").c_str());
+    run_ngspice(dir, corner.root + "/bench/slicer_resolution.sp", "slicer_resolution.log");
+    sensitivity.band = read_resolution_band(dir + "/band.txt");
+    sensitivity.choice = choose_sensitivity(sensitivity.band.band, sensitivity.band.step);
+    sensitivity.cpu = cpu_seconds() - before;
+    return sensitivity;
+}
+
+std::string sensitivity_text(const Sensitivity& sensitivity) {
+    const SensitivityChoice& choice = sensitivity.choice;
+    if (!std::isfinite(choice.volts) || !(choice.volts > 0))
+        throw std::runtime_error("the slicer's sensitivity is not a positive number");
+    std::string text = choice.bound ? "# the bisection step, an upper bound of the slicer's resolution band, "
+                                      "bench/slicer_resolution.sp in sensitivity\n"
+                                    : "# the slicer's resolution band, bench/slicer_resolution.sp in sensitivity\n";
+    return text + "sensitivity_v = " + number(choice.volts) + "\n";
+}
+
+void print_sensitivity(const Sensitivity& sensitivity) {
+    const ResolutionBand& band = sensitivity.band;
+    print("sensitivity_uv", sensitivity.choice.volts * 1e6);
+    print("sensitivity_bound", sensitivity.choice.bound ? 1 : 0);
+    print("resolution_trip_uv", band.trip * 1e6);
+    print("resolution_capture_uv", band.capture * 1e6);
+    print("resolution_band_uv", band.band * 1e6);
+    print("resolution_step_uv", band.step * 1e6);
+    print("resolution_capture_bisected", band.capture_bisected ? 1 : 0);
+    print("resolution_transients", band.transients);
+    print("sensitivity_cpu_s", sensitivity.cpu);
+}
+
 std::string static_terms_text(const StaticTerms& statics) {
     std::string text = "# pattern peak at the slicers with cal_short asserted over released, AC runs of "
                        "feedthrough/feedthrough.sp\n";
@@ -444,7 +540,9 @@ int model_terms_bench() {
     FrontEndSupply front = characterise_front_end(corner);
     ModelTerms terms =
         measure_model_terms(corner, library, 1, threshold_cm, pulse, front.curve, make_folder(corner.dir, "terms"));
+    Sensitivity sensitivity = measure_sensitivity(corner, library, make_folder(corner.dir, "sensitivity"));
     print_model_terms(terms);
+    print_sensitivity(sensitivity);
     print("cpu_s", cpu_seconds());
     return 0;
 }

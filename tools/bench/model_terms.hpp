@@ -1,4 +1,4 @@
-// Model terms that have no neutral value: feedthrough, phase offsets, kickback shifts
+// Model terms that have no neutral value: feedthrough, phase offsets, kickback shifts, sensitivity
 #pragma once
 #include <array>
 #include <complex>
@@ -87,6 +87,41 @@ ModelTerms measure_model_terms(const Corner& corner, const SubcircuitLibrary& li
 // bring-up, from the pulse and the clock offsets.
 double outer_level(const Corner& corner, const PulseResponse& pulse, const LargeSignalCurve& curve,
                    const std::vector<double>& table, const StaticTerms& statics, const std::string& dir);
+
+// bench/slicer_resolution.sp's band.txt in volts: the input at which the slicer decides the
+// other way given time (trip), the one at which the demux captures the other way (capture),
+// their distance (band) and the bisection step. When the demux captured as the slicer
+// decided at both ends of the trip's last bracket, capture is the trip and the band zero.
+struct ResolutionBand {
+    double trip = 0, capture = 0, band = 0, step = 0;
+    bool capture_bisected = false;
+    int transients = 0;
+};
+
+// Throws on a missing file, a line that is missing, repeated or unknown, a value that is not
+// a number, or a band that does not match its trip and capture.
+ResolutionBand read_resolution_band(const std::string& path);
+
+// The model's sensitivity_v: the band, or the step where the band is below it, in which case
+// the figure is an upper bound. Throws unless the step is positive and the band not negative.
+struct SensitivityChoice {
+    double volts = 0;
+    bool bound = false;
+};
+SensitivityChoice choose_sensitivity(double band, double step);
+
+struct Sensitivity {
+    ResolutionBand band;
+    SensitivityChoice choice;
+    double cpu = 0;
+};
+
+// bench/slicer_resolution.sp at the corner in dir, on nominal devices
+Sensitivity measure_sensitivity(const Corner& corner, const SubcircuitLibrary& library, const std::string& dir);
+
+// The params.txt line of the sensitivity. Throws unless it is a positive number.
+std::string sensitivity_text(const Sensitivity& sensitivity);
+void print_sensitivity(const Sensitivity& sensitivity);
 
 // params.txt lines of the terms, each under the deck it comes from
 std::string model_terms_text(const ModelTerms& terms);
