@@ -950,3 +950,36 @@ the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt
 ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
 thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
 the bank and the kickback stage.
+
+Slicer resolution band
+----------------------
+
+The model bench and the lane now run ``bench/slicer_resolution.sp`` at their corner for
+the model's sensitivity (*Model bench*, Slicer resolution band). Each run is 16 transients
+of 345 ps on 95 transistors. Run alone with ngspice on 21 December (schematic, nominal
+devices) it took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - CPU (s)
+     - 22.7
+     - 17.0
+     - 18.9
+     - 20.9
+     - 19.6
+
+Inside ``signoff sim signoff/collevel.toml model --corner tt`` of the same day it printed
+``sensitivity_cpu_s`` = 23.7. The model bench, the lane and the model fault run it 15 times
+in a CI run, about 5 CPU-min. A capture that differs from its held decision adds a
+second bisection of 14 transients, about 20 CPU-s at that corner. The first version of
+the deck, with two priors, two bisections after each and 0.6 ns held runs, took 113 to
+132 CPU-s at tt, and the shunts that now give its floating nodes a DC path took the
+operating point before each transient from up to two thirds of the run to about a
+quarter.

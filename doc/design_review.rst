@@ -283,8 +283,7 @@ Review of the trained lane
 The trained lane's cells, benches, logic and model were read in three independent passes,
 and the revised plan was read once more by hand calculation. The front-end and threshold
 findings are below, with those on the model, the run cache and CPU. The logic's failure
-paths (findings 29 to 31), the slicer's sensitivity band from a deck and the CPU budget
-are open and stand in ``signoff/pending``.
+paths (findings 29 to 31) and the CPU budget are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -353,10 +352,12 @@ are open and stand in ``signoff/pending``.
      - ripple and calibration figures rested on guesses
      - The feedthrough from AC runs with cal_short asserted and released, each phase's
        offset from a clock deck with rx_top's loads, the shifts from the kickback stage,
-       all required by the model. The sensitivity band is a parameter of its own.
-     - ``make test-model`` and ``make test-model-terms``; the model bench at tt
-       (*Model bench*, Terms from block decks). The sensitivity band from a deck at each
-       corner is open (``signoff/pending``).
+       all required by the model. The sensitivity is a parameter of its own, the
+       resolution band from ``bench/slicer_resolution.sp`` at the corner, or its
+       bisection step as an upper bound.
+     - ``make test-model``, ``make test-model-terms`` and ``make test-model-bench``; the
+       model bench at tt (*Model bench*, Terms from block decks and Slicer resolution
+       band).
    * - 33, 34, 35
      - CI took 70 to 87 minutes and 415 to 453 CPU-min with the cache, and the budget did
        not close without it and with lane_x2.

@@ -19,8 +19,9 @@ Terms
 Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
 The threshold tables, the feedthrough and the clock offsets come from decks on mismatch
 draw 1, the lane's draw, and every other deck runs on nominal devices. The CPU times of the
-first rows are those of an earlier tt run on nominal devices, and those of the last three
-come from the run under "Terms from block decks".
+first rows are those of an earlier tt run on nominal devices, those of the feedthrough,
+clock offsets and kickback shifts come from the run under "Terms from block decks", and
+that of the sensitivity from the run under "Slicer resolution band".
 
 .. list-table::
    :header-rows: 1
@@ -109,11 +110,18 @@ come from the run under "Terms from block decks".
        ``terms/kick``, on a nominal DAC and slicer of the bench's own (``trim_nominal``),
        with L from a model run on that nominal table in ``terms/level``
      - 166 with the nominal DAC and slicer
+   * - sensitivity_v
+     - ``params.txt``
+     - ``bench/slicer_resolution.sp`` in ``sensitivity``, the band of inputs that the
+       slicer resolves too late for the demux, or the bisection step where the band is
+       below it (see "Slicer resolution band")
+     - 24
 
-The model's other settings are those of the lane (seed 1, 6,000 words, ``acq_words`` 512,
-L_INIT 110, and a slicer sensitivity ``sensitivity_v`` of 1 mV, which is assumed and not
-measured). The margin estimate assumes 1 mV rms noise (``margin_noise_v``) and 0.02 UI rms
-jitter, and measures from each trained threshold to the nearer edge of its eye.
+The model's other settings are those of the lane (seed 1, 6,000 words, ``acq_words`` 512
+and L_INIT 110). The margin estimate assumes 1 mV rms noise (``margin_noise_v``) and
+0.02 UI rms jitter, and measures from each trained threshold to the nearer edge of its
+eye. That noise is an assumption of the stretch row and has nothing to do with
+``sensitivity_v``.
 
 The bisection for k_os resolves 0.05 mV, so at nominal devices, where the slicer is
 symmetric, k_os is at that resolution (±0.005 V/V). The supply tables use the slicer
@@ -713,44 +721,156 @@ and the trim bench about 60 s for the two decks on nominal devices (56.6 s in a 
 Slicer resolution band
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The model still takes the slicer's sensitivity as the margin's assumed 1 mV rms.
-``bench/slicer_resolution.sp`` measures what a noiseless simulation can say about it: the
-band of inputs that the slicer does not resolve before the demux samples. It holds one
-slicer, its latch, a decoder carrying the decision on msb and lsb, and two demux
-flip-flops on the slicer's own clock, 95 transistors with the CTLE's 322 Ω in front. A
-prior of ±10 mV sets the latch at the first edge, and the test input is decided at the
-second edge. For each prior the test is bisected twice over ±3 mV in 14 steps: with the
-second edge held high until 0.6 ns, for the input at which the slicer decides the other
-way given time (trip), and at 8 GHz, for the input at which the flip-flops capture the
-other way at the third edge (capture). The band is the distance between the two.
+The model decides a sample within its sensitivity of the threshold at random, with
+P(1) = Φ(d/σ) and σ = ``sensitivity_v``. The bench takes σ from
+``bench/slicer_resolution.sp``, which it runs in the corner folder's ``sensitivity`` folder
+with the corner's model card, temperature, supply and passive scales in ``corner.sp``, on
+nominal devices. The lane bench runs the same step inside its full model, and
+``collevel_bench terms`` runs it beside the other terms.
 
-Run with ngspice on the deck's own tt corner (21 December, schematic, nominal devices, 56
-transients, 113 CPU-s on a loaded machine), it printed:
+The deck holds one slicer, its latch, a decoder carrying the decision on msb and lsb, and
+two demux flip-flops on the slicer's own clock, 95 transistors with the CTLE's 322 Ω in
+front. A prior of +10 mV sets the latch to 1 at the first clock edge, and the test input
+is decided at the second. The test input is first bisected over ±3 mV in 14 steps
+(0.37 µV) with the second edge held high to the end of the run, which finds the input at
+which the slicer decides the other way given time (the trip). The demux then captures at
+8 GHz at both ends of the trip's last bracket. When both captures match the held
+decisions there, the input at which the demux captures the other way lies in the same
+bracket, and the band is below one step. Otherwise a second bisection at 8 GHz finds that
+input (the capture), and the band is its distance from the trip. Every run is a 345 ps
+transient at a 1 ps step with the same breakpoints, because near the trip a different
+time step alone turned about 60 µV of decisions the other way.
+
+The deck writes ``band.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - trip_uv
+     - the trip (µV)
+   * - capture_uv
+     - the capture, or the trip when the captures matched
+   * - band_uv
+     - the distance from trip to capture, 0 when the captures matched
+   * - step_uv
+     - the bisection step
+   * - capture_bisected
+     - 1 when a capture differed from the held decision and the second bisection ran
+   * - transients
+     - the number of runs
+
+The deck writes the file and prints ``analysis_done`` only when every transient reached
+its stop time. It stops with an error when a held run ends with the slicer's outputs less
+than 0.8 VDD apart, when the two flip-flops capture different values, or when a trip lies
+within four steps of the window's edge. The bench fails on a missing file and on a line
+that is missing, repeated, unknown or not a number. ``sensitivity_v`` is the band, or the
+step where the band is below it, so the figure is an upper bound of the band. The bench
+prints it as ``sensitivity_uv``, with ``sensitivity_bound`` at 1 when the step stands for
+the band and 0 when the band was measured, and prints the file's lines as
+``resolution_trip_uv`` and so on.
+
+The trim bench's model runs and the model run for L keep an assumed 1 mV. The trim bench
+takes its codes from its runs, and a measured band there would cost one more run of the
+deck a corner. The run for L reads only τ, which the model places before the bring-up.
+
+The deck was run with ngspice at each corner on 21 December, in a folder with a
+``corner.sp`` holding the corner's model card, temperature and parameters as signoff
+writes them and the four cells (schematic, nominal devices). At tt it gave the bench's
+own figures to the last digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - After a 1
-     - After a 0
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
    * - trip (µV)
-     - +540.0
-     - −410.3
-   * - capture (µV)
-     - +540.0
-     - −410.3
-   * - band (µV)
-     - 0, below the 0.37 µV step
-     - 0, below the 0.37 µV step
+     - +539.6
+     - −805.5
+     - +121.8
+     - +378.1
+     - +1,629.8
+   * - band
+     - below the 0.37 µV step
+     - below the step
+     - below the step
+     - below the step
+     - below the step
+   * - transients
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - CPU (s)
+     - 22.7
+     - 17.0
+     - 18.9
+     - 20.9
+     - 19.6
 
-Every input more than 0.37 µV from the trip is resolved in time, so the resolution band is
-far below the 1 mV rms that the margin assumes, and the sensitivity term will have to come
-from noise rather than from the slicer's speed. Two deterministic effects are larger. The
-trip moves with the previous decision by ±475 µV about +65 µV, so the slicer leans towards
-the other decision. And the trip found near balance depends on the simulator's time step:
-with a 2 ps step in the held run and 1 ps at 8 GHz, the two bisections parted by 57 to
-60 µV, all of it numerical, so the deck keeps one step and the same breakpoints in both.
-Neither effect is in the model.
+Every input more than 0.37 µV from the trip is resolved before the demux samples, at
+every corner, so the model's slicer now decides with almost no random band. The trips
+lie between −0.8 and +1.6 mV, and the ±3 mV window keeps at least 1.3 mV to spare. Even
+0.18 µV from the trip the held runs at ss_cold and ss_hot had their outputs 0.8 VDD apart
+by 222 and 232 ps, 41 and 51 ps after the second edge, where the run gives them 164 ps.
+
+The first version of the deck bisected both trip and capture after a prior of each sign,
+with held runs of 0.6 ns, and took 56 transients and 113 to 132 CPU-s at tt. It found the
+band below the step after both priors, and a trip that moves with the previous decision by
+±475 µV about +65 µV at tt. The model has no such memory and the band did not depend on
+the prior, so the deck now runs after a 1 alone, and the capture is checked at the trip's
+bracket rather than bisected.
+
+Each transient starts from an operating point, which the flip-flops' dynamic nodes and the
+slicer's sources made slow and loose. Without the 1 GΩ shunts (``.options rshunt=1e9``) it
+took up to 2,000 iterations at ff_cold, two thirds of the run's CPU time. Two runs of the
+same input with another between them started 26 µV apart on the slicer's source node and
+8.5 mV apart on a flip-flop's dynamic node, and their slicer outputs differed at 220 ps.
+With the shunts they agreed to twelve digits. Without the shunts one capture at ff_cold
+differed from its held decision, and the second bisection then ended in the same bracket
+after 30 transients and 123 CPU-s. With them the trips moved by at most 2.9 µV (ss_hot),
+and every corner took 16 transients.
+
+``signoff sim signoff/collevel.toml model --corner tt`` on 21 December (started 18:37 UTC,
+model on schematic terms, draw 1) printed ``sensitivity_uv`` = 0.366 with
+``sensitivity_bound`` = 1, a trip of +539.6 µV, 16 transients and ``sensitivity_cpu_s`` =
+23.7. The model's figures are set below against ``build/model/collevel_model`` run again
+on a copy of the run's ``model`` folder with ``sensitivity_v`` set back to 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, model on schematic terms, draw 1)
+     - sensitivity 0.37 µV (the run)
+     - sensitivity 1 mV, same inputs
+   * - settle_words
+     - 1,581
+     - 1,610
+   * - ripple_errors
+     - 0
+     - 0
+   * - margin_mv (model estimate at 1e-12, 1 mV rms, 0.02 UI rms)
+     - 23.54
+     - 22.06
+   * - eye_mid_mv
+     - 91.59
+     - 91.59
+   * - zero codes of slicers 0 to 7
+     - 114 108 122 122 116 109 117 126
+     - the same
+   * - cpu_s
+     - 528.8
+     -
+
+The zero codes and the eye are the same. The settle words and the margin move because
+the decisions near the thresholds during the level loops are no longer drawn at random,
+which leaves the loops' final codes a little elsewhere.
 
 Small-signal pulse and the margin at the thresholds
 ---------------------------------------------------

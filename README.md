@@ -102,7 +102,8 @@ reach is 325.9 mV above and 328.8 mV below the zero code at ss_hot, against at l
 
 The model bench (*Model bench*) characterises the CTLE's large-signal curve, the
 DAC at VDD ± 20 mV, the DAC's pole, kickback, the supply terms, the isolation's
-feedthrough, each phase's clock offset and each threshold's kickback shift at its corner, takes
+feedthrough, each phase's clock offset, each threshold's kickback shift and the slicer's
+resolution band at its corner, takes
 each slicer's table and the front end's offset from mismatch draw 1, and runs the
 Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
 20 mV, 1 MHz supply ripple and 4,000 words of tracking. In the CI run of 21 December above
@@ -216,7 +217,7 @@ Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 | lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, each phase's clock delay, din window, clock skew, codes, cpu_s |
 | ctle | `bench/ctle.sp` | peaking_db of the stage alone (gates to the loaded slicer inputs) and front_end_peaking_db (pad to slicer inputs) at the product setting and at every boost setting, dc_gain_db, f_peak_ghz, rlm on long holds, the power of the termination, bias and CTLE |
 | dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
-| model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s, and the measured terms (feedthrough, tau_offset_ps_0 and _1, kick_shift_cal_mv and so on, model_terms_cpu_s) |
+| model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s, and the measured terms (feedthrough, tau_offset_ps_0 and _1, kick_shift_cal_mv and so on, model_terms_cpu_s, sensitivity_uv and sensitivity_bound) |
 | trim | `collevel_bench trim` | residual_mv, pretrim_mv, operating_mv, offset_sigma_mv, reach_mv, headroom_mv over mismatch draws 1 to 4, with the kickback shifts of the DAC outputs (kick_shift_cal_mv, kick_shift_hi_mv and so on) taken in |
 | logic | `build/model/logic_bench`, once | failures, cases, reset_unknowns |
 

@@ -143,8 +143,10 @@ below, with its phase at zero on the first word.
 
 A sample more than 3σs from a threshold is decided without noise, with σs = sensitivity_v.
 Inside that band it is decided 1 with probability Φ(d/σs), where d is the sample less the
-threshold. The model bench gives an assumed 1 mV until a deck measures the slicer's
-resolution band. This is the bit-by-bit run's own noise and has nothing to do with the
+threshold. The model and lane benches give the slicer's resolution band from
+`bench/slicer_resolution.sp` at their corner, or the deck's bisection step (0.37 µV) where
+the band is below it (*Model bench*, Slicer resolution band). The trim bench's runs keep an
+assumed 1 mV. This is the bit-by-bit run's own noise and has nothing to do with the
 noise that the margin estimate assumes. The draws
 come from one `std::mt19937_64` seeded with `seed`, so a run repeats exactly.
 
