@@ -872,6 +872,12 @@ The zero codes and the eye are the same. The settle words and the margin move be
 the decisions near the thresholds during the level loops are no longer drawn at random,
 which leaves the loops' final codes a little elsewhere.
 
+The lane bench runs the same step. ``signoff sim signoff/collevel.toml lane --corner tt``
+on 21 December (started 18:56 UTC, schematic, draw 1, 1,814 CPU-s) printed the same band
+figures with ``sensitivity_cpu_s`` = 20.5, and 128 symbols with no error, a worst eye of
+82.3 mV and 0.704 UI, a threshold margin of 37.96 mV, and a middle eye on the model of
+91.59 mV against 94.61 mV on the transistors (``eye_mismatch_pct`` = 3.19).
+
 Small-signal pulse and the margin at the thresholds
 ---------------------------------------------------
 
