@@ -1078,3 +1078,36 @@ higher level moves the operating targets, the kickback cases (hi at code 172 rat
 171) and the headroom, which loses the 2.5 mV. The err shift and the draws' trips moved with
 the DAC's lines: the model bench on int15b already printed +2.92 mV for err, and 15 of the
 32 slicers' referrals differ from the earlier run's by a step or so.
+
+Slicer resolution band
+----------------------
+
+The model bench and the lane now run ``bench/slicer_resolution.sp`` at their corner for
+the model's sensitivity (*Model bench*, Slicer resolution band). Each run is 16 transients
+of 345 ps on 95 transistors. Run alone with ngspice on 21 December (schematic, nominal
+devices) it took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - CPU (s)
+     - 22.7
+     - 17.0
+     - 18.9
+     - 20.9
+     - 19.6
+
+Inside ``signoff sim signoff/collevel.toml model --corner tt`` of the same day it printed
+``sensitivity_cpu_s`` = 23.7. The model bench, the lane and the model fault run it 15 times
+in a CI run, about 5 CPU-min. A capture that differs from its held decision adds a
+second bisection of 14 transients, about 20 CPU-s at that corner. The first version of
+the deck, with two priors, two bisections after each and 0.6 ns held runs, took 113 to
+132 CPU-s at tt, and the shunts that now give its floating nodes a DC path took the
+operating point before each transient from up to two thirds of the run to about a
+quarter.
