@@ -106,6 +106,43 @@ int main(int argc, char** argv) {
     check(std::fabs(mean) < 0.03, "deviate mean near 0");
     check(std::fabs(sigma - 1) < 0.03, "deviate sigma near 1");
 
+    // an instance standing for K equal instances
+    std::string three = flatten_deck(library, "XTOP a b out vdd 0 block m=3\n", nominal);
+    check(line_of(three, "N.xtop.xp.n1 ") == "N.xtop.xp.n1 xtop.mid a xtop.xp.tail 0 nmos_lvt l=20n nfin=2 m=3",
+          "a merged instance's transistors take m");
+    check(line_of(three, "R.xtop.xp.r1 ") == "R.xtop.xp.r1 xtop.xp.tail 0 {(1k*rscale)/3}" &&
+              line_of(three, "R.xtop.rload ") == "R.xtop.rload vdd out {(2k)/3}",
+          "its resistors are divided");
+    check(line_of(three, "C.xtop.xl.c1 ") == "C.xtop.xl.c1 xtop.mid out {(1f*cscale)*3}", "its capacitors add");
+    check(flatten_deck(library, "XTOP a b out vdd 0 block m=1\n", nominal) ==
+              flatten_deck(library, "XTOP a b out vdd 0 block\n", nominal),
+          "m=1 changes nothing");
+    check(throws([&] { flatten_deck(library, "XTOP a b out vdd 0 block m=2\n", first); }),
+          "a merged instance on a draw fails");
+    for (const char* bad : {"m=0", "m=2.5", "m=x", "m="})
+        check(throws([&] { flatten_deck(library, std::string("XTOP a b out vdd 0 block ") + bad + "\n", nominal); }),
+              std::string("multiplier ") + bad + " fails");
+
+    // instances merged on tied ports, inside a cell of their own
+    SubcircuitLibrary merging = library;
+    merging.add_file(cases + "merge.sp");
+    merging.add_merged("row", "row_tied", {{"s1", "s0"}});
+    merging.add_merged("row", "row_one", {{"s1", "s0"}, {"s2", "s0"}});
+    std::string tied = flatten_deck(merging, "XR sa sb sc in out vdd 0 row_tied\n", nominal);
+    check(line_of(tied, "N.xr.xp0.n1 ") == "N.xr.xp0.n1 out sa xr.xp0.tail 0 nmos_lvt l=20n nfin=2 m=2" &&
+              line_of(tied, "N.xr.xp1.").empty() && line_of(tied, "N.xr.xp2.n1 ") == "N.xr.xp2.n1 out sc xr.xp2.tail 0 nmos_lvt l=20n nfin=2",
+          "two tied instances become one of m=2, the untied one stays");
+    check(line_of(tied, "R.xr.rrow ") == "R.xr.rrow out vdd {10k*rscale}", "the cell's own elements stay");
+    std::string one = flatten_deck(merging, "XR sa sb sc in out vdd 0 row_one\n", nominal);
+    check(contains(one, "N.xr.xp0.n2 vdd in xr.xp0.tail 0 nmos_lvt l=20n nfin=2 m=3") && line_of(one, "N.xr.xp2.").empty(),
+          "three tied instances become one of m=3");
+    check(flatten_deck(merging, "XR sa sb sc in out vdd 0 row\n", nominal).find("m=") == std::string::npos,
+          "the original cell is left as it was");
+    check(throws([&] { SubcircuitLibrary l = merging; l.add_merged("nocell", "x", {}); }), "merging an unknown cell fails");
+    check(throws([&] { SubcircuitLibrary l = merging; l.add_merged("row", "row_tied", {}); }), "a merged name in use fails");
+    check(throws([&] { SubcircuitLibrary l = merging; l.add_merged("row", "row_bad", {{"s1", "tail"}}); }),
+          "a tie to a net that is no port fails");
+
     // bad inputs fail
     check(throws([&] { SubcircuitLibrary l; l.add_file(cases + "unterminated.sp"); }), "unterminated .subckt fails");
     check(throws([&] { SubcircuitLibrary l; l.add_file(cases + "missing.sp"); }), "missing file fails");
@@ -144,6 +181,26 @@ int main(int argc, char** argv) {
     std::printf("      tail node: %.6f hierarchical, %.6f flat, %.6f flat with draw 1\n", tails[0], tails[1], tails[2]);
     check(std::isfinite(tails[0]) && std::fabs(tails[0] - tails[1]) < 1e-6, "flat netlist solves as the hierarchy does");
     check(std::isfinite(tails[2]) && std::fabs(tails[2] - tails[1]) > 1e-5, "the draw moves the operating point");
+
+    // a row with two select lines at one level solves as its merged copy does
+    {
+        std::string body = "Vsa sa 0 0.45\nVsb sb 0 0.45\nVsc sc 0 0.3\nVin in 0 0.4\n" +
+                           flatten_deck(merging, "XA sa sa sc in outa vdd 0 row\nXB sa sb sc in outb vdd 0 row_tied\n", nominal);
+        write_text(run + "/merged.sp", header + body + ".control\nop\nprint v(outa) v(outb)\n.endc\n.end\n");
+        std::string command = "cd '" + run + "' && ngspice -b merged.sp > merged.log 2>&1";
+        double full = NAN, merged = NAN;
+        if (std::system(command.c_str()) == 0) {
+            std::istringstream log(read_text(run + "/merged.log"));
+            std::string line;
+            while (std::getline(log, line)) {
+                if (line.find("v(outa) =") != std::string::npos) full = std::stod(line.substr(line.find('=') + 1));
+                if (line.find("v(outb) =") != std::string::npos) merged = std::stod(line.substr(line.find('=') + 1));
+            }
+        }
+        std::printf("      row output: %.6f in full, %.6f merged\n", full, merged);
+        check(std::isfinite(full) && std::fabs(full - 0.7) > 1e-3 && std::fabs(full - merged) < 1e-6,
+              "the merged row solves as the full row does");
+    }
 
     std::cout << (failures ? "FAILED, " : "passed, ") << failures << " failed checks\n";
     return failures ? 1 : 0;

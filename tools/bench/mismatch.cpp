@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -96,6 +97,20 @@ std::string number(double value) {
     return text;
 }
 
+// A trailing m=K on an instance line, which is taken off the tokens. K must be a whole
+// number from 1 up.
+int instance_multiplier(std::vector<std::string>& tokens) {
+    if (tokens.size() < 3 || lower(tokens.back()).rfind("m=", 0) != 0) return 1;
+    std::string text = tokens.back().substr(2);
+    char* end = nullptr;
+    long count = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0' || count < 1 || count > 100000)
+        throw std::runtime_error("instance multiplier is not a whole number from 1 up: " + tokens[0] + " " +
+                                 tokens.back());
+    tokens.pop_back();
+    return static_cast<int>(count);
+}
+
 struct Expander {
     const std::map<std::string, std::shared_ptr<Subcircuit>>& top;
     const Draw& draw;
@@ -111,7 +126,7 @@ struct Expander {
     }
 
     void expand(const Subcircuit& cell, const std::vector<std::string>& actual, const std::string& prefix,
-                const std::string& draw_prefix) {
+                const std::string& draw_prefix, int multiplier) {
         std::map<std::string, std::string> ports;
         for (size_t i = 0; i < cell.ports.size(); ++i) ports[cell.ports[i]] = actual[i];
 
@@ -121,7 +136,7 @@ struct Expander {
             char kind = name[0];
             if (kind == 'x') {
                 instance(tokens, &cell, [&](const std::string& n) { return node(ports, prefix, n); },
-                         prefix + name + ".", draw_prefix + name + ".");
+                         prefix + name + ".", draw_prefix + name + ".", multiplier);
             } else if (kind == 'n') {
                 if (tokens.size() < 6) throw std::runtime_error("transistor with too few fields: " + line);
                 std::string text = "N." + prefix + name;
@@ -129,8 +144,11 @@ struct Expander {
                 for (size_t i = 5; i < tokens.size(); ++i) {
                     if (lower(tokens[i]).rfind("delvtrand", 0) == 0)
                         throw std::runtime_error("a cell sets its own delvtrand: " + line);
+                    if (multiplier > 1 && lower(tokens[i]).rfind("m=", 0) == 0)
+                        throw std::runtime_error("a cell sets its own multiplier under a merged instance: " + line);
                     text += " " + tokens[i];
                 }
+                if (multiplier > 1) text += " m=" + std::to_string(multiplier);
                 if (draw.seed != 0)
                     text += " delvtrand=" + number(draw.sigma_v * draw_normal(draw.seed, draw_prefix + name));
                 out += text + "\n";
@@ -138,7 +156,8 @@ struct Expander {
                 if (tokens.size() < 4) throw std::runtime_error("element with too few fields: " + line);
                 std::string text = std::string(1, static_cast<char>(std::toupper(kind))) + "." + prefix + name;
                 for (int i = 1; i <= 2; ++i) text += " " + node(ports, prefix, tokens[i]);
-                for (size_t i = 3; i < tokens.size(); ++i) text += " " + tokens[i];
+                text += " " + scaled(tokens[3], kind == 'r' ? "/" : "*", multiplier);
+                for (size_t i = 4; i < tokens.size(); ++i) text += " " + tokens[i];
                 out += text + "\n";
             } else {
                 throw std::runtime_error("element the flattener does not know, in " + cell.name + ": " + line);
@@ -146,9 +165,21 @@ struct Expander {
         }
     }
 
+    // Resistors in parallel divide and capacitors add
+    static std::string scaled(const std::string& value, const char* operation, int multiplier) {
+        if (multiplier == 1) return value;
+        bool braced = value.size() > 2 && value.front() == '{' && value.back() == '}';
+        std::string inner = braced ? value.substr(1, value.size() - 2) : value;
+        return "{(" + inner + ")" + operation + std::to_string(multiplier) + "}";
+    }
+
     template <typename NodeOf>
-    void instance(const std::vector<std::string>& tokens, const Subcircuit* scope, NodeOf node_of,
-                  const std::string& prefix, const std::string& draw_prefix) {
+    void instance(std::vector<std::string> tokens, const Subcircuit* scope, NodeOf node_of,
+                  const std::string& prefix, const std::string& draw_prefix, int multiplier) {
+        int count = instance_multiplier(tokens);
+        if (count > 1 && draw.seed != 0)
+            throw std::runtime_error(tokens[0] + " stands for " + std::to_string(count) +
+                                     " instances, which a mismatch draw would give one device shift");
         std::string name = lower(tokens.back());
         if (tokens.size() < 2 || name.find('=') != std::string::npos)
             throw std::runtime_error("subcircuit parameters are not supported: " + tokens[0]);
@@ -159,7 +190,7 @@ struct Expander {
         if (actual.size() != cell->ports.size())
             throw std::runtime_error(tokens[0] + " gives " + std::to_string(actual.size()) + " nodes to " +
                                      name + ", which has " + std::to_string(cell->ports.size()));
-        expand(*cell, actual, prefix, draw_prefix);
+        expand(*cell, actual, prefix, draw_prefix, multiplier * count);
     }
 };
 
@@ -218,6 +249,53 @@ void SubcircuitLibrary::add_text(const std::string& text, const std::string& sou
 
 bool SubcircuitLibrary::has(const std::string& name) const { return top_.count(lower(name)) != 0; }
 
+void SubcircuitLibrary::add_merged(const std::string& cell, const std::string& name,
+                                   const std::map<std::string, std::string>& ties) {
+    auto found = top_.find(lower(cell));
+    if (found == top_.end()) throw std::runtime_error("no subcircuit " + cell + " to merge");
+    if (top_.count(lower(name))) throw std::runtime_error(name + " is defined already");
+    const Subcircuit& source = *found->second;
+    std::map<std::string, std::string> tie;
+    for (const auto& [from, to] : ties) {
+        for (const std::string& port : {lower(from), lower(to)})
+            if (std::find(source.ports.begin(), source.ports.end(), port) == source.ports.end())
+                throw std::runtime_error(port + " is not a port of " + source.name);
+        tie[lower(from)] = lower(to);
+    }
+
+    auto merged = std::make_shared<Subcircuit>();
+    merged->name = lower(name);
+    merged->ports = source.ports;
+    merged->nested = source.nested;
+    std::vector<std::string> keys;
+    std::map<std::string, std::pair<size_t, int>> instances;
+    for (const std::string& line : source.lines) {
+        std::vector<std::string> tokens = split(line);
+        if (lower(tokens[0])[0] != 'x') {
+            merged->lines.push_back(line);
+            continue;
+        }
+        if (lower(tokens.back()).rfind("m=", 0) == 0)
+            throw std::runtime_error("an instance in " + source.name + " has its own multiplier: " + line);
+        std::string key;
+        for (size_t i = 1; i < tokens.size(); ++i) {
+            std::string net = lower(tokens[i]);
+            auto to = tie.find(net);
+            key += " " + (to == tie.end() ? net : to->second);
+        }
+        auto known = instances.find(key);
+        if (known != instances.end()) {
+            ++known->second.second;
+            continue;
+        }
+        instances[key] = {merged->lines.size(), 1};
+        merged->lines.push_back(line);
+    }
+    for (const auto& [key, place] : instances)
+        if (place.second > 1) merged->lines[place.first] += " m=" + std::to_string(place.second);
+    top_[merged->name] = merged;
+}
+
 std::string flatten_deck(const SubcircuitLibrary& library, const std::string& deck, const Draw& draw) {
     Expander expander{library.top_, draw, {}};
     std::istringstream input(deck);
@@ -246,7 +324,7 @@ std::string flatten_deck(const SubcircuitLibrary& library, const std::string& de
         auto alias = draw.alias.find(name);
         std::string draw_prefix = (alias == draw.alias.end() ? name : lower(alias->second)) + ".";
         expander.out += "* " + name + " flattened\n";
-        expander.instance(tokens, nullptr, [](const std::string& n) { return lower(n); }, name + ".", draw_prefix);
+        expander.instance(tokens, nullptr, [](const std::string& n) { return lower(n); }, name + ".", draw_prefix, 1);
     }
     return expander.out;
 }

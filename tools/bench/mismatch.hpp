@@ -33,6 +33,12 @@ public:
     void add_text(const std::string& text, const std::string& source);
     bool has(const std::string& name) const;
 
+    // Adds `name`, a copy of `cell` in which instances that connect the same nets, once each
+    // port in `ties` is read as the port it maps to, become one instance with m=count. The
+    // tied ports must sit at one static level and the devices must be nominal, so that the
+    // merged instances carry equal voltages.
+    void add_merged(const std::string& cell, const std::string& name, const std::map<std::string, std::string>& ties);
+
     struct Subcircuit;
 
 private:
@@ -41,7 +47,10 @@ private:
 };
 
 // The deck with every X line of a library subcircuit expanded down to its devices.
-// Other lines pass through. Transistor names become N.<path>, as ngspice names them.
+// Other lines pass through. Transistor names become N.<path>, as ngspice names them. An
+// instance line may end in m=K for K equal instances in parallel: its transistors get
+// m=K, its resistors are divided by K and its capacitors multiplied. Such an instance
+// cannot take a draw with a seed, which would give its K devices one shift.
 std::string flatten_deck(const SubcircuitLibrary& library, const std::string& deck, const Draw& draw);
 
 }  // namespace collevel
