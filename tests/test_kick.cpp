@@ -139,6 +139,18 @@ int main(int argc, char** argv) {
     check("cases: NaN fails", throws([&] { kick_cases(bad_table, 128, 0.18); }));
     check("cases: no level fails", throws([&] { kick_cases(table, 128, 0); }));
 
+    // lines of a held code: 171 has rows 1 to 5 and columns 0 and 1 high, b1 and b0 high
+    auto ties = held_line_ties(171);
+    check("ties: high lines go to row5, the first high line",
+          ties.at("col0") == "row5" && ties.at("col1") == "row5" && ties.at("b0") == "row5" && ties.at("row1") == "row5");
+    check("ties: low lines go to row7, the first low line",
+          ties.at("col2") == "row7" && ties.at("col6") == "row7" && ties.at("col0b") == "row7" && ties.at("row5b") == "row7");
+    check("ties: the first line of each level stays", !ties.count("row7") && !ties.count("row5") && ties.size() == 28);
+    auto low = held_line_ties(0);
+    check("ties: code 0 has one column level", low.at("col0") == low.at("col6") && low.at("col0b") == low.at("col6b") &&
+                                                   low.at("col0") != low.at("col0b"));
+    check("ties: a code beyond 255 fails", throws([] { held_line_ties(256); }));
+
     // shifts by role: slicer 4p + 0 lo (hi mirrored), 1 mid (calibration's), 2 hi, 3 err
     KickShifts shifts = kick_shifts({run("err", 0.004, 0), run("cal", 0.001, 0), run("hi", 0.0032, 0.0002)});
     check("roles: lo mirrors hi", near(role_shift(shifts, 4), -0.003, 1e-12));

@@ -174,15 +174,28 @@ SearchResult read_search(const Table& record, const KickCase& kick, double vdd) 
     return result;
 }
 
+std::map<std::string, std::string> held_line_ties(int code) {
+    auto levels = dac_code_lines(code);
+    const auto& names = dac_line_names();
+    std::map<std::string, std::string> ties;
+    for (int line = 0; line < dac_line_count; ++line)
+        for (int first = 0; first < line; ++first)
+            if (levels[first] == levels[line]) {
+                ties[names[line]] = names[first];
+                break;
+            }
+    return ties;
+}
+
 namespace {
 
 // The CTLE's output resistance a side, for loads near 150 ohm
 constexpr double front_end_ohms = 170;
 
-// The slicer on its own DAC, or on ideal sources when pins are given; a search, or the
-// DAC's operating point alone
-std::string kick_deck(const Corner& corner, const KickCase& kick, double vcs, double input_cm,
-                      const std::array<double, 2>* pins, bool search) {
+// The slicer on its own DAC (the cell `dac`), or on ideal sources when pins are given; a
+// search, or the DAC's operating point alone
+std::string kick_deck(const Corner& corner, const KickCase& kick, const std::string& dac, double vcs,
+                      double input_cm, const std::array<double, 2>* pins, bool search) {
     std::string deck = "* collevel-rx slicer kickback, " + kick.name + " at code " + std::to_string(kick.code) + ", " +
                        (pins ? "ideal threshold sources" : "its own DAC") + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
@@ -196,7 +209,7 @@ std::string kick_deck(const Corner& corner, const KickCase& kick, double vcs, do
         // operating point stands in for the reference, at a quarter less CPU.
         deck += "Vcs vcs 0 " + exact(vcs) + "\n";
         deck += dac_line_sources("", {{0, kick.code}}, 0, corner.vdd, 100);
-        deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdd 0 tdac\n";
+        deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdd 0 " + dac + "\n";
         for (const auto& line : dac_line_names()) wired.push_back(line);
         wired.push_back("vcs");
     }
@@ -219,8 +232,14 @@ std::string run_kick_deck(const Corner& corner, const SubcircuitLibrary& library
     std::string folder = make_folder(dir, kick.name + (pins ? "_ideal" : search ? "_dac" : "_pins"));
     std::string output = folder + (search ? "/search.txt" : "/pins.txt");
     std::remove(output.c_str());
+
+    // The code holds still, so the units of a row whose column lines sit at one level carry
+    // equal voltages on nominal devices, and each such group runs as one instance.
+    SubcircuitLibrary cells = library;
+    cells.add_merged("tdac", "tdac_held", held_line_ties(kick.code));
+    Draw nominal = slice_draw(0, 1);
     write_text(folder + "/kick.sp",
-               flatten_deck(library, kick_deck(corner, kick, vcs, input_cm, pins, search), slice_draw(0, 1)));
+               flatten_deck(cells, kick_deck(corner, kick, "tdac_held", vcs, input_cm, pins, search), nominal));
     run_ngspice(folder, "kick.sp", "kick.log");
     return output;
 }

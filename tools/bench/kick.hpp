@@ -1,5 +1,6 @@
 // Slicer threshold as the real DAC output makes it, against ideal threshold sources
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -78,6 +79,10 @@ struct KickRun {
     double shift() const { return dac.threshold - ideal.threshold; }
     double uncertainty() const { return dac.uncertainty + ideal.uncertainty; }
 };
+
+// Every line of a held code tied to the first line at the same level, as
+// SubcircuitLibrary::add_merged takes them for the DAC cell
+std::map<std::string, std::string> held_line_ties(int code);
 
 // Each case as the DAC (on a vcs source) drives it and with ideal sources at the DAC's
 // operating point, nominal devices, two runs at a time
