@@ -157,6 +157,31 @@ int main(int argc, char** argv) {
     check("unmatched kick samples fail", throws([&] { kick_amplitude({0.1, 0.1}, {0.1}); }));
     check("no kick samples fail", throws([&] { kick_amplitude({}, {}); }));
 
+    // the slice's own current: 1.8 mA under a package ring of 0.4 mA that the decap carries
+    {
+        std::vector<double> time, supply, decap;
+        for (int i = 0; i <= 1000; ++i) {
+            double at = i * 1e-12, ring = 0.4e-3 * std::sin(2 * M_PI * at / 1.26e-9);
+            time.push_back(at);
+            supply.push_back(-(1.8e-3 + ring));
+            decap.push_back(ring);
+        }
+        check("slice current without the ring", near(slice_current(time, supply, decap, 0.25e-9), 1.8e-3, 1e-9));
+        auto flipped = decap;
+        for (double& d : flipped) d = -d;
+        check("a decap current of the wrong sign shows", !near(slice_current(time, supply, flipped, 0.25e-9), 1.8e-3, 0.05e-3));
+        std::vector<double> step(time.size());
+        for (size_t i = 0; i < time.size(); ++i) step[i] = time[i] < 0.75e-9 ? -1e-3 : -3e-3;
+        std::vector<double> none(time.size(), 0.0);
+        check("only the last span counts", near(slice_current(time, step, none, 0.25e-9), 3e-3, 1e-9) &&
+                                               near(slice_current(time, step, none, 0.5e-9), 2e-3, 0.01e-3));
+        check("unequal current lists fail", throws([&] { slice_current(time, supply, {0.0, 0.0}, 0.25e-9); }));
+        check("a span beyond the record fails", throws([&] { slice_current(time, supply, decap, 2e-9); }));
+        check("a slice that draws nothing fails", throws([&] { slice_current(time, none, none, 0.25e-9); }));
+    }
+    check("clock pads start at the mean", running_clock_pads({"ckpad", "cknpad"}) == ".ic v(ckpad)=0 v(cknpad)=0\n");
+    check("no clock pad fails", throws([] { running_clock_pads({}); }));
+
     // supply terms
     check("slope of +1 per volt", near(supply_slope(0.98, 1.02, 0.02), 1.0, 1e-12));
     check("slope of -1 per volt in the other order", near(supply_slope(1.02, 0.98, 0.02), -1.0, 1e-12));

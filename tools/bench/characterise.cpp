@@ -30,6 +30,12 @@ std::string number(double value) {
     return text;
 }
 
+static std::string exact_number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
 
 
 double SlicerReferral::at(double difference) const {
@@ -385,6 +391,19 @@ double kick_amplitude(const std::vector<double>& ones, const std::vector<double>
     return kick;
 }
 
+double slice_current(const std::vector<double>& t, const std::vector<double>& supply,
+                     const std::vector<double>& decap, double span) {
+    if (t.size() != supply.size() || t.size() != decap.size())
+        throw std::runtime_error("the supply and decap currents differ in length from time");
+    if (!(span > 0) || t.size() < 2 || t.back() - t.front() < span)
+        throw std::runtime_error("the record is shorter than the span the current is taken over");
+    std::vector<double> own(t.size());
+    for (size_t i = 0; i < t.size(); ++i) own[i] = -supply[i] - decap[i];
+    double current = mean_over(t, own, t.back() - span, t.back());
+    if (!(current > 0)) throw std::runtime_error("the clocked slice draws no current from the supply");
+    return current;
+}
+
 double supply_slope(double minus, double plus, double step) {
     if (!(step > 0) || !std::isfinite(minus) || !std::isfinite(plus))
         throw std::runtime_error("a supply term has a value that is not a number");
@@ -446,20 +465,31 @@ std::vector<double> numbers_of(const std::string& line, size_t count) {
     return values;
 }
 
-// DAC, reference and bias with a slicer in reset, its lines left to the caller
-std::string dac_circuit(const Corner& corner, const std::string& title) {
+// DAC, reference and bias with a slicer in reset, its lines left to the caller. With
+// `vcs` given instead (three values at VDD - 20 mV, VDD and VDD + 20 mV), a source that
+// follows the supply through those values stands for the reference and bias.
+std::string dac_circuit(const Corner& corner, const std::string& title, const std::array<double, 3>* vcs = nullptr) {
     std::string deck = "* collevel-rx threshold DAC, " + title + ", at " + corner.name + "\n";
     deck += deck_preamble(corner, 1.0, false);
-    deck += ".options method=trap reltol=1e-4 rshunt=1e9\n";
-    deck += "Vdd vdd 0 {vdd}\nVdac vdd vdddac 0\nVref vdd vddref 0\n";
-    deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
-    deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
-    deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
+    // On the vcs source every code's operating point needs gmin stepping at tt, so the
+    // first plain Newton try is skipped.
+    deck += std::string(".options ") + (vcs ? "noopiter " : "") + "method=trap reltol=1e-4 rshunt=1e9\n";
+    deck += "Vdd vdd 0 {vdd}\nVdac vdd vdddac 0\n";
+    if (vcs) {
+        auto supplies = three_supplies(corner);
+        deck += "Bvcs vcs 0 V = pwl(v(vdd)";
+        for (int s = 0; s < 3; ++s) deck += ", " + number(supplies[s]) + ", " + exact_number((*vcs)[s]);
+        deck += ")\n";
+    } else {
+        deck += "Vref vdd vddref 0\nIref 0 iref 50u\nRref iref 0 100k\n";
+        deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
+        deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
+    }
     deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdddac 0 tdac\n";
     deck += "Vinput input 0 {0.5*vdd/0.7}\n";
     deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
-    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac"})
-        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    for (const char* net : {"vthp", "vthn", "vcs"}) deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
+    if (!vcs) deck += "Cwvbn_dac vbn_dac 0 {wire*wirescale}\n";
     for (const auto& net : dac_line_names()) deck += "Cw" + net + " " + net + " 0 {wire*wirescale}\n";
     return deck;
 }
@@ -510,42 +540,77 @@ FrontEndSupply characterise_front_end(const Corner& corner) {
 
 DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& codes) {
     std::string dir = make_folder(corner.dir, "dac_supply");
-    std::string deck = dac_circuit(corner, "operating points at three supplies");
-    for (const auto& line : dac_line_names())
-        deck += "Rhi" + line + " vdd " + line + " 1e12\nRlo" + line + " " + line + " 0 100\n";
     auto supplies = three_supplies(corner);
-    deck += ".control\n";
-    for (int code : codes) {
-        auto high = dac_code_lines(code);
-        for (int line = 0; line < dac_line_count; ++line) {
-            deck += "alter rhi" + dac_line_names()[line] + " = " + (high[line] ? "100" : "1e12") + "\n";
-            deck += "alter rlo" + dac_line_names()[line] + " = " + (high[line] ? "1e12" : "100") + "\n";
+    if (std::find(codes.begin(), codes.end(), 128) == codes.end())
+        throw std::runtime_error("the DAC supply run needs code 128 for the common mode");
+
+    // One sweep of the supply a code, each line through 100 ohm to VDD or ground
+    auto sweeps = [&](const std::vector<int>& list) {
+        std::string text;
+        for (const auto& line : dac_line_names())
+            text += "Rhi" + line + " vdd " + line + " 1e12\nRlo" + line + " " + line + " 0 100\n";
+        text += ".control\n";
+        for (int code : list) {
+            auto high = dac_code_lines(code);
+            for (int line = 0; line < dac_line_count; ++line) {
+                text += "alter rhi" + dac_line_names()[line] + " = " + (high[line] ? "100" : "1e12") + "\n";
+                text += "alter rlo" + dac_line_names()[line] + " = " + (high[line] ? "1e12" : "100") + "\n";
+            }
+            text += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
+                    "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\nlet idac = i(vdac)\n"
+                    "let d0 = d[0]\nlet d1 = d[1]\nlet d2 = d[2]\nlet cm0 = cm[0]\nlet cm1 = cm[1]\nlet cm2 = cm[2]\n"
+                    "let idac1 = idac[1]\n"
+                    "echo dacop " + std::to_string(code) + " $&d0 $&d1 $&d2 $&cm0 $&cm1 $&cm2 $&idac1\n";
         }
-        deck += "dc vdd " + number(supplies[0]) + " " + number(supplies[2]) + " " + number(supply_step) + "\n"
-                "let d = v(vthp) - v(vthn)\nlet cm = (v(vthp) + v(vthn)) / 2\n"
-                "let idac = i(vdac)\nlet iref = i(vref)\n"
-                "let d0 = d[0]\nlet d1 = d[1]\nlet d2 = d[2]\nlet cm0 = cm[0]\nlet cm1 = cm[1]\nlet cm2 = cm[2]\n"
-                "let idac1 = idac[1]\nlet iref1 = iref[1]\n"
-                "echo dacop " + std::to_string(code) + " $&d0 $&d1 $&d2 $&cm0 $&cm1 $&cm2 $&idac1 $&iref1\n";
-    }
+        return text;
+    };
+
+    // The reference's output does not depend on the code (it moved by 1 uV over nine codes
+    // at tt), so the whole circuit runs at code 128 alone and gives vcs at each supply. The
+    // other codes then run on the DAC and slicer with vcs from a source, an operating point
+    // that costs a seventh of the whole circuit's.
+    std::string deck = dac_circuit(corner, "operating points at three supplies, code 128");
+    deck += sweeps({128});
+    deck += "let iref = i(vref)\nlet iref1 = iref[1]\nlet vcs0 = v(vcs)[0]\nlet vcs1 = v(vcs)[1]\nlet vcs2 = v(vcs)[2]\n"
+            "echo reference $&iref1 $&vcs0 $&vcs1 $&vcs2\n";
     deck += "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/dac_supply.sp", deck);
     run_ngspice(dir, "dac_supply.sp", "dac_supply.log");
+    auto reference = log_lines(dir + "/dac_supply.log", "reference");
+    if (reference.size() != 1) throw std::runtime_error("the DAC supply run gave no reference line");
+    auto values = numbers_of(reference[0], 4);
+    std::array<double, 3> vcs = {values[1], values[2], values[3]};
 
-    auto lines = log_lines(dir + "/dac_supply.log", "dacop");
+    std::vector<int> others;
+    for (int code : codes)
+        if (code != 128) others.push_back(code);
+    std::vector<std::string> lines = log_lines(dir + "/dac_supply.log", "dacop");
+    if (!others.empty()) {
+        deck = dac_circuit(corner, "operating points at three supplies on the reference's vcs", &vcs);
+        deck += sweeps(others);
+        deck += "echo analysis_done\n.endc\n.end\n";
+        write_text(dir + "/dac_codes.sp", deck);
+        run_ngspice(dir, "dac_codes.sp", "dac_codes.log");
+        for (const auto& line : log_lines(dir + "/dac_codes.log", "dacop")) lines.push_back(line);
+    }
     if (lines.size() != codes.size())
-        throw std::runtime_error("the DAC supply run gave " + std::to_string(lines.size()) + " of " +
+        throw std::runtime_error("the DAC supply runs gave " + std::to_string(lines.size()) + " of " +
                                  std::to_string(codes.size()) + " codes");
+
     DacSupply result;
     result.codes = codes;
+    result.reference_current = values[0];
     double dac_current = 0;
-    for (size_t j = 0; j < codes.size(); ++j) {
-        auto values = numbers_of(lines[j], 9);
-        if (std::lround(values[0]) != codes[j]) throw std::runtime_error("the DAC supply run is out of order");
-        result.difference.push_back({values[1], values[2], values[3]});
-        if (codes[j] == 128) result.common_mode = {values[4], values[5], values[6]};
-        dac_current += values[7] / codes.size();
-        result.reference_current = values[8];
+    for (int code : codes) {
+        std::vector<double> point;
+        for (const auto& line : lines) {
+            auto numbers = numbers_of(line, 8);
+            if (std::lround(numbers[0]) == code) point = numbers;
+        }
+        if (point.empty()) throw std::runtime_error("the DAC supply runs gave no line for code " + std::to_string(code));
+        result.difference.push_back({point[1], point[2], point[3]});
+        if (code == 128) result.common_mode = {point[4], point[5], point[6]};
+        dac_current += point[7] / codes.size();
     }
     result.dac_current = dac_current;
     if (!(result.dac_current > 0) || !(result.reference_current > 0))
@@ -558,7 +623,9 @@ double characterise_dac_pole(const Corner& corner) {
     const double step_time = 0.5e-9;
     std::string deck = dac_circuit(corner, "step of code 64 to 192");
     deck += dac_line_sources("", {{0, 64}, {step_time, 192}}, 15e-12, corner.vdd, 100);
-    deck += ".tran 5p 6.5n 0 10p\n";
+    // The step settles smoothly after its edges, so a 50 ps limit leaves the time steps to
+    // the truncation error. At tt it gave 725.4 ps against 725.3 at a 10 ps limit.
+    deck += ".tran 5p 6.5n 0 50p\n";
     deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata pole.txt v(vthp) v(vthn)\n"
             "echo analysis_done\n.endc\n.end\n";
     write_text(dir + "/pole.sp", deck);
@@ -573,19 +640,29 @@ double characterise_dac_pole(const Corner& corner) {
     return step_time_constant(t, difference, step_time);
 }
 
-ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
+std::string running_clock_pads(const std::vector<std::string>& pads) {
+    if (pads.empty()) throw std::runtime_error("no clock pads to start");
+    std::string text = ".ic";
+    for (const auto& pad : pads) text += " v(" + pad + ")=0";
+    return text + "\n";
+}
+
+ClockedFront characterise_kick(const Corner& corner, const SubcircuitLibrary& library, double threshold_cm) {
     std::string dir = make_folder(corner.dir, "kick");
     BenchTiming timing;
-    timing.clock_delay = 20e-12;
+    timing.clock_delay = running_clock_delay;
     timing.rst_release = 0.2e-9;
-    // 0.6 ns leaves two phase 1 edges after settling even with the 37 ps clock buffer at ss_hot
-    timing.stop = 0.6e-9;
+    // The kick is read at phase 1's last two edges, which fall before 0.52 ns with clock
+    // buffer delays up to 55 ps.
+    timing.stop = 0.52e-9;
+    const double supply_stop = 0.35e-9;
     write_corner_piece(corner, 1.0, dir);
     write_timing_piece(timing, dir);
     write_text(dir + "/tx.sp", tx_sources(std::vector<int>(std::lround(timing.stop / symbol_period) + 2, 0)));
 
     // Phase 0's thresholds sit 200 mV either side, so its four slicers decide all 1 in one
-    // run and all 0 in the other, while phase 1 samples the same quiet input.
+    // run and all 0 in the other, while phase 1 samples the same quiet input. The four
+    // slicers of a phase see the same nets on nominal devices and run as one instance.
     const double apart = 0.1;
     std::string deck = "* collevel-rx slicer kickback and clock delay at " + corner.name + "\n";
     deck += ".include \"corner.sp\"\n.include \"timing.sp\"\n";
@@ -595,93 +672,89 @@ ClockedFront characterise_kick(const Corner& corner, double threshold_cm) {
     deck += front_end_lines("padp", "padn", "irefpad", "vdd_die", product_boost, corner.vdd);
     deck += "Xck0 ckpad ck0 vdd_die 0 ckbuf\nXck1 cknpad ck1 vdd_die 0 ckbuf\n";
     deck += demux_clock_load("ck0") + demux_clock_load("ck1");
-    deck += bias_nodeset;
+    deck += bias_nodeset + running_clock_pads({"ckpad", "cknpad"});
     deck += "Xdecap vdd_die 0 decap\n";
     deck += "Vthp0 vthp0 0 " + number(threshold_cm - apart) + "\nVthn0 vthn0 0 " + number(threshold_cm + apart) + "\n";
     deck += "Vth1 vth1 0 " + number(threshold_cm) + "\n";
-    for (int i = 0; i < slicers; ++i) {
-        std::string s = std::to_string(i);
-        std::string inputs = i < 4 ? " vthp0 vthn0 ck0" : " vth1 vth1 ck1";
-        deck += "Xsl" + s + " vop von" + inputs + " sp" + s + " sn" + s + " vdd_die 0 slicer\n";
-        deck += "Xsr" + s + " sn" + s + " sp" + s + " t" + s + " tb" + s + " vdd_die 0 srlatch\n";
-    }
-    std::string vectors = "v(vop) v(von) v(ck0) v(ck1) v(ckpsrc) v(vdd_die) i(vsup)";
-    for (int i = 0; i < 4; ++i) vectors += " v(sp" + std::to_string(i) + ") v(sn" + std::to_string(i) + ")";
-    // The supply runs only need the clock's second edge, so they stop early.
-    std::string tran = "tran 1p " + number(timing.stop) + " 0 2p\n";
-    std::string short_tran = "tran 1p 0.3n 0 2p\n";
+    deck += "Xsl0 vop von vthp0 vthn0 ck0 sp0 sn0 vdd_die 0 slicer m=4\n";
+    deck += "Xsr0 sn0 sp0 t0 tb0 vdd_die 0 srlatch m=4\n";
+    deck += "Xsl4 vop von vth1 vth1 ck1 sp4 sn4 vdd_die 0 slicer m=4\n";
+    deck += "Xsr4 sn4 sp4 t4 tb4 vdd_die 0 srlatch m=4\n";
+
+    // The decap's branch current is saved, so the slice's own current can be told from
+    // the package's LC ring, which is still at a few percent when the runs stop.
+    const std::string decap = "@r.xdecap.rdamp[i]";
+    std::string vectors = "v(vop) v(von) v(ck0) v(ck1) v(ckpsrc) v(vdd_die) i(vsup) " + decap + " v(sp0) v(sn0)";
+    auto tran = [&](double stop, const std::string& file) {
+        return "save all " + decap + "\ntran 1p " + number(stop) + " 0 2p\nwrdata " + file + " " + vectors + "\n";
+    };
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n";
-    deck += tran + "wrdata kick_a.txt " + vectors + "\n";
+    deck += tran(timing.stop, "kick_a.txt");
     // Each later run starts from a fresh solution: at ss_cold the operating point after a
     // clocked transient failed (gmin and source stepping) on the front end's bias core.
     deck += "reset\nalter vthp0 dc = " + number(threshold_cm + apart) + "\nalter vthn0 dc = " + number(threshold_cm - apart) + "\n";
-    deck += tran + "wrdata kick_b.txt " + vectors + "\n";
-    deck += "reset\nalter vsup dc = " + number(corner.vdd - supply_step) + "\n" + short_tran + "wrdata supply_minus.txt " + vectors + "\n";
-    deck += "reset\nalter vsup dc = " + number(corner.vdd + supply_step) + "\n" + short_tran + "wrdata supply_plus.txt " + vectors + "\n";
+    deck += tran(timing.stop, "kick_b.txt");
+    deck += "reset\nalter vsup dc = " + number(corner.vdd - supply_step) + "\n" + tran(supply_stop, "supply_minus.txt");
+    deck += "reset\nalter vsup dc = " + number(corner.vdd + supply_step) + "\n" + tran(supply_stop, "supply_plus.txt");
     deck += "echo analysis_done\n.endc\n.end\n";
-    run_clocked_deck(dir, "kick", on_package_return(deck));
+    run_clocked_deck(dir, "kick", flatten_deck(library, on_package_return(deck), Draw{}));
 
-    const double settled = 0.25e-9;
-    auto edges_after = [&](const Table& table, const char* clock, double half) {
-        std::vector<double> kept;
-        for (double e : rising_crossings(table.column("time"), table.column(clock), half))
-            if (e > settled) kept.push_back(e);
-        return kept;
-    };
+    // ck0's delay at the third bench edge, about 0.3 ns in
     auto clock_delay = [&](const Table& table, double half) {
         const auto& t = table.column("time");
         auto bench = rising_crossings(t, table.column("v(ckpsrc)"), 0.0);
         auto slicer = rising_crossings(t, table.column("v(ck0)"), half);
         for (double e : bench)
-            if (e > 0.1e-9) {
+            if (e > 0.25e-9) {
                 auto after = std::upper_bound(slicer.begin(), slicer.end(), e);
                 if (after != slicer.end()) return *after - e;
             }
-        throw std::runtime_error("no settled clock edge in the kickback deck");
+        throw std::runtime_error("no clock edge after 0.25 ns in the kickback deck");
     };
 
-    // decision of each run's phase 0 in the middle of its evaluation, and y at phase 1's edges
+    // Phase 0's decision in the middle of its evaluation, and y at phase 1's edges after
+    // 0.3 ns. Phase 1's slicers sample about zero, and the differential input alternates by
+    // about 5 % of the kick from one of its edges to the next, so the kick is taken over an
+    // even number of them.
     struct Run {
         int decision = 0;
         std::vector<double> samples;
     };
+    const double settled = 0.3e-9;
     auto read_run = [&](const std::string& name) {
         Table table = read_wrdata(dir + "/" + name);
         const auto& t = table.column("time");
         Run run;
         int ones = 0, votes = 0;
-        for (double e : edges_after(table, "v(ck0)", corner.vdd / 2))
-            for (int i = 0; i < 4; ++i) {
-                std::string s = std::to_string(i);
-                double at = e + 30e-12;
-                if (at > t.back()) continue;
-                ones += sample_at(t, table.column("v(sp" + s + ")"), at) > sample_at(t, table.column("v(sn" + s + ")"), at);
-                ++votes;
-            }
+        for (double e : rising_crossings(t, table.column("v(ck0)"), corner.vdd / 2)) {
+            double at = e + 30e-12;
+            if (e < settled || at > t.back()) continue;
+            ones += sample_at(t, table.column("v(sp0)"), at) > sample_at(t, table.column("v(sn0)"), at);
+            ++votes;
+        }
         if (votes == 0) throw std::runtime_error("phase 0 never evaluated in " + name);
         if (ones != 0 && ones != votes)
-            throw std::runtime_error("phase 0's slicers disagree in " + name + " (" + std::to_string(ones) + " of " +
+            throw std::runtime_error("phase 0 changed its decision in " + name + " (" + std::to_string(ones) + " of " +
                                      std::to_string(votes) + " decisions 1)");
         run.decision = ones ? 1 : 0;
-        for (double e : edges_after(table, "v(ck1)", corner.vdd / 2))
-            run.samples.push_back(sample_at(t, table.column("v(vop)"), e) - sample_at(t, table.column("v(von)"), e));
+        for (double e : rising_crossings(t, table.column("v(ck1)"), corner.vdd / 2))
+            if (e > settled)
+                run.samples.push_back(sample_at(t, table.column("v(vop)"), e) - sample_at(t, table.column("v(von)"), e));
         return run;
     };
     Run a = read_run("kick_a.txt"), b = read_run("kick_b.txt");
     if (a.decision == b.decision) throw std::runtime_error("phase 0 decided alike in both kickback runs");
     const Run& ones = a.decision ? a : b;
     const Run& zeros = a.decision ? b : a;
-    size_t count = std::min(ones.samples.size(), zeros.samples.size());
-    if (count < 2) throw std::runtime_error("fewer than two settled phase 1 edges in the kickback runs");
+    if (ones.samples.size() != 2 || zeros.samples.size() != 2)
+        throw std::runtime_error("the kickback runs hold " + std::to_string(ones.samples.size()) + " and " +
+                                 std::to_string(zeros.samples.size()) + " phase 1 edges after 0.3 ns, not 2");
     ClockedFront result;
-    result.kick = kick_amplitude(std::vector<double>(ones.samples.begin(), ones.samples.begin() + count),
-                                 std::vector<double>(zeros.samples.begin(), zeros.samples.begin() + count));
+    result.kick = kick_amplitude(ones.samples, zeros.samples);
 
     Table nominal = read_wrdata(dir + "/kick_a.txt");
-    const auto& t = nominal.column("time");
-    double from = t.back() - 2 * clock_period;
-    result.current = -mean_over(t, nominal.column("i(vsup)"), from, t.back());
-    if (!(result.current > 0)) throw std::runtime_error("the clocked slice draws no current from the supply");
+    result.current = slice_current(nominal.column("time"), nominal.column("i(vsup)"), nominal.column(decap),
+                                   2 * clock_period);
     result.clock_delay[0] = clock_delay(read_wrdata(dir + "/supply_minus.txt"), (corner.vdd - supply_step) / 2);
     result.clock_delay[1] = clock_delay(nominal, corner.vdd / 2);
     result.clock_delay[2] = clock_delay(read_wrdata(dir + "/supply_plus.txt"), (corner.vdd + supply_step) / 2);

@@ -119,6 +119,12 @@ double step_time_constant(const std::vector<double>& t, const std::vector<double
 // Mean of (ones - zeros) / 2 over matching samples
 double kick_amplitude(const std::vector<double>& ones, const std::vector<double>& zeros);
 
+// Mean current of the slice over the last `span` of a record: the supply source's current
+// (negative when it delivers, as ngspice gives it) less the decap's branch current, so the
+// package's LC ring drops out
+double slice_current(const std::vector<double>& t, const std::vector<double>& supply,
+                     const std::vector<double>& decap, double span);
+
 // (plus - minus) / (2 step)
 double supply_slope(double minus, double plus, double step);
 
@@ -149,14 +155,23 @@ DacSupply characterise_dac_supply(const Corner& corner, const std::vector<int>& 
 // DAC output time constant for a step of code 64 to 192 with its slicer load
 double characterise_dac_pole(const Corner& corner);
 
+// The bench clock as if it had run before t = 0. Phase 0 is low and phase 1 high for the
+// first 20 ps, and the pads start at the clock's mean (0 V) in the operating point, so the
+// AC-coupled input of every buffer starts near its running bias. From the operating point
+// of a stopped clock that bias takes about 1 ns to settle, and ck0's delay with it (26.4 to
+// 28.3 ps at tt).
+constexpr double running_clock_delay = -105e-12;
+std::string running_clock_pads(const std::vector<std::string>& pads);
+
 // Clocked slice front: kick of phase 0's four slicers on phase 1's instant, the clock
-// buffer delay at the three supplies and the supply current at VDD
+// buffer delay at the three supplies and the slice's own supply current at VDD (without
+// the decap's)
 struct ClockedFront {
     double kick = 0;
     std::array<double, 3> clock_delay{};
     double current = 0;
 };
-ClockedFront characterise_kick(const Corner& corner, double threshold_cm);
+ClockedFront characterise_kick(const Corner& corner, const SubcircuitLibrary& library, double threshold_cm);
 
 // Input-referred slicer offset at a zero DAC difference at VDD - 20 mV and VDD + 20 mV,
 // each with the common modes given for that supply

@@ -119,7 +119,7 @@ FullModel run_full_model(const Corner& corner, const SubcircuitLibrary& library,
     codes.push_back(255);
     DacSupply supply = characterise_dac_supply(corner, codes);
     model.pole = characterise_dac_pole(corner);
-    model.clocked = characterise_kick(corner, model.threshold_cm);
+    model.clocked = characterise_kick(corner, library, model.threshold_cm);
     auto offsets = characterise_slicer_supply(corner, {front.output_cm[0], front.output_cm[2]},
                                               {supply.common_mode[0], supply.common_mode[2]});
     model.terms = measure_model_terms(corner, library, seed, model.threshold_cm, pulse, front.curve,

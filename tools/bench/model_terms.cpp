@@ -20,10 +20,11 @@ constexpr double edge_time = 15e-12;
 constexpr int cursors_before = 8;
 constexpr int cursors_after = 40;
 
-// Both sweeps of the feedthrough deck: 50 MHz steps to 80 GHz, so the pulse repeats every
-// 20 ns, far beyond its tail, and the symbol's spectrum is 40 dB down at the top
-constexpr double sweep_step = 50e6;
-constexpr int sweep_points = 1600;
+// Both sweeps of the feedthrough deck: 200 MHz steps to 80 GHz, so the pulse repeats every
+// 5 ns, past the 4 ns that the pattern peak reads, and the symbol's spectrum is 40 dB down
+// at the top. At tt the ratio moved by 3e-5 of itself against 50 MHz steps.
+constexpr double sweep_step = 200e6;
+constexpr int sweep_points = 400;
 constexpr double low_frequency = 1e6;
 
 void print(const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; }
@@ -267,12 +268,15 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     for (const char* cell : {"ckbuf", "slicer", "srlatch", "t2b", "tspc_dff", "div2", "demux14"})
         if (!cells.has(cell)) throw std::runtime_error(std::string("the clock deck needs ") + cell + " in the netlist");
 
-    // rst falls at 0.2 ns, and the third to sixth edges of each phase are measured.
+    // rst falls at 0.2 ns, and the fourth and fifth edges of each phase are measured. The
+    // clock runs from before t = 0 with its pads at the mean, so the buffers' input bias
+    // starts near its running value and those edges lie within 0.05 ps of their settled
+    // delays at tt.
     BenchTiming timing;
-    timing.clock_delay = 20e-12;
+    timing.clock_delay = running_clock_delay;
     timing.rst_release = 0.2e-9;
-    timing.stop = 0.8e-9;
-    const int first_edge = 2, edges = 4;
+    timing.stop = 0.65e-9;
+    const int first_edge = 3, edges = 2;
     std::vector<int> pattern = prbs::pam4_symbols(prbs::pam4_period);
     std::vector<int> levels(std::lround(timing.stop / symbol_period) + 2);
     for (size_t k = 0; k < levels.size(); ++k) levels[k] = pattern[k % pattern.size()];
@@ -281,6 +285,7 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
                                     "collevel-rx clock delay of each phase, " + draw_name(seed) + ", at " + corner.name, dir);
 
     deck += "Vth vth 0 " + number(threshold_cm) + "\n";
+    deck += running_clock_pads({"ckpad", "cknpad", "ckrpad"});
     deck += "Xck0 ckpad ck0 vdd_die 0 ckbuf\nXck1 cknpad ck1 vdd_die 0 ckbuf\n";
     for (int i = 0; i < slicers; ++i) {
         std::string s = std::to_string(i);
@@ -301,7 +306,8 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     deck += "Cclk2g clk2g 0 2f\nCclk1g clk1g 0 2f\n";
 
     // Reference phase, flattened on nominal devices before the draw reaches the deck. Its
-    // thresholds part after the operating point, as in the pulse deck.
+    // thresholds part after the operating point, as in the pulse deck. The two slicers on
+    // each threshold order see the same nets, so each pair runs as one instance.
     deck += "* pulse deck's phase 0 on its own copy of the bench clock\n";
     deck += "Vckr ckrsrc 0 PULSE(-0.2 0.2 {clock_delay} 15p 15p 47.5p 125p)\nRckr ckrsrc ckrpad 50\n";
     deck += "Cckr ckrpad 0 {150f*cscale}\n";
@@ -311,11 +317,11 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     };
     deck += "Vthhr vthhr 0 " + parting(1) + "\nVthlr vthlr 0 " + parting(-1) + "\n";
     std::string reference = "Xckr ckrpad ckr vdd_die 0 ckbuf\n";
-    for (int i = 0; i < 4; ++i) {
+    for (int i : {0, 2}) {
         std::string s = std::to_string(i);
         std::string thresholds = i < 2 ? " vthhr vthlr " : " vthlr vthhr ";
-        reference += "Xslr" + s + " vop von" + thresholds + "ckr spr" + s + " snr" + s + " vdd_die 0 slicer\n";
-        reference += "Xsrr" + s + " snr" + s + " spr" + s + " tr" + s + " tbr" + s + " vdd_die 0 srlatch\n";
+        reference += "Xslr" + s + " vop von" + thresholds + "ckr spr" + s + " snr" + s + " vdd_die 0 slicer m=2\n";
+        reference += "Xsrr" + s + " snr" + s + " spr" + s + " tr" + s + " tbr" + s + " vdd_die 0 srlatch m=2\n";
     }
     deck += flatten_deck(cells, on_package_return(reference), Draw{}) + demux_clock_load("ckr");
 
@@ -326,9 +332,7 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     run_ngspice(dir, "clock.sp", "clock.log");
 
     // Each phase is set against the reference edge for edge, both counted from their own
-    // source's first edge. The buffers' input bias still settles (its RC is 200 ps), and
-    // phase 1's edges come 62.5 ps later, so a common time window would compare phase 1 at
-    // a less settled point than the reference.
+    // source's first edge.
     Table table = read_wrdata(dir + "/clock.txt");
     const auto& t = table.column("time");
     const auto& ground = table.column("v(vss_die)");
