@@ -97,13 +97,14 @@ std::string number(double value) {
     return text;
 }
 
-// The value of an m=<count> field, or 0 when the field is something else
+// The value of an m=<count> field, a whole number from 1 up, or 0 when the field is
+// something else
 double multiplier_of(const std::string& field) {
     std::string text = lower(field);
     if (text.rfind("m=", 0) != 0) return 0;
     char* end = nullptr;
     double value = std::strtod(text.c_str() + 2, &end);
-    if (end == text.c_str() + 2 || *end != '\0' || !(value > 0) || !std::isfinite(value))
+    if (end == text.c_str() + 2 || *end != '\0' || !(value >= 1) || value > 1e6 || value != std::floor(value))
         throw std::runtime_error("unreadable multiplier '" + field + "'");
     return value;
 }
@@ -246,6 +247,53 @@ void SubcircuitLibrary::add_text(const std::string& text, const std::string& sou
 }
 
 bool SubcircuitLibrary::has(const std::string& name) const { return top_.count(lower(name)) != 0; }
+
+void SubcircuitLibrary::add_merged(const std::string& cell, const std::string& name,
+                                   const std::map<std::string, std::string>& ties) {
+    auto found = top_.find(lower(cell));
+    if (found == top_.end()) throw std::runtime_error("no subcircuit " + cell + " to merge");
+    if (top_.count(lower(name))) throw std::runtime_error(name + " is defined already");
+    const Subcircuit& source = *found->second;
+    std::map<std::string, std::string> tie;
+    for (const auto& [from, to] : ties) {
+        for (const std::string& port : {lower(from), lower(to)})
+            if (std::find(source.ports.begin(), source.ports.end(), port) == source.ports.end())
+                throw std::runtime_error(port + " is not a port of " + source.name);
+        tie[lower(from)] = lower(to);
+    }
+
+    auto merged = std::make_shared<Subcircuit>();
+    merged->name = lower(name);
+    merged->ports = source.ports;
+    merged->nested = source.nested;
+    std::vector<std::string> keys;
+    std::map<std::string, std::pair<size_t, int>> instances;
+    for (const std::string& line : source.lines) {
+        std::vector<std::string> tokens = split(line);
+        if (lower(tokens[0])[0] != 'x') {
+            merged->lines.push_back(line);
+            continue;
+        }
+        if (lower(tokens.back()).rfind("m=", 0) == 0)
+            throw std::runtime_error("an instance in " + source.name + " has its own multiplier: " + line);
+        std::string key;
+        for (size_t i = 1; i < tokens.size(); ++i) {
+            std::string net = lower(tokens[i]);
+            auto to = tie.find(net);
+            key += " " + (to == tie.end() ? net : to->second);
+        }
+        auto known = instances.find(key);
+        if (known != instances.end()) {
+            ++known->second.second;
+            continue;
+        }
+        instances[key] = {merged->lines.size(), 1};
+        merged->lines.push_back(line);
+    }
+    for (const auto& [key, place] : instances)
+        if (place.second > 1) merged->lines[place.first] += " m=" + std::to_string(place.second);
+    top_[merged->name] = merged;
+}
 
 std::string flatten_deck(const SubcircuitLibrary& library, const std::string& deck, const Draw& draw) {
     Expander expander{library.top_, draw, {}};

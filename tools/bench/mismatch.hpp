@@ -33,6 +33,12 @@ public:
     void add_text(const std::string& text, const std::string& source);
     bool has(const std::string& name) const;
 
+    // Adds `name`, a copy of `cell` in which instances that connect the same nets, once each
+    // port in `ties` is read as the port it maps to, become one instance with m=count. The
+    // tied ports must sit at one static level and the devices must be nominal, so that the
+    // merged instances carry equal voltages.
+    void add_merged(const std::string& cell, const std::string& name, const std::map<std::string, std::string>& ties);
+
     struct Subcircuit;
 
 private:
