@@ -950,3 +950,176 @@ the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt
 ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
 thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
 the bank and the kickback stage.
+
+Term decks of the model
+-----------------------
+
+The model bench and the lane each characterise the full model in their own folder, and the
+model fault repeats the model bench at five corners, so a CPU-second of these decks is paid
+about 15 times in a CI run. The decks below are the kickback, clock, DAC supply, pole and
+feedthrough decks and the kickback stage (*Model bench*, Terms). We ran ``signoff sim
+signoff/collevel.toml model --corner tt`` on 21 December (schematic, draw 1) once on
+commit 533b176 (load average near 1.3 on 8 cores) and once on commit 4d634ba (load near
+3.4). The CPU of each ngspice run is from the bench's ``ngspice_cpu.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before, CPU-s
+     - After, CPU-s
+     - What changed
+   * - ``terms/kick/<case>_dac`` (cal, hi, err)
+     - 30.5, 33.7, 47.5
+     - 8.6, 13.6, 15.1
+     - the held DAC's units that share a column level run as one instance each row, 208
+       or 160 instances for 448 transistors
+   * - ``terms/kick/<case>_ideal`` and ``_pins``
+     - 11.6 and 1.8
+     - 12.6 and 0.8
+     - the pins from the merged DAC
+   * - ``terms/clock/clock.sp``
+     - 55.0
+     - 39.4
+     - the clock runs from before t = 0, 0.65 ns instead of 0.8, the reference's slicer
+       pairs merged
+   * - ``kick/kick.sp``
+     - 30.4
+     - 13.4
+     - each phase's four slicers as one instance, the clock running from before t = 0
+   * - ``dac_supply``
+     - 25.0
+     - 6.2
+     - code 128 on the whole circuit, the other eight codes on the reference's vcs
+   * - ``dac_pole/pole.sp``
+     - 12.7
+     - 4.7
+     - 50 ps step limit instead of 10 ps
+   * - ``terms/feedthrough/feedthrough.sp``
+     - 8.4
+     - 4.9
+     - 400 points a sweep at 200 MHz instead of 1,600 at 50 MHz
+   * - Total
+     - 256.7
+     - 119.3
+     -
+
+The bench's cpu_s fell from 509.4 to 361.5 and model_terms_cpu_s from 208.0 to 114.5, with
+the after run on the more loaded machine. In the int15b run of 21 December that set these
+decks at 317 CPU-s, the same cut would leave about 150. At ff_cold (the same command,
+21 December, both commits at a load near 3.5) the decks took 279.5 and 180.8 CPU-s and the
+bench printed cpu_s = 579.2 and 486.6. There the kickback deck's second run needed source
+stepping for its operating point (29.2 CPU-s), as the clock deck did before and after.
+
+A merged instance stands for K equal instances that carry equal voltages, which holds for
+nominal devices on nets that sit at one level (*Model bench*, Merged instances). Its
+figures match the full netlist's within what the decks resolve, and every term below that
+moved by more than that moved because the old deck read it before it had settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model on schematic terms)
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
+   * - dac_pole_ps
+     - 725.31
+     - 725.42
+     - 546.27
+     - 546.05
+   * - V_i tables at VDD ± 20 mV, shift from VDD at codes 0 to 255
+     -
+     - within 16 µV
+     -
+     -
+   * - kick_mv
+     - 0.148
+     - 0.196
+     - 0.265
+     - 0.297
+   * - k_tau_ps_per_v
+     - −33.67
+     - −38.24
+     - −27.05
+     - −26.98
+   * - load_ma
+     - 1.921
+     - 1.987
+     - 2.090
+     - 2.294
+   * - feedthrough
+     - 6.6682e-6
+     - 6.6680e-6
+     - 1.5309e-6
+     - 1.5309e-6
+   * - tau_offset_ps_0, tau_offset_ps_1
+     - 1.302, 0.061
+     - 1.320, 0.015
+     - 1.079, 0.017
+     - 1.065, 0.002
+   * - kick_shift_cal_mv (and mid)
+     - −0.079
+     - −0.079
+     - +0.079
+     - +0.079
+   * - kick_shift_hi_mv (lo is minus hi)
+     - +2.156
+     - +2.130
+     - +3.684
+     - +3.754
+   * - kick_shift_err_mv
+     - +2.922
+     - +2.922
+     - +5.628
+     - +5.628
+   * - settle_words
+     - 1,610
+     - 1,581
+     - 1,575
+     - 1,574
+   * - ripple_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - margin_mv
+     - 22.06
+     - 22.12
+     - 14.38
+     - 17.13
+   * - eye_mid_mv
+     - 91.59
+     - 91.50
+     - 87.00
+     - 87.00
+   * - cpu_s
+     - 509.4
+     - 361.5
+     - 579.2
+     - 486.6
+
+kick_mv, k_tau_ps_per_v and load_ma are now read where they have settled (*Model bench*,
+Clocked decks read where settled). The pole moved by 0.11 ps and the feedthrough by 3e-5
+of itself. The clock offsets moved by 0.05 ps at most, and the shifts by at most 0.07 mV,
+against a search uncertainty of 0.03 to 0.17 mV. To see what moved the model's figures we
+ran ``build/model/collevel_model`` again on the after run's ``model`` folder with one group
+of terms set back at a time. At tt, kick_v alone back gave margin_mv = 23.88, the clock
+offsets alone back gave 1,557 settle words and 23.93 mV, and the kickback shifts alone
+back gave 19.74 mV, while k_tau, the load, the pole, the feedthrough and the ±20 mV tables
+changed no figure. At ff_cold the load alone or the shifts alone back gave margin_mv =
+14.38 and moved nothing else. margin_mv moves in steps of about one DAC code (2.7 mV) as a
+term tips a trained code, and settle_words by some tens of words with the noise draws.
+
+``collevel_bench kick`` (the trim bench's kickback stage with its nominal terms) at tt on
+the two commits printed kick_cpu_s of 114.3 and 44.3 and terms_cpu_s of 51.3 and 33.4.
+Its nominal clock offsets moved from 0.083 and 0.044 ps to 0.042 and 0.014 ps, which moved
+the model's instant for L from 123 to 124 ps and L from 163.14 to 165.66 mV, so hi and err
+ran one code higher (172 and 194) with shifts of +2.20 and +3.04 mV.
+
+These were tried and not kept: a 3 ps step in the kickback stage (hi's ideal search lost
+its bracket, every probe from 107 down to 99 mV deciding 1), a 3 ps step in the clock deck
+(the offsets moved by 0.18 ps for 23 % fewer time points and no less CPU), KLU in the pole
+deck (the transient stopped at 2.96 ns), and the kick from one run at VDD − 20 mV and one
+at VDD + 20 mV, which would have saved the two supply runs but read the kick 16 % high.

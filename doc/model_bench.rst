@@ -18,9 +18,9 @@ Terms
 
 Every deck below is written by the bench from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
 The threshold tables, the feedthrough and the clock offsets come from decks on mismatch
-draw 1, the lane's draw, and every other deck runs on nominal devices. The CPU times of the
-first rows are those of an earlier tt run on nominal devices, and those of the last three
-come from the run under "Terms from block decks".
+draw 1, the lane's draw, and every other deck runs on nominal devices. The CPU times of h,
+V_i at VDD, f and k_os are those of an earlier tt run on nominal devices, and the others
+come from the tt run in *CPU ledger*, Term decks of the model.
 
 .. list-table::
    :header-rows: 1
@@ -51,23 +51,27 @@ come from the run under "Terms from block decks".
      - 6
    * - V_i at VDD ± 20 mV
      - ``dac0_minus20mv.csv``, ``dac0_plus20mv.csv`` and so on to slicer 7
-     - ``dac_supply.sp``, a DC sweep of the supply over VDD ± 20 mV at codes 0, 32, …, 224
-       and 255 on one nominal DAC. The shift from VDD is interpolated linearly between
-       these codes, added to each DAC's own count on the draw and referred through its
-       slicer's referral at VDD.
-     - 44
+     - ``dac_supply.sp``, a DC sweep of the supply over VDD ± 20 mV at code 128 on one
+       nominal DAC with the reference and bias, which also gives vcs at each supply, and
+       ``dac_codes.sp``, the same sweep at codes 0, 32, …, 224 and 255 on the DAC and slicer
+       with vcs from a source that follows the supply through those values. The shift from
+       VDD is interpolated linearly between these codes, added to each DAC's own count on
+       the draw and referred through its slicer's referral at VDD.
+     - 6
    * - dac_pole_ps
      - ``params.txt``
      - ``pole.sp``, a step of code 64 to 192 (rows 3 to 6 alone) with the slicer in reset
-       as load. The time constant is t(86.5 %) − t(63.2 %), so the lines' delay drops out.
-     - 14
+       as load, over 6.5 ns at a 50 ps step limit. The time constant is t(86.5 %) −
+       t(63.2 %), so the lines' delay drops out.
+     - 5
    * - kick_v
      - ``params.txt``
      - ``kick.sp``, the front end, clock buffers, decap and eight clocked slicers behind the
-       package of ``lane_bench.sp`` with a quiet transmitter. Phase 0's thresholds sit
-       200 mV to either side, so its four slicers decide all 1 in one run and all 0 in the
-       other. kick_v is half the difference of vop − von at phase 1's clock edges.
-     - 26
+       package of ``lane_bench.sp`` with a quiet transmitter and the clock running from
+       before t = 0. Phase 0's thresholds sit 200 mV to either side, so its four slicers
+       decide all 1 in one run and all 0 in the other. kick_v is half the difference of
+       vop − von, averaged over phase 1's two clock edges after 0.3 ns.
+     - 13
    * - k_g_per_v
      - ``params.txt``
      - ``front_end.sp``, the small-signal gain at VDD ± 20 mV (a ±50 mV sweep), as a
@@ -80,15 +84,15 @@ come from the run under "Terms from block decks".
      - 6
    * - k_tau_ps_per_v
      - ``params.txt``
-     - ``kick.sp``, the clock buffer's delay from the bench clock to ck0 at VDD/2 in two
-       short runs at VDD ± 20 mV
+     - ``kick.sp``, the clock buffer's delay from the bench clock to ck0 at VDD/2, at the
+       third bench edge (0.28 ns) of two short runs at VDD ± 20 mV
      - in kick_v
    * - droop_v_per_ma, load_ma
      - ``params.txt``
      - The package's 0.05 Ω in the supply and 0.05 Ω in the return, both read from
-       ``lane_bench.sp``, give 1e-4 V/mA. The load is the mean supply current of
-       ``kick.sp`` over its last two clock periods plus eight DACs and the reference from
-       ``dac_supply.sp``.
+       ``lane_bench.sp``, give 1e-4 V/mA. The load is the slice's own mean current in
+       ``kick.sp`` (the supply's current less the decap's) over the last two clock periods,
+       plus eight DACs and the reference from ``dac_supply.sp``.
      - none
    * - feedthrough
      - ``params.txt``
@@ -97,18 +101,18 @@ come from the run under "Terms from block decks".
        ctle deck, with cal_short released and asserted. Each response is turned into the
        pulse of one unit symbol, and the feedthrough is the ratio of the two pattern peaks
        at the slicer input (see below).
-     - 9
+     - 5
    * - tau_offset_ps_0, tau_offset_ps_1
      - ``params.txt``
      - ``terms/clock/clock.sp``, each phase's buffer with rx_top's load and a reference
-       buffer loaded as the pulse deck loads ck0, in a 0.8 ns transient (see below)
-     - 55
+       buffer loaded as the pulse deck loads ck0, in a 0.65 ns transient (see below)
+     - 39
    * - kick_shift_cal_v, kick_shift_lo_v, kick_shift_mid_v, kick_shift_hi_v, kick_shift_err_v
      - ``params.txt``
      - The trim bench's kickback stage (*Offset trim*, Threshold source) in
        ``terms/kick``, on a nominal DAC and slicer of the bench's own (``trim_nominal``),
        with L from a model run on that nominal table in ``terms/level``
-     - 166 with the nominal DAC and slicer
+     - 51, and 19 for the nominal DAC and slicer
 
 The model's other settings are those of the lane (seed 1, 6,000 words, ``acq_words`` 512,
 L_INIT 110, and a slicer sensitivity ``sensitivity_v`` of 1 mV, which is assumed and not
@@ -572,9 +576,12 @@ the three alone, on draw 1 with the nominal DAC's threshold common mode.
 
 The feedthrough deck holds the transmitter, channel, pads and package of ``lane_bench.sp``
 with rx_term, bias and CTLE on draw 1, and eight slicers on the CTLE's outputs as the ctle
-deck places them. Two AC sweeps in 50 MHz steps to 80 GHz, with cal_short released and then
+deck places them. Two AC sweeps in 200 MHz steps to 80 GHz, with cal_short released and then
 asserted, give the slicer input per volt at the transmitter, and each is turned into the
 pulse of one unit symbol (62.5 ps, 15 ps edges), with a 1 MHz point standing in at 0 Hz.
+At 200 MHz the pulse repeats every 5 ns, past the 4 ns from which its pattern peak is read.
+Taken from the same tt run, steps of 100 and 200 MHz moved the ratio by 2e-6 and 3e-5 of
+itself against 50 MHz, and a sweep stopped at 40 GHz moved it by 0.5 %.
 The model scales the released pattern by the feedthrough, so we take the ratio of the two
 pattern peaks, each the sum of |h| over the cursors from 8 symbols before to 40 after the
 pulse's largest sample at its worst instant. A single frequency would not do, because the
@@ -584,7 +591,7 @@ the asserted response lies far below what a transient resolves.
 
 The lane places its clock from the pulse deck's delay of ck0, a buffer with four slicers
 and the demux's dummy load on nominal devices. In rx_top ck0 drives four slicers and the
-demux, and ck1 four slicers and the dummy. The clock deck therefore holds, in one 0.8 ns
+demux, and ck1 four slicers and the dummy. The clock deck therefore holds, in one 0.65 ns
 transient on the package with the front end and a PRBS from the transmitter:
 
 .. list-table::
@@ -604,13 +611,16 @@ transient on the package with the front end and a PRBS from the transmitter:
      - nominal, thresholds parted to ±0.15 V as in the pulse deck
 
 The data slicers decide the PRBS at a zero threshold difference, so the latches, decoders
-and demux switch as in the lane, and rst falls at 0.2 ns. The buffers' input bias is still
-settling in so short a run (its coupling RC is 200 ps, and the reference's delay rises from
-27.4 to 28.3 ps between its third and seventh edge), so each phase is set against the
-reference edge for edge, both counted from their own source's first edge, over the third to
-sixth edges. tau_offset_ps_p is the mean of those differences. The reference stands for
-the pulse deck: over those edges it read 27.36, 27.98, 28.19 and 28.27 ps in the run below,
-and the same run's pulse deck 27.32, 27.93, 28.16 and 28.25 ps (28.30 ps once settled).
+and demux switch as in the lane, and rst falls at 0.2 ns. The bench clock runs from before
+t = 0 (see "Clocked decks read where settled"), so every buffer's input bias starts near
+its running value. Each phase is set against the reference edge for edge, both counted from
+their own source's first edge, over the fourth and fifth edges (0.40 and 0.53 ns for phase
+0), and tau_offset_ps_p is the mean of the two differences. In the tt run of the CPU
+ledger's "Term decks of the model" the reference read 28.38 and 28.34 ps there, and in a
+1.4 ns run of the deck by hand it lay at 28.32 to 28.33 ps from its sixth edge on, where
+the pulse deck reads 28.30 ps once settled. With the PRBS on the data slicers, ck0's
+difference to the reference scatters by about ±0.05 ps from edge to edge (1.29 to 1.43 ps
+over the fifth to eleventh edges of that run).
 
 The kickback shifts are those of the trim bench's stage, run on a nominal DAC and slicer of
 the bench's own at the codes nearest 0, +2L/3 and +L. L comes from a model run on the
@@ -884,6 +894,110 @@ The hi eye runs from 86.4 to 138.3 mV at 1e-12, so its centre is at 112.4 mV. Ph
 hi threshold sits 2.9 mV below it and phase 1's 2.7 mV above it, and each loses that much
 of the 25.9 mV half height. The margin to one edge is about half of the old figure, which
 counted the opening between both edges, and the stretch row's 10 mV is still met at tt.
+
+Term decks at less CPU
+----------------------
+
+The decks of the last rows of the Terms table take less than half the CPU they did (*CPU
+ledger*, Term decks of the model), for three reasons: equal instances on nominal devices
+run as one, the clocked decks start from a running clock and stop once their figures have
+settled, and the DAC supply and pole decks drop work that did not change their figures. The
+ledger holds the figures of both versions at tt and ff_cold.
+
+Merged instances
+~~~~~~~~~~~~~~~~
+
+Where a deck holds K instances of a cell on nominal devices that connect to the same nets,
+they carry the same voltages, and one instance with every transistor at m=K, every resistor
+divided by K and every capacitor multiplied by K solves the same circuit. The flattener
+takes a trailing ``m=K`` on an instance line, and refuses it on a mismatch draw. We use it
+in three places:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Instances merged
+     - Transistor instances for the transistors simulated
+   * - ``kick/kick.sp``
+     - each phase's four slicers and their latches, which see the same inputs, thresholds
+       and clock
+     - 267 for 609
+   * - ``terms/clock/clock.sp``
+     - the reference's two slicers on each threshold order, with their latches
+     - 1,260 for 1,374
+   * - ``terms/kick/<case>_dac`` and ``_pins``
+     - in each row of the DAC, the units whose column lines sit at one level at the
+       case's code
+     - 208 (hi) or 160 (cal and err) for 448
+
+For the DAC the bench copies the tdac cell with its line ports tied to the first port at
+the same level, and instances that then connect alike become one (``add_merged`` in the
+flattener). The units of a row differ only in their column lines, so at hi's code (171,
+columns 0 and 1 high) each row keeps two units, of m=2 and m=5, and at codes whose column
+lines all sit at one level one unit of m=7.
+
+Merging is exact up to ngspice's rshunt, which puts one resistor on every node, the
+device's inner nodes included. A merged instance has one set of nodes where K instances had
+K, so at the kickback stage's 10 GΩ the merged DAC's pins sat 0.18 and 0.30 mV above the
+full DAC's at hi's code on tt (the units carry 69 nA through 3 MΩ), and within 0.6 µV of
+them with a 1e16 Ω shunt. Both the pins and the searches now run on the merged DAC, so the
+ideal sources still sit at the DAC search's own operating point, and the shifts at tt came
+out at −0.079, +2.130 and +2.922 mV against −0.079, +2.156 and +2.922 mV with the full DAC.
+In the kickback deck the merged slicers gave a kick within 0.8 % and a slice current within
+0.2 % of the full deck's with the same clock and read times, and the same k_tau to 0.01
+ps/V. The merged reference gave the clock offsets of the full one to 0.001 ps.
+
+Clocked decks read where settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each clock buffer's input is AC-coupled through 5 fF and biased through 40 kΩ. In the
+operating point the bench clock sits at its low level, −0.2 V, so once it runs the bias
+settles for about 1 ns, and ck0's delay with it: at tt it rose from 26.4 ps at the second
+edge to 29.1 ps at VDD − 20 mV in a 1.5 ns run of the old kickback deck by hand. The old
+deck read k_tau at that second edge, −33.7 ps/V, where the settled delays give −38.3.
+
+The kick and clock decks now take the clock as if it had run before t = 0
+(``running_clock_delay``): phase 0 is low and phase 1 high for the first 20 ps, and an
+``.ic`` holds both pads at the clock's mean (0 V) in the operating point. Each buffer then
+starts within 0.5 ps of its settled delay and is within 0.1 ps by the third edge. With the
+old timing only phase 0 starts that way. Phase 1 would then start low for 82.5 ps, and in a
+run by hand it started 5 ps fast and took five edges to settle, so both phases begin with a
+20 ps segment. k_tau is read at the third bench edge (0.28 ns), which gave −38.24 ps/V at
+tt, and the settled delays of the hand run gave −38.3.
+
+Two more figures of the kickback deck were read early. Half the difference of vop − von at
+phase 1's edges grew through the old 0.6 ns runs, 0.041, 0.064, 0.129 and 0.167 mV at its
+first four edges at tt, and the old kick_v was the mean of the third and fourth, 0.148 mV.
+In the same deck run to 1.5 ns by hand it reached 0.195 mV at 1 ns and 0.196 mV at 1.4 ns.
+From the running clock, the mean over two consecutive edges is within 1 % of that value
+from the edges at 0.37 and 0.49 ns on. It also alternates by about 5 % between consecutive
+edges, because phase 1's own slicers sample about zero, so kick_v is now the mean over
+phase 1's two edges after 0.3 ns, in runs of 0.52 ns: 0.196 mV at tt. The supply current
+rings with the package (0.4 nH and the 100 pF decap, about 0.8 GHz), and over the last two
+clock periods of the old runs it still sat 3.5 % under its mean at tt and 10 % at ff_cold.
+The load now takes the slice's own current, the supply's less the decap branch's
+(``@r.xdecap.rdamp[i]``), which holds to 0.2 % from 0.15 ns on: 1.826 mA for the clocked
+part at tt.
+
+The clock deck reads its fourth and fifth edges of each phase and stops at 0.65 ns, where it
+read the third to sixth and stopped at 0.8 ns.
+
+DAC supply and pole
+~~~~~~~~~~~~~~~~~~~
+
+Every code of the old supply deck paid for gmin stepping on the whole circuit, about 490
+iterations on 670 transistors. The reference's output does not depend on the code (vcs
+moved by 1 µV over the nine codes at tt), so ``dac_supply.sp`` now runs code 128 alone with
+the reference and bias and prints vcs at each supply, and ``dac_codes.sp`` runs the other
+eight codes on the DAC and slicer with a source that follows the supply through those three
+values. The shifts from VDD moved by at most 16 µV (code 0 at VDD + 20 mV), and the DAC and
+reference currents by less than 0.1 %.
+
+The pole deck's step settles smoothly once its 15 ps edges have passed, so its 50 ps step
+limit leaves the time steps to the truncation error: 150 time points for 665, and 725.42 ps
+against 725.31 at 10 ps (725.26 at 20 ps). KLU stopped this transient at 2.96 ns, so the
+deck keeps Sparse.
 
 Faults
 ------

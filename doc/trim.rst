@@ -199,7 +199,10 @@ reference's loop and its 2 pF hold vcs against the kick. With the reference and 
 the transient, hi's case at tt made the same 28 decisions, its pins stayed within
 0.013 mV, and it took 76 CPU-s against 55. The same deck with vthp and vthn on ideal
 sources at the DAC's operating point (``<case>_ideal``) gives the threshold against which
-the shift is taken.
+the shift is taken. In each row of the DAC the units whose column lines sit at one level at
+the case's code carry equal voltages, so they run as one instance with m set to their
+count, and the deck holds 160 to 208 transistor instances for its 448 transistors (*Model
+bench*, Merged instances). Its operating point and searches both run on that DAC.
 
 Each clock is either a data clock or a probe. Data clocks sit L/3 above or below the probe
 level (10 mV in the calibration case, whose inputs are close to the threshold), and they
