@@ -595,7 +595,7 @@ At 200 MHz the pulse repeats every 5 ns, past the 4 ns from which its pattern pe
 Taken from the same tt run, steps of 100 and 200 MHz moved the ratio by 2e-6 and 3e-5 of
 itself against 50 MHz, and a sweep stopped at 40 GHz moved it by 0.5 %.
 The model scales the released pattern by the feedthrough, so we take the ratio of the two
-pattern peaks, each the sum of |h| over the cursors from 8 symbols before to 40 after the
+pattern peaks, each the sum of ``|h|`` over the cursors from 8 symbols before to 40 after the
 pulse's largest sample at its worst instant. A single frequency would not do, because the
 two paths differ in shape: at tt the gain ratio is −104.0 dB from 50 MHz to 4 GHz,
 −106.6 dB at 8 GHz and −117.5 dB at 32 GHz. AC rather than a transient is used, because
