@@ -1,4 +1,6 @@
 // Known-answer tests of the threshold DAC measurements
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -173,6 +175,100 @@ int main(int argc, char** argv) {
     for (auto& column : cut.columns) column.resize(column.size() - 3);
     check("a transient that ends early fails", throws([&] { counter_transfer(cut, "v(p)", "v(n)", timing); }));
     check("a missing vector fails", throws([&] { counter_transfer(table, "v(vthp)", "v(n)", timing); }));
+    check("a count of no codes fails", throws([&] { counter_transfer(table, "v(p)", "v(n)", timing, 0); }));
+    check("a count of 257 codes fails", throws([&] { counter_transfer(table, "v(p)", "v(n)", timing, 257); }));
+
+    // a counter through 0 to 63: row 1 rises at code 32, and the rows above never move
+    std::string short_count = counter_sources(timing, 0.7, 64);
+    check("a short counter moves row 1 once, at code 32",
+          short_count.find("Vrow1 row1src 0 PWL(0 0\n+ 1.29e-07 0 1.2902e-07 0.7)\n") != std::string::npos);
+    check("a short counter holds row 2 and row 2's complement",
+          short_count.find("Vrow2 row2src 0 0\n") != std::string::npos &&
+              short_count.find("Vrow2b row2bsrc 0 0.7\n") != std::string::npos);
+    check("a counter of no codes fails", throws([&] { counter_sources(timing, 0.7, 0); }));
+
+    // copies: each moving line on the counter line with its levels, the others on a rail
+    auto nets = [](int copy) {
+        std::string text;
+        for (const auto& net : copy_line_nets(copy)) text += (text.empty() ? "" : " ") + net;
+        return text;
+    };
+    const std::string columns = " col6 col5 col4 col3 col2 col1 col0 col6b col5b col4b col3b col2b col1b col0b b1 b0";
+    check("copy 0: row 1 on the counter, the rows above low",
+          nets(0) == "0 0 0 0 0 0 row1 vdd vdd vdd vdd vdd vdd row1b" + columns);
+    check("copy 1: rows 1 and 2 high, row 3 on the counter's row 1",
+          nets(1) == "0 0 0 0 row1 vdd vdd vdd vdd vdd vdd row1b 0 0" + columns);
+    check("copy 2: rows 1 to 4 high, row 5 on the counter's row 1",
+          nets(2) == "0 0 row1 vdd vdd vdd vdd vdd vdd row1b 0 0 0 0" + columns);
+    check("copy 3: rows 1 to 6 high, row 7 on the counter's row 1",
+          nets(3) == "row1 vdd vdd vdd vdd vdd vdd row1b 0 0 0 0 0 0" + columns);
+    check("copy 4 fails", throws([] { copy_line_nets(4); }));
+    check("copy -1 fails", throws([] { copy_line_nets(-1); }));
+    check("copy 2's instance line", copy_instance(2) == "Xdac2 " + nets(2) + " vcs vthp2 vthn2 vdddac 0 tdac\n");
+
+    // every code on exactly one copy, code 64k + j on copy k at hold j
+    std::vector<int> seen(256, 0);
+    bool placed = true;
+    for (int copy = 0; copy < dac_copies; ++copy) {
+        auto pins = copy_line_nets(copy);
+        for (int hold = 0; hold < copy_codes; ++hold) {
+            std::array<bool, dac_line_count> levels{};
+            for (int line = 0; line < dac_line_count; ++line) {
+                const std::string& net = pins[line];
+                if (net == "vdd" || net == "0") {
+                    levels[line] = net == "vdd";
+                    continue;
+                }
+                int counter = std::find(names.begin(), names.end(), net) - names.begin();
+                levels[line] = dac_code_lines(hold).at(counter);
+            }
+            for (int code = 0; code < 256; ++code)
+                if (dac_code_lines(code) == levels) {
+                    ++seen[code];
+                    placed = placed && code == copy * copy_codes + hold;
+                }
+        }
+    }
+    check("every code on exactly one copy", std::count(seen.begin(), seen.end(), 1) == 256);
+    check("code 64k + j on copy k at hold j", placed);
+
+    // copies' transfer from waveforms that settle to each code's value
+    Table copies;
+    copies.names = {"time"};
+    for (int copy = 0; copy < dac_copies; ++copy) {
+        copies.names.push_back("v(vthp" + std::to_string(copy) + ")");
+        copies.names.push_back("v(vthn" + std::to_string(copy) + ")");
+    }
+    copies.columns.resize(copies.names.size());
+    for (int hold = 0; hold < copy_codes; ++hold) {
+        double from = hold == 0 ? 0 : timing.start + hold * timing.hold;
+        double times[3] = {from, from + 0.5e-9, timing.start + (hold + 1) * timing.hold - 1e-12};
+        for (int i = 0; i < 3; ++i) {
+            copies.columns[0].push_back(times[i]);
+            for (int copy = 0; copy < dac_copies; ++copy) {
+                int code = copy * copy_codes + hold;
+                double settled = i == 0 && hold > 0 ? target[code - 1] : target[code];
+                copies.columns[1 + 2 * copy].push_back(0.5 + settled / 2);
+                copies.columns[2 + 2 * copy].push_back(0.5 - settled / 2);
+            }
+        }
+    }
+    auto joined = copies_transfer(copies, timing);
+    same = joined.size() == 256;
+    for (int code = 0; same && code < 256; ++code) same = near(joined[code], target[code], 1e-9);
+    check("copies' transfer reads code 64k + j from copy k at hold j", same);
+    Table swapped_copies = copies;
+    std::swap(swapped_copies.names[5], swapped_copies.names[7]);
+    std::swap(swapped_copies.names[6], swapped_copies.names[8]);
+    f = dac_figures(copies_transfer(swapped_copies, timing));
+    check("copies 2 and 3 swapped: one reversal and a step of 65 codes",
+          f.reversals == 1 && near(f.step, 65 * 2.7e-3, 1e-9));
+    Table missing_copy = copies;
+    missing_copy.names[7] = "v(vthp9)";
+    check("a missing copy fails", throws([&] { copies_transfer(missing_copy, timing); }));
+    Table short_copies = copies;
+    for (auto& column : short_copies.columns) column.resize(column.size() - 3);
+    check("a count that ends before hold 63 fails", throws([&] { copies_transfer(short_copies, timing); }));
 
     // a netlist without the reference cell fails before any simulation
     SubcircuitLibrary library;

@@ -1,4 +1,5 @@
 // The benches' DAC lines against rx_logic's at every code, run on Icarus
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -73,6 +74,38 @@ int mismatches(const std::vector<LineRecord>& records) {
     return count;
 }
 
+// Lines that the dac bench's copy of a code sees, read from the nets on that copy's
+// instance line: a rail, or a counter line at the copy's hold
+std::string copy_pattern(int code) {
+    int copy = code / copy_codes, hold = code % copy_codes;
+    std::istringstream fields(copy_instance(copy));
+    std::string name, net, text;
+    fields >> name;
+    const auto& names = dac_line_names();
+    for (int line = 0; line < dac_line_count; ++line) {
+        if (!(fields >> net)) throw std::runtime_error("copy " + std::to_string(copy) + " has too few line pins");
+        if (net == "vdd" || net == "0") {
+            text += net == "vdd" ? '1' : '0';
+            continue;
+        }
+        auto counter = std::find(names.begin(), names.end(), net);
+        if (counter == names.end()) throw std::runtime_error("copy " + std::to_string(copy) + " has a pin on " + net);
+        text += dac_code_lines(hold)[counter - names.begin()] ? '1' : '0';
+    }
+    return text;
+}
+
+int copy_mismatches(const std::vector<LineRecord>& records) {
+    int count = 0;
+    for (const auto& record : records)
+        if (record.lines != copy_pattern(record.code)) {
+            std::printf("code %d: rx_logic %s, dac bench copy %s\n", record.code, record.lines.c_str(),
+                        copy_pattern(record.code).c_str());
+            ++count;
+        }
+    return count;
+}
+
 bool every_code_on_every_dac(const std::vector<LineRecord>& records) {
     std::set<std::pair<int, int>> seen;
     for (const auto& record : records) seen.insert({record.dac, record.code});
@@ -113,9 +146,12 @@ int main(int argc, char** argv) {
     auto good = read_records(cases + "/good.txt");
     check("a good log gives its four records", good.size() == 4 && good[1].dac == 1 && good[1].code == 37);
     check("a good log matches", mismatches(good) == 0);
+    check("a good log matches the dac bench's copies", copy_mismatches(good) == 0);
     check("four records do not cover every code", !every_code_on_every_dac(good));
     check("a log with one column line flipped counts one mismatch", mismatches(read_records(cases + "/flipped.txt")) == 1);
     check("lines of two DACs swapped count two mismatches", mismatches(read_records(cases + "/swapped.txt")) == 2);
+    check("the flipped line counts one mismatch against the copies",
+          copy_mismatches(read_records(cases + "/flipped.txt")) == 1);
     check("a garbled record fails", throws([&] { read_records(cases + "/garbled.txt"); }, "unparsed"));
     check("unknown bits fail", throws([&] { read_records(cases + "/unknown.txt"); }, "known bits"));
     check("a short line vector fails", throws([&] { read_records(cases + "/short.txt"); }, "known bits"));
@@ -129,6 +165,7 @@ int main(int argc, char** argv) {
         check("rx_logic's lines after reset are code 128's", records.size() == 8 * 257 && records[0].code == 128 &&
                                                                  mismatches({records.begin(), records.begin() + 8}) == 0);
         check("rx_logic's lines equal the benches' at every code", mismatches(records) == 0);
+        check("rx_logic's lines equal those of the dac bench's copies at every code", copy_mismatches(records) == 0);
     } catch (const std::exception& error) {
         std::printf("%s\n", error.what());
         check("rx_logic's lines testbench runs", false);

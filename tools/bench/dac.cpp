@@ -5,6 +5,8 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -119,23 +121,63 @@ std::string dac_line_sources(const std::string& prefix, const std::vector<CodeCh
     return text;
 }
 
-std::string counter_sources(const CounterTiming& timing, double vdd) {
+std::string counter_sources(const CounterTiming& timing, double vdd, int codes) {
+    if (codes < 1 || codes > dac_codes) throw std::runtime_error("a counter cannot run through " + std::to_string(codes) + " codes");
     std::vector<CodeChange> changes;
-    for (int code = 0; code < dac_codes; ++code) changes.push_back({timing.start + code * timing.hold, code});
+    for (int code = 0; code < codes; ++code) changes.push_back({timing.start + code * timing.hold, code});
     return dac_line_sources("", changes, timing.edge, vdd, 100);
 }
 
 std::vector<double> counter_transfer(const Table& table, const std::string& positive,
-                                     const std::string& negative, const CounterTiming& timing) {
+                                     const std::string& negative, const CounterTiming& timing, int codes) {
+    if (codes < 1 || codes > dac_codes) throw std::runtime_error("a counter cannot read " + std::to_string(codes) + " codes");
     const auto& t = table.column("time");
     const auto& p = table.column(positive);
     const auto& n = table.column(negative);
-    if (t.empty() || t.back() < timing.read_at(dac_codes - 1))
-        throw std::runtime_error("the counter transient ended before code 255 was read");
+    if (t.empty() || t.back() < timing.read_at(codes - 1))
+        throw std::runtime_error("the counter transient ended before code " + std::to_string(codes - 1) + " was read");
     std::vector<double> transfer;
-    for (int code = 0; code < dac_codes; ++code) {
+    for (int code = 0; code < codes; ++code) {
         double at = timing.read_at(code);
         transfer.push_back(sample_at(t, p, at) - sample_at(t, n, at));
+    }
+    return transfer;
+}
+
+std::array<std::string, dac_line_count> copy_line_nets(int copy) {
+    if (copy < 0 || copy >= dac_copies) throw std::runtime_error("no DAC copy " + std::to_string(copy));
+    std::array<std::string, dac_line_count> nets;
+    for (int line = 0; line < dac_line_count; ++line) {
+        std::vector<bool> levels;
+        for (int hold = 0; hold < copy_codes; ++hold) levels.push_back(dac_code_lines(copy * copy_codes + hold)[line]);
+        if (std::count(levels.begin(), levels.end(), levels.front()) == copy_codes) {
+            nets[line] = levels.front() ? "vdd" : "0";
+            continue;
+        }
+        for (int counter = 0; counter < dac_line_count && nets[line].empty(); ++counter) {
+            bool same = true;
+            for (int hold = 0; hold < copy_codes && same; ++hold) same = dac_code_lines(hold)[counter] == levels[hold];
+            if (same) nets[line] = dac_line_names()[counter];
+        }
+        if (nets[line].empty())
+            throw std::runtime_error("line " + dac_line_names()[line] + " of copy " + std::to_string(copy) +
+                                     " follows no counter line");
+    }
+    return nets;
+}
+
+std::string copy_instance(int copy) {
+    std::string k = std::to_string(copy), text = "Xdac" + k;
+    for (const auto& net : copy_line_nets(copy)) text += " " + net;
+    return text + " vcs vthp" + k + " vthn" + k + " vdddac 0 tdac\n";
+}
+
+std::vector<double> copies_transfer(const Table& table, const CounterTiming& timing) {
+    std::vector<double> transfer;
+    for (int copy = 0; copy < dac_copies; ++copy) {
+        std::string k = std::to_string(copy);
+        auto part = counter_transfer(table, "v(vthp" + k + ")", "v(vthn" + k + ")", timing, copy_codes);
+        transfer.insert(transfer.end(), part.begin(), part.end());
     }
     return transfer;
 }
@@ -145,34 +187,70 @@ std::vector<double> counter_transfer(const Table& table, const std::string& posi
 namespace collevel {
 namespace {
 
-// Five time constants of the output pole at the slowest corner (about 0.9 ns at ss)
+// Five time constants of the output pole at the slowest corner (about 0.9 ns at ss). A
+// shorter hold reads low: at 3.5 ns code 255 came 0.07 mV under its operating point at tt.
 constexpr double hold_time = 4.5e-9;
 constexpr int draws = 4;
 
+// A 1 Gohm shunt lets the first operating point solve at ss_cold, where the thermal nodes
+// of the source instances leave the matrix singular. It takes under 1 nA from any node,
+// against 69 nA in one source instance.
+const std::string tolerances = ".options method=trap reltol=1e-4 klu rshunt=1e9";
+
+// The first try goes straight to source stepping for its operating point. At ss_hot
+// Newton and both kinds of gmin stepping failed before source stepping solved, about
+// 45 CPU-s a device set, while source stepping alone solves every set at every corner
+// in 1 to 4 CPU-s.
+const std::string first_options = tolerances + " noopiter gminsteps=0";
+
+// Counter sources of the lines that some copy follows
+std::string used_counter_sources(const CounterTiming& timing, double vdd) {
+    std::set<std::string> used;
+    for (int copy = 0; copy < dac_copies; ++copy)
+        for (const auto& net : copy_line_nets(copy))
+            if (net != "vdd" && net != "0") used.insert(net);
+    std::istringstream all(counter_sources(timing, vdd, copy_codes));
+    std::string text, line;
+    bool keep = false;
+    while (std::getline(all, line)) {
+        if (line.rfind("+", 0) != 0) {
+            std::string name = line.substr(1, line.find(' ') - 1);
+            keep = used.count(name) > 0;
+        }
+        if (keep) text += line + "\n";
+    }
+    return text;
+}
+
 std::string bench_deck(const Corner& corner, const CounterTiming& timing, const std::string& title) {
-    double stop = timing.read_at(dac_codes - 1) + 20e-12;
-    std::string deck = "* collevel-rx threshold DAC, " + title + ", at " + corner.name + "\n";
+    double stop = timing.read_at(copy_codes - 1) + 20e-12;
+    std::string deck = "* collevel-rx threshold DAC, four copies on one reference, " + title + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n";
     deck += ".param wirescale=1\n";
-    // A 1 Gohm shunt lets the first operating point solve at ss_cold, where the thermal
-    // nodes of the source instances leave the matrix singular. It takes under 1 nA from
-    // any node, against 69 nA in one source instance.
-    deck += ".options method=trap reltol=1e-4 klu rshunt=1e9\n";
+    deck += first_options + "\n";
     deck += "Vdd vdd 0 {vdd}\nVdddac vdddac 0 {vdd}\nVddref vddref 0 {vdd}\n";
     deck += "Iref 0 iref 50u\nRref iref 0 100k\n";
     deck += "Xbias iref vbn_ctle vbn_dac vdd 0 bias\n";
     deck += "Xref vbn_dac vcs vddref 0 tdac_ref\n";
-    deck += counter_sources(timing, corner.vdd);
-    deck += "Xdac0" + dac_line_pins("") + " vcs vthp vthn vdddac 0 tdac\n";
-    deck += "* the slicer in reset as the load\n";
-    deck += "Vinput input 0 {0.5*vdd/0.7}\n";
-    deck += "Xsl0 input input vthp vthn 0 outp outn vdd 0 slicer\n";
-    for (const char* net : {"vthp", "vthn", "vcs", "vbn_dac"})
-        deck += std::string("Cw") + net + " " + net + " 0 {wire*wirescale}\n";
-    for (const auto& net : dac_line_names()) deck += "Cw" + net + " " + net + " 0 {wire*wirescale}\n";
+    deck += used_counter_sources(timing, corner.vdd);
+
+    // The copies carry no slicer. Its gates draw no current, so as a load it only slows
+    // the pole.
+    std::set<std::string> wired = {"vcs", "vbn_dac"};
+    std::string saves;
+    for (int copy = 0; copy < dac_copies; ++copy) {
+        std::string k = std::to_string(copy);
+        deck += copy_instance(copy);
+        for (const auto& net : copy_line_nets(copy))
+            if (net != "vdd" && net != "0") wired.insert(net);
+        wired.insert("vthp" + k);
+        wired.insert("vthn" + k);
+        saves += " v(vthp" + k + ") v(vthn" + k + ")";
+    }
+    for (const auto& net : wired) deck += "Cw" + net + " " + net + " 0 {wire*wirescale}\n";
     deck += ".tran " + number_text(timing.hold / 8) + " " + number_text(stop) + " 0 1n\n";
-    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            "wrdata dac.txt v(vthp) v(vthn) i(vdddac) i(vddref)\necho analysis_done\n.endc\n.end\n";
+    deck += ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata dac.txt" + saves +
+            " i(vdddac) i(vddref)\necho analysis_done\n.endc\n.end\n";
     return deck;
 }
 
@@ -183,30 +261,34 @@ void print_figure(const std::string& name, double value) { std::cout << name << 
 DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& folder) {
     CounterTiming timing;
     timing.hold = hold_time;
-    for (const char* cell : {"bias", "tdac_ref", "tdac", "slicer"})
+    for (const char* cell : {"bias", "tdac_ref", "tdac"})
         if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
     std::string dir = make_folder(corner.dir, folder);
     Draw draw;
     draw.seed = seed;
-    // the bench's blocks draw as those of slicer 0 in the slice
-    draw.alias = {{"xbias", "xrx.xbias"}, {"xref", "xrx.xref"}, {"xdac0", "xrx.xdac0"}, {"xsl0", "xrx.xsl0"}};
+
+    // Every copy draws as slicer 0's DAC in the slice, so the copies hold the same devices.
+    draw.alias = {{"xbias", "xrx.xbias"}, {"xref", "xrx.xref"}};
+    for (int copy = 0; copy < dac_copies; ++copy) draw.alias["xdac" + std::to_string(copy)] = "xrx.xdac0";
     std::string deck = bench_deck(corner, timing, seed == 0 ? "nominal devices" : "mismatch draw " + std::to_string(seed));
     std::string flat = flatten_deck(library, deck, draw);
     write_text(dir + "/dac.sp", flat);
+
     // Now and then a device goes to NaN in the middle of the count (draw 2 at ff_cold
     // stopped at code 245 with gear steps), and on draw 4 at ss_cold the first operating
-    // point failed under KLU with either method. A failed count runs again with gear
-    // steps, then with trapezoidal steps on the Sparse solver, and the last failure stands.
-    const std::string options = ".options method=trap reltol=1e-4 klu rshunt=1e9";
-    size_t options_at = flat.find(options);
+    // point failed under KLU with either method. A failed count runs again with ngspice's
+    // whole chain of operating-point methods, then with gear steps, then with trapezoidal
+    // steps on the Sparse solver, and the last failure stands.
+    size_t options_at = flat.find(first_options);
     if (options_at == std::string::npos) throw std::runtime_error("the DAC deck lost its options line");
     const std::vector<std::pair<std::string, std::string>> attempts = {
-        {"dac", options},
+        {"dac", first_options},
+        {"dac_gmin", tolerances},
         {"dac_gear", ".options method=gear reltol=1e-4 klu rshunt=1e9"},
         {"dac_sparse", ".options method=trap reltol=1e-4 rshunt=1e9"}};
     for (size_t i = 0; i < attempts.size(); ++i) {
         std::string text = flat;
-        text.replace(options_at, options.size(), attempts[i].second);
+        text.replace(options_at, first_options.size(), attempts[i].second);
         write_text(dir + "/" + attempts[i].first + ".sp", text);
         try {
             run_ngspice(dir, attempts[i].first + ".sp", "dac.log");
@@ -219,17 +301,23 @@ DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, i
 
     Table table = read_wrdata(dir + "/dac.txt");
     DacRun result;
-    result.transfer = counter_transfer(table, "v(vthp)", "v(vthn)", timing);
+    result.transfer = copies_transfer(table, timing);
     const auto& t = table.column("time");
-    double at = timing.read_at(128);
-    result.common_mode = 0.5 * (sample_at(t, table.column("v(vthp)"), at) + sample_at(t, table.column("v(vthn)"), at));
+    int middle = dac_codes / 2;
+    double at = timing.read_at(middle % copy_codes);
+    std::string k = std::to_string(middle / copy_codes);
+    result.common_mode = 0.5 * (sample_at(t, table.column("v(vthp" + k + ")"), at) +
+                                sample_at(t, table.column("v(vthn" + k + ")"), at));
+
+    // Every hold has each copy at a code of its own, so the sum over the holds is one
+    // DAC's sum over all 256 codes.
     double dac_current = 0, reference_current = 0;
-    for (int code = 0; code < dac_codes; ++code) {
-        dac_current -= sample_at(t, table.column("i(vdddac)"), timing.read_at(code));
-        reference_current -= sample_at(t, table.column("i(vddref)"), timing.read_at(code));
+    for (int hold = 0; hold < copy_codes; ++hold) {
+        dac_current -= sample_at(t, table.column("i(vdddac)"), timing.read_at(hold));
+        reference_current -= sample_at(t, table.column("i(vddref)"), timing.read_at(hold));
     }
     result.dac_power = corner.vdd * dac_current / dac_codes;
-    result.reference_power = corner.vdd * reference_current / dac_codes;
+    result.reference_power = corner.vdd * reference_current / copy_codes;
     return result;
 }
 
@@ -241,6 +329,7 @@ int dac_bench() {
     std::vector<DacFigures> figures;
     DacRun nominal;
     for (int seed = 0; seed <= draws; ++seed) {
+        double cpu_before = cpu_seconds();
         DacRun result = run_dac_counter(corner, library, seed, seed == 0 ? "dac_nominal" : "dac_draw" + std::to_string(seed));
         DacFigures f = dac_figures(result.transfer);
         std::string suffix = seed == 0 ? "_nominal" : "_draw" + std::to_string(seed);
@@ -248,7 +337,9 @@ int dac_bench() {
         print_figure("range_pos_mv" + suffix, f.range_pos * 1e3);
         print_figure("range_neg_mv" + suffix, f.range_neg * 1e3);
         print_figure("reversals" + suffix, f.reversals);
+        print_figure("lsb_mv" + suffix, f.lsb * 1e3);
         print_figure("zero_code" + suffix, f.zero_code);
+        print_figure("cpu_s" + suffix, cpu_seconds() - cpu_before);
         figures.push_back(f);
         if (seed == 0) nominal = result;
     }

@@ -61,20 +61,38 @@ struct CodeChange {
 std::string dac_line_sources(const std::string& prefix, const std::vector<CodeChange>& changes, double edge,
                              double vdd, double ohms);
 
-// Line sources of a counter through 0 to 255, each through 100 ohm
-std::string counter_sources(const CounterTiming& timing, double vdd);
+// Line sources of a counter through codes 0 to codes - 1, each through 100 ohm
+std::string counter_sources(const CounterTiming& timing, double vdd, int codes = dac_codes);
 
-// Transfer read from a counter transient: positive less negative output, sampled at
-// the end of every hold. Throws when the waveform ends before the last code is read.
+// Transfer read from a counter transient over its first codes: positive less negative
+// output, sampled at the end of every hold. Throws when the waveform ends before the last
+// code is read.
 std::vector<double> counter_transfer(const Table& table, const std::string& positive,
-                                     const std::string& negative, const CounterTiming& timing);
+                                     const std::string& negative, const CounterTiming& timing,
+                                     int codes = dac_codes);
 
-// One DAC with the shared reference and a slicer in reset as its load, counted through
-// every code. Seed 0 is nominal devices; the blocks draw as those of slicer 0 in the slice.
+// The bench counts four copies of one DAC at once. Copy k stands at codes 64k to 64k + 63
+// while a counter runs through codes 0 to 63: the copy's lines that move over its codes
+// take the counter line with the same levels, and the others are tied to a rail.
+constexpr int dac_copies = 4;
+constexpr int copy_codes = dac_codes / dac_copies;
+
+// Net on each line pin of a copy, in port order: vdd, 0 or the name of a counter line.
+// Throws for a copy outside 0 to 3, or when a line that moves has no counter line to follow.
+std::array<std::string, dac_line_count> copy_line_nets(int copy);
+
+// Instance line of a copy, Xdac<k> with outputs vthp<k> and vthn<k>, as the deck has it
+std::string copy_instance(int copy);
+
+// Whole transfer from the copies' outputs: code 64k + j from copy k at the end of hold j
+std::vector<double> copies_transfer(const Table& table, const CounterTiming& timing);
+
+// One device set of the DAC and its reference, counted through every code on the copies.
+// Seed 0 is nominal devices; every copy draws as slicer 0's DAC in the slice.
 struct DacRun {
     std::vector<double> transfer;
     double common_mode = 0;      // at code 128
-    double dac_power = 0;        // mean over the codes
+    double dac_power = 0;        // one DAC, mean over the codes
     double reference_power = 0;  // the whole reference, shared by eight DACs
 };
 DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, int seed, const std::string& folder);
