@@ -950,3 +950,106 @@ the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt
 ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
 thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
 the bank and the kickback stage.
+
+Four copies in the dac bench
+----------------------------
+
+The dac bench now counts four copies of the DAC at once on one reference, each copy at 64
+of the 256 codes, and takes each deck's operating point by source stepping alone
+(*Threshold DAC*, Four copies on one counter). Every code is still read directly at the
+end of a 4.5 ns hold. The runs below are ``signoff sim signoff/collevel.toml dac --corner
+CORNER`` of 21 December (schematic), one at a time on a machine shared with other runs
+(load average 1.2 to 4 on 8 cores). The old bench is commit 533b176 and the new one commit
+425f978.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old, tt
+     - New, tt
+     - New, ff_cold
+     - New, ss_cold
+     - New, ss_hot
+   * - transistors in a deck
+     - 670
+     - 1,798
+     - 1,798
+     - 1,798
+     - 1,798
+   * - time points of a device set
+     - 4,357 to 4,364
+     - 1,088 to 1,094
+     - 1,134 to 1,163
+     - 1,116
+     - 1,116 to 1,148
+   * - CPU-s of a device set
+     - 110.8 to 125.2
+     - 65.1 to 79.8
+     - 104.2 to 124.7
+     - 70.1 to 89.3
+     - 64.4 to 88.6
+   * - cpu_s
+     - 587.2
+     - 360.4
+     - 565.0
+     - 412.5
+     - 361.4
+   * - run (UTC)
+     - 18:17 to 18:27
+     - 19:26 to 19:32
+     - 19:33 to 19:42
+     - 20:01 to 20:08
+     - 20:08 to 20:14
+
+The copies make most of the saving. A run of the copies with ngspice's whole chain of
+operating-point methods, from the working tree before source stepping went in, printed
+401.8 CPU-s at tt (18:30 to 18:37 UTC). Source stepping first then took about 5 CPU-s
+from each device set at tt, and about 40 at ss_hot, where Newton and both kinds of gmin
+stepping failed on every set before source stepping solved.
+
+The machine's load moves a run's CPU by up to 25 %, so we also counted Newton iterations,
+running the nominal decks by hand with ``rusage all`` (19:42 to 19:52 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Transient iterations
+     - Time points
+     - Iterations a point
+     - Device-iterations (millions)
+   * - old, tt
+     - 13,686
+     - 4,364
+     - 3.1
+     - 9.2
+   * - new, tt
+     - 3,716
+     - 1,093
+     - 3.4
+     - 6.7
+   * - old, ff_cold
+     - 18,055
+     - 4,601
+     - 3.9
+     - 12.1
+   * - new, ff_cold
+     - 5,204
+     - 1,154
+     - 4.5
+     - 9.4
+
+The copies need a few more iterations at each time point, which we put down to four DACs
+switching at every edge, so the work fell to 73 % at tt and 77 % at ff_cold rather than
+to the 67 % of the devices a code. Scaled from the tt run by these iteration counts,
+ff_cold comes to about 500 CPU-s a corner on the same machine load.
+
+The budget is about 420 CPU-s a corner (35 CPU-min over five corners). The bench meets it
+at tt, ss_cold and ss_hot and stays above it at ff_cold, where the run printed 565 CPU-s
+and the iteration count gives about 500. ff_hot was not run. The four corners above add
+up to 1,699 CPU-s, so with ff_hot near ff_cold the bench comes to about 37 CPU-min against
+its 35, where it printed 59 to 70 CPU-min in the CI runs of 20 and 21 December. The
+levers that are left do not close the gap. A shorter hold reads past 0.05 mV from the
+operating points, slower code edges stop the transient, and reltol = 2e-4 saves 2 % of
+the iterations at tt and 8 % at ff_cold (*Threshold DAC*, Reading accuracy).

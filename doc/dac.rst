@@ -249,16 +249,278 @@ the lines no longer wait for the decoder, and the glitch from 127 to 128 from 3.
 The dac bench
 -------------
 
-``collevel_bench dac`` runs at each corner. It places the bias, the reference, one DAC and
-a slicer in reset as its load, and counts through the 256 codes with a transient that
-holds each code for 4.5 ns (five time constants of the slowest pole). The transfer is
-read at the end of every hold. It does this on nominal devices and on mismatch draws 1
-to 4, where every transistor gets its own delvtrand (σ = 12 mV) keyed by the path it has
-as slicer 0's DAC in the slice. It prints the worst of the five: reversals, step_mv,
-range_pos_mv, range_neg_mv and lsb_mv, with each draw's own figures beside them.
+``collevel_bench dac`` runs at each corner on nominal devices and on mismatch draws 1 to
+4, where every transistor gets its own delvtrand (σ = 12 mV) keyed by the path it has as
+slicer 0's DAC in the slice. For each of these five device sets it writes one deck with
+the bias, the reference and four copies of the DAC on the reference's vcs. Every copy
+draws as slicer 0's DAC, so the four copies are one DAC standing at four codes at once. A
+counter transient holds each code for 4.5 ns (five time constants of the slowest pole)
+and reads vthp − vthn at the end of every hold.
+
+The bench prints the worst of the five device sets (reversals, step_mv, range_pos_mv,
+range_neg_mv and lsb_mv), each set's own figures beside them with the set's CPU seconds
+(``step_mv_draw1``, ``cpu_s_draw1`` and so on), the common mode and power of the nominal
+devices, and cpu_s. Power is one DAC plus an eighth of the reference.
 
 The zero code is the code whose threshold is nearest 0 V, and the reach is measured from
 it up to code 255 and down to code 0.
+
+Four copies on one counter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter runs through codes 0 to 63, and copy k stands at codes 64k to 64k + 63, so 64
+holds read all 256 codes and every code is read once. Over its 64 codes a copy moves its
+columns, b1 and b0 exactly as the counter does, and takes those lines from the counter.
+Only one of its row pairs moves, at its code 64k + 32, where the counter's own row1 and
+row1b move, so that pair takes the counter's row1 and row1b. Every other row stands still
+and is tied to vdd or ground.
+
+.. list-table:: Row lines of the copies (the complements are the other way round)
+   :header-rows: 1
+
+   * - Copy
+     - Codes
+     - Tied to vdd
+     - On the counter's row1
+     - Tied to ground
+   * - 0
+     - 0 to 63
+     -
+     - row1
+     - row2 to row7
+   * - 1
+     - 64 to 127
+     - row1, row2
+     - row3
+     - row4 to row7
+   * - 2
+     - 128 to 191
+     - row1 to row4
+     - row5
+     - row6, row7
+   * - 3
+     - 192 to 255
+     - row1 to row6
+     - row7
+     -
+
+``copy_line_nets`` in ``tools/bench/dac.cpp`` finds these nets from ``dac_code_lines``.
+``make test-dac-lines`` reads each copy's instance line back, works out the lines that
+the copy sees at each hold, and checks them against rx_logic's at every code on every DAC,
+beside the check of ``dac_code_lines`` itself.
+
+A transient of ASAP7 devices costs about the same for every device and Newton iteration,
+and the counter spends about 17 time points on each hold. One DAC with the reference, the
+bias and a slicer placed 670 transistors in the deck for each code it read. The four
+copies share the 234 transistors of the bias and reference, which leaves about 450 for
+each code. The copies carry no slicer, because its gates draw no current and as a load it
+only slows the pole.
+
+Codes 64, 128 and 192 are read at the end of the first hold, 4.5 ns after the operating
+point, and each step into them comes from two copies. The copies are the same devices on
+the same vcs, so such a step is the DC step of one DAC.
+
+Each deck's operating point goes straight to source stepping (``noopiter gminsteps=0``).
+At ss_hot Newton, dynamic gmin stepping and true gmin stepping all failed before source
+stepping solved, which took about 45 CPU-s a device set. Source stepping alone solved the
+first hold of every device set at every corner in 1.1 to 4.1 CPU-s, and on the four decks
+where we compared it with ngspice's whole chain of methods no output differed by more than
+2.3 µV. A count that fails runs again with the whole chain, then with gear steps, then on
+the Sparse solver.
+
+Reading accuracy
+~~~~~~~~~~~~~~~~
+
+We compared the count of nominal devices with operating points of the same deck, one
+``op`` at each hold with the counter's lines altered in between (runs by hand on the
+bench's decks, schematic, 21 December). The count reads every one of the 256 codes
+within 0.023 mV of its operating point at tt (0.008 mV rms) and within 0.029 mV at ff_cold
+(0.004 mV rms). At ss_hot the 84 codes of 21 holds (0 to 11, 31, 32, 35, 51, 55, 59 and 61
+to 63) lie within 0.051 mV (0.025 mV rms). These operating points of ss_hot went through
+ngspice's whole chain of methods at about 40 CPU-s each, so we did not compare all 64 holds
+there.
+
+Nearly every reading lies a little low, because the settling after a code change has a
+tail of about 0.9 ns at tt (from the lags at holds of 3.0, 3.5 and 4.5 ns below), slower
+than the output pole. The largest lags sit at codes 223 to 255 at tt and ss_hot, and at
+the row carries at ff_cold (224, −0.029 mV). The old single
+DAC with its slicer lagged alike, by 0.023 mV at code 255 at tt. A shorter hold reads
+further low, so the hold stays at 4.5 ns, where ss_hot already reaches 0.05 mV.
+
+The attempts below were runs by hand of the bench's nominal deck at tt (schematic,
+21 December), and the lags are against the operating points above.
+
+.. list-table:: Attempts that were not kept
+   :header-rows: 1
+
+   * - Attempt
+     - Time points
+     - Largest lag against the operating points (mV)
+     - Why it was dropped
+   * - the bench (4.5 ns holds, 20 ps edges, 1 ns step limit)
+     - 1,093
+     - 0.024
+     -
+   * - 3.5 ns holds
+     - 1,029
+     - 0.070
+     - lags past 0.05 mV at tt
+   * - 3.0 ns holds
+     - 1,021
+     - 0.123
+     - lags past 0.05 mV at tt
+   * - no step limit
+     - 1,021
+     - 0.026
+     - no saving: 78.7 CPU-s against 77.1
+   * - reltol 2e-4 in place of 1e-4
+     - 1,085
+     - 0.027
+     - 2 % fewer Newton iterations at tt and 8 % at ff_cold
+   * - edges of 30, 50, 100 or 200 ps
+     -
+     -
+     - the transient stopped on an edge where b0 rises (into counter code 19 at 30 ps, 33
+       at 50 ps, 1 at 100 and 200 ps)
+
+A hold costs so many time points because ngspice cuts the step to a tenth at every
+breakpoint. A 20 ps edge is taken in four steps of up to 8 ps, and the step then has to
+double ten times from 1.6 ps before it reaches the 1 ns limit. Slower edges would start
+that doubling higher, but the transients then stopped with a time step too small on an
+edge where b0 rises. With 100 ps edges it stopped alike on KLU, on Sparse and with
+a wire capacitor on ``iref``, the node that ngspice named.
+
+Old and new bench at tt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both runs are ``signoff sim signoff/collevel.toml dac --corner tt`` on 21 December
+(schematic), one after the other on a machine shared with a few other runs (load average
+1.2 to 4). The old bench is commit 533b176 (18:17 to 18:27 UTC) and the new one commit
+425f978 (19:26 to 19:32 UTC). The old bench printed no lsb_mv or CPU figure for each set,
+so those are read from its own waveforms (``dac.txt``) and its ``ngspice_cpu.txt``.
+
+.. list-table:: Figures of each device set, old bench and new
+   :header-rows: 1
+
+   * - Set
+     - step_mv
+     - range_pos_mv
+     - range_neg_mv
+     - lsb_mv
+     - reversals, zero_code
+     - CPU-s
+   * - nominal, old
+     - 3.0117
+     - 352.873
+     - 355.900
+     - 2.7795
+     - 0, 128
+     - 111.1
+   * - nominal, new
+     - 3.0171
+     - 352.868
+     - 355.911
+     - 2.7795
+     - 0, 128
+     - 68.6
+   * - draw 1, old
+     - 3.6077
+     - 352.532
+     - 352.772
+     - 2.7659
+     - 0, 127
+     - 116.7
+   * - draw 1, new
+     - 3.6080
+     - 352.533
+     - 352.776
+     - 2.7659
+     - 0, 127
+     - 72.0
+   * - draw 2, old
+     - 3.2185
+     - 348.630
+     - 349.461
+     - 2.7376
+     - 0, 127
+     - 123.2
+   * - draw 2, new
+     - 3.2064
+     - 348.629
+     - 349.466
+     - 2.7376
+     - 0, 127
+     - 65.1
+   * - draw 3, old
+     - 3.5535
+     - 344.810
+     - 347.823
+     - 2.7162
+     - 0, 128
+     - 125.2
+   * - draw 3, new
+     - 3.5618
+     - 344.803
+     - 347.836
+     - 2.7162
+     - 0, 128
+     - 75.0
+   * - draw 4, old
+     - 3.6039
+     - 352.726
+     - 351.539
+     - 2.7618
+     - 0, 127
+     - 110.8
+   * - draw 4, new
+     - 3.6044
+     - 352.726
+     - 351.543
+     - 2.7618
+     - 0, 127
+     - 79.8
+
+.. list-table:: Worst of the five and the nominal figures
+   :header-rows: 1
+
+   * - Figure
+     - Old bench
+     - New bench
+   * - reversals
+     - 0
+     - 0
+   * - step_mv
+     - 3.6077
+     - 3.6080
+   * - range_pos_mv
+     - 344.810
+     - 344.803
+   * - range_neg_mv
+     - 347.823
+     - 347.836
+   * - lsb_mv
+     - 2.7795
+     - 2.7795
+   * - common_mode_v
+     - 0.494811
+     - 0.494809
+   * - power_uw
+     - 14.164
+     - 14.163
+   * - reference_power_uw
+     - 12.743
+     - 12.743
+   * - cpu_s
+     - 587.2
+     - 360.4
+
+Code by code, the 256 readings of nominal devices differ from the old bench's by at most
+0.015 mV (code 192, 0.002 mV rms), and those of the draws by at most 0.015 mV as well.
+The largest differences sit at codes 64, 128 and 192, which the new bench reads 4.5 ns
+after the operating point while the old one read them after a major carry and its lag.
+The step 63 to 64 of draw 2 moved by −0.012 mV for the same reason. Every set keeps its
+zero code, every figure in millivolts moved by less than 0.015 mV, and the power by
+0.01 %.
 
 Counter rather than a DC sweep
 ------------------------------
