@@ -6,6 +6,8 @@
 
 #include "bench/dac.hpp"
 #include "bench/dac_bank.hpp"
+#include "bench/draw.hpp"
+#include "bench/mismatch.hpp"
 #include "bench/spice.hpp"
 #include "check.hpp"
 
@@ -279,6 +281,103 @@ int main(int argc, char** argv) {
     check("holds: one operating point reads with a minimum of one row",
           near(read_wrdata(cases + "hold_point.txt", 1).column("v(vthp0)")[0], 0.339542541, 1e-12));
     check("holds: one row is no transient record", throws([&] { read_wrdata(cases + "hold_point.txt"); }));
+
+    // nets of one DAC in a flattened deck
+    const std::string flat =
+        "* xdac1 flattened\n"
+        "R.xdac1.rcommon vdd xdac1.top {1.36k*rscale}\n"
+        "R.xdac1.rloadp xdac1.top vthp1 {20k*rscale}\n"
+        "C.xdac1.cpolen vthn1 0 {32f*cscale}\n"
+        "N.xdac1.nbus0 vthn1 vdd xdac1.bus0 0 nmos_lvt l=20n nfin=4\n"
+        "N.xdac1.xunit00.nsteera xdac1.bus0 c1col0 xdac1.xunit00.drain 0 nmos_lvt l=20n nfin=1\n"
+        "N.xdac10.nbus0 vthn10 vdd xdac10.bus0 0 nmos_lvt l=20n nfin=4\n"
+        "Vdd vdd 0 0.7\n";
+    check("nets: a DAC's own nets, sorted, without lines, supplies or another DAC",
+          dac_nodes(flat, 1) == std::vector<std::string>{"vthn1", "vthp1", "xdac1.bus0", "xdac1.top", "xdac1.xunit00.drain"});
+    check("nets: a DAC that is not in the deck fails", throws([&] { dac_nodes(flat, 2); }, "no nets of DAC 2"));
+    check("nets: a device short of nodes fails",
+          throws([&] { dac_nodes(flat + "N.xdac1.nbus1 vthn1 vdd\n", 1); }, "lacks a node"));
+    SubcircuitLibrary library;
+    library.add_file((argc > 1 ? argv[1] : std::string("tests/cases")) + "/../../cells/tdac.sp");
+    const std::vector<std::string> nets =
+        dac_nodes(flatten_deck(library, "Xdac0" + dac_line_pins("c0") + " vcs vthp0 vthn0 vdd 0 tdac\n", Draw{}), 0);
+    // 56 units of a drain and four sources, 7 fixed sources of four, top, 9 buses, 7 nets of
+    // the binary cells and the two outputs
+    check("nets: the DAC cell has 327", nets.size() == 327);
+
+    // the pilot's hold that starts another DAC's operating point
+    auto pilot_holds = bank_holds(8);
+    auto code_at = [&](size_t k) { return pilot_holds[k].codes[0]; };
+    check("guess: a code the pilot holds starts from itself", code_at(guess_hold(pilot_holds, 128, false)) == 128);
+    check("guess: 43 starts from 40, one pair of binary lines away", code_at(guess_hold(pilot_holds, 43, false)) == 40);
+    check("guess: 43's binary cells start from 11", code_at(guess_hold(pilot_holds, 43, true)) == 11);
+    check("guess: 44 starts from 40 (a column away, nearer than 12)",
+          code_at(guess_hold(pilot_holds, 44, false)) == 40 && code_at(guess_hold(pilot_holds, 44, true)) == 40);
+    check("guess: 235 starts from 232 and its binary cells from 255",
+          code_at(guess_hold(pilot_holds, 235, false)) == 232 && code_at(guess_hold(pilot_holds, 235, true)) == 255);
+    for (int order = 0; order < 2; ++order) {
+        std::vector<BankHold> two = {{BankRole::low, {40}}, {BankRole::check, {11}}};
+        if (order) std::swap(two[0], two[1]);
+        std::string tag = order ? " (11 first)" : " (40 first)";
+        check("guess: nearest code among equal distances" + tag, two[guess_hold(two, 43, false)].codes[0] == 40);
+        check("guess: same low bits first" + tag, two[guess_hold(two, 43, true)].codes[0] == 11);
+    }
+    check("guess: no low-bit match falls back to every hold",
+          guess_hold({{BankRole::low, {40}}}, 43, true) == 0);
+    check("guess: no holds fail", throws([] { guess_hold({}, 43, false); }));
+    check("guess: code 256 fails", throws([&] { guess_hold(pilot_holds, 256, false); }));
+
+    // nodesets for DAC 3 at code 43 from a pilot that held 0, 40 and 11
+    std::vector<BankHold> three = {{BankRole::low, {0}, 0}, {BankRole::spread, {40}, 1e-9}, {BankRole::check, {11}, 2e-9}};
+    Table pilot;
+    pilot.names = {"time", "v(vthp0)", "v(xdac0.top)", "v(xdac0.bit1)"};
+    pilot.columns = {{0, 1e-9, 2e-9}, {0.61, 0.62, 0.63}, {0.671, 0.672, 0.673}, {0.31, 0.32, 0.33}};
+    std::vector<std::string> pilot_nets = {"vthp0", "xdac0.bit1", "xdac0.top"};
+    std::string nodesets = guess_nodesets(pilot, three, 43, pilot_nets, 3);
+    check("nodeset: one line, DAC 3's names",
+          nodesets == ".nodeset v(vthp3)=0.62 v(xdac3.bit1)=0.33 v(xdac3.top)=0.672\n");
+    check("nodeset: a net the pilot did not save fails",
+          throws([&] { guess_nodesets(pilot, three, 43, {"xdac0.bus0"}, 3); }, "xdac0.bus0"));
+    check("nodeset: a net of another DAC fails",
+          throws([&] { guess_nodesets(pilot, three, 43, {"xdac1.top"}, 3); }, "not a net of the pilot"));
+    Table unreadable = pilot;
+    unreadable.columns[1][1] = std::nan("");
+    check("nodeset: a pilot value that is not a number fails",
+          throws([&] { guess_nodesets(unreadable, three, 43, pilot_nets, 3); }, "not a number"));
+    check("nodeset: a pilot with a reading missing fails",
+          throws([&] { guess_nodesets(pilot, {three[0], three[1]}, 43, pilot_nets, 3); }, "readings for 2 holds"));
+
+    // on the DAC cell, exactly its binary cells' nets come from the hold with the same low bits
+    Table every;
+    every.names = {"time"};
+    every.columns = {{}};
+    for (size_t k = 0; k < pilot_holds.size(); ++k) every.columns[0].push_back(pilot_holds[k].read);
+    for (const auto& net : nets) {
+        every.names.push_back("v(" + net + ")");
+        every.columns.push_back({});
+        for (size_t k = 0; k < pilot_holds.size(); ++k) every.columns.back().push_back(0.001 * (k + 1));
+    }
+    std::string cell_nodesets = guess_nodesets(every, pilot_holds, 43, nets, 5);
+    int from_bits = 0, from_main = 0;
+    for (size_t at = cell_nodesets.find("=0.018"); at != std::string::npos; at = cell_nodesets.find("=0.018", at + 1))
+        ++from_bits;
+    for (size_t at = cell_nodesets.find("=0.021"); at != std::string::npos; at = cell_nodesets.find("=0.021", at + 1))
+        ++from_main;
+    check("nodeset: 7 binary-cell nets from code 11, 320 from code 40", from_bits == 7 && from_main == 320);
+    check("nodeset: every net renamed to DAC 5",
+          cell_nodesets.find("xdac0.") == std::string::npos && cell_nodesets.find("v(vthn5)=") != std::string::npos);
+
+    // an operating point written as `all` takes the names the bank reads
+    Table written;
+    written.names = {"vdd", "@n.xdac1.nbit0[ids]", "vdd", "vthp1", "xdac1.bus0", "v(vthn1)"};
+    written.columns = {{0.7}, {6.9e-8}, {0.7}, {0.54}, {0.32}, {0.45}};
+    Table renamed = with_saved_names(written);
+    check("names: voltages as v(node), devices and the scale kept",
+          renamed.names == std::vector<std::string>{"vdd", "@n.xdac1.nbit0[ids]", "v(vdd)", "v(vthp1)",
+                                                    "v(xdac1.bus0)", "v(vthn1)"} &&
+              near(renamed.column("v(vthp1)")[0], 0.54, 1e-12));
+    written.names[3] = "";
+    check("names: a vector without a name fails", throws([&] { with_saved_names(written); }, "without a name"));
 
     // vcs from the reference's log
     check("reference: vcs read", near(read_reference(read_text(cases + "reference.log")), 0.387198442472, 1e-12));

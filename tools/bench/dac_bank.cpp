@@ -7,6 +7,8 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include "characterise.hpp"
@@ -332,18 +334,23 @@ std::string dac_instance(int dac) {
     return "Xdac" + s + dac_line_pins(line_prefix(dac)) + " vcs vthp" + s + " vthn" + s + " vdd 0 tdac\n";
 }
 
-std::string dac_saves(int dac) {
+// The bank's vectors of the DAC, and the voltages of the extra nodes that are not among them
+std::string dac_saves(int dac, const std::vector<std::string>& nodes = {}) {
     std::string s = std::to_string(dac);
+    std::set<std::string> listed = {"vthp" + s, "vthn" + s, "xdac" + s + ".top"};
+    for (int bus = 0; bus < dac_buses; ++bus) listed.insert("xdac" + s + ".bus" + std::to_string(bus));
     std::string saves = " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
     for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
     for (int e = 0; e < dac_elements; ++e)
         for (const auto& device : element_devices(dac, e)) saves += " " + device;
+    for (const auto& node : nodes)
+        if (!listed.count(node)) saves += " v(" + node + ")";
     return saves;
 }
 
 // A deck of the bank's DACs listed, each with its own code lines, on vcs from a source
 std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, const std::vector<int>& dacs,
-                      double vcs) {
+                      double vcs, const std::vector<std::string>& nodes = {}) {
     std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
 
@@ -360,7 +367,7 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
         for (size_t k = 1; k < holds.size(); ++k) changes.push_back({holds[k - 1].read + edge, holds[k].codes[i]});
         deck += dac_line_sources(line_prefix(i), changes, edge, corner.vdd, 0);
         deck += dac_instance(i);
-        saves += dac_saves(i);
+        saves += dac_saves(i, nodes);
     }
     deck += ".save " + saves + "\n";
     deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
@@ -375,7 +382,8 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
 const std::string hold_options = "reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10";
 
 std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, int dac, double vcs,
-                      const std::vector<size_t>& listed, const std::string& options, bool ramp) {
+                      const std::vector<size_t>& listed, const std::string& options, bool ramp,
+                      const std::vector<std::string>& nodes) {
     std::string s = std::to_string(dac);
     std::string deck = "* collevel-rx threshold DAC " + s + " at its holds, " + draw_name(seed) + ", at " +
                        corner.name + "\n";
@@ -386,7 +394,7 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
     deck += dac_line_sources(line_prefix(dac), {{0, holds.at(listed.at(0)).codes[dac]}}, edge, corner.vdd, 0);
     deck += dac_instance(dac);
 
-    std::string saves = "v(vdd)" + dac_saves(dac);
+    std::string saves = "v(vdd)" + dac_saves(dac, nodes);
     deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (size_t n = 0; n < listed.size(); ++n) {
         for (int line = 0; n > 0 && line < dac_line_count; ++line)
@@ -404,7 +412,115 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
     return deck;
 }
 
+// One DAC at one code from an operating point, its devices from dac.sp in the same folder
+std::string point_deck(const Corner& corner, int seed, int dac, int code, double vcs, const std::string& nodesets,
+                       const std::string& name) {
+    std::string deck = "* collevel-rx threshold DAC " + std::to_string(dac) + " at code " + std::to_string(code) + ", " +
+                       draw_name(seed) + ", at " + corner.name + "\n";
+    deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
+    deck += ".options " + hold_options + "\n";
+    deck += "Vdd vdd 0 {vdd}\nVcs vcs 0 " + exact(vcs) + "\n";
+    deck += dac_line_sources(line_prefix(dac), {{0, code}}, edge, corner.vdd, 0);
+    deck += ".include \"dac.sp\"\n" + nodesets;
+    // Written as `all`, the vectors cost a quarter of the run less than named one by one.
+    deck += ".save v(vdd)" + dac_saves(dac) + "\n.control\nop\nset wr_singlescale\nset wr_vecnames\n";
+    deck += "wrdata " + name + ".txt all\necho analysis_done\n.endc\n.end\n";
+    return deck;
+}
+
+// Nets of the binary cells. They follow b1 and b0 through their own inverters, and a point
+// that started them on the other side of an inverter fell back to gmin stepping.
+const std::set<std::string> binary_nets = {"bit1", "bit0", "b1b", "b0b", "sbit1a", "sbit1b", "sbit0"};
+
 }  // namespace
+
+std::vector<std::string> dac_nodes(const std::string& flattened, int dac) {
+    const std::string s = std::to_string(dac), prefix = "xdac" + s + ".";
+    std::set<std::string> nodes;
+    std::istringstream lines(flattened);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string name;
+        fields >> name;
+        int terminals = name.empty() ? 0 : name[0] == 'N' ? 4 : (name[0] == 'R' || name[0] == 'C') ? 2 : 0;
+        if (terminals == 0 || name.size() < 2 || name[1] != '.' || name.compare(2, prefix.size(), prefix) != 0) continue;
+        for (int t = 0; t < terminals; ++t) {
+            std::string node;
+            if (!(fields >> node)) throw std::runtime_error("a device of DAC " + s + " lacks a node: " + line);
+            if (node.compare(0, prefix.size(), prefix) == 0 || node == "vthp" + s || node == "vthn" + s)
+                nodes.insert(node);
+        }
+    }
+    if (!nodes.count("vthp" + s) || !nodes.count("vthn" + s) || !nodes.count(prefix + "top"))
+        throw std::runtime_error("no nets of DAC " + s + " in the flattened deck");
+    return {nodes.begin(), nodes.end()};
+}
+
+size_t guess_hold(const std::vector<BankHold>& holds, int code, bool same_low_bits) {
+    const auto lines = dac_code_lines(code);
+    size_t best = holds.size();
+    int best_distance = 0, best_gap = 0;
+    for (size_t k = 0; k < holds.size(); ++k) {
+        if (holds[k].codes.empty()) throw std::runtime_error("hold " + std::to_string(k) + " has no codes");
+        int candidate = holds[k].codes[0];
+        if (same_low_bits && (candidate & 3) != (code & 3)) continue;
+
+        // row and column lines that differ, then the distance in codes
+        const auto other = dac_code_lines(candidate);
+        int distance = 0;
+        for (int line = 0; line < dac_line_count - 2; ++line) distance += lines[line] != other[line];
+        int gap = std::abs(candidate - code);
+        if (best == holds.size() || distance < best_distance || (distance == best_distance && gap < best_gap)) {
+            best = k;
+            best_distance = distance;
+            best_gap = gap;
+        }
+    }
+    if (best < holds.size()) return best;
+    if (same_low_bits) return guess_hold(holds, code, false);
+    throw std::runtime_error("no holds to start DAC code " + std::to_string(code) + " from");
+}
+
+std::string guess_nodesets(const Table& pilot, const std::vector<BankHold>& holds, int code,
+                           const std::vector<std::string>& nodes, int dac) {
+    if (pilot.rows() != holds.size())
+        throw std::runtime_error("the pilot DAC has " + std::to_string(pilot.rows()) + " readings for " +
+                                 std::to_string(holds.size()) + " holds");
+    size_t main = guess_hold(holds, code, false), bits = guess_hold(holds, code, true);
+    const std::string s = std::to_string(dac);
+    std::string text;
+    int on_line = 0;
+    for (const auto& node : nodes) {
+        std::string local, target;
+        if (node == "vthp0" || node == "vthn0") {
+            target = node.substr(0, 4) + s;
+        } else if (node.compare(0, 6, "xdac0.") == 0 && node.size() > 6) {
+            local = node.substr(6);
+            target = "xdac" + s + "." + local;
+        } else {
+            throw std::runtime_error(node + " is not a net of the pilot DAC");
+        }
+        double value = pilot.column("v(" + node + ")").at(binary_nets.count(local) ? bits : main);
+        if (!std::isfinite(value)) throw std::runtime_error("the pilot's " + node + " is not a number");
+        text += (on_line == 0 ? ".nodeset" : "") + std::string(" v(") + target + ")=" + exact(value);
+        if (++on_line == 8) {
+            text += "\n";
+            on_line = 0;
+        }
+    }
+    if (on_line) text += "\n";
+    return text;
+}
+
+Table with_saved_names(Table point) {
+    for (size_t c = 1; c < point.names.size(); ++c) {
+        std::string& name = point.names[c];
+        if (name.empty()) throw std::runtime_error("an operating point has a vector without a name");
+        if (name[0] != '@' && name.compare(0, 2, "v(") != 0) name = "v(" + name + ")";
+    }
+    return point;
+}
 
 std::string with_short_transient_op(const std::string& deck) {
     const std::string control = "\n.control\n";
@@ -427,7 +543,8 @@ std::string with_short_transient_op(const std::string& deck) {
 // default 10 us it never solved a hold and spent about 125 CPU-s failing, while 100 ns
 // solved that code 252 in under a second, 27 uV from the ramp.
 static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
-                    const std::vector<BankHold>& holds, int dac, double vcs, const std::string& folder) {
+                           const std::vector<BankHold>& holds, int dac, double vcs, const std::string& folder,
+                           const std::vector<std::string>& nodes) {
     auto hold_file = [&](size_t k) { return folder + "/hold" + std::to_string(k) + ".txt"; };
     std::map<size_t, Table> ramped;
     std::vector<size_t> missing;
@@ -450,7 +567,7 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
         const bool ramp = name == "ramp";
         for (const auto& listed : runs) {
             std::string deck = a == 0 ? name : "hold" + std::to_string(listed[0]) + "_" + name;
-            std::string text = with_short_transient_op(hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp));
+            std::string text = with_short_transient_op(hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp, nodes));
             write_text(folder + "/" + deck + ".sp", flatten_deck(library, text, slice_draw(seed, count)));
             try {
                 run_ngspice(folder, deck + ".sp", deck + ".log");
@@ -481,6 +598,32 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
     for (size_t k = 0; k < holds.size(); ++k)
         points.push_back(ramped.count(k) ? ramped.at(k) : read_wrdata(hold_file(k), 1));
     return holds_from_points(points, holds);
+}
+
+// Reads a DAC at every hold from operating points, each starting at the pilot DAC's nets at
+// the hold nearest its code. Returns false, with the error in points_failed.txt, when an
+// operating point fails.
+static bool read_from_pilot(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
+                            const std::vector<BankHold>& holds, int dac, double vcs, const Table& pilot,
+                            const std::vector<std::string>& nodes, const std::string& folder, Table& table) {
+    write_text(folder + "/dac.sp", flatten_deck(library, dac_instance(dac), slice_draw(seed, count)));
+    std::vector<Table> points;
+    for (size_t k = 0; k < holds.size(); ++k) {
+        int code = holds[k].codes.at(dac);
+        std::string name = "point" + std::to_string(k);
+        std::string nodesets = guess_nodesets(pilot, holds, code, nodes, dac);
+        write_text(folder + "/" + name + ".sp",
+                   with_short_transient_op(point_deck(corner, seed, dac, code, vcs, nodesets, name)));
+        try {
+            run_ngspice(folder, name + ".sp", name + ".log");
+            points.push_back(with_saved_names(read_wrdata(folder + "/" + name + ".txt", 1)));
+        } catch (const std::exception& error) {
+            write_text(folder + "/points_failed.txt", std::string(error.what()) + "\n");
+            return false;
+        }
+    }
+    table = holds_from_points(points, holds);
+    return true;
 }
 
 Table record_at_holds(const Table& record, const std::vector<BankHold>& holds) {
@@ -657,20 +800,28 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
         throw std::runtime_error("no operating point for the DAC reference, see " + dir + "/reference_trap_failed.log");
     double vcs = read_reference(read_text(dir + "/reference.log"));
 
-    // Each DAC runs alone on the bank's holds. Together the eight found no operating point
-    // on a draw at ss_cold, and alone they cost a quarter less, with fewer time points
-    // after every edge. The records join at the holds' read times.
-    Table joined;
+    // DAC 0 is the pilot. It runs alone through the holds in a transient, which saves every
+    // net of the DAC. Each other DAC is read at each hold from an operating point that
+    // starts at the pilot's nets there. The DACs differ only by mismatch, so that point
+    // converges in a few iterations, where one started from nothing takes gmin stepping.
+    // A DAC whose point fails runs the transient itself. The records join at the holds'
+    // read times.
+    std::vector<std::string> nodes;
+    if (count > 1) nodes = dac_nodes(flatten_deck(library, dac_instance(0), slice_draw(seed, count)), 0);
+    Table joined, pilot;
     for (int i = 0; i < count; ++i) {
         std::string folder = make_folder(dir, "bank_dac" + std::to_string(i));
         Table table;
-        if (run_deck(folder, "bank", flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs), slice_draw(seed, count)))) {
-            table = record_at_holds(read_wrdata(folder + "/bank.txt"), holds);
-        } else {
-            table = read_at_holds(corner, library, seed, count, holds, i, vcs, folder);
+        if (i == 0 || !read_from_pilot(corner, library, seed, count, holds, i, vcs, pilot, nodes, folder, table)) {
+            const std::vector<std::string> saved = i == 0 ? nodes : std::vector<std::string>{};
+            if (run_deck(folder, "bank",
+                         flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs, saved), slice_draw(seed, count))))
+                table = record_at_holds(read_wrdata(folder + "/bank.txt"), holds);
+            else
+                table = read_at_holds(corner, library, seed, count, holds, i, vcs, folder, saved);
         }
         if (i == 0) {
-            joined = table;
+            joined = pilot = table;
             continue;
         }
         if (table.column("time") != joined.column("time"))

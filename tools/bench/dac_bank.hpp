@@ -17,8 +17,10 @@ struct DacBank {
 };
 
 // The reference and `count` DACs of the slice with the devices of draw `seed` (0 is
-// nominal devices), run in dir. The transfers are built from unit currents and checked
-// against settled readings at the check codes. A check error above bank_check_limit throws.
+// nominal devices), run in dir. DAC 0 runs through the holds in a transient, and the others
+// are read from operating points that start at its nets. The transfers are built from unit
+// currents and checked against settled readings at the check codes. A check error above
+// bank_check_limit throws.
 DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
                          const std::string& dir);
 
@@ -124,6 +126,26 @@ Table record_at_holds(const Table& record, const std::vector<BankHold>& holds);
 // on a missing point, a point of more than one row, other vectors or a value that is not
 // a number.
 Table holds_from_points(const std::vector<Table>& points, const std::vector<BankHold>& holds);
+
+// Nets of DAC `dac` in a flattened deck: every node of its devices that lies inside it
+// (xdac<dac>.*) and its outputs, sorted. Throws when the outputs or top are missing.
+std::vector<std::string> dac_nodes(const std::string& flattened, int dac);
+
+// The hold whose code for DAC 0 is the nearest start for an operating point at `code`:
+// fewest row and column lines that differ, then the nearest code. With same_low_bits only
+// holds whose b1 and b0 match take part, unless there are none.
+size_t guess_hold(const std::vector<BankHold>& holds, int code, bool same_low_bits);
+
+// .nodeset lines that put DAC `dac` at the pilot DAC's nets (DAC 0, named as dac_nodes
+// gives them) at guess_hold of the code. The binary cells' nets come from the hold with
+// the same low bits. The pilot's record has one row a hold. Throws on a missing net, a
+// value that is not a number or a record of another length.
+std::string guess_nodesets(const Table& pilot, const std::vector<BankHold>& holds, int code,
+                           const std::vector<std::string>& nodes, int dac);
+
+// An operating point written with `wrdata all`, named as the bank's decks save it: a node
+// voltage as v(node), a device's vector as it is. The first column, the scale, stays.
+Table with_saved_names(Table point);
 
 // A hold deck whose operating points give up their transient stage after 100 ns in 10 ns
 // steps, rather than ngspice's 10 us. Throws unless the deck has one control section.
