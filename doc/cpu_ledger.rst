@@ -950,3 +950,195 @@ the 60 CPU-min it has. The largest steps are now the DAC bank (8.5 CPU-min at tt
 ff_cold), the referral (about 4.7) and the kickback stage (about 3). The DAC's
 thermometer decode moving into rx_logic removes 92 of the 483 transistors of every DAC in
 the bank and the kickback stage.
+
+DAC bank from the pilot's nets
+------------------------------
+
+The bank now runs its transient of held codes on DAC 0 of each draw only, and reads the
+other seven DACs at the same codes from operating points that start at DAC 0's nets
+(*Offset trim*, DAC bank from unit currents). Such a point converges in 7 to 9 Newton
+iterations and costs 0.10 to 0.12 CPU-s, where a hold of the transient costs about
+0.25 CPU-s. The runs below are ``signoff sim signoff/collevel.toml trim --corner tt`` and
+``--corner ff_cold`` of 21 December (schematic, logic on the model, draws 1 to 4), one at
+a time at a load of 2 to 6 on 8 cores. "Before" is commit 533b176 and "after" is commit
+2b84ba0, and the figures are CPU-s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (figure)
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
+   * - DAC bank (``bank``)
+     - 222.6
+     - 111.7
+     - 292.7
+     - 120.1
+   * - of which draws 1, 2, 3, 4 (``cpu_bank_s_drawN``)
+     - 51.9, 51.5, 58.9, 60.3
+     - 28.5, 26.6, 28.3, 28.3
+     - 83.1, 80.4, 64.6, 64.5
+     - 34.3, 33.7, 26.7, 25.3
+   * - Referral (``referral``)
+     - 205.4
+     - 221.9
+     - 211.1
+     - 191.5
+   * - Trip points (``trips``)
+     - 102.5
+     - 96.8
+     - 115.7
+     - 96.0
+   * - Kickback stage (``kick``)
+     - 136.3
+     - 96.4
+     - 162.6
+     - 152.2
+   * - Pulse response (``pulse``)
+     - 49.7
+     - 44.8
+     - 63.6
+     - 64.5
+   * - Feedthrough and clock (``terms``)
+     - 53.4
+     - 49.6
+     - 69.6
+     - 71.5
+   * - Nominal slice (``nominal``)
+     - 14.5
+     - 17.2
+     - 20.6
+     - 21.1
+   * - Front end and the bench with its model runs
+     - 11.0
+     - 13.4
+     - 11.4
+     - 12.2
+   * - Total (``cpu_s``)
+     - 795.4
+     - 651.8
+     - 947.3
+     - 729.0
+
+The bank fell to 50 % at tt and to 41 % at ff_cold. In a draw of the after runs the pilot
+took 5.6 to 10.4 CPU-s and the other seven DACs 19 to 23 CPU-s for their 189 points.
+The nominal slice's bank is DAC 0 alone and did not change. The bank code alone, run by
+hand on draw 1 at tt (schematic, 21 December), gave 60.1 and 59.4 CPU-s before and 29.1
+and 28.5 after, in alternate runs. Taking the mean of tt and ff_cold for every corner, the bank of a CI run
+(five trim runs and fifteen characterisations of draw 1) falls from 38 to 18 CPU-min on
+these figures, or from the 62 CPU-min of the loaded runs of 21 December to about 28.
+
+No DAC of either run needed a fallback, before or after, and no point needed gmin
+stepping. The fallbacks were checked by hand on draw 4 at ff_cold with a copy of the bank
+code that sent the pilot to its operating points at each hold, whose nets then started
+the other DACs' points, and with one that sent every DAC to its transient. Both banks
+passed their check (worst 0.16 mV).
+
+The figures that the bench prints moved as follows. The level, the nominal zero code and
+the kickback shifts did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
+   * - residual_mv
+     - 3.98
+     - 3.98
+     - 2.93
+     - 2.93
+   * - pretrim_mv
+     - 43.40
+     - 43.40
+     - 44.25
+     - 44.25
+   * - operating_mv
+     - 7.40
+     - 9.87
+     - 14.70
+     - 14.70
+   * - offset_sigma_mv
+     - 19.00
+     - 19.07
+     - 19.16
+     - 19.17
+   * - reach_mv
+     - 283.57
+     - 284.95
+     - 306.50
+     - 306.50
+   * - headroom_mv
+     - +30.24
+     - +31.28
+     - +57.17
+     - +57.11
+
+The bank itself moved by far less. Run by hand on draw 1 at tt before and after, the
+eight transfers agree within 0.0085 mV in vthp − vthn and 0.007 mV on either pin, with
+DAC 0 unchanged, and the worst check error is 0.144 mV in both. Taken through the before
+run's threshold tables, the largest change of any code's threshold over the eight DACs
+is 0.008 mV (DAC 5, code 191), against the DAC's 4 mV step. The printed figures moved
+more because every referral deck sits at its DAC's common mode at code 128, which moved
+by a few microvolts and so changed the decks' sources in the sixth digit. At tt 26 of
+the 160 referral trips moved, by up to 3.3 mV (two steps of an outer point's search), and
+at ff_cold 5 moved, by up to 1.6 mV (*Design failures and their fixes*, "Trip points
+that follow the deck's time steps"). At tt that moved 4 zero codes and 11 operating
+codes by a code or two, hence operating_mv.
+
+The levers below were measured on 21 December on DAC 0 of draw 1 at tt, by hand on the
+model bench's bank deck (schematic, 7.2 to 9.6 CPU-s on the loaded machine, 620 time
+points, 1,950 iterations), or on the records of the trim bench's runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+     - Kept
+   * - four spread holds in place of eight
+     - the transfer moved by 0.12 mV
+     - no
+   * - the fit from the base holds and the row carries, with no spread holds
+     - transfers moved by up to 0.19 mV over the 32 DACs of the tt run at commit 301db33
+     - no
+   * - a 4 ns step limit
+     - 515 time points, 0.017 mV
+     - no, a 2 ns limit once stopped draw 1, and the transient is now one DAC in eight
+   * - trtol 30, or gear steps with trtol 100
+     - 478 and 477 time points, readings off by 0.06 and 1 mV
+     - no
+   * - 100 and 200 ps code edges
+     - the transient stopped with a time step too small at ``top``
+     - no
+   * - device currents printed at a stop at each hold rather than saved
+     - about 2 CPU-s of printing, more than the saving costs
+     - no
+   * - a DC sweep over the holds
+     - gmin stepping at 16 of 26 holds (16.4 CPU-s), or at 2 with the bits moved in ten
+       steps (7.4 CPU-s)
+     - no
+   * - an operating point at each hold, started at another DAC's nets
+     - 7 to 9 iterations, where the transient's first operating point took 148
+     - yes, for every DAC but the pilot
+   * - four such points in one deck
+     - 0.79 CPU-s, against 0.07 to 0.12 each alone; 27 in one deck took 177 CPU-s
+     - no, one deck a point
+   * - the 27 points in one ngspice run
+     - 2.8 and 3.8 CPU-s, against 3.5 for 27 runs
+     - no
+   * - nodesets without the 252 source nodes
+     - 14 iterations against 9
+     - no
+   * - the point's vectors written as ``all`` rather than by name
+     - 0.106 against 0.146 CPU-s a point
+     - yes
+
+The nodeset lines of several copies cost more than in proportion, so the points keep one
+DAC a deck. The transient of eight DACs in one deck costs 12 to 16 % more per device and
+iteration than one DAC (the dac bench), and the pilot's operating point is now the only
+one a draw that starts from nothing.

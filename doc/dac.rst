@@ -326,7 +326,10 @@ jump further between holds than the sweep's did between codes, so a sweep is not
 expected to help there either. Its two decks for draw 1 at ff_cold, run
 again by hand on 20 December, took 12.9 CPU-s for the transient over the holds (DAC 6,
 2,929 iterations) and 50.4 CPU-s for the 27 operating points (DAC 7, gmin stepping at
-26 of them). The bank therefore keeps its transient first.
+26 of them). The bank therefore keeps its transient first, but now runs it on DAC 0 of
+each draw only. The other seven DACs are read from operating points that start at DAC 0's
+nets, which converge in a few iterations with no gmin stepping (*Offset trim*, DAC bank
+from unit currents).
 
 Results
 -------

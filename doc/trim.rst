@@ -19,12 +19,13 @@ codes the logic chose.
    pads on one node, as they are behind the AC caps at DC. Two operating points give the
    CTLE's output offset (vop − von) with cal_short asserted and released, and the output
    common mode.
-2. DAC bank. The reference is solved alone for vcs, and each of the eight DACs then runs
-   alone on a source at that voltage, through the same transient of held codes.
-   Every source instance's current and every bus voltage are read at the base codes, at
-   eight spread codes for each DAC and at the check codes. Each DAC's vthp and vthn at
-   all 256 codes are built from these currents (see below) and compared with the settled
-   pins at the check codes.
+2. DAC bank. The reference is solved alone for vcs, and the eight DACs then run on a
+   source at that voltage. DAC 0, the pilot, runs alone through a transient of held
+   codes, and each other DAC is read at the same codes from operating points that start
+   at the pilot's nets. Every source instance's current and every bus voltage are read
+   at the base codes, at eight spread codes for each DAC and at the check codes. Each
+   DAC's vthp and vthn at all 256 codes are built from these currents (see below) and
+   compared with the settled pins at the check codes.
 3. Referral. Each slicer with its latch is placed in a deck of its own
    (``referral<i>.sp``) with its input and threshold sources, and its trip point is
    bisected at threshold differences of −300, −150, 0, +150 and +300 mV about the
@@ -157,13 +158,39 @@ Some details matter for the numbers:
   the operating point only converges with abstol raised to 10 pA.
 * The bits switch in 20 ps. With 50 ps or 500 ps edges the transient stopped with a
   time step too small in the middle of the first large jump.
-* Each DAC runs alone, and the records are joined on their common time grid. The eight
+* The pilot runs alone, and the records are joined at the holds' read times. The eight
   DACs in one deck found no operating point on draw 1 at ss_cold, and alone they took
   115 s where together they took 150 s, because each transient then restarts only at its
   own DAC's edges. A transient that stops on a code edge runs again with gear steps.
 * The shunt is 10 GΩ. The counter's 1 GΩ takes about 0.5 nA from each unit's drain,
   which made the loads read 0.1 % to 1 % apart from code to code. With 1 TΩ and
   100 GΩ the operating point failed at ss_cold.
+
+Only the pilot runs the transient, and its record also keeps the voltage of every net of
+the DAC (327 nets) at each hold. Each other DAC is read at each hold from an operating
+point of its own (``bank_dac<i>/point<k>.sp``, with the DAC's devices in ``dac.sp``
+beside it), whose ``.nodeset`` lines start it at the pilot's nets. The DACs of a draw
+differ only by mismatch, so Newton's method converges there in 7 to 9 iterations, while
+an operating point started from nothing falls back to gmin stepping and takes about
+150 (*Design failures and their fixes*, "DAC bank operating points were too slow to
+replace the counter"). An operating point is the settled answer that the transient
+approaches. On draw 1 at tt the other seven DACs' transfers read this way lie within
+0.009 mV in vthp − vthn of those from their own transients.
+
+A point starts from the pilot's hold with the fewest differing row and column lines, and
+then the nearest code. The unit carries of DACs 1 to 7 are not among the pilot's codes.
+Code 43 starts from 40, which differs from it only in b1 and b0, but there the binary
+cells' inverters have to flip, and that point fell back to gmin stepping (145 iterations,
+DAC 1 of draw 1 at tt). The nets of the binary cells therefore come from the nearest hold
+with the same two low bits (11 for 43), and the same point then converged in 8
+iterations. These counts come from operating points run by hand on draw 1's decks at tt
+(schematic, 21 December).
+
+A DAC whose operating point fails at any hold runs the transient and its fallbacks as the
+pilot does, and ``points_failed.txt`` in its folder gives the reason. No point failed or
+needed gmin stepping in the trim bench's runs at tt and ff_cold of 21 December, nor in
+draw 1's bank at ss_hot, ss_cold and ff_hot, run by hand through the bench's bank code on
+the same day (schematic; *CPU ledger*, DAC bank from the pilot's nets).
 
 The nominal zero code is the code whose threshold is nearest 0 V on nominal devices,
 from steps 2 and 3 run once on slicer 0 with no draw. The same nominal tables give a
