@@ -752,3 +752,32 @@ cost 589 CPU-s against 1,020 in the order before. The bench's next ff_cold run o
 order (commit 301db33) gave the same picture, with a bank of 642 CPU-s, and its nominal
 DAC, which had passed only on the try with ngspice's default tolerances, passed on the
 first.
+
+Clock deck without an operating point
+-------------------------------------
+
+In the clean-clone CI run started 20:23 on 21 December (commit 58432f6) the clock deck of
+the model terms found no operating point at ss_hot and ff_hot on draw 1 (model and lane
+benches) and at ss_hot, ss_cold and ff_hot on nominal devices (trim bench). Dynamic gmin,
+true gmin and source stepping all failed, with singular-matrix warnings on the CTLE's MOS
+capacitors and the clock dummies, and every run of those benches stopped. The deck holds
+the front end, both clock buffers with the slicers, latches, decoders and demux of
+rx_top, and a reference phase, and at tt the deck had been the only corner run.
+
+Copies of the failing decks, run by hand with ngspice (schematic, 21 December), solved
+with 100 MΩ shunts and absolute tolerances of 100 pA and 10 µV (abstol and vntol), except
+the nominal deck at ss_cold, which needed 10 MΩ. Neither the merged slicers, the pads held
+at the clock's mean, nor the running clock's phase made the difference. The bench now
+runs the deck as written and, only when that fails, again with those options in turn
+(``clock_deck_retry`` prints which), so the figures of every deck that solved before are
+unchanged. The proper mend is the lane's way: the analog part's operating point first and
+the whole deck from it.
+
+Lane transient stopped at a 3 ps step
+-------------------------------------
+
+In the same CI run the lane at ff_cold stopped at 0.62 ns, with a singular matrix on
+vdd_die, and failed its end-of-run check. The 3 ps step had been compared with 2 ps only at
+tt. The same deck rerun from its folder stopped at the same instant, and at a 2 ps step it
+ran past it. The bench now runs a lane that stops early once more at 2 ps from a copy of
+the deck in its folder and prints the step it used (``lane_step_ps``).

@@ -36,6 +36,7 @@ struct LaneFigures {
     double sampling_phase = 0, eye_centre_offset = 0, eye_peak_offset = 0, clock_skew = 0;
     std::array<ClockDelay, 2> clock_delay{};
     ValidWindow din;
+    double step_ps = 0;
 };
 
 // Keep rst until 1 ns and skip two words. The pulse response's tail beyond 12 UI still
@@ -146,7 +147,27 @@ LaneFigures run_lane(const Corner& corner, const SubcircuitLibrary& library, dou
     write_text(dir + "/slice.sp", slice_piece(library, read_text(corner.root + "/bench/lane_slice.sp"), lane_draw,
                                               "the slice, " + draw_name(lane_draw) + ", from lane_slice.sp"));
     write_initial_state(corner, dir);
-    run_ngspice(dir, corner.root + "/bench/lane.sp", "lane.log");
+
+    // At ff_cold on draw 1 the 3 ps step stopped the transient at 0.62 ns (a singular
+    // matrix on vdd_die), which a 2 ps step passes. A run that stops early is run again
+    // at 2 ps from a copy of the deck in the run folder.
+    double step_ps = 3;
+    try {
+        run_ngspice(dir, corner.root + "/bench/lane.sp", "lane.log");
+    } catch (const std::exception&) {
+        std::string deck = read_text(corner.root + "/bench/lane.sp");
+        const std::string tran = ".tran 1p {stop} 0 3p uic", include = ".include \"lane_bench.sp\"";
+        size_t at = deck.find(tran), bench = deck.find(include);
+        if (at == std::string::npos || bench == std::string::npos)
+            throw std::runtime_error("lane.sp has no 3 ps transient or lane_bench include to retry with");
+        deck.replace(at, tran.size(), ".tran 1p {stop} 0 2p uic");
+        bench = deck.find(include);
+        deck.replace(bench, include.size(), ".include \"" + corner.root + "/bench/lane_bench.sp\"");
+        std::rename((dir + "/lane.log").c_str(), (dir + "/lane_3ps.log").c_str());
+        write_text(dir + "/lane_2ps.sp", deck);
+        run_ngspice(dir, "lane_2ps.sp", "lane.log");
+        step_ps = 2;
+    }
 
     Table table = read_wrdata(dir + "/lane.txt");
     for (const auto& name : lane_vectors())
@@ -172,6 +193,7 @@ LaneFigures run_lane(const Corner& corner, const SubcircuitLibrary& library, dou
         for (int b = 0; b < 24; ++b) bits[b] = sample_at(t, pins[b], e) > corner.vdd / 2;
         for (int symbol : word_symbols(bits)) received.push_back(symbol);
     }
+    figures.step_ps = step_ps;
     Comparison comparison = compare_to_pattern(received, pattern);
     figures.symbols = comparison.symbols;
     figures.symbol_errors = comparison.errors;
@@ -307,6 +329,7 @@ int lane(double wirescale, const std::string& folder) {
                                    draw.front.offset_run, folder);
 
     print_figure("symbols", figures.symbols);
+    print_figure("lane_step_ps", figures.step_ps);
     print_figure("symbol_errors", figures.symbol_errors);
     print_figure("eye_mv", figures.eye * 1e3);
     print_figure("eye_lo_mv", figures.eyes[0] * 1e3);

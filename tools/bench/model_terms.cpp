@@ -333,8 +333,31 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     deck += ".tran 1p {stop} 0 2p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n";
     deck += "wrdata clock.txt v(ckpsrc) v(cknsrc) v(ckrsrc) v(ck0) v(ck1) v(ckr) v(vss_die)\n";
     deck += "echo analysis_done\n.endc\n.end\n";
-    write_text(dir + "/clock.sp", flatten_deck(cells, on_package_return(deck), clock_draw(seed)));
-    run_ngspice(dir, "clock.sp", "clock.log");
+    // At some corners the operating point of the whole deck fails with every stepping
+    // method (ss_hot and ff_hot on draw 1, ss_cold to ff_hot on nominal devices), so a
+    // failed run is tried again with firmer shunts and looser absolute tolerances. The
+    // figures of a run that needs no retry are unchanged.
+    std::string text = flatten_deck(cells, on_package_return(deck), clock_draw(seed));
+    const std::string shunt = ".options rshunt=1e9\n";
+    const char* retries[] = {"rshunt=1e8 abstol=1e-10 vntol=1e-5", "rshunt=1e7 abstol=1e-10 vntol=1e-5",
+                             "rshunt=1e8 abstol=1e-10 vntol=1e-4"};
+    size_t at = text.find(shunt);
+    if (at == std::string::npos) throw std::runtime_error("the clock deck has no shunt option to retry with");
+    write_text(dir + "/clock.sp", text);
+    int retried = 0;
+    for (size_t attempt = 0;; ++attempt) {
+        try {
+            run_ngspice(dir, "clock.sp", "clock.log");
+            retried = static_cast<int>(attempt);
+            break;
+        } catch (const std::exception&) {
+            if (attempt == std::size(retries)) throw;
+            std::rename((dir + "/clock.log").c_str(), (dir + "/clock_try" + std::to_string(attempt) + ".log").c_str());
+            std::string retry = text;
+            retry.replace(at, shunt.size(), std::string(".options ") + retries[attempt] + "\n");
+            write_text(dir + "/clock.sp", retry);
+        }
+    }
 
     // Each phase is set against the reference edge for edge, both counted from their own
     // source's first edge.
@@ -348,6 +371,7 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
         return edge_delays(t, table.column(source), on_die, corner.vdd / 2, first_edge, edges);
     };
     ClockDelays delays;
+    delays.retry = retried;
     delays.phase[0] = delay("v(ckpsrc)", "v(ck0)");
     delays.phase[1] = delay("v(cknsrc)", "v(ck1)");
     delays.reference = delay("v(ckrsrc)", "v(ckr)");
@@ -518,6 +542,7 @@ void print_static_terms(const StaticTerms& statics, const std::string& suffix) {
     print("feedthrough" + suffix, statics.feedthrough);
     print("feedthrough_db" + suffix, 20 * std::log10(std::max(statics.feedthrough, 1e-300)));
     print("clock_deck_ck0_ps" + suffix, mean_of(statics.clock.phase[0]) * 1e12);
+    print("clock_deck_retry" + suffix, statics.clock.retry);
     print("clock_deck_ck1_ps" + suffix, mean_of(statics.clock.phase[1]) * 1e12);
     print("clock_deck_reference_ps" + suffix, mean_of(statics.clock.reference) * 1e12);
     print("tau_offset_ps_0" + suffix, statics.tau_offset_ps[0]);

@@ -47,6 +47,7 @@ std::vector<double> edge_delays(const std::vector<double>& t, const std::vector<
 struct ClockDelays {
     std::array<std::vector<double>, 2> phase;
     std::vector<double> reference;
+    int retry = 0;  // 0 when the deck ran as written, else the retry's number
 };
 
 double mean_of(const std::vector<double>& values);
