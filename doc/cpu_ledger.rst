@@ -1579,3 +1579,97 @@ The nodeset lines of several copies cost more than in proportion, so the points 
 DAC a deck. The transient of eight DACs in one deck costs 12 to 16 % more per device and
 iteration than one DAC (the dac bench), and the pilot's operating point is now the only
 one a draw that starts from nothing.
+
+CI without the run cache
+------------------------
+
+The clean-clone CI run started 21:08 on 21 December (``bash .ci/run`` on commit dae7893,
+nothing beside the clone, an empty HOME) is the first without the run cache, with the
+full model characterised in the lane's own folder, the DAC decode in rx_logic, the lane
+at a 3 ps step and the cheaper trim, dac and term decks above. It ended with SIGNOFF OPEN
+after 54 minutes of wall time on 8 cores, of which the spec check took 37. Its
+command benches printed (cpu_s, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - CPU-min
+     - Budget (CPU-min)
+   * - lane
+     - 1,598
+     - 1,574
+     - 1,561
+     - 1,941
+     - 1,633
+     - 138.4
+     - 135
+   * - trim (draws 1 to 4)
+     - 605
+     - 768
+     - 731
+     - 638
+     - 729
+     - 57.8
+     - 60
+   * - dac (nominal and draws 1 to 4)
+     - 397
+     - 387
+     - 352
+     - 480
+     - 380
+     - 33.3
+     - 35
+   * - model
+     - 273
+     - 387
+     - 265
+     - 276
+     - 348
+     - 25.8
+     - 40
+   * - faults: the model bench at five corners with the shelf capacitor a decade off,
+       the ctle deck, the logic bench
+     -
+     -
+     -
+     -
+     -
+     - 25.8, nearly all the model bench's five runs
+     - 37
+   * - ctle deck, logic bench, unit tests and the build
+     -
+     -
+     -
+     -
+     -
+     - about 6
+     - 8
+   * - Total
+     -
+     -
+     -
+     -
+     -
+     - about 287
+     - 330
+
+The lane is the one line above its share, because of ff_cold. Its transient stopped at 0.62 ns at
+the 3 ps step and ran again at 2 ps (*Design failures and their fixes*, Lane transient
+stopped at a 3 ps step), which cost about 1,406 CPU-s for that transient alone (the first
+CI run's ff_cold deck rerun at 2 ps with ngspice on 21 December, schematic). The clock deck needed its first retry at ss_hot and ff_hot and
+up to two on nominal devices in the trim bench (*Design failures and their fixes*, Clock
+deck without an operating point),
+which the figures above include. The small benches' line is the figure of earlier runs,
+since those steps print no cpu_s of their own.
+
+lane_x2 runs the lane bench with every wire load doubled and its own characterisation,
+so it should cost what the lane costs, about 140 CPU-min, and the flow's budget is 15.
+With both, CI comes to about 440 CPU-min, under the 480 that it must never pass, and
+at the 5.3 CPU-min of work a minute of wall time that this run shows, to about 83
+minutes, under 95 but with little to spare.

@@ -284,7 +284,7 @@ Review of the trained lane
 The trained lane's cells, benches, logic and model were read in three independent passes,
 and the revised plan was read once more by hand calculation. The front-end and threshold
 findings are below, with those on the model, the run cache and CPU. The logic's failure
-paths (findings 29 to 31) and the CPU budget are open and stand in ``signoff/pending``.
+paths (findings 29 to 31) are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -328,8 +328,9 @@ paths (findings 29 to 31) and the CPU budget are open and stand in ``signoff/pen
      - the agreement row judged another model
      - The lane runs the model bench's characterisation and model in its own folder
        (``run_full_model``) and takes its codes, τ and middle eye from that run.
-     - ``signoff sim signoff/collevel.toml lane --corner tt`` (21 December, schematic,
-       model on draw 1 with every term): model_agreement 2.9 %, every row met.
+     - The lane bench at five corners in the clean-clone CI run of 21 December started
+       21:08 (schematic, model on draw 1 with every term): model_agreement 0.8 to 3.3 %,
+       every row met.
    * - 26
      - The pulse came from isolated ±3 symbols, so h(0) carried the outer level's
        compression, and the model compressed it again through the CTLE's curve.
@@ -364,9 +365,11 @@ paths (findings 29 to 31) and the CPU budget are open and stand in ``signoff/pen
        not close without it and with lane_x2.
      - blocks lane_x2 and the flow
      - The DAC's thermometer decode in rx_logic (736 fewer transistors in the slice), the
-       lane at a 3 ps step with a comparison at tt, and cheaper trim and dac benches.
-     - The *CPU ledger*; the budget of 330 CPU-min and 65 minutes is open
-       (``signoff/pending``).
+       lane at a 3 ps step with a comparison at tt, referrals one deck a slicer, merged
+       instances in the nominal decks, the DAC bank's other DACs from operating points
+       that start at DAC 0's nets, and four DAC copies in the dac bench.
+     - The *CPU ledger*, CI without the run cache: about 287 CPU-min and 54 minutes of wall time in
+       the clean-clone CI run of 21 December started 21:08.
    * - 36
      - With the centre tap at vdd/2 and resistive tails, a 6 dB stage had about 50 mV of
        headroom at ss_cold and gm·Rd under 1.2.

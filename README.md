@@ -30,131 +30,108 @@ package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-The lane figures below come from the clean-clone CI run of 21 December started 12:57
-(`bash .ci/run` on commit a06c9b2, the CTLE that carries its own boost), one lane run a
-corner, except ff_cold, whose lane ran past the bench's 90-minute limit on a machine
-shared with other runs and is taken from `signoff sim signoff/collevel.toml lane --corner
-ff_cold` on the same commit (started 14:47). Every lane figure is from the schematic
+Every figure below comes from the clean-clone CI run of 21 December started 21:08 UTC
+(`bash .ci/run` on commit dae7893, nothing beside the clone, an empty HOME), one run of
+each bench a corner, unless it names another run. Every lane figure is from the schematic
 (transistors with the estimated 0.15 fF wire loads) with mismatch draw 1 on every
 transistor instance of the slice, the PRBS7 pattern sent through the channel and the
-package supply, and the codes that the Verilated rx_logic found on the link model with
-draw 1's own DAC tables, slicer referrals and front-end offset at the same corner. The
-lane compares 128 symbols a corner, which proves the data path and the codes but no low
-error rate.
+package supply, and the codes that the Verilated rx_logic found on the link model. That
+model is the model bench's, with every term, characterised again in the lane's own run
+folder from draw 1's DAC tables, slicer referrals and front-end offset at the same
+corner. The lane compares 128 symbols a corner, which proves the data path and the codes
+but no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 82.4 | 85.9 | 83.0 | 75.9 | 76.8 | at least 30 at ss |
+| worst eye at the slicer input (mV) | 82.3 | 84.5 | 83.0 | 75.9 | 76.4 | at least 30 at ss |
 | eye width (UI) | 0.70 | 0.66 | 0.67 | 0.72 | 0.72 | at least 0.30 at ss |
-| smallest threshold margin, each phase against its own thresholds (mV) | 37.8 | 41.3 | 35.4 | 32.4 | 36.5 | printed |
-| on-die supply noise, vdd_die − vss_die (mVpp) | 2.4 | 1.9 | 2.0 | 3.3 | 3.4 | at most 40 at ss |
+| smallest threshold margin, each phase against its own thresholds (mV) | 38.0 | 35.9 | 28.3 | 26.9 | 32.7 | printed |
+| on-die supply noise, vdd_die − vss_die (mVpp) | 2.4 | 1.9 | 2.0 | 3.4 | 3.3 | at most 40 at ss |
 | energy (pJ/bit) | 0.046 | 0.044 | 0.034 | 0.055 | 0.072 | at most 0.6 at tt |
-| h(−T)/h(0), h(+T)/h(0) at the sampling instant | −0.000, −0.011 | 0.001, −0.001 | 0.000, −0.002 | −0.000, −0.014 | −0.000, −0.020 | at most 0.08 in size (design target) |
-| level ratio at the slicer input | 0.927 | 0.921 | 0.915 | 0.936 | 0.935 |  |
-| model's middle eye against the transistors (%) | 7.2 | 10.1 | 8.2 | 1.7 | 5.9 | at most 20 |
-| transistors' eye centre after the sampling instant (ps) | −0.6 | −1.9 | −0.6 | −0.7 | −0.7 | at most 3 in size (design target) |
-| phase 1's clock delay less phase 0's (ps) | −1.2 | −1.6 | −1.7 | −1.0 | −1.0 |  |
-| din valid before / after clk2g at the demux pins (ps) | 103 / 94 | 97 / 103 | 99 / 100 | 106 / 90 | 104 / 93 |  |
-| zero codes of slicers 0 to 7 | 114 108 122 122 116 109 117 126 | 116 112 121 122 117 110 118 127 | 114 109 119 123 112 110 117 127 | 114 107 118 121 118 107 115 127 | 117 112 121 121 121 108 117 127 |  |
-| loop codes lo / mid / hi / err, phase 0 | 68 / 108 / 169 / 193 | 68 / 112 / 170 / 198 | 60 / 109 / 175 / 207 | 71 / 107 / 165 / 192 | 78 / 112 / 160 / 181 |  |
-| lane cpu_s | 2,502 | 2,612 | 2,637 | 2,652 | 2,395 |  |
+| h(−T)/h(0), h(+T)/h(0) at the sampling instant | −0.000, −0.015 | 0.000, −0.006 | 0.000, −0.010 | −0.000, −0.018 | −0.000, −0.023 | at most 0.08 in size (design target) |
+| level ratio at the slicer input | 0.926 | 0.920 | 0.914 | 0.935 | 0.934 |  |
+| middle eye, model / transistors (mV) | 91.5 / 94.6 | 102.2 / 103.5 | 98.2 / 99.0 | 87.0 / 85.5 | 87.9 / 89.2 |  |
+| model's middle eye against the transistors (%) | 3.3 | 1.2 | 0.8 | 1.7 | 1.4 | at most 20 |
+| transistors' eye centre after the sampling instant (ps) | 0.2 | −0.0 | 0.2 | 0.3 | 0.0 | at most 3 in size (design target) |
+| phase 1's clock delay less phase 0's (ps) | −1.1 | −1.6 | −1.6 | −1.0 | −0.9 |  |
+| din valid before / after clk2g at the demux pins (ps) | 103 / 95 | 97 / 103 | 99 / 99 | 106 / 90 | 104 / 93 |  |
+| zero codes of slicers 0 to 7 | 114 109 122 122 116 109 117 126 | 116 112 121 123 116 110 118 127 | 114 109 119 123 112 110 117 127 | 114 107 118 120 118 107 115 127 | 117 112 121 121 121 108 117 127 |  |
+| loop codes lo / mid / hi / err, phase 0 | 70 / 109 / 168 / 191 | 70 / 112 / 169 / 197 | 63 / 109 / 173 / 205 | 73 / 107 / 163 / 189 | 80 / 112 / 158 / 178 |  |
+| lane transient's maximum step (ps) | 3 | 3 | 3 | 2 | 3 |  |
+| lane cpu_s | 1,598 | 1,574 | 1,561 | 1,941 | 1,633 |  |
 
-The CTLE now carries the boost itself (*Front-end boost at the eye centre*, attempt 4).
-The termination is a flat 0.7 tap with no shelf of its own, and the stage has current
-tails from a constant-gm core, a low-frequency shelf and a degeneration capacitor of
-switched MOS segments, with its zeros at 0.30 and 5.0 GHz. Measured on the stage alone,
-from its gates to the eight loaded slicer inputs, it peaks 8.33 dB at ss_hot and 8.68 dB
-at ss_cold at 8 GHz over its DC gain at the product boost setting (`bench/ctle.sp` in the
-CI run above, schematic), against at least 6 dB, and 7.26, 8.33, 9.21 and 9.93 dB over the
-four settings at ss_hot. From the pad it peaks 8.71 dB at ss_hot. Its level ratio on long
-holds is 0.970 (ss_hot) and 0.972 (ss_cold), and it draws 961 µW at ss_hot. The outer
-level L that the trim bench finds on its model is 167.7 (tt), 174.6 (ss_hot), 174.5
-(ss_cold), 160.0 (ff_cold) and 158.0 mV (ff_hot), inside the 150 to 200 mV window. Against
-the front end of the CI run of 20 December started 21:21 (shelf in the termination) the
-worst eye over the corners fell from 77.4 to 75.9 mV, which is margin given back and
-stands in `signoff/pending`. At the slicer input the stage adds an offset of 7.9 mV σ
-and the slicer 15.9 mV σ, 17.7 mV combined against the 25 mV budget (`bench/ctle_offset.sp`
-and `bench/slicer_offset.sp` run with ngspice at tt on 21 December, commit 533b176,
-schematic, 20 fixed-seed draws each). The decap is 100 pF with 1.3 Ω of damping
-(*On-die decoupling*).
+At ff_cold the lane's transient stopped at 0.62 ns at a 3 ps step, and the bench ran it
+again at 2 ps (*Design failures and their fixes*, Lane transient stopped at a 3 ps step).
+The model's middle eye now comes from the same model whose settle, ripple and margin rows
+are signed off, with the slicer's resolution band, the isolation feedthrough, each phase's
+clock offset and the kickback shifts of the thresholds measured at the corner (*Model
+bench*, Terms from block decks).
 
-The eight DACs have since lost their thermometer decoders: rx_logic drives each DAC's
-row and column lines from flops (*Threshold DAC*, Lines from the logic). That takes 736
-transistors from the slice (5,192 to 4,456) and 23 % from the lane's transient on the
-same deck (*CPU ledger*, Thermometer decode in rx_logic). The dac bench gave the same DAC
-transfer within 0.045 mV with and without the decoders (`signoff sim signoff/collevel.toml
-dac --corner tt` on each version, 21 December, schematic).
+The CTLE carries the boost itself (*Front-end boost at the eye centre*, attempt 4). The
+termination is a flat 0.7 tap, and the stage has current tails from a constant-gm core, a
+low-frequency shelf and a degeneration capacitor of switched MOS segments, with its zeros
+at 0.30 and 5.0 GHz. Measured on the stage alone, from its gates to the eight loaded
+slicer inputs, it peaks 8.33 dB at ss_hot and 8.68 dB at ss_cold at 8 GHz over its DC gain
+at the product boost setting (`bench/ctle.sp`), against at least 6 dB, and 7.26, 8.33,
+9.21 and 9.93 dB over the four settings at ss_hot. From the pad it peaks 8.71 dB at
+ss_hot. Its level ratio on long holds is 0.970 (ss_hot) and 0.972 (ss_cold), and it draws
+961 µW at ss_hot. The worst eye over the corners, 75.9 mV at ff_cold, stays below the
+77.4 mV of the front end with the shelf in the termination (CI run of 20 December started
+21:21), which is margin given back and stands in `signoff/pending`. At the slicer input
+the stage adds an offset of 7.9 mV σ and the slicer 15.9 mV σ, 17.7 mV combined against
+the 25 mV budget (`bench/ctle_offset.sp` and `bench/slicer_offset.sp` run with ngspice at
+tt on 21 December, commit 533b176, schematic, 20 fixed-seed draws each). The decap is
+100 pF with 1.3 Ω of damping (*On-die decoupling*).
 
+The eight DACs take their row and column lines from flops in rx_logic (*Threshold DAC*,
+Lines from the logic), which leaves 4,456 transistors in the slice. Each DAC has 63 unary
+units of four one-LSB instances, two binary cells, and one full-scale reference shared by
+the eight DACs. The dac bench reads every code on nominal devices and mismatch draws 1 to
+4 at each corner, with four copies of the DAC on one reference each standing at a quarter
+of the codes (*Threshold DAC*, The dac bench). Its worst step is 3.61 mV (tt), 3.48
+(ss_hot), 3.50 (ss_cold), 3.77 (ff_cold) and 3.71 (ff_hot), against at most 4 mV, with no
+reversal. Its shortest reach is 325.9 mV above and 328.8 mV below the zero code at
+ss_hot, against at least 320 mV.
 
-The transistors' eye centre, the middle of the phases over which every eye is open, sits
-within 1.9 ps of the sampling instant at every corner in the runs above (−0.6 ps at tt,
-−1.9 at ss_hot, −0.6 at ss_cold, −0.7 at ff_cold and −0.7 at ff_hot), against at most 3 ps.
-The clock is placed from the measured clock-buffer delay and slicer aperture, and the
-model takes its instant at the middle of its own open span rather than at its largest
-worst eye, which had left the centre 11.3 ps (tt), 10.4 ps (ss_hot) and 11.6 ps (ss_cold)
-after the instant (`signoff sim signoff/collevel.toml lane` at each corner on 20 December,
-schematic, nominal devices; *Model bench*, Sampling instant).
-
-The threshold DAC was redesigned with 63 unary units of four one-LSB instances, two
-binary cells, and one full-scale reference shared by the eight DACs (*Threshold DAC*). The
-dac bench counts every code on nominal devices and mismatch draws 1 to 4 at each corner
-(schematic, the CI run of 21 December above). Its worst step is 3.60 mV (tt), 3.46 (ss_hot), 3.48 (ss_cold),
-3.76 (ff_cold) and 3.70 (ff_hot), against at most 4 mV, with no reversal. Its shortest
-reach is 325.9 mV above and 328.8 mV below the zero code at ss_hot, against at least
-320 mV.
-
-The model bench (*Model bench*) characterises the CTLE's large-signal curve, the
-DAC at VDD ± 20 mV, the DAC's pole, kickback, the supply terms, the isolation's
-feedthrough, each phase's clock offset, each threshold's kickback shift and the slicer's
-resolution band at its corner, takes
-each slicer's table and the front end's offset from mismatch draw 1, and runs the
-Verilated rx_logic's whole bring-up on the link model, then a second bring-up with a
-20 mV, 1 MHz supply ripple and 4,000 words of tracking. In the CI run of 21 December above
-(draw 1, model on schematic terms) the thresholds settle within one DAC step
-1,557 (tt), 1,589 (ss_hot), 1,595 (ss_cold), 1,575 (ff_cold) and 1,575 words (ff_hot)
-after calibration ends, against at most 4,096, and the ripple run counts no symbol error
-at any corner. The margin estimate at 1e-12 (1 mV rms noise and 0.02 UI rms jitter, model
-estimate, the worst opening less 7.03 σ on each side) is 48.5, 67.2, 56.5, 62.4 and
-61.3 mV, so the stretch margin of 10 mV is met at every corner. With the kickback
-glitches still in the pulse and the cells before the boost change it had been 3.54 mV at
-tt and −149.77 mV at ff_cold (`signoff sim signoff/collevel.toml model` at the five
-corners on 20 December and `collevel_model` run again on its folders, nominal devices,
-model on schematic terms; *Model bench*, Results). Those figures took the feedthrough
-(0.02), the phases' clock offsets (0 ps) and the kickback shifts (none) as fixed values.
-Measured at tt (`signoff sim signoff/collevel.toml model --corner tt`,
-21 December, model on schematic terms, draw 1) the feedthrough is 6.7e-6, phase 0's clock
-comes 1.30 ps and phase 1's 0.06 ps after the pulse deck's, and the shifts are −0.08 mV
-(calibration and mid), ±2.16 mV (hi and lo) and +3.04 mV (err). That run gave 1,581
-words, no ripple error and a margin estimate of 51.2 mV, against 1,557 words, no error and
-48.5 mV with the fixed values on the same inputs (*Model bench*, Terms from block decks).
-Those margins are the eye's worst opening at 1e-12. margin_mv now measures from each
-trained threshold to the nearer edge of its eye, on a pulse taken at small swing so that
-the outer level is compressed once, and one run at tt without the measured terms
-(`signoff sim signoff/collevel.toml model --corner tt`, 21 December, model on schematic
-terms, draw 1) gave 23.0 mV with 1,576 settle words and no ripple error (*Model bench*).
+The model bench (*Model bench*) characterises at its corner the CTLE's large-signal
+curve, the pulse from isolated +1 and −1 symbols, the DAC at VDD ± 20 mV, the DAC's pole,
+kickback, the supply terms, the isolation's feedthrough, each phase's clock offset, each
+threshold's kickback shift and the slicer's resolution band, takes each slicer's table
+and the front end's offset from mismatch draw 1, and runs the Verilated rx_logic's whole
+bring-up on the link model, then a second bring-up with a 20 mV, 1 MHz supply ripple and
+4,000 words of tracking. The thresholds settle within one DAC step 1,581 (tt), 1,588
+(ss_hot), 1,621 (ss_cold), 1,575 (ff_cold) and 1,610 words (ff_hot) after calibration
+ends, against at most 4,096, and the ripple run counts no symbol error at any corner. The
+margin estimate at 1e-12 (model estimate, 1 mV rms noise and 0.02 UI rms jitter
+assumed), the smaller distance from each trained threshold to its eye's edge, is 23.8,
+30.2, 20.6, 14.4 and 23.5 mV against the stretch margin of 10 mV. The slicer's resolution
+band lies below the deck's 0.37 µV bisection step at every corner, so the model's slicer
+takes 0.37 µV as an upper bound. The clock deck found no operating point at ss_hot and
+ff_hot as written and solved on its first retry with firmer shunts (*Design failures and
+their fixes*, Clock deck without an operating point).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
-sampling instant of the tt lane run above and `training_tt.png` the codes during the
-model's bring-up at tt in the same run (`make plot-eye plot-trace` on its run folder). The
-training plot shows both calibration passes (hi parked at 255 while lo searches, then lo
-parked while hi searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer
-standing in for hi and lo, the check from word 2,515 and tracking from word 2,522.
-Both plots were made again from the tt lane of the CI run of 21 December above.
+sampling instant of the tt lane and `training_tt.png` the codes during the model's
+bring-up at tt, both from the tt lane of the CI run above (`make plot-eye plot-trace` on
+its run folder). The training plot
+shows both calibration passes (hi parked at 255 while lo searches, then lo parked while hi
+searches), ACQ_ERR from L_INIT, ACQ_HI and ACQ_LO with the error slicer standing in for hi
+and lo, the check and tracking.
 
 The trim bench (`collevel_bench trim`, *Offset trim*) runs offset calibration on
 mismatch draws 1 to 4 with each slicer's own DAC table, referral and offset, and measures
-each slicer's threshold at the zero code that rx_logic found. It is in sign-off at every
-corner. Each DAC's transfer is built from the unit currents and bus voltages of a few
-settled readings and checked against direct readings at every row carry, rather than
-counted through all 256 codes. In the CI run of 21 December above (schematic, logic on the
-model, the kickback shift of the DAC outputs taken in) the worst residual after trim over
-the 32 slicers is 5.73 mV at tt, 3.29 mV at ss_hot, 2.43 mV at ss_cold, 2.94 mV at ff_cold
-and 3.31 mV at ff_hot against at most 12 mV, and the worst error before trim 43.4, 38.4,
-38.7, 44.3 and 48.3 mV. The error slicer at L plus four sigma fits 0.95 of the DAC's reach
-with +26.8, +22.7, −1.0, +54.6 and +72.6 mV to spare, so at ss_cold it misses by 1.0 mV,
-which stands in `signoff/pending` (*Offset trim*).
+each slicer's threshold at the zero code that rx_logic found. Each DAC's transfer is built
+from the unit currents and bus voltages of a few settled readings, of DAC 0 in a
+transient and of the other seven from operating points that start at its nets, and is
+checked against direct readings at every row carry. The worst residual after trim over
+the 32 slicers is 3.98 mV at tt, 2.93 mV at ss_hot, 2.51 mV at ss_cold, 2.93 mV at ff_cold
+and 4.64 mV at ff_hot against at most 12 mV, and the worst error before trim 43.4, 38.4,
+38.7, 44.3 and 48.3 mV. The outer level L on its model is 165.6, 175.8, 174.4, 157.4 and
+154.5 mV, inside the 150 to 200 mV window. The error slicer at L plus four sigma fits 0.95
+of the DAC's reach with +28.8, +21.4, −0.8, +57.1 and +73.7 mV to spare, so at ss_cold it
+misses by 0.8 mV, which stands in `signoff/pending` (*Offset trim*).
 
 Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
 
@@ -221,7 +198,7 @@ Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 
 | Bench | Command or deck | Prints |
 |---|---|---|
-| lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, each phase's clock delay, din window, clock skew, codes, cpu_s |
+| lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, each phase's clock delay, din window, clock skew, codes, the transient's step (lane_step_ps), the full model's terms, cpu_s |
 | ctle | `bench/ctle.sp` | peaking_db of the stage alone (gates to the loaded slicer inputs) and front_end_peaking_db (pad to slicer inputs) at the product setting and at every boost setting, dc_gain_db, f_peak_ghz, rlm on long holds, the power of the termination, bias and CTLE |
 | dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
 | model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s, each slicer's referral and table on draw 1 (referral_mid_mv_0, referral_gain_0, table_zero_code_0, table_span_mv_0 and so on), and the measured terms (feedthrough, tau_offset_ps_0 and _1, kick_shift_cal_mv and so on, model_terms_cpu_s, sensitivity_uv and sensitivity_bound) |
