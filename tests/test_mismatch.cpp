@@ -202,22 +202,28 @@ int main(int argc, char** argv) {
     std::string header = "* flattener check\n.include " + pdk + "/asap7/models/ngspice/7nm_TT.pm\n"
                          ".param rscale=1 cscale=1\nVa a 0 0.45\nVb b 0 0.45\nVdd vdd 0 0.7\n";
     std::string control = ".control\nop\nprint v(xtop.xp.tail)\n.endc\n.end\n";
+    write_text(run + "/.spiceinit", "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
+
+    // ngspice's operating point of a deck, each named vector's printed value or NaN
+    auto printed = [&](const std::string& name, const std::string& text, const std::vector<std::string>& vectors) {
+        write_text(run + "/" + name + ".sp", text);
+        std::string command = "cd '" + run + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+        std::vector<double> values(vectors.size(), NAN);
+        if (std::system(command.c_str()) != 0) return values;
+        std::istringstream log(read_text(run + "/" + name + ".log"));
+        std::string line;
+        while (std::getline(log, line))
+            for (size_t i = 0; i < vectors.size(); ++i)
+                if (line.find(vectors[i] + " =") != std::string::npos) values[i] = std::stod(line.substr(line.find('=') + 1));
+        return values;
+    };
+
     std::vector<double> tails;
     for (const std::string& body : {std::string("XTOP a b out vdd 0 block\n"), flatten_deck(library, "XTOP a b out vdd 0 block\n", nominal),
                                     flatten_deck(library, "XTOP a b out vdd 0 block\n", first)}) {
         std::string text = header;
         if (!contains(body, "flattened")) text += ".include " + cases + "cells.sp\n";
-        write_text(run + "/flat.sp", text + body + control);
-        write_text(run + "/.spiceinit", "set num_threads=1\nosdi " + pdk + "/asap7/models/osdi/bsimcmg.osdi\n");
-        std::string command = "cd '" + run + "' && ngspice -b flat.sp > flat.log 2>&1";
-        double value = NAN;
-        if (std::system(command.c_str()) == 0) {
-            std::istringstream log(read_text(run + "/flat.log"));
-            std::string line;
-            while (std::getline(log, line))
-                if (line.find("v(xtop.xp.tail) =") != std::string::npos) value = std::stod(line.substr(line.find('=') + 1));
-        }
-        tails.push_back(value);
+        tails.push_back(printed("flat", text + body + control, {"v(xtop.xp.tail)"})[0]);
     }
     std::printf("      tail node: %.6f hierarchical, %.6f flat, %.6f flat with draw 1\n", tails[0], tails[1], tails[2]);
     check(std::isfinite(tails[0]) && std::fabs(tails[0] - tails[1]) < 1e-6, "flat netlist solves as the hierarchy does");
@@ -225,18 +231,8 @@ int main(int argc, char** argv) {
 
     // The merged fingers draw the current of the hierarchy, and m=2 twice that.
     auto current = [&](const std::string& body) {
-        std::string text = header + "Vin in 0 0.45\nVout out 0 0.35\n" + body +
-                           ".control\nop\nprint i(vout)\n.endc\n.end\n";
-        write_text(run + "/fingers.sp", text);
-        std::string command = "cd '" + run + "' && ngspice -b fingers.sp > fingers.log 2>&1";
-        double value = NAN;
-        if (std::system(command.c_str()) == 0) {
-            std::istringstream log(read_text(run + "/fingers.log"));
-            std::string line;
-            while (std::getline(log, line))
-                if (line.find("i(vout) =") != std::string::npos) value = std::stod(line.substr(line.find('=') + 1));
-        }
-        return value;
+        std::string text = header + "Vin in 0 0.45\nVout out 0 0.35\n" + body + ".control\nop\nprint i(vout)\n.endc\n.end\n";
+        return printed("fingers", text, {"i(vout)"})[0];
     };
     double hierarchy = current(".include " + cases + "fingers.sp\nXF in out vdd 0 fingers\n");
     double single = current(merge_parallel_transistors(flatten_deck(fingers, "* f\nXF in out vdd 0 fingers\n", nominal)));
@@ -251,17 +247,9 @@ int main(int argc, char** argv) {
     {
         std::string body = "Vsa sa 0 0.45\nVsb sb 0 0.45\nVsc sc 0 0.3\nVin in 0 0.4\n" +
                            flatten_deck(merging, "XA sa sa sc in outa vdd 0 row\nXB sa sb sc in outb vdd 0 row_tied\n", nominal);
-        write_text(run + "/merged.sp", header + body + ".control\nop\nprint v(outa) v(outb)\n.endc\n.end\n");
-        std::string command = "cd '" + run + "' && ngspice -b merged.sp > merged.log 2>&1";
-        double full = NAN, merged = NAN;
-        if (std::system(command.c_str()) == 0) {
-            std::istringstream log(read_text(run + "/merged.log"));
-            std::string line;
-            while (std::getline(log, line)) {
-                if (line.find("v(outa) =") != std::string::npos) full = std::stod(line.substr(line.find('=') + 1));
-                if (line.find("v(outb) =") != std::string::npos) merged = std::stod(line.substr(line.find('=') + 1));
-            }
-        }
+        auto rows = printed("merged", header + body + ".control\nop\nprint v(outa) v(outb)\n.endc\n.end\n",
+                            {"v(outa)", "v(outb)"});
+        double full = rows[0], merged = rows[1];
         std::printf("      row output: %.6f in full, %.6f merged\n", full, merged);
         check(std::isfinite(full) && std::fabs(full - 0.7) > 1e-3 && std::fabs(full - merged) < 1e-6,
               "the merged row solves as the full row does");
