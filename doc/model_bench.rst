@@ -387,7 +387,7 @@ with it.
      - 60.12 → 29.66
      - 84.76 → 83.92
 
-The margin is the worst eye less 7.03 σ on each side, and σ grows with the slope of each
+The margin was then the worst eye less 7.03 σ on each side, and σ grew with the slope of each
 sample at τ. Taken as the worst eye less the margin, that deduction falls from 76 to 26 mV
 at ss_cold and from 66 to 20 mV at ss_hot, because the old instant put the worst samples on
 steep slopes. At tt it stays near 60 mV (58 and 61 mV), so the smaller eye costs the
