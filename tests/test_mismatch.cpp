@@ -117,11 +117,15 @@ int main(int argc, char** argv) {
     check(flatten_deck(library, "XTOP a b out vdd 0 block m=1\n", nominal) ==
               flatten_deck(library, "XTOP a b out vdd 0 block\n", nominal),
           "m=1 changes nothing");
-    check(throws([&] { flatten_deck(library, "XTOP a b out vdd 0 block m=2\n", first); }),
+    SubcircuitLibrary fingers;
+    fingers.add_file(cases + "fingers.sp");
+    check(throws([&] { flatten_deck(library, "XTOP a b out vdd 0 block m=2\n", first); }) &&
+              throws([&] { flatten_deck(fingers, "XF in out vdd 0 fingers m=2\n", first); }),
           "a merged instance on a draw fails");
-    for (const char* bad : {"m=0", "m=2.5", "m=x", "m="})
-        check(throws([&] { flatten_deck(library, std::string("XTOP a b out vdd 0 block ") + bad + "\n", nominal); }),
-              std::string("multiplier ") + bad + " fails");
+    for (const char* bad : {"m=0", "m=-2", "m=2.5", "m=x", "m=two", "m=", "w=2"})
+        check(throws([&] { flatten_deck(library, std::string("XTOP a b out vdd 0 block ") + bad + "\n", nominal); }) &&
+                  throws([&] { flatten_deck(fingers, std::string("XF in out vdd 0 fingers ") + bad + "\n", nominal); }),
+              std::string("instance field ") + bad + " fails");
 
     // instances merged on tied ports, inside a cell of their own
     SubcircuitLibrary merging = library;
@@ -156,8 +160,6 @@ int main(int argc, char** argv) {
     check(throws([&] { flatten_deck(library, read_text(cases + "unknown.sp"), first); }), "unknown subcircuit fails");
 
     // an instance multiplier reaches every element under it, nested ones too
-    SubcircuitLibrary fingers;
-    fingers.add_file(cases + "fingers.sp");
     std::string tripled = flatten_deck(fingers, "* multiplier\nXF in out vdd 0 fingers m=3\n", nominal);
     check(line_of(tripled, "N.xf.n1 ") == "N.xf.n1 out in 0 0 nmos_lvt l=20n nfin=2 m=3", "multiplier on a transistor");
     check(line_of(tripled, "N.xf.np ") == "N.xf.np out in vdd vdd pmos_lvt l=20n nfin=2 m=6",
@@ -169,11 +171,6 @@ int main(int argc, char** argv) {
     check(line_of(doubled, "N.xtop.xp.n1 ") == "N.xtop.xp.n1 xtop.mid a xtop.xp.tail 0 nmos_lvt l=20n nfin=2 m=2" &&
               line_of(doubled, "C.xtop.xl.c1 ") == "C.xtop.xl.c1 xtop.mid out {1f*cscale} m=2",
           "multiplier through two levels");
-    check(throws([&] { flatten_deck(fingers, "XF in out vdd 0 fingers m=2\n", first); }),
-          "multiplier on a draw fails");
-    for (const char* bad : {"m=0", "m=-2", "m=two", "w=2"})
-        check(throws([&] { flatten_deck(fingers, std::string("XF in out vdd 0 fingers ") + bad + "\n", nominal); }),
-              std::string("instance field ") + bad + " fails");
 
     // parallel fingers merge into one device
     std::string merged = merge_parallel_transistors(flatten_deck(fingers, "* merge\nXF in out vdd 0 fingers\n", nominal));

@@ -126,12 +126,12 @@ const std::string bias_nodeset = ".nodeset v(xbias.a)=0.2 v(xbias.p)=0.32\n";
 // gmin and source stepping fail on some of them at some corners and supplies (a few runs
 // in ten on the pulse and kickback decks), and the same deck then solves with other
 // solver options, which do not move the solution it finds. Each failed try keeps its log.
-void run_clocked_deck(const std::string& dir, const std::string& name, const std::string& deck) {
-    const char* tries[] = {"", "noopiter", "itl1=500", "rshunt=1e10"};
+int run_deck_with_tries(const std::string& dir, const std::string& name, const std::string& deck,
+                        const std::vector<std::string>& tries) {
     std::string failures;
-    for (int k = 0; k < 4; ++k) {
+    for (size_t k = 0; k < tries.size(); ++k) {
         std::string text = deck;
-        std::string option = tries[k];
+        const std::string& option = tries[k];
         size_t shunt = text.find("rshunt=1e9");
         if (option.rfind("rshunt=", 0) == 0 && shunt != std::string::npos) {
             text.replace(shunt, 10, option);
@@ -142,7 +142,7 @@ void run_clocked_deck(const std::string& dir, const std::string& name, const std
         write_text(dir + "/" + name + ".sp", text);
         try {
             run_ngspice(dir, name + ".sp", name + ".log");
-            return;
+            return static_cast<int>(k);
         } catch (const std::exception& error) {
             std::string kept = name + "_try" + std::to_string(k) + ".log";
             std::rename((dir + "/" + name + ".log").c_str(), (dir + "/" + kept).c_str());
@@ -150,6 +150,10 @@ void run_clocked_deck(const std::string& dir, const std::string& name, const std
         }
     }
     throw std::runtime_error("the " + name + " deck failed with every solver option: " + failures);
+}
+
+void run_clocked_deck(const std::string& dir, const std::string& name, const std::string& deck) {
+    run_deck_with_tries(dir, name, deck, {"", "noopiter", "itl1=500", "rshunt=1e10"});
 }
 
 // The load that the demux puts on ck0 in rx_top, and its copy on ck1, so the clock delay

@@ -15,6 +15,12 @@ constexpr double clock_ramp = 15e-12;  // bench clock edges in lane_bench.sp
 constexpr int slicers = 8;
 
 std::string number(double value);
+
+// Runs dir/name.sp with each entry of tries in turn until one solves: "" as written, an
+// rshunt=... entry in place of the deck's rshunt=1e9, any other as an .options line. Each
+// failed try keeps its log as name_tryK.log. Returns the index of the try that solved.
+int run_deck_with_tries(const std::string& dir, const std::string& name, const std::string& deck,
+                        const std::vector<std::string>& tries);
 std::string tx_sources(const std::vector<int>& slots);
 
 // Slicer threshold at its input against vthp - vthn

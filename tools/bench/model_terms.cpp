@@ -338,26 +338,11 @@ ClockDelays measure_clock_delays(const Corner& corner, const SubcircuitLibrary& 
     // failed run is tried again with firmer shunts and looser absolute tolerances. The
     // figures of a run that needs no retry are unchanged.
     std::string text = flatten_deck(cells, on_package_return(deck), clock_draw(seed));
-    const std::string shunt = ".options rshunt=1e9\n";
-    const char* retries[] = {"rshunt=1e8 abstol=1e-10 vntol=1e-5", "rshunt=1e7 abstol=1e-10 vntol=1e-5",
-                             "rshunt=1e8 abstol=1e-10 vntol=1e-4"};
-    size_t at = text.find(shunt);
-    if (at == std::string::npos) throw std::runtime_error("the clock deck has no shunt option to retry with");
-    write_text(dir + "/clock.sp", text);
-    int retried = 0;
-    for (size_t attempt = 0;; ++attempt) {
-        try {
-            run_ngspice(dir, "clock.sp", "clock.log");
-            retried = static_cast<int>(attempt);
-            break;
-        } catch (const std::exception&) {
-            if (attempt == std::size(retries)) throw;
-            std::rename((dir + "/clock.log").c_str(), (dir + "/clock_try" + std::to_string(attempt) + ".log").c_str());
-            std::string retry = text;
-            retry.replace(at, shunt.size(), std::string(".options ") + retries[attempt] + "\n");
-            write_text(dir + "/clock.sp", retry);
-        }
-    }
+    if (text.find(".options rshunt=1e9\n") == std::string::npos)
+        throw std::runtime_error("the clock deck has no shunt option to retry with");
+    int retried = run_deck_with_tries(dir, "clock", text,
+                                      {"", "rshunt=1e8 abstol=1e-10 vntol=1e-5", "rshunt=1e7 abstol=1e-10 vntol=1e-5",
+                                       "rshunt=1e8 abstol=1e-10 vntol=1e-4"});
 
     // Each phase is set against the reference edge for edge, both counted from their own
     // source's first edge.

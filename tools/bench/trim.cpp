@@ -534,9 +534,7 @@ int trim_bench() {
     // own figure goes to ngspice_cpu.txt.
     double cpu = cpu_seconds(), simulated = 0;
     auto costs = simulation_costs();
-    std::string listing;
-    for (const auto& cost : costs) listing += number(cost.cpu) + " " + cost.dir + "/" + cost.deck + "\n";
-    write_text(corner.dir + "/ngspice_cpu.txt", listing);
+    write_simulation_costs(corner.dir + "/ngspice_cpu.txt");
     for (const auto& [step, seconds] : cpu_by_step(costs, corner.dir)) {
         size_t draw = step.find("_draw");
         if (draw == std::string::npos) {
