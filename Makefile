@@ -145,7 +145,7 @@ lane: all
 # unit tests, then the sign-off run
 test-units: all
 	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-model-terms test-lane-deck test-prbs \
-		test-channel test-crossed test-model test-logic
+		test-channel test-crossed test-model test-logic test-logic-mutants
 
 test: test-units
 	$(SIGNOFF) run $(CONFIG)

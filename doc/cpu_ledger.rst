@@ -1673,3 +1673,14 @@ so it should cost what the lane costs, about 140 CPU-min, and the flow's budget 
 With both, CI comes to about 440 CPU-min, under the 480 that it must never pass, and
 at the 5.3 CPU-min of work a minute of wall time that this run shows, to about 83
 minutes, under 95 but with little to spare.
+
+Logic mutants in the unit tests
+-------------------------------
+
+``make test-logic-mutants`` joined the unit tests with the logic's failure paths (*rx_logic*,
+Verification). It builds 14 copies of rx_logic and the logic bench and runs the bench on
+each: about 8 CPU-min, user and system time, and 1.1 minutes of wall time with 8 jobs (run of
+22 December, before the whole of CI). Almost all of it is the C++ build of each copy (about
+30 CPU-s), against about 4.6 CPU-s for its bench run. The small benches' line above grows
+from about 6 to about 14 CPU-min, and the estimate with lane_x2 and the flow from about
+440 to about 448 CPU-min, still under the 480 that CI must never pass.

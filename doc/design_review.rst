@@ -283,8 +283,10 @@ Review of the trained lane
 
 The trained lane's cells, benches, logic and model were read in three independent passes,
 and the revised plan was read once more by hand calculation. The front-end and threshold
-findings are below, with those on the model, the run cache and CPU. The logic's failure
-paths (findings 29 to 31) are open and stand in ``signoff/pending``.
+findings are below, with those on the model, the run cache, the logic and CPU. Of the
+lesser findings on the logic, a locked PRBS checker that never relocked is mended with
+finding 29; TRACK still has no exit on errors, because the checker reports a lost pattern
+and counts it (``STATUS`` and ``LOCK_LOSSES``) while the loops go on tracking.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +349,55 @@ paths (findings 29 to 31) are open and stand in ``signoff/pending``.
      - The cache and its code are gone; every bench simulates its own runs in its own
        folder.
      - ``make test-spice``; the cpu_s of each bench in the *CPU ledger*.
+   * - 29
+     - The PRBS7 checker locked on an all-zero stream. A lane of −3 symbols is all zeros
+       (Gray 00); from a seed of zeros every prediction matched, so bring-up reached
+       TRACK with no error on a dead link, or on a transmitter whose LFSR had fallen into
+       its all-zero state. A locked checker also never let go of a lost pattern.
+     - breaks bring-up's proof of a working link
+     - A word whose seed or whose own bits are all zero is never clean (PRBS7 holds no
+       seven zeros in a row), so the checker cannot lock on it and CHECK ends in
+       CHECK_FAIL. A locked checker that sees more than ``LOCK_LOSS_BITS`` bit errors
+       (0x0C, 512 from reset) in a window of 64 words drops its lock, reseeds, locks again,
+       sets ``STATUS`` bit 6 and counts the loss in ``LOCK_LOSSES`` (0x1D). Its error
+       counts run from the first lock of a bring-up and hold while it hunts.
+     - The logic bench's cases *every symbol −3* and *bits swapped* (CHECK_FAIL after
+       256 words of CHECK, never locked) and *pattern slip* (one loss, relocked, 561 bit
+       errors); the mutants ``zero_stream_clean``, ``no_check_fail`` and
+       ``no_lock_loss`` of ``make test-logic-mutants`` are each caught (run of
+       22 December, RTL on the synthetic link).
+   * - 30
+     - force_codes switched only the code register. The level loops kept voting on
+       decisions made at the forced codes: err forced to 0 in TRACK drove L up 1/32 code a
+       word into SAT_FAIL, and a release after 1,000 words left hi and lo about 21 codes
+       off.
+     - corrupts training on a register write
+     - Forced codes pause bring-up: the sequencer keeps its state, its word count and its
+       count of clamped words, the loops keep their levels and drop the votes of six
+       words after the release, and a calibration trial in progress starts again from its
+       first word.
+     - The logic bench's case *force and release*: err forced to 0 for 1,000 words in
+       TRACK leaves L, Lhi and Llo exactly as they were and every code within one of its
+       trained value 10 words after the release; a force in ACQ_HI lengthens it by the
+       forced words; a force in CAL keeps the zero codes within one; a force while the err
+       code is clamped in TRACK puts SAT_FAIL 1,000 words later. The mutants
+       ``loops_run_when_forced``, ``sequencer_runs_when_forced`` and
+       ``cal_counts_when_forced`` are each caught.
+   * - 31
+     - The logic bench passed broken logic: without the calibration watchdog, the
+       CHECK_FAIL branch, the range check or the r + 3 check, or SAT_FAIL at the end of
+       ACQ_HI or ACQ_LO, all of its cases still passed.
+     - the logic's failure paths were unverified
+     - New cases, each ending in the state it must with its registers checked: a
+       CAL_TIMEOUT of 500 words, four slicers with a 13 mV rms band (results in range,
+       checks failed), two DACs with a dead band on one side of the result (only r + 3 or
+       only r − 3 can fail them), results of 1 and 254 that pass both checks, and an
+       outer DAC at half gain in ACQ_HI and in ACQ_LO, beside the cases of findings 29
+       and 30.
+     - ``make test-logic`` (18 cases, 0 failed checks) and ``make test-logic-mutants``:
+       14 mutants in ``tests/faults/logic``, each removing one failure path or hold, all
+       caught (22 December). The planted fault ``reversed_cal_check`` of the sign-off run
+       is still caught: every one of the 18 cases fails on it.
    * - 32
      - The isolation's feedthrough (0.02), each phase's clock delay (0) and the
        kickback shift of the thresholds (none) were fixed by hand, and the slicer's

@@ -781,3 +781,32 @@ vdd_die, and failed its end-of-run check. The 3 ps step had been compared with 2
 tt. The same deck rerun from its folder stopped at the same instant, and at a 2 ps step it
 ran past it. The bench now runs a lane that stops early once more at 2 ps from a copy of
 the deck in its folder and prints the step it used (``lane_step_ps``).
+
+Logic: a dead link passed bring-up
+----------------------------------
+
+A reading of rx_logic (third design review, finding 29) found that the PRBS checker locked
+on an all-zero stream. A lane of −3 symbols is all zeros, and from the reset seed of zeros
+every prediction of b[n] = b[n−6] xor b[n−7] matched, so bring-up reached TRACK with no
+error on a transmitter stuck at −3. A locked checker also never let go of a lost pattern.
+The checker now never counts a word as clean when its seed or its bits are all zero, and a
+locked checker that sees more than LOCK_LOSS_BITS bit errors in 64 words drops its lock,
+reports it in STATUS and LOCK_LOSSES, and locks again (*rx_logic*, PRBS checker). The logic
+bench's cases *every symbol −3*, *bits swapped* and *pattern slip* cover it.
+
+Logic: forced codes moved the trained levels
+--------------------------------------------
+
+force_codes switched only the code register (finding 30). The loops kept voting on
+decisions made at the forced codes, so err forced to 0 in TRACK drove L up into SAT_FAIL
+and a release left hi and lo about 21 codes off. Forced codes now pause bring-up: the
+sequencer, its clamp count, the loops and the calibration trial hold, and the loops drop
+six words of votes after the release. The case *force and release* covers it.
+
+Logic: a bench that passed broken logic
+---------------------------------------
+
+Each of six mutants that removed a failure path passed every case of the logic bench
+(finding 31), because no case reached those paths. The bench now has a case for each path,
+each ending in its state, and ``make test-logic-mutants`` runs the bench on 14 mutants,
+which must all be caught (*rx_logic*, Verification).

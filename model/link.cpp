@@ -608,17 +608,17 @@ double PhaseSamples::at(std::size_t position, double shift_ps) const
     return left + fraction * (grid_[index + 1][position] - left);
 }
 
-bool Slicer::decide(double sample_v, double threshold_v)
+bool Slicer::decide(double sample_v, double threshold_v, double sigma_v)
 {
     const double difference = sample_v - threshold_v;
-    if (difference > 3 * sigma_v_)
+    if (difference > 3 * sigma_v)
         return true;
-    if (difference < -3 * sigma_v_)
+    if (difference < -3 * sigma_v)
         return false;
 
     // Uniform draw from the engine's own bits, so the run is the same with every library.
     const double uniform = static_cast<double>(random_() >> 11) * 0x1.0p-53;
-    const double probability = 0.5 * std::erfc(-difference / (sigma_v_ * std::sqrt(2.0)));
+    const double probability = 0.5 * std::erfc(-difference / (sigma_v * std::sqrt(2.0)));
     return uniform < probability;
 }
 

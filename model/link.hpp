@@ -47,8 +47,10 @@ struct Params {
     double kick_shift_cal_v = 0;
     std::array<double, 4> kick_shift_v{};
 
-    // Optional, with defaults that keep one shared DAC table and one offset
+    // Optional, with defaults that keep one shared DAC table and one offset. A slicer whose
+    // slicer_sigma_v is above zero takes it in place of sensitivity_v.
     std::array<double, kSlicers> slicer_offset_v{};
+    std::array<double, kSlicers> slicer_sigma_v{};
     std::array<double, kSlicers> dac_gain{};
     bool dac_per_slicer = false;
 
@@ -71,6 +73,14 @@ struct Params {
     // Noise and jitter that the margin estimate assumes, apart from the slicer's band
     double margin_noise_v = 1e-3;
     double margin_jitter_ui = 0.02;
+
+    // Transmitter: the PRBS7 symbols, or one of two far-end faults, every symbol -3 (an LFSR
+    // stuck in its all-zero state) or the two bits of each symbol swapped before the Gray
+    // map. From tx_slip_word on it runs tx_slip_symbols ahead of the pattern.
+    enum class TxPattern { prbs, all_minus_three, swapped_bits };
+    TxPattern tx_pattern = TxPattern::prbs;
+    long tx_slip_word = -1;
+    int tx_slip_symbols = 0;
 
     double droop_v() const { return droop_v_per_ma * load_ma; }
 };
@@ -222,7 +232,10 @@ private:
 class Slicer {
 public:
     Slicer(double sigma_v, std::uint64_t seed) : sigma_v_(sigma_v), random_(seed) {}
-    bool decide(double sample_v, double threshold_v);
+    bool decide(double sample_v, double threshold_v) { return decide(sample_v, threshold_v, sigma_v_); }
+
+    // The same with a band of its own, from the same draws
+    bool decide(double sample_v, double threshold_v, double sigma_v);
 
 private:
     double sigma_v_;

@@ -128,6 +128,21 @@ public:
         check(result.prbs_symbol_errors == 0,
               "PRBS symbol errors " + std::to_string(result.prbs_symbol_errors));
         check(result.symbol_errors == 0, "model symbol errors " + std::to_string(result.symbol_errors));
+        check(result.prbs_locked && !result.prbs_lock_lost && result.prbs_lock_losses == 0,
+              "PRBS lock at the end " + lock_text(result));
+    }
+
+    static std::string lock_text(const RunResult& result)
+    {
+        return std::string("locked ") + (result.prbs_locked ? "1" : "0") + ", lock_lost " +
+               (result.prbs_lock_lost ? "1" : "0") + ", lock losses " +
+               std::to_string(result.prbs_lock_losses);
+    }
+
+    // A bring-up that stops in the given state: the states before it in order, then that one
+    void ends_in(const RunResult& result, const std::string& states)
+    {
+        check(join_states(result) == states, "states " + join_states(result) + ", expected " + states);
     }
 
     // One line of what the run reached, for the log
@@ -390,7 +405,10 @@ int prbs_error_counts()
         low |= static_cast<std::uint32_t>(forced[slicer]) << (8 * slicer);
         high |= static_cast<std::uint32_t>(forced[slicer + 4]) << (8 * slicer);
     }
-    const std::vector<RegisterWrite> writes{{reg::forced_codes_0, low, 4000},
+    // Every other bit of phase 0 is wrong, more than the default loss threshold, so the run
+    // raises it to where the checker keeps its lock.
+    const std::vector<RegisterWrite> writes{{reg::lock_loss_bits, 4095, 3999},
+                                            {reg::forced_codes_0, low, 4000},
                                             {reg::forced_codes_1, high, 4001},
                                             {reg::control, 7, 4002}};
     const RunResult result = simulate(pulse, dacs, nominal_params(8), writes);
@@ -403,6 +421,285 @@ int prbs_error_counts()
               0.01 * result.symbol_errors, "PRBS symbol errors against the model's count");
     test.near(static_cast<double>(result.prbs_bit_errors) / std::max(1L, result.prbs_symbol_errors), 1.25,
               0.03, "bit errors a symbol error");
+    test.check(result.prbs_locked && result.prbs_lock_losses == 0, Case::lock_text(result));
+    return test.failures();
+}
+
+// Failure paths and far-end faults
+
+// FORCED_CODES_0 and FORCED_CODES_1 for eight codes
+std::pair<std::uint32_t, std::uint32_t> register_pair(const Codes& codes)
+{
+    std::uint32_t low = 0, high = 0;
+    for (int slicer = 0; slicer < 4; ++slicer) {
+        low |= static_cast<std::uint32_t>(codes[slicer]) << (8 * slicer);
+        high |= static_cast<std::uint32_t>(codes[slicer + 4]) << (8 * slicer);
+    }
+    return {low, high};
+}
+
+long first_word_in(const RunResult& result, State state)
+{
+    for (const StateEntry& entry : result.states)
+        if (entry.state == static_cast<int>(state))
+            return entry.word;
+    return -1;
+}
+
+const Pulse& nominal_pulse()
+{
+    static const Pulse pulse = synthetic_pulse(kPulsePeakV);
+    return pulse;
+}
+
+const DacTables& nominal_dacs()
+{
+    static const DacTables dacs = synthetic_dacs({1, 1, 1, 1, 1, 1, 1, 1});
+    return dacs;
+}
+
+int dead_transmitter()
+{
+    // A transmitter whose LFSR sits in its all-zero state sends -3 on every symbol. The
+    // stream of zeros satisfies the PRBS7 recurrence, so only the all-zero rule keeps the
+    // checker from locking; CHECK must time out.
+    Case test("every symbol -3");
+    Params params = nominal_params(11);
+    params.tx_pattern = Params::TxPattern::all_minus_three;
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,CHECK_FAIL");
+    const long check = first_word_in(result, State::check);
+    const long failed = first_word_in(result, State::check_fail);
+    test.check(failed - check == 256, "CHECK lasted " + std::to_string(failed - check) + " words");
+    test.check(!result.prbs_locked && result.prbs_checked_words == 0,
+               Case::lock_text(result) + ", checked words " + std::to_string(result.prbs_checked_words));
+    return test.failures();
+}
+
+int swapped_bits()
+{
+    // The two bits of each symbol swapped before the Gray map: the levels are those of a
+    // PRBS, so the loops train, but the bits are no PRBS7 and the checker must not lock.
+    Case test("bits swapped");
+    Params params = nominal_params(12);
+    params.tx_pattern = Params::TxPattern::swapped_bits;
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,CHECK_FAIL");
+    test.check(!result.prbs_locked && result.prbs_checked_words == 0,
+               Case::lock_text(result) + ", checked words " + std::to_string(result.prbs_checked_words));
+    return test.failures();
+}
+
+int calibration_watchdog()
+{
+    // CAL_TIMEOUT of 500 words ends calibration, which needs 960, in CAL_FAIL with no slicer
+    // failed.
+    Case test("calibration watchdog");
+    const std::vector<RegisterWrite> writes{{reg::control, 0}, {reg::cal_timeout, 500}, {reg::control, 3}};
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), nominal_params(13), writes);
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,CAL_FAIL");
+    const long cal = first_word_in(result, State::cal);
+    const long failed = first_word_in(result, State::cal_fail);
+    test.check(failed - cal == 500, "CAL lasted " + std::to_string(failed - cal) + " words");
+    test.check(result.cal_fail == 0, "cal_fail " + std::to_string(result.cal_fail));
+    return test.failures();
+}
+
+int noisy_slicers()
+{
+    // A band of 13 mV rms (5 codes) leaves the search's result near the middle, well inside
+    // the range, while the decisions 3 codes either side stay far from the 75 % and 25 % that
+    // the checks ask for. Four slicers, both passes, each with its own noise draw.
+    Case test("noisy slicers");
+    Params params = nominal_params(14);
+    const std::array<int, 4> noisy{4 + kLo, 4 + kMid, 4 + kErr, kHi};
+    for (int slicer : noisy)
+        params.slicer_sigma_v[slicer] = 0.013;
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,CAL_FAIL");
+    int expected = 0;
+    for (int slicer : noisy) {
+        expected |= 1 << slicer;
+        test.check(result.zero_codes[slicer] >= 2 && result.zero_codes[slicer] <= 253,
+                   "zero code " + std::to_string(slicer) + " " + std::to_string(result.zero_codes[slicer]) +
+                       " out of range");
+        test.near(result.zero_codes[slicer], 127.5, 8, "zero code " + std::to_string(slicer));
+    }
+    test.check(result.cal_fail == expected, "cal_fail " + std::to_string(result.cal_fail) + ", expected " +
+                                                std::to_string(expected));
+    return test.failures();
+}
+
+int dac_dead_bands()
+{
+    // Two DACs with four codes that give one output a hair from the slicer's zero, so that
+    // one side of the search's result decides near 50 % for 3 codes or more. Lo of phase 0
+    // sits at +0.3 mV from code 128 to 131 (38 % ones there): its result is 127 and only the
+    // check at r + 3 can fail it. Err of phase 1 sits at -0.3 mV from code 125 to 128 (62 %
+    // ones): its result is 128 and only the check at r - 3 can fail it. Ideal isolation, so
+    // that the feedthrough does not widen the band.
+    Case test("DAC dead bands");
+    DacTables dacs = nominal_dacs();
+    for (int code = 128; code <= 131; ++code)
+        dacs[kLo].volts[code] = 0.3e-3;
+    for (int code = 125; code <= 128; ++code)
+        dacs[4 + kErr].volts[code] = -0.3e-3;
+    Params params = nominal_params(20);
+    params.feedthrough = 0;
+    const RunResult result = simulate(nominal_pulse(), dacs, params, {});
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,CAL_FAIL");
+    test.check(result.zero_codes[kLo] == 127, "zero code 0 " + std::to_string(result.zero_codes[kLo]));
+    test.check(result.zero_codes[4 + kErr] == 128, "zero code 7 " + std::to_string(result.zero_codes[4 + kErr]));
+    test.check(result.cal_fail == ((1 << kLo) | (1 << (4 + kErr))), "cal_fail " + std::to_string(result.cal_fail));
+    return test.failures();
+}
+
+int results_at_the_range_ends()
+{
+    // Offsets of +-328.9 mV put the 50 % points of mid of phase 0 and err of phase 1 at codes
+    // 1.5 and 254.5. Their results, 1 and 254, pass both checks, so only the range check can
+    // fail them.
+    Case test("results at the range ends");
+    Params params = nominal_params(15);
+    params.slicer_offset_v[kMid] = 126.5 * kDacStepV;
+    params.slicer_offset_v[4 + kErr] = -126.5 * kDacStepV;
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,CAL_FAIL");
+    test.check(result.zero_codes[kMid] == 1, "zero code 1 " + std::to_string(result.zero_codes[kMid]));
+    test.check(result.zero_codes[4 + kErr] == 254, "zero code 7 " + std::to_string(result.zero_codes[4 + kErr]));
+    test.check(result.cal_fail == ((1 << kMid) | (1 << (4 + kErr))), "cal_fail " + std::to_string(result.cal_fail));
+    return test.failures();
+}
+
+int weak_outer_dacs()
+{
+    // An outer DAC at half gain reaches 166 mV, short of the 180 mV level that its own
+    // acquisition step must find. ACQ_ERR passes, because there the outer slicers sit at 2/3
+    // of L; the step of the weak slicer must end in SAT_FAIL with its code clamped.
+    Case test("weak outer DACs");
+    const RunResult hi = simulate(nominal_pulse(), synthetic_dacs({1, 1, 0.5, 1, 1, 1, 1, 1}),
+                                  nominal_params(16), {});
+    test.describe(hi);
+    test.ends_in(hi, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,SAT_FAIL");
+    const long hi_end = first_word_in(hi, State::sat_fail) - 1;
+    test.check(hi_end > 0 && hi.trace[hi_end].codes[kHi] == 255, "hi code of phase 0 at the end of ACQ_HI");
+
+    const RunResult lo = simulate(nominal_pulse(), synthetic_dacs({1, 1, 1, 1, 0.5, 1, 1, 1}),
+                                  nominal_params(17), {});
+    test.describe(lo);
+    test.ends_in(lo, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,SAT_FAIL");
+    const long lo_end = first_word_in(lo, State::sat_fail) - 1;
+    test.check(lo_end > 0 && lo.trace[lo_end].codes[4 + kLo] == 0, "lo code of phase 1 at the end of ACQ_LO");
+    return test.failures();
+}
+
+int force_and_release()
+{
+    // In TRACK both err codes are forced to 0 for 1,000 words and released. Every +3 would
+    // vote up at code 0, so the levels must hold while forced and the codes come back to
+    // their trained values, with no error and no step of bring-up.
+    Case test("force and release");
+    const RunResult clean = simulate(nominal_pulse(), nominal_dacs(), nominal_params(18), {});
+    Codes forced = clean.final_codes;
+    forced[kErr] = 0;
+    forced[4 + kErr] = 0;
+    const auto [low, high] = register_pair(forced);
+    constexpr long kForce = 4000, kRelease = 5000;
+    const std::vector<RegisterWrite> writes{{reg::forced_codes_0, low, kForce - 2},
+                                            {reg::forced_codes_1, high, kForce - 1},
+                                            {reg::control, 7, kForce},
+                                            {reg::control, 3, kRelease}};
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), nominal_params(18), writes);
+    test.describe(result);
+    test.tracks_cleanly(result);
+
+    // The write takes effect at the end of its word. The codes of word kForce + 2 are the
+    // forced ones, and its levels carry the last vote decided with the trained codes.
+    const TraceRow& before = result.trace[kForce + 2];
+    const TraceRow& trained = result.trace[kForce];
+    const TraceRow& forced_end = result.trace[kRelease];
+    const TraceRow& after = result.trace[kRelease + 10];
+    test.check(result.trace[kForce + 2].codes == forced, "forced codes did not reach the DACs");
+    for (int phase = 0; phase < 2; ++phase) {
+        const std::string tag = " of phase " + std::to_string(phase);
+        test.check(forced_end.level_code[phase] == before.level_code[phase] &&
+                       forced_end.level_hi_code[phase] == before.level_hi_code[phase] &&
+                       forced_end.level_lo_code[phase] == before.level_lo_code[phase],
+                   "levels moved while forced" + tag);
+    }
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        test.near(after.codes[slicer], trained.codes[slicer], 1,
+                  "code " + std::to_string(slicer) + " 10 words after release");
+
+    // Codes forced for 1,000 words from the middle of ACQ_HI pause bring-up: ACQ_HI lasts its
+    // 512 words plus the forced ones, and the lane still comes up clean.
+    const long acq_hi = first_word_in(clean, State::acq_hi);
+    const std::vector<RegisterWrite> paused{{reg::control, 7, acq_hi + 200}, {reg::control, 3, acq_hi + 1200}};
+    Params longer = nominal_params(18);
+    longer.words = 7000;
+    const RunResult in_acquisition = simulate(nominal_pulse(), nominal_dacs(), longer, paused);
+    test.describe(in_acquisition);
+    test.tracks_cleanly(in_acquisition);
+    const long acq_hi_words = first_word_in(in_acquisition, State::acq_lo) - first_word_in(in_acquisition, State::acq_hi);
+    test.check(acq_hi_words == 512 + 1000, "ACQ_HI lasted " + std::to_string(acq_hi_words) + " words");
+
+    // Codes forced for 300 words in CAL: the trial in progress starts again on release and
+    // the watchdog holds, so calibration lasts its 960 words, the 300 and at most one trial
+    // more, and finds the zero codes of the run without the force.
+    const std::vector<RegisterWrite> in_cal{{reg::control, 7, 400}, {reg::control, 3, 700}};
+    const RunResult calibrated = simulate(nominal_pulse(), nominal_dacs(), nominal_params(18), in_cal);
+    test.describe(calibrated);
+    test.tracks_cleanly(calibrated);
+    const long cal_words = calibrated.cal_end_word - first_word_in(calibrated, State::cal);
+    test.check(cal_words >= 960 + 300 && cal_words <= 960 + 300 + 48,
+               "CAL lasted " + std::to_string(cal_words) + " words");
+    for (int slicer = 0; slicer < kSlicers; ++slicer)
+        test.near(calibrated.zero_codes[slicer], clean.zero_codes[slicer], 1,
+                  "zero code " + std::to_string(slicer) + " after a force in CAL");
+
+    // err DACs at half gain clamp the err code in TRACK, which ends in SAT_FAIL after 256
+    // clamped words. Forced codes from the first TRACK word on hold that count, so the
+    // failure comes 1,000 words later than without them.
+    const DacTables weak_err = synthetic_dacs({1, 1, 1, 0.5, 1, 1, 1, 0.5});
+    const RunResult clamped = simulate(nominal_pulse(), weak_err, nominal_params(4), {});
+    const long track = first_word_in(clamped, State::track);
+    const auto [track_low, track_high] = register_pair(clamped.trace[static_cast<std::size_t>(track)].codes);
+    const std::vector<RegisterWrite> held{{reg::forced_codes_0, track_low, track - 2},
+                                          {reg::forced_codes_1, track_high, track - 1},
+                                          {reg::control, 7, track},
+                                          {reg::control, 3, track + 1000}};
+    const RunResult clamped_held = simulate(nominal_pulse(), weak_err, nominal_params(4), held);
+    test.describe(clamped_held);
+    const long delay = first_word_in(clamped_held, State::sat_fail) - first_word_in(clamped, State::sat_fail);
+    test.check(first_word_in(clamped, State::sat_fail) > track && delay >= 1000 && delay <= 1020,
+               "SAT_FAIL came " + std::to_string(delay) + " words later with the codes forced");
+    return test.failures();
+}
+
+int pattern_slip()
+{
+    // From word 4,000 the transmitter runs one symbol ahead. The locked checker then sees
+    // about half its bits wrong, must declare the lock lost once it passes the 512 bits of a
+    // window, and lock again on the new phase of the pattern, all within TRACK.
+    Case test("pattern slip");
+    Params params = nominal_params(19);
+    params.tx_slip_word = 4000;
+    params.tx_slip_symbols = 1;
+    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
+    test.describe(result);
+    test.ends_in(result, kFullBringUp);
+    test.check(result.prbs_locked && result.prbs_lock_lost && result.prbs_lock_losses == 1,
+               Case::lock_text(result));
+    test.check(result.prbs_bit_errors > 512 && result.prbs_bit_errors <= 512 + 64 * 32,
+               "bit errors " + std::to_string(result.prbs_bit_errors));
+    test.check(result.symbol_errors == 0, "model symbol errors " + std::to_string(result.symbol_errors));
+    test.check(result.prbs_checked_words > 3000, "checked words " + std::to_string(result.prbs_checked_words));
     return test.failures();
 }
 
@@ -626,6 +923,15 @@ int main(int argc, char** argv)
         {"forced codes and restart", forced_codes_and_restart},
         {"PRBS error counts", prbs_error_counts},
         {"boost register", boost_register},
+        {"every symbol -3", dead_transmitter},
+        {"bits swapped", swapped_bits},
+        {"calibration watchdog", calibration_watchdog},
+        {"noisy slicers", noisy_slicers},
+        {"DAC dead bands", dac_dead_bands},
+        {"results at the range ends", results_at_the_range_ends},
+        {"weak outer DACs", weak_outer_dacs},
+        {"force and release", force_and_release},
+        {"pattern slip", pattern_slip},
     };
 
     int failures = 0;

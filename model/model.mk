@@ -72,6 +72,56 @@ test-logic-faults: $(MODEL_BUILD)/logic_bench
 	@grep -q '^reset_unknowns = [1-9]' $(LOGIC_FAULTS)/unreset_boost.txt
 	@echo "logic bench faults: no RTL, no Icarus and the unreset reg_rdata and boost all caught"
 
+# Mutants of rx_logic, each a deliberate test bug in tests/faults/logic that removes one
+# failure path or one hold of the logic. Each is built in a copy of rtl, model and tools
+# (warnings not fatal, -O1 for a shorter build) and the logic bench must fail on it. A
+# mutant that the bench misses fails the target unless signoff/pending lists it under
+# logic_mutant_NAME with its reason; a patch that does not apply, a build that fails or a
+# bench that prints no failures figure fails it always.
+LOGIC_MUTANT_PATCHES := $(sort $(wildcard tests/faults/logic/*.patch))
+LOGIC_MUTANTS := $(MODEL_BUILD)/logic_mutants
+LOGIC_MUTANT_RESULTS := $(patsubst tests/faults/logic/%.patch,$(LOGIC_MUTANTS)/%.txt,$(LOGIC_MUTANT_PATCHES))
+LOGIC_MUTANT_INPUTS := $(RTL_SOURCES) $(wildcard rtl/tb/*) $(wildcard model/*.cpp model/*.hpp) \
+	model/model.mk $(wildcard tools/*.hpp)
+
+LOGIC_MUTANT_JOBS ?= $(shell nproc)
+
+.PHONY: test-logic-mutants logic-mutant-results
+logic-mutant-results: $(LOGIC_MUTANT_RESULTS)
+
+test-logic-mutants:
+	@test -n "$(LOGIC_MUTANT_PATCHES)" || { echo "no mutant under tests/faults/logic"; exit 1; }
+	@$(MAKE) --no-print-directory -j$(LOGIC_MUTANT_JOBS) logic-mutant-results
+	@cat $(LOGIC_MUTANT_RESULTS)
+	@status=0; for result in $(LOGIC_MUTANT_RESULTS); do \
+		name=$$(basename $$result .txt); \
+		if ! grep -q '^caught ' $$result; then \
+			if grep -q "^logic_mutant_$$name " signoff/pending; then \
+				echo "listed miss: $$name (signoff/pending)"; \
+			else \
+				echo "not caught and not listed: $$name"; status=1; \
+			fi; \
+		fi; \
+	done; exit $$status
+
+$(LOGIC_MUTANTS)/%.txt: tests/faults/logic/%.patch $(LOGIC_MUTANT_INPUTS)
+	@rm -rf $(LOGIC_MUTANTS)/$* $@ && mkdir -p $(LOGIC_MUTANTS)/$*
+	@cp -r rtl model tools $(LOGIC_MUTANTS)/$*/
+	@cd $(LOGIC_MUTANTS)/$* && patch -s -p1 < $(CURDIR)/$<
+	@$(MAKE) --no-print-directory -s -C $(LOGIC_MUTANTS)/$* -f model/model.mk BUILD=build \
+		VERILATOR="$(VERILATOR) -Wno-fatal" MODEL_OPT=-O1 build/model/logic_bench \
+		> $(LOGIC_MUTANTS)/$*/build.log 2>&1
+	@cd $(LOGIC_MUTANTS)/$* && build/model/logic_bench --rtl rtl --scratch scratch \
+		> figures.txt 2> cases.log; true
+	@failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_MUTANTS)/$*/figures.txt); \
+	test -n "$$failures" || { echo "$*: the logic bench printed no failures figure"; exit 1; }; \
+	failed=$$(sed -n 's/^FAIL  //p' $(LOGIC_MUTANTS)/$*/cases.log | paste -sd, -); \
+	if [ "$$failures" -gt 0 ]; then \
+		echo "caught $*: $$failures failed checks in $$failed" > $@; \
+	else \
+		echo "missed $*: every case passed" > $@; \
+	fi
+
 # Verilated rx_logic, and the level loop alone for its unit tests
 $(MODEL_STAMP): $(RTL_SOURCES) model/model.mk
 	@mkdir -p $(MODEL_VERILATED)

@@ -59,12 +59,13 @@ public:
 
     int state() const { return top_->rootp->rx_logic__DOT__state; }
     int boost() const { return top_->boost; }
-    double level_code(int phase) const
-    {
-        return ((top_->rootp->rx_logic__DOT__level >> (16 * phase)) & 0xffffu) / 256.0;
-    }
+    double level_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level, phase); }
+    double level_hi_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level_hi, phase); }
+    double level_lo_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level_lo, phase); }
 
 private:
+    static double half(std::uint32_t levels, int phase) { return ((levels >> (16 * phase)) & 0xffffu) / 256.0; }
+
     void edge(int clk2g, int clk1g, unsigned din)
     {
         top_->din = din;
@@ -85,6 +86,23 @@ Codes codes_of_register_pair(std::uint32_t low, std::uint32_t high)
         codes[slicer + 4] = static_cast<int>((high >> (8 * slicer)) & 0xffu);
     }
     return codes;
+}
+
+// The transmitter's repeating symbols
+std::vector<int> sent_pattern(const std::vector<int>& prbs_symbols, Params::TxPattern pattern)
+{
+    std::vector<int> sent = prbs_symbols;
+    for (int& symbol : sent) {
+        if (pattern == Params::TxPattern::all_minus_three) {
+            symbol = -3;
+        } else if (pattern == Params::TxPattern::swapped_bits) {
+            // Gray code, msb first: 00 -3, 01 -1, 11 +1, 10 +3
+            const int msb = symbol > 0;
+            const int lsb = symbol == -1 || symbol == 1;
+            symbol = prbs::symbol_from_bits(lsb, msb);
+        }
+    }
+    return sent;
 }
 
 }  // namespace
@@ -141,8 +159,9 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     RunResult result;
     const Pulse& pulse = link.pulse;
     const std::vector<int> symbols = prbs::pam4_symbols(prbs::pam4_period);
+    const std::vector<int> sent = sent_pattern(symbols, params.tx_pattern);
 
-    // Sampling instants at the static supply, VDD less the droop
+    // Sampling instants, which are the link's own and taken on the PRBS at the static supply, VDD less the droop
     const double droop_v = params.droop_v();
     SamplingSetup setup;
     setup.curve = link.curve;
@@ -157,7 +176,7 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     for (int phase = 0; phase < kPhases; ++phase) {
         const double tau = result.sampling.tau_ps + params.tau_offset_ps[phase];
         result.tau_ps[phase] = tau + setup.tau_shift_ps;
-        phase_samples.emplace_back(pulse, symbols, tau, spread_ps);
+        phase_samples.emplace_back(pulse, sent, tau, spread_ps);
     }
 
     // Reset, two words for the reset synchronizers, then the register writes
@@ -180,7 +199,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     // keeps running, because idle words would upset the loops and the PRBS counts.
     const std::vector<int> reads{reg::zero_codes_0, reg::zero_codes_1, reg::cal_fail,
                                  reg::level,        reg::level_hi,     reg::level_lo,
-                                 reg::bit_errors,   reg::symbol_errors, reg::checked_words};
+                                 reg::bit_errors,   reg::symbol_errors, reg::checked_words,
+                                 reg::lock_losses,  reg::status};
     std::map<int, std::uint32_t> read_values;
     const long first_read = options.words - static_cast<long>(reads.size());
 
@@ -216,8 +236,11 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         row.state = logic.state();
         row.codes = logic.codes();
         row.boost = logic.boost();
-        for (int phase = 0; phase < kPhases; ++phase)
+        for (int phase = 0; phase < kPhases; ++phase) {
             row.level_code[phase] = logic.level_code(phase);
+            row.level_hi_code[phase] = logic.level_hi_code(phase);
+            row.level_lo_code[phase] = logic.level_lo_code(phase);
+        }
 
         if (result.states.empty() || result.states.back().state != row.state)
             result.states.push_back({row.state, word});
@@ -252,7 +275,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         std::array<unsigned, 2> din{};
         for (int position = 0; position < kWordSymbols; ++position) {
             const int phase = position % kPhases;
-            const long symbol = word * kWordSymbols + position;
+            const bool slipped = params.tx_slip_word >= 0 && word >= params.tx_slip_word;
+            const long symbol = word * kWordSymbols + position + (slipped ? params.tx_slip_symbols : 0);
             const auto pattern_index = static_cast<std::size_t>(symbol % prbs::pam4_period);
             double delta_v = -droop_v;
             if (ripple_v != 0)
@@ -276,7 +300,9 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                     slicer_threshold(dac, link.dacs.measured, params.vdd_v, delta_v,
                                      params.slicer_offset_v[index], params.k_os_v_per_v) +
                     kick_shift(params, index, calibrating);
-                decision[role] = slicer.decide(y, threshold);
+                const double sigma_v = params.slicer_sigma_v[index] > 0 ? params.slicer_sigma_v[index]
+                                                                        : params.sensitivity_v;
+                decision[role] = slicer.decide(y, threshold, sigma_v);
             }
             kick = params.kick_v == 0 ? 0.0 : kick_from(decision, params.kick_v);
             const int decided_msb = decision[kMid];
@@ -286,9 +312,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                                   static_cast<unsigned>(decision[kErr]) << 2;
             din[position / kDinSymbols] |= bits << (3 * (position % kDinSymbols));
 
-            const int sent = symbols[symbol % prbs::pam4_period];
             const int decided = prbs::symbol_from_bits(decided_msb, decided_lsb);
-            if (result.track_word >= 0 && decided != sent) {
+            if (result.track_word >= 0 && decided != sent[pattern_index]) {
                 ++result.symbol_errors;
                 ++result.errors_by_word[static_cast<std::size_t>(word)];
             }
@@ -328,6 +353,9 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     result.prbs_bit_errors = read_values[reg::bit_errors];
     result.prbs_symbol_errors = read_values[reg::symbol_errors];
     result.prbs_checked_words = read_values[reg::checked_words];
+    result.prbs_lock_losses = read_values[reg::lock_losses];
+    result.prbs_locked = (read_values[reg::status] >> 5) & 1u;
+    result.prbs_lock_lost = (read_values[reg::status] >> 6) & 1u;
 
     // Margin of the trained thresholds at the static supply, with the slope over one
     // picosecond around each instant

@@ -20,9 +20,10 @@ namespace reg {
 constexpr int control = 0x00, forced_codes_0 = 0x01, forced_codes_1 = 0x02, mu = 0x03,
               l_init = 0x04, settle_words = 0x05, acq_err_words = 0x06, acq_hi_words = 0x07,
               acq_lo_words = 0x08, cal_timeout = 0x09, check_timeout = 0x0a, ctle_boost = 0x0b,
-              status = 0x10, cal_fail = 0x11, saturation = 0x12, zero_codes_0 = 0x13,
+              lock_loss_bits = 0x0c, status = 0x10, cal_fail = 0x11, saturation = 0x12, zero_codes_0 = 0x13,
               zero_codes_1 = 0x14, codes_0 = 0x15, codes_1 = 0x16, level = 0x17, level_hi = 0x18,
-              level_lo = 0x19, bit_errors = 0x1a, symbol_errors = 0x1b, checked_words = 0x1c;
+              level_lo = 0x19, bit_errors = 0x1a, symbol_errors = 0x1b, checked_words = 0x1c,
+              lock_losses = 0x1d;
 }
 
 // A write before the run (word < 0) or during the given word of it
@@ -39,6 +40,8 @@ struct TraceRow {
     long word = 0;
     int state = 0;
     std::array<double, 2> level_code{};
+    std::array<double, 2> level_hi_code{};
+    std::array<double, 2> level_lo_code{};
     Codes codes{};
     int boost = 0;
 };
@@ -70,6 +73,9 @@ struct RunResult {
     long prbs_bit_errors = 0;
     long prbs_symbol_errors = 0;
     long prbs_checked_words = 0;
+    long prbs_lock_losses = 0;
+    bool prbs_locked = false;     // STATUS bit 5 at the end of the run
+    bool prbs_lock_lost = false;  // STATUS bit 6
     long symbols = 0;
     double cal_input_v = 0;  // largest slicer input while cal_short is asserted
     std::vector<int> errors_by_word;

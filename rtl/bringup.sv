@@ -2,11 +2,14 @@
 // the thresholds settle, then takes the level loops through ACQ_ERR, ACQ_HI and ACQ_LO and
 // waits in CHECK for the PRBS checker to lock before it rests in TRACK. A failed step ends
 // in CAL_FAIL, SAT_FAIL or CHECK_FAIL, and clearing start returns to RESET from anywhere.
-// A code that stays clamped for 256 words in CHECK or TRACK also ends in SAT_FAIL.
+// A code that stays clamped for 256 words in CHECK or TRACK also ends in SAT_FAIL. While
+// hold is set (codes forced from the registers) the sequencer keeps its state, its word
+// count and its count of clamped words, so that bring-up goes on where it stopped.
 module bringup (
   input  logic        clk1g,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        hold,
 
   input  logic [15:0] cal_timeout,
   input  logic [15:0] settle_words,
@@ -97,6 +100,8 @@ module bringup (
       TRACK:   if (clamped_words == SAT_TRACK_WORDS) next_state = SAT_FAIL;
       default: ;
     endcase
+    if (hold)
+      next_state = state;
     if (!start)
       next_state = RESET;
   end
@@ -123,13 +128,18 @@ module bringup (
       check_enable  <= 1'b0;
     end else begin
       state         <= next_state;
-      words         <= (next_state != state) ? 16'd0 : (words == 16'hffff) ? words : words + 16'd1;
+      if (next_state != state)
+        words <= 16'd0;
+      else if (!hold && words != 16'hffff)
+        words <= words + 16'd1;
       cal_run       <= (next_state == CAL);
       cal_short     <= (next_state == CAL);
       loop_mode     <= mode_of(next_state);
       check_enable  <= (next_state == CHECK) || (next_state == TRACK);
 
-      if (!clamped || (next_state != CHECK && next_state != TRACK))
+      if (hold && next_state == state)
+        clamped_words <= clamped_words;
+      else if (!clamped || (next_state != CHECK && next_state != TRACK))
         clamped_words <= '0;
       else if (clamped_words != SAT_TRACK_WORDS)
         clamped_words <= clamped_words + 9'd1;

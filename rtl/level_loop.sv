@@ -2,12 +2,15 @@
 // decisions into the outer level L, then ACQ_HI and ACQ_LO let the error slicer stand in for
 // hi and lo while each outer slicer measures its own level (Lhi, Llo) in its own DAC codes.
 // TRACK moves L with a small step and carries the change since ACQ_ERR into both outer
-// thresholds, which sit at 2/3 of their own levels from their zero codes.
+// thresholds, which sit at 2/3 of their own levels from their zero codes. While hold is set
+// (codes forced from the registers) the levels keep their values, and the votes of the
+// words after it clears are dropped as after a change of mode.
 module level_loop (
   input  logic        clk1g,
   input  logic        rst_n,
   input  logic [2:0]  mode,
   input  logic        enable,
+  input  logic        hold,
 
   input  logic [7:0]  msb,
   input  logic [7:0]  lsb,
@@ -37,8 +40,8 @@ module level_loop (
   localparam logic [2:0] ACQ_LO  = 3'd3;
   localparam logic [2:0] TRACK   = 3'd4;
 
-  // Decisions taken with the previous step's codes are still in the pipe for a few words
-  // after a mode change, so their votes are dropped.
+  // Decisions taken with the previous step's codes, or with forced codes, are still in the
+  // pipe for a few words after a mode change or a hold, so their votes are dropped.
   localparam logic [2:0] HOLDOFF_WORDS = 3'd6;
 
   // 2/3 as 2731/4096 on the 8.8 level, rounded to nearest. The constant is 0.021 code high at
@@ -64,7 +67,7 @@ module level_loop (
       holdoff   <= HOLDOFF_WORDS;
     end else begin
       last_mode <= mode;
-      if (mode != last_mode)
+      if (mode != last_mode || hold)
         holdoff <= HOLDOFF_WORDS;
       else if (holdoff != 3'd0)
         holdoff <= holdoff - 3'd1;
@@ -113,7 +116,8 @@ module level_loop (
       vote_up    <= ones(up_bits);
       vote_down  <= ones(down_bits);
       vote_none  <= (event_bits == 8'h00);
-      vote_valid <= enable && mode == last_mode && holdoff == 3'd0 && mode != LOAD && mode <= TRACK;
+      vote_valid <= enable && !hold && mode == last_mode && holdoff == 3'd0 && mode != LOAD &&
+                    mode <= TRACK;
     end
   end
 

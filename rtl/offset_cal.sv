@@ -2,10 +2,13 @@
 // the slicer inputs at zero. The first pass parks hi at code 255 so that lsb carries lo's own
 // decision, and searches lo, mid and err. The second parks lo and searches hi. Each pass
 // runs eight search trials and two checks at r - 3 and r + 3, each trial 48 words long.
+// While hold is set (codes forced from the registers) the trial in progress starts again
+// from its first word, so that no decision taken at a forced code is counted.
 module offset_cal (
   input  logic        clk1g,
   input  logic        rst_n,
   input  logic        run,
+  input  logic        hold,
   input  logic [31:0] data,
   input  logic [15:0] err,
   output logic [63:0] codes,
@@ -102,6 +105,8 @@ module offset_cal (
       word   <= '0;
     end else if (!active && !done) begin
       active <= 1'b1;
+    end else if (active && hold) begin
+      word <= '0;
     end else if (active) begin
       word <= word + 6'd1;
       if (trial_end) begin
@@ -135,6 +140,8 @@ module offset_cal (
         count[i]  <= '0;
       end
       cal_fail <= '0;
+    end else if (active && hold) begin
+      for (int i = 0; i < 8; i++) count[i] <= '0;
     end else if (active) begin
       for (int i = 0; i < 8; i++) begin
         if (trial_end) begin

@@ -3,6 +3,7 @@
 // The eight DAC codes are taken from calibration in CAL, from the forced codes when they
 // are enabled, and from the level loops otherwise, and leave as the DACs' row and column
 // lines, registered on the same edge as the code register that the registers read back.
+// Forced codes pause bring-up: the sequencer, calibration and the loops hold until release.
 module rx_logic (
   input  logic         clk2g,
   input  logic         clk1g,
@@ -49,6 +50,7 @@ module rx_logic (
   logic [15:0] acq_lo_words;
   logic [15:0] cal_timeout;
   logic [15:0] check_timeout;
+  logic [11:0] lock_loss_bits;
 
   // 2:1 stage
   rx_deserializer deserializer (
@@ -75,6 +77,7 @@ module rx_logic (
     .clk1g         (clk1g),
     .rst_n         (reset_1g_n),
     .start         (start),
+    .hold          (force_codes),
     .cal_timeout   (cal_timeout),
     .settle_words  (settle_words),
     .acq_err_words (acq_err_words),
@@ -100,6 +103,7 @@ module rx_logic (
     .clk1g      (clk1g),
     .rst_n      (reset_1g_n),
     .run        (cal_run),
+    .hold       (force_codes),
     .data       (data),
     .err        (err),
     .codes      (cal_codes),
@@ -130,6 +134,7 @@ module rx_logic (
       .rst_n       (reset_1g_n),
       .mode        (loop_mode),
       .enable      (loop_enable),
+      .hold        (force_codes),
       .msb         (msb),
       .lsb         (lsb),
       .err         (error),
@@ -151,7 +156,9 @@ module rx_logic (
     );
   end
 
-  // PRBS checker
+  // PRBS checker, cleared while the sequencer is in RESET
+  logic        lock_lost;
+  logic [15:0] lock_losses;
   logic [31:0] bit_errors;
   logic [31:0] symbol_errors;
   logic [31:0] checked_words;
@@ -159,9 +166,13 @@ module rx_logic (
   prbs_checker prbs (
     .clk1g         (clk1g),
     .rst_n         (reset_1g_n),
+    .clear         (state == 4'd0),
     .enable        (check_enable),
     .data          (data),
+    .loss_bits     (lock_loss_bits),
     .locked        (locked),
+    .lock_lost     (lock_lost),
+    .lock_losses   (lock_losses),
     .bit_errors    (bit_errors),
     .symbol_errors (symbol_errors),
     .checked_words (checked_words)
@@ -197,39 +208,42 @@ module rx_logic (
   end
 
   rx_registers registers (
-    .clk1g         (clk1g),
-    .rst_n         (reset_1g_n),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_we        (reg_we),
-    .reg_rdata     (reg_rdata),
-    .start         (start),
-    .loop_enable   (loop_enable),
-    .force_codes   (force_codes),
-    .forced_codes  (forced_codes),
-    .mu_acq_log2   (mu_acq_log2),
-    .mu_trk_log2   (mu_trk_log2),
-    .l_init        (l_init),
-    .settle_words  (settle_words),
-    .acq_err_words (acq_err_words),
-    .acq_hi_words  (acq_hi_words),
-    .acq_lo_words  (acq_lo_words),
-    .cal_timeout   (cal_timeout),
-    .check_timeout (check_timeout),
-    .boost         (boost),
-    .state         (state),
-    .cal_short     (cal_short),
-    .locked        (locked),
-    .cal_fail      (cal_fail),
-    .clamped       (clamped),
-    .zero_codes    (zero_codes),
-    .codes         (code),
-    .level         (level),
-    .level_hi      (level_hi),
-    .level_lo      (level_lo),
-    .bit_errors    (bit_errors),
-    .symbol_errors (symbol_errors),
-    .checked_words (checked_words)
+    .clk1g          (clk1g),
+    .rst_n          (reset_1g_n),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_we         (reg_we),
+    .reg_rdata      (reg_rdata),
+    .start          (start),
+    .loop_enable    (loop_enable),
+    .force_codes    (force_codes),
+    .forced_codes   (forced_codes),
+    .mu_acq_log2    (mu_acq_log2),
+    .mu_trk_log2    (mu_trk_log2),
+    .l_init         (l_init),
+    .settle_words   (settle_words),
+    .acq_err_words  (acq_err_words),
+    .acq_hi_words   (acq_hi_words),
+    .acq_lo_words   (acq_lo_words),
+    .cal_timeout    (cal_timeout),
+    .check_timeout  (check_timeout),
+    .lock_loss_bits (lock_loss_bits),
+    .boost          (boost),
+    .state          (state),
+    .cal_short      (cal_short),
+    .locked         (locked),
+    .lock_lost      (lock_lost),
+    .lock_losses    (lock_losses),
+    .cal_fail       (cal_fail),
+    .clamped        (clamped),
+    .zero_codes     (zero_codes),
+    .codes          (code),
+    .level          (level),
+    .level_hi       (level_hi),
+    .level_lo       (level_lo),
+    .bit_errors     (bit_errors),
+    .symbol_errors  (symbol_errors),
+    .checked_words  (checked_words)
   );
 
 endmodule

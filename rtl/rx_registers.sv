@@ -24,11 +24,14 @@ module rx_registers (
   output logic [15:0] acq_lo_words,
   output logic [15:0] cal_timeout,
   output logic [15:0] check_timeout,
+  output logic [11:0] lock_loss_bits,
   output logic [1:0]  boost,
 
   input  logic [3:0]  state,
   input  logic        cal_short,
   input  logic        locked,
+  input  logic        lock_lost,
+  input  logic [15:0] lock_losses,
   input  logic [7:0]  cal_fail,
   input  logic [1:0]  clamped,
   input  logic [63:0] zero_codes,
@@ -54,6 +57,7 @@ module rx_registers (
   localparam logic [5:0] CAL_TIMEOUT    = 6'h09;
   localparam logic [5:0] CHECK_TIMEOUT  = 6'h0a;
   localparam logic [5:0] CTLE_BOOST     = 6'h0b;
+  localparam logic [5:0] LOCK_LOSS_BITS = 6'h0c;
   localparam logic [5:0] STATUS         = 6'h10;
   localparam logic [5:0] CAL_FAIL       = 6'h11;
   localparam logic [5:0] SATURATION     = 6'h12;
@@ -67,6 +71,7 @@ module rx_registers (
   localparam logic [5:0] BIT_ERRORS     = 6'h1a;
   localparam logic [5:0] SYMBOL_ERRORS  = 6'h1b;
   localparam logic [5:0] CHECKED_WORDS  = 6'h1c;
+  localparam logic [5:0] LOCK_LOSSES    = 6'h1d;
 
   // Product boost setting, which the CTLE benches and the lane must use as well. It is public
   // so that the logic bench checks against this value rather than a copy of it.
@@ -75,20 +80,21 @@ module rx_registers (
   // Controls
   always_ff @(posedge clk1g or negedge rst_n) begin
     if (!rst_n) begin
-      start         <= 1'b1;
-      loop_enable   <= 1'b1;
-      force_codes   <= 1'b0;
-      forced_codes  <= {8{8'd128}};
-      mu_acq_log2   <= 4'd2;
-      mu_trk_log2   <= 4'd6;
-      l_init        <= 16'd110 << 8;
-      settle_words  <= 16'd16;
-      acq_err_words <= 16'd512;
-      acq_hi_words  <= 16'd512;
-      acq_lo_words  <= 16'd512;
-      cal_timeout   <= 16'd1024;
-      check_timeout <= 16'd256;
-      boost         <= BOOST_PRODUCT;
+      start          <= 1'b1;
+      loop_enable    <= 1'b1;
+      force_codes    <= 1'b0;
+      forced_codes   <= {8{8'd128}};
+      mu_acq_log2    <= 4'd2;
+      mu_trk_log2    <= 4'd6;
+      l_init         <= 16'd110 << 8;
+      settle_words   <= 16'd16;
+      acq_err_words  <= 16'd512;
+      acq_hi_words   <= 16'd512;
+      acq_lo_words   <= 16'd512;
+      cal_timeout    <= 16'd1024;
+      check_timeout  <= 16'd256;
+      lock_loss_bits <= 12'd512;
+      boost          <= BOOST_PRODUCT;
     end else if (reg_we) begin
       case (reg_addr)
         CONTROL: begin
@@ -102,14 +108,15 @@ module rx_registers (
           mu_acq_log2 <= reg_wdata[3:0];
           mu_trk_log2 <= reg_wdata[7:4];
         end
-        L_INIT:        l_init        <= reg_wdata[15:0];
-        SETTLE_WORDS:  settle_words  <= reg_wdata[15:0];
-        ACQ_ERR_WORDS: acq_err_words <= reg_wdata[15:0];
-        ACQ_HI_WORDS:  acq_hi_words  <= reg_wdata[15:0];
-        ACQ_LO_WORDS:  acq_lo_words  <= reg_wdata[15:0];
-        CAL_TIMEOUT:   cal_timeout   <= reg_wdata[15:0];
-        CHECK_TIMEOUT: check_timeout <= reg_wdata[15:0];
-        CTLE_BOOST:    boost         <= reg_wdata[1:0];
+        L_INIT:         l_init         <= reg_wdata[15:0];
+        SETTLE_WORDS:   settle_words   <= reg_wdata[15:0];
+        ACQ_ERR_WORDS:  acq_err_words  <= reg_wdata[15:0];
+        ACQ_HI_WORDS:   acq_hi_words   <= reg_wdata[15:0];
+        ACQ_LO_WORDS:   acq_lo_words   <= reg_wdata[15:0];
+        CAL_TIMEOUT:    cal_timeout    <= reg_wdata[15:0];
+        CHECK_TIMEOUT:  check_timeout  <= reg_wdata[15:0];
+        CTLE_BOOST:     boost          <= reg_wdata[1:0];
+        LOCK_LOSS_BITS: lock_loss_bits <= reg_wdata[11:0];
         default: ;
       endcase
     end
@@ -145,7 +152,8 @@ module rx_registers (
       CAL_TIMEOUT:    read_value = {16'd0, cal_timeout};
       CHECK_TIMEOUT:  read_value = {16'd0, check_timeout};
       CTLE_BOOST:     read_value = {30'd0, boost};
-      STATUS:         read_value = {26'd0, locked, cal_short, state};
+      LOCK_LOSS_BITS: read_value = {20'd0, lock_loss_bits};
+      STATUS:         read_value = {25'd0, lock_lost, locked, cal_short, state};
       CAL_FAIL:       read_value = {24'd0, cal_fail};
       SATURATION:     read_value = {30'd0, clamped};
       ZERO_CODES_0:   read_value = zero_low;
@@ -158,6 +166,7 @@ module rx_registers (
       BIT_ERRORS:     read_value = bit_errors;
       SYMBOL_ERRORS:  read_value = symbol_errors;
       CHECKED_WORDS:  read_value = checked_words;
+      LOCK_LOSSES:    read_value = {16'd0, lock_losses};
       default:        read_value = 32'd0;
     endcase
   end

@@ -443,6 +443,7 @@ struct Loop {
         rtl.zero_err = zero_err;
         rtl.mode = kLoad;
         rtl.enable = 1;
+        rtl.hold = 0;
         rtl.msb = rtl.lsb = rtl.err = 0;
         rtl.rst_n = 0;
         rtl.eval();

@@ -144,13 +144,18 @@ reset it calibrates every slicer's zero code with cal_short asserted (two
 successive-approximation passes of 480 words), acquires each phase's outer level and
 each outer slicer's own level, then tracks and checks the PRBS7 pattern. Its
 self-checking bench (`build/model/logic_bench`) closes the loops around the link model
-and runs nine cases, among them a slicer offset beyond the DAC's range that must end in
-CAL_FAIL and a level beyond the error DAC's reach that must end in SAT_FAIL, and the
-Icarus reset test.
+and runs 18 cases and the Icarus reset test. Each failure path has a case that must end in
+its state: a slicer offset beyond the DAC's range, a noisy slicer and a short CAL_TIMEOUT
+(CAL_FAIL), a level beyond the error DAC's reach and outer DACs too weak in ACQ_HI and in
+ACQ_LO (SAT_FAIL), and a transmitter stuck at −3 or with the bits of each symbol swapped
+(CHECK_FAIL). A force and release of the codes in TRACK must leave the trained state as it
+was, and a slipped pattern must be reported as a lost lock and locked again.
+`make test-logic-mutants` builds 14 mutants of the logic, each without one failure path or
+hold, and the bench must fail on every one.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES |
+| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES and pauses bring-up, the loops and calibration until it is cleared |
 | 0x01 | FORCED_CODES_0 | [31:0] | 0x80808080 | forced codes of slicers 0 to 3, slicer i in bits [8i+7:8i] |
 | 0x02 | FORCED_CODES_1 | [31:0] | 0x80808080 | forced codes of slicers 4 to 7 |
 | 0x03 | MU | [3:0] acquisition, [7:4] tracking | 0x62 | µ = 2⁻ⁿ code, n up to 8 |
@@ -162,7 +167,8 @@ Icarus reset test.
 | 0x09 | CAL_TIMEOUT | [15:0] | 1024 | calibration watchdog in words |
 | 0x0A | CHECK_TIMEOUT | [15:0] | 256 | words allowed for PRBS lock |
 | 0x0B | CTLE_BOOST | [1:0] boost | 0x1 | CTLE boost setting on the boost output. The reset value is the product setting, and firmware may write another for a crossing of process and supply |
-| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked | 0x0 | 0 RESET, 1 CAL, 2 SETTLE, 3 ACQ_ERR, 4 ACQ_HI, 5 ACQ_LO, 6 CHECK, 7 TRACK, 8 CAL_FAIL, 9 SAT_FAIL, 10 CHECK_FAIL |
+| 0x0C | LOCK_LOSS_BITS | [11:0] | 512 | bit errors in a window of 64 checked words above which a locked PRBS checker declares its lock lost, reseeds and locks again; 2,048 or more never |
+| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked, [6] lock_lost | 0x0 | state 0 RESET, 1 CAL, 2 SETTLE, 3 ACQ_ERR, 4 ACQ_HI, 5 ACQ_LO, 6 CHECK, 7 TRACK, 8 CAL_FAIL, 9 SAT_FAIL, 10 CHECK_FAIL; lock_lost is set by a lost lock and cleared in RESET |
 | 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
 | 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
 | 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
@@ -172,9 +178,10 @@ Icarus reset test.
 | 0x17 | LEVEL | [15:0] phase 0, [31:16] phase 1 | 0 | L, 8.8 code |
 | 0x18 | LEVEL_HI | [15:0] phase 0, [31:16] phase 1 | 0 | Lhi, 8.8 code |
 | 0x19 | LEVEL_LO | [15:0] phase 0, [31:16] phase 1 | 0 | Llo, 8.8 code |
-| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since lock |
-| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since lock |
-| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since lock |
+| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since the first lock of bring-up |
+| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since the first lock |
+| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since the first lock |
+| 0x1D | LOCK_LOSSES | [15:0] | 0 | locks lost since bring-up started, saturating |
 
 Reads are registered, so reg_rdata shows the register addressed one word earlier. The
 defaults bring the lane up with no register write.
@@ -211,6 +218,7 @@ lines say how to rerun the deck by hand. Other
 targets: `make channel` regenerates `bench/channel.sp` from `tools/chgen.cpp`,
 `make plot-channel` draws the channel's loss, `make model` and `make test-model` build and
 test the link model, `make test-logic` lints, synthesises and runs the logic bench,
+`make test-logic-mutants` runs it on the logic's mutants,
 `make test-dac-lines` checks the benches' DAC lines against rx_logic's at every code, and
 `make crossed` runs the block decks at the crossings of process, supply, temperature and
 passive spread that the five corners leave out (*Crossed corners*).

@@ -150,6 +150,12 @@ assumed 1 mV. This is the bit-by-bit run's own noise and has nothing to do with 
 noise that the margin estimate assumes. The draws
 come from one `std::mt19937_64` seeded with `seed`, so a run repeats exactly.
 
+The logic bench sets two more inputs in code, which params.txt has no names for: a band of
+a slicer's own (`slicer_sigma_v`, drawn from the same generator) and a far-end fault of the
+transmitter (`tx_pattern`: every symbol −3, or the two bits of each symbol swapped before
+the Gray map; `tx_slip_word` and `tx_slip_symbols`: the pattern runs ahead from a word on).
+The sampling instant is always chosen on the PRBS7 pattern, because it belongs to the link.
+
 ## Bring-up
 
 After reset the model writes the settings of params.txt into the registers (MU, L_INIT and

@@ -135,6 +135,14 @@ to RESET from any state, and setting it again runs the whole bring-up from calib
 
 The loops already track in CHECK. A limit of zero words acts as one word.
 
+Forced codes (force_codes in CONTROL) pause bring-up wherever it stands. The sequencer keeps
+its state, its word count and its count of clamped words, the loops keep their levels, and
+calibration starts the trial in progress again from its first word, so that no decision
+taken at a forced code is counted. After the release each loop drops the votes of six words,
+as after a change of step, because those words were decided with the forced codes. A force
+and release in TRACK therefore leaves the trained state as it was, and a step interrupted by
+a force lasts its own length plus the forced words. Clearing start still returns to RESET.
+
 In CHECK and TRACK a code that stays clamped for 256 words in a row also ends in SAT_FAIL.
 A loop can settle below the clamp in ACQ_ERR and reach it only while tracking. For example,
 with err DACs at half the gain of the hi DACs, hi at 2L/3 rises above the +3 level before
@@ -146,9 +154,25 @@ In TRACK, L climbs on to the clamp and ΔL drags hi and lo with it.
 The checker takes the 32 bits of a word as msb, lsb of symbol 0, then symbol 1 and so on,
 which is the bit order of the bench transmitter. It predicts every bit from the previous
 seven with b[n] = b[n−6] xor b[n−7] (x⁷ + x⁶ + 1). Until it locks it reseeds from the last
-seven received bits of each word, and it locks after four words in a row with no mismatch.
-From then on it runs free. It counts bit errors, symbol errors (a symbol with either bit
-wrong) and checked words, each in 32 bits that saturate, and clears them when it locks.
+seven received bits of each word, and it locks after four clean words in a row. A clean word
+has no mismatch, and neither its seed nor its own 32 bits are all zero. A stream of zeros
+satisfies the recurrence, and it is what a lane of −3 symbols (Gray 00) or a transmitter
+whose LFSR has fallen into its all-zero state sends, while PRBS7 never holds seven zeros in
+a row. Such a lane therefore never locks, and CHECK ends in CHECK_FAIL.
+
+Once locked the checker runs free. It counts bit errors, symbol errors (a symbol with either
+bit wrong) and checked words, each in 32 bits that saturate. The counts start at the first
+lock of a bring-up and are cleared while the sequencer is in RESET. The mismatches of a word
+are registered, counted in the next cycle and added in the one after.
+
+A locked checker sums the bit errors of its checked words in windows of 64 words, started
+again at every lock. When a window passes LOCK_LOSS_BITS (512 from reset, a quarter of its
+2,048 bits), the checker declares the lock lost: it reseeds from the received bits, locks
+again after four clean words, sets lock_lost in STATUS and adds one to LOCK_LOSSES. A
+pattern that has slipped has about half its bits wrong against the free-running prediction,
+so it passes 512 within 33 checked words. While the checker hunts, the counts hold and the
+sequencer stays in TRACK; the loops go on tracking. LOCK_LOSS_BITS of 2,048 or more never
+declares a loss. lock_lost and LOCK_LOSSES are cleared while the sequencer is in RESET.
 
 ## DAC lines
 
@@ -180,7 +204,7 @@ asserted. Unlisted addresses read 0.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES |
+| 0x00 | CONTROL | [0] start, [1] loop_enable, [2] force_codes | 0x3 | start runs bring-up, loop_enable lets the levels move, force_codes drives the DACs from FORCED_CODES and pauses bring-up |
 | 0x01 | FORCED_CODES_0 | [31:0] | 0x80808080 | forced codes of slicers 0 to 3, slicer i in bits [8i+7:8i] |
 | 0x02 | FORCED_CODES_1 | [31:0] | 0x80808080 | forced codes of slicers 4 to 7 |
 | 0x03 | MU | [3:0] acquisition, [7:4] tracking | 0x62 | µ = 2⁻ⁿ code, n up to 8 (larger n acts as 8) |
@@ -192,7 +216,8 @@ asserted. Unlisted addresses read 0.
 | 0x09 | CAL_TIMEOUT | [15:0] | 1024 | calibration watchdog in words |
 | 0x0A | CHECK_TIMEOUT | [15:0] | 256 | words allowed for PRBS lock |
 | 0x0B | CTLE_BOOST | [1:0] boost | 0x1 | CTLE boost setting on the boost output, reset to the product setting |
-| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked | 0x0 | sequencer state and PRBS lock |
+| 0x0C | LOCK_LOSS_BITS | [11:0] | 512 | bit errors in a window of 64 checked words above which a locked PRBS checker declares its lock lost |
+| 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked, [6] lock_lost | 0x0 | sequencer state, PRBS lock, and a lock lost since bring-up started |
 | 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
 | 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
 | 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
@@ -202,9 +227,10 @@ asserted. Unlisted addresses read 0.
 | 0x17 | LEVEL | [15:0] phase 0, [31:16] phase 1 | 0 | L, 8.8 code |
 | 0x18 | LEVEL_HI | [15:0] phase 0, [31:16] phase 1 | 0 | Lhi, 8.8 code |
 | 0x19 | LEVEL_LO | [15:0] phase 0, [31:16] phase 1 | 0 | Llo, 8.8 code |
-| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since lock |
-| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since lock |
-| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since lock |
+| 0x1A | BIT_ERRORS | [31:0] | 0 | PRBS bit errors since the first lock |
+| 0x1B | SYMBOL_ERRORS | [31:0] | 0 | PRBS symbol errors since the first lock |
+| 0x1C | CHECKED_WORDS | [31:0] | 0 | words checked since the first lock |
+| 0x1D | LOCK_LOSSES | [15:0] | 0 | locks lost since bring-up started, saturating |
 
 Status registers show live values, so their reset column is the value during reset. The
 levels load L_INIT one word after reset.
@@ -221,16 +247,19 @@ next reset.
 
 `make test-logic` lints the RTL with `verilator --lint-only -Wall`, synthesises it with
 Yosys (`read_slang`, then `synth`) and fails on any latch, then runs the logic bench. The
-synthesis gives about 10,500 generic cells. Of the 240 line flops it keeps 208, because
-row4, col3, b1 and b0 equal bits of the code register and share its flops. Its longest path, 52 generic gates, runs from
-the registered PRBS mismatches through the 32-bit popcount into the bit error counter, and
-the level update from the registered votes is about as long.
+synthesis gives about 10,950 generic cells. Of the 240 line flops it keeps 208, because
+row4, col3, b1 and b0 equal bits of the code register and share its flops. Its longest path,
+51 generic gates, runs from a loop's registered votes through the level update into the
+level's base (Yosys `ltp` after `synth`, 22 December). The PRBS checker's popcounts have a
+cycle of their own, which took its path from the mismatches into the bit error counter (53
+gates before) off the top.
 
 The logic bench (`build/model/logic_bench`, run from the project root) brings rx_logic up
 on the link model with a synthetic link: a pulse of 60 mV sin² over 140 ps (cursors of
 1.7 mV either side), DACs of 2.6 mV a code with 0 V at code 128, 1 mV of slicer noise and a
 feedthrough of 0.02 during calibration. It reads no corner. Its runs last 6,000 words
-(6,100 in the forced-codes case), and each case counts its failed checks.
+(6,100 in the forced-codes case and 7,000 in the force in ACQ_HI), and each case counts its
+failed checks. Each case ends in the state it must and checks the registers it names.
 
 | Case | Expected |
 |---|---|
@@ -244,9 +273,18 @@ feedthrough of 0.02 during calibration. It reads no corner. Its runs last 6,000 
 | DAC gains from 0.90 to 1.10 within each phase | hi, lo and err thresholds within 1.5 of their own codes of +2/3, −2/3 and 1 times the outer level, clean TRACK |
 | calibration with the transmitter live | zero codes within one code of a run with perfect isolation, clean TRACK |
 | forced codes, held in RESET, then started with other settings | forced codes on the DACs, bring-up starts on the write, ACQ_ERR lasts the written 400 words |
-| from word 4,000, mid of phase 0 forced to 255 and hi to 0 | every phase 0 symbol wrong: PRBS symbol errors within 1 % of the model's count, 1.25 ± 0.03 bit errors a symbol error |
+| from word 4,000, mid of phase 0 forced to 255 and hi to 0, with LOCK_LOSS_BITS at 4,095 | every phase 0 symbol wrong: PRBS symbol errors within 1 % of the model's count, 1.25 ± 0.03 bit errors a symbol error, still locked |
 | CTLE_BOOST on rx_logic alone: two resets, writes of 1, 3, 0, 1 and 2 with bits [31:2] set, then writes to 0x0A, 0x0C and CONTROL | boost and the read-back at the product setting in and after each reset, at the written value after each write, unchanged by the other writes |
 | 2 written to CTLE_BOOST before start, 3 written in ACQ_HI | clean TRACK, boost at 2 and then 3 on every word |
+| every symbol −3 (a transmitter LFSR in its all-zero state) | CHECK_FAIL 256 words after CHECK began, never locked, no word checked |
+| the two bits of each symbol swapped before the Gray map | the loops train, then CHECK_FAIL, never locked |
+| CAL_TIMEOUT of 500 words | CAL_FAIL 500 words after CAL began, cal_fail clear |
+| a 13 mV rms band on lo, mid and err of phase 1 and hi of phase 0 | CAL_FAIL with exactly those four bits, each zero code within 8 of 127.5 and inside 2 to 253 |
+| lo of phase 0 at +0.3 mV from code 128 to 131, err of phase 1 at −0.3 mV from code 125 to 128, ideal isolation | CAL_FAIL with exactly those two bits, zero codes 127 and 128: only r + 3 can fail the first and only r − 3 the second |
+| +328.9 mV on mid of phase 0, −328.9 mV on err of phase 1 | results 1 and 254, which pass both checks, and CAL_FAIL with exactly those two bits |
+| hi DAC of phase 0 at half gain, then lo DAC of phase 1 at half gain, in separate runs | SAT_FAIL at the end of ACQ_HI with that hi code at 255, and at the end of ACQ_LO with that lo code at 0 |
+| both err codes forced to 0 for 1,000 words in TRACK and released; codes forced for 1,000 words in ACQ_HI; forced for 300 words in CAL; forced for 1,000 words from the first TRACK word with the err DACs at half gain | clean TRACK and L, Lhi and Llo unchanged while forced, every code within one of its trained value 10 words after the release; ACQ_HI lasts 1,512 words; CAL lasts 1,260 to 1,308 words with zero codes within one of the run without the force; SAT_FAIL 1,000 to 1,020 words later than without the force |
+| the transmitter one symbol ahead from word 4,000 | TRACK to the end, one lock lost and lock_lost set, locked again, 513 to 2,560 bit errors, no wrong symbol by the model's count |
 
 The bench also compiles the RTL with Icarus and runs `tb/rx_logic_reset_tb.sv`, which
 holds reset for eight words with every input unknown, then drives the inputs and runs
@@ -261,9 +299,21 @@ inputs driven. It checks every output in the middle of each word. The bench prin
 | cpu_s | CPU seconds of the bench and its Icarus run |
 
 On the synthetic link the nominal bring-up leaves calibration at word 963, reaches TRACK at
-word 2,523 and then checks 3,476 words with no PRBS error. Its settle_words, counted from the
+word 2,523 and then checks 3,473 words with no PRBS error. Its settle_words, counted from the
 end of calibration, is 1,555, set by the three 512-word acquisition steps. A whole bench run
-takes 1.5 to 3 CPU seconds, most of it in Icarus.
+of 18 cases took 3.4 CPU seconds (`make test-logic`, 22 December).
+
+`make test-logic-mutants` checks that the bench catches broken logic. Each patch in
+`tests/faults/logic` is a deliberate test bug that removes one failure path or one hold: the
+calibration watchdog, the CHECK_FAIL branch, the range check, the check at r + 3 or at
+r − 3, SAT_FAIL at the end of ACQ_ERR, ACQ_HI or ACQ_LO or after 256 clamped words in TRACK,
+the all-zero rule, the loss of lock, and the holds of the loops, the sequencer and
+calibration while codes are forced. The target builds each mutant in a copy of `rtl`,
+`model` and `tools` and runs the bench on it. It fails when the bench passes a mutant that
+`signoff/pending` does not list as a miss (a line `logic_mutant_NAME` with its reason), and
+always when a patch does not apply, a copy does not build or the bench prints no failures
+figure. On 22 December it caught all 14
+in about 8 CPU minutes, user and system time (1.1 minutes of wall time on 8 cores).
 
 `make test-dac-lines` compiles the RTL with Icarus and runs `tb/dac_lines_tb.sv`, which
 forces every code onto every DAC through FORCED_CODES (DAC i at (n + 37 i) mod 256 in
