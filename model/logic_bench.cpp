@@ -458,14 +458,13 @@ const DacTables& nominal_dacs()
     return dacs;
 }
 
-int dead_transmitter()
+// A transmitter fault under which the loops train but the checker must never lock, so that
+// CHECK ends in CHECK_FAIL after its 256 words
+int never_locks(const std::string& name, std::uint64_t seed, Params::TxPattern pattern)
 {
-    // A transmitter whose LFSR sits in its all-zero state sends -3 on every symbol. The
-    // stream of zeros satisfies the PRBS7 recurrence, so only the all-zero rule keeps the
-    // checker from locking; CHECK must time out.
-    Case test("every symbol -3");
-    Params params = nominal_params(11);
-    params.tx_pattern = Params::TxPattern::all_minus_three;
+    Case test(name);
+    Params params = nominal_params(seed);
+    params.tx_pattern = pattern;
     const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
     test.describe(result);
     test.ends_in(result, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,CHECK_FAIL");
@@ -477,20 +476,14 @@ int dead_transmitter()
     return test.failures();
 }
 
-int swapped_bits()
-{
-    // The two bits of each symbol swapped before the Gray map: the levels are those of a
-    // PRBS, so the loops train, but the bits are no PRBS7 and the checker must not lock.
-    Case test("bits swapped");
-    Params params = nominal_params(12);
-    params.tx_pattern = Params::TxPattern::swapped_bits;
-    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
-    test.describe(result);
-    test.ends_in(result, "RESET,CAL,SETTLE,ACQ_ERR,ACQ_HI,ACQ_LO,CHECK,CHECK_FAIL");
-    test.check(!result.prbs_locked && result.prbs_checked_words == 0,
-               Case::lock_text(result) + ", checked words " + std::to_string(result.prbs_checked_words));
-    return test.failures();
-}
+// A transmitter whose LFSR sits in its all-zero state sends -3 on every symbol. The stream of
+// zeros satisfies the PRBS7 recurrence, so only the all-zero rule keeps the checker from
+// locking.
+int dead_transmitter() { return never_locks("every symbol -3", 11, Params::TxPattern::all_minus_three); }
+
+// The two bits of each symbol swapped before the Gray map: the levels are those of a PRBS,
+// but the bits are no PRBS7.
+int swapped_bits() { return never_locks("bits swapped", 12, Params::TxPattern::swapped_bits); }
 
 int calibration_watchdog()
 {
@@ -534,6 +527,24 @@ int noisy_slicers()
     return test.failures();
 }
 
+// CAL_FAIL with exactly two cal_fail bits, each slicer at the zero code it must have found
+struct SlicerResult {
+    int slicer;
+    int zero_code;
+};
+
+void fails_two_slicers(Case& test, const RunResult& result, SlicerResult first, SlicerResult second)
+{
+    test.describe(result);
+    test.ends_in(result, "RESET,CAL,CAL_FAIL");
+    for (const SlicerResult& expected : {first, second})
+        test.check(result.zero_codes[expected.slicer] == expected.zero_code,
+                   "zero code " + std::to_string(expected.slicer) + " " +
+                       std::to_string(result.zero_codes[expected.slicer]));
+    test.check(result.cal_fail == ((1 << first.slicer) | (1 << second.slicer)),
+               "cal_fail " + std::to_string(result.cal_fail));
+}
+
 int dac_dead_bands()
 {
     // Two DACs with four codes that give one output a hair from the slicer's zero, so that
@@ -550,12 +561,7 @@ int dac_dead_bands()
         dacs[4 + kErr].volts[code] = -0.3e-3;
     Params params = nominal_params(20);
     params.feedthrough = 0;
-    const RunResult result = simulate(nominal_pulse(), dacs, params, {});
-    test.describe(result);
-    test.ends_in(result, "RESET,CAL,CAL_FAIL");
-    test.check(result.zero_codes[kLo] == 127, "zero code 0 " + std::to_string(result.zero_codes[kLo]));
-    test.check(result.zero_codes[4 + kErr] == 128, "zero code 7 " + std::to_string(result.zero_codes[4 + kErr]));
-    test.check(result.cal_fail == ((1 << kLo) | (1 << (4 + kErr))), "cal_fail " + std::to_string(result.cal_fail));
+    fails_two_slicers(test, simulate(nominal_pulse(), dacs, params, {}), {kLo, 127}, {4 + kErr, 128});
     return test.failures();
 }
 
@@ -568,12 +574,7 @@ int results_at_the_range_ends()
     Params params = nominal_params(15);
     params.slicer_offset_v[kMid] = 126.5 * kDacStepV;
     params.slicer_offset_v[4 + kErr] = -126.5 * kDacStepV;
-    const RunResult result = simulate(nominal_pulse(), nominal_dacs(), params, {});
-    test.describe(result);
-    test.ends_in(result, "RESET,CAL,CAL_FAIL");
-    test.check(result.zero_codes[kMid] == 1, "zero code 1 " + std::to_string(result.zero_codes[kMid]));
-    test.check(result.zero_codes[4 + kErr] == 254, "zero code 7 " + std::to_string(result.zero_codes[4 + kErr]));
-    test.check(result.cal_fail == ((1 << kMid) | (1 << (4 + kErr))), "cal_fail " + std::to_string(result.cal_fail));
+    fails_two_slicers(test, simulate(nominal_pulse(), nominal_dacs(), params, {}), {kMid, 1}, {4 + kErr, 254});
     return test.failures();
 }
 

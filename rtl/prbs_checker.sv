@@ -72,7 +72,6 @@ module prbs_checker (
       lock_lost   <= 1'b0;
       lock_losses <= '0;
     end else if (clear) begin
-      history     <= '0;
       clean_words <= '0;
       locked      <= 1'b0;
       acquired    <= 1'b0;

@@ -277,7 +277,7 @@ failed checks. Each case ends in the state it must and checks the registers it n
 | CTLE_BOOST on rx_logic alone: two resets, writes of 1, 3, 0, 1 and 2 with bits [31:2] set, then writes to 0x0A, 0x0C and CONTROL | boost and the read-back at the product setting in and after each reset, at the written value after each write, unchanged by the other writes |
 | 2 written to CTLE_BOOST before start, 3 written in ACQ_HI | clean TRACK, boost at 2 and then 3 on every word |
 | every symbol −3 (a transmitter LFSR in its all-zero state) | CHECK_FAIL 256 words after CHECK began, never locked, no word checked |
-| the two bits of each symbol swapped before the Gray map | the loops train, then CHECK_FAIL, never locked |
+| the two bits of each symbol swapped before the Gray map | the loops train, then CHECK_FAIL 256 words after CHECK began, never locked, no word checked |
 | CAL_TIMEOUT of 500 words | CAL_FAIL 500 words after CAL began, cal_fail clear |
 | a 13 mV rms band on lo, mid and err of phase 1 and hi of phase 0 | CAL_FAIL with exactly those four bits, each zero code within 8 of 127.5 and inside 2 to 253 |
 | lo of phase 0 at +0.3 mV from code 128 to 131, err of phase 1 at −0.3 mV from code 125 to 128, ideal isolation | CAL_FAIL with exactly those two bits, zero codes 127 and 128: only r + 3 can fail the first and only r − 3 the second |
@@ -301,7 +301,7 @@ inputs driven. It checks every output in the middle of each word. The bench prin
 On the synthetic link the nominal bring-up leaves calibration at word 963, reaches TRACK at
 word 2,523 and then checks 3,473 words with no PRBS error. Its settle_words, counted from the
 end of calibration, is 1,555, set by the three 512-word acquisition steps. A whole bench run
-of 18 cases took 3.4 CPU seconds (`make test-logic`, 22 December).
+of 18 cases took 3.4 to 4.0 CPU seconds (`make test-logic`, runs of 22 December).
 
 `make test-logic-mutants` checks that the bench catches broken logic. Each patch in
 `tests/faults/logic` is a deliberate test bug that removes one failure path or one hold: the
