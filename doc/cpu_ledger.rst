@@ -1684,3 +1684,12 @@ each: about 8 CPU-min, user and system time, and 1.1 minutes of wall time with 8
 30 CPU-s), against about 4.6 CPU-s for its bench run. The small benches' line above grows
 from about 6 to about 14 CPU-min, and the estimate with lane_x2 and the flow from about
 440 to about 448 CPU-min, still under the 480 that CI must never pass.
+
+The clean-clone CI run of 22 December started 00:17 on commit 506cb4f, the first with the
+mutants, took 55 minutes of wall time and ended with exit code 0, SIGNOFF OPEN and the faults
+check at 3 of 3. Its benches printed, in CPU-min over the five corners: lane 143.1, trim
+55.8, dac 34.1, model 29.9, and the shelf fault 25.7, 288.7 in all. With the ctle deck, the
+unit tests, the mutants and the build, that is about 303 CPU-min. The lane's line moved from
+138.4 to 143.1 with no change to its cells or deck, by 1 to 4 % at each corner; ff_cold, with
+its 2 ps rerun, is the largest at 2,022 CPU-s. The CI run started 22:05 on 21 December, on
+commit fd390bd, printed 140.2 for the same line.
