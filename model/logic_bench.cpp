@@ -171,6 +171,25 @@ private:
     int failures_ = 0;
 };
 
+// FORCED_CODES_0 and FORCED_CODES_1 for eight codes
+std::pair<std::uint32_t, std::uint32_t> register_pair(const Codes& codes)
+{
+    std::uint32_t low = 0, high = 0;
+    for (int slicer = 0; slicer < 4; ++slicer) {
+        low |= static_cast<std::uint32_t>(codes[slicer]) << (8 * slicer);
+        high |= static_cast<std::uint32_t>(codes[slicer + 4]) << (8 * slicer);
+    }
+    return {low, high};
+}
+
+long first_word_in(const RunResult& result, State state)
+{
+    for (const StateEntry& entry : result.states)
+        if (entry.state == static_cast<int>(state))
+            return entry.word;
+    return -1;
+}
+
 // Cases
 
 int nominal()
@@ -375,13 +394,8 @@ int forced_codes_and_restart()
     test.check(result.states.size() > 3 && result.states[1].word > 100 && result.states[1].word < 104,
                "bring-up did not start on the write");
 
-    long acq_err = -1, acq_hi = -1;
-    for (const StateEntry& entry : result.states) {
-        if (entry.state == static_cast<int>(State::acq_err))
-            acq_err = entry.word;
-        if (entry.state == static_cast<int>(State::acq_hi))
-            acq_hi = entry.word;
-    }
+    const long acq_err = first_word_in(result, State::acq_err);
+    const long acq_hi = first_word_in(result, State::acq_hi);
     test.check(acq_hi - acq_err == 400, "ACQ_ERR lasted " + std::to_string(acq_hi - acq_err) + " words");
     return test.failures();
 }
@@ -400,11 +414,7 @@ int prbs_error_counts()
     Codes forced = clean.final_codes;
     forced[kMid] = 255;
     forced[kHi] = 0;
-    std::uint32_t low = 0, high = 0;
-    for (int slicer = 0; slicer < 4; ++slicer) {
-        low |= static_cast<std::uint32_t>(forced[slicer]) << (8 * slicer);
-        high |= static_cast<std::uint32_t>(forced[slicer + 4]) << (8 * slicer);
-    }
+    const auto [low, high] = register_pair(forced);
     // Every other bit of phase 0 is wrong, more than the default loss threshold, so the run
     // raises it to where the checker keeps its lock.
     const std::vector<RegisterWrite> writes{{reg::lock_loss_bits, 4095, 3999},
@@ -426,25 +436,6 @@ int prbs_error_counts()
 }
 
 // Failure paths and far-end faults
-
-// FORCED_CODES_0 and FORCED_CODES_1 for eight codes
-std::pair<std::uint32_t, std::uint32_t> register_pair(const Codes& codes)
-{
-    std::uint32_t low = 0, high = 0;
-    for (int slicer = 0; slicer < 4; ++slicer) {
-        low |= static_cast<std::uint32_t>(codes[slicer]) << (8 * slicer);
-        high |= static_cast<std::uint32_t>(codes[slicer + 4]) << (8 * slicer);
-    }
-    return {low, high};
-}
-
-long first_word_in(const RunResult& result, State state)
-{
-    for (const StateEntry& entry : result.states)
-        if (entry.state == static_cast<int>(state))
-            return entry.word;
-    return -1;
-}
 
 const Pulse& nominal_pulse()
 {
@@ -574,7 +565,8 @@ int results_at_the_range_ends()
     Params params = nominal_params(15);
     params.slicer_offset_v[kMid] = 126.5 * kDacStepV;
     params.slicer_offset_v[4 + kErr] = -126.5 * kDacStepV;
-    fails_two_slicers(test, simulate(nominal_pulse(), nominal_dacs(), params, {}), {kMid, 1}, {4 + kErr, 254});
+    fails_two_slicers(test, simulate(nominal_pulse(), nominal_dacs(), params, {}), {kMid, 1},
+                      {4 + kErr, 254});
     return test.failures();
 }
 
@@ -641,13 +633,15 @@ int force_and_release()
     // Codes forced for 1,000 words from the middle of ACQ_HI pause bring-up: ACQ_HI lasts its
     // 512 words plus the forced ones, and the lane still comes up clean.
     const long acq_hi = first_word_in(clean, State::acq_hi);
-    const std::vector<RegisterWrite> paused{{reg::control, 7, acq_hi + 200}, {reg::control, 3, acq_hi + 1200}};
+    const std::vector<RegisterWrite> paused{{reg::control, 7, acq_hi + 200},
+                                            {reg::control, 3, acq_hi + 1200}};
     Params longer = nominal_params(18);
     longer.words = 7000;
     const RunResult in_acquisition = simulate(nominal_pulse(), nominal_dacs(), longer, paused);
     test.describe(in_acquisition);
     test.tracks_cleanly(in_acquisition);
-    const long acq_hi_words = first_word_in(in_acquisition, State::acq_lo) - first_word_in(in_acquisition, State::acq_hi);
+    const long acq_hi_words =
+        first_word_in(in_acquisition, State::acq_lo) - first_word_in(in_acquisition, State::acq_hi);
     test.check(acq_hi_words == 512 + 1000, "ACQ_HI lasted " + std::to_string(acq_hi_words) + " words");
 
     // Codes forced for 300 words in CAL: the trial in progress starts again on release and
@@ -700,7 +694,8 @@ int pattern_slip()
     test.check(result.prbs_bit_errors > 512 && result.prbs_bit_errors <= 512 + 64 * 32,
                "bit errors " + std::to_string(result.prbs_bit_errors));
     test.check(result.symbol_errors == 0, "model symbol errors " + std::to_string(result.symbol_errors));
-    test.check(result.prbs_checked_words > 3000, "checked words " + std::to_string(result.prbs_checked_words));
+    test.check(result.prbs_checked_words > 3000,
+               "checked words " + std::to_string(result.prbs_checked_words));
     return test.failures();
 }
 

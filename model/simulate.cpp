@@ -60,11 +60,21 @@ public:
     int state() const { return top_->rootp->rx_logic__DOT__state; }
     int boost() const { return top_->boost; }
     double level_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level, phase); }
-    double level_hi_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level_hi, phase); }
-    double level_lo_code(int phase) const { return half(top_->rootp->rx_logic__DOT__level_lo, phase); }
+    double level_hi_code(int phase) const
+    {
+        return half(top_->rootp->rx_logic__DOT__level_hi, phase);
+    }
+    double level_lo_code(int phase) const
+    {
+        return half(top_->rootp->rx_logic__DOT__level_lo, phase);
+    }
 
 private:
-    static double half(std::uint32_t levels, int phase) { return ((levels >> (16 * phase)) & 0xffffu) / 256.0; }
+    // One phase's 8.8 level of a level register, in codes
+    static double half(std::uint32_t levels, int phase)
+    {
+        return ((levels >> (16 * phase)) & 0xffffu) / 256.0;
+    }
 
     void edge(int clk2g, int clk1g, unsigned din)
     {
@@ -96,9 +106,7 @@ std::vector<int> sent_pattern(const std::vector<int>& prbs_symbols, Params::TxPa
         if (pattern == Params::TxPattern::all_minus_three) {
             symbol = -3;
         } else if (pattern == Params::TxPattern::swapped_bits) {
-            // Gray code, msb first: 00 -3, 01 -1, 11 +1, 10 +3
-            const int msb = symbol > 0;
-            const int lsb = symbol == -1 || symbol == 1;
+            const auto [msb, lsb] = prbs::bits_from_symbol(symbol);
             symbol = prbs::symbol_from_bits(lsb, msb);
         }
     }
@@ -161,7 +169,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
     const std::vector<int> symbols = prbs::pam4_symbols(prbs::pam4_period);
     const std::vector<int> sent = sent_pattern(symbols, params.tx_pattern);
 
-    // Sampling instants, which are the link's own and taken on the PRBS at the static supply, VDD less the droop
+    // Sampling instants at the static supply, VDD less the droop. They belong to the link, so
+    // they are taken on the PRBS whatever the transmitter sends.
     const double droop_v = params.droop_v();
     SamplingSetup setup;
     setup.curve = link.curve;
@@ -276,7 +285,8 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
         for (int position = 0; position < kWordSymbols; ++position) {
             const int phase = position % kPhases;
             const bool slipped = params.tx_slip_word >= 0 && word >= params.tx_slip_word;
-            const long symbol = word * kWordSymbols + position + (slipped ? params.tx_slip_symbols : 0);
+            const long symbol =
+                word * kWordSymbols + position + (slipped ? params.tx_slip_symbols : 0);
             const auto pattern_index = static_cast<std::size_t>(symbol % prbs::pam4_period);
             double delta_v = -droop_v;
             if (ripple_v != 0)
@@ -300,8 +310,9 @@ RunResult simulate(const Link& link, const Params& params, const std::vector<Reg
                     slicer_threshold(dac, link.dacs.measured, params.vdd_v, delta_v,
                                      params.slicer_offset_v[index], params.k_os_v_per_v) +
                     kick_shift(params, index, calibrating);
-                const double sigma_v = params.slicer_sigma_v[index] > 0 ? params.slicer_sigma_v[index]
-                                                                        : params.sensitivity_v;
+                const double sigma_v = params.slicer_sigma_v[index] > 0
+                                           ? params.slicer_sigma_v[index]
+                                           : params.sensitivity_v;
                 decision[role] = slicer.decide(y, threshold, sigma_v);
             }
             kick = params.kick_v == 0 ? 0.0 : kick_from(decision, params.kick_v);

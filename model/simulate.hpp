@@ -20,10 +20,10 @@ namespace reg {
 constexpr int control = 0x00, forced_codes_0 = 0x01, forced_codes_1 = 0x02, mu = 0x03,
               l_init = 0x04, settle_words = 0x05, acq_err_words = 0x06, acq_hi_words = 0x07,
               acq_lo_words = 0x08, cal_timeout = 0x09, check_timeout = 0x0a, ctle_boost = 0x0b,
-              lock_loss_bits = 0x0c, status = 0x10, cal_fail = 0x11, saturation = 0x12, zero_codes_0 = 0x13,
-              zero_codes_1 = 0x14, codes_0 = 0x15, codes_1 = 0x16, level = 0x17, level_hi = 0x18,
-              level_lo = 0x19, bit_errors = 0x1a, symbol_errors = 0x1b, checked_words = 0x1c,
-              lock_losses = 0x1d;
+              lock_loss_bits = 0x0c, status = 0x10, cal_fail = 0x11, saturation = 0x12,
+              zero_codes_0 = 0x13, zero_codes_1 = 0x14, codes_0 = 0x15, codes_1 = 0x16,
+              level = 0x17, level_hi = 0x18, level_lo = 0x19, bit_errors = 0x1a,
+              symbol_errors = 0x1b, checked_words = 0x1c, lock_losses = 0x1d;
 }
 
 // A write before the run (word < 0) or during the given word of it
