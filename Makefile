@@ -6,7 +6,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF ?= signoff
 CONFIG := signoff/collevel.toml
 
-.PHONY: all lane test test-units test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench \
+.PHONY: all lane test test-units test-measure test-dac test-dac-slicer test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench \
 	test-spice test-model-terms test-lane-deck clean
 
 all: $(BUILD)/tools/collevel_bench $(BUILD)/tools/collevel_flatten model
@@ -16,7 +16,7 @@ include model/model.mk
 
 # lane bench
 BENCH_SOURCES := tools/bench/lane.cpp tools/bench/characterise.cpp tools/bench/kick.cpp tools/bench/measure.cpp tools/bench/spice.cpp \
-	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/model_bench.cpp tools/bench/model_terms.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
+	tools/bench/corner.cpp tools/bench/mismatch.cpp tools/bench/dac.cpp tools/bench/dac_slicer.cpp tools/bench/model_bench.cpp tools/bench/model_terms.cpp tools/bench/trim.cpp tools/bench/draw.cpp tools/bench/dac_bank.cpp \
 	tools/txpwl.cpp
 BENCH_OBJECTS := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(BENCH_SOURCES))
 
@@ -46,18 +46,14 @@ $(BUILD)/tests/test_mismatch: $(BUILD)/obj/tests/test_mismatch.o $(BUILD)/obj/to
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-$(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(BUILD)/obj/tools/bench/dac.o \
-		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o \
-		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
+$(BUILD)/tests/test_dac: $(BUILD)/obj/tests/test_dac.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
 test-dac: $(BUILD)/tests/test_dac
 	$(BUILD)/tests/test_dac tests/cases
 
-$(BUILD)/tests/test_dac_lines: $(BUILD)/obj/tests/test_dac_lines.o $(BUILD)/obj/tools/bench/dac.o \
-		$(BUILD)/obj/tools/bench/measure.o $(BUILD)/obj/tools/bench/spice.o \
-		$(BUILD)/obj/tools/bench/corner.o $(BUILD)/obj/tools/bench/mismatch.o
+$(BUILD)/tests/test_dac_lines: $(BUILD)/obj/tests/test_dac_lines.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
@@ -116,6 +112,13 @@ $(BUILD)/tests/test_dac_bank: $(BUILD)/obj/tests/test_dac_bank.o $(filter-out $(
 test-dac-bank: $(BUILD)/tests/test_dac_bank
 	$(BUILD)/tests/test_dac_bank tests/cases
 
+$(BUILD)/tests/test_dac_slicer: $(BUILD)/obj/tests/test_dac_slicer.o $(filter-out $(BUILD)/obj/tools/bench/lane.o,$(BENCH_OBJECTS))
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test-dac-slicer: $(BUILD)/tests/test_dac_slicer
+	$(BUILD)/tests/test_dac_slicer
+
 $(BUILD)/tests/test_spice: $(BUILD)/obj/tests/test_spice.o $(BUILD)/obj/tools/bench/spice.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -o $@
@@ -144,7 +147,7 @@ lane: all
 
 # unit tests, then the sign-off run
 test-units: all
-	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-model-terms test-lane-deck test-prbs \
+	@tools/run_tests.sh $(MAKE) test-measure test-dac test-dac-slicer test-dac-lines test-trim test-kick test-dac-bank test-mismatch test-model-bench test-spice test-model-terms test-lane-deck test-prbs \
 		test-channel test-crossed test-model test-logic test-logic-mutants
 
 test: test-units

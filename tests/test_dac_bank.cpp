@@ -35,15 +35,17 @@ UnitCurrents ideal_dac() {
 }
 
 // Pins of an ideal DAC at a code, with `extra` amperes more into vthn
-std::array<double, 2> ideal_pins(int code, double extra = 0) {
+std::array<double, 2> ideal_pins(int code, double extra = 0, double common = rcommon) {
     double into_n = code * lsb_current + extra, into_p = (255 - code) * lsb_current;
-    double top = vdd - rcommon * (into_n + into_p);
+    double top = vdd - common * (into_n + into_p);
     return {top - rload * into_p, top - rload * into_n};
 }
 
-// The record an ideal one-DAC bank would write, with one row at each hold's reading
-Table ideal_record(double vthp_error_at_255 = 0) {
+// The record an ideal one-DAC bank would write, with one row at each hold's reading. Loads
+// straight from vdd leave no top net in the record.
+Table ideal_record(double vthp_error_at_255 = 0, bool with_top = true) {
     auto holds = bank_holds(1);
+    double common = with_top ? rcommon : 0;
     Table table;
     table.names = {"time", "v(vdd)", "v(vthp0)", "v(vthn0)", "v(xdac0.top)"};
     for (int k = 0; k < dac_buses; ++k) table.names.push_back("v(xdac0.bus" + std::to_string(k) + ")");
@@ -56,13 +58,17 @@ Table ideal_record(double vthp_error_at_255 = 0) {
     table.columns.resize(table.names.size());
     for (const auto& hold : holds) {
         int code = hold.codes[0];
-        auto pins = ideal_pins(code);
-        double top = vdd - rcommon * 255 * lsb_current;
+        auto pins = ideal_pins(code, 0, common);
+        double top = vdd - common * 255 * lsb_current;
         if (code == 255) pins[0] += vthp_error_at_255;
         std::vector<double> row = {hold.read, vdd, pins[0], pins[1], top};
         for (int k = 0; k < dac_buses; ++k) row.push_back(bus_on_vthn(k, code) ? pins[1] : pins[0]);
         for (const auto& [e, count] : devices) row.push_back(weight(e) * lsb_current / count);
         for (size_t c = 0; c < row.size(); ++c) table.columns[c].push_back(row[c]);
+    }
+    if (!with_top) {
+        table.names.erase(table.names.begin() + 4);
+        table.columns.erase(table.columns.begin() + 4);
     }
     return table;
 }
@@ -184,6 +190,13 @@ int main(int argc, char** argv) {
         largest = std::max({largest, std::fabs(bank.vthp[0][code] - pins[0]), std::fabs(bank.vthn[0][code] - pins[1])});
     }
     check("record: ideal bank within 1 uV at every code", largest < 1e-6);
+    DacBank straight = bank_from_record(ideal_record(0, false), 1, "/dev/null");
+    largest = 0;
+    for (int code = 0; code < dac_codes; ++code) {
+        auto pins = ideal_pins(code, 0, 0);
+        largest = std::max({largest, std::fabs(straight.vthp[0][code] - pins[0]), std::fabs(straight.vthn[0][code] - pins[1])});
+    }
+    check("record: loads straight from vdd, no top net, within 1 uV", largest < 1e-6);
     check("record: 0.2 mV off at code 255 passes", !throws([] { bank_from_record(ideal_record(0.2e-3), 1, "/dev/null"); }));
     check("record: 0.4 mV off at code 255 fails",
           throws([] { bank_from_record(ideal_record(0.4e-3), 1, "/dev/null"); }, "miss the settled readings"));

@@ -9,10 +9,13 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <utility>
 #include <vector>
 
 #include "corner.hpp"
+#include "dac_slicer.hpp"
+#include "draw.hpp"
 #include "measure.hpp"
 #include "mismatch.hpp"
 
@@ -237,7 +240,7 @@ std::string bench_deck(const Corner& corner, const CounterTiming& timing, const 
     // The copies carry no slicer. Its gates draw no current, so as a load it only slows
     // the pole.
     std::set<std::string> wired = {"vcs", "vbn_dac"};
-    std::string saves;
+    std::string saves = " v(vcs)";
     for (int copy = 0; copy < dac_copies; ++copy) {
         std::string k = std::to_string(copy);
         deck += copy_instance(copy);
@@ -308,6 +311,7 @@ DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, i
     std::string k = std::to_string(middle / copy_codes);
     result.common_mode = 0.5 * (sample_at(t, table.column("v(vthp" + k + ")"), at) +
                                 sample_at(t, table.column("v(vthn" + k + ")"), at));
+    result.vcs = sample_at(t, table.column("v(vcs)"), at);
 
     // Every hold has each copy at a code of its own, so the sum over the holds is one
     // DAC's sum over all 256 codes.
@@ -321,35 +325,169 @@ DacRun run_dac_counter(const Corner& corner, const SubcircuitLibrary& library, i
     return result;
 }
 
+namespace {
+
+// The slicer's threshold is searched on nominal devices at these codes, and every set's
+// transfer is read through the curve they give. Searches from code 128 outwards, each
+// starting from the slope of the two before.
+const std::vector<int> knot_codes = {0, 32, 64, 96, 128, 160, 192, 224, 255};
+
+// A draw's own DAC drives slicer 0 in a search of its own at an end code when its range
+// through the curve lies within this band of the smallest.
+constexpr double direct_band = 3e-3;
+
+const char* const bench_cells[] = {"bias", "tdac_ref", "tdac", "rx_term", "ctle", "slicer", "srlatch", "ckbuf"};
+
+std::string set_suffix(int seed) { return seed == 0 ? "_nominal" : "_draw" + std::to_string(seed); }
+
+// A search, and once more with a longer run and a wider first step when it ends unsettled
+ThresholdReading search_with_retry(const Corner& corner, const SubcircuitLibrary& library, int seed,
+                               ThresholdSearch search, const SliceSide& side, const std::string& dir) {
+    try {
+        return run_threshold_search(corner, library, seed, search, side, dir);
+    } catch (const std::exception& first) {
+        std::cerr << "search retried: " << first.what() << "\n";
+        search.clocks = 96;
+        search.averaged = 48;
+        search.first_step *= 2;
+        return run_threshold_search(corner, library, seed, search, side, make_folder(dir, "retry"));
+    }
+}
+
+// Knots of the nominal set, from code 128 outwards in two chains that run side by side
+std::vector<ThresholdReading> search_knots(const Corner& corner, const SubcircuitLibrary& library,
+                                       const std::vector<double>& transfer, const SliceSide& side,
+                                       const std::string& dir) {
+    std::vector<ThresholdReading> knots(knot_codes.size());
+    size_t middle = std::find(knot_codes.begin(), knot_codes.end(), 128) - knot_codes.begin();
+    ThresholdSearch first;
+    first.code = 128;
+    first.prior = transfer[128];
+    knots[middle] = search_with_retry(corner, library, 0, first, side, dir);
+
+    std::string failures[2];
+    auto chain = [&](int direction, int slot) {
+        try {
+            for (int i = (int)middle + direction; i >= 0 && i < (int)knot_codes.size(); i += direction) {
+                int before = i - direction, code = knot_codes[i];
+                double slope = 1;
+                if (before != (int)middle) {
+                    int older = before - direction;
+                    slope = (knots[before].threshold - knots[older].threshold) /
+                            (transfer[knot_codes[before]] - transfer[knot_codes[older]]);
+                }
+                ThresholdSearch search;
+                search.code = code;
+                search.prior = knots[before].threshold + slope * (transfer[code] - transfer[knot_codes[before]]);
+                knots[i] = search_with_retry(corner, library, 0, search, side, dir);
+            }
+        } catch (const std::exception& error) {
+            failures[slot] = error.what();
+        }
+    };
+    std::thread up(chain, +1, 0), down(chain, -1, 1);
+    up.join();
+    down.join();
+    for (const auto& failure : failures)
+        if (!failure.empty()) throw std::runtime_error("threshold knot: " + failure);
+    return knots;
+}
+
+}  // namespace
+
 int dac_bench() {
     Corner corner = corner_from_environment();
     SubcircuitLibrary library;
     library.add_file(corner.netlist);
+    for (const char* cell : bench_cells)
+        if (!library.has(cell)) throw std::runtime_error(std::string("the netlist has no ") + cell);
 
-    std::vector<DacFigures> figures;
-    DacRun nominal;
+    // every code of the DAC's own output on each device set
+    std::vector<DacRun> runs;
+    std::vector<DacFigures> output;
     for (int seed = 0; seed <= draws; ++seed) {
         double cpu_before = cpu_seconds();
-        DacRun result = run_dac_counter(corner, library, seed, seed == 0 ? "dac_nominal" : "dac_draw" + std::to_string(seed));
-        DacFigures f = dac_figures(result.transfer);
-        std::string suffix = seed == 0 ? "_nominal" : "_draw" + std::to_string(seed);
+        runs.push_back(run_dac_counter(corner, library, seed, seed == 0 ? "dac_nominal" : "dac_draw" + std::to_string(seed)));
+        output.push_back(dac_figures(runs.back().transfer));
+        std::string suffix = set_suffix(seed);
+        print_figure("output_step_mv" + suffix, output.back().step * 1e3);
+        print_figure("output_range_pos_mv" + suffix, output.back().range_pos * 1e3);
+        print_figure("output_range_neg_mv" + suffix, output.back().range_neg * 1e3);
+        print_figure("output_lsb_mv" + suffix, output.back().lsb * 1e3);
+        print_figure("cpu_count_s" + suffix, cpu_seconds() - cpu_before);
+    }
+    const DacRun& nominal = runs.front();
+
+    // slicer 0's threshold on its own DAC, at the front end's output common mode
+    double cpu_before = cpu_seconds();
+    FrontEnd front = measure_front_end(corner, library, 0, make_folder(corner.dir, "dac_front_end"));
+    SliceSide side{front.output_cm, nominal.common_mode, nominal.vcs};
+    auto knots = search_knots(corner, library, nominal.transfer, side, make_folder(corner.dir, "dac_knots"));
+    std::vector<double> x, y;
+    for (size_t i = 0; i < knot_codes.size(); ++i) {
+        int code = knot_codes[i];
+        x.push_back(nominal.transfer[code]);
+        y.push_back(knots[i].threshold);
+        std::string c = "_code" + std::to_string(code);
+        print_figure("threshold_mv" + c, knots[i].threshold * 1e3);
+        print_figure("threshold_gain" + c, knots[i].threshold / nominal.transfer[code]);
+        print_figure("search_spread_mv" + c, knots[i].spread * 1e3);
+    }
+    ThresholdCurve curve = threshold_curve(x, y);
+    print_figure("cpu_knots_s", cpu_seconds() - cpu_before);
+
+    // every set through the curve, and the sets nearest the smallest range on their own DAC
+    std::vector<std::vector<double>> thresholds;
+    std::vector<DacFigures> input;
+    std::vector<double> pos, neg;
+    for (const auto& run : runs) {
+        thresholds.push_back(slicer_transfer(curve, run.transfer));
+        input.push_back(dac_figures(thresholds.back()));
+        pos.push_back(input.back().range_pos);
+        neg.push_back(input.back().range_neg);
+    }
+    cpu_before = cpu_seconds();
+    for (int end : {255, 0}) {
+        for (size_t s : sets_near_worst(end == 255 ? pos : neg, direct_band)) {
+            if (s == 0) continue;
+            int seed = s;
+            ThresholdSearch search;
+            search.code = end;
+            search.prior = thresholds[s][end];
+            SliceSide own{front.output_cm, runs[s].common_mode, runs[s].vcs};
+            double trip = search_with_retry(corner, library, seed, search, own,
+                                            make_folder(corner.dir, "dac_direct" + set_suffix(seed))).threshold;
+            double zero = thresholds[s][input[s].zero_code];
+            if (end == 255) input[s].range_pos = trip - zero;
+            else input[s].range_neg = zero - trip;
+            print_figure("direct_threshold_mv_code" + std::to_string(end) + set_suffix(seed), trip * 1e3);
+            print_figure("curve_threshold_mv_code" + std::to_string(end) + set_suffix(seed), thresholds[s][end] * 1e3);
+        }
+    }
+    print_figure("cpu_direct_s", cpu_seconds() - cpu_before);
+
+    for (int seed = 0; seed <= draws; ++seed) {
+        std::string suffix = set_suffix(seed);
+        const DacFigures& f = input[seed];
         print_figure("step_mv" + suffix, f.step * 1e3);
         print_figure("range_pos_mv" + suffix, f.range_pos * 1e3);
         print_figure("range_neg_mv" + suffix, f.range_neg * 1e3);
         print_figure("reversals" + suffix, f.reversals);
         print_figure("lsb_mv" + suffix, f.lsb * 1e3);
         print_figure("zero_code" + suffix, f.zero_code);
-        print_figure("cpu_s" + suffix, cpu_seconds() - cpu_before);
-        figures.push_back(f);
-        if (seed == 0) nominal = result;
     }
 
-    DacFigures worst = worst_of(figures);
+    DacFigures worst = worst_of(input), worst_output = worst_of(output);
     print_figure("reversals", worst.reversals);
     print_figure("step_mv", worst.step * 1e3);
     print_figure("range_pos_mv", worst.range_pos * 1e3);
     print_figure("range_neg_mv", worst.range_neg * 1e3);
     print_figure("lsb_mv", worst.lsb * 1e3);
+    print_figure("output_reversals", worst_output.reversals);
+    print_figure("output_step_mv", worst_output.step * 1e3);
+    print_figure("output_range_pos_mv", worst_output.range_pos * 1e3);
+    print_figure("output_range_neg_mv", worst_output.range_neg * 1e3);
+    print_figure("input_cm_v", front.output_cm);
     print_figure("common_mode_v", nominal.common_mode);
     print_figure("power_uw", (nominal.dac_power + nominal.reference_power / 8) * 1e6);
     print_figure("reference_power_uw", nominal.reference_power * 1e6);

@@ -92,6 +92,7 @@ std::vector<double> copies_transfer(const Table& table, const CounterTiming& tim
 struct DacRun {
     std::vector<double> transfer;
     double common_mode = 0;      // at code 128
+    double vcs = 0;              // the reference's gate line
     double dac_power = 0;        // one DAC, mean over the codes
     double reference_power = 0;  // the whole reference, shared by eight DACs
 };

@@ -129,7 +129,9 @@ BankReading read_bank(const Table& table, double at, const std::vector<int>& cod
         std::string s = std::to_string(i);
         reading.vthp.push_back(value("v(vthp" + s + ")"));
         reading.vthn.push_back(value("v(vthn" + s + ")"));
-        reading.top.push_back(value("v(xdac" + s + ".top)"));
+        // A DAC whose loads hang straight from vdd has no top net.
+        std::string top = "v(xdac" + s + ".top)";
+        reading.top.push_back(table.has(top) ? value(top) : reading.vdd);
         std::array<double, dac_elements> current{};
         for (int e = 0; e < dac_elements; ++e)
             for (const auto& device : element_devices(i, e)) current[e] += value(device);
@@ -171,7 +173,9 @@ UnitCurrents unit_currents(const BankReading& low, const BankReading& high, int 
     units.rcommon = (low.vdd - low.top[dac]) / all;
     units.rload_p = (low.top[dac] - low.vthp[dac]) / all;
     units.rload_n = (high.top[dac] - high.vthn[dac]) / into_n;
-    for (double r : {units.rcommon, units.rload_p, units.rload_n})
+    if (!std::isfinite(units.rcommon) || units.rcommon < 0)
+        throw std::runtime_error("the DAC's common load reads as " + number(units.rcommon) + " ohm");
+    for (double r : {units.rload_p, units.rload_n})
         if (!std::isfinite(r) || r <= 0) throw std::runtime_error("the DAC's loads read as " + number(r) + " ohm");
     return units;
 }
@@ -335,11 +339,11 @@ std::string dac_instance(int dac) {
 }
 
 // The bank's vectors of the DAC, and the voltages of the extra nodes that are not among them
-std::string dac_saves(int dac, const std::vector<std::string>& nodes = {}) {
+std::string dac_saves(int dac, bool top, const std::vector<std::string>& nodes = {}) {
     std::string s = std::to_string(dac);
     std::set<std::string> listed = {"vthp" + s, "vthn" + s, "xdac" + s + ".top"};
     for (int bus = 0; bus < dac_buses; ++bus) listed.insert("xdac" + s + ".bus" + std::to_string(bus));
-    std::string saves = " v(vthp" + s + ") v(vthn" + s + ") v(xdac" + s + ".top)";
+    std::string saves = " v(vthp" + s + ") v(vthn" + s + ")" + (top ? " v(xdac" + s + ".top)" : "");
     for (int bus = 0; bus < dac_buses; ++bus) saves += " v(xdac" + s + ".bus" + std::to_string(bus) + ")";
     for (int e = 0; e < dac_elements; ++e)
         for (const auto& device : element_devices(dac, e)) saves += " " + device;
@@ -350,7 +354,7 @@ std::string dac_saves(int dac, const std::vector<std::string>& nodes = {}) {
 
 // A deck of the bank's DACs listed, each with its own code lines, on vcs from a source
 std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, const std::vector<int>& dacs,
-                      double vcs, const std::vector<std::string>& nodes = {}) {
+                      double vcs, bool top, const std::vector<std::string>& nodes = {}) {
     std::string deck = "* collevel-rx threshold DAC bank, " + draw_name(seed) + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
 
@@ -367,7 +371,7 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
         for (size_t k = 1; k < holds.size(); ++k) changes.push_back({holds[k - 1].read + edge, holds[k].codes[i]});
         deck += dac_line_sources(line_prefix(i), changes, edge, corner.vdd, 0);
         deck += dac_instance(i);
-        saves += dac_saves(i, nodes);
+        saves += dac_saves(i, top, nodes);
     }
     deck += ".save " + saves + "\n";
     deck += ".tran " + number(grid) + " " + number(holds.back().read + grid) + " 0 1n\n";
@@ -382,7 +386,7 @@ std::string bank_deck(const Corner& corner, int seed, const std::vector<BankHold
 const std::string hold_options = "reltol=1e-4 abstol=1e-11 vntol=1e-5 klu rshunt=1e10";
 
 std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold>& holds, int dac, double vcs,
-                      const std::vector<size_t>& listed, const std::string& options, bool ramp,
+                      const std::vector<size_t>& listed, const std::string& options, bool ramp, bool top,
                       const std::vector<std::string>& nodes) {
     std::string s = std::to_string(dac);
     std::string deck = "* collevel-rx threshold DAC " + s + " at its holds, " + draw_name(seed) + ", at " +
@@ -394,7 +398,7 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
     deck += dac_line_sources(line_prefix(dac), {{0, holds.at(listed.at(0)).codes[dac]}}, edge, corner.vdd, 0);
     deck += dac_instance(dac);
 
-    std::string saves = "v(vdd)" + dac_saves(dac, nodes);
+    std::string saves = "v(vdd)" + dac_saves(dac, top, nodes);
     deck += ".save " + saves + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (size_t n = 0; n < listed.size(); ++n) {
         for (int line = 0; n > 0 && line < dac_line_count; ++line)
@@ -413,8 +417,8 @@ std::string hold_deck(const Corner& corner, int seed, const std::vector<BankHold
 }
 
 // One DAC at one code from an operating point, its devices from dac.sp in the same folder
-std::string point_deck(const Corner& corner, int seed, int dac, int code, double vcs, const std::string& nodesets,
-                       const std::string& name) {
+std::string point_deck(const Corner& corner, int seed, int dac, int code, double vcs, bool top,
+                       const std::string& nodesets, const std::string& name) {
     std::string deck = "* collevel-rx threshold DAC " + std::to_string(dac) + " at code " + std::to_string(code) + ", " +
                        draw_name(seed) + ", at " + corner.name + "\n";
     deck += ".include \"" + corner.header + "\"\n.param wirescale=1\n";
@@ -423,7 +427,7 @@ std::string point_deck(const Corner& corner, int seed, int dac, int code, double
     deck += dac_line_sources(line_prefix(dac), {{0, code}}, edge, corner.vdd, 0);
     deck += ".include \"dac.sp\"\n" + nodesets;
     // Written as `all`, the vectors cost a quarter of the run less than named one by one.
-    deck += ".save v(vdd)" + dac_saves(dac) + "\n.control\nop\nset wr_singlescale\nset wr_vecnames\n";
+    deck += ".save v(vdd)" + dac_saves(dac, top) + "\n.control\nop\nset wr_singlescale\nset wr_vecnames\n";
     deck += "wrdata " + name + ".txt all\necho analysis_done\n.endc\n.end\n";
     return deck;
 }
@@ -452,7 +456,7 @@ std::vector<std::string> dac_nodes(const std::string& flattened, int dac) {
                 nodes.insert(node);
         }
     }
-    if (!nodes.count("vthp" + s) || !nodes.count("vthn" + s) || !nodes.count(prefix + "top"))
+    if (!nodes.count("vthp" + s) || !nodes.count("vthn" + s))
         throw std::runtime_error("no nets of DAC " + s + " in the flattened deck");
     return {nodes.begin(), nodes.end()};
 }
@@ -543,8 +547,8 @@ std::string with_short_transient_op(const std::string& deck) {
 // default 10 us it never solved a hold and spent about 125 CPU-s failing, while 100 ns
 // solved that code 252 in under a second, 27 uV from the ramp.
 static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
-                           const std::vector<BankHold>& holds, int dac, double vcs, const std::string& folder,
-                           const std::vector<std::string>& nodes) {
+                           const std::vector<BankHold>& holds, int dac, double vcs, bool top,
+                           const std::string& folder, const std::vector<std::string>& nodes) {
     auto hold_file = [&](size_t k) { return folder + "/hold" + std::to_string(k) + ".txt"; };
     std::map<size_t, Table> ramped;
     std::vector<size_t> missing;
@@ -567,7 +571,7 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
         const bool ramp = name == "ramp";
         for (const auto& listed : runs) {
             std::string deck = a == 0 ? name : "hold" + std::to_string(listed[0]) + "_" + name;
-            std::string text = with_short_transient_op(hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp, nodes));
+            std::string text = with_short_transient_op(hold_deck(corner, seed, holds, dac, vcs, listed, options, ramp, top, nodes));
             write_text(folder + "/" + deck + ".sp", flatten_deck(library, text, slice_draw(seed, count)));
             try {
                 run_ngspice(folder, deck + ".sp", deck + ".log");
@@ -604,7 +608,7 @@ static Table read_at_holds(const Corner& corner, const SubcircuitLibrary& librar
 // the hold nearest its code. Returns false, with the error in points_failed.txt, when an
 // operating point fails.
 static bool read_from_pilot(const Corner& corner, const SubcircuitLibrary& library, int seed, int count,
-                            const std::vector<BankHold>& holds, int dac, double vcs, const Table& pilot,
+                            const std::vector<BankHold>& holds, int dac, double vcs, bool top, const Table& pilot,
                             const std::vector<std::string>& nodes, const std::string& folder, Table& table) {
     write_text(folder + "/dac.sp", flatten_deck(library, dac_instance(dac), slice_draw(seed, count)));
     std::vector<Table> points;
@@ -613,7 +617,7 @@ static bool read_from_pilot(const Corner& corner, const SubcircuitLibrary& libra
         std::string name = "point" + std::to_string(k);
         std::string nodesets = guess_nodesets(pilot, holds, code, nodes, dac);
         write_text(folder + "/" + name + ".sp",
-                   with_short_transient_op(point_deck(corner, seed, dac, code, vcs, nodesets, name)));
+                   with_short_transient_op(point_deck(corner, seed, dac, code, vcs, top, nodesets, name)));
         try {
             run_ngspice(folder, name + ".sp", name + ".log");
             points.push_back(with_saved_names(read_wrdata(folder + "/" + name + ".txt", 1)));
@@ -806,19 +810,20 @@ DacBank measure_dac_bank(const Corner& corner, const SubcircuitLibrary& library,
     // converges in a few iterations, where one started from nothing takes gmin stepping.
     // A DAC whose point fails runs the transient itself. The records join at the holds'
     // read times.
-    std::vector<std::string> nodes;
-    if (count > 1) nodes = dac_nodes(flatten_deck(library, dac_instance(0), slice_draw(seed, count)), 0);
+    std::vector<std::string> nodes = dac_nodes(flatten_deck(library, dac_instance(0), slice_draw(seed, count)), 0);
+    bool top = std::find(nodes.begin(), nodes.end(), "xdac0.top") != nodes.end();
+    if (count == 1) nodes.clear();
     Table joined, pilot;
     for (int i = 0; i < count; ++i) {
         std::string folder = make_folder(dir, "bank_dac" + std::to_string(i));
         Table table;
-        if (i == 0 || !read_from_pilot(corner, library, seed, count, holds, i, vcs, pilot, nodes, folder, table)) {
+        if (i == 0 || !read_from_pilot(corner, library, seed, count, holds, i, vcs, top, pilot, nodes, folder, table)) {
             const std::vector<std::string> saved = i == 0 ? nodes : std::vector<std::string>{};
             if (run_deck(folder, "bank",
-                         flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs, saved), slice_draw(seed, count))))
+                         flatten_deck(library, bank_deck(corner, seed, holds, {i}, vcs, top, saved), slice_draw(seed, count))))
                 table = record_at_holds(read_wrdata(folder + "/bank.txt"), holds);
             else
-                table = read_at_holds(corner, library, seed, count, holds, i, vcs, folder, saved);
+                table = read_at_holds(corner, library, seed, count, holds, i, vcs, top, folder, saved);
         }
         if (i == 0) {
             joined = pilot = table;

@@ -128,7 +128,7 @@ Table record_at_holds(const Table& record, const std::vector<BankHold>& holds);
 Table holds_from_points(const std::vector<Table>& points, const std::vector<BankHold>& holds);
 
 // Nets of DAC `dac` in a flattened deck: every node of its devices that lies inside it
-// (xdac<dac>.*) and its outputs, sorted. Throws when the outputs or top are missing.
+// (xdac<dac>.*) and its outputs, sorted. Throws when the outputs are missing.
 std::vector<std::string> dac_nodes(const std::string& flattened, int dac);
 
 // The hold whose code for DAC 0 is the nearest start for an operating point at `code`:
