@@ -169,7 +169,7 @@ hold, and the bench must fail on every one.
 | 0x0B | CTLE_BOOST | [1:0] boost | 0x1 | CTLE boost setting on the boost output. The reset value is the product setting, and firmware may write another for a crossing of process and supply |
 | 0x0C | LOCK_LOSS_BITS | [11:0] | 512 | bit errors in a window of 64 checked words above which a locked PRBS checker declares its lock lost, reseeds and locks again; 2,048 or more never |
 | 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked, [6] lock_lost | 0x0 | state 0 RESET, 1 CAL, 2 SETTLE, 3 ACQ_ERR, 4 ACQ_HI, 5 ACQ_LO, 6 CHECK, 7 TRACK, 8 CAL_FAIL, 9 SAT_FAIL, 10 CHECK_FAIL; lock_lost is set by a lost lock and cleared in RESET |
-| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
+| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration. A lo or hi slicer beyond the DAC's reach also sets the bit of the other outer slicer of its phase. |
 | 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
 | 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
 | 0x14 | ZERO_CODES_1 | [31:0] | 0x80808080 | zero codes of slicers 4 to 7 |

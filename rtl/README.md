@@ -52,7 +52,9 @@ Calibration runs while cal_short is asserted. With every slicer near zero, msb =
 lsb = t_lo xor t_hi cannot carry three independent decisions, so we calibrate in two
 passes. In the first pass hi is parked at code 255, where it always decides 0, and lsb is
 lo's own decision. Lo, mid and err are searched together. In the second pass lo is parked at
-255, lsb is hi's decision and mid and err sit at their results.
+255, lsb is hi's decision and mid and err sit at their results. A lo slicer beyond the
+DAC's reach cannot be parked at a decision of 0, so it spoils hi's pass, just as a hi slicer
+beyond reach spoils lo's.
 
 Each pass is a successive approximation over 8 bits followed by two checks, ten trials of
 48 words. The first 16 words of a trial let the new codes pass through the DAC, slicer,
@@ -218,7 +220,7 @@ asserted. Unlisted addresses read 0.
 | 0x0B | CTLE_BOOST | [1:0] boost | 0x1 | CTLE boost setting on the boost output, reset to the product setting |
 | 0x0C | LOCK_LOSS_BITS | [11:0] | 512 | bit errors in a window of 64 checked words above which a locked PRBS checker declares its lock lost |
 | 0x10 | STATUS | [3:0] state, [4] cal_short, [5] locked, [6] lock_lost | 0x0 | sequencer state, PRBS lock, and a lock lost since bring-up started |
-| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration |
+| 0x11 | CAL_FAIL | [7:0] | 0x00 | slicer i failed calibration. A lo or hi slicer beyond the DAC's reach also sets the bit of the other outer slicer of its phase. |
 | 0x12 | SATURATION | [1:0] | 0x0 | a code of phase p is clamped now |
 | 0x13 | ZERO_CODES_0 | [31:0] | 0x80808080 | zero codes of slicers 0 to 3 |
 | 0x14 | ZERO_CODES_1 | [31:0] | 0x80808080 | zero codes of slicers 4 to 7 |
