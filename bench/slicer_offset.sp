@@ -6,7 +6,7 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
 .param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
-.param cm=0.51 thcm=0.5
+.param cm=0.565 thcm=0.517
 
 Vslicer vdds 0 {vdd}
 Vlatch vddl 0 {vdd}
@@ -67,7 +67,7 @@ while draw < draws
     end
   end
   if draw > -1
-    foreach device ntail nvip1 nvip2 nvip3 nvip4 nvin1 nvin2 nvin3 nvin4 nvthp1 nvthp2 nvthp3 nvthp4 nvthn1 nvthn2 nvthn3 nvthn4 nnoutn1 nnoutn2 nnoutn3 nnoutn4 nnoutn5 nnoutn6 nnoutn7 nnoutn8 nnoutp1 nnoutp2 nnoutp3 nnoutp4 nnoutp5 nnoutp6 nnoutp7 nnoutp8 npoutn1 npoutn2 npoutn3 npoutn4 npoutp1 npoutp2 npoutp3 npoutp4 nrstoutn nrstoutp nrstxn nrstxp 
+    foreach device ntail nvip1 nvip2 nvip3 nvip4 nvin1 nvin2 nvin3 nvin4 nvthp1 nvthp2 nvthp3 nvthp4 nvthp5 nvthn1 nvthn2 nvthn3 nvthn4 nvthn5 nnoutn1 nnoutn2 nnoutn3 nnoutn4 nnoutn5 nnoutn6 nnoutn7 nnoutn8 nnoutp1 nnoutp2 nnoutp3 nnoutp4 nnoutp5 nnoutp6 nnoutp7 nnoutp8 npoutn1 npoutn2 npoutn3 npoutn4 npoutp1 npoutp2 npoutp3 npoutp4 nrstoutn nrstoutp nrstxn nrstxp 
       let shift = 12m*sgauss(0)
       alter n.xslicer.$device delvtrand = $&shift
     end

@@ -4,7 +4,8 @@
 .include cells/srlatch.sp
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wire=0.15f wirescale=1
-.param cm={vdd-0.2} loadfins=8
+* signal pair at the CTLE's output common mode and threshold pair at the DAC's, as at tt
+.param cm=0.565 thcm=0.517 loadfins=8
 
 Vslicer vdds 0 {vdd}
 Vlatch vddl 0 {vdd}
@@ -44,8 +45,8 @@ Nln7 0 vin 0 0 nmos_slvt l=20n nfin=loadfins    $ one other slicer's input gate
 Nln8 0 vin 0 0 nmos_slvt l=20n nfin=loadfins    $ one other slicer's input gate
 
 * threshold
-Vtpsrc vthp 0 {cm}
-Vtnsrc vthn 0 {cm}
+Vtpsrc vthp 0 {thcm}
+Vtnsrc vthn 0 {thcm}
 
 Xslicer vip vin vthp vthn clk outp outn vdds 0 slicer
 Cwoutp outp 0 {wire*wirescale}      $ wire estimate
@@ -168,7 +169,7 @@ echo "branch_gain_zero $&gp0"
 echo "branch_ratio at +125: vthp $&rpplus vthn $&rnplus  at -125: vthp $&rpminus vthn $&rnminus"
 
 * input-referred shift for 12 mV on one instance, and the sigma over the instances of each group
-* (four a side for the pairs, eight for the nmos cross pair)
+* (four a side for the signal pair, five for the threshold pair, eight for the nmos cross pair)
 let base = result[6]
 let shift = (result[24] - base)*1000
 let sigma2 = 4*shift*shift
@@ -177,10 +178,10 @@ let shift = (result[25] - base)*1000
 let sigma2 = sigma2 + 4*shift*shift
 echo "shift_mv vin $&shift"
 let shift = (result[26] - base)*1000
-let sigma2 = sigma2 + 4*shift*shift
+let sigma2 = sigma2 + 5*shift*shift
 echo "shift_mv vthp $&shift"
 let shift = (result[27] - base)*1000
-let sigma2 = sigma2 + 4*shift*shift
+let sigma2 = sigma2 + 5*shift*shift
 echo "shift_mv vthn $&shift"
 let shift = (result[28] - base)*1000
 let sigma2 = sigma2 + 8*shift*shift

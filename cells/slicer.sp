@@ -14,22 +14,26 @@ Nvin2 xp vin sin vss nmos_slvt l=20n nfin=2        $ 2 fins: as above
 Nvin3 xp vin sin vss nmos_slvt l=20n nfin=2        $ 2 fins: as above
 Nvin4 xp vin sin vss nmos_slvt l=20n nfin=2        $ 2 fins: as above
 
-* threshold pair, a copy of the signal pair so the gain is one
-Nvthp1 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: same as the signal pair
+* threshold pair
+* It sits at the DAC's common mode, up to 61 mV below the signal pair at the cold corners, so
+* it takes a fifth instance a side to match the signal pair's gm there.
+Nvthp1 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: same device as the signal pair
 Nvthp2 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
 Nvthp3 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
 Nvthp4 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
-Nvthn1 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: same as the signal pair
+Nvthp5 xp vthp stp vss nmos_slvt l=20n nfin=2      $ 2 fins: the fifth, for the lower common mode
+Nvthn1 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: same device as the signal pair
 Nvthn2 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
 Nvthn3 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
 Nvthn4 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: as above
+Nvthn5 xn vthn stn vss nmos_slvt l=20n nfin=2      $ 2 fins: as Nvthp5
 
 * source degeneration
-* Both pairs are degenerated alike. The threshold then tracks vthp - vthn with a gain of one,
-* and each threshold branch keeps at least 0.8 of its gain at +-125 mV.
+* Both pairs take the same resistor. A larger one would flatten the threshold gain over the
+* corners, but it refers more of the latch's offset to the input.
 Rsip sip tail {2.2k*rscale}                        $ 2.2k: with 1.5k the branch gain ratio fell to 0.79 at ss_hot
 Rsin sin tail {2.2k*rscale}                        $ 2.2k: matches Rsip
-Rstp stp tail {2.2k*rscale}                        $ 2.2k: matches Rsip so the two pairs stay equal
+Rstp stp tail {2.2k*rscale}                        $ 2.2k: matches Rsip
 Rstn stn tail {2.2k*rscale}                        $ 2.2k: as above
 
 * nmos cross pair

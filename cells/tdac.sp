@@ -8,17 +8,17 @@
 * at least k and column k when code[4:2] is above k. A name ending in b is the
 * complement, and b1 and b0 are the code's two low bits.
 
-* Every source instance carries one LSB of current (69 nA at tt) and has its own
+* Every source instance carries one LSB of current (71 nA at tt) and has its own
 * degeneration, so a 12 mV threshold shift moves it by 4 to 6 %. A unary unit is
 * four instances, and the binary bits are one and two instances.
 
 * unary unit, steered to busa when sel is high and to busb when selb is high
 .subckt unit sel selb busa busb vcs vss
-Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=1 $ 1 fin at 69 nA keeps Vgs low for 0.21 V across the resistor
+Nsource1 drain vcs source1 vss nmos_lvt l=20n nfin=1 $ 1 fin at 71 nA keeps Vgs low for 0.21 V across the resistor
 Nsource2 drain vcs source2 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
 Nsource3 drain vcs source3 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
 Nsource4 drain vcs source4 vss nmos_lvt l=20n nfin=1 $ same as Nsource1
-Rsource1 source1 vss {3meg*rscale} $ 0.21 V at 69 nA, leaving 80 mV of drain headroom at the 0.31 V output floor of ss
+Rsource1 source1 vss {3meg*rscale} $ 0.21 V at 71 nA, leaving about 100 mV of drain headroom at the 0.33 V output floor of ss
 Rsource2 source2 vss {3meg*rscale} $ same as Rsource1
 Rsource3 source3 vss {3meg*rscale} $ same as Rsource1
 Rsource4 source4 vss {3meg*rscale} $ same as Rsource1
@@ -48,10 +48,11 @@ Cwire4 source4 vss {wire*wirescale}
 .ends source
 
 * load pair and output pole
-* Current that is on flows into vthn, so a higher code raises vthp - vthn.
-Rcommon vdd top {1.36k*rscale} $ drops 24 mV more at 17.6 uA to put the common mode at 0.50 V
-Rloadp top vthp {20k*rscale} $ 20k at 69 nA per LSB gives a 2.76 mV differential step at tt
-Rloadn top vthn {20k*rscale} $ same as Rloadp
+* Current that is on flows into vthn, so a higher code raises vthp - vthn. The loads hang
+* straight from vdd, which puts the common mode as high as the full scale allows, still 48 to
+* 61 mV under the CTLE's outputs at tt and the cold corners.
+Rloadp vdd vthp {20k*rscale} $ 20k at 71 nA per LSB gives a 2.83 mV differential step at tt
+Rloadn vdd vthn {20k*rscale} $ same as Rloadp
 Cpolep vthp vss {32f*cscale} $ 20k x 32 fF with the slicer gates is about 0.65 ns, 0.45 to 0.85 ns over corners
 Cpolen vthn vss {32f*cscale} $ same as Cpolep
 Cvcs vcs vss {100f*cscale} $ local decoupling against drain kicks when many units switch
@@ -166,9 +167,9 @@ Rbit1a sbit1a vss {3meg*rscale} $ same as a unit source
 Rbit1b sbit1b vss {3meg*rscale} $ same as a unit source
 Nbit0 bit0 vcs sbit0 vss nmos_lvt l=20n nfin=1 $ same as a unit source
 Rbit0 sbit0 vss {3meg*rscale} $ same as a unit source
-Nbit1n bus0 b1 bit1 vss nmos_lvt l=20n nfin=1 $ minimum size at 138 nA
+Nbit1n bus0 b1 bit1 vss nmos_lvt l=20n nfin=1 $ minimum size at 142 nA
 Nbit1p bus8 b1b bit1 vss nmos_lvt l=20n nfin=1 $ minimum size
-Nbit0n bus0 b0 bit0 vss nmos_lvt l=20n nfin=1 $ minimum size at 69 nA
+Nbit0n bus0 b0 bit0 vss nmos_lvt l=20n nfin=1 $ minimum size at 71 nA
 Nbit0p bus8 b0b bit0 vss nmos_lvt l=20n nfin=1 $ minimum size
 Npbit1 b1b b1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
 Nnbit1 b1b b1 vss vss nmos_lvt l=20n nfin=1 $ minimum size
@@ -176,7 +177,6 @@ Npbit0 b0b b0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum size
 Nnbit0 b0b b0 vss vss nmos_lvt l=20n nfin=1 $ minimum size
 
 * wire load
-Cwire1 top vss {wire*wirescale}
 Cwire2 bus0 vss {wire*wirescale}
 Cwire3 bus1 vss {wire*wirescale}
 Cwire4 bus2 vss {wire*wirescale}

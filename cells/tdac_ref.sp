@@ -10,7 +10,7 @@ Rtop vdd tap {300k*rscale} $ 3/7 of vdd, 2.3 uA of divider current
 Rbottom tap vss {400k*rscale} $ tap at 0.40 V at tt
 
 * replica of 64 source instances
-Rreplica vdd replica {66.95k*rscale} $ 0.3 V at 4.5 uA gives 70 nA an instance and a 2.77 mV step at tt
+Rreplica vdd replica {65.96k*rscale} $ 0.3 V at 4.55 uA gives 71 nA an instance and a 2.83 mV step at tt
 Nreplica1 replica vcs sreplica1 vss nmos_lvt l=20n nfin=1 $ same as a DAC source instance
 Nreplica2 replica vcs sreplica2 vss nmos_lvt l=20n nfin=1 $ as above
 Nreplica3 replica vcs sreplica3 vss nmos_lvt l=20n nfin=1 $ as above

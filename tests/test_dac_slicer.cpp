@@ -66,7 +66,7 @@ int main() {
     bad = search;
     bad.averaged = 40;
     bad.clocks = 48;
-    check("steps: averaging more than half the clocks fails", throws([&] { search_steps(bad); }, "average"));
+    check("steps: averaging into the first 16 clocks fails", throws([&] { search_steps(bad); }, "average"));
 
     // a search that settles about a known threshold, from below and from above
     Table up = search_record(search, 0.3123, search.clocks);

@@ -15,6 +15,10 @@ namespace collevel {
 namespace {
 
 constexpr double step_ramp = 2e-12;
+
+// Clocks before the averaged probes: the first nanosecond of full steps, the shrink to the
+// floor, and the DAC output's kickback settling, whose time constant is 0.8 ns at ss
+constexpr int settling_clocks = 16;
 constexpr double search_farad = 1e-12;
 
 double edge_start(int clock) { return search_clock_start + clock * clock_period; }
@@ -39,8 +43,9 @@ std::vector<double> search_steps(const ThresholdSearch& search) {
     if (!(search.first_step > 0) || !(search.ratio > 0) || !(search.ratio < 1) || !(search.floor > 0) ||
         search.floor > search.first_step)
         throw std::runtime_error("the search at code " + std::to_string(search.code) + " has no step schedule");
-    if (search.averaged < 4 || search.averaged > search.clocks / 2)
-        throw std::runtime_error("the search must average 4 or more probes and at most half its clocks");
+    if (search.averaged < 4 || search.averaged > search.clocks - settling_clocks)
+        throw std::runtime_error("the search must average 4 or more probes, after its first " +
+                                 std::to_string(settling_clocks) + " clocks");
     std::vector<double> steps;
     for (int k = 0; k < search.clocks; ++k) {
         bool held = edge_start(k) < 1e-9 || steps.empty();

@@ -19,7 +19,7 @@ namespace collevel {
 struct ThresholdSearch {
     int code = 0;
     double prior = 0;
-    int clocks = 64;
+    int clocks = 48;
     double first_step = 2e-3;
     double ratio = 0.7;
     double floor = 0.5e-3;
