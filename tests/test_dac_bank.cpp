@@ -314,9 +314,11 @@ int main(int argc, char** argv) {
     library.add_file((argc > 1 ? argv[1] : std::string("tests/cases")) + "/../../cells/tdac.sp");
     const std::vector<std::string> nets =
         dac_nodes(flatten_deck(library, "Xdac0" + dac_line_pins("c0") + " vcs vthp0 vthn0 vdd 0 tdac\n", Draw{}), 0);
-    // 56 units of a drain and four sources, 7 fixed sources of four, top, 9 buses, 7 nets of
-    // the binary cells and the two outputs
-    check("nets: the DAC cell has 327", nets.size() == 327);
+    // 56 units of a drain and four sources, 7 fixed sources of four, 9 buses, 7 nets of the
+    // binary cells and the two outputs; the loads hang straight from vdd, with no top net
+    check("nets: the DAC cell has 326", nets.size() == 326);
+    check("nets: the DAC cell has no top net",
+          std::find(nets.begin(), nets.end(), "xdac0.top") == nets.end());
 
     // the pilot's hold that starts another DAC's operating point
     auto pilot_holds = bank_holds(8);
@@ -376,7 +378,7 @@ int main(int argc, char** argv) {
         ++from_bits;
     for (size_t at = cell_nodesets.find("=0.021"); at != std::string::npos; at = cell_nodesets.find("=0.021", at + 1))
         ++from_main;
-    check("nodeset: 7 binary-cell nets from code 11, 320 from code 40", from_bits == 7 && from_main == 320);
+    check("nodeset: 7 binary-cell nets from code 11, 319 from code 40", from_bits == 7 && from_main == 319);
     check("nodeset: every net renamed to DAC 5",
           cell_nodesets.find("xdac0.") == std::string::npos && cell_nodesets.find("v(vthn5)=") != std::string::npos);
 
