@@ -1693,3 +1693,67 @@ unit tests, the mutants and the build, that is about 303 CPU-min. The lane's lin
 138.4 to 143.1 with no change to its cells or deck, by 1 to 4 % at each corner; ff_cold, with
 its 2 ps rerun, is the largest at 2,022 CPU-s. The CI run started 22:05 on 21 December, on
 commit fd390bd, printed 140.2 for the same line.
+
+The dac bench at the slicer input
+---------------------------------
+
+The dac bench now reads the DAC's transfer as slicer 0 sees it (*Threshold DAC*, Threshold
+at the slicer input). On top of its five counts it runs nine searches of the slicer's
+threshold on a nominal DAC whose held units run merged (about 165 transistors, 48 clocks
+at 0.5 ps, 26 to 52 CPU-s each) and three or four on a draw's whole DAC (about 450
+transistors, 87 to 172 CPU-s each). A search cannot run at a coarser step: at 0.75 ps
+the thresholds moved by up to 1.1 mV and at 1 ps by up to 4.0 mV against 0.5 ps.
+
+The clean-clone CI run of 23 December started 05:40 UTC on commit e18b4c1 took 44 minutes
+of wall time and 235 CPU-min of user time, and ended with exit code 0, SIGNOFF OPEN and
+the faults check at 3 of 3. Its benches printed, in CPU-s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - CPU-min
+     - Budget (CPU-min)
+   * - lane
+     - 946
+     - 1,014
+     - 902
+     - 1,213
+     - 893
+     - 82.8
+     - 135
+   * - dac (counts, nominal searches, draw searches)
+     - 757
+     - 968
+     - 878
+     - 963
+     - 916
+     - 74.7
+     - 35
+   * - trim (draws 1 to 4)
+     - 331
+     - 431
+     - 358
+     - 346
+     - 369
+     - 30.6
+     - 60
+   * - model
+     - 235
+     - 412
+     - 266
+     - 197
+     - 236
+     - 22.4
+     - 40
+
+This machine ran the lane about 1.7 times faster than the one of 22 December (946 against
+1,598 CPU-s at tt), so there the same run would take about 400 CPU-min. The dac bench is the
+line over its budget, and it stands in ``signoff/pending``. The counts alone cost 201 to
+388 CPU-s a corner here. A cheaper reading would search fewer codes on nominal devices,
+or the draws' ends only where their reach lies near the limit; neither was tried.

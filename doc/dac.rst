@@ -3,10 +3,16 @@ Threshold DAC
 
 Each slicer's threshold pair is driven by its own 8-bit current-steering DAC
 (``cells/tdac.sp``). The DAC steers 255 equal source instances of one LSB each between
-two 20 kΩ loads, so that vthp − vthn runs from about −350 mV at code 0 to +350 mV at code
-255. The slicer's threshold gain is 1.00, so this difference is the threshold at the
-slicer input. A higher code moves current into vthn and raises the threshold. One
-reference (``cells/tdac_ref.sp``) sets the instance current for all eight DACs.
+two 20 kΩ loads, so that vthp − vthn runs from about −360 mV at code 0 to +360 mV at code
+255 at tt. A higher code moves current into vthn and raises the threshold. One reference
+(``cells/tdac_ref.sp``) sets the instance current for all eight DACs.
+
+The slicer does not take this difference one for one. Its threshold pair sits at the
+DAC's common mode, which lies 48 to 61 mV below the CTLE's outputs at tt and the cold
+corners and within 7 mV of them at the hot ones, so the slicer's threshold gain (its
+threshold at the input over vthp − vthn) is 0.96 at code 255 at ss_cold, 0.99 at tt and
+1.02 to 1.04 at the others. The reach and step that the specification sets at the
+slicer input are therefore read there (Threshold at the slicer input).
 
 Segmentation
 ------------
@@ -97,8 +103,9 @@ cells hold three instances, so the carry from 4n+3 to 4n+4 has σ = r·√(4 + 3
      - 255
      - 0.09, with 127 steering pairs and a 7-bit decode
 
-The step must stay at or below 4 mV at ff, where the nominal LSB is about 2.91 mV. That
-leaves 1.09 mV, or 0.37 LSB, for mismatch. With σ = 0.13 LSB this is 2.8σ, which is about
+The step must stay at or below 4 mV at the slicer input at ff, where the nominal LSB is
+about 3.04 mV (2.97 mV at the DAC's output and a threshold gain of 1.02 to 1.03). That
+leaves 0.96 mV, or 0.32 LSB, for mismatch. With σ = 0.13 LSB this is 2.5σ, a little under
 the expected largest of 63 carries on each of four draws. The w = 4, k = 4 array is
 therefore a close fit rather than a safe one. The two rows of the table that would give
 margin need about 250 more transistors a DAC.
@@ -110,7 +117,8 @@ The reference holds 3/7 of VDD across ``Rreplica`` with a loop around 64 replica
 instances, which are the same device and resistor as the DAC's. Each instance then
 carries VDD × 3/7 / (64 · Rreplica), and the DAC step is 2 · Rload · VDD × 3/7 /
 (64 · Rreplica). Resistor spread cancels in Rload / Rreplica, so only VDD moves the
-step (2.62 mV at ss against 2.91 mV at ff).
+step at the DAC's output (2.68 mV at ss_hot against 2.97 mV at ff_cold on nominal
+devices).
 
 The full-scale error σ_FS comes from three places:
 
@@ -121,26 +129,33 @@ The full-scale error σ_FS comes from three places:
 * the DAC's own 255 instances, r / √255 = 0.3 %
 
 Together σ_FS ≈ 1.2 %. The reach must hold on a draw that errs low, so the nominal reach
-at ss must be at least 320 × (1 + 2.5 σ_FS) = 330 mV on either side of the zero code.
-Rreplica (66.95 kΩ) is set for a nominal LSB of 2.63 mV at ss_hot, which gives 334 mV
-on the shorter side.
+at ss must be at least 320 × (1 + 2.5 σ_FS) = 330 mV on either side of the zero code,
+at the slicer input. With a threshold gain of 0.96 at ss_cold that asks about 344 mV of
+the DAC's output, and the step at ff grows with it. Rreplica (65.96 kΩ) splits the
+difference. At ss_cold the DAC's output reaches 333 mV above the zero code on its lowest
+draw, and the slicer input 328 mV on nominal devices and 322 mV on that draw, while the
+largest step at the slicer input at ff is 3.93 mV (Results).
 
 Common mode and pole
 --------------------
 
-The loads hang from a common resistor (1.36 kΩ) to VDD. The common mode is
-VDD − Itotal · (Rcommon + Rload/2), and Itotal is a fixed fraction of VDD over a
-resistance, so the common mode is a fixed fraction of VDD (0.50 V at tt). It does not
-move with the code, because the total current is the same at every code. A full-scale
-error of 1.2 % moves it by about 2 mV.
+The loads hang straight from VDD. The common mode is VDD − Itotal · Rload/2, and Itotal
+is a fixed fraction of VDD over a resistance, so the common mode is a fixed fraction of
+VDD (0.517 V at tt, 0.490 V at ss and 0.542 V at ff). It does not move with the code,
+because the total current is the same at every code. A full-scale error of 1.2 % moves it
+by about 2 mV. This is as high as a load to VDD allows, since one output falls by the
+whole full scale. The CTLE's outputs sit at 0.565 V at tt, 0.497 and 0.547 V at ss_hot and
+ss_cold, and 0.604 and 0.547 V at ff_cold and ff_hot (front-end operating points of the
+dac bench), and the threshold pair's fifth instance a side makes up for the gap at the
+cold corners.
 
 The 32 fF on each output with the 20 kΩ load and the slicer's gates sets the output pole.
 On a step from code 0 to 255 (``bench/tdac_step.sp``, schematic, nominal devices, lines
-from the logic) its time constant is 0.616 ns at tt, 0.80 ns at ss_hot and 0.45 ns at
+from the logic) its time constant is 0.615 ns at tt, 0.80 ns at ss_hot and 0.45 ns at
 ff_cold. The pole hides most of the glitch when a code changes: going from 127 to 128 the
-output still moves 3.1 mV at tt, 3.0 mV at ss_hot and 3.3 mV at ff_cold before it
-settles, about 1.1 LSB. The tt figures are from the run under Lines from the logic, and
-the other two corners ran with ngspice on 21 December on commit 533b176.
+output still moves 3.2 mV at tt, 3.1 mV at ss_hot and 3.3 mV at ff_cold before it
+settles, about 1.1 LSB (ngspice at each corner on 23 December, on the cells with the
+loads straight from VDD).
 
 Cost in the lane
 ----------------
@@ -259,13 +274,67 @@ draws as slicer 0's DAC, so the four copies are one DAC standing at four codes a
 counter transient holds each code for 4.5 ns (five time constants of the slowest pole)
 and reads vthp − vthn at the end of every hold.
 
-The bench prints the worst of the five device sets (reversals, step_mv, range_pos_mv,
-range_neg_mv and lsb_mv), each set's own figures beside them with the set's CPU seconds
-(``step_mv_draw1``, ``cpu_s_draw1`` and so on), the common mode and power of the nominal
-devices, and cpu_s. Power is one DAC plus an eighth of the reference.
+The counter gives the DAC's own output. The bench then reads it as slicer 0 sees it
+(Threshold at the slicer input) and prints the worst of the five device sets there
+(reversals, step_mv, range_pos_mv, range_neg_mv and lsb_mv), each set's own figures beside
+them (``step_mv_draw1`` and so on), the same figures of the DAC's output
+(``output_step_mv`` and so on), the threshold and threshold gain at each searched code, the
+front end's output common mode, the common mode and power of the nominal devices, and
+the CPU seconds of each stage. Power is one DAC plus an eighth of the reference.
 
-The zero code is the code whose threshold is nearest 0 V, and the reach is measured from
-it up to code 255 and down to code 0.
+The zero code is the code whose threshold at the slicer input is nearest 0 V, and the
+reach is measured from it up to code 255 and down to code 0. The slicer and its clock are
+nominal devices in every set: a slicer's own offset moves its zero code, and the trim
+bench budgets it against the reach (*Offset trim*).
+
+Threshold at the slicer input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Slicer 0 runs with its latch on its own DAC, held at one code on a source at the
+reference's vcs (the reference's loop and its 2 pF hold vcs against the kick, as in the
+trim bench's kickback stage). Its clock comes from the bench clock (400 mVpp through
+50 Ω with 15 ps edges and the 150 fF pad) through ck0's buffer, which also drives the
+other three slicers of the phase with their latches and rx_top's copy of the demux's
+clock load. The inputs sit at the front end's output common mode, from an operating
+point of the termination, bias and CTLE at the corner, behind the CTLE's 210 Ω loads.
+The copy of the demux's load is rx_top's own, which phase 1 carries. With demux14 itself
+on ck0 (held in reset with its data inputs low) the bench's knot decks of the CI run
+below gave the same thresholds at code 255 at tt and code 192 at ff_cold, and 0.31 mV
+less at code 255 at ss_cold (ngspice by hand, 23 December), at about four times the
+transistors.
+
+The threshold is found in one transient. Every clock is a probe, and after each
+decision the input difference moves against it, by 2 mV in the first nanosecond, then
+by 0.7 of the step before down to 0.5 mV. The DAC's output takes on the slicer's
+kickback with its 0.45 to 0.8 ns pole, and the threshold moves with it by a few
+millivolts, so the search runs 48 clocks and the threshold is the mean input of the last
+32 probes, whose decisions must be between a quarter and three quarters ones. That is
+the input at which the slicer decides 1 half the time with its DAC in the state that
+such decisions leave. At ss_hot the kickback follows the recent decisions strongly
+enough that the probes run in cycles of about thirty clocks rather than alternating, so
+the mean covers about one cycle there and holds to about 1 mV: in 64-clock runs of every
+knot and draw search at ss_hot (23 December) the mean of probes 16 to 47 lay within
+0.9 mV of that of 32 to 63, and within 0.22 mV at the other corners. A search that ends
+unsettled runs once more with 96 clocks and a mean over 48.
+
+On nominal devices the DAC's units that share a held level run as one instance each row,
+and the search runs at codes 0, 32, 64, 96, 128, 160, 192, 224 and 255, from 128
+outwards, each starting from the slope of the two before. Those nine thresholds against
+the counted vthp − vthn of the same codes give a monotone cubic (Fritsch and Carlson),
+through which every set's counted transfer is read. The step, the reversals, the zero
+code and the reach of every set come from that reading. A draw's DAC also moves its own
+common mode, by about half its full-scale error, and the threshold gain with it. So every
+draw whose reach through the curve lies within 3 mV of the smallest of the five sets is
+searched again at that end on its own DAC, every instance with its own shift, and that
+search gives its reach. In the five-corner run of 23 December (repaired cells, 64-clock
+search) those searches lay 0.9 mV below to 2.8 mV above the curve, above it at tt and ss
+and below it at ff_cold, where the full scale that errs low lowers the gain.
+
+A decision follows the time step, so the searches run at 0.5 ps. The bench's knot decks
+at ss_cold, ff_cold and ff_hot (codes 0, 128, 192 and 255, repaired cells, 23 December,
+run by hand from the bench's folders) gave at 0.25 ps the same thresholds as at 0.5 ps
+within 0.38 mV (eleven of twelve alike), at 0.75 ps within 1.09 mV and at 1 ps within
+4.0 mV (code 192 at ff_cold). The search's own resolution is half its 0.5 mV floor step.
 
 Four copies on one counter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -598,12 +667,12 @@ from unit currents).
 Results
 -------
 
-The figures below come from one run of ``collevel_bench dac`` at each corner (schematic,
-20 December). Every figure is the worst of nominal devices and draws 1
-to 4, except the common mode and power, which are nominal. Power is one DAC plus an
-eighth of the reference.
+The figures below come from the dac bench in the clean-clone CI run of 23 December
+started 05:40 UTC (commit e18b4c1, schematic). Every figure is the worst of nominal
+devices and draws 1 to 4, except the common modes, the threshold gain and the power,
+which are nominal. Power is one DAC plus an eighth of the reference.
 
-.. list-table:: Worst of five at each corner
+.. list-table:: At the slicer input, worst of five at each corner
    :header-rows: 1
 
    * - Corner
@@ -612,105 +681,141 @@ eighth of the reference.
      - Reach above (mV)
      - Reach below (mV)
      - LSB (mV)
-     - Common mode (V)
-     - Power (µW)
+     - Threshold gain at code 255
      - CPU (s)
    * - tt
-     - 3.60
+     - 3.68
      - 0
-     - 344.8
-     - 347.8
-     - 2.780
-     - 0.495
-     - 14.1
-     - 635
+     - 347.9
+     - 350.0
+     - 2.795
+     - 0.987
+     - 757
    * - ss_hot
-     - 3.46
+     - 3.66
      - 0
-     - 325.9
-     - 328.8
-     - 2.630
-     - 0.469
-     - 11.4
-     - 702
+     - 348.5
+     - 351.9
+     - 2.792
+     - 1.041
+     - 968
    * - ss_cold
      - 3.48
      - 0
-     - 327.6
-     - 330.5
-     - 2.642
-     - 0.471
-     - 11.2
-     - 718
+     - 322.0
+     - 324.5
+     - 2.582
+     - 0.960
+     - 878
    * - ff_cold
-     - 3.76
+     - 3.93
      - 0
-     - 362.4
-     - 365.6
-     - 2.920
-     - 0.520
-     - 18.3
-     - 788
+     - 374.5
+     - 377.6
+     - 3.024
+     - 1.017
+     - 963
    * - ff_hot
-     - 3.70
+     - 3.92
      - 0
-     - 361.3
-     - 364.5
-     - 2.912
-     - 0.518
-     - 18.5
-     - 636
+     - 382.8
+     - 380.5
+     - 3.056
+     - 1.029
+     - 916
 
-.. list-table:: Largest step on each draw (mV)
+.. list-table:: At the DAC's output, worst of five, and the common modes
    :header-rows: 1
 
    * - Corner
-     - Nominal
-     - Draw 1
-     - Draw 2
-     - Draw 3
-     - Draw 4
+     - Step (mV)
+     - Reach above (mV)
+     - Reach below (mV)
+     - DAC common mode (V)
+     - CTLE's output common mode (V)
+     - Power (µW)
    * - tt
-     - 3.02
-     - 3.60
-     - 3.21
-     - 3.55
-     - 3.60
+     - 3.67
+     - 351.0
+     - 354.0
+     - 0.517
+     - 0.565
+     - 14.4
    * - ss_hot
-     - 2.94
-     - 3.46
-     - 3.07
-     - 3.37
-     - 3.39
+     - 3.54
+     - 332.1
+     - 335.1
+     - 0.490
+     - 0.497
+     - 11.5
    * - ss_cold
-     - 2.84
-     - 3.48
-     - 3.04
-     - 3.43
-     - 3.47
+     - 3.56
+     - 333.4
+     - 336.3
+     - 0.491
+     - 0.547
+     - 11.4
    * - ff_cold
-     - 3.14
-     - 3.72
-     - 3.34
-     - 3.71
-     - 3.76
+     - 3.82
+     - 368.8
+     - 372.0
+     - 0.543
+     - 0.604
+     - 18.5
    * - ff_hot
-     - 3.11
-     - 3.68
-     - 3.32
-     - 3.61
-     - 3.70
+     - 3.77
+     - 368.1
+     - 371.3
+     - 0.541
+     - 0.547
+     - 18.6
 
-The largest steps sit at the carries into a new row (31 to 32, 63 to 64) and at unit
-carries where one unit came out strong, as the carry arithmetic predicts. The worst step
-is 3.76 mV on draw 4 at ff_cold, so the margin under 4 mV is about 0.08 LSB. No draw has a
-reversal, and the smallest step anywhere is about 1.6 mV. The smallest reach is at ss,
-where draw 3 loses about 3 % of the nominal full scale and still reaches 325.9 mV. The
-four draws move the full scale by −0.5 % to −2.4 % at ss_hot, a little wider than the
-1.2 % σ estimated above, so the reach margin of about 6 mV is thin as well.
+The smallest reach is on draw 3 at ss_cold, whose full scale errs 2.3 % low, from its own
+searches at codes 255 and 0 (323.2 and −323.2 mV). The largest step is 3.93 mV on draw 4
+at ff_cold, 3.82 mV at the DAC's output times the local threshold gain there, which is
+the tightest margin of the DAC, 0.07 mV. At ss the slicer input has less reach than the
+DAC's output (gain 0.96 at ss_cold), at ff more (1.02 to 1.03), and the ff step grows with
+it.
 
-The count's largest step on draw 1 at ff_cold, 31 to 32, was 3.722 mV in the CI run of
-21 December started 12:57 (step_mv_draw1, commit a06c9b2, decoders still in the cell,
-schematic). Operating points at codes 31 and 32 on that run's own draw 1 deck give
-3.715 mV (ngspice on a copy of the deck, 21 December), so a 4.5 ns hold reads the
-transfer within 0.01 mV.
+Before the repair, with the common resistor and four threshold instances, the same bench
+(``signoff sim signoff/collevel.toml dac`` at five corners, 23 December, schematic, a
+64-clock search) gave:
+
+.. list-table:: At the slicer input before and after the repair
+   :header-rows: 1
+
+   * - Corner
+     - Reach above (mV), before / after
+     - Reach below (mV), before / after
+     - Step (mV), before / after
+     - Threshold gain at code 255, before / after
+   * - tt
+     - 337.9 / 347.9
+     - 339.4 / 350.0
+     - 3.63 / 3.68
+     - 0.976 / 0.987
+   * - ss_hot
+     - 318.0 / 348.5
+     - 321.3 / 351.9
+     - 3.43 / 3.66
+     - 0.969 / 1.041
+   * - ss_cold
+     - 305.6 / 322.0
+     - 307.9 / 324.5
+     - 3.33 / 3.48
+     - 0.926 / 0.960
+   * - ff_cold
+     - 382.6 / 374.5
+     - 383.5 / 377.6
+     - 4.09 / 3.93
+     - 1.053 / 1.017
+   * - ff_hot
+     - 363.1 / 382.8
+     - 364.7 / 380.5
+     - 3.74 / 3.92
+     - 1.001 / 1.029
+
+The bench's CPU is three stages at each corner: the five counts (201 to 388 CPU-s), the
+nine searches on nominal devices (254 to 336 CPU-s) and three to four searches on the
+draws' own DACs (276 to 494 CPU-s, most at ss_hot). It was 352 to 480 CPU-s a corner when
+it read the DAC's output alone, in a CI run on a slower machine (*CPU ledger*).

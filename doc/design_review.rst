@@ -45,8 +45,9 @@ First review of the plan
      - Every matched device from at least four instances, L window 150 to 200 mV, and
        L_max + 4σ ≤ 127 × the smallest step.
      - ``bench/ctle_offset.sp`` and ``bench/slicer_offset.sp`` at tt, 20 draws each
-       (ngspice, 21 December, commit 533b176, schematic): 7.9 mV σ (CTLE) and 15.9 mV σ
-       (slicer), 17.7 mV combined. The trim bench prints the headroom on draws 1 to 4.
+       (ngspice, schematic, 21 and 23 December): 7.9 mV σ (CTLE) and 22.0 mV σ (slicer
+       with five threshold instances), 23.4 mV combined. The trim bench prints the
+       headroom on draws 1 to 4.
    * - 4
      - The level loop integrates while its code is clamped, so L climbs away and
        tracking freezes with errors.
@@ -440,3 +441,9 @@ and counts it (``STATUS`` and ``LOCK_LOSSES``) while the loops go on tracking.
      - The logic bench's boost register case; ``make test-trim`` checks that the benches'
        product setting, the decks' boost sources and BOOST_PRODUCT agree; the lane stops
        if the logic's setting is not the one its pulse was measured at.
+   * - 38
+     - Threshold pair up to 80 mV under the signal pair: reach 305.6 mV (ss_cold), step
+       4.09 mV (ff_cold).
+     - blocks the DAC rows
+     - DAC loads from vdd, five threshold instances, 1.5 % more full scale.
+     - The dac bench (*Threshold DAC*).

@@ -810,3 +810,57 @@ Each of six mutants that removed a failure path passed every case of the logic b
 (finding 31), because no case reached those paths. The bench now has a case for each path,
 each ending in its state, and ``make test-logic-mutants`` runs the bench on 14 mutants,
 which must all be caught (*rx_logic*, Verification).
+
+Threshold DAC: reach at the slicer input
+----------------------------------------
+
+The dac bench read the reach and step as vthp − vthn at the DAC, and the DAC note took the
+slicer's threshold gain as one. It is not. The threshold pair was a copy of the signal
+pair, but it sits at the DAC's output common mode (0.474 V at ss_cold, 0.498 V at tt) while
+the signal pair sits at the CTLE's (0.547 V and 0.565 V), so it has less gm. Where the
+overdrive is small the threshold gain falls below one, and where it is large (ff_cold) the
+signal pair compresses first and the gain rises above one towards the ends.
+``bench/slicer_threshold.sp`` had measured the gain with both pairs at vdd − 0.2 V, a
+common mode that the slice never gives the threshold pair.
+
+With the dac bench reading slicer 0's threshold on its own DAC (*Threshold DAC*, Threshold
+at the slicer input), the cells before the repair reached 305.6 and 307.9 mV at ss_cold
+and 318.0 mV above the zero code at ss_hot, against 320 mV, and the largest step at
+ff_cold was 4.09 mV, against 4 mV, with a threshold gain of 0.93 at code 255 at ss_cold
+and 1.05 at ff_cold (``signoff sim signoff/collevel.toml dac`` at five corners,
+23 December, schematic, a 64-clock search).
+
+The DAC's common mode cannot reach the CTLE's. Its loads hang from vdd and one output
+falls by the whole full scale, so the common mode is at most vdd less half of it, about
+0.49 V at ss against 0.547 V. The repair closes as much of the gap as the loads allow and
+sizes the threshold pair for the rest:
+
+* the DAC's common resistor (1.36 kΩ, which had put the common mode at vdd − 0.2 V to
+  match that bench) is gone, so the loads hang straight from vdd and the common mode
+  rises by about 23 mV
+* the threshold pair has five instances a side against the signal pair's four
+* the full scale is 1.5 % larger (Rreplica 65.96 kΩ)
+
+These attempts were run with the same bench at five corners on 23 December (schematic,
+64-clock search) or, where marked, with a scratch copy of its search on nominal devices
+at a 0.5 ps step. The first scratch runs loaded ck0 with only two slicers and ran at 1 ps,
+so their gains sit a little high.
+
+.. list-table:: Attempts
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Common resistor removed alone (scratch, two slicers on ck0, 1 ps)
+     - gain at code 255 0.974 at ss_cold, 1.058 at ff_cold: the ss reach closes on
+       nominal devices but the ff_cold ends still expand
+   * - Common resistor removed, six threshold instances (scratch)
+     - 327.5 mV at code 255 at ss_cold, about 320 mV on draw 3 by its full scale
+   * - Both pairs degenerated with 3.3 kΩ, six threshold instances at 3.2 kΩ (scratch)
+     - gain 0.99 to 1.03 at tt, ss_cold and both ff corners, but the slicer's offset
+       over 20 draws at tt rose from 15.6 to 27.6 mV rms (``bench/slicer_offset.sp``), so
+       it was left out
+   * - Common resistor removed, five threshold instances (the bench)
+     - 318.4 mV above the zero code at ss_cold on draw 3, step 3.89 mV at ff_cold
+   * - The same with the full scale 1.5 % larger (the bench)
+     - 322.0 and 324.8 mV at ss_cold, step 3.93 mV at ff_cold: every DAC row met

@@ -131,10 +131,12 @@ voltage:
 * The same readings with the base ones give each bus's drop below the output it is
   switched to, as a function of that output's voltage.
 
-The loads (Rload on each side and the common resistor) come from the base readings
-themselves, so leakage into them is taken in. At each code the bench solves
+The loads (Rload on each side, and a common resistor where the DAC has one) come from the
+base readings themselves, so leakage into them is taken in. At each code the bench solves
 top = VDD − Rcommon (Ip + In), vthp = top − Rload,p Ip and vthn = top − Rload,n In for
-the currents the elements give at their bus voltages, in six passes.
+the currents the elements give at their bus voltages, in six passes. The DAC's loads now
+hang straight from VDD, so it has no top net, the bench reads top as VDD and Rcommon is
+zero.
 
 The check codes are never used in the fit. They are code 255, both sides of every row
 carry (31 and 32 up to 223 and 224), and one unit carry on each DAC (11 and 12 on DAC 0,

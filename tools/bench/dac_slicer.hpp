@@ -15,7 +15,7 @@ namespace collevel {
 // shrinks by `ratio` a probe down to `floor`. The threshold is the mean input difference
 // of the last `averaged` probes, where the decisions split about evenly. The kickback that
 // the DAC's output holds follows the recent decisions, so at ss_hot the probes run in
-// cycles of about twenty clocks rather than alternating, and the average spans whole cycles.
+// cycles of about thirty clocks rather than alternating, and the average spans about one.
 struct ThresholdSearch {
     int code = 0;
     double prior = 0;

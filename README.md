@@ -30,8 +30,8 @@ package supply, in the plain deck `bench/lane.sp`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 21 December started 21:08 UTC
-(`bash .ci/run` on commit dae7893, nothing beside the clone, an empty HOME), one run of
+Every figure below comes from the clean-clone CI run of 23 December started 05:40 UTC
+(`bash .ci/run` on commit e18b4c1, nothing beside the clone, an empty HOME), one run of
 each bench a corner, unless it names another run. Every lane figure is from the schematic
 (transistors with the estimated 0.15 fF wire loads) with mismatch draw 1 on every
 transistor instance of the slice, the PRBS7 pattern sent through the channel and the
@@ -44,24 +44,24 @@ but no low error rate.
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | 128 / 0 | at least 127 / 0 |
-| worst eye at the slicer input (mV) | 82.3 | 84.5 | 83.0 | 75.9 | 76.4 | at least 30 at ss |
+| worst eye at the slicer input (mV) | 82.4 | 84.6 | 83.0 | 76.0 | 76.4 | at least 30 at ss |
 | eye width (UI) | 0.70 | 0.66 | 0.67 | 0.72 | 0.72 | at least 0.30 at ss |
-| smallest threshold margin, each phase against its own thresholds (mV) | 38.0 | 35.9 | 28.3 | 26.9 | 32.7 | printed |
+| smallest threshold margin, each phase against its own thresholds (mV) | 35.7 | 41.1 | 31.5 | 29.0 | 33.3 | printed |
 | on-die supply noise, vdd_die − vss_die (mVpp) | 2.4 | 1.9 | 2.0 | 3.4 | 3.3 | at most 40 at ss |
-| energy (pJ/bit) | 0.046 | 0.044 | 0.034 | 0.055 | 0.072 | at most 0.6 at tt |
-| h(−T)/h(0), h(+T)/h(0) at the sampling instant | −0.000, −0.015 | 0.000, −0.006 | 0.000, −0.010 | −0.000, −0.018 | −0.000, −0.023 | at most 0.08 in size (design target) |
+| energy (pJ/bit) | 0.046 | 0.045 | 0.035 | 0.055 | 0.073 | at most 0.6 at tt |
+| h(−T)/h(0), h(+T)/h(0) at the sampling instant | −0.000, −0.016 | 0.000, −0.006 | 0.000, −0.010 | −0.000, −0.017 | −0.000, −0.023 | at most 0.08 in size (design target) |
 | level ratio at the slicer input | 0.926 | 0.920 | 0.914 | 0.935 | 0.934 |  |
-| middle eye, model / transistors (mV) | 91.5 / 94.6 | 102.2 / 103.5 | 98.2 / 99.0 | 87.0 / 85.5 | 87.9 / 89.2 |  |
-| model's middle eye against the transistors (%) | 3.3 | 1.2 | 0.8 | 1.7 | 1.4 | at most 20 |
+| middle eye, model / transistors (mV) | 90.8 / 94.7 | 102.3 / 103.5 | 98.3 / 99.1 | 87.2 / 85.6 | 88.0 / 89.2 |  |
+| model's middle eye against the transistors (%) | 4.1 | 1.2 | 0.8 | 1.9 | 1.3 | at most 20 |
 | transistors' eye centre after the sampling instant (ps) | 0.2 | −0.0 | 0.2 | 0.3 | 0.0 | at most 3 in size (design target) |
 | phase 1's clock delay less phase 0's (ps) | −1.1 | −1.6 | −1.6 | −1.0 | −0.9 |  |
-| din valid before / after clk2g at the demux pins (ps) | 103 / 95 | 97 / 103 | 99 / 99 | 106 / 90 | 104 / 93 |  |
-| zero codes of slicers 0 to 7 | 114 109 122 122 116 109 117 126 | 116 112 121 123 116 110 118 127 | 114 109 119 123 112 110 117 127 | 114 107 118 120 118 107 115 127 | 117 112 121 121 121 108 117 127 |  |
-| loop codes lo / mid / hi / err, phase 0 | 70 / 109 / 168 / 191 | 70 / 112 / 169 / 197 | 63 / 109 / 173 / 205 | 73 / 107 / 163 / 189 | 80 / 112 / 158 / 178 |  |
+| din valid before / after clk2g at the demux pins (ps) | 103 / 95 | 97 / 102 | 99 / 100 | 106 / 90 | 104 / 93 |  |
+| zero codes of slicers 0 to 7 | 112 110 122 124 117 109 116 126 | 115 114 122 125 118 111 118 127 | 113 111 120 125 113 110 117 127 | 113 109 119 122 118 108 115 127 | 115 113 122 123 121 110 117 127 |  |
+| loop codes lo / mid / hi / err, phase 0 | 71 / 110 / 164 / 188 | 73 / 114 / 164 / 188 | 65 / 111 / 169 / 200 | 74 / 109 / 160 / 186 | 82 / 113 / 155 / 173 |  |
 | lane transient's maximum step (ps) | 3 | 3 | 3 | 2 | 3 |  |
-| lane cpu_s | 1,598 | 1,574 | 1,561 | 1,941 | 1,633 |  |
+| lane cpu_s | 946 | 1,014 | 902 | 1,213 | 893 |  |
 
-At ff_cold the lane's transient stopped at 0.62 ns at a 3 ps step, and the bench ran it
+At ff_cold the lane's transient stopped at 0.31 ns at a 3 ps step, and the bench ran it
 again at 2 ps (*Design failures and their fixes*, Lane transient stopped at a 3 ps step).
 The model's middle eye now comes from the same model whose settle, ripple and margin rows
 are signed off, with the slicer's resolution band, the isolation feedthrough, each phase's
@@ -72,27 +72,38 @@ The CTLE carries the boost itself (*Front-end boost at the eye centre*, attempt 
 termination is a flat 0.7 tap, and the stage has current tails from a constant-gm core, a
 low-frequency shelf and a degeneration capacitor of switched MOS segments, with its zeros
 at 0.30 and 5.0 GHz. Measured on the stage alone, from its gates to the eight loaded
-slicer inputs, it peaks 8.33 dB at ss_hot and 8.68 dB at ss_cold at 8 GHz over its DC gain
-at the product boost setting (`bench/ctle.sp`), against at least 6 dB, and 7.26, 8.33,
-9.21 and 9.93 dB over the four settings at ss_hot. From the pad it peaks 8.71 dB at
+slicer inputs, it peaks 8.32 dB at ss_hot and 8.68 dB at ss_cold at 8 GHz over its DC gain
+at the product boost setting (`bench/ctle.sp`), against at least 6 dB, and 7.26, 8.32,
+9.21 and 9.93 dB over the four settings at ss_hot. From the pad it peaks 8.70 dB at
 ss_hot. Its level ratio on long holds is 0.970 (ss_hot) and 0.972 (ss_cold), and it draws
-961 µW at ss_hot. The worst eye over the corners, 75.9 mV at ff_cold, stays below the
+955 µW at ss_hot. The worst eye over the corners, 76.0 mV at ff_cold, stays below the
 77.4 mV of the front end with the shelf in the termination (CI run of 20 December started
 21:21), which is margin given back and stands in `signoff/pending`. At the slicer input
-the stage adds an offset of 7.9 mV σ and the slicer 15.9 mV σ, 17.7 mV combined against
-the 25 mV budget (`bench/ctle_offset.sp` and `bench/slicer_offset.sp` run with ngspice at
-tt on 21 December, commit 533b176, schematic, 20 fixed-seed draws each). The decap is
+the stage adds an offset of 7.9 mV σ and the slicer 22.0 mV σ, 23.4 mV combined against
+the 25 mV budget (`bench/ctle_offset.sp` with ngspice at tt on 21 December, commit
+533b176, and `bench/slicer_offset.sp` on 23 December on the slicer with five threshold
+instances a side, schematic, 20 fixed-seed draws each). Over 100 draws of the same deck
+(run by hand on 23 December, inputs at 0.565 V, thresholds at each DAC's common mode) the
+slicer gives 19.8 mV, against 17.6 mV for the slicer with four threshold instances. The decap is
 100 pF with 1.3 Ω of damping (*On-die decoupling*).
 
 The eight DACs take their row and column lines from flops in rx_logic (*Threshold DAC*,
-Lines from the logic), which leaves 4,456 transistors in the slice. Each DAC has 63 unary
+Lines from the logic), which leaves 4,472 transistors in the slice. Each DAC has 63 unary
 units of four one-LSB instances, two binary cells, and one full-scale reference shared by
 the eight DACs. The dac bench reads every code on nominal devices and mismatch draws 1 to
 4 at each corner, with four copies of the DAC on one reference each standing at a quarter
-of the codes (*Threshold DAC*, The dac bench). Its worst step is 3.61 mV (tt), 3.48
-(ss_hot), 3.50 (ss_cold), 3.77 (ff_cold) and 3.71 (ff_hot), against at most 4 mV, with no
-reversal. Its shortest reach is 325.9 mV above and 328.8 mV below the zero code at
-ss_hot, against at least 320 mV.
+of the codes, and reads them as slicer 0 sees them, from searches of its threshold on its
+own DAC with ck0 driving the phase's four slicers and rx_top's copy of the demux's clock
+load (*Threshold DAC*, Threshold at the slicer input). At
+the slicer input its worst step is 3.68 mV (tt), 3.66 (ss_hot), 3.48 (ss_cold), 3.93
+(ff_cold) and 3.92 (ff_hot), against at most 4 mV, with no reversal, and its shortest
+reach is 322.0 mV above and 324.5 mV below the zero code at ss_cold, against at least
+320 mV. The slicer's threshold gain at code 255 is 0.96 at ss_cold and 0.99 to 1.04 at the
+other corners, and at ss_cold the DAC's own output reaches 333.4 and 336.3 mV. The threshold
+pair has five instances a side against the signal pair's four and the DAC's loads hang
+straight from vdd, because the DAC's common mode lies 48 to 61 mV below the CTLE's outputs
+at tt and the cold corners (*Design failures and their fixes*, Threshold DAC: reach at the
+slicer input).
 
 The model bench (*Model bench*) characterises at its corner the CTLE's large-signal
 curve, the pulse from isolated +1 and −1 symbols, the DAC at VDD ± 20 mV, the DAC's pole,
@@ -100,16 +111,16 @@ kickback, the supply terms, the isolation's feedthrough, each phase's clock offs
 threshold's kickback shift and the slicer's resolution band, takes each slicer's table
 and the front end's offset from mismatch draw 1, and runs the Verilated rx_logic's whole
 bring-up on the link model, then a second bring-up with a 20 mV, 1 MHz supply ripple and
-4,000 words of tracking. The thresholds settle within one DAC step 1,581 (tt), 1,588
-(ss_hot), 1,621 (ss_cold), 1,575 (ff_cold) and 1,610 words (ff_hot) after calibration
+4,000 words of tracking. The thresholds settle within one DAC step 1,580 (tt), 1,572
+(ss_hot), 1,558 (ss_cold), 1,574 (ff_cold) and 1,570 words (ff_hot) after calibration
 ends, against at most 4,096, and the ripple run counts no symbol error at any corner. The
 margin estimate at 1e-12 (model estimate, 1 mV rms noise and 0.02 UI rms jitter
-assumed), the smaller distance from each trained threshold to its eye's edge, is 23.8,
-30.2, 20.6, 14.4 and 23.5 mV against the stretch margin of 10 mV. The slicer's resolution
+assumed), the smaller distance from each trained threshold to its eye's edge, is 22.9,
+33.9, 22.6, 16.7 and 24.2 mV against the stretch margin of 10 mV. The slicer's resolution
 band lies below the deck's 0.37 µV bisection step at every corner, so the model's slicer
-takes 0.37 µV as an upper bound. The clock deck found no operating point at ss_hot and
-ff_hot as written and solved on its first retry with firmer shunts (*Design failures and
-their fixes*, Clock deck without an operating point).
+takes 0.37 µV as an upper bound. The clock deck found no operating point at ss_hot as
+written and solved on its third retry with firmer shunts, in the model and lane benches
+(*Design failures and their fixes*, Clock deck without an operating point).
 
 Plots in `doc/plots/`: `channel_loss.png` is the channel's SDD21 from `make plot-channel`
 (schematic of the RLGC ladder, no pads), `eye_tt.png` the slicer input around every
@@ -126,12 +137,12 @@ each slicer's threshold at the zero code that rx_logic found. Each DAC's transfe
 from the unit currents and bus voltages of a few settled readings, of DAC 0 in a
 transient and of the other seven from operating points that start at its nets, and is
 checked against direct readings at every row carry. The worst residual after trim over
-the 32 slicers is 3.98 mV at tt, 2.93 mV at ss_hot, 2.51 mV at ss_cold, 2.93 mV at ff_cold
-and 4.64 mV at ff_hot against at most 12 mV, and the worst error before trim 43.4, 38.4,
-38.7, 44.3 and 48.3 mV. The outer level L on its model is 165.6, 175.8, 174.4, 157.4 and
-154.5 mV, inside the 150 to 200 mV window. The error slicer at L plus four sigma fits 0.95
-of the DAC's reach with +28.8, +21.4, −0.8, +57.1 and +73.7 mV to spare, so at ss_cold it
-misses by 0.8 mV, which stands in `signoff/pending` (*Offset trim*).
+the 32 slicers is 5.31 mV at tt, 3.15 mV at ss_hot, 2.44 mV at ss_cold, 3.12 mV at ff_cold
+and 5.15 mV at ff_hot against at most 12 mV, and the worst error before trim 45.4, 41.7,
+39.8, 45.6 and 50.6 mV. The outer level L on its model is 165.2, 176.0, 174.5, 157.6 and
+154.6 mV, inside the 150 to 200 mV window. The error slicer at L plus four sigma fits 0.95
+of the DAC's reach on its own tables with +38.0, +46.1, +14.2, +62.0 and +87.8 mV to spare
+(*Offset trim*).
 
 Every row that is not met or not built is listed, with its reason, in `signoff/pending`.
 
@@ -207,7 +218,7 @@ Yosys and the ASAP7 kit under `$PDK_ROOT` come with the design machines.
 |---|---|---|
 | lane | `collevel_bench lane` | symbols, symbol_errors, eyes, eye_ui, threshold_margin_mv, supply_mvpp, energy_pj, eye_mismatch_pct, h(±T), eye centre, each phase's clock delay, din window, clock skew, codes, the transient's step (lane_step_ps), the full model's terms, cpu_s |
 | ctle | `bench/ctle.sp` | peaking_db of the stage alone (gates to the loaded slicer inputs) and front_end_peaking_db (pad to slicer inputs) at the product setting and at every boost setting, dc_gain_db, f_peak_ghz, rlm on long holds, the power of the termination, bias and CTLE |
-| dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv over nominal devices and draws 1 to 4 |
+| dac | `collevel_bench dac` | reversals, step_mv, range_pos_mv, range_neg_mv, lsb_mv at the slicer input (slicer 0's threshold on its own DAC) over nominal devices and draws 1 to 4, the same figures of the DAC's own output (output_step_mv and so on), the threshold gain at each searched code |
 | model | `collevel_bench model` | settle_words, ripple_errors, margin_mv, eye_mid_mv, symbols_per_s, each slicer's referral and table on draw 1 (referral_mid_mv_0, referral_gain_0, table_zero_code_0, table_span_mv_0 and so on), and the measured terms (feedthrough, tau_offset_ps_0 and _1, kick_shift_cal_mv and so on, model_terms_cpu_s, sensitivity_uv and sensitivity_bound) |
 | trim | `collevel_bench trim` | residual_mv, pretrim_mv, operating_mv, offset_sigma_mv, reach_mv, headroom_mv over mismatch draws 1 to 4, with the kickback shifts of the DAC outputs (kick_shift_cal_mv, kick_shift_hi_mv and so on) taken in |
 | logic | `build/model/logic_bench`, once | failures, cases, reset_unknowns |
