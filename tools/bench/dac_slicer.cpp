@@ -19,15 +19,8 @@ constexpr double step_ramp = 2e-12;
 // Clocks before the averaged probes: the first nanosecond of full steps, the shrink to the
 // floor, and the DAC output's kickback settling, whose time constant is 0.8 ns at ss
 constexpr int settling_clocks = 16;
-constexpr double search_farad = 1e-12;
 
 double edge_start(int clock) { return search_clock_start + clock * clock_period; }
-
-std::string points_text(const std::vector<std::pair<double, double>>& points) {
-    std::string text;
-    for (const auto& [t, v] : points) text += (text.empty() ? "" : " ") + number(t) + " " + number(v);
-    return text;
-}
 
 std::string replace_all(std::string text, const std::string& from, const std::string& to) {
     for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
@@ -74,11 +67,7 @@ std::string search_stimulus(const ThresholdSearch& search, double input_cm, doub
             number(clock_period) + ")\n";
     text += "Rckp ckpsrc ckpad 50\nCckp ckpad 0 {150f*cscale}\n" + running_clock_pads({"ckpad"});
     text += "* search: after each decision the input moves against it by the probe's step\n";
-    text += "Vstep step 0 PWL(" + points_text(points) + ")\n";
-    text += "Bdecision decision 0 V = (v(q) - v(qb)) / " + number(vdd) + "\n";
-    text += "Csearch search 0 " + number(search_farad) + "\nRsearch search 0 1e12\n";
-    text += "Bsearch 0 search I = -" + number(search_farad / area) + " * v(step) * v(decision)\n";
-    text += "Blevel level 0 V = " + number(search.prior) + " + v(search)\n";
+    text += search_level_sources(points, area, search.prior, vdd);
     text += "* input through the CTLE's output resistance\n";
     text += "Bip ipsrc 0 V = " + number(input_cm) + " + v(level) / 2\n";
     text += "Bin insrc 0 V = " + number(input_cm) + " - v(level) / 2\n";

@@ -89,6 +89,15 @@ std::vector<std::pair<double, double>> step_points(const KickCase& kick) {
     return points;
 }
 
+std::string search_level_sources(const std::vector<std::pair<double, double>>& step_points, double window,
+                                 double prior, double vdd) {
+    std::string text = "Vstep step 0 PWL(" + points_text(step_points) + ")\n";
+    text += "Bdecision decision 0 V = (v(q) - v(qb)) / " + number(vdd) + "\n";
+    text += "Csearch search 0 " + number(search_farad) + "\nRsearch search 0 1e12\n";
+    text += "Bsearch 0 search I = -" + number(search_farad / window) + " * v(step) * v(decision)\n";
+    return text + "Blevel level 0 V = " + number(prior) + " + v(search)\n";
+}
+
 std::string kick_stimulus(const KickCase& kick, double input_cm, double vdd, double source_ohms) {
     // Each clock's data offset is set up 55 ps before its edge, after the last step settled.
     std::vector<std::pair<double, double>> pattern;
@@ -112,11 +121,7 @@ std::string kick_stimulus(const KickCase& kick, double input_cm, double vdd, dou
     text += "* data offsets of the pattern, zero at the probes\n";
     text += "Vpattern pattern 0 PWL(" + points_text(pattern) + ")\n";
     text += "* search: after each probe the level moves against its decision by the probe's step\n";
-    text += "Vstep step 0 PWL(" + points_text(step_points(kick)) + ")\n";
-    text += "Bdecision decision 0 V = (v(q) - v(qb)) / " + number(vdd) + "\n";
-    text += "Csearch search 0 " + number(search_farad) + "\nRsearch search 0 1e12\n";
-    text += "Bsearch 0 search I = -" + number(search_farad / area) + " * v(step) * v(decision)\n";
-    text += "Blevel level 0 V = " + number(kick.prior) + " + v(search)\n";
+    text += search_level_sources(step_points(kick), area, kick.prior, vdd);
     text += "* input through the front end's output resistance\n";
     text += "Bip ipsrc 0 V = " + number(input_cm) + " + (v(level) + v(pattern)) / 2\n";
     text += "Bin insrc 0 V = " + number(input_cm) + " - (v(level) + v(pattern)) / 2\n";

@@ -51,6 +51,12 @@ constexpr double kick_bracket_limit = 0.2e-3;
 // Times and values of the step source: probe k's step during its window, zero elsewhere
 std::vector<std::pair<double, double>> step_points(const KickCase& kick);
 
+// The search's own sources: the step source from its PWL points, the decision read from q
+// and qb, and the level that integrates each step against the decision over a window of
+// `window` seconds, starting from `prior`
+std::string search_level_sources(const std::vector<std::pair<double, double>>& step_points, double window,
+                                 double prior, double vdd);
+
 // Clock, input pattern and search sources of the deck, with the slicer's inputs behind
 // `source_ohms` a side at the common mode `input_cm`
 std::string kick_stimulus(const KickCase& kick, double input_cm, double vdd, double source_ohms);
